@@ -1,0 +1,20 @@
+kite-spike input-referred noise
+.include $ROOT/spice/kite_feedback.sp
+.include $ROOT/spice/kite_wires.sp
+.include $ROOT/benches/channel.inc
+
+* supply
+vdd vdd 0 {vdd}
+
+* source
+vsrc src 0 dc 0 ac 1
+
+.control
+op
+
+* noise from 200 Hz to 7 kHz, referred to the electrode source
+noise v(out) vsrc dec 50 100 10k
+setplot noise1
+write noise.raw frequency inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,21 @@
+kite-spike 4 mVpp tone at 1 kHz
+.include $ROOT/spice/kite_feedback.sp
+.include $ROOT/spice/kite_wires.sp
+.include $ROOT/benches/channel.inc
+
+* supply
+vdd vdd 0 {vdd}
+
+* tone, 2 mV peak
+vsrc src 0 dc 0 sin(0 2m 1k)
+
+.options method=gear
+.control
+save v(out) v(src)
+op
+
+* 20 ms of settling, then the 10 ms window
+tran 5u 30m 0 5u
+write tran.raw v(out) v(src)
+.endc
+.end

@@ -1,0 +1,549 @@
+"""Bench figures from ngspice raw files."""
+
+import argparse
+import contextlib
+import math
+import os
+import sys
+
+import numpy as np
+from spicelib import RawRead
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+MIN_POINTS = 10
+SAMPLES_PER_PERIOD = 1024
+
+PLOT_NAMES = {
+    "ac": "AC Analysis",
+    "noise": "Noise Spectral Density Curves",
+    "tran": "Transient Analysis",
+}
+SCALES = {"ac": "frequency", "noise": "frequency", "tran": "time"}
+PLOT_HINTS = {"noise": " (write it from the noise1 plot, after 'setplot noise1')"}
+
+RAW_FILES = {
+    "ac": ["ac.raw"],
+    "noise": ["noise.raw"],
+    "tran": ["tran.raw"],
+    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw"],
+    "startup": ["startup.raw"],
+}
+LOOPS = {"main": "", "reset": "reset_", "servo": "servo_"}
+
+
+class MeasureError(Exception):
+    """A raw file or record that cannot give the figures of its bench."""
+
+
+# Raw files
+
+def read_raw(path, kind, vectors):
+    """Return the scale and the named vectors of a raw file as numpy arrays.
+
+    kind is "ac", "noise" or "tran". Names match case-insensitively, and a
+    bare name also matches the v(name) and i(name) that ngspice writes for a
+    voltage or current vector made with let. AC vectors are complex, the
+    others real.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        raise MeasureError(f"{path}: file is empty")
+
+    # Load every trace now, because spicelib opens a truncated file
+    # without complaint and fails only when a trace is read.
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            raw = RawRead(path, dialect="ngspice", verbose=False)
+            plot = raw.get_plot_name()
+            waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave())
+                     for name in raw.get_trace_names()}
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable ngspice raw file ({error})") from None
+
+    # check the plot
+    if not waves:
+        raise MeasureError(f"{path}: not a readable ngspice raw file (no vectors found)")
+    expected = PLOT_NAMES[kind]
+    if plot != expected:
+        raise MeasureError(f"{path}: plot is '{plot}', expected '{expected}'"
+                           + PLOT_HINTS.get(kind, ""))
+
+    # pick the vectors
+    scale = SCALES[kind]
+    data = {}
+    for name in [scale] + [name for name in vectors if name != scale]:
+        key = name.lower()
+        for candidate in (key, f"v({key})", f"i({key})"):
+            if candidate in waves:
+                break
+        else:
+            raise MeasureError(f"{path}: vector '{name}' is missing "
+                               f"(found {', '.join(waves)})")
+        wave = waves[candidate]
+        data[name] = wave.astype(complex) if kind == "ac" and name != scale else wave.real
+        if not np.all(np.isfinite(data[name])):
+            raise MeasureError(f"{path}: vector '{name}' holds non-finite values")
+
+    # check the points
+    count = len(data[scale])
+    if count < MIN_POINTS:
+        raise MeasureError(f"{path}: only {count} points, at least {MIN_POINTS} are needed")
+    for name, wave in data.items():
+        if len(wave) != count:
+            raise MeasureError(f"{path}: vector '{name}' has {len(wave)} points, "
+                               f"the scale has {count}")
+    steps = np.diff(data[scale])
+    if scale == "frequency" and (data[scale][0] <= 0 or np.any(steps <= 0)):
+        raise MeasureError(f"{path}: frequency is not positive and increasing")
+    if scale == "time" and (np.any(steps < 0) or data[scale][-1] <= data[scale][0]):
+        raise MeasureError(f"{path}: time is not increasing")
+
+    print(f"measure: read {path}, {plot}, {count} points", file=sys.stderr)
+    return data
+
+
+# AC response
+
+def gain_db(out, src):
+    return 20 * np.log10(np.abs(out / src))
+
+
+def gain_at(freq, gain, at=1e3):
+    """Gain in dB at one frequency, interpolated in log-frequency."""
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not "
+                           f"contain {at:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), gain))
+
+
+def _edge(freq, gain, ref, drop, downward):
+    reference = gain_at(freq, gain, ref)
+    threshold = reference - drop
+    log_freq = np.log10(freq)
+    indices = np.flatnonzero(freq < ref)[::-1] if downward else np.flatnonzero(freq > ref)
+
+    # walk away from the reference until the gain falls below the threshold
+    last_log, last_gain = math.log10(ref), reference
+    for index in indices:
+        if gain[index] < threshold:
+            fraction = (threshold - last_gain) / (gain[index] - last_gain)
+            return float(10 ** (last_log + fraction * (log_freq[index] - last_log)))
+        last_log, last_gain = log_freq[index], gain[index]
+    return math.nan
+
+
+def lower_edge(freq, gain, ref=1e3, drop=3.0):
+    """First frequency below ref where the gain (dB) falls drop dB under its value at ref."""
+    return _edge(freq, gain, ref, drop, downward=True)
+
+
+def upper_edge(freq, gain, ref=1e3, drop=3.0):
+    """First frequency above ref where the gain (dB) falls drop dB under its value at ref."""
+    return _edge(freq, gain, ref, drop, downward=False)
+
+
+def measure_ac(freq, out, src):
+    if np.any(src == 0):
+        raise MeasureError("v(src) is zero at some frequency, so the gain is undefined")
+    gain = gain_db(out, src)
+    reference = gain_at(freq, gain)
+    figures = {
+        "gain_db": reference,
+        "f_high_hz": upper_edge(freq, gain),
+        "f_low_hz": lower_edge(freq, gain),
+    }
+
+    # explain missing edges
+    notes = []
+    if math.isnan(figures["f_low_hz"]):
+        notes.append(f"f_low_hz: NO -3 dB POINT below 1 kHz, the gain stays within 3 dB "
+                     f"of {reference:.2f} dB down to the sweep start at {freq[0]:g} Hz")
+    if math.isnan(figures["f_high_hz"]):
+        notes.append(f"f_high_hz: NO -3 dB POINT above 1 kHz, the gain stays within 3 dB "
+                     f"of {reference:.2f} dB up to the sweep end at {freq[-1]:g} Hz")
+    return figures, notes
+
+
+# Noise
+
+def _segment_power(f0, f1, p0, p1, low, high):
+    # Fall back to a straight line where the PSD has a zero, because a
+    # power law cannot pass through zero.
+    if p0 <= 0 or p1 <= 0:
+        p_low, p_high = np.interp([low, high], [f0, f1], [p0, p1])
+        return (p_low + p_high) * (high - low) / 2
+
+    # integrate the power law through both points
+    slope = math.log(p1 / p0) / math.log(f1 / f0)
+    p_low = p0 * (low / f0) ** slope
+    span = math.log(high / low)
+    exponent = (slope + 1) * span
+    factor = math.expm1(exponent) / exponent if abs(exponent) > 1e-12 else 1 + exponent / 2
+    return p_low * low * span * factor
+
+
+def integrated_noise(freq, density, start=200.0, stop=7e3):
+    """RMS value in V of a density in V/sqrt(Hz) from start to stop.
+
+    The PSD is interpolated in log-log between points.
+    """
+    tolerance = 1e-6
+    if freq[0] > start * (1 + tolerance) or freq[-1] < stop * (1 - tolerance):
+        raise MeasureError(f"the noise sweep {freq[0]:g} to {freq[-1]:g} Hz does not "
+                           f"cover {start:g} to {stop:g} Hz")
+    psd = np.asarray(density) ** 2
+    total = 0.0
+    for index in range(len(freq) - 1):
+        low = max(freq[index], start)
+        high = min(freq[index + 1], stop)
+        if high > low:
+            total += _segment_power(freq[index], freq[index + 1],
+                                    psd[index], psd[index + 1], low, high)
+    return math.sqrt(total)
+
+
+def measure_noise(freq, density):
+    return {"irn_uvrms": integrated_noise(freq, density) * 1e6}, []
+
+
+# Transient tone
+
+def tone_window(time, f0, periods):
+    """Start and stop of the last whole periods of f0 in the record."""
+    if periods < 1 or f0 <= 0:
+        raise MeasureError(f"the window needs f0 > 0 and at least one period, "
+                           f"got f0 = {f0:g} Hz and {periods} periods")
+    stop = time[-1]
+    length = periods / f0
+    start = stop - length
+    if start < time[0] - 1e-9 * length:
+        raise MeasureError(f"the record from {time[0]:g} to {stop:g} s is shorter than "
+                           f"{periods} periods of {f0:g} Hz ({length:g} s)")
+    return start, stop
+
+
+def resample(time, values, start, stop, count):
+    """Values on count uniform points from start, stop excluded."""
+    grid = start + (stop - start) * np.arange(count) / count
+    return np.interp(grid, time, values)
+
+
+def harmonics(time, values, f0, periods=10, count=9):
+    """Amplitudes of harmonics 1 to count of f0 over the last periods.
+
+    Index k of the result is harmonic k, and index 0 holds the mean that was
+    removed before the DFT.
+    """
+    start, stop = tone_window(time, f0, periods)
+    samples = resample(time, values, start, stop, SAMPLES_PER_PERIOD * periods)
+    mean = samples.mean()
+    spectrum = np.fft.rfft(samples - mean)
+    amplitudes = 2 * np.abs(spectrum[periods * np.arange(count + 1)]) / len(samples)
+    amplitudes[0] = mean
+    return amplitudes
+
+
+def thd(amplitudes):
+    """Total harmonic distortion in percent from harmonics() amplitudes."""
+    if amplitudes[1] == 0:
+        return math.nan
+    return float(100 * math.sqrt(np.sum(amplitudes[2:] ** 2)) / amplitudes[1])
+
+
+def measure_tran(time, out, src, f0=1e3, periods=10):
+    out_tone = harmonics(time, out, f0, periods)
+    src_tone = harmonics(time, src, f0, periods)
+
+    # take window statistics of the output
+    start, stop = tone_window(time, f0, periods)
+    samples = resample(time, out, start, stop, SAMPLES_PER_PERIOD * periods)
+    inside = out[time >= start]
+
+    notes = []
+    if src_tone[1] > 0 and out_tone[1] > 0:
+        gain = float(20 * math.log10(out_tone[1] / src_tone[1]))
+    else:
+        gain = math.nan
+        notes.append(f"gain_db: no {f0:g} Hz tone in v(src) or v(out)")
+    fundamental = out_tone[1] if out_tone[1] > 0 else math.nan
+    figures = {
+        "gain_db": gain,
+        "thd_pct": thd(out_tone),
+        "hd2_pct": float(100 * out_tone[2] / fundamental),
+        "hd3_pct": float(100 * out_tone[3] / fundamental),
+        "out_min_v": float(min(samples.min(), inside.min())),
+        "out_max_v": float(max(samples.max(), inside.max())),
+        "out_dc_v": float(samples.mean()),
+    }
+    if math.isnan(fundamental):
+        notes.append(f"thd_pct: v(out) carries no {f0:g} Hz tone")
+    return figures, notes
+
+
+# Loop gain
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain T from Tian's two AC runs, with closed loop = A/(1+T).
+
+    Run 1 has 1 V AC in the series probe source and no current injection,
+    run 2 has 1 A AC injected and 0 V in the series source. v is the voltage
+    of the probe node and i the branch current of the probe source as ngspice
+    reports it. The probe node must be the positive node of the series source
+    and the current source must push its current into that node (for example
+    'vprobe x y dc 0 ac 1' and 'iprobe 0 x dc 0 ac 0').
+    """
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def unity_crossings(freq, loop_gain):
+    """(fc_hz, pm_deg) at every crossing of |T| = 1, lowest frequency first.
+
+    The phase is unwrapped from its principal value at the lowest frequency
+    and PM = 180 + phase in degrees.
+    """
+    log_freq = np.log10(freq)
+    with np.errstate(divide="ignore"):
+        log_magnitude = np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = log_magnitude > 0
+
+    crossings = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = log_magnitude[index] / (log_magnitude[index] - log_magnitude[index + 1])
+        fc = 10 ** (log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
+        pm = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((float(fc), float(pm)))
+    return crossings
+
+
+def phase_margin(freq, loop_gain):
+    """(pm_deg, fc_hz) of the crossing with the smallest margin, nan if |T| never crosses 1."""
+    crossings = unity_crossings(freq, loop_gain)
+    if not crossings:
+        return math.nan, math.nan
+    fc, pm = min(crossings, key=lambda crossing: crossing[1])
+    return pm, fc
+
+
+def measure_loop(loops):
+    """Figures of the main, reset and servo loops, each given as (freq, T)."""
+    figures = {}
+    notes = []
+    for name, prefix in LOOPS.items():
+        freq, loop_gain = loops[name]
+        crossings = unity_crossings(freq, loop_gain)
+        pm, fc = phase_margin(freq, loop_gain)
+        figures[prefix + "pm_deg"] = pm
+        figures[prefix + "fc_hz"] = fc
+
+        # report odd loops
+        start_phase = math.degrees(np.angle(loop_gain[0]))
+        if abs(start_phase) > 90:
+            notes.append(f"{name} loop: T starts at {start_phase:.0f} deg at {freq[0]:g} Hz, "
+                         f"check the sign of the loop and the probe")
+        if not crossings:
+            magnitude = np.abs(loop_gain)
+            notes.append(f"{name} loop: |T| NEVER CROSSES 1 from {freq[0]:g} to {freq[-1]:g} Hz "
+                         f"(|T| from {magnitude[0]:.3g} to {magnitude[-1]:.3g})")
+        elif len(crossings) > 1:
+            listed = ", ".join(f"{pm_at:.1f} deg at {fc_at:.4g} Hz" for fc_at, pm_at in crossings)
+            notes.append(f"{name} loop: |T| crosses 1 {len(crossings)} times ({listed}), "
+                         f"the smallest margin is reported")
+
+    margins = [figures[prefix + "pm_deg"] for prefix in LOOPS.values()]
+    figures["min_pm_deg"] = math.nan if any(map(math.isnan, margins)) else min(margins)
+    return figures, notes
+
+
+# Start-up
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def window_mean(time, values, span):
+    """Time-weighted mean over the last span seconds of the record."""
+    stop = time[-1]
+    start = stop - span
+    if start < time[0] - 1e-9 * span:
+        raise MeasureError(f"the record from {time[0]:g} to {stop:g} s is shorter than "
+                           f"the {span:g} s averaging window")
+    inside = time > start
+    window_time = np.concatenate(([start], time[inside]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    area = np.sum((window_values[1:] + window_values[:-1]) * np.diff(window_time)) / 2
+    return float(area / span)
+
+
+def settle_time(time, values, final, tolerance=0.1):
+    """Earliest time after which values stay within tolerance*|final| of final, nan if never."""
+    band = tolerance * abs(final)
+    outside = np.abs(values - final) > band
+    if outside[-1]:
+        return math.nan
+    if not outside.any():
+        return float(time[0])
+
+    # interpolate where the trace last enters the band
+    last = np.flatnonzero(outside)[-1]
+    edge = final + math.copysign(band, values[last] - final)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def measure_startup(data, k=4.0, temp_c=27.0):
+    """Start-up figures from a dict with time, iref, iinj, vr, pvdd, v(out), v(vcm)."""
+    if k <= 1:
+        raise MeasureError(f"the beta multiplier ratio K must exceed 1, got {k:g}")
+    time = data["time"]
+    iref_final = window_mean(time, data["iref"], 20e-6)
+    vr_final = window_mean(time, data["vr"], 20e-6)
+    ratio = vr_final / (thermal_voltage(temp_c) * math.log(k))
+    injector = window_mean(time, np.abs(data["iinj"]), 20e-6)
+    settle = settle_time(time, data["iref"], iref_final)
+
+    # judge the start-up
+    notes = []
+    if math.isnan(settle):
+        notes.append("settle_us: iref never stays within 10 % of its final value")
+    if abs(ratio - 1) > 0.25:
+        settle = math.nan
+        notes.append(f"settle_us: the reference is off its formula by {100 * (ratio - 1):+.0f} % "
+                     f"(vr = {vr_final * 1e3:.2f} mV, Ut*ln K at {temp_c:g} C), "
+                     f"so it did not start properly")
+    if injector > 10e-9:
+        settle = math.nan
+        notes.append(f"settle_us: the injector still carries {injector * 1e9:.1f} nA, "
+                     f"more than 10 nA")
+
+    figures = {
+        "iref_ua": iref_final * 1e6,
+        "iref_formula_ratio": ratio,
+        "injector_na": injector * 1e9,
+        "settle_us": settle * 1e6,
+        "power_uw": window_mean(time, data["pvdd"], 200e-6) * 1e6,
+        "out_v": float(data["v(out)"][-1]),
+        "out_vcm_mv": float(data["v(out)"][-1] - data["v(vcm)"][-1]) * 1e3,
+    }
+    return figures, notes
+
+
+# Command line
+
+def raw_paths(bench, given):
+    names = RAW_FILES[bench]
+    if given:
+        if len(given) != len(names):
+            raise MeasureError(f"{bench} needs {len(names)} raw file(s) "
+                               f"({' '.join(names)}), got {len(given)}")
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no raw file given and SIGNOFF_DIR is not set")
+    return [os.path.join(folder, name) for name in names]
+
+
+def signoff_temp():
+    text = os.environ.get("SIGNOFF_TEMP", "27")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is not a number: '{text}'") from None
+
+
+def bench_figures(bench, paths, args):
+    if bench == "ac":
+        data = read_raw(paths[0], "ac", ["v(out)", "v(src)"])
+        return measure_ac(data["frequency"], data["v(out)"], data["v(src)"])
+    if bench == "noise":
+        data = read_raw(paths[0], "noise", ["inoise_spectrum"])
+        return measure_noise(data["frequency"], data["inoise_spectrum"])
+    if bench == "tran":
+        data = read_raw(paths[0], "tran", ["v(out)", "v(src)"])
+        return measure_tran(data["time"], data["v(out)"], data["v(src)"], args.f0, args.periods)
+    if bench == "loop":
+        loops = {}
+        for name, path in zip(LOOPS, paths):
+            data = read_raw(path, "ac", ["tloop"])
+            loops[name] = data["frequency"], data["tloop"]
+        return measure_loop(loops)
+    if bench == "startup":
+        data = read_raw(paths[0], "tran", ["iref", "iinj", "vr", "pvdd", "v(out)", "v(vcm)"])
+        return measure_startup(data, args.k, args.temp)
+    raise MeasureError(f"unknown bench '{bench}'")
+
+
+def run_bench(bench, paths, args):
+    """Read the raw files of a bench and return (figures, notes)."""
+    paths = [os.fspath(path) for path in paths]
+    try:
+        return bench_figures(bench, paths, args)
+    except MeasureError as error:
+        if any(str(error).startswith(path) for path in paths):
+            raise
+
+        # name the file in errors found after reading it
+        raise MeasureError(f"{' '.join(paths)}: {error}") from None
+
+
+def format_number(value):
+    return np.format_float_positional(value, precision=6, unique=False,
+                                      fractional=False, trim="-")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m model.measure",
+                                  description="Print bench figures from ngspice raw files.")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    helps = {
+        "ac": "gain and -3 dB edges",
+        "noise": "input-referred noise from 200 Hz to 7 kHz",
+        "tran": "gain and distortion of a tone",
+        "loop": "phase margins of the main, reset and servo loops",
+        "startup": "reference start-up and supply power",
+    }
+    for bench, names in RAW_FILES.items():
+        sub = benches.add_parser(bench, help=helps[bench])
+        sub.add_argument("raw", nargs="*", metavar="RAW",
+                         help=f"raw file(s), default {' '.join(names)} in $SIGNOFF_DIR")
+        if bench == "tran":
+            sub.add_argument("--f0", type=float, default=1e3, help="tone frequency in Hz")
+            sub.add_argument("--periods", type=int, default=10,
+                             help="whole periods at the end of the record to analyse")
+        if bench == "startup":
+            sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
+            sub.add_argument("--temp", type=float, default=None,
+                             help="temperature in C, default $SIGNOFF_TEMP or 27")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        if args.bench == "startup" and args.temp is None:
+            args.temp = signoff_temp()
+        figures, notes = run_bench(args.bench, raw_paths(args.bench, args.raw), args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+
+    # Print nan for any value that is not finite, because signoff reads
+    # nan as a failed figure.
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            if not math.isnan(value):
+                notes.append(f"{name} is {value}, reported as nan")
+            figures[name] = math.nan
+
+    for note in notes:
+        print(f"measure: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {format_number(value)}")
+    return 1 if any(math.isnan(value) for value in figures.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

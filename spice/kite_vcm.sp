@@ -1,0 +1,31 @@
+* kite_vcm common-mode reference
+
+.subckt kite_vcm vcm vsh vbn vdd vss
+
+* Divide the supply
+xr1 vdd top1 vss rhigh w=0.5u l=280u b=0 ; six near-equal segments, 5 MOhm in all
+xr2 top1 top2 vss rhigh w=0.5u l=280u b=0 ; upper segment
+xr3 top2 tap vss rhigh w=0.5u l=280u b=0 ; upper segment
+xnd tap tap low vss sg13_lv_nmos w=2u l=1u ng=1 ; 0.4 of xsf at 0.4 of its current, so the Vgs cancel
+xr4 low bottom1 vss rhigh w=0.5u l=290u b=0 ; slightly longer, puts vcm at 0.50 V
+xr5 bottom1 bottom2 vss rhigh w=0.5u l=290u b=0 ; lower segment
+xr6 bottom2 vss vss rhigh w=0.5u l=290u b=0 ; lower segment
+
+* Buffer the tap
+xsf vdd tap vcm vss sg13_lv_nmos w=5u l=1u ng=1 ; wide for a small Vgs
+xsk vcm vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 ; vbn unit, 0.5 uA
+xcd vcm vss cap_cmim w=40u l=40u ; 2.4 pF decoupling
+
+* Derive the replica current
+xdv mirror vbn dtap vss sg13_lv_nmos w=2u l=80u ng=1 ; 50 nA, gains on the unit when cold
+xdvs dtap vbn vss vss sg13_lv_nmos w=2u l=80u ng=1 ; second half of the stack
+xpm mirror mirror vdd vdd sg13_lv_pmos w=12.5u l=5u ng=25 ; 25 fingers of 2 nA
+xpo sink mirror vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 ; one finger, 2 nA
+* Keep the sink long, because a short thin-oxide NMOS leaks nanoamps at zero gate voltage when hot.
+xhd sink sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; diode, about 0.1 V of Vgs at fast_hot
+xho vsh sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; 2 nA from the replica
+
+* Set the shunt gate
+xrep vsh vsh vcm vcm sg13_lv_pmos w=100u l=5u ng=20 ; 200 shunt units at 10 pA each, about the gate current of a unit
+
+.ends kite_vcm

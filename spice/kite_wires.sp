@@ -1,0 +1,31 @@
+* kite_wires
+* Estimated wire loads of the cells that are not drawn yet, one group a cell.
+* Delete a group when that cell's layout is extracted.
+.subckt kite_wires inp inn xp xn out vbp vpr por vcm vsh vss
+* kite_caparray
+xwcap_inp inp vss cparasitic c=300f
+xwcap_inn inn vss cparasitic c=300f
+xwcap_xp xp vss cparasitic c=60f
+xwcap_xn xn vss cparasitic c=60f
+xwcap_c2 xn out cparasitic c=4f
+
+* kite_ota
+xwota_out out vss cparasitic c=30f
+xwota_xp xp vss cparasitic c=20f
+xwota_xn xn vss cparasitic c=20f
+
+* kite_pseudores
+xwpr_xp xp vss cparasitic c=5f
+xwpr_xn xn vss cparasitic c=5f
+
+* kite_inputdc
+xwdc_xp xp vss cparasitic c=5f
+xwdc_xn xn vss cparasitic c=5f
+
+* kite_bias and kite_vcm
+xwbias_vbp vbp vss cparasitic c=20f
+xwbias_vpr vpr vss cparasitic c=40f
+xwbias_por por vss cparasitic c=20f
+xwvcm_vcm vcm vss cparasitic c=40f
+xwvcm_vsh vsh vss cparasitic c=20f
+.ends kite_wires
