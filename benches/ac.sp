@@ -28,7 +28,9 @@ let prn_pa = 1e12*@n.xfb.xprn.xe1.xa.nsg13_lv_pmos[ids]
 let gate1_pa = 1e12*@n.xota.xm1.nsg13_lv_pmos[ige]
 let gate2_pa = 1e12*@n.xota.xm2.nsg13_lv_pmos[ige]
 let iref_ua = 1e6*@n.xbias.xm1.nsg13_lv_nmos[ids]
-print xp_v xn_v vcm_v out_v vsh_v vshn_v por_v drain1_v drain2_v drain_diff_mv tail_margin_mv prn_pa gate1_pa gate2_pa iref_ua
+let gm1_us = 1e6*@n.xota.xm1.nsg13_lv_pmos[gm]
+let id1_ua = 1e6*abs(@n.xota.xm1.nsg13_lv_pmos[ids])
+print xp_v xn_v vcm_v out_v vsh_v vshn_v por_v drain1_v drain2_v drain_diff_mv tail_margin_mv prn_pa gate1_pa gate2_pa iref_ua gm1_us id1_ua
 
 * response from 1 mHz
 save v(out) v(src)

@@ -31,14 +31,14 @@ xdivs tap vbn vss vss sg13_lv_nmos w=2u l=80u ng=1 ; second half of the stack
 xpd pdiv pdiv vdd vdd sg13_lv_pmos w=50u l=5u ng=100 ; 100 fingers of 0.5 nA
 
 * Set the pseudo-resistor target
-* The loop below forces a 150-unit replica of one element half to carry the target, so every element saturates at 1/150 of it.
+* The loop below forces a 220-unit replica of one element half to carry the target, so every element saturates at 1/220 of it.
 xtgt rep pdiv vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 ; one finger, 0.5 nA
 xbst boost pdiv vdd vdd sg13_lv_pmos w=50u l=5u ng=100 ; 100 fingers, 50 nA while por is asserted
 xbsw boost por rep vss sg13_lv_nmos w=0.5u l=2u ng=1 ; long, its leakage stays far below 0.5 nA
 
 
 * Close the replica loop
-xrep vss repg rep rep sg13_lv_pmos w=150u l=4u ng=15 ; 150 element halves, well on the source as in kite_pseudores
+xrep vss repg rep rep sg13_lv_pmos w=220u l=4u ng=22 ; 220 element halves, keeps f_low under 50 Hz at fast_hot
 xrepf vdd rep repg vss sg13_lv_nmos w=0.5u l=4u ng=1 ; copy of the element follower
 xreps repg vpr vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
 xrepc rep vss cap_cmim w=50u l=50u ; 3.8 pF, dominant pole of the loop

@@ -1,15 +1,16 @@
 * kite_servo
 .subckt kite_servo out vcm vsh vshn vpr por vdd vss
-* tail bias from the pseudo-resistor reference, about 0.2 nA
+* tail bias from the pseudo-resistor reference, about 0.9 nA
 xbn  pb  vpr vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
 xbp  pb  pb  vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
-xtail t  pb  vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
+xtail t  pb  vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; four units of xbp, so each load runs at about four times its zero-Vgs leakage at fast_hot
 
 * pmos pair, vcm on the non-inverting input
 xin1 d1 vcm t t sg13_lv_pmos w=0.5u l=1u ng=1 ; small, its gate leakage flows through the stacks
 xin2 d2 sum t t sg13_lv_pmos w=0.5u l=1u ng=1 ; matched to xin1
-xld1 d1 d1 vss vss sg13_lv_nmos w=1u l=4u ng=1
-xld2 d2 d1 vss vss sg13_lv_nmos w=1u l=4u ng=1
+* Size the loads as the element sink, because a wider or shorter NMOS leaks more than the tail current at zero Vgs when hot.
+xld1 d1 d1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
+xld2 d2 d1 vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; matched to xld1
 
 * integrating resistor, twelve low-leakage pseudo-resistor elements from out to the summing node
 * Keep the integrator inverting with vcm on its reference input, because an output that follows out in band becomes a feedback conductance through the shunt.

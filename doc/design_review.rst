@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work, from the specification, the locked limits and the plan alone. The table keeps each fault that the review showed, with its failing case, its severity, the fix that the design now carries and the test or run of this project that covers it. The last column says whether that test or run exists yet. Where it does not, the item is listed in ``signoff/pending`` or named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR1
+     - high
+     - The input pair's gate current (tens of picoamps) flows through Harrison pseudo-resistors, drops hundreds of millivolts and lifts xp out of the tail's headroom at slow_cold.
+     - Matched gate-current shunts on xp and xn carry the gate current. Bias-set pseudo-resistors across C2 carry only the residual. Unit capacitor of 400 fF.
+     - ``ac`` bench prints ``xp_v``, ``out_v``, ``tail_margin_mv`` and ``f_low_hz`` at every corner and in every gain sample.
+     - yes
+   * - DR2
+     - high
+     - Gate shot noise was missing from the budget, and reaches several uVrms at fast_hot on a small C1.
+     - C1 of 40 pF. The pair is sized from the four parts of its gate current (design notes, input pair sizing).
+     - ``noise`` bench at every corner. The model's gate term against ``.noise`` needs the model.
+     - partly
+   * - DR3
+     - high
+     - A beta multiplier with its body on vss gives I = Ut ln(K)/R, so gm1 and f_high were budgeted 25 % high.
+     - Budget with Ut ln(K)/R. R is about 80 kOhm of rhigh.
+     - ``startup`` bench prints ``iref_ua`` and ``iref_formula_ratio`` and fails ``settle_us`` beyond 25 %. ``ac`` prints ``iref_ua`` and ``f_high_hz`` at every corner.
+     - yes
+   * - DR4
+     - high
+     - An ac sweep from 0.1 Hz misses a leakage-set lower edge near 0.03 Hz, or a crossing search returns the upper edge.
+     - Sweep from 1 mHz. The lower edge is searched only below 1 kHz, and a missing crossing prints nan.
+     - Unit tests in ``tests/test_measure.py`` with an edge at 0.02 Hz and with no lower crossing. ``ac`` at every corner.
+     - yes
+   * - DR5
+     - high
+     - The picoamp input nodes take seconds to reach their DC level after power-up, and every bench starts from an operating point.
+     - Power-on reset ties xp to vcm, and xn to vcm through about 3 MOhm, while the pseudo-resistor bias is raised. ``por`` is held for about 0.7 ms.
+     - ``startup`` bench prints ``out_v`` and ``out_vcm_mv`` at 1 ms at every corner. A long power-up record as a make target is not written yet.
+     - partly
+   * - DR6
+     - medium
+     - The start-up bench compared the current only with its own final value.
+     - ``settle_us`` fails when the injector carries more than 10 nA or the reference is more than 25 % off its formula.
+     - ``startup`` bench at every corner. The planted fault ``tests/faults/startup_inverted.patch`` must fail the startup row.
+     - yes
+   * - DR7
+     - medium
+     - Diode-connected pseudo-resistor elements distort the 400 mVpp output. The worst THD corner is fast_hot.
+     - Bias-set elements whose gate follows their midpoint through a source follower. The follower's body effect still leaves some second harmonic (design notes).
+     - ``tran`` bench prints ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner.
+     - yes
+   * - DR8
+     - medium
+     - vcm aimed at 0.45 V lands on the output-swing floor at slow_cold, and the cross corners are not checked.
+     - vcm aimed at 0.50 V at tt.
+     - ``ac`` prints ``xp_v`` and ``vcm_v`` at every corner. The cross-corner make target is not written yet.
+     - partly
+   * - DR9
+     - low
+     - The NMOS follower of kite_vcm had no current sink.
+     - kite_bias exports ``vbn``.
+     - ``startup`` bench ``power_uw`` at tt.
+     - yes
+   * - DR10
+     - low
+     - Several noise terms were budgeted low.
+     - Noise from the device operating points, well of the pair on its common source.
+     - The model's fitted terms against ``.noise`` need the model.
+     - no
+   * - DR11
+     - high
+     - A bias-set element carries at most its saturation current, so a residual gate current of a few picoamps rails ``out`` or moves f_low.
+     - The servo trims half of the xp shunt until ``out`` equals vcm, so PRn carries no DC current. Its crossover lies between 0.5 Hz and f_low/5.
+     - ``ac`` prints ``prn_pa``. ``tests/cases/xn_force.sp`` forces +/-20 pA into xn at every corner under the rows ``xn_residual_f_low`` and ``xn_residual_out``. ``loop`` prints ``servo_pm_deg`` inside ``min_pm_deg``.
+     - yes
+   * - DR12
+     - high
+     - The pair's drains sit at different voltages, and the gate current moves with the drain voltage.
+     - The second-stage NMOS is a scaled copy of the mirror, finger for finger.
+     - ``ac`` prints ``drain1_v``, ``drain2_v``, ``drain_diff_mv`` and both gate currents at every corner. The ff sweep from 0 C to 70 C is not written yet.
+     - partly
+   * - DR13
+     - high
+     - A reset switch from xn to ``out`` makes the OTA a unity-gain follower with negative margin.
+     - No switch to ``out``. The xn reset goes to vcm through about 3 MOhm, so the main loop stays closed through C2 above about 1.3 kHz while ``por`` is asserted.
+     - ``loop`` bench measures the main loop with ``por`` asserted (``reset_pm_deg``). ``startup`` prints ``out_vcm_mv``.
+     - yes
+   * - DR14
+     - high
+     - At slow_cold the output offset, the rectified tone and the swing leave ``out`` near 0 V.
+     - The servo removes the offset. The tran bench settles 20 ms before its window.
+     - ``tran`` prints ``out_min_v``, ``out_max_v`` and ``out_dc_v`` at every corner. A run with the tone off is not written yet.
+     - partly
+   * - DR15
+     - high
+     - PSP makes gate shot noise from the sum of the magnitudes of the source-side and drain-side gate currents, not from the net.
+     - The pair and its drain voltage are chosen by the sum of the parts (design notes, input pair sizing).
+     - The model's gate term against the per-device ``.noise`` contributions needs the model. ``noise`` runs at every corner.
+     - partly

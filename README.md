@@ -1,0 +1,65 @@
+# kite-spike
+
+kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims the shunts so that the feedback pseudo-resistor carries no DC current.
+
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+
+## Block diagram
+
+```
+            C1p (100 units)
+  inp -------||------+-- xp ------------------+-->| +            |
+                     |                        |   |   kite_ota   |---+---- out (20 pF)
+  vcm ----[C2p || PRp]   shunts, trim, reset -+   |              |   |
+            C1n (100 units)                       |              |   |
+  inn -------||------+-- xn ------------------+-->| -            |   |
+                     |   shunt, reset         +   +--------------+   |
+                     +----[C2n || PRn]------------------------------+
+  kite_servo: integrates vcm - out, drives the trimmed half of the xp shunt (vshn)
+  kite_bias:  beta multiplier, start-up, power-on reset (por), replica bias vpr
+  kite_vcm:   rhigh divider, NMOS follower (vcm), replica shunt gate (vsh)
+```
+
+The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`.
+
+## Cells
+
+| Cell | Ports | File |
+|---|---|---|
+| kite_ota | inp inn out vbp vdd vss | `spice/kite_ota.sp` |
+| kite_caparray | inp inn xp xn out vcm vss | `spice/kite_caparray.sp`, written by `spice/gen_caparray.py` |
+| kite_pseudores | a b vpr vdd vss | `spice/kite_pseudores.sp` |
+| kite_inputdc | xp xn vcm vsh vshn por vdd vss | `spice/kite_inputdc.sp` |
+| kite_servo | out vcm vsh vshn vpr por vdd vss | `spice/kite_servo.sp` |
+| kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
+| kite_vcm | vcm vsh vbn vdd vss | `spice/kite_vcm.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vpr por vdd vss | `spice/kite_feedback.sp` |
+| kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
+
+kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The design notes give the reasons.
+
+## Results
+
+The table holds the figure of each row of the specification at the typical corner and at its worst corner. Each figure names the run that made it.
+
+RESULTS_TABLE
+
+Rows not met, and parts not built yet, are listed with their best figure in `signoff/pending`.
+
+## Using it
+
+The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | copies the locked limits, writes the capacitor array and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
+| `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/design_notes.rst` | the design, its operating point, the input pair sizing and every design failure met so far, with its cause and fix |
+| `doc/design_review.rst` | the faults found in the plan before design, and the test or run that covers each |
