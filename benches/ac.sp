@@ -32,6 +32,13 @@ let gm1_us = 1e6*@n.xota.xm1.nsg13_lv_pmos[gm]
 let id1_ua = 1e6*abs(@n.xota.xm1.nsg13_lv_pmos[ids])
 print xp_v xn_v vcm_v out_v vsh_v vshn_v por_v drain1_v drain2_v drain_diff_mv tail_margin_mv prn_pa gate1_pa gate2_pa iref_ua gm1_us id1_ua
 
+* void the figures when por is still asserted, the mark of an operating point that fell back to a transient
+if v(por) > v(vdd)/2
+  echo "gain_db = nan"
+  echo "f_high_hz = nan"
+  echo "f_low_hz = nan"
+end
+
 * response from 1 mHz
 save v(out) v(src)
 ac dec 20 1m 1Meg

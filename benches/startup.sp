@@ -10,7 +10,7 @@ rsup vs vdd 10
 * electrode source at rest
 vsrc src 0 dc 0
 
-.options method=gear reltol=1e-4 trtol=1
+.options method=gear reltol=1e-4 trtol=0.3
 .control
 save v(out) v(vcm) v(vdd) i(vsup) v(xbias.res) @n.xbias.xm1.nsg13_lv_nmos[ids] @n.xbias.xinj.nsg13_lv_nmos[ids]
 tran 0.5u 1m 0 1u

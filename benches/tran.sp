@@ -9,10 +9,16 @@ vdd vdd 0 {vdd}
 * tone, 2 mV peak
 vsrc src 0 dc 0 sin(0 2m 1k)
 
-.options method=gear
+.options method=gear trtol=0.3
 .control
-save v(out) v(src)
 op
+* void the figures when por is still asserted, the mark of an operating point that fell back to a transient
+if v(por) > v(vdd)/2
+  echo "gain_db = nan"
+  echo "thd_pct = nan"
+end
+
+save v(out) v(src)
 
 * 20 ms of settling, then the 10 ms window
 tran 5u 30m 0 5u

@@ -10,7 +10,7 @@ The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common 
 
 The input nodes carry the pair's gate current, about 51 pA each at tt (``gate1_pa``, ac bench). Six shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and half of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other half of the xp shunt (``xtrim``) has its gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
 
-Each pseudo-resistor element is two back-to-back PMOS devices with their sources and well on a common node m, so the element current follows I_F tanh(V/2Ut) and the element is symmetric. An NMOS source follower from m drives both gates, so the gate-source voltage of the element follows m. The follower is sunk by an NMOS on ``vpr``. kite_bias closes a replica loop around a 150-unit copy of one element half, which it forces to carry a finger of the 0.5 nA divider, so every element saturates at about 3.3 pA at every corner. Four elements give about 16 GOhm and a lower edge of 12 Hz (ac bench, tt).
+Each pseudo-resistor element is two back-to-back PMOS devices with their sources and well on a common node m, so the element current follows I_F tanh(V/2Ut) and the element is symmetric. An NMOS source follower from m drives both gates, so the gate-source voltage of the element follows m. The follower is sunk by an NMOS on ``vpr``. kite_bias closes a replica loop around a 220-unit copy of one element half, which it forces to carry a finger of the 0.5 nA divider, so every element saturates at about 2.3 pA. The NMOS follower's body effect is not replicated exactly, so the element current still rises at fast_hot. Four elements give a lower edge of 9.9 Hz at tt and 53.8 Hz at fast_hot (signoff run, ac bench).
 
 The servo is an inverting integrator with vcm on its reference input: a 5-transistor PMOS OTA at about 0.2 nA, twelve small pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 1.5 Hz with 79 degrees of margin (loop bench, tt).
 
@@ -109,9 +109,9 @@ F3. Beta multiplier VR 40 to 60 % above Ut ln K. The drain sensitivity of the lv
 
 F4. Start-up pull-up too strong. With its source on vdd the pull-up drew 120 nA at tt. Its source now sits on vbp, and the injector is a stack of two narrow devices, so it carries 20 pA after start-up (startup bench, tt).
 
-F5. Timestep too small at the release of por. The release edge stalls the transient at the electrode node. A 1 pF decoupling capacitor in kite_bias and ``method=gear reltol=1e-4 trtol=1`` in the startup bench fix it. The tran bench uses ``method=gear`` only, because ``reltol=1e-4`` stops its operating point from converging.
+F5. Timestep too small at the release of por. The release edge stalls the transient at the electrode node. A 1 pF decoupling capacitor in kite_bias and ``method=gear reltol=1e-4 trtol=0.3`` in the startup bench fix it at all four corners (``trtol=1`` still stalled at slow_cold). The tran bench uses ``method=gear trtol=0.3`` without the tighter reltol, because ``reltol=1e-4`` stops its operating point from converging. A slower por output stage made the stall appear at tt, so the output stage stays fast.
 
-F6. Operating point with the default gmin. The default gmin of 1 pS injects picoamps into the input nodes, and the operating point inside the ac analysis fell back to a transient one and left the reference in a wrong state, so the gain read -84 dB. The configuration sets ``gmin=1e-15`` and ``rshunt=1e15`` (0.5 fA at 0.5 V on each node) for every simulation.
+F6. Operating point with the default gmin. The default gmin of 1 pS injects picoamps into the input nodes, and the operating point inside the ac analysis fell back to a transient one and left the reference in a wrong state, so the gain read -84 dB. The configuration sets ``gmin=1e-15``, ``rshunt=1e15`` (0.5 fA at 0.5 V on each node) and ``itl2=1000`` for every simulation. A bench that finds ``por`` still asserted after its operating point prints nan for its figures.
 
 F7. Servo output that follows ``out``. The first servo was a non-inverting integrator with ``out`` on its reference input, so its output followed ``out`` in band. Through the shunt that made a 1.1 nS feedback conductance across C2, and the lower edge moved to 430 Hz. The servo is now inverting with vcm on its reference input, which keeps ``vshn`` quiet in band, and it trims the xp shunt instead of the xn shunt to get the sign right.
 
@@ -129,7 +129,9 @@ F13. Trim range for a residual of 20 pA. With one of six xp shunt units on the s
 
 F14. Second harmonic from the follower's body effect. The NMOS follower has its body on vss, so the element's gate-source voltage rises with the midpoint by about 0.17 of its movement, and the element conductance grows about e-fold for 0.2 V of common mode. Under the 400 mVpp tone this gives 0.53 % of second harmonic, 0.63 % THD, and a DC drift of ``out`` of about 60 mV over 30 ms (tran bench, tt). This is still open.
 
-F15. Operating point at the corners. At slow_cold and fast_hot the operating point does not converge by gmin or source stepping once the servo is in the circuit, and the transient fallback leaves ``por`` asserted, so the gain and edges at those corners are not those of the settled channel. This is still open and listed in ``signoff/pending``.
+F15. Servo dead when hot. The servo OTA's 1u/4u NMOS mirror leaked 220 pA at slow_hot and 2.2 nA at fast_hot at zero Vgs, against a tail of 0.12 to 0.38 nA, and the gate of the series switch tunnelled up to 1.7 nA into its output. ``vshn`` sat near ground, the trimmed shunt pulled xp down and the channel railed, which was the only DC solution there. The loads are now copies of the element sink (0.3u/60u) and the tail is four units (about 0.9 nA at tt). At tt this also raised the servo gain from about 5, and ``out`` moved from 57 mV to 17 mV below vcm (ac bench, tt).
+
+F16. Operating point at slow_cold. At 0 C the Newton iteration of gmin stepping blows up at the common node of the first feedback element next to xn (``xfb.xprn.xe1.m``), because leakage no longer bounds that node during the iteration. The correct state exists, and a temperature sweep from 70 C down to 0 C reaches it for every mismatch sample, but ngspice rebuilds the circuit for every analysis and cannot hand that state to ``ac``. ``itl2=1000`` lets the hot corners and tt converge in every sample. At slow_cold the nominal ac run and about half of the samples still fall back to a transient operating point with ``por`` asserted, and the benches then print nan. This is still open and listed in ``signoff/pending``.
 
 Tool and model notes
 --------------------

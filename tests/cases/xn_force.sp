@@ -19,6 +19,12 @@ op
 let out_vcm_mv = 1000*(v(out)-v(vcm))
 let vshn_v = v(xfb.vshn)
 print out_vcm_mv vshn_v
+* void the figures when por is still asserted, the mark of an operating point that fell back to a transient
+if v(por) > v(vdd)/2
+  echo "f_low_hz = nan"
+  echo "out_vcm_mv = nan"
+end
+
 save v(out) v(src)
 ac dec 20 1m 1Meg
 write ac.raw v(out) v(src)

@@ -42,7 +42,28 @@ kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell tabl
 
 The table holds the figure of each row of the specification at the typical corner and at its worst corner. Each figure names the run that made it.
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads. "run" is `signoff run signoff/kite_lna.toml`, and "sim" is `signoff sim signoff/kite_lna.toml BENCH` at the corners named.
+
+| Row | Limit | tt | Worst corner | Made by | Met |
+|---|---|---|---|---|---|
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.47 to 39.49 dB | slow_hot 39.34 dB; slow_cold not converged in 16 samples | run, ac bench | no, slow_cold |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 4.50 uVrms | fast_hot 7.26 uVrms | run, noise bench | no, fast_hot and slow_cold |
+| f_high | at least 7 kHz | 15.3 kHz | slow_hot 11.3 kHz; slow_cold not converged | run, ac bench | no, slow_cold |
+| f_low | at most 50 Hz | 9.9 Hz | fast_hot 53.8 Hz | run, ac bench | no, fast_hot and slow_cold |
+| thd, 4 mVpp at 1 kHz | at most 1 % | 0.53 % | slow_cold not converged | sim, tran bench | no, slow_cold |
+| phase_margin | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
+| all_loops (main, reset, servo) | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.5 uW | tt only | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | sim, startup bench at all four corners | yes |
+| function_tt | 39 to 41 dB | 39.44 dB | tt only | run, tran bench | yes |
+| function | 39 to 41 dB | 39.44 dB | slow_cold not converged | sim, tran bench | no, slow_cold |
+| model_noise | at most 10 % | model not built | | | no |
+| noise_stretch | at most 3.5 uVrms | 4.50 uVrms | tt only | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 9.9 Hz | tt only | run, ac bench | no (stretch) |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 7.8 to 11.7 Hz | slow_cold not converged | sim, xnforce bench | no, slow_cold |
+| xn_residual_out (project row) | -100 to 100 mV | -25 to -29 mV | slow_cold not converged | sim, xnforce bench | no, slow_cold |
+
+"Not converged" means that the operating point fell back to ngspice's transient fallback with the power-on reset still asserted, so the bench prints nan. The design notes describe it (F15).
 
 Rows not met, and parts not built yet, are listed with their best figure in `signoff/pending`.
 
