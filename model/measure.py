@@ -406,18 +406,23 @@ def measure_startup(data, k=4.0, temp_c=27.0):
     settle = settle_time(time, data["iref"], iref_final)
 
     # judge the start-up
+    # Report a start-up that never settles, or that ends wrong, as not settled within the
+    # record (its length), so that the figure fails its limit instead of voiding the run.
     notes = []
+    record_end = float(time[-1])
     if math.isnan(settle):
-        notes.append("settle_us: iref never stays within 10 % of its final value")
+        settle = record_end
+        notes.append("settle_us: iref never stays within 10 % of its final value, "
+                     "reported as the record length")
     if abs(ratio - 1) > 0.25:
-        settle = math.nan
+        settle = record_end
         notes.append(f"settle_us: the reference is off its formula by {100 * (ratio - 1):+.0f} % "
                      f"(vr = {vr_final * 1e3:.2f} mV, Ut*ln K at {temp_c:g} C), "
-                     f"so it did not start properly")
+                     f"so it did not start properly, reported as the record length")
     if injector > 10e-9:
-        settle = math.nan
+        settle = record_end
         notes.append(f"settle_us: the injector still carries {injector * 1e9:.1f} nA, "
-                     f"more than 10 nA")
+                     f"more than 10 nA, reported as the record length")
 
     figures = {
         "iref_ua": iref_final * 1e6,

@@ -34,7 +34,7 @@ def deck_params(name):
     return params
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def raw_dir(tmp_path_factory):
     """Folder with the raw files that ngspice writes for every case deck."""
     ngspice = shutil.which("ngspice")

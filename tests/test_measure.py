@@ -284,10 +284,19 @@ def test_startup_figures():
     (startup_record(ratio=1.3), "formula"),
     (startup_record(ratio=0.7), "formula"),
 ])
-def test_bad_startup_has_no_settle_time(record, reason):
+def test_bad_startup_reports_the_record_length(record, reason):
     figures, notes = measure.measure_startup(record)
-    assert math.isnan(figures["settle_us"])
+    assert relative(figures["settle_us"], 500) < 1e-9
     assert any(reason in note for note in notes)
+
+
+def test_unsettled_startup_reports_the_record_length():
+    record = startup_record()
+    record["iref"] = 1e-6 * (1 + 0.5 * np.cos(2 * math.pi * record["time"] / 20e-6))
+    record["vr"] = record["iref"] / 1e-6 * 1.05 * measure.thermal_voltage(27.0) * math.log(4)
+    figures, notes = measure.measure_startup(record)
+    assert relative(figures["settle_us"], 500) < 1e-9
+    assert any("never" in note for note in notes)
 
 
 # Raw-file input
@@ -493,8 +502,8 @@ def test_cli_startup_off_formula(raw_dir):
 
     result = run_cli("startup", "--k", 8, raw_dir / "startup.raw")
     figures = printed_figures(result.stdout)
-    assert result.returncode == 1
-    assert math.isnan(figures["settle_us"])
+    assert result.returncode == 0, result.stderr
+    assert relative(figures["settle_us"], 500) < 1e-6
     assert relative(figures["iref_formula_ratio"], expected["iref_formula_ratio"]) < 0.002
     assert relative(figures["power_uw"], expected["power_uw"]) < 0.01
     assert "settle_us" in result.stderr
