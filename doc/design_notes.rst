@@ -131,7 +131,7 @@ F14. Second harmonic from the follower's body effect. The NMOS follower has its 
 
 F15. Servo dead when hot. The servo OTA's 1u/4u NMOS mirror leaked 220 pA at slow_hot and 2.2 nA at fast_hot at zero Vgs, against a tail of 0.12 to 0.38 nA, and the gate of the series switch tunnelled up to 1.7 nA into its output. ``vshn`` sat near ground, the trimmed shunt pulled xp down and the channel railed, which was the only DC solution there. The loads are now copies of the element sink (0.3u/60u) and the tail is four units (about 0.9 nA at tt). At tt this also raised the servo gain from about 5, and ``out`` moved from 57 mV to 17 mV below vcm (ac bench, tt).
 
-F16. Operating point at slow_cold. At 0 C the Newton iteration of gmin stepping blows up at the common node of the first feedback element next to xn (``xfb.xprn.xe1.m``), because leakage no longer bounds that node during the iteration. The correct state exists, and a temperature sweep from 70 C down to 0 C reaches it for every mismatch sample, but ngspice rebuilds the circuit for every analysis and cannot hand that state to ``ac``. ``itl2=1000`` lets the hot corners and tt converge in every sample. At slow_cold the nominal ac run and about half of the samples still fall back to a transient operating point with ``por`` asserted, and the benches then print nan. This is still open and listed in ``signoff/pending``.
+F16. Operating point at slow_cold. At 0 C the Newton iteration of gmin stepping blows up at the common node of the first feedback element next to xn (``xfb.xprn.xe1.m``), because leakage no longer bounds that node during the iteration. The correct state exists, and a temperature sweep from 70 C down to 0 C reaches it for every mismatch sample, but ngspice rebuilds the circuit for every analysis and cannot hand that state to ``ac``. ``itl2=1000`` lets the hot corners and tt converge in every sample. At slow_cold the nominal ac run and about half of the samples still fall back to a transient operating point. Where ``por`` is still asserted the benches print nan. Where it is released, other nodes can still be unsettled (the nominal slow_cold ac run reads a lower edge of 284 Hz), and the sign-off prints a note for every bench whose operating point came from the fallback. This is still open and listed in ``signoff/pending``.
 
 F17. A voided figure catches no fault. With the planted start-up fault, the startup measurement printed ``settle_us = nan`` and exited non-zero, and the sign-off counted that as a run that gave no value rather than a failed row, so the fault was not caught. A start-up that never settles, ends more than 25 % off its formula or leaves the injector above 10 nA is now reported as not settled within the record (``settle_us`` equal to the record length, 1000 us), which fails the 200 us limit.
 

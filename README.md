@@ -48,7 +48,7 @@ All figures are from the schematic with estimated wire loads. "run" is `signoff 
 |---|---|---|---|---|---|
 | gain (30 mismatch samples a corner) | 39 to 41 dB | 39.47 to 39.49 dB | slow_hot 39.34 dB; slow_cold not converged in 16 samples | run, ac bench | no, slow_cold |
 | noise, 200 Hz to 7 kHz | at most 5 uVrms | 4.50 uVrms | fast_hot 7.26 uVrms | run, noise bench | no, fast_hot and slow_cold |
-| f_high | at least 7 kHz | 15.3 kHz | slow_hot 11.3 kHz; slow_cold not converged | run, ac bench | no, slow_cold |
+| f_high | at least 7 kHz | 15.3 kHz | slow_cold 7.29 kHz, read at an operating point from the transient fallback | run, ac bench | yes, but the slow_cold figure is not that of the settled channel |
 | f_low | at most 50 Hz | 9.9 Hz | fast_hot 53.8 Hz | run, ac bench | no, fast_hot and slow_cold |
 | thd, 4 mVpp at 1 kHz | at most 1 % | 0.53 % | slow_cold not converged | sim, tran bench | no, slow_cold |
 | phase_margin | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
@@ -63,7 +63,7 @@ All figures are from the schematic with estimated wire loads. "run" is `signoff 
 | xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 7.8 to 11.7 Hz | slow_cold not converged | sim, xnforce bench | no, slow_cold |
 | xn_residual_out (project row) | -100 to 100 mV | -25 to -29 mV | slow_cold not converged | sim, xnforce bench | no, slow_cold |
 
-"Not converged" means that the operating point fell back to ngspice's transient fallback with the power-on reset still asserted, so the bench prints nan. The design notes describe it (F15).
+"Not converged" means that the operating point came from ngspice's transient fallback, so the figure is not that of the settled channel. Where the power-on reset is still asserted after the operating point, the bench prints nan. The fallback can also end with the reset released and other nodes unsettled, and the sign-off then prints a note for that bench. The design notes describe it (F16).
 
 Rows not met, and parts not built yet, are listed with their best figure in `signoff/pending`.
 
