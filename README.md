@@ -54,7 +54,7 @@ All figures are from the schematic with estimated wire loads. "run" is `signoff 
 | phase_margin | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
 | all_loops (main, reset, servo) | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.5 uW | tt only | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | sim, startup bench at all four corners | yes |
+| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | run, startup bench | yes |
 | function_tt | 39 to 41 dB | 39.44 dB | tt only | run, tran bench | yes |
 | function | 39 to 41 dB | 39.44 dB | slow_cold not converged | sim, tran bench | no, slow_cold |
 | model_noise | at most 10 % | model not built | | | no |
