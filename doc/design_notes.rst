@@ -10,11 +10,11 @@ The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common 
 
 The input nodes carry the pair's gate current, about 51 pA each at tt (``gate1_pa``, ac bench). Six shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and half of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other half of the xp shunt (``xtrim``) has its gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
 
-Each pseudo-resistor element is two back-to-back PMOS devices with their sources and well on a common node m, so the element current follows I_F tanh(V/2Ut) and the element is symmetric. An NMOS source follower from m drives both gates, so the gate-source voltage of the element follows m. The follower is sunk by an NMOS on ``vpr``. kite_bias closes a replica loop around a 220-unit copy of one element half, which it forces to carry a finger of the 0.5 nA divider, so every element saturates at about 2.3 pA. The NMOS follower's body effect is not replicated exactly, so the element current still rises at fast_hot. Four elements give a lower edge of 9.9 Hz at tt and 53.8 Hz at fast_hot (signoff run, ac bench).
+Each pseudo-resistor element is two back-to-back PMOS devices with their sources and well on a common node m, so the element current follows I_F tanh(V/2Ut) and the element is symmetric. An NMOS source follower from m drives both gates, so the gate-source voltage of the element follows m. The follower is sunk by an NMOS on ``vpr``. kite_bias closes a replica loop around a 220-unit copy of one element half, which it forces to carry a finger of the 0.5 nA divider, so every element saturates at about 2.3 pA by design (0.5 nA over 220 units). The NMOS follower's body effect is not replicated exactly, so the element current still rises at fast_hot. Four elements give a lower edge of 9.9 Hz at tt and 53.8 Hz at fast_hot (signoff run, ac bench).
 
-The servo is an inverting integrator with vcm on its reference input: a 5-transistor PMOS OTA at about 0.2 nA, twelve small pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 1.5 Hz with 79 degrees of margin (loop bench, tt).
+The servo is an inverting integrator with vcm on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, twelve small pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 1.5 Hz with 81 degrees of margin (loop bench, tt).
 
-The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``. At 1 ms the output sits 6 mV from vcm (startup bench, tt).
+The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``. At 1 ms the output sits 0.4 mV from vcm (startup bench, tt).
 
 Operating point
 ---------------
@@ -94,7 +94,7 @@ The thin-oxide pair leaks through its gate. The four parts of the gate current w
 
 The source overlap part dominates and scales with the width, so L = 2 um is the better choice. The fast_hot noise of the whole OTA was flat from 600 to 800 um2 a device, and 640 um2 sits in that range. The mirror width sets the pair's drain voltage, and 7.5u/45u gave the smallest sum at fast_hot (169 pA, against 195 pA for 10u/45u and 223 pA for 5u/45u).
 
-Noise at tt is 4.48 uVrms (noise bench). The pair gives about 3.7 uVrms of it, the shunts 2.1 uVrms, the mirror 0.9 uVrms and everything else about 1 uVrms (per-device ``.noise`` contributions, tt). The kit sets the thermal noise factor of sg13_lv_pmos to 1.85, so the pair's thermal floor alone is about 2 uVrms at a 5 uA tail.
+Noise at tt is 4.50 uVrms (signoff run, noise bench). The per-device ``.noise`` contributions of the noise bench at tt, read before the last servo change at 4.48 uVrms in all, give about 3.7 uVrms to the pair, 2.1 uVrms to the shunts, 0.9 uVrms to the mirror and about 1 uVrms to everything else. The kit sets the thermal noise factor of sg13_lv_pmos to 1.85, so the pair's thermal floor alone is about 2 uVrms at a 5 uA tail.
 
 Design failures
 ---------------
@@ -111,23 +111,23 @@ F4. Start-up pull-up too strong. With its source on vdd the pull-up drew 120 nA 
 
 F5. Timestep too small at the release of por. The release edge stalls the transient at the electrode node. A 1 pF decoupling capacitor in kite_bias and ``method=gear reltol=1e-4 trtol=0.3`` in the startup bench fix it at all four corners (``trtol=1`` still stalled at slow_cold). The tran bench uses ``method=gear trtol=0.3`` without the tighter reltol, because ``reltol=1e-4`` stops its operating point from converging. A slower por output stage made the stall appear at tt, so the output stage stays fast.
 
-F6. Operating point with the default gmin. The default gmin of 1 pS injects picoamps into the input nodes, and the operating point inside the ac analysis fell back to a transient one and left the reference in a wrong state, so the gain read -84 dB. The configuration sets ``gmin=1e-15``, ``rshunt=1e15`` (0.5 fA at 0.5 V on each node) and ``itl2=1000`` for every simulation. A bench that finds ``por`` still asserted after its operating point prints nan for its figures.
+F6. Operating point with the default gmin. The default gmin of 1 pS injects picoamps into the input nodes, and the operating point inside the ac analysis fell back to a transient one and left the reference in a wrong state, so the gain read -84 dB (ac bench, tt). The configuration sets ``gmin=1e-15``, ``rshunt=1e15`` (0.5 fA at 0.5 V on each node) and ``itl2=1000`` for every simulation. A bench that finds ``por`` still asserted after its operating point prints nan for its figures.
 
-F7. Servo output that follows ``out``. The first servo was a non-inverting integrator with ``out`` on its reference input, so its output followed ``out`` in band. Through the shunt that made a 1.1 nS feedback conductance across C2, and the lower edge moved to 430 Hz. The servo is now inverting with vcm on its reference input, which keeps ``vshn`` quiet in band, and it trims the xp shunt instead of the xn shunt to get the sign right.
+F7. Servo output that follows ``out``. The first servo was a non-inverting integrator with ``out`` on its reference input, so its output followed ``out`` in band. Through the shunt that made a 1.1 nS feedback conductance across C2, and the lower edge moved to 430 Hz (ac bench, tt). The servo is now inverting with vcm on its reference input, which keeps ``vshn`` quiet in band, and it trims the xp shunt instead of the xn shunt to get the sign right.
 
 F8. Degenerated transconductor as servo. A gm-C servo whose pair was degenerated by pseudo-resistor stacks had an output conductance larger than its transconductance, so its DC gain was below 1 and ``out`` railed at 1.1 V. It was replaced by the Miller integrator of F7.
 
-F9. Leakage along the integrating resistor. Six kite_pseudores stacks in the servo collected about 0.15 pA of gate leakage an element, which built a 76 mV drop along the chain with no signal current and an output offset of 45 mV. The servo now uses twelve elements with a tenth of the device area (``kite_servo_element``), which leaves 0.2 mV across the chain.
+F9. Leakage along the integrating resistor. Six kite_pseudores stacks in the servo collected about 0.15 pA of gate leakage an element, which built a 76 mV drop along the chain with no signal current and an output offset of 45 mV. The servo now uses twelve elements with a tenth of the device area (``kite_servo_element``), which leaves 0.2 mV across the chain (the servo alone on ideal sources at slow_cold).
 
-F10. Servo noise on the shunt gate. The servo OTA runs at 0.2 nA, and its noise reached the trimmed shunt gate and added 2.4 uVrms at the input. A 9.6 pF capacitor from ``vshn`` to ground ends the integrator's bandwidth near 50 Hz, and noise at tt fell from 5.15 to 4.54 uVrms.
+F10. Servo noise on the shunt gate. The servo OTA runs at 0.2 nA, and its noise reached the trimmed shunt gate and added 2.4 uVrms at the input. A 9.6 pF capacitor from ``vshn`` to ground ends the integrator's bandwidth near 50 Hz, and noise at tt fell from 5.15 to 4.54 uVrms (noise bench, tt).
 
-F11. Output dead after power-up. With only xp reset, xn started near 0 V, ``out`` railed, and the saturated pseudo-resistor charged the 41 pF on xn at 8 V/s, so ``out`` was still at 1.2 V after 1 ms and would have taken seconds. A reset of xn to vcm through about 3 MOhm keeps the main loop closed through C2 while xn settles, and ``por`` now holds for about 0.7 ms. ``out`` is 6 mV from vcm at 1 ms (startup bench, tt).
+F11. Output dead after power-up. With only xp reset, xn started near 0 V, ``out`` railed, and the saturated pseudo-resistor charged the 41 pF on xn at 8 V/s, so ``out`` was still at 1.2 V after 1 ms and would have taken seconds. A reset of xn to vcm through about 3 MOhm keeps the main loop closed through C2 while xn settles, and ``por`` now holds for about 0.7 ms. ``out`` was 6 mV from vcm at 1 ms after this change (startup bench, tt).
 
 F12. Boost held past por. Holding the raised pseudo-resistor bias for 0.5 ms past the release of ``por`` let the servo, whose tail and resistor follow the same bias, wind ``vshn`` up by 0.14 V, and its slow trip inverter drew 1.5 uA of shoot-through. The hold was removed and ``por`` itself was lengthened.
 
-F13. Trim range for a residual of 20 pA. With one of six xp shunt units on the servo, 20 pA forced into xn left ``out`` 322 mV below vcm, because one unit carries only 8.5 pA at tt. Half of the xp shunt is now trimmed, and the servo resistor was lengthened from four to twelve elements to keep its crossover at 1.5 Hz. The offset with +/-20 pA is now -53 and -62 mV (xnforce bench, tt).
+F13. Trim range for a residual of 20 pA. With one of six xp shunt units on the servo, 20 pA forced into xn left ``out`` 322 mV below vcm, because one unit carries only 8.5 pA at tt. Half of the xp shunt is now trimmed, and the servo resistor was lengthened from four to twelve elements to keep its crossover at 1.5 Hz. The offset with +/-20 pA is now -25 and -29 mV (xnforce bench, tt, after the servo change of F15).
 
-F14. Second harmonic from the follower's body effect. The NMOS follower has its body on vss, so the element's gate-source voltage rises with the midpoint by about 0.17 of its movement, and the element conductance grows about e-fold for 0.2 V of common mode. Under the 400 mVpp tone this gives 0.53 % of second harmonic, 0.63 % THD, and a DC drift of ``out`` of about 60 mV over 30 ms (tran bench, tt). This is still open.
+F14. Second harmonic from the follower's body effect. The NMOS follower has its body on vss, so the element's gate-source voltage rises with the midpoint by about 0.17 of its movement, and the element conductance grows about e-fold for 0.2 V of common mode. Under the 400 mVpp tone this gives 0.42 % of second harmonic, 0.53 % THD, and a DC drift of ``out`` of about 60 mV over 30 ms (tran bench, tt). This is still open.
 
 F15. Servo dead when hot. The servo OTA's 1u/4u NMOS mirror leaked 220 pA at slow_hot and 2.2 nA at fast_hot at zero Vgs, against a tail of 0.12 to 0.38 nA, and the gate of the series switch tunnelled up to 1.7 nA into its output. ``vshn`` sat near ground, the trimmed shunt pulled xp down and the channel railed, which was the only DC solution there. The loads are now copies of the element sink (0.3u/60u) and the tail is four units (about 0.9 nA at tt). At tt this also raised the servo gain from about 5, and ``out`` moved from 57 mV to 17 mV below vcm (ac bench, tt).
 
