@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise loop tran startup xnforce
 CORNER ?= tt
 
-.PHONY: all lock netlists figures test pytest signoff
+.PHONY: all lock netlists layout figures test pytest signoff
 
-all: figures
+all: layout figures
 
 # copy the locked limits; never edit the copies
 lock:
@@ -17,11 +17,22 @@ lock:
 
 netlists: spice/kite_caparray.sp
 
+# layouts, one Magic Tcl script a cell
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kite_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
 spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # every bench at one corner, figures printed
-figures: lock netlists
+figures: lock netlists layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -30,7 +41,7 @@ figures: lock netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock netlists
+signoff: lock netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -8,12 +8,8 @@ re2 0 e2 10k noisy=0
 ce2 e2 inn 1n
 rb2 inn 0 1T noisy=0
 
-* channel, blocks as in kite_lna
-xota xp xn out vbp vdd 0 kite_ota
-xfb inp inn xp xn out vcm vsh vpr por vdd 0 kite_feedback
-xbias vbp vbn vpr por vdd 0 kite_bias
-xvcm vcm vsh vbn vdd 0 kite_vcm
-xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires
+* channel
+xlna inp inn out vdd 0 kite_lna
 
 * ADC input
 cload out 0 20p

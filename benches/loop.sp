@@ -20,7 +20,7 @@ xcap inp inn xp xn out vcm 0 kite_caparray
 xprp xp vcm vpr vdd 0 kite_pseudores
 xprn xn out vpr vdd 0 kite_pseudores
 xdc xp xn vcm vsh sg por vdd 0 kite_inputdc
-xservo out vcm vsh ss vpr por vdd 0 kite_servo
+xservo out xn vsh ss vpr por vdd 0 kite_servo
 xbias vbp vbn vpr por vdd 0 kite_bias
 xvcm vcm vsh vbn vdd 0 kite_vcm
 xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires

@@ -1,6 +1,7 @@
 kite-spike 4 mVpp tone at 1 kHz
 .include $ROOT/spice/kite_feedback.sp
 .include $ROOT/spice/kite_wires.sp
+.include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 
 * supply
@@ -11,17 +12,32 @@ vsrc src 0 dc 0 sin(0 2m 1k)
 
 .options method=gear trtol=0.3
 .control
-op
-* void the figures when por is still asserted, the mark of an operating point that fell back to a transient
-if v(por) > v(vdd)/2
-  echo "gain_db = nan"
-  echo "thd_pct = nan"
-end
-
-save v(out) v(src)
+save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por)
 
 * 20 ms of settling, then the 10 ms window
 tran 5u 30m 0 5u
 write tran.raw v(out) v(src)
+
+* trough margin and servo drift over the window
+meas tran out_trough_v min v(out) from=20m to=30m
+meas tran vshn_start_v find v(xlna.xfb.vshn) at=20m
+meas tran vshn_end_v find v(xlna.xfb.vshn) at=30m
+meas tran por_start_v find v(xlna.por) at=0
+let vdsat_mv = 1000*@n.xlna.xota.xm5.nsg13_lv_nmos[vdss]
+let trough_margin_mv = 1000*out_trough_v - vdsat_mv
+let vshn_drift_uv = 1e6*(vshn_end_v - vshn_start_v)
+print vdsat_mv trough_margin_mv vshn_drift_uv por_start_v
+
+* void the figures when por is asserted at the start, the mark of an operating point that fell back to a transient
+if por_start_v > 0.5
+  echo "gain_db = nan"
+  echo "thd_pct = nan"
+end
+
+* Print a THD of 100 % while the servo still drifts by more than 50 uV over the window,
+* because a servo that has not settled under the tone moves out and the window does not show the final THD.
+if abs(vshn_drift_uv) > 50
+  echo "thd_pct = 100"
+end
 .endc
 .end

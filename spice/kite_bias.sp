@@ -38,8 +38,9 @@ xbsw boost por rep vss sg13_lv_nmos w=0.5u l=2u ng=1 ; long, its leakage stays f
 
 
 * Close the replica loop
-xrep vss repg rep rep sg13_lv_pmos w=220u l=4u ng=22 ; 220 element halves, keeps f_low under 50 Hz at fast_hot
-xrepf vdd rep repg vss sg13_lv_nmos w=0.5u l=4u ng=1 ; copy of the element follower
+xrep vss repg rep rep sg13_lv_pmos w=33u l=8u ng=220 ; 220 element halves, finger for finger
+xrepf repd rep repg vss sg13_lv_nmos w=0.15u l=4u ng=1 ; copy of the element follower
+xrepd repd repd vdd vdd sg13_lv_pmos w=0.25u l=4u ng=1 ; a quarter of the stack's diode, one follower
 xreps repg vpr vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
 xrepc rep vss cap_cmim w=50u l=50u ; 3.8 pF, dominant pole of the loop
 * Shift vpr one Vgs below rep, so that the replica sits near the amplifier inputs like the real elements.

@@ -4,5 +4,5 @@ xcap inp inn xp xn out vcm vss kite_caparray
 xprp xp vcm vpr vdd vss kite_pseudores
 xprn xn out vpr vdd vss kite_pseudores
 xdc xp xn vcm vsh vshn por vdd vss kite_inputdc
-xservo out vcm vsh vshn vpr por vdd vss kite_servo
+xservo out xn vsh vshn vpr por vdd vss kite_servo
 .ends kite_feedback

@@ -1,9 +1,9 @@
 * kite_inputdc
 .subckt kite_inputdc xp xn vcm vsh vshn por vdd vss
 * gate-current shunts, six units of w=0.5u l=5u on each input, well on the input node
-* Trim half of the xp shunt, not the xn shunt: moving xp moves xn through the amplifier, which sets the xn shunt current against its fixed gate.
-xshp vss vsh  xp xp sg13_lv_pmos w=1.5u l=5u ng=3 ; three fixed units
-xtrim vss vshn xp xp sg13_lv_pmos w=1.5u l=5u ng=3 ; three units on the servo, enough range for 20 pA of residual
+* Trim a third of the xp shunt, not the xn shunt: moving xp moves xn through the amplifier, which sets the xn shunt current against its fixed gate.
+xshp vss vsh  xp xp sg13_lv_pmos w=2u l=5u ng=4 ; four fixed units
+xtrim vss vshn xp xp sg13_lv_pmos w=1u l=5u ng=2 ; two units on the servo, a third of the shunt keeps the servo margin
 xshn vss vsh  xn xn sg13_lv_pmos w=3u l=5u ng=6 ; six fixed units, matches xshp and xtrim
 
 * reset switches to vcm while por is asserted

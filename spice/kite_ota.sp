@@ -20,18 +20,27 @@ xm1 n1 inp cs cs sg13_lv_pmos w=320u l=2u ng=32  ; weak inversion at 2.5 uA, 640
 xm2 nd inn cs cs sg13_lv_pmos w=320u l=2u ng=32  ; matched to xm1
 
 * mirror load
-* Mirror W/L holds the pair drains near 0.45 V, close to the input common mode, which nulls the
-* gate-drain overlap current of the pair. A wider mirror buys output swing but adds that current.
-xm3 nd nd vss vss sg13_lv_nmos w=7.5u l=45u ng=5  ; long L for low flicker, strong inversion for low gm
-xm4 n1 nd vss vss sg13_lv_nmos w=7.5u l=45u ng=5  ; matched to xm3
+* Run the mirror and the second stage at one current density, so that both pair drains sit at one voltage.
+* The density keeps the second stage's saturation voltage near 0.12 V, so the output swings 200 mV below vcm.
+xm3 nd nd vss vss sg13_lv_nmos w=50u l=20u ng=5  ; five 10 um fingers, 1 uA a square, long for low flicker
+xm4 n1 nd vss vss sg13_lv_nmos w=50u l=20u ng=5  ; matched to xm3
 
 * second stage
-xm5 out n1 vss vss sg13_lv_nmos w=4.5u l=45u ng=3  ; 3 of the 5 mirror fingers at 1.5 uA, n1 matches nd
+xm5 out n1 vss vss sg13_lv_nmos w=30u l=20u ng=3  ; 3 of the 5 mirror fingers at 1.5 uA, n1 matches nd
 xload1 out vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; bias unit, 0.5 uA
 xload2 out vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; bias unit, 0.5 uA
 xload3 out vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; bias unit, 0.5 uA
 
 * Miller compensation
-xcc n1 out cap_cmim w=73u l=73u  ; 8 pF, 12 kHz loop crossover at beta 1/111 with 75 degrees margin
+* Draw Cc as nine 24 um units, because the layout generator takes at most 30 um a side.
+xcc1 n1 out cap_cmim w=24u l=24u  ; 0.88 pF a unit, 7.9 pF in all, 12 kHz loop crossover at beta 1/101
+xcc2 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc3 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc4 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc5 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc6 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc7 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc8 n1 out cap_cmim w=24u l=24u  ; Cc unit
+xcc9 n1 out cap_cmim w=24u l=24u  ; Cc unit
 
 .ends kite_ota

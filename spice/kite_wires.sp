@@ -2,13 +2,6 @@
 * Estimated wire loads of the cells that are not drawn yet, one group a cell.
 * Delete a group when that cell's layout is extracted.
 .subckt kite_wires inp inn xp xn out vbp vpr por vcm vsh vss
-* kite_caparray
-xwcap_inp inp vss cparasitic c=300f
-xwcap_inn inn vss cparasitic c=300f
-xwcap_xp xp vss cparasitic c=60f
-xwcap_xn xn vss cparasitic c=60f
-xwcap_c2 xn out cparasitic c=4f
-
 * kite_ota
 xwota_out out vss cparasitic c=30f
 xwota_xp xp vss cparasitic c=20f
