@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise loop tran startup xnforce
 CORNER ?= tt
 
-.PHONY: all lock netlists layout figures test pytest signoff
+.PHONY: all lock netlists layout plots figures test pytest signoff
 
 all: layout figures
 
@@ -15,7 +15,7 @@ all: layout figures
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-netlists: spice/kite_caparray.sp
+netlists: spice/kite_caparray.sp benches/nodeset.inc
 
 # layouts, one Magic Tcl script a cell
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -28,8 +28,20 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
+# layout plots for the documents, committed
+PLOTS := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/kite_*.tcl))
+
+plots: $(PLOTS)
+
+doc/plots/%_layout.png: build/layout/%.gds doc/plot_layout.py
+	klayout -zz -r doc/plot_layout.py -rd cell=$*
+
 spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
+
+# nodesets from the settled channel, for the benches' operating points
+benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc $(wildcard spice/kite_*.sp)
+	$(PYTHON) benches/gen_nodeset.py
 
 # every bench at one corner, figures printed
 figures: lock netlists layout

@@ -4,6 +4,9 @@ kite-spike ac response and operating point
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 
+* settled state of the channel, so that Newton starts near it
+.include $ROOT/benches/nodeset.inc
+
 * supply
 vdd vdd 0 {vdd}
 

@@ -9,6 +9,9 @@ kite_ota loop gain in the channel by Tian's probe
 
 .param vmain=0 imain=0 vservo=0 iservo=0 rforce=1e15
 
+* settled state of the channel, so that Newton starts near it
+.include $ROOT/benches/nodeset_loop.inc
+
 * supply
 vdd vdd 0 {vdd}
 

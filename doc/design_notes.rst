@@ -6,15 +6,17 @@ These notes describe how the channel works and record every design failure met o
 Operation
 ---------
 
-The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror is long (7.5u/45u) for low flicker noise, and the second stage ``xm5`` is three of the mirror's five fingers, so both pair drains sit within 3 mV of each other (``drain_diff_mv`` of the ac bench at tt). An 8 pF cap_cmim sets the loop crossover near 12 kHz with 79 degrees of margin (loop bench, tt).
+The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror (``xm3``, ``xm4``, 50u/20u) and the second stage ``xm5`` (30u/20u, three of the mirror's five fingers) run at one current density of about 1 uA a square, so both pair drains sit within 4 mV of each other (``drain_diff_mv`` of the ac bench) and the second stage keeps a saturation voltage of 0.13 V at tt and 0.16 V at fast_hot. Nine cap_cmim units of 24 um (7.9 pF) set the loop crossover near 13 kHz with 87 degrees of margin (loop bench, tt, schematic, run by hand on the netlists of this landing).
 
-The input nodes carry the pair's gate current, about 51 pA each at tt (``gate1_pa``, ac bench). Six shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and half of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other half of the xp shunt (``xtrim``) has its gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
+The capacitor unit is 20 um square (about 615 fF), so C1 is 61.5 pF and C2 is one unit. The larger unit divides every current-noise term at the input nodes by 1.5 against the 400 fF unit it replaced, and costs about 0.25 dB of gain through the electrode's 1 nF.
 
-Each pseudo-resistor element is two back-to-back PMOS devices with their sources and well on a common node m, so the element current follows I_F tanh(V/2Ut) and the element is symmetric. An NMOS source follower from m drives both gates, so the gate-source voltage of the element follows m. The follower is sunk by an NMOS on ``vpr``. kite_bias closes a replica loop around a 220-unit copy of one element half, which it forces to carry a finger of the 0.5 nA divider, so every element saturates at about 2.3 pA by design (0.5 nA over 220 units). The NMOS follower's body effect is not replicated exactly, so the element current still rises at fast_hot. Four elements give a lower edge of 9.9 Hz at tt and 53.8 Hz at fast_hot (signoff run, ac bench).
+The input nodes carry the pair's net gate current, about 25 pA each at tt and 23 pA at fast_hot (``gate1_pa``, ac bench). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Six shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and four units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other two units of the xp shunt (``xtrim``) have their gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
 
-The servo is an inverting integrator with vcm on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, twelve small pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 1.5 Hz with 81 degrees of margin (loop bench, tt).
+Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 3.4 Hz at tt, 2.3 Hz at slow_hot and 10.1 Hz at fast_hot (ac bench, schematic, run by hand).
 
-The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``. At 1 ms the output sits 0.4 mV from vcm (startup bench, tt).
+The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, twelve pseudo-resistor elements from ``out`` to the summing node and 10 pF of cap_cmim from ``vshn`` to the summing node. Because out - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 0.43 Hz (slow_hot) to 1.1 Hz (tt) with 65 to 80 degrees of margin (loop bench, schematic, run by hand).
+
+The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``.
 
 Operating point
 ---------------
@@ -134,6 +136,69 @@ F15. Servo dead when hot. The servo OTA's 1u/4u NMOS mirror leaked 220 pA at slo
 F16. Operating point at slow_cold. At 0 C the Newton iteration of gmin stepping blows up at the common node of the first feedback element next to xn (``xfb.xprn.xe1.m``), because leakage no longer bounds that node during the iteration. The correct state exists, and a temperature sweep from 70 C down to 0 C reaches it for every mismatch sample, but ngspice rebuilds the circuit for every analysis and cannot hand that state to ``ac``. ``itl2=1000`` lets the hot corners and tt converge in every sample. At slow_cold the nominal ac run and about half of the samples still fall back to a transient operating point. Where ``por`` is still asserted the benches print nan. Where it is released, other nodes can still be unsettled (the nominal slow_cold ac run reads a lower edge of 284 Hz), and the sign-off prints a note for every bench whose operating point came from the fallback. This is still open and listed in ``signoff/pending``.
 
 F17. A voided figure catches no fault. With the planted start-up fault, the startup measurement printed ``settle_us = nan`` and exited non-zero, and the sign-off counted that as a run that gave no value rather than a failed row, so the fault was not caught. A start-up that never settles, ends more than 25 % off its formula or leaves the injector above 10 nA is now reported as not settled within the record (``settle_us`` equal to the record length, 1000 us), which fails the 200 us limit.
+
+F18. Second stage in triode at the trough of the swing (design review DR16). The 4.5u/45u second stage ran in strong inversion with a saturation voltage of 0.27 to 0.37 V, so the 400 mVpp output put it in triode at every trough and THD reached 3.3 % at slow_hot. The mirror and the second stage now run at one current density of about 1 uA a square (50u/20u and 30u/20u), which keeps the saturation voltage at 0.13 V at tt and 0.16 V at fast_hot and leaves a trough margin of 172 mV at tt (``trough_margin_mv``, tran bench, schematic, run by hand). Two denser options were tried first: 50u/10u and 30u/10u (saturation voltage 0.12 V at tt, mirror noise 1.8 to 2.2 uVrms) and 25u/10u and 15u/10u (0.13 V, 1.9 to 2.4 uVrms). The 20 um length halves the mirror's flicker contribution at the same density.
+
+F19. Servo offset against PRn. The servo held ``out`` on vcm, but PRn carries no DC current only when ``out`` equals xn, and xn sits wherever the replica in kite_vcm puts the shunt balance. At fast_hot that left ``out`` 54 mV below vcm and PRn carrying 6.5 pA. The servo's reference input is now xn, which is as quiet in band as vcm.
+
+F20. Leakage along the element stacks. The element follower (0.5u/4u, drain on vdd) tunnelled 0.57 pA into m at fast_hot through its gate-drain overlap, which built a 49 mV drop along the servo's twelve-element chain and moved ``out`` by as much. A follower of 0.15u/4u fed from a diode one Vsg below vdd (``vfd``) cuts this to 0.27 pA. A follower of 0.15u/1u leaked more, not less.
+
+F21. Replica loop out of range at fast_hot. With the 1u/4u element devices, the replica's source sat at 59 mV and its gate above its source, because the element current at zero Vsg already exceeded the 2.3 pA target at ff 70 C. PRp carried 11 pA and the lower edge was 53.8 Hz. The element devices are now 0.15u/8u, and the 220 replica halves are drawn finger for finger (w=33u, ng=220). The lower edge fell to 10.1 Hz at fast_hot and 3.4 Hz at tt (ac bench, schematic, run by hand). The loop still reaches the end of its range at fast_hot, where the element runs at about 1.1 times its target.
+
+F22. Matched chain on the servo reference. A copy of the integrating resistor from xn to the servo's non-inverting input cancelled the leakage drop at tt and slow_hot (``out`` within 1 mV of xn), but at fast_hot the two input gate currents differed by 0.4 pA, which drops 40 mV across 400 GOhm, and the channel's operating point then needed source stepping (90 s at tt). It was removed. Cascoding the servo inputs from vss to equalise their drains failed as well, because the output-side cascode has no headroom under an output near 0.5 V. The lifted mirror diode (``xlift``) is kept.
+
+F23. Narrow servo inputs. Servo input devices of 0.15u/1u and 0.3u/1u cut the gate current, but the channel's operating point then fell back to a transient one at tt and slow_hot. The inputs stay 0.5u/1u.
+
+F24. Replica current in kite_vcm. With the net gate current at a fifth of its former value, xp settles 11 to 78 mV below vcm. A replica current of 0.4 nA (2 pA a unit) centred xp at tt, but the operating point at tt then needed source stepping, and 600 replica units at 2 nA made slow_hot fall back to a transient operating point. kite_vcm keeps its 200 units at 2 nA, and the servo, which now senses xn, makes the offset harmless to PRn. ``out`` follows xn, so it sits up to 140 mV below vcm at fast_hot (``out_v`` and ``vcm_v``, ac bench).
+
+F25. Operating point at slow_cold (design review DR17). Every bench and every mismatch sample fell back to a transient operating point at slow_cold, and so did 2 of 30 gain samples at tt. These did not help: nodesets of 0.39 V on xp, xn, ``out``, ``vshn`` and the element nodes alone, gmin and rshunt from 1e-13 to 1e-18, 50 and 200 gmin steps, 50 source steps, pivtol and pivrel, abstol of 1e-14 and 1e-16, the KLU solver, and a servo of six elements. The input network alone, with ``out`` driven by a source, converged with ideal capacitors or four large cap_cmim devices and failed with the 200 separate units. The channel without its servo converged with ideal capacitors and failed with the units, and with its servo it failed either way, so no single cell was the cause. A temperature sweep from 70 C down to 0 C at the slow corner stays on the settled state at every step. ``benches/gen_nodeset.py`` runs that sweep and writes the state at 0 C as nodesets for the 115 circuit nodes of the channel (device-internal nodes and the capacitor units' own nodes left out), and the ac, noise, tran, loop and xnforce benches include them. Newton then converges at every corner and in every sample tried (slow_cold nominal and samples 1 and 8, tt samples 12 and 17), in about a second and mostly without gmin stepping. Nodesets on the picoamp nodes alone (74 nodes) were not enough. The generator runs in ``make netlists`` and in CI, so the nodesets follow every circuit change.
+
+F26. Noise parts in the noise bench. ngspice names each device's integrated noise vector with a trailing space, so a ``let`` in the bench cannot reach the pair's total, and the parts could not be printed from the deck. The parts in the noise attempts below were read from ``print all`` by hand. This is still open.
+
+F27. Device probes in drawn cells. The extracted netlist renumbers devices, so a probe such as the PRn current at its first element or the pair's gate current cannot reach a drawn cell. The channel therefore simulates kite_caparray from its extracted layout and keeps kite_pseudores and kite_ota as schematics, whose own drawn rows run in their own configurations.
+
+F28. Servo drift under the tone (second plan review, THD window). The tran bench now reads ``vshn`` at the start and end of its window. At tt it moved by 369 uV in 10 ms, so the servo has not settled under the tone in the 20 ms before the window, and the bench prints a THD of 100 % (tran bench, tt, schematic, run by hand). A settling of 5/(2 pi f_low) would need about 260 ms at 3 Hz. This is still open.
+
+Noise attempts
+--------------
+
+Each attempt was run with the noise bench at tt and fast_hot on the schematic, by hand on the netlists of the attempt. The parts are from the per-device ``.noise`` contributions.
+
+.. list-table:: Input-referred noise from 200 Hz to 7 kHz
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - fast_hot
+     - What moved
+   * - 0
+     - the first channel (400 fF unit, pair 320u/2u, mirror 7.5u/45u)
+     - 4.50 uVrms
+     - 7.26 uVrms
+     - shunts 4.70, each pair device 3.51, servo 1.76 uVrms at fast_hot (design review DR18)
+   * - 1
+     - unit raised to 615 fF
+     - not run
+     - 5.50 uVrms
+     - pair 4.12, shunts 3.19, servo 1.20, mirror 0.81 uVrms
+   * - 2
+     - attempt 1 with the pair at 160u/4u (same area, narrower)
+     - 4.33 uVrms
+     - 6.24 uVrms
+     - gate current rose to 247 pA a device at fast_hot, so the lever does not hold on this kit
+   * - 3
+     - attempt 1 with the pair at 120u/6u
+     - 4.86 uVrms
+     - 7.71 uVrms
+     - gate current 403 pA a device at fast_hot
+   * - 4
+     - attempt 1 with the mirror and second stage at 1 uA a square (F18)
+     - 4.02 uVrms
+     - 5.04 uVrms
+     - shunts 1.22 uVrms, because the net gate current fell to 23 pA, but each pair device rose to 3.29 uVrms (flicker 1.88, drain-side gate current 1.73, source-side 1.62, thermal 1.08)
+
+The pair's gate-current parts add up the same whether the drain-side current cancels the source-side one (the shunts then carry little) or not (the shunts carry the sum), because the shot noise of each part and of the shunt current add in power. Each pair device holds about 3.2 uVrms at fast_hot whatever its shape at 640 um2, so two devices already give 4.6 uVrms, and the remaining terms must stay under 2 uVrms for the total to pass 5 uVrms.
 
 Tool and model notes
 --------------------

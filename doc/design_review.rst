@@ -103,3 +103,95 @@ The plan was reviewed before any design work, from the specification, the locked
      - The pair and its drain voltage are chosen by the sum of the parts (design notes, input pair sizing).
      - The model's gate term against the per-device ``.noise`` contributions needs the model. ``noise`` runs at every corner.
      - partly
+
+The first channel on transistors was then run at its four corners and read as netlists. These faults came out of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR16
+     - high
+     - The strong-inversion second stage entered triode at every trough of the 400 mVpp output, and THD reached 3.3 % at slow_hot.
+     - Mirror and second stage at one density of about 1 uA a square (50u/20u and 30u/20u), saturation voltage 0.11 to 0.16 V.
+     - ``tran`` prints ``vdsat_mv`` and ``trough_margin_mv`` beside ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner.
+     - yes
+   * - DR17
+     - high
+     - At slow_cold every operating point fell back to a transient one, and so did about half of the gain samples, so seven rows were void there.
+     - Nodesets from the channel's own settled state at slow_cold, which a temperature sweep from 70 C reaches by Newton (``benches/gen_nodeset.py``). Every operating point now converges by Newton.
+     - The sign-off run prints no transient-fallback note.
+     - yes
+   * - DR18
+     - high
+     - Noise was 7.26 uVrms at fast_hot, from the shunts, the pair's gate current and the servo.
+     - Unit raised to 615 fF, and the mirror density of DR16 puts the pair's drains where the drain-side gate current cancels most of the source-side one, so the shunts carry a fifth of the current. Four attempts are recorded in the design notes.
+     - ``noise`` at every corner. The per-device parts are not printed by the bench yet (design notes, F26).
+     - partly
+   * - DR19
+     - high
+     - The servo held ``out`` on vcm, which left PRn carrying 6.5 pA and the lower edge at 53.8 Hz at fast_hot.
+     - The servo senses xn, the element devices are weaker (0.15u/8u) and the followers take their drain current one Vsg below vdd. The lower edge is 1.2 to 10.2 Hz.
+     - Project rows ``prn_residual`` (``ac.prn_pa``, 30 samples) and ``servo_crossover`` (``loop.servo_fc_hz``), and the xnforce rows.
+     - yes
+   * - DR20
+     - medium
+     - The pending list and the results table were written from the summary line, which hides the other corners of a row that errors at one corner.
+     - Both are written from ``values.csv`` and the post logs of the last run.
+     - reading ``build/signoff/kite_lna/spec/values.csv`` beside ``signoff/pending``.
+     - yes
+   * - DR21
+     - medium
+     - The benches simulated a copy of kite_lna, so the delivered top level was never run.
+     - Every bench but loop instantiates kite_lna from ``spice/kite_lna.sp``. The loop bench flattens it to open both loops and says so.
+     - every bench but ``loop``.
+     - yes
+   * - DR22
+     - medium
+     - Gain sat 0.5 dB under 40 dB, and extraction adds capacitance across C2.
+     - The array's C2 wiring is short and shielded, and its bench prints the extracted C2 parasitic (about 1.9 fF, mostly the unit's own edge). The 615 fF unit costs 0.25 dB more through the electrode.
+     - ``array`` bench (``c2_parasitic_ff``, ``gain_db``); the channel's gain row on the extracted array.
+     - yes
+   * - DR23
+     - low
+     - The reference current spans 0.33 to 0.89 uA, which raises saturation voltages and gate current at fast_hot.
+     - Not changed. The denser second stage of DR16 keeps its margin at fast_hot, and the gate current no longer rises with the corner.
+     - ``startup`` prints ``iref_ua`` and ``power_uw`` at every corner.
+     - yes
+
+A second review of the plan, by reading alone, gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR24
+     - high
+     - If the net gate current reversed at fast_hot, both PMOS shunts would be off and the servo could not trim xn, so a residual would flow through PRn and raise the lower edge.
+     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the ac bench, about 18 to 29 pA at fast_hot), so the shunts always conduct. No source from vdd was added.
+     - ``ac`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
+     - yes
+   * - DR25
+     - high
+     - The THD window could close before the slow servo responds to the tone, so a drift that would later clip ``out`` stays unseen.
+     - The servo's elements are symmetric. The tran bench measures the servo output's change over the window.
+     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window).
+     - yes
+   * - DR26
+     - medium
+     - A servo with no bias input would have a leakage-set crossover that is hundreds of times slower at slow_cold, so ``out`` would stay off vcm for seconds after power-up.
+     - The servo takes its tail and its integrating elements from ``vpr``, so its crossover follows the pseudo-resistor bias.
+     - Project row ``servo_crossover``, at least 0.3 Hz at every corner.
+     - yes

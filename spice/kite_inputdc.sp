@@ -1,10 +1,10 @@
 * kite_inputdc
 .subckt kite_inputdc xp xn vcm vsh vshn por vdd vss
-* gate-current shunts, six units of w=0.5u l=5u on each input, well on the input node
-* Trim a third of the xp shunt, not the xn shunt: moving xp moves xn through the amplifier, which sets the xn shunt current against its fixed gate.
-xshp vss vsh  xp xp sg13_lv_pmos w=2u l=5u ng=4 ; four fixed units
-xtrim vss vshn xp xp sg13_lv_pmos w=1u l=5u ng=2 ; two units on the servo, a third of the shunt keeps the servo margin
-xshn vss vsh  xn xn sg13_lv_pmos w=3u l=5u ng=6 ; six fixed units, matches xshp and xtrim
+* gate-current shunts, eight units of w=0.5u l=5u on each input, well on the input node
+* Trim a quarter of the xp shunt, not the xn shunt: moving xp moves xn through the amplifier, which sets the xn shunt current against its fixed gate.
+xshp vss vsh  xp xp sg13_lv_pmos w=3u l=5u ng=6 ; six fixed units
+xtrim vss vshn xp xp sg13_lv_pmos w=1u l=5u ng=2 ; two units on the servo, a quarter of the shunt keeps the servo margin
+xshn vss vsh  xn xn sg13_lv_pmos w=4u l=5u ng=8 ; eight fixed units, matches xshp and xtrim
 
 * reset switches to vcm while por is asserted
 * Reset xn as well, with a switch of about 3 MOhm, so that xn starts at vcm and the main loop stays closed through C2 above 1.3 kHz.

@@ -14,27 +14,21 @@ xld2 d2 d1x vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; matched to xld1
 * Lift the diode side by one Vsg, so that both input drains sit near the output and their gate currents match.
 xlift d1x d1x d1 d1 sg13_lv_pmos w=0.5u l=4u ng=1 ; level shift, well on its source
 
-* integrating resistor, twelve low-leakage pseudo-resistor elements from out to the summing node
+* integrating resistor, six pseudo-resistor elements from out to the summing node
+* Keep the chain short, because the leakage drop along it grows with the square of its length and appears as an offset across PRn.
 * Keep the integrator inverting with xn on its reference input. xn is quiet in band, and out - xn is the voltage across PRn, so the servo nulls PRn itself.
 xr1 out r1 vpr vfd vss kite_servo_element
 xr2 r1 r2 vpr vfd vss kite_servo_element
 xr3 r2 r3 vpr vfd vss kite_servo_element
 xr4 r3 r4 vpr vfd vss kite_servo_element
 xr5 r4 r5 vpr vfd vss kite_servo_element
-xr6 r5 r6 vpr vfd vss kite_servo_element
-xr7 r6 r7 vpr vfd vss kite_servo_element
-xr8 r7 r8 vpr vfd vss kite_servo_element
-xr9 r8 r9 vpr vfd vss kite_servo_element
-xr10 r9 r10 vpr vfd vss kite_servo_element
-xr11 r10 r11 vpr vfd vss kite_servo_element
-xr12 r11 sum vpr vfd vss kite_servo_element
-
+xr6 r5 sum vpr vfd vss kite_servo_element
 
 * follower drain rail, as in kite_pseudores
-xfd vfd vfd vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three diode units for twelve followers
+xfd vfd vfd vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three diode units, the followers run at under a nanoamp
 
 * integrating capacitor
-xcint vshn sum cap_cmim w=82u l=82u ; 10 pF, crossover above 0.3 Hz at every corner
+xcint vshn sum cap_cmim w=120u l=120u ; 21.6 pF, crossover 0.34 to 0.86 Hz over the corners
 * Load vshn to ground as well, so that the integrator bandwidth ends near 50 Hz and its own noise stays off the shunt gate in band.
 xcflt vshn vss cap_cmim w=80u l=80u ; 9.6 pF
 

@@ -4,6 +4,9 @@ kite-spike ac with a residual current forced into xn
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 
+* settled state of the channel, so that Newton starts near it
+.include $ROOT/benches/nodeset.inc
+
 .param iforce=20p
 
 * supply

@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims the shunts so that the feedback pseudo-resistor carries no DC current.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted capacitor array and on the schematics of the other cells with estimated wire loads, and each drawn cell has its own row on its extracted layout.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. No
   inn -------||------+-- xn ------------------+-->| -            |   |
                      |   shunt, reset         +   +--------------+   |
                      +----[C2n || PRn]------------------------------+
-  kite_servo: integrates vcm - out, drives the trimmed half of the xp shunt (vshn)
+  kite_servo: integrates xn - out, drives the trimmed third of the xp shunt (vshn)
   kite_bias:  beta multiplier, start-up, power-on reset (por), replica bias vpr
   kite_vcm:   rhigh divider, NMOS follower (vcm), replica shunt gate (vsh)
 ```
@@ -30,13 +30,27 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_caparray | inp inn xp xn out vcm vss | `spice/kite_caparray.sp`, written by `spice/gen_caparray.py` |
 | kite_pseudores | a b vpr vdd vss | `spice/kite_pseudores.sp` |
 | kite_inputdc | xp xn vcm vsh vshn por vdd vss | `spice/kite_inputdc.sp` |
-| kite_servo | out vcm vsh vshn vpr por vdd vss | `spice/kite_servo.sp` |
+| kite_servo | out ref vsh vshn vpr por vdd vss | `spice/kite_servo.sp` |
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn vdd vss | `spice/kite_vcm.sp` |
 | kite_feedback (level) | inp inn xp xn out vcm vsh vpr por vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
 
-kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The design notes give the reasons.
+kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a third of the xp shunt rather than the xn shunt. The design notes give the reasons.
+
+## Layout
+
+| Cell | Drawn size | Matching | Script |
+|---|---|---|---|
+| kite_caparray | 345 x 453 um | 266 units of 20 um on a 24 um pitch: C1p and C1n in columns p n n p on one centroid, C2p and C2n side by side at the centre, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
+| kite_ota | see its configuration | interdigitated common-centroid input pair and mirror with dummies, tail and load units in one row, Cc as nine 24 um units | `layout/kite_ota.tcl` |
+| kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
+
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed).
+
+![kite_caparray](doc/plots/kite_caparray_layout.png)
+
+![kite_pseudores](doc/plots/kite_pseudores_layout.png)
 
 ## Results
 
