@@ -1,20 +1,20 @@
 Design notes
 ============
 
-These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure here comes from the schematic with estimated wire loads, and names the bench and corner that made it. A bench run means ``signoff sim signoff/kite_lna.toml BENCH --corner CORNER``.
+These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``, which simulates the extracted capacitor array and the schematics of the other cells with estimated wire loads. Figures of F1 to F17 come from the schematic with estimated wire loads. "By hand" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
 
 Operation
 ---------
 
-The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror (``xm3``, ``xm4``, 50u/20u) and the second stage ``xm5`` (30u/20u, three of the mirror's five fingers) run at one current density of about 1 uA a square, so both pair drains sit within 4 mV of each other (``drain_diff_mv`` of the ac bench) and the second stage keeps a saturation voltage of 0.13 V at tt and 0.16 V at fast_hot. Nine cap_cmim units of 24 um (7.9 pF) set the loop crossover near 13 kHz with 87 degrees of margin (loop bench, tt, schematic, run by hand on the netlists of this landing).
+The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror (``xm3``, ``xm4``, 50u/20u) and the second stage ``xm5`` (30u/20u, three of the mirror's five fingers) run at one current density of about 1 uA a square, so both pair drains sit within 4 mV of each other (``drain_diff_mv`` of the ac bench) and the second stage keeps a saturation voltage of 0.13 V at tt and 0.16 V at fast_hot. Nine cap_cmim units of 24 um (7.9 pF) set the loop crossover near 13 kHz with 87 degrees of margin (loop bench, tt, signoff run).
 
 The capacitor unit is 20 um square (about 615 fF), so C1 is 61.5 pF and C2 is one unit. The larger unit divides every current-noise term at the input nodes by 1.5 against the 400 fF unit it replaced, and costs about 0.25 dB of gain through the electrode's 1 nF.
 
-The input nodes carry the pair's net gate current, about 25 pA each at tt and 23 pA at fast_hot (``gate1_pa``, ac bench). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Six shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and four units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other two units of the xp shunt (``xtrim``) have their gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
+The input nodes carry the pair's net gate current, about 25 pA each at tt and 23 pA at fast_hot (``gate1_pa``, ac bench). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Eight shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and six units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other two units of the xp shunt (``xtrim``) have their gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
 
-Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 3.4 Hz at tt, 2.3 Hz at slow_hot and 10.1 Hz at fast_hot (ac bench, schematic, run by hand).
+Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 3.3 Hz at tt, 1.1 Hz at slow_cold, 2.2 Hz at slow_hot and 12.3 Hz at fast_hot (ac bench, signoff run).
 
-The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, twelve pseudo-resistor elements from ``out`` to the summing node and 10 pF of cap_cmim from ``vshn`` to the summing node. Because out - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. The servo crosses over at 0.43 Hz (slow_hot) to 1.1 Hz (tt) with 65 to 80 degrees of margin (loop bench, schematic, run by hand).
+The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, six pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. A copy of the six-element chain feeds xn to the OTA's other input, so the leakage drop along the two chains cancels. Because ``out`` - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. PRn carries at most 0.92 pA over the 30 samples at fast_hot and 0.23 pA at tt (``prn_pa``, signoff run). A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. Because the trim moves xn as well as xp, and xn is the servo's reference, part of the loop is positive feedback, in proportion to the trimmed fraction of the shunt. A quarter is trimmed, which keeps the servo's margin at 64 degrees or more, with a crossover of 0.34 Hz (slow_hot) to 0.87 Hz (tt) (loop bench, signoff run).
 
 The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``.
 
@@ -35,7 +35,7 @@ Operating point
    * - Pseudo-resistor followers, servo
      - under 0.1 uA
    * - Total
-     - 10.5 uW at 1.2 V
+     - 10.6 uW at 1.2 V (startup bench, tt, signoff run)
 
 Input pair sizing
 -----------------
@@ -145,7 +145,7 @@ F20. Leakage along the element stacks. The element follower (0.5u/4u, drain on v
 
 F21. Replica loop out of range at fast_hot. With the 1u/4u element devices, the replica's source sat at 59 mV and its gate above its source, because the element current at zero Vsg already exceeded the 2.3 pA target at ff 70 C. PRp carried 11 pA and the lower edge was 53.8 Hz. The element devices are now 0.15u/8u, and the 220 replica halves are drawn finger for finger (w=33u, ng=220). The lower edge fell to 10.1 Hz at fast_hot and 3.4 Hz at tt (ac bench, schematic, run by hand). The loop still reaches the end of its range at fast_hot, where the element runs at about 1.1 times its target.
 
-F22. Matched chain on the servo reference. A copy of the integrating resistor from xn to the servo's non-inverting input cancelled the leakage drop at tt and slow_hot (``out`` within 1 mV of xn), but at fast_hot the two input gate currents differed by 0.4 pA, which drops 40 mV across 400 GOhm, and the channel's operating point then needed source stepping (90 s at tt). It was removed. Cascoding the servo inputs from vss to equalise their drains failed as well, because the output-side cascode has no headroom under an output near 0.5 V. The lifted mirror diode (``xlift``) is kept.
+F22. Matched chain on the servo reference. A copy of the twelve-element integrating resistor from xn to the servo's non-inverting input cancelled the leakage drop at tt and slow_hot (``out`` within 1 mV of xn), but at fast_hot the two input gate currents differed by 0.4 pA, which drops 40 mV across 400 GOhm, and before the nodesets of F25 the channel's operating point needed source stepping (90 s at tt). Cascoding the servo inputs from vss to equalise their drains failed, because the output-side cascode has no headroom under an output near 0.5 V. The lifted mirror diode (``xlift``) equalises the drains instead, and with six elements (F29) and the nodesets the matched chain is kept: it halves PRn's current at fast_hot (0.70 to 0.43 pA nominal, ac bench, by hand).
 
 F23. Narrow servo inputs. Servo input devices of 0.15u/1u and 0.3u/1u cut the gate current, but the channel's operating point then fell back to a transient one at tt and slow_hot. The inputs stay 0.5u/1u.
 
@@ -153,11 +153,15 @@ F24. Replica current in kite_vcm. With the net gate current at a fifth of its fo
 
 F25. Operating point at slow_cold (design review DR17). Every bench and every mismatch sample fell back to a transient operating point at slow_cold, and so did 2 of 30 gain samples at tt. These did not help: nodesets of 0.39 V on xp, xn, ``out``, ``vshn`` and the element nodes alone, gmin and rshunt from 1e-13 to 1e-18, 50 and 200 gmin steps, 50 source steps, pivtol and pivrel, abstol of 1e-14 and 1e-16, the KLU solver, and a servo of six elements. The input network alone, with ``out`` driven by a source, converged with ideal capacitors or four large cap_cmim devices and failed with the 200 separate units. The channel without its servo converged with ideal capacitors and failed with the units, and with its servo it failed either way, so no single cell was the cause. A temperature sweep from 70 C down to 0 C at the slow corner stays on the settled state at every step. ``benches/gen_nodeset.py`` runs that sweep and writes the state at 0 C as nodesets for the 115 circuit nodes of the channel (device-internal nodes and the capacitor units' own nodes left out), and the ac, noise, tran, loop and xnforce benches include them. Newton then converges at every corner and in every sample tried (slow_cold nominal and samples 1 and 8, tt samples 12 and 17), in about a second and mostly without gmin stepping. Nodesets on the picoamp nodes alone (74 nodes) were not enough. The generator runs in ``make netlists`` and in CI, so the nodesets follow every circuit change.
 
-F26. Noise parts in the noise bench. ngspice names each device's integrated noise vector with a trailing space, so a ``let`` in the bench cannot reach the pair's total, and the parts could not be printed from the deck. The parts in the noise attempts below were read from ``print all`` by hand. This is still open.
+F26. Noise parts in the noise bench. ngspice names each device's input-referred noise total with a trailing space, so a ``let`` cannot reach it, and the input-referred channel part (``idid``) of each device holds the output-referred total. The output-referred parts are consistent (their sum in power equals the device total), so the noise bench runs a second sweep from 200 Hz to 7.5 kHz with per-device output and refers each part to the input with that sweep's own gain. It prints ``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv`` for one pair device and ``shunts_uv`` for the three shunts.
 
 F27. Device probes in drawn cells. The extracted netlist renumbers devices, so a probe such as the PRn current at its first element or the pair's gate current cannot reach a drawn cell. The channel therefore simulates kite_caparray from its extracted layout and keeps kite_pseudores and kite_ota as schematics, whose own drawn rows run in their own configurations.
 
-F28. Servo drift under the tone (second plan review, THD window). The tran bench now reads ``vshn`` at the start and end of its window. At tt it moved by 369 uV in 10 ms, so the servo has not settled under the tone in the 20 ms before the window, and the bench prints a THD of 100 % (tran bench, tt, schematic, run by hand). A settling of 5/(2 pi f_low) would need about 260 ms at 3 Hz. This is still open.
+F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. It moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in 10 ms (signoff run), so the servo has not settled under the tone in the 20 ms before the window. At slow_cold it read exactly 0 uV, which was not looked into further. The rate points at a shift of ``vshn`` of about 5 mV over one servo time constant. A settling of 5/(2 pi f_low) would need about 260 ms at 3 Hz and over a second at slow_cold, far beyond a CI run. This is still open.
+
+F29. Servo margin and PRn current at fast_hot. With twelve servo elements and a third of the xp shunt trimmed, PRn carried 1.1 to 3.0 pA at fast_hot over the mismatch samples (signoff run), because the leakage along the chain set an offset of 27 to 122 mV between ``out`` and xn. Six elements cut PRn to 0.3 to 0.7 pA at fast_hot (ac bench, nominal and samples 3 and 7, by hand), but the servo's margin at slow_cold fell to 58.8 degrees, where its crossover (0.56 Hz) sits only a factor of two under the lower edge (1.2 Hz). Trimming a quarter of an eight-unit shunt and raising the integrating capacitor to 21.6 pF gives 65.2 degrees at slow_cold with a crossover of 0.34 Hz at slow_hot (loop bench, by hand). Trimming half of the shunt would cover the +/-20 pA of the xnforce case, but its margin was 57 degrees at tt, so the xnforce rows stay unmet.
+
+F30. Timestep too small in the startup bench again. With the six-element servo and its matched chain, the planted start-up fault stalled at the electrode node at slow_hot, so the fault's row errored instead of failing and the fault was not caught. A step limit of 0.25 us then stalled the clean channel at slow_cold. ``trtol=1`` with a 0.5 us step limit runs the clean channel and the faulty one at all four corners (startup bench, ``signoff sim`` with and without the fault's patch applied).
 
 Noise attempts
 --------------
@@ -207,3 +211,8 @@ Tool and model notes
 - In the noise plots the core and edge flicker sources share one name, so a reader that sums the per-device vectors by name counts flicker twice. A vector named after the device alone is that device's total.
 - A failing post script voids every figure of its run, so one unmeasurable figure hides the others of that run.
 - ngspice's ``noise`` sweep by decades stops short of its end frequency. The noise bench sweeps 100 Hz to 10 kHz and integrates 200 Hz to 7 kHz.
+- The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate. The ac bench reads node voltages from device terminals after the ``ac`` run, because the ac plot holds no DC node voltages.
+- ngspice ignores a nodeset on a node that does not exist, so the nodesets of a schematic cell do no harm once that cell is extracted.
+- The integrated noise vector of each device carries a trailing space in its name, so a ``let`` cannot reach it. Its parts (flicker, igs, igd, igig) have no such space.
+- Where a deck and its post script print the same figure name, the sign-off kept the post's value in ``values.csv`` (tran bench, ``thd_pct``). A deck cannot overrule its post.
+- The ota_loop bench includes ``spice/kite_wires.sp`` as the channel does, so the extracted OTA also carries the OTA group of estimated wire loads (30 fF on ``out``, 20 fF on xp and xn), which counts those loads twice.

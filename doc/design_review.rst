@@ -132,12 +132,12 @@ The first channel on transistors was then run at its four corners and read as ne
      - high
      - Noise was 7.26 uVrms at fast_hot, from the shunts, the pair's gate current and the servo.
      - Unit raised to 615 fF, and the mirror density of DR16 puts the pair's drains where the drain-side gate current cancels most of the source-side one, so the shunts carry a fifth of the current. Four attempts are recorded in the design notes.
-     - ``noise`` at every corner. The per-device parts are not printed by the bench yet (design notes, F26).
-     - partly
+     - ``noise`` at every corner, with ``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv`` and ``shunts_uv`` from the per-device contributions.
+     - yes
    * - DR19
      - high
      - The servo held ``out`` on vcm, which left PRn carrying 6.5 pA and the lower edge at 53.8 Hz at fast_hot.
-     - The servo senses xn, the element devices are weaker (0.15u/8u) and the followers take their drain current one Vsg below vdd. The lower edge is 1.2 to 10.2 Hz.
+     - The servo senses xn, the element devices are weaker (0.15u/8u) and the followers take their drain current one Vsg below vdd. The lower edge is 1.1 to 12.3 Hz.
      - Project rows ``prn_residual`` (``ac.prn_pa``, 30 samples) and ``servo_crossover`` (``loop.servo_fc_hz``), and the xnforce rows.
      - yes
    * - DR20
@@ -187,7 +187,7 @@ A second review of the plan, by reading alone, gave three more cases.
      - high
      - The THD window could close before the slow servo responds to the tone, so a drift that would later clip ``out`` stays unseen.
      - The servo's elements are symmetric. The tran bench measures the servo output's change over the window.
-     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window).
+     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window). It fails at three corners and is listed in ``signoff/pending``.
      - yes
    * - DR26
      - medium

@@ -6,7 +6,7 @@ xbp  pb  pb  vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 xtail t  pb  vdd vdd sg13_lv_pmos w=2u l=4u ng=4 ; four units of xbp, so each load runs at about four times its zero-Vgs leakage at fast_hot
 
 * pmos pair, the reference on the non-inverting input
-xin1 d1 ref t t sg13_lv_pmos w=0.5u l=1u ng=1 ; small, its gate current loads xn
+xin1 d1 refin t t sg13_lv_pmos w=0.5u l=1u ng=1 ; small, its gate current flows through the matched chain
 xin2 d2 sum t t sg13_lv_pmos w=0.5u l=1u ng=1 ; matched to xin1
 * Size the loads as the element sink, because a wider or shorter NMOS leaks more than the tail current at zero Vgs when hot.
 xld1 d1x d1x vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
@@ -24,8 +24,18 @@ xr4 r3 r4 vpr vfd vss kite_servo_element
 xr5 r4 r5 vpr vfd vss kite_servo_element
 xr6 r5 sum vpr vfd vss kite_servo_element
 
+* matched chain from the reference to the non-inverting input
+* Feed the reference through a copy of the integrating resistor, so that the leakage drop along the two chains cancels and out settles on xn.
+xq1 ref q1 vpr vfd vss kite_servo_element
+xq2 q1 q2 vpr vfd vss kite_servo_element
+xq3 q2 q3 vpr vfd vss kite_servo_element
+xq4 q3 q4 vpr vfd vss kite_servo_element
+xq5 q4 q5 vpr vfd vss kite_servo_element
+xq6 q5 refin vpr vfd vss kite_servo_element
+xcref refin vss cap_cmim w=8u l=8u ; 0.1 pF, keeps the copy's own noise out of band
+
 * follower drain rail, as in kite_pseudores
-xfd vfd vfd vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three diode units, the followers run at under a nanoamp
+xfd vfd vfd vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three diode units for twelve followers
 
 * integrating capacitor
 xcint vshn sum cap_cmim w=120u l=120u ; 21.6 pF, crossover 0.34 to 0.86 Hz over the corners

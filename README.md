@@ -43,51 +43,57 @@ kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell tabl
 | Cell | Drawn size | Matching | Script |
 |---|---|---|---|
 | kite_caparray | 345 x 453 um | 266 units of 20 um on a 24 um pitch: C1p and C1n in columns p n n p on one centroid, C2p and C2n side by side at the centre, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
-| kite_ota | see its configuration | interdigitated common-centroid input pair and mirror with dummies, tail and load units in one row, Cc as nine 24 um units | `layout/kite_ota.tcl` |
+| kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
 | kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
 
 `make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
+![kite_ota](doc/plots/kite_ota_layout.png)
+
 ![kite_pseudores](doc/plots/kite_pseudores_layout.png)
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner. Each figure names the run that made it.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run") on the extracted capacitor array and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
-All figures are from the schematic with estimated wire loads. "run" is `signoff run signoff/kite_lna.toml`, and "sim" is `signoff sim signoff/kite_lna.toml BENCH` at the corners named.
+| Row | Limit | tt | Worst corner | Netlist | Made by | Met |
+|---|---|---|---|---|---|---|
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.28 to 39.30 dB | slow_hot 39.16 dB | extracted array, schematic rest | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.98 uVrms | fast_hot 4.96 uVrms | extracted array, schematic rest | run, noise bench | yes |
+| f_high | at least 7 kHz | 14.4 kHz | slow_cold 9.96 kHz | extracted array, schematic rest | run, ac bench | yes |
+| f_low | at most 50 Hz | 3.34 Hz | fast_hot 12.3 Hz | extracted array, schematic rest | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz | at most 1 % | 0.129 % | slow_hot 0.154 % | extracted array, schematic rest | run, tran bench | yes, but the servo has not settled in the window (servo_settled) |
+| phase_margin | at least 60 deg | 87.3 deg | fast_hot 87.1 deg | extracted array, schematic rest | run, loop bench | yes |
+| all_loops (main, reset, servo) | at least 60 deg | 69.0 deg | slow_cold 64.2 deg (servo) | extracted array, schematic rest | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.6 uW | tt only | extracted array, schematic rest | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | extracted array, schematic rest | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted array, schematic rest | run, tran bench | yes |
+| function | 39 to 41 dB | 39.29 dB | slow_hot 39.16 dB | extracted array, schematic rest | run, tran bench | yes |
+| model_noise | at most 10 % | model not built | | | | no |
+| noise_stretch | at most 3.5 uVrms | 3.98 uVrms | tt only | extracted array, schematic rest | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 3.34 Hz | tt only | extracted array, schematic rest | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.23 pA | fast_hot 0.92 pA | extracted array, schematic rest | run, ac bench | yes |
+| servo_crossover (project row) | at least 0.3 Hz | 0.87 Hz | slow_hot 0.34 Hz | extracted array, schematic rest | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV over the window | -364 uV | tt -364 uV | extracted array, schematic rest | run, tran bench | no, tt, slow_hot and fast_hot |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.2 to 15.7 Hz | fast_hot 27.3 Hz; slow_cold +20 pA not measured | extracted array, schematic rest | run, xnforce bench | no, slow_cold |
+| xn_residual_out (project row) | -100 to 100 mV | -77 and -475 mV | tt and fast_hot -475 mV | extracted array, schematic rest | run, xnforce bench | no, every corner |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.003 to 40.023 dB | slow_cold 40.002 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
+| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.08 Hz | fast_hot 15.2 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
 
-| Row | Limit | tt | Worst corner | Made by | Met |
-|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.47 to 39.49 dB | slow_hot 39.34 dB; slow_cold not converged in 16 samples | run, ac bench | no, slow_cold |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 4.50 uVrms | fast_hot 7.26 uVrms | run, noise bench | no, fast_hot and slow_cold |
-| f_high | at least 7 kHz | 15.3 kHz | slow_cold 7.29 kHz, read at an operating point from the transient fallback | run, ac bench | yes, but the slow_cold figure is not that of the settled channel |
-| f_low | at most 50 Hz | 9.9 Hz | fast_hot 53.8 Hz | run, ac bench | no, fast_hot and slow_cold |
-| thd, 4 mVpp at 1 kHz | at most 1 % | 0.53 % | slow_cold not converged | sim, tran bench | no, slow_cold |
-| phase_margin | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
-| all_loops (main, reset, servo) | at least 60 deg | 78.8 deg | fast_hot 77.5 deg | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.5 uW | tt only | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.44 dB | tt only | run, tran bench | yes |
-| function | 39 to 41 dB | 39.44 dB | slow_cold not converged | sim, tran bench | no, slow_cold |
-| model_noise | at most 10 % | model not built | | | no |
-| noise_stretch | at most 3.5 uVrms | 4.50 uVrms | tt only | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 9.9 Hz | tt only | run, ac bench | no (stretch) |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 7.8 to 11.7 Hz | slow_cold not converged | sim, xnforce bench | no, slow_cold |
-| xn_residual_out (project row) | -100 to 100 mV | -25 to -29 mV | slow_cold not converged | sim, xnforce bench | no, slow_cold |
-
-"Not converged" means that the operating point came from ngspice's transient fallback, so the figure is not that of the settled channel. Where the power-on reset is still asserted after the operating point, the bench prints nan. The fallback can also end with the reset released and other nodes unsettled, and the sign-off then prints a note for that bench. The design notes describe it (F16).
-
-Rows not met, and parts not built yet, are listed with their best figure in `signoff/pending`.
+The pair draws a net gate current of 18.3 to 34.6 pA out of each input at fast_hot in every gain sample of the run (`gate1_pa` and `gate2_pa`), so the shunts conduct at every corner. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Using it
 
-The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`), Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | copies the locked limits, writes the capacitor array and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
+| `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
+| `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
+| `make plots` | writes the layout pictures under `doc/plots` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages and calls `make test`.
