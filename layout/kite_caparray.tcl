@@ -45,15 +45,7 @@ load kite_caparray -force
 units microns
 
 # Helpers
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]]um [um [expr {min($y0, $y1)}]]um \
-        [um [expr {max($x0, $x1)}]]um [um [expr {max($y0, $y1)}]]um
-    paint $layer
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 proc xc {column} {
     return [expr {$column * $::pitch_um}]

@@ -36,15 +36,7 @@ load kite_ota -force
 snap internal
 
 # Define the helpers
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]]um [um [expr {min($y0, $y1)}]]um \
-        [um [expr {max($x0, $x1)}]]um [um [expr {max($y0, $y1)}]]um
-    paint $layer
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 proc hwire {layer x0 x1 y w} {
     rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]

@@ -26,38 +26,30 @@ file delete -force kite_pseudores.mag
 load kite_pseudores -force
 
 # Helpers
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rectangle {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]]um [um [expr {min($y0, $y1)}]]um \
-        [um [expr {max($x0, $x1)}]]um [um [expr {max($y0, $y1)}]]um
-    paint $layer
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # Snap the centre line before adding the half width, so that every wire keeps its exact width.
 proc horizontal {layer x0 x1 y width} {
     set y [um $y]
-    rectangle $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
+    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
 }
 
 proc vertical {layer x y0 y1 width} {
     set x [um $x]
-    rectangle $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
+    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
 # Snap the cut to the grid, because a cut area under 0.2 um gets no cut in the GDS.
 proc via {cut lower upper x y} {
     set x [um $x]
     set y [um $y]
-    rectangle $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rectangle $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rectangle $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc pad {layer x y half_width half_height} {
-    rectangle $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
         [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
@@ -142,13 +134,13 @@ proc draw_element {index x0 y0} {
         [expr {$pair_y0 - $device_space - ($follower_y1 - $follower_y0)}]
 
     # Grow the narrow devices' diffusion contacts, which are under the minimum Metal1 area.
-    rectangle metal1 [expr {$drain_x - 0.2}] [expr {$drain_y + 0.01}] [expr {$drain_x + 0.2}] [expr {$drain_y + 0.21}]
+    rect metal1 [expr {$drain_x - 0.2}] [expr {$drain_y + 0.01}] [expr {$drain_x + 0.2}] [expr {$drain_y + 0.21}]
     foreach contact [list [terminal $pair D0] [second_drain $pair]] {
         pad metal1 {*}$contact 0.39 0.15
     }
     foreach label {D S} {
         lassign [terminal $follower $label] contact_x contact_y
-        rectangle metal1 [expr {$contact_x - 0.3}] [expr {$contact_y - 0.15}] [expr {$contact_x + 0.1}] [expr {$contact_y + 0.15}]
+        rect metal1 [expr {$contact_x - 0.3}] [expr {$contact_y - 0.15}] [expr {$contact_x + 0.1}] [expr {$contact_y + 0.15}]
     }
 
     # Grow the Metal2 of the drains that only carry a via to Metal3, for the same reason.
@@ -214,7 +206,7 @@ lassign [bbox rail_diode] x0 y0 x1 y1
 set ring_x [expr {$x1 - ($ring_y - $y0)}]
 
 # Tie the diode's gate to its drain and its source to its guard ring
-rectangle metal2 [expr {$diode_x - 0.15}] [expr {$diode_y - 0.15}] [expr {$diode_x + 0.6}] [expr {$diode_gate_y + 0.145}]
+rect metal2 [expr {$diode_x - 0.15}] [expr {$diode_y - 0.15}] [expr {$diode_x + 0.6}] [expr {$diode_gate_y + 0.145}]
 horizontal metal1 $diode_source_x [expr {$ring_x + 0.08}] $diode_source_y $wire
 
 # Run the buses and the vfd rail
