@@ -17,14 +17,14 @@ vsrc src 0 dc 0 sin(0 2m 1k)
 .control
 save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por)
 
-* 20 ms of settling, then the 10 ms window
-tran 5u 30m 0 5u
+* 750 ms of settling, more than 5/(2 pi f_low) at every corner, then the 10 ms window
+tran 5u 760m 0 5u
 write tran.raw v(out) v(src)
 
 * trough margin and servo drift over the window
-meas tran out_trough_v min v(out) from=20m to=30m
-meas tran vshn_start_v find v(xlna.xfb.vshn) at=20m
-meas tran vshn_end_v find v(xlna.xfb.vshn) at=30m
+meas tran out_trough_v min v(out) from=750m to=760m
+meas tran vshn_start_v find v(xlna.xfb.vshn) at=750m
+meas tran vshn_end_v find v(xlna.xfb.vshn) at=760m
 meas tran por_start_v find v(xlna.por) at=0
 let vdsat_mv = 1000*@n.xlna.xota.xm5.nsg13_lv_nmos[vdss]
 let trough_margin_mv = 1000*out_trough_v - vdsat_mv

@@ -157,11 +157,13 @@ F26. Noise parts in the noise bench. ngspice names each device's input-referred 
 
 F27. Device probes in drawn cells. The extracted netlist renumbers devices, so a probe such as the PRn current at its first element or the pair's gate current cannot reach a drawn cell. The channel therefore simulates kite_caparray from its extracted layout and keeps kite_pseudores and kite_ota as schematics, whose own drawn rows run in their own configurations.
 
-F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. It moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in 10 ms (signoff run), so the servo has not settled under the tone in the 20 ms before the window. At slow_cold it read exactly 0 uV, which was not looked into further. The rate points at a shift of ``vshn`` of about 5 mV over one servo time constant. A settling of 5/(2 pi f_low) would need about 260 ms at 3 Hz and over a second at slow_cold, far beyond a CI run. This is still open.
+F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. With 20 ms of settling it moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in the 10 ms window (signoff run), so the servo had not settled under the tone. A shooting step was tried at tt: two 10 ms runs with ``vshn`` preset by ``.ic`` at the operating point and 2 mV above it, then a run from the interpolated value. The preset operating point fell back to a transient one, and the last run stopped with a timestep too small at the electrode node. The bench now settles for 750 ms, more than 5/(2 pi f_low) at every corner (0.72 s at slow_cold), and the servo then moves by less than 14 uV over the window. Settled, ``out`` sits 33 mV lower at slow_hot than 20 ms after the tone starts (``out_dc_v`` 0.316 V against 0.349 V), because the pseudo-resistors rectify part of the tone (F14), and its trough reaches 12 mV under the second stage's saturation voltage there (``trough_margin_mv``). THD rises from 0.15 % to 0.30 % at slow_hot and stays at 0.13 to 0.14 % at the other corners (tran bench, signoff run).
 
 F29. Servo margin and PRn current at fast_hot. With twelve servo elements and a third of the xp shunt trimmed, PRn carried 1.1 to 3.0 pA at fast_hot over the mismatch samples (signoff run), because the leakage along the chain set an offset of 27 to 122 mV between ``out`` and xn. Six elements cut PRn to 0.3 to 0.7 pA at fast_hot (ac bench, nominal and samples 3 and 7, by hand), but the servo's margin at slow_cold fell to 58.8 degrees, where its crossover (0.56 Hz) sits only a factor of two under the lower edge (1.2 Hz). Trimming a quarter of an eight-unit shunt and raising the integrating capacitor to 21.6 pF gives 65.2 degrees at slow_cold with a crossover of 0.34 Hz at slow_hot (loop bench, by hand). Trimming half of the shunt would cover the +/-20 pA of the xnforce case, but its margin was 57 degrees at tt, so the xnforce rows stay unmet.
 
 F30. Timestep too small in the startup bench again. With the six-element servo and its matched chain, the planted start-up fault stalled at the electrode node at slow_hot, so the fault's row errored instead of failing and the fault was not caught. A step limit of 0.25 us then stalled the clean channel at slow_cold. ``trtol=1`` with a 0.5 us step limit runs the clean channel and the faulty one at all four corners (startup bench, ``signoff sim`` with and without the fault's patch applied).
+
+F31. Replica current in kite_vcm, again. With the nodesets in place, the replica's current was cut to 0.5 nA (2.5 pA a unit) to lift the shunt balance, and so ``out``, towards vcm. ``out`` - vcm improved by 9 to 19 mV, but the servo's crossover at slow_hot fell to 0.26 Hz and PRn reached 1.04 pA in one fast_hot sample (signoff run), so the change was reverted.
 
 Noise attempts
 --------------
@@ -201,6 +203,8 @@ Each attempt was run with the noise bench at tt and fast_hot on the schematic, b
      - 4.02 uVrms
      - 5.04 uVrms
      - shunts 1.22 uVrms, because the net gate current fell to 23 pA, but each pair device rose to 3.29 uVrms (flicker 1.88, drain-side gate current 1.73, source-side 1.62, thermal 1.08)
+
+The channel as it stands (attempt 4 with the servo and shunt changes of F19 to F29) gives 3.98 uVrms at tt and 4.96 uVrms at fast_hot (noise bench, signoff run). At fast_hot one pair device holds 1.89 uVrms of flicker, 2.45 uVrms of gate-current shot noise and 1.07 uVrms of thermal noise, and the three shunts 1.19 uVrms (``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv``, ``shunts_uv``).
 
 The pair's gate-current parts add up the same whether the drain-side current cancels the source-side one (the shunts then carry little) or not (the shunts carry the sum), because the shot noise of each part and of the shunt current add in power. Each pair device holds about 3.2 uVrms at fast_hot whatever its shape at 640 um2, so two devices already give 4.6 uVrms, and the remaining terms must stay under 2 uVrms for the total to pass 5 uVrms.
 

@@ -94,7 +94,7 @@ The plan was reviewed before any design work, from the specification, the locked
    * - DR14
      - high
      - At slow_cold the output offset, the rectified tone and the swing leave ``out`` near 0 V.
-     - The servo removes the offset. The tran bench settles 20 ms before its window.
+     - The servo removes the offset. The tran bench settles 750 ms before its window.
      - ``tran`` prints ``out_min_v``, ``out_max_v`` and ``out_dc_v`` at every corner. A run with the tone off is not written yet.
      - partly
    * - DR15
@@ -186,8 +186,8 @@ A second review of the plan, by reading alone, gave three more cases.
    * - DR25
      - high
      - The THD window could close before the slow servo responds to the tone, so a drift that would later clip ``out`` stays unseen.
-     - The servo's elements are symmetric. The tran bench measures the servo output's change over the window.
-     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window). It fails at three corners and is listed in ``signoff/pending``.
+     - The servo's elements are symmetric. The tran bench settles for 750 ms, more than 5/(2 pi f_low) at every corner, and measures the servo output's change over its window.
+     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window), after 750 ms of settling.
      - yes
    * - DR26
      - medium

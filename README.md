@@ -64,26 +64,26 @@ The table holds the figure of each row of the specification at the typical corne
 | noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.98 uVrms | fast_hot 4.96 uVrms | extracted array, schematic rest | run, noise bench | yes |
 | f_high | at least 7 kHz | 14.4 kHz | slow_cold 9.96 kHz | extracted array, schematic rest | run, ac bench | yes |
 | f_low | at most 50 Hz | 3.34 Hz | fast_hot 12.3 Hz | extracted array, schematic rest | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz | at most 1 % | 0.129 % | slow_hot 0.154 % | extracted array, schematic rest | run, tran bench | yes, but the servo has not settled in the window (servo_settled) |
+| thd, 4 mVpp at 1 kHz, after 750 ms of settling | at most 1 % | 0.125 % | slow_hot 0.296 % | extracted array, schematic rest | run, tran bench | yes |
 | phase_margin | at least 60 deg | 87.3 deg | fast_hot 87.1 deg | extracted array, schematic rest | run, loop bench | yes |
 | all_loops (main, reset, servo) | at least 60 deg | 69.0 deg | slow_cold 64.2 deg (servo) | extracted array, schematic rest | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.6 uW | tt only | extracted array, schematic rest | run, startup bench | yes |
 | startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | extracted array, schematic rest | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted array, schematic rest | run, tran bench | yes |
-| function | 39 to 41 dB | 39.29 dB | slow_hot 39.16 dB | extracted array, schematic rest | run, tran bench | yes |
+| function_tt | 39 to 41 dB | 39.27 dB | tt only | extracted array, schematic rest | run, tran bench | yes |
+| function | 39 to 41 dB | 39.27 dB | slow_hot 39.14 dB | extracted array, schematic rest | run, tran bench | yes |
 | model_noise | at most 10 % | model not built | | | | no |
 | noise_stretch | at most 3.5 uVrms | 3.98 uVrms | tt only | extracted array, schematic rest | run, noise bench | no (stretch) |
 | f_low_stretch | at most 5 Hz | 3.34 Hz | tt only | extracted array, schematic rest | run, ac bench | yes (stretch) |
 | prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.23 pA | fast_hot 0.92 pA | extracted array, schematic rest | run, ac bench | yes |
 | servo_crossover (project row) | at least 0.3 Hz | 0.87 Hz | slow_hot 0.34 Hz | extracted array, schematic rest | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV over the window | -364 uV | tt -364 uV | extracted array, schematic rest | run, tran bench | no, tt, slow_hot and fast_hot |
+| servo_settled (project row) | -50 to 50 uV over the window | 0.1 uV | slow_cold -13.9 uV | extracted array, schematic rest | run, tran bench | yes |
 | xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.2 to 15.7 Hz | fast_hot 27.3 Hz; slow_cold +20 pA not measured | extracted array, schematic rest | run, xnforce bench | no, slow_cold |
 | xn_residual_out (project row) | -100 to 100 mV | -77 and -475 mV | tt and fast_hot -475 mV | extracted array, schematic rest | run, xnforce bench | no, every corner |
 | ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
 | array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.003 to 40.023 dB | slow_cold 40.002 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.08 Hz | fast_hot 15.2 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
 
-The pair draws a net gate current of 18.3 to 34.6 pA out of each input at fast_hot in every gain sample of the run (`gate1_pa` and `gate2_pa`), so the shunts conduct at every corner. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+The pair draws a net gate current of 18.3 to 34.6 pA out of each input at fast_hot in every gain sample of the run (`gate1_pa` and `gate2_pa`), so the shunts conduct at every corner. After the 750 ms of settling, `out` sits at 0.316 V at slow_hot, and its trough reaches 12 mV under the second stage's saturation voltage there (`trough_margin_mv` of the tran bench), which is where THD is highest. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Using it
 
