@@ -151,7 +151,7 @@ F23. Narrow servo inputs. Servo input devices of 0.15u/1u and 0.3u/1u cut the ga
 
 F24. Replica current in kite_vcm. With the net gate current at a fifth of its former value, xp settles 11 to 78 mV below vcm. A replica current of 0.4 nA (2 pA a unit) centred xp at tt, but the operating point at tt then needed source stepping, and 600 replica units at 2 nA made slow_hot fall back to a transient operating point. kite_vcm keeps its 200 units at 2 nA, and the servo, which now senses xn, makes the offset harmless to PRn. ``out`` follows xn, so it sits up to 140 mV below vcm at fast_hot (``out_v`` and ``vcm_v``, ac bench).
 
-F25. Operating point at slow_cold (design review DR17). Every bench and every mismatch sample fell back to a transient operating point at slow_cold, and so did 2 of 30 gain samples at tt. These did not help: nodesets of 0.39 V on xp, xn, ``out``, ``vshn`` and the element nodes alone, gmin and rshunt from 1e-13 to 1e-18, 50 and 200 gmin steps, 50 source steps, pivtol and pivrel, abstol of 1e-14 and 1e-16, the KLU solver, and a servo of six elements. The input network alone, with ``out`` driven by a source, converged with ideal capacitors or four large cap_cmim devices and failed with the 200 separate units. The channel without its servo converged with ideal capacitors and failed with the units, and with its servo it failed either way, so no single cell was the cause. A temperature sweep from 70 C down to 0 C at the slow corner stays on the settled state at every step. ``benches/gen_nodeset.py`` runs that sweep and writes the state at 0 C as nodesets for the 115 circuit nodes of the channel (device-internal nodes and the capacitor units' own nodes left out), and the ac, noise, tran, loop and xnforce benches include them. Newton then converges at every corner and in every sample tried (slow_cold nominal and samples 1 and 8, tt samples 12 and 17), in about a second and mostly without gmin stepping. Nodesets on the picoamp nodes alone (74 nodes) were not enough. The generator runs in ``make netlists`` and in CI, so the nodesets follow every circuit change.
+F25. Operating point at slow_cold (design review DR17). Every bench and every mismatch sample fell back to a transient operating point at slow_cold, and so did 2 of 30 gain samples at tt. These did not help: nodesets of 0.39 V on xp, xn, ``out``, ``vshn`` and the element nodes alone, gmin and rshunt from 1e-13 to 1e-18, 50 and 200 gmin steps, 50 source steps, pivtol and pivrel, abstol of 1e-14 and 1e-16, the KLU solver, and a servo of six elements. The input network alone, with ``out`` driven by a source, converged with ideal capacitors or four large cap_cmim devices and failed with the 200 separate units. The channel without its servo converged with ideal capacitors and failed with the units, and with its servo it failed either way, so no single cell was the cause. A temperature sweep from 70 C down to 0 C at the slow corner stays on the settled state at every step. ``benches/gen_nodeset.py`` runs that sweep and writes the state at 0 C as nodesets for the 115 circuit nodes of the channel (device-internal nodes and the capacitor units' own nodes left out), and the ac, noise, tran, loop and xnforce benches include them. Newton then converges at every corner and in every mismatch sample of the sign-off run, in about a second and mostly without gmin stepping. The one exception is the xnforce case with +20 pA at slow_cold, whose state lies far from the nodesets because the servo cannot take that residual (F29). Nodesets on the picoamp nodes alone (74 nodes) were not enough. The generator runs in ``make netlists`` and in CI, so the nodesets follow every circuit change.
 
 F26. Noise parts in the noise bench. ngspice names each device's input-referred noise total with a trailing space, so a ``let`` cannot reach it, and the input-referred channel part (``idid``) of each device holds the output-referred total. The output-referred parts are consistent (their sum in power equals the device total), so the noise bench runs a second sweep from 200 Hz to 7.5 kHz with per-device output and refers each part to the input with that sweep's own gain. It prints ``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv`` for one pair device and ``shunts_uv`` for the three shunts.
 

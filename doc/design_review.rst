@@ -125,9 +125,9 @@ The first channel on transistors was then run at its four corners and read as ne
    * - DR17
      - high
      - At slow_cold every operating point fell back to a transient one, and so did about half of the gain samples, so seven rows were void there.
-     - Nodesets from the channel's own settled state at slow_cold, which a temperature sweep from 70 C reaches by Newton (``benches/gen_nodeset.py``). Every operating point now converges by Newton.
-     - The sign-off run prints no transient-fallback note.
-     - yes
+     - Nodesets from the channel's own settled state at slow_cold, which a temperature sweep from 70 C reaches by Newton (``benches/gen_nodeset.py``). Every operating point of every bench, corner and sample now converges by Newton, except the xnforce case with +20 pA at slow_cold, where the servo cannot take the residual (design notes, F29).
+     - The sign-off run prints a transient-fallback note for that one xnforce case only, which stays in ``signoff/pending``.
+     - partly
    * - DR18
      - high
      - Noise was 7.26 uVrms at fast_hot, from the shunts, the pair's gate current and the servo.

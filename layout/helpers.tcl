@@ -11,3 +11,18 @@ proc rect {layer x0 y0 x1 y1} {
         [um [expr {max($x0, $x1)}]]um [um [expr {max($y0, $y1)}]]um
     paint $layer
 }
+
+# Bounding box of a placed instance, in internal units
+proc bbox {instance} {
+    select cell $instance
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Move a placed instance so that its origin sits at x y in um
+proc place {instance x y} {
+    select cell $instance
+    move to [um $x]um [um $y]um
+    select clear
+}

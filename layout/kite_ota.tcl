@@ -66,19 +66,6 @@ proc via {level x y {w 0.2} {h 0.2}} {
     rect $cut $x0 $y0 $x1 $y1
 }
 
-proc bbox {instance} {
-    select cell $instance
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc place {instance x y} {
-    select cell $instance
-    move to [um $x]um [um $y]um
-    select clear
-}
-
 proc terminal {instance label} {
     findlabel $instance/$label
     lassign [box values] x0 y0 x1 y1

@@ -53,19 +53,6 @@ proc pad {layer x y half_width half_height} {
         [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-proc bbox {instance} {
-    select cell $instance
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc place {instance x y} {
-    select cell $instance
-    move to [um $x]um [um $y]um
-    select clear
-}
-
 proc shift {instance dx dy} {
     lassign [bbox $instance] x0 y0
     place $instance [expr {$x0 + $dx}] [expr {$y0 + $dy}]
