@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``, which simulates the extracted capacitor array and the schematics of the other cells with estimated wire loads. Figures of F1 to F17 come from the schematic with estimated wire loads. "By hand" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
+These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``, which simulates the extracted capacitor array and the schematics of the other cells with estimated wire loads. Figures of F1 to F17 come from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
 
 Operation
 ---------
@@ -137,15 +137,15 @@ F16. Operating point at slow_cold. At 0 C the Newton iteration of gmin stepping 
 
 F17. A voided figure catches no fault. With the planted start-up fault, the startup measurement printed ``settle_us = nan`` and exited non-zero, and the sign-off counted that as a run that gave no value rather than a failed row, so the fault was not caught. A start-up that never settles, ends more than 25 % off its formula or leaves the injector above 10 nA is now reported as not settled within the record (``settle_us`` equal to the record length, 1000 us), which fails the 200 us limit.
 
-F18. Second stage in triode at the trough of the swing (design review DR16). The 4.5u/45u second stage ran in strong inversion with a saturation voltage of 0.27 to 0.37 V, so the 400 mVpp output put it in triode at every trough and THD reached 3.3 % at slow_hot. The mirror and the second stage now run at one current density of about 1 uA a square (50u/20u and 30u/20u), which keeps the saturation voltage at 0.13 V at tt and 0.16 V at fast_hot and leaves a trough margin of 172 mV at tt (``trough_margin_mv``, tran bench, schematic, run by hand). Two denser options were tried first: 50u/10u and 30u/10u (saturation voltage 0.12 V at tt, mirror noise 1.8 to 2.2 uVrms) and 25u/10u and 15u/10u (0.13 V, 1.9 to 2.4 uVrms). The 20 um length halves the mirror's flicker contribution at the same density.
+F18. Second stage in triode at the trough of the swing (design review DR16). The 4.5u/45u second stage ran in strong inversion with a saturation voltage of 0.27 to 0.37 V, so the 400 mVpp output put it in triode at every trough and THD reached 3.3 % at slow_hot. The mirror and the second stage now run at one current density of about 1 uA a square (50u/20u and 30u/20u), which keeps the saturation voltage at 0.13 V at tt and 0.16 V at fast_hot and leaves a trough margin of 172 mV at tt (``trough_margin_mv``, tran bench, schematic, direct). Two denser options were tried first: 50u/10u and 30u/10u (saturation voltage 0.12 V at tt, mirror noise 1.8 to 2.2 uVrms) and 25u/10u and 15u/10u (0.13 V, 1.9 to 2.4 uVrms). The 20 um length halves the mirror's flicker contribution at the same density.
 
 F19. Servo offset against PRn. The servo held ``out`` on vcm, but PRn carries no DC current only when ``out`` equals xn, and xn sits wherever the replica in kite_vcm puts the shunt balance. At fast_hot that left ``out`` 54 mV below vcm and PRn carrying 6.5 pA. The servo's reference input is now xn, which is as quiet in band as vcm.
 
 F20. Leakage along the element stacks. The element follower (0.5u/4u, drain on vdd) tunnelled 0.57 pA into m at fast_hot through its gate-drain overlap, which built a 49 mV drop along the servo's twelve-element chain and moved ``out`` by as much. A follower of 0.15u/4u fed from a diode one Vsg below vdd (``vfd``) cuts this to 0.27 pA. A follower of 0.15u/1u leaked more, not less.
 
-F21. Replica loop out of range at fast_hot. With the 1u/4u element devices, the replica's source sat at 59 mV and its gate above its source, because the element current at zero Vsg already exceeded the 2.3 pA target at ff 70 C. PRp carried 11 pA and the lower edge was 53.8 Hz. The element devices are now 0.15u/8u, and the 220 replica halves are drawn finger for finger (w=33u, ng=220). The lower edge fell to 10.1 Hz at fast_hot and 3.4 Hz at tt (ac bench, schematic, run by hand). The loop still reaches the end of its range at fast_hot, where the element runs at about 1.1 times its target.
+F21. Replica loop out of range at fast_hot. With the 1u/4u element devices, the replica's source sat at 59 mV and its gate above its source, because the element current at zero Vsg already exceeded the 2.3 pA target at ff 70 C. PRp carried 11 pA and the lower edge was 53.8 Hz. The element devices are now 0.15u/8u, and the 220 replica halves are drawn finger for finger (w=33u, ng=220). The lower edge fell to 10.1 Hz at fast_hot and 3.4 Hz at tt (ac bench, schematic, direct). The loop still reaches the end of its range at fast_hot, where the element runs at about 1.1 times its target.
 
-F22. Matched chain on the servo reference. A copy of the twelve-element integrating resistor from xn to the servo's non-inverting input cancelled the leakage drop at tt and slow_hot (``out`` within 1 mV of xn), but at fast_hot the two input gate currents differed by 0.4 pA, which drops 40 mV across 400 GOhm, and before the nodesets of F25 the channel's operating point needed source stepping (90 s at tt). Cascoding the servo inputs from vss to equalise their drains failed, because the output-side cascode has no headroom under an output near 0.5 V. The lifted mirror diode (``xlift``) equalises the drains instead, and with six elements (F29) and the nodesets the matched chain is kept: it halves PRn's current at fast_hot (0.70 to 0.43 pA nominal, ac bench, by hand).
+F22. Matched chain on the servo reference. A copy of the twelve-element integrating resistor from xn to the servo's non-inverting input cancelled the leakage drop at tt and slow_hot (``out`` within 1 mV of xn), but at fast_hot the two input gate currents differed by 0.4 pA, which drops 40 mV across 400 GOhm, and before the nodesets of F25 the channel's operating point needed source stepping (90 s at tt). Cascoding the servo inputs from vss to equalise their drains failed, because the output-side cascode has no headroom under an output near 0.5 V. The lifted mirror diode (``xlift``) equalises the drains instead, and with six elements (F29) and the nodesets the matched chain is kept: it halves PRn's current at fast_hot (0.70 to 0.43 pA nominal, ac bench, direct).
 
 F23. Narrow servo inputs. Servo input devices of 0.15u/1u and 0.3u/1u cut the gate current, but the channel's operating point then fell back to a transient one at tt and slow_hot. The inputs stay 0.5u/1u.
 
@@ -159,7 +159,7 @@ F27. Device probes in drawn cells. The extracted netlist renumbers devices, so a
 
 F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. With 20 ms of settling it moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in the 10 ms window (signoff run), so the servo had not settled under the tone. A shooting step was tried at tt: two 10 ms runs with ``vshn`` preset by ``.ic`` at the operating point and 2 mV above it, then a run from the interpolated value. The preset operating point fell back to a transient one, and the last run stopped with a timestep too small at the electrode node. The bench now settles for 750 ms, more than 5/(2 pi f_low) at every corner (0.72 s at slow_cold), and the servo then moves by less than 14 uV over the window. Settled, ``out`` sits 33 mV lower at slow_hot than 20 ms after the tone starts (``out_dc_v`` 0.316 V against 0.349 V), because the pseudo-resistors rectify part of the tone (F14), and its trough reaches 12 mV under the second stage's saturation voltage there (``trough_margin_mv``). THD rises from 0.15 % to 0.30 % at slow_hot and stays at 0.13 to 0.14 % at the other corners (tran bench, signoff run).
 
-F29. Servo margin and PRn current at fast_hot. With twelve servo elements and a third of the xp shunt trimmed, PRn carried 1.1 to 3.0 pA at fast_hot over the mismatch samples (signoff run), because the leakage along the chain set an offset of 27 to 122 mV between ``out`` and xn. Six elements cut PRn to 0.3 to 0.7 pA at fast_hot (ac bench, nominal and samples 3 and 7, by hand), but the servo's margin at slow_cold fell to 58.8 degrees, where its crossover (0.56 Hz) sits only a factor of two under the lower edge (1.2 Hz). Trimming a quarter of an eight-unit shunt and raising the integrating capacitor to 21.6 pF gives 65.2 degrees at slow_cold with a crossover of 0.34 Hz at slow_hot (loop bench, by hand). Trimming half of the shunt would cover the +/-20 pA of the xnforce case, but its margin was 57 degrees at tt, so the xnforce rows stay unmet.
+F29. Servo margin and PRn current at fast_hot. With twelve servo elements and a third of the xp shunt trimmed, PRn carried 1.1 to 3.0 pA at fast_hot over the mismatch samples (signoff run), because the leakage along the chain set an offset of 27 to 122 mV between ``out`` and xn. Six elements cut PRn to 0.3 to 0.7 pA at fast_hot (ac bench, nominal and samples 3 and 7, direct), but the servo's margin at slow_cold fell to 58.8 degrees, where its crossover (0.56 Hz) sits only a factor of two under the lower edge (1.2 Hz). Trimming a quarter of an eight-unit shunt and raising the integrating capacitor to 21.6 pF gives 65.2 degrees at slow_cold with a crossover of 0.34 Hz at slow_hot (loop bench, direct). Trimming half of the shunt would cover the +/-20 pA of the xnforce case, but its margin was 57 degrees at tt, so the xnforce rows stay unmet.
 
 F30. Timestep too small in the startup bench again. With the six-element servo and its matched chain, the planted start-up fault stalled at the electrode node at slow_hot, so the fault's row errored instead of failing and the fault was not caught. A step limit of 0.25 us then stalled the clean channel at slow_cold. ``trtol=1`` with a 0.5 us step limit runs the clean channel and the faulty one at all four corners (startup bench, ``signoff sim`` with and without the fault's patch applied).
 
@@ -168,7 +168,7 @@ F31. Replica current in kite_vcm, again. With the nodesets in place, the replica
 Noise attempts
 --------------
 
-Each attempt was run with the noise bench at tt and fast_hot on the schematic, by hand on the netlists of the attempt. The parts are from the per-device ``.noise`` contributions.
+Each attempt was run with the noise bench at tt and fast_hot on the schematic, directly on the netlists of the attempt. The parts are from the per-device ``.noise`` contributions.
 
 .. list-table:: Input-referred noise from 200 Hz to 7 kHz
    :header-rows: 1
