@@ -40,7 +40,7 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # nodesets from the settled channel, for the benches' operating points
-benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc $(wildcard spice/kite_*.sp)
+benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
 	$(PYTHON) benches/gen_nodeset.py
 
 # every bench at one corner, figures printed

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,27 +16,39 @@ BUILD = ROOT / "build" / "nodeset"
 TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc"}
 CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
          "kite_bias", "kite_vcm", "kite_feedback", "kite_wires", "kite_lna"]
-OPTIONS = "gmin=1e-15 rshunt=1e15 itl2=1000"
-START_C, STOP_C, STEP_C = 70, 0, -5
-
-# ss, 1.08 V, wcs: the corner whose operating point Newton cannot find from zero
-CORNER_LIBS = [("cornerMOSlv.lib", "mos_ss"), ("cornerMOShv.lib", "mos_ss"),
-               ("cornerRES.lib", "res_wcs"), ("cornerCAP.lib", "cap_wcs"),
-               ("cornerHBT.lib", "hbt_wcs"), ("cornerDIO.lib", "dio_ss")]
-VDD = 1.08
+CONFIG = ROOT / "signoff" / "kite_lna.toml"
+CORNER = "slow_cold"
+START_C, STEP_C = 70, -5
 
 
-def deck(models):
+def settings():
+    """The channel's simulator options and the corner whose operating point Newton cannot find from zero."""
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    corner = next((c for c in limits["corner"] if c["name"] == CORNER), None)
+    if corner is None:
+        sys.exit(f"gen_nodeset: no corner {CORNER} in {config['include']}")
+    return config["spice"]["options"], corner
+
+
+def corner_libs(corner):
+    process, rc = corner["process"], corner.get("res", "typ")
+    return [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+            ("cornerRES.lib", f"res_{rc}"), ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
+            ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
+
+
+def deck(models, options, corner):
     lines = ["* kite-spike settled state by a temperature sweep"]
-    lines += [f".lib {models}/{name} {section}" for name, section in CORNER_LIBS]
-    lines += [f".option {OPTIONS}", f".temp {START_C}", f".param vdd={VDD}"]
+    lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
+    lines += [f".option {options}", f".temp {START_C}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
     lines += [f".include {ROOT}/benches/channel.inc",
               "vdd vdd 0 {vdd}",
               "vsrc src 0 dc 0 ac 1",
               ".control",
               "set num_threads=1",
-              f"dc temp {START_C} {STOP_C} {STEP_C}",
+              f"dc temp {START_C} {corner['temp']} {STEP_C}",
               "write tsweep.raw",
               ".endc",
               ".end"]
@@ -64,12 +77,14 @@ def main():
     if not pdk:
         sys.exit("gen_nodeset: PDK_ROOT is not set")
     kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    options, corner = settings()
+    stop_c = corner["temp"]
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # run the sweep with the kit's OSDI models
     (BUILD / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (BUILD / "tsweep.sp").write_text(deck(kit / "models"))
-    print(f"gen_nodeset: sweeping {START_C} C to {STOP_C} C at ss, {VDD} V, wcs")
+    (BUILD / "tsweep.sp").write_text(deck(kit / "models", options, corner))
+    print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V)")
     result = subprocess.run(["ngspice", "-b", "tsweep.sp"], cwd=BUILD, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
     (BUILD / "tsweep.log").write_text(result.stdout + result.stderr)
@@ -82,8 +97,8 @@ def main():
     # take the state at the last temperature
     raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)
     sweep = np.real(raw.get_trace(raw.get_trace_names()[0]).get_wave())
-    if len(sweep) == 0 or abs(sweep[-1] - STOP_C) > 1e-6:
-        sys.exit(f"gen_nodeset: the sweep stopped before {STOP_C} C")
+    if len(sweep) == 0 or abs(sweep[-1] - stop_c) > 1e-6:
+        sys.exit(f"gen_nodeset: the sweep stopped before {stop_c} C")
     state = {}
     for name in raw.get_trace_names():
         match = re.fullmatch(r"v\((.*)\)", name, re.I)

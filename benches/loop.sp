@@ -1,4 +1,11 @@
 kite-spike loop gains by Tian's probe
+* The other cells' schematics serve a configuration that lists kite_ota alone; where a cell is listed, the sign-off drops its subcircuit here.
+.include $ROOT/spice/kite_caparray.sp
+.include $ROOT/spice/kite_pseudores.sp
+.include $ROOT/spice/kite_inputdc.sp
+.include $ROOT/spice/kite_servo.sp
+.include $ROOT/spice/kite_bias.sp
+.include $ROOT/spice/kite_vcm.sp
 .include $ROOT/spice/kite_wires.sp
 
 .param vmain=0 imain=0 vservo=0 iservo=0 rforce=1e15
@@ -17,7 +24,7 @@ re2 0 e2 10k noisy=0
 ce2 e2 inn 1n
 rb2 inn 0 1T noisy=0
 
-* channel, kite_lna and kite_feedback flattened so that both loops can be opened
+* channel, with kite_lna and kite_feedback flattened so that both loops can be opened
 xota xp xn om vbp vdd 0 kite_ota
 xcap inp inn xp xn out vcm 0 kite_caparray
 xprp xp vcm vpr vdd 0 kite_pseudores
@@ -41,6 +48,26 @@ ips 0 ss dc 0 ac {iservo}
 rpor por vdd {rforce}
 
 .control
+set num_threads=1
+
+* Check the operating point first, because a failed one falls back to a transient one
+* that leaves por asserted. The AC runs below solve the same DC circuit again.
+op
+let vdd_v = v(vdd)
+let por_v = v(por)
+let xp_vcm_mv = 1000*(v(xp)-v(vcm))
+let out_vcm_mv = 1000*(v(out)-v(vcm))
+print por_v xp_vcm_mv out_vcm_mv
+set normal = 1
+if por_v > vdd_v/2
+  echo "loop: por is still asserted, the operating point did not converge"
+  set normal = 0
+end
+if abs(xp_vcm_mv) > 100
+  echo "loop: xp is more than 100 mV from vcm"
+  set normal = 0
+end
+
 * main loop
 alterparam vmain=1
 reset
@@ -50,7 +77,11 @@ alterparam imain=1
 reset
 ac dec 20 1m 10Meg
 let tloop = -1/(1-1/(2*(ac1.i(vpm)*ac2.v(om)-ac1.v(om)*ac2.i(vpm))+ac1.v(om)+ac2.i(vpm)))
-write loop_main.raw frequency tloop
+if $normal
+  write loop_main.raw frequency tloop
+else
+  echo "loop: loop_main.raw not written"
+end
 
 * servo loop
 alterparam imain=0
@@ -62,20 +93,42 @@ alterparam iservo=1
 reset
 ac dec 20 1m 10Meg
 let tloop = -1/(1-1/(2*(ac3.i(vps)*ac4.v(ss)-ac3.v(ss)*ac4.i(vps))+ac3.v(ss)+ac4.i(vps)))
-write loop_servo.raw frequency tloop
+if $normal
+  write loop_servo.raw frequency tloop
+else
+  echo "loop: loop_servo.raw not written"
+end
 
-* main loop with por asserted
+* main loop with por asserted, xp tied to vcm
 alterparam iservo=0
 alterparam rforce=1
+reset
+op
+let vdd_v = v(vdd)
+let por_v = v(por)
+let xp_vcm_mv = 1000*(v(xp)-v(vcm))
+print por_v xp_vcm_mv
+set asserted = 1
+if por_v < vdd_v/2
+  echo "loop: por is not asserted"
+  set asserted = 0
+end
+if abs(xp_vcm_mv) > 100
+  echo "loop: xp is more than 100 mV from vcm with por asserted"
+  set asserted = 0
+end
 alterparam vmain=1
 reset
 ac dec 20 1m 10Meg
-let por_v = v(por)
 alterparam vmain=0
 alterparam imain=1
 reset
 ac dec 20 1m 10Meg
 let tloop = -1/(1-1/(2*(ac5.i(vpm)*ac6.v(om)-ac5.v(om)*ac6.i(vpm))+ac5.v(om)+ac6.i(vpm)))
-write loop_reset.raw frequency tloop
+if $asserted
+  write loop_reset.raw frequency tloop
+else
+  echo "loop: loop_reset.raw not written"
+end
 .endc
 .end

@@ -55,31 +55,20 @@ proc yc {row} {
     return [expr {$row * $::pitch_um}]
 }
 
-# Give a via4 cut its own metal pads, 0.2 um square so that it gets exactly one cut in the GDS.
-proc via4 {x y} {
-    rect m5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# Paint a square cut of half width c centred on x y, with square pads of half widths l and u on the metals below and above
+proc square_via {cut lower l upper u c x y} {
+    rect $lower [expr {$x - $l}] [expr {$y - $l}] [expr {$x + $l}] [expr {$y + $l}]
+    rect $upper [expr {$x - $u}] [expr {$y - $u}] [expr {$x + $u}] [expr {$y + $u}]
+    rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
 }
 
-proc via3 {x y} {
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Keep the via4 and via3 cuts 0.2 um square, so that each gets exactly one cut in the GDS.
+proc via3 {x y} {square_via via3 m3 0.3 m4 0.3 0.1 $x $y}
+proc via4 {x y} {square_via via4 m4 0.3 m5 0.3 0.1 $x $y}
+proc via5 {x y} {square_via via5 m5 0.45 m6 0.75 0.31 $x $y}
 
 # The via6 area holds one 0.9 um TopVia2 cut with 0.5 um of both top metals around it.
-proc via6 {x y} {
-    rect m6 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    rect m7 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-}
-
-proc via5 {x y} {
-    rect m5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    rect m6 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
+proc via6 {x y} {square_via via6 m6 1.2 m7 1.2 0.95 $x $y}
 
 proc port_label {name layer x y index} {
     rect $layer [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]

@@ -1,133 +1,0 @@
-kite_ota loop gain in the channel by Tian's probe
-.include $ROOT/spice/kite_caparray.sp
-.include $ROOT/spice/kite_pseudores.sp
-.include $ROOT/spice/kite_inputdc.sp
-.include $ROOT/spice/kite_servo.sp
-.include $ROOT/spice/kite_bias.sp
-.include $ROOT/spice/kite_vcm.sp
-.include $ROOT/spice/kite_wires.sp
-
-.param vmain=0 imain=0 vservo=0 iservo=0 rforce=1e15
-
-* settled state of the channel, so that Newton starts near it
-.include $ROOT/benches/nodeset_loop.inc
-
-* supply
-vdd vdd 0 {vdd}
-
-* electrodes, source at ground
-re1 0 e1 10k noisy=0
-ce1 e1 inp 1n
-rb1 inp 0 1T noisy=0
-re2 0 e2 10k noisy=0
-ce2 e2 inn 1n
-rb2 inn 0 1T noisy=0
-
-* channel, with kite_lna and kite_feedback flattened so that both loops can be opened
-xota xp xn om vbp vdd 0 kite_ota
-xcap inp inn xp xn out vcm 0 kite_caparray
-xprp xp vcm vpr vdd 0 kite_pseudores
-xprn xn out vpr vdd 0 kite_pseudores
-xdc xp xn vcm vsh sg por vdd 0 kite_inputdc
-xservo out xn vsh ss vpr por vdd 0 kite_servo
-xbias vbp vbn vpr por vdd 0 kite_bias
-xvcm vcm vsh vbn vdd 0 kite_vcm
-xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires
-cload out 0 20p
-
-* main loop probe, between the OTA output and out
-vpm om out dc 0 ac {vmain}
-ipm 0 om dc 0 ac {imain}
-
-* servo loop probe, between the servo and the xp shunt gate
-vps ss sg dc 0 ac {vservo}
-ips 0 ss dc 0 ac {iservo}
-
-* reset mode, por pulled to vdd over the reset generator
-rpor por vdd {rforce}
-
-.control
-set num_threads=1
-
-* Check the operating point first, because a failed one falls back to a transient one
-* that leaves por asserted. The AC runs below solve the same DC circuit again.
-op
-let vdd_v = v(vdd)
-let por_v = v(por)
-let xp_vcm_mv = 1000*(v(xp)-v(vcm))
-let out_vcm_mv = 1000*(v(out)-v(vcm))
-print por_v xp_vcm_mv out_vcm_mv
-set normal = 1
-if por_v > vdd_v/2
-  echo "ota_loop: por is still asserted, the operating point did not converge"
-  set normal = 0
-end
-if abs(xp_vcm_mv) > 100
-  echo "ota_loop: xp is more than 100 mV from vcm"
-  set normal = 0
-end
-
-* main loop
-alterparam vmain=1
-reset
-ac dec 20 1m 10Meg
-alterparam vmain=0
-alterparam imain=1
-reset
-ac dec 20 1m 10Meg
-let tloop = -1/(1-1/(2*(ac1.i(vpm)*ac2.v(om)-ac1.v(om)*ac2.i(vpm))+ac1.v(om)+ac2.i(vpm)))
-if $normal
-  write loop_main.raw frequency tloop
-else
-  echo "ota_loop: loop_main.raw not written"
-end
-
-* servo loop
-alterparam imain=0
-alterparam vservo=1
-reset
-ac dec 20 1m 10Meg
-alterparam vservo=0
-alterparam iservo=1
-reset
-ac dec 20 1m 10Meg
-let tloop = -1/(1-1/(2*(ac3.i(vps)*ac4.v(ss)-ac3.v(ss)*ac4.i(vps))+ac3.v(ss)+ac4.i(vps)))
-if $normal
-  write loop_servo.raw frequency tloop
-else
-  echo "ota_loop: loop_servo.raw not written"
-end
-
-* main loop with por asserted, xp tied to vcm
-alterparam iservo=0
-alterparam rforce=1
-reset
-op
-let vdd_v = v(vdd)
-let por_v = v(por)
-let xp_vcm_mv = 1000*(v(xp)-v(vcm))
-print por_v xp_vcm_mv
-set asserted = 1
-if por_v < vdd_v/2
-  echo "ota_loop: por is not asserted"
-  set asserted = 0
-end
-if abs(xp_vcm_mv) > 100
-  echo "ota_loop: xp is more than 100 mV from vcm with por asserted"
-  set asserted = 0
-end
-alterparam vmain=1
-reset
-ac dec 20 1m 10Meg
-alterparam vmain=0
-alterparam imain=1
-reset
-ac dec 20 1m 10Meg
-let tloop = -1/(1-1/(2*(ac5.i(vpm)*ac6.v(om)-ac5.v(om)*ac6.i(vpm))+ac5.v(om)+ac6.i(vpm)))
-if $asserted
-  write loop_reset.raw frequency tloop
-else
-  echo "ota_loop: loop_reset.raw not written"
-end
-.endc
-.end
