@@ -19,17 +19,14 @@ noise v(out) vsrc dec 50 100 10k
 setplot noise1
 write noise.raw frequency inoise_spectrum onoise_spectrum
 
-* parts of one pair device and the shunts, from the per-device contributions of a second sweep
-* Refer the output parts to the input with the sweep's own gain, because ngspice names each
-* device's input-referred total with a trailing space and mislabels its channel part.
+* parts of one pair side and the shunts, from the per-device contributions of a second sweep
+* The post picks the devices by their connections in the expanded listing, because an extracted cell
+* renumbers its devices. It refers each output part to the input with the sweep's own gain, because
+* ngspice names each device's input-referred total with a trailing space and mislabels its channel part.
 noise v(out) vsrc dec 30 200 7.5k 1
 setplot noise4
-let gain = onoise_total/inoise_total
-let pair_flicker_uv = 1e6*onoise_total_n.xlna.xota.xm1.nsg13_lv_pmos_flicker/gain
-let pair_gate_uv = 1e6*sqrt(onoise_total_n.xlna.xota.xm1.nsg13_lv_pmos_igs^2 + onoise_total_n.xlna.xota.xm1.nsg13_lv_pmos_igd^2 + onoise_total_n.xlna.xota.xm1.nsg13_lv_pmos_igig^2)/gain
-let pair_thermal_uv = 1e6*onoise_total_n.xlna.xota.xm1.nsg13_lv_pmos_idid/gain
-let shunts_uv = 1e6*sqrt(onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_idid^2 + onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_flicker^2 + onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_igs^2 + onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_igd^2 + onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_igig^2 + onoise_total_n.xlna.xfb.xdc.xshp.nsg13_lv_pmos_ibd^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_idid^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_flicker^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_igs^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_igd^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_igig^2 + onoise_total_n.xlna.xfb.xdc.xtrim.nsg13_lv_pmos_ibd^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_idid^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_flicker^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_igs^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_igd^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_igig^2 + onoise_total_n.xlna.xfb.xdc.xshn.nsg13_lv_pmos_ibd^2)/gain
-print pair_flicker_uv pair_gate_uv pair_thermal_uv shunts_uv
+print all > noise_parts.txt
+listing e > listing.txt
 
 * void the figure when por is still asserted, the mark of an operating point that fell back to a transient
 let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``, which simulates the extracted capacitor array and the schematics of the other cells with estimated wire loads. Figures of F1 to F17 come from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
+These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``. In the sections on operation and in F27, F32 and F33 it simulates the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads. Figures of F18 to F31 come from such runs on the extracted capacitor array alone, and figures of F1 to F17 from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
 
 Operation
 ---------
@@ -155,7 +155,7 @@ F25. Operating point at slow_cold (design review DR17). Every bench and every mi
 
 F26. Noise parts in the noise bench. ngspice names each device's input-referred noise total with a trailing space, so a ``let`` cannot reach it, and the input-referred channel part (``idid``) of each device holds the output-referred total. The output-referred parts are consistent (their sum in power equals the device total), so the noise bench runs a second sweep from 200 Hz to 7.5 kHz with per-device output and refers each part to the input with that sweep's own gain. It prints ``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv`` for one pair device and ``shunts_uv`` for the three shunts.
 
-F27. Device probes in drawn cells. The extracted netlist renumbers devices, so a probe such as the PRn current at its first element or the pair's gate current cannot reach a drawn cell. The channel therefore simulates kite_caparray from its extracted layout and keeps kite_pseudores and kite_ota as schematics, whose own drawn rows run in their own configurations.
+F27. Device probes in drawn cells. The extracted netlist renumbers the devices (the pair's 32 fingers a side become single devices in Magic's order, and a symmetric device may have its drain and source swapped), so a probe such as the PRn current at its first element or the pair's gate current could not reach a drawn cell, and the channel first kept kite_pseudores and kite_ota as schematics. Inner nets survive under their extracted spelling (``xe1/g`` becomes ``xe1_g``), but the sign-off does not rewrite the nodesets, and it rewrites a probed inner net only in a bench that instantiates the drawn cell itself. The device figures now come from the ``dc`` command bench (``model/dc.py``), which lists the expanded netlist with ``listing e``, picks the devices by their connections (the pair by its gate on xp or xn, the tail and the second stage by the nets on their drain and source in either order, PRn by its terminal on xn) and prints their operating point in a second run. The noise bench's post picks the pair side and the shunts in the same way from the per-device contributions, the tran bench reads the second stage's saturation voltage from a copy of one finger driven with the stage's gate and drain voltages, and the xnforce bench reads ``out`` and vcm from an operating point before its ``ac``. The nodesets give each inner net of a drawn cell in both spellings. The channel's rows now run on all three drawn cells.
 
 F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. With 20 ms of settling it moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in the 10 ms window (signoff run), so the servo had not settled under the tone. A shooting step was tried at tt: two 10 ms runs with ``vshn`` preset by ``.ic`` at the operating point and 2 mV above it, then a run from the interpolated value. The preset operating point fell back to a transient one, and the last run stopped with a timestep too small at the electrode node. The bench now settles for 750 ms, more than 5/(2 pi f_low) at every corner (0.72 s at slow_cold), and the servo then moves by less than 14 uV over the window. Settled, ``out`` sits 33 mV lower at slow_hot than 20 ms after the tone starts (``out_dc_v`` 0.316 V against 0.349 V), because the pseudo-resistors rectify part of the tone (F14), and its trough reaches 12 mV under the second stage's saturation voltage there (``trough_margin_mv``). THD rises from 0.15 % to 0.30 % at slow_hot and stays at 0.13 to 0.14 % at the other corners (tran bench, signoff run).
 
@@ -164,6 +164,17 @@ F29. Servo margin and PRn current at fast_hot. With twelve servo elements and a 
 F30. Timestep too small in the startup bench again. With the six-element servo and its matched chain, the planted start-up fault stalled at the electrode node at slow_hot, so the fault's row errored instead of failing and the fault was not caught. A step limit of 0.25 us then stalled the clean channel at slow_cold. ``trtol=1`` with a 0.5 us step limit runs the clean channel and the faulty one at all four corners (startup bench, ``signoff sim`` with and without the fault's patch applied).
 
 F31. Replica current in kite_vcm, again. With the nodesets in place, the replica's current was cut to 0.5 nA (2.5 pA a unit) to lift the shunt balance, and so ``out``, towards vcm. ``out`` - vcm improved by 9 to 19 mV, but the servo's crossover at slow_hot fell to 0.26 Hz and PRn reached 1.04 pA in one fast_hot sample (signoff run), so the change was reverted.
+
+F32. Operating point of one slow_cold sample on the extracted core. Extracted, the pair's 32 fingers a side each draw their own mismatch. In slow_cold sample 28, Newton did not converge from the nodesets within the default 100 iterations, gmin and source stepping then failed, and the ac and dc operating points fell back to a transient one (gain 36.6 dB, signoff run). With ``itl1=1000`` Newton converges from the nodesets in that sample (op, direct), and the configuration now sets it for every simulation.
+
+F33. Timestep too small in the startup bench, a third time. On the extracted core the clean channel stalled at the electrode node at slow_cold with the 0.5 us step limit (at 0.64 ms), and with a 0.4 us limit during the supply ramp. Limits of 0.6, 0.7 and 1 us ran the clean channel and the planted start-up fault at all four corners with the same figures (``signoff sim`` with and without the fault's patch applied), so the bench uses 1 us.
+
+F34. Trim range for a residual of 20 pA, third attempt. To take +20 pA at xn, xn and so xp must rise, and the fixed part of the xp shunt then sinks more while the trim can at most turn off. The trimmed fraction must therefore be at least 20 pA / (I + 20 pA), where I is the current of the xp shunt: 25.2, 11.3, 11.2 and 23.4 pA at tt, slow_cold, slow_hot and fast_hot, which asks for 0.44 to 0.64 (operating point, extracted array, schematic rest, nominal, direct). Three variants were run with ``signoff sim`` at the four corners, nominal, on the extracted array and the schematic rest:
+
+- Half of the shunt trimmed with the integrating capacitor doubled to 43.2 pF, with and without the filter capacitor doubled: ``out`` - vcm with +20 pA was -29, -414 (saturated) and -216 mV at tt, slow_hot and fast_hot, and slow_cold fell back to a transient operating point. The servo's margin was 58.2 degrees at tt and 53.5 at slow_cold.
+- Three quarters trimmed with 64.8 pF: +20 pA was taken at every corner but fast_hot (-103 mV), but the servo's margin fell to 46.5, 40.7 and 50.9 degrees at tt, slow_cold and slow_hot, and its crossover to 0.2995 Hz at slow_hot.
+
+The larger capacitor restores the crossover but not the phase, because part of the servo loop does not pass through it. A fit of the loop gain to one path that scales with the trim's transconductance over Cint and one that scales with the transconductance alone, of opposite sign, predicts every variant's margin within 1 degree. The second path is most likely xn reaching ``vshn`` through the servo's non-inverting input, which xcref does not filter near 1 Hz. This was not confirmed by a separate run. With -20 pA, ``out`` - vcm was the same within 25 mV in every variant (+307 to +331 mV at slow_cold, -212 at slow_hot, -119 at fast_hot), because xn settles where the xn shunt carries the gate current less 20 pA, and the trim does not set that. The quarter trim is kept, and both xnforce rows stay unmet. A balanced integrator, with the reference side's capacitor equal to Cint, and a change on the xn side are the remaining levers, neither of them tried.
 
 Noise attempts
 --------------
@@ -215,8 +226,9 @@ Tool and model notes
 - In the noise plots the core and edge flicker sources share one name, so a reader that sums the per-device vectors by name counts flicker twice. A vector named after the device alone is that device's total.
 - A failing post script voids every figure of its run, so one unmeasurable figure hides the others of that run.
 - ngspice's ``noise`` sweep by decades stops short of its end frequency. The noise bench sweeps 100 Hz to 10 kHz and integrates 200 Hz to 7 kHz.
-- The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate. The ac bench reads node voltages from device terminals after the ``ac`` run, because the ac plot holds no DC node voltages.
-- ngspice ignores a nodeset on a node that does not exist, so the nodesets of a schematic cell do no harm once that cell is extracted.
+- The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate.
+- The ac plot holds no DC node voltages. The dc bench prints the operating point, and the xnforce bench runs ``op`` before its ``ac``.
+- ngspice ignores a nodeset on a node that does not exist, with a warning, so the nodesets carry both spellings of each inner net of a drawn cell.
+- ``show`` cuts device names to 21 characters, so it cannot serve to print the operating point of devices found in a listing. The dc bench prints each device parameter with ``print``.
 - The integrated noise vector of each device carries a trailing space in its name, so a ``let`` cannot reach it. Its parts (flicker, igs, igd, igig) have no such space.
 - Where a deck and its post script print the same figure name, the sign-off kept the post's value in ``values.csv`` (tran bench, ``thd_pct``). A deck cannot overrule its post.
-- The ota_loop bench includes ``spice/kite_wires.sp`` as the channel does, so the extracted OTA also carries the OTA group of estimated wire loads (30 fF on ``out``, 20 fF on xp and xn), which counts those loads twice.

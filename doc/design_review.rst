@@ -59,7 +59,7 @@ The plan was reviewed before any design work, from the specification, the locked
      - medium
      - vcm aimed at 0.45 V lands on the output-swing floor at slow_cold, and the cross corners are not checked.
      - vcm aimed at 0.50 V at tt.
-     - ``ac`` prints ``xp_v`` and ``vcm_v`` at every corner. The cross-corner make target is not written yet.
+     - ``dc`` prints ``xp_v`` and ``vcm_v`` at every corner. The cross-corner make target is not written yet.
      - partly
    * - DR9
      - low
@@ -77,13 +77,13 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - A bias-set element carries at most its saturation current, so a residual gate current of a few picoamps rails ``out`` or moves f_low.
      - The servo trims half of the xp shunt until ``out`` equals vcm, so PRn carries no DC current. Its crossover lies between 0.5 Hz and f_low/5.
-     - ``ac`` prints ``prn_pa``. ``tests/cases/xn_force.sp`` forces +/-20 pA into xn at every corner under the rows ``xn_residual_f_low`` and ``xn_residual_out``. ``loop`` prints ``servo_pm_deg`` inside ``min_pm_deg``.
+     - ``dc`` prints ``prn_pa``. ``tests/cases/xn_force.sp`` forces +/-20 pA into xn at every corner under the rows ``xn_residual_f_low`` and ``xn_residual_out``. ``loop`` prints ``servo_pm_deg`` inside ``min_pm_deg``.
      - yes
    * - DR12
      - high
      - The pair's drains sit at different voltages, and the gate current moves with the drain voltage.
      - The second-stage NMOS is a scaled copy of the mirror, finger for finger.
-     - ``ac`` prints ``drain1_v``, ``drain2_v``, ``drain_diff_mv`` and both gate currents at every corner. The ff sweep from 0 C to 70 C is not written yet.
+     - ``dc`` prints ``drain1_v``, ``drain2_v``, ``drain_diff_mv`` and both gate currents at every corner. The ff sweep from 0 C to 70 C is not written yet.
      - partly
    * - DR13
      - high
@@ -138,7 +138,7 @@ The first channel on transistors was then run at its four corners and read as ne
      - high
      - The servo held ``out`` on vcm, which left PRn carrying 6.5 pA and the lower edge at 53.8 Hz at fast_hot.
      - The servo senses xn, the element devices are weaker (0.15u/8u) and the followers take their drain current one Vsg below vdd. The lower edge is 1.1 to 12.3 Hz.
-     - Project rows ``prn_residual`` (``ac.prn_pa``, 30 samples) and ``servo_crossover`` (``loop.servo_fc_hz``), and the xnforce rows.
+     - Project rows ``prn_residual`` (``dc.prn_pa``, 30 samples) and ``servo_crossover`` (``loop.servo_fc_hz``), and the xnforce rows.
      - yes
    * - DR20
      - medium
@@ -181,7 +181,7 @@ A second review of the plan, by reading alone, gave three more cases.
      - high
      - If the net gate current reversed at fast_hot, both PMOS shunts would be off and the servo could not trim xn, so a residual would flow through PRn and raise the lower edge.
      - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the ac bench, about 18 to 29 pA at fast_hot), so the shunts always conduct. No source from vdd was added.
-     - ``ac`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
+     - ``dc`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
      - yes
    * - DR25
      - high

@@ -465,7 +465,13 @@ def bench_figures(bench, paths, args):
         return measure_ac(data["frequency"], data["v(out)"], data["v(src)"])
     if bench == "noise":
         data = read_raw(paths[0], "noise", ["inoise_spectrum"])
-        return measure_noise(data["frequency"], data["inoise_spectrum"])
+        figures, notes = measure_noise(data["frequency"], data["inoise_spectrum"])
+        if args.parts:
+            from model.devices import channel_noise_parts
+            folder = os.path.dirname(paths[0])
+            figures.update(channel_noise_parts(os.path.join(folder, "listing.txt"),
+                                               os.path.join(folder, "noise_parts.txt")))
+        return figures, notes
     if bench == "tran":
         data = read_raw(paths[0], "tran", ["v(out)", "v(src)"])
         return measure_tran(data["time"], data["v(out)"], data["v(src)"], args.f0, args.periods)
@@ -518,6 +524,10 @@ def parser():
             sub.add_argument("--f0", type=float, default=1e3, help="tone frequency in Hz")
             sub.add_argument("--periods", type=int, default=10,
                              help="whole periods at the end of the record to analyse")
+        if bench == "noise":
+            sub.add_argument("--parts", action="store_true",
+                             help="also the channel's pair and shunt parts, from listing.txt and "
+                                  "noise_parts.txt beside the raw file")
         if bench == "startup":
             sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
             sub.add_argument("--temp", type=float, default=None,

@@ -2,15 +2,6 @@
 * Estimated wire loads of the cells that are not drawn yet, one group a cell.
 * Delete a group when that cell's layout is extracted.
 .subckt kite_wires inp inn xp xn out vbp vpr por vcm vsh vss
-* kite_ota
-xwota_out out vss cparasitic c=30f
-xwota_xp xp vss cparasitic c=20f
-xwota_xn xn vss cparasitic c=20f
-
-* kite_pseudores
-xwpr_xp xp vss cparasitic c=5f
-xwpr_xn xn vss cparasitic c=5f
-
 * kite_inputdc
 xwdc_xp xp vss cparasitic c=5f
 xwdc_xn xn vss cparasitic c=5f

@@ -1,12 +1,13 @@
 """Measurement module tests."""
 
 import math
+import shutil
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import deck_params, printed_figures, run_cli
+from conftest import ROOT, deck_params, printed_figures, run_cli
 from model import measure
 from model.measure import MeasureError
 
@@ -420,6 +421,26 @@ def test_cli_noise(raw_dir):
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
     assert relative(figures["irn_uvrms"], expected * 1e6) < 0.01
+
+
+def test_cli_noise_parts(raw_dir, tmp_path):
+    shutil.copy(raw_dir / "noise.raw", tmp_path / "noise.raw")
+
+    # the parts need the listing and the per-device noise beside the raw file
+    result = run_cli("noise", tmp_path / "noise.raw", "--parts")
+    assert result.returncode != 0
+    assert "listing.txt: no such file" in result.stderr
+
+    cases = ROOT / "tests" / "cases" / "devices"
+    for name in ("listing.txt", "noise_parts.txt"):
+        shutil.copy(cases / name, tmp_path / name)
+    result = run_cli("noise", tmp_path / "noise.raw", "--parts")
+    figures = printed_figures(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["irn_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_thermal_uv",
+                             "shunts_uv"]
+    assert figures["pair_flicker_uv"] == pytest.approx(0.5, rel=1e-5)
+    assert figures["shunts_uv"] == pytest.approx(1.0, rel=1e-5)
 
 
 def test_cli_tran(raw_dir):

@@ -19,13 +19,10 @@ vsrc src 0 dc 0 ac 1
 iforce 0 xlna.xn dc {iforce}
 
 .control
-save v(out) v(src)
-ac dec 20 1m 1Meg
-write ac.raw v(out) v(src)
-
-* operating point of the ac run, read from device terminals
-let out_vcm_mv = 1000*(@n.xlna.xota.xm5.nsg13_lv_nmos[vds]-@n.xlna.xvcm.xsk.nsg13_lv_nmos[vds])
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+* operating point first, because the ac plot holds no DC node voltages
+op
+let out_vcm_mv = 1000*(v(out)-v(xlna.vcm))
+let por_v = v(xlna.por)
 print out_vcm_mv por_v
 
 * void the figures when por is still asserted, the mark of an operating point that fell back to a transient
@@ -33,5 +30,9 @@ if por_v > 0.5
   echo "f_low_hz = nan"
   echo "out_vcm_mv = nan"
 end
+
+save v(out) v(src)
+ac dec 20 1m 1Meg
+write ac.raw v(out) v(src)
 .endc
 .end

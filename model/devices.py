@@ -1,0 +1,164 @@
+"""Channel devices picked by their connections in a flattened ngspice listing."""
+
+import math
+import os
+import re
+from dataclasses import dataclass
+
+from model.measure import MeasureError
+
+# One MOS instance of the kit in 'listing e' output: line number, name, drain, gate, source, bulk, model.
+DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
+                         r"\S+:sg13g2_lv_([np])mos_psp\s")
+FIGURE_LINE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    @property
+    def path(self):
+        """The instance path of the kit subcircuit, without the model's own device."""
+        return self.name[2:].rsplit(".", 1)[0]
+
+
+# Listings and printed values
+
+def read_text(path, what):
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file ({what})")
+    text = open(path, errors="replace").read()
+    if not text.strip():
+        raise MeasureError(f"{path}: file is empty ({what})")
+    return text
+
+
+def parse_listing(text):
+    """The kit MOS devices of an expanded ngspice listing."""
+    devices = []
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line)
+        if match:
+            name, drain, gate, source, bulk, kind = match.groups()
+            devices.append(Device(name.lower(), kind, drain.lower(), gate.lower(),
+                                  source.lower(), bulk.lower()))
+    if not devices:
+        raise MeasureError("the listing holds no kit MOS device (write it with 'listing e')")
+    return devices
+
+
+def read_listing(path):
+    return parse_listing(read_text(path, "expanded listing"))
+
+
+def printed(text):
+    """(name, value) of every line printed as 'name = number', name in lower case."""
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                yield match.group(1).lower(), float(match.group(2))
+            except ValueError:
+                continue
+
+
+def parse_values(text):
+    """Values printed as 'name = number', by lower-case name."""
+    return dict(printed(text))
+
+
+def parse_noise_parts(text):
+    """Integrated noise parts by name, where a repeated name adds in power.
+
+    The kit's PSP gives the core and the edge flicker source one name.
+    """
+    power = {}
+    for name, value in printed(text):
+        power[name] = power.get(name, 0.0) + value ** 2
+    return {name: math.sqrt(total) for name, total in power.items()}
+
+
+# Selection
+
+def pick(devices, inside, kind=None, gate=None, terminal=None, between=None):
+    """Devices under the instance prefix inside that match every connection given.
+
+    terminal matches a device whose drain or source is on that net, and
+    between one whose drain and source are on those two nets in either
+    order, because an extracted device may have them swapped.
+    """
+    chosen = [device for device in devices
+              if device.path.startswith(inside)
+              and (kind is None or device.kind == kind)
+              and (gate is None or device.gate == gate)
+              and (between is None or sorted((device.drain, device.source)) == sorted(between))
+              and (terminal is None or terminal in (device.drain, device.source))]
+    return chosen
+
+
+def require(devices, what):
+    if not devices:
+        raise MeasureError(f"no device found for {what}")
+    return devices
+
+
+def current_into(device, net, values):
+    """Drain-to-source current of a device, signed as flowing in from net."""
+    ids = lookup(values, device, "ids")
+    if device.drain == net:
+        return ids
+    if device.source == net:
+        return -ids
+    raise MeasureError(f"{device.name} has no drain or source on {net}")
+
+
+def lookup(values, device, parameter):
+    key = f"{device.name}[{parameter}]"
+    if key not in values:
+        raise MeasureError(f"no value printed for {key}")
+    return values[key]
+
+
+# Noise parts
+
+def noise_total(parts, devices, suffixes=("",)):
+    """Power sum over devices of their output-referred noise parts, in V rms.
+
+    parts holds the noise2 plot's onoise_total_DEVICE[_PART] values. The
+    empty suffix takes each device's own total.
+    """
+    power = 0.0
+    for device in devices:
+        for suffix in suffixes:
+            key = f"onoise_total_{device.name}" + (f"_{suffix}" if suffix else "")
+            if key not in parts:
+                raise MeasureError(f"no noise part {key}")
+            power += parts[key] ** 2
+    return math.sqrt(power)
+
+
+def channel_noise_parts(listing_path, parts_path):
+    """Input-referred noise of one pair side, by part, and of the input shunts, in uV rms."""
+    devices = read_listing(listing_path)
+    parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
+    for name in ("onoise_total", "inoise_total"):
+        if not parts.get(name):
+            raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
+    gain = parts["onoise_total"] / parts["inoise_total"]
+
+    # one pair side, and the shunts of kite_inputdc
+    pair = require(pick(devices, "xlna.xota.", kind="p", gate="xlna.xp"), "the pair side on xp")
+    shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p"), "the input shunts")
+    return {
+        "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
+        "pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
+        "pair_thermal_uv": 1e6 * noise_total(parts, pair, ("idid",)) / gain,
+        "shunts_uv": 1e6 * noise_total(parts, shunts) / gain,
+    }

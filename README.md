@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims the shunts so that the feedback pseudo-resistor carries no DC current.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted capacitor array and on the schematics of the other cells with estimated wire loads, and each drawn cell has its own row on its extracted layout.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted layouts of these three cells and on the schematics of the other cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell tabl
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run") on the extracted capacitor array and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run") on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
