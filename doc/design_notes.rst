@@ -6,15 +6,15 @@ These notes describe how the channel works and record every design failure met o
 Operation
 ---------
 
-The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror (``xm3``, ``xm4``, 50u/20u) and the second stage ``xm5`` (30u/20u, three of the mirror's five fingers) run at one current density of about 1 uA a square, so both pair drains sit within 4 mV of each other (``drain_diff_mv`` of the ac bench) and the second stage keeps a saturation voltage of 0.13 V at tt and 0.16 V at fast_hot. Nine cap_cmim units of 24 um (7.9 pF) set the loop crossover near 13 kHz with 87 degrees of margin (loop bench, tt, signoff run).
+The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common source) runs in weak inversion at 2.5 uA a side. The NMOS mirror (``xm3``, ``xm4``, 50u/20u) and the second stage ``xm5`` (30u/20u, three of the mirror's five fingers) run at one current density of about 1 uA a square, so both pair drains sit within 6.8 mV of each other in every sample (``drain_diff_mv`` of the dc bench) and the second stage keeps a saturation voltage of 0.13 V at tt and 0.16 V at fast_hot. Nine cap_cmim units of 24 um (7.9 pF) set the loop crossover near 13 kHz with 87 degrees of margin (loop bench, tt, signoff run).
 
 The capacitor unit is 20 um square (about 615 fF), so C1 is 61.5 pF and C2 is one unit. The larger unit divides every current-noise term at the input nodes by 1.5 against the 400 fF unit it replaced, and costs about 0.25 dB of gain through the electrode's 1 nF.
 
-The input nodes carry the pair's net gate current, about 25 pA each at tt and 23 pA at fast_hot (``gate1_pa``, ac bench). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Eight shunt units (PMOS w=0.5u l=5u, well on the input node) on each input sink it to ground. The xn shunt and six units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica carrying 10 pA a unit from vcm. The other two units of the xp shunt (``xtrim``) have their gate on ``vshn`` from the servo. Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
+The input nodes carry the pair's net gate current, 17.2 to 21.6 pA each at tt and 13.5 to 24.6 pA at fast_hot over the mismatch samples (``gate1_pa`` and ``gate2_pa``, dc bench, signoff run). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Four shunt units (PMOS w=0.5u l=10u, well on the input node) on each input sink it to ground. The xn shunt and three units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica of w=0.5u l=5u carrying 10 pA a unit from vcm. The fourth unit of the xp shunt (``xtrim``) has its gate on ``vshn`` from the servo. Each input's shunt has a quarter of the W/L of eight replica units, so xp and xn settle closer to vcm than the replica alone would put them, and ``out``, which follows xn, keeps the second stage saturated at the trough of the swing (F35). Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
 
-Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 3.3 Hz at tt, 1.1 Hz at slow_cold, 2.2 Hz at slow_hot and 12.3 Hz at fast_hot (ac bench, signoff run).
+Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 4.1 Hz at tt, 1.4 Hz at slow_cold, 2.7 Hz at slow_hot and 13.3 Hz at fast_hot (ac bench, signoff run).
 
-The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, six pseudo-resistor elements from ``out`` to the summing node and 21.6 pF of cap_cmim from ``vshn`` to the summing node. A copy of the six-element chain feeds xn to the OTA's other input, so the leakage drop along the two chains cancels. Because ``out`` - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. PRn carries at most 0.92 pA over the 30 samples at fast_hot and 0.23 pA at tt (``prn_pa``, signoff run). A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. Because the trim moves xn as well as xp, and xn is the servo's reference, part of the loop is positive feedback, in proportion to the trimmed fraction of the shunt. A quarter is trimmed, which keeps the servo's margin at 64 degrees or more, with a crossover of 0.34 Hz (slow_hot) to 0.87 Hz (tt) (loop bench, signoff run).
+The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, six pseudo-resistor elements from ``out`` to the summing node and 18.2 pF of cap_cmim from ``vshn`` to the summing node. A copy of the six-element chain feeds xn to the OTA's other input, so the leakage drop along the two chains cancels. Because ``out`` - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. PRn carries at most 0.90 pA over the 30 samples at fast_hot and 0.18 pA at tt (``prn_pa``, dc bench, signoff run). A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. Because the trim moves xn as well as xp, and xn is the servo's reference, part of the loop is positive feedback, in proportion to the trimmed fraction of the shunt. A quarter is trimmed, which keeps the servo's margin at 66.6 degrees or more, with a crossover of 0.34 Hz (slow_hot) to 0.80 Hz (tt) (loop bench, signoff run).
 
 The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``.
 
@@ -155,7 +155,7 @@ F25. Operating point at slow_cold (design review DR17). Every bench and every mi
 
 F26. Noise parts in the noise bench. ngspice names each device's input-referred noise total with a trailing space, so a ``let`` cannot reach it, and the input-referred channel part (``idid``) of each device holds the output-referred total. The output-referred parts are consistent (their sum in power equals the device total), so the noise bench runs a second sweep from 200 Hz to 7.5 kHz with per-device output and refers each part to the input with that sweep's own gain. It prints ``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv`` for one pair device and ``shunts_uv`` for the three shunts.
 
-F27. Device probes in drawn cells. The extracted netlist renumbers the devices (the pair's 32 fingers a side become single devices in Magic's order, and a symmetric device may have its drain and source swapped), so a probe such as the PRn current at its first element or the pair's gate current could not reach a drawn cell, and the channel first kept kite_pseudores and kite_ota as schematics. Inner nets survive under their extracted spelling (``xe1/g`` becomes ``xe1_g``), but the sign-off does not rewrite the nodesets, and it rewrites a probed inner net only in a bench that instantiates the drawn cell itself. The device figures now come from the ``dc`` command bench (``model/dc.py``), which lists the expanded netlist with ``listing e``, picks the devices by their connections (the pair by its gate on xp or xn, the tail and the second stage by the nets on their drain and source in either order, PRn by its terminal on xn) and prints their operating point in a second run. The noise bench's post picks the pair side and the shunts in the same way from the per-device contributions, the tran bench reads the second stage's saturation voltage from a copy of one finger driven with the stage's gate and drain voltages, and the xnforce bench reads ``out`` and vcm from an operating point before its ``ac``. The nodesets give each inner net of a drawn cell in both spellings. The channel's rows now run on all three drawn cells.
+F27. Device probes in drawn cells. The extracted netlist renumbers the devices (the pair's 32 fingers a side become single devices in Magic's order, and a symmetric device may have its drain and source swapped), so a probe such as the PRn current at its first element or the pair's gate current could not reach a drawn cell, and the channel first kept kite_pseudores and kite_ota as schematics. Inner nets survive under their extracted spelling (``xe1/g`` becomes ``xe1_g``), but the sign-off does not rewrite the nodesets, and it rewrites a probed inner net only in a bench that instantiates the drawn cell itself. The device figures now come from the ``dc`` command bench (``model/dc.py``), which lists the expanded netlist with ``listing e``, picks the devices by their connections (the pair by its gate on xp or xn, the tail and the second stage by the nets on their drain and source in either order, PRn by its terminal on xn) and prints their operating point in a second run. The noise bench's post picks the pair side and the shunts in the same way from the per-device contributions, the tran bench reads the second stage's saturation voltage from a copy of one finger driven with the stage's gate and drain voltages (its ``trough_margin_mv`` is now the least of ``out`` less that voltage over the window, where it used to take the saturation voltage at the end of the record), and the xnforce bench reads ``out`` and vcm from an operating point before its ``ac``. The nodesets give each inner net of a drawn cell in both spellings. The channel's rows now run on all three drawn cells.
 
 F28. Servo drift under the tone (second plan review, THD window). The tran bench reads ``vshn`` at the start and end of its window, and the project row ``servo_settled`` holds the change within 50 uV. With 20 ms of settling it moved by -364 uV at tt, -183 uV at fast_hot and -56 uV at slow_hot in the 10 ms window (signoff run), so the servo had not settled under the tone. A shooting step was tried at tt: two 10 ms runs with ``vshn`` preset by ``.ic`` at the operating point and 2 mV above it, then a run from the interpolated value. The preset operating point fell back to a transient one, and the last run stopped with a timestep too small at the electrode node. The bench now settles for 750 ms, more than 5/(2 pi f_low) at every corner (0.72 s at slow_cold), and the servo then moves by less than 14 uV over the window. Settled, ``out`` sits 33 mV lower at slow_hot than 20 ms after the tone starts (``out_dc_v`` 0.316 V against 0.349 V), because the pseudo-resistors rectify part of the tone (F14), and its trough reaches 12 mV under the second stage's saturation voltage there (``trough_margin_mv``). THD rises from 0.15 % to 0.30 % at slow_hot and stays at 0.13 to 0.14 % at the other corners (tran bench, signoff run).
 
@@ -167,7 +167,7 @@ F31. Replica current in kite_vcm, again. With the nodesets in place, the replica
 
 F32. Operating point of one slow_cold sample on the extracted core. Extracted, the pair's 32 fingers a side each draw their own mismatch. In slow_cold sample 28, Newton did not converge from the nodesets within the default 100 iterations, gmin and source stepping then failed, and the ac and dc operating points fell back to a transient one (gain 36.6 dB, signoff run). With ``itl1=1000`` Newton converges from the nodesets in that sample (op, direct), and the configuration now sets it for every simulation.
 
-F33. Timestep too small in the startup bench, a third time. On the extracted core the clean channel stalled at the electrode node at slow_cold with the 0.5 us step limit (at 0.64 ms), and with a 0.4 us limit during the supply ramp. Limits of 0.6, 0.7 and 1 us ran the clean channel and the planted start-up fault at all four corners with the same figures (``signoff sim`` with and without the fault's patch applied), so the bench uses 1 us.
+F33. Timestep too small in the startup bench, a third time. On the extracted core the clean channel stalled at the electrode node at slow_cold with the 0.5 us step limit (at 0.64 ms), and with a 0.4 us limit during the supply ramp. With the shunts of F35, a 1 us limit then stalled the planted start-up fault at slow_cold. The stall does not follow the limit in order: of 0.6, 0.7, 0.8, 1.2, 1.5 and 2 us, only 0.6 and 2 us ran the clean channel and the fault at all four corners, with the same figures (``signoff sim`` with and without the fault's patch applied). The bench uses 0.6 us, which also ran all eight cases before the shunt change. The cause in the circuit was not found.
 
 F34. Trim range for a residual of 20 pA, third attempt. To take +20 pA at xn, xn and so xp must rise, and the fixed part of the xp shunt then sinks more while the trim can at most turn off. The trimmed fraction must therefore be at least 20 pA / (I + 20 pA), where I is the current of the xp shunt: 25.2, 11.3, 11.2 and 23.4 pA at tt, slow_cold, slow_hot and fast_hot, which asks for 0.44 to 0.64 (operating point, extracted array, schematic rest, nominal, direct). Three variants were run with ``signoff sim`` at the four corners, nominal, on the extracted array and the schematic rest:
 
@@ -175,6 +175,14 @@ F34. Trim range for a residual of 20 pA, third attempt. To take +20 pA at xn, xn
 - Three quarters trimmed with 64.8 pF: +20 pA was taken at every corner but fast_hot (-103 mV), but the servo's margin fell to 46.5, 40.7 and 50.9 degrees at tt, slow_cold and slow_hot, and its crossover to 0.2995 Hz at slow_hot.
 
 The larger capacitor restores the crossover but not the phase, because part of the servo loop does not pass through it. A fit of the loop gain to one path that scales with the trim's transconductance over Cint and one that scales with the transconductance alone, of opposite sign, predicts every variant's margin within 1 degree. The second path is most likely xn reaching ``vshn`` through the servo's non-inverting input, which xcref does not filter near 1 Hz. This was not confirmed by a separate run. With -20 pA, ``out`` - vcm was the same within 25 mV in every variant (+307 to +331 mV at slow_cold, -212 at slow_hot, -119 at fast_hot), because xn settles where the xn shunt carries the gate current less 20 pA, and the trim does not set that. The quarter trim is kept, and both xnforce rows stay unmet. A balanced integrator, with the reference side's capacitor equal to Cint, and a change on the xn side are the remaining levers, neither of them tried.
+
+F35. Second stage in triode at the trough at slow_hot. On the extracted core ``out`` settled at 0.306 V at slow_hot under the tone, and at the trough it fell 22.9 mV under the second stage's saturation voltage of 0.149 V (``trough_margin_mv``, tran bench, signoff run), with THD at 0.41 %. The saturation voltage of a stage at about 1 uA a square cannot fall much further when hot, so ``out`` must sit higher. ``out`` follows xn, which settles where the xn shunt sinks the pair's gate current, 50 to 90 mV below vcm with eight units of w=0.5u l=5u. Three attempts were run with ``signoff sim`` on the extracted core, nominal:
+
+- Shunts at half width and twice the length on both inputs, a quarter of the W/L with a quarter still trimmed: xp, xn and ``out`` rose by 34 to 49 mV, and at slow_hot the margin became +24.1 mV and THD 0.141 %. The servo's crossover at slow_hot fell to 0.287 Hz, because the net gate current falls as the gates rise.
+- The same with the integrating capacitor cut from 21.6 to 18.2 pF: at slow_hot the margin was +28.4 mV, THD 0.136 % and the crossover 0.339 Hz, the servo kept 66.6 degrees at slow_cold, and noise at fast_hot fell to 4.61 uVrms, because the shunts carry less current at the same W x L. This change is kept.
+- Shunts at half width and the old length with 18.2 pF: the margin at slow_hot was only +5.8 mV.
+
+The kept change costs the xnforce case with +20 pA at slow_cold its operating point, which now falls back to a transient one. The channel was already pinned to the bottom rail there, with a gain of -15 dB. It also moves ``out`` - vcm with -20 pA at slow_hot from +43 to +189 mV.
 
 Noise attempts
 --------------
@@ -215,7 +223,7 @@ Each attempt was run with the noise bench at tt and fast_hot on the schematic, d
      - 5.04 uVrms
      - shunts 1.22 uVrms, because the net gate current fell to 23 pA, but each pair device rose to 3.29 uVrms (flicker 1.88, drain-side gate current 1.73, source-side 1.62, thermal 1.08)
 
-The channel as it stands (attempt 4 with the servo and shunt changes of F19 to F29) gives 3.98 uVrms at tt and 4.96 uVrms at fast_hot (noise bench, signoff run). At fast_hot one pair device holds 1.89 uVrms of flicker, 2.45 uVrms of gate-current shot noise and 1.07 uVrms of thermal noise, and the three shunts 1.19 uVrms (``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv``, ``shunts_uv``).
+The channel as it stands (attempt 4 with the servo and shunt changes of F19 to F29) gave 3.98 uVrms at tt and 4.96 uVrms at fast_hot on the extracted array and the schematic rest (noise bench, signoff run). On the extracted core, with the shunts of F35, it gives 3.89 uVrms at tt and 4.61 uVrms at fast_hot (noise bench, signoff run). At fast_hot one side of the pair holds 1.89 uVrms of flicker, 2.13 uVrms of gate-current shot noise and 1.07 uVrms of thermal noise, and the three shunts 1.02 uVrms (``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv``, ``shunts_uv``). The drawn pair is 32 separate fingers a side, which carry less gate current than the schematic's one 32-finger device (21.6 against 26.1 pA a side at tt, dc bench, nominal, ``signoff sim`` with and without ``--schematic``), and that took 0.3 uVrms off at fast_hot before the shunt change.
 
 The pair's gate-current parts add up the same whether the drain-side current cancels the source-side one (the shunts then carry little) or not (the shunts carry the sum), because the shot noise of each part and of the shunt current add in power. Each pair device holds about 3.2 uVrms at fast_hot whatever its shape at 640 um2, so two devices already give 4.6 uVrms, and the remaining terms must stay under 2 uVrms for the total to pass 5 uVrms.
 

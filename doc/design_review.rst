@@ -76,7 +76,7 @@ The plan was reviewed before any design work, from the specification, the locked
    * - DR11
      - high
      - A bias-set element carries at most its saturation current, so a residual gate current of a few picoamps rails ``out`` or moves f_low.
-     - The servo trims half of the xp shunt until ``out`` equals vcm, so PRn carries no DC current. Its crossover lies between 0.5 Hz and f_low/5.
+     - The servo trims a quarter of the xp shunt until ``out`` equals xn, so PRn carries no DC current. Its crossover lies between 0.3 Hz and the lower edge.
      - ``dc`` prints ``prn_pa``. ``tests/cases/xn_force.sp`` forces +/-20 pA into xn at every corner under the rows ``xn_residual_f_low`` and ``xn_residual_out``. ``loop`` prints ``servo_pm_deg`` inside ``min_pm_deg``.
      - yes
    * - DR12
@@ -119,14 +119,14 @@ The first channel on transistors was then run at its four corners and read as ne
    * - DR16
      - high
      - The strong-inversion second stage entered triode at every trough of the 400 mVpp output, and THD reached 3.3 % at slow_hot.
-     - Mirror and second stage at one density of about 1 uA a square (50u/20u and 30u/20u), saturation voltage 0.11 to 0.16 V.
-     - ``tran`` prints ``vdsat_mv`` and ``trough_margin_mv`` beside ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner.
+     - Mirror and second stage at one density of about 1 uA a square (50u/20u and 30u/20u), saturation voltage 0.11 to 0.16 V. Input shunts at a quarter of their former W/L, so that xn, and ``out`` with it, settle 34 to 49 mV closer to vcm (design notes, F35).
+     - ``tran`` prints ``vdsat_mv`` and ``trough_margin_mv`` (the least of ``out`` less the stage's saturation voltage over the window) beside ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner. The margin is 136.7, 56.6, 28.4 and 150.1 mV at tt, slow_cold, slow_hot and fast_hot.
      - yes
    * - DR17
      - high
      - At slow_cold every operating point fell back to a transient one, and so did about half of the gain samples, so seven rows were void there.
-     - Nodesets from the channel's own settled state at slow_cold, which a temperature sweep from 70 C reaches by Newton (``benches/gen_nodeset.py``). Every operating point of every bench, corner and sample now converges by Newton, except the xnforce case with +20 pA at slow_cold, where the servo cannot take the residual (design notes, F29).
-     - The sign-off run prints a transient-fallback note for that one xnforce case only, which stays in ``signoff/pending``.
+     - Nodesets from the channel's own settled state at slow_cold, which a temperature sweep from 70 C reaches by Newton (``benches/gen_nodeset.py``), and up to 1000 Newton iterations before gmin stepping (design notes, F32). Every operating point of every bench, corner and sample converges by Newton on the extracted core, except the xnforce case with +20 pA at slow_cold, where the servo cannot take the residual (design notes, F34 and F35).
+     - The xnforce bench voids that one case, which stays in ``signoff/pending``. The dc bench voids its figures on a fallback.
      - partly
    * - DR18
      - high
@@ -156,7 +156,7 @@ The first channel on transistors was then run at its four corners and read as ne
      - medium
      - Gain sat 0.5 dB under 40 dB, and extraction adds capacitance across C2.
      - The array's C2 wiring is short and shielded, and its bench prints the extracted C2 parasitic (about 1.9 fF, mostly the unit's own edge). The 615 fF unit costs 0.25 dB more through the electrode.
-     - ``array`` bench (``c2_parasitic_ff``, ``gain_db``); the channel's gain row on the extracted array.
+     - ``array`` bench (``c2_parasitic_ff``, ``gain_db``); the channel's gain row on the extracted core.
      - yes
    * - DR23
      - low
@@ -180,7 +180,7 @@ A second review of the plan, by reading alone, gave three more cases.
    * - DR24
      - high
      - If the net gate current reversed at fast_hot, both PMOS shunts would be off and the servo could not trim xn, so a residual would flow through PRn and raise the lower edge.
-     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the ac bench, about 18 to 29 pA at fast_hot), so the shunts always conduct. No source from vdd was added.
+     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the dc bench, 13.5 to 24.6 pA at fast_hot on the extracted core), so the shunts always conduct. No source from vdd was added.
      - ``dc`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
      - yes
    * - DR25

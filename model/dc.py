@@ -113,6 +113,10 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        print(f"dc: SIGNOFF_VDD is not a number: '{os.environ['SIGNOFF_VDD']}'", file=sys.stderr)
+        return 2
     except KeyError as missing:
         print(f"dc: {missing.args[0]} is not set; run this as a sign-off command bench", file=sys.stderr)
         return 2
@@ -132,7 +136,7 @@ def main():
         return 2
 
     # void the figures of an operating point that fell back to a transient one
-    fallback = FALLBACK in output.lower() or por > 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    fallback = FALLBACK in output.lower() or por > 0.5 * vdd
     if fallback:
         print("dc: the operating point fell back to a transient one", file=sys.stderr)
     for group, devices in chosen.items():

@@ -38,7 +38,7 @@ xcref refin vss cap_cmim w=8u l=8u ; 0.1 pF, keeps the copy's own noise out of b
 xfd vfd vfd vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; three diode units for twelve followers
 
 * integrating capacitor
-xcint vshn sum cap_cmim w=120u l=120u ; 21.6 pF, crossover 0.34 to 0.86 Hz over the corners
+xcint vshn sum cap_cmim w=110u l=110u ; 18.2 pF, crossover 0.34 to 0.80 Hz over the corners
 * Load vshn to ground as well, so that the integrator bandwidth ends near 50 Hz and its own noise stays off the shunt gate in band.
 xcflt vshn vss cap_cmim w=80u l=80u ; 9.6 pF
 

@@ -26,6 +26,6 @@ xhd sink sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; diode, about 0.1 V of Vgs
 xho vsh sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; 2 nA from the replica
 
 * Set the shunt gate
-xrep vsh vsh vcm vcm sg13_lv_pmos w=100u l=5u ng=20 ; 200 shunt units at 10 pA each, about the gate current of a unit
+xrep vsh vsh vcm vcm sg13_lv_pmos w=100u l=5u ng=20 ; 200 units of w=0.5u l=5u at 10 pA each, four times the W/L of a shunt unit
 
 .ends kite_vcm

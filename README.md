@@ -15,7 +15,7 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Th
   inn -------||------+-- xn ------------------+-->| -            |   |
                      |   shunt, reset         +   +--------------+   |
                      +----[C2n || PRn]------------------------------+
-  kite_servo: integrates xn - out, drives the trimmed third of the xp shunt (vshn)
+  kite_servo: integrates xn - out, drives the trimmed quarter of the xp shunt (vshn)
   kite_bias:  beta multiplier, start-up, power-on reset (por), replica bias vpr
   kite_vcm:   rhigh divider, NMOS follower (vcm), replica shunt gate (vsh)
 ```
@@ -36,7 +36,7 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_feedback (level) | inp inn xp xn out vcm vsh vpr por vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
 
-kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a third of the xp shunt rather than the xn shunt. The design notes give the reasons.
+kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a quarter of the xp shunt rather than the xn shunt. The design notes give the reasons.
 
 ## Layout
 
@@ -60,30 +60,30 @@ The table holds the figure of each row of the specification at the typical corne
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.28 to 39.30 dB | slow_hot 39.16 dB | extracted array, schematic rest | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.98 uVrms | fast_hot 4.96 uVrms | extracted array, schematic rest | run, noise bench | yes |
-| f_high | at least 7 kHz | 14.4 kHz | slow_cold 9.96 kHz | extracted array, schematic rest | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.34 Hz | fast_hot 12.3 Hz | extracted array, schematic rest | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 750 ms of settling | at most 1 % | 0.125 % | slow_hot 0.296 % | extracted array, schematic rest | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.3 deg | fast_hot 87.1 deg | extracted array, schematic rest | run, loop bench | yes |
-| all_loops (main, reset, servo) | at least 60 deg | 69.0 deg | slow_cold 64.2 deg (servo) | extracted array, schematic rest | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.6 uW | tt only | extracted array, schematic rest | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.4 us | slow_hot 13.7 us | extracted array, schematic rest | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.27 dB | tt only | extracted array, schematic rest | run, tran bench | yes |
-| function | 39 to 41 dB | 39.27 dB | slow_hot 39.14 dB | extracted array, schematic rest | run, tran bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.28 to 39.32 dB | slow_hot 39.16 dB | extracted core, schematic rest | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.89 uVrms | fast_hot 4.61 uVrms | extracted core, schematic rest | run, noise bench | yes |
+| f_high | at least 7 kHz | 14.2 kHz | slow_cold 9.92 kHz | extracted core, schematic rest | run, ac bench | yes |
+| f_low | at most 50 Hz | 4.07 Hz | fast_hot 13.3 Hz | extracted core, schematic rest | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 750 ms of settling | at most 1 % | 0.110 % | fast_hot 0.159 % | extracted core, schematic rest | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted core, schematic rest | run, loop bench | yes |
+| all_loops (main, reset, servo) | at least 60 deg | 71.2 deg | slow_cold 66.6 deg (servo) | extracted core, schematic rest | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.6 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.3 us | slow_cold 13.5 us | extracted core, schematic rest | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
+| function | 39 to 41 dB | 39.28 dB | slow_hot 39.16 dB | extracted core, schematic rest | run, tran bench | yes |
 | model_noise | at most 10 % | model not built | | | | no |
-| noise_stretch | at most 3.5 uVrms | 3.98 uVrms | tt only | extracted array, schematic rest | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 3.34 Hz | tt only | extracted array, schematic rest | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.23 pA | fast_hot 0.92 pA | extracted array, schematic rest | run, ac bench | yes |
-| servo_crossover (project row) | at least 0.3 Hz | 0.87 Hz | slow_hot 0.34 Hz | extracted array, schematic rest | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV over the window | 0.1 uV | slow_cold -13.9 uV | extracted array, schematic rest | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.2 to 15.7 Hz | fast_hot 27.3 Hz; slow_cold +20 pA not measured | extracted array, schematic rest | run, xnforce bench | no, slow_cold |
-| xn_residual_out (project row) | -100 to 100 mV | -77 and -475 mV | tt and fast_hot -475 mV | extracted array, schematic rest | run, xnforce bench | no, every corner |
+| noise_stretch | at most 3.5 uVrms | 3.89 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 4.07 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.18 pA | fast_hot 0.90 pA | extracted core, schematic rest | run, dc bench | yes |
+| servo_crossover (project row) | at least 0.3 Hz | 0.80 Hz | slow_hot 0.34 Hz | extracted core, schematic rest | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV over the window | 2.6 uV | slow_hot 28.9 uV | extracted core, schematic rest | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.4 and 12.2 Hz | fast_hot 31.9 Hz; slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
+| xn_residual_out (project row) | -100 to 100 mV | -63 and -484 mV | slow_cold +523 mV (-20 pA); slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, six of eight cases |
 | ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
 | array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.003 to 40.023 dB | slow_cold 40.002 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.08 Hz | fast_hot 15.2 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
 
-The pair draws a net gate current of 18.3 to 34.6 pA out of each input at fast_hot in every gain sample of the run (`gate1_pa` and `gate2_pa`), so the shunts conduct at every corner. After the 750 ms of settling, `out` sits at 0.316 V at slow_hot, and its trough reaches 12 mV under the second stage's saturation voltage there (`trough_margin_mv` of the tran bench), which is where THD is highest. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with +20 pA at slow_cold, which fell back to a transient one and is voided. The pair draws a net gate current of 13.5 to 24.6 pA out of each input at fast_hot in every mismatch sample of the run (`gate1_pa` and `gate2_pa` of the dc bench), so the shunts conduct at every corner. After the 750 ms of settling, the second stage stays saturated through the whole swing at every corner: the least of `out` less its saturation voltage over the THD window is 136.7 mV at tt, 56.6 at slow_cold, 28.4 at slow_hot and 150.1 at fast_hot (`trough_margin_mv` of the tran bench). Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Using it
 
@@ -95,6 +95,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way.
 
 `.ci/run` installs the Python packages and calls `make test`.
 
