@@ -28,7 +28,6 @@ tran 5u 760m 0 5u
 write tran.raw v(out) v(src)
 
 * trough margin and servo drift over the window
-meas tran out_trough_v min v(out) from=750m to=760m
 let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
 meas tran trough_margin_v min sat_margin from=750m to=760m
 meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=750m to=760m

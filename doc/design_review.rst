@@ -120,7 +120,7 @@ The first channel on transistors was then run at its four corners and read as ne
      - high
      - The strong-inversion second stage entered triode at every trough of the 400 mVpp output, and THD reached 3.3 % at slow_hot.
      - Mirror and second stage at one density of about 1 uA a square (50u/20u and 30u/20u), saturation voltage 0.11 to 0.16 V. Input shunts at a quarter of their former W/L, so that xn, and ``out`` with it, settle 34 to 49 mV closer to vcm (design notes, F35).
-     - ``tran`` prints ``vdsat_mv`` and ``trough_margin_mv`` (the least of ``out`` less the stage's saturation voltage over the window) beside ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner. The margin is 136.7, 56.6, 28.4 and 150.1 mV at tt, slow_cold, slow_hot and fast_hot.
+     - ``tran`` prints ``vdsat_mv`` and ``trough_margin_mv`` (the least of ``out`` less the stage's saturation voltage over the window) beside ``thd_pct``, ``hd2_pct`` and ``hd3_pct`` at every corner. The margin is 136.7, 56.6, 28.4 and 150.1 mV at tt, slow_cold, slow_hot and fast_hot (signoff run).
      - yes
    * - DR17
      - high
@@ -180,7 +180,7 @@ A second review of the plan, by reading alone, gave three more cases.
    * - DR24
      - high
      - If the net gate current reversed at fast_hot, both PMOS shunts would be off and the servo could not trim xn, so a residual would flow through PRn and raise the lower edge.
-     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the dc bench, 13.5 to 24.6 pA at fast_hot on the extracted core), so the shunts always conduct. No source from vdd was added.
+     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the dc bench, 13.5 to 24.6 pA at fast_hot on the extracted core, signoff run), so the shunts always conduct. No source from vdd was added.
      - ``dc`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
      - yes
    * - DR25

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.devices import current_into, lookup, parse_values, pick, read_listing, require, read_text
+from model.devices import current_into, lookup, pair_side, parse_values, pick, read_listing, require
 from model.measure import MeasureError, format_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,8 +28,8 @@ NODES = {"xp_v": "xlna.xp", "xn_v": "xlna.xn", "vcm_v": "xlna.vcm", "out_v": "ou
 def groups(devices):
     """The devices behind each figure, by their connections."""
     return {
-        "pair1": require(pick(devices, "xlna.xota.", kind="p", gate="xlna.xp"), "the pair side on xp"),
-        "pair2": require(pick(devices, "xlna.xota.", kind="p", gate="xlna.xn"), "the pair side on xn"),
+        "pair1": pair_side(devices, "xlna.xp"),
+        "pair2": pair_side(devices, "xlna.xn"),
         "tail": require(pick(devices, "xlna.xota.", kind="p", between=("vdd", "xlna.xota.cs")),
                         "the OTA tail"),
         "stage2": require(pick(devices, "xlna.xota.", kind="n", between=("out", "0")),

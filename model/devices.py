@@ -94,19 +94,23 @@ def pick(devices, inside, kind=None, gate=None, terminal=None, between=None):
     between one whose drain and source are on those two nets in either
     order, because an extracted device may have them swapped.
     """
-    chosen = [device for device in devices
-              if device.path.startswith(inside)
-              and (kind is None or device.kind == kind)
-              and (gate is None or device.gate == gate)
-              and (between is None or sorted((device.drain, device.source)) == sorted(between))
-              and (terminal is None or terminal in (device.drain, device.source))]
-    return chosen
+    return [device for device in devices
+            if device.path.startswith(inside)
+            and (kind is None or device.kind == kind)
+            and (gate is None or device.gate == gate)
+            and (between is None or sorted((device.drain, device.source)) == sorted(between))
+            and (terminal is None or terminal in (device.drain, device.source))]
 
 
 def require(devices, what):
     if not devices:
         raise MeasureError(f"no device found for {what}")
     return devices
+
+
+def pair_side(devices, net):
+    """The OTA input devices whose gate is on net (xlna.xp or xlna.xn)."""
+    return require(pick(devices, "xlna.xota.", kind="p", gate=net), f"the pair side on {net}")
 
 
 def current_into(device, net, values):
@@ -131,8 +135,8 @@ def lookup(values, device, parameter):
 def noise_total(parts, devices, suffixes=("",)):
     """Power sum over devices of their output-referred noise parts, in V rms.
 
-    parts holds the noise2 plot's onoise_total_DEVICE[_PART] values. The
-    empty suffix takes each device's own total.
+    parts holds the onoise_total_DEVICE[_PART] values of a per-device noise
+    sweep. The empty suffix takes each device's own total.
     """
     power = 0.0
     for device in devices:
@@ -154,7 +158,7 @@ def channel_noise_parts(listing_path, parts_path):
     gain = parts["onoise_total"] / parts["inoise_total"]
 
     # one pair side, and the shunts of kite_inputdc
-    pair = require(pick(devices, "xlna.xota.", kind="p", gate="xlna.xp"), "the pair side on xp")
+    pair = pair_side(devices, "xlna.xp")
     shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p"), "the input shunts")
     return {
         "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
