@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kite_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc ac noise loop tran startup xnforce
+BENCHES := dc ac noise model loop tran startup xnforce
 CORNER ?= tt
 
 .PHONY: all lock netlists layout plots figures test pytest signoff

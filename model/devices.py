@@ -11,6 +11,12 @@ from model.measure import MeasureError
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
                          r"\S+:sg13g2_lv_([np])mos_psp\s")
 FIGURE_LINE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
+# A two-terminal element: line number, name, two nodes, the rest.
+ELEMENT_LINE = re.compile(r"^\s*\d+\s*:\s*([rc]\S*)\s+(\S+)\s+(\S+)\s*(.*)$", re.IGNORECASE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+# A resistor below this value joins its nodes: the cap_cmim series resistor, the substrate tie.
+SHORT_OHMS = 1.0
 
 
 @dataclass(frozen=True)
@@ -56,6 +62,59 @@ def parse_listing(text):
 
 def read_listing(path):
     return parse_listing(read_text(path, "expanded listing"))
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, or None."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def parse_capacitors(text):
+    """{name: (node, node)} of every capacitor of an expanded listing.
+
+    Nodes joined by a resistor under an ohm are taken as one, the lower-case
+    name of the first kept, so that a cap_cmim's plate reads as the net
+    outside its series resistor and the array's substrate as ground.
+    """
+    alias = {}
+
+    def root(node):
+        while node in alias:
+            node = alias[node]
+        return node
+
+    capacitors = {}
+    for line in text.splitlines():
+        match = ELEMENT_LINE.match(line)
+        if not match:
+            continue
+        name, first, second, rest = (part.lower() for part in match.groups())
+        if name.startswith("r"):
+            value = spice_number(rest.split()[0].removeprefix("r=")) if rest.split() else None
+            if value is not None and 0 <= value < SHORT_OHMS and root(first) != root(second):
+                high, low = sorted((root(first), root(second)), key=lambda node: (node != "0", node.count("."), node))
+                alias[low] = high
+        else:
+            capacitors[name] = (first, second)
+    if not capacitors:
+        raise MeasureError("the listing holds no capacitor (write it with 'listing e')")
+    return {name: (root(first), root(second)) for name, (first, second) in capacitors.items()}
+
+
+def capacitance_between(capacitors, values, first, second):
+    """Sum in F of the printed capacitances between two nets, in either order."""
+    pair = sorted((first, second))
+    total = 0.0
+    for name, nodes in capacitors.items():
+        if sorted(nodes) == pair:
+            key = f"{name}[capacitance]"
+            if key not in values:
+                raise MeasureError(f"no value printed for {key}")
+            total += values[key]
+    return total
 
 
 def printed(text):
@@ -149,7 +208,11 @@ def noise_total(parts, devices, suffixes=("",)):
 
 
 def channel_noise_parts(listing_path, parts_path):
-    """Input-referred noise of one pair side, by part, and of the input shunts, in uV rms."""
+    """Input-referred noise of one pair side, by part, and of the input shunts, in uV rms.
+
+    The gate part is the shot noise of the gate current (igs, igd) and the
+    induced gate noise (igig) together.
+    """
     devices = read_listing(listing_path)
     parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
     for name in ("onoise_total", "inoise_total"):
@@ -163,6 +226,8 @@ def channel_noise_parts(listing_path, parts_path):
     return {
         "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
         "pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
+        "pair_shot_uv": 1e6 * noise_total(parts, pair, ("igs", "igd")) / gain,
+        "pair_induced_uv": 1e6 * noise_total(parts, pair, ("igig",)) / gain,
         "pair_thermal_uv": 1e6 * noise_total(parts, pair, ("idid",)) / gain,
         "shunts_uv": 1e6 * noise_total(parts, shunts) / gain,
     }

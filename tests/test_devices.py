@@ -123,6 +123,8 @@ def test_noise_parts_known_answer():
     parts = channel_noise_parts(CASES / "listing.txt", CASES / "noise_parts.txt")
     assert parts["pair_flicker_uv"] == pytest.approx(0.5)
     assert parts["pair_gate_uv"] == pytest.approx(math.sqrt(18) / 10)
+    assert parts["pair_shot_uv"] == pytest.approx(math.sqrt(10) / 10)
+    assert parts["pair_induced_uv"] == pytest.approx(math.sqrt(8) / 10)
     assert parts["pair_thermal_uv"] == pytest.approx(0.13)
     assert parts["shunts_uv"] == pytest.approx(1.0)
 

@@ -437,8 +437,8 @@ def test_cli_noise_parts(raw_dir, tmp_path):
     result = run_cli("noise", tmp_path / "noise.raw", "--parts")
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert list(figures) == ["irn_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_thermal_uv",
-                             "shunts_uv"]
+    assert list(figures) == ["irn_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_shot_uv",
+                             "pair_induced_uv", "pair_thermal_uv", "shunts_uv"]
     assert figures["pair_flicker_uv"] == pytest.approx(0.5, rel=1e-5)
     assert figures["shunts_uv"] == pytest.approx(1.0, rel=1e-5)
 

@@ -1,0 +1,364 @@
+"""Model bench: block runs, fitted terms, and the model against the channel's .noise."""
+
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import channel as equations
+from model.dc import FALLBACK, deck, ngspice
+from model.devices import (channel_noise_parts, capacitance_between, lookup, parse_capacitors,
+                           parse_values, pick, read_listing, read_text, require)
+from model.fit import conductance, fit_flicker
+from model.measure import MeasureError, format_number, integrated_noise, read_raw
+
+# channel nets, as the expanded listing names them
+INP, INN, XP, XN, OUT, VCM = "inp", "inn", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
+CS, N1 = "xlna.xota.cs", "xlna.xota.n1"
+NODES = {"xp": XP, "xn": XN, "out": OUT, "vcm": VCM, "vsh": "xlna.vsh", "vshn": "xlna.xfb.vshn",
+         "vbp": "xlna.vbp", "vpr": "xlna.vpr", "por": "xlna.por"}
+MODEL_NETS = {INP, INN, XP, XN, OUT, VCM, CS, N1}
+OP_PARAMETERS = ["ids", "gm", "gds", "igs", "igd", "igcs", "igcd", "cgs", "cgd", "cgb", "cgsol", "cgdol"]
+FIT_BAND = (100.0, 10e3)
+
+
+class Trace:
+    """Model parameters with the run that gave each, kept in params.txt and printed."""
+
+    def __init__(self, folder):
+        self.path = folder / "params.txt"
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        self.seed = os.environ.get("SIGNOFF_SEED", "") or "none"
+        self.lines = []
+
+    def record(self, name, value, unit, deck_name, analysis):
+        line = (f"{name} = {value:.6g} {unit}  corner={self.corner} seed={self.seed} "
+                f"bench=model deck={deck_name} analysis={analysis}")
+        self.lines.append(line)
+        print(f"model: {line}", file=sys.stderr)
+        return value
+
+    def write(self):
+        self.path.write_text("# model parameters and the runs that gave them, written by python3 -m model.bench\n"
+                             + "\n".join(self.lines) + "\n")
+
+
+# Decks
+
+def block_deck(header, netlist, lines, control):
+    text = ["kite-spike model block", f".include {header}", f".include {netlist}", *lines,
+            ".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def ota_lines(op):
+    # follower at the channel's input level and bias, with the ADC load
+    return ["xota inp out out vbp vdda 0 kite_ota",
+            f"vin inp 0 dc {op['xp']:.9g} ac 1",
+            f"vbias vbp 0 dc {op['vbp']:.9g}",
+            "vdda vdda 0 {vdd}",
+            "cload out 0 20p"]
+
+
+def network_lines(op):
+    # both pseudo-resistors and the input shunts at the channel's node voltages
+    return ["xprp pxp pvcm vpr vdd 0 kite_pseudores",
+            "xprn pxn pout vpr vdd 0 kite_pseudores",
+            f"vprp_a pxp 0 dc {op['xp']:.9g} ac 1",
+            f"vprp_b pvcm 0 dc {op['vcm']:.9g}",
+            f"vprn_a pxn 0 dc {op['xn']:.9g} ac 1",
+            f"vprn_b pout 0 dc {op['out']:.9g}",
+            f"vpr vpr 0 dc {op['vpr']:.9g}",
+            "xdc dxp dxn dvcm dvsh dvshn 0 vdd 0 kite_inputdc",
+            f"vdxp dxp 0 dc {op['xp']:.9g}",
+            f"vdxn dxn 0 dc {op['xn']:.9g}",
+            f"vdvcm dvcm 0 dc {op['vcm']:.9g}",
+            f"vdvsh dvsh 0 dc {op['vsh']:.9g}",
+            f"vdvshn dvshn 0 dc {op['vshn']:.9g}",
+            "vdd vdd 0 {vdd}"]
+
+
+def device_prints(devices):
+    return [f"print @{device.name}[{parameter}]" for device in devices for parameter in OP_PARAMETERS]
+
+
+def printed_values(output):
+    return {key.lstrip("@"): value for key, value in parse_values(output).items()}
+
+
+# Channel run
+
+def channel_run(folder, header, netlist):
+    """Operating point, capacitors and .noise of the channel on the sign-off's netlist."""
+    ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
+    capacitors = {name: nodes for name, nodes in parse_capacitors(read_text(folder / "listing.txt", "listing")).items()
+                  if MODEL_NETS & set(nodes)}
+    control = ["op"] + [f"print v({node})" for node in NODES.values()] + ["print i(vdd)"]
+    control += [f"print @{name}[capacitance]" for name in capacitors]
+    control += ["noise v(out) vsrc dec 50 100 10k", "setplot noise1",
+                "write channel_noise.raw frequency inoise_spectrum onoise_spectrum",
+                "noise v(out) vsrc dec 30 200 7.5k 1", "setplot noise4", "print all > noise_parts.txt"]
+    output = ngspice(folder, "channel.sp", deck(header, netlist, control))
+    values = printed_values(output)
+    op = {}
+    for name, node in NODES.items():
+        if f"v({node})" not in values:
+            raise MeasureError(f"channel.sp printed no v({node})")
+        op[name] = values[f"v({node})"]
+    if "i(vdd)" not in values:
+        raise MeasureError("channel.sp printed no i(vdd)")
+    op["supply_a"] = -values["i(vdd)"]
+    fallback = FALLBACK in output.lower() or op["por"] > 0.5 * float(os.environ["SIGNOFF_VDD"])
+    return op, capacitors, values, fallback
+
+
+def capacitances(capacitors, values, trace):
+    """The model's capacitors from the channel's netlist, in F."""
+    def between(first, second):
+        return capacitance_between(capacitors, values, first, second)
+
+    def to_ground(net, skip):
+        total = 0.0
+        for name, nodes in capacitors.items():
+            if net in nodes and not set(nodes) & skip:
+                total += values[f"{name}[capacitance]"]
+        return total
+
+    caps = {
+        "c1_p": between(INP, XP), "c1_n": between(INN, XN),
+        "c2_p": between(XP, VCM), "c2_n": between(XN, OUT),
+        "c_po": between(XP, OUT), "c_pn_wire": between(XP, XN),
+        "c_p_wire": to_ground(XP, {INP, VCM, XN, OUT, CS}),
+        "c_n_wire": to_ground(XN, {INN, XP, OUT, CS}),
+        "c_xp_cs": between(XP, CS), "c_xn_cs": between(XN, CS),
+        "c_cs_wire": to_ground(CS, {XP, XN}),
+        "cc": between(N1, OUT), "c_load": to_ground(OUT, {XP, XN, N1, CS}),
+    }
+    for name, value in caps.items():
+        trace.record(name, value, "F", "channel.sp", "op, capacitors of the expanded netlist")
+    return caps
+
+
+# Block runs
+
+def block_listing(folder, header, netlist, op):
+    ngspice(folder, "blocks_listing.sp",
+            block_deck(header, netlist, ota_lines(op) + network_lines(op), ["listing e > blocks_listing.txt", "quit"]))
+    devices = read_listing(folder / "blocks_listing.txt")
+    (folder / "blocks_listing.txt").unlink()
+    return devices
+
+
+def gate_parts(values, device):
+    """The four gate-current parts: channel and overlap, source and drain side."""
+    igcs, igcd = lookup(values, device, "igcs"), lookup(values, device, "igcd")
+    return [igcs, lookup(values, device, "igs") - igcs, igcd, lookup(values, device, "igd") - igcd]
+
+
+def gate_capacitances(values, device, source_net):
+    """(gate to the common source and well, gate to drain) of one pair device, in F."""
+    cgs = lookup(values, device, "cgs") + lookup(values, device, "cgsol")
+    cgd = lookup(values, device, "cgd") + lookup(values, device, "cgdol")
+    cgb = lookup(values, device, "cgb")
+    if device.source == source_net:
+        return cgs + cgb, cgd
+    return cgd + cgb, cgs
+
+
+def fit_ota_noise(path):
+    """(white, flicker, slope, residual) of the input-referred noise in a raw file."""
+    data = read_raw(path, "noise", ["inoise_spectrum"])
+    return fit_flicker(data["frequency"], data["inoise_spectrum"] ** 2)
+
+
+def ota_run(folder, header, netlist, op, devices, trace):
+    """Fitted noise terms, gain and gate currents of the OTA alone."""
+    side_p = require(pick(devices, "xota.", kind="p", gate="inp"), "the OTA pair side on inp")
+    side_n = require(pick(devices, "xota.", kind="p", gate="out"), "the OTA pair side on inn")
+    mirror = require(pick(devices, "xota.", kind="n", between=("xota.n1", "0")), "the mirror output")
+    stage2 = require(pick(devices, "xota.", kind="n", between=("out", "0")), "the second stage")
+    loads = require(pick(devices, "xota.", kind="p", between=("vdda", "out")), "the second-stage loads")
+    chosen = side_p + side_n + mirror + stage2 + loads
+
+    control = ["op", "print i(vdda)"] + device_prints(chosen)
+    control += [f"noise v(out) vin dec 50 {FIT_BAND[0]:g} {FIT_BAND[1]:g}", "setplot noise1",
+                "write ota_noise.raw frequency inoise_spectrum onoise_spectrum"]
+    output = ngspice(folder, "ota.sp", block_deck(header, netlist, ota_lines(op), control))
+    values = printed_values(output)
+    if FALLBACK in output.lower():
+        raise MeasureError("the OTA's operating point fell back to a transient one")
+
+    # thermal and flicker terms
+    white, flicker, slope, residual = fit_ota_noise(folder / "ota_noise.raw")
+    source = ("ota.sp", f"noise {FIT_BAND[0]:g} Hz to {FIT_BAND[1]:g} Hz, fit white + flicker/f^slope")
+    terms = {"white": trace.record("white", white, "V^2/Hz", *source),
+             "flicker": trace.record("flicker", flicker, "V^2/Hz at 1 Hz", *source),
+             "slope": trace.record("slope", slope, "", *source)}
+    trace.record("fit_residual", residual, "rms", *source)
+
+    # gain, gate currents and input capacitance
+    def total(group, parameter):
+        return sum(lookup(values, device, parameter) for device in group)
+
+    gm1, gm5 = total(side_p, "gm"), total(stage2, "gm")
+    a0 = gm1 / (total(side_p, "gds") + total(mirror, "gds")) * gm5 / (total(stage2, "gds") + total(loads, "gds"))
+    op_source = ("ota.sp", "op")
+    terms.update({
+        "gm1": trace.record("gm1", gm1, "S", *op_source),
+        "gm5": trace.record("gm5", gm5, "S", *op_source),
+        "a0": trace.record("a0", a0, "V/V", *op_source),
+        "current": trace.record("ota_current", -values["i(vdda)"], "A", *op_source),
+        "gate_p": trace.record("gate_parts_p", sum(abs(part) for device in side_p
+                                                   for part in gate_parts(values, device)), "A", *op_source),
+        "gate_n": trace.record("gate_parts_n", sum(abs(part) for device in side_n
+                                                   for part in gate_parts(values, device)), "A", *op_source),
+    })
+    for name, side in (("p", side_p), ("n", side_n)):
+        to_cs, to_drain = (sum(parts) for parts in zip(*(gate_capacitances(values, device, "xota.cs")
+                                                         for device in side)))
+        terms[f"cg_cs_{name}"] = trace.record(f"cgate_cs_{name}", to_cs, "F", *op_source)
+        terms[f"cg_d_{name}"] = trace.record(f"cgate_drain_{name}", to_drain, "F", *op_source)
+    return terms
+
+
+def network_run(folder, header, netlist, op, devices, trace):
+    """Pseudo-resistor conductances and shunt currents at the channel's node voltages."""
+    shunts = {"p": require(pick(devices, "xdc.", kind="p", terminal="dxp"), "the xp shunts"),
+              "n": require(pick(devices, "xdc.", kind="p", terminal="dxn"), "the xn shunt")}
+    control = ["op"] + device_prints(shunts["p"] + shunts["n"])
+    control += ["ac dec 10 1m 10", "write network.raw i(vprp_b) i(vprn_b) v(pxp) v(pxn)"]
+    output = ngspice(folder, "network.sp", block_deck(header, netlist, network_lines(op), control))
+    values = printed_values(output)
+    if FALLBACK in output.lower():
+        raise MeasureError("the network's operating point fell back to a transient one")
+
+    data = read_raw(folder / "network.raw", "ac", ["i(vprp_b)", "i(vprn_b)", "v(pxp)", "v(pxn)"])
+    ac_source = ("network.sp", f"ac at {data['frequency'][0]:g} Hz, Re(I/V) of the stack")
+    terms = {"g_p": trace.record("g_prp", conductance(data["frequency"], data["i(vprp_b)"], data["v(pxp)"]),
+                                 "S", *ac_source),
+             "g_n": trace.record("g_prn", conductance(data["frequency"], data["i(vprn_b)"], data["v(pxn)"]),
+                                 "S", *ac_source)}
+
+    # Count a shunt's channel current and the gate parts on its input terminal, because
+    # the parts toward vss leave the input untouched.
+    for name, group in shunts.items():
+        net = f"dx{name}"
+        current = 0.0
+        for device in group:
+            parts = gate_parts(values, device)
+            on_input = parts[:2] if device.source == net else parts[2:]
+            current += abs(lookup(values, device, "ids")) + sum(abs(part) for part in on_input)
+        terms[f"shunt_{name}"] = trace.record(f"shunt_{name}", current, "A", "network.sp", "op")
+    return terms
+
+
+# Model
+
+def star_to_delta(to_p, to_n, to_ground):
+    """(between the inputs, xp to ground, xn to ground) of the capacitive star at the floating common source."""
+    total = to_p + to_n + to_ground
+    return to_p * to_n / total, to_p * to_ground / total, to_n * to_ground / total
+
+
+def build_model(caps, ota, network, temp_k):
+    c_pn, c_p_cs, c_n_cs = star_to_delta(caps["c_xp_cs"] + ota["cg_cs_p"], caps["c_xn_cs"] + ota["cg_cs_n"],
+                                         caps["c_cs_wire"])
+    return equations.Channel(
+        c1_p=caps["c1_p"], c1_n=caps["c1_n"], c2_p=caps["c2_p"], c2_n=caps["c2_n"],
+        c_p=caps["c_p_wire"] + c_p_cs + ota["cg_d_p"], c_n=caps["c_n_wire"] + c_n_cs + ota["cg_d_n"],
+        c_pn=caps["c_pn_wire"] + c_pn, c_po=caps["c_po"],
+        g_p=network["g_p"], g_n=network["g_n"],
+        a0=ota["a0"], gbw_hz=ota["gm1"] / (2 * math.pi * caps["cc"]),
+        p2_hz=ota["gm5"] / (2 * math.pi * caps["c_load"]),
+        white=ota["white"], flicker=ota["flicker"], slope=ota["slope"],
+        shot_p=equations.shot_noise([ota["gate_p"]], [network["shunt_p"]], network["g_p"], temp_k),
+        shot_n=equations.shot_noise([ota["gate_n"]], [network["shunt_n"]], network["g_n"], temp_k),
+        temp_k=temp_k)
+
+
+def compare(model, folder, ota, op, temp_k):
+    """Figures of the model beside those of the channel's transistors."""
+    data = read_raw(folder / "channel_noise.raw", "noise", ["inoise_spectrum"])
+    measured = integrated_noise(data["frequency"], data["inoise_spectrum"], *equations.BAND)
+    parts = channel_noise_parts(folder / "listing.txt", folder / "noise_parts.txt")
+    predicted, by_part = model.noise_vrms()
+    gate_only = dataclasses.replace(model, white=0.0, flicker=0.0, shot_n=0.0,
+                                    shot_p=equations.shot_noise([ota["gate_p"]], [], 0.0, temp_k))
+    f_low, f_high = model.edges()
+    return {
+        "noise_error_pct": 100 * abs(predicted - measured) / measured,
+        "noise_bias_pct": 100 * (predicted - measured) / measured,
+        "model_irn_uvrms": 1e6 * predicted,
+        "irn_uvrms": 1e6 * measured,
+        "model_ota_uv": 1e6 * by_part["ota"],
+        "model_input_p_uv": 1e6 * by_part["input_p"],
+        "model_input_n_uv": 1e6 * by_part["input_n"],
+        "model_gate_p_uv": 1e6 * gate_only.noise_vrms()[1]["input_p"],
+        "pair_shot_uv": parts["pair_shot_uv"],
+        "pair_induced_uv": parts["pair_induced_uv"],
+        "model_gain_db": model.gain_db(),
+        "model_f_low_hz": f_low,
+        "model_f_high_hz": f_high,
+        "model_snr_db": equations.snr_db(predicted),
+        "snr_db": equations.snr_db(measured),
+        "model_nef": equations.nef(predicted, ota["current"], temp_k),
+        "nef": equations.nef(measured, ota["current"], temp_k),
+        "nef_supply": equations.nef(measured, op["supply_a"], temp_k),
+        "ota_current_ua": 1e6 * ota["current"],
+        "gbw_mhz": 1e-6 * model.gbw_hz,
+        "a0_db": 20 * math.log10(model.a0),
+        "c_pn_pf": 1e12 * model.c_pn,
+        "g_prn_ps": 1e12 * model.g_n,
+        "fit_white_nv": 1e9 * math.sqrt(model.white),
+        "fit_flicker_1k_nv": 1e9 * math.sqrt(model.flicker / 1e3 ** model.slope),
+        "fit_slope": model.slope,
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        print(f"model: a corner variable is not a number ({error})", file=sys.stderr)
+        return 2
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set; run this as a sign-off command bench", file=sys.stderr)
+        return 2
+
+    trace = Trace(folder)
+    try:
+        # channel first, whose operating point biases the blocks
+        op, capacitors, values, fallback = channel_run(folder, header, netlist)
+        if fallback:
+            raise MeasureError("the channel's operating point fell back to a transient one")
+        caps = capacitances(capacitors, values, trace)
+        devices = block_listing(folder, header, netlist, op)
+        ota = ota_run(folder, header, netlist, op, devices, trace)
+        network = network_run(folder, header, netlist, op, devices, trace)
+        model = build_model(caps, ota, network, temp_k)
+        figures = compare(model, folder, ota, op, temp_k)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        print("noise_error_pct = nan")
+        return 1
+    finally:
+        # keep the parameters, drop the listing, which holds every model card
+        trace.write()
+        (folder / "listing.txt").unlink(missing_ok=True)
+
+    failed = False
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            failed = True
+        print(f"{name} = {format_number(value) if math.isfinite(value) else 'nan'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
