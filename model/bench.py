@@ -158,14 +158,15 @@ def gate_parts(values, device):
     return [igcs, lookup(values, device, "igs") - igcs, igcd, lookup(values, device, "igd") - igcd]
 
 
-def gate_capacitances(values, device, source_net):
-    """(gate to the common source and well, gate to drain) of one pair device, in F."""
-    cgs = lookup(values, device, "cgs") + lookup(values, device, "cgsol")
-    cgd = lookup(values, device, "cgd") + lookup(values, device, "cgdol")
-    cgb = lookup(values, device, "cgb")
-    if device.source == source_net:
-        return cgs + cgb, cgd
-    return cgd + cgb, cgs
+def gate_capacitances(values, device):
+    """(gate to the common source and well, gate to drain) of one pair device, in F.
+
+    The kit's PSP reports its charges by the operating source and drain, so a
+    finger drawn with its drain on the common source reads as the others do.
+    """
+    to_source = sum(lookup(values, device, name) for name in ("cgs", "cgsol", "cgb"))
+    to_drain = sum(lookup(values, device, name) for name in ("cgd", "cgdol"))
+    return to_source, to_drain
 
 
 def fit_ota_noise(path):
@@ -217,7 +218,7 @@ def ota_run(folder, header, netlist, op, devices, trace):
                                                    for part in gate_parts(values, device)), "A", *op_source),
     })
     for name, side in (("p", side_p), ("n", side_n)):
-        to_cs, to_drain = (sum(parts) for parts in zip(*(gate_capacitances(values, device, "xota.cs")
+        to_cs, to_drain = (sum(parts) for parts in zip(*(gate_capacitances(values, device)
                                                          for device in side)))
         terms[f"cg_cs_{name}"] = trace.record(f"cgate_cs_{name}", to_cs, "F", *op_source)
         terms[f"cg_d_{name}"] = trace.record(f"cgate_drain_{name}", to_drain, "F", *op_source)
@@ -242,15 +243,11 @@ def network_run(folder, header, netlist, op, devices, trace):
              "g_n": trace.record("g_prn", conductance(data["frequency"], data["i(vprn_b)"], data["v(pxn)"]),
                                  "S", *ac_source)}
 
-    # Count a shunt's channel current and the gate parts on its input terminal, because
-    # the parts toward vss leave the input untouched.
+    # Count a shunt's channel current and its source-side gate parts, because the parts toward
+    # vss leave the input untouched. PSP reports by the operating source, which is the input.
     for name, group in shunts.items():
-        net = f"dx{name}"
-        current = 0.0
-        for device in group:
-            parts = gate_parts(values, device)
-            on_input = parts[:2] if device.source == net else parts[2:]
-            current += abs(lookup(values, device, "ids")) + sum(abs(part) for part in on_input)
+        current = sum(abs(lookup(values, device, "ids")) + sum(abs(part) for part in gate_parts(values, device)[:2])
+                      for device in group)
         terms[f"shunt_{name}"] = trace.record(f"shunt_{name}", current, "A", "network.sp", "op")
     return terms
 
