@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise loop tran startup xnforce
 CORNER ?= tt
 
-.PHONY: all lock netlists layout plots figures test pytest signoff
+.PHONY: all lock netlists layout plots figures rejection curves test pytest signoff
 
 all: layout figures
 
@@ -49,6 +49,29 @@ figures: lock netlists layout
 		echo "== $$bench at $(CORNER)"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# common-mode and supply rejection: nominal corners, then mismatch at tt and the worst corner
+JOBS ?= 3
+REJECTION := $(SIGNOFF) sim benches/rejection.toml rejection -j $(JOBS)
+
+rejection: lock netlists layout
+	rm -rf build/rejection
+	@mkdir -p build/rejection doc/records
+	@run() { log=build/rejection/$$1.log; shift; \
+		echo "$$*" > $$log; \
+		"$$@" 2>&1 | tee -a $$log; }; \
+	run corners $(REJECTION) --corner tt,slow_cold,slow_hot,fast_hot --out build/rejection/corners; \
+	worst=$$($(PYTHON) -m model.rejection worst build/rejection/corners) || exit 1; \
+	for corner in $$(echo tt $$worst | tr ' ' '\n' | sort -u); do \
+		run samples_$$corner $(REJECTION) --corner $$corner --samples 30 --out build/rejection/samples_$$corner; \
+	done; \
+	$(PYTHON) -m model.rejection record build/rejection --output doc/records/rejection.txt
+
+# datasheet curves from a channel run, committed
+RUNS ?= build/signoff/kite_lna/spec
+
+curves:
+	$(PYTHON) doc/plot_curves.py $(RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

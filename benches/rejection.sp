@@ -1,0 +1,85 @@
+kite-spike common-mode and supply rejection
+.include $ROOT/spice/kite_feedback.sp
+.include $ROOT/spice/kite_wires.sp
+.include $ROOT/spice/kite_lna.sp
+
+* settled state of the channel, so that Newton starts near it
+.include $ROOT/benches/nodeset.inc
+
+* electrodes, each 10 kohm noiseless in series with 1 nF, with a 1 Tohm bleed at each pin
+* vcms drives both electrodes and vdms sits in series with the recording one, so that one
+* channel instance, and so one mismatch draw, serves the differential and common-mode runs.
+vcms cms 0 dc 0 ac 0
+vdms src cms dc 0 ac 0
+re1 src e1 10k noisy=0
+ce1 e1 inp 1n
+rb1 inp 0 1T noisy=0
+re2 cms e2 10k noisy=0
+ce2 e2 inn 1n
+rb2 inn 0 1T noisy=0
+
+* channel
+xlna inp inn out vdd 0 kite_lna
+
+* ADC input
+cload out 0 20p
+
+* supply
+vdd vdd 0 dc {vdd} ac 0
+
+.control
+save v(out) v(src) v(cms) v(vdd)
+
+* differential, source through the recording electrode
+alter @vdms[acmag] = 1
+ac lin 20 50 1k
+let gain = v(out)/(v(src) - v(cms))
+let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+
+* common mode, one source on both electrodes
+alter @vdms[acmag] = 0
+alter @vcms[acmag] = 1
+ac lin 20 50 1k
+let gain = v(out)/v(cms)
+let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+
+* supply ripple on vdd
+alter @vcms[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 20 50 1k
+let gain = v(out)/v(vdd)
+let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+
+* gains in dB, first point 50 Hz, last point 1 kHz
+let last = length(ac1.frequency) - 1
+let dm_db = db(ac1.gain)
+let cm_db = db(ac2.gain)
+let ps_db = db(ac3.gain)
+let cmrr = dm_db - cm_db
+let psrr = dm_db - ps_db
+let cmrr_50_db = cmrr[0]
+let cmrr_1k_db = cmrr[last]
+let psrr_50_db = psrr[0]
+let psrr_1k_db = psrr[last]
+let gain_50_db = dm_db[0]
+let gain_1k_db = dm_db[last]
+let por_dm = ac1.por_v
+let por_cm = ac2.por_v
+let por_ps = ac3.por_v
+print gain_50_db gain_1k_db por_dm por_cm por_ps
+
+* void the figures when por is still asserted after any of the three operating points,
+* the mark of one that fell back to a transient
+if por_dm > 0.5 | por_cm > 0.5 | por_ps > 0.5
+  echo "cmrr_50_db = nan"
+  echo "cmrr_1k_db = nan"
+  echo "psrr_50_db = nan"
+  echo "psrr_1k_db = nan"
+else
+  echo "cmrr_50_db = $&cmrr_50_db"
+  echo "cmrr_1k_db = $&cmrr_1k_db"
+  echo "psrr_50_db = $&psrr_50_db"
+  echo "psrr_1k_db = $&psrr_1k_db"
+end
+.endc
+.end

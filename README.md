@@ -85,6 +85,33 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with +20 pA at slow_cold, which fell back to a transient one and is voided. The pair draws a net gate current of 13.5 to 24.6 pA out of each input at fast_hot in every mismatch sample of the run (`gate1_pa` and `gate2_pa` of the dc bench), so the shunts conduct at every corner. After the 750 ms of settling, the second stage stays saturated through the whole swing at every corner: the least of `out` less its saturation voltage over the THD window is 136.7 mV at tt, 56.6 at slow_cold, 28.4 at slow_hot and 150.1 at fast_hot (`trough_margin_mv` of the tran bench). Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
+## Curves
+
+The curves below are drawn by `make curves` from the raw files of one `signoff run signoff/kite_lna.toml`, on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells, at each corner's nominal run (generated files, committed). The caption of each plot names its run, netlist and corner.
+
+![Gain over frequency at every corner](doc/plots/gain.png)
+
+![Input-referred noise density at tt and fast_hot](doc/plots/noise_density.png)
+
+![Output spectrum of the 4 mVpp 1 kHz tone at the worst THD corner](doc/plots/thd_spectrum.png)
+
+![Reference current and out - vcm after a supply ramp at every corner](doc/plots/startup.png)
+
+The spectrum is taken over the last ten periods of the tran bench's record, the same window from which its post computes the THD row.
+
+## Rejection
+
+The specification sets no limit on common-mode or supply rejection, so these are datasheet figures and no row. The rejection bench drives the channel through the same electrodes as the other benches (10 kOhm noiseless in series with 1 nF, 1 TOhm to ground at each pin) in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain, and PSRR the differential gain over the gain from vdd to out. `make rejection` runs the bench at the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst (fast_hot, 46.4 dB), runs 30 fixed-seed mismatch samples at tt and at that corner, and writes the record `doc/records/rejection.txt`. The figures are from that record, on the extracted core and the schematic rest.
+
+| Figure | tt, 30 samples (min, median, max) | fast_hot, 30 samples (min, median, max) | Nominal tt, slow_cold, slow_hot, fast_hot |
+|---|---|---|---|
+| CMRR at 50 Hz | 48.2, 50.1, 53.5 dB | 44.5, 47.0, 50.6 dB | 49.4, 60.0, 59.9, 46.4 dB |
+| CMRR at 1 kHz | 71.1, 71.8, 72.7 dB | 70.4, 71.4, 72.4 dB | 72.0, 72.8, 73.6, 71.5 dB |
+| PSRR at 50 Hz | 43.7, 44.3, 44.8 dB | 44.9, 45.8, 46.1 dB | 43.9, 45.2, 45.4, 45.7 dB |
+| PSRR at 1 kHz | 45.7, 45.7, 45.8 dB | 45.8, 45.8, 45.9 dB | 45.7, 45.6, 45.6, 45.8 dB |
+
+Note that the nominal CMRR lies inside the spread of the mismatch samples at both corners, so mismatch spreads it by a few dB around a level that the nominal circuit already sets. It falls from about 71 dB at 1 kHz to between 44 and 54 dB at 50 Hz, nearer the lower edge.
+
 ## Using it
 
 The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`), Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
@@ -94,6 +121,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
 | `make plots` | writes the layout pictures under `doc/plots` |
+| `make curves` | writes the gain, noise density, THD spectrum and start-up curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
+| `make rejection` | runs the rejection bench through `signoff sim benches/rejection.toml` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way.
