@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise model loop tran startup xnforce
 CORNER ?= tt
 
-.PHONY: all lock netlists layout plots figures rejection curves test pytest signoff
+.PHONY: all lock netlists layout plots figures rejection curves tables test pytest signoff
 
 all: layout figures
 
@@ -72,6 +72,10 @@ RUNS ?= build/signoff/kite_lna/spec
 
 curves:
 	$(PYTHON) doc/plot_curves.py $(RUNS)
+
+# datasheet tables from the runs of every configuration, committed
+tables:
+	$(PYTHON) doc/tables.py --runs build/signoff --out doc/datasheet_tables.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -231,6 +231,8 @@ Tool and model notes
 --------------------
 
 - The kit's PSP build does not expose ``igsov`` and ``igdov``. Use ``igs - igcs`` and ``igd - igcd``.
+- PSP reports its charges, capacitances and gate-current parts by the operating source and drain. An extracted pair finger with its drain on the common source prints the same ``cgs``, ``cgd`` and ``igs`` as its neighbour (model bench, ``ota.log``).
+- The pair's induced gate noise (the ``igig`` parts of ``.noise``) is as large as its gate-current shot noise in band: 0.77 against 0.86 uVrms a side at tt (model bench, signoff run). The model leaves it out and still lands within 2.2 % of the transistors, 1.2 to 2.2 % low.
 - In the noise plots the core and edge flicker sources share one name, so a reader that sums the per-device vectors by name counts flicker twice. A vector named after the device alone is that device's total.
 - A failing post script voids every figure of its run, so one unmeasurable figure hides the others of that run.
 - ngspice's ``noise`` sweep by decades stops short of its end frequency. The noise bench sweeps 100 Hz to 10 kHz and integrates 200 Hz to 7 kHz.

@@ -23,8 +23,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - Gate shot noise was missing from the budget, and reaches several uVrms at fast_hot on a small C1.
      - C1 of 40 pF. The pair is sized from the four parts of its gate current (design notes, input pair sizing).
-     - ``noise`` bench at every corner. The model's gate term against ``.noise`` needs the model.
-     - partly
+     - ``noise`` bench at every corner. The ``model`` bench prints its gate-current shot noise of one pair side (``model_gate_p_uv``) beside the ``igs`` and ``igd`` parts of the channel's ``.noise`` (``pair_shot_uv``) at every corner.
+     - yes
    * - DR3
      - high
      - A beta multiplier with its body on vss gives I = Ut ln(K)/R, so gm1 and f_high were budgeted 25 % high.
@@ -71,8 +71,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - low
      - Several noise terms were budgeted low.
      - Noise from the device operating points, well of the pair on its common source.
-     - The model's fitted terms against ``.noise`` need the model.
-     - no
+     - The ``model`` bench fits the OTA's white and flicker terms at every corner, slow_hot and tt among them, and holds its integrated noise within 10 % of the channel's ``.noise`` (row model_noise).
+     - yes
    * - DR11
      - high
      - A bias-set element carries at most its saturation current, so a residual gate current of a few picoamps rails ``out`` or moves f_low.
@@ -101,8 +101,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - PSP makes gate shot noise from the sum of the magnitudes of the source-side and drain-side gate currents, not from the net.
      - The pair and its drain voltage are chosen by the sum of the parts (design notes, input pair sizing).
-     - The model's gate term against the per-device ``.noise`` contributions needs the model. ``noise`` runs at every corner.
-     - partly
+     - The ``model`` bench builds its gate term from the four parts of each pair device, and prints it beside the per-device ``igs`` and ``igd`` contributions of ``.noise`` at every corner, fast_hot among them. ``noise`` runs at every corner.
+     - yes
 
 The first channel on transistors was then run at its four corners and read as netlists. These faults came out of that review.
 

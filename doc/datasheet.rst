@@ -1,0 +1,261 @@
+kite-spike datasheet
+====================
+
+kite-spike is one neural recording channel for a closed-loop deep-brain stimulation implant, on IHP SG13G2 from a single 1.2 V supply. It takes the recording and the reference electrode directly, amplifies their difference by 40 dB over the action-potential band, and drives the input of the following ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims one shunt so that the feedback pseudo-resistor carries no DC current. The channel needs no external bias, reference or clock.
+
+Every figure in this datasheet is marked with the netlist that made it and names its run:
+
+- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA and both pseudo-resistor stacks, and the schematics of kite_inputdc, kite_servo, kite_bias and kite_vcm with estimated wire loads;
+- *extracted cell*: a drawn cell alone, from its extracted layout;
+- *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
+
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. The row and model tables are generated from one such run by ``make tables``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Type
+     - Description
+   * - inp
+     - analog input
+     - Recording electrode. The input is capacitive (C1 = 61 pF to the inner node xp), so the electrode needs no DC path. The channel sets its own input DC level.
+   * - inn
+     - analog input
+     - Reference electrode, capacitive like inp (C1 = 61 pF to xn).
+   * - out
+     - analog output
+     - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level follows the internal common-mode reference vcm, about 0.49 V at tt.
+   * - vdd
+     - supply
+     - 1.08 V to 1.32 V.
+   * - vss
+     - ground
+     - Substrate and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - Supply
+     - 1.08 V to 1.32 V, ramped from 0 V in 20 us to 1 ms
+   * - Temperature
+     - 0 C to 70 C
+   * - Source
+     - each electrode 10 kOhm in series with 1 nF
+   * - Load on ``out``
+     - 20 pF
+   * - Signal
+     - up to 4 mVpp at 1 kHz for THD under 1 %; see `Linearity`_ for larger inputs
+   * - Corners of the sign-off
+     - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case resistors and capacitors), slow_hot (ss, 1.08 V, 70 C, worst case), fast_hot (ff, 1.32 V, 70 C, best case)
+
+Biasing and power
+-----------------
+
+The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element.
+
+.. list-table:: Supply power after start-up (startup bench, last 200 us, extracted core, schematic rest, signoff run)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Supply
+     - 1.2 V
+     - 1.08 V
+     - 1.08 V
+     - 1.32 V
+   * - Power
+     - 10.6 uW
+     - 6.3 uW
+     - 9.2 uW
+     - 20.2 uW
+   * - Reference current
+     - 0.51 uA
+     - 0.33 uA
+     - 0.49 uA
+     - 0.89 uA
+
+The specification holds power at 1.2 V and 27 C only (18 uW). At fast_hot the reference current follows the rhigh resistor's best case and temperature, so the channel draws 20.2 uW at 1.32 V.
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Mode
+     - What the channel does
+   * - Power-on reset
+     - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold (so the lower edge sits near 1 kHz and the inputs settle in microseconds) and holds the servo output at ``vsh``. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
+   * - Normal
+     - ``por`` is released. The pseudo-resistors return to their design bias, the servo integrates ``out`` - xn with a crossover of 0.34 to 0.80 Hz and trims a quarter of the xp shunt until the feedback pseudo-resistor carries no DC current.
+
+No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. The reference settles within 13.5 us at every corner (startup bench), and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``out_vcm_mv``, startup bench, signoff run). The servo settles within a few seconds, as the power-up record below shows.
+
+Power-up record
+~~~~~~~~~~~~~~~
+
+.. include:: records/powerup.txt
+   :literal:
+
+Figures
+-------
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row of the specification and of the project is held at every corner by ``signoff run``. The tables give, for each corner, the figure nearest its limit over the mismatch samples or cases of that corner, the least margin over all corners, and whether the row is met. The project rows (``xn_residual_f_low``, ``xn_residual_out``, ``prn_residual``, ``servo_crossover`` and ``servo_settled``) guard the servo and the input DC network.
+
+.. include:: datasheet_tables.rst
+
+Two rows of the project are not met. With a residual of +/-20 pA forced into xn, the servo cannot hold ``out`` within 100 mV of vcm in six of the eight cases, and with +20 pA at slow_cold the operating point falls back to a transient one and the case reads not measured. The stretch row on noise (3.5 uVrms at tt) is missed at 3.89 uVrms. Both stand in ``signoff/pending`` with three recorded design attempts each (design notes, F13, F29 and F34).
+
+Curves
+~~~~~~
+
+The curves are drawn by ``make curves`` from the raw files of one signoff run, extracted core, schematic rest, nominal at each corner. The caption under each plot names its run.
+
+.. image:: plots/gain.png
+   :alt: Gain over frequency at every corner
+
+.. image:: plots/noise_density.png
+   :alt: Input-referred noise density at tt and fast_hot
+
+.. image:: plots/thd_spectrum.png
+   :alt: Output spectrum of the 4 mVpp 1 kHz tone at the worst THD corner
+
+.. image:: plots/startup.png
+   :alt: Reference current and out - vcm after a 20 us supply ramp at every corner
+
+The THD spectrum is taken over the last ten periods of the tran bench's record, after 750 ms of settling, which is the window of the THD row.
+
+Noise, SNR and NEF
+~~~~~~~~~~~~~~~~~~
+
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.89 uVrms at tt and 4.61 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.13 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, and the three input shunts 1.02 uVrms together.
+
+The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.2 dB and the NEF 4.63 (transistors), against 34.4 dB and 4.53 (model). With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.38 (``nef_supply``, model bench).
+
+Rejection
+~~~~~~~~~
+
+The specification sets no limit on common-mode or supply rejection, so these are figures and not rows. The rejection bench (``benches/rejection.sp``) drives the channel through the same electrodes in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain and PSRR the differential gain over the gain from vdd to ``out``. ``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst (fast_hot), and runs 30 fixed-seed mismatch samples at tt and at that corner. Extracted core, schematic rest.
+
+.. include:: records/rejection.txt
+   :literal:
+
+The CMRR falls from about 71 dB at 1 kHz to 44 to 54 dB at 50 Hz, near the lower edge, where the pseudo-resistors and the servo load the two inputs differently. The PSRR of about 45 dB is that of a two-stage Miller OTA with PMOS loads, whose supply reaches ``out`` through Cc.
+
+Linearity
+~~~~~~~~~
+
+.. include:: records/linearity.txt
+   :literal:
+
+Cross corners
+~~~~~~~~~~~~~
+
+The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with ss NMOS and ff PMOS and the reverse, at 1.08 V and 0 C.
+
+.. include:: records/cross_corners.txt
+   :literal:
+
+Model
+-----
+
+The Python model (``model/channel.py``) gives the gain, both edges, the input-referred noise, the SNR and the NEF from a small-signal network of the two inputs and the output:
+
+- Each input has C1 in series with its electrode (10 kOhm and 1 nF), C2 with the pseudo-resistor conductance g to vcm (xp) or to ``out`` (xn), its own capacitance to ground, and the capacitance between the inputs. The OTA gives ``out = A (xp + vn - xn)`` with ``A(f) = A0 / ((1 + j f A0 / GBW)(1 + j f / p2))``, ``GBW = gm1 / (2 pi Cc)`` and ``p2 = gm5 / (2 pi CL)``.
+- The gain and both edges are read from the model's response between 1 mHz and 1 MHz with the same edge search as the ac bench. The lower edge is close to ``g / (2 pi C2)``, and the upper edge close to ``beta GBW`` with ``beta = C2 / (C1 + C2 + Cin)``.
+- The OTA's input noise ``vn`` is ``white + flicker / f^slope``. Each input also takes a current noise: ``2q`` times the sum of the magnitudes of the pair's four gate-current parts (source and drain side, channel and overlap, not the net), ``2q`` times each shunt's channel current and source-side gate parts, and ``4kTg`` of the pseudo-resistor. Each source is referred to the electrode through the network's own transfer functions.
+
+The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_lna.toml``) runs at every corner on the sign-off's own netlists:
+
+1. the channel: its operating point, the value of every capacitor on xp, xn, ``out``, the common source and the Miller node from the expanded netlist (the extracted parasitics included), and its ``.noise`` from 200 Hz to 7 kHz with per-device parts;
+2. the OTA alone, as a unity follower at the channel's input level and ``vbp``, loaded with 20 pF: its input-referred noise from 100 Hz to 10 kHz, fitted for ``white``, ``flicker`` and ``slope``, and its device operating point for gm1, gm5, A0, the gate-current parts and the gate capacitances;
+3. the network cells alone at the channel's node voltages: each pseudo-resistor stack's conductance from an ac run at 1 mHz, and the shunts' currents.
+
+Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next.
+
+The model agrees with the extracted transistors within 2.2 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the servo, and it lands 1.2 to 2.2 % low. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the servo.
+
+The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
+
+The planted fault ``tests/faults/target_tenfold.patch`` draws the pseudo-resistor target device with ten fingers instead of one. The f_low row then fails at fast_hot (73.8 Hz against 50 Hz, ac bench), and the model's lower edge moves with it (12.6 Hz to 74.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+
+Device sizes against the 65 nm design
+-------------------------------------
+
+*A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (Nordi et al., section 2.1, Table 1) gives the device sizes of its capacitive-feedback LNA in a 65 nm process at 1.2 V. Its text names M1 and M2 the input pair, M8n and M8p the resistor in series with Cc, and Mp1 and Mp2 the pseudo-resistors. The other roles below are read from the lengths that the devices share (M3, M4 and M6 at 14.9 um, M5, M7 and M9 at 2.22 um), and are not stated in the paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Device
+     - 65 nm (Table 1)
+     - kite-spike
+     - What changed and why
+   * - Input pair M1, M2
+     - 59u/0.52u
+     - ``xm1``, ``xm2``: PMOS 320u/2u in 32 fingers, well on the common source
+     - The thin-oxide gate leaks tens of picoamps. The pair is sized for the smallest sum of its gate-current parts at ff 70 C with flicker noise, near 640 um2 a device (design notes, input pair sizing), and runs in weak inversion.
+   * - Mirror load M3, M4
+     - 25u/14.9u
+     - ``xm3``, ``xm4``: NMOS 50u/20u in 5 fingers
+     - Long for low flicker noise, and at one current density with the second stage, so that both pair drains sit at one voltage and the two gate currents match.
+   * - Second stage M6
+     - 12.5u/14.9u
+     - ``xm5``: NMOS 30u/20u, three of the mirror's five fingers
+     - A scaled copy of the mirror, which keeps its saturation voltage near 0.13 V so that ``out`` swings 200 mV below vcm at slow_hot (design notes, F18).
+   * - Tail and current sources M5, M7, M9
+     - 48u/2.22u, 12u/2.22u, 2u/2.22u
+     - tail ten and loads three PMOS units of 2u/2u, mirrored from the reference's 2u/2u
+     - Separate units, not multiplied copies, so that each draws its own mismatch. The reference is a beta multiplier on rhigh, flattened against process.
+   * - Nulling resistor M8n, M8p
+     - 1.55u/12u, 3.1u/12u
+     - none
+     - The second stage drives 20 pF and the loop's beta is 1/100, so the loop keeps 87 degrees of margin without a zero (loop bench).
+   * - Cc
+     - 7.5 pF
+     - nine cap_cmim units of 24 um, 7.9 pF
+     - About the same. The kit's generator takes at most 30 um a side.
+   * - C1
+     - 18.7 pF
+     - 100 cap_cmim units of 20 um, 61 pF
+     - The gate shot noise at each input integrates on C1, so a larger C1 divides it, and the electrode's 1 nF in series costs less gain.
+   * - C2
+     - 0.18 pF
+     - one unit, 0.61 pF
+     - C1/C2 = 100 for 40 dB, with the C2 units at the centre of a common-centroid array.
+   * - Pseudo-resistors Mp1, Mp2
+     - 12u/0.6u
+     - four elements of two PMOS 0.15u/8u, each gate set from its midpoint by an NMOS follower 0.15u/4u and a sink 0.3u/60u on ``vpr``
+     - A diode-connected element cannot carry the gate current and rectifies the tone. A bias-set element follows a tanh law that holds its conductance over the corners, with no even harmonic.
+   * - Input shunts, servo
+     - none
+     - PMOS shunts of 1.5u/10u (3 fingers) and 0.5u/10u on xp, 2u/10u (4 fingers) on xn, and a servo of 0.9 nA
+     - The shunts carry the gate current at each input, and the servo trims the xp shunt so that the feedback pseudo-resistor carries no DC current.
+
+The process is IHP SG13G2 with its 1.2 V sg13_lv devices, cap_cmim and rhigh, where the 65 nm design used its own kit. The supply is the same 1.2 V, but every row is held from 1.08 V to 1.32 V and from 0 C to 70 C with the kit's slow and fast corners, where the paper reports typical simulations and measurements. The electrode model (10 kOhm in series with 1 nF on each input) is part of every bench here.
+
+What was not run
+----------------
+
+- No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
+- The channel has no logic, so no digital flow was run.
+- kite_inputdc, kite_servo, kite_bias and kite_vcm are not drawn yet. Their figures come from their schematics with estimated wire loads.
+- The cross-corner, linearity and power-up records are made by their make targets and are not run by CI.

@@ -71,7 +71,7 @@ The table holds the figure of each row of the specification at the typical corne
 | startup, within 10 % | at most 200 us | 10.3 us | slow_cold 13.5 us | extracted core, schematic rest | run, startup bench | yes |
 | function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
 | function | 39 to 41 dB | 39.28 dB | slow_hot 39.16 dB | extracted core, schematic rest | run, tran bench | yes |
-| model_noise | at most 10 % | model not built | | | | no |
+| model_noise (model against transistors, integrated noise) | at most 10 % | 2.15 % | tt 2.15 % | model, against extracted core, schematic rest | run, model bench | yes |
 | noise_stretch | at most 3.5 uVrms | 3.89 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
 | f_low_stretch | at most 5 Hz | 4.07 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
 | prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.18 pA | fast_hot 0.90 pA | extracted core, schematic rest | run, dc bench | yes |
@@ -85,32 +85,26 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with +20 pA at slow_cold, which fell back to a transient one and is voided. The pair draws a net gate current of 13.5 to 24.6 pA out of each input at fast_hot in every mismatch sample of the run (`gate1_pa` and `gate2_pa` of the dc bench), so the shunts conduct at every corner. After the 750 ms of settling, the second stage stays saturated through the whole swing at every corner: the least of `out` less its saturation voltage over the THD window is 136.7 mV at tt, 56.6 at slow_cold, 28.4 at slow_hot and 150.1 at fast_hot (`trough_margin_mv` of the tran bench). Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-## Curves
+## Model
 
-The curves below are drawn by `make curves` from the raw files of one `signoff run signoff/kite_lna.toml`, on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells, at each corner's nominal run (generated files, committed). The caption of each plot names its run, netlist and corner.
+The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the OTA's thermal and flicker terms to a run of the OTA alone, reads the pseudo-resistor conductances and the shunt currents from runs of those cells, and reads every capacitor from the sign-off's netlist, all at the corner it runs. It writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise`. The figures below are from the model bench of the run named above, beside the transistors' own.
 
-![Gain over frequency at every corner](doc/plots/gain.png)
+| Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
+|---|---|---|---|---|
+| input-referred noise, 200 Hz to 7 kHz | 3.80 uVrms | 3.89 uVrms | 4.52 uVrms | 4.61 uVrms |
+| gain at 1 kHz | 39.32 dB | 39.30 dB | 39.36 dB | 39.36 dB |
+| lower edge | 4.8 Hz | 4.1 Hz | 12.6 Hz | 13.3 Hz |
+| upper edge | 15.8 kHz | 14.2 kHz | 25.3 kHz | 22.0 kHz |
+| SNR of a 200 uV action potential | 34.4 dB | 34.2 dB | 32.9 dB | 32.7 dB |
+| NEF (OTA current) | 4.53 | 4.63 | 6.24 | 6.36 |
 
-![Input-referred noise density at tt and fast_hot](doc/plots/noise_density.png)
+The transistors' gain and edges are the ac bench's nominal runs, and their noise, SNR and NEF the model bench's own `.noise` of the channel. The datasheet gives every corner.
 
-![Output spectrum of the 4 mVpp 1 kHz tone at the worst THD corner](doc/plots/thd_spectrum.png)
+## Datasheet
 
-![Reference current and out - vcm after a supply ramp at every corner](doc/plots/startup.png)
+`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset and normal modes, the row tables at every corner with their margins, the curves, noise, SNR and NEF, common-mode and supply rejection, linearity, the cross corners, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
 
-The spectrum is taken over the last ten periods of the tran bench's record, the same window from which its post computes the THD row.
-
-## Rejection
-
-The specification sets no limit on common-mode or supply rejection, so these are datasheet figures and no row. The rejection bench drives the channel through the same electrodes as the other benches (10 kOhm noiseless in series with 1 nF, 1 TOhm to ground at each pin) in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain, and PSRR the differential gain over the gain from vdd to out. `make rejection` runs the bench at the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst (fast_hot, 46.4 dB), runs 30 fixed-seed mismatch samples at tt and at that corner, and writes the record `doc/records/rejection.txt`. The figures are from that record, on the extracted core and the schematic rest.
-
-| Figure | tt, 30 samples (min, median, max) | fast_hot, 30 samples (min, median, max) | Nominal tt, slow_cold, slow_hot, fast_hot |
-|---|---|---|---|
-| CMRR at 50 Hz | 48.2, 50.1, 53.5 dB | 44.5, 47.0, 50.6 dB | 49.4, 60.0, 59.9, 46.4 dB |
-| CMRR at 1 kHz | 71.1, 71.8, 72.7 dB | 70.4, 71.4, 72.4 dB | 72.0, 72.8, 73.6, 71.5 dB |
-| PSRR at 50 Hz | 43.7, 44.3, 44.8 dB | 44.9, 45.8, 46.1 dB | 43.9, 45.2, 45.4, 45.7 dB |
-| PSRR at 1 kHz | 45.7, 45.7, 45.8 dB | 45.8, 45.8, 45.9 dB | 45.7, 45.6, 45.6, 45.8 dB |
-
-Note that the nominal CMRR lies inside the spread of the mismatch samples at both corners, so mismatch spreads it by a few dB around a level that the nominal circuit already sets. It falls from about 71 dB at 1 kHz to between 44 and 54 dB at 50 Hz, nearer the lower edge.
+The channel has no logic. The power-on reset and its switches are analog cells, so no digital flow (synthesis, place and route) is built for it.
 
 ## Using it
 
@@ -121,6 +115,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
 | `make plots` | writes the layout pictures under `doc/plots` |
+| `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
 | `make curves` | writes the gain, noise density, THD spectrum and start-up curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
 | `make rejection` | runs the rejection bench through `signoff sim benches/rejection.toml` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
@@ -135,3 +130,5 @@ The device operating point of the channel comes from the dc bench, `python3 -m m
 |---|---|
 | `doc/design_notes.rst` | the design, its operating point, the input pair sizing and every design failure met so far, with its cause and fix |
 | `doc/design_review.rst` | the faults found in the plan before design, and the test or run that covers each |
+| `doc/datasheet.rst` | the user guide and the figures of the channel, each marked schematic, extracted or model |
+| `doc/records/` | the records of the make targets too long for CI, each with the command that made it |
