@@ -184,7 +184,7 @@ The Python model (``model/channel.py``) gives the gain, both edges, the input-re
 
 The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_lna.toml``) runs at every corner on the sign-off's own netlists:
 
-1. the channel: its operating point, the value of every capacitor on xp, xn, ``out``, the common source and the Miller node from the expanded netlist (the extracted parasitics included), and its ``.noise`` from 200 Hz to 7 kHz with per-device parts;
+1. the channel: its operating point, its ac response and ``.noise`` for the transistors' figures, the value of every capacitor on xp, xn, ``out``, the common source and the Miller node from the expanded netlist (the extracted parasitics included), and the per-device parts of its ``.noise`` from 200 Hz to 7 kHz;
 2. the OTA alone, as a unity follower at the channel's input level and ``vbp``, loaded with 20 pF: its input-referred noise from 100 Hz to 10 kHz, fitted for ``white``, ``flicker`` and ``slope``, and its device operating point for gm1, gm5, A0, the gate-current parts and the gate capacitances;
 3. the network cells alone at the channel's node voltages: each pseudo-resistor stack's conductance from an ac run at 1 mHz, and the shunts' currents.
 

@@ -13,7 +13,7 @@ from model.dc import FALLBACK, deck, ngspice
 from model.devices import (channel_noise_parts, capacitance_between, lookup, parse_capacitors,
                            parse_values, pick, read_listing, read_text, require)
 from model.fit import conductance, fit_flicker
-from model.measure import MeasureError, format_number, integrated_noise, read_raw
+from model.measure import MeasureError, format_number, integrated_noise, measure_ac, read_raw
 
 # channel nets, as the expanded listing names them
 INP, INN, XP, XN, OUT, VCM = "inp", "inn", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
@@ -98,7 +98,8 @@ def channel_run(folder, header, netlist):
                   if MODEL_NETS & set(nodes)}
     control = ["op"] + [f"print v({node})" for node in NODES.values()] + ["print i(vdd)"]
     control += [f"print @{name}[capacitance]" for name in capacitors]
-    control += ["noise v(out) vsrc dec 50 100 10k", "setplot noise1",
+    control += ["ac dec 20 1m 1Meg", "write channel_ac.raw v(out) v(src)",
+                "noise v(out) vsrc dec 50 100 10k", "setplot noise1",
                 "write channel_noise.raw frequency inoise_spectrum onoise_spectrum",
                 "noise v(out) vsrc dec 30 200 7.5k 1", "setplot noise4", "print all > noise_parts.txt"]
     output = ngspice(folder, "channel.sp", deck(header, netlist, control))
@@ -285,6 +286,8 @@ def compare(model, folder, ota, op, temp_k):
     gate_only = dataclasses.replace(model, white=0.0, flicker=0.0, shot_n=0.0,
                                     shot_p=equations.shot_noise([ota["gate_p"]], [], 0.0, temp_k))
     f_low, f_high = model.edges()
+    response = read_raw(folder / "channel_ac.raw", "ac", ["v(out)", "v(src)"])
+    transistors, _ = measure_ac(response["frequency"], response["v(out)"], response["v(src)"])
     return {
         "noise_error_pct": 100 * abs(predicted - measured) / measured,
         "noise_bias_pct": 100 * (predicted - measured) / measured,
@@ -297,8 +300,11 @@ def compare(model, folder, ota, op, temp_k):
         "pair_shot_uv": parts["pair_shot_uv"],
         "pair_induced_uv": parts["pair_induced_uv"],
         "model_gain_db": model.gain_db(),
+        "gain_db": transistors["gain_db"],
         "model_f_low_hz": f_low,
+        "f_low_hz": transistors["f_low_hz"],
         "model_f_high_hz": f_high,
+        "f_high_hz": transistors["f_high_hz"],
         "model_snr_db": equations.snr_db(predicted),
         "snr_db": equations.snr_db(measured),
         "model_nef": equations.nef(predicted, ota["current"], temp_k),

@@ -98,7 +98,7 @@ The Python model (`model/channel.py`) gives the gain, both edges, the input-refe
 | SNR of a 200 uV action potential | 34.4 dB | 34.2 dB | 32.9 dB | 32.7 dB |
 | NEF (OTA current) | 4.53 | 4.63 | 6.24 | 6.36 |
 
-The transistors' gain and edges are the ac bench's nominal runs, and their noise, SNR and NEF the model bench's own `.noise` of the channel. The datasheet gives every corner.
+The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
 ## Datasheet
 
