@@ -196,6 +196,36 @@ The model is linear. It gives no distortion and no DC levels, so the THD rows, t
 
 The planted fault ``tests/faults/target_tenfold.patch`` draws the pseudo-resistor target device with ten fingers instead of one. The f_low row then fails at fast_hot (73.8 Hz against 50 Hz, ac bench), and the model's lower edge moves with it (12.6 Hz to 74.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
+Layout
+------
+
+The capacitor array, the OTA and the pseudo-resistor stack are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - kite_caparray
+     - 345 x 453 um
+     - 266 units of 20 um: C1p and C1n on one centroid, C2p and C2n side by side at the centre, a ring of dummy units on vss
+   * - kite_ota
+     - 198 x 107 um
+     - input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on the common source, interdigitated mirror
+   * - kite_pseudores
+     - 33 x 64 um
+     - four identical elements in one row, each pair in its own n-well on its midpoint
+
+.. image:: plots/kite_caparray_layout.png
+   :alt: kite_caparray layout
+
+.. image:: plots/kite_ota_layout.png
+   :alt: kite_ota layout
+
+.. image:: plots/kite_pseudores_layout.png
+   :alt: kite_pseudores layout
+
 Device sizes against the 65 nm design
 -------------------------------------
 
