@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise loop tran startup xnforce
 CORNER ?= tt
 
-.PHONY: all lock netlists layout plots figures test pytest signoff
+.PHONY: all lock netlists layout plots figures test pytest signoff powerup cross-corners linearity
 
 all: layout figures
 
@@ -64,3 +64,50 @@ signoff: lock netlists layout
 	exit $$status
 
 test: pytest signoff
+
+# Long records, run by hand and never by CI. Each writes doc/records/NAME.txt from the log of its
+# signoff sim runs under build/records, and the log's first lines name the make command and the runs.
+RECORDS := benches/records.toml
+RECORD_JOBS ?= 4
+VALUES ?= build/signoff/kite_lna/spec/values.csv
+TONE_AMPS := 0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m
+CHANNEL := $(RECORDS) $(CONFIG) benches/channel.inc benches/nodeset.inc $(wildcard spice/kite_*.sp) $(LAYOUTS)
+RECORD = $(MAKE) --no-print-directory doc/records/$(subst -,_,$@).txt MADE_BY="make $@$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
+MADE_BY ?= make
+
+POWERUP_RUN := $(SIGNOFF) sim $(RECORDS) powerup --corner slow_cold,fast_hot -j $(RECORD_JOBS) --out build/records/powerup
+CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --samples 0 -j $(RECORD_JOBS) --out build/records/cross_corners
+
+powerup cross-corners: | lock netlists layout
+	@$(RECORD)
+
+linearity: | lock netlists layout
+	@test -f "$(VALUES)" || { echo "linearity: $(VALUES) is missing; run 'make signoff' first or set VALUES to a run's spec/values.csv"; exit 1; }
+	@$(RECORD)
+
+# Keep going when a run fails, because its failure belongs in the record.
+build/records/powerup.log: benches/powerup.sp model/powerup.py $(CHANNEL)
+	@mkdir -p build/records
+	@{ echo "# made by: $(MADE_BY)"; echo "# run: $(POWERUP_RUN)"; } > $@.part
+	-$(POWERUP_RUN) 2>&1 | tee -a $@.part
+	@mv $@.part $@
+
+build/records/cross_corners.log: benches/ac.sp benches/tran.sp model/dc.py model/measure.py $(CHANNEL)
+	@mkdir -p build/records
+	@{ echo "# made by: $(MADE_BY)"; echo "# run: $(CROSS_RUN)"; } > $@.part
+	-$(CROSS_RUN) 2>&1 | tee -a $@.part
+	@mv $@.part $@
+
+# THD at tt and at the worst THD corner of the channel's last run
+build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/corners.py $(CHANNEL)
+	@mkdir -p build/records
+	@pick=$$($(PYTHON) -m model.records worst-thd $(VALUES)) || exit 1; worst=$${pick%% *}; \
+	corners=tt; test "$$worst" = tt || corners=tt,$$worst; \
+	run="$(SIGNOFF) sim $(RECORDS) tran --corner $$corners --at tone_amp=$(TONE_AMPS) -j $(RECORD_JOBS) --out build/records/linearity"; \
+	{ echo "# made by: $(MADE_BY)"; echo "# worst thd: $$pick in $(VALUES)"; echo "# run: $$run"; } > $@.part; \
+	echo "$$run"; $$run 2>&1 | tee -a $@.part; \
+	mv $@.part $@
+
+doc/records/%.txt: build/records/%.log model/records.py
+	@mkdir -p doc/records
+	$(PYTHON) -m model.records write $* $< $@

@@ -10,8 +10,9 @@ kite-spike 4 mVpp tone at 1 kHz
 * supply
 vdd vdd 0 {vdd}
 
-* tone, 2 mV peak
-vsrc src 0 dc 0 sin(0 2m 1k)
+* tone, 2 mV peak unless a run sets tone_amp
+.param tone_amp=2m
+vsrc src 0 dc 0 sin(0 {tone_amp} 1k)
 
 * copy of one second-stage finger, driven with the stage's gate and drain voltages
 * It gives the stage's saturation voltage over the swing, because an extracted cell renumbers its devices.

@@ -59,8 +59,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - medium
      - vcm aimed at 0.45 V lands on the output-swing floor at slow_cold, and the cross corners are not checked.
      - vcm aimed at 0.50 V at tt.
-     - ``dc`` prints ``xp_v`` and ``vcm_v`` at every corner. The cross-corner make target is not written yet.
-     - partly
+     - ``dc`` prints ``xp_v`` and ``vcm_v`` at every corner. ``make cross-corners`` runs the dc, ac and tran benches at sf_cold and fs_cold (1.08 V, 0 C), where xp sits at 0.427 and 0.436 V, vcm at 0.426 and 0.447 V and the tail keeps 262 and 205 mV of margin.
+     - yes
    * - DR9
      - low
      - The NMOS follower of kite_vcm had no current sink.

@@ -1,0 +1,375 @@
+"""Records of the long runs, written from their signoff sim logs."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from model import corners
+from model.measure import MeasureError
+
+DRAWN = {"kite_caparray", "kite_ota", "kite_pseudores"}
+# 'tran tt tone_amp=0.5m: gain_db=39.28, thd_pct=0.11' or 'ac sf_cold: the post of bench ac exited ...'
+RESULT = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>[A-Za-z]\w*(?: \S+=\S+)*): (?P<body>.*)$")
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+SCHEMATIC = re.compile(r"Schematic of (?P<cells>[\w, ]+);")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+LOST = "the log holds no result for this run"
+
+POWERUP_CORNERS = ["slow_cold", "fast_hot"]
+CROSS_CORNERS = ["sf_cold", "fs_cold"]
+CROSS_FIGURES = [
+    ("dc", "xp_v", "xp", "V", 4),
+    ("dc", "vcm_v", "vcm", "V", 4),
+    ("dc", "out_v", "out", "V", 4),
+    ("dc", "tail_margin_mv", "tail margin", "mV", 1),
+    ("ac", "gain_db", "gain at 1 kHz", "dB", 2),
+    ("ac", "f_low_hz", "lower -3 dB edge", "Hz", 2),
+    ("ac", "f_high_hz", "upper -3 dB edge", "Hz", 0),
+    ("tran", "gain_db", "gain of the 4 mVpp tone", "dB", 2),
+    ("tran", "thd_pct", "THD of the 4 mVpp tone", "%", 3),
+]
+TONE_PEAKS_MV = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]
+
+
+class Result:
+    """One run of a bench: its figures, or the reason it gave none."""
+
+    def __init__(self, bench, where, figures=None, reason=None):
+        self.bench = bench
+        self.where = where
+        self.figures = figures or {}
+        self.reason = reason
+
+    def folder(self, out):
+        return os.path.join(out, "spec", self.bench, re.sub(r"[ =]", "_", self.where))
+
+
+def spice_number(text):
+    """A SPICE number such as 0.5m or 20p as a float."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def parse_body(body):
+    """Figures of a result line, or None when the line gives a failure instead."""
+    figures = {}
+    for item in body.split(", "):
+        match = FIGURE.match(item)
+        if not match:
+            return None
+        value = match.group("value")
+        try:
+            figures[match.group("name")] = math.nan if value == "none" else float(value)
+        except ValueError:
+            return None
+    return figures
+
+
+def read_log(path, benches):
+    """Header entries and results of a record log, keyed by (bench, where)."""
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    header = {}
+    results = {}
+    netlist = None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("# "):
+            key, _, value = line[2:].partition(": ")
+            header.setdefault(key, []).append(value)
+            continue
+        found = SCHEMATIC.search(line)
+        if found:
+            netlist = netlist_words(found.group("cells"))
+        match = RESULT.match(line)
+        if not match or match.group("bench") not in benches:
+            continue
+        figures = parse_body(match.group("body"))
+        result = Result(match.group("bench"), match.group("where"), figures,
+                        None if figures is not None else match.group("body"))
+        results[result.bench, result.where] = result
+
+    # check the log
+    for key in ("made by", "run"):
+        if key not in header:
+            raise MeasureError(f"{path}: no '# {key}:' line, not a record log")
+    if not results:
+        raise MeasureError(f"{path}: no result of {', '.join(benches)}, the runs did not finish")
+    return header, results, netlist or "netlist not stated in the log"
+
+
+def netlist_words(cells):
+    """What signoff simulated, in the project's words."""
+    schematic = {cell.strip() for cell in cells.split(",") if cell.strip()}
+    if not schematic & DRAWN:
+        return "extracted core, schematic rest"
+    if DRAWN <= schematic:
+        return "schematic"
+    return f"schematic of {', '.join(sorted(schematic))}, the rest extracted"
+
+
+def result_of(results, bench, where):
+    return results.get((bench, where)) or Result(bench, where, reason=LOST)
+
+
+def run_notes(result, out, log_names=("post.log", "command.log")):
+    """The measurement's own notes on its failed figures, from the run's logs."""
+    notes = []
+    for name in log_names:
+        path = os.path.join(result.folder(out), name)
+        if os.path.isfile(path):
+            notes += [line.split(": ", 1)[1] for line in Path(path).read_text().splitlines()
+                      if ": " in line and line.split(":")[0] in ("measure", "powerup", "dc")
+                      and "read " not in line]
+    return notes
+
+
+def out_folder(run):
+    match = re.search(r"--out (\S+)", run)
+    return match.group(1) if match else ""
+
+
+# Tables
+
+def table(headings, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
+    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+             for line in [headings, ["-" * width for width in widths], *rows]]
+    return lines
+
+
+def number(value, digits):
+    return "nan" if math.isnan(value) else f"{value:.{digits}f}"
+
+
+def head(made_by):
+    return [f"Generated by '{made_by}' from the signoff sim log under build/records; do not edit.", ""]
+
+
+def failures_block(failures):
+    if not failures:
+        return ["Failures: none."]
+    return ["Failures:"] + [f"- {failure}" for failure in failures]
+
+
+# Power-up
+
+def powerup_lines(header, results, netlist):
+    run = header["run"][0]
+    out = out_folder(run)
+    lines = head(header["made by"][0])
+    lines += [
+        "Power-up of the channel from a 1 ms supply ramp, 0 V to vdd through 10 ohm, with the",
+        "electrode source at rest. The record runs to a fixed 3 s, more than six time constants",
+        "of the slowest servo crossover (0.34 Hz, slow_hot). The step stays under 0.6 us for the",
+        "first 3 ms, through the ramp and the release of por, and is limited to 5 us afterwards.",
+        "",
+        "out within 10 mV of vcm: time from which |out - vcm| stays within 10 mV to the end.",
+        "out steady: time from which out stays within 10 mV of its value at the end.",
+        "servo settled: start of the first 10 ms window from which vshn (xlna.xfb.vshn) moves",
+        "by less than 50 uV over every later 10 ms window.",
+        "",
+        f"Netlist: {netlist}. Every figure is from the transistors.",
+        f"Run: {run}",
+        "",
+    ]
+    rows = []
+    failures = []
+    for corner in POWERUP_CORNERS:
+        result = result_of(results, "powerup", corner)
+        folder = result.folder(out)
+        if result.reason:
+            rows.append([corner, "failed", "failed", "failed", "failed", "failed", "failed", folder])
+            failures.append(f"{corner}: {result.reason}")
+            continue
+        figures = result.figures
+        stop = figures.get("stop_s", math.nan)
+        offset = figures.get("out_vcm_mv", math.nan)
+        drift = figures.get("vshn_drift_uv", math.nan)
+
+        # unsettled figures say what is left
+        out_time = figures.get("out_vcm_ms", math.nan)
+        if math.isnan(out_time):
+            out_cell = f"not by {stop:g} s"
+            failures.append(f"{corner}: out is {offset:+.1f} mV from vcm at {stop:g} s, "
+                            f"{abs(offset) - 10:.1f} mV outside the 10 mV band")
+        else:
+            out_cell = f"{out_time:.1f} ms"
+        servo_time = figures.get("servo_settled_ms", math.nan)
+        if math.isnan(servo_time):
+            servo_cell = f"not by {stop:g} s"
+            failures.append(f"{corner}: vshn still moves {drift:+.1f} uV over the last 10 ms, "
+                            f"{abs(drift) - 50:.1f} uV outside the 50 uV band")
+        else:
+            servo_cell = f"{servo_time:.1f} ms"
+        steady = figures.get("out_steady_ms", math.nan)
+        rows.append([corner, f"{number(figures.get('por_release_ms', math.nan), 3)} ms", out_cell,
+                     "not steady" if math.isnan(steady) else f"{steady:.1f} ms", servo_cell,
+                     f"{number(offset, 2)} mV", f"{number(drift, 1)} uV", folder])
+    lines += table(["Corner", "por release", "out within 10 mV of vcm", "out steady",
+                    "servo settled", "out - vcm at end", "vshn, last 10 ms", "Run folder"], rows)
+    return lines + [""] + failures_block(failures)
+
+
+# Cross corners
+
+def cross_lines(header, results, netlist):
+    run = header["run"][0]
+    out = out_folder(run)
+    lines = head(header["made by"][0])
+    lines += [
+        "The dc, ac and tran benches of the channel's sign-off configuration at the cross corners:",
+        "sf_cold (MOS sf) and fs_cold (MOS fs), both at 1.08 V and 0 C with res, cap and hbt at wcs,",
+        "as slow_cold. Nominal devices, no mismatch samples.",
+        "",
+        f"Netlist: {netlist}. Every figure is from the transistors.",
+        f"Run: {run}",
+        "",
+    ]
+    rows = []
+    failures = []
+    for bench, name, label, unit, digits in CROSS_FIGURES:
+        row = [label, f"{bench}.{name}"]
+        for corner in CROSS_CORNERS:
+            result = result_of(results, bench, corner)
+            if result.reason:
+                row.append("failed")
+                continue
+            value = result.figures.get(name, math.nan)
+            row.append("nan" if math.isnan(value) else f"{number(value, digits)} {unit}")
+            if math.isnan(value):
+                notes = run_notes(result, out)
+                failures.append(f"{bench}.{name} at {corner}: not measured"
+                                + (f" ({'; '.join(notes)})" if notes else ""))
+        rows.append(row)
+    lines += table(["Figure", "Bench figure", *CROSS_CORNERS], rows)
+
+    # runs that gave no figures at all
+    for bench in ("dc", "ac", "tran"):
+        for corner in CROSS_CORNERS:
+            result = result_of(results, bench, corner)
+            if result.reason:
+                failures.append(f"{bench} at {corner}: {result.reason}")
+    lines += ["", "Run folders: " + ", ".join(
+        f"{out}/spec/{bench}/CORNER" for bench in ("dc", "ac", "tran")) + "."]
+    return lines + [""] + failures_block(failures)
+
+
+# Linearity
+
+def tone_runs(results):
+    """{corner: {peak_mv: result}} of the tran runs with tone_amp set."""
+    runs = {}
+    for (bench, where), result in results.items():
+        parts = where.split()
+        amps = [part.split("=", 1)[1] for part in parts[1:] if part.startswith("tone_amp=")]
+        if bench == "tran" and amps:
+            runs.setdefault(parts[0], {})[round(spice_number(amps[0]) * 1e3, 6)] = result
+    return runs
+
+
+def linearity_lines(header, results, netlist):
+    run = header["run"][0]
+    out = out_folder(run)
+    worst = header.get("worst thd", ["not given in the log"])[0]
+    pick = re.match(r"(\S+) (\S+) in (.+)$", worst)
+    if pick:
+        worst = f"{pick.group(1)} ({pick.group(2)} %, {pick.group(3)})"
+    corner_list = re.search(r"--corner (\S+)", run)
+    chosen = corner_list.group(1).split(",") if corner_list else ["tt"]
+    lines = head(header["made by"][0])
+    lines += [
+        "THD and gain of the channel against the amplitude of its 1 kHz input tone, from the",
+        "tran bench with its peak tone_amp set from 0.5 to 4 mV (1 to 8 mVpp), 750 ms of",
+        "settling and then the 10 ms window.",
+        "",
+        f"Corners: {', '.join(chosen)}. The worst THD corner of the channel's last run is",
+        f"the highest thd row figure by model.corners.worst: {worst}.",
+        "",
+        f"Netlist: {netlist}. Every figure is from the transistors.",
+        "The model of the channel is a linear small-signal model and gives no distortion,",
+        "so it does not cover THD.",
+        f"Run: {run}",
+        "",
+    ]
+    runs = tone_runs(results)
+    rows = []
+    failures = []
+    for peak in TONE_PEAKS_MV:
+        row = [f"{2 * peak:g}", f"{peak:g}"]
+        for corner in chosen:
+            result = runs.get(corner, {}).get(peak) or Result(
+                "tran", f"{corner} tone_amp={peak:g}m", reason=LOST)
+            if result.reason:
+                row += ["failed", "failed"]
+                failures.append(f"{corner}, {2 * peak:g} mVpp: {result.reason}")
+                continue
+            thd = result.figures.get("thd_pct", math.nan)
+            gain = result.figures.get("gain_db", math.nan)
+            row += [number(thd, 3), number(gain, 2)]
+            if math.isnan(thd) or math.isnan(gain):
+                notes = run_notes(result, out)
+                failures.append(f"{corner}, {2 * peak:g} mVpp: not measured"
+                                + (f" ({'; '.join(notes)})" if notes else ""))
+        rows.append(row + ["does not cover THD"])
+    headings = ["Input mVpp", "Peak mV"]
+    for corner in chosen:
+        headings += [f"{corner} THD %", f"{corner} gain dB"]
+    lines += table(headings + ["Model"], rows)
+    lines += ["", f"Run folders: {out}/spec/tran/CORNER_tone_amp_PEAK."]
+    return lines + [""] + failures_block(failures)
+
+
+RECORDS = {
+    "powerup": (["powerup"], powerup_lines),
+    "cross_corners": (["dc", "ac", "tran"], cross_lines),
+    "linearity": (["tran"], linearity_lines),
+}
+
+
+def write_record(name, log, target):
+    benches, lines_of = RECORDS[name]
+    header, results, netlist = read_log(log, benches)
+    text = "\n".join(lines_of(header, results, netlist)) + "\n"
+    Path(target).write_text(text)
+    print(f"records: wrote {target} from {log}", file=sys.stderr)
+
+
+def worst_thd(values):
+    """(corner, value) of the worst THD of a run's values.csv."""
+    where, value = corners.worst(corners.row_figures(corners.read_values(values), "thd"), "max")
+    return corners.corner_of(where), value
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m model.records",
+                                  description="Write the records of the long runs.")
+    commands = top.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("write", help="write a record from its log")
+    write.add_argument("name", choices=sorted(RECORDS))
+    write.add_argument("log")
+    write.add_argument("target")
+    pick = commands.add_parser("worst-thd", help="print the worst THD corner of a values.csv")
+    pick.add_argument("values")
+    args = top.parse_args(argv)
+
+    try:
+        if args.command == "write":
+            write_record(args.name, args.log, args.target)
+        else:
+            corner, value = worst_thd(args.values)
+            print(f"records: worst THD {value:g} % at {corner} in {args.values}", file=sys.stderr)
+            print(f"{corner} {value:g}")
+    except MeasureError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
