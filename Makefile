@@ -76,7 +76,16 @@ RECORD = $(MAKE) --no-print-directory doc/records/$(subst -,_,$@).txt MADE_BY="m
 MADE_BY ?= make
 
 POWERUP_RUN := $(SIGNOFF) sim $(RECORDS) powerup --corner slow_cold,fast_hot -j $(RECORD_JOBS) --out build/records/powerup
+POWERUP_DC_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner slow_cold,fast_hot --samples 0 -j $(RECORD_JOBS) --out build/records/powerup_dc
 CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --samples 0 -j $(RECORD_JOBS) --out build/records/cross_corners
+
+# Keep going when a run fails, because its failure belongs in the record.
+define record_log
+	@mkdir -p build/records
+	@{ echo "# made by: $(MADE_BY)"; echo "# run: $(1)"; } > $@.part
+	$(1) 2>&1 | tee -a $@.part
+	@mv $@.part $@
+endef
 
 powerup cross-corners: | lock netlists layout
 	@$(RECORD)
@@ -85,18 +94,17 @@ linearity: | lock netlists layout
 	@test -f "$(VALUES)" || { echo "linearity: $(VALUES) is missing; run 'make signoff' first or set VALUES to a run's spec/values.csv"; exit 1; }
 	@$(RECORD)
 
-# Keep going when a run fails, because its failure belongs in the record.
 build/records/powerup.log: benches/powerup.sp model/powerup.py $(CHANNEL)
-	@mkdir -p build/records
-	@{ echo "# made by: $(MADE_BY)"; echo "# run: $(POWERUP_RUN)"; } > $@.part
-	-$(POWERUP_RUN) 2>&1 | tee -a $@.part
-	@mv $@.part $@
+	$(call record_log,$(POWERUP_RUN))
+
+# the operating point that the power-up should reach
+build/records/powerup_dc.log: model/dc.py $(CHANNEL)
+	$(call record_log,$(POWERUP_DC_RUN))
+
+doc/records/powerup.txt: build/records/powerup_dc.log
 
 build/records/cross_corners.log: benches/ac.sp benches/tran.sp model/dc.py model/measure.py $(CHANNEL)
-	@mkdir -p build/records
-	@{ echo "# made by: $(MADE_BY)"; echo "# run: $(CROSS_RUN)"; } > $@.part
-	-$(CROSS_RUN) 2>&1 | tee -a $@.part
-	@mv $@.part $@
+	$(call record_log,$(CROSS_RUN))
 
 # THD at tt and at the worst THD corner of the channel's last run
 build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/corners.py $(CHANNEL)
@@ -110,4 +118,4 @@ build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/co
 
 doc/records/%.txt: build/records/%.log model/records.py
 	@mkdir -p doc/records
-	$(PYTHON) -m model.records write $* $< $@
+	$(PYTHON) -m model.records write $* $@ $(filter %.log,$^)

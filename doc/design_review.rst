@@ -41,8 +41,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - The picoamp input nodes take seconds to reach their DC level after power-up, and every bench starts from an operating point.
      - Power-on reset ties xp to vcm, and xn to vcm through about 3 MOhm, while the pseudo-resistor bias is raised. ``por`` is held for about 0.7 ms.
-     - ``startup`` bench prints ``out_v`` and ``out_vcm_mv`` at 1 ms at every corner. A long power-up record as a make target is not written yet.
-     - partly
+     - ``startup`` bench prints ``out_v`` and ``out_vcm_mv`` at 1 ms at every corner. ``make powerup`` runs the channel for 3 s after a 1 ms supply ramp at slow_cold and fast_hot. The servo settles (``vshn`` within 50 uV over every later 10 ms) after 2.0 and 0.43 s, and ``out`` ends 23.4 and 61.7 mV below vcm, close to the dc bench's operating point (19.3 and 60.7 mV below), so it never comes within 10 mV of vcm.
+     - yes
    * - DR6
      - medium
      - The start-up bench compared the current only with its own final value.

@@ -117,11 +117,11 @@ def result_of(results, bench, where):
     return results.get((bench, where)) or Result(bench, where, reason=LOST)
 
 
-def run_notes(result, out, log_names=("post.log", "command.log")):
+def run_notes(result, header, log_names=("post.log", "command.log")):
     """The measurement's own notes on its failed figures, from the run's logs."""
     notes = []
     for name in log_names:
-        path = os.path.join(result.folder(out), name)
+        path = os.path.join(result.folder(out_folder(header, result.bench)), name)
         if os.path.isfile(path):
             notes += [line.split(": ", 1)[1] for line in Path(path).read_text().splitlines()
                       if ": " in line and line.split(":")[0] in ("measure", "powerup", "dc")
@@ -129,9 +129,18 @@ def run_notes(result, out, log_names=("post.log", "command.log")):
     return notes
 
 
-def out_folder(run):
-    match = re.search(r"--out (\S+)", run)
-    return match.group(1) if match else ""
+def out_folder(header, bench):
+    """The --out folder of the logged run of bench."""
+    for run in header["run"]:
+        words = run.split()
+        if "sim" not in words:
+            continue
+        named = words[words.index("sim") + 2:]
+        benches = named[:next((index for index, word in enumerate(named) if word.startswith("-")),
+                              len(named))]
+        if bench in benches and "--out" in named:
+            return named[named.index("--out") + 1]
+    return "build/signoff"
 
 
 # Tables
@@ -160,8 +169,7 @@ def failures_block(failures):
 # Power-up
 
 def powerup_lines(header, results, netlist):
-    run = header["run"][0]
-    out = out_folder(run)
+    out = out_folder(header, "powerup")
     lines = head(header["made by"][0])
     lines += [
         "Power-up of the channel from a 1 ms supply ramp, 0 V to vdd through 10 ohm, with the",
@@ -173,18 +181,25 @@ def powerup_lines(header, results, netlist):
         "out steady: time from which out stays within 10 mV of its value at the end.",
         "servo settled: start of the first 10 ms window from which vshn (xlna.xfb.vshn) moves",
         "by less than 50 uV over every later 10 ms window.",
+        "operating point: out - vcm of the dc bench at the same corner, the state that the",
+        "power-up should reach.",
         "",
         f"Netlist: {netlist}. Every figure is from the transistors.",
-        f"Run: {run}",
+        *[f"Run: {run}" for run in header["run"]],
         "",
     ]
     rows = []
     failures = []
     for corner in POWERUP_CORNERS:
         result = result_of(results, "powerup", corner)
-        folder = result.folder(out)
+        operating = result_of(results, "dc", corner)
+        if operating.reason:
+            operating_cell = "failed"
+            failures.append(f"dc at {corner}: {operating.reason}")
+        else:
+            operating_cell = f"{number(operating_offset(operating), 2)} mV"
         if result.reason:
-            rows.append([corner, "failed", "failed", "failed", "failed", "failed", "failed", folder])
+            rows.append([corner, *["failed"] * 6, operating_cell])
             failures.append(f"{corner}: {result.reason}")
             continue
         figures = result.figures
@@ -210,17 +225,24 @@ def powerup_lines(header, results, netlist):
         steady = figures.get("out_steady_ms", math.nan)
         rows.append([corner, f"{number(figures.get('por_release_ms', math.nan), 3)} ms", out_cell,
                      "not steady" if math.isnan(steady) else f"{steady:.1f} ms", servo_cell,
-                     f"{number(offset, 2)} mV", f"{number(drift, 1)} uV", folder])
+                     f"{number(offset, 2)} mV", f"{number(drift, 1)} uV", operating_cell])
     lines += table(["Corner", "por release", "out within 10 mV of vcm", "out steady",
-                    "servo settled", "out - vcm at end", "vshn, last 10 ms", "Run folder"], rows)
+                    "servo settled", "out - vcm at end", "vshn, last 10 ms", "operating point"],
+                   rows)
+    lines += ["", f"Run folders: {out}/spec/powerup/CORNER, "
+                  f"{out_folder(header, 'dc')}/spec/dc/CORNER."]
     return lines + [""] + failures_block(failures)
+
+
+def operating_offset(result):
+    """out - vcm in mV of a dc bench result."""
+    return 1e3 * (result.figures.get("out_v", math.nan) - result.figures.get("vcm_v", math.nan))
 
 
 # Cross corners
 
 def cross_lines(header, results, netlist):
     run = header["run"][0]
-    out = out_folder(run)
     lines = head(header["made by"][0])
     lines += [
         "The dc, ac and tran benches of the channel's sign-off configuration at the cross corners:",
@@ -243,7 +265,7 @@ def cross_lines(header, results, netlist):
             value = result.figures.get(name, math.nan)
             row.append("nan" if math.isnan(value) else f"{number(value, digits)} {unit}")
             if math.isnan(value):
-                notes = run_notes(result, out)
+                notes = run_notes(result, header)
                 failures.append(f"{bench}.{name} at {corner}: not measured"
                                 + (f" ({'; '.join(notes)})" if notes else ""))
         rows.append(row)
@@ -256,7 +278,7 @@ def cross_lines(header, results, netlist):
             if result.reason:
                 failures.append(f"{bench} at {corner}: {result.reason}")
     lines += ["", "Run folders: " + ", ".join(
-        f"{out}/spec/{bench}/CORNER" for bench in ("dc", "ac", "tran")) + "."]
+        f"{out_folder(header, bench)}/spec/{bench}/CORNER" for bench in ("dc", "ac", "tran")) + "."]
     return lines + [""] + failures_block(failures)
 
 
@@ -275,7 +297,7 @@ def tone_runs(results):
 
 def linearity_lines(header, results, netlist):
     run = header["run"][0]
-    out = out_folder(run)
+    out = out_folder(header, "tran")
     worst = header.get("worst thd", ["not given in the log"])[0]
     pick = re.match(r"(\S+) (\S+) in (.+)$", worst)
     if pick:
@@ -313,7 +335,7 @@ def linearity_lines(header, results, netlist):
             gain = result.figures.get("gain_db", math.nan)
             row += [number(thd, 3), number(gain, 2)]
             if math.isnan(thd) or math.isnan(gain):
-                notes = run_notes(result, out)
+                notes = run_notes(result, header)
                 failures.append(f"{corner}, {2 * peak:g} mVpp: not measured"
                                 + (f" ({'; '.join(notes)})" if notes else ""))
         rows.append(row + ["does not cover THD"])
@@ -326,18 +348,33 @@ def linearity_lines(header, results, netlist):
 
 
 RECORDS = {
-    "powerup": (["powerup"], powerup_lines),
+    "powerup": (["powerup", "dc"], powerup_lines),
     "cross_corners": (["dc", "ac", "tran"], cross_lines),
     "linearity": (["tran"], linearity_lines),
 }
 
 
-def write_record(name, log, target):
+def read_logs(paths, benches):
+    """Header entries, results and netlist of one or more record logs."""
+    header, results, netlists = {}, {}, []
+    for path in paths:
+        entries, found, netlist = read_log(path, benches)
+        for key, values in entries.items():
+            header.setdefault(key, []).extend(values)
+        results.update(found)
+        netlists.append(netlist)
+    if len(set(netlists)) > 1:
+        raise MeasureError(f"{', '.join(map(str, paths))}: the logs ran different netlists "
+                           f"({'; '.join(netlists)})")
+    return header, results, netlists[0]
+
+
+def write_record(name, target, logs):
     benches, lines_of = RECORDS[name]
-    header, results, netlist = read_log(log, benches)
+    header, results, netlist = read_logs(logs, benches)
     text = "\n".join(lines_of(header, results, netlist)) + "\n"
     Path(target).write_text(text)
-    print(f"records: wrote {target} from {log}", file=sys.stderr)
+    print(f"records: wrote {target} from {', '.join(map(str, logs))}", file=sys.stderr)
 
 
 def worst_thd(values):
@@ -350,17 +387,17 @@ def main(argv=None):
     top = argparse.ArgumentParser(prog="python3 -m model.records",
                                   description="Write the records of the long runs.")
     commands = top.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write a record from its log")
+    write = commands.add_parser("write", help="write a record from its logs")
     write.add_argument("name", choices=sorted(RECORDS))
-    write.add_argument("log")
     write.add_argument("target")
+    write.add_argument("logs", nargs="+", metavar="LOG")
     pick = commands.add_parser("worst-thd", help="print the worst THD corner of a values.csv")
     pick.add_argument("values")
     args = top.parse_args(argv)
 
     try:
         if args.command == "write":
-            write_record(args.name, args.log, args.target)
+            write_record(args.name, args.target, args.logs)
         else:
             corner, value = worst_thd(args.values)
             print(f"records: worst THD {value:g} % at {corner} in {args.values}", file=sys.stderr)

@@ -17,9 +17,9 @@ def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def written(name, tmp_path):
+def written(name, tmp_path, *extra):
     target = tmp_path / f"{name}.txt"
-    records.write_record(name, CASES / f"{name}.log", target)
+    records.write_record(name, target, [CASES / f"{name}.log", *(CASES / log for log in extra)])
     text = target.read_text()
     print(text)
     return text
@@ -48,9 +48,13 @@ def test_cross_corner_record_keeps_its_failures(at_root, tmp_path):
 
 
 def test_powerup_record_gives_the_distance_left(tmp_path):
-    text = written("powerup", tmp_path)
+    text = written("powerup", tmp_path, "powerup_dc.log")
     assert row_of(text, "slow_cold")[1:9] == ["1.218", "ms", "812.5", "ms", "640.2", "ms",
                                             "1530.4", "ms"]
+    assert row_of(text, "slow_cold")[-2:] == ["-27.32", "mV"]
+    assert row_of(text, "fast_hot")[-1] == "failed"
+    assert "dc at fast_hot: dc: the operating point fell back to a transient one" in text
+    assert "build/records/powerup_dc/spec/dc/CORNER" in text
     assert "fast_hot: out is -78.4 mV from vcm at 3 s, 68.4 mV outside the 10 mV band" in text
     assert "fast_hot: vshn still moves -61.5 uV over the last 10 ms, 11.5 uV outside" in text
 
@@ -63,6 +67,14 @@ def test_linearity_record_by_amplitude(tmp_path):
     assert row_of(text, "4 ")[-4:] == ["does", "not", "cover", "THD"]
     assert "tt, 6 mVpp: not measured" in text
     assert f"fast_hot, 7 mVpp: {records.LOST}" in text
+
+
+def test_logs_of_different_netlists_fail(tmp_path):
+    schematic = (CASES / "powerup_dc.log").read_text().replace(
+        "kite_bias, kite_vcm, kite_inputdc, kite_servo", "kite_ota, kite_caparray, kite_pseudores, kite_bias")
+    (tmp_path / "dc.log").write_text(schematic)
+    with pytest.raises(MeasureError, match="different netlists"):
+        records.read_logs([CASES / "powerup.log", tmp_path / "dc.log"], ["powerup", "dc"])
 
 
 def test_missing_and_garbled_logs_fail(tmp_path):
