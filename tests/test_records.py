@@ -110,3 +110,12 @@ def test_spice_numbers():
     assert records.spice_number("1.5") == pytest.approx(1.5)
     with pytest.raises(MeasureError):
         records.spice_number("2 mV")
+
+
+def test_run_folders_from_the_logged_commands():
+    header = {"run": ["signoff sim benches/records.toml powerup --corner tt --out build/records/powerup",
+                      "signoff sim benches/records.toml dc ac --corner tt"]}
+    assert records.out_folder(header, "powerup") == "build/records/powerup"
+    assert records.out_folder(header, "ac") == "build/signoff/records.sim.dc+ac"
+    with pytest.raises(MeasureError, match="no logged run"):
+        records.out_folder(header, "tran")
