@@ -32,6 +32,7 @@ CROSS_FIGURES = [
     ("tran", "thd_pct", "THD of the 4 mVpp tone", "%", 3),
 ]
 TONE_PEAKS_MV = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]
+TONE_FIGURES = [("thd_pct", 3), ("gain_db", 2), ("trough_margin_mv", 1)]
 
 
 class Result:
@@ -316,6 +317,9 @@ def linearity_lines(header, results, netlist):
         f"Corners: {', '.join(chosen)}. The worst THD corner of the channel's last run is",
         f"the highest thd row figure by model.corners.worst: {worst}.",
         "",
+        "trough: trough_margin_mv of the tran bench, the least of out less the second stage's",
+        "saturation voltage over the window. Below zero the stage is in triode at the trough.",
+        "",
         f"Netlist: {netlist}. Every figure is from the transistors.",
         "The model of the channel is a linear small-signal model and gives no distortion,",
         "so it does not cover THD.",
@@ -331,20 +335,19 @@ def linearity_lines(header, results, netlist):
             result = runs.get(corner, {}).get(peak) or Result(
                 "tran", f"{corner} tone_amp={peak:g}m", reason=LOST)
             if result.reason:
-                row += ["failed", "failed"]
+                row += ["failed"] * len(TONE_FIGURES)
                 failures.append(f"{corner}, {2 * peak:g} mVpp: {result.reason}")
                 continue
-            thd = result.figures.get("thd_pct", math.nan)
-            gain = result.figures.get("gain_db", math.nan)
-            row += [number(thd, 3), number(gain, 2)]
-            if math.isnan(thd) or math.isnan(gain):
+            values = [result.figures.get(name, math.nan) for name, _ in TONE_FIGURES]
+            row += [number(value, digits) for value, (_, digits) in zip(values, TONE_FIGURES)]
+            if any(map(math.isnan, values)):
                 notes = run_notes(result, header)
                 failures.append(f"{corner}, {2 * peak:g} mVpp: not measured"
                                 + (f" ({'; '.join(notes)})" if notes else ""))
         rows.append(row + ["does not cover THD"])
     headings = ["Input mVpp", "Peak mV"]
     for corner in chosen:
-        headings += [f"{corner} THD %", f"{corner} gain dB"]
+        headings += [f"{corner} THD %", f"{corner} gain dB", f"{corner} trough mV"]
     lines += table(headings + ["Model"], rows)
     lines += ["", f"Run folders: {out}/spec/tran/CORNER_tone_amp_PEAK."]
     return lines + [""] + failures_block(failures)

@@ -61,8 +61,8 @@ def test_powerup_record_gives_the_distance_left(tmp_path):
 
 def test_linearity_record_by_amplitude(tmp_path):
     text = written("linearity", tmp_path)
-    assert row_of(text, "1 ")[:6] == ["1", "0.5", "0.050", "39.30", "0.080", "39.30"]
-    assert row_of(text, "8 ")[:6] == ["8", "4", "0.400", "39.23", "failed", "failed"]
+    assert row_of(text, "1 ")[:8] == ["1", "0.5", "0.050", "39.30", "150.5", "0.080", "39.30", "150.5"]
+    assert row_of(text, "8 ")[:8] == ["8", "4", "0.400", "39.23", "150.5", "failed", "failed", "failed"]
     assert "fast_hot (0.159 %, tests/cases/corners/values.csv)" in text
     assert row_of(text, "4 ")[-4:] == ["does", "not", "cover", "THD"]
     assert "tt, 6 mVpp: not measured" in text
