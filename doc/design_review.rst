@@ -41,8 +41,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - The picoamp input nodes take seconds to reach their DC level after power-up, and every bench starts from an operating point.
      - Power-on reset ties xp to vcm, and xn to vcm through about 3 MOhm, while the pseudo-resistor bias is raised. ``por`` is held for about 0.7 ms.
-     - ``startup`` bench prints ``out_v`` and ``out_vcm_mv`` at 1 ms at every corner. A long power-up record as a make target is not written yet.
-     - partly
+     - ``startup`` bench prints ``out_v`` and ``out_vcm_mv`` at 1 ms at every corner. ``make powerup`` runs the channel for 3 s after a 1 ms supply ramp at slow_cold and fast_hot. The servo settles (``vshn`` within 50 uV over every later 10 ms) after 2.0 and 0.43 s, and ``out`` ends 23.4 and 61.7 mV below vcm, close to the dc bench's operating point (19.3 and 60.7 mV below), so it never comes within 10 mV of vcm.
+     - yes
    * - DR6
      - medium
      - The start-up bench compared the current only with its own final value.
@@ -59,8 +59,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - medium
      - vcm aimed at 0.45 V lands on the output-swing floor at slow_cold, and the cross corners are not checked.
      - vcm aimed at 0.50 V at tt.
-     - ``dc`` prints ``xp_v`` and ``vcm_v`` at every corner. The cross-corner make target is not written yet.
-     - partly
+     - ``dc`` prints ``xp_v`` and ``vcm_v`` at every corner. ``make cross-corners`` runs the dc, ac and tran benches at sf_cold and fs_cold (1.08 V, 0 C), where xp sits at 0.427 and 0.436 V, vcm at 0.426 and 0.447 V and the tail keeps 262 and 205 mV of margin.
+     - yes
    * - DR9
      - low
      - The NMOS follower of kite_vcm had no current sink.

@@ -122,7 +122,19 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way.
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the packages that it uses, calls `make test`, and then writes the datasheet tables and curves from that run with `make tables curves`.
+
+### Long records
+
+Three records take longer than CI allows, so you run them by hand. Each runs `signoff sim` on `benches/records.toml`, which includes the channel's configuration and adds the cross corners and the power-up bench, and writes a table to `doc/records/`. A case that did not run or did not settle is a row of the table with its reason. `RECORD_JOBS` sets how many ngspice runs go at once (default 4).
+
+| Command | What it does |
+|---|---|
+| `make powerup` | runs the channel for 3 s after a 1 ms supply ramp at slow_cold and fast_hot, and records when `out` comes within 10 mV of vcm and when the servo has settled (`doc/records/powerup.txt`) |
+| `make cross-corners` | runs the dc, ac and tran benches at the cross corners sf_cold and fs_cold (`doc/records/cross_corners.txt`) |
+| `make linearity` | runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run, read from `build/signoff/kite_lna/spec/values.csv` or from `VALUES=PATH` (`doc/records/linearity.txt`) |
+
+The servo counts as settled once `vshn` moves by less than 50 uV over every later 10 ms, the bound of the servo_settled row. The tran bench takes its tone's peak from the parameter `tone_amp`, 2 mV unless a run sets it (`--at tone_amp=1m`).
 
 ## Documents
 
@@ -131,4 +143,4 @@ The device operating point of the channel comes from the dc bench, `python3 -m m
 | `doc/design_notes.rst` | the design, its operating point, the input pair sizing and every design failure met so far, with its cause and fix |
 | `doc/design_review.rst` | the faults found in the plan before design, and the test or run that covers each |
 | `doc/datasheet.rst` | the user guide and the figures of the channel, each marked schematic, extracted or model |
-| `doc/records/` | the records of the make targets too long for CI, each with the command that made it |
+| `doc/records/` | the records of rejection, power-up, cross corners and linearity, too long for CI, each written by its make target with the command that made it |
