@@ -103,7 +103,9 @@ Operating modes
    * - Normal
      - ``por`` is released. The pseudo-resistors return to their design bias, the servo integrates ``out`` - xn with a crossover of 0.34 to 0.80 Hz and trims a quarter of the xp shunt until the feedback pseudo-resistor carries no DC current.
 
-No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. The reference settles within 13.5 us at every corner (startup bench), and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``out_vcm_mv``, startup bench, signoff run). The servo settles within a few seconds, as the power-up record below shows.
+No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.5 us at every corner, and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+
+The servo then takes seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot (record below, extracted core, schematic rest). The servo settles after 2.0 s at slow_cold and 0.43 s at fast_hot, and ``out`` stays within 10 mV of its final value from 1.99 s and 0.21 s on. Note that ``out`` settles where the servo puts it, on xn, and not on vcm: 23.4 mV below vcm at slow_cold and 61.7 mV below at fast_hot at 3 s, close to the operating point of the dc bench (19.3 and 60.7 mV below). The record's bound of 10 mV on ``out`` - vcm is therefore not met at either corner, and the item stands in ``signoff/pending``. At slow_cold ``out`` also swings about 300 mV above vcm between about 0.1 s and 1 s after the ramp, while the servo winds up (raw file of the record, not a figure of its table).
 
 Power-up record
 ~~~~~~~~~~~~~~~
@@ -162,13 +164,15 @@ The CMRR falls from about 71 dB at 1 kHz to 44 to 54 dB at 50 Hz, near the lower
 Linearity
 ~~~~~~~~~
 
+``make linearity`` runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run (fast_hot), after the bench's 750 ms of settling (record below, extracted core, schematic rest). THD stays under 1 % up to 6 mVpp at tt and 7 mVpp at fast_hot. Beyond that the second stage enters triode at the trough of the swing (``trough_margin_mv`` below zero), and THD reaches 1.76 % at 7 mVpp and 5.97 % at 8 mVpp at tt. Above 6 mVpp tt distorts more than fast_hot, so the worst corner at 4 mVpp is not the worst for larger inputs. The model is linear and gives no figure here.
+
 .. include:: records/linearity.txt
    :literal:
 
 Cross corners
 ~~~~~~~~~~~~~
 
-The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with ss NMOS and ff PMOS and the reverse, at 1.08 V and 0 C.
+The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with the kit's sf and fs MOS corners, at 1.08 V and 0 C with worst-case resistors and capacitors (record below, extracted core, schematic rest). The gain holds at 39.2 dB, the upper edge at 10.0 kHz and THD under 0.11 %, and the tail keeps 205 mV of margin or more.
 
 .. include:: records/cross_corners.txt
    :literal:
@@ -288,4 +292,4 @@ What was not run
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
 - The channel has no logic, so no digital flow was run.
 - kite_inputdc, kite_servo, kite_bias and kite_vcm are not drawn yet. Their figures come from their schematics with estimated wire loads.
-- The cross-corner, linearity and power-up records are made by their make targets and are not run by CI.
+- The rejection, cross-corner, linearity and power-up records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
