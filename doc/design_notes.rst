@@ -184,6 +184,8 @@ F35. Second stage in triode at the trough at slow_hot. On the extracted core ``o
 
 The kept change costs the xnforce case with +20 pA at slow_cold its operating point, which now falls back to a transient one. The channel was already pinned to the bottom rail there, with a gain of -15 dB. It also moves ``out`` - vcm with -20 pA at slow_hot from +43 to +189 mV.
 
+F36. ``out`` settles off vcm after power-up. The power-up record runs the channel for 3 s after a 1 ms supply ramp and asks for ``out`` within 10 mV of vcm once the servo has settled. The servo settles after 2.0 s at slow_cold and 0.43 s at fast_hot, but ``out`` ends 23.4 and 61.7 mV below vcm (``make powerup``, extracted core, schematic rest). The servo nulls ``out`` - xn, the voltage across PRn, and xn settles where the xn shunt sinks the pair's gate current, below vcm (F19, F24). The offset is that of the operating point (19.3 and 60.7 mV below vcm, dc bench), not of an unfinished power-up. No fix was tried. The item stands in ``signoff/pending``.
+
 Noise attempts
 --------------
 
