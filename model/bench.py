@@ -10,7 +10,7 @@ import numpy as np
 
 from model import channel as equations
 from model.dc import FALLBACK, deck, ngspice
-from model.devices import (channel_noise_parts, capacitance_between, lookup, parse_capacitors,
+from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
                            parse_values, pick, read_listing, read_text, require)
 from model.fit import conductance, fit_flicker
 from model.measure import MeasureError, format_number, integrated_noise, measure_ac, read_raw
@@ -91,7 +91,7 @@ def printed_values(output):
 
 # Channel run
 
-def channel_run(folder, header, netlist):
+def channel_run(folder, header, netlist, vdd):
     """Operating point, capacitors and .noise of the channel on the sign-off's netlist."""
     ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
     capacitors = {name: nodes for name, nodes in parse_capacitors(read_text(folder / "listing.txt", "listing")).items()
@@ -112,7 +112,7 @@ def channel_run(folder, header, netlist):
     if "i(vdd)" not in values:
         raise MeasureError("channel.sp printed no i(vdd)")
     op["supply_a"] = -values["i(vdd)"]
-    fallback = FALLBACK in output.lower() or op["por"] > 0.5 * float(os.environ["SIGNOFF_VDD"])
+    fallback = FALLBACK in output.lower() or op["por"] > 0.5 * vdd
     return op, capacitors, values, fallback
 
 
@@ -122,11 +122,8 @@ def capacitances(capacitors, values, trace):
         return capacitance_between(capacitors, values, first, second)
 
     def to_ground(net, skip):
-        total = 0.0
-        for name, nodes in capacitors.items():
-            if net in nodes and not set(nodes) & skip:
-                total += values[f"{name}[capacitance]"]
-        return total
+        return sum(capacitance(values, name) for name, nodes in capacitors.items()
+                   if net in nodes and not set(nodes) & skip)
 
     caps = {
         "c1_p": between(INP, XP), "c1_n": between(INN, XN),
@@ -326,7 +323,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        float(os.environ["SIGNOFF_VDD"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError as error:
         print(f"model: a corner variable is not a number ({error})", file=sys.stderr)
         return 2
@@ -337,7 +334,7 @@ def main():
     trace = Trace(folder)
     try:
         # channel first, whose operating point biases the blocks
-        op, capacitors, values, fallback = channel_run(folder, header, netlist)
+        op, capacitors, values, fallback = channel_run(folder, header, netlist, vdd)
         if fallback:
             raise MeasureError("the channel's operating point fell back to a transient one")
         caps = capacitances(capacitors, values, trace)

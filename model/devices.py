@@ -66,7 +66,7 @@ def read_listing(path):
 
 def spice_number(text):
     """A SPICE number with an optional scale suffix, or None."""
-    match = NUMBER.match(text.strip().lower())
+    match = NUMBER.fullmatch(text.strip().lower())
     if not match:
         return None
     return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
@@ -104,17 +104,18 @@ def parse_capacitors(text):
     return {name: (root(first), root(second)) for name, (first, second) in capacitors.items()}
 
 
+def capacitance(values, name):
+    """The printed capacitance of one capacitor, in F."""
+    key = f"{name}[capacitance]"
+    if key not in values:
+        raise MeasureError(f"no value printed for {key}")
+    return values[key]
+
+
 def capacitance_between(capacitors, values, first, second):
     """Sum in F of the printed capacitances between two nets, in either order."""
     pair = sorted((first, second))
-    total = 0.0
-    for name, nodes in capacitors.items():
-        if sorted(nodes) == pair:
-            key = f"{name}[capacitance]"
-            if key not in values:
-                raise MeasureError(f"no value printed for {key}")
-            total += values[key]
-    return total
+    return sum(capacitance(values, name) for name, nodes in capacitors.items() if sorted(nodes) == pair)
 
 
 def printed(text):

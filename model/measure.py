@@ -378,10 +378,9 @@ def window_mean(time, values, span):
     return float(area / span)
 
 
-def settle_time(time, values, final, tolerance=0.1):
-    """Earliest time after which values stay within tolerance*|final| of final, nan if never."""
-    band = tolerance * abs(final)
-    outside = np.abs(values - final) > band
+def band_entry(time, values, center, band):
+    """Earliest time after which values stay within band of center to the end, nan if never."""
+    outside = np.abs(values - center) > band
     if outside[-1]:
         return math.nan
     if not outside.any():
@@ -389,9 +388,14 @@ def settle_time(time, values, final, tolerance=0.1):
 
     # interpolate where the trace last enters the band
     last = np.flatnonzero(outside)[-1]
-    edge = final + math.copysign(band, values[last] - final)
+    edge = center + math.copysign(band, values[last] - center)
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def settle_time(time, values, final, tolerance=0.1):
+    """Earliest time after which values stay within tolerance*|final| of final, nan if never."""
+    return band_entry(time, values, final, tolerance * abs(final))
 
 
 def measure_startup(data, k=4.0, temp_c=27.0):

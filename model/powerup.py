@@ -7,27 +7,12 @@ import sys
 
 import numpy as np
 
-from model.measure import MeasureError, format_number, read_raw
+from model.measure import MeasureError, band_entry, format_number, read_raw
 
 OUT_BAND = 10e-3
 SERVO_BAND = 50e-6
 SERVO_WINDOW = 10e-3
 VECTORS = ["v(out)", "vcm", "vshn", "por", "v(vdd)"]
-
-
-def band_entry(time, values, band):
-    """Earliest time after which |values| stays within band to the end, nan if it ends outside."""
-    outside = np.abs(values) > band
-    if outside[-1]:
-        return math.nan
-    if not outside.any():
-        return float(time[0])
-
-    # interpolate where the trace last enters the band
-    last = np.flatnonzero(outside)[-1]
-    edge = math.copysign(band, values[last])
-    fraction = (edge - values[last]) / (values[last + 1] - values[last])
-    return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
 def window_moves(time, values, window):
@@ -78,8 +63,8 @@ def measure_powerup(data):
     figures = {
         "stop_s": float(time[-1]),
         "por_release_ms": 1e3 * falling_edge(time, data["por"], vdd / 2),
-        "out_vcm_ms": 1e3 * band_entry(time, offset, OUT_BAND),
-        "out_steady_ms": 1e3 * band_entry(time, data["v(out)"] - data["v(out)"][-1], OUT_BAND),
+        "out_vcm_ms": 1e3 * band_entry(time, offset, 0.0, OUT_BAND),
+        "out_steady_ms": 1e3 * band_entry(time, data["v(out)"], data["v(out)"][-1], OUT_BAND),
         "servo_settled_ms": 1e3 * settled_from(time, vshn, SERVO_BAND, SERVO_WINDOW),
         "out_vcm_mv": 1e3 * float(offset[-1]),
         "vshn_v": float(vshn[-1]),

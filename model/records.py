@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from model import corners
+from model import corners, devices
 from model.measure import MeasureError
 
 DRAWN = {"kite_caparray", "kite_ota", "kite_pseudores"}
@@ -15,7 +15,6 @@ DRAWN = {"kite_caparray", "kite_ota", "kite_pseudores"}
 RESULT = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>[A-Za-z]\w*(?: \S+=\S+)*): (?P<body>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 SCHEMATIC = re.compile(r"Schematic of (?P<cells>[\w, ]+);")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 LOST = "the log holds no result for this run"
 
 POWERUP_CORNERS = ["slow_cold", "fast_hot"]
@@ -50,10 +49,10 @@ class Result:
 
 def spice_number(text):
     """A SPICE number such as 0.5m or 20p as a float."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
+    value = devices.spice_number(text)
+    if value is None:
         raise MeasureError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return value
 
 
 def parse_body(body):

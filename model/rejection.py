@@ -7,7 +7,8 @@ import re
 import statistics
 import sys
 
-from model import corners
+from model import corners, records
+from model.devices import parse_values
 from model.measure import MeasureError
 
 FIGURES = {
@@ -21,7 +22,6 @@ BENCH = "rejection"
 DECIDER = "cmrr_50_db"
 CORE = ["kite_caparray", "kite_ota", "kite_pseudores"]
 COMMAND = re.compile(r"^\S*signoff sim ")
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 SCHEMATIC = re.compile(r"Schematic of ([\w, ]+);")
 
 
@@ -40,18 +40,9 @@ def read_log(path):
 
 def printed(run_log):
     """Figures printed as 'name = number' in an ngspice run log, and its error lines."""
-    figures = {}
-    errors = []
-    for line in open(run_log, errors="replace").read().splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-        elif line.startswith("Error"):
-            errors.append(line.strip())
-    return figures, errors
+    text = open(run_log, errors="replace").read()
+    errors = [line.strip() for line in text.splitlines() if line.startswith("Error")]
+    return parse_values(text), errors
 
 
 def failure_reason(figures, errors, name):
@@ -125,10 +116,7 @@ def spread(values):
 
 
 def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-             for row in [header, ["-" * width for width in widths], *rows]]
-    return "\n".join(lines)
+    return "\n".join(records.table(header, rows))
 
 
 def record(folder, samples):
