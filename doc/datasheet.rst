@@ -29,7 +29,7 @@ Pins
      - Reference electrode, capacitive like inp (C1 = 61 pF to xn).
    * - out
      - analog output
-     - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level follows the internal common-mode reference vcm, about 0.49 V at tt.
+     - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt, ac bench, signoff run), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level sits just below the internal common-mode reference vcm: 0.486 V against 0.502 V at tt (``out_v`` and ``vcm_v``, dc bench, sample 1, signoff run).
    * - vdd
      - supply
      - 1.08 V to 1.32 V.
@@ -99,9 +99,9 @@ Operating modes
    * - Mode
      - What the channel does
    * - Power-on reset
-     - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold (so the lower edge sits near 1 kHz and the inputs settle in microseconds) and holds the servo output at ``vsh``. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
+     - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, and holds the servo output at ``vsh``. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias, the servo integrates ``out`` - xn with a crossover of 0.34 to 0.80 Hz and trims a quarter of the xp shunt until the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias, the servo integrates ``out`` - xn with a crossover of 0.34 to 0.80 Hz (loop bench, signoff run) and trims a quarter of the xp shunt until the feedback pseudo-resistor carries no DC current.
 
 No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.5 us at every corner, and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
@@ -149,7 +149,7 @@ Noise, SNR and NEF
 
 Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.89 uVrms at tt and 4.61 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.13 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, and the three input shunts 1.02 uVrms together.
 
-The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.2 dB and the NEF 4.63 (transistors), against 34.4 dB and 4.53 (model). With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.38 (``nef_supply``, model bench).
+The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.2 dB and the NEF 4.63 (transistors), against 34.4 dB and 4.53 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.38 (``nef_supply``, model bench, signoff run).
 
 Rejection
 ~~~~~~~~~
@@ -159,7 +159,7 @@ The specification sets no limit on common-mode or supply rejection, so these are
 .. include:: records/rejection.txt
    :literal:
 
-The CMRR falls from about 71 dB at 1 kHz to 44 to 54 dB at 50 Hz, near the lower edge, where the pseudo-resistors and the servo load the two inputs differently. The PSRR of about 45 dB is that of a two-stage Miller OTA with PMOS loads, whose supply reaches ``out`` through Cc.
+The CMRR falls from about 71 dB at 1 kHz to 44 to 54 dB at 50 Hz, near the lower edge, and the PSRR is about 45 dB at both frequencies (rejection record above). No run traced which paths set these figures.
 
 Linearity
 ~~~~~~~~~
@@ -262,7 +262,7 @@ Device sizes against the 65 nm design
    * - Nulling resistor M8n, M8p
      - 1.55u/12u, 3.1u/12u
      - none
-     - The second stage drives 20 pF and the loop's beta is 1/100, so the loop keeps 87 degrees of margin without a zero (loop bench).
+     - The second stage drives 20 pF and the loop's beta is 1/100, so the loop keeps 87 degrees of margin without a zero (loop bench, signoff run).
    * - Cc
      - 7.5 pF
      - nine cap_cmim units of 24 um, 7.9 pF
