@@ -14,6 +14,7 @@ from model.measure import MeasureError
 FIGURES = {
     "cmrr_50_db": "CMRR at 50 Hz",
     "cmrr_1k_db": "CMRR at 1 kHz",
+    "psrr_10_db": "PSRR at 10 Hz",
     "psrr_50_db": "PSRR at 50 Hz",
     "psrr_1k_db": "PSRR at 1 kHz",
 }

@@ -60,7 +60,8 @@ def write_run(folder, where, figures):
 
 
 def nominal(cmrr_50):
-    return {"cmrr_50_db": cmrr_50, "cmrr_1k_db": 72.0, "psrr_50_db": 44.0, "psrr_1k_db": 45.7}
+    return {"cmrr_50_db": cmrr_50, "cmrr_1k_db": 72.0, "psrr_10_db": 34.8, "psrr_50_db": 44.0,
+            "psrr_1k_db": 45.7}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -72,12 +73,13 @@ def test_worst_corner_is_the_lowest_cmrr_at_50_hz(tmp_path, order):
 
 
 def test_missing_and_failed_figures_are_failures(tmp_path):
-    write_run(tmp_path, "tt", {"cmrr_50_db": "nan", "cmrr_1k_db": 72.0, "psrr_50_db": 44.0})
+    write_run(tmp_path, "tt", {"cmrr_50_db": "nan", "cmrr_1k_db": 72.0, "psrr_10_db": 34.8,
+                               "psrr_50_db": 44.0})
     values, failures = rejection.read_runs(tmp_path, ["tt", "fast_hot"])
     assert math.isnan(values["tt"]["cmrr_50_db"]) and values["tt"]["cmrr_1k_db"] == 72.0
     assert "tt: cmrr_50_db: printed as nan" in failures
     assert "tt: psrr_1k_db: not printed" in failures
-    assert sum(failure.startswith("fast_hot:") for failure in failures) == 4
+    assert sum(failure.startswith("fast_hot:") for failure in failures) == len(rejection.FIGURES)
 
 
 def test_missing_run_folder_of_the_record_fails(tmp_path):
