@@ -212,8 +212,8 @@ The capacitor array, the OTA and the pseudo-resistor stack are drawn in Magic fr
      - Size
      - Matching
    * - kite_caparray
-     - 345 x 453 um
-     - 266 units of 20 um: C1p and C1n on one centroid, C2p and C2n side by side at the centre, a ring of dummy units on vss
+     - 555 x 301 um
+     - 276 units of 20 um, the two halves mirror images with p and n exchanged: C1p and C1n in blocks on one centroid, C2p above C2n at the centre, a ring of dummy units on vss
    * - kite_ota
      - 198 x 107 um
      - input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on the common source, interdigitated mirror

@@ -5,38 +5,37 @@
 set unit_um 20.0
 set pitch_um [expr {$unit_um + 4.0}]
 
+# The gap on the mirror axis is 4 um wider, to hold the two crossings of the halves.
+set axis_extra_um 4.0
+
 # Floorplan of the active units, top row first. Each code names the top plate and then the bottom plate:
 # p is xp or inp, n is xn or inn, v is vcm, o is out and s is vss. The dummy ring is added around it.
-# The columns run p n n p | p n n p | p n n p, so that C1p and C1n share their centroid with C2p and C2n
-# side by side at the centre. The two dummies inside the ring (column 4 at the bottom, column 7 at the top)
-# take the two spare p places where they keep that centroid.
+# The lower half mirrors the upper one with p and n exchanged. Each half holds four blocks of 5 x 5 units,
+# p n | n p above the axis for the n half and the reverse for the p half, so that C1p and C1n share their
+# centroid to second order. The centre column holds C2p above the axis and C2n below it, with dummies
+# towards the ring. The blocks of one net meet diagonally at the two block corners on the axis, where the
+# nets cross.
 set floorplan {
-    {pp nn nn pp pp nn nn ss pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp pv no pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp pp nn nn pp pp nn nn pp}
-    {pp nn nn pp ss nn nn pp pp nn nn pp}
+    {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
+    {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
+    {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
+    {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
+    {nn nn nn nn nn pp pp pp pp pp pv pp pp pp pp pp nn nn nn nn nn}
+    {pp pp pp pp pp nn nn nn nn nn no nn nn nn nn nn pp pp pp pp pp}
+    {pp pp pp pp pp nn nn nn nn nn ss nn nn nn nn nn pp pp pp pp pp}
+    {pp pp pp pp pp nn nn nn nn nn ss nn nn nn nn nn pp pp pp pp pp}
+    {pp pp pp pp pp nn nn nn nn nn ss nn nn nn nn nn pp pp pp pp pp}
+    {pp pp pp pp pp nn nn nn nn nn ss nn nn nn nn nn pp pp pp pp pp}
 }
 
 # wire widths
 set tm1_strap 4.0
 set m5_strap 6.0
-set bus 6.0
+set tm1_cross 2.0
+set m5_cross 1.2
+set m4_cross 1.0
 set tm2_stub 3.0
 set route 1.0
-set shield 3.0
 set port_stub 6.0
 
 puts "kite_caparray: start"
@@ -47,13 +46,24 @@ units microns
 # Helpers
 source [file join [file dirname [info script]] helpers.tcl]
 
+set rows [llength $floorplan]
+set columns [llength [lindex $floorplan 0]]
+set centre [expr {$columns / 2}]
+set axis_row [expr {$rows / 2}]
+
 proc xc {column} {
     return [expr {$column * $::pitch_um}]
 }
 
 proc yc {row} {
-    return [expr {$row * $::pitch_um}]
+    set y [expr {$row * $::pitch_um}]
+    if {$row >= $::axis_row} {
+        set y [expr {$y + $::axis_extra_um}]
+    }
+    return $y
 }
+
+set axis_y [expr {([yc [expr {$axis_row - 1}]] + [yc $axis_row]) / 2.0}]
 
 # Paint a square cut of half width c centred on x y, with square pads of half widths l and u on the metals below and above
 proc square_via {cut lower l upper u c x y} {
@@ -78,8 +88,6 @@ proc port_label {name layer x y index} {
 }
 
 # Build the grid with the dummy ring
-set rows [llength $floorplan]
-set columns [llength [lindex $floorplan 0]]
 array set top_letter {p xp n xn s vss}
 array set bottom_letter {p inp n inn v vcm o out s vss}
 array set prefix {pp c1p nn c1n pv c2p no c2n ss cdum}
@@ -167,94 +175,135 @@ foreach {column row} [list -1 -1 $columns -1 -1 $rows $columns $rows] {
 set via_in_gap [expr {$plate_half + 0.5}]
 set side_offset [expr {0.3 * $unit_um}]
 
-# Bridge a column chain of Metal5 under a unit of another bottom net on Metal4
-for {set column 0} {$column < $columns} {incr column} {
-    for {set row 1} {$row < $rows - 1} {incr row} {
-        set below [expr {$row - 1}]
-        set above [expr {$row + 1}]
-        set net $bottom($column,$below)
-        if {$net eq "vss" || $net ne $bottom($column,$above) || $net eq $bottom($column,$row)} {
-            continue
-        }
-        set side [expr {$column < $columns / 2 ? 1 : -1}]
-        set x [expr {[xc $column] + $side * $side_offset}]
-        set y0 [expr {[yc $below] + $via_in_gap}]
-        set y1 [expr {[yc $above] - $via_in_gap}]
-        rect m5 [expr {$x - 0.6}] [expr {[yc $below] + $plate_half - 0.5}] [expr {$x + 0.6}] [expr {$y0 + 0.3}]
-        rect m5 [expr {$x - 0.6}] [expr {$y1 - 0.3}] [expr {$x + 0.6}] [expr {[yc $above] - $plate_half + 0.5}]
-        via4 $x $y0
-        via4 $x $y1
-        rect m4 [expr {$x - 0.5}] [expr {$y0 - 0.3}] [expr {$x + 0.5}] [expr {$y1 + 0.3}]
-        puts "kite_caparray: $net bridged under column $column row $row"
-    }
+# Cross the two diagonals of a block corner on the axis. The falling diagonal (upper left to lower right)
+# stays on TopMetal1 and Metal5, the rising one jumps on TopMetal2 and Metal4. Every shape is drawn with
+# its point reflection about the corner, and the two corners of the array are each other's reflection
+# about its centre with p and n exchanged, so each net takes the flat layers at one corner and the jumping
+# layers at the other.
+proc point_pair {layer x y u0 v0 u1 v1} {
+    rect $layer [expr {$x + $u0}] [expr {$y + $v0}] [expr {$x + $u1}] [expr {$y + $v1}]
+    rect $layer [expr {$x - $u0}] [expr {$y - $v0}] [expr {$x - $u1}] [expr {$y - $v1}]
 }
 
-# Buses: inp and xp over the top row of the ring, inn and xn over the bottom row
+proc crossing {x y} {
+    set half_gap [expr {($::pitch_um + $::axis_extra_um) / 2.0}]
+    set top_edge [expr {$half_gap - $::top_half}]
+    set mim_edge [expr {$half_gap - $::mim_half}]
+    set bottom_edge [expr {$half_gap - $::plate_half}]
+
+    # top plates, falling diagonal
+    set a 4.0
+    set w [expr {$::tm1_cross / 2.0}]
+    point_pair m6 $x $y [expr {-$a - $w}] [expr {-$w}] [expr {-$a + $w}] [expr {$top_edge + 0.5}]
+    rect m6 [expr {$x - $a - $w}] [expr {$y - $w}] [expr {$x + $a + $w}] [expr {$y + $w}]
+
+    # top plates, rising diagonal
+    set b 8.0
+    set landing [expr {$mim_edge - 1.2}]
+    set t [expr {$::tm2_stub / 2.0}]
+    via6 [expr {$x + $b}] [expr {$y + $landing}]
+    via6 [expr {$x - $b}] [expr {$y - $landing}]
+    point_pair m6 $x $y [expr {$b - 1.2}] $landing [expr {$b + 1.2}] [expr {$top_edge + 0.5}]
+    point_pair m7 $x $y [expr {$b - $t}] [expr {-$t}] [expr {$b + $t}] $landing
+    rect m7 [expr {$x - $b - $t}] [expr {$y - $t}] [expr {$x + $b + $t}] [expr {$y + $t}]
+
+    # bottom plates, falling diagonal
+    set a 4.0
+    set w [expr {$::m5_cross / 2.0}]
+    point_pair m5 $x $y [expr {-$a - $w}] [expr {-$w}] [expr {-$a + $w}] [expr {$bottom_edge + 0.5}]
+    rect m5 [expr {$x - $a - $w}] [expr {$y - $w}] [expr {$x + $a + $w}] [expr {$y + $w}]
+
+    # bottom plates, rising diagonal
+    set b 6.0
+    set landing [expr {$bottom_edge - 0.5}]
+    set w [expr {$::m4_cross / 2.0}]
+    via4 [expr {$x + $b}] [expr {$y + $landing}]
+    via4 [expr {$x - $b}] [expr {$y - $landing}]
+    point_pair m5 $x $y [expr {$b - 0.6}] [expr {$landing - 0.3}] [expr {$b + 0.6}] [expr {$bottom_edge + 0.5}]
+    point_pair m4 $x $y [expr {$b - $w}] [expr {-$w}] [expr {$b + $w}] [expr {$landing + 0.3}]
+    rect m4 [expr {$x - $b - $w}] [expr {$y - $w}] [expr {$x + $b + $w}] [expr {$y + $w}]
+}
+
+set upper $axis_row
+set lower [expr {$axis_row - 1}]
+for {set column 0} {$column < $columns - 1} {incr column} {
+    set east [expr {$column + 1}]
+    set falling $top($column,$upper)
+    set rising $top($east,$upper)
+    if {$falling eq $rising || $falling ne $top($east,$lower) || $rising ne $top($column,$lower)} {
+        continue
+    }
+    crossing [expr {([xc $column] + [xc $east]) / 2.0}] $axis_y
+    puts "kite_caparray: $falling and $rising cross between columns $column and $east"
+}
+
+# Bridge the bottom plates of the two blocks beside the centre column in its outer rows, under a dummy on Metal4
+set west [expr {$centre - 1}]
+set east [expr {$centre + 1}]
+foreach {row step} [list [expr {$rows - 1}] 1 0 -1] {
+    set net $bottom($west,$row)
+    set y [expr {[yc $row] + $step * $side_offset}]
+    set x0 [expr {[xc $west] + $via_in_gap}]
+    set x1 [expr {[xc $east] - $via_in_gap}]
+    rect m5 [expr {[xc $west] + $plate_half - 0.5}] [expr {$y - 0.6}] [expr {$x0 + 0.3}] [expr {$y + 0.6}]
+    rect m5 [expr {$x1 - 0.3}] [expr {$y - 0.6}] [expr {[xc $east] - $plate_half + 0.5}] [expr {$y + 0.6}]
+    via4 $x0 $y
+    via4 $x1 $y
+    rect m4 [expr {$x0 - 0.3}] [expr {$y - 0.5}] [expr {$x1 + 0.3}] [expr {$y + 0.5}]
+    set bridge($net) $y
+    puts "kite_caparray: $net bridged under column $centre row $row"
+}
+
+# Bring vcm and out from C2p and C2n along the centre column on Metal3, under the dummies' Metal5 plates,
+# and bring the top plates and bottom plates of the two halves out beside them, vcm, inp and xp at the top
+set top_end [expr {[yc $rows] + $plate_half + $port_stub}]
+set bottom_end [expr {[yc -1] - $plate_half - $port_stub}]
+set x [xc $centre]
+foreach {row step end} [list $axis_row 1 $top_end [expr {$axis_row - 1}] -1 $bottom_end] {
+    set y [yc $row]
+    set via_y [expr {$y + $step * $via_in_gap}]
+    set net $bottom($centre,$row)
+    rect m5 [expr {$x - 0.6}] [expr {$y + $step * ($plate_half - 0.5)}] [expr {$x + 0.6}] [expr {$via_y + $step * 0.3}]
+    via4 $x $via_y
+    via3 $x $via_y
+    rect m3 [expr {$x - $route / 2.0}] [expr {$via_y - $step * 0.3}] [expr {$x + $route / 2.0}] $end
+    set port_end($net) [list $x $end]
+
+    # bottom plates from the bridge
+    set net $bottom($west,[expr {$step > 0 ? $rows - 1 : 0}])
+    set stub_x [expr {$x + $side_offset}]
+    rect m4 [expr {$stub_x - $route / 2.0}] $bridge($net) [expr {$stub_x + $route / 2.0}] $end
+    set port_end($net) [list $stub_x $end]
+
+    # top plates from the outer unit west of the bridge
+    set outer [expr {$step > 0 ? $rows - 1 : 0}]
+    set net $top($west,$outer)
+    set stub_x [expr {[xc $west] + $side_offset}]
+    set y [yc $outer]
+    set via_y [expr {$y + $step * ($mim_half + 1.2)}]
+    rect m6 [expr {$stub_x - 1.5}] [expr {$y + $step * ($top_half - 0.5)}] [expr {$stub_x + 1.5}] [expr {$via_y + $step * 1.2}]
+    via6 $stub_x $via_y
+    rect m7 [expr {$stub_x - $tm2_stub / 2.0}] $via_y [expr {$stub_x + $tm2_stub / 2.0}] $end
+    set port_end($net) [list $stub_x $end]
+}
+
+# Bring vss out on Metal5 at the left side, on the axis
 set left [expr {[xc -1] - $plate_half - $port_stub}]
-set right [expr {[xc $columns] + $plate_half}]
-foreach {edge ring step bottom_net top_net} [list [expr {$rows - 1}] $rows 1 inp xp 0 -1 -1 inn xn] {
-    set ring_y [yc $ring]
-    rect m4 $left [expr {$ring_y - $bus / 2.0}] $right [expr {$ring_y + $bus / 2.0}]
-    rect m7 $left [expr {$ring_y - $bus / 2.0}] $right [expr {$ring_y + $bus / 2.0}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set y [yc $edge]
-        if {$bottom($column,$edge) eq $bottom_net} {
-            set x [expr {[xc $column] - $side_offset}]
-            set via_y [expr {$y + $step * $via_in_gap}]
-            rect m5 [expr {$x - 0.6}] [expr {$y + $step * ($plate_half - 0.5)}] [expr {$x + 0.6}] [expr {$via_y + $step * 0.3}]
-            via4 $x $via_y
-            rect m4 [expr {$x - 0.75}] $via_y [expr {$x + 0.75}] $ring_y
-        }
-        if {$top($column,$edge) eq $top_net} {
-            set x [expr {[xc $column] + $side_offset}]
-            set via_y [expr {$y + $step * ($mim_half + 1.2)}]
-            rect m6 [expr {$x - 1.5}] [expr {$y + $step * ($top_half - 0.5)}] [expr {$x + 1.5}] [expr {$via_y + $step * 1.2}]
-            via6 $x $via_y
-            rect m7 [expr {$x - $tm2_stub / 2.0}] $via_y [expr {$x + $tm2_stub / 2.0}] $ring_y
-        }
-    }
-}
-
-# Bring vcm and out from the centre to the sides on Metal3, under a Metal4 shield on vss.
-# The via stack sits low in the gap, away from the TopMetal1 bridge of the C2p top plate.
-set route_drop [expr {0.35 * $unit_um}]
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        set net $bottom($column,$row)
-        if {$net ne "vcm" && $net ne "out"} {
-            continue
-        }
-        set side [expr {$column < $columns / 2 ? -1 : 1}]
-        set x [expr {[xc $column] + $side * $gap_middle}]
-        set y [expr {[yc $row] - $route_drop}]
-        rect m5 [expr {[xc $column] + $side * ($plate_half - 0.5)}] [expr {$y - 1.0}] [expr {$x + $side * 0.4}] [expr {$y + 1.0}]
-        via4 $x $y
-        via3 $x $y
-        set ring_column [expr {$side < 0 ? -1 : $columns}]
-        set ring_gap [expr {[xc $ring_column] - $side * $gap_middle}]
-        set end [expr {$side < 0 ? $left : $right + $port_stub}]
-        rect m3 [expr {$x - $side * 0.3}] [expr {$y - $route / 2.0}] $end [expr {$y + $route / 2.0}]
-        rect m4 [expr {$x + $side * 1.0}] [expr {$y - $shield / 2.0}] [expr {$ring_gap + $side * 0.3}] [expr {$y + $shield / 2.0}]
-        rect m5 [expr {[xc $ring_column] - $side * ($plate_half - 0.5)}] [expr {$y - 1.0}] [expr {$ring_gap - $side * 0.4}] [expr {$y + 1.0}]
-        via4 $ring_gap $y
-        set route_end($net) [list $end $y]
-        puts "kite_caparray: $net leaves column $column row $row"
-    }
-}
-
-# Bring vss out on Metal5 at the left side
-set vss_y [expr {[yc [expr {$rows / 2}]] + $route_drop}]
-rect m5 $left [expr {$vss_y - 1.0}] [expr {[xc -1] - $plate_half + 0.5}] [expr {$vss_y + 1.0}]
+rect m5 $left [expr {$axis_y - 1.0}] [xc -1] [expr {$axis_y + 1.0}]
 
 # Label the ports in the order of the schematic
-set label_x [expr {$left + 1.0}]
-port_label inp m4 $label_x [yc $rows] 1
-port_label inn m4 $label_x [yc -1] 2
-port_label xp m7 $label_x [yc $rows] 3
-port_label xn m7 $label_x [yc -1] 4
-port_label out m3 [expr {[lindex $route_end(out) 0] - 1.0}] [lindex $route_end(out) 1] 5
-port_label vcm m3 [expr {[lindex $route_end(vcm) 0] + 1.0}] [lindex $route_end(vcm) 1] 6
-port_label vss m5 $label_x $vss_y 7
+proc end_label {name layer index} {
+    lassign $::port_end($name) x y
+    set inward [expr {$y > $::axis_y ? -1.0 : 1.0}]
+    port_label $name $layer $x [expr {$y + $inward}] $index
+}
+end_label inp m4 1
+end_label inn m4 2
+end_label xp m7 3
+end_label xn m7 4
+end_label out m3 5
+end_label vcm m3 6
+port_label vss m5 [expr {$left + 1.0}] $axis_y 7
 
 select top cell
 set size [box size]

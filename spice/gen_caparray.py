@@ -6,7 +6,7 @@ from pathlib import Path
 UNIT_UM = 20.0
 C1_UNITS = 100
 C2_UNITS = 1
-DUMMY_UNITS = 64  # a ring of 62 and two inside it, as drawn in layout/kite_caparray.tcl
+DUMMY_UNITS = 74  # a ring of 66 and eight in the centre column, as drawn in layout/kite_caparray.tcl
 
 
 def unit(name, plus, minus):

@@ -42,7 +42,7 @@ kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell tabl
 
 | Cell | Drawn size | Matching | Script |
 |---|---|---|---|
-| kite_caparray | 345 x 453 um | 266 units of 20 um on a 24 um pitch: C1p and C1n in columns p n n p on one centroid, C2p and C2n side by side at the centre, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
+| kite_caparray | 555 x 301 um | 276 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
 | kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
 | kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
 
