@@ -159,7 +159,9 @@ The specification sets no limit on common-mode or supply rejection, so these are
 .. include:: records/rejection.txt
    :literal:
 
-The CMRR falls from about 71 dB at 1 kHz to 44 to 54 dB at 50 Hz, near the lower edge, and the PSRR is about 45 dB at both frequencies (rejection record above). No run traced which paths set these figures.
+The CMRR is 78.6 to 80.9 dB at 1 kHz over the nominal corners and falls to 44 to 54 dB at 50 Hz, near the lower edge, and the PSRR is about 45 dB at both frequencies (rejection record above).
+
+The two halves of the capacitor array are mirror images, so C1 and the parasitics of the top plates are equal on both inputs (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner). At 1 kHz the common-mode gain then comes from the other cells, which load xn more than xp. At 1 V of common mode the extra load on xn is 2.7 fF at tt and 3.5 fF at fast_hot. The servo's reference chain, which hangs on xn alone, accounts for 2.6 and 3.0 fF of it, the pseudo-resistors (PRn ends on ``out``, PRp on vcm) for 0.1 and 0.9 fF, and the pair, whose drains sit on different nodes, for 0.5 fF, while the xp shunt, split between vsh and vshn, loads xp by 0.5 and 0.9 fF more than the xn shunt loads xn. These loads were read from the current into each cell in a diagnostic copy of the rejection bench. No run has traced the paths at 50 Hz or those of the supply.
 
 Linearity
 ~~~~~~~~~

@@ -10,11 +10,11 @@ set axis_extra_um 4.0
 
 # Floorplan of the active units, top row first. Each code names the top plate and then the bottom plate:
 # p is xp or inp, n is xn or inn, v is vcm, o is out and s is vss. The dummy ring is added around it.
-# The lower half mirrors the upper one with p and n exchanged. Each half holds four blocks of 5 x 5 units,
-# p n | n p above the axis for the n half and the reverse for the p half, so that C1p and C1n share their
-# centroid to second order. The centre column holds C2p above the axis and C2n below it, with dummies
-# towards the ring. The blocks of one net meet diagonally at the two block corners on the axis, where the
-# nets cross.
+# The lower half is the mirror image of the upper one with p and n exchanged. Each half holds four blocks of
+# 5 x 5 units, n p | p n above the axis and p n | n p below it, so that C1p and C1n share their centroid and
+# their second moments. The centre column holds C2p just above the axis and C2n just below it, with dummies
+# out to the ring. The blocks of each net meet diagonally at the two block corners on the axis, where the
+# two nets of each plate cross.
 set floorplan {
     {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
     {nn nn nn nn nn pp pp pp pp pp ss pp pp pp pp pp nn nn nn nn nn}
@@ -255,11 +255,11 @@ foreach {row step} [list [expr {$rows - 1}] 1 0 -1] {
 }
 
 # Bring vcm and out from C2p and C2n along the centre column on Metal3, under the dummies' Metal5 plates,
-# and bring the top plates and bottom plates of the two halves out beside them, vcm, inp and xp at the top
+# with the bottom and top plates of each half beside them: vcm, inp and xp at the top, out, inn and xn at the bottom
 set top_end [expr {[yc $rows] + $plate_half + $port_stub}]
 set bottom_end [expr {[yc -1] - $plate_half - $port_stub}]
 set x [xc $centre]
-foreach {row step end} [list $axis_row 1 $top_end [expr {$axis_row - 1}] -1 $bottom_end] {
+foreach {row outer step end} [list $axis_row [expr {$rows - 1}] 1 $top_end [expr {$axis_row - 1}] 0 -1 $bottom_end] {
     set y [yc $row]
     set via_y [expr {$y + $step * $via_in_gap}]
     set net $bottom($centre,$row)
@@ -270,13 +270,12 @@ foreach {row step end} [list $axis_row 1 $top_end [expr {$axis_row - 1}] -1 $bot
     set port_end($net) [list $x $end]
 
     # bottom plates from the bridge
-    set net $bottom($west,[expr {$step > 0 ? $rows - 1 : 0}])
+    set net $bottom($west,$outer)
     set stub_x [expr {$x + $side_offset}]
     rect m4 [expr {$stub_x - $route / 2.0}] $bridge($net) [expr {$stub_x + $route / 2.0}] $end
     set port_end($net) [list $stub_x $end]
 
     # top plates from the outer unit west of the bridge
-    set outer [expr {$step > 0 ? $rows - 1 : 0}]
     set net $top($west,$outer)
     set stub_x [expr {[xc $west] + $side_offset}]
     set y [yc $outer]

@@ -80,7 +80,7 @@ The table holds the figure of each row of the specification at the typical corne
 | xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.4 and 12.2 Hz | fast_hot 31.9 Hz; slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
 | xn_residual_out (project row) | -100 to 100 mV | -63 and -484 mV | slow_cold +523 mV (-20 pA); slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, six of eight cases |
 | ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
-| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.003 to 40.023 dB | slow_cold 40.002 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | fast_hot 40.026 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.08 Hz | fast_hot 15.2 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
 
 "Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with +20 pA at slow_cold, which fell back to a transient one and is voided. The pair draws a net gate current of 13.5 to 24.6 pA out of each input at fast_hot in every mismatch sample of the run (`gate1_pa` and `gate2_pa` of the dc bench), so the shunts conduct at every corner. After the 750 ms of settling, the second stage stays saturated through the whole swing at every corner: the least of `out` less its saturation voltage over the THD window is 136.7 mV at tt, 56.6 at slow_cold, 28.4 at slow_hot and 150.1 at fast_hot (`trough_margin_mv` of the tran bench). Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
