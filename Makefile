@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kite_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc ac noise model loop tran startup xnforce
+BENCHES := dc ac noise model loop tran startup xnforce rejection
 CORNER ?= tt
 
-.PHONY: all lock netlists layout plots figures rejection curves tables test pytest signoff powerup cross-corners linearity
+.PHONY: all lock netlists layout plots figures rejection curves tables test pytest signoff powerup cross-corners linearity ff-sweep
 
 all: layout figures
 
@@ -43,16 +43,28 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
 	$(PYTHON) benches/gen_nodeset.py
 
-# every bench at one corner, figures printed
-figures: lock netlists layout
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at $(CORNER)"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+# Run every bench at one corner and print its figures, then the rows missed there.
+# A missed row does not stop the others; only a bench that could not run fails the target.
+FIGURES_LOG := build/figures/$(CORNER).log
 
-# common-mode and supply rejection: nominal corners, then mismatch at tt and the worst corner
+figures: lock netlists layout
+	@mkdir -p build/figures
+	@: > $(FIGURES_LOG)
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(CORNER)" | tee -a $(FIGURES_LOG); \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out build/figures/$$bench 2>&1 | tee -a $(FIGURES_LOG); \
+	done
+	@echo "== rows missed at $(CORNER)"
+	@grep -E '^row [^ ]+, missed' $(FIGURES_LOG) || echo "none"
+	@if grep -qE '^row [^ ]+, not measured|; see build/' $(FIGURES_LOG); then \
+		echo "== benches that could not run at $(CORNER)"; \
+		grep -E '^row [^ ]+, not measured|; see build/' $(FIGURES_LOG); \
+		exit 1; \
+	fi
+
+# common-mode and supply rejection: nominal corners, then 30 mismatch samples at tt and the worst corner
 JOBS ?= 3
-REJECTION := $(SIGNOFF) sim benches/rejection.toml rejection -j $(JOBS)
+REJECTION := $(SIGNOFF) sim $(CONFIG) rejection -j $(JOBS)
 
 rejection: lock netlists layout
 	rm -rf build/rejection
@@ -105,6 +117,7 @@ MADE_BY ?= make
 POWERUP_RUN := $(SIGNOFF) sim $(RECORDS) powerup --corner slow_cold,fast_hot -j $(RECORD_JOBS) --out build/records/powerup
 POWERUP_DC_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner slow_cold,fast_hot --samples 0 -j $(RECORD_JOBS) --out build/records/powerup_dc
 CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --samples 0 -j $(RECORD_JOBS) --out build/records/cross_corners
+SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner fast_hot --at temp=0,10,20,30,40,50,60,70 --samples 0 -j $(RECORD_JOBS) --out build/records/ff_sweep
 
 # Keep going when a run fails, because its failure belongs in the record.
 define record_log
@@ -114,7 +127,7 @@ define record_log
 	@mv $@.part $@
 endef
 
-powerup cross-corners: | lock netlists layout
+powerup cross-corners ff-sweep: | lock netlists layout
 	@$(RECORD)
 
 linearity: | lock netlists layout
@@ -132,6 +145,10 @@ doc/records/powerup.txt: build/records/powerup_dc.log
 
 build/records/cross_corners.log: benches/ac.sp benches/tran.sp model/dc.py model/measure.py $(CHANNEL)
 	$(call record_log,$(CROSS_RUN))
+
+# both pair drains and gate currents at fast_hot from 0 C to 70 C
+build/records/ff_sweep.log: model/dc.py $(CHANNEL)
+	$(call record_log,$(SWEEP_RUN))
 
 # THD at tt and at the worst THD corner of the channel's last run
 build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/corners.py $(CHANNEL)

@@ -45,8 +45,12 @@ def deck(models, options, corner):
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
     lines += [f".option {options}", f".temp {START_C}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
-    lines += [f".include {ROOT}/benches/channel.inc",
-              "vdd vdd 0 {vdd}",
+    lines += [f".include {ROOT}/benches/channel.inc"]
+    # Start from the last settled state, because after a circuit change the hot operating point
+    # may need more than gmin stepping from zero; the sweep itself writes the new state.
+    if TARGETS["lna"].is_file():
+        lines += [f".include {TARGETS['lna']}"]
+    lines += ["vdd vdd 0 {vdd}",
               "vsrc src 0 dc 0 ac 1",
               ".control",
               "set num_threads=1",
@@ -77,6 +81,8 @@ def loop_names(node):
     """Names of one channel node in the flattened loop bench."""
     if node == "xlna.xfb.vshn":
         return ["ss", "sg"]
+    if node == "xlna.xfb.vsg":
+        return ["ps", "pg"]
     if node == "out":
         return ["out", "om"]
     name = re.sub(r"^xlna\.xfb\.", "", node)

@@ -8,7 +8,7 @@ kite-spike loop gains by Tian's probe
 .include $ROOT/spice/kite_vcm.sp
 .include $ROOT/spice/kite_wires.sp
 
-.param vmain=0 imain=0 vservo=0 iservo=0 rforce=1e15
+.param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15
 
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset_loop.inc
@@ -29,8 +29,8 @@ xota xp xn om vbp vdd 0 kite_ota
 xcap inp inn xp xn out vcm 0 kite_caparray
 xprp xp vcm vpr vdd 0 kite_pseudores
 xprn xn out vpr vdd 0 kite_pseudores
-xdc xp xn vcm vsh sg por vdd 0 kite_inputdc
-xservo out xn vsh ss vpr por vdd 0 kite_servo
+xdc xp xn vcm pg sg vbal vbp vbn por vdd 0 kite_inputdc
+xservo out xp xn vcm vsh ps ss vbal vpr por vdd 0 kite_servo
 xbias vbp vbn vpr por vdd 0 kite_bias
 xvcm vcm vsh vbn vdd 0 kite_vcm
 xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires
@@ -40,9 +40,13 @@ cload out 0 20p
 vpm om out dc 0 ac {vmain}
 ipm 0 om dc 0 ac {imain}
 
-* servo loop probe, between the servo and the xp shunt gate
+* trim loop probe, between the servo and the trim
 vps ss sg dc 0 ac {vservo}
 ips 0 ss dc 0 ac {iservo}
+
+* centring loop probe, between the servo and the shunt gates
+vpc ps pg dc 0 ac {vcentre}
+ipc 0 ps dc 0 ac {icentre}
 
 * reset mode, por pulled to vdd over the reset generator
 rpor por vdd {rforce}
@@ -99,15 +103,33 @@ else
   echo "loop: loop_servo.raw not written"
 end
 
-* main loop with por asserted, xp tied to vcm
+* centring loop
 alterparam iservo=0
+alterparam vcentre=1
+reset
+ac dec 20 1m 10Meg
+alterparam vcentre=0
+alterparam icentre=1
+reset
+ac dec 20 1m 10Meg
+let tloop = -1/(1-1/(2*(ac5.i(vpc)*ac6.v(ps)-ac5.v(ps)*ac6.i(vpc))+ac5.v(ps)+ac6.i(vpc)))
+if $normal
+  write loop_centre.raw frequency tloop
+else
+  echo "loop: loop_centre.raw not written"
+end
+
+* main loop with por asserted, xp tied to vcm
+alterparam icentre=0
 alterparam rforce=1
 reset
 op
 let vdd_v = v(vdd)
 let por_v = v(por)
 let xp_vcm_mv = 1000*(v(xp)-v(vcm))
-print por_v xp_vcm_mv
+let out_vcm_mv = 1000*(v(out)-v(vcm))
+let xn_vcm_mv = 1000*(v(xn)-v(vcm))
+print por_v xp_vcm_mv xn_vcm_mv out_vcm_mv
 set asserted = 1
 if por_v < vdd_v/2
   echo "loop: por is not asserted"
@@ -124,7 +146,7 @@ alterparam vmain=0
 alterparam imain=1
 reset
 ac dec 20 1m 10Meg
-let tloop = -1/(1-1/(2*(ac5.i(vpm)*ac6.v(om)-ac5.v(om)*ac6.i(vpm))+ac5.v(om)+ac6.i(vpm)))
+let tloop = -1/(1-1/(2*(ac7.i(vpm)*ac8.v(om)-ac7.v(om)*ac8.i(vpm))+ac7.v(om)+ac8.i(vpm)))
 if $asserted
   write loop_reset.raw frequency tloop
 else

@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 
 .control
-* noise from 200 Hz to 7 kHz, referred to the electrode source
-noise v(out) vsrc dec 50 100 10k
+* noise from 0.1 Hz, referred to the electrode source, for both the 200 Hz to 7 kHz and the 1.5 Hz to 200 Hz bands
+noise v(out) vsrc dec 50 0.1 10k
 setplot noise1
 write noise.raw frequency inoise_spectrum onoise_spectrum
 
@@ -27,6 +27,11 @@ noise v(out) vsrc dec 30 200 7.5k 1
 setplot noise4
 print all > noise_parts.txt
 listing e > listing.txt
+
+* each block's part of the 1.5 Hz to 200 Hz band, from a third sweep
+noise v(out) vsrc dec 30 1.5 200 1
+setplot noise6
+print all > noise_parts_lfp.txt
 
 * void the figure when por is still asserted, the mark of an operating point that fell back to a transient
 let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]

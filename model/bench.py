@@ -13,13 +13,13 @@ from model.dc import FALLBACK, deck, ngspice
 from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
                            parse_values, pick, read_listing, read_text, require)
 from model.fit import conductance, fit_flicker
-from model.measure import MeasureError, format_number, integrated_noise, measure_ac, read_raw
+from model.measure import LFP_BAND, MeasureError, format_number, integrated_noise, measure_ac, read_raw
 
 # channel nets, as the expanded listing names them
 INP, INN, XP, XN, OUT, VCM = "inp", "inn", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
 CS, N1 = "xlna.xota.cs", "xlna.xota.n1"
-NODES = {"xp": XP, "xn": XN, "out": OUT, "vcm": VCM, "vsh": "xlna.vsh", "vshn": "xlna.xfb.vshn",
-         "vbp": "xlna.vbp", "vpr": "xlna.vpr", "por": "xlna.por"}
+NODES = {"xp": XP, "xn": XN, "out": OUT, "vcm": VCM, "vsg": "xlna.xfb.vsg", "vshn": "xlna.xfb.vshn",
+         "vbp": "xlna.vbp", "vbn": "xlna.vbn", "vpr": "xlna.vpr", "por": "xlna.por"}
 MODEL_NETS = {INP, INN, XP, XN, OUT, VCM, CS, N1}
 OP_PARAMETERS = ["ids", "gm", "gds", "igs", "igd", "igcs", "igcd", "cgs", "cgd", "cgb", "cgsol", "cgdol"]
 FIT_BAND = (100.0, 10e3)
@@ -64,7 +64,8 @@ def ota_lines(op):
 
 
 def network_lines(op):
-    # both pseudo-resistors and the input shunts at the channel's node voltages
+    # both pseudo-resistors, the input shunts and the trim at the channel's node voltages
+    # The trim's balance output dvbal is left to the cell, which drives it.
     return ["xprp pxp pvcm vpr vdd 0 kite_pseudores",
             "xprn pxn pout vpr vdd 0 kite_pseudores",
             f"vprp_a pxp 0 dc {op['xp']:.9g} ac 1",
@@ -72,12 +73,14 @@ def network_lines(op):
             f"vprn_a pxn 0 dc {op['xn']:.9g} ac 1",
             f"vprn_b pout 0 dc {op['out']:.9g}",
             f"vpr vpr 0 dc {op['vpr']:.9g}",
-            "xdc dxp dxn dvcm dvsh dvshn 0 vdd 0 kite_inputdc",
+            "xdc dxp dxn dvcm dvsg dvshn dvbal dvbp dvbn 0 vdd 0 kite_inputdc",
             f"vdxp dxp 0 dc {op['xp']:.9g}",
             f"vdxn dxn 0 dc {op['xn']:.9g}",
             f"vdvcm dvcm 0 dc {op['vcm']:.9g}",
-            f"vdvsh dvsh 0 dc {op['vsh']:.9g}",
+            f"vdvsg dvsg 0 dc {op['vsg']:.9g}",
             f"vdvshn dvshn 0 dc {op['vshn']:.9g}",
+            f"vdvbp dvbp 0 dc {op['vbp']:.9g}",
+            f"vdvbn dvbn 0 dc {op['vbn']:.9g}",
             "vdd vdd 0 {vdd}"]
 
 
@@ -99,7 +102,7 @@ def channel_run(folder, header, netlist, vdd):
     control = ["op"] + [f"print v({node})" for node in NODES.values()] + ["print i(vdd)"]
     control += [f"print @{name}[capacitance]" for name in capacitors]
     control += ["ac dec 20 1m 1Meg", "write channel_ac.raw v(out) v(src)",
-                "noise v(out) vsrc dec 50 100 10k", "setplot noise1",
+                "noise v(out) vsrc dec 50 0.1 10k", "setplot noise1",
                 "write channel_noise.raw frequency inoise_spectrum onoise_spectrum",
                 "noise v(out) vsrc dec 30 200 7.5k 1", "setplot noise4", "print all > noise_parts.txt"]
     output = ngspice(folder, "channel.sp", deck(header, netlist, control))
@@ -224,9 +227,9 @@ def ota_run(folder, header, netlist, op, devices, trace):
 
 
 def network_run(folder, header, netlist, op, devices, trace):
-    """Pseudo-resistor conductances and shunt currents at the channel's node voltages."""
-    shunts = {"p": require(pick(devices, "xdc.", kind="p", terminal="dxp"), "the xp shunts"),
-              "n": require(pick(devices, "xdc.", kind="p", terminal="dxn"), "the xn shunt")}
+    """Pseudo-resistor conductances and the currents of the shunts and the trim at the channel's node voltages."""
+    shunts = {"p": require(pick(devices, "xdc.", kind="p", terminal="dxp"), "the xp shunt and trim"),
+              "n": require(pick(devices, "xdc.", kind="p", terminal="dxn"), "the xn shunt and trim")}
     control = ["op"] + device_prints(shunts["p"] + shunts["n"])
     control += ["ac dec 10 1m 10", "write network.raw i(vprp_b) i(vprn_b) v(pxp) v(pxn)"]
     output = ngspice(folder, "network.sp", block_deck(header, netlist, network_lines(op), control))
@@ -278,6 +281,7 @@ def compare(model, folder, ota, op, temp_k):
     """Figures of the model beside those of the channel's transistors."""
     data = read_raw(folder / "channel_noise.raw", "noise", ["inoise_spectrum"])
     measured = integrated_noise(data["frequency"], data["inoise_spectrum"], *equations.BAND)
+    measured_lfp = integrated_noise(data["frequency"], data["inoise_spectrum"], *LFP_BAND)
     parts = channel_noise_parts(folder / "listing.txt", folder / "noise_parts.txt")
     predicted, by_part = model.noise_vrms()
     gate_only = dataclasses.replace(model, white=0.0, flicker=0.0, shot_n=0.0,
@@ -290,6 +294,8 @@ def compare(model, folder, ota, op, temp_k):
         "noise_bias_pct": 100 * (predicted - measured) / measured,
         "model_irn_uvrms": 1e6 * predicted,
         "irn_uvrms": 1e6 * measured,
+        "model_lfp_uvrms": 1e6 * model.noise_vrms(LFP_BAND)[0],
+        "lfp_uvrms": 1e6 * measured_lfp,
         "model_ota_uv": 1e6 * by_part["ota"],
         "model_input_p_uv": 1e6 * by_part["input_p"],
         "model_input_n_uv": 1e6 * by_part["input_n"],

@@ -5,7 +5,7 @@ import math
 import os
 import re
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # 'tt', 'slow_hot sample 12', 'fast_hot iforce=20p'

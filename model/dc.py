@@ -21,7 +21,8 @@ PARAMETERS = ["ids", "ige", "gm", "vds", "vdss"]
 FALLBACK = "transient op"
 # node voltages, by figure, on nets that the schematic and the extracted netlists share
 NODES = {"xp_v": "xlna.xp", "xn_v": "xlna.xn", "vcm_v": "xlna.vcm", "out_v": "out",
-         "vsh_v": "xlna.vsh", "vshn_v": "xlna.xfb.vshn", "drain1_v": "xlna.xota.n1",
+         "vsh_v": "xlna.vsh", "vsg_v": "xlna.xfb.vsg", "vshn_v": "xlna.xfb.vshn",
+         "vbal_v": "xlna.xfb.vbal", "drain1_v": "xlna.xota.n1",
          "drain2_v": "xlna.xota.nd", "por_v": "xlna.por"}
 
 
@@ -36,6 +37,10 @@ def groups(devices):
                           "the second-stage driver"),
         "prn": require(pick(devices, "xlna.xfb.xprn.", terminal="xlna.xn"),
                        "the PRn device on xn"),
+        "trimn": require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.xdc.vtrim",
+                              terminal="xlna.xn"), "the trim source on xn"),
+        "trimp": require(pick(devices, "xlna.xfb.xdc.", kind="p",
+                              between=("xlna.xp", "xlna.xfb.xdc.vtrim")), "the trim source on xp"),
     }
 
 
@@ -47,6 +52,8 @@ def node_figures(values):
             raise MeasureError(f"no value printed for {key}")
         voltages[figure] = values[key]
     voltages["drain_diff_mv"] = 1e3 * (voltages["drain1_v"] - voltages["drain2_v"])
+    voltages["xp_vcm_mv"] = 1e3 * (voltages["xp_v"] - voltages["vcm_v"])
+    voltages["out_vcm_mv"] = 1e3 * (voltages["out_v"] - voltages["vcm_v"])
     voltages["out_xn_mv"] = 1e3 * (voltages["out_v"] - voltages["xn_v"])
     return voltages
 
@@ -60,6 +67,8 @@ def figures(chosen, values):
                       for device in chosen["tail"])
     return {
         "prn_pa": 1e12 * sum(current_into(device, "xlna.xn", values) for device in chosen["prn"]),
+        "trim_xn_pa": -1e12 * sum(current_into(device, "xlna.xn", values) for device in chosen["trimn"]),
+        "trim_xp_pa": -1e12 * sum(current_into(device, "xlna.xp", values) for device in chosen["trimp"]),
         "gate1_pa": 1e12 * total("pair1", "ige"),
         "gate2_pa": 1e12 * total("pair2", "ige"),
         "gm1_us": 1e6 * total("pair1", "gm"),

@@ -5,7 +5,7 @@ import os
 import re
 from dataclasses import dataclass
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 
 # One MOS instance of the kit in 'listing e' output: line number, name, drain, gate, source, bulk, model.
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
@@ -174,12 +174,17 @@ def pair_side(devices, net):
 
 
 def current_into(device, net, values):
-    """Drain-to-source current of a device, signed as flowing in from net."""
+    """Current that flows from net into the device at its drain or source.
+
+    The kit's PSP reports ids in the device's own sense: into the drain of an
+    NMOS, and out of the drain of a PMOS, whose vds is positive as well.
+    """
     ids = lookup(values, device, "ids")
+    into_drain = -ids if device.kind == "p" else ids
     if device.drain == net:
-        return ids
+        return into_drain
     if device.source == net:
-        return -ids
+        return -into_drain
     raise MeasureError(f"{device.name} has no drain or source on {net}")
 
 
@@ -209,7 +214,7 @@ def noise_total(parts, devices, suffixes=("",)):
 
 
 def channel_noise_parts(listing_path, parts_path):
-    """Input-referred noise of one pair side, by part, and of the input shunts, in uV rms.
+    """Input-referred noise of one pair side, by part, of the input shunts and of the trim, in uV rms.
 
     The gate part is the shot noise of the gate current (igs, igd) and the
     induced gate noise (igig) together.
@@ -221,9 +226,12 @@ def channel_noise_parts(listing_path, parts_path):
             raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
     gain = parts["onoise_total"] / parts["inoise_total"]
 
-    # one pair side, and the shunts of kite_inputdc
+    # one pair side, and the shunts and trim sources of kite_inputdc
     pair = pair_side(devices, "xlna.xp")
-    shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p"), "the input shunts")
+    shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.vsg"), "the input shunts")
+    trims = require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.xdc.vtrim")
+                    + pick(devices, "xlna.xfb.xdc.", kind="p", between=("xlna.xp", "xlna.xfb.xdc.vtrim")),
+                    "the trim sources")
     return {
         "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
         "pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
@@ -231,4 +239,37 @@ def channel_noise_parts(listing_path, parts_path):
         "pair_induced_uv": 1e6 * noise_total(parts, pair, ("igig",)) / gain,
         "pair_thermal_uv": 1e6 * noise_total(parts, pair, ("idid",)) / gain,
         "shunts_uv": 1e6 * noise_total(parts, shunts) / gain,
+        "trims_uv": 1e6 * noise_total(parts, trims) / gain,
     }
+
+
+# blocks of the channel, by instance prefix, for a band's noise budget
+BLOCKS = {
+    "ota": "xlna.xota.",
+    "inputdc": "xlna.xfb.xdc.",
+    "servo": "xlna.xfb.xservo.",
+    "pseudores": "xlna.xfb.xpr",
+    "bias": "xlna.xbias.",
+    "vcm": "xlna.xvcm.",
+}
+
+
+def band_noise_parts(listing_path, parts_path, prefix):
+    """Input-referred noise of each block and of both pair sides, in uV rms, from a per-device sweep."""
+    devices = read_listing(listing_path)
+    parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
+    for name in ("onoise_total", "inoise_total"):
+        if not parts.get(name):
+            raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
+    gain = parts["onoise_total"] / parts["inoise_total"]
+
+    # both pair sides, then every block
+    pair = pair_side(devices, "xlna.xp") + pair_side(devices, "xlna.xn")
+    figures = {
+        f"{prefix}pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
+        f"{prefix}pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
+    }
+    for block, inside in BLOCKS.items():
+        members = require(pick(devices, inside), f"the devices of {block}")
+        figures[f"{prefix}{block}_uv"] = 1e6 * noise_total(parts, members) / gain
+    return figures

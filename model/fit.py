@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 
 SLOPES = np.round(np.arange(0.6, 1.6001, 0.005), 3)
 MAX_RESIDUAL = 0.05

@@ -9,6 +9,9 @@ import sys
 import numpy as np
 from spicelib import RawRead
 
+from model.devices import band_noise_parts, channel_noise_parts
+from model.errors import MeasureError
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MIN_POINTS = 10
@@ -26,14 +29,10 @@ RAW_FILES = {
     "ac": ["ac.raw"],
     "noise": ["noise.raw"],
     "tran": ["tran.raw"],
-    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw"],
+    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw"],
     "startup": ["startup.raw"],
 }
-LOOPS = {"main": "", "reset": "reset_", "servo": "servo_"}
-
-
-class MeasureError(Exception):
-    """A raw file or record that cannot give the figures of its bench."""
+LOOPS = {"main": "", "reset": "reset_", "servo": "servo_", "centre": "centre_"}
 
 
 # Raw files
@@ -205,8 +204,13 @@ def integrated_noise(freq, density, start=200.0, stop=7e3):
     return math.sqrt(total)
 
 
+# local field potential band, below the action-potential band of the noise row
+LFP_BAND = (1.5, 200.0)
+
+
 def measure_noise(freq, density):
-    return {"irn_uvrms": integrated_noise(freq, density) * 1e6}, []
+    return {"irn_uvrms": integrated_noise(freq, density) * 1e6,
+            "lfp_uvrms": integrated_noise(freq, density, *LFP_BAND) * 1e6}, []
 
 
 # Transient tone
@@ -471,10 +475,10 @@ def bench_figures(bench, paths, args):
         data = read_raw(paths[0], "noise", ["inoise_spectrum"])
         figures, notes = measure_noise(data["frequency"], data["inoise_spectrum"])
         if args.parts:
-            from model.devices import channel_noise_parts
             folder = os.path.dirname(paths[0])
-            figures.update(channel_noise_parts(os.path.join(folder, "listing.txt"),
-                                               os.path.join(folder, "noise_parts.txt")))
+            listing = os.path.join(folder, "listing.txt")
+            figures.update(channel_noise_parts(listing, os.path.join(folder, "noise_parts.txt")))
+            figures.update(band_noise_parts(listing, os.path.join(folder, "noise_parts_lfp.txt"), "lfp_"))
         return figures, notes
     if bench == "tran":
         data = read_raw(paths[0], "tran", ["v(out)", "v(src)"])
@@ -515,7 +519,7 @@ def parser():
     benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
     helps = {
         "ac": "gain and -3 dB edges",
-        "noise": "input-referred noise from 200 Hz to 7 kHz",
+        "noise": "input-referred noise from 200 Hz to 7 kHz and from 1.5 Hz to 200 Hz",
         "tran": "gain and distortion of a tone",
         "loop": "phase margins of the main, reset and servo loops",
         "startup": "reference start-up and supply power",
@@ -531,7 +535,8 @@ def parser():
         if bench == "noise":
             sub.add_argument("--parts", action="store_true",
                              help="also the channel's pair and shunt parts, from listing.txt and "
-                                  "noise_parts.txt beside the raw file")
+                                  "noise_parts.txt beside the raw file, and each block's part of "
+                                  "the 1.5 Hz to 200 Hz band from noise_parts_lfp.txt")
         if bench == "startup":
             sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
             sub.add_argument("--temp", type=float, default=None,

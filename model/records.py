@@ -31,6 +31,10 @@ CROSS_FIGURES = [
     ("tran", "thd_pct", "THD of the 4 mVpp tone", "%", 3),
 ]
 TONE_PEAKS_MV = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]
+SWEEP_CORNER = "fast_hot"
+SWEEP_FIGURES = [("drain1_v", "pair drain on xp", "V", 4), ("drain2_v", "pair drain on xn", "V", 4),
+                 ("drain_diff_mv", "drain difference", "mV", 2), ("gate1_pa", "gate current of xp", "pA", 2),
+                 ("gate2_pa", "gate current of xn", "pA", 2)]
 TONE_FIGURES = [("thd_pct", 3), ("gain_db", 2), ("trough_margin_mv", 1)]
 
 
@@ -352,8 +356,61 @@ def linearity_lines(header, results, netlist):
     return lines + [""] + failures_block(failures)
 
 
+# Temperature sweep at fast_hot
+
+def sweep_runs(results):
+    """{temp_c: result} of the dc runs at the sweep corner with temp set."""
+    runs = {}
+    for (bench, where), result in results.items():
+        parts = where.split()
+        temps = [part.split("=", 1)[1] for part in parts[1:] if part.startswith("temp=")]
+        if bench == "dc" and parts[0] == SWEEP_CORNER and temps:
+            runs[float(temps[0])] = result
+    return runs
+
+
+def ff_sweep_lines(header, results, netlist):
+    run = header["run"][0]
+    lines = head(header["made by"][0])
+    lines += [
+        "The dc bench of the channel's sign-off configuration at fast_hot (MOS ff, 1.32 V, res, cap and",
+        "hbt at bcs) with the temperature swept from 0 C to 70 C, nominal devices. Both pair drains sit",
+        "on matched loads, so their difference and the two gate currents show how far the two inputs'",
+        "gate currents part over temperature.",
+        "",
+        f"Netlist: {netlist}. Every figure is from the transistors.",
+        f"Run: {run}",
+        "",
+    ]
+    runs = sweep_runs(results)
+    failures = []
+    if not runs:
+        failures.append(f"no dc run at {SWEEP_CORNER} with the temperature set")
+    rows = []
+    for temp in sorted(runs):
+        result = runs[temp]
+        row = [f"{temp:g} C"]
+        if result.reason:
+            failures.append(f"dc at {temp:g} C: {result.reason}")
+            rows.append(row + ["failed"] * (len(SWEEP_FIGURES) + 1))
+            continue
+        values = [result.figures.get(name, math.nan) for name, _, _, _ in SWEEP_FIGURES]
+        for (name, _, unit, digits), value in zip(SWEEP_FIGURES, values):
+            row.append("nan" if math.isnan(value) else f"{number(value, digits)} {unit}")
+            if math.isnan(value):
+                failures.append(f"dc.{name} at {temp:g} C: not measured")
+        difference = values[4] - values[3]
+        row.append("nan" if math.isnan(difference) else f"{number(difference, 2)} pA")
+        rows.append(row)
+    lines += table(["Temperature", *(label for _, label, _, _ in SWEEP_FIGURES), "gate difference (xn - xp)"],
+                   rows)
+    lines += ["", f"Run folder: {out_folder(header, 'dc')}/spec/dc/{SWEEP_CORNER}_temp_T."]
+    return lines + [""] + failures_block(failures)
+
+
 RECORDS = {
     "powerup": (["powerup", "dc"], powerup_lines),
+    "ff_sweep": (["dc"], ff_sweep_lines),
     "cross_corners": (["dc", "ac", "tran"], cross_lines),
     "linearity": (["tran"], linearity_lines),
 }

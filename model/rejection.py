@@ -155,8 +155,9 @@ def record(folder, samples):
     out.append("Runs:")
     out += [f"  {command}" for command in commands]
     out.append("")
-    out.append("CMRR is the differential gain over the common-mode gain, and PSRR the differential")
-    out.append("gain over the gain from vdd to out, in dB. The differential source drives the")
+    out.append("CMRR is the differential gain over the common-mode gain at the same frequency, and")
+    out.append("PSRR the midband differential gain at 1 kHz over the gain from vdd to out, in dB. The")
+    out.append("differential source drives the")
     out.append("recording electrode with the reference electrode on ground, the common-mode source")
     out.append("drives both electrodes, and the supply ripple is an ac source on vdd.")
     out.append("")

@@ -36,12 +36,16 @@ def operating_point(tail=((0.5, 0.1), (-0.3, -0.1)), vdsat=(0.12, 0.15)):
     values["n.xlna.xota.x5.nsg13_lv_nmos[vdss]"] = vdsat[0]
     values["n.xlna.xota.x6.nsg13_lv_nmos[vdss]"] = vdsat[1]
     values["n.xlna.xfb.xprn.x4.nsg13_lv_pmos[ids]"] = 2e-12
+    # xtrn sources 1.5 pA into xn from its source; xtrp is listed with drain and source swapped,
+    # so the 0.25 pA that it sources into xp reads as a negative ids
+    values["n.xlna.xfb.xdc.xtrn.nsg13_lv_pmos[ids]"] = 1.5e-12
+    values["n.xlna.xfb.xdc.xtrp.nsg13_lv_pmos[ids]"] = -0.25e-12
     return values
 
 
 def test_listing_keeps_the_kit_devices_only(devices):
     names = [device.name for device in devices]
-    assert len(devices) == 12
+    assert len(devices) == 17
     assert "n.xlna.xota.x0.nsg13_lv_pmos" in names
     assert devices[0] == Device("n.xlna.xota.x0.nsg13_lv_pmos", "p", "xlna.xota.n1", "xlna.xp",
                                 "xlna.xota.cs", "xlna.xota.cs")
@@ -71,12 +75,16 @@ def test_pick_by_connection(devices):
     assert pick(devices, "xlna.xfb.xprn.", terminal="xlna.xn")[0].path == "xlna.xfb.xprn.x4"
 
 
-def test_current_sign_follows_the_terminal():
+def test_current_sign_follows_the_terminal_and_the_kind():
     forward = Device("n.a.nsg13_lv_pmos", "p", "xn", "g", "m", "m")
     flipped = Device("n.b.nsg13_lv_pmos", "p", "m", "g", "xn", "m")
-    values = {"n.a.nsg13_lv_pmos[ids]": 3e-12, "n.b.nsg13_lv_pmos[ids]": 3e-12}
-    assert current_into(forward, "xn", values) == 3e-12
-    assert current_into(flipped, "xn", values) == -3e-12
+    nmos = Device("n.c.nsg13_lv_nmos", "n", "xn", "g", "0", "0")
+    values = {"n.a.nsg13_lv_pmos[ids]": 3e-12, "n.b.nsg13_lv_pmos[ids]": 3e-12,
+              "n.c.nsg13_lv_nmos[ids]": 5e-12}
+    # a conducting PMOS with positive ids drives current out of its drain
+    assert current_into(forward, "xn", values) == -3e-12
+    assert current_into(flipped, "xn", values) == 3e-12
+    assert current_into(nmos, "xn", values) == 5e-12
     with pytest.raises(MeasureError):
         current_into(forward, "out", values)
 
@@ -87,9 +95,11 @@ def test_dc_figures_known_answer(devices):
     assert result["gate2_pa"] == pytest.approx(4.0)
     assert result["gm1_us"] == pytest.approx(30.0)
     assert result["id1_ua"] == pytest.approx(2.5)
-    assert result["prn_pa"] == pytest.approx(2.0)
+    assert result["prn_pa"] == pytest.approx(-2.0)
     assert result["tail_margin_mv"] == pytest.approx(200.0)
     assert result["stage2_vdsat_mv"] == pytest.approx(150.0)
+    assert result["trim_xn_pa"] == pytest.approx(1.5)
+    assert result["trim_xp_pa"] == pytest.approx(0.25)
 
 
 def test_dc_worst_device_in_both_orders(devices):
@@ -127,6 +137,7 @@ def test_noise_parts_known_answer():
     assert parts["pair_induced_uv"] == pytest.approx(math.sqrt(8) / 10)
     assert parts["pair_thermal_uv"] == pytest.approx(0.13)
     assert parts["shunts_uv"] == pytest.approx(1.0)
+    assert parts["trims_uv"] == pytest.approx(0.5)
 
 
 def test_repeated_noise_part_adds_in_power():
@@ -147,3 +158,9 @@ def test_noise_parts_missing_or_garbled_fail(tmp_path):
     (tmp_path / "noise_parts.txt").write_text(text)
     with pytest.raises(MeasureError, match="no noise part"):
         channel_noise_parts(CASES / "listing.txt", tmp_path / "noise_parts.txt")
+
+
+def test_devices_loads_without_the_measurement_module():
+    check = "import sys, model.devices; sys.exit('model.measure' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", check], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr or "model.devices imports model.measure"

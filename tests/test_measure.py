@@ -206,6 +206,7 @@ def test_min_pm_picks_worst_loop(main, servo):
         "main": (freq, two_pole_loop(freq, 1e6, main)),
         "reset": (freq, two_pole_loop(freq, 2e5, 80)),
         "servo": (freq, two_pole_loop(freq, 3e3, servo)),
+        "centre": (freq, two_pole_loop(freq, 1e3, 75)),
     }
     figures, _ = measure.measure_loop(loops)
 
@@ -221,6 +222,7 @@ def test_min_pm_is_nan_when_a_loop_has_no_crossing():
         "main": (freq, two_pole_loop(freq, 1e6, 70)),
         "reset": (freq, 0.5 / (1 + 1j * freq / 1e3)),
         "servo": (freq, two_pole_loop(freq, 3e3, 65)),
+        "centre": (freq, two_pole_loop(freq, 1e3, 75)),
     }
     figures, notes = measure.measure_loop(loops)
 
@@ -306,7 +308,7 @@ GOOD_FILES = {
     "ac": ["ac.raw"],
     "noise": ["noise.raw"],
     "tran": ["tran.raw"],
-    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw"],
+    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw"],
     "startup": ["startup.raw"],
 }
 LACKING_VECTOR = {
@@ -417,10 +419,13 @@ def test_cli_noise(raw_dir):
     white = 4 * BOLTZMANN * ROOM_KELVIN * params["r2"]
     expected = math.sqrt(white * (6800 + (7000 ** 3 - 200 ** 3) / (3 * corner ** 2)))
 
+    expected_lfp = math.sqrt(white * (200 - 1.5 + (200 ** 3 - 1.5 ** 3) / (3 * corner ** 2)))
+
     result = run_cli("noise", raw_dir / "noise.raw")
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
     assert relative(figures["irn_uvrms"], expected * 1e6) < 0.01
+    assert relative(figures["lfp_uvrms"], expected_lfp * 1e6) < 0.01
 
 
 def test_cli_noise_parts(raw_dir, tmp_path):
@@ -435,12 +440,24 @@ def test_cli_noise_parts(raw_dir, tmp_path):
     for name in ("listing.txt", "noise_parts.txt"):
         shutil.copy(cases / name, tmp_path / name)
     result = run_cli("noise", tmp_path / "noise.raw", "--parts")
+    assert result.returncode != 0
+    assert "noise_parts_lfp.txt: no such file" in result.stderr
+
+    shutil.copy(cases / "noise_parts_lfp.txt", tmp_path / "noise_parts_lfp.txt")
+    result = run_cli("noise", tmp_path / "noise.raw", "--parts")
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert list(figures) == ["irn_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_shot_uv",
-                             "pair_induced_uv", "pair_thermal_uv", "shunts_uv"]
+    assert list(figures) == ["irn_uvrms", "lfp_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_shot_uv",
+                             "pair_induced_uv", "pair_thermal_uv", "shunts_uv", "trims_uv",
+                             "lfp_pair_flicker_uv", "lfp_pair_gate_uv", "lfp_ota_uv", "lfp_inputdc_uv",
+                             "lfp_servo_uv", "lfp_pseudores_uv", "lfp_bias_uv", "lfp_vcm_uv"]
     assert figures["pair_flicker_uv"] == pytest.approx(0.5, rel=1e-5)
     assert figures["shunts_uv"] == pytest.approx(1.0, rel=1e-5)
+    expected = {"lfp_pair_flicker_uv": 0.5, "lfp_pair_gate_uv": 0.2, "lfp_ota_uv": 1.0,
+                "lfp_inputdc_uv": 0.5, "lfp_servo_uv": 0.2, "lfp_pseudores_uv": 1.0,
+                "lfp_bias_uv": 0.1, "lfp_vcm_uv": 0.3}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
 
 
 def test_cli_tran(raw_dir):
@@ -467,19 +484,19 @@ def test_cli_tran(raw_dir):
 def test_cli_loop(raw_dir):
     params = deck_params("loop.sp")
     expected = {}
-    for name in ("main", "reset", "servo"):
+    for name in ("main", "reset", "servo", "centre"):
         response = lambda f, gm1=params[f"gm1_{name}"]: two_stage_loop(f, params, gm1)
         expected[name] = analytic_crossing(response, 1e3, 1e9)
 
     result = run_cli("loop", *(raw_dir / f"loop_{name}.raw" for name in expected))
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
-    for name, prefix in (("main", ""), ("reset", "reset_"), ("servo", "servo_")):
+    for name, prefix in (("main", ""), ("reset", "reset_"), ("servo", "servo_"), ("centre", "centre_")):
         fc, pm = expected[name]
         assert relative(figures[prefix + "fc_hz"], fc) < 0.01
         assert abs(figures[prefix + "pm_deg"] - pm) < 1
     assert figures["min_pm_deg"] == min(figures["pm_deg"], figures["reset_pm_deg"],
-                                        figures["servo_pm_deg"])
+                                        figures["servo_pm_deg"], figures["centre_pm_deg"])
     assert abs(figures["min_pm_deg"] - expected["reset"][1]) < 1
 
 

@@ -14,7 +14,7 @@ rload out 0 1e12 noisy=0
 set num_threads=1
 
 * wide sweep
-noise v(out) vsrc dec 20 10 1e5
+noise v(out) vsrc dec 20 1 1e5
 setplot noise1
 write noise.raw frequency inoise_spectrum onoise_spectrum
 write noise_output_only.raw frequency onoise_spectrum
