@@ -45,6 +45,10 @@ def deck(models, options, corner):
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
     lines += [f".option {options}", f".temp {START_C}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
+    # Start from the last settled state, because Newton from zero fails at 70 C once the
+    # filtered common-mode gate is in, and a transient operating point leaves its 30 pF uncharged.
+    if TARGETS["lna"].is_file():
+        lines += [f".include {TARGETS['lna']}"]
     lines += [f".include {ROOT}/benches/channel.inc",
               "vdd vdd 0 {vdd}",
               "vsrc src 0 dc 0 ac 1",
@@ -95,15 +99,16 @@ def main():
     # run the sweep with the kit's OSDI models
     (BUILD / ".spiceinit").write_text((kit / ".spiceinit").read_text())
     (BUILD / "tsweep.sp").write_text(deck(kit / "models", options, corner))
-    print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V)")
+    seed = f"from {TARGETS['lna'].name}" if TARGETS["lna"].is_file() else "from zero"
+    print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V), {seed}")
     result = subprocess.run(["ngspice", "-b", "tsweep.sp"], cwd=BUILD, capture_output=True,
                             text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
     (BUILD / "tsweep.log").write_text(result.stdout + result.stderr)
     raw_path = BUILD / "tsweep.raw"
     if result.returncode != 0 or not raw_path.is_file():
         sys.exit(f"gen_nodeset: ngspice failed, see {BUILD / 'tsweep.log'}")
-    if "Transient op" in result.stdout:
-        sys.exit("gen_nodeset: the sweep's first point fell back to a transient operating point")
+    if "Transient op" in result.stdout + result.stderr:
+        sys.exit("gen_nodeset: a point of the sweep fell back to a transient operating point")
 
     # take the state at the last temperature
     raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)

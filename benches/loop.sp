@@ -32,7 +32,7 @@ xprn xn out vpr vdd 0 kite_pseudores
 xdc xp xn vcm vsh sg por vdd 0 kite_inputdc
 xservo out xn vsh ss vpr por vdd 0 kite_servo
 xbias vbp vbn vpr por vdd 0 kite_bias
-xvcm vcm vsh vbn vdd 0 kite_vcm
+xvcm vcm vsh vbn por vdd 0 kite_vcm
 xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires
 cload out 0 20p
 

@@ -5,7 +5,7 @@ kite_pseudores lower edge across one C2 unit
 * Bias the stack as in the channel
 vdd vdd 0 {vdd}
 xbias vbp vbn vpr por vdd 0 kite_bias
-xvcm vcm vsh vbn vdd 0 kite_vcm
+xvcm vcm vsh vbn por vdd 0 kite_vcm
 
 * Place one stack from x, for xn, to vcm, for out
 xpr x vcm vpr vdd 0 kite_pseudores

@@ -3,6 +3,6 @@
 xota xp xn out vbp vdd vss kite_ota
 xfb inp inn xp xn out vcm vsh vpr por vdd vss kite_feedback
 xbias vbp vbn vpr por vdd vss kite_bias
-xvcm vcm vsh vbn vdd vss kite_vcm
+xvcm vcm vsh vbn por vdd vss kite_vcm
 xwires inp inn xp xn out vbp vpr por vcm vsh vss kite_wires
 .ends kite_lna

@@ -1,18 +1,34 @@
 * kite_vcm common-mode reference
 
-.subckt kite_vcm vcm vsh vbn vdd vss
+.subckt kite_vcm vcm vsh vbn por vdd vss
 
 * Divide the supply
 xr1 vdd top1 vss rhigh w=0.5u l=280u b=0 ; six near-equal segments, 5 MOhm in all
 xr2 top1 top2 vss rhigh w=0.5u l=280u b=0 ; upper segment
 xr3 top2 tap vss rhigh w=0.5u l=280u b=0 ; upper segment
 xnd tap tap low vss sg13_lv_nmos w=2u l=1u ng=1 ; 0.4 of xsf at 0.4 of its current, so the Vgs cancel
-xr4 low bottom1 vss rhigh w=0.5u l=290u b=0 ; slightly longer, puts vcm at 0.50 V
-xr5 bottom1 bottom2 vss rhigh w=0.5u l=290u b=0 ; lower segment
-xr6 bottom2 vss vss rhigh w=0.5u l=290u b=0 ; lower segment
+xr4 low bottom1 vss rhigh w=0.5u l=300u b=0 ; longer, puts vcm at 0.50 V with 2 nA drawn by xfr
+xr5 bottom1 bottom2 vss rhigh w=0.5u l=300u b=0 ; lower segment
+xr6 bottom2 vss vss rhigh w=0.5u l=300u b=0 ; lower segment
 
-* Buffer the tap
-xsf vdd tap vcm vss sg13_lv_nmos w=5u l=1u ng=1 ; wide for a small Vgs
+* Filter the tap
+* xfe copies the Vsg of xfr with its drain near its source, so its resistance is Ut over a twelfth of a unit current.
+xfe gate fbias tap tap sg13_lv_pmos w=0.5u l=60u ng=1 ; a twelfth of an xfr unit, 15 GOhm at tt and 8 GOhm at fast_hot
+xfr fbias fbias tap tap sg13_lv_pmos w=50u l=5u ng=100 ; 100 units of 20 pA, deep in weak inversion
+xfs fbias sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of xho, 2 nA
+xfc gate vss cap_cmim w=142u l=142u ; 30 pF, corner 0.36 Hz at tt and 0.7 Hz at fast_hot
+
+* Short xfe while por is asserted
+* The filter takes seconds to settle, so the switches hold gate on tap until por releases.
+xfsn tap por gate vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; narrowest, its gate overlap draws 0.2 pA from gate when hot
+xfsp gate porb tap tap sg13_lv_pmos w=0.15u l=0.5u ng=1 ; conducts where xfsn is weak at slow_cold, returns half of what xfsn draws
+xfin porb por vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; long, little leakage when hot
+xfip porb por vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; drives the switch gate
+
+* Buffer the filtered tap
+* Drop the follower's drain below vdd, because with its drain on vdd the gate-drain tunnelling of xsf pushes 1.5 pA into gate at fast_hot.
+xrd vdd drain vss rhigh w=0.5u l=85u b=0 ; 270 kOhm, drops 0.12 to 0.16 V, so xsf nearly cancels the switches' leakage
+xsf drain gate vcm vss sg13_lv_nmos w=5u l=1u ng=1 ; wide for a small Vgs
 xsk vcm vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 ; vbn unit, 0.5 uA
 xcd vcm vss cap_cmim w=40u l=40u ; 2.4 pF decoupling
 

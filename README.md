@@ -17,7 +17,7 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Th
                      +----[C2n || PRn]------------------------------+
   kite_servo: integrates xn - out, drives the trimmed quarter of the xp shunt (vshn)
   kite_bias:  beta multiplier, start-up, power-on reset (por), replica bias vpr
-  kite_vcm:   rhigh divider, NMOS follower (vcm), replica shunt gate (vsh)
+  kite_vcm:   rhigh divider, tap filter, NMOS follower (vcm), replica shunt gate (vsh)
 ```
 
 The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`.
@@ -32,11 +32,11 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_inputdc | xp xn vcm vsh vshn por vdd vss | `spice/kite_inputdc.sp` |
 | kite_servo | out ref vsh vshn vpr por vdd vss | `spice/kite_servo.sp` |
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
-| kite_vcm | vcm vsh vbn vdd vss | `spice/kite_vcm.sp` |
+| kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
 | kite_feedback (level) | inp inn xp xn out vcm vsh vpr por vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
 
-kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a quarter of the xp shunt rather than the xn shunt. The design notes give the reasons.
+kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. kite_vcm also has a `por` port. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, so that vcm no longer follows the supply in band, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a quarter of the xp shunt rather than the xn shunt. The design notes give the reasons.
 
 ## Layout
 
