@@ -1,6 +1,6 @@
 # kite-spike
 
-kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims the shunts so that the feedback pseudo-resistor carries no DC current.
+kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly.
 
 Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted layouts of these three cells and on the schematics of the other cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
 
@@ -8,16 +8,17 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Th
 
 ```
             C1p (100 units)
-  inp -------||------+-- xp ------------------+-->| +            |
-                     |                        |   |   kite_ota   |---+---- out (20 pF)
-  vcm ----[C2p || PRp]   shunts, trim, reset -+   |              |   |
-            C1n (100 units)                       |              |   |
-  inn -------||------+-- xn ------------------+-->| -            |   |
-                     |   shunt, reset         +   +--------------+   |
-                     +----[C2n || PRn]------------------------------+
-  kite_servo: integrates xn - out, drives the trimmed quarter of the xp shunt (vshn)
-  kite_bias:  beta multiplier, start-up, power-on reset (por), replica bias vpr
-  kite_vcm:   rhigh divider, tap filter, NMOS follower (vcm), replica shunt gate (vsh)
+  inp -------||------+-- xp -------------------------+-->| +            |
+                     |                               |   |   kite_ota   |---+---- out (20 pF)
+  vcm ----[C2p || PRp]   shunt (vsg), trim, reset ---+   |              |   |
+            C1n (100 units)                              |              |   |
+  inn -------||------+-- xn -------------------------+-->| -            |   |
+                     |   shunt (vsg), trim, reset    +   +--------------+   |
+                     +----[C2n || PRn]-------------------------------------+
+  kite_servo:   trim loop, integrates out - vcm into vshn; centring loop, integrates xp - vcm into vsg
+  kite_inputdc: shunts on vsg, two-way trim on vshn (into xn, or into xp and so out of xn), reset
+  kite_bias:    beta multiplier, start-up, power-on reset (por), replica bias vpr
+  kite_vcm:     rhigh divider, tap filter, NMOS follower (vcm), replica shunt gate (vsh, the centring loop's preset)
 ```
 
 The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`.
@@ -29,14 +30,14 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_ota | inp inn out vbp vdd vss | `spice/kite_ota.sp` |
 | kite_caparray | inp inn xp xn out vcm vss | `spice/kite_caparray.sp`, written by `spice/gen_caparray.py` |
 | kite_pseudores | a b vpr vdd vss | `spice/kite_pseudores.sp` |
-| kite_inputdc | xp xn vcm vsh vshn por vdd vss | `spice/kite_inputdc.sp` |
-| kite_servo | out ref vsh vshn vpr por vdd vss | `spice/kite_servo.sp` |
+| kite_inputdc | xp xn vcm vsg vshn vbal vbp vbn por vdd vss | `spice/kite_inputdc.sp` |
+| kite_servo | out xp xn vcm vsh vsg vshn vbal vpr por vdd vss | `spice/kite_servo.sp` |
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
-| kite_feedback (level) | inp inn xp xn out vcm vsh vpr por vdd vss | `spice/kite_feedback.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
 
-kite_pseudores has a `vss` port and kite_servo a `vpr` port beyond the cell table of the architecture, because each pseudo-resistor element sinks its level-shifter bias to ground and the servo's integrating resistor is made of the same bias-set elements. kite_vcm also has a `por` port. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, so that vcm no longer follows the supply in band, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. The servo's reference input `ref` is tied to xn in kite_feedback, not to vcm, because `out` - xn is the voltage across the feedback pseudo-resistor, and the servo trims a quarter of the xp shunt rather than the xn shunt. The design notes give the reasons.
+The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. The design notes give the reasons.
 
 ## Layout
 
@@ -112,12 +113,12 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 | Command | What it does |
 |---|---|
-| `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures (`make CORNER=fast_hot` for another corner) |
+| `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
 | `make curves` | writes the gain, noise density, THD spectrum and start-up curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
-| `make rejection` | runs the rejection bench through `signoff sim benches/rejection.toml` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
+| `make rejection` | runs the rejection bench through `signoff sim signoff/kite_lna.toml rejection` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way.
@@ -132,6 +133,7 @@ Three records take longer than CI allows, so you run them by hand. Each runs `si
 |---|---|
 | `make powerup` | runs the channel for 3 s after a 1 ms supply ramp at slow_cold and fast_hot, and records when `out` comes within 10 mV of vcm and when the servo has settled (`doc/records/powerup.txt`) |
 | `make cross-corners` | runs the dc, ac and tran benches at the cross corners sf_cold and fs_cold (`doc/records/cross_corners.txt`) |
+| `make ff-sweep` | runs the dc bench at fast_hot from 0 C to 70 C in 10 C steps and records both pair drains and both gate currents (`doc/records/ff_sweep.txt`) |
 | `make linearity` | runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run, read from `build/signoff/kite_lna/spec/values.csv` or from `VALUES=PATH` (`doc/records/linearity.txt`) |
 
 The servo counts as settled once `vshn` moves by less than 50 uV over every later 10 ms, the bound of the servo_settled row. The tran bench takes its tone's peak from the parameter `tone_amp`, 2 mV unless a run sets it (`--at tone_amp=1m`).
