@@ -39,19 +39,19 @@ set off_dc = "$&off_dc_v"
 set off_min = "$&off_min_v"
 set off_max = "$&off_max_v"
 
-* the tone, 750 ms of settling, more than 5/(2 pi f_low) at every corner, then the 10 ms window
+* the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
 alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 760m 0 5u
+tran 5u 1010m 0 5u
 write tran.raw v(out) v(src)
 
 * trough margin, servo drift and the DC level of out over the window
 let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
-meas tran trough_margin_v min sat_margin from=750m to=760m
-meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=750m to=760m
-meas tran vshn_start_v find v(xlna.xfb.vshn) at=750m
-meas tran vshn_end_v find v(xlna.xfb.vshn) at=760m
+meas tran trough_margin_v min sat_margin from=1000m to=1010m
+meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=1000m to=1010m
+meas tran vshn_start_v find v(xlna.xfb.vshn) at=1000m
+meas tran vshn_end_v find v(xlna.xfb.vshn) at=1010m
 meas tran por_start_v find v(xlna.por) at=0
-meas tran tone_dc_v avg v(out) from=750m to=760m
+meas tran tone_dc_v avg v(out) from=1000m to=1010m
 let vdsat_mv = 1000*vdsat_v
 let trough_margin_mv = 1000*trough_margin_v
 let vshn_drift_uv = 1e6*(vshn_end_v - vshn_start_v)

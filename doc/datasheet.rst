@@ -1,7 +1,7 @@
 kite-spike datasheet
 ====================
 
-kite-spike is one neural recording channel for a closed-loop deep-brain stimulation implant, on IHP SG13G2 from a single 1.2 V supply. It takes the recording and the reference electrode directly, amplifies their difference by 40 dB over the action-potential band, and drives the input of the following ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100. Bias-set PMOS pseudo-resistors across C2 set the lower edge, matched shunts carry the input pair's gate current, and a slow servo trims one shunt so that the feedback pseudo-resistor carries no DC current. The channel needs no external bias, reference or clock.
+kite-spike is one neural recording channel for a closed-loop deep-brain stimulation implant, on IHP SG13G2 from a single 1.2 V supply. It takes the recording and the reference electrode directly, amplifies their difference by 40 dB over the action-potential band, and drives the input of the following ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow loops hold the DC levels: one centres xp on vcm through the shunts' gate, the other compares ``out`` with vcm and trims xn both ways with drain-driven sources, so the feedback pseudo-resistor carries no DC current. The common-mode reference is filtered from the supply. The channel needs no external bias, reference or clock.
 
 Every figure in this datasheet is marked with the netlist that made it and names its run:
 
@@ -29,7 +29,7 @@ Pins
      - Reference electrode, capacitive like inp (C1 = 61 pF to xn).
    * - out
      - analog output
-     - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt, ac bench, signoff run), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level sits just below the internal common-mode reference vcm: 0.486 V against 0.502 V at tt (``out_v`` and ``vcm_v``, dc bench, sample 1, signoff run).
+     - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt, ac bench, signoff run), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level is the internal common-mode reference vcm, within 1.4 mV at tt, slow_cold and slow_hot and 7 mV below it at fast_hot (``out_vcm_mv``, dc bench, nominal, signoff run).
    * - vdd
      - supply
      - 1.08 V to 1.32 V.
@@ -61,7 +61,7 @@ Operating conditions
 Biasing and power
 -----------------
 
-The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element.
+The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, so vcm does not follow the supply in band. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element. The trim's rails are drawn from vcm by a PMOS follower and a replica stack, so that the supply does not reach the trim.
 
 .. list-table:: Supply power after start-up (startup bench, last 200 us, extracted core, schematic rest, signoff run)
    :header-rows: 1
@@ -99,13 +99,13 @@ Operating modes
    * - Mode
      - What the channel does
    * - Power-on reset
-     - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, and holds the servo output at ``vsh``. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
+     - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias, the servo integrates ``out`` - xn with a crossover of 0.34 to 0.80 Hz (loop bench, signoff run) and trims a quarter of the xp shunt until the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.17 to 0.38 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.34 to 4.4 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
 
-No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.5 us at every corner, and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 48 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
-The servo then takes seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot (record below, extracted core, schematic rest). The servo settles after 2.0 s at slow_cold and 0.43 s at fast_hot, and ``out`` stays within 10 mV of its final value from 1.99 s and 0.21 s on. Note that ``out`` settles where the servo puts it, on xn, and not on vcm: 23.4 mV below vcm at slow_cold and 61.7 mV below at fast_hot at 3 s, close to the operating point of the dc bench (19.3 and 60.7 mV below). The record's bound of 10 mV on ``out`` - vcm is therefore not met at either corner, and the item stands in ``signoff/pending``. At slow_cold ``out`` also swings about 300 mV above vcm between about 0.1 s and 1 s after the ramp, while the servo winds up (raw file of the record, not a figure of its table).
+The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
 Power-up record
 ~~~~~~~~~~~~~~~
@@ -147,26 +147,53 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.89 uVrms at tt and 4.61 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.13 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, and the three input shunts 1.02 uVrms together.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is @IRN_TT@ uVrms at tt and @IRN_FH@ uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes @FL_FH@ uVrms of flicker noise, @GATE_FH@ uVrms of gate noise (shot noise of the gate current and induced gate noise) and @TH_FH@ uVrms of thermal noise, the input shunts @SH_FH@ uVrms together and the trim sources @TR_FH@ uVrms.
+
+Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
+
+.. list-table:: Input-referred noise from 1.5 Hz to 200 Hz, uVrms (noise bench, nominal, extracted core, schematic rest, signoff run)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+@LFP_ROWS@
+
+Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of it through their reference chain, now hold a fifth at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.37 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
 The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.2 dB and the NEF 4.63 (transistors), against 34.4 dB and 4.53 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.38 (``nef_supply``, model bench, signoff run).
 
 Rejection
 ~~~~~~~~~
 
-The specification sets no limit on common-mode or supply rejection, so these are figures and not rows. The rejection bench (``benches/rejection.sp``) drives the channel through the same electrodes in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain and PSRR the differential gain over the gain from vdd to ``out``. ``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst (fast_hot), and runs 30 fixed-seed mismatch samples at tt and at that corner. Extracted core, schematic rest.
+The rejection bench (``benches/rejection.sp``) drives the channel through the same electrodes in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain at the same frequency, and PSRR the midband gain at 1 kHz over the gain from vdd to ``out``. Both are project rows of the sign-off at every corner, nominal, so that a stimulator on the same supply and its common-mode artifacts are covered.
+
+.. list-table:: Rejection, dB (rejection bench, nominal, extracted core, schematic rest, signoff run)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+@REJ_ROWS@
+
+vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
+
+CMRR at 50 Hz was set by the old servo, which compared ``out`` with xn and so answered the input common mode through the trimmed xp shunt (design notes, F37). The trim loop now compares ``out`` with vcm, and the trim is drain-driven. At 1 kHz the two halves of the capacitor array are mirror images (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner), and both inputs carry the same chain of the centring loop.
+
+``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest).
 
 .. include:: records/rejection.txt
    :literal:
 
-The CMRR is 78.6 to 80.9 dB at 1 kHz over the nominal corners and falls to 44 to 54 dB at 50 Hz, near the lower edge, and the PSRR is about 45 dB at both frequencies (rejection record above).
-
-The two halves of the capacitor array are mirror images, so C1 and the parasitics of the top plates are equal on both inputs (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner). At 1 kHz the common-mode gain then comes from the other cells, which load xn more than xp. At 1 V of common mode the extra load on xn is 2.7 fF at tt and 3.5 fF at fast_hot. The servo's reference chain, which hangs on xn alone, accounts for 2.6 and 3.0 fF of it, the pseudo-resistors (PRn ends on ``out``, PRp on vcm) for 0.1 and 0.9 fF, and the pair, whose drains sit on different nodes, for 0.5 fF, while the xp shunt, split between vsh and vshn, loads xp by 0.5 and 0.9 fF more than the xn shunt loads xn. These loads were read from the current into each cell in a diagnostic copy of the rejection bench. No run has traced the paths at 50 Hz or those of the supply.
-
 Linearity
 ~~~~~~~~~
 
-``make linearity`` runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run (fast_hot), after the bench's 750 ms of settling (record below, extracted core, schematic rest). THD stays under 1 % up to 6 mVpp at tt and 7 mVpp at fast_hot. Beyond that the second stage enters triode at the trough of the swing (``trough_margin_mv`` below zero), and THD reaches 1.76 % at 7 mVpp and 5.97 % at 8 mVpp at tt. Above 6 mVpp tt distorts more than fast_hot, so the worst corner at 4 mVpp is not the worst for larger inputs. The model is linear and gives no figure here.
+``make linearity`` runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run (fast_hot), after the bench's settling (record below, extracted core, schematic rest). The record was made on the earlier input network, with 750 ms of settling, and has not been run on the present one. THD stays under 1 % up to 6 mVpp at tt and 7 mVpp at fast_hot. Beyond that the second stage enters triode at the trough of the swing (``trough_margin_mv`` below zero), and THD reaches 1.76 % at 7 mVpp and 5.97 % at 8 mVpp at tt. Above 6 mVpp tt distorts more than fast_hot, so the worst corner at 4 mVpp is not the worst for larger inputs. The model is linear and gives no figure here.
 
 .. include:: records/linearity.txt
    :literal:
@@ -174,9 +201,17 @@ Linearity
 Cross corners
 ~~~~~~~~~~~~~
 
-The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with the kit's sf and fs MOS corners, at 1.08 V and 0 C with worst-case resistors and capacitors (record below, extracted core, schematic rest). The gain holds at 39.2 dB, the upper edge at 10.0 kHz and THD under 0.11 %, and the tail keeps 205 mV of margin or more.
+The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with the kit's sf and fs MOS corners, at 1.08 V and 0 C with worst-case resistors and capacitors (record below, extracted core, schematic rest). The record was made on the earlier input network and has not been run on the present one. The gain holds at 39.2 dB, the upper edge at 10.0 kHz and THD under 0.11 %, and the tail keeps 205 mV of margin or more.
 
 .. include:: records/cross_corners.txt
+   :literal:
+
+Gate currents over temperature at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate current of the input pair moves with the drain voltage and the temperature, and at fast_hot its source-side and drain-side parts nearly cancel near 70 C. ``make ff-sweep`` runs the dc bench at fast_hot from 0 C to 70 C (record below, extracted core, schematic rest, nominal). The two drains stay 4.6 to 5.8 mV apart, and the inputs' gate currents part by 1.1 to 2.5 pA, which the trim takes.
+
+.. include:: records/ff_sweep.txt
    :literal:
 
 Model
@@ -186,7 +221,7 @@ The Python model (``model/channel.py``) gives the gain, both edges, the input-re
 
 - Each input has C1 in series with its electrode (10 kOhm and 1 nF), C2 with the pseudo-resistor conductance g to vcm (xp) or to ``out`` (xn), its own capacitance to ground, and the capacitance between the inputs. The OTA gives ``out = A (xp + vn - xn)`` with ``A(f) = A0 / ((1 + j f A0 / GBW)(1 + j f / p2))``, ``GBW = gm1 / (2 pi Cc)`` and ``p2 = gm5 / (2 pi CL)``.
 - The gain and both edges are read from the model's response between 1 mHz and 1 MHz with the same edge search as the ac bench. The lower edge is close to ``g / (2 pi C2)``, and the upper edge close to ``beta GBW`` with ``beta = C2 / (C1 + C2 + Cin)``.
-- The OTA's input noise ``vn`` is ``white + flicker / f^slope``. Each input also takes a current noise: ``2q`` times the sum of the magnitudes of the pair's four gate-current parts (source and drain side, channel and overlap, not the net), ``2q`` times each shunt's channel current and source-side gate parts, and ``4kTg`` of the pseudo-resistor. Each source is referred to the electrode through the network's own transfer functions.
+- The OTA's input noise ``vn`` is ``white + flicker / f^slope``. Each input also takes a current noise: ``2q`` times the sum of the magnitudes of the pair's four gate-current parts (source and drain side, channel and overlap, not the net), ``2q`` times each shunt's and trim source's channel current and source-side gate parts, and ``4kTg`` of the pseudo-resistor. Each source is referred to the electrode through the network's own transfer functions.
 
 The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_lna.toml``) runs at every corner on the sign-off's own netlists:
 
@@ -194,7 +229,7 @@ The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_l
 2. the OTA alone, as a unity follower at the channel's input level and ``vbp``, loaded with 20 pF: its input-referred noise from 100 Hz to 10 kHz, fitted for ``white``, ``flicker`` and ``slope``, and its device operating point for gm1, gm5, A0, the gate-current parts and the gate capacitances;
 3. the network cells alone at the channel's node voltages: each pseudo-resistor stack's conductance from an ac run at 1 mHz, and the shunts' currents.
 
-Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next.
+Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (@MLFP@).
 
 The model agrees with the extracted transistors within 2.2 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the servo, and it lands 1.2 to 2.2 % low. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the servo.
 
@@ -294,4 +329,6 @@ What was not run
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
 - The channel has no logic, so no digital flow was run.
 - kite_inputdc, kite_servo, kite_bias and kite_vcm are not drawn yet. Their figures come from their schematics with estimated wire loads.
-- The rejection, cross-corner, linearity and power-up records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
+- The rejection, cross-corner, linearity, power-up and ff sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
+- The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present one.
+- The blanking mode of the architecture (design review DR33, DR36 and DR37) is not built yet.

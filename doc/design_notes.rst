@@ -10,13 +10,13 @@ The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common 
 
 The capacitor unit is 20 um square (about 615 fF), so C1 is 61.5 pF and C2 is one unit. The larger unit divides every current-noise term at the input nodes by 1.5 against the 400 fF unit it replaced, and costs about 0.25 dB of gain through the electrode's 1 nF.
 
-The input nodes carry the pair's net gate current, 17.2 to 21.6 pA each at tt and 13.5 to 24.6 pA at fast_hot over the mismatch samples (``gate1_pa`` and ``gate2_pa``, dc bench, signoff run). The pair's drains sit at about 0.2 V, so the drain-side tunnelling current flows against the source-side one and the net is a fifth of what it was with the drains at 0.45 V. Four shunt units (PMOS w=0.5u l=10u, well on the input node) on each input sink it to ground. The xn shunt and three units of the xp shunt have their gates on ``vsh``, which kite_vcm makes from a 200-unit replica of w=0.5u l=5u carrying 10 pA a unit from vcm. The fourth unit of the xp shunt (``xtrim``) has its gate on ``vshn`` from the servo. Each input's shunt has a quarter of the W/L of eight replica units, so xp and xn settle closer to vcm than the replica alone would put them, and ``out``, which follows xn, keeps the second stage saturated at the trough of the swing (F35). Shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2.
+The input nodes carry the pair's net gate current, about 18.5 pA each at tt, 8.7 pA at slow_cold and between -0.6 and +2.3 pA at fast_hot, where the source-side and drain-side tunnelling nearly cancel now that both inputs sit on vcm (``gate1_pa`` and ``gate2_pa``, dc bench, nominal, signoff sim). Four shunt units (PMOS w=0.5u l=40u, well on the input node) on each input sink it to ground. Both shunts share one gate, ``vsg``, so a change of ``vsg`` moves both inputs alike, and shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2. A two-way trim feeds each input from a drain-driven PMOS source, so it adds no conductance to either input. The xn source (``xtrn``) has its gate on ``vtrim`` and its source on ``vtop``, and the xp source (``xtrp``) has its source on ``vtrim`` and its gate on ``vbot``, so one sources more as the other turns off. Current pushed into xp acts as a sink on xn, because the centring loop then lowers ``vsg`` for both shunts. The rails come from vcm and not from vdd: a PMOS follower puts ``vtop`` one Vsg above vcm, and a stack of PMOS replicas of the trim devices sets ``vmid`` and ``vbot`` below it, so that each trim device carries about 1 pA at balance (0.9 and 1.2 pA at tt, 0.3 and 0.4 pA at slow_cold, 3.5 and 6.3 pA at fast_hot, ``trim_xn_pa`` and ``trim_xp_pa``). The servo output ``vshn`` reaches ``vtrim`` through a PMOS level shift, and a replica of that shift gives ``vbal``, the value of ``vshn`` at balance, because the balance would otherwise sit at the top of the servo amplifier's output range (F38).
 
 Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 4.1 Hz at tt, 1.4 Hz at slow_cold, 2.7 Hz at slow_hot and 13.3 Hz at fast_hot (ac bench, signoff run).
 
-The servo is an inverting integrator with xn on its reference input: a 5-transistor PMOS OTA with a tail of about 0.9 nA, six pseudo-resistor elements from ``out`` to the summing node and 18.2 pF of cap_cmim from ``vshn`` to the summing node. A copy of the six-element chain feeds xn to the OTA's other input, so the leakage drop along the two chains cancels. Because ``out`` - xn is the voltage across PRn, the servo nulls the feedback pseudo-resistor's DC current itself, whatever the replica in kite_vcm leaves between xn and vcm. PRn carries at most 0.90 pA over the 30 samples at fast_hot and 0.18 pA at tt (``prn_pa``, dc bench, signoff run). A diode-connected PMOS (``xlift``) lifts the OTA's mirror diode by one Vsg, so both input drains sit near the output and the two input gate currents match. Moving ``vshn`` moves the xp shunt current, hence xp, and the amplifier moves xn with it. The xn shunt, whose gate is fixed, then changes its current until PRn carries no DC current. Because the trim moves xn as well as xp, and xn is the servo's reference, part of the loop is positive feedback, in proportion to the trimmed fraction of the shunt. A quarter is trimmed, which keeps the servo's margin at 66.6 degrees or more, with a crossover of 0.34 Hz (slow_hot) to 0.80 Hz (tt) (loop bench, signoff run).
+kite_servo holds two inverting integrators of one design, each a 5-transistor PMOS OTA with a tail of about 0.9 nA, inputs of 0.3u/4u, four pseudo-resistor elements from its input to the summing node, and a matched copy of the chain from vcm to the non-inverting input with 4 pF from that input to vcm. The trim loop integrates ``out`` - vcm into ``vshn`` with 6.1 pF, so it never sees the input common mode (F37). The centring loop integrates xp - vcm into ``vsg`` with 4.6 pF, and a copy of its four-element chain loads xn to vcm, so both inputs see the same admittance. Both filter capacitors on the outputs return to vcm, because the trim rails follow vcm and any ripple between ``vshn`` and them would move the trim current (F43). Over the corners the trim loop crosses over at 0.50 Hz (slow_cold) to 6.3 Hz (fast_hot) with at least 68.9 degrees of margin, and the centring loop at 0.25 to 0.56 Hz with at least 66.6 degrees (loop bench, signoff sim). The trim loop's crossover spreads because its gain follows the trim's standing current. At the operating point xp sits within 1.4 mV of vcm and ``out`` within 1.4 mV of vcm at tt, slow_cold and slow_hot, and 6.9 and 7.0 mV below vcm at fast_hot, where the difference of each amplifier's input gate currents flows through its chains (F44). PRn carries at most 0.70 pA over 30 samples at fast_hot (``prn_pa``, dc bench, signoff sim).
 
-The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold and the servo is held at ``vsh``.
+The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold, the trim loop is held at ``vbal`` and the centring loop at ``vsh``, both amplifiers' inputs are tied to vcm so that their chains need not charge their capacitors, and the tap filter of kite_vcm is shorted. The trim rails are sunk from ``vbn`` and not from ``vpr``, because ``vpr`` rises a hundredfold while ``por`` is asserted (F41).
 
 Operating point
 ---------------
@@ -186,6 +186,51 @@ The kept change costs the xnforce case with +20 pA at slow_cold its operating po
 
 F36. ``out`` settles off vcm after power-up. The power-up record runs the channel for 3 s after a 1 ms supply ramp and asks for ``out`` within 10 mV of vcm once the servo has settled. The servo settles after 2.0 s at slow_cold and 0.43 s at fast_hot, but ``out`` ends 23.4 and 61.7 mV below vcm (``make powerup``, extracted core, schematic rest). The servo nulls ``out`` - xn, the voltage across PRn, and xn settles where the xn shunt sinks the pair's gate current, below vcm (F19, F24). The offset is that of the operating point (19.3 and 60.7 mV below vcm, dc bench), not of an unfinished power-up. No fix was tried. The item stands in ``signoff/pending``.
 
+F37. Common mode at 50 Hz (design review DR28). A diagnostic copy of the rejection bench put a 0 V source in every branch of the DC network at xp and xn and read each branch's current at 50 Hz in the common-mode run (extracted core, schematic rest, nominal, signoff sim, not committed). The difference between the two inputs was 58 pS at tt and 74 pS at fast_hot, which gives the measured 49.4 and about 47 dB. The servo itself set almost all of it: its output moved by 0.36 V/V of the common mode, because it compared ``out`` with xn through a chain with a 16 Hz corner, and the trimmed xp unit then carried 57 pS (tt) and 75 pS (fast_hot) of the difference. The reference chain on xn added 12 and 22 pS, PRn against PRp 5 and 19 pS, and the shunts matched within 2 pS. A second diagnostic with the servo's reference on vcm instead of xn gave 67.2 dB at tt but 51.5 dB at fast_hot, where xp sat 46 mV below vcm and PRn then carried a DC current. The channel therefore compares ``out`` with vcm, centres xp with a second loop, and trims xn with drain-driven sources, which gives 70 dB or more at every corner.
+
+F38. Two-way trim from one servo output, first attempt (DR31, DR35). ``vshn`` drove the gate of the xn source and the source of the xp source directly, with the balance ``vmid`` set by a PMOS replica stack from vcm. The channel's operating point then failed at slow_hot and slow_cold by gmin and source stepping, from zero and from nodesets of a tt state, and its transient fallback left ``out`` on a rail. Bisection with diagnostic copies showed that the channel converged without the xp source, and still failed with that source's drain moved to vcm. The cause was the range: ``vmid`` sat within 10 mV of the top of the servo amplifier's output range (its tail node, one input Vsg above vcm), so at the slow corners no operating point lay inside it. A PMOS level shift between ``vshn`` and the trim, with its replica giving ``vbal``, puts the balance inside the range, and the channel then converges by dynamic gmin stepping at 70 C at the slow corner.
+
+F39. Two-way trim, other attempts. A complementary pair on xn (the PMOS source and an NMOS sink, both gated by ``vshn``, with a PMOS and NMOS replica stack) left the NMOS sink 93 mV of drain-source voltage at tt, 60 mV at slow_hot and none at fast_hot, where the replica NMOS needs only 32 mV of Vgs at 1 nA, and its operating point failed at the slow corners as in F38. Driving the xp source through two matched PMOS followers, so that no current left the servo output, failed the same way, for the reason of F38.
+
+F40. Follower drain on vdd in kite_vcm. With the tap filtered through a high-value element, 1.45 pA of the follower's gate-drain tunnelling flowed into its gate at fast_hot and put the gate 6.4 mV above the tap. A 270 kOhm rhigh resistor in the follower's drain drops 0.12 to 0.16 V, so that this current nearly cancels the leakage of the filter's switches.
+
+F41. Reset loop railed. With the trim stack sunk from ``vpr``, the loop bench's main loop with ``por`` asserted gave |T| under 1e-3 at every frequency and ``out`` 495 mV below vcm. ``vpr`` rises a hundredfold while ``por`` is asserted, so the stack's sinks outran ``xsrc``, ``vtop`` collapsed and the xp source conducted backwards out of xp. The stack is now sunk from ``vbn``, and the reset loop has 88 degrees or more.
+
+F42. Centring loop range at fast_hot. With the shunt units at l=10u, the centring amplifier's output needed to rise above its range at fast_hot, its gain collapsed, and xp sat 31 mV below vcm (schematic, op, direct). Shunt units of a quarter of that W/L (l=40u) need about 50 mV more Vsg for the same current and bring ``vsg`` inside the range. They carry the same current, so their shot noise is unchanged.
+
+F43. PSRR at 10 Hz after the large reference capacitors. With the amplifiers' reference capacitors and output filter capacitors to vss, PSRR at 10 Hz fell to 35.4 dB at tt and 27.4 dB at fast_hot (rejection bench, signoff sim). A diagnostic read the trim rails at 10 Hz: ``vtop`` followed vcm at 0.51 V/V of the ripple, while ``vtrim`` followed the held servo output at 0.06 V/V, so the xn and xp sources moved in opposite senses. With the reference capacitor returned to the reference (vcm) and the output filter capacitors to vcm, the trim's contribution fell to a few mV/V and PSRR rose to 45.5 dB, set by vcm itself until the tap filter of F48 was merged. With it, PSRR at 10 Hz is 57.6 to 70.8 dB over the corners (fast_hot lowest).
+
+F44. DC offsets of both loops at fast_hot (DR30). The integrating chain carries the gate current of the amplifier's inverting input, and the matched chain that of its non-inverting input. Their drains sit at different voltages (0.26 V on the diode side against 0.57 to 0.68 V at the output at fast_hot), so the two gate currents differ (+0.26 and -0.14 pA) and the difference drops across the chain. Three attempts were run at fast_hot (dc bench, extracted core, schematic rest, signoff sim):
+
+- six-element chains, inputs of 0.5u/1u: xp 10.5 mV and ``out`` 11.0 mV below vcm, nominal;
+- four-element chains, inputs of 0.3u/1u: 6.1 and 6.0 mV below vcm, nominal;
+- four-element chains, inputs of 0.3u/4u, kept for the LFP band: 6.9 and 7.0 mV below vcm nominal, and over 30 samples xp -17.3 to +0.3 mV (14 outside +/-10 mV) and ``out`` -12.1 to -1.4 mV (4 outside).
+
+The spread over the samples is the amplifiers' own offset. Wider inputs would match better but carry more gate current, and no fixed lift of the diode-side drain tracks the output, which moves from 0.2 V at slow_cold to 0.6 V at fast_hot. Both rows stand in ``signoff/pending``.
+
+F45. Reset railed ``out`` through the summing-node precharge. Tying each amplifier's summing node to its input while ``por`` was asserted coupled the held output's slew (the centring loop's preset ``vsh`` settles during the reset) through the integrating capacitor into xp, about 0.8 nA, and ``out`` sat on the bottom rail under reset at tt. The summing node is now tied to the reference, and ``out`` is 20 to 48 mV from vcm at 1 ms at every corner (startup bench, signoff sim).
+
+F46. Timestep too small in the startup bench, a fourth time. With the new input network the clean channel stalled at the electrode node at slow_cold with the 0.6 us step limit, 11.66 us into the ramp, where the beta multiplier starts and ``vbp`` falls by 0.25 V in about 0.1 us. Limits of 0.8, 1 and 2 us stalled at the same instant. With 0.5 us the clean channel and the planted start-up fault run at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
+
+F47. xnforce at slow_cold. With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept, so seven of the eight cases are measured (-8.7 to +2.3 mV, 3.2 to 11.6 Hz).
+
+F48. Tap filter of kite_vcm. These were tried on the way to the kept filter (rejection bench and a diagnostic of vcm's own supply gain, extracted core, schematic rest, signoff sim):
+
+- a cap_cmim written with ``m=22``: the nodeset sweep fell back to transient operating points at every temperature and wrote a broken nodeset file (vcm at 6 mV) without an error, because the sweep's check read only stdout, where ngspice does not print that note. The check now reads both streams.
+- an NMOS-only short across the element (w=0.15u l=0.5u): at slow_cold it has only about 0.38 V of gate drive, so the filtered gate lagged the tap by 1.7 mV at the release of ``por`` and 2.75 mV afterwards. At l=0.13u the lag was 84 to 110 mV, because the short device has a higher threshold. A transmission gate is kept.
+- an element at l=40u (about 10 GOhm): the corner was 1.1 Hz at fast_hot and vcm/vdd 0.053 at 10 Hz. It is l=60u now, 0.036 to 0.040 at 10 Hz.
+- the divider as it was: the 2 nA that the filter's replica takes from the tap and the follower's lower drain voltage moved vcm by -5 to -6 mV. The lower segments are 300 um long now.
+
+F49. PSRR at 10 Hz at fast_hot, third attempt. A diagnostic at 10 Hz and fast_hot read the trim's two rails against ``vtrim``: vtop - vtrim moved by -0.012 V/V of the ripple and vtrim - vbot by +0.025 V/V, so the two sources, at 3.5 and 6.3 pA, injected about 5 pA/V differentially, which accounts for the 0.12 V/V at ``out``. Both come from the small supply dependence of the bias currents through the followers and the replica. Current sources of 1.25u/20u instead of 0.5u/8u for the follower and the level shift gave 57.4 dB, no better, so the shorter sources are kept and the row stands in ``signoff/pending`` at 57.6 dB.
+
+F50. Servo drift under the tone at the slow corners. The tone shifts ``out``'s DC level by about -40 mV, because the first element of the trim loop's integrating chain sees the whole 400 mVpp swing and rectifies part of it (F14), and both loops then move to a new balance. With the loops of F44 the trim loop's output still moved by 72.6 uV at slow_cold and 106.5 uV at slow_hot over the 10 ms window after 750 ms of settling, against the servo_settled row's 50 uV (tran bench, signoff run of the merged design). The trajectories of a diagnostic copy of the bench at slow_hot showed ``vshn`` still rising by about 10 mV/s at 750 ms, with the slow part coming through the centring loop, which the xp source of the trim acts through. Three attempts at slow_hot (tran bench, signoff sim):
+
+- the loops as they were: 97 uV;
+- both integrating capacitors cut by about a third (9.1 to 6.1 pF and 6.8 to 4.6 pF), which lifts both crossovers by about 1.45 times and keeps at least 66.6 degrees: 67.6 uV;
+- the same with 1 s of settling in the bench: @F50@.
+
+The last is kept. The tran bench is the longest of the sign-off, and 1 s of settling adds about a third to it.
+
 Noise attempts
 --------------
 
@@ -228,6 +273,45 @@ Each attempt was run with the noise bench at tt and fast_hot on the schematic, d
 The channel as it stands (attempt 4 with the servo and shunt changes of F19 to F29) gave 3.98 uVrms at tt and 4.96 uVrms at fast_hot on the extracted array and the schematic rest (noise bench, signoff run). On the extracted core, with the shunts of F35, it gives 3.89 uVrms at tt and 4.61 uVrms at fast_hot (noise bench, signoff run). At fast_hot one side of the pair holds 1.89 uVrms of flicker, 2.13 uVrms of gate-current shot noise and 1.07 uVrms of thermal noise, and the three shunts 1.02 uVrms (``pair_flicker_uv``, ``pair_gate_uv``, ``pair_thermal_uv``, ``shunts_uv``). The drawn pair is 32 separate fingers a side, which carry less gate current than the schematic's one 32-finger device (21.6 against 26.1 pA a side at tt, dc bench, nominal, ``signoff sim`` with and without ``--schematic``), and that took 0.3 uVrms off at fast_hot before the shunt change.
 
 The pair's gate-current parts add up the same whether the drain-side current cancels the source-side one (the shunts then carry little) or not (the shunts carry the sum), because the shot noise of each part and of the shunt current add in power. Each pair device holds about 3.2 uVrms at fast_hot whatever its shape at 640 um2, so two devices already give 4.6 uVrms, and the remaining terms must stay under 2 uVrms for the total to pass 5 uVrms.
+
+Noise from 1.5 Hz to 200 Hz
+---------------------------
+
+The noise bench integrates the band of local field potentials from the same ``.noise`` and gives each block's part of it from a third sweep with per-device output. The target of this design is 20 uVrms at tt. Each step below was run with the noise bench at tt on the extracted core and the schematic rest (signoff sim), after the input network of F37 to F45 was in place.
+
+.. list-table:: Input-referred noise from 1.5 Hz to 200 Hz at tt
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - Band
+     - What moved
+   * - 0
+     - the first channel (one servo on xn, its reference chain with 0.1 pF)
+     - 27.0 uVrms
+     - the servo's reference chain a third of the power (design review DR32)
+   * - 1
+     - the new input network, reference chains from vcm with 0.1 pF
+     - 27.2 uVrms
+     - the trim loop's reference chain 14.3 uVrms, the shunts 9.2 uVrms each, the pair 15.1 uVrms
+   * - 2
+     - reference capacitors of 1.9 pF to vcm, precharged while ``por`` is asserted
+     - 22.6 uVrms
+     - the servo's part fell from 16.4 to 8.2 uVrms
+   * - 3
+     - amplifier inputs of 0.3u/1u for the offsets of F44
+     - 23.8 uVrms
+     - the servo's part rose to 10.6 uVrms, mostly the inputs' flicker, which reaches the trim at a gain of one
+   * - 4
+     - inputs of 0.3u/4u, reference capacitors of 4 pF, the trim's standing current halved with the trim loop's capacitor
+     - 19.6 uVrms
+     - the servo's part 3.6 uVrms; the pair's gate current 13.6 uVrms and the input DC cell 11.7 uVrms are what remains
+   * - 5
+     - step 4 with the pair at 160u/4u a side (schematic, ``--schematic``, against 25.7 uVrms for the same design)
+     - 31.1 uVrms
+     - the narrower pair carried more gate current, so the shunts rose from 1.0 to 1.7 uVrms in the 200 Hz to 7 kHz band and the row at fast_hot read 5.91 uVrms; not kept
+
+Step 4 is the design. At fast_hot the band is 42.6 uVrms, where the pair's gate current alone gives 36.2 uVrms.
 
 Tool and model notes
 --------------------

@@ -83,8 +83,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - The pair's drains sit at different voltages, and the gate current moves with the drain voltage.
      - The second-stage NMOS is a scaled copy of the mirror, finger for finger.
-     - ``dc`` prints ``drain1_v``, ``drain2_v``, ``drain_diff_mv`` and both gate currents at every corner. The ff sweep from 0 C to 70 C is not written yet.
-     - partly
+     - ``dc`` prints ``drain1_v``, ``drain2_v``, ``drain_diff_mv`` and both gate currents at every corner. ``make ff-sweep`` records them at fast_hot from 0 C to 70 C (``doc/records/ff_sweep.txt``): the drains stay 4.6 to 5.8 mV apart and the gate currents 1.1 to 2.5 pA apart, and the trim takes the difference.
+     - yes
    * - DR13
      - high
      - A reset switch from xn to ``out`` makes the OTA a unity-gain follower with negative margin.
@@ -95,8 +95,8 @@ The plan was reviewed before any design work, from the specification, the locked
      - high
      - At slow_cold the output offset, the rectified tone and the swing leave ``out`` near 0 V.
      - The servo removes the offset. The tran bench settles 750 ms before its window.
-     - ``tran`` prints ``out_min_v``, ``out_max_v`` and ``out_dc_v`` at every corner. A run with the tone off is not written yet.
-     - partly
+     - ``tran`` prints ``out_min_v``, ``out_max_v`` and ``out_dc_v`` at every corner, and from a 20 ms run with the tone off on the same operating point ``off_dc_v``, ``off_min_v``, ``off_max_v`` and ``tone_shift_mv``, the shift of ``out``'s DC level under the tone.
+     - yes
    * - DR15
      - high
      - PSP makes gate shot noise from the sum of the magnitudes of the source-side and drain-side gate currents, not from the net.
@@ -194,4 +194,89 @@ A second review of the plan, by reading alone, gave three more cases.
      - A servo with no bias input would have a leakage-set crossover that is hundreds of times slower at slow_cold, so ``out`` would stay off vcm for seconds after power-up.
      - The servo takes its tail and its integrating elements from ``vpr``, so its crossover follows the pseudo-resistor bias.
      - Project row ``servo_crossover``, at least 0.3 Hz at every corner.
+     - yes
+
+A review of the signed-off channel, run from a clean clone and on its own decks, then a review of the plan for its use beside a stimulator on the same supply, gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR27
+     - high
+     - PSRR was 44 to 46 dB at 50 Hz and 1 kHz and 35 dB at 10 Hz, because vcm was a fixed fraction of vdd and ``out`` follows vcm in band.
+     - The divider's tap reaches the follower through a bias-set PMOS element and 30 pF (corner 0.3 to 0.7 Hz), shorted while ``por`` is asserted. The trim rails and the servo outputs follow vcm.
+     - Project rows ``psrr_10``, ``psrr_50`` and ``psrr_1k`` (rejection bench) at every corner; 30 samples at tt and the worst corner in ``make rejection``. ``psrr_10`` is 57.6 dB at fast_hot and stands in ``signoff/pending``.
+     - yes
+   * - DR28
+     - high
+     - CMRR at 50 Hz was 44.5 to 53.5 dB. Diagnostics showed that the servo's own response to the common mode, through the trimmed xp unit, set it (design notes, F37).
+     - The trim loop compares ``out`` with vcm. A centring loop drives both shunts' common gate. The trim is drain-driven. A copy of the centring loop's chain loads xn.
+     - Project row ``cmrr_50`` at every corner; ``make rejection``.
+     - yes
+   * - DR29
+     - medium
+     - CMRR at 1 kHz was 70.4 to 72.7 dB on the extracted array, from about 14 fF between the two halves' paths.
+     - The array's halves are drawn as mirror images. The array bench prints ``c1_diff_ff`` and ``x_parasitic_diff_ff``, 0 fF nominal. The servo's reference chain no longer loads xn alone.
+     - ``array`` bench figures; project row ``cmrr_1k`` at every corner.
+     - yes
+   * - DR30
+     - high
+     - xp sat 8 to 61 mV and ``out`` 2 to 80 mV below vcm, because the shunt gate came from a fixed replica.
+     - The centring loop holds xp on vcm and the trim loop holds ``out`` on vcm. Both amplifiers keep about 7 mV of offset at fast_hot, and more in some samples (F44).
+     - Project rows ``xp_vcm`` and ``out_vcm`` (dc bench, 30 samples at every corner); both stand in ``signoff/pending`` for fast_hot. The power-up record was not rerun.
+     - yes
+   * - DR31
+     - high
+     - The trim could only turn the xp shunt off, so +20 pA into xn railed ``out``, and 6 of 8 xnforce cases failed.
+     - A two-way drain-driven trim on both inputs from one servo output, through a level shift with a replica of its balance (F38).
+     - xnforce rows at every corner. Seven of eight cases are measured within -8.7 to +2.3 mV; -20 pA at slow_cold falls back to a transient operating point (F47) and stands in ``signoff/pending``.
+     - yes
+   * - DR32
+     - high
+     - Noise from 1.5 Hz to 200 Hz was 27.0 uVrms at tt and 38.2 at fast_hot, with the servo's reference chain a third of the power, and no bench printed it.
+     - The servo's references are vcm with 4 pF at each amplifier input, the amplifier inputs are 0.3u/4u, and the trim's standing current is about 1 pA.
+     - The noise bench prints ``lfp_uvrms`` and each block's part of the band at every corner; the model bench prints ``model_lfp_uvrms`` beside it.
+     - yes
+   * - DR33
+     - high
+     - The channel cannot record between stimulation pulses.
+     - The blanking mode, not built yet.
+     - An artifact bench, not written yet.
+     - no
+   * - DR34
+     - high
+     - The shunt gates saw the supply differently (three xp units and four xn units on vsh, one on the filtered trim).
+     - Both shunts share one gate, and the trim sources sit on rails drawn from vcm.
+     - ``psrr_10`` at every corner.
+     - yes
+   * - DR35
+     - high
+     - A trim acting on xp alone cannot make xn source current, which -20 pA into xn needs at the slow corners.
+     - The trim sources directly into xn, and into xp for the other sign, through the centring loop.
+     - xnforce rows in all eight cases (seven measured, F47).
+     - yes
+   * - DR36
+     - high
+     - Blanking devices on xp or xn open the main loop.
+     - Not built yet (blanking mode).
+     - Not written yet.
+     - no
+   * - DR37
+     - high
+     - The charge of each blanking pulse adds up over the pulse train.
+     - Not built yet (blanking mode).
+     - Not written yet.
+     - no
+   * - DR38
+     - medium
+     - 15 uVrms from 1.5 Hz to 200 Hz at tt is below what the pair and shunts allow.
+     - The target for this design is 20 uVrms at tt, with a budget by block. The 200 Hz to 7 kHz row keeps its margin at fast_hot.
+     - ``lfp_uvrms`` and the block parts of the noise bench at every corner.
      - yes

@@ -115,21 +115,23 @@ def plot_noise(runs, out):
         data = measure.read_raw(folder / "noise.raw", "noise", ["inoise_spectrum"])
         figures, _ = measure.measure_noise(data["frequency"], data["inoise_spectrum"])
         axes.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, color=COLOURS[corner],
-                    label=f"{corner}, {figures['irn_uvrms']:.2f} uVrms from 200 Hz to 7 kHz")
+                    label=f"{corner}, {figures['lfp_uvrms']:.1f} uVrms from 1.5 Hz to 200 Hz, "
+                          f"{figures['irn_uvrms']:.2f} uVrms from 200 Hz to 7 kHz")
         folders.append(folder)
 
-    # mark the integration band
+    # mark both bands
+    axes.axvspan(*measure.LFP_BAND, color="tab:blue", alpha=0.08, label="1.5 Hz to 200 Hz")
     axes.axvspan(200, 7e3, color="tab:green", alpha=0.12, label="200 Hz to 7 kHz")
-    axes.set_xlim(100, 10e3)
+    axes.set_xlim(1, 10e3)
     low, high = axes.get_ylim()
-    axes.set_yticks([20, 30, 50, 100, 200, 300, 500, 1000])
+    axes.set_yticks([20, 50, 100, 200, 500, 1000, 2000, 5000, 10000])
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_ylim(low, high)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/sqrt(Hz))")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     finish(figure, caption(runs, folders, "tt and fast_hot, nominal"), out / "noise_density.png", runs)
 
 

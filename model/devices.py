@@ -213,18 +213,23 @@ def noise_total(parts, devices, suffixes=("",)):
     return math.sqrt(power)
 
 
+def noise_sweep(listing_path, parts_path):
+    """Devices, per-device noise parts and the sweep's own gain from out to the input."""
+    devices = read_listing(listing_path)
+    parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
+    for name in ("onoise_total", "inoise_total"):
+        if not parts.get(name):
+            raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
+    return devices, parts, parts["onoise_total"] / parts["inoise_total"]
+
+
 def channel_noise_parts(listing_path, parts_path):
     """Input-referred noise of one pair side, by part, of the input shunts and of the trim, in uV rms.
 
     The gate part is the shot noise of the gate current (igs, igd) and the
     induced gate noise (igig) together.
     """
-    devices = read_listing(listing_path)
-    parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
-    for name in ("onoise_total", "inoise_total"):
-        if not parts.get(name):
-            raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
-    gain = parts["onoise_total"] / parts["inoise_total"]
+    devices, parts, gain = noise_sweep(listing_path, parts_path)
 
     # one pair side, and the shunts and trim sources of kite_inputdc
     pair = pair_side(devices, "xlna.xp")
@@ -256,12 +261,7 @@ BLOCKS = {
 
 def band_noise_parts(listing_path, parts_path, prefix):
     """Input-referred noise of each block and of both pair sides, in uV rms, from a per-device sweep."""
-    devices = read_listing(listing_path)
-    parts = parse_noise_parts(read_text(parts_path, "per-device noise"))
-    for name in ("onoise_total", "inoise_total"):
-        if not parts.get(name):
-            raise MeasureError(f"{os.fspath(parts_path)}: no {name}")
-    gain = parts["onoise_total"] / parts["inoise_total"]
+    devices, parts, gain = noise_sweep(listing_path, parts_path)
 
     # both pair sides, then every block
     pair = pair_side(devices, "xlna.xp") + pair_side(devices, "xlna.xn")

@@ -248,18 +248,21 @@ def operating_offset(result):
 
 # Cross corners
 
-def cross_lines(header, results, netlist):
-    run = header["run"][0]
-    lines = head(header["made by"][0])
-    lines += [
-        "The dc, ac and tran benches of the channel's sign-off configuration at the cross corners:",
-        "sf_cold (MOS sf) and fs_cold (MOS fs), both at 1.08 V and 0 C with res, cap and hbt at wcs,",
-        "as slow_cold. Nominal devices, no mismatch samples.",
+def record_head(header, netlist, description):
+    """Opening lines of a record: who made it, what it runs, its netlist and its run."""
+    return head(header["made by"][0]) + description + [
         "",
         f"Netlist: {netlist}. Every figure is from the transistors.",
-        f"Run: {run}",
+        f"Run: {header['run'][0]}",
         "",
     ]
+
+
+def cross_lines(header, results, netlist):
+    lines = record_head(header, netlist, [
+        "The dc, ac and tran benches of the channel's sign-off configuration at the cross corners:",
+        "sf_cold (MOS sf) and fs_cold (MOS fs), both at 1.08 V and 0 C with res, cap and hbt at wcs,",
+        "as slow_cold. Nominal devices, no mismatch samples."])
     rows = []
     failures = []
     for bench, name, label, unit, digits in CROSS_FIGURES:
@@ -314,7 +317,7 @@ def linearity_lines(header, results, netlist):
     lines = head(header["made by"][0])
     lines += [
         "THD and gain of the channel against the amplitude of its 1 kHz input tone, from the",
-        "tran bench with its peak tone_amp set from 0.5 to 4 mV (1 to 8 mVpp), 750 ms of",
+        "tran bench with its peak tone_amp set from 0.5 to 4 mV (1 to 8 mVpp), 1 s of",
         "settling and then the 10 ms window.",
         "",
         f"Corners: {', '.join(chosen)}. The worst THD corner of the channel's last run is",
@@ -370,18 +373,11 @@ def sweep_runs(results):
 
 
 def ff_sweep_lines(header, results, netlist):
-    run = header["run"][0]
-    lines = head(header["made by"][0])
-    lines += [
+    lines = record_head(header, netlist, [
         "The dc bench of the channel's sign-off configuration at fast_hot (MOS ff, 1.32 V, res, cap and",
         "hbt at bcs) with the temperature swept from 0 C to 70 C, nominal devices. Both pair drains sit",
         "on matched loads, so their difference and the two gate currents show how far the two inputs'",
-        "gate currents part over temperature.",
-        "",
-        f"Netlist: {netlist}. Every figure is from the transistors.",
-        f"Run: {run}",
-        "",
-    ]
+        "gate currents part over temperature."])
     runs = sweep_runs(results)
     failures = []
     if not runs:

@@ -14,7 +14,7 @@ xinvn porb por vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 * trim loop, out against vcm
 * Compare out with vcm rather than with xn, so that the loop does not see the input common mode.
 xtrim out vcm sumn vshn vbal pb vpr vfd por porb vdd vss kite_servo_integrator
-xcint vshn sumn cap_cmim w=78u l=78u ; 9.1 pF, crossover at least 0.3 Hz at the slow corners
+xcint vshn sumn cap_cmim w=64u l=64u ; 6.1 pF, crossover 0.5 Hz or more, so that the loop settles under the tone
 * Load vshn to vcm as well, so that the integrator bandwidth ends near 50 Hz and its own noise stays off the trim in band.
 * Refer it to vcm, not vss, because the trim rails follow vcm and any ripple between them moves the trim current.
 xcflt vshn vcm cap_cmim w=80u l=80u ; 9.6 pF
@@ -22,7 +22,7 @@ xcflt vshn vcm cap_cmim w=80u l=80u ; 9.6 pF
 * centring loop, xp against vcm, on the gate of both shunts
 * The chain from xp to the summing node loads xp, so an equal chain loads xn.
 xcentre xp vcm sump vsg vsh pb vpr vfd por porb vdd vss kite_servo_integrator
-xcintp vsg sump cap_cmim w=67u l=67u ; 6.8 pF, crossover near 0.4 Hz at tt
+xcintp vsg sump cap_cmim w=55u l=55u ; 4.6 pF, crossover near 0.55 Hz at tt
 xcfltp vsg vcm cap_cmim w=40u l=40u ; 2.4 pF, to vcm like xcflt
 xd1 xn e1 vpr vfd vss kite_servo_element
 xd2 e1 e2 vpr vfd vss kite_servo_element
