@@ -119,11 +119,11 @@ Figures
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row of the specification and of the project is held at every corner by ``signoff run``. The tables give, for each corner, the figure nearest its limit over the mismatch samples or cases of that corner, the least margin over all corners, and whether the row is met. The project rows (``xn_residual_f_low``, ``xn_residual_out``, ``prn_residual``, ``servo_crossover`` and ``servo_settled``) guard the servo and the input DC network.
+Each row of the specification and of the project is held at every corner by ``signoff run``. The tables give, for each corner, the figure nearest its limit over the mismatch samples or cases of that corner, the least margin over all corners, and whether the row is met. The project rows guard the input DC network and the rejection: ``xn_residual_f_low``, ``xn_residual_out``, ``prn_residual``, ``servo_crossover`` and ``servo_settled`` the trim loop, ``xp_vcm`` and ``out_vcm`` both loops' DC levels, and ``psrr_10``, ``psrr_50``, ``psrr_1k``, ``cmrr_50`` and ``cmrr_1k`` the rejection bench.
 
 .. include:: datasheet_tables.rst
 
-Two rows of the project are not met. With a residual of +/-20 pA forced into xn, the servo cannot hold ``out`` within 100 mV of vcm in six of the eight cases, and with +20 pA at slow_cold the operating point falls back to a transient one and the case reads not measured. The stretch row on noise (3.5 uVrms at tt) is missed at 3.89 uVrms. Both stand in ``signoff/pending`` with three recorded design attempts each (design notes, F13, F29 and F34).
+Five rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. With a residual of +/-20 pA forced into xn, both slow_cold cases fall back to a transient operating point and read not measured, while the other six hold ``out`` within 8.7 mV of vcm (design notes, F47). PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit about 7 mV below vcm, and beyond 10 mV in 17 and 4 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.90 uVrms.
 
 Curves
 ~~~~~~
@@ -147,7 +147,7 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is @IRN_TT@ uVrms at tt and @IRN_FH@ uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes @FL_FH@ uVrms of flicker noise, @GATE_FH@ uVrms of gate noise (shot noise of the gate current and induced gate noise) and @TH_FH@ uVrms of thermal noise, the input shunts @SH_FH@ uVrms together and the trim sources @TR_FH@ uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.90 uVrms at tt and 4.63 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.55 uVrms together and the trim sources 0.53 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
@@ -159,7 +159,51 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - slow_cold
      - slow_hot
      - fast_hot
-@LFP_ROWS@
+   * - Total
+     - 19.60
+     - 10.49
+     - 11.64
+     - 44.29
+   * - Pair, gate current and induced gate noise, both sides
+     - 13.54
+     - 6.17
+     - 7.19
+     - 37.52
+   * - Pair, flicker, both sides
+     - 4.24
+     - 3.26
+     - 3.97
+     - 7.29
+   * - kite_ota, all devices
+     - 14.28
+     - 7.09
+     - 8.34
+     - 38.37
+   * - kite_inputdc (shunts, trim and its rails)
+     - 11.63
+     - 7.22
+     - 7.17
+     - 10.77
+   * - kite_servo (both loops)
+     - 3.56
+     - 1.73
+     - 2.29
+     - 9.78
+   * - Pseudo-resistors PRp and PRn
+     - 2.45
+     - 1.47
+     - 2.01
+     - 5.30
+   * - kite_bias
+     - 0.51
+     - 0.35
+     - 0.41
+     - 1.48
+   * - kite_vcm (MOS devices)
+     - 0.21
+     - 0.16
+     - 0.20
+     - 0.45
 
 Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of it through their reference chain, now hold a fifth at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.37 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
@@ -179,13 +223,42 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - slow_cold
      - slow_hot
      - fast_hot
-@REJ_ROWS@
+   * - PSRR at 10 Hz
+     - at least 60
+     - 68.6
+     - 70.8
+     - 69.3
+     - 58.0
+   * - PSRR at 50 Hz
+     - at least 60
+     - 72.6
+     - 73.3
+     - 70.9
+     - 66.7
+   * - PSRR at 1 kHz
+     - at least 60
+     - 72.9
+     - 73.5
+     - 71.0
+     - 73.7
+   * - CMRR at 50 Hz
+     - at least 60
+     - 80.5
+     - 83.4
+     - 81.5
+     - 71.3
+   * - CMRR at 1 kHz
+     - at least 80
+     - 84.1
+     - 83.6
+     - 82.0
+     - 82.4
 
 vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
 
 CMRR at 50 Hz was set by the old servo, which compared ``out`` with xn and so answered the input common mode through the trimmed xp shunt (design notes, F37). The trim loop now compares ``out`` with vcm, and the trim is drain-driven. At 1 kHz the two halves of the capacitor array are mirror images (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner), and both inputs carry the same chain of the centring loop.
 
-``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest).
+``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest). The worst corner is fast_hot. In the samples, CMRR at 50 Hz falls under 60 dB in one sample at each corner (58.4 dB at tt, 57.9 dB at fast_hot), CMRR at 1 kHz under 80 dB in one sample at tt and two at fast_hot (79.9 and 78.7 dB at the least), and PSRR at 10 Hz stays under 60 dB in almost every fast_hot sample (55.2 to 61.0 dB). These misses of the mismatch record stand in ``signoff/pending``.
 
 .. include:: records/rejection.txt
    :literal:
@@ -229,9 +302,9 @@ The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_l
 2. the OTA alone, as a unity follower at the channel's input level and ``vbp``, loaded with 20 pF: its input-referred noise from 100 Hz to 10 kHz, fitted for ``white``, ``flicker`` and ``slope``, and its device operating point for gm1, gm5, A0, the gate-current parts and the gate capacitances;
 3. the network cells alone at the channel's node voltages: each pseudo-resistor stack's conductance from an ac run at 1 mHz, and the shunts' currents.
 
-Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (@MLFP@).
+Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (16.6 against 19.6 uVrms at tt, 8.8 against 10.5 uVrms at slow_cold, 9.8 against 11.6 uVrms at slow_hot, 34.8 against 44.3 uVrms at fast_hot).
 
-The model agrees with the extracted transistors within 2.2 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the servo, and it lands 1.2 to 2.2 % low. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the servo.
+The model agrees with the extracted transistors within 2.5 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.4 to 2.5 % low. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
@@ -316,10 +389,10 @@ Device sizes against the 65 nm design
      - 12u/0.6u
      - four elements of two PMOS 0.15u/8u, each gate set from its midpoint by an NMOS follower 0.15u/4u and a sink 0.3u/60u on ``vpr``
      - A diode-connected element cannot carry the gate current and rectifies the tone. A bias-set element follows a tanh law that holds its conductance over the corners, with no even harmonic.
-   * - Input shunts, servo
+   * - Input shunts, trim and loops
      - none
-     - PMOS shunts of 1.5u/10u (3 fingers) and 0.5u/10u on xp, 2u/10u (4 fingers) on xn, and a servo of 0.9 nA
-     - The shunts carry the gate current at each input, and the servo trims the xp shunt so that the feedback pseudo-resistor carries no DC current.
+     - PMOS shunts of 2u/40u (4 fingers) on each input on one gate, drain-driven trim sources of 0.15u/60u on each input, and two loops of 0.9 nA each
+     - The shunts carry the gate current at each input. The centring loop sets their common gate so that xp sits on vcm, and the trim loop feeds xn or xp so that the feedback pseudo-resistor carries no DC current.
 
 The process is IHP SG13G2 with its 1.2 V sg13_lv devices, cap_cmim and rhigh, where the 65 nm design used its own kit. The supply is the same 1.2 V, but every row is held from 1.08 V to 1.32 V and from 0 C to 70 C with the kit's slow and fast corners, where the paper reports typical simulations and measurements. The electrode model (10 kOhm in series with 1 nF on each input) is part of every bench here.
 

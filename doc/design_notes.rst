@@ -194,7 +194,7 @@ F39. Two-way trim, other attempts. A complementary pair on xn (the PMOS source a
 
 F40. Follower drain on vdd in kite_vcm. With the tap filtered through a high-value element, 1.45 pA of the follower's gate-drain tunnelling flowed into its gate at fast_hot and put the gate 6.4 mV above the tap. A 270 kOhm rhigh resistor in the follower's drain drops 0.12 to 0.16 V, so that this current nearly cancels the leakage of the filter's switches.
 
-F41. Reset loop railed. With the trim stack sunk from ``vpr``, the loop bench's main loop with ``por`` asserted gave |T| under 1e-3 at every frequency and ``out`` 495 mV below vcm. ``vpr`` rises a hundredfold while ``por`` is asserted, so the stack's sinks outran ``xsrc``, ``vtop`` collapsed and the xp source conducted backwards out of xp. The stack is now sunk from ``vbn``, and the reset loop has 88 degrees or more.
+F41. Reset loop railed. With the trim stack sunk from ``vpr``, the loop bench's main loop with ``por`` asserted gave a loop gain under 1e-3 in magnitude at every frequency and ``out`` 495 mV below vcm. ``vpr`` rises a hundredfold while ``por`` is asserted, so the stack's sinks outran ``xsrc``, ``vtop`` collapsed and the xp source conducted backwards out of xp. The stack is now sunk from ``vbn``, and the reset loop has 88 degrees or more.
 
 F42. Centring loop range at fast_hot. With the shunt units at l=10u, the centring amplifier's output needed to rise above its range at fast_hot, its gain collapsed, and xp sat 31 mV below vcm (schematic, op, direct). Shunt units of a quarter of that W/L (l=40u) need about 50 mV more Vsg for the same current and bring ``vsg`` inside the range. They carry the same current, so their shot noise is unchanged.
 
@@ -227,7 +227,7 @@ F50. Servo drift under the tone at the slow corners. The tone shifts ``out``'s D
 
 - the loops as they were: 97 uV;
 - both integrating capacitors cut by about a third (9.1 to 6.1 pF and 6.8 to 4.6 pF), which lifts both crossovers by about 1.45 times and keeps at least 66.6 degrees: 67.6 uV;
-- the same with 1 s of settling in the bench: @F50@.
+- the same with 1 s of settling in the bench: 13.5 uV, and -11.2, 10.8 and 30.4 uV at tt, slow_cold and fast_hot.
 
 The last is kept. The tran bench is the longest of the sign-off, and 1 s of settling adds about a third to it.
 
@@ -324,7 +324,7 @@ Tool and model notes
 - ngspice's ``noise`` sweep by decades stops short of its end frequency. The noise bench sweeps 100 Hz to 10 kHz and integrates 200 Hz to 7 kHz.
 - The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate.
 - The ac plot holds no DC node voltages. The dc bench prints the operating point, and the xnforce bench runs ``op`` before its ``ac``.
-- The tran bench's 760 ms at a 5 us step limit takes about 18 minutes a corner on the extracted core. A 20 us limit for the settling, with a pulse on a node of its own marking a time point every 2.5 us in the window, halved that, but ``vshn`` then drifted by -127 uV over the window at tt against -0.8 uV with the 5 us limit (tran bench, tt, ``signoff sim`` and signoff run, before the shunt change of F35), so the bench keeps 5 us throughout. The KLU solver made the same bench's operating point fall back to a transient one and ran five times slower (12 ms record, tt, ``signoff sim``).
+- The tran bench's 1010 ms at a 5 us step limit takes about 14.5 minutes a corner on the extracted core with the four corners side by side (760 ms took about 10.5 minutes in the sign-off run). A 20 us limit for the settling, with a pulse on a node of its own marking a time point every 2.5 us in the window, halved that, but ``vshn`` then drifted by -127 uV over the window at tt against -0.8 uV with the 5 us limit (tran bench, tt, ``signoff sim`` and signoff run, before the shunt change of F35), so the bench keeps 5 us throughout. The KLU solver made the same bench's operating point fall back to a transient one and ran five times slower (12 ms record, tt, ``signoff sim``).
 - ngspice ignores a nodeset on a node that does not exist, with a warning, so the nodesets carry both spellings of each inner net of a drawn cell.
 - ``show`` cuts device names to 21 characters, so it cannot serve to print the operating point of devices found in a listing. The dc bench prints each device parameter with ``print``.
 - The integrated noise vector of each device carries a trailing space in its name, so a ``let`` cannot reach it. Its parts (flicker, igs, igd, igig) have no such space.

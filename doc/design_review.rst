@@ -76,7 +76,7 @@ The plan was reviewed before any design work, from the specification, the locked
    * - DR11
      - high
      - A bias-set element carries at most its saturation current, so a residual gate current of a few picoamps rails ``out`` or moves f_low.
-     - The servo trims a quarter of the xp shunt until ``out`` equals xn, so PRn carries no DC current. Its crossover lies between 0.3 Hz and the lower edge.
+     - A trim loop holds ``out`` on vcm, and a centring loop holds xp on vcm, so PRn carries no DC current (design review DR28 to DR31 below give the present form). The trim loop's crossover lies between 0.3 Hz and the lower edge.
      - ``dc`` prints ``prn_pa``. ``tests/cases/xn_force.sp`` forces +/-20 pA into xn at every corner under the rows ``xn_residual_f_low`` and ``xn_residual_out``. ``loop`` prints ``servo_pm_deg`` inside ``min_pm_deg``.
      - yes
    * - DR12
@@ -180,7 +180,7 @@ A second review of the plan, by reading alone, gave three more cases.
    * - DR24
      - high
      - If the net gate current reversed at fast_hot, both PMOS shunts would be off and the servo could not trim xn, so a residual would flow through PRn and raise the lower edge.
-     - The net gate current flows out of the gates at every corner and in every gain sample (``gate1_pa`` and ``gate2_pa`` of the dc bench, 13.5 to 24.6 pA at fast_hot on the extracted core, signoff run), so the shunts always conduct. No source from vdd was added.
+     - With both inputs on vcm the net gate current at fast_hot nearly cancels and may reverse on one input (-1.6 and +1.0 pA in sample 1, ``gate1_pa`` and ``gate2_pa`` of the dc bench, signoff run). The two-way trim of DR31 sources into either input from rails drawn from vcm, so the shunts conduct at every corner. No source from vdd was added.
      - ``dc`` prints both gate currents in every sample; the xnforce rows force +/-20 pA into xn at every corner.
      - yes
    * - DR25

@@ -110,10 +110,12 @@ def plot_gain(runs, out):
 def plot_noise(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     folders = []
+    peak = 0.0
     for corner in ["tt", "fast_hot"]:
         folder = runs / "noise" / corner
         data = measure.read_raw(folder / "noise.raw", "noise", ["inoise_spectrum"])
         figures, _ = measure.measure_noise(data["frequency"], data["inoise_spectrum"])
+        peak = max(peak, float(np.max(data["inoise_spectrum"][data["frequency"] >= 1.0])) * 1e9)
         axes.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, color=COLOURS[corner],
                     label=f"{corner}, {figures['lfp_uvrms']:.1f} uVrms from 1.5 Hz to 200 Hz, "
                           f"{figures['irn_uvrms']:.2f} uVrms from 200 Hz to 7 kHz")
@@ -124,7 +126,8 @@ def plot_noise(runs, out):
     axes.axvspan(200, 7e3, color="tab:green", alpha=0.12, label="200 Hz to 7 kHz")
     axes.set_xlim(1, 10e3)
     low, high = axes.get_ylim()
-    axes.set_yticks([20, 50, 100, 200, 500, 1000, 2000, 5000, 10000])
+    high = 3 * peak
+    axes.set_yticks([20, 50, 100, 200, 500, 1000, 2000, 5000, 10000, 20000, 50000])
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_ylim(low, high)

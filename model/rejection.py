@@ -156,10 +156,10 @@ def record(folder, samples):
     out += [f"  {command}" for command in commands]
     out.append("")
     out.append("CMRR is the differential gain over the common-mode gain at the same frequency, and")
-    out.append("PSRR the midband differential gain at 1 kHz over the gain from vdd to out, in dB. The")
-    out.append("differential source drives the")
-    out.append("recording electrode with the reference electrode on ground, the common-mode source")
-    out.append("drives both electrodes, and the supply ripple is an ac source on vdd.")
+    out.append("PSRR the midband differential gain at 1 kHz over the gain from vdd to out, in dB.")
+    out.append("The differential source drives the recording electrode with the reference electrode")
+    out.append("on ground, the common-mode source drives both electrodes, and the supply ripple is")
+    out.append("an ac source on vdd.")
     out.append("")
     if math.isnan(worst_value):
         out.append(f"Worst corner: {worst}, where the nominal {DECIDER} failed.")

@@ -57,34 +57,41 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run") on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 51b0c12 on a clean clone) on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.28 to 39.32 dB | slow_hot 39.16 dB | extracted core, schematic rest | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.89 uVrms | fast_hot 4.61 uVrms | extracted core, schematic rest | run, noise bench | yes |
-| f_high | at least 7 kHz | 14.2 kHz | slow_cold 9.92 kHz | extracted core, schematic rest | run, ac bench | yes |
-| f_low | at most 50 Hz | 4.07 Hz | fast_hot 13.3 Hz | extracted core, schematic rest | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 750 ms of settling | at most 1 % | 0.110 % | fast_hot 0.159 % | extracted core, schematic rest | run, tran bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.30 to 39.33 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.90 uVrms | fast_hot 4.63 uVrms | extracted core, schematic rest | run, noise bench | yes |
+| f_high | at least 7 kHz | 14.2 kHz | slow_cold 9.9 kHz | extracted core, schematic rest | run, ac bench | yes |
+| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.61 Hz | extracted core, schematic rest | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.108 % | fast_hot 0.147 % | extracted core, schematic rest | run, tran bench | yes |
 | phase_margin | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted core, schematic rest | run, loop bench | yes |
-| all_loops (main, reset, servo) | at least 60 deg | 71.2 deg | slow_cold 66.6 deg (servo) | extracted core, schematic rest | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.6 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.3 us | slow_cold 13.5 us | extracted core, schematic rest | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
-| function | 39 to 41 dB | 39.28 dB | slow_hot 39.16 dB | extracted core, schematic rest | run, tran bench | yes |
-| model_noise (model against transistors, integrated noise) | at most 10 % | 2.15 % | tt 2.15 % | model, against extracted core, schematic rest | run, model bench | yes |
-| noise_stretch | at most 3.5 uVrms | 3.89 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 4.07 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.008 to 0.18 pA | fast_hot 0.90 pA | extracted core, schematic rest | run, dc bench | yes |
-| servo_crossover (project row) | at least 0.3 Hz | 0.80 Hz | slow_hot 0.34 Hz | extracted core, schematic rest | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV over the window | 2.6 uV | slow_hot 28.9 uV | extracted core, schematic rest | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 3.4 and 12.2 Hz | fast_hot 31.9 Hz; slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
-| xn_residual_out (project row) | -100 to 100 mV | -63 and -484 mV | slow_cold +523 mV (-20 pA); slow_cold +20 pA not measured | extracted core, schematic rest | run, xnforce bench | no, six of eight cases |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
-| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | fast_hot 40.026 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
-| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.08 Hz | fast_hot 15.2 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
+| all_loops (main, reset, trim, centring) | at least 60 deg | 73.6 deg | slow_hot 66.7 deg | extracted core, schematic rest | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.69 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.2 us | slow_cold 13.4 us | extracted core, schematic rest | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.30 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
+| function | 39 to 41 dB | 39.30 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, tran bench | yes |
+| model_noise (model against transistors) | at most 10 % | 2.44 % | tt 2.44 % | model, against extracted core, schematic rest | run, model bench | yes |
+| noise_stretch | at most 3.5 uVrms | 3.90 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.33 to -0.00 pA | fast_hot -0.69 pA | extracted core, schematic rest | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.50 Hz | extracted core, schematic rest | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | -13.3 uV | slow_cold 14.5 uV | extracted core, schematic rest | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.12 and 6.26 Hz | fast_hot 12.68 Hz; both slow_cold cases void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
+| xn_residual_out (project row) | -100 to 100 mV | +0.60 and -2.21 mV | fast_hot -8.74 mV; both slow_cold cases void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
+| psrr_10 (project row) | at least 60 dB | 68.6 dB | fast_hot 58.0 dB | extracted core, schematic rest | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 72.6 dB | fast_hot 66.7 dB | extracted core, schematic rest | run, rejection bench | yes |
+| psrr_1k (project row) | at least 60 dB | 72.9 dB | slow_hot 71.0 dB | extracted core, schematic rest | run, rejection bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 80.5 dB | fast_hot 71.3 dB | extracted core, schematic rest | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 84.1 dB | slow_hot 82.0 dB | extracted core, schematic rest | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -7.3 to 5.5 mV | fast_hot -22.1 mV | extracted core, schematic rest | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -5.2 to 3.8 mV | fast_hot -12.1 mV | extracted core, schematic rest | run, dc bench | no |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | slow_cold 87.6, slow_hot 87.6, fast_hot 86.8 | extracted ota | `signoff run signoff/kite_ota.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted caparray | `signoff run signoff/kite_caparray.toml` | yes |
+| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | slow_cold 2.14, slow_hot 3.44, fast_hot 15.27 | extracted pseudores | `signoff run signoff/kite_pseudores.toml` | yes |
 
-"Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with +20 pA at slow_cold, which fell back to a transient one and is voided. The pair draws a net gate current of 13.5 to 24.6 pA out of each input at fast_hot in every mismatch sample of the run (`gate1_pa` and `gate2_pa` of the dc bench), so the shunts conduct at every corner. After the 750 ms of settling, the second stage stays saturated through the whole swing at every corner: the least of `out` less its saturation voltage over the THD window is 136.7 mV at tt, 56.6 at slow_cold, 28.4 at slow_hot and 150.1 at fast_hot (`trough_margin_mv` of the tran bench). Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the two xnforce cases at slow_cold, which fell back to a transient one and are voided. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm (-1.6 and +1.0 pA in sample 1, `gate1_pa` and `gate2_pa` of the dc bench), and the two-way trim feeds whichever input needs it. The tran bench also runs 20 ms with the tone off on the same operating point: under the tone the DC level of `out` sits lower by 40 mV at tt, 56 mV at slow_cold, 35 mV at slow_hot and 35 mV at fast_hot (`tone_shift_mv`), because the trim loop's first element rectifies part of the swing, and the second stage stays saturated through the whole swing, with a least margin of 148.2 mV at tt, 63.6 mV at slow_cold, 67.9 mV at slow_hot and 206.3 mV at fast_hot (`trough_margin_mv`). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.6 uVrms at slow_hot and 44.3 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Model
 
@@ -92,18 +99,19 @@ The Python model (`model/channel.py`) gives the gain, both edges, the input-refe
 
 | Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.80 uVrms | 3.89 uVrms | 4.52 uVrms | 4.61 uVrms |
-| gain at 1 kHz | 39.32 dB | 39.30 dB | 39.36 dB | 39.36 dB |
-| lower edge | 4.8 Hz | 4.1 Hz | 12.6 Hz | 13.3 Hz |
-| upper edge | 15.8 kHz | 14.2 kHz | 25.3 kHz | 22.0 kHz |
+| input-referred noise, 200 Hz to 7 kHz | 3.80 uVrms | 3.90 uVrms | 4.54 uVrms | 4.63 uVrms |
+| input-referred noise, 1.5 Hz to 200 Hz | 16.6 uVrms | 19.6 uVrms | 34.8 uVrms | 44.3 uVrms |
+| gain at 1 kHz | 39.33 dB | 39.31 dB | 39.37 dB | 39.38 dB |
+| lower edge | 5.0 Hz | 3.9 Hz | 14.5 Hz | 11.6 Hz |
+| upper edge | 15.8 kHz | 14.2 kHz | 25.3 kHz | 21.9 kHz |
 | SNR of a 200 uV action potential | 34.4 dB | 34.2 dB | 32.9 dB | 32.7 dB |
-| NEF (OTA current) | 4.53 | 4.63 | 6.24 | 6.36 |
+| NEF (OTA current) | 4.53 | 4.64 | 6.26 | 6.38 |
 
 The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset and normal modes, the row tables at every corner with their margins, the curves, noise, SNR and NEF, common-mode and supply rejection, linearity, the cross corners, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
+`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset and normal modes, the row tables at every corner with their margins, the curves, noise in both bands with the budget of the band below 200 Hz by block, SNR and NEF, common-mode and supply rejection at every corner, linearity, the cross corners, the gate currents over temperature, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
 
 The channel has no logic. The power-on reset and its switches are analog cells, so no digital flow (synthesis, place and route) is built for it.
 
@@ -127,7 +135,7 @@ The device operating point of the channel comes from the dc bench, `python3 -m m
 
 ### Long records
 
-Three records take longer than CI allows, so you run them by hand. Each runs `signoff sim` on `benches/records.toml`, which includes the channel's configuration and adds the cross corners and the power-up bench, and writes a table to `doc/records/`. A case that did not run or did not settle is a row of the table with its reason. `RECORD_JOBS` sets how many ngspice runs go at once (default 4).
+These records take longer than CI allows, or are not needed by it, so you run them by hand. Each runs `signoff sim` on `benches/records.toml`, which includes the channel's configuration and adds the cross corners and the power-up bench, and writes a table to `doc/records/`. A case that did not run or did not settle is a row of the table with its reason. `RECORD_JOBS` sets how many ngspice runs go at once (default 4). The power-up, cross-corner and linearity records in `doc/records` were made on the earlier input network and have not been run on the present one. The rejection and ff sweep records were.
 
 | Command | What it does |
 |---|---|
@@ -136,7 +144,7 @@ Three records take longer than CI allows, so you run them by hand. Each runs `si
 | `make ff-sweep` | runs the dc bench at fast_hot from 0 C to 70 C in 10 C steps and records both pair drains and both gate currents (`doc/records/ff_sweep.txt`) |
 | `make linearity` | runs the tran bench with inputs of 1 to 8 mVpp at tt and at the worst THD corner of the last sign-off run, read from `build/signoff/kite_lna/spec/values.csv` or from `VALUES=PATH` (`doc/records/linearity.txt`) |
 
-The servo counts as settled once `vshn` moves by less than 50 uV over every later 10 ms, the bound of the servo_settled row. The tran bench takes its tone's peak from the parameter `tone_amp`, 2 mV unless a run sets it (`--at tone_amp=1m`).
+The trim loop counts as settled once `vshn` moves by less than 50 uV over every later 10 ms, the bound of the servo_settled row. The tran bench takes its tone's peak from the parameter `tone_amp`, 2 mV unless a run sets it (`--at tone_amp=1m`).
 
 ## Documents
 
