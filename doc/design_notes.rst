@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``. In the sections on operation and in F27, F32 and F33 it simulates the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads. Figures of F18 to F31 come from such runs on the extracted capacitor array alone, and figures of F1 to F17 from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
+These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``. In the sections on operation and in F27, F32, F33 and F50 it simulates the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads. Figures of F18 to F31 come from such runs on the extracted capacitor array alone, and figures of F1 to F17 from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
 
 Operation
 ---------
@@ -10,7 +10,7 @@ The OTA input pair (``xm1``, ``xm2``, 320u/2u in 32 fingers, well on the common 
 
 The capacitor unit is 20 um square (about 615 fF), so C1 is 61.5 pF and C2 is one unit. The larger unit divides every current-noise term at the input nodes by 1.5 against the 400 fF unit it replaced, and costs about 0.25 dB of gain through the electrode's 1 nF.
 
-The input nodes carry the pair's net gate current, about 18.5 pA each at tt, 8.7 pA at slow_cold and between -0.6 and +2.3 pA at fast_hot, where the source-side and drain-side tunnelling nearly cancel now that both inputs sit on vcm (``gate1_pa`` and ``gate2_pa``, dc bench, nominal, signoff sim). Four shunt units (PMOS w=0.5u l=40u, well on the input node) on each input sink it to ground. Both shunts share one gate, ``vsg``, so a change of ``vsg`` moves both inputs alike, and shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2. A two-way trim feeds each input from a drain-driven PMOS source, so it adds no conductance to either input. The xn source (``xtrn``) has its gate on ``vtrim`` and its source on ``vtop``, and the xp source (``xtrp``) has its source on ``vtrim`` and its gate on ``vbot``, so one sources more as the other turns off. Current pushed into xp acts as a sink on xn, because the centring loop then lowers ``vsg`` for both shunts. The rails come from vcm and not from vdd: a PMOS follower puts ``vtop`` one Vsg above vcm, and a stack of PMOS replicas of the trim devices sets ``vmid`` and ``vbot`` below it, so that each trim device carries about 1 pA at balance (0.9 and 1.2 pA at tt, 0.3 and 0.4 pA at slow_cold, 3.5 and 6.3 pA at fast_hot, ``trim_xn_pa`` and ``trim_xp_pa``). The servo output ``vshn`` reaches ``vtrim`` through a PMOS level shift, and a replica of that shift gives ``vbal``, the value of ``vshn`` at balance, because the balance would otherwise sit at the top of the servo amplifier's output range (F38).
+The input nodes carry the pair's net gate current, about 18.5 pA each at tt, 8.7 pA at slow_cold and between -1.6 and +2.3 pA at fast_hot, where the source-side and drain-side tunnelling nearly cancel now that both inputs sit on vcm (``gate1_pa`` and ``gate2_pa``, dc bench, nominal in signoff sim and sample 1 of the signoff run). Four shunt units (PMOS w=0.5u l=40u, well on the input node) on each input sink it to ground. Both shunts share one gate, ``vsg``, so a change of ``vsg`` moves both inputs alike, and shunt admittances that load xp and xn alike cancel out of the transfer function above a few hertz, because they compete with C1 and not with C2. A two-way trim feeds each input from a drain-driven PMOS source, so it adds no conductance to either input. The xn source (``xtrn``) has its gate on ``vtrim`` and its source on ``vtop``, and the xp source (``xtrp``) has its source on ``vtrim`` and its gate on ``vbot``, so one sources more as the other turns off. Current pushed into xp acts as a sink on xn, because the centring loop then lowers ``vsg`` for both shunts. The rails come from vcm and not from vdd: a PMOS follower puts ``vtop`` one Vsg above vcm, and a stack of PMOS replicas of the trim devices sets ``vmid`` and ``vbot`` below it, so that each trim device carries about 1 pA at balance (0.9 and 1.2 pA at tt, 0.3 and 0.4 pA at slow_cold, 3.5 and 6.3 pA at fast_hot, ``trim_xn_pa`` and ``trim_xp_pa``). The servo output ``vshn`` reaches ``vtrim`` through a PMOS level shift, and a replica of that shift gives ``vbal``, the value of ``vshn`` at balance, because the balance would otherwise sit at the top of the servo amplifier's output range (F38).
 
 Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 4.1 Hz at tt, 1.4 Hz at slow_cold, 2.7 Hz at slow_hot and 13.3 Hz at fast_hot (ac bench, signoff run).
 
@@ -32,10 +32,10 @@ Operating point
      - 1.5 uA
    * - kite_vcm (divider, follower, replica)
      - 0.7 uA
-   * - Pseudo-resistor followers, servo
-     - under 0.1 uA
+   * - Pseudo-resistor followers, both loops, trim rails
+     - under 0.2 uA
    * - Total
-     - 10.6 uW at 1.2 V (startup bench, tt, signoff run)
+     - 10.7 uW at 1.2 V (startup bench, tt, signoff run)
 
 Input pair sizing
 -----------------
