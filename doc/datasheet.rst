@@ -142,7 +142,7 @@ The curves are drawn by ``make curves`` from the raw files of one signoff run, e
 .. image:: plots/startup.png
    :alt: Reference current and out - vcm after a 20 us supply ramp at every corner
 
-The THD spectrum is taken over the last ten periods of the tran bench's record, after 750 ms of settling, which is the window of the THD row.
+The THD spectrum is taken over the last ten periods of the tran bench's record, after 1 s of settling, which is the window of the THD row.
 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~

@@ -94,7 +94,7 @@ The plan was reviewed before any design work, from the specification, the locked
    * - DR14
      - high
      - At slow_cold the output offset, the rectified tone and the swing leave ``out`` near 0 V.
-     - The servo removes the offset. The tran bench settles 750 ms before its window.
+     - The servo removes the offset. The tran bench settles 1 s before its window.
      - ``tran`` prints ``out_min_v``, ``out_max_v`` and ``out_dc_v`` at every corner, and from a 20 ms run with the tone off on the same operating point ``off_dc_v``, ``off_min_v``, ``off_max_v`` and ``tone_shift_mv``, the shift of ``out``'s DC level under the tone.
      - yes
    * - DR15
@@ -186,8 +186,8 @@ A second review of the plan, by reading alone, gave three more cases.
    * - DR25
      - high
      - The THD window could close before the slow servo responds to the tone, so a drift that would later clip ``out`` stays unseen.
-     - The servo's elements are symmetric. The tran bench settles for 750 ms, more than 5/(2 pi f_low) at every corner, and measures the servo output's change over its window.
-     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window), after 750 ms of settling.
+     - The servo's elements are symmetric. The tran bench settles for 1 s, more than 5/(2 pi f_low) at every corner and enough for both loops under the tone (design notes, F50), and measures the servo output's change over its window.
+     - Project row ``servo_settled`` (``tran.vshn_drift_uv``, within +/-50 uV over the 10 ms window), after 1 s of settling.
      - yes
    * - DR26
      - medium
