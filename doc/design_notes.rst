@@ -325,6 +325,7 @@ Tool and model notes
 - The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate.
 - The ac plot holds no DC node voltages. The dc bench prints the operating point, and the xnforce bench runs ``op`` before its ``ac``.
 - The tran bench's 1010 ms at a 5 us step limit takes about 14.5 minutes a corner on the extracted core with the four corners side by side (760 ms took about 10.5 minutes in the sign-off run). A 20 us limit for the settling, with a pulse on a node of its own marking a time point every 2.5 us in the window, halved that, but ``vshn`` then drifted by -127 uV over the window at tt against -0.8 uV with the 5 us limit (tran bench, tt, ``signoff sim`` and signoff run, before the shunt change of F35), so the bench keeps 5 us throughout. The KLU solver made the same bench's operating point fall back to a transient one and ran five times slower (12 ms record, tt, ``signoff sim``).
+- After a second analysis the vectors of the first one's plot are out of reach of ``let`` and ``meas``, and a line that names them voids the run (tran bench, the tone-off run before the tone, during design). The tran bench carries the tone-off figures to the tone's plot in control variables.
 - ngspice ignores a nodeset on a node that does not exist, with a warning, so the nodesets carry both spellings of each inner net of a drawn cell.
 - ``show`` cuts device names to 21 characters, so it cannot serve to print the operating point of devices found in a listing. The dc bench prints each device parameter with ``print``.
 - The integrated noise vector of each device carries a trailing space in its name, so a ``let`` cannot reach it. Its parts (flicker, igs, igd, igig) have no such space.

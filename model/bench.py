@@ -246,6 +246,8 @@ def network_run(folder, header, netlist, op, devices, trace):
 
     # Count a shunt's channel current and its source-side gate parts, because the parts toward
     # vss leave the input untouched. PSP reports by the operating source, which is the input.
+    # A trim source has its drain on the input, so its counted gate parts are those of its far
+    # side; they are femtoamps against its picoamps of channel current.
     for name, group in shunts.items():
         current = sum(abs(lookup(values, device, "ids")) + sum(abs(part) for part in gate_parts(values, device)[:2])
                       for device in group)

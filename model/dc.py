@@ -11,7 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.devices import current_into, lookup, pair_side, parse_values, pick, read_listing, require
+from model.devices import (current_into, lookup, pair_side, parse_values, pick, read_listing, require,
+                           trim_sources)
 from model.measure import MeasureError, format_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +29,7 @@ NODES = {"xp_v": "xlna.xp", "xn_v": "xlna.xn", "vcm_v": "xlna.vcm", "out_v": "ou
 
 def groups(devices):
     """The devices behind each figure, by their connections."""
+    trims = trim_sources(devices)
     return {
         "pair1": pair_side(devices, "xlna.xp"),
         "pair2": pair_side(devices, "xlna.xn"),
@@ -37,10 +39,8 @@ def groups(devices):
                           "the second-stage driver"),
         "prn": require(pick(devices, "xlna.xfb.xprn.", terminal="xlna.xn"),
                        "the PRn device on xn"),
-        "trimn": require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.xdc.vtrim",
-                              terminal="xlna.xn"), "the trim source on xn"),
-        "trimp": require(pick(devices, "xlna.xfb.xdc.", kind="p",
-                              between=("xlna.xp", "xlna.xfb.xdc.vtrim")), "the trim source on xp"),
+        "trimn": trims["xn"],
+        "trimp": trims["xp"],
     }
 
 

@@ -173,6 +173,17 @@ def pair_side(devices, net):
     return require(pick(devices, "xlna.xota.", kind="p", gate=net), f"the pair side on {net}")
 
 
+def trim_sources(devices):
+    """The trim's drain-driven sources of kite_inputdc, by the input that each feeds."""
+    vtrim = "xlna.xfb.xdc.vtrim"
+    return {
+        "xn": require(pick(devices, "xlna.xfb.xdc.", kind="p", gate=vtrim, terminal="xlna.xn"),
+                      "the trim source on xn"),
+        "xp": require(pick(devices, "xlna.xfb.xdc.", kind="p", between=("xlna.xp", vtrim)),
+                      "the trim source on xp"),
+    }
+
+
 def current_into(device, net, values):
     """Current that flows from net into the device at its drain or source.
 
@@ -234,9 +245,7 @@ def channel_noise_parts(listing_path, parts_path):
     # one pair side, and the shunts and trim sources of kite_inputdc
     pair = pair_side(devices, "xlna.xp")
     shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.vsg"), "the input shunts")
-    trims = require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.xdc.vtrim")
-                    + pick(devices, "xlna.xfb.xdc.", kind="p", between=("xlna.xp", "xlna.xfb.xdc.vtrim")),
-                    "the trim sources")
+    trims = [device for side in trim_sources(devices).values() for device in side]
     return {
         "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
         "pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
