@@ -190,11 +190,11 @@ F37. Common mode at 50 Hz (design review DR28). A diagnostic copy of the rejecti
 
 F38. Two-way trim from one servo output, first attempt (DR31, DR35). ``vshn`` drove the gate of the xn source and the source of the xp source directly, with the balance ``vmid`` set by a PMOS replica stack from vcm. The channel's operating point then failed at slow_hot and slow_cold by gmin and source stepping, from zero and from nodesets of a tt state, and its transient fallback left ``out`` on a rail. Bisection with diagnostic copies showed that the channel converged without the xp source, and still failed with that source's drain moved to vcm. The cause was the range: ``vmid`` sat within 10 mV of the top of the servo amplifier's output range (its tail node, one input Vsg above vcm), so at the slow corners no operating point lay inside it. A PMOS level shift between ``vshn`` and the trim, with its replica giving ``vbal``, puts the balance inside the range, and the channel then converges by dynamic gmin stepping at 70 C at the slow corner.
 
-F39. Two-way trim, other attempts. A complementary pair on xn (the PMOS source and an NMOS sink, both gated by ``vshn``, with a PMOS and NMOS replica stack) left the NMOS sink 93 mV of drain-source voltage at tt, 60 mV at slow_hot and none at fast_hot, where the replica NMOS needs only 32 mV of Vgs at 1 nA, and its operating point failed at the slow corners as in F38. Driving the xp source through two matched PMOS followers, so that no current left the servo output, failed the same way, for the reason of F38.
+F39. Two-way trim, other attempts. A complementary pair on xn (the PMOS source and an NMOS sink, both gated by ``vshn``, with a PMOS and NMOS replica stack) left the NMOS sink 93 mV of drain-source voltage at tt, 60 mV at slow_hot and none at fast_hot (replica stack alone, op, direct), where the replica NMOS needs only 32 mV of Vgs at 1 nA, and its operating point failed at the slow corners as in F38 (dc temperature sweep at the slow corner, direct). Driving the xp source through two matched PMOS followers, so that no current left the servo output, failed the same way, for the reason of F38.
 
 F40. Follower drain on vdd in kite_vcm. With the tap filtered through a high-value element, 1.45 pA of the follower's gate-drain tunnelling flowed into its gate at fast_hot and put the gate 6.4 mV above the tap. A 270 kOhm rhigh resistor in the follower's drain drops 0.12 to 0.16 V, so that this current nearly cancels the leakage of the filter's switches.
 
-F41. Reset loop railed. With the trim stack sunk from ``vpr``, the loop bench's main loop with ``por`` asserted gave a loop gain under 1e-3 in magnitude at every frequency and ``out`` 495 mV below vcm. ``vpr`` rises a hundredfold while ``por`` is asserted, so the stack's sinks outran ``xsrc``, ``vtop`` collapsed and the xp source conducted backwards out of xp. The stack is now sunk from ``vbn``, and the reset loop has 88 degrees or more.
+F41. Reset loop railed. With the trim stack sunk from ``vpr``, the loop bench's main loop with ``por`` asserted gave a loop gain under 1e-3 in magnitude at every frequency and ``out`` 495 mV below vcm (loop bench, tt, signoff sim). ``vpr`` rises a hundredfold while ``por`` is asserted, so the stack's sinks outran ``xsrc``, ``vtop`` collapsed and the xp source conducted backwards out of xp. The stack is now sunk from ``vbn``, and the reset loop has 88 degrees or more (loop bench, signoff sim).
 
 F42. Centring loop range at fast_hot. With the shunt units at l=10u, the centring amplifier's output needed to rise above its range at fast_hot, its gain collapsed, and xp sat 31 mV below vcm (schematic, op, direct). Shunt units of a quarter of that W/L (l=40u) need about 50 mV more Vsg for the same current and bring ``vsg`` inside the range. They carry the same current, so their shot noise is unchanged.
 
@@ -212,7 +212,7 @@ F45. Reset railed ``out`` through the summing-node precharge. Tying each amplifi
 
 F46. Timestep too small in the startup bench, a fourth time. With the new input network the clean channel stalled at the electrode node at slow_cold with the 0.6 us step limit, 11.66 us into the ramp, where the beta multiplier starts and ``vbp`` falls by 0.25 V in about 0.1 us. Limits of 0.8, 1 and 2 us stalled at the same instant. With 0.5 us the clean channel and the planted start-up fault run at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
 
-F47. xnforce at slow_cold. With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept, so seven of the eight cases are measured (-8.7 to +2.3 mV, 3.2 to 11.6 Hz).
+F47. xnforce at slow_cold (xnforce bench, signoff sim and signoff run). With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept. In signoff sim seven of the eight cases were measured, but in the signoff run, with nodesets regenerated from their own last state, the +20 pA case at slow_cold fell back as well, so six are measured (-8.7 to +0.6 mV, 4.4 to 12.7 Hz).
 
 F48. Tap filter of kite_vcm. These were tried on the way to the kept filter (rejection bench and a diagnostic of vcm's own supply gain, extracted core, schematic rest, signoff sim):
 
@@ -221,7 +221,7 @@ F48. Tap filter of kite_vcm. These were tried on the way to the kept filter (rej
 - an element at l=40u (about 10 GOhm): the corner was 1.1 Hz at fast_hot and vcm/vdd 0.053 at 10 Hz. It is l=60u now, 0.036 to 0.040 at 10 Hz.
 - the divider as it was: the 2 nA that the filter's replica takes from the tap and the follower's lower drain voltage moved vcm by -5 to -6 mV. The lower segments are 300 um long now.
 
-F49. PSRR at 10 Hz at fast_hot, third attempt. A diagnostic at 10 Hz and fast_hot read the trim's two rails against ``vtrim``: vtop - vtrim moved by -0.012 V/V of the ripple and vtrim - vbot by +0.025 V/V, so the two sources, at 3.5 and 6.3 pA, injected about 5 pA/V differentially, which accounts for the 0.12 V/V at ``out``. Both come from the small supply dependence of the bias currents through the followers and the replica. Current sources of 1.25u/20u instead of 0.5u/8u for the follower and the level shift gave 57.4 dB, no better, so the shorter sources are kept and the row stands in ``signoff/pending`` at 57.6 dB.
+F49. PSRR at 10 Hz at fast_hot, third attempt. A diagnostic copy of the rejection bench at 10 Hz and fast_hot (signoff sim, not committed) read the trim's two rails against ``vtrim``: vtop - vtrim moved by -0.012 V/V of the ripple and vtrim - vbot by +0.025 V/V, so the two sources, at 3.5 and 6.3 pA, injected about 5 pA/V differentially, which accounts for the 0.12 V/V at ``out``. Both come from the small supply dependence of the bias currents through the followers and the replica. Current sources of 1.25u/20u instead of 0.5u/8u for the follower and the level shift gave 57.4 dB, no better, so the shorter sources are kept. With the faster loops of F50 the row reads 58.0 dB in the signoff run and stands in ``signoff/pending``.
 
 F50. Servo drift under the tone at the slow corners. The tone shifts ``out``'s DC level by about -40 mV, because the first element of the trim loop's integrating chain sees the whole 400 mVpp swing and rectifies part of it (F14), and both loops then move to a new balance. With the loops of F44 the trim loop's output still moved by 72.6 uV at slow_cold and 106.5 uV at slow_hot over the 10 ms window after 750 ms of settling, against the servo_settled row's 50 uV (tran bench, signoff run of the merged design). The trajectories of a diagnostic copy of the bench at slow_hot showed ``vshn`` still rising by about 10 mV/s at 750 ms, with the slow part coming through the centring loop, which the xp source of the trim acts through. Three attempts at slow_hot (tran bench, signoff sim):
 
@@ -325,6 +325,7 @@ Tool and model notes
 - The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate.
 - The ac plot holds no DC node voltages. The dc bench prints the operating point, and the xnforce bench runs ``op`` before its ``ac``.
 - The tran bench's 1010 ms at a 5 us step limit takes about 14.5 minutes a corner on the extracted core with the four corners side by side (760 ms took about 10.5 minutes in the sign-off run). A 20 us limit for the settling, with a pulse on a node of its own marking a time point every 2.5 us in the window, halved that, but ``vshn`` then drifted by -127 uV over the window at tt against -0.8 uV with the 5 us limit (tran bench, tt, ``signoff sim`` and signoff run, before the shunt change of F35), so the bench keeps 5 us throughout. The KLU solver made the same bench's operating point fall back to a transient one and ran five times slower (12 ms record, tt, ``signoff sim``).
+- PSP reports ``ids`` of a PMOS as the current out of its listed drain. The dc bench's ``current_into`` read it with the NMOS sign until this design, so ``prn_pa`` now reads with the opposite sign to the earlier records (it is a +/-1 pA row, so its verdicts did not change).
 - After a second analysis the vectors of the first one's plot are out of reach of ``let`` and ``meas``, and a line that names them voids the run (tran bench, the tone-off run before the tone, during design). The tran bench carries the tone-off figures to the tone's plot in control variables.
 - ngspice ignores a nodeset on a node that does not exist, with a warning, so the nodesets carry both spellings of each inner net of a drawn cell.
 - ``show`` cuts device names to 21 characters, so it cannot serve to print the operating point of devices found in a listing. The dc bench prints each device parameter with ``print``.
