@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kite_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dc ac noise model loop tran startup xnforce rejection
+BENCHES := dc ac noise model loop tran startup xnforce rejection artifact blanking
 CORNER ?= tt
 
 .PHONY: all lock netlists layout plots figures rejection curves tables test pytest signoff powerup cross-corners linearity ff-sweep
@@ -40,7 +40,7 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # nodesets from the settled channel, for the benches' operating points
-benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
+benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
 	$(PYTHON) benches/gen_nodeset.py
 
 # Run every bench at one corner and print its figures, then the rows missed there.
@@ -110,7 +110,7 @@ RECORDS := benches/records.toml
 RECORD_JOBS ?= 4
 VALUES ?= build/signoff/kite_lna/spec/values.csv
 TONE_AMPS := 0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m
-CHANNEL := $(RECORDS) $(CONFIG) benches/channel.inc benches/nodeset.inc $(wildcard spice/kite_*.sp) $(LAYOUTS)
+CHANNEL := $(RECORDS) $(CONFIG) benches/channel.inc benches/electrodes.inc benches/nodeset.inc $(wildcard spice/kite_*.sp) $(LAYOUTS)
 RECORD = $(MAKE) --no-print-directory doc/records/$(subst -,_,$@).txt MADE_BY="make $@$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
 MADE_BY ?= make
 

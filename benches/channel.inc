@@ -1,15 +1,4 @@
-* kite-spike bench fixture: electrodes, channel and ADC load
-
-* recording electrode on inp, reference electrode on inn
-re1 src e1 10k noisy=0
-ce1 e1 inp 1n
-rb1 inp 0 1T noisy=0
-re2 0 e2 10k noisy=0
-ce2 e2 inn 1n
-rb2 inn 0 1T noisy=0
-
-* channel
-xlna inp inn out vdd 0 kite_lna
-
-* ADC input
-cload out 0 20p
+* kite-spike bench fixture, reference electrode's tissue at ground and blank held low
+.include electrodes.inc
+vcms cms 0 dc 0
+vblank blank 0 dc 0

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "nodeset"
 TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc"}
 CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
-         "kite_bias", "kite_vcm", "kite_feedback", "kite_wires", "kite_lna"]
+         "kite_bias", "kite_vcm", "kite_blank", "kite_feedback", "kite_wires", "kite_lna"]
 CONFIG = ROOT / "signoff" / "kite_lna.toml"
 CORNER = "slow_cold"
 # instances of the drawn cells, whose inner nets an extracted netlist flattens (x1.n becomes x1_n)

@@ -6,9 +6,10 @@ kite-spike loop gains by Tian's probe
 .include $ROOT/spice/kite_servo.sp
 .include $ROOT/spice/kite_bias.sp
 .include $ROOT/spice/kite_vcm.sp
+.include $ROOT/spice/kite_blank.sp
 .include $ROOT/spice/kite_wires.sp
 
-.param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15
+.param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0
 
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset_loop.inc
@@ -16,7 +17,8 @@ kite-spike loop gains by Tian's probe
 * supply
 vdd vdd 0 {vdd}
 
-* electrodes, source at ground
+* electrodes, source at ground, and blank
+vblank blank 0 {vblank*vdd}
 re1 0 e1 10k noisy=0
 ce1 e1 inp 1n
 rb1 inp 0 1T noisy=0
@@ -26,7 +28,8 @@ rb2 inn 0 1T noisy=0
 
 * channel, with kite_lna and kite_feedback flattened so that both loops can be opened
 xota xp xn om vbp vdd 0 kite_ota
-xcap inp inn xp xn out vcm 0 kite_caparray
+xblank inp inn ep en blank vdd 0 kite_blank
+xcap ep en xp xn out vcm 0 kite_caparray
 xprp xp vcm vpr vdd 0 kite_pseudores
 xprn xn out vpr vdd 0 kite_pseudores
 xdc xp xn vcm pg sg vbal vbp vbn por vdd 0 kite_inputdc
@@ -151,6 +154,40 @@ if $asserted
   write loop_reset.raw frequency tloop
 else
   echo "loop: loop_reset.raw not written"
+end
+
+* main loop with blank asserted, each plate on vss through its reference switch
+alterparam imain=0
+alterparam rforce=1e15
+alterparam vblank=1
+reset
+op
+let vdd_v = v(vdd)
+let por_v = v(por)
+let blank_v = v(blank)
+let xp_vcm_mv = 1000*(v(xp)-v(vcm))
+print por_v blank_v xp_vcm_mv
+set blanking = 1
+if por_v > vdd_v/2
+  echo "loop: por is asserted with blank high"
+  set blanking = 0
+end
+if blank_v < vdd_v/2
+  echo "loop: blank is not high"
+  set blanking = 0
+end
+alterparam vmain=1
+reset
+ac dec 20 1m 10Meg
+alterparam vmain=0
+alterparam imain=1
+reset
+ac dec 20 1m 10Meg
+let tloop = -1/(1-1/(2*(ac9.i(vpm)*ac10.v(om)-ac9.v(om)*ac10.i(vpm))+ac9.v(om)+ac10.i(vpm)))
+if $blanking
+  write loop_blank.raw frequency tloop
+else
+  echo "loop: loop_blank.raw not written"
 end
 .endc
 .end

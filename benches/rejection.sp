@@ -9,20 +9,10 @@ kite-spike common-mode and supply rejection
 * electrodes, each 10 kohm noiseless in series with 1 nF, with a 1 Tohm bleed at each pin
 * vcms drives both electrodes and vdms sits in series with the recording one, so that one
 * channel instance, and so one mismatch draw, serves the differential and common-mode runs.
+.include $ROOT/benches/electrodes.inc
 vcms cms 0 dc 0 ac 0
 vdms src cms dc 0 ac 0
-re1 src e1 10k noisy=0
-ce1 e1 inp 1n
-rb1 inp 0 1T noisy=0
-re2 cms e2 10k noisy=0
-ce2 e2 inn 1n
-rb2 inn 0 1T noisy=0
-
-* channel
-xlna inp inn out vdd 0 kite_lna
-
-* ADC input
-cload out 0 20p
+vblank blank 0 dc 0
 
 * supply
 vdd vdd 0 dc {vdd} ac 0

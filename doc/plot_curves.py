@@ -209,6 +209,36 @@ def plot_startup(runs, out):
     finish(figure, caption(runs, folders, "every corner, nominal"), out / "startup.png", runs)
 
 
+# Stimulation artifact
+
+def plot_artifact(runs, out, corner="tt", pulse=5):
+    folder = runs / "artifact" / corner
+    timing = measure.PulseTiming()
+    data = {case: measure.read_raw(folder / f"artifact_{case}.raw", "tran", ["v(out)", "v(blank)"])
+            for case in measure.CASES["artifact"]}
+    start = timing.rise(pulse) - 0.2e-3
+    stop = timing.fall(pulse) + 1.3e-3
+    figure, axes = plt.subplots(figsize=SIZE)
+    labels = {"ref": "tone alone", "full": "artifact, blanking", "off": "artifact, blank held low"}
+    colours = {"ref": "black", "full": "tab:blue", "off": "tab:red"}
+    for case, values in data.items():
+        inside = (values["time"] >= start) & (values["time"] <= stop)
+        axes.plot((values["time"][inside] - timing.rise(pulse)) * 1e3, values["v(out)"][inside] * 1e3,
+                  color=colours[case], label=labels[case], linewidth=1)
+
+    # shade blank, and show the 2 mV band around the reference's level
+    axes.axvspan(0, timing.width * 1e3, color="tab:gray", alpha=0.2, label="blank high")
+    axes.set_xlim((start - timing.rise(pulse)) * 1e3, (stop - timing.rise(pulse)) * 1e3)
+    reference = data["ref"]["v(out)"][(data["ref"]["time"] >= start) & (data["ref"]["time"] <= stop)]
+    middle = 1e3 * float(np.mean(reference))
+    axes.set_ylim(middle - 40, middle + 40)
+    axes.set_xlabel(f"time from the rise of blank before pulse {pulse + 1} (ms)")
+    axes.set_ylabel("out (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    finish(figure, caption(runs, [folder], f"{corner}, nominal"), out / "artifact.png", runs)
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(description="Write the datasheet curves from a channel run.")
     top.add_argument("runs", nargs="?", default="build/signoff/kite_lna/spec",
@@ -220,7 +250,7 @@ def main(argv=None):
         runs = check_runs(args.runs)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        for plot in (plot_gain, plot_noise, plot_thd, plot_startup):
+        for plot in (plot_gain, plot_noise, plot_thd, plot_startup, plot_artifact):
             print(f"plot_curves: {plot.__name__[5:]} from {runs}")
             plot(runs, out)
     except MeasureError as error:

@@ -11,16 +11,17 @@ import numpy as np
 from model import channel as equations
 from model.dc import FALLBACK, deck, ngspice
 from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
-                           parse_values, pick, read_listing, read_text, require)
+                           parse_values, pick, read_listing, read_text, require, series_switches)
 from model.fit import conductance, fit_flicker
 from model.measure import LFP_BAND, MeasureError, format_number, integrated_noise, measure_ac, read_raw
 
-# channel nets, as the expanded listing names them
-INP, INN, XP, XN, OUT, VCM = "inp", "inn", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
+# channel nets, as the expanded listing names them; C1 sits between each input and its plate,
+# behind the blanking switch
+PLATE_P, PLATE_N, XP, XN, OUT, VCM = "xlna.xfb.ep", "xlna.xfb.en", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
 CS, N1 = "xlna.xota.cs", "xlna.xota.n1"
 NODES = {"xp": XP, "xn": XN, "out": OUT, "vcm": VCM, "vsg": "xlna.xfb.vsg", "vshn": "xlna.xfb.vshn",
          "vbp": "xlna.vbp", "vbn": "xlna.vbn", "vpr": "xlna.vpr", "por": "xlna.por"}
-MODEL_NETS = {INP, INN, XP, XN, OUT, VCM, CS, N1}
+MODEL_NETS = {PLATE_P, PLATE_N, XP, XN, OUT, VCM, CS, N1}
 OP_PARAMETERS = ["ids", "gm", "gds", "igs", "igd", "igcs", "igcd", "cgs", "cgd", "cgb", "cgsol", "cgdol"]
 FIT_BAND = (100.0, 10e3)
 
@@ -99,8 +100,10 @@ def channel_run(folder, header, netlist, vdd):
     ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
     capacitors = {name: nodes for name, nodes in parse_capacitors(read_text(folder / "listing.txt", "listing")).items()
                   if MODEL_NETS & set(nodes)}
+    switches = series_switches(read_listing(folder / "listing.txt"))
     control = ["op"] + [f"print v({node})" for node in NODES.values()] + ["print i(vdd)"]
     control += [f"print @{name}[capacitance]" for name in capacitors]
+    control += [f"print @{device.name}[gds]" for side in switches.values() for device in side]
     control += ["ac dec 20 1m 1Meg", "write channel_ac.raw v(out) v(src)",
                 "noise v(out) vsrc dec 50 0.1 10k", "setplot noise1",
                 "write channel_noise.raw frequency inoise_spectrum onoise_spectrum",
@@ -115,6 +118,8 @@ def channel_run(folder, header, netlist, vdd):
     if "i(vdd)" not in values:
         raise MeasureError("channel.sp printed no i(vdd)")
     op["supply_a"] = -values["i(vdd)"]
+    for side, group in switches.items():
+        op[f"switch_{side}"] = 1 / sum(lookup(values, device, "gds") for device in group)
     fallback = FALLBACK in output.lower() or op["por"] > 0.5 * vdd
     return op, capacitors, values, fallback
 
@@ -129,11 +134,11 @@ def capacitances(capacitors, values, trace):
                    if net in nodes and not set(nodes) & skip)
 
     caps = {
-        "c1_p": between(INP, XP), "c1_n": between(INN, XN),
+        "c1_p": between(PLATE_P, XP), "c1_n": between(PLATE_N, XN),
         "c2_p": between(XP, VCM), "c2_n": between(XN, OUT),
         "c_po": between(XP, OUT), "c_pn_wire": between(XP, XN),
-        "c_p_wire": to_ground(XP, {INP, VCM, XN, OUT, CS}),
-        "c_n_wire": to_ground(XN, {INN, XP, OUT, CS}),
+        "c_p_wire": to_ground(XP, {PLATE_P, VCM, XN, OUT, CS}),
+        "c_n_wire": to_ground(XN, {PLATE_N, XP, OUT, CS}),
         "c_xp_cs": between(XP, CS), "c_xn_cs": between(XN, CS),
         "c_cs_wire": to_ground(CS, {XP, XN}),
         "cc": between(N1, OUT), "c_load": to_ground(OUT, {XP, XN, N1, CS}),
@@ -263,7 +268,7 @@ def star_to_delta(to_p, to_n, to_ground):
     return to_p * to_n / total, to_p * to_ground / total, to_n * to_ground / total
 
 
-def build_model(caps, ota, network, temp_k):
+def build_model(caps, ota, network, temp_k, switches):
     c_pn, c_p_cs, c_n_cs = star_to_delta(caps["c_xp_cs"] + ota["cg_cs_p"], caps["c_xn_cs"] + ota["cg_cs_n"],
                                          caps["c_cs_wire"])
     return equations.Channel(
@@ -276,7 +281,7 @@ def build_model(caps, ota, network, temp_k):
         white=ota["white"], flicker=ota["flicker"], slope=ota["slope"],
         shot_p=equations.shot_noise([ota["gate_p"]], [network["shunt_p"]], network["g_p"], temp_k),
         shot_n=equations.shot_noise([ota["gate_n"]], [network["shunt_n"]], network["g_n"], temp_k),
-        temp_k=temp_k)
+        temp_k=temp_k, r_series_p=switches["xp"], r_series_n=switches["xn"])
 
 
 def compare(model, folder, ota, op, temp_k):
@@ -301,6 +306,7 @@ def compare(model, folder, ota, op, temp_k):
         "model_ota_uv": 1e6 * by_part["ota"],
         "model_input_p_uv": 1e6 * by_part["input_p"],
         "model_input_n_uv": 1e6 * by_part["input_n"],
+        "model_switches_uv": 1e6 * math.hypot(by_part["switch_p"], by_part["switch_n"]),
         "model_gate_p_uv": 1e6 * gate_only.noise_vrms()[1]["input_p"],
         "pair_shot_uv": parts["pair_shot_uv"],
         "pair_induced_uv": parts["pair_induced_uv"],
@@ -349,7 +355,10 @@ def main():
         devices = block_listing(folder, header, netlist, op)
         ota = ota_run(folder, header, netlist, op, devices, trace)
         network = network_run(folder, header, netlist, op, devices, trace)
-        model = build_model(caps, ota, network, temp_k)
+        switches = {side: trace.record(f"r_series_{side}", op[f"switch_{side}"], "ohm", "channel.sp",
+                                       "op, 1/gds of the blanking series switch")
+                    for side in ("xp", "xn")}
+        model = build_model(caps, ota, network, temp_k, switches)
         figures = compare(model, folder, ota, op, temp_k)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -22,7 +22,9 @@ class Channel:
     input's capacitance to ground, c_pn the capacitance between the inputs
     (the pair's gates through the floating common source) and c_po the
     parasitic capacitance from xp to out. The bottom-plate capacitance of C1,
-    under 1 pF against the electrode's 1 nF, is left out.
+    under 1 pF against the electrode's 1 nF, is left out. r_series_p and
+    r_series_n are the blanking switches between each pin and its C1, in
+    series with the electrode, with their thermal noise.
     """
     c1_p: float
     c1_n: float
@@ -45,6 +47,8 @@ class Channel:
     temp_k: float
     c_electrode: float = 1e-9
     r_electrode: float = 10e3
+    r_series_p: float = 0.0
+    r_series_n: float = 0.0
 
     # OTA
 
@@ -60,13 +64,14 @@ class Channel:
     # Network
 
     def input_admittances(self, freq):
-        """Y1 of each input: C1 in series with the electrode."""
+        """Y1 of each input: C1 in series with its blanking switch and the electrode."""
         s = 2j * math.pi * np.asarray(freq, dtype=float)
         electrode = self.r_electrode + 1 / (s * self.c_electrode)
-        return 1 / (electrode + 1 / (s * self.c1_p)), 1 / (electrode + 1 / (s * self.c1_n))
+        return (1 / (electrode + self.r_series_p + 1 / (s * self.c1_p)),
+                1 / (electrode + self.r_series_n + 1 / (s * self.c1_n)))
 
     def transfers(self, freq):
-        """out per unit source: electrode source, OTA input noise, current into xp and into xn.
+        """out per unit source: electrode source, a source in the inn branch, OTA input noise, current into xp and into xn.
 
         KCL at xp and xn with out = A (xp + vn - xn):
           xp (Yp - s Cpo A) + xn (s Cpo A - s Cpn) = Y1p vs + ip + s Cpo A vn
@@ -96,6 +101,7 @@ class Channel:
         one = np.ones_like(s)
         return {
             "source": out(y1p, zero, zero),
+            "source_n": out(zero, y1n, zero),
             "ota": out(s * self.c_po * gain, y2n * gain, one),
             "current_p": out(one, zero, zero),
             "current_n": out(zero, one, zero),
@@ -121,6 +127,8 @@ class Channel:
             "ota": np.abs(h["ota"]) ** 2 * self.ota_noise(freq) / source,
             "input_p": np.abs(h["current_p"]) ** 2 * self.shot_p / source,
             "input_n": np.abs(h["current_n"]) ** 2 * self.shot_n / source,
+            "switch_p": 4 * BOLTZMANN * self.temp_k * self.r_series_p * np.ones_like(source),
+            "switch_n": np.abs(h["source_n"]) ** 2 * 4 * BOLTZMANN * self.temp_k * self.r_series_n / source,
         }
 
     def noise_vrms(self, band=BAND):

@@ -11,14 +11,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model.devices import (current_into, lookup, pair_side, parse_values, pick, read_listing, require,
-                           trim_sources)
+from model.devices import (INPUT_NETS, blanking_devices, current_into, leakage_into, lookup, pair_side,
+                           parse_values, pick, read_listing, require, series_switches, trim_sources)
 from model.measure import MeasureError, format_number
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/kite_feedback.sp", "spice/kite_wires.sp", "spice/kite_lna.sp",
           "benches/channel.inc", "benches/nodeset.inc"]
-PARAMETERS = ["ids", "ige", "gm", "vds", "vdss"]
+PARAMETERS = ["ids", "ige", "gm", "gds", "vds", "vdss", "ide", "ise"]
 FALLBACK = "transient op"
 # node voltages, by figure, on nets that the schematic and the extracted netlists share
 NODES = {"xp_v": "xlna.xp", "xn_v": "xlna.xn", "vcm_v": "xlna.vcm", "out_v": "out",
@@ -41,6 +41,8 @@ def groups(devices):
                        "the PRn device on xn"),
         "trimn": trims["xn"],
         "trimp": trims["xp"],
+        "series": [device for side in series_switches(devices).values() for device in side],
+        "blanking": blanking_devices(devices),
     }
 
 
@@ -75,6 +77,8 @@ def figures(chosen, values):
         "id1_ua": 1e6 * sum(abs(lookup(values, device, "ids")) for device in chosen["pair1"]),
         "tail_margin_mv": 1e3 * tail_margin,
         "stage2_vdsat_mv": 1e3 * max(lookup(values, device, "vdss") for device in chosen["stage2"]),
+        "blank_series_kohm": 1e-3 * max(1 / lookup(values, device, "gds") for device in chosen["series"]),
+        "blank_leak_pa": 1e12 * max((leakage_into(chosen["blanking"], net, values) for net in INPUT_NETS), key=abs),
     }
 
 

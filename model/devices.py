@@ -9,10 +9,12 @@ from model.errors import MeasureError
 
 # One MOS instance of the kit in 'listing e' output: line number, name, drain, gate, source, bulk, model.
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
-                         r"\S+:sg13g2_lv_([np])mos_psp\s")
+                         r"\S+:sg13g2_[lh]v_([np])mos_psp\s")
 FIGURE_LINE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 # A two-terminal element: line number, name, two nodes, the rest.
 ELEMENT_LINE = re.compile(r"^\s*\d+\s*:\s*([rc]\S*)\s+(\S+)\s+(\S+)\s*(.*)$", re.IGNORECASE)
+# pins and electrode-side plates of the input capacitors
+INPUT_NETS = ("inp", "inn", "xlna.xfb.ep", "xlna.xfb.en")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 # A resistor below this value joins its nodes: the cap_cmim series resistor, the substrate tie.
@@ -184,6 +186,16 @@ def trim_sources(devices):
     }
 
 
+def series_switches(devices):
+    """The blanking switches of kite_blank between each pin and its plate, by the input that each feeds."""
+    return {
+        "xp": require(pick(devices, "xlna.xfb.xblank.", kind="n", between=("inp", "xlna.xfb.ep")),
+                      "the series switch on inp"),
+        "xn": require(pick(devices, "xlna.xfb.xblank.", kind="n", between=("inn", "xlna.xfb.en")),
+                      "the series switch on inn"),
+    }
+
+
 def current_into(device, net, values):
     """Current that flows from net into the device at its drain or source.
 
@@ -197,6 +209,27 @@ def current_into(device, net, values):
     if device.source == net:
         return -into_drain
     raise MeasureError(f"{device.name} has no drain or source on {net}")
+
+
+def blanking_devices(devices):
+    """The devices of kite_blank with a drain or source on a pin or a plate."""
+    return require([device for device in pick(devices, "xlna.xfb.xblank.")
+                    if {device.drain, device.source} & set(INPUT_NETS)], "the blanking devices on the input network")
+
+
+def leakage_into(devices, net, values):
+    """Current that the devices drive into net through their drains and sources, from the terminal currents.
+
+    ide and ise are the currents into the device at its drain and source, junctions and gate-induced parts
+    included, so a device with both on net counts twice.
+    """
+    total = 0.0
+    for device in devices:
+        if device.drain == net:
+            total -= lookup(values, device, "ide")
+        if device.source == net:
+            total -= lookup(values, device, "ise")
+    return total
 
 
 def lookup(values, device, parameter):
@@ -246,6 +279,7 @@ def channel_noise_parts(listing_path, parts_path):
     pair = pair_side(devices, "xlna.xp")
     shunts = require(pick(devices, "xlna.xfb.xdc.", kind="p", gate="xlna.xfb.vsg"), "the input shunts")
     trims = [device for side in trim_sources(devices).values() for device in side]
+    switches = [device for side in series_switches(devices).values() for device in side]
     return {
         "pair_flicker_uv": 1e6 * noise_total(parts, pair, ("flicker",)) / gain,
         "pair_gate_uv": 1e6 * noise_total(parts, pair, ("igs", "igd", "igig")) / gain,
@@ -254,6 +288,7 @@ def channel_noise_parts(listing_path, parts_path):
         "pair_thermal_uv": 1e6 * noise_total(parts, pair, ("idid",)) / gain,
         "shunts_uv": 1e6 * noise_total(parts, shunts) / gain,
         "trims_uv": 1e6 * noise_total(parts, trims) / gain,
+        "blank_series_uv": 1e6 * noise_total(parts, switches) / gain,
     }
 
 
@@ -265,6 +300,7 @@ BLOCKS = {
     "pseudores": "xlna.xfb.xpr",
     "bias": "xlna.xbias.",
     "vcm": "xlna.xvcm.",
+    "blank": "xlna.xfb.xblank.",
 }
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import contextlib
+import dataclasses
 import math
 import os
 import sys
@@ -29,10 +30,12 @@ RAW_FILES = {
     "ac": ["ac.raw"],
     "noise": ["noise.raw"],
     "tran": ["tran.raw"],
-    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw"],
+    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw", "loop_blank.raw"],
     "startup": ["startup.raw"],
+    "artifact": ["artifact_ref.raw", "artifact_full.raw", "artifact_off.raw"],
+    "blanking": ["blanking_ref.raw", "blanking_blank.raw"],
 }
-LOOPS = {"main": "", "reset": "reset_", "servo": "servo_", "centre": "centre_"}
+LOOPS = {"main": "", "reset": "reset_", "servo": "servo_", "centre": "centre_", "blank": "blank_"}
 
 
 # Raw files
@@ -333,7 +336,7 @@ def phase_margin(freq, loop_gain):
 
 
 def measure_loop(loops):
-    """Figures of the main, reset and servo loops, each given as (freq, T)."""
+    """Figures of the main loop, in normal, reset and blanking modes, and of both servo loops, each given as (freq, T)."""
     figures = {}
     notes = []
     for name, prefix in LOOPS.items():
@@ -360,6 +363,159 @@ def measure_loop(loops):
     margins = [figures[prefix + "pm_deg"] for prefix in LOOPS.values()]
     figures["min_pm_deg"] = math.nan if any(map(math.isnan, margins)) else min(margins)
     return figures, notes
+
+
+# Stimulation artifact
+
+ARTIFACT_VECTORS = ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)"]
+# cases of each bench, in the order of their raw files, and those that assert blank
+CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank")}
+BLANKED = ("full", "blank")
+PULSES = {"artifact": 10, "blanking": 3}
+
+
+@dataclasses.dataclass(frozen=True)
+class PulseTiming:
+    """Times of the pulse benches, in s: the first phase, the period, and blank around each pulse."""
+    first: float = 1e-3
+    period: float = 7.6923e-3
+    count: int = 10
+    lead: float = 10e-6
+    width: float = 192e-6
+    grid: float = 1e-6
+
+    def rise(self, pulse):
+        return self.first + pulse * self.period - self.lead
+
+    def fall(self, pulse):
+        return self.rise(pulse) + self.width
+
+
+def on_grid(data, timing):
+    """Each case's vectors on one uniform time grid, over the whole train of pulses."""
+    stop = min(case["time"][-1] for case in data.values())
+    if stop < timing.fall(timing.count - 1) + 2e-3:
+        raise MeasureError(f"the records stop at {stop:g} s, before the last pulse has been followed")
+    grid = np.arange(0.0, stop, timing.grid)
+    return grid, {case: {name: np.interp(grid, values["time"], values[name]) for name in ARTIFACT_VECTORS}
+                  for case, values in data.items()}
+
+
+def tone_amplitude(grid, values, start, stop, f0):
+    """Amplitude of f0 over [start, stop), with an offset and a slope fitted beside it."""
+    inside = (grid >= start) & (grid < stop)
+    time = grid[inside] - start
+    basis = np.column_stack([np.sin(2 * np.pi * f0 * time), np.cos(2 * np.pi * f0 * time),
+                             np.ones_like(time), time])
+    fit = np.linalg.lstsq(basis, values[inside], rcond=None)[0]
+    return float(math.hypot(fit[0], fit[1]))
+
+
+def window_mean_at(grid, values, start, stop):
+    inside = (grid >= start) & (grid < stop)
+    if not np.any(inside):
+        raise MeasureError(f"no point between {start:g} and {stop:g} s")
+    return float(values[inside].mean())
+
+
+def recovery_time(grid, error, start, stop, band):
+    """Time from start until |error| stays within band before stop, and whether it did."""
+    inside = (grid >= start) & (grid < stop)
+    times = grid[inside]
+    outside = np.nonzero(np.abs(error[inside]) > band)[0]
+    if len(outside) == 0:
+        return 0.0, True
+    last = outside[-1]
+    if last == len(times) - 1:
+        return float(stop - start), False
+    return float(times[last + 1] - start), True
+
+
+def check_cases(grid, cases, timing):
+    """blank must be high over every pulse of a blanked case and low in the others, and por low at the start."""
+    vdd = max(values["v(blank)"].max() for values in cases.values())
+    if vdd <= 0:
+        raise MeasureError("blank is never high in any case")
+    for case, values in cases.items():
+        wanted = case in BLANKED
+        for pulse in range(timing.count):
+            middle = (timing.rise(pulse) + timing.fall(pulse)) / 2
+            level = np.interp(middle, grid, values["v(blank)"])
+            if (level > vdd / 2) != wanted:
+                state = "high" if wanted else "low"
+                raise MeasureError(f"blank is not {state} at pulse {pulse + 1} of the {case} case "
+                                   f"({level:.3g} V at {middle:g} s)")
+        por = values["v(xlna.por)"][0]
+        if por > vdd / 2:
+            raise MeasureError(f"por is asserted at the start of the {case} case ({por:.3g} V), "
+                               f"the mark of an operating point that fell back to a transient")
+
+
+def tone_gain(grid, out, timing, f0, tone_in):
+    """Midband gain from the reference's tone between the first two pulses."""
+    start = timing.fall(0) + 1e-3
+    return tone_amplitude(grid, out, start, start + 5 / f0, f0) / tone_in
+
+
+def servo_shift_uv(cases, case):
+    """Largest change of either servo output at the end of a case against the reference."""
+    shifts = [cases[case][name][-1] - cases["ref"][name][-1] for name in ("v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)")]
+    return 1e6 * max(shifts, key=abs)
+
+
+def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3):
+    """Recovery and tone error around the pulses, from the reference, full and off cases."""
+    grid, cases = on_grid(data, timing)
+    check_cases(grid, cases, timing)
+    out = {case: values["v(out)"] for case, values in cases.items()}
+    later = range(4, timing.count)
+    notes = []
+
+    # recovery against the reference, from each fall of blank to the next rise
+    figures = {}
+    for case, name in (("full", "recovery_us"), ("off", "recovery_off_us")):
+        worst, settled = 0.0, True
+        for pulse in later:
+            stop = min(timing.rise(pulse + 1), grid[-1] + timing.grid)
+            time, done = recovery_time(grid, out[case] - out["ref"], timing.fall(pulse), stop, band)
+            if time >= worst:
+                worst, settled = time, done
+        figures[name] = 1e6 * worst
+        if not settled:
+            notes.append(f"{name}: out is still more than {1e3 * band:g} mV from the reference at the next "
+                         f"pulse, so {1e6 * worst:.0f} us is a lower bound")
+
+    # tone between pulses, five periods from 1 ms after each fall
+    errors = []
+    for pulse in later:
+        start = timing.fall(pulse) + 1e-3
+        full = tone_amplitude(grid, out["full"], start, start + 5 / f0, f0)
+        ref = tone_amplitude(grid, out["ref"], start, start + 5 / f0, f0)
+        errors.append(20 * math.log10(full / ref) if full > 0 and ref > 0 else math.nan)
+    figures["tone_error_db"] = max(errors, key=lambda value: abs(value) if math.isfinite(value) else math.inf)
+    figures["servo_shift_uv"] = servo_shift_uv(cases, "full")
+    figures["artifact_gain_db"] = 20 * math.log10(tone_gain(grid, out["ref"], timing, f0, tone_in))
+    return figures, notes
+
+
+def measure_blanking(data, timing, f0=1e3, tone_in=100e-6):
+    """Step that each blank pulse leaves at the input, from the reference and blanking cases."""
+    grid, cases = on_grid(data, timing)
+    check_cases(grid, cases, timing)
+    gain = tone_gain(grid, cases["ref"]["v(out)"], timing, f0, tone_in)
+
+    # mean difference over 0.5 ms after each fall against 0.5 ms before each rise
+    error = cases["blank"]["v(out)"] - cases["ref"]["v(out)"]
+    steps = [window_mean_at(grid, error, timing.fall(pulse) + 0.5e-3, timing.fall(pulse) + 1e-3)
+             - window_mean_at(grid, error, timing.rise(pulse) - 0.5e-3, timing.rise(pulse))
+             for pulse in range(timing.count)]
+    worst = max(steps, key=abs)
+    return {
+        "injection_uv": 1e6 * abs(worst) / gain,
+        "injection_signed_uv": 1e6 * worst / gain,
+        "blanking_servo_shift_uv": servo_shift_uv(cases, "blank"),
+        "blanking_gain_db": 20 * math.log10(gain),
+    }, []
 
 
 # Start-up
@@ -492,6 +648,11 @@ def bench_figures(bench, paths, args):
     if bench == "startup":
         data = read_raw(paths[0], "tran", ["iref", "iinj", "vr", "pvdd", "v(out)", "v(vcm)"])
         return measure_startup(data, args.k, args.temp)
+    if bench in CASES:
+        data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(CASES[bench], paths)}
+        timing = PulseTiming(first=args.first, period=args.period, count=PULSES[bench])
+        measure_pulses = measure_artifact if bench == "artifact" else measure_blanking
+        return measure_pulses(data, timing, tone_in=args.tone)
     raise MeasureError(f"unknown bench '{bench}'")
 
 
@@ -523,6 +684,8 @@ def parser():
         "tran": "gain and distortion of a tone",
         "loop": "phase margins of the main, reset and servo loops",
         "startup": "reference start-up and supply power",
+        "artifact": "recovery and tone error around ten stimulation pulses",
+        "blanking": "step that each of three blank pulses leaves at the input",
     }
     for bench, names in RAW_FILES.items():
         sub = benches.add_parser(bench, help=helps[bench])
@@ -537,6 +700,10 @@ def parser():
                              help="also the channel's pair and shunt parts, from listing.txt and "
                                   "noise_parts.txt beside the raw file, and each block's part of "
                                   "the 1.5 Hz to 200 Hz band from noise_parts_lfp.txt")
+        if bench in CASES:
+            sub.add_argument("--first", type=float, default=1e-3, help="start of the first phase in s")
+            sub.add_argument("--period", type=float, default=7.6923e-3, help="pulse period in s")
+            sub.add_argument("--tone", type=float, default=100e-6, help="amplitude of the input tone in V")
         if bench == "startup":
             sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
             sub.add_argument("--temp", type=float, default=None,

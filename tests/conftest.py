@@ -18,8 +18,10 @@ DECKS = {
     "bandpass.sp": ["ac.raw", "ac_out_only.raw"],
     "noise.sp": ["noise.raw", "noise_output_only.raw", "noise_total.raw", "noise_narrow.raw"],
     "tone.sp": ["tran.raw", "tran_out_only.raw"],
-    "loop.sp": ["tian.raw", "loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw"],
+    "loop.sp": ["tian.raw", "loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw", "loop_blank.raw"],
     "startup.sp": ["startup.raw"],
+    "artifact.sp": ["artifact_ref.raw", "artifact_full.raw", "artifact_off.raw", "blanking_ref.raw",
+                    "blanking_blank.raw"],
 }
 
 

@@ -40,12 +40,21 @@ def operating_point(tail=((0.5, 0.1), (-0.3, -0.1)), vdsat=(0.12, 0.15)):
     # so the 0.25 pA that it sources into xp reads as a negative ids
     values["n.xlna.xfb.xdc.xtrn.nsg13_lv_pmos[ids]"] = 1.5e-12
     values["n.xlna.xfb.xdc.xtrp.nsg13_lv_pmos[ids]"] = -0.25e-12
+    # blanking devices: series switches of 2 and 4 kOhm; 0.1 pA into the xsp drain from inp,
+    # 0.6 pA into the xrp drain from ep, and 0.05 pA out of each terminal of the dummy into ep
+    blank = "n.xlna.xfb.xblank.{}.nsg13_hv_nmos[{}]"
+    values.update({blank.format("xsp", "gds"): 0.5e-3, blank.format("xsn", "gds"): 0.25e-3,
+                   blank.format("xsp", "ide"): 0.1e-12, blank.format("xsp", "ise"): -0.1e-12,
+                   blank.format("xsn", "ide"): 0.0, blank.format("xsn", "ise"): 0.0,
+                   blank.format("xrp", "ide"): 0.6e-12, blank.format("xrp", "ise"): -0.6e-12,
+                   blank.format("xdp", "ide"): -0.05e-12, blank.format("xdp", "ise"): -0.05e-12})
     return values
 
 
 def test_listing_keeps_the_kit_devices_only(devices):
     names = [device.name for device in devices]
-    assert len(devices) == 17
+    assert len(devices) == 21
+    assert "n.xlna.xfb.xblank.xsp.nsg13_hv_nmos" in names
     assert "n.xlna.xota.x0.nsg13_lv_pmos" in names
     assert devices[0] == Device("n.xlna.xota.x0.nsg13_lv_pmos", "p", "xlna.xota.n1", "xlna.xp",
                                 "xlna.xota.cs", "xlna.xota.cs")
@@ -100,6 +109,9 @@ def test_dc_figures_known_answer(devices):
     assert result["stage2_vdsat_mv"] == pytest.approx(150.0)
     assert result["trim_xn_pa"] == pytest.approx(1.5)
     assert result["trim_xp_pa"] == pytest.approx(0.25)
+    assert result["blank_series_kohm"] == pytest.approx(4.0)
+    # into ep: 0.1 pA from xsp, -0.6 pA into xrp and 0.1 pA from the dummy, so -0.4 pA; into inp -0.1 pA
+    assert result["blank_leak_pa"] == pytest.approx(-0.4)
 
 
 def test_dc_worst_device_in_both_orders(devices):
@@ -107,6 +119,14 @@ def test_dc_worst_device_in_both_orders(devices):
     swapped = dc.figures(chosen, operating_point(tail=((-0.3, -0.1), (0.5, 0.1)), vdsat=(0.15, 0.12)))
     assert swapped["tail_margin_mv"] == pytest.approx(200.0)
     assert swapped["stage2_vdsat_mv"] == pytest.approx(150.0)
+
+
+def test_blank_leak_takes_the_worst_net_of_either_sign(devices):
+    values = operating_point()
+    # 0.7 pA out of the xsn source into inn outweighs the -0.4 pA into ep
+    values["n.xlna.xfb.xblank.xsn.nsg13_hv_nmos[ise]"] = -0.7e-12
+    values["n.xlna.xfb.xblank.xsn.nsg13_hv_nmos[ide]"] = 0.7e-12
+    assert dc.figures(dc.groups(devices), values)["blank_leak_pa"] == pytest.approx(0.7)
 
 
 def test_dc_missing_value_fails(devices):
@@ -138,6 +158,8 @@ def test_noise_parts_known_answer():
     assert parts["pair_thermal_uv"] == pytest.approx(0.13)
     assert parts["shunts_uv"] == pytest.approx(1.0)
     assert parts["trims_uv"] == pytest.approx(0.5)
+    # the series switches alone, the inn one listed with drain and source swapped
+    assert parts["blank_series_uv"] == pytest.approx(0.5)
 
 
 def test_repeated_noise_part_adds_in_power():

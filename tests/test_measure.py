@@ -207,6 +207,7 @@ def test_min_pm_picks_worst_loop(main, servo):
         "reset": (freq, two_pole_loop(freq, 2e5, 80)),
         "servo": (freq, two_pole_loop(freq, 3e3, servo)),
         "centre": (freq, two_pole_loop(freq, 1e3, 75)),
+        "blank": (freq, two_pole_loop(freq, 1e6, 72)),
     }
     figures, _ = measure.measure_loop(loops)
 
@@ -216,6 +217,22 @@ def test_min_pm_picks_worst_loop(main, servo):
     assert relative(figures["servo_fc_hz"], 3e3) < 0.01
 
 
+@pytest.mark.parametrize("main, blank", [(70, 62), (62, 70)])
+def test_min_pm_takes_the_blanking_loop(main, blank):
+    freq = np.logspace(0, 9, 181)
+    loops = {
+        "main": (freq, two_pole_loop(freq, 1e6, main)),
+        "reset": (freq, two_pole_loop(freq, 2e5, 80)),
+        "servo": (freq, two_pole_loop(freq, 3e3, 75)),
+        "centre": (freq, two_pole_loop(freq, 1e3, 75)),
+        "blank": (freq, two_pole_loop(freq, 1e6, blank)),
+    }
+    figures, _ = measure.measure_loop(loops)
+
+    assert abs(figures["blank_pm_deg"] - blank) < 1
+    assert abs(figures["min_pm_deg"] - 62) < 1
+
+
 def test_min_pm_is_nan_when_a_loop_has_no_crossing():
     freq = np.logspace(0, 9, 181)
     loops = {
@@ -223,6 +240,7 @@ def test_min_pm_is_nan_when_a_loop_has_no_crossing():
         "reset": (freq, 0.5 / (1 + 1j * freq / 1e3)),
         "servo": (freq, two_pole_loop(freq, 3e3, 65)),
         "centre": (freq, two_pole_loop(freq, 1e3, 75)),
+        "blank": (freq, two_pole_loop(freq, 1e6, 72)),
     }
     figures, notes = measure.measure_loop(loops)
 
@@ -308,7 +326,7 @@ GOOD_FILES = {
     "ac": ["ac.raw"],
     "noise": ["noise.raw"],
     "tran": ["tran.raw"],
-    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw"],
+    "loop": ["loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw", "loop_blank.raw"],
     "startup": ["startup.raw"],
 }
 LACKING_VECTOR = {
@@ -449,13 +467,14 @@ def test_cli_noise_parts(raw_dir, tmp_path):
     assert result.returncode == 0, result.stderr
     assert list(figures) == ["irn_uvrms", "lfp_uvrms", "pair_flicker_uv", "pair_gate_uv", "pair_shot_uv",
                              "pair_induced_uv", "pair_thermal_uv", "shunts_uv", "trims_uv",
-                             "lfp_pair_flicker_uv", "lfp_pair_gate_uv", "lfp_ota_uv", "lfp_inputdc_uv",
-                             "lfp_servo_uv", "lfp_pseudores_uv", "lfp_bias_uv", "lfp_vcm_uv"]
+                             "blank_series_uv", "lfp_pair_flicker_uv", "lfp_pair_gate_uv", "lfp_ota_uv",
+                             "lfp_inputdc_uv", "lfp_servo_uv", "lfp_pseudores_uv", "lfp_bias_uv", "lfp_vcm_uv",
+                             "lfp_blank_uv"]
     assert figures["pair_flicker_uv"] == pytest.approx(0.5, rel=1e-5)
     assert figures["shunts_uv"] == pytest.approx(1.0, rel=1e-5)
     expected = {"lfp_pair_flicker_uv": 0.5, "lfp_pair_gate_uv": 0.2, "lfp_ota_uv": 1.0,
                 "lfp_inputdc_uv": 0.5, "lfp_servo_uv": 0.2, "lfp_pseudores_uv": 1.0,
-                "lfp_bias_uv": 0.1, "lfp_vcm_uv": 0.3}
+                "lfp_bias_uv": 0.1, "lfp_vcm_uv": 0.3, "lfp_blank_uv": 0.4}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5), name
 
@@ -484,19 +503,21 @@ def test_cli_tran(raw_dir):
 def test_cli_loop(raw_dir):
     params = deck_params("loop.sp")
     expected = {}
-    for name in ("main", "reset", "servo", "centre"):
+    for name in ("main", "reset", "servo", "centre", "blank"):
         response = lambda f, gm1=params[f"gm1_{name}"]: two_stage_loop(f, params, gm1)
         expected[name] = analytic_crossing(response, 1e3, 1e9)
 
     result = run_cli("loop", *(raw_dir / f"loop_{name}.raw" for name in expected))
     figures = printed_figures(result.stdout)
     assert result.returncode == 0, result.stderr
-    for name, prefix in (("main", ""), ("reset", "reset_"), ("servo", "servo_"), ("centre", "centre_")):
+    for name, prefix in (("main", ""), ("reset", "reset_"), ("servo", "servo_"), ("centre", "centre_"),
+                         ("blank", "blank_")):
         fc, pm = expected[name]
         assert relative(figures[prefix + "fc_hz"], fc) < 0.01
         assert abs(figures[prefix + "pm_deg"] - pm) < 1
     assert figures["min_pm_deg"] == min(figures["pm_deg"], figures["reset_pm_deg"],
-                                        figures["servo_pm_deg"], figures["centre_pm_deg"])
+                                        figures["servo_pm_deg"], figures["centre_pm_deg"],
+                                        figures["blank_pm_deg"])
     assert abs(figures["min_pm_deg"] - expected["reset"][1]) < 1
 
 

@@ -138,6 +138,18 @@ def test_current_noise_at_xn_integrates_on_c1():
     assert parts["input_n"] == pytest.approx(total)
 
 
+def test_series_switches_add_their_thermal_noise_at_the_input():
+    # 3 kOhm on xp's side and 6 kOhm on xn's, each 4kTR over the band, referred to the input
+    model = ideal_channel(r_series_p=3e3, r_series_n=6e3)
+    total, parts = model.noise_vrms()
+    unit = 4 * BOLTZMANN * ROOM_KELVIN * 6800
+    assert parts["switch_p"] == pytest.approx(math.sqrt(unit * 3e3), rel=0.01)
+    assert parts["switch_n"] == pytest.approx(math.sqrt(unit * 6e3), rel=0.01)
+    assert total == pytest.approx(math.sqrt(unit * 9e3), rel=0.01)
+    # and leave the gain alone, since they are far below C1's impedance in the band
+    assert model.gain_db() == pytest.approx(ideal_channel().gain_db(), abs=0.01)
+
+
 def test_shot_noise_sums_magnitudes_not_the_net():
     noise = channel.shot_noise([30e-12, -25e-12], [5e-12], 0.0, ROOM_KELVIN)
     assert noise == pytest.approx(2 * CHARGE * 60e-12)

@@ -3,7 +3,7 @@ two-stage loops with Tian probes
 * resistive divider in feedback, and the probe sits between the output
 * node (x) and the divider (y). T = gm1*Z1*gm2*(Z2||(rf+rg))*rg/(rf+rg).
 .param r1=1e6 c1=1.59155e-10 gm2=1e-2 r2=1e5 c2=1.59155e-12 rf=9e4 rg=1e4
-.param gm1_main=2e-5 gm1_reset=4e-5 gm1_servo=1e-5 gm1_centre=0.7e-5
+.param gm1_main=2e-5 gm1_reset=4e-5 gm1_servo=1e-5 gm1_centre=0.7e-5 gm1_blank=2.5e-5
 .param vinj=1 iinj=0
 
 .subckt twostage gm1=1e-5
@@ -24,6 +24,7 @@ xmain twostage gm1={gm1_main}
 xreset twostage gm1={gm1_reset}
 xservo twostage gm1={gm1_servo}
 xcentre twostage gm1={gm1_centre}
+xblank twostage gm1={gm1_blank}
 
 .control
 set num_threads=1
@@ -67,5 +68,12 @@ let v2 = ac2.v(xcentre.x)
 let i2 = ac2.i(v.xcentre.vprobe)
 let tloop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
 write loop_centre.raw frequency tloop
+
+let v1 = ac1.v(xblank.x)
+let i1 = ac1.i(v.xblank.vprobe)
+let v2 = ac2.v(xblank.x)
+let i2 = ac2.i(v.xblank.vprobe)
+let tloop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+write loop_blank.raw frequency tloop
 .endc
 .end

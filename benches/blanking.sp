@@ -1,0 +1,27 @@
+kite-spike blanking without an artifact
+.include $ROOT/spice/kite_feedback.sp
+.include $ROOT/spice/kite_wires.sp
+.include $ROOT/spice/kite_lna.sp
+
+* settled state of the channel, so that Newton starts near it
+.include $ROOT/benches/nodeset.inc
+
+* three pulses of blank, no artifact
+.include $ROOT/benches/pulses.inc
+
+.options method=gear trtol=0.3
+.control
+save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+let stop = first + 3*period - 20u
+let tmax = 5u
+
+* reference, the tone alone
+tran $&tmax $&stop 0 $&tmax
+write blanking_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+
+* blanking alone
+alter @eblank[gain] = $&vblank
+tran $&tmax $&stop 0 $&tmax
+write blanking_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+.endc
+.end

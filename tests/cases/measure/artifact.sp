@@ -1,0 +1,59 @@
+artifact records with known recovery, injection and servo shift
+* Ten pulses at 130 Hz from 1 ms, blank from 10 us before each to 182 us after it.
+* The reference carries a 10 mV tone at 1 kHz, a gain of 100 on 100 uV.
+* The blanking case adds a lasting step at each fall of blank: 1 uV at the input, and -3.5 uV at the second pulse.
+* The full case adds 10 mV at each fall, decaying with 100 us, so out is back within 2 mV after 100 us * ln 5 = 160.9 us.
+* The off case stays 5 mV away from the first fall on, so it never recovers.
+* The full case's vsg ends 3 uV above the reference's.
+.param first=1m period=7.6923m tau=100u
+.param f0={first+182u} f1={f0+period} f2={f1+period} f3={f2+period} f4={f3+period}
+.param f5={f4+period} f6={f5+period} f7={f6+period} f8={f7+period} f9={f8+period}
+
+.param blanking=0 stepped=0 recovering=0 away=0 shifted=0
+
+* blank, por and the servo outputs
+vbk bk 0 pulse(0 1.2 {first-10u} 10n 10n 192u {period})
+bbk blank 0 v = {blanking}*v(bk)
+vpor xlna.por 0 0
+vshn xlna.xfb.vshn 0 0.5
+bsg xlna.xfb.vsg 0 v = 0.45 + {shifted}*3u*u(time-f9)
+
+* out of each case, chosen by the weights above
+bref ref 0 v = 0.6 + 10m*sin(2*pi*1k*time)
+bstep step 0 v = 100u*(u(time-f0) - 3.5*u(time-f1) + u(time-f2) + u(time-f3) + u(time-f4) + u(time-f5) + u(time-f6) + u(time-f7) + u(time-f8) + u(time-f9))
+bdecay decay 0 v = 10m*(u(time-f0)*exp(-max(time-f0,0)/tau) + u(time-f1)*exp(-max(time-f1,0)/tau) + u(time-f2)*exp(-max(time-f2,0)/tau) + u(time-f3)*exp(-max(time-f3,0)/tau) + u(time-f4)*exp(-max(time-f4,0)/tau) + u(time-f5)*exp(-max(time-f5,0)/tau) + u(time-f6)*exp(-max(time-f6,0)/tau) + u(time-f7)*exp(-max(time-f7,0)/tau) + u(time-f8)*exp(-max(time-f8,0)/tau) + u(time-f9)*exp(-max(time-f9,0)/tau))
+bout out 0 v = v(ref) + {stepped}*v(step) + {recovering}*v(decay) + {away}*5m*u(time-f0)
+
+.control
+set num_threads=1
+
+* reference
+tran 2u 77m 0 2u
+write artifact_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+write blanking_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+
+* blanking alone
+alterparam blanking=1
+alterparam stepped=1
+reset
+tran 2u 77m 0 2u
+write blanking_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+
+* artifact with blanking
+alterparam stepped=0
+alterparam recovering=1
+alterparam shifted=1
+reset
+tran 2u 77m 0 2u
+write artifact_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+
+* artifact with blank low
+alterparam blanking=0
+alterparam recovering=0
+alterparam shifted=0
+alterparam away=1
+reset
+tran 2u 77m 0 2u
+write artifact_off.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+.endc
+.end

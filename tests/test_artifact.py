@@ -1,0 +1,202 @@
+"""Tests of the pulse benches' figures: recovery, tone error, injection and servo shift."""
+
+import math
+
+import numpy as np
+import pytest
+from conftest import printed_figures, run_cli
+
+from model import measure
+from model.errors import MeasureError
+
+ARTIFACT = measure.PulseTiming(count=10)
+BLANKING = measure.PulseTiming(count=3)
+GAIN = 100.0
+
+
+def record(time, out, blanked, por=0.0):
+    """One case as read from a raw file."""
+    blank = np.zeros_like(time)
+    if blanked:
+        for pulse in range(ARTIFACT.count):
+            blank[(time >= ARTIFACT.rise(pulse)) & (time < ARTIFACT.fall(pulse))] = 1.2
+    return {"time": time, "v(out)": out, "v(xlna.xfb.vshn)": np.full_like(time, 0.5),
+            "v(xlna.xfb.vsg)": np.full_like(time, 0.45), "v(xlna.por)": np.full_like(time, por),
+            "v(blank)": blank}
+
+
+def after(time, start, tau=None):
+    """A unit step at start, decaying with tau if given."""
+    since = np.clip(time - start, 0.0, None)
+    shape = np.ones_like(time) if tau is None else np.exp(-since / tau)
+    return np.where(time >= start, shape, 0.0)
+
+
+def tone(time):
+    return 0.6 + GAIN * 100e-6 * np.sin(2 * np.pi * 1e3 * time)
+
+
+def artifact_records(decay=None, tone_scale=1.0, off=0.0, blanked=("full",)):
+    """Reference, full and off cases, with an error that decays after each fall in the full case."""
+    time = np.arange(0.0, 77e-3, 2e-6)
+    full = tone(time) + (tone_scale - 1) * (tone(time) - 0.6) * (time > ARTIFACT.fall(0))
+    for pulse in range(ARTIFACT.count):
+        if decay:
+            full = full + decay[0] * after(time, ARTIFACT.fall(pulse), decay[1])
+    outs = {"ref": tone(time), "full": full, "off": tone(time) + off * after(time, ARTIFACT.fall(0))}
+    return {case: record(time, out, case in blanked) for case, out in outs.items()}
+
+
+def blanking_records(steps, step_tau=None, por=0.0, blanked=("blank",)):
+    """Reference and blanking cases, with a step at each fall of blank, given at the input."""
+    time = np.arange(0.0, 25e-3, 2e-6)
+    blank = tone(time)
+    for pulse, step in enumerate(steps):
+        blank = blank + GAIN * step * after(time, BLANKING.fall(pulse), step_tau)
+    return {case: record(time, out, case in blanked, por) for case, out in (("ref", tone(time)), ("blank", blank))}
+
+
+# Recovery and tone error
+
+def test_recovery_of_a_decaying_error():
+    # 10 mV decaying with 100 us is within 2 mV after 100 us * ln 5
+    figures, notes = measure.measure_artifact(artifact_records(decay=(10e-3, 100e-6)), ARTIFACT)
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert figures["recovery_off_us"] == 0
+    assert not notes
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_takes_either_sign(sign):
+    figures, _ = measure.measure_artifact(artifact_records(decay=(sign * 10e-3, 200e-6)), ARTIFACT)
+    assert figures["recovery_us"] == pytest.approx(200 * math.log(5), abs=3)
+
+
+def test_recovery_never_reached_is_the_window_with_a_note():
+    figures, notes = measure.measure_artifact(artifact_records(off=5e-3), ARTIFACT)
+    window = ARTIFACT.rise(5) - ARTIFACT.fall(4)
+    assert figures["recovery_off_us"] == pytest.approx(1e6 * window, rel=1e-3)
+    assert any("lower bound" in note for note in notes)
+
+
+def test_recovery_ignores_the_first_four_pulses():
+    data = artifact_records()
+    data["full"]["v(out)"] = data["full"]["v(out)"] + 5e-3 * (data["ref"]["time"] < ARTIFACT.rise(4))
+    figures, _ = measure.measure_artifact(data, ARTIFACT)
+    assert figures["recovery_us"] == 0
+
+
+@pytest.mark.parametrize("scale, expected", [(0.5, -6.02), (1.06, 0.506)])
+def test_tone_error(scale, expected):
+    figures, _ = measure.measure_artifact(artifact_records(tone_scale=scale), ARTIFACT)
+    assert figures["tone_error_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["artifact_gain_db"] == pytest.approx(40, abs=0.01)
+
+
+def test_servo_shift_takes_the_larger_output():
+    for vshn, vsg in ((2e-6, -5e-6), (-5e-6, 2e-6)):
+        data = artifact_records()
+        data["full"]["v(xlna.xfb.vshn)"] = data["full"]["v(xlna.xfb.vshn)"] + vshn
+        data["full"]["v(xlna.xfb.vsg)"] = data["full"]["v(xlna.xfb.vsg)"] + vsg
+        figures, _ = measure.measure_artifact(data, ARTIFACT)
+        assert figures["servo_shift_uv"] == pytest.approx(-5, rel=1e-6)
+
+
+@pytest.mark.parametrize("blanked", [(), ("off",), ("full", "off"), ("ref", "full")])
+def test_artifact_blank_in_the_wrong_case_fails(blanked):
+    with pytest.raises(MeasureError, match="blank is not|never high"):
+        measure.measure_artifact(artifact_records(blanked=blanked), ARTIFACT)
+
+
+def test_short_record_fails():
+    data = artifact_records()
+    for case in data.values():
+        keep = case["time"] < ARTIFACT.fall(9)
+        for name in case:
+            case[name] = case[name][keep]
+    with pytest.raises(MeasureError, match="before the last pulse"):
+        measure.measure_artifact(data, ARTIFACT)
+
+
+# Injection
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_injection_picks_the_largest_step(worst):
+    steps = [1e-6] * BLANKING.count
+    steps[worst] = -2.5e-6
+    figures, _ = measure.measure_blanking(blanking_records(steps), BLANKING)
+    assert figures["injection_uv"] == pytest.approx(2.5, rel=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(-2.5, rel=0.01)
+
+
+def test_injection_positive_worst():
+    figures, _ = measure.measure_blanking(blanking_records([-1e-6, 4e-6, -1e-6]), BLANKING)
+    assert figures["injection_signed_uv"] == pytest.approx(4, rel=0.01)
+
+
+def test_injection_is_referred_to_the_input_by_the_gain():
+    figures, _ = measure.measure_blanking(blanking_records([2e-6] * 3), BLANKING)
+    assert figures["blanking_gain_db"] == pytest.approx(40, abs=0.01)
+    assert figures["injection_uv"] == pytest.approx(2, rel=0.01)
+
+
+def test_injection_of_a_decaying_step_reads_close():
+    # a step that decays with 50 ms loses about 2 % between the two windows
+    figures, _ = measure.measure_blanking(blanking_records([3e-6] * 3, step_tau=50e-3), BLANKING)
+    assert figures["injection_uv"] == pytest.approx(3, rel=0.05)
+
+
+@pytest.mark.parametrize("blanked", [(), ("ref",), ("ref", "blank")])
+def test_blanking_blank_in_the_wrong_case_fails(blanked):
+    with pytest.raises(MeasureError, match="blank is not|never high"):
+        measure.measure_blanking(blanking_records([0, 0, 0], blanked=blanked), BLANKING)
+
+
+def test_por_asserted_fails():
+    with pytest.raises(MeasureError, match="por is asserted"):
+        measure.measure_blanking(blanking_records([0, 0, 0], por=1.2), BLANKING)
+
+
+# Raw files
+
+def test_cli_artifact(raw_dir):
+    result = run_cli("artifact", *(raw_dir / f"artifact_{case}.raw" for case in measure.CASES["artifact"]))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert abs(figures["tone_error_db"]) < 0.01
+    assert figures["servo_shift_uv"] == pytest.approx(3, rel=1e-3)
+    assert figures["recovery_off_us"] > 7000
+    assert "lower bound" in result.stderr
+
+
+def test_cli_blanking(raw_dir):
+    result = run_cli("blanking", *(raw_dir / f"blanking_{case}.raw" for case in measure.CASES["blanking"]))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["injection_uv"] == pytest.approx(3.5, rel=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
+
+
+def test_cli_missing_or_garbled_file_fails(raw_dir, tmp_path):
+    paths = [raw_dir / f"artifact_{case}.raw" for case in measure.CASES["artifact"]]
+    result = run_cli("artifact", *paths[:2], tmp_path / "artifact_off.raw")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr
+
+    (tmp_path / "artifact_off.raw").write_bytes(np.random.default_rng(5).bytes(4000))
+    result = run_cli("artifact", *paths[:2], tmp_path / "artifact_off.raw")
+    assert result.returncode == 2
+    assert "artifact_off.raw" in result.stderr
+
+    result = run_cli("blanking", paths[0])
+    assert result.returncode == 2
+    assert "needs 2 raw file(s)" in result.stderr
+
+
+def test_cli_swapped_files_fail(raw_dir):
+    # the full and off records given in each other's place
+    order = ["ref", "off", "full"]
+    result = run_cli("artifact", *(raw_dir / f"artifact_{case}.raw" for case in order))
+    assert result.returncode == 2
+    assert "blank is not" in result.stderr
