@@ -11,11 +11,11 @@ rsup vs vdd 10
 * electrode source at rest
 vsrc src 0 dc 0
 
-* Keep trtol=1 with a 0.5 us step limit, because trtol=0.3 and other limits stall at the electrode node in some corners (design notes, F5, F30, F33 and F46).
+* Keep trtol=1 with a 0.4 us step limit, because trtol=0.3 and other limits stall at the electrode node in some corners (design notes, F5, F30, F33, F46 and F55).
 .options method=gear reltol=1e-4 trtol=1
 .control
 save v(out) v(xlna.vcm) v(vdd) i(vsup) v(xlna.xbias.res) @n.xlna.xbias.xm1.nsg13_lv_nmos[ids] @n.xlna.xbias.xinj.nsg13_lv_nmos[ids]
-tran 0.5u 1m 0 0.5u
+tran 0.4u 1m 0 0.4u
 
 * reference branch, injector, resistor drop and supply power
 let iref = @n.xlna.xbias.xm1.nsg13_lv_nmos[ids]

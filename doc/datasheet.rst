@@ -1,11 +1,11 @@
 kite-spike datasheet
 ====================
 
-kite-spike is one neural recording channel for a closed-loop deep-brain stimulation implant, on IHP SG13G2 from a single 1.2 V supply. It takes the recording and the reference electrode directly, amplifies their difference by 40 dB over the action-potential band, and drives the input of the following ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow loops hold the DC levels: one centres xp on vcm through the shunts' gate, the other compares ``out`` with vcm and trims xn both ways with drain-driven sources, so the feedback pseudo-resistor carries no DC current. The common-mode reference is filtered from the supply. The channel needs no external bias, reference or clock.
+kite-spike is one neural recording channel for a closed-loop deep-brain stimulation implant, on IHP SG13G2 from a single 1.2 V supply. It takes the recording and the reference electrode directly, amplifies their difference by 40 dB over the action-potential band, and drives the input of the following ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow loops hold the DC levels: one centres xp on vcm through the shunts' gate, the other compares ``out`` with vcm and trims xn both ways with drain-driven sources, so the feedback pseudo-resistor carries no DC current. The common-mode reference is filtered from the supply. A digital input ``blank`` lets the channel record between the pulses of a stimulator beside it. The channel needs no external bias, reference or clock.
 
 Every figure in this datasheet is marked with the netlist that made it and names its run:
 
-- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA and both pseudo-resistor stacks, and the schematics of kite_inputdc, kite_servo, kite_bias and kite_vcm with estimated wire loads;
+- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA and both pseudo-resistor stacks, and the schematics of kite_inputdc, kite_servo, kite_bias, kite_vcm and kite_blank with estimated wire loads;
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
@@ -23,10 +23,13 @@ Pins
      - Description
    * - inp
      - analog input
-     - Recording electrode. The input is capacitive (C1 = 61 pF to the inner node xp), so the electrode needs no DC path. The channel sets its own input DC level.
+     - Recording electrode. The input is capacitive (C1 = 61 pF to the inner node xp, through a series switch of 2.2 to 4.5 kOhm), so the electrode needs no DC path. The channel sets its own input DC level.
    * - inn
      - analog input
      - Reference electrode, capacitive like inp (C1 = 61 pF to xn).
+   * - blank
+     - digital input
+     - Blanking, active high, 1.2 V logic (vdd levels). Hold it low when no stimulator runs. See `Blanking`_.
    * - out
      - analog output
      - ``vcm + 92 (inp - inn)`` in band (39.3 dB at tt, ac bench, signoff run), for a load of up to 20 pF (the ADC's sampling capacitor). Its DC level is the internal common-mode reference vcm, within 1.4 mV at tt, slow_cold and slow_hot and 7 mV below it at fast_hot (``out_vcm_mv``, dc bench, nominal, signoff run).
@@ -101,9 +104,11 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.17 to 0.38 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.34 to 4.4 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+   * - Blanking
+     - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
-No pin selects a mode. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 48 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 48 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
 The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
@@ -119,11 +124,11 @@ Figures
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row of the specification and of the project is held at every corner by ``signoff run``. The tables give, for each corner, the figure nearest its limit over the mismatch samples or cases of that corner, the least margin over all corners, and whether the row is met. The project rows guard the input DC network and the rejection: ``xn_residual_f_low``, ``xn_residual_out``, ``prn_residual``, ``servo_crossover`` and ``servo_settled`` the trim loop, ``xp_vcm`` and ``out_vcm`` both loops' DC levels, and ``psrr_10``, ``psrr_50``, ``psrr_1k``, ``cmrr_50`` and ``cmrr_1k`` the rejection bench.
+Each row of the specification and of the project is held at every corner by ``signoff run``. The tables give, for each corner, the figure nearest its limit over the mismatch samples or cases of that corner, the least margin over all corners, and whether the row is met. The project rows guard the input DC network and the rejection: ``xn_residual_f_low``, ``xn_residual_out``, ``prn_residual``, ``servo_crossover`` and ``servo_settled`` the trim loop, ``xp_vcm`` and ``out_vcm`` both loops' DC levels, ``psrr_10``, ``psrr_50``, ``psrr_1k``, ``cmrr_50`` and ``cmrr_1k`` the rejection bench, and ``recovery``, ``tone_error``, ``injection``, ``blank_series`` and ``blank_leak`` the blanking mode.
 
 .. include:: datasheet_tables.rst
 
-Five rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. With a residual of +/-20 pA forced into xn, both slow_cold cases fall back to a transient operating point and read not measured, while the other six hold ``out`` within 8.7 mV of vcm (design notes, F47). PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit about 7 mV below vcm, and beyond 10 mV in 17 and 4 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.90 uVrms.
+Five rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. With a residual of +/-20 pA forced into xn, the -20 pA case at slow_cold falls back to a transient operating point and reads not measured, while the other seven hold ``out`` within 8.8 mV of vcm (design notes, F47). PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 8 and 6 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.97 uVrms. The blanking rows are met at every corner (see `Blanking`_).
 
 Curves
 ~~~~~~
@@ -147,7 +152,7 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.90 uVrms at tt and 4.63 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.55 uVrms together and the trim sources 0.53 uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.97 uVrms at tt and 4.69 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.19 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.56 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
@@ -207,7 +212,7 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
 
 Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.37 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
-The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.2 dB and the NEF 4.63 (transistors), against 34.4 dB and 4.53 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.38 (``nef_supply``, model bench, signoff run).
+The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.0 dB and the NEF 4.73 (transistors), against 34.2 dB and 4.62 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.53 (``nef_supply``, model bench, signoff run).
 
 Rejection
 ~~~~~~~~~
@@ -225,9 +230,9 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - fast_hot
    * - PSRR at 10 Hz
      - at least 60
-     - 68.6
+     - 68.5
      - 70.8
-     - 69.3
+     - 69.4
      - 58.0
    * - PSRR at 50 Hz
      - at least 60
@@ -243,10 +248,10 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - 73.7
    * - CMRR at 50 Hz
      - at least 60
-     - 80.5
+     - 80.6
      - 83.4
-     - 81.5
-     - 71.3
+     - 81.8
+     - 71.4
    * - CMRR at 1 kHz
      - at least 80
      - 84.1
@@ -258,10 +263,110 @@ vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mo
 
 CMRR at 50 Hz was set by the old servo, which compared ``out`` with xn and so answered the input common mode through the trimmed xp shunt (design notes, F37). The trim loop now compares ``out`` with vcm, and the trim is drain-driven. At 1 kHz the two halves of the capacitor array are mirror images (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner), and both inputs carry the same chain of the centring loop.
 
-``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest). The worst corner is fast_hot. In the samples, CMRR at 50 Hz falls under 60 dB in one sample at each corner (58.4 dB at tt, 57.9 dB at fast_hot), CMRR at 1 kHz under 80 dB in one sample at tt and two at fast_hot (79.9 and 78.7 dB at the least), and PSRR at 10 Hz stays under 60 dB in almost every fast_hot sample (55.2 to 61.0 dB). These misses of the mismatch record stand in ``signoff/pending``.
+``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest). The record was made before kite_blank was added and has not been run since. The worst corner is fast_hot. In the samples, CMRR at 50 Hz falls under 60 dB in one sample at each corner (58.4 dB at tt, 57.9 dB at fast_hot), CMRR at 1 kHz under 80 dB in one sample at tt and two at fast_hot (79.9 and 78.7 dB at the least), and PSRR at 10 Hz stays under 60 dB in almost every fast_hot sample (55.2 to 61.0 dB). These misses of the mismatch record stand in ``signoff/pending``.
 
 .. include:: records/rejection.txt
    :literal:
+
+Blanking
+~~~~~~~~
+
+``blank`` is driven by the stimulator's controller around each pulse. It must rise at least 10 us before the first phase and fall at least 40 us after the second, so that the electrodes' own charge has relaxed when the plates return to the pins. While it is high, the output holds the level it had, and the signal of that interval is lost.
+
+.. list-table:: Timing of ``blank`` around one biphasic pulse, as the artifact bench drives it
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - ``blank`` rises (10 ns edge)
+     - -10 us
+   * - first phase, 1 us edges
+     - 0 to 61 us
+   * - gap
+     - 61 to 81 us
+   * - second phase, 1 us edges
+     - 81 to 142 us
+   * - ``blank`` falls (10 ns edge)
+     - 182 us
+   * - next pulse at 130 Hz
+     - 7692 us
+
+Inside the channel, the series switches open first and the hold switches close about a nanosecond later. On the fall the hold switches open, the dummies release their charge, and the series switches close. Nothing touches xp or xn, so the servo needs no hold.
+
+The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference over 0.5 ms from 0.5 ms after the fall against 0.5 ms before the rise, divided by the gain, worst of three pulses. tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
+
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of d2f625f)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - recovery_us
+     - at most 1000 us
+     - 18.6
+     - 25.6
+     - 26.5
+     - 11.5
+   * - recovery_off_us, ``blank`` held low
+     - printed
+     - over 7500
+     - over 7500
+     - over 7500
+     - over 7500
+   * - tone_error_db
+     - within +/-0.5 dB
+     - +0.025
+     - +0.008
+     - -0.015
+     - -0.011
+   * - injection_uv
+     - at most 3 uV
+     - 1.51
+     - 2.20
+     - 2.27
+     - 1.94
+   * - servo_shift_uv, after ten pulses
+     - printed
+     - -16.1
+     - +3.1
+     - -38.4
+     - +7.0
+   * - main loop margin with ``blank`` high, deg
+     - at least 60 (all_loops)
+     - 75.2
+     - 77.5
+     - 77.0
+     - 72.5
+   * - series switch, kOhm
+     - at most 14
+     - 2.65
+     - 3.88
+     - 4.49
+     - 2.21
+   * - leakage into a pin or plate, pA
+     - within +/-0.5
+     - 0
+     - 0
+     - 0
+     - 0
+   * - both series switches in the noise row, uVrms
+     - printed
+     - 0.79
+     - 0.90
+     - 1.09
+     - 0.77
+
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.5 to 26.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+
+.. image:: plots/artifact.png
+   :alt: out around the sixth stimulation pulse at tt, with and without blanking
+
+The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step.
+
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (7.08, 5.39, 5.08 and 10.46 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run of the CI run of d2f625f).
 
 Linearity
 ~~~~~~~~~
@@ -282,7 +387,7 @@ The sign-off corners move both MOS types together. ``make cross-corners`` runs t
 Gate currents over temperature at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate current of the input pair moves with the drain voltage and the temperature, and at fast_hot its source-side and drain-side parts nearly cancel near 70 C. ``make ff-sweep`` runs the dc bench at fast_hot from 0 C to 70 C (record below, extracted core, schematic rest, nominal). The two drains stay 4.6 to 5.8 mV apart, and the inputs' gate currents part by 1.1 to 2.5 pA, which the trim takes.
+The gate current of the input pair moves with the drain voltage and the temperature, and at fast_hot its source-side and drain-side parts nearly cancel near 70 C. ``make ff-sweep`` runs the dc bench at fast_hot from 0 C to 70 C (record below, extracted core, schematic rest, nominal, made before kite_blank was added). The two drains stay 4.6 to 5.8 mV apart, and the inputs' gate currents part by 1.1 to 2.5 pA, which the trim takes.
 
 .. include:: records/ff_sweep.txt
    :literal:
@@ -292,7 +397,7 @@ Model
 
 The Python model (``model/channel.py``) gives the gain, both edges, the input-referred noise, the SNR and the NEF from a small-signal network of the two inputs and the output:
 
-- Each input has C1 in series with its electrode (10 kOhm and 1 nF), C2 with the pseudo-resistor conductance g to vcm (xp) or to ``out`` (xn), its own capacitance to ground, and the capacitance between the inputs. The OTA gives ``out = A (xp + vn - xn)`` with ``A(f) = A0 / ((1 + j f A0 / GBW)(1 + j f / p2))``, ``GBW = gm1 / (2 pi Cc)`` and ``p2 = gm5 / (2 pi CL)``.
+- Each input has C1 in series with its electrode (10 kOhm and 1 nF) and its blanking series switch, whose resistance is ``1/gds`` at the channel's operating point and whose thermal noise ``4kTR`` the model counts, C2 with the pseudo-resistor conductance g to vcm (xp) or to ``out`` (xn), its own capacitance to ground, and the capacitance between the inputs. The OTA gives ``out = A (xp + vn - xn)`` with ``A(f) = A0 / ((1 + j f A0 / GBW)(1 + j f / p2))``, ``GBW = gm1 / (2 pi Cc)`` and ``p2 = gm5 / (2 pi CL)``.
 - The gain and both edges are read from the model's response between 1 mHz and 1 MHz with the same edge search as the ac bench. The lower edge is close to ``g / (2 pi C2)``, and the upper edge close to ``beta GBW`` with ``beta = C2 / (C1 + C2 + Cin)``.
 - The OTA's input noise ``vn`` is ``white + flicker / f^slope``. Each input also takes a current noise: ``2q`` times the sum of the magnitudes of the pair's four gate-current parts (source and drain side, channel and overlap, not the net), ``2q`` times each shunt's and trim source's channel current and source-side gate parts, and ``4kTg`` of the pseudo-resistor. Each source is referred to the electrode through the network's own transfer functions.
 
@@ -304,7 +409,7 @@ The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_l
 
 Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (16.6 against 19.6 uVrms at tt, 8.8 against 10.5 uVrms at slow_cold, 9.8 against 11.6 uVrms at slow_hot, 34.8 against 44.3 uVrms at fast_hot).
 
-The model agrees with the extracted transistors within 2.5 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.4 to 2.5 % low. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
+The model agrees with the extracted transistors within 2.4 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.3 to 2.4 % low. It counts the blanking series switches' thermal noise, 0.75 uVrms at fast_hot against 0.77 uVrms in ``.noise``. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
@@ -400,8 +505,9 @@ What was not run
 ----------------
 
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
-- The channel has no logic, so no digital flow was run.
-- kite_inputdc, kite_servo, kite_bias and kite_vcm are not drawn yet. Their figures come from their schematics with estimated wire loads.
+- The channel has no synthesised logic, so no digital flow was run. The blanking cell's phase generator is simulated at transistor level in every bench.
+- kite_inputdc, kite_servo, kite_bias, kite_vcm and kite_blank are not drawn yet. Their figures come from their schematics with estimated wire loads.
 - The rejection, cross-corner, linearity, power-up and ff sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
-- The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present one.
-- The blanking mode of the architecture (design review DR33, DR36 and DR37) is not built yet.
+- The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
+- The blanking rows run on the nominal circuit at each corner. No mismatch samples of the artifact or blanking benches were run, so the matching of the two inputs' blanking devices is held by their symmetry and not by a record.
+- The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. No stimulator model beyond the two sources of the artifact bench was run.

@@ -18,6 +18,10 @@ kite_servo holds two inverting integrators of one design, each a 5-transistor PM
 
 The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold, the trim loop is held at ``vbal`` and the centring loop at ``vsh``, both amplifiers' inputs are tied to vcm so that their chains need not charge their capacitors, and the tap filter of kite_vcm is shorted. The trim rails are sunk from ``vbn`` and not from ``vpr``, because ``vpr`` rises a hundredfold while ``por`` is asserted (F41).
 
+kite_blank sits between each pin and the electrode-side plate of its C1. In normal operation a thick-oxide series switch (sg13_hv_nmos, 4.4u/1u, 2.2 kOhm at fast_hot) joins the pin to the plate, and each plate's hold capacitor (29 pF, 21 units) is reset to vss, the pins' DC level. While ``blank`` is high, the series switch is open, so the pin floats with the artifact, and the plate is on its hold capacitor. The plate then carries C1 in series with the hold capacitor to ground, about 20 pF, so the main loop's beta rises about threefold and its margin stays above 70 degrees. When ``blank`` falls the hold switch opens, a dummy of the series switch's size on the plate releases its channel charge, and the series switch closes. Two NOR gates with long-channel inverters in their feedback give the phases about a nanosecond apart, so no two switches on one plate are on at once.
+
+The pin and the plate form one island of charge, bounded by the electrode's 1 nF and by C1, which only the 1 TOhm bleed drains. Whatever charge a blank pulse takes off the island stays there as a step at the input, which the channel's lower edge removes from ``out`` over tens of milliseconds, and at 130 Hz the steps of successive pulses add. A plate switched to a fixed reference takes C1 times the pin's voltage at the rise of ``blank``, which is 5.8 % of the signal at that instant (C1 over C1 and the electrode's 1 nF). Through the hold capacitor it takes a third of that, C1 in series with the hold capacitor over the same sum (F53). The servo has no hold switch: the plates leave the pins, so neither ``out`` nor xp sees the artifact, and both loops see only the 192 us in which the tone is missing. The artifact bench prints the shift of both servo outputs against the reference after ten pulses (``servo_shift_uv``).
+
 Operating point
 ---------------
 
@@ -212,7 +216,7 @@ F45. Reset railed ``out`` through the summing-node precharge. Tying each amplifi
 
 F46. Timestep too small in the startup bench, a fourth time. With the new input network the clean channel stalled at the electrode node at slow_cold with the 0.6 us step limit, 11.66 us into the ramp, where the beta multiplier starts and ``vbp`` falls by 0.25 V in about 0.1 us. Limits of 0.8, 1 and 2 us stalled at the same instant. With 0.5 us the clean channel and the planted start-up fault run at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
 
-F47. xnforce at slow_cold (xnforce bench, signoff sim and signoff run). With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept. In signoff sim seven of the eight cases were measured, but in the signoff run, with nodesets regenerated from their own last state, the +20 pA case at slow_cold fell back as well, so six are measured (-8.7 to +0.6 mV, 4.4 to 12.7 Hz).
+F47. xnforce at slow_cold (xnforce bench, signoff sim and signoff run). With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept. In signoff sim seven of the eight cases were measured, but in the signoff run, with nodesets regenerated from their own last state, the +20 pA case at slow_cold fell back as well, so six are measured (-8.7 to +0.6 mV, 4.4 to 12.7 Hz). With the nodesets written again for kite_blank (F52), the +20 pA case at slow_cold converges (3.82 Hz, -0.11 mV) and only the -20 pA case falls back, so seven are measured (-8.8 to +0.6 mV, 3.8 to 12.7 Hz, CI run of d2f625f).
 
 F48. Tap filter of kite_vcm. These were tried on the way to the kept filter (rejection bench and a diagnostic of vcm's own supply gain, extracted core, schematic rest, signoff sim):
 
@@ -230,6 +234,22 @@ F50. Servo drift under the tone at the slow corners. The tone shifts ``out``'s D
 - the same with 1 s of settling in the bench: 13.5 uV, and -11.2, 10.8 and 30.4 uV at tt, slow_cold and fast_hot.
 
 The last is kept. The tran bench is the longest of the sign-off, and 1 s of settling adds about a third to it.
+
+F51. Thin-oxide series switch. A sg13_lv_nmos of 1u/1u with its gate at 1.32 V passes 4.4 nA of gate current into its channel at fast_hot (op of the device alone, direct ngspice), which would flow into a pin whose only DC path is the 1 TOhm bleed. The series, hold and dummy devices are sg13_hv_nmos, whose model has no gate current, at 1 um length. A 4.4u/1u device gives 2.2 kOhm at fast_hot and 4.5 kOhm at slow_hot, against 14 kOhm for the noise budget.
+
+F52. Newton from the nodesets after kite_blank was added. With no nodesets for the new nodes, the ac bench's operating point at tt fell into gmin stepping and then source stepping (signoff sim). The nodesets were written again by ``benches/gen_nodeset.py``, and every bench's operating point converges by Newton again.
+
+F53. Injection set by the signal at the rise of ``blank``. With each plate switched to vss during ``blank``, as first planned, the blanking bench read 5.24 uV at tt. In a first version of the artifact bench, with ten pulses of ``blank`` alone, the steps at the input ranged from -5.5 to +5.8 uV, and nine of the ten were within 1 uV of -5.5 % of the tone at that pulse's rise of ``blank`` (signoff sim, tt). The plate leaves the island holding C1 times the pin's voltage at that instant and comes back empty. Three attempts at tt (blanking bench and loop bench, schematic of kite_blank, signoff sim):
+
+- plates on vss: injection 5.24 uV, main loop with ``blank`` high 86.5 degrees;
+- plates on a hold capacitor of 29 pF reset to vss, one large cap_cmim: 0.98 uV, 75.1 degrees;
+- the same with 14.5 pF: 0.43 uV, 67.8 degrees.
+
+The 29 pF hold capacitor is kept, as 21 units of 30 um that the layout generator can draw. It reads 1.30, 1.61, 1.87 and 1.69 uV at tt, slow_cold, slow_hot and fast_hot, and the main loop with ``blank`` high keeps 72.5 degrees at fast_hot and 77.5 degrees at slow_cold (signoff sim). A smaller capacitor takes less charge but raises beta further.
+
+F54. Length of the artifact bench. At a 2 us step limit one case of ten pulses took 5.3 minutes at tt, and four cases would have made the artifact bench the longest of the sign-off. At 5 us a case takes 2 to 2.5 minutes, and the step still falls to the edges of the pulses and of ``blank`` at their breakpoints. The blanking-alone case is a bench of its own with three pulses (``benches/blanking.sp``), so that the planted fault reruns a bench of about 1.5 minutes.
+
+F55. Timestep too small in the startup bench, a fifth time. With kite_blank between the pins and the array, the clean channel stalled at the electrode node e1 at tt and slow_hot, 0.718 ms into the run, near the release of ``por`` (startup bench, CI run of d2f625f). The planted start-up fault then could not be told from the clean channel. At tt a 0.25 us, a 0.4 us and the 0.5 us limit with trtol=7 all ran, and a 1 pF wire load on each pin in place of 10 fF stalled as before. At the other corners the 0.25 us limit stalled at slow_cold (0.638 ms) and trtol=7 at slow_cold (11.75 us, as in F46). The 0.4 us limit runs the clean channel and the planted fault at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
 
 Noise attempts
 --------------
@@ -325,6 +345,8 @@ Tool and model notes
 - The kit's sg13_lv_pmos reports ``vds`` and ``vgs`` as source minus drain and source minus gate.
 - The ac plot holds no DC node voltages. The dc bench prints the operating point, and the xnforce bench runs ``op`` before its ``ac``.
 - The tran bench's 1010 ms at a 5 us step limit takes about 14.5 minutes a corner on the extracted core with the four corners side by side (760 ms took about 10.5 minutes in the sign-off run). A 20 us limit for the settling, with a pulse on a node of its own marking a time point every 2.5 us in the window, halved that, but ``vshn`` then drifted by -127 uV over the window at tt against -0.8 uV with the 5 us limit (tran bench, tt, ``signoff sim`` and signoff run, before the shunt change of F35), so the bench keeps 5 us throughout. The KLU solver made the same bench's operating point fall back to a transient one and ran five times slower (12 ms record, tt, ``signoff sim``).
+- PSP's terminal currents ``ide`` and ``ise`` include the junctions and the gate-induced parts, where ``ids`` is the channel alone. The dc bench reads the blanking devices' leakage into the pins and plates from them (``blank_leak_pa``).
+- sg13_lv_nmos and sg13_hv_nmos share the PSP model under different cards (``sg13g2_lv_nmos_psp`` and ``sg13g2_hv_nmos_psp``), and the listing reader picks both.
 - PSP reports ``ids`` of a PMOS as the current out of its listed drain. The dc bench's ``current_into`` read it with the NMOS sign until this design, so ``prn_pa`` now reads with the opposite sign to the earlier records (it is a +/-1 pA row, so its verdicts did not change).
 - After a second analysis the vectors of the first one's plot are out of reach of ``let`` and ``meas``, and a line that names them voids the run (tran bench, the tone-off run before the tone, during design). The tran bench carries the tone-off figures to the tone's plot in control variables.
 - ngspice ignores a nodeset on a node that does not exist, with a warning, so the nodesets carry both spellings of each inner net of a drawn cell.

@@ -247,9 +247,9 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
    * - DR33
      - high
      - The channel cannot record between stimulation pulses.
-     - The blanking mode, not built yet.
-     - An artifact bench, not written yet.
-     - no
+     - The blanking mode: a ``blank`` input on kite_lna, and kite_blank, which switches each C1's electrode-side plate from its pin to a hold capacitor while ``blank`` is high, break before make. Nothing touches xp or xn, and the servo needs no hold.
+     - Project rows ``recovery`` (``artifact.recovery_us``, at most 1000 us) and ``tone_error`` (``artifact.tone_error_db``, within +/-0.5 dB) at every corner; the artifact bench prints ``recovery_off_us`` with ``blank`` held low beside them.
+     - yes
    * - DR34
      - high
      - The shunt gates saw the supply differently (three xp units and four xn units on vsh, one on the filtered trim).
@@ -265,15 +265,15 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
    * - DR36
      - high
      - Blanking devices on xp or xn open the main loop.
-     - Not built yet (blanking mode).
-     - Not written yet.
-     - no
+     - The blanking devices sit on the pins and plates only. The series switches are 2.2 kOhm at fast_hot (thick oxide, so no gate current into the pins), and with ``blank`` high each plate carries C1 in series with its 29 pF hold capacitor, so beta rises about threefold instead of thirteenfold (design notes, F51 and F53).
+     - The loop bench's main loop with ``blank`` high (``blank_pm_deg``) is part of ``min_pm_deg`` and the all_loops row. Project rows ``blank_series`` (``dc.blank_series_kohm``, at most 14 kOhm) and ``blank_leak`` (``dc.blank_leak_pa``, within +/-0.5 pA) at every corner. The noise row counts the switches' thermal noise (``blank_series_uv`` of the noise bench).
+     - yes
    * - DR37
      - high
      - The charge of each blanking pulse adds up over the pulse train.
-     - Not built yet (blanking mode).
-     - Not written yet.
-     - no
+     - Matched series switches, hold switches and dummies on both inputs. A plate on a fixed reference also takes C1 times the pin's signal at the rise of ``blank`` off the input (5.8 % of it), and the hold capacitor cuts that to a third (design notes, F53).
+     - Project row ``injection`` (``blanking.injection_uv``, at most 3 uV) at every corner, from the blanking bench's reference and blanking-alone cases. The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate and must fail that row.
+     - yes
    * - DR38
      - medium
      - 15 uVrms from 1.5 Hz to 200 Hz at tt is below what the pair and shunts allow.

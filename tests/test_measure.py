@@ -199,17 +199,21 @@ def test_loop_without_crossing_is_nan():
     assert math.isnan(pm) and math.isnan(fc)
 
 
-@pytest.mark.parametrize("main, servo", [(70, 65), (65, 70)])
-def test_min_pm_picks_worst_loop(main, servo):
+def five_loops(main=70, servo=75, blank=72):
+    """The bench's five loops as two-pole loops with the given margins, in degrees."""
     freq = np.logspace(0, 9, 181)
-    loops = {
+    return {
         "main": (freq, two_pole_loop(freq, 1e6, main)),
         "reset": (freq, two_pole_loop(freq, 2e5, 80)),
         "servo": (freq, two_pole_loop(freq, 3e3, servo)),
         "centre": (freq, two_pole_loop(freq, 1e3, 75)),
-        "blank": (freq, two_pole_loop(freq, 1e6, 72)),
+        "blank": (freq, two_pole_loop(freq, 1e6, blank)),
     }
-    figures, _ = measure.measure_loop(loops)
+
+
+@pytest.mark.parametrize("main, servo", [(70, 65), (65, 70)])
+def test_min_pm_picks_worst_loop(main, servo):
+    figures, _ = measure.measure_loop(five_loops(main=main, servo=servo))
 
     assert abs(figures["pm_deg"] - main) < 1
     assert abs(figures["servo_pm_deg"] - servo) < 1
@@ -219,29 +223,16 @@ def test_min_pm_picks_worst_loop(main, servo):
 
 @pytest.mark.parametrize("main, blank", [(70, 62), (62, 70)])
 def test_min_pm_takes_the_blanking_loop(main, blank):
-    freq = np.logspace(0, 9, 181)
-    loops = {
-        "main": (freq, two_pole_loop(freq, 1e6, main)),
-        "reset": (freq, two_pole_loop(freq, 2e5, 80)),
-        "servo": (freq, two_pole_loop(freq, 3e3, 75)),
-        "centre": (freq, two_pole_loop(freq, 1e3, 75)),
-        "blank": (freq, two_pole_loop(freq, 1e6, blank)),
-    }
-    figures, _ = measure.measure_loop(loops)
+    figures, _ = measure.measure_loop(five_loops(main=main, blank=blank))
 
     assert abs(figures["blank_pm_deg"] - blank) < 1
     assert abs(figures["min_pm_deg"] - 62) < 1
 
 
 def test_min_pm_is_nan_when_a_loop_has_no_crossing():
-    freq = np.logspace(0, 9, 181)
-    loops = {
-        "main": (freq, two_pole_loop(freq, 1e6, 70)),
-        "reset": (freq, 0.5 / (1 + 1j * freq / 1e3)),
-        "servo": (freq, two_pole_loop(freq, 3e3, 65)),
-        "centre": (freq, two_pole_loop(freq, 1e3, 75)),
-        "blank": (freq, two_pole_loop(freq, 1e6, 72)),
-    }
+    loops = five_loops(servo=65)
+    freq = loops["reset"][0]
+    loops["reset"] = (freq, 0.5 / (1 + 1j * freq / 1e3))
     figures, notes = measure.measure_loop(loops)
 
     assert math.isnan(figures["reset_pm_deg"])

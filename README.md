@@ -1,24 +1,26 @@
 # kite-spike
 
-kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly.
+kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly. A digital input `blank` lets the channel record between the pulses of a stimulator beside it: while it is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted layouts of these three cells and on the schematics of the other cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted layouts of these three cells and on the schematics of the other cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
 
 ## Block diagram
 
 ```
-            C1p (100 units)
-  inp -------||------+-- xp -------------------------+-->| +            |
-                     |                               |   |   kite_ota   |---+---- out (20 pF)
-  vcm ----[C2p || PRp]   shunt (vsg), trim, reset ---+   |              |   |
-            C1n (100 units)                              |              |   |
-  inn -------||------+-- xn -------------------------+-->| -            |   |
-                     |   shunt (vsg), trim, reset    +   +--------------+   |
-                     +----[C2n || PRn]-------------------------------------+
+       xsp         C1p (100 units)
+  inp --/ --+ ep ---||------+-- xp -------------------------+-->| +            |
+            |               |                               |   |   kite_ota   |---+---- out (20 pF)
+     xrp+hold vcm[C2p || PRp]   shunt (vsg), trim, reset ---+   |              |   |
+       xsn         C1n (100 units)                              |              |   |
+  inn --/ --+ en ---||------+-- xn -------------------------+-->| -            |   |
+            |               |   shunt (vsg), trim, reset    +   +--------------+   |
+     xrn+hold               +----[C2n || PRn]-------------------------------------+
   kite_servo:   trim loop, integrates out - vcm into vshn; centring loop, integrates xp - vcm into vsg
   kite_inputdc: shunts on vsg, two-way trim on vshn (into xn, or into xp and so out of xn), reset
   kite_bias:    beta multiplier, start-up, power-on reset (por), replica bias vpr
   kite_vcm:     rhigh divider, tap filter, NMOS follower (vcm), replica shunt gate (vsh, the centring loop's preset)
+  kite_blank:   series switches xsp/xsn (on while blank is low), hold switches xrp/xrn to a 29 pF hold
+                capacitor each (on while blank is high), dummies, non-overlapping phases from blank
 ```
 
 The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`.
@@ -34,10 +36,11 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_servo | out xp xn vcm vsh vsg vshn vbal vpr por vdd vss | `spice/kite_servo.sp` |
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
-| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por vdd vss | `spice/kite_feedback.sp` |
-| kite_lna (level) | inp inn out vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
+| kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
+| kite_lna (level) | inp inn out blank vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
 
-The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. The design notes give the reasons.
+The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
 
 ## Layout
 
@@ -57,63 +60,68 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI runs of 51b0c12, 9d33dbe and 941ec26 on clean clones, which gave the same values.csv) on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of d2f625f on a clean clone, whose startup bench stalled; its power and startup rows are from `signoff sim` with the present step limit) on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
 | gain (30 mismatch samples a corner) | 39 to 41 dB | 39.30 to 39.33 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.90 uVrms | fast_hot 4.63 uVrms | extracted core, schematic rest | run, noise bench | yes |
-| f_high | at least 7 kHz | 14.2 kHz | slow_cold 9.9 kHz | extracted core, schematic rest | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.61 Hz | extracted core, schematic rest | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.108 % | fast_hot 0.147 % | extracted core, schematic rest | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.1 deg | fast_hot 86.8 deg | extracted core, schematic rest | run, loop bench | yes |
-| all_loops (main, reset, trim, centring) | at least 60 deg | 73.6 deg | slow_hot 66.7 deg | extracted core, schematic rest | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.69 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.2 us | slow_cold 13.4 us | extracted core, schematic rest | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.30 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
-| function | 39 to 41 dB | 39.30 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, tran bench | yes |
-| model_noise (model against transistors) | at most 10 % | 2.44 % | tt 2.44 % | model, against extracted core, schematic rest | run, model bench | yes |
-| noise_stretch | at most 3.5 uVrms | 3.90 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.97 uVrms | fast_hot 4.69 uVrms | extracted core, schematic rest | run, noise bench | yes |
+| f_high | at least 7 kHz | 14.0 kHz | slow_cold 9.7 kHz | extracted core, schematic rest | run, ac bench | yes |
+| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.60 Hz | extracted core, schematic rest | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.107 % | fast_hot 0.144 % | extracted core, schematic rest | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.8 deg | fast_hot 87.5 deg | extracted core, schematic rest | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.6 deg | slow_hot 66.7 deg | extracted core, schematic rest | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.69 uW | tt only | extracted core, schematic rest | signoff sim, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.27 us | slow_cold 13.43 us | extracted core, schematic rest | signoff sim, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
+| function | 39 to 41 dB | 39.29 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, tran bench | yes |
+| model_noise (model against transistors) | at most 10 % | 2.38 % | tt 2.38 % | model, against extracted core, schematic rest | run, model bench | yes |
+| noise_stretch | at most 3.5 uVrms | 3.97 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
 | f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.33 to -0.00 pA | fast_hot -0.69 pA | extracted core, schematic rest | run, dc bench | yes |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.26 to -0.01 pA | fast_hot -0.71 pA | extracted core, schematic rest | run, dc bench | yes |
 | servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.50 Hz | extracted core, schematic rest | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | -13.3 uV | slow_cold 14.5 uV | extracted core, schematic rest | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.12 and 6.26 Hz | fast_hot 12.68 Hz; both slow_cold cases void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
-| xn_residual_out (project row) | -100 to 100 mV | +0.60 and -2.21 mV | fast_hot -8.74 mV; both slow_cold cases void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
+| servo_settled (project row) | -50 to 50 uV | -7.2 uV | slow_cold 11.9 uV | extracted core, schematic rest | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.15 and 6.25 Hz | fast_hot 12.69 Hz; slow_cold -20 pA void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
+| xn_residual_out (project row) | -100 to 100 mV | +0.63 and -2.16 mV | fast_hot -8.75 mV; slow_cold -20 pA void | extracted core, schematic rest | run, xnforce bench | no, slow_cold |
 | psrr_10 (project row) | at least 60 dB | 68.6 dB | fast_hot 58.0 dB | extracted core, schematic rest | run, rejection bench | no |
 | psrr_50 (project row) | at least 60 dB | 72.6 dB | fast_hot 66.7 dB | extracted core, schematic rest | run, rejection bench | yes |
 | psrr_1k (project row) | at least 60 dB | 72.9 dB | slow_hot 71.0 dB | extracted core, schematic rest | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 80.5 dB | fast_hot 71.3 dB | extracted core, schematic rest | run, rejection bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 80.6 dB | fast_hot 71.4 dB | extracted core, schematic rest | run, rejection bench | yes |
 | cmrr_1k (project row) | at least 80 dB | 84.1 dB | slow_hot 82.0 dB | extracted core, schematic rest | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -7.3 to 5.5 mV | fast_hot -22.1 mV | extracted core, schematic rest | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -5.2 to 3.8 mV | fast_hot -12.1 mV | extracted core, schematic rest | run, dc bench | no |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.1 deg | slow_cold 87.6, slow_hot 87.6, fast_hot 86.8 | extracted ota | `signoff run signoff/kite_ota.toml` | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -5.3 to 5.7 mV | fast_hot -15.4 mV | extracted core, schematic rest | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.4 to 6.8 mV | fast_hot -16.3 mV | extracted core, schematic rest | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 18.6 us | slow_hot 26.5 us | extracted core, schematic rest | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | +0.025 dB | tt +0.025 dB | extracted core, schematic rest | run, artifact bench | yes |
+| injection (project row) | at most 3 uV | 1.51 uV | slow_hot 2.27 uV | extracted core, schematic rest | run, blanking bench | yes |
+| blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core, schematic rest | run, dc bench | yes |
+| blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core, schematic rest | run, dc bench | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.3, slow_hot 88.6, fast_hot 87.5 | extracted ota | `signoff run signoff/kite_ota.toml` | yes |
 | array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted caparray | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | slow_cold 2.14, slow_hot 3.44, fast_hot 15.27 | extracted pseudores | `signoff run signoff/kite_pseudores.toml` | yes |
 
-"Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the two xnforce cases at slow_cold, which fell back to a transient one and are voided. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm (-1.6 and +1.0 pA in sample 1, `gate1_pa` and `gate2_pa` of the dc bench), and the two-way trim feeds whichever input needs it. The tran bench also runs 20 ms with the tone off on the same operating point: under the tone the DC level of `out` sits lower by 40 mV at tt, 56 mV at slow_cold, 35 mV at slow_hot and 35 mV at fast_hot (`tone_shift_mv`), because the trim loop's first element rectifies part of the swing, and the second stage stays saturated through the whole swing, with a least margin of 148.2 mV at tt, 63.6 mV at slow_cold, 67.9 mV at slow_hot and 206.3 mV at fast_hot (`trough_margin_mv`). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.6 uVrms at slow_hot and 44.3 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted capacitor array, OTA and both pseudo-resistor stacks. Every operating point of the run converged by Newton except the xnforce case with -20 pA at slow_cold, which fell back to a transient one and is voided. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.5 to 26.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.6 uVrms at slow_hot and 44.3 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 ## Model
 
-The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the OTA's thermal and flicker terms to a run of the OTA alone, reads the pseudo-resistor conductances and the shunt currents from runs of those cells, and reads every capacitor from the sign-off's netlist, all at the corner it runs. It writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise`. The figures below are from the model bench of the run named above, beside the transistors' own.
+The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the OTA's thermal and flicker terms to a run of the OTA alone, reads the pseudo-resistor conductances and the shunt currents from runs of those cells, and reads every capacitor and the blanking series switches' resistance from the sign-off's netlist, all at the corner it runs. It writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise`. The figures below are from the model bench of the run named above, beside the transistors' own.
 
 | Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.80 uVrms | 3.90 uVrms | 4.54 uVrms | 4.63 uVrms |
+| input-referred noise, 200 Hz to 7 kHz | 3.88 uVrms | 3.97 uVrms | 4.60 uVrms | 4.69 uVrms |
 | input-referred noise, 1.5 Hz to 200 Hz | 16.6 uVrms | 19.6 uVrms | 34.8 uVrms | 44.3 uVrms |
 | gain at 1 kHz | 39.33 dB | 39.31 dB | 39.37 dB | 39.38 dB |
 | lower edge | 5.0 Hz | 3.9 Hz | 14.5 Hz | 11.6 Hz |
-| upper edge | 15.8 kHz | 14.2 kHz | 25.3 kHz | 21.9 kHz |
-| SNR of a 200 uV action potential | 34.4 dB | 34.2 dB | 32.9 dB | 32.7 dB |
-| NEF (OTA current) | 4.53 | 4.64 | 6.26 | 6.38 |
+| upper edge | 15.6 kHz | 14.0 kHz | 24.9 kHz | 21.6 kHz |
+| SNR of a 200 uV action potential | 34.2 dB | 34.0 dB | 32.8 dB | 32.6 dB |
+| NEF (OTA current) | 4.62 | 4.73 | 6.35 | 6.47 |
 
 The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
 ## Datasheet
 
-`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset and normal modes, the row tables at every corner with their margins, the curves, noise in both bands with the budget of the band below 200 Hz by block, SNR and NEF, common-mode and supply rejection at every corner, linearity, the cross corners, the gate currents over temperature, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
+`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset, normal and blanking modes, the row tables at every corner with their margins, the curves, noise in both bands with the budget of the band below 200 Hz by block, SNR and NEF, common-mode and supply rejection at every corner, the timing of `blank` with recovery, injection and tone error at every corner, linearity, the cross corners, the gate currents over temperature, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
 
-The channel has no logic. The power-on reset and its switches are analog cells, so no digital flow (synthesis, place and route) is built for it.
+The channel has no synthesised logic. The power-on reset and its switches are analog cells, and the blanking cell's phase generator is a transistor-level non-overlap circuit of two NOR gates and long-channel inverters, whose gaps of about a nanosecond set the switches' break-before-make order. No digital flow (synthesis, place and route) is built for it.
 
 ## Using it
 
@@ -125,7 +133,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
-| `make curves` | writes the gain, noise density, THD spectrum and start-up curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
+| `make curves` | writes the gain, noise density, THD spectrum, start-up and artifact curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
 | `make rejection` | runs the rejection bench through `signoff sim signoff/kite_lna.toml rejection` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -135,7 +143,7 @@ The device operating point of the channel comes from the dc bench, `python3 -m m
 
 ### Long records
 
-These records take longer than CI allows, or are not needed by it, so you run them by hand. Each runs `signoff sim` on `benches/records.toml`, which includes the channel's configuration and adds the cross corners and the power-up bench, and writes a table to `doc/records/`. A case that did not run or did not settle is a row of the table with its reason. `RECORD_JOBS` sets how many ngspice runs go at once (default 4). The power-up, cross-corner and linearity records in `doc/records` were made on the earlier input network and have not been run on the present one. The rejection and ff sweep records were.
+These records take longer than CI allows, or are not needed by it, so you run them by hand. Each runs `signoff sim` on `benches/records.toml`, which includes the channel's configuration and adds the cross corners and the power-up bench, and writes a table to `doc/records/`. A case that did not run or did not settle is a row of the table with its reason. `RECORD_JOBS` sets how many ngspice runs go at once (default 4). The power-up, cross-corner and linearity records in `doc/records` were made on the earlier input network and have not been run on the present one. The rejection and ff sweep records were made on the present input network before kite_blank was added.
 
 | Command | What it does |
 |---|---|
