@@ -80,17 +80,17 @@ The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA 
      - 1.08 V
      - 1.32 V
    * - Power
-     - 10.6 uW
+     - 10.7 uW
      - 6.3 uW
-     - 9.2 uW
-     - 20.2 uW
+     - 9.3 uW
+     - 20.4 uW
    * - Reference current
      - 0.51 uA
      - 0.33 uA
      - 0.49 uA
      - 0.89 uA
 
-The specification holds power at 1.2 V and 27 C only (18 uW). At fast_hot the reference current follows the rhigh resistor's best case and temperature, so the channel draws 20.2 uW at 1.32 V.
+The specification holds power at 1.2 V and 27 C only (18 uW). At fast_hot the reference current follows the rhigh resistor's best case and temperature, so the channel draws 20.4 uW at 1.32 V.
 
 Operating modes
 ---------------
@@ -108,7 +108,7 @@ Operating modes
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
-Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 48 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
 The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
@@ -295,7 +295,7 @@ Inside the channel, the series switches open first and the hold switches close a
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference over 0.5 ms from 0.5 ms after the fall against 0.5 ms before the rise, divided by the gain, worst of three pulses. tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of d2f625f)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of 088ec40)
    :header-rows: 1
 
    * - Figure
@@ -366,7 +366,7 @@ With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more th
 
 The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step.
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (7.08, 5.39, 5.08 and 10.46 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run of the CI run of d2f625f).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (7.08, 5.39, 5.08 and 10.46 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 088ec40).
 
 Linearity
 ~~~~~~~~~

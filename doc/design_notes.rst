@@ -216,7 +216,7 @@ F45. Reset railed ``out`` through the summing-node precharge. Tying each amplifi
 
 F46. Timestep too small in the startup bench, a fourth time. With the new input network the clean channel stalled at the electrode node at slow_cold with the 0.6 us step limit, 11.66 us into the ramp, where the beta multiplier starts and ``vbp`` falls by 0.25 V in about 0.1 us. Limits of 0.8, 1 and 2 us stalled at the same instant. With 0.5 us the clean channel and the planted start-up fault run at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
 
-F47. xnforce at slow_cold (xnforce bench, signoff sim and signoff run). With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept. In signoff sim seven of the eight cases were measured, but in the signoff run, with nodesets regenerated from their own last state, the +20 pA case at slow_cold fell back as well, so six are measured (-8.7 to +0.6 mV, 4.4 to 12.7 Hz). With the nodesets written again for kite_blank (F52), the +20 pA case at slow_cold converges (3.82 Hz, -0.11 mV) and only the -20 pA case falls back, so seven are measured (-8.8 to +0.6 mV, 3.8 to 12.7 Hz, CI run of d2f625f).
+F47. xnforce at slow_cold (xnforce bench, signoff sim and signoff run). With -20 pA forced into xn at slow_cold the operating point falls back to a transient one, because the trim must carry about 70 times its standing current there and ``vshn`` sits near the bottom of the servo's range, far from the nodesets. A level shift of half the density moved the balance up by about 40 mV and that case converged (2.1 mV), but the +20 pA case at slow_cold then fell back instead, and ``out`` at fast_hot moved 1.1 mV further from vcm. A walk of the forced current from zero in a DC sweep before the operating point did not help, because the sweep's first point failed the same way. The first shift is kept. In signoff sim seven of the eight cases were measured, but in the signoff run, with nodesets regenerated from their own last state, the +20 pA case at slow_cold fell back as well, so six are measured (-8.7 to +0.6 mV, 4.4 to 12.7 Hz). With the nodesets written again for kite_blank (F52), the +20 pA case at slow_cold converges (3.82 Hz, -0.11 mV) and only the -20 pA case falls back, so seven are measured (-8.8 to +0.6 mV, 3.8 to 12.7 Hz, CI runs of d2f625f and 088ec40). When the operating point of the -20 pA case fails outright, the deck still prints its figures as nan, so the datasheet tables mark it as not measured.
 
 F48. Tap filter of kite_vcm. These were tried on the way to the kept filter (rejection bench and a diagnostic of vcm's own supply gain, extracted core, schematic rest, signoff sim):
 

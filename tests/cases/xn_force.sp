@@ -20,6 +20,8 @@ iforce 0 xlna.xn dc {iforce}
 
 .control
 * operating point first, because the ac plot holds no DC node voltages
+* Preset por_v, so that an operating point that fails outright voids the figures as well.
+let por_v = 1
 op
 let out_vcm_mv = 1000*(v(out)-v(xlna.vcm))
 let por_v = v(xlna.por)

@@ -60,7 +60,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of d2f625f on a clean clone, whose startup bench stalled; its power and startup rows are from `signoff sim` with the present step limit) on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 088ec40 on a clean clone) on the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
@@ -71,8 +71,8 @@ The table holds the figure of each row of the specification at the typical corne
 | thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.107 % | fast_hot 0.144 % | extracted core, schematic rest | run, tran bench | yes |
 | phase_margin | at least 60 deg | 87.8 deg | fast_hot 87.5 deg | extracted core, schematic rest | run, loop bench | yes |
 | all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.6 deg | slow_hot 66.7 deg | extracted core, schematic rest | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.69 uW | tt only | extracted core, schematic rest | signoff sim, startup bench | yes |
-| startup, within 10 % | at most 200 us | 10.27 us | slow_cold 13.43 us | extracted core, schematic rest | signoff sim, startup bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.69 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 10.27 us | slow_cold 13.43 us | extracted core, schematic rest | run, startup bench | yes |
 | function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
 | function | 39 to 41 dB | 39.29 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, tran bench | yes |
 | model_noise (model against transistors) | at most 10 % | 2.38 % | tt 2.38 % | model, against extracted core, schematic rest | run, model bench | yes |
