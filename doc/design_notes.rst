@@ -239,7 +239,7 @@ F51. Thin-oxide series switch. A sg13_lv_nmos of 1u/1u with its gate at 1.32 V p
 
 F52. Newton from the nodesets after kite_blank was added. With no nodesets for the new nodes, the ac bench's operating point at tt fell into gmin stepping and then source stepping (signoff sim). The nodesets were written again by ``benches/gen_nodeset.py``, and every bench's operating point converges by Newton again.
 
-F53. Injection set by the signal at the rise of ``blank``. With each plate switched to vss during ``blank``, as first planned, the blanking bench read 5.24 uV at tt. In a first version of the artifact bench, with ten pulses of ``blank`` alone, the steps at the input ranged from -5.5 to +5.8 uV, and nine of the ten were within 1 uV of -5.5 % of the tone at that pulse's rise of ``blank`` (signoff sim, tt). The plate leaves the island holding C1 times the pin's voltage at that instant and comes back empty. Three attempts at tt (blanking bench and loop bench, schematic of kite_blank, signoff sim):
+F53. Injection set by the signal at the rise of ``blank``. With each plate switched to vss during ``blank``, as first planned, the blanking bench read 5.24 uV at tt. In a first version of the artifact bench, with ten pulses of ``blank`` alone, the steps at the input ranged from -5.5 to +5.8 uV, and nine of the ten were within 1.1 uV of -5.8 % of the tone at that pulse's rise of ``blank``, C1 over C1 and the electrode's 1 nF (signoff sim, tt). The plate leaves the island holding C1 times the pin's voltage at that instant and comes back empty. Three attempts at tt (blanking bench and loop bench, schematic of kite_blank, signoff sim):
 
 - plates on vss: injection 5.24 uV, main loop with ``blank`` high 86.5 degrees;
 - plates on a hold capacitor of 29 pF reset to vss, one large cap_cmim: 0.98 uV, 75.1 degrees;

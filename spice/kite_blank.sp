@@ -8,7 +8,7 @@ xsn inn s en vss sg13_hv_nmos w=4.4u l=1u ng=1 ; matched to xsp
 
 * hold switches, plate to its hold capacitor while blank is high, and the capacitor's reset to vss,
 * the pins' DC level, while blank is low
-* A plate on vss would take C1 times the pin's voltage at the rise of blank off the input, a 5.5 % step of
+* A plate on vss would take C1 times the pin's voltage at the rise of blank off the input, a 5.8 % step of
 * the signal there. Through the hold capacitor it takes a third of that, and the loop's beta rises threefold.
 xrp ep r bp vss sg13_hv_nmos w=2u l=1u ng=1 ; about 5 kOhm at fast_hot, 0.1 us with the hold capacitor and C1
 xrn en r bn vss sg13_hv_nmos w=2u l=1u ng=1 ; matched to xrp

@@ -20,15 +20,17 @@ iforce 0 xlna.xn dc {iforce}
 
 .control
 * operating point first, because the ac plot holds no DC node voltages
-* Preset por_v, so that an operating point that fails outright voids the figures as well.
-let por_v = 1
+* The figures stand only when the operating point converges with por released, so one that falls back
+* to a transient or fails outright voids them.
+set settled = 0
 op
 let out_vcm_mv = 1000*(v(out)-v(xlna.vcm))
 let por_v = v(xlna.por)
 print out_vcm_mv por_v
-
-* void the figures when por is still asserted, the mark of an operating point that fell back to a transient
-if por_v > 0.5
+if por_v < 0.5
+  set settled = 1
+end
+if $settled = 0
   echo "f_low_hz = nan"
   echo "out_vcm_mv = nan"
 end
