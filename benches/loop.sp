@@ -156,7 +156,7 @@ else
   echo "loop: loop_reset.raw not written"
 end
 
-* main loop with blank asserted, each plate on vss through its reference switch
+* main loop with blank asserted, each plate on its hold capacitor
 alterparam imain=0
 alterparam rforce=1e15
 alterparam vblank=1

@@ -226,7 +226,7 @@ def plot_artifact(runs, out, corner="tt", pulse=5):
         axes.plot((values["time"][inside] - timing.rise(pulse)) * 1e3, values["v(out)"][inside] * 1e3,
                   color=colours[case], label=labels[case], linewidth=1)
 
-    # shade blank, and show the 2 mV band around the reference's level
+    # shade blank
     axes.axvspan(0, timing.width * 1e3, color="tab:gray", alpha=0.2, label="blank high")
     axes.set_xlim((start - timing.rise(pulse)) * 1e3, (stop - timing.rise(pulse)) * 1e3)
     reference = data["ref"]["v(out)"][(data["ref"]["time"] >= start) & (data["ref"]["time"] <= stop)]

@@ -11,7 +11,8 @@ import numpy as np
 from model import channel as equations
 from model.dc import FALLBACK, deck, ngspice
 from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
-                           parse_values, pick, read_listing, read_text, require, series_switches)
+                           parse_listing, parse_values, pick, read_listing, read_text, require,
+                           series_switches)
 from model.fit import conductance, fit_flicker
 from model.measure import LFP_BAND, MeasureError, format_number, integrated_noise, measure_ac, read_raw
 
@@ -98,9 +99,9 @@ def printed_values(output):
 def channel_run(folder, header, netlist, vdd):
     """Operating point, capacitors and .noise of the channel on the sign-off's netlist."""
     ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
-    capacitors = {name: nodes for name, nodes in parse_capacitors(read_text(folder / "listing.txt", "listing")).items()
-                  if MODEL_NETS & set(nodes)}
-    switches = series_switches(read_listing(folder / "listing.txt"))
+    listing = read_text(folder / "listing.txt", "listing")
+    capacitors = {name: nodes for name, nodes in parse_capacitors(listing).items() if MODEL_NETS & set(nodes)}
+    switches = series_switches(parse_listing(listing))
     control = ["op"] + [f"print v({node})" for node in NODES.values()] + ["print i(vdd)"]
     control += [f"print @{name}[capacitance]" for name in capacitors]
     control += [f"print @{device.name}[gds]" for side in switches.values() for device in side]

@@ -701,8 +701,8 @@ def parser():
                                   "noise_parts.txt beside the raw file, and each block's part of "
                                   "the 1.5 Hz to 200 Hz band from noise_parts_lfp.txt")
         if bench in CASES:
-            sub.add_argument("--first", type=float, default=1e-3, help="start of the first phase in s")
-            sub.add_argument("--period", type=float, default=7.6923e-3, help="pulse period in s")
+            sub.add_argument("--first", type=float, default=PulseTiming.first, help="start of the first phase in s")
+            sub.add_argument("--period", type=float, default=PulseTiming.period, help="pulse period in s")
             sub.add_argument("--tone", type=float, default=100e-6, help="amplitude of the input tone in V")
         if bench == "startup":
             sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
