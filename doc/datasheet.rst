@@ -23,7 +23,7 @@ Pins
      - Description
    * - inp
      - analog input
-     - Recording electrode. The input is capacitive (C1 = 61 pF to the inner node xp, through a series switch of 2.2 to 4.5 kOhm), so the electrode needs no DC path. The channel sets its own input DC level.
+     - Recording electrode. The input is capacitive (C1 = 61 pF to the inner node xp, through a series switch of 2.2 to 4.5 kOhm, dc bench, signoff run), so the electrode needs no DC path. The channel sets its own input DC level.
    * - inn
      - analog input
      - Reference electrode, capacitive like inp (C1 = 61 pF to xn).

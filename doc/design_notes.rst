@@ -18,7 +18,7 @@ kite_servo holds two inverting integrators of one design, each a 5-transistor PM
 
 The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold, the trim loop is held at ``vbal`` and the centring loop at ``vsh``, both amplifiers' inputs are tied to vcm so that their chains need not charge their capacitors, and the tap filter of kite_vcm is shorted. The trim rails are sunk from ``vbn`` and not from ``vpr``, because ``vpr`` rises a hundredfold while ``por`` is asserted (F41).
 
-kite_blank sits between each pin and the electrode-side plate of its C1. In normal operation a thick-oxide series switch (sg13_hv_nmos, 4.4u/1u, 2.2 kOhm at fast_hot) joins the pin to the plate, and each plate's hold capacitor (29 pF, 21 units) is reset to vss, the pins' DC level. While ``blank`` is high, the series switch is open, so the pin floats with the artifact, and the plate is on its hold capacitor. The plate then carries C1 in series with the hold capacitor to ground, about 20 pF, so the main loop's beta rises about threefold and its margin stays above 70 degrees. When ``blank`` falls the hold switch opens, a dummy of the series switch's size on the plate releases its channel charge, and the series switch closes. Two NOR gates with long-channel inverters in their feedback give the phases about a nanosecond apart, so no two switches on one plate are on at once.
+kite_blank sits between each pin and the electrode-side plate of its C1. In normal operation a thick-oxide series switch (sg13_hv_nmos, 4.4u/1u, 2.2 kOhm at fast_hot, dc bench, CI run of 088ec40) joins the pin to the plate, and each plate's hold capacitor (29 pF, 21 units) is reset to vss, the pins' DC level. While ``blank`` is high, the series switch is open, so the pin floats with the artifact, and the plate is on its hold capacitor. The plate then carries C1 in series with the hold capacitor to ground, about 20 pF, so the main loop's beta rises about threefold and its margin stays above 70 degrees (72.5 to 77.5 degrees, loop bench, CI run of 088ec40). When ``blank`` falls the hold switch opens, a dummy of the series switch's size on the plate releases its channel charge, and the series switch closes. Two NOR gates with long-channel inverters in their feedback give the phases about a nanosecond apart, so no two switches on one plate are on at once.
 
 The pin and the plate form one island of charge, bounded by the electrode's 1 nF and by C1, which only the 1 TOhm bleed drains. Whatever charge a blank pulse takes off the island stays there as a step at the input, which the channel's lower edge removes from ``out`` over tens of milliseconds, and at 130 Hz the steps of successive pulses add. A plate switched to a fixed reference takes C1 times the pin's voltage at the rise of ``blank``, which is 5.8 % of the signal at that instant (C1 over C1 and the electrode's 1 nF). Through the hold capacitor it takes a third of that, C1 in series with the hold capacitor over the same sum (F53). The servo has no hold switch: the plates leave the pins, so neither ``out`` nor xp sees the artifact, and both loops see only the 192 us in which the tone is missing. The artifact bench prints the shift of both servo outputs against the reference after ten pulses (``servo_shift_uv``).
 
@@ -235,7 +235,7 @@ F50. Servo drift under the tone at the slow corners. The tone shifts ``out``'s D
 
 The last is kept. The tran bench is the longest of the sign-off, and 1 s of settling adds about a third to it.
 
-F51. Thin-oxide series switch. A sg13_lv_nmos of 1u/1u with its gate at 1.32 V passes 4.4 nA of gate current into its channel at fast_hot (op of the device alone, direct ngspice), which would flow into a pin whose only DC path is the 1 TOhm bleed. The series, hold and dummy devices are sg13_hv_nmos, whose model has no gate current, at 1 um length. A 4.4u/1u device gives 2.2 kOhm at fast_hot and 4.5 kOhm at slow_hot, against 14 kOhm for the noise budget.
+F51. Thin-oxide series switch. A sg13_lv_nmos of 1u/1u with its gate at 1.32 V passes 4.4 nA of gate current into its channel at fast_hot (op of the device alone, direct ngspice), which would flow into a pin whose only DC path is the 1 TOhm bleed. The series, hold and dummy devices are sg13_hv_nmos, whose model has no gate current, at 1 um length. A 4.4u/1u device gives 2.2 kOhm at fast_hot and 4.5 kOhm at slow_hot (dc bench, CI run of 088ec40), against 14 kOhm for the noise budget.
 
 F52. Newton from the nodesets after kite_blank was added. With no nodesets for the new nodes, the ac bench's operating point at tt fell into gmin stepping and then source stepping (signoff sim). The nodesets were written again by ``benches/gen_nodeset.py``, and every bench's operating point converges by Newton again.
 
@@ -247,9 +247,13 @@ F53. Injection set by the signal at the rise of ``blank``. With each plate switc
 
 The 29 pF hold capacitor is kept, as 21 units of 30 um that the layout generator can draw. It reads 1.30, 1.61, 1.87 and 1.69 uV at tt, slow_cold, slow_hot and fast_hot, and the main loop with ``blank`` high keeps 72.5 degrees at fast_hot and 77.5 degrees at slow_cold (signoff sim). A smaller capacitor takes less charge but raises beta further.
 
-F54. Length of the artifact bench. At a 2 us step limit one case of ten pulses took 5.3 minutes at tt, and four cases would have made the artifact bench the longest of the sign-off. At 5 us a case takes 2 to 2.5 minutes, and the step still falls to the edges of the pulses and of ``blank`` at their breakpoints. The blanking-alone case is a bench of its own with three pulses (``benches/blanking.sp``), so that the planted fault reruns a bench of about 1.5 minutes.
+F54. Length of the artifact bench. At a 2 us step limit one case of ten pulses took 5.3 minutes at tt (artifact bench, signoff sim), and four cases would have made the artifact bench the longest of the sign-off. At 5 us a case takes 2 to 2.5 minutes, and the step still falls to the edges of the pulses and of ``blank`` at their breakpoints. The blanking-alone case is a bench of its own with three pulses (``benches/blanking.sp``), so that the planted fault reruns a bench of about 1.5 minutes.
 
 F55. Timestep too small in the startup bench, a fifth time. With kite_blank between the pins and the array, the clean channel stalled at the electrode node e1 at tt and slow_hot, 0.718 ms into the run, near the release of ``por`` (startup bench, CI run of d2f625f). The planted start-up fault then could not be told from the clean channel. At tt a 0.25 us, a 0.4 us and the 0.5 us limit with trtol=7 all ran, and a 1 pF wire load on each pin in place of 10 fF stalled as before. At the other corners the 0.25 us limit stalled at slow_cold (0.638 ms) and trtol=7 at slow_cold (11.75 us, as in F46). The 0.4 us limit runs the clean channel and the planted fault at all four corners (``signoff sim`` with and without the fault's patch applied), and the fault's settle_us reads 1000 us at each.
+
+F56. Model bench without C1. Once kite_blank sat between the pins and the array, the model bench read C1 between each pin and its input node and found 0 F, and every model figure read nan at fast_hot (model bench, signoff sim). C1 now lies between each plate and its input node, and the model bench reads it there, with the series switch in series with the electrode.
+
+F57. Datasheet tables after a failed xnforce case. In the CI run of 088ec40 the operating point of the -20 pA case at slow_cold failed outright instead of falling back to a transient, so the deck printed no figure at all, and ``make tables`` stopped on the missing figure. Presetting ``por_v`` before ``op`` made ngspice print the figures under plot prefixes (``op1.out_vcm_mv``), and ``make tables`` stopped on the fast_hot case in the CI run of 5effde2. The deck now keeps a flag that only a converged operating point with ``por`` released sets, and prints both figures as nan otherwise, so the table reads not measured for that case.
 
 Noise attempts
 --------------

@@ -265,7 +265,7 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
    * - DR36
      - high
      - Blanking devices on xp or xn open the main loop.
-     - The blanking devices sit on the pins and plates only. The series switches are 2.2 kOhm at fast_hot (thick oxide, so no gate current into the pins), and with ``blank`` high each plate carries C1 in series with its 29 pF hold capacitor, so beta rises about threefold instead of thirteenfold (design notes, F51 and F53).
+     - The blanking devices sit on the pins and plates only. The series switches are 2.2 kOhm at fast_hot (dc bench, CI run of 088ec40; thick oxide, so no gate current into the pins), and with ``blank`` high each plate carries C1 in series with its 29 pF hold capacitor, so beta rises about threefold instead of thirteenfold (design notes, F51 and F53).
      - The loop bench's main loop with ``blank`` high (``blank_pm_deg``) is part of ``min_pm_deg`` and the all_loops row. Project rows ``blank_series`` (``dc.blank_series_kohm``, at most 14 kOhm) and ``blank_leak`` (``dc.blank_leak_pa``, within +/-0.5 pA) at every corner. The noise row counts the switches' thermal noise (``blank_series_uv`` of the noise bench).
      - yes
    * - DR37
