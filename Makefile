@@ -23,10 +23,12 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kite_*.t
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/helpers.tcl
+# Magic leaves nSD and EXTBlock out of rhigh, so they are added to its GDS.
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
 
 # layout plots for the documents, committed
 PLOTS := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/kite_*.tcl))

@@ -12,6 +12,51 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Paint a rectangle of the given half sizes about a centre
+proc pad {layer x y half_width half_height} {
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+# Paint a straight wire of width w
+# Snap the centre line before adding the half width, so that every wire keeps its exact width.
+proc hwire {layer x0 x1 y w} {
+    set y [um $y]
+    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+}
+
+proc vwire {layer x y0 y1 w} {
+    set x [um $x]
+    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
+}
+
+# Paint a cut of w by h centred on x y at one level (1 is Via1, 5 is TopVia1), with metal of both layers around it
+# Snap the cut to the grid, because a cut area under 0.2 um gets no cut in the GDS.
+proc via {level x y {w 0.2} {h 0.2}} {
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    set cuts {via1 via2 via3 via4 via5}
+    set lower [lindex $metals [expr {$level - 1}]]
+    set upper [lindex $metals $level]
+    set cut [lindex $cuts [expr {$level - 1}]]
+    set margin [expr {$level == 5 ? 0.42 : 0.05}]
+    set x [um $x]
+    set y [um $y]
+    set x0 [expr {$x - $w / 2.0}]
+    set y0 [expr {$y - $h / 2.0}]
+    set x1 [expr {$x + $w / 2.0}]
+    set y1 [expr {$y + $h / 2.0}]
+    rect $lower [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
+    rect $upper [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    rect $cut $x0 $y0 $x1 $y1
+}
+
+# Stack vias from one level's lower metal up to another's upper metal
+proc via_stack {from to x y} {
+    for {set level $from} {$level <= $to} {incr level} {
+        via $level $x $y
+    }
+}
+
 # Bounding box of a placed instance, in internal units
 proc bbox {instance} {
     select cell $instance
@@ -20,9 +65,101 @@ proc bbox {instance} {
     return $values
 }
 
+proc width {instance} {
+    lassign [bbox $instance] x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
+}
+
+proc height {instance} {
+    lassign [bbox $instance] x0 y0 x1 y1
+    return [expr {$y1 - $y0}]
+}
+
 # Move a placed instance so that its origin sits at x y in um
 proc place {instance x y} {
     select cell $instance
     move to [um $x]um [um $y]um
     select clear
+}
+
+# Move a placed instance by dx dy in um
+proc shift {instance dx dy} {
+    lassign [bbox $instance] x0 y0
+    place $instance [expr {$x0 + $dx}] [expr {$y0 + $dy}]
+}
+
+# Turn a placed instance a quarter clockwise
+proc turn {instance} {
+    select cell $instance
+    clockwise 90
+    select clear
+}
+
+# Mirror a placed instance about its own vertical axis
+proc flip {instance} {
+    select cell $instance
+    sideways
+    select clear
+}
+
+# Centre of a label that the generator put on an instance's terminal
+proc terminal {instance label} {
+    findlabel $instance/$label
+    lassign [box values] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Generate a kit device, each instance at its own place far below the cell
+# Magic refuses a copy of a cell on top of an identical one, so each is moved into place later.
+set generated 0
+proc gen {device instance args} {
+    global generated
+    set x [expr {[incr generated] * 40}]
+    box values ${x}um -400um ${x}um -400um
+    magic::gencell sg13g2::$device $instance {*}$args
+    select clear
+}
+
+# Short every terminal of a dummy device together on Metal2
+proc tie_dummy {instance} {
+    lassign [bbox $instance] x0 y0 x1 y1
+    rect metal2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# Draw a ring of well taps (n) or substrate taps (p) on the edges of a box in um
+proc tap_ring {kind x0 y0 x1 y1} {
+    box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+    if {$kind eq "n"} {
+        sg13g2::nwell_draw
+    } else {
+        sg13g2::subconn_guard_draw
+    }
+}
+
+# Put a pad and a via up to Metal2 on a tap ring
+proc ring_via {x y} {
+    pad metal1 $x $y 0.2 0.2
+    pad metal2 $x $y 0.2 0.2
+    via 1 $x $y
+}
+
+# Label a port on metal in the top cell
+proc pin {name layer x y index} {
+    box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Print the size and Magic's DRC count, then write the cell and its GDS
+proc finish {cell} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts "$cell: [um [expr {$x1 - $x0}]] x [um [expr {$y1 - $y0}]] um"
+    drc check
+    drc catchup
+    puts "$cell: Magic DRC count [drc list count total]"
+    save $cell
+    gds write $cell.gds
 }
