@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise model loop tran startup xnforce rejection artifact blanking
 CORNER ?= tt
 
-.PHONY: all lock netlists layout plots figures rejection curves tables test pytest signoff powerup cross-corners linearity ff-sweep
+.PHONY: all lock netlists layout extracted plots figures rejection curves tables test pytest signoff devices powerup cross-corners linearity ff-sweep
 
-all: layout figures
+all: layout extracted figures
 
 # copy the locked limits; never edit the copies
 lock:
@@ -30,6 +30,18 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
 
+# Merge the parallel fingers of the cells whose own netlists the sign-off simulates (their extracted key).
+# These cells hold unit-finger arrays that must stay unit fingers for matching, and Magic extracts every
+# finger as its own device, which multiplies the cost of every bench of the channel.
+MERGED := kite_bias kite_vcm
+EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(MERGED))
+
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.sp signoff/%.toml layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 # layout plots for the documents, committed
 PLOTS := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/kite_*.tcl))
 
@@ -49,7 +61,7 @@ benches/nodeset.inc benches/nodeset_loop.inc &: benches/gen_nodeset.py benches/c
 # A missed row does not stop the others; only a bench that could not run fails the target.
 FIGURES_LOG := build/figures/$(CORNER).log
 
-figures: lock netlists layout
+figures: lock netlists layout extracted
 	@mkdir -p build/figures
 	@: > $(FIGURES_LOG)
 	@for bench in $(BENCHES); do \
@@ -68,7 +80,7 @@ figures: lock netlists layout
 JOBS ?= 3
 REJECTION := $(SIGNOFF) sim $(CONFIG) rejection -j $(JOBS)
 
-rejection: lock netlists layout
+rejection: lock netlists layout extracted
 	rm -rf build/rejection
 	@mkdir -p build/rejection doc/records
 	@run() { log=build/rejection/$$1.log; shift; \
@@ -94,15 +106,28 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock netlists layout
+# Run every configuration at once, the channel's first, so that the small ones take the cores that its
+# long benches leave free. Each log is printed whole once its run ends.
+SIGNOFF_RUNS := signoff-kite_lna $(filter-out signoff-kite_lna,$(patsubst signoff/%.toml,signoff-%,$(CONFIGS)))
+
+signoff: lock netlists layout extracted
 	@status=0; \
-	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
-	done; \
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+signoff-%:
+	@mkdir -p build/logs
+	@$(SIGNOFF) run signoff/$*.toml > build/logs/signoff_$*.log 2>&1; status=$$?; \
+	echo "== signoff run signoff/$*.toml"; cat build/logs/signoff_$*.log; exit $$status
+
+# MOS devices of every netlist that the last sign-off run simulated
+devices:
+	@for netlist in build/signoff/*/netlists/*.spice; do \
+		test -f "$$netlist" || { echo "no netlist under build/signoff; run make signoff first"; exit 1; }; \
+		printf '%6d  %s\n' "$$(grep -ciE '^x[^ ]*( +[^ ]+){4} +sg13_(lv|hv)_[np]mos' $$netlist)" "$$netlist"; \
+	done
 
 test: pytest signoff
 
@@ -112,7 +137,7 @@ RECORDS := benches/records.toml
 RECORD_JOBS ?= 4
 VALUES ?= build/signoff/kite_lna/spec/values.csv
 TONE_AMPS := 0.5m,1m,1.5m,2m,2.5m,3m,3.5m,4m
-CHANNEL := $(RECORDS) $(CONFIG) benches/channel.inc benches/electrodes.inc benches/nodeset.inc $(wildcard spice/kite_*.sp) $(LAYOUTS)
+CHANNEL := $(RECORDS) $(CONFIG) benches/channel.inc benches/electrodes.inc benches/nodeset.inc $(wildcard spice/kite_*.sp) $(LAYOUTS) $(EXTRACTED)
 RECORD = $(MAKE) --no-print-directory doc/records/$(subst -,_,$@).txt MADE_BY="make $@$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
 MADE_BY ?= make
 
@@ -129,10 +154,10 @@ define record_log
 	@mv $@.part $@
 endef
 
-powerup cross-corners ff-sweep: | lock netlists layout
+powerup cross-corners ff-sweep: | lock netlists layout extracted
 	@$(RECORD)
 
-linearity: | lock netlists layout
+linearity: | lock netlists layout extracted
 	@test -f "$(VALUES)" || { echo "linearity: $(VALUES) is missing; run 'make signoff' first or set VALUES to a run's spec/values.csv"; exit 1; }
 	@$(RECORD)
 

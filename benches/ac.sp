@@ -6,6 +6,7 @@ kite-spike ac response and operating point
 
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/por_probe.inc
 
 * supply
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ write ac.raw v(out) v(src)
 
 * reset state, the mark of an operating point that fell back to a transient one
 * The device operating point is the dc bench's, because an extracted cell renumbers its devices.
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+let por_v = @n.xporprobe.nsg13_lv_nmos[vgs]
 print por_v
 
 * void the figures when por is still asserted, the mark of an operating point that fell back to a transient

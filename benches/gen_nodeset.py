@@ -18,19 +18,24 @@ CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_se
          "kite_bias", "kite_vcm", "kite_blank", "kite_feedback", "kite_wires", "kite_lna"]
 CONFIG = ROOT / "signoff" / "kite_lna.toml"
 CORNER = "slow_cold"
-# instances of the drawn cells, whose inner nets an extracted netlist flattens (x1.n becomes x1_n)
-DRAWN = ["xlna.xota.", "xlna.xfb.xprp.", "xlna.xfb.xprn."]
+# instances of each leaf cell in the channel; a drawn cell's extracted netlist flattens its inner nets (x1.n becomes x1_n)
+INSTANCES = {"kite_ota": ["xlna.xota."], "kite_pseudores": ["xlna.xfb.xprp.", "xlna.xfb.xprn."],
+             "kite_inputdc": ["xlna.xfb.xdc."], "kite_servo": ["xlna.xfb.xservo."],
+             "kite_bias": ["xlna.xbias."], "kite_vcm": ["xlna.xvcm."], "kite_blank": ["xlna.xfb.xblank."]}
 START_C, STEP_C = 70, -5
 
 
 def settings():
-    """The channel's simulator options and the corner whose operating point Newton cannot find from zero."""
+    """The channel's simulator options, the corner whose operating point Newton cannot find from zero,
+    and the instance prefixes of the cells that the channel's configuration simulates from a layout."""
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     corner = next((c for c in limits["corner"] if c["name"] == CORNER), None)
     if corner is None:
         sys.exit(f"gen_nodeset: no corner {CORNER} in {config['include']}")
-    return config["spice"]["options"], corner
+    drawn = [prefix for cell in config.get("cell", []) if cell.get("layout")
+             for prefix in INSTANCES.get(cell["name"], [])]
+    return config["spice"]["options"], corner, drawn
 
 
 def corner_libs(corner):
@@ -69,9 +74,9 @@ def keep(node):
     return node not in ("0", "vdd", "src")
 
 
-def spellings(node):
+def spellings(node, drawn):
     """The node's name in the schematic and, inside a drawn cell, in its extracted netlist."""
-    for prefix in DRAWN:
+    for prefix in drawn:
         if node.startswith(prefix):
             flat = prefix + node[len(prefix):].replace(".", "_")
             return [node] if flat == node else [node, flat]
@@ -95,7 +100,7 @@ def main():
     if not pdk:
         sys.exit("gen_nodeset: PDK_ROOT is not set")
     kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    options, corner = settings()
+    options, corner, drawn = settings()
     stop_c = corner["temp"]
     BUILD.mkdir(parents=True, exist_ok=True)
 
@@ -132,10 +137,10 @@ def main():
               "* An inner net of a drawn cell is given in its schematic and its extracted spelling,",
               "* and ngspice ignores the one that the netlist lacks, with a warning."]
     lna = header + [f".nodeset v({name})={value:.6g}"
-                    for node, value in sorted(state.items()) for name in spellings(node)]
+                    for node, value in sorted(state.items()) for name in spellings(node, drawn)]
     loop = header + [f".nodeset v({alias})={value:.6g}"
                      for node, value in sorted(state.items())
-                     for name in spellings(node) for alias in loop_names(name)]
+                     for name in spellings(node, drawn) for alias in loop_names(name)]
     TARGETS["lna"].write_text("\n".join(lna) + "\n")
     TARGETS["loop"].write_text("\n".join(loop) + "\n")
     print(f"gen_nodeset: wrote {len(state)} nodesets to {TARGETS['lna'].name} and {TARGETS['loop'].name}")

@@ -6,6 +6,7 @@ kite-spike input-referred noise
 
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/por_probe.inc
 
 * supply
 vdd vdd 0 {vdd}
@@ -34,7 +35,7 @@ setplot noise6
 print all > noise_parts_lfp.txt
 
 * void the figure when por is still asserted, the mark of an operating point that fell back to a transient
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+let por_v = @n.xporprobe.nsg13_lv_nmos[vgs]
 print por_v
 if por_v > 0.5
   echo "irn_uvrms = nan"

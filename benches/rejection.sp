@@ -5,6 +5,7 @@ kite-spike common-mode and supply rejection
 
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/por_probe.inc
 
 * electrodes, each 10 kohm noiseless in series with 1 nF, with a 1 Tohm bleed at each pin
 * vcms drives both electrodes and vdms sits in series with the recording one, so that one
@@ -24,21 +25,21 @@ save v(out) v(src) v(cms) v(vdd)
 alter @vdms[acmag] = 1
 ac lin 100 10 1k
 let gain = v(out)/(v(src) - v(cms))
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+let por_v = @n.xporprobe.nsg13_lv_nmos[vgs]
 
 * common mode, one source on both electrodes
 alter @vdms[acmag] = 0
 alter @vcms[acmag] = 1
 ac lin 100 10 1k
 let gain = v(out)/v(cms)
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+let por_v = @n.xporprobe.nsg13_lv_nmos[vgs]
 
 * supply ripple on vdd
 alter @vcms[acmag] = 0
 alter @vdd[acmag] = 1
 ac lin 100 10 1k
 let gain = v(out)/v(vdd)
-let por_v = @n.xlna.xbias.xi2n.nsg13_lv_nmos[vds]
+let por_v = @n.xporprobe.nsg13_lv_nmos[vgs]
 
 * gains in dB, points every 10 Hz from 10 Hz, so 50 Hz is the fifth and 1 kHz the last
 let last = length(ac1.frequency) - 1

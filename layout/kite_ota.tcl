@@ -38,67 +38,6 @@ snap internal
 # Define the helpers
 source [file join [file dirname [info script]] helpers.tcl]
 
-proc hwire {layer x0 x1 y w} {
-    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
-}
-
-proc vwire {layer x y0 y1 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
-}
-
-# Paint a cut area of w by h centred on x y, with metal of both layers around it
-set metals {metal1 metal2 metal3 metal4 metal5 metal6}
-set cuts {via1 via2 via3 via4 via5}
-proc via {level x y {w 0.2} {h 0.2}} {
-    global metals cuts
-    set lower [lindex $metals [expr {$level - 1}]]
-    set upper [lindex $metals $level]
-    set cut [lindex $cuts [expr {$level - 1}]]
-    set margin [expr {$level == 5 ? 0.42 : 0.05}]
-    set x [um $x]
-    set y [um $y]
-    set x0 [expr {$x - $w / 2.0}]
-    set y0 [expr {$y - $h / 2.0}]
-    set x1 [expr {$x + $w / 2.0}]
-    set y1 [expr {$y + $h / 2.0}]
-    rect $lower [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    rect $upper [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
-    rect $cut $x0 $y0 $x1 $y1
-}
-
-proc terminal {instance label} {
-    findlabel $instance/$label
-    lassign [box values] x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
-}
-
-# Magic refuses a copy of a cell on top of an identical one, so generate each
-# instance at its own place and move it later.
-set generated 0
-proc gen {device instance args} {
-    global generated
-    set x [expr {[incr generated] * 40}]
-    box values ${x}um -400um ${x}um -400um
-    magic::gencell sg13g2::$device $instance {*}$args
-    select clear
-}
-
-proc width {instance} {
-    lassign [bbox $instance] x0 y0 x1 y1
-    return [expr {$x1 - $x0}]
-}
-
-proc height {instance} {
-    lassign [bbox $instance] x0 y0 x1 y1
-    return [expr {$y1 - $y0}]
-}
-
-# Short every terminal of a dummy together on metal2
-proc tie_dummy {instance} {
-    lassign [bbox $instance] x0 y0 x1 y1
-    rect metal2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-}
-
 # Order count a and count b units in one row about a common centroid
 # Mirror pairs of places are given a b b a a b b a from the ends inwards, and an odd
 # count splits the innermost pair.
@@ -133,23 +72,6 @@ proc complement {places} {
         lappend result [expr {$kind eq "a" ? "b" : "a"}]
     }
     return $result
-}
-
-# Draw a ring of well or substrate taps on the edges of a box
-proc tap_ring {kind x0 y0 x1 y1} {
-    box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
-    if {$kind eq "n"} {
-        sg13g2::nwell_draw
-    } else {
-        sg13g2::subconn_guard_draw
-    }
-}
-
-# Put a pad and a via up to metal2 on a tap ring
-proc ring_via {x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via 1 $x $y
 }
 
 # Check the sizes
@@ -528,15 +450,6 @@ via 4 $out_x $tab_y 0.6 0.6
 puts "kite_ota: wired"
 
 # Label the ports on metal in the top cell
-proc pin {name layer x y index} {
-    box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um \
-        [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 pin inp metal3 [expr {$input_x0 + 0.2}] $inp_y 1
 pin inn metal3 [expr {$input_x0 + 0.2}] $inn_y 2
 pin out metal3 [expr {$stage_x1 + 0.3}] $low_y 3
@@ -546,13 +459,5 @@ rect metal1 1.0 -0.2 1.4 0.2
 pin vss metal1 1.2 0 6
 
 # Check and write
-select top cell
-lassign [box values] x0 y0 x1 y1
-puts "kite_ota: [um [expr {$x1 - $x0}]] x [um [expr {$y1 - $y0}]] um"
-drc check
-drc catchup
-puts "kite_ota: Magic DRC count [drc list count total]"
-
-save kite_ota
-gds write kite_ota.gds
+finish kite_ota
 quit -noprompt

@@ -28,59 +28,11 @@ load kite_pseudores -force
 # Helpers
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Snap the centre line before adding the half width, so that every wire keeps its exact width.
-proc horizontal {layer x0 x1 y width} {
-    set y [um $y]
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vertical {layer x y0 y1 width} {
-    set x [um $x]
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-# Snap the cut to the grid, because a cut area under 0.2 um gets no cut in the GDS.
-proc via {cut lower upper x y} {
-    set x [um $x]
-    set y [um $y]
-    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pad {layer x y half_width half_height} {
-    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-proc shift {instance dx dy} {
-    lassign [bbox $instance] x0 y0
-    place $instance [expr {$x0 + $dx}] [expr {$y0 + $dy}]
-}
-
-proc turn {instance} {
-    select cell $instance
-    clockwise 90
-    select clear
-}
-
-proc terminal {instance label} {
-    findlabel $instance/$label
-    lassign [box values] x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
-}
-
 # The generator labels only the first drain of a two-finger device, so mirror it about the shared source.
 proc second_drain {instance} {
     lassign [terminal $instance D0] drain_x drain_y
     lassign [terminal $instance S1] source_x source_y
     return [list [expr {2 * $source_x - $drain_x}] [expr {2 * $source_y - $drain_y}]]
-}
-
-proc generate {device instance args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $instance {*}$args
-    select clear
 }
 
 # Draw one element with the sink's bounding box starting at x0 y0
@@ -95,9 +47,9 @@ proc draw_element {index x0 y0} {
 
     # Shorten the gate contacts: the pair's source passes between them to the well tie, and the
     # narrow follower's would come within 0.18 um of its diffusion contacts.
-    generate sg13_lv_pmos $pair w $pair_w l $pair_l nf 2 guard 1 polycov 80 viagate 70 viasrc 0
-    generate sg13_lv_nmos $follower w $follower_w l $follower_l nf 1 topc 1 botc 0 viagate 0 polycov 80
-    generate sg13_lv_nmos $sink w $sink_w l $sink_l nf 1 guard 1 viasrc 0
+    gen sg13_lv_pmos $pair w $pair_w l $pair_l nf 2 guard 1 polycov 80 viagate 70 viasrc 0
+    gen sg13_lv_nmos $follower w $follower_w l $follower_l nf 1 topc 1 botc 0 viagate 0 polycov 80
+    gen sg13_lv_nmos $sink w $sink_w l $sink_l nf 1 guard 1 viasrc 0
     foreach instance [list $pair $follower $sink] {
         turn $instance
     }
@@ -139,28 +91,28 @@ proc draw_element {index x0 y0} {
     # Tie the pair's source to the side of its guard ring
     lassign [terminal $pair S1] source_x source_y
     lassign [terminal $pair B] ring_x ring_y
-    horizontal metal1 [expr {$ring_x - 0.05}] $source_x $source_y $wire
+    hwire metal1 [expr {$ring_x - 0.05}] $source_x $source_y $wire
 
     # Run m from the follower gate to the bottom of the ring
     lassign [terminal $follower G] gate_x gate_y
     set m_x [expr {$gate_x + 0.55}]
     set ring_bottom [expr {$pair_y0 + ($ring_x - $pair_x0)}]
-    horizontal metal1 $gate_x $m_x $gate_y $wire
-    vertical metal1 $m_x $gate_y [expr {$ring_bottom + 0.05}] $wire
+    hwire metal1 $gate_x $m_x $gate_y $wire
+    vwire metal1 $m_x $gate_y [expr {$ring_bottom + 0.05}] $wire
 
     # Join the pair's gate strips on the sink side and bring g out
     lassign [terminal $pair G0] upper_x upper_y
     lassign [terminal $pair G1] lower_x lower_y
-    vertical metal2 $upper_x $lower_y $upper_y 0.29
-    horizontal metal2 $upper_x $g_x $source_y $wire
+    vwire metal2 $upper_x $lower_y $upper_y 0.29
+    hwire metal2 $upper_x $g_x $source_y $wire
 
     # Run g down to the follower source and over the top to the sink drain
     lassign [terminal $follower S] follower_source_x follower_source_y
     set top_y [expr {$sink_y1 + 0.3}]
-    vertical metal2 $g_x [expr {$follower_source_y - 0.15}] [expr {$top_y + 0.15}] $wire
-    horizontal metal2 $follower_source_x $g_x $follower_source_y $wire
-    horizontal metal2 $g_x $drain_x $top_y $wire
-    vertical metal2 $drain_x $drain_y [expr {$top_y + 0.15}] $wire
+    vwire metal2 $g_x [expr {$follower_source_y - 0.15}] [expr {$top_y + 0.15}] $wire
+    hwire metal2 $follower_source_x $g_x $follower_source_y $wire
+    hwire metal2 $g_x $drain_x $top_y $wire
+    vwire metal2 $drain_x $drain_y [expr {$top_y + 0.15}] $wire
 }
 
 # Place the elements in a row with one orientation
@@ -180,7 +132,7 @@ for {set index 2} {$index <= $elements} {incr index} {
 puts "kite_pseudores: $elements elements at a pitch of [um $pitch] um"
 
 # Place the diode that feeds the follower drains past the b end
-generate sg13_lv_pmos rail_diode w $diode_w l $diode_l nf 1 guard 1
+gen sg13_lv_pmos rail_diode w $diode_w l $diode_l nf 1 guard 1
 lassign [terminal e1_follower D] drain_x rail_y
 place rail_diode [expr {$right + ($elements - 1) * $pitch + $element_space}] 0
 lassign [terminal rail_diode D] diode_x diode_y
@@ -194,7 +146,7 @@ set ring_x [expr {$x1 - ($ring_y - $y0)}]
 
 # Tie the diode's gate to its drain and its source to its guard ring
 rect metal2 [expr {$diode_x - 0.15}] [expr {$diode_y - 0.15}] [expr {$diode_x + 0.6}] [expr {$diode_gate_y + 0.145}]
-horizontal metal1 $diode_source_x [expr {$ring_x + 0.08}] $diode_source_y $wire
+hwire metal1 $diode_source_x [expr {$ring_x + 0.08}] $diode_source_y $wire
 
 # Run the buses and the vfd rail
 set row_left [expr {$left - 0.6}]
@@ -202,51 +154,43 @@ set row_right [expr {$x1 + 0.6}]
 lassign [bbox e1_sink] x0 sink_bottom x1 y1
 set vss_y [expr {$sink_bottom + 0.2}]
 set vpr_y [expr {$vss_y - $bus - $bus_space}]
-horizontal metal1 $row_left $row_right $vss_y $bus
-horizontal metal2 $row_left $row_right $vpr_y $bus
-horizontal metal3 $row_left $diode_x $rail_y $bus
-via via2 metal2 metal3 $diode_x $diode_y
+hwire metal1 $row_left $row_right $vss_y $bus
+hwire metal2 $row_left $row_right $vpr_y $bus
+hwire metal3 $row_left $diode_x $rail_y $bus
+via 2 $diode_x $diode_y
 
 for {set index 1} {$index <= $elements} {incr index} {
     # Tie the sink's source and guard ring to vss
     lassign [terminal e${index}_sink S] source_x source_y
-    vertical metal1 $source_x $vss_y $source_y 0.2
+    vwire metal1 $source_x $vss_y $source_y 0.2
 
     # Drop the sink's far gate strip to vpr
     lassign [terminal e${index}_sink G] gate_x gate_y
-    vertical metal2 $gate_x $vpr_y $gate_y 0.29
+    vwire metal2 $gate_x $vpr_y $gate_y 0.29
 
     # Lift the follower drain to the rail
-    via via2 metal2 metal3 {*}[terminal e${index}_follower D]
+    via 2 {*}[terminal e${index}_follower D]
 
     # Chain b at the bottom of this pair to a at the top of the next on Metal3
     lassign [second_drain e${index}_pair] b_x b_y
     lassign [terminal e${index}_pair D0] a_x a_y
-    via via2 metal2 metal3 $b_x $b_y
-    via via2 metal2 metal3 $a_x $a_y
+    via 2 $b_x $b_y
+    via 2 $a_x $a_y
     if {$index < $elements} {
         lassign [terminal e[expr {$index + 1}]_pair D0] next_x next_y
         lassign [bbox e${index}_sink] x0 y0 x1 y1
         set chain_x [expr {$x1 + $element_space / 2.0}]
-        horizontal metal3 $b_x [expr {$chain_x + 0.15}] $b_y $wire
-        vertical metal3 $chain_x $b_y $next_y $wire
-        horizontal metal3 [expr {$chain_x - 0.15}] $next_x $next_y $wire
+        hwire metal3 $b_x [expr {$chain_x + 0.15}] $b_y $wire
+        vwire metal3 $chain_x $b_y $next_y $wire
+        hwire metal3 [expr {$chain_x - 0.15}] $next_x $next_y $wire
     }
 }
 
 # Label the ports on metal in the top cell
-proc pin {name layer x y index} {
-    box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 lassign [terminal e1_pair D0] a_x a_y
 lassign [second_drain e${elements}_pair] b_x b_y
-horizontal metal3 $row_left $a_x $a_y $wire
-horizontal metal3 $b_x $row_right $b_y $wire
+hwire metal3 $row_left $a_x $a_y $wire
+hwire metal3 $b_x $row_right $b_y $wire
 pin a metal3 [expr {$row_left + 0.2}] $a_y 1
 pin b metal3 [expr {$row_right - 0.2}] $b_y 2
 pin vpr metal2 [expr {$row_left + 0.2}] $vpr_y 3
@@ -254,13 +198,5 @@ pin vdd metal1 [expr {$ring_x - 0.05}] $diode_source_y 4
 pin vss metal1 [expr {$row_left + 0.2}] $vss_y 5
 
 # Check and write
-select top cell
-lassign [box values] x0 y0 x1 y1
-puts "kite_pseudores: [um [expr {$x1 - $x0}]] x [um [expr {$y1 - $y0}]] um"
-drc check
-drc catchup
-puts "kite_pseudores: Magic DRC count [drc list count total]"
-
-save kite_pseudores
-gds write kite_pseudores.gds
+finish kite_pseudores
 quit -noprompt

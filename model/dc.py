@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.cells import schematic_includes
 from model.devices import (INPUT_NETS, blanking_devices, current_into, leakage_into, lookup, pair_side,
                            parse_values, pick, read_listing, require, series_switches, trim_sources)
 from model.measure import MeasureError, format_number
@@ -86,7 +87,7 @@ def figures(chosen, values):
 
 def deck(header, netlist, control):
     lines = ["kite-spike device operating point",
-             f".include {header}", f".include {netlist}"]
+             f".include {header}", f".include {netlist}", *schematic_includes(netlist)]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += ["vdd vdd 0 {vdd}", "vsrc src 0 dc 0 ac 1", ".control", "set num_threads=1"]
     lines += control + [".endc", ".end"]

@@ -1,0 +1,122 @@
+"""Start-up of the channel from a supply ramp, on whatever netlist the sign-off simulates.
+
+An extracted kite_bias renumbers its devices, so the reference branch and the
+injector are picked by their connections in ngspice's expanded listing, and
+a second run records their currents through the ramp.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from model.cells import schematic_includes
+from model.devices import pick, read_listing, require
+from model.errors import MeasureError
+from model.measure import format_number, measure_startup, read_raw, signoff_temp
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/kite_feedback.sp", "spice/kite_wires.sp", "spice/kite_lna.sp", "benches/channel.inc"]
+# beta multiplier ratio of kite_bias, four copies of xm1
+K = 4.0
+STIMULUS = [
+    "* supply ramp, 0 V to vdd in 20 us through 10 ohm",
+    "vsup vs 0 pwl(0 0 20u {vdd})",
+    "rsup vs vdd 10",
+    "* electrode source at rest",
+    "vsrc src 0 dc 0",
+    "* Keep trtol=1 with a 0.4 us step limit, because trtol=0.3 and other limits stall at the electrode node",
+    "* in some corners (design notes, F5, F30, F33, F46 and F55).",
+    ".options method=gear reltol=1e-4 trtol=1",
+]
+
+
+def groups(devices):
+    """The reference branch's diode and the start-up injector of kite_bias, by their connections."""
+    pair, kick = "xlna.xbias.pair", "xlna.xbias.kick"
+    diode = [device for device in pick(devices, "xlna.xbias.", kind="n", gate=pair, between=(pair, "0"))]
+    return {
+        "iref": (require(diode, "the reference diode xm1"), pair),
+        "iinj": (require(pick(devices, "xlna.xbias.", kind="n", gate=kick, terminal="xlna.vbp"),
+                         "the start-up injector xinj"), "xlna.vbp"),
+    }
+
+
+def current_expression(devices, net):
+    """ngspice expression of the current that flows from net into the devices.
+
+    ids is the current into an NMOS drain, so a device extracted with its drain
+    and source swapped counts with the other sign.
+    """
+    terms = []
+    for device in devices:
+        sign = "+" if device.drain == net else "-"
+        terms.append(f"{sign}@{device.name}[ids]")
+    return " ".join(terms).lstrip("+")
+
+
+def deck(header, netlist, control):
+    lines = ["kite-spike power-up from a supply ramp", f".include {header}", f".include {netlist}",
+             *schematic_includes(netlist)]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += STIMULUS + [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_lines(chosen):
+    probes = " ".join(f"@{device.name}[ids]" for devices, _ in chosen.values() for device in devices)
+    lines = [f"save v(out) v(xlna.vcm) v(vdd) i(vsup) v(xlna.xbias.res) {probes}",
+             "tran 0.4u 1m 0 0.4u"]
+    lines += [f"let {name} = {current_expression(devices, net)}" for name, (devices, net) in chosen.items()]
+    lines += ["let vr = v(xlna.xbias.res)",
+              "let pvdd = -v(vdd)*i(vsup)",
+              "let vcm = v(xlna.vcm)",
+              "write startup.raw iref iinj vr pvdd v(out) vcm"]
+    return lines
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    log = folder / (Path(name).stem + ".log")
+    print(f"startup: running ngspice on {name}", file=sys.stderr)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in output.lower().replace("errors", ""):
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    return output
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"startup: {missing.args[0]} is not set; run this as a sign-off command bench", file=sys.stderr)
+        return 2
+
+    try:
+        # find the devices, then run the ramp
+        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
+        chosen = groups(read_listing(folder / "listing.txt"))
+        (folder / "listing.txt").unlink()
+        for name, (devices, net) in chosen.items():
+            print(f"startup: {name} from {len(devices)} device(s), {' '.join(d.name for d in devices)}",
+                  file=sys.stderr)
+        ngspice(folder, "startup.sp", deck(header, netlist, ramp_lines(chosen)))
+        data = read_raw(folder / "startup.raw", "tran", ["iref", "iinj", "vr", "pvdd", "v(out)", "v(vcm)"])
+        figures, notes = measure_startup(data, K, signoff_temp())
+    except MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 2
+
+    for note in notes:
+        print(f"startup: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {format_number(value) if math.isfinite(value) else 'nan'}")
+    return 1 if not all(math.isfinite(value) for value in figures.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
