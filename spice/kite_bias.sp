@@ -33,7 +33,7 @@ xpd pdiv pdiv vdd vdd sg13_lv_pmos w=50u l=5u ng=100 ; 100 fingers of 0.5 nA
 * Set the pseudo-resistor target
 * The loop below forces a 220-unit replica of one element half to carry the target, so every element saturates at 1/220 of it.
 xtgt rep pdiv vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 ; one finger, 0.5 nA
-xbst boost pdiv vdd vdd sg13_lv_pmos w=50u l=5u ng=100 ; 100 fingers, 50 nA while por is asserted
+xbst boost pdiv vdd vdd sg13_lv_pmos w=50u l=5u ng=10 ; ten 5 um fingers, about 50 nA while por is asserted, a boost that needs no unit-finger match
 xbsw boost por rep vss sg13_lv_nmos w=0.5u l=2u ng=1 ; long, its leakage stays far below 0.5 nA
 
 
@@ -42,14 +42,21 @@ xrep vss repg rep rep sg13_lv_pmos w=33u l=8u ng=220 ; 220 element halves, finge
 xrepf repd rep repg vss sg13_lv_nmos w=0.15u l=4u ng=1 ; copy of the element follower
 xrepd repd repd vdd vdd sg13_lv_pmos w=0.25u l=4u ng=1 ; a quarter of the stack's diode, one follower
 xreps repg vpr vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
-xrepc rep vss cap_cmim w=50u l=50u ; 3.8 pF, dominant pole of the loop
+* Draw xrepc and xcap as four units each, because the layout generator takes at most 30 um a side.
+xrepc1 rep vss cap_cmim w=25u l=25u ; 0.96 pF a unit, 3.8 pF in all, dominant pole of the loop
+xrepc2 rep vss cap_cmim w=25u l=25u ; xrepc unit
+xrepc3 rep vss cap_cmim w=25u l=25u ; xrepc unit
+xrepc4 rep vss cap_cmim w=25u l=25u ; xrepc unit
 * Shift vpr one Vgs below rep, so that the replica sits near the amplifier inputs like the real elements.
 xlsh vdd rep vpr vss sg13_lv_nmos w=0.5u l=4u ng=1 ; level shift
 xlss vpr vbn vss vss sg13_lv_nmos w=0.3u l=40u ng=1 ; about 15 nA
 
 * Time the power-on reset
 xchg ramp pdiv vdd vdd sg13_lv_pmos w=5u l=5u ng=10 ; ten fingers, 5 nA
-xcap ramp vss cap_cmim w=52u l=52u ; 4 pF, release about 0.7 ms after power-up, once out has followed xn
+xcap1 ramp vss cap_cmim w=26u l=26u ; 1 pF a unit, 4.1 pF in all, release about 0.7 ms after power-up, once out has followed xn
+xcap2 ramp vss cap_cmim w=26u l=26u ; xcap unit
+xcap3 ramp vss cap_cmim w=26u l=26u ; xcap unit
+xcap4 ramp vss cap_cmim w=26u l=26u ; xcap unit
 xtp trip ramp vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; trips about one Vsg below vdd
 xtn trip vbn vss vss sg13_lv_nmos w=1u l=40u ng=1 ; 90 nA, flows only while por is asserted
 xfb ramp trip vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; weak, latches ramp high after the trip
