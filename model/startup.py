@@ -35,25 +35,23 @@ STIMULUS = [
 def groups(devices):
     """The reference branch's diode and the start-up injector of kite_bias, by their connections."""
     pair, kick = "xlna.xbias.pair", "xlna.xbias.kick"
-    diode = [device for device in pick(devices, "xlna.xbias.", kind="n", gate=pair, between=(pair, "0"))]
+    diode = pick(devices, "xlna.xbias.", kind="n", gate=pair, between=(pair, "0"))
     return {
-        "iref": (require(diode, "the reference diode xm1"), pair),
-        "iinj": (require(pick(devices, "xlna.xbias.", kind="n", gate=kick, terminal="xlna.vbp"),
-                         "the start-up injector xinj"), "xlna.vbp"),
+        "iref": require(diode, "the reference diode xm1"),
+        "iinj": require(pick(devices, "xlna.xbias.", kind="n", gate=kick, terminal="xlna.vbp"),
+                        "the start-up injector xinj"),
     }
 
 
-def current_expression(devices, net):
-    """ngspice expression of the current that flows from net into the devices.
+def current_expression(devices):
+    """ngspice expression of the current that the devices carry together.
 
-    ids is the current into an NMOS drain, so a device extracted with its drain
-    and source swapped counts with the other sign.
+    PSP reports ids by the operating drain and source, so a finger extracted with
+    its drain and source swapped reads with the same sign as its neighbour. Both
+    picked groups conduct one way only (the diode from pair to vss, the injector
+    from vbp), so the magnitudes add.
     """
-    terms = []
-    for device in devices:
-        sign = "+" if device.drain == net else "-"
-        terms.append(f"{sign}@{device.name}[ids]")
-    return " ".join(terms).lstrip("+")
+    return " + ".join(f"abs(@{device.name}[ids])" for device in devices)
 
 
 def deck(header, netlist, control):
@@ -65,10 +63,10 @@ def deck(header, netlist, control):
 
 
 def ramp_lines(chosen):
-    probes = " ".join(f"@{device.name}[ids]" for devices, _ in chosen.values() for device in devices)
+    probes = " ".join(f"@{device.name}[ids]" for devices in chosen.values() for device in devices)
     lines = [f"save v(out) v(xlna.vcm) v(vdd) i(vsup) v(xlna.xbias.res) {probes}",
              "tran 0.4u 1m 0 0.4u"]
-    lines += [f"let {name} = {current_expression(devices, net)}" for name, (devices, net) in chosen.items()]
+    lines += [f"let {name} = {current_expression(devices)}" for name, devices in chosen.items()]
     lines += ["let vr = v(xlna.xbias.res)",
               "let pvdd = -v(vdd)*i(vsup)",
               "let vcm = v(xlna.vcm)",
@@ -101,7 +99,7 @@ def main():
         ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
         chosen = groups(read_listing(folder / "listing.txt"))
         (folder / "listing.txt").unlink()
-        for name, (devices, net) in chosen.items():
+        for name, devices in chosen.items():
             print(f"startup: {name} from {len(devices)} device(s), {' '.join(d.name for d in devices)}",
                   file=sys.stderr)
         ngspice(folder, "startup.sp", deck(header, netlist, ramp_lines(chosen)))

@@ -10,10 +10,7 @@ xwbl_inn inn vss cparasitic c=10f
 xwdc_xp xp vss cparasitic c=5f
 xwdc_xn xn vss cparasitic c=5f
 
-* kite_bias and kite_vcm
-xwbias_vbp vbp vss cparasitic c=20f
-xwbias_vpr vpr vss cparasitic c=40f
-xwbias_por por vss cparasitic c=20f
+* kite_vcm
 xwvcm_vcm vcm vss cparasitic c=40f
 xwvcm_vsh vsh vss cparasitic c=20f
 .ends kite_wires

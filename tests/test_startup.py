@@ -30,15 +30,14 @@ def bias():
 
 def test_picks_the_diode_fingers_and_the_injector(bias):
     chosen = startup.groups(bias)
-    assert [device.name for device in chosen["iref"][0]] == [bias[0].name, bias[1].name]
-    assert chosen["iref"][1] == PAIR
-    assert [device.name for device in chosen["iinj"][0]] == [bias[3].name]
+    assert [device.name for device in chosen["iref"]] == [bias[0].name, bias[1].name]
+    assert [device.name for device in chosen["iinj"]] == [bias[3].name]
 
 
-def test_a_swapped_finger_counts_with_the_other_sign(bias):
-    expression = startup.current_expression(bias[:2], PAIR)
-    assert expression == f"@{bias[0].name}[ids] -@{bias[1].name}[ids]"
-    assert startup.current_expression(bias[1:2], PAIR) == f"-@{bias[1].name}[ids]"
+def test_swapped_fingers_add_by_magnitude(bias):
+    # PSP gives both fingers of the diode the same sign of ids, whichever terminal is listed as drain
+    expression = startup.current_expression(bias[:2])
+    assert expression == f"abs(@{bias[0].name}[ids]) + abs(@{bias[1].name}[ids])"
 
 
 def test_a_missing_injector_fails(bias):
@@ -50,7 +49,7 @@ def test_the_ramp_saves_every_picked_device(bias):
     lines = startup.ramp_lines(startup.groups(bias))
     assert all(f"@{device.name}[ids]" in lines[0] for device in bias[:2] + bias[3:4])
     assert f"@{bias[2].name}[ids]" not in lines[0]
-    assert any(line.startswith("let iinj = @") for line in lines)
+    assert any(line.startswith("let iinj = abs(@") for line in lines)
 
 
 def test_a_cell_netlist_takes_the_other_schematics(tmp_path):
