@@ -33,12 +33,15 @@ STIMULUS = [
 
 
 def groups(devices):
-    """The reference branch's diode and the start-up injector of kite_bias, by their connections."""
-    pair, kick = "xlna.xbias.pair", "xlna.xbias.kick"
+    """The reference branch's diode and the start-up injector of kite_bias, by their connections.
+
+    The injector is found by its drain and source alone, so that a slip in its gate still measures.
+    """
+    pair, inj = "xlna.xbias.pair", "xlna.xbias.inj"
     diode = pick(devices, "xlna.xbias.", kind="n", gate=pair, between=(pair, "0"))
     return {
         "iref": require(diode, "the reference diode xm1"),
-        "iinj": require(pick(devices, "xlna.xbias.", kind="n", gate=kick, terminal="xlna.vbp"),
+        "iinj": require(pick(devices, "xlna.xbias.", kind="n", between=("xlna.vbp", inj)),
                         "the start-up injector xinj"),
     }
 
