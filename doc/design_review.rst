@@ -280,3 +280,64 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
      - The target for this design is 20 uVrms at tt, with a budget by block. The 200 Hz to 7 kHz row keeps its margin at fast_hot.
      - ``lfp_uvrms`` and the block parts of the noise bench at every corner.
      - yes
+
+A review of the channel with rejection and blanking, run from a clean clone, and a review of the plan for drawing every cell gave these cases. The last column of DR41 to DR46 reads no where the cells that they concern (kite_inputdc, kite_servo, kite_blank and the channel whole) are not drawn yet, and each of them stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR39
+     - high
+     - The benches read ``por`` and the reference and injector currents from kite_bias's devices by name, and the nodesets spelled only the three drawn cells' inner nets, so a drawn kite_bias voids eight rows and a drawn kite_servo loses its nodesets.
+     - The ac, noise and rejection benches read ``por`` at the gate of a probe device of their own (``benches/por_probe.inc``). The startup bench is a command bench (``model/startup.py``) that picks the reference diode and the injector by their connections. ``benches/gen_nodeset.py`` writes the extracted spelling of every instance of each cell that ``signoff/kite_lna.toml`` simulates from a layout.
+     - ``signoff/kite_bias.toml`` and ``signoff/kite_vcm.toml`` at every corner, and the channel's rows at every corner on five drawn cells, each operating point by Newton. Tests in ``tests/test_startup.py``.
+     - yes
+   * - DR40
+     - high
+     - CI took 37.1 minutes and 205.6 CPU-minutes before any further drawing, most of it the tran bench at a 5 us step for 1 s, and every drawn finger adds a device to every bench of the channel.
+     - The tran and artifact benches settle at a coarser step and keep the fine step where they measure, through breakpoints of a source on a node of its own. The OTA, kite_bias and kite_vcm are simulated in the channel from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``). The configurations run side by side.
+     - The CI log's wall and CPU time (``.ci/run``), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
+     - yes
+   * - DR41
+     - high
+     - With the channel's rows on leaf cells alone, the routes between cells reach no row that they can fail, CMRR at 1 kHz above all.
+     - ``spice/kite_wires.sp`` keeps an estimate of the routes until the channel is drawn whole. Then ``signoff/kite_lna.toml`` lists kite_lna alone with its layout.
+     - Every row of ``signoff/kite_lna.toml`` on the flat extraction of the drawn channel.
+     - no
+   * - DR42
+     - medium
+     - Noise barely moves with kite_inputdc or kite_blank drawn, while what their layouts move (PRn's current, the injection) stays unchecked on their extraction.
+     - ``signoff/kite_inputdc.toml`` carries the lower edge and the project's prn_residual row, ``signoff/kite_blank.toml`` the noise and the project's injection row.
+     - Those two configurations.
+     - no
+   * - DR43
+     - medium
+     - Capacitance from ``out`` to xn between the cells sits across C2, and about 13 fF takes the gain at slow_hot below 39 dB.
+     - ``out`` runs on the far side of the cells from xn or behind a vss line, and the extracted capacitances from xn to ``out`` and from xp to xn are printed.
+     - The whole-channel gain row of ``signoff/kite_channel.toml``.
+     - no
+   * - DR44
+     - low
+     - The step that each ``blank`` pulse leaves adds up over a long train, to about 1 mV at ``out`` after 60 pulses at slow_cold.
+     - Keep the injection within its row, and record a long train.
+     - ``make long-train``, 60 pulses at slow_cold and slow_hot.
+     - no
+   * - DR45
+     - medium
+     - Blanking holds only while the artifact keeps the pins within a diode drop of vss, and a 1 V common mode rails ``out`` for the whole train.
+     - The datasheet states the largest artifact for which recovery holds.
+     - ``make artifact-sweep`` at 0.1 to 1.0 V of common mode.
+     - no
+   * - DR46
+     - high
+     - The injection row is met at the nominal point only: ten mismatch samples at tt read up to 3.25 uV against 3 uV.
+     - Size the blanking devices for matching, or let both sides' injections cancel by construction, before kite_blank is drawn.
+     - The injection row with mismatch samples at tt and slow_hot on the extracted kite_blank.
+     - no
