@@ -2,6 +2,7 @@
 
 # Set the device sizes as in spice/kite_vcm.sp
 # Each divider segment is drawn as two straight halves in series, so that the bank fits under the filter.
+# LVS merges every pair back into the schematic's segment.
 set res_w 0.5
 set upper_half 140
 set lower_half 150
@@ -135,6 +136,13 @@ foreach {lower upper} {xr1b xr2a xr2b xr3a xr4b xr5a xr5b xr6a xr1a xrd} {
     link $right($lower) $right($upper)
 }
 
+# Name the divider's inner nodes as in the schematic, so that the extracted cell keeps the nodesets' spelling
+foreach {name net} {xr1b top1 xr2b top2 xr4b bottom1 xr5b bottom2} {
+    lassign $right($name) x y
+    box values [um [expr {$x - 0.05}]]um [um [expr {$y - 0.05}]]um [um [expr {$x + 0.05}]]um [um [expr {$y + 0.05}]]um
+    label $net c metal1
+}
+
 # Take tap, low and vdd out at the right end on Metal2
 set tap_x [expr {$res_right + 0.8}]
 set low_x [expr {$res_right + 1.6}]
@@ -179,7 +187,7 @@ set tap_y1 [expr {$row_y0 + $filter_row_units * $tap_pitch + 2.0}]
 tap_ring n $tap_x0 $tap_y0 $tap_x1 $tap_y1
 rect nwell $tap_x0 $tap_y0 $tap_x1 $tap_y1
 
-# Contact pitch of a 5 um finger
+# Measure the contact pitch of a 5 um finger
 lassign [terminal xfr1 D0] first_x
 lassign [terminal xfr1 S1] second_x
 set finger_pitch [expr {$second_x - $first_x}]
@@ -237,7 +245,7 @@ flip xfsn
 # Place them below the well, the follower left of the gate drop and the switch right of it
 set gate_line_y [expr {$tap_y0 - 3.6}]
 set tie_y [expr {$gate_stack_y - 7.0}]
-place xsf [expr {$gate_x - 4.0}] [expr {$gate_line_y - [height xsf] + 0.14}]
+place xsf [expr {$gate_x - 4.0}] 0
 lassign [terminal xsf G] xsf_g_x xsf_g_y
 shift xsf 0 [expr {$gate_line_y - $xsf_g_y}]
 place xfsn [expr {$gate_x + 6.0}] 0
@@ -266,7 +274,6 @@ gen sg13_lv_pmos xfip w 0.3 l 0.5 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
 
 # Place the inverter right of the switch, gates in one column
 set inverter_x [expr {$gate_x + 23.0}]
-lassign [terminal xfin G] g_x g_y
 place xfin [expr {$inverter_x - [width xfin] / 2.0}] [expr {$tie_y + 2.5}]
 lassign [terminal xfin G] fin_g_x fin_g_y
 shift xfin [expr {$inverter_x - $fin_g_x}] 0
@@ -357,6 +364,7 @@ lassign [terminal xsk D] d_x d_y
 vwire metal2 $d_x [expr {$d_y - 0.15}] $vcm_y 0.3
 stack 2 6 $vcm_x $vcm_y
 hwire metal6 [expr {$decouple_x1 - 2.0}] [expr {$vcm_x + 0.73}] $vcm_y 2.0
+
 # Leave the sink's source to the right, clear of its gate contact
 lassign [terminal xsk S] s_x s_y
 rect metal1 $s_x $tie_y [expr {$s_x + 0.45}] [expr {$s_y + 0.15}]
@@ -391,7 +399,7 @@ gen sg13_lv_nmos xdvs w 2 l 80 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 gen sg13_lv_nmos xdv w 2 l 80 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 flip xdv
 
-# Place the rows above the tap well, each over a substrate tie that runs to both sides of the ring
+# Place the rows above the tap well, each above a substrate tie that runs to the ring's left side
 set long_rows {xfs xhd xho xdvs xdv}
 set long_x0 6.0
 set tie_row_y [expr {$tap_y1 + 2.0}]
@@ -553,9 +561,9 @@ tap_ring p 0 0 $cell_w $cell_h
 
 # Tie the capacitors' bottom plates to the ring on the left side
 set plate_tie_y [expr {($decouple_y0 + $decouple_y1) / 2.0}]
-ring_via 0 $plate_tie_y
-stack 2 5 0 $plate_tie_y
-rect metal5 -0.2 [expr {$plate_tie_y - 1.0}] [expr {$decouple_x0 + 1.0}] [expr {$plate_tie_y + 1.0}]
+ring_via 0.1 $plate_tie_y
+stack 2 5 0.1 $plate_tie_y
+rect metal5 -0.1 [expr {$plate_tie_y - 1.0}] [expr {$decouple_x0 + 1.0}] [expr {$plate_tie_y + 1.0}]
 
 # Label the ports
 pin vcm metal2 [expr {$vcm_x + 1.0}] $vcm_y 1
@@ -563,8 +571,8 @@ pin vsh metal3 $vsh_x [expr {$vsh_y + 2.0}] 2
 pin vbn metal2 [expr {$vbn_column + 1.0}] $vbn_low_y 3
 pin por metal2 $por_column 1.0 4
 pin vdd metal2 $vdd_x [expr {$cell_h / 2.0}] 5
-pad metal1 [expr {$cell_w / 2.0}] 0 0.2 0.2
-pin vss metal1 [expr {$cell_w / 2.0}] 0 6
+pad metal1 [expr {$cell_w / 2.0}] 0.1 0.2 0.2
+pin vss metal1 [expr {$cell_w / 2.0}] 0.1 6
 
 finish kite_vcm
 quit -noprompt

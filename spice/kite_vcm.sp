@@ -16,7 +16,7 @@ xr6 bottom2 vss vss rhigh w=0.5u l=300u b=0 ; lower segment
 xfe gate fbias tap tap sg13_lv_pmos w=0.5u l=60u ng=1 ; a twelfth of an xfr unit, 15 GOhm at tt and 8 GOhm at fast_hot
 xfr fbias fbias tap tap sg13_lv_pmos w=50u l=5u ng=100 ; 100 units of 20 pA, deep in weak inversion
 xfs fbias sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of xho, 2 nA
-* Draw the filter as 25 units of 28.4 um, 142 um a side in all, because Magic draws a MIM at most 30 um a side and its value has a perimeter term.
+* Split the filter into 25 units of 28.4 um, 142 um a side in all, because the layout's MIM units are at most 30 um a side and a MIM's value has a perimeter term.
 xfc1 gate vss cap_cmim w=28.4u l=28.4u ; 30 pF in all, corner 0.36 Hz at tt and 0.7 Hz at fast_hot
 xfc2 gate vss cap_cmim w=28.4u l=28.4u
 xfc3 gate vss cap_cmim w=28.4u l=28.4u
@@ -55,7 +55,7 @@ xfip porb por vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; drives the switch gate
 xrd vdd drain vss rhigh w=0.5u l=85u b=0 ; 270 kOhm, drops 0.12 to 0.16 V, so xsf nearly cancels the switches' leakage
 xsf drain gate vcm vss sg13_lv_nmos w=5u l=1u ng=1 ; wide for a small Vgs
 xsk vcm vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 ; vbn unit, 0.5 uA
-* Draw the decoupling as four units of 20 um, 40 um a side in all, for the same reason.
+* Split the decoupling capacitor into four units of 20 um, 40 um a side in all, for the same reason.
 xcd1 vcm vss cap_cmim w=20u l=20u ; 2.4 pF decoupling in all
 xcd2 vcm vss cap_cmim w=20u l=20u
 xcd3 vcm vss cap_cmim w=20u l=20u
