@@ -14,6 +14,9 @@ from spicelib import RawRead
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "nodeset"
 TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc"}
+# the xnforce deck's states, with the residual current forced into xn, by their file
+FORCED = {ROOT / "benches" / "nodeset_xn_plus.inc": 20e-12, ROOT / "benches" / "nodeset_xn_minus.inc": -20e-12}
+FORCE_STEPS = 10
 CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
          "kite_bias", "kite_vcm", "kite_blank", "kite_feedback", "kite_wires", "kite_lna"]
 CONFIG = ROOT / "signoff" / "kite_lna.toml"
@@ -45,10 +48,10 @@ def corner_libs(corner):
             ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
 
 
-def deck(models, options, corner):
-    lines = ["* kite-spike settled state by a temperature sweep"]
+def deck(models, options, corner, temp, sweep, extra=()):
+    lines = [f"* kite-spike settled state by a sweep of {sweep.split()[1]}"]
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
-    lines += [f".option {options}", f".temp {START_C}", f".param vdd={corner['vdd']}"]
+    lines += [f".option {options}", f".temp {temp}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
     lines += [f".include {ROOT}/benches/channel.inc"]
     # Start from the last settled state, because Newton from zero fails at 70 C once the
@@ -56,15 +59,42 @@ def deck(models, options, corner):
     # The sweep itself writes the new state.
     if TARGETS["lna"].is_file():
         lines += [f".include {TARGETS['lna']}"]
-    lines += ["vdd vdd 0 {vdd}",
-              "vsrc src 0 dc 0 ac 1",
+    lines += ["vdd vdd 0 {vdd}", "vsrc src 0 dc 0 ac 1", *extra,
               ".control",
               "set num_threads=1",
-              f"dc temp {START_C} {corner['temp']} {STEP_C}",
-              "write tsweep.raw",
+              sweep,
+              "write sweep.raw",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settle(kit, text, stop, what):
+    """The channel's node voltages at the last point of a DC sweep that must reach stop."""
+    (BUILD / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    (BUILD / "sweep.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=BUILD, capture_output=True,
+                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
+    (BUILD / "sweep.log").write_text(result.stdout + result.stderr)
+    raw_path = BUILD / "sweep.raw"
+    if result.returncode != 0 or not raw_path.is_file():
+        sys.exit(f"gen_nodeset: ngspice failed on the {what}, see {BUILD / 'sweep.log'}")
+    if "Transient op" in result.stdout + result.stderr:
+        sys.exit(f"gen_nodeset: a point of the {what} fell back to a transient operating point")
+
+    # take the state at the last point
+    raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)
+    sweep = np.real(raw.get_trace(raw.get_trace_names()[0]).get_wave())
+    if len(sweep) == 0 or abs(sweep[-1] - stop) > 1e-6 * max(abs(stop), 1e-12):
+        sys.exit(f"gen_nodeset: the {what} stopped before {stop:g}")
+    state = {}
+    for name in raw.get_trace_names():
+        match = re.fullmatch(r"v\((.*)\)", name, re.I)
+        if match and keep(match.group(1)):
+            state[match.group(1)] = float(np.real(raw.get_trace(name).get_wave())[-1])
+    if "xlna.xp" not in state or "out" not in state:
+        sys.exit(f"gen_nodeset: the {what} holds no channel nodes")
+    return state
 
 
 def keep(node):
@@ -104,32 +134,11 @@ def main():
     stop_c = corner["temp"]
     BUILD.mkdir(parents=True, exist_ok=True)
 
-    # run the sweep with the kit's OSDI models
-    (BUILD / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (BUILD / "tsweep.sp").write_text(deck(kit / "models", options, corner))
+    # settle the channel at the corner by a temperature sweep with the kit's OSDI models
     seed = f"from {TARGETS['lna'].name}" if TARGETS["lna"].is_file() else "from zero"
     print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V), {seed}")
-    result = subprocess.run(["ngspice", "-b", "tsweep.sp"], cwd=BUILD, capture_output=True,
-                            text=True, env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
-    (BUILD / "tsweep.log").write_text(result.stdout + result.stderr)
-    raw_path = BUILD / "tsweep.raw"
-    if result.returncode != 0 or not raw_path.is_file():
-        sys.exit(f"gen_nodeset: ngspice failed, see {BUILD / 'tsweep.log'}")
-    if "Transient op" in result.stdout + result.stderr:
-        sys.exit("gen_nodeset: a point of the sweep fell back to a transient operating point")
-
-    # take the state at the last temperature
-    raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)
-    sweep = np.real(raw.get_trace(raw.get_trace_names()[0]).get_wave())
-    if len(sweep) == 0 or abs(sweep[-1] - stop_c) > 1e-6:
-        sys.exit(f"gen_nodeset: the sweep stopped before {stop_c} C")
-    state = {}
-    for name in raw.get_trace_names():
-        match = re.fullmatch(r"v\((.*)\)", name, re.I)
-        if match and keep(match.group(1)):
-            state[match.group(1)] = float(np.real(raw.get_trace(name).get_wave())[-1])
-    if "xlna.xp" not in state or "out" not in state:
-        sys.exit("gen_nodeset: the sweep holds no channel nodes")
+    state = settle(kit, deck(kit / "models", options, corner, START_C, f"dc temp {START_C} {stop_c} {STEP_C}"),
+                   stop_c, "temperature sweep")
 
     # write one file for kite_lna and one for the flattened loop bench
     header = ["* Generated by benches/gen_nodeset.py from the channel's state at slow_cold,",
@@ -144,6 +153,20 @@ def main():
     TARGETS["lna"].write_text("\n".join(lna) + "\n")
     TARGETS["loop"].write_text("\n".join(loop) + "\n")
     print(f"gen_nodeset: wrote {len(state)} nodesets to {TARGETS['lna'].name} and {TARGETS['loop'].name}")
+
+    # Continue from that state with the residual current forced into xn, because Newton from the
+    # unforced state fails for +/-20 pA at slow_cold (design notes, F47 and F60).
+    for target, force in FORCED.items():
+        print(f"gen_nodeset: forcing {force * 1e12:+g} pA into xn in {FORCE_STEPS} steps at {stop_c} C")
+        sweep = f"dc iforce 0 {force:g} {force / FORCE_STEPS:g}"
+        forced = settle(kit, deck(kit / "models", options, corner, stop_c, sweep, ["iforce 0 xlna.xn dc 0"]),
+                        force, "forced sweep")
+        lines = [header[0], f"* reached from nodeset.inc by a sweep of {force * 1e12:+g} pA forced into xn.",
+                 *header[2:]]
+        lines += [f".nodeset v({name})={value:.6g}"
+                  for node, value in sorted(forced.items()) for name in spellings(node, drawn)]
+        target.write_text("\n".join(lines) + "\n")
+        print(f"gen_nodeset: wrote {len(forced)} nodesets to {target.name}")
 
 
 if __name__ == "__main__":

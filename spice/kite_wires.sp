@@ -9,8 +9,4 @@ xwbl_inn inn vss cparasitic c=10f
 * kite_inputdc
 xwdc_xp xp vss cparasitic c=5f
 xwdc_xn xn vss cparasitic c=5f
-
-* kite_vcm
-xwvcm_vcm vcm vss cparasitic c=40f
-xwvcm_vsh vsh vss cparasitic c=20f
 .ends kite_wires

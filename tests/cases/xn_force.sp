@@ -4,10 +4,15 @@ kite-spike ac with a residual current forced into xn
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 
-* settled state of the channel, so that Newton starts near it
-.include $ROOT/benches/nodeset.inc
-
 .param iforce=20p
+
+* settled state of the channel with the current forced, so that Newton starts near it
+* Newton from the unforced state fails for both signs at slow_cold, so each sign has its own state.
+.if (iforce > 0)
+.include $ROOT/benches/nodeset_xn_plus.inc
+.else
+.include $ROOT/benches/nodeset_xn_minus.inc
+.endif
 
 * supply
 vdd vdd 0 {vdd}
