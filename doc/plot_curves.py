@@ -15,12 +15,12 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import corners, measure  # noqa: E402
+from model.cells import DRAWN_CELLS  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:orange",
            "fast_hot": "tab:red"}
-CORE = ["kite_caparray", "kite_ota", "kite_pseudores"]
 F0 = 1e3
 PERIODS = 10
 HARMONICS = 9
@@ -58,7 +58,7 @@ def netlist(folder):
             (extracted if "extracted" in line else schematic).append(name)
     if not extracted and not schematic:
         raise MeasureError(f"{cells_file}: names no kite cell")
-    if sorted(extracted) == sorted(CORE):
+    if sorted(extracted) == sorted(DRAWN_CELLS):
         return "extracted core, schematic rest"
     if not extracted:
         return "schematic"

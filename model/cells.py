@@ -8,6 +8,8 @@ from model.errors import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
               "kite_bias", "kite_vcm", "kite_blank"]
+# the leaf cells that the channel simulates from their layouts, the channel's extracted core
+DRAWN_CELLS = ["kite_caparray", "kite_ota", "kite_pseudores", "kite_bias", "kite_vcm"]
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 

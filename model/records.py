@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 from model import corners, devices
+from model.cells import DRAWN_CELLS
 from model.measure import MeasureError
 
-DRAWN = {"kite_caparray", "kite_ota", "kite_pseudores"}
+DRAWN = set(DRAWN_CELLS)
 # 'tran tt tone_amp=0.5m: gain_db=39.28, thd_pct=0.11' or 'ac sf_cold: the post of bench ac exited ...'
 RESULT = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>[A-Za-z]\w*(?: \S+=\S+)*): (?P<body>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")

@@ -8,6 +8,7 @@ import statistics
 import sys
 
 from model import corners, records
+from model.cells import DRAWN_CELLS
 from model.devices import parse_values
 from model.measure import MeasureError
 
@@ -21,7 +22,7 @@ FIGURES = {
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 BENCH = "rejection"
 DECIDER = "cmrr_50_db"
-CORE = ["kite_caparray", "kite_ota", "kite_pseudores"]
+CORE = DRAWN_CELLS
 COMMAND = re.compile(r"^\S*signoff sim ")
 SCHEMATIC = re.compile(r"Schematic of ([\w, ]+);")
 

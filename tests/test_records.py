@@ -32,7 +32,8 @@ def row_of(text, first):
 def test_log_lines_give_figures_failures_and_nan():
     header, results, netlist = records.read_log(CASES / "cross_corners.log", ["dc", "ac", "tran"])
     assert header["made by"] == ["make cross-corners"]
-    assert netlist == "extracted core, schematic rest"
+    # the case's run had kite_bias and kite_vcm from their schematics, which are drawn cells now
+    assert netlist == "schematic of kite_bias, kite_inputdc, kite_servo, kite_vcm, the rest extracted"
     assert results["dc", "sf_cold"].figures["xp_v"] == pytest.approx(0.42691)
     assert math.isnan(results["ac", "fs_cold"].figures["f_low_hz"])
     assert results["tran", "sf_cold"].reason.startswith("ngspice: doAnalyses")
