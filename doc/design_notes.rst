@@ -255,6 +255,20 @@ F56. Model bench without C1. Once kite_blank sat between the pins and the array,
 
 F57. Datasheet tables after a failed xnforce case. In the CI run of 088ec40 the operating point of the -20 pA case at slow_cold failed outright instead of falling back to a transient, so the deck printed no figure at all, and ``make tables`` stopped on the missing figure. Presetting ``por_v`` before ``op`` made ngspice print the figures under plot prefixes (``op1.out_vcm_mv``), and ``make tables`` stopped on the fast_hot case in the CI run of 5effde2. The deck now keeps a flag that only a converged operating point with ``por`` released sets, and prints both figures as nan otherwise, so the table reads not measured for that case.
 
+F58. Drawing kite_bias (``layout/kite_bias.tcl``, DRC and LVS of ``signoff run signoff/kite_bias.toml``). On devices under 0.5 um wide the generator's own vias and joined gate strips broke M1.b and M2.b, so every device is generated with Metal1 only and the script draws its vias, moved 0.55 um outward on single-finger devices. The generator's label centres sit half a grid step off and it leaves the last contact of a multi-finger device unlabelled, so unsnapped wires left slivers under 0.16 um (M1.a); coordinates are snapped and later contacts are stepped from the first. The generator's gate strip stops short of the last contact of a 20-finger row and is redrawn over the row. Jumper ends and lone via pads under the minimum area (M2.d, M3.d) get 0.4 um pads. A bottom-plate Via4 inside a MIM outline (MIM.i) now lands on the Metal5 bridge between units. The middle NMOS row was more than 20 um from a substrate tap (LU.b) and has a ring of its own. The vss label on the 0.16 um ring broke Pin.e and left the port unconnected (LVS: untied substrate), so it sits on the vss track. Magic extracts 0.44 pF from rep to repg, mostly the 220 replica fingers' area over their well. It was 0.65 pF at the minimum row pitch of 2.05 um, so the rows are 2.6 um apart, and 3.2 um gave almost nothing more (0.43 pF).
+
+F59. Drawing kite_vcm (``layout/kite_vcm.tcl``, DRC and LVS of ``signoff run signoff/kite_vcm.toml``). A straight divider segment of 280 or 300 um does not fit a cell that the 30 pF filter sets at about 160 um, so each segment is two straight halves in series, all 13 strips side by side in one orientation. LVS merges the halves, and the extra pair of contact heads adds about 0.04 % to each segment, the same above and below the tap. The resistors' default head vias left Metal2 pads under the minimum area (M2.d) and are replaced by Metal1 links. The gate strips of the 0.5 um fingers stay on Metal1, because the generator's Metal2 strip came 0.15 um from the drain vias (M2.b). A via stack to Metal5 under the filter landed inside its vss bottom plate and shorted vcm to vss (LVS), so stacks under the MIM blocks stop at Metal4. The stub loop of xpm (25 fingers) stopped one finger short and left its last source open. xfsn sat 21 um from the ring (LU.b), so tie bars run beside every NMOS group. The filter's gate node couples 0.042 fF to ``por`` and 0.021 fF to ``porb`` (extracted).
+
+F60. Zero reference current on the extracted kite_bias. The startup bench first added the reference diode's fingers with the sign of their listed drain. Magic extracted the two fingers of xm1 with drain and source exchanged, PSP reports ids by the operating drain and source, and the two terms cancelled, so iref read 0 and settle_us 0 at tt and slow_cold (bias_startup bench, ``signoff sim signoff/kite_bias.toml``). The bench adds the magnitudes of the picked fingers, because the diode and the injector conduct one way only, and reads 12.8 to 16.3 us (``signoff run signoff/kite_bias.toml``).
+
+F61. Planted faults on the drawn kite_bias. Both faults patched the schematic of kite_bias alone, which the channel no longer simulates, so each now patches the drawing and the schematic alike. With the start-up fault the injector's gate sits on vbn, and the startup bench, which found the injector by its gate on kick, found no device and stopped at tt and fast_hot, which catches nothing. It finds the injector by its drain and source, and the fault reads settle_us 1000 us at tt and fast_hot (startup bench, ``signoff sim`` with the patch applied). The tenfold target could not be drawn without rerouting the divider array. xpd drawn with one row of 20 fingers in place of five raised the lower edge to 17.6 Hz at tt and 45.0 Hz at fast_hot, under the 50 Hz row, so that fault would not be caught (ac bench, ``signoff sim`` with the patch applied). The divider stack drawn 8 um long in place of 80 um gives 22.4 Hz at tt, 7.8 Hz at slow_cold and 68.5 Hz at fast_hot, and is the planted fault (``tests/faults/divider_short.patch``).
+
+F62. xnforce at slow_cold once kite_bias changed. With xbst as ten 5 um fingers the +20 pA case at slow_cold fell back to a transient operating point (f_low read 713 Hz and was voided), and it did so with the schematic of kite_bias alone, with 50 fingers too, and with the drawn cell (xnforce bench, ``signoff sim`` at slow_cold). The -20 pA case at slow_cold had fallen back since F47. Newton from the unforced settled state was at the edge of converging for both signs. ``benches/gen_nodeset.py`` now continues the settled state at slow_cold with the current forced into xn, in ten steps of a DC sweep, and writes one nodeset file for each sign, which the xnforce deck selects by its ``iforce`` parameter. All eight cases now converge by Newton, within -8.7 to +2.3 mV and 3.9 to 12.7 Hz (xnforce bench, ``signoff sim`` at every corner), and the -20 pA case at slow_cold reads +2.34 mV and 3.88 Hz.
+
+F63. Device count of the drawn cells. Magic extracts every finger as its own device: 98 MOS in the OTA, 384 in kite_bias and 159 in kite_vcm. kite_bias and kite_vcm are simulated in the channel from their netlists with the parallel fingers merged (``layout/merge_fingers.py``), 35 and 17 devices. Against Magic's own netlists of both cells the merged ones give the same gain, the lower edge within 0.3 %, noise within 0.01 %, the centring loop's margin within 0.2 degrees and the same start-up time at tt, slow_hot and fast_hot (ac, noise, loop and startup benches, ``signoff sim``).
+
+F64. Merged OTA. The OTA's 98 fingers merged into 10 devices cut the loop bench from 31 s to about 20 s at tt, with the gain, the lower edge and f_high within 0.5 %. At slow_hot, however, the centring loop's margin fell from 66.6 to 64.3 degrees and its crossover from 0.342 to 0.311 Hz (loop bench, ``signoff sim``), while merging kite_bias and kite_vcm moved it by 0.2 degrees. The cause was not traced further. The OTA keeps Magic's own netlist, since the CI budget holds without the saving.
+
 Noise attempts
 --------------
 
