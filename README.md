@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly. A digital input `blank` lets the channel record between the pulses of a stimulator beside it: while it is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. Three cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA and the pseudo-resistor stack. The channel's rows run on the extracted layouts of these three cells and on the schematics of the other cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. Five cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the current reference kite_bias and the common-mode reference kite_vcm. The channel's rows run on the extracted layouts of these five cells (the extracted core) and on the schematics of the other three cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
 
 ## Block diagram
 
@@ -49,14 +49,20 @@ The ports go beyond the cell table of the architecture where the design needs th
 | kite_caparray | 555 x 301 um | 276 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
 | kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
 | kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
+| kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
+| kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units of 28.4 um over the devices, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed).
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so kite_bias (384 fingers) and kite_vcm (159) would multiply the cost of every bench of the channel. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 35 and 17 devices), and the channel's configuration simulates those netlists (their `extracted` key). The cells' own configurations simulate Magic's netlists.
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
 ![kite_ota](doc/plots/kite_ota_layout.png)
 
 ![kite_pseudores](doc/plots/kite_pseudores_layout.png)
+
+![kite_bias](doc/plots/kite_bias_layout.png)
+
+![kite_vcm](doc/plots/kite_vcm_layout.png)
 
 ## Results
 
@@ -131,15 +137,17 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
+| `make extracted` | writes the extracted netlists of kite_bias and kite_vcm with their parallel fingers merged, under `build/extracted` |
+| `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
 | `make curves` | writes the gain, noise density, THD spectrum, start-up and artifact curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
 | `make rejection` | runs the rejection bench through `signoff sim signoff/kite_lna.toml rejection` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
-| `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, all side by side, then prints each run's log and `signoff/pending` |
 
-The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way.
+The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way, and the startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`).
 
-`.ci/run` installs the packages that it uses, calls `make test`, and then writes the datasheet tables and curves from that run with `make tables curves`.
+`.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
 ### Long records
 
