@@ -122,10 +122,10 @@ signoff-%:
 	@$(SIGNOFF) run signoff/$*.toml > build/logs/signoff_$*.log 2>&1; status=$$?; \
 	echo "== signoff run signoff/$*.toml"; cat build/logs/signoff_$*.log; exit $$status
 
-# MOS devices of every netlist that the last sign-off run simulated
+# MOS devices of every netlist that the last sign-off run simulated, and of the merged netlists
 devices:
-	@for netlist in build/signoff/*/netlists/*.spice; do \
-		test -f "$$netlist" || { echo "no netlist under build/signoff; run make signoff first"; exit 1; }; \
+	@for netlist in build/signoff/*/netlists/*.spice $(EXTRACTED); do \
+		test -f "$$netlist" || { echo "no netlist $$netlist; run make signoff first"; exit 1; }; \
 		printf '%6d  %s\n' "$$(grep -ciE '^x[^ ]*( +[^ ]+){4} +sg13_(lv|hv)_[np]mos' $$netlist)" "$$netlist"; \
 	done
 
