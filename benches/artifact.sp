@@ -13,22 +13,22 @@ kite-spike stimulation artifact, with and without blanking
 .control
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 let stop = first + 10*period - 20u
-let tmax = 5u
+let tmax = 10u
 
 * reference, the tone alone
-tran $&tmax $&stop 0 $&tmax
+tran 5u $&stop 0 $&tmax
 write artifact_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
 * artifact with blanking
 alter @ecm[gain] = 0.1
 alter @edm[gain] = 0.01
 alter @eblank[gain] = $&vblank
-tran $&tmax $&stop 0 $&tmax
+tran 5u $&stop 0 $&tmax
 write artifact_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
 * artifact with blank held low
 alter @eblank[gain] = 0
-tran $&tmax $&stop 0 $&tmax
+tran 5u $&stop 0 $&tmax
 write artifact_off.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 .endc
 .end

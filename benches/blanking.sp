@@ -13,15 +13,15 @@ kite-spike blanking without an artifact
 .control
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 let stop = first + 3*period - 20u
-let tmax = 5u
+let tmax = 10u
 
 * reference, the tone alone
-tran $&tmax $&stop 0 $&tmax
+tran 5u $&stop 0 $&tmax
 write blanking_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
 * blanking alone
 alter @eblank[gain] = $&vblank
-tran $&tmax $&stop 0 $&tmax
+tran 5u $&stop 0 $&tmax
 write blanking_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 .endc
 .end

@@ -12,6 +12,17 @@
 vshape shape 0 pwl(0 0 1u 1 60u 1 61u 0 81u 0 82u -1 141u -1 142u 0 {period} 0) r=0 td={first}
 vbshape bshape 0 pwl(0 0 10n 1 192u 1 192.01u 0 {period} 0) r=0 td={first-10u}
 
+* time points every 5 us from 20 us before each pulse to 300 us after it
+* The tone between pulses runs at a 10 us step limit, which tran applies to the whole run. ngspice puts a time
+* point on every corner of a PWL source, so this one, alone on its node, limits the step around the pulses only.
+vwindow window 0 pwl(0 0 5u 1 10u 0 15u 1 20u 0 25u 1 30u 0 35u 1 40u 0 45u 1 50u 0
++ 55u 1 60u 0 65u 1 70u 0 75u 1 80u 0 85u 1 90u 0 95u 1 100u 0 105u 1
++ 110u 0 115u 1 120u 0 125u 1 130u 0 135u 1 140u 0 145u 1 150u 0 155u 1 160u 0
++ 165u 1 170u 0 175u 1 180u 0 185u 1 190u 0 195u 1 200u 0 205u 1 210u 0 215u 1
++ 220u 0 225u 1 230u 0 235u 1 240u 0 245u 1 250u 0 255u 1 260u 0 265u 1 270u 0
++ 275u 1 280u 0 285u 1 290u 0 295u 1 300u 0 305u 1 310u 0 315u 1 320u 0 {period} 0) r=0 td={first-20u}
+rwindow window 0 1k
+
 * 100 mV of common mode on both electrodes and 10 mV more on the recording one,
 * and the 200 uVpp tone at 1 kHz in series with the recording one
 .include electrodes.inc
