@@ -241,16 +241,22 @@ def resample(time, values, start, stop, count):
 def harmonics(time, values, f0, periods=10, count=9):
     """Amplitudes of harmonics 1 to count of f0 over the last periods.
 
-    Index k of the result is harmonic k, and index 0 holds the mean that was
-    removed before the DFT.
+    Index k of the result is harmonic k, and index 0 holds the mean level.
+    A straight line is fitted together with the harmonics, because a DC level
+    that drifts over the window would otherwise leak into them.
     """
     start, stop = tone_window(time, f0, periods)
-    samples = resample(time, values, start, stop, SAMPLES_PER_PERIOD * periods)
-    mean = samples.mean()
-    spectrum = np.fft.rfft(samples - mean)
-    amplitudes = 2 * np.abs(spectrum[periods * np.arange(count + 1)]) / len(samples)
-    amplitudes[0] = mean
-    return amplitudes
+    length = SAMPLES_PER_PERIOD * periods
+    samples = resample(time, values, start, stop, length)
+
+    # fit a level, a slope and each harmonic by least squares
+    index = np.arange(length)
+    phase = 2 * np.pi * periods * index / length
+    columns = [np.ones(length), (index - (length - 1) / 2) / length]
+    for harmonic in range(1, count + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    fit = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return np.concatenate(([fit[0]], np.hypot(fit[2::2], fit[3::2])))
 
 
 def thd(amplitudes):
