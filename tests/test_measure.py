@@ -131,6 +131,20 @@ def test_thd_on_uneven_grid():
     assert not notes
 
 
+def test_thd_ignores_a_drifting_level():
+    # a 2 mV ramp of the level over the 10 ms window, larger than the 0.1 % HD3 it sits beside
+    time = jittered_time(12e-3, 6000)
+    phase = 2 * np.pi * 1e3 * time
+    out = (0.5 + 0.2 * time + 0.2 * np.sin(phase) + 0.002 * np.sin(2 * phase + 0.3)
+           + 0.0002 * np.sin(3 * phase + 1.1))
+    amplitudes = measure.harmonics(time, out, 1e3)
+
+    assert abs(amplitudes[0] - (0.5 + 0.2 * 7e-3)) < 1e-4
+    assert relative(amplitudes[2], 0.002) < 0.02
+    assert relative(amplitudes[3], 0.0002) < 0.05
+    assert amplitudes[4:].max() < 1e-5
+
+
 def test_record_shorter_than_window_fails():
     time = np.linspace(0, 5e-3, 1001)
     with pytest.raises(MeasureError, match="shorter"):
