@@ -140,8 +140,9 @@ def test_thd_ignores_a_drifting_level():
     amplitudes = measure.harmonics(time, out, 1e3)
 
     assert abs(amplitudes[0] - (0.5 + 0.2 * 7e-3)) < 1e-4
-    assert relative(amplitudes[2], 0.002) < 0.02
-    assert relative(amplitudes[3], 0.0002) < 0.05
+    # a plain DFT of the window reads HD3 4 % high and HD2 1.5 % low here
+    assert relative(amplitudes[2], 0.002) < 0.002
+    assert relative(amplitudes[3], 0.0002) < 0.005
     assert amplitudes[4:].max() < 1e-5
 
 
