@@ -21,19 +21,12 @@ xstage2 stage2_d stage2_g 0 0 sg13_lv_nmos w=10u l=20u ng=1
 estage2_d stage2_d 0 out 0 1
 estage2_g stage2_g 0 xlna.xota.n1 0 1
 
-* time points every 5 us over the THD window
-* The tone settles at a 20 us step limit, which tran applies to the whole run. ngspice puts a time point
-* on every corner of a PWL source, so this one, alone on its node, limits the step inside the window only.
-vwindow window 0 pwl(0 0 5u 1 10u 0) td=1000m r=0
-rwindow window 0 1k
-
 .options method=gear trtol=0.3
 .control
 save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por) @n.xstage2.nsg13_lv_nmos[vdss]
 
 * tone off first, 20 ms from the operating point, for the DC level and swing of out without it
 * Preset each figure, because a failed meas keeps an old value.
-* This run keeps its 5 us limit throughout, because corners every 5 us take about four times as many points.
 alter @vsrc[sin] = [ 0 0 1k ]
 tran 5u 20m 0 5u
 let off_dc_v = -1
@@ -47,8 +40,10 @@ set off_min = "$&off_min_v"
 set off_max = "$&off_max_v"
 
 * the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
+* Keep one step limit, 10 us or 100 points a period, through the settling and the window. A finer step over the
+* window alone changes the tone's rectified level there, and vshn then moves by 30 uV over the window (design notes, F65).
 alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 1010m 0 20u
+tran 5u 1010m 0 10u
 write tran.raw v(out) v(src)
 
 * trough margin, servo drift and the DC level of out over the window
@@ -56,7 +51,7 @@ let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
 meas tran trough_margin_v min sat_margin from=1000m to=1010m
 meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=1000m to=1010m
 meas tran vshn_start_v find v(xlna.xfb.vshn) at=1000m
-* Take the end of vshn from the last point, because a corner of vwindow may land just short of 1010m and end the run there.
+* Take the end of vshn from the last point, because a meas at the run's last instant can fall outside it.
 let vshn_end_v = v(xlna.xfb.vshn)[length(time) - 1]
 meas tran por_start_v find v(xlna.por) at=0
 meas tran tone_dc_v avg v(out) from=1000m to=1010m

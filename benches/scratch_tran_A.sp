@@ -1,88 +1,0 @@
-kite-spike 4 mVpp tone at 1 kHz
-.include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
-.include $ROOT/spice/kite_lna.sp
-.include $ROOT/benches/channel.inc
-
-* settled state of the channel, so that Newton starts near it
-.include $ROOT/benches/nodeset.inc
-
-* supply
-vdd vdd 0 {vdd}
-
-* tone, 2 mV peak unless a run sets tone_amp
-.param tone_amp=2m
-.csparam tone_amp={tone_amp}
-vsrc src 0 dc 0 sin(0 {tone_amp} 1k)
-
-* copy of one second-stage finger, driven with the stage's gate and drain voltages
-* It gives the stage's saturation voltage over the swing, because an extracted cell renumbers its devices.
-xstage2 stage2_d stage2_g 0 0 sg13_lv_nmos w=10u l=20u ng=1
-estage2_d stage2_d 0 out 0 1
-estage2_g stage2_g 0 xlna.xota.n1 0 1
-
-* time points every 5 us over the THD window
-* The tone settles at a 20 us step limit, which tran applies to the whole run. ngspice puts a time point
-* on every corner of a PWL source, so this one, alone on its node, limits the step inside the window only.
-vwindow window 0 pwl(0 0 5u 1 10u 0) td=1000m r=0
-rwindow window 0 1k
-
-.options method=gear trtol=0.3
-.control
-save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por) @n.xstage2.nsg13_lv_nmos[vdss]
-
-* tone off first, 20 ms from the operating point, for the DC level and swing of out without it
-* Preset each figure, because a failed meas keeps an old value.
-* This run keeps its 5 us limit throughout, because corners every 5 us take about four times as many points.
-alter @vsrc[sin] = [ 0 0 1k ]
-tran 5u 20m 0 5u
-let off_dc_v = -1
-let off_min_v = -1
-let off_max_v = -1
-meas tran off_dc_v avg v(out) from=10m to=20m
-meas tran off_min_v min v(out) from=10m to=20m
-meas tran off_max_v max v(out) from=10m to=20m
-set off_dc = "$&off_dc_v"
-set off_min = "$&off_min_v"
-set off_max = "$&off_max_v"
-
-* the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
-alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 1010m 0 10u
-write tran.raw v(out) v(src) v(xlna.xfb.vshn) v(xlna.xfb.vsg)
-
-* trough margin, servo drift and the DC level of out over the window
-let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
-meas tran trough_margin_v min sat_margin from=1000m to=1010m
-meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=1000m to=1010m
-meas tran vshn_start_v find v(xlna.xfb.vshn) at=1000m
-* Take the end of vshn from the last point, because a corner of vwindow may land just short of 1010m and end the run there.
-let vshn_end_v = v(xlna.xfb.vshn)[length(time) - 1]
-meas tran por_start_v find v(xlna.por) at=0
-meas tran tone_dc_v avg v(out) from=1000m to=1010m
-let vdsat_mv = 1000*vdsat_v
-let trough_margin_mv = 1000*trough_margin_v
-let vshn_drift_uv = 1e6*(vshn_end_v - vshn_start_v)
-print vshn_end_v vdsat_mv trough_margin_mv vshn_drift_uv por_start_v
-
-* out without the tone, and the shift of its DC level under the tone
-if $off_dc > 0
-  let tone_shift_mv = 1000*(tone_dc_v - $off_dc)
-  echo "off_dc_v = $off_dc"
-  echo "off_min_v = $off_min"
-  echo "off_max_v = $off_max"
-  echo "tone_shift_mv = $&tone_shift_mv"
-else
-  echo "off_dc_v = nan"
-  echo "off_min_v = nan"
-  echo "off_max_v = nan"
-  echo "tone_shift_mv = nan"
-end
-
-* void the figures when por is asserted at the start, the mark of an operating point that fell back to a transient
-if por_start_v > 0.5
-  echo "gain_db = nan"
-  echo "thd_pct = nan"
-end
-.endc
-.end
