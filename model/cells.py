@@ -1,6 +1,8 @@
-"""Leaf cells of the channel that a sign-off netlist leaves to their schematics."""
+"""Leaf cells of the channel that a sign-off netlist leaves to their schematics, and the command benches' ngspice runs."""
 
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 from model.errors import MeasureError
@@ -29,3 +31,16 @@ def schematic_includes(netlist):
     """
     defined = defined_cells(netlist)
     return [f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in LEAF_CELLS if cell not in defined]
+
+
+def ngspice(folder, name, text, bench):
+    """Write a deck into the run folder, run it and return its log, failing on any ngspice error."""
+    (folder / name).write_text(text)
+    log = folder / (Path(name).stem + ".log")
+    print(f"{bench}: running ngspice on {name}", file=sys.stderr)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in output.lower().replace("errors", ""):
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    return output

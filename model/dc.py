@@ -7,11 +7,10 @@ operating point.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from model.cells import schematic_includes
+from model.cells import ngspice, schematic_includes
 from model.devices import (INPUT_NETS, blanking_devices, current_into, leakage_into, lookup, pair_side,
                            parse_values, pick, read_listing, require, series_switches, trim_sources)
 from model.measure import MeasureError, format_number
@@ -110,19 +109,6 @@ def keep_devices(folder, chosen):
     (folder / "listing.txt").unlink()
 
 
-def ngspice(folder, name, text):
-    (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    print(f"dc: running ngspice on {name}", file=sys.stderr)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in output.lower().replace("errors", ""):
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    return output
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -137,10 +123,10 @@ def main():
 
     try:
         # find the devices, then print their operating point
-        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
+        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]), "dc")
         chosen = groups(read_listing(folder / "listing.txt"))
         keep_devices(folder, chosen)
-        output = ngspice(folder, "dc.sp", deck(header, netlist, probe_lines(chosen)))
+        output = ngspice(folder, "dc.sp", deck(header, netlist, probe_lines(chosen)), "dc")
         values = {key.lstrip("@"): value for key, value in parse_values(output).items()}
         result = node_figures(values)
         result.update(figures(chosen, values))

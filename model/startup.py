@@ -7,11 +7,10 @@ a second run records their currents through the ramp.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from model.cells import schematic_includes
+from model.cells import ngspice, schematic_includes
 from model.devices import pick, read_listing, require
 from model.errors import MeasureError
 from model.measure import format_number, measure_startup, read_raw, signoff_temp
@@ -77,18 +76,6 @@ def ramp_lines(chosen):
     return lines
 
 
-def ngspice(folder, name, text):
-    (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    print(f"startup: running ngspice on {name}", file=sys.stderr)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in output.lower().replace("errors", ""):
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    return output
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -99,13 +86,13 @@ def main():
 
     try:
         # find the devices, then run the ramp
-        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
+        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]), "startup")
         chosen = groups(read_listing(folder / "listing.txt"))
         (folder / "listing.txt").unlink()
         for name, devices in chosen.items():
             print(f"startup: {name} from {len(devices)} device(s), {' '.join(d.name for d in devices)}",
                   file=sys.stderr)
-        ngspice(folder, "startup.sp", deck(header, netlist, ramp_lines(chosen)))
+        ngspice(folder, "startup.sp", deck(header, netlist, ramp_lines(chosen)), "startup")
         data = read_raw(folder / "startup.raw", "tran", ["iref", "iinj", "vr", "pvdd", "v(out)", "v(vcm)"])
         figures, notes = measure_startup(data, K, signoff_temp())
     except MeasureError as error:
