@@ -269,7 +269,7 @@ F63. Device count of the drawn cells. Magic extracts every finger as its own dev
 
 F64. Merged OTA. The OTA's 98 fingers merged into 10 devices cut the loop bench from 31 s to about 20 s at tt, with the gain, the lower edge and f_high within 0.5 %. At slow_hot, however, the centring loop's margin fell from 66.6 to 64.3 degrees and its crossover from 0.342 to 0.311 Hz (loop bench, ``signoff sim``), while merging kite_bias and kite_vcm moved it by 0.2 degrees. The cause was not traced further. The OTA keeps Magic's own netlist, since the CI budget holds without the saving.
 
-F65. Cost of the tran bench. At a 5 us step limit through its 1.01 s the tran bench took 658 s at tt, 749 s at slow_hot and 772 s at fast_hot when run alone (CPU time, ``signoff sim``), and about 31 minutes a corner in the CI run of fb3e4bf. Settling at a 20 us limit, with a PWL source on a node of its own putting corners every 5 us over the window, took 222 to 279 s, but ``vshn`` then moved by +29 uV over the window at tt against -7 uV at 5 us, and by +64 uV at slow_cold, past the +/-50 uV of servo_settled. A record of ``vshn`` at tt with a 10 us limit and the same window showed the cause. The corners cut the step to about 0.9 us over the window, the tone's rectified level changed with the step, and the mean of ``vshn`` fell by 32 uV over the 10 ms after rising by 12 uV over the 50 ms before. The switch of step also ramped ``out`` by up to 2 mV over the window, which leaked into the harmonics (THD 8 % high at fast_hot), so the harmonics are now fitted together with a level and a slope. One 10 us limit through the settling and the window reads -6.3 uV at tt, THD 0.1047 % against 0.1068 % at 5 us, and the gain within 0.001 dB (tran bench, ``signoff sim``). The pulse benches run their tone at a 10 us limit with corners every 5 us from 20 us before each pulse to 300 us after it (the artifact bench 146 s against 211 s at tt). At 20 us their tone gain read 0.015 dB high. Their tone error and injection move with the step limit by more than 0.01 dB and 0.05 uV, as much as a 4.9 us limit in place of 5 us moves them (1.09 against 1.51 uV of injection at tt), so those two figures carry that much numerical spread.
+F65. Cost of the tran bench. At a 5 us step limit through its 1.01 s the tran bench took 658 s at tt, 749 s at slow_hot and 772 s at fast_hot when run alone (CPU time, ``signoff sim``), and about 31 minutes a corner in the CI run of fb3e4bf. Settling at a 20 us limit, with a PWL source on a node of its own putting corners every 5 us over the window, took 222 to 279 s, but ``vshn`` then moved by +29 uV over the window at tt against -7 uV at 5 us, and by +64 uV at slow_cold, past the +/-50 uV of servo_settled. A record of ``vshn`` at tt with a 10 us limit and the same window showed the cause. The corners cut the step to about 0.9 us over the window, the tone's rectified level changed with the step, and the mean of ``vshn`` fell by 32 uV over the 10 ms after rising by 12 uV over the 50 ms before. The switch of step also ramped ``out`` by up to 2 mV over the window, which leaked into the harmonics (THD 8 % high at fast_hot), so the harmonics are now fitted together with a level and a slope. One 10 us limit through the settling and the window reads -6.3 uV at tt and -15.5 to -15.8 uV at the other three corners, THD 0.1047 % at tt and 0.1532 % at fast_hot against 0.1068 % and 0.1435 % at 5 us, and the gain within 0.001 dB (tran bench, ``signoff sim``). The pulse benches run their tone at a 10 us limit with corners every 5 us from 20 us before each pulse to 300 us after it (the artifact bench 146 s against 211 s at tt). At 20 us their tone gain read 0.015 dB high. Their tone error and injection move with the step limit by more than 0.01 dB and 0.05 uV, as much as a 4.9 us limit in place of 5 us moves them (1.09 against 1.51 uV of injection at tt), so those two figures carry that much numerical spread.
 
 Noise attempts
 --------------
