@@ -5,7 +5,7 @@ kite-spike is one neural recording channel for a closed-loop deep-brain stimulat
 
 Every figure in this datasheet is marked with the netlist that made it and names its run:
 
-- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA and both pseudo-resistor stacks, and the schematics of kite_inputdc, kite_servo, kite_bias, kite_vcm and kite_blank with estimated wire loads;
+- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA, both pseudo-resistor stacks, the current reference kite_bias and the common-mode reference kite_vcm, and the schematics of kite_inputdc, kite_servo and kite_blank with estimated wire loads. kite_bias and kite_vcm are simulated from Magic's netlists with their parallel fingers merged;
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
@@ -413,12 +413,12 @@ The model agrees with the extracted transistors within 2.4 % on integrated noise
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/target_tenfold.patch`` draws the pseudo-resistor target device with ten fingers instead of one. The f_low row then fails at fast_hot (73.8 Hz against 50 Hz, ac bench), and the model's lower edge moves with it (12.6 Hz to 74.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (68.3 Hz against 50 Hz, ac bench), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench), because the model reads the pseudo-resistor's conductance from its block run (``signoff sim`` with the patch applied, extracted core, schematic rest).
 
 Layout
 ------
 
-The capacitor array, the OTA and the pseudo-resistor stack are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+The capacitor array, the OTA, the pseudo-resistor stack, kite_bias and kite_vcm are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists. Magic extracts every finger as its own device, 384 in kite_bias and 159 in kite_vcm, so the channel simulates those two cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 35 and 17 devices), while their own configurations simulate Magic's netlists. Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +435,12 @@ The capacitor array, the OTA and the pseudo-resistor stack are drawn in Magic fr
    * - kite_pseudores
      - 33 x 64 um
      - four identical elements in one row, each pair in its own n-well on its midpoint
+   * - kite_bias
+     - 189 x 157 um
+     - xm1 between two and two of the four xm2 copies in one row with dummies; xp1 beside xp2 and xcd beside xcs between dummies; the replica's 220 halves as eleven rows of 20 fingers in one n-well; xpd as five rows of 20 fingers beside xtgt and xchg; ``por`` and ``porb`` kept clear of the replica loop's nodes
+   * - kite_vcm
+     - 156 x 176 um
+     - the six divider segments, each as two straight halves, and the drain resistor as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units over the devices, with its gate node kept clear of ``por`` and ``porb`` (0.04 fF extracted)
 
 .. image:: plots/kite_caparray_layout.png
    :alt: kite_caparray layout
@@ -444,6 +450,12 @@ The capacitor array, the OTA and the pseudo-resistor stack are drawn in Magic fr
 
 .. image:: plots/kite_pseudores_layout.png
    :alt: kite_pseudores layout
+
+.. image:: plots/kite_bias_layout.png
+   :alt: kite_bias layout
+
+.. image:: plots/kite_vcm_layout.png
+   :alt: kite_vcm layout
 
 Device sizes against the 65 nm design
 -------------------------------------
@@ -506,7 +518,7 @@ What was not run
 
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
 - The channel has no synthesised logic, so no digital flow was run. The blanking cell's phase generator is simulated at transistor level in every bench.
-- kite_inputdc, kite_servo, kite_bias, kite_vcm and kite_blank are not drawn yet. Their figures come from their schematics with estimated wire loads.
+- kite_inputdc, kite_servo and kite_blank are not drawn yet, nor is the channel whole. Their figures come from their schematics with estimated wire loads, and the routes between cells are not extracted.
 - The rejection, cross-corner, linearity, power-up and ff sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
 - The blanking rows run on the nominal circuit at each corner. No mismatch samples of the artifact or blanking benches were run, so the matching of the two inputs' blanking devices is held by their symmetry and not by a record.

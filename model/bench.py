@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from model import channel as equations
-from model.dc import FALLBACK, deck, ngspice
+from model.cells import ngspice
+from model.dc import FALLBACK, deck
 from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
                            parse_listing, parse_values, pick, read_listing, read_text, require,
                            series_switches)
@@ -98,7 +99,7 @@ def printed_values(output):
 
 def channel_run(folder, header, netlist, vdd):
     """Operating point, capacitors and .noise of the channel on the sign-off's netlist."""
-    ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]))
+    ngspice(folder, "channel_listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]), "model")
     listing = read_text(folder / "listing.txt", "listing")
     capacitors = {name: nodes for name, nodes in parse_capacitors(listing).items() if MODEL_NETS & set(nodes)}
     switches = series_switches(parse_listing(listing))
@@ -109,7 +110,7 @@ def channel_run(folder, header, netlist, vdd):
                 "noise v(out) vsrc dec 50 0.1 10k", "setplot noise1",
                 "write channel_noise.raw frequency inoise_spectrum onoise_spectrum",
                 "noise v(out) vsrc dec 30 200 7.5k 1", "setplot noise4", "print all > noise_parts.txt"]
-    output = ngspice(folder, "channel.sp", deck(header, netlist, control))
+    output = ngspice(folder, "channel.sp", deck(header, netlist, control), "model")
     values = printed_values(output)
     op = {}
     for name, node in NODES.items():
@@ -153,7 +154,8 @@ def capacitances(capacitors, values, trace):
 
 def block_listing(folder, header, netlist, op):
     ngspice(folder, "blocks_listing.sp",
-            block_deck(header, netlist, ota_lines(op) + network_lines(op), ["listing e > blocks_listing.txt", "quit"]))
+            block_deck(header, netlist, ota_lines(op) + network_lines(op), ["listing e > blocks_listing.txt", "quit"]),
+            "model")
     devices = read_listing(folder / "blocks_listing.txt")
     (folder / "blocks_listing.txt").unlink()
     return devices
@@ -194,7 +196,7 @@ def ota_run(folder, header, netlist, op, devices, trace):
     control = ["op", "print i(vdda)"] + device_prints(chosen)
     control += [f"noise v(out) vin dec 50 {FIT_BAND[0]:g} {FIT_BAND[1]:g}", "setplot noise1",
                 "write ota_noise.raw frequency inoise_spectrum onoise_spectrum"]
-    output = ngspice(folder, "ota.sp", block_deck(header, netlist, ota_lines(op), control))
+    output = ngspice(folder, "ota.sp", block_deck(header, netlist, ota_lines(op), control), "model")
     values = printed_values(output)
     if FALLBACK in output.lower():
         raise MeasureError("the OTA's operating point fell back to a transient one")
@@ -238,7 +240,7 @@ def network_run(folder, header, netlist, op, devices, trace):
               "n": require(pick(devices, "xdc.", kind="p", terminal="dxn"), "the xn shunt and trim")}
     control = ["op"] + device_prints(shunts["p"] + shunts["n"])
     control += ["ac dec 10 1m 10", "write network.raw i(vprp_b) i(vprn_b) v(pxp) v(pxn)"]
-    output = ngspice(folder, "network.sp", block_deck(header, netlist, network_lines(op), control))
+    output = ngspice(folder, "network.sp", block_deck(header, netlist, network_lines(op), control), "model")
     values = printed_values(output)
     if FALLBACK in output.lower():
         raise MeasureError("the network's operating point fell back to a transient one")
