@@ -13,7 +13,12 @@ from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "nodeset"
-TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc"}
+TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc",
+           "pseudores": ROOT / "benches" / "nodeset_pseudores.inc"}
+# the pseudo-resistor bench's names of the channel's bias, vcm and PRn nodes, by channel prefix
+PSEUDORES_NAMES = {"xlna.xbias.": "xbias.", "xlna.xvcm.": "xvcm.", "xlna.xfb.xprn.": "xpr.",
+                   "xlna.vbp": "vbp", "xlna.vbn": "vbn", "xlna.vpr": "vpr", "xlna.por": "por",
+                   "xlna.vcm": "vcm", "xlna.vsh": "vsh", "xlna.xn": "x"}
 # the xnforce deck's states, with the residual current forced into xn, by their file
 FORCED = {ROOT / "benches" / "nodeset_xn_plus.inc": 20e-12, ROOT / "benches" / "nodeset_xn_minus.inc": -20e-12}
 FORCE_STEPS = 10
@@ -125,6 +130,14 @@ def loop_names(node):
     return [re.sub(r"^xlna\.", "", name)]
 
 
+def pseudores_names(node):
+    """Names of one channel node in the pseudo-resistor bench, which holds the bias, vcm and one stack."""
+    for prefix, name in PSEUDORES_NAMES.items():
+        if node.startswith(prefix) and (prefix.endswith(".") or node == prefix):
+            return [name + node[len(prefix):]]
+    return []
+
+
 def main():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -150,9 +163,16 @@ def main():
     loop = header + [f".nodeset v({alias})={value:.6g}"
                      for node, value in sorted(state.items())
                      for name in spellings(node, drawn) for alias in loop_names(name)]
+    # The pseudo-resistor bench starts its bias from zero otherwise, and Newton lands on the reference's
+    # zero-current state at slow_cold (design notes, F66).
+    pseudores = header + [f".nodeset v({alias})={value:.6g}"
+                          for node, value in sorted(state.items())
+                          for name in spellings(node, drawn) for alias in pseudores_names(name)]
     TARGETS["lna"].write_text("\n".join(lna) + "\n")
     TARGETS["loop"].write_text("\n".join(loop) + "\n")
-    print(f"gen_nodeset: wrote {len(state)} nodesets to {TARGETS['lna'].name} and {TARGETS['loop'].name}")
+    TARGETS["pseudores"].write_text("\n".join(pseudores) + "\n")
+    print(f"gen_nodeset: wrote {len(state)} nodesets to {TARGETS['lna'].name} and {TARGETS['loop'].name}, "
+          f"{len(pseudores) - len(header)} to {TARGETS['pseudores'].name}")
 
     # Continue from that state with the residual current forced into xn, because Newton from the
     # unforced state fails for +/-20 pA at slow_cold (design notes, F47 and F60).

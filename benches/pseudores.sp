@@ -14,6 +14,9 @@ xpr x vcm vpr vdd 0 kite_pseudores
 xc2 x src cap_cmim w=20u l=20u
 vsrc src 0 dc 0 ac 1
 
+* settled state of the channel's bias, vcm and PRn, so that Newton starts near it
+.include $ROOT/benches/nodeset_pseudores.inc
+
 .control
 set num_threads=1
 op

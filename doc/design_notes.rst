@@ -271,6 +271,8 @@ F64. Merged OTA. The OTA's 98 fingers merged into 10 devices cut the loop bench 
 
 F65. Cost of the tran bench. At a 5 us step limit through its 1.01 s the tran bench took 658 s at tt, 749 s at slow_hot and 772 s at fast_hot when run alone (CPU time, ``signoff sim``), and about 31 minutes a corner in the CI run of fb3e4bf. Settling at a 20 us limit, with a PWL source on a node of its own putting corners every 5 us over the window, took 222 to 279 s, but ``vshn`` then moved by +29 uV over the window at tt against -7 uV at 5 us, and by +64 uV at slow_cold, past the +/-50 uV of servo_settled. A record of ``vshn`` at tt with a 10 us limit and the same window showed the cause. The corners cut the step to about 0.9 us over the window, the tone's rectified level changed with the step, and the mean of ``vshn`` fell by 32 uV over the 10 ms after rising by 12 uV over the 50 ms before. The switch of step also ramped ``out`` by up to 2 mV over the window, which leaked into the harmonics (THD 8 % high at fast_hot), so the harmonics are now fitted together with a level and a slope. One 10 us limit through the settling and the window reads -6.3 uV at tt and -15.5 to -15.8 uV at the other three corners, THD 0.1047 % at tt and 0.1532 % at fast_hot against 0.1068 % and 0.1435 % at 5 us, and the gain within 0.001 dB (tran bench, ``signoff sim``). The pulse benches run their tone at a 10 us limit with corners every 5 us from 20 us before each pulse to 300 us after it (the artifact bench 146 s against 211 s at tt). At 20 us their tone gain read 0.015 dB high. Their tone error and injection move with the step limit by more than 0.01 dB and 0.05 uV, as much as a 4.9 us limit in place of 5 us moves them (1.09 against 1.51 uV of injection at tt), so those two figures carry that much numerical spread.
 
+F66. Pseudo-resistor bench at slow_cold. The bench biases one stack from the schematics of kite_bias and kite_vcm and started from zero. With both cells' schematics as they now stand (xbst in ten fingers, the capacitors in MIM units) its operating point fell back to a transient one at slow_cold, where the reference stayed in its zero-current state (vcm 1.0 mV, ``por`` asserted), and the row read no value (``signoff run signoff/kite_pseudores.toml`` in a clean-clone CI run of 5567662). Either new schematic alone converged beside the other's earlier version, and both together failed with xbst back at 100 fingers as well, so the zero state comes from Newton's path from zero and not from one change. ``benches/gen_nodeset.py`` now writes the channel's settled state of the bias, vcm and PRn nodes under the bench's names (``benches/nodeset_pseudores.inc``), and the bench reads 5.09, 2.15, 3.45 and 15.28 Hz at tt, slow_cold, slow_hot and fast_hot (``signoff sim``), as before the change.
+
 Noise attempts
 --------------
 
