@@ -9,7 +9,7 @@ Every figure in this datasheet is marked with the netlist that made it and names
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
-"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. The row and model tables are generated from one such run by ``make tables``.
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 66be850 on a clean clone, and the row and model tables are generated from that run by ``make tables``.
 
 Pins
 ----
@@ -104,11 +104,11 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.52 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
-Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 13.4 us at every corner, and ``out`` is within 50 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 15.9 us at every corner, and ``out`` is within 55 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
 The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
@@ -128,7 +128,7 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Five rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. With a residual of +/-20 pA forced into xn, the -20 pA case at slow_cold falls back to a transient operating point and reads not measured, while the other seven hold ``out`` within 8.8 mV of vcm (design notes, F47). PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 8 and 6 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.97 uVrms. The blanking rows are met at every corner (see `Blanking`_).
+Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.1 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 12 and 7 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.97 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 8.7 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
 
 Curves
 ~~~~~~
@@ -152,7 +152,7 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.97 uVrms at tt and 4.69 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.19 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.56 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.97 uVrms at tt and 4.69 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.57 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
@@ -165,52 +165,52 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - slow_hot
      - fast_hot
    * - Total
-     - 19.60
-     - 10.49
-     - 11.64
-     - 44.29
+     - 19.58
+     - 10.50
+     - 11.66
+     - 44.18
    * - Pair, gate current and induced gate noise, both sides
      - 13.54
      - 6.17
      - 7.19
-     - 37.52
+     - 37.40
    * - Pair, flicker, both sides
      - 4.24
      - 3.26
-     - 3.97
-     - 7.29
+     - 3.98
+     - 7.27
    * - kite_ota, all devices
      - 14.28
      - 7.09
-     - 8.34
-     - 38.37
+     - 8.35
+     - 38.25
    * - kite_inputdc (shunts, trim and its rails)
-     - 11.63
-     - 7.22
-     - 7.17
-     - 10.77
+     - 11.58
+     - 7.23
+     - 7.21
+     - 10.88
    * - kite_servo (both loops)
-     - 3.56
-     - 1.73
+     - 3.58
+     - 1.74
      - 2.29
-     - 9.78
+     - 9.73
    * - Pseudo-resistors PRp and PRn
      - 2.45
-     - 1.47
+     - 1.48
      - 2.01
-     - 5.30
+     - 5.28
    * - kite_bias
-     - 0.51
+     - 0.53
      - 0.35
      - 0.41
-     - 1.48
+     - 1.44
    * - kite_vcm (MOS devices)
      - 0.21
      - 0.16
      - 0.20
-     - 0.45
+     - 0.44
 
-Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.37 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
+Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.31 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
 The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.0 dB and the NEF 4.73 (transistors), against 34.2 dB and 4.62 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.53 (``nef_supply``, model bench, signoff run).
 
@@ -230,34 +230,34 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - fast_hot
    * - PSRR at 10 Hz
      - at least 60
-     - 68.5
-     - 70.8
-     - 69.4
-     - 58.0
+     - 68.6
+     - 70.7
+     - 69.3
+     - 58.1
    * - PSRR at 50 Hz
      - at least 60
      - 72.6
-     - 73.3
+     - 73.2
      - 70.9
-     - 66.7
+     - 66.9
    * - PSRR at 1 kHz
      - at least 60
      - 72.9
-     - 73.5
+     - 73.4
      - 71.0
      - 73.7
    * - CMRR at 50 Hz
      - at least 60
-     - 80.6
+     - 80.2
      - 83.4
-     - 81.8
-     - 71.4
+     - 81.5
+     - 73.6
    * - CMRR at 1 kHz
      - at least 80
      - 84.1
      - 83.6
      - 82.0
-     - 82.4
+     - 82.5
 
 vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
 
@@ -295,7 +295,7 @@ Inside the channel, the series switches open first and the hold switches close a
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference over 0.5 ms from 0.5 ms after the fall against 0.5 ms before the rise, divided by the gain, worst of three pulses. tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of 088ec40)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of 66be850)
    :header-rows: 1
 
    * - Figure
@@ -306,10 +306,10 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - fast_hot
    * - recovery_us
      - at most 1000 us
-     - 18.6
-     - 25.6
+     - 18.5
      - 26.5
-     - 11.5
+     - 26.6
+     - 12.5
    * - recovery_off_us, ``blank`` held low
      - printed
      - over 7500
@@ -318,22 +318,22 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - over 7500
    * - tone_error_db
      - within +/-0.5 dB
-     - +0.025
-     - +0.008
-     - -0.015
-     - -0.011
+     - -0.012
+     - +0.010
+     - +0.002
+     - +0.017
    * - injection_uv
      - at most 3 uV
-     - 1.51
-     - 2.20
-     - 2.27
-     - 1.94
+     - 1.75
+     - 1.68
+     - 1.60
+     - 2.11
    * - servo_shift_uv, after ten pulses
      - printed
-     - -16.1
-     - +3.1
-     - -38.4
-     - +7.0
+     - -22.5
+     - +5.4
+     - -34.0
+     - +14.9
    * - main loop margin with ``blank`` high, deg
      - at least 60 (all_loops)
      - 75.2
@@ -359,14 +359,14 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.5 to 26.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 12.5 to 26.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
 
 The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step.
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (7.08, 5.39, 5.08 and 10.46 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 088ec40).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (6.84, 4.85, 4.89 and 9.98 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 66be850).
 
 Linearity
 ~~~~~~~~~
@@ -413,7 +413,7 @@ The model agrees with the extracted transistors within 2.4 % on integrated noise
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (68.3 Hz against 50 Hz, ac bench), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench), because the model reads the pseudo-resistor's conductance from its block run (``signoff sim`` with the patch applied, extracted core, schematic rest).
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 66be850), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``. In the sections on operation and in F27, F32, F33 and F50 it simulates the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads. Figures of F18 to F31 come from such runs on the extracted capacitor array alone, and figures of F1 to F17 from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
+These notes describe how the channel works and record every design failure met on the way, with its cause and fix. Every figure names the bench and corner that made it. "signoff run" means ``signoff run signoff/kite_lna.toml``. In the sections on operation and in F27, F32, F33 and F50 it simulates the extracted capacitor array, OTA and pseudo-resistor stacks and the schematics of the other cells with estimated wire loads, and from F58 on it simulates the extracted kite_bias and kite_vcm too. Figures of F18 to F31 come from such runs on the extracted capacitor array alone, and figures of F1 to F17 from the schematic with estimated wire loads. "Direct" means the project's bench deck run in ngspice on the kit's corner sections with the same cell netlists, at one corner, while a design change was tried.
 
 Operation
 ---------

@@ -302,8 +302,8 @@ A review of the channel with rejection and blanking, run from a clean clone, and
    * - DR40
      - high
      - CI took 37.1 minutes and 205.6 CPU-minutes before any further drawing, most of it the tran bench at a 5 us step for 1 s, and every drawn finger adds a device to every bench of the channel.
-     - The tran and artifact benches settle at a coarser step and keep the fine step where they measure, through breakpoints of a source on a node of its own. kite_bias and kite_vcm, which hold most of the unit-finger arrays, are simulated in the channel from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``). The configurations run side by side.
-     - The CI log's wall and CPU time (``.ci/run``), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
+     - The tran bench settles and measures at one 10 us step limit, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65). kite_bias and kite_vcm, which hold most of the unit-finger arrays, are simulated in the channel from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``). The configurations run side by side.
+     - The CI log's wall and CPU time (``.ci/run``: 11.9 minutes and 72.5 CPU-minutes on 8 cores in the CI run of 66be850), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
      - yes
    * - DR41
      - high
