@@ -412,7 +412,7 @@ set well_y1 [expr {$row_y($divider_rows) + 0.55 + $ring_margin}]
 tap_ring n $well_x0 $well_y0 $well_x1 $well_y1
 rect nwell $well_x0 $well_y0 $well_x1 $well_y1
 
-# Wire the lead row, drains down to their vias and sources to the vdd bus on Metal1
+# Wire the first row, drains down to their vias and sources to the vdd bus on Metal1
 set vdd_bus_y [expr {$lead_y - 1.23}]
 set ramp_bus_y [expr {$lead_y - 1.65}]
 set drain_via_y [expr {$lead_y - 0.75}]
@@ -436,7 +436,7 @@ set ramp_x0 [lindex [contacts xchg 10] 0 0]
 set ramp_x1 [lindex [contacts xchg 10] end 0]
 hwire metal2 [expr {$ramp_x0 - 0.15}] [expr {$ramp_x1 + 0.15}] $ramp_bus_y 0.3
 
-# Join the lead row's gate strips and run them to the pdiv column
+# Join the first row's gate strips and run them to the pdiv column
 lassign [terminal xtgt G] - gate_y
 hwire metal1 $column_x [expr {[lindex [contacts xchg 10] 0 0] + 0.5}] $gate_y 0.16
 via 1 $column_x $gate_y
