@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from model.errors import MeasureError
@@ -10,8 +11,15 @@ from model.errors import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
               "kite_bias", "kite_vcm", "kite_blank"]
-# the leaf cells that the channel simulates from their layouts, the channel's extracted core
-DRAWN_CELLS = ["kite_caparray", "kite_ota", "kite_pseudores", "kite_bias", "kite_vcm"]
+
+
+def drawn_cells(config=ROOT / "signoff" / "kite_lna.toml"):
+    """The leaf cells that the channel's configuration simulates from their layouts, its extracted core."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
+DRAWN_CELLS = drawn_cells()
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
