@@ -35,14 +35,13 @@ START_C, STEP_C = 70, -5
 
 def settings():
     """The channel's simulator options, the corner whose operating point Newton cannot find from zero,
-    and the instance prefixes of the cells that the channel's configuration simulates from a layout."""
+    and the instance prefixes of the leaf cells, each of which some configuration simulates from its layout."""
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     corner = next((c for c in limits["corner"] if c["name"] == CORNER), None)
     if corner is None:
         sys.exit(f"gen_nodeset: no corner {CORNER} in {config['include']}")
-    drawn = [prefix for cell in config.get("cell", []) if cell.get("layout")
-             for prefix in INSTANCES.get(cell["name"], [])]
+    drawn = [prefix for prefixes in INSTANCES.values() for prefix in prefixes]
     return config["spice"]["options"], corner, drawn
 
 

@@ -1,12 +1,6 @@
 kite-spike loop gains by Tian's probe
-* The other cells' schematics serve a configuration that lists kite_ota alone; where a cell is listed, the sign-off drops its subcircuit here.
-.include $ROOT/spice/kite_caparray.sp
-.include $ROOT/spice/kite_pseudores.sp
-.include $ROOT/spice/kite_inputdc.sp
-.include $ROOT/spice/kite_servo.sp
-.include $ROOT/spice/kite_bias.sp
-.include $ROOT/spice/kite_vcm.sp
-.include $ROOT/spice/kite_blank.sp
+* leaf cells, for a configuration that lists one cell alone
+.include $ROOT/benches/cells.inc
 .include $ROOT/spice/kite_wires.sp
 
 .param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0

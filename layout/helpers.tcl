@@ -57,6 +57,58 @@ proc via_stack {from to x y} {
     }
 }
 
+# Draw one straight substrate tie on Metal1 from x0 to x1, as the kit's guard ring draws its edges
+proc tie_bar {x0 x1 y} {
+    rect metal1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
+    rect psc [expr {$x0 + 0.3}] [expr {$y - 0.08}] [expr {$x1 - 0.3}] [expr {$y + 0.08}]
+    rect psd [expr {$x0 - 0.07}] [expr {$y - 0.15}] [expr {$x1 + 0.07}] [expr {$y + 0.15}]
+}
+
+# Stack vias from one metal up to another at x y, with pads of minimum area between
+proc stack {from to x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level > $from} {
+            pad [lindex $metals [expr {$level - 1}]] $x $y 0.2 0.2
+        }
+        if {$level == 5} {
+            via 5 $x $y 0.62 0.62
+        } else {
+            via $level $x $y
+        }
+    }
+}
+
+# Place columns by rows of MIM units from x0 y0, gap apart, and bridge their plates
+# Top plates are joined on TopMetal1 and bottom plates on Metal5, 4 um wide across each gap.
+proc mim_block {prefix side columns rows x0 y0 gap} {
+    set units {}
+    for {set index 1} {$index <= $columns * $rows} {incr index} {
+        gen cap_cmim $prefix$index w $side l $side
+        lappend units $prefix$index
+    }
+    set plate [width [lindex $units 0]]
+    set pitch [expr {$plate + $gap}]
+    foreach unit $units index [lsearch -all $units *] {
+        set column [expr {$index % $columns}]
+        set row [expr {$index / $columns}]
+        set x [expr {$x0 + $column * $pitch}]
+        set y [expr {$y0 + $row * $pitch}]
+        place $unit $x $y
+        set mid_x [expr {$x + $plate / 2.0}]
+        set mid_y [expr {$y + $plate / 2.0}]
+        if {$column < $columns - 1} {
+            hwire metal5 [expr {$x + $plate - 0.2}] [expr {$x + $pitch + 0.2}] $mid_y 4.0
+            hwire metal6 [expr {$x + $plate - 1.0}] [expr {$x + $pitch + 1.0}] $mid_y 4.0
+        }
+        if {$row < $rows - 1} {
+            vwire metal5 $mid_x [expr {$y + $plate - 0.2}] [expr {$y + $pitch + 0.2}] 4.0
+            vwire metal6 $mid_x [expr {$y + $plate - 1.0}] [expr {$y + $pitch + 1.0}] 4.0
+        }
+    }
+    return [list $x0 $y0 [expr {$x0 + $columns * $pitch - $gap}] [expr {$y0 + $rows * $pitch - $gap}]]
+}
+
 # Bounding box of a placed instance, in internal units
 proc bbox {instance} {
     select cell $instance
