@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise model loop tran startup xnforce rejection artifact blanking
 CORNER ?= tt
 
-.PHONY: all lock netlists layout extracted plots figures rejection curves tables test pytest signoff devices powerup cross-corners linearity ff-sweep
+.PHONY: all lock netlists layout extracted plots figures rejection curves tables test pytest signoff devices powerup cross-corners linearity ff-sweep long-train artifact-sweep
 
 all: layout extracted figures
 
@@ -145,6 +145,8 @@ POWERUP_RUN := $(SIGNOFF) sim $(RECORDS) powerup --corner slow_cold,fast_hot -j 
 POWERUP_DC_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner slow_cold,fast_hot --samples 0 -j $(RECORD_JOBS) --out build/records/powerup_dc
 CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --samples 0 -j $(RECORD_JOBS) --out build/records/cross_corners
 SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner fast_hot --at temp=0,10,20,30,40,50,60,70 --samples 0 -j $(RECORD_JOBS) --out build/records/ff_sweep
+TRAIN_RUN := $(SIGNOFF) sim $(RECORDS) long_train --corner slow_cold,slow_hot --at pulses=60 --samples 0 -j $(RECORD_JOBS) --out build/records/long_train
+ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep
 
 # Keep going when a run fails, because its failure belongs in the record.
 define record_log
@@ -154,7 +156,7 @@ define record_log
 	@mv $@.part $@
 endef
 
-powerup cross-corners ff-sweep: | lock netlists layout extracted
+powerup cross-corners ff-sweep long-train artifact-sweep: | lock netlists layout extracted
 	@$(RECORD)
 
 linearity: | lock netlists layout extracted
@@ -176,6 +178,14 @@ build/records/cross_corners.log: benches/ac.sp benches/tran.sp model/dc.py model
 # both pair drains and gate currents at fast_hot from 0 C to 70 C
 build/records/ff_sweep.log: model/dc.py $(CHANNEL)
 	$(call record_log,$(SWEEP_RUN))
+
+# 60 blanked artifacts at slow_cold and slow_hot
+build/records/long_train.log: benches/artifact.sp benches/pulses.inc model/measure.py $(CHANNEL)
+	$(call record_log,$(TRAIN_RUN))
+
+# the artifact's common mode from 0.1 V to 1 V at tt and slow_cold
+build/records/artifact_sweep.log: benches/artifact.sp benches/pulses.inc model/measure.py $(CHANNEL)
+	$(call record_log,$(ARTIFACT_SWEEP_RUN))
 
 # THD at tt and at the worst THD corner of the channel's last run
 build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/corners.py $(CHANNEL)

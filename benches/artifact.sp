@@ -6,13 +6,16 @@ kite-spike stimulation artifact, with and without blanking
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 
-* ten pulses, 100 mV common mode and 10 mV differential
+* ten pulses, 100 mV common mode and 10 mV differential, unless a record sets them
 .include $ROOT/benches/pulses.inc
+.param pulses=10 artifact_cm=0.1
+.csparam pulses={pulses}
+.csparam artifact_cm={artifact_cm}
 
 .options method=gear trtol=0.3
 .control
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
-let stop = first + 10*period - 20u
+let stop = first + pulses*period - 20u
 let tmax = 10u
 
 * reference, the tone alone
@@ -20,8 +23,9 @@ tran 5u $&stop 0 $&tmax
 write artifact_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
 * artifact with blanking
-alter @ecm[gain] = 0.1
-alter @edm[gain] = 0.01
+alter @ecm[gain] = $&artifact_cm
+let artifact_dm = artifact_cm/10
+alter @edm[gain] = $&artifact_dm
 alter @eblank[gain] = $&vblank
 tran 5u $&stop 0 $&tmax
 write artifact_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)

@@ -378,6 +378,7 @@ ARTIFACT_VECTORS = ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por
 CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank")}
 BLANKED = ("full", "blank")
 PULSES = {"artifact": 10, "blanking": 3}
+OFFSET_AFTER = (10, 30, 60)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -469,27 +470,40 @@ def servo_shift_uv(cases, case):
     return 1e6 * max(shifts, key=abs)
 
 
+def worst_recovery(grid, error, timing, pulses, band):
+    """Longest recovery over the given pulses, from each fall of blank to the next rise, and whether it ended."""
+    worst, settled = 0.0, True
+    for pulse in pulses:
+        stop = min(timing.rise(pulse + 1), grid[-1] + timing.grid)
+        time, done = recovery_time(grid, error, timing.fall(pulse), stop, band)
+        if time >= worst:
+            worst, settled = time, done
+    return worst, settled
+
+
 def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3):
-    """Recovery and tone error around the pulses, from the reference, full and off cases."""
+    """Recovery, tone error and the offset left at out around the pulses, from the reference, full and off cases."""
     grid, cases = on_grid(data, timing)
     check_cases(grid, cases, timing)
     out = {case: values["v(out)"] for case, values in cases.items()}
     later = range(4, timing.count)
     notes = []
 
-    # recovery against the reference, from each fall of blank to the next rise
+    # recovery against the reference, from the fifth pulse on and over the last five
     figures = {}
-    for case, name in (("full", "recovery_us"), ("off", "recovery_off_us")):
-        worst, settled = 0.0, True
-        for pulse in later:
-            stop = min(timing.rise(pulse + 1), grid[-1] + timing.grid)
-            time, done = recovery_time(grid, out[case] - out["ref"], timing.fall(pulse), stop, band)
-            if time >= worst:
-                worst, settled = time, done
+    for case, name, pulses in (("full", "recovery_us", later), ("off", "recovery_off_us", later),
+                               ("full", "recovery_last_us", range(timing.count - 5, timing.count))):
+        worst, settled = worst_recovery(grid, out[case] - out["ref"], timing, pulses, band)
         figures[name] = 1e6 * worst
         if not settled:
             notes.append(f"{name}: out is still more than {1e3 * band:g} mV from the reference at the next "
                          f"pulse, so {1e6 * worst:.0f} us is a lower bound")
+
+    # offset left at out after 10, 30 and 60 pulses, over the 0.5 ms before the next rise of blank
+    for count in OFFSET_AFTER:
+        if count <= timing.count:
+            end = min(timing.rise(count), grid[-1])
+            figures[f"offset_{count}_mv"] = 1e3 * window_mean_at(grid, out["full"] - out["ref"], end - 0.5e-3, end)
 
     # tone between pulses, five periods from 1 ms after each fall
     errors = []
@@ -656,7 +670,7 @@ def bench_figures(bench, paths, args):
         return measure_startup(data, args.k, args.temp)
     if bench in CASES:
         data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(CASES[bench], paths)}
-        timing = PulseTiming(first=args.first, period=args.period, count=PULSES[bench])
+        timing = PulseTiming(first=args.first, period=args.period, count=getattr(args, "pulses", None) or PULSES[bench])
         measure_pulses = measure_artifact if bench == "artifact" else measure_blanking
         return measure_pulses(data, timing, tone_in=args.tone)
     raise MeasureError(f"unknown bench '{bench}'")
@@ -710,6 +724,10 @@ def parser():
             sub.add_argument("--first", type=float, default=PulseTiming.first, help="start of the first phase in s")
             sub.add_argument("--period", type=float, default=PulseTiming.period, help="pulse period in s")
             sub.add_argument("--tone", type=float, default=100e-6, help="amplitude of the input tone in V")
+        if bench == "artifact":
+            sub.add_argument("--pulses", type=int, default=None,
+                             help=f"pulses in the record, default {PULSES[bench]}; set the deck's pulses "
+                                  "parameter to the same count")
         if bench == "startup":
             sub.add_argument("--k", type=float, default=4.0, help="beta multiplier ratio K")
             sub.add_argument("--temp", type=float, default=None,

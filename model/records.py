@@ -405,11 +405,146 @@ def ff_sweep_lines(header, results, netlist):
     return lines + [""] + failures_block(failures)
 
 
+# Trains of blanked artifacts
+
+TRAIN_CORNERS = ["slow_cold", "slow_hot"]
+TRAIN_PULSES = 60
+TRAIN_OFFSETS = [10, 30, 60]
+SWEEP_AMPLITUDES_V = [0.1, 0.3, 0.5, 0.7, 1.0]
+SWEEP_ARTIFACT_CORNERS = ["tt", "slow_cold"]
+RECOVERY_LIMIT_US = 1000
+BAND_MV = 2
+
+
+def set_runs(results, bench, parameter):
+    """{corner: {value: result}} of a bench's runs with one parameter set by --at."""
+    runs = {}
+    for (name, where), result in results.items():
+        parts = where.split()
+        values = [part.split("=", 1)[1] for part in parts[1:] if part.startswith(f"{parameter}=")]
+        if name == bench and values:
+            runs.setdefault(parts[0], {})[round(spice_number(values[0]), 9)] = result
+    return runs
+
+
+def recovery_cell(result, header, name, failures, what):
+    """A recovery figure as a cell, with its failure when it is unmeasured, a lower bound or over the limit."""
+    value = result.figures.get(name, math.nan)
+    bound = any(note.startswith(f"{name}:") for note in run_notes(result, header))
+    if math.isnan(value):
+        failures.append(f"{what}: {name} not measured")
+        return "nan"
+    if bound:
+        failures.append(f"{what}: out never came back within {BAND_MV} mV of the reference "
+                        f"before the next pulse ({name} at least {value:.0f} us)")
+        return f"> {value:.0f} us"
+    if value > RECOVERY_LIMIT_US:
+        failures.append(f"{what}: {name} is {value:.1f} us, over {RECOVERY_LIMIT_US} us")
+    return f"{value:.1f} us"
+
+
+def long_train_lines(header, results, netlist):
+    lines = record_head(header, netlist, [
+        f"The artifact bench's stimulus repeated for {TRAIN_PULSES} pulses at 130 Hz with blanking: 60 us a phase,",
+        "20 us gap, 100 mV common mode and 10 mV differential, blank from 10 us before the first phase to",
+        "40 us after the second, with the 200 uVpp tone at 1 kHz throughout. Every step that a blank",
+        "pulse leaves decays only with the lower edge, so the steps add over the train.",
+        "",
+        "offset after N: mean of out in the full case less the reference over the 0.5 ms before the",
+        "rise of blank for pulse N + 1 (after the last pulse, before the end of the record).",
+        "recovery, last five: from each fall of blank until out stays within 2 mV of the reference,",
+        "worst of the last five pulses. recovery, pulse 5 on: the same from the fifth pulse on.",
+        "recovery, blank low: the same with blank held low, to show why the mode exists."])
+    runs = set_runs(results, "long_train", "pulses")
+    rows = []
+    failures = []
+    for corner in TRAIN_CORNERS:
+        result = runs.get(corner, {}).get(TRAIN_PULSES) or Result(
+            "long_train", f"{corner} pulses={TRAIN_PULSES}", reason=LOST)
+        if result.reason:
+            rows.append([corner, *["failed"] * (len(TRAIN_OFFSETS) + 4)])
+            failures.append(f"{corner}: {result.reason}")
+            continue
+        row = [corner]
+        for count in TRAIN_OFFSETS:
+            offset = result.figures.get(f"offset_{count}_mv", math.nan)
+            row.append(f"{number(offset, 3)} mV")
+            if math.isnan(offset):
+                failures.append(f"{corner}: offset after {count} pulses not measured")
+            elif abs(offset) > BAND_MV:
+                failures.append(f"{corner}: the offset after {count} pulses, {offset:+.3f} mV, "
+                                f"is outside the {BAND_MV} mV recovery band")
+        row.append(recovery_cell(result, header, "recovery_last_us", failures, corner))
+        row.append(recovery_cell(result, header, "recovery_us", failures, corner))
+        row.append(recovery_cell(result, header, "recovery_off_us", [], corner))
+        row.append(f"{number(result.figures.get('tone_error_db', math.nan), 3)} dB")
+        rows.append(row)
+    lines += table(["Corner", *(f"offset after {count}" for count in TRAIN_OFFSETS), "recovery, last five",
+                    "recovery, pulse 5 on", "recovery, blank low", "tone error"], rows)
+    lines += ["", f"Run folder: {out_folder(header, 'long_train')}/spec/long_train/CORNER_pulses_{TRAIN_PULSES}."]
+    return lines + [""] + failures_block(failures)
+
+
+def artifact_sweep_lines(header, results, netlist):
+    lines = record_head(header, netlist, [
+        "The artifact bench (ten pulses at 130 Hz, 60 us a phase, 20 us gap, blank from 10 us before the",
+        "first phase to 40 us after the second, the 200 uVpp tone at 1 kHz throughout) with the common",
+        "mode of the artifact set from 0.1 V to 1 V (artifact_cm) and a tenth of it differential on the",
+        "recording electrode. The pins sit at vss, so an artifact that takes a pin more than a diode drop",
+        "below vss while blank is high makes the switches' junctions conduct.",
+        "",
+        "recovery: from each fall of blank until out stays within 2 mV of the reference, worst of",
+        "pulses 5 to 10. offset: out in the full case less the reference over the 0.5 ms before the",
+        "end of the record, after the tenth pulse."])
+    runs = set_runs(results, "artifact", "artifact_cm")
+    rows = []
+    failures = []
+    largest = {}
+    for amplitude in SWEEP_AMPLITUDES_V:
+        row = [f"{amplitude:g} V", f"{1e3 * amplitude / 10:g} mV"]
+        for corner in SWEEP_ARTIFACT_CORNERS:
+            result = runs.get(corner, {}).get(round(amplitude, 9)) or Result(
+                "artifact", f"{corner} artifact_cm={amplitude:g}", reason=LOST)
+            what = f"{corner}, {amplitude:g} V"
+            if result.reason:
+                row += ["failed"] * 3
+                failures.append(f"{what}: {result.reason}")
+                continue
+            before = len(failures)
+            row.append(recovery_cell(result, header, "recovery_us", failures, what))
+            tone_error = result.figures.get("tone_error_db", math.nan)
+            offset = result.figures.get("offset_10_mv", math.nan)
+            row += [f"{number(tone_error, 3)} dB", f"{number(offset, 3)} mV"]
+            if math.isnan(tone_error) or abs(tone_error) > 0.5:
+                failures.append(f"{what}: tone error {number(tone_error, 3)} dB, outside +/-0.5 dB")
+            if len(failures) == before and largest.get(corner, 0) == amplitude_before(amplitude):
+                largest[corner] = amplitude
+        rows.append(row)
+    headings = ["Common mode", "Differential"]
+    for corner in SWEEP_ARTIFACT_CORNERS:
+        headings += [f"{corner} recovery", f"{corner} tone error", f"{corner} offset"]
+    lines += table(headings, rows)
+    lines += [""] + [f"Largest common mode with recovery within {RECOVERY_LIMIT_US} us and the tone within "
+                     f"0.5 dB at {corner}: " + (f"{largest[corner]:g} V" if corner in largest
+                                                 else f"none of the swept amplitudes")
+                     for corner in SWEEP_ARTIFACT_CORNERS]
+    lines += ["", f"Run folder: {out_folder(header, 'artifact')}/spec/artifact/CORNER_artifact_cm_AMPLITUDE."]
+    return lines + [""] + failures_block(failures)
+
+
+def amplitude_before(amplitude):
+    """The swept amplitude below this one, 0 for the first, so that the largest good one is a run from the bottom."""
+    index = SWEEP_AMPLITUDES_V.index(amplitude)
+    return SWEEP_AMPLITUDES_V[index - 1] if index else 0
+
+
 RECORDS = {
     "powerup": (["powerup", "dc"], powerup_lines),
     "ff_sweep": (["dc"], ff_sweep_lines),
     "cross_corners": (["dc", "ac", "tran"], cross_lines),
     "linearity": (["tran"], linearity_lines),
+    "long_train": (["long_train"], long_train_lines),
+    "artifact_sweep": (["artifact"], artifact_sweep_lines),
 }
 
 

@@ -86,6 +86,42 @@ def test_recovery_ignores_the_first_four_pulses():
     assert figures["recovery_us"] == 0
 
 
+def test_recovery_of_the_last_five_pulses_only():
+    # an error that decays slowly after the fifth fall alone counts in recovery_us but not in recovery_last_us
+    data = artifact_records()
+    data["full"]["v(out)"] = data["full"]["v(out)"] + 10e-3 * after(data["ref"]["time"], ARTIFACT.fall(4), 300e-6) \
+        * (data["ref"]["time"] < ARTIFACT.rise(5))
+    figures, _ = measure.measure_artifact(data, ARTIFACT)
+    assert figures["recovery_us"] == pytest.approx(300 * math.log(5), abs=3)
+    assert figures["recovery_last_us"] == 0
+
+
+@pytest.mark.parametrize("offset", [3e-3, -1e-3])
+def test_offset_left_after_the_train(offset):
+    # a step that stays after the fifth fall reads its full size, with its sign, at the end of the train
+    data = artifact_records()
+    data["full"]["v(out)"] = data["full"]["v(out)"] + offset * after(data["ref"]["time"], ARTIFACT.fall(4))
+    figures, _ = measure.measure_artifact(data, ARTIFACT)
+    assert figures["offset_10_mv"] == pytest.approx(1e3 * offset, rel=1e-3)
+    assert "offset_30_mv" not in figures
+
+
+def test_offset_after_thirty_pulses():
+    timing = measure.PulseTiming(count=30)
+    time = np.arange(0.0, timing.first + 30 * timing.period - 20e-6, 2e-6)
+    step = 2e-3 * after(time, timing.fall(14)) - 5e-3 * after(time, timing.fall(29))
+    data = {}
+    for case, out in (("ref", tone(time)), ("full", tone(time) + step), ("off", tone(time))):
+        blank = np.zeros_like(time)
+        if case == "full":
+            for pulse in range(timing.count):
+                blank[(time >= timing.rise(pulse)) & (time < timing.fall(pulse))] = 1.2
+        data[case] = {**record(time, out, False), "v(blank)": blank}
+    figures, _ = measure.measure_artifact(data, timing)
+    assert figures["offset_10_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["offset_30_mv"] == pytest.approx(-3, rel=1e-3)
+
+
 @pytest.mark.parametrize("scale, expected", [(0.5, -6.02), (1.06, 0.506)])
 def test_tone_error(scale, expected):
     figures, _ = measure.measure_artifact(artifact_records(tone_scale=scale), ARTIFACT)
