@@ -30,7 +30,7 @@ xdc xp xn vcm pg sg vbal vbp vbn por vdd 0 kite_inputdc
 xservo out xp xn vcm vsh ps ss vbal vpr por vdd 0 kite_servo
 xbias vbp vbn vpr por vdd 0 kite_bias
 xvcm vcm vsh vbn por vdd 0 kite_vcm
-xwires inp inn xp xn out vbp vpr por vcm vsh 0 kite_wires
+xwires inp inn ep en xp xn out vcm vsh vbp vbn vpr por 0 kite_wires
 cload out 0 20p
 
 * main loop probe, between the OTA output and out

@@ -379,6 +379,9 @@ CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank")}
 BLANKED = ("full", "blank")
 PULSES = {"artifact": 10, "blanking": 3}
 OFFSET_AFTER = (10, 30, 60)
+# the blanking bench's windows, in s: before each rise of blank, and from and to after each fall
+STEP_BEFORE = 100e-6
+STEP_AFTER = (100e-6, 200e-6)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -524,10 +527,11 @@ def measure_blanking(data, timing, f0=1e3, tone_in=100e-6):
     check_cases(grid, cases, timing)
     gain = tone_gain(grid, cases["ref"]["v(out)"], timing, f0, tone_in)
 
-    # mean difference over 0.5 ms after each fall against 0.5 ms before each rise
+    # Take both windows inside the bench's 5 us stretch around each pulse, because at the 10 us limit
+    # between pulses the difference of the two runs wanders by a microvolt at the input (design notes, F67).
     error = cases["blank"]["v(out)"] - cases["ref"]["v(out)"]
-    steps = [window_mean_at(grid, error, timing.fall(pulse) + 0.5e-3, timing.fall(pulse) + 1e-3)
-             - window_mean_at(grid, error, timing.rise(pulse) - 0.5e-3, timing.rise(pulse))
+    steps = [window_mean_at(grid, error, timing.fall(pulse) + STEP_AFTER[0], timing.fall(pulse) + STEP_AFTER[1])
+             - window_mean_at(grid, error, timing.rise(pulse) - STEP_BEFORE, timing.rise(pulse))
              for pulse in range(timing.count)]
     worst = max(steps, key=abs)
     return {
@@ -704,7 +708,7 @@ def parser():
         "tran": "gain and distortion of a tone",
         "loop": "phase margins of the main, reset and servo loops",
         "startup": "reference start-up and supply power",
-        "artifact": "recovery and tone error around ten stimulation pulses",
+        "artifact": "recovery, tone error and the offset left at out around a train of stimulation pulses",
         "blanking": "step that each of three blank pulses leaves at the input",
     }
     for bench, names in RAW_FILES.items():

@@ -4,5 +4,4 @@ xota xp xn out vbp vdd vss kite_ota
 xfb inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss kite_feedback
 xbias vbp vbn vpr por vdd vss kite_bias
 xvcm vcm vsh vbn por vdd vss kite_vcm
-xwires inp inn xp xn out vbp vpr por vcm vsh vss kite_wires
 .ends kite_lna

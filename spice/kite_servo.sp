@@ -14,16 +14,16 @@ xinvn porb por vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 * trim loop, out against vcm
 * Compare out with vcm rather than with xn, so that the loop does not see the input common mode.
 xtrim out vcm sumn vshn vbal pb vpr vfd por porb vdd vss kite_servo_integrator
-xcint vshn sumn cap_cmim w=64u l=64u ; 6.1 pF, crossover 0.5 Hz or more, so that the loop settles under the tone
+xcint vshn sumn kite_servo_cint ; 6.1 pF, crossover 0.5 Hz or more, so that the loop settles under the tone
 * Load vshn to vcm as well, so that the integrator bandwidth ends near 50 Hz and its own noise stays off the trim in band.
 * Refer it to vcm, not vss, because the trim rails follow vcm and any ripple between them moves the trim current.
-xcflt vshn vcm cap_cmim w=80u l=80u ; 9.6 pF
+xcflt vshn vcm kite_servo_cflt ; 9.6 pF
 
 * centring loop, xp against vcm, on the gate of both shunts
 * The chain from xp to the summing node loads xp, so an equal chain loads xn.
 xcentre xp vcm sump vsg vsh pb vpr vfd por porb vdd vss kite_servo_integrator
-xcintp vsg sump cap_cmim w=55u l=55u ; 4.6 pF, crossover near 0.55 Hz at tt
-xcfltp vsg vcm cap_cmim w=40u l=40u ; 2.4 pF, to vcm like xcflt
+xcintp vsg sump kite_servo_cintp ; 4.6 pF, crossover near 0.55 Hz at tt
+xcfltp vsg vcm kite_servo_cfltp ; 2.4 pF, to vcm like xcflt
 xd1 xn e1 vpr vfd vss kite_servo_element
 xd2 e1 e2 vpr vfd vss kite_servo_element
 xd3 e2 e3 vpr vfd vss kite_servo_element
@@ -60,7 +60,7 @@ xq3 q2 q3 vpr vfd vss kite_servo_element
 xq4 q3 refin vpr vfd vss kite_servo_element
 * The reference is vcm, which carries no signal, so a large capacitor keeps the chain's noise out of the band.
 * It returns to the reference itself, so that refin follows vcm above the chain's corner.
-xcref refin ref cap_cmim w=52u l=52u ; 4 pF, a corner below 1 Hz
+xcref refin ref kite_servo_cref ; 4 pF, a corner below 1 Hz
 
 * Precharge both inputs of the amplifier to the reference while por is asserted, because the large
 * capacitors would take a second to charge through the chains. Tie the summing node to the reference
@@ -81,3 +81,45 @@ xb b g m m sg13_lv_pmos w=0.15u l=8u ng=1 ; the kite_pseudores element device
 xf vfd m g vss sg13_lv_nmos w=0.15u l=4u ng=1 ; copy of the element follower
 xk g vpr vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of the element sink
 .ends kite_servo_element
+
+* integrating capacitor of the trim loop, five units of 28.6 um, 6158 fF against 6154 fF for one 64 um plate, because the layout generator draws at most 30 um
+.subckt kite_servo_cint plus minus
+xu0 plus minus cap_cmim w=28.6u l=28.6u
+xu1 plus minus cap_cmim w=28.6u l=28.6u
+xu2 plus minus cap_cmim w=28.6u l=28.6u
+xu3 plus minus cap_cmim w=28.6u l=28.6u
+xu4 plus minus cap_cmim w=28.6u l=28.6u
+.ends kite_servo_cint
+
+* output filter of the trim loop, eight units of 28.25 um, 9613 fF as one 80 um plate
+.subckt kite_servo_cflt plus minus
+xu0 plus minus cap_cmim w=28.25u l=28.25u
+xu1 plus minus cap_cmim w=28.25u l=28.25u
+xu2 plus minus cap_cmim w=28.25u l=28.25u
+xu3 plus minus cap_cmim w=28.25u l=28.25u
+xu4 plus minus cap_cmim w=28.25u l=28.25u
+xu5 plus minus cap_cmim w=28.25u l=28.25u
+xu6 plus minus cap_cmim w=28.25u l=28.25u
+xu7 plus minus cap_cmim w=28.25u l=28.25u
+.ends kite_servo_cflt
+
+* integrating capacitor of the centring loop, four units of 27.47 um, 4545 fF against 4546 fF for one 55 um plate
+.subckt kite_servo_cintp plus minus
+xu0 plus minus cap_cmim w=27.47u l=27.47u
+xu1 plus minus cap_cmim w=27.47u l=27.47u
+xu2 plus minus cap_cmim w=27.47u l=27.47u
+xu3 plus minus cap_cmim w=27.47u l=27.47u
+.ends kite_servo_cintp
+
+* output filter of the centring loop, two units of 28.27 um, 2407 fF against 2406 fF for one 40 um plate
+.subckt kite_servo_cfltp plus minus
+xu0 plus minus cap_cmim w=28.27u l=28.27u
+xu1 plus minus cap_cmim w=28.27u l=28.27u
+.ends kite_servo_cfltp
+
+* reference capacitor of each integrator, three units of 30 um, 4064 fF as one 52 um plate
+.subckt kite_servo_cref plus minus
+xu0 plus minus cap_cmim w=30u l=30u
+xu1 plus minus cap_cmim w=30u l=30u
+xu2 plus minus cap_cmim w=30u l=30u
+.ends kite_servo_cref

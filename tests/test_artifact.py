@@ -182,6 +182,25 @@ def test_injection_of_a_decaying_step_reads_close():
     assert figures["injection_uv"] == pytest.approx(3, rel=0.05)
 
 
+def test_injection_ignores_a_drift_after_its_windows():
+    # a shift 0.4 ms after each fall, where the bench's step limit changes, is outside both windows
+    data = blanking_records([1e-6] * 3)
+    time = data["blank"]["time"]
+    for pulse in range(BLANKING.count):
+        data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 3e-6 * after(time, BLANKING.fall(pulse) + 0.4e-3)
+    figures, _ = measure.measure_blanking(data, BLANKING)
+    assert figures["injection_uv"] == pytest.approx(1, rel=0.01)
+
+
+def test_injection_step_inside_the_windows_counts():
+    # a step 50 us after the fall, before the window after it, counts in full
+    data = blanking_records([0.0] * 3)
+    time = data["blank"]["time"]
+    data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 2e-6 * after(time, BLANKING.fall(1) + 50e-6)
+    figures, _ = measure.measure_blanking(data, BLANKING)
+    assert figures["injection_signed_uv"] == pytest.approx(2, rel=0.01)
+
+
 @pytest.mark.parametrize("blanked", [(), ("ref",), ("ref", "blank")])
 def test_blanking_blank_in_the_wrong_case_fails(blanked):
     with pytest.raises(MeasureError, match="blank is not|never high"):

@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly. A digital input `blank` lets the channel record between the pulses of a stimulator beside it: while it is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. Five cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the current reference kite_bias and the common-mode reference kite_vcm. The channel's rows run on the extracted layouts of these five cells (the extracted core) and on the schematics of the other three cells with estimated wire loads, and each drawn cell also has its own row on its extracted layout.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. All eight leaf cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the input DC network kite_inputdc, the servo kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and the blanking switches kite_blank. The channel's rows run on the extracted layouts of the eight cells (the extracted core), with the routes between them estimated in `spice/kite_wires.sp` until the channel is drawn whole, and each drawn cell also has its own row on its extracted layout.
 
 ## Block diagram
 
@@ -37,8 +37,8 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
 | kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
-| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
-| kite_lna (level) | inp inn out blank vdd vss | `spice/kite_lna.sp`, with the estimated wire loads of `spice/kite_wires.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp`, with the estimated routes between the cells of `spice/kite_wires.sp` |
+| kite_lna (level) | inp inn out blank vdd vss | `spice/kite_lna.sp` |
 
 The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
 
@@ -51,6 +51,9 @@ The ports go beyond the cell table of the architecture where the design needs th
 | kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
 | kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
 | kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units of 28.4 um over the devices, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
+| kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
+| kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
+| kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
 `make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so kite_bias (384 fingers) and kite_vcm (159) would multiply the cost of every bench of the channel. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 35 and 17 devices), and the channel's configuration simulates those netlists (their `extracted` key). The cells' own configurations simulate Magic's netlists.
 
