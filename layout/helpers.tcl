@@ -215,3 +215,210 @@ proc finish {cell} {
     save $cell
     gds write $cell.gds
 }
+
+# Name of the cell whose script is running, for its error messages
+proc script_cell {} {
+    return [file rootname [file tail [info script]]]
+}
+
+# Define the wiring primitives
+# Every terminal reaches a Metal3 track of its net in the channel above or below its row
+# on a vertical Metal2 stub. Tracks of two channels, the arrays' columns and the capacitor
+# plates are joined by vertical Metal4 jumpers. Stubs and jumpers are checked against
+# each other as they are drawn, so that a crowded placement stops the script.
+set stubs {}
+set jumpers {}
+
+proc check_clear {list_name x y0 y1 net what} {
+    upvar #0 $list_name drawn
+    global wire_clearance
+    set neighbours {}
+    foreach item $drawn {
+        lassign $item other_x other_y0 other_y1 other_net
+        if {abs($other_x - $x) >= $wire_clearance || $y0 >= $other_y1 + 0.25 || $other_y0 >= $y1 + 0.25} {
+            continue
+        }
+        set overlap [expr {min($y1, $other_y1) - max($y0, $other_y0)}]
+        if {$other_net ne $net || (abs($other_x - $x) > 0.005 && $overlap > 0.01)} {
+            error "[script_cell]: $what of $net at x [um $x] y [um $y0]..[um $y1] meets $other_net at x [um $other_x]"
+        }
+        lappend neighbours $other_x
+    }
+    lappend drawn [list $x $y0 $y1 $net]
+    return $neighbours
+}
+
+# Record a track position and widen the track to cover x
+proc track_reach {channel net x} {
+    global track_span
+    if {![info exists track_span($channel,$net)]} {
+        set track_span($channel,$net) [list $x $x]
+    }
+    lassign $track_span($channel,$net) x0 x1
+    set track_span($channel,$net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+}
+
+proc track_y {channel net} {
+    global track
+    if {![info exists track($channel,$net)]} {
+        error "[script_cell]: channel $channel has no track for $net"
+    }
+    return $track($channel,$net)
+}
+
+# Run a Metal2 stub from a via at x y to the net's track
+proc stub {channel net x y} {
+    global stub_width
+    set track_at [track_y $channel $net]
+    set neighbours [check_clear stubs $x [expr {min($y, $track_at)}] [expr {max($y, $track_at)}] $net "stub"]
+    vwire metal2 $x $y $track_at $stub_width
+    via 2 $x $track_at
+
+    # Fill the gap to a stub of the same net that meets the track from the other side
+    foreach other_x $neighbours {
+        hwire metal2 $x $other_x $track_at $stub_width
+    }
+    track_reach $channel $net $x
+}
+
+# Join a Metal3 point at x y0 to another at x y1 through Metal4
+proc jumper {net x y0 y1} {
+    global stub_width
+    set neighbours [check_clear jumpers $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}] $net "jumper"]
+    vwire metal4 $x $y0 $y1 $stub_width
+    foreach y [list $y0 $y1] {
+        via 3 $x $y
+        pad metal3 $x $y 0.2 0.2
+    }
+}
+
+# Join the tracks of one net in two channels
+proc channel_jumper {net x channel0 channel1} {
+    jumper $net $x [track_y $channel0 $net] [track_y $channel1 $net]
+    track_reach $channel0 $net $x
+    track_reach $channel1 $net $x
+}
+
+# List the source and drain contacts of a device, left to right
+# The generator labels every contact but the last of a multi-finger device, so the
+# rest are stepped from the first two, at a pitch rounded to 10 nm because the label
+# centres sit half a grid step off.
+proc contacts {instance nf} {
+    if {$nf == 1} {
+        return [list [terminal $instance D] [terminal $instance S]]
+    }
+    lassign [terminal $instance D0] x0 y0
+    lassign [terminal $instance S1] x1
+    set pitch [expr {round(($x1 - $x0) * 100.0) / 100.0}]
+    set x0 [um $x0]
+    set result {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend result [list [expr {$x0 + $index * $pitch}] $y0]
+    }
+    return $result
+}
+
+# Put a via on a single-finger contact, moved outward so that its Metal2 clears the gate via
+# The Metal1 bridge keeps the contact's height, because a taller one would come within
+# 0.18 um of the gate contact on a narrow device.
+proc outward_via {x y direction} {
+    global via_offset
+    set x [um $x]
+    set y [um $y]
+    set via_x [expr {$x + $direction * $via_offset}]
+    rect metal1 $x [expr {$y - 0.08}] $via_x [expr {$y + 0.08}]
+    via 1 $via_x $y
+    return $via_x
+}
+
+# Wire a device's terminals to the channels above (up) and below (down) its row
+# Terminals are given as pairs of a contact index (0 .. nf) or G, and a net with its side,
+# for example {0 mid:up 1 res:down G pair:up}.
+proc wire_device {instance nf terminals below above} {
+    set places [contacts $instance $nf]
+    foreach {terminal target} $terminals {
+        lassign [split $target :] net side
+        set channel [expr {$side eq "up" ? $above : $below}]
+        if {$terminal eq "G"} {
+            lassign [terminal $instance G] x y
+            if {$nf > 1} {
+                set x [expr {([lindex $places 0 0] + [lindex $places 1 0]) / 2.0}]
+            }
+            via 1 $x $y
+        } else {
+            lassign [lindex $places $terminal] x y
+            if {$nf == 1} {
+                set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
+            } else {
+                via 1 $x $y
+            }
+        }
+        stub $channel $net $x $y
+    }
+}
+
+# Place a row of generated devices from x, with their bottoms (or tops) level
+proc place_row {names x y align gap} {
+    foreach name $names {
+        set height [height $name]
+        set bottom [expr {$align eq "bottom" ? $y : $y - $height}]
+        place $name $x $bottom
+        set x [expr {$x + [width $name] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Lay out the tracks of a channel from its lowest track upward
+proc channel {name y nets} {
+    global track track_pitch
+    foreach net $nets {
+        set track($name,$net) $y
+        set y [expr {$y + $track_pitch}]
+    }
+    return [expr {$y - $track_pitch}]
+}
+
+# Find the centre of a placed instance
+proc centre {instance} {
+    lassign [bbox $instance] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Place a device so that its contacts' centre line sits at y_centre
+proc place_centre {instance x y_centre nf} {
+    place $instance $x 0
+    set contact_y [lindex [contacts $instance $nf] 0 1]
+    shift $instance 0 [expr {$y_centre - $contact_y}]
+}
+
+# Find the first place near x where a jumper from y0 to y1 clears every other jumper
+proc free_place {net x y0 y1} {
+    global jumpers wire_clearance
+    for {set step 0} {$step < 400} {incr step} {
+        set offset [expr {($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.6}]
+        set candidate [expr {$x + $offset}]
+        set free 1
+        foreach item $jumpers {
+            lassign $item other_x other_y0 other_y1
+            if {abs($other_x - $candidate) < $wire_clearance + 0.1 && $y0 < $other_y1 + 0.25 && $other_y0 < $y1 + 0.25} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return $candidate
+        }
+    }
+    error "[script_cell]: no free place for the $net jumper"
+}
+
+# Draw every track over the span of its stubs and jumpers
+proc draw_tracks {} {
+    global track_span track_width
+    foreach key [array names track_span] {
+        lassign [split $key ,] channel net
+        lassign $track_span($key) x0 x1
+        set x1 [expr {max($x1, $x0 + 0.3)}]
+        hwire metal3 [expr {$x0 - 0.15}] [expr {$x1 + 0.15}] [track_y $channel $net] $track_width
+    }
+}
