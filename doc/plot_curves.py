@@ -58,8 +58,10 @@ def netlist(folder):
             (extracted if "extracted" in line else schematic).append(name)
     if not extracted and not schematic:
         raise MeasureError(f"{cells_file}: names no kite cell")
+    # A project netlist of a drawn cell begins with the cell's name as its title.
+    schematic = [name for name in schematic if name not in extracted]
     if sorted(extracted) == sorted(DRAWN_CELLS):
-        return "extracted core, schematic rest"
+        return "extracted core" if not schematic else "extracted core, schematic rest"
     if not extracted:
         return "schematic"
     return f"extracted {', '.join(extracted)}, schematic rest"

@@ -87,3 +87,43 @@ def test_missing_run_folder_of_the_record_fails(tmp_path):
         rejection.read_runs(tmp_path, ["tt"])
     with pytest.raises(MeasureError, match="no such file"):
         rejection.record(tmp_path, 30)
+
+
+# Netlist of a run
+
+def load_curves():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("plot_curves", ROOT / "doc" / "plot_curves.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cells_file(tmp_path, lines):
+    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n" + "\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_netlist_of_every_drawn_cell_is_the_extracted_core(tmp_path):
+    curves = load_curves()
+    lines = []
+    for cell in curves.DRAWN_CELLS:
+        lines += [f"* {cell}, extracted by the project", f"* {cell}"] if cell == "kite_bias" else [f"* {cell}, extracted by Magic"]
+    assert curves.netlist(cells_file(tmp_path, lines)) == "extracted core"
+
+
+def test_netlist_names_the_extracted_cells_of_a_mixed_run(tmp_path):
+    curves = load_curves()
+    folder = cells_file(tmp_path, ["* kite_ota, extracted by Magic", "* kite_blank, extracted by Magic", "* kite_servo"])
+    assert curves.netlist(folder) == "extracted kite_ota, kite_blank, schematic rest"
+
+
+def test_netlist_of_schematics_alone(tmp_path):
+    curves = load_curves()
+    assert curves.netlist(cells_file(tmp_path, ["* kite_ota", "* kite_servo"])) == "schematic"
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    curves = load_curves()
+    with pytest.raises(MeasureError, match="names no kite cell"):
+        curves.netlist(cells_file(tmp_path, ["* nothing here"]))
