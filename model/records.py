@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from model import corners, devices
-from model.cells import DRAWN_CELLS
+from model.cells import DRAWN_CELLS, LEAF_CELLS
 from model.measure import MeasureError
 
 DRAWN = set(DRAWN_CELLS)
@@ -16,6 +16,7 @@ DRAWN = set(DRAWN_CELLS)
 RESULT = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>[A-Za-z]\w*(?: \S+=\S+)*): (?P<body>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 SCHEMATIC = re.compile(r"Schematic of (?P<cells>[\w, ]+);")
+CONFIGURED = re.compile(r"(Configured|Extracted) netlists;")
 LOST = "the log holds no result for this run"
 
 POWERUP_CORNERS = ["slow_cold", "fast_hot"]
@@ -91,6 +92,8 @@ def read_log(path, benches):
         found = SCHEMATIC.search(line)
         if found:
             netlist = netlist_words(found.group("cells"))
+        elif CONFIGURED.search(line):
+            netlist = netlist_words("")
         match = RESULT.match(line)
         if not match or match.group("bench") not in benches:
             continue
@@ -112,7 +115,7 @@ def netlist_words(cells):
     """What signoff simulated, in the project's words."""
     schematic = {cell.strip() for cell in cells.split(",") if cell.strip()}
     if not schematic & DRAWN:
-        return "extracted core, schematic rest"
+        return "extracted core" if DRAWN >= set(LEAF_CELLS) else "extracted core, schematic rest"
     if DRAWN <= schematic:
         return "schematic"
     return f"schematic of {', '.join(sorted(schematic))}, the rest extracted"

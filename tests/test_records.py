@@ -186,3 +186,19 @@ def test_artifact_sweep_record_of_a_garbled_log_fails(tmp_path):
     log.write_text("artifact tt artifact_cm=0.1: recovery_us=18.5\n")
     with pytest.raises(MeasureError, match="not a record log"):
         records.write_record("artifact_sweep", tmp_path / "out.txt", [log])
+
+
+def test_record_of_configured_netlists_is_the_extracted_core(tmp_path):
+    log = tmp_path / "artifact_sweep.log"
+    log.write_text("# made by: make artifact-sweep\n# run: signoff sim x artifact\n"
+                   "artifact tt artifact_cm=0.1: recovery_us=21.5, recovery_off_us=7500.3, recovery_last_us=21.5, "
+                   "offset_10_mv=0.017, tone_error_db=0.012\n"
+                   "Not a sign-off. Configured netlists; runs in x/spec\n")
+    target = tmp_path / "artifact_sweep.txt"
+    records.write_record("artifact_sweep", target, [log])
+    assert "Netlist: extracted core." in target.read_text()
+
+
+def test_record_names_the_cells_left_to_their_schematics():
+    assert records.netlist_words("kite_blank") == "schematic of kite_blank, the rest extracted"
+    assert records.netlist_words(", ".join(records.LEAF_CELLS)) == "schematic"

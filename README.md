@@ -55,7 +55,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
 | kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so kite_bias (384 fingers) and kite_vcm (159) would multiply the cost of every bench of the channel. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 35 and 17 devices), and the channel's configuration simulates those netlists (their `extracted` key). The cells' own configurations simulate Magic's netlists.
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so kite_bias (384 fingers) and kite_vcm (159) would multiply the cost of every bench of the channel. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 35 and 17 devices), and the channel's configuration simulates those netlists (their `extracted` key). kite_inputdc, kite_servo and kite_blank have few fingers (27, 115 and 30 MOS devices), so the channel simulates Magic's own netlists of them. The cells' own configurations simulate Magic's netlists. Those of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
@@ -66,6 +66,12 @@ The ports go beyond the cell table of the architecture where the design needs th
 ![kite_bias](doc/plots/kite_bias_layout.png)
 
 ![kite_vcm](doc/plots/kite_vcm_layout.png)
+
+![kite_inputdc](doc/plots/kite_inputdc_layout.png)
+
+![kite_servo](doc/plots/kite_servo_layout.png)
+
+![kite_blank](doc/plots/kite_blank_layout.png)
 
 ## Results
 
