@@ -54,7 +54,7 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # nodesets from the settled channel, for the benches' operating points
-benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
+benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/nodeset_start.inc benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
 	$(PYTHON) benches/gen_nodeset.py
 
 # Run every bench at one corner and print its figures, then the rows missed there.

@@ -13,6 +13,9 @@ from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "nodeset"
+# The temperature sweep starts from a fixed earlier state, so that the nodesets follow from the sources alone
+# and a clean clone regenerates the committed files exactly.
+START = ROOT / "benches" / "nodeset_start.inc"
 TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc",
            "pseudores": ROOT / "benches" / "nodeset_pseudores.inc"}
 # the pseudo-resistor bench's names of the channel's bias, vcm and PRn nodes, by channel prefix
@@ -52,17 +55,17 @@ def corner_libs(corner):
             ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
 
 
-def deck(models, options, corner, temp, sweep, extra=()):
+def deck(models, options, corner, temp, sweep, start, extra=()):
     lines = [f"* kite-spike settled state by a sweep of {sweep.split()[1]}"]
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
     lines += [f".option {options}", f".temp {temp}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
     lines += [f".include {ROOT}/benches/channel.inc"]
-    # Start from the last settled state, because Newton from zero fails at 70 C once the
+    # Start from a settled state, because Newton from zero fails at 70 C once the
     # filtered common-mode gate is in, and a transient operating point leaves its 30 pF uncharged.
-    # The sweep itself writes the new state.
-    if TARGETS["lna"].is_file():
-        lines += [f".include {TARGETS['lna']}"]
+    if not start.is_file():
+        sys.exit(f"gen_nodeset: no starting state {start}")
+    lines += [f".include {start}"]
     lines += ["vdd vdd 0 {vdd}", "vsrc src 0 dc 0 ac 1", *extra,
               ".control",
               "set num_threads=1",
@@ -147,9 +150,9 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # settle the channel at the corner by a temperature sweep with the kit's OSDI models
-    seed = f"from {TARGETS['lna'].name}" if TARGETS["lna"].is_file() else "from zero"
-    print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V), {seed}")
-    state = settle(kit, deck(kit / "models", options, corner, START_C, f"dc temp {START_C} {stop_c} {STEP_C}"),
+    print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V), "
+          f"from {START.name}")
+    state = settle(kit, deck(kit / "models", options, corner, START_C, f"dc temp {START_C} {stop_c} {STEP_C}", START),
                    stop_c, "temperature sweep")
 
     # write one file for kite_lna and one for the flattened loop bench
@@ -178,7 +181,8 @@ def main():
     for target, force in FORCED.items():
         print(f"gen_nodeset: forcing {force * 1e12:+g} pA into xn in {FORCE_STEPS} steps at {stop_c} C")
         sweep = f"dc iforce 0 {force:g} {force / FORCE_STEPS:g}"
-        forced = settle(kit, deck(kit / "models", options, corner, stop_c, sweep, ["iforce 0 xlna.xn dc 0"]),
+        forced = settle(kit, deck(kit / "models", options, corner, stop_c, sweep, TARGETS["lna"],
+                                  ["iforce 0 xlna.xn dc 0"]),
                         force, "forced sweep")
         lines = [header[0], f"* reached from nodeset.inc by a sweep of {force * 1e12:+g} pA forced into xn.",
                  *header[2:]]
