@@ -17,6 +17,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 
 .control
+set num_threads=1
 * response from 1 mHz
 save v(out) v(src)
 ac dec 20 1m 1Meg

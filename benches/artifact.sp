@@ -14,6 +14,7 @@ kite-spike stimulation artifact, with and without blanking
 
 .options method=gear trtol=0.3
 .control
+set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 let stop = first + pulses*period - 20u
 let tmax = 10u

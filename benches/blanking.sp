@@ -13,6 +13,7 @@ kite-spike blanking without an artifact
 
 .options method=gear trtol=0.3
 .control
+set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 let stop = first + 3*period - 20u
 let tmax = 10u

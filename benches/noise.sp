@@ -17,6 +17,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 
 .control
+set num_threads=1
 * noise from 0.1 Hz, referred to the electrode source, for both the 200 Hz to 7 kHz and the 1.5 Hz to 200 Hz bands
 noise v(out) vsrc dec 50 0.1 10k
 setplot noise1

@@ -20,6 +20,7 @@ rmark mark 0 1k
 * Keep the startup bench's gear, reltol=1e-4 and trtol=1, which run the release of por at every corner.
 .options method=gear reltol=1e-4 trtol=1
 .control
+set num_threads=1
 save v(out) v(xlna.vcm) v(xlna.xfb.vshn) v(xlna.por) v(vdd)
 
 * 3 s, more than six time constants of the slowest servo crossover (0.34 Hz)

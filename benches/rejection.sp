@@ -19,6 +19,7 @@ vblank blank 0 dc 0
 vdd vdd 0 dc {vdd} ac 0
 
 .control
+set num_threads=1
 save v(out) v(src) v(cms) v(vdd)
 
 * differential, source through the recording electrode

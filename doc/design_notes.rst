@@ -277,7 +277,7 @@ F67. Numerical spread of the injection. Ten mismatch samples of the blanking ben
 
 F68. A second operating point at fast_hot. A configuration that takes the OTA from its schematic puts the channel at fast_hot in a state with xp 36 mV below vcm, ``vsg`` at 0.744 V, the centring integrator's rail, and PRn carrying -1.47 pA, and its centring loop then has no crossover (loop bench, ``signoff sim`` of ``signoff/kite_servo.toml``; dc bench of ``signoff/kite_inputdc.toml``). Magic's netlist of the drawn OTA gives xp 6.9 mV below vcm and ``vsg`` 0.599 V, as in the channel's configuration. The schematic split into 32 single fingers a side, half of them turned as drawn, with the drawn dummies added, holds the same devices as Magic's netlist and still lands at -32 mV. Magic's netlist without its diffusion areas or without its capacitors lands at -6.9 mV, nodesets taken from its solution do not move the schematic's, and neither solution moves with rshunt from 1e14 to 1e16 ohm (dc deck at fast_hot, run directly). The channel therefore has two DC solutions at fast_hot, and Newton's path through the netlist picks one. The same schematic OTA also stalls the operating point of ``signoff/kite_inputdc.toml`` at slow_cold, which falls back to a transient one (f_low 532 Hz). The cells' own configurations of kite_inputdc, kite_servo and kite_blank therefore list the drawn OTA beside their cell, which converges at every corner. Which of the two states a power-up reaches at fast_hot is not known, because the power-up record has not been run on the present input network, and the item stands in ``signoff/pending``.
 
-F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV (``out`` 0.417543 against 0.417268 V), and a clean clone, which rebuilds them, ran from other nodesets than the tree it came from. In a clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches and in three of the 30 dc samples (the gain read 33.4 dB in one sample, f_low 446 Hz, the noise 38.3 uVrms, and the tran bench did not finish), in the dc bench of ``signoff/kite_inputdc.toml`` (prn_residual read no value) and in the OTA's loop bench, which left itl1 at its default of 100 and spent 24 minutes on its five ac runs. The same decks had converged in the tree. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites, so two rebuilds write the same files. With the nodesets of that run, Newton at slow_cold needs more than the 1000 iterations of itl1 in each of those decks, and gmin and source stepping both fail after it. With itl1 at 5000 every one of them converges by Newton (the decks of that run, run directly), so every configuration now sets itl1 to 5000.
+F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV (``out`` 0.417543 against 0.417268 V), and a clean clone, which rebuilds them, ran from other nodesets than the tree it came from. In a clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches and in three of the 30 dc samples (the gain read 33.4 dB in one sample, f_low 446 Hz, the noise 38.3 uVrms, and the tran bench did not finish), in the dc bench of ``signoff/kite_inputdc.toml`` (prn_residual read no value) and in the OTA's loop bench, which left itl1 at its default of 100 and spent 24 minutes on its five ac runs. The same decks had converged in the tree. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites, so two rebuilds write the same files. With the nodesets of that run, Newton at slow_cold needs more than the 1000 iterations of itl1 in each of those decks, and gmin and source stepping both fail after it. With itl1 at 5000 every one of them converges by Newton (the decks of that run, run directly). The channel's configuration and that of kite_inputdc set itl1 to 5000, and the others 1000, the OTA's and the pseudo-resistor's raised from the default of 100, because the loop bench repeats its operating point in reset mode, where Newton from the nodesets always ends in gmin stepping, and 5000 iterations there cost 50 s a run (147 against 97 CPU-seconds at tt, ``signoff sim``).
 
 Noise attempts
 --------------

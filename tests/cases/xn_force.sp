@@ -24,6 +24,7 @@ vsrc src 0 dc 0 ac 1
 iforce 0 xlna.xn dc {iforce}
 
 .control
+set num_threads=1
 * operating point first, because the ac plot holds no DC node voltages
 * The figures stand only when the operating point converges with por released, so one that falls back
 * to a transient or fails outright voids them.
