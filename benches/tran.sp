@@ -40,23 +40,22 @@ set off_dc = "$&off_dc_v"
 set off_min = "$&off_min_v"
 set off_max = "$&off_max_v"
 
-* the tone, 0.8 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
-* The settling is over 5/(2 pi f_low) at every corner (0.47 s at slow_cold, where f_low is 1.7 Hz).
+* the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
 * Keep one step limit, 10 us or 100 points a period, through the settling and the window. A finer step over the
 * window alone changes the tone's rectified level there, and vshn then moves by 30 uV over the window (design notes, F65).
 alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 810m 0 10u
+tran 5u 1010m 0 10u
 write tran.raw v(out) v(src)
 
 * trough margin, servo drift and the DC level of out over the window
 let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
-meas tran trough_margin_v min sat_margin from=800m to=810m
-meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=800m to=810m
-meas tran vshn_start_v find v(xlna.xfb.vshn) at=800m
+meas tran trough_margin_v min sat_margin from=1000m to=1010m
+meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=1000m to=1010m
+meas tran vshn_start_v find v(xlna.xfb.vshn) at=1000m
 * Take the end of vshn from the last point, because a meas at the run's last instant can fall outside it.
 let vshn_end_v = v(xlna.xfb.vshn)[length(time) - 1]
 meas tran por_start_v find v(xlna.por) at=0
-meas tran tone_dc_v avg v(out) from=800m to=810m
+meas tran tone_dc_v avg v(out) from=1000m to=1010m
 let vdsat_mv = 1000*vdsat_v
 let trough_margin_mv = 1000*trough_margin_v
 let vshn_drift_uv = 1e6*(vshn_end_v - vshn_start_v)
