@@ -5,11 +5,12 @@ kite-spike is one neural recording channel for a closed-loop deep-brain stimulat
 
 Every figure in this datasheet is marked with the netlist that made it and names its run:
 
-- *extracted core, schematic rest*: the extracted layouts of the capacitor array, the OTA, both pseudo-resistor stacks, the current reference kite_bias and the common-mode reference kite_vcm, and the schematics of kite_inputdc, kite_servo and kite_blank with estimated wire loads. kite_bias and kite_vcm are simulated from Magic's netlists with their parallel fingers merged;
+- *extracted core*: the extracted layouts of all eight leaf cells (the capacitor array, the OTA, both pseudo-resistor stacks, kite_inputdc, kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and kite_blank), with the routes between the cells estimated in ``spice/kite_wires.sp``. kite_bias and kite_vcm are simulated from Magic's netlists with their parallel fingers merged;
+- *extracted core, schematic rest*: in the records made earlier, the extracted capacitor array, OTA, pseudo-resistor stacks, kite_bias and kite_vcm, with the schematics of kite_inputdc, kite_servo and kite_blank and estimated wire loads;
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
-"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 66be850 on a clean clone, and the row and model tables are generated from that run by ``make tables``.
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 9fbede5 on a clean clone, and the row and model tables are generated from that run by ``make tables``.
 
 Pins
 ----
@@ -66,7 +67,7 @@ Biasing and power
 
 The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, so vcm does not follow the supply in band. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element. The trim's rails are drawn from vcm by a PMOS follower and a replica stack, so that the supply does not reach the trim.
 
-.. list-table:: Supply power after start-up (startup bench, last 200 us, extracted core, schematic rest, signoff run)
+.. list-table:: Supply power after start-up (startup bench, last 200 us, extracted core, signoff run)
    :header-rows: 1
 
    * - Corner
@@ -104,11 +105,11 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.52 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
-Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 15.9 us at every corner, and ``out`` is within 55 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 17.7 us at every corner, and ``out`` is within 55 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
 The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
@@ -128,12 +129,12 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.1 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 12 and 7 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.97 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 8.7 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
+Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 6 and 3 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.98 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 12.8 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
 
 Curves
 ~~~~~~
 
-The curves are drawn by ``make curves`` from the raw files of one signoff run, extracted core, schematic rest, nominal at each corner. The caption under each plot names its run.
+The curves are drawn by ``make curves`` from the raw files of one signoff run, extracted core, nominal at each corner. The caption under each plot names its run.
 
 .. image:: plots/gain.png
    :alt: Gain over frequency at every corner
@@ -152,11 +153,11 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.97 uVrms at tt and 4.69 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.57 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.98 uVrms at tt and 4.70 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.19 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.57 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
-.. list-table:: Input-referred noise from 1.5 Hz to 200 Hz, uVrms (noise bench, nominal, extracted core, schematic rest, signoff run)
+.. list-table:: Input-referred noise from 1.5 Hz to 200 Hz, uVrms (noise bench, nominal, extracted core, signoff run)
    :header-rows: 1
 
    * - Part
@@ -165,9 +166,9 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - slow_hot
      - fast_hot
    * - Total
-     - 19.58
-     - 10.50
-     - 11.66
+     - 19.57
+     - 10.46
+     - 11.70
      - 44.18
    * - Pair, gate current and induced gate noise, both sides
      - 13.54
@@ -177,7 +178,7 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
    * - Pair, flicker, both sides
      - 4.24
      - 3.26
-     - 3.98
+     - 3.97
      - 7.27
    * - kite_ota, all devices
      - 14.28
@@ -185,41 +186,41 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - 8.35
      - 38.25
    * - kite_inputdc (shunts, trim and its rails)
-     - 11.58
-     - 7.23
-     - 7.21
-     - 10.88
+     - 11.60
+     - 7.18
+     - 7.24
+     - 10.91
    * - kite_servo (both loops)
-     - 3.58
-     - 1.74
-     - 2.29
-     - 9.73
+     - 3.55
+     - 1.73
+     - 2.33
+     - 9.74
    * - Pseudo-resistors PRp and PRn
      - 2.45
-     - 1.48
-     - 2.01
+     - 1.47
+     - 2.02
      - 5.28
    * - kite_bias
-     - 0.53
-     - 0.35
-     - 0.41
-     - 1.44
+     - 0.46
+     - 0.34
+     - 0.43
+     - 1.43
    * - kite_vcm (MOS devices)
      - 0.21
      - 0.16
      - 0.20
-     - 0.44
+     - 0.45
 
-Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.31 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
+Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.30 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
-The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.0 dB and the NEF 4.73 (transistors), against 34.2 dB and 4.62 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.53 (``nef_supply``, model bench, signoff run).
+The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.0 dB and the NEF 4.74 (transistors), against 34.2 dB and 4.62 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.53 (``nef_supply``, model bench, signoff run).
 
 Rejection
 ~~~~~~~~~
 
 The rejection bench (``benches/rejection.sp``) drives the channel through the same electrodes in three ac runs on one operating point: the source on the recording electrode alone, one source on both electrodes, and a ripple on vdd. CMRR is the differential gain over the common-mode gain at the same frequency, and PSRR the midband gain at 1 kHz over the gain from vdd to ``out``. Both are project rows of the sign-off at every corner, nominal, so that a stimulator on the same supply and its common-mode artifacts are covered.
 
-.. list-table:: Rejection, dB (rejection bench, nominal, extracted core, schematic rest, signoff run)
+.. list-table:: Rejection, dB (rejection bench, nominal, extracted core, signoff run)
    :header-rows: 1
 
    * - Figure
@@ -230,34 +231,34 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - fast_hot
    * - PSRR at 10 Hz
      - at least 60
-     - 68.6
-     - 70.7
-     - 69.3
-     - 58.1
+     - 68.7
+     - 70.8
+     - 69.5
+     - 58.0
    * - PSRR at 50 Hz
      - at least 60
-     - 72.6
-     - 73.2
-     - 70.9
-     - 66.9
+     - 73.0
+     - 73.7
+     - 71.2
+     - 66.8
    * - PSRR at 1 kHz
      - at least 60
-     - 72.9
-     - 73.4
-     - 71.0
-     - 73.7
+     - 73.3
+     - 73.9
+     - 71.3
+     - 74.2
    * - CMRR at 50 Hz
      - at least 60
-     - 80.2
-     - 83.4
-     - 81.5
-     - 73.6
+     - 80.5
+     - 81.9
+     - 80.5
+     - 72.0
    * - CMRR at 1 kHz
      - at least 80
-     - 84.1
-     - 83.6
-     - 82.0
-     - 82.5
+     - 82.6
+     - 82.1
+     - 80.8
+     - 81.3
 
 vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
 
@@ -293,9 +294,9 @@ Blanking
 
 Inside the channel, the series switches open first and the hold switches close about a nanosecond later. On the fall the hold switches open, the dummies release their charge, and the series switches close. Nothing touches xp or xn, so the servo needs no hold.
 
-The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference over 0.5 ms from 0.5 ms after the fall against 0.5 ms before the rise, divided by the gain, worst of three pulses. tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
+The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, schematic rest, CI run of 66be850)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 9fbede5)
    :header-rows: 1
 
    * - Figure
@@ -306,10 +307,10 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - fast_hot
    * - recovery_us
      - at most 1000 us
-     - 18.5
-     - 26.5
-     - 26.6
-     - 12.5
+     - 22.6
+     - 27.6
+     - 22.6
+     - 11.5
    * - recovery_off_us, ``blank`` held low
      - printed
      - over 7500
@@ -318,28 +319,28 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - over 7500
    * - tone_error_db
      - within +/-0.5 dB
+     - +0.013
+     - +0.006
      - -0.012
-     - +0.010
-     - +0.002
-     - +0.017
+     - -0.012
    * - injection_uv
      - at most 3 uV
-     - 1.75
-     - 1.68
      - 1.60
-     - 2.11
+     - 1.54
+     - 1.61
+     - 1.50
    * - servo_shift_uv, after ten pulses
      - printed
-     - -22.5
-     - +5.4
-     - -34.0
-     - +14.9
+     - -39.0
+     - -6.1
+     - +9.8
+     - -25.7
    * - main loop margin with ``blank`` high, deg
      - at least 60 (all_loops)
      - 75.2
      - 77.5
      - 77.0
-     - 72.5
+     - 72.6
    * - series switch, kOhm
      - at most 14
      - 2.65
@@ -359,14 +360,24 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 12.5 to 26.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.5 to 27.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
 
 The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step.
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (6.84, 4.85, 4.89 and 9.98 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 66be850).
+The pins sit at vss, and every device on them is an NMOS on the substrate, so blanking holds only while the artifact keeps each pin within a diode drop of vss. ``make artifact-sweep`` runs the artifact bench with 0.1, 0.3, 0.5, 0.7 and 1.0 V of common mode, a tenth of it differential, at tt and slow_cold (``doc/records/artifact_sweep.txt``, extracted core). The largest artifact for which ``out`` is back within 2 mV in under 1 ms is 0.1 V of common mode with 10 mV differential, which recovers in 21.5 us at tt and 28.5 us at slow_cold. At 0.3 V with 30 mV differential the tone comes through within 0.03 dB, but ``out`` is left 11.2 mV (tt) and 3.3 mV (slow_cold) from its reference after ten pulses and is not back within 2 mV before the next pulse. From 0.5 V on, the junctions on the pins conduct during each phase, the two electrode capacitors charge by different amounts, ``out`` sits 0.23 to 0.50 V below its reference and the tone is lost (26 to 67 dB down). Keep the artifact at the sensing contacts below 0.1 V of common mode, or bias the pins where both polarities have room, which this channel does not do.
+
+.. include:: records/artifact_sweep.txt
+   :literal:
+
+``make long-train`` runs the artifact bench for 60 pulses at 130 Hz at slow_cold and slow_hot (``doc/records/long_train.txt``, extracted core). The offset that the ``blank`` pulses leave at ``out`` against the reference, over the 0.5 ms before the next pulse, is -0.47, +0.50 and +0.26 mV after 10, 30 and 60 pulses at slow_cold, and -0.18, -0.01 and +1.27 mV at slow_hot. The recovery of the last five pulses is 55.9 us at slow_cold and 28.5 us at slow_hot, and the tone stays within 0.03 dB. At slow_hot the offset had reached +1.8 mV before the 47th pulse, and after it ``out`` sat up to 2.16 mV from the reference, just outside the 2 mV band, for 5.2 ms. At slow_hot the offset before every fifth pulse moves by up to 1.7 mV at ``out`` from one to the next, with either sign, as the bench's numerical wander of up to 2 uV at the input over each 10 us stretch between pulses would make it (design notes, F67), so the record bounds the accumulated step at about 2 mV at ``out`` (22 uV at the input) rather than resolving it.
+
+.. include:: records/long_train.txt
+   :literal:
+
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.90, 4.14, 4.70 and 10.98 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 9fbede5).
 
 Linearity
 ~~~~~~~~~
@@ -409,16 +420,16 @@ The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_l
 
 Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (16.6 against 19.6 uVrms at tt, 8.8 against 10.5 uVrms at slow_cold, 9.8 against 11.6 uVrms at slow_hot, 34.8 against 44.3 uVrms at fast_hot).
 
-The model agrees with the extracted transistors within 2.4 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 6 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.3 to 2.4 % low. It counts the blanking series switches' thermal noise, 0.75 uVrms at fast_hot against 0.77 uVrms in ``.noise``. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
+The model agrees with the extracted transistors within 2.4 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 5 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.4 to 2.4 % low. It counts the blanking series switches' thermal noise, 0.75 uVrms at fast_hot against 0.77 uVrms in ``.noise``. It gives the upper edge 10 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 66be850), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.3, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 9fbede5), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
 Layout
 ------
 
-The capacitor array, the OTA, the pseudo-resistor stack, kite_bias and kite_vcm are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists. Magic extracts every finger as its own device, 384 in kite_bias and 159 in kite_vcm, so the channel simulates those two cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 35 and 17 devices), while their own configurations simulate Magic's netlists. Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_inputdc, kite_servo and kite_blank are simulated from Magic's own netlists (27, 115 and 30 MOS devices). Magic extracts every finger as its own device, 384 in kite_bias and 159 in kite_vcm, so the channel simulates those two cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 35 and 17 devices), while their own configurations simulate Magic's netlists. Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +452,15 @@ The capacitor array, the OTA, the pseudo-resistor stack, kite_bias and kite_vcm 
    * - kite_vcm
      - 156 x 176 um
      - the six divider segments, each as two straight halves, and the drain resistor as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units over the devices, with its gate node kept clear of ``por`` and ``porb`` (0.04 fF extracted)
+   * - kite_inputdc
+     - 106 x 118 um
+     - xshp and xshn as four fingers each, interleaved xp xn xp xn, each finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation, with the replica stack beside them; xrstp and xrstn a mirror pair 8 um from the input buses
+   * - kite_servo
+     - 484 x 101 um
+     - the twenty chain elements in one row and one orientation, the chain on xn beside the centring loop's chains; each integrator's pair, loads and lift as matched neighbours; ``por`` and ``porb`` in the top channel only; the capacitors as 25 MIM units
+   * - kite_blank
+     - 458 x 138 um
+     - the hold capacitors as two mirror-image blocks of 21 units of 30 um; the reset, hold, dummy and series switches of the two sides as mirror pairs about the axis; every phase line on the axis or as a mirrored pair; the phase generator on the far side from the plates
 
 .. image:: plots/kite_caparray_layout.png
    :alt: kite_caparray layout
@@ -456,6 +476,15 @@ The capacitor array, the OTA, the pseudo-resistor stack, kite_bias and kite_vcm 
 
 .. image:: plots/kite_vcm_layout.png
    :alt: kite_vcm layout
+
+.. image:: plots/kite_inputdc_layout.png
+   :alt: kite_inputdc layout
+
+.. image:: plots/kite_servo_layout.png
+   :alt: kite_servo layout
+
+.. image:: plots/kite_blank_layout.png
+   :alt: kite_blank layout
 
 Device sizes against the 65 nm design
 -------------------------------------
@@ -518,8 +547,8 @@ What was not run
 
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
 - The channel has no synthesised logic, so no digital flow was run. The blanking cell's phase generator is simulated at transistor level in every bench.
-- kite_inputdc, kite_servo and kite_blank are not drawn yet, nor is the channel whole. Their figures come from their schematics with estimated wire loads, and the routes between cells are not extracted.
-- The rejection, cross-corner, linearity, power-up and ff sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
+- The channel is not drawn whole. Every leaf cell is drawn and extracted, and the routes between cells are estimated in ``spice/kite_wires.sp``, not extracted.
+- The rejection, cross-corner, linearity, power-up, ff sweep, long-train and artifact-sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
-- The blanking rows run on the nominal circuit at each corner. No mismatch samples of the artifact or blanking benches were run, so the matching of the two inputs' blanking devices is held by their symmetry and not by a record.
+- The blanking rows run on the nominal circuit at each corner in the channel's configuration. The injection row also runs with three mismatch samples at tt and at slow_hot on the drawn kite_blank (``signoff/kite_blank.toml``). No mismatch samples of the artifact bench were run.
 - The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. No stimulator model beyond the two sources of the artifact bench was run.

@@ -273,13 +273,13 @@ F65. Cost of the tran bench. At a 5 us step limit through its 1.01 s the tran be
 
 F66. Pseudo-resistor bench at slow_cold. The bench biases one stack from the schematics of kite_bias and kite_vcm and started from zero. With both cells' schematics as they now stand (xbst in ten fingers, the capacitors in MIM units) its operating point fell back to a transient one at slow_cold, where the reference stayed in its zero-current state (vcm 1.0 mV, ``por`` asserted), and the row read no value (``signoff run signoff/kite_pseudores.toml`` in a clean-clone CI run of 5567662). Either new schematic alone converged beside the other's earlier version, and both together failed with xbst back at 100 fingers as well, so the zero state comes from Newton's path from zero and not from one change. ``benches/gen_nodeset.py`` now writes the channel's settled state of the bias, vcm and PRn nodes under the bench's names (``benches/nodeset_pseudores.inc``), and the bench reads 5.09, 2.15, 3.45 and 15.28 Hz at tt, slow_cold, slow_hot and fast_hot (``signoff sim``), as before the change.
 
-F67. Numerical spread of the injection. Ten mismatch samples of the blanking bench at tt had read 1.19 to 3.25 uV of injection, one above the 3 uV row (design review, DR46). A trial of the cell with its switches at L = 0.45 um, which cuts each switch's gate area fivefold, narrowed the spread only to 1.00 to 2.54 uV (ten samples at tt, schematic of the trial), and the trial's nominal circuit alone read +1.62, -2.06 and -2.10 uV with a tran step limit of 10, 9.9 and 9.8 us (blanking bench, tt, the deck of a ``signoff sim`` sample with every device's mismatch switched off by ``mm_ok=0``, run directly), so the spread was the simulator's and not the devices'. With the tone removed the difference of the two runs holds within 0.1 uV from 20 us before each rise of ``blank`` to 300 us after its fall, where the step limit is 5 us, and wanders by up to 1.9 uV across the 10 us stretches between pulses, at the floating input nodes. The old windows (0.5 ms before each rise against 0.5 to 1 ms after each fall) lay across that change of step. Measured over 100 us before each rise and from 100 us to 200 us after each fall, the trial's nominal circuit reads 1.49, 1.61 and 1.69 uV at the three limits, and a sample with every block's mismatch reads within 0.3 uV of it. On the drawn sizes, with the window below, the nominal circuit reads 1.64, 1.63 and 1.78 uV at the three limits, and sample 1 with the mismatch of kite_blank alone 1.63 uV (extracted kite_blank, run directly), and five samples at tt and five at slow_hot read 1.48 to 1.91 uV (``signoff sim signoff/kite_blank.toml blanking --samples 5``). Without the tone the pulses leave under 0.2 uV, so almost all of the step is the plate's share of the signal at the rise of ``blank``. The 5 us stretch of ``benches/pulses.inc`` now runs from 110 us before each phase to 400 us after it, so that it holds both windows, and the blanking bench measures there. The series, dummy and hold devices of kite_blank keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
+F67. Numerical spread of the injection. Ten mismatch samples of the blanking bench at tt had read 1.19 to 3.25 uV of injection, one above the 3 uV row (design review, DR46). A trial of the cell with its switches at L = 0.45 um, which cuts each switch's gate area fivefold, narrowed the spread only to 1.00 to 2.54 uV (ten samples at tt, schematic of the trial), and the trial's nominal circuit alone read +1.62, -2.06 and -2.10 uV with a tran step limit of 10, 9.9 and 9.8 us (blanking bench, tt, the deck of a ``signoff sim`` sample with every device's mismatch switched off by ``mm_ok=0``, run directly), so the spread was the simulator's and not the devices'. With the tone removed the difference of the two runs holds within 0.1 uV from 20 us before each rise of ``blank`` to 300 us after its fall, where the step limit is 5 us, and wanders by up to 1.9 uV across the 10 us stretches between pulses, at the floating input nodes. The old windows (0.5 ms before each rise against 0.5 to 1 ms after each fall) lay across that change of step. Measured over 100 us before each rise and from 100 us to 200 us after each fall, the trial's nominal circuit reads 1.49, 1.61 and 1.69 uV at the three limits, and a sample with every block's mismatch reads within 0.3 uV of it. On the drawn sizes, with the window below, the nominal circuit reads 1.64, 1.63 and 1.78 uV at the three limits, and sample 1 with the mismatch of kite_blank alone 1.63 uV (extracted kite_blank, run directly), and five samples at tt and five at slow_hot read 1.48 to 1.91 uV (``signoff sim signoff/kite_blank.toml blanking --samples 5``, with the OTA from its schematic). Without the tone the pulses leave under 0.2 uV, so almost all of the step is the plate's share of the signal at the rise of ``blank``. The 5 us stretch of ``benches/pulses.inc`` now runs from 110 us before each phase to 400 us after it, so that it holds both windows, and the blanking bench measures there. The series, dummy and hold devices of kite_blank keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
 
 F68. A second operating point at fast_hot. A configuration that takes the OTA from its schematic puts the channel at fast_hot in a state with xp 36 mV below vcm, ``vsg`` at 0.744 V, the centring integrator's rail, and PRn carrying -1.47 pA, and its centring loop then has no crossover (loop bench, ``signoff sim`` of ``signoff/kite_servo.toml``; dc bench of ``signoff/kite_inputdc.toml``). Magic's netlist of the drawn OTA gives xp 6.9 mV below vcm and ``vsg`` 0.599 V, as in the channel's configuration. The schematic split into 32 single fingers a side, half of them turned as drawn, with the drawn dummies added, holds the same devices as Magic's netlist and still lands at -32 mV. Magic's netlist without its diffusion areas or without its capacitors lands at -6.9 mV, nodesets taken from its solution do not move the schematic's, and neither solution moves with rshunt from 1e14 to 1e16 ohm (dc deck at fast_hot, run directly). The channel therefore has two DC solutions at fast_hot, and Newton's path through the netlist picks one. The same schematic OTA also stalls the operating point of ``signoff/kite_inputdc.toml`` at slow_cold, which falls back to a transient one (f_low 532 Hz). The cells' own configurations of kite_inputdc, kite_servo and kite_blank therefore list the drawn OTA beside their cell, which converges at every corner. Which of the two states a power-up reaches at fast_hot is not known, because the power-up record has not been run on the present input network, and the item stands in ``signoff/pending``.
 
 F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV (``out`` 0.417543 against 0.417268 V), and a clean clone, which rebuilds them, ran from other nodesets than the tree it came from. In a clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches and in three of the 30 dc samples (the gain read 33.4 dB in one sample, f_low 446 Hz, the noise 38.3 uVrms, and the tran bench did not finish), in the dc bench of ``signoff/kite_inputdc.toml`` (prn_residual read no value) and in the OTA's loop bench, which left itl1 at its default of 100 and spent 24 minutes on its five ac runs. The same decks had converged in the tree. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites, so two rebuilds write the same files. With the nodesets of that run, Newton at slow_cold needs more than the 1000 iterations of itl1 in each of those decks, and gmin and source stepping both fail after it. With itl1 at 5000 every one of them converges by Newton (the decks of that run, run directly). The channel's configuration and that of kite_inputdc set itl1 to 5000, and the others 1000, the OTA's and the pseudo-resistor's raised from the default of 100, because the loop bench repeats its operating point in reset mode, where Newton from the nodesets always ends in gmin stepping, and 5000 iterations there cost 50 s a run (147 against 97 CPU-seconds at tt, ``signoff sim``).
 
-F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The CI run of the design with these changes takes @W4@ minutes and @C4@ CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
+F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The CI run of the design with these changes takes 29.1 minutes and 192.1 CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
 
 Noise attempts
 --------------

@@ -338,23 +338,27 @@ proc wire_device {instance nf terminals below above} {
     set places [contacts $instance $nf]
     foreach {terminal target} $terminals {
         lassign [split $target :] net side
-        set channel [expr {$side eq "up" ? $above : $below}]
-        if {$terminal eq "G"} {
-            lassign [terminal $instance G] x y
-            if {$nf > 1} {
-                set x [expr {([lindex $places 0 0] + [lindex $places 1 0]) / 2.0}]
-            }
-            via 1 $x $y
-        } else {
-            lassign [lindex $places $terminal] x y
-            if {$nf == 1} {
-                set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
-            } else {
-                via 1 $x $y
-            }
-        }
-        stub $channel $net $x $y
+        hook_terminal $instance $nf $places $terminal [expr {$side eq "up" ? $above : $below}] $net
     }
+}
+
+# Put a via on one terminal of a device, its contacts given in places, and run its stub to the net's track
+proc hook_terminal {instance nf places terminal channel net} {
+    if {$terminal eq "G"} {
+        lassign [terminal $instance G] x y
+        if {$nf > 1} {
+            set x [expr {([lindex $places 0 0] + [lindex $places 1 0]) / 2.0}]
+        }
+        via 1 $x $y
+    } else {
+        lassign [lindex $places $terminal] x y
+        if {$nf == 1} {
+            set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
+        } else {
+            via 1 $x $y
+        }
+    }
+    stub $channel $net $x $y
 }
 
 # Place a row of generated devices from x, with their bottoms (or tops) level

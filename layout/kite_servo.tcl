@@ -174,21 +174,7 @@ proc hook {instance nf terminals} {
     set places [contacts $instance $nf]
     foreach {terminal target} $terminals {
         lassign [split $target :] channel net
-        if {$terminal eq "G"} {
-            lassign [terminal $instance G] x y
-            if {$nf > 1} {
-                set x [expr {([lindex $places 0 0] + [lindex $places 1 0]) / 2.0}]
-            }
-            via 1 $x $y
-        } else {
-            lassign [lindex $places $terminal] x y
-            if {$nf == 1} {
-                set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
-            } else {
-                via 1 $x $y
-            }
-        }
-        stub $channel $net $x $y
+        hook_terminal $instance $nf $places $terminal $channel $net
     }
 }
 

@@ -75,50 +75,55 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 66be850 on a clean clone) on the extracted capacitor array, OTA, pseudo-resistor stacks, kite_bias and kite_vcm and the schematics of the other three cells with estimated wire loads, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 9fbede5 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.30 to 39.33 dB | slow_hot 39.17 dB | extracted core, schematic rest | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.97 uVrms | fast_hot 4.69 uVrms | extracted core, schematic rest | run, noise bench | yes |
-| f_high | at least 7 kHz | 14.0 kHz | slow_cold 9.7 kHz | extracted core, schematic rest | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.57 Hz | extracted core, schematic rest | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.107 % | fast_hot 0.152 % | extracted core, schematic rest | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.8 deg | fast_hot 87.5 deg | extracted core, schematic rest | run, loop bench | yes |
-| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.6 deg | slow_hot 66.6 deg | extracted core, schematic rest | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core, schematic rest | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 12.70 us | slow_hot 15.91 us | extracted core, schematic rest | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.30 dB | tt only | extracted core, schematic rest | run, tran bench | yes |
-| function | 39 to 41 dB | 39.30 dB | slow_hot 39.18 dB | extracted core, schematic rest | run, tran bench | yes |
-| model_noise (model against transistors) | at most 10 % | 2.37 % | tt 2.37 % | model, against extracted core, schematic rest | run, model bench | yes |
-| noise_stretch | at most 3.5 uVrms | 3.97 uVrms | tt only | extracted core, schematic rest | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core, schematic rest | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.26 to -0.003 pA | fast_hot -0.72 pA | extracted core, schematic rest | run, dc bench | yes |
-| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_hot 0.52 Hz | extracted core, schematic rest | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | +9.7 uV | slow_cold +11.0 uV | extracted core, schematic rest | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.12 and 6.29 Hz | fast_hot 12.66 Hz | extracted core, schematic rest | run, xnforce bench | yes |
-| xn_residual_out (project row) | -100 to 100 mV | +0.62 and -2.22 mV | fast_hot -8.68 mV | extracted core, schematic rest | run, xnforce bench | yes |
-| psrr_10 (project row) | at least 60 dB | 68.6 dB | fast_hot 58.1 dB | extracted core, schematic rest | run, rejection bench | no |
-| psrr_50 (project row) | at least 60 dB | 72.6 dB | fast_hot 66.9 dB | extracted core, schematic rest | run, rejection bench | yes |
-| psrr_1k (project row) | at least 60 dB | 72.9 dB | slow_hot 71.0 dB | extracted core, schematic rest | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 80.2 dB | fast_hot 73.6 dB | extracted core, schematic rest | run, rejection bench | yes |
-| cmrr_1k (project row) | at least 80 dB | 84.1 dB | slow_hot 82.0 dB | extracted core, schematic rest | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -5.4 to 5.5 mV | fast_hot -20.2 mV | extracted core, schematic rest | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.4 to 6.9 mV | fast_hot -17.1 mV | extracted core, schematic rest | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 18.5 us | slow_hot 26.6 us | extracted core, schematic rest | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | -0.012 dB | fast_hot +0.017 dB | extracted core, schematic rest | run, artifact bench | yes |
-| injection (project row) | at most 3 uV | 1.75 uV | fast_hot 2.11 uV | extracted core, schematic rest | run, blanking bench | yes |
-| blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core, schematic rest | run, dc bench | yes |
-| blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core, schematic rest | run, dc bench | yes |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.3, slow_hot 88.6, fast_hot 87.5 | extracted ota | `signoff run signoff/kite_ota.toml` | yes |
-| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted caparray | `signoff run signoff/kite_caparray.toml` | yes |
-| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.09 Hz | slow_cold 2.15, slow_hot 3.45, fast_hot 15.28 | extracted pseudores | `signoff run signoff/kite_pseudores.toml` | yes |
-| bias_startup (kite_bias alone) | at most 200 us | 12.83 us | slow_cold 15.85, slow_hot 16.30, fast_hot 13.16 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
-| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.0 mV | slow_cold 200.7, slow_hot 196.9, fast_hot 372.7 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.16 dB | extracted core | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.98 uVrms | fast_hot 4.70 uVrms | extracted core | run, noise bench | yes |
+| f_high | at least 7 kHz | 14.1 kHz | slow_cold 9.8 kHz | extracted core | run, ac bench | yes |
+| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.57 Hz | extracted core | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.119 % | fast_hot 0.157 % | extracted core | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.8 deg | fast_hot 87.5 deg | extracted core | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 72.9 deg | slow_hot 66.7 deg | extracted core | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 13.96 us | slow_hot 17.66 us | extracted core | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core | run, tran bench | yes |
+| function | 39 to 41 dB | 39.28 dB | slow_hot 39.15 dB | extracted core | run, tran bench | yes |
+| model_noise (model against transistors) | at most 10 % | 2.44 % | tt 2.44 % | model, against extracted core | run, model bench | yes |
+| noise_stretch | at most 3.5 uVrms | 3.98 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.25 to -0.01 pA | fast_hot -0.82 pA | extracted core | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.63 Hz | slow_cold 0.50 Hz | extracted core | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | -4.5 uV | slow_hot -11.1 uV | extracted core | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.15 and 6.15 Hz | fast_hot 12.76 Hz | extracted core | run, xnforce bench | yes |
+| xn_residual_out (project row) | -100 to 100 mV | +0.38 and -1.82 mV | fast_hot -7.18 mV | extracted core | run, xnforce bench | yes |
+| psrr_10 (project row) | at least 60 dB | 68.7 dB | fast_hot 58.0 dB | extracted core | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 73.0 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
+| psrr_1k (project row) | at least 60 dB | 73.3 dB | slow_hot 71.3 dB | extracted core | run, rejection bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 80.5 dB | fast_hot 72.0 dB | extracted core | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 82.6 dB | slow_hot 80.8 dB | extracted core | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -6.1 to +8.2 mV | fast_hot -19.6 mV | extracted core | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -6.6 to +3.8 mV | fast_hot -11.1 mV | extracted core | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 22.6 us | slow_cold 27.6 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | +0.013 dB | tt +0.013 dB | extracted core | run, artifact bench | yes |
+| injection (project row) | at most 3 uV | 1.60 uV | slow_hot 1.61 uV | extracted core | run, blanking bench | yes |
+| blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
+| blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.3, slow_hot 88.5, fast_hot 87.5 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
+| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.09 Hz | slow_cold 2.15, slow_hot 3.44, fast_hot 15.28 | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
+| bias_startup (kite_bias alone) | at most 200 us | 13.86 us | slow_cold 17.61, slow_hot 17.43, fast_hot 12.96 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
+| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.0 mV | slow_cold 200.3, slow_hot 196.9, fast_hot 372.4 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.93 Hz | slow_cold 1.72, slow_hot 2.88, fast_hot 11.56 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.106 pA | slow_cold -0.049, slow_hot -0.041, fast_hot -0.040 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 72.7 deg | slow_cold 75.3, slow_hot 66.7, fast_hot 68.6 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
+| blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.96 uVrms | slow_cold 3.89, slow_hot 4.27, fast_hot 4.69 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.62 to 1.95 uV | slow_hot 1.56..1.87 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the extracted capacitor array, OTA, both pseudo-resistor stacks, kite_bias and kite_vcm, the last two with their parallel fingers merged. Every operating point of the run converged by Newton. The xnforce cases start from the channel's settled state with their current forced (design notes, F62), so the -20 pA case at slow_cold, void since F47, now reads +2.39 mV and 3.89 Hz. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 12.5 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.7 uVrms at slow_hot and 44.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted layouts of all eight leaf cells, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged by Newton. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.5 to 27.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.50 to 1.61 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.7 uVrms at slow_hot and 44.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 11.9 minutes of wall time and 72.5 CPU-minutes on 8 cores, as its log prints. The tran bench settles at one 10 us step limit, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse (design notes, F65).
+That CI run took 29.1 minutes of wall time and 192.1 CPU-minutes on 8 cores, as its log prints, against a budget of 30 minutes and 120 CPU-minutes, so the CPU budget is not met (design notes, F70, and `signoff/pending`). Every bench deck runs ngspice on one thread, the tran bench settles at one 10 us step limit for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65 and F67).
 
 ## Model
 
@@ -126,13 +131,13 @@ The Python model (`model/channel.py`) gives the gain, both edges, the input-refe
 
 | Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.88 uVrms | 3.97 uVrms | 4.60 uVrms | 4.69 uVrms |
+| input-referred noise, 200 Hz to 7 kHz | 3.88 uVrms | 3.98 uVrms | 4.61 uVrms | 4.70 uVrms |
 | input-referred noise, 1.5 Hz to 200 Hz | 16.6 uVrms | 19.6 uVrms | 34.8 uVrms | 44.2 uVrms |
-| gain at 1 kHz | 39.33 dB | 39.31 dB | 39.37 dB | 39.38 dB |
-| lower edge | 5.0 Hz | 3.9 Hz | 14.4 Hz | 11.6 Hz |
-| upper edge | 15.6 kHz | 14.0 kHz | 24.9 kHz | 21.6 kHz |
+| gain at 1 kHz | 39.31 dB | 39.30 dB | 39.36 dB | 39.37 dB |
+| lower edge | 5.0 Hz | 3.9 Hz | 14.5 Hz | 11.6 Hz |
+| upper edge | 15.6 kHz | 14.1 kHz | 24.9 kHz | 21.6 kHz |
 | SNR of a 200 uV action potential | 34.2 dB | 34.0 dB | 32.8 dB | 32.6 dB |
-| NEF (OTA current) | 4.62 | 4.73 | 6.35 | 6.47 |
+| NEF (OTA current) | 4.62 | 4.74 | 6.35 | 6.47 |
 
 The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
