@@ -279,7 +279,7 @@ F68. A second operating point at fast_hot. A configuration that takes the OTA fr
 
 F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV (``out`` 0.417543 against 0.417268 V), and a clean clone, which rebuilds them, ran from other nodesets than the tree it came from. In a clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches and in three of the 30 dc samples (the gain read 33.4 dB in one sample, f_low 446 Hz, the noise 38.3 uVrms, and the tran bench did not finish), in the dc bench of ``signoff/kite_inputdc.toml`` (prn_residual read no value) and in the OTA's loop bench, which left itl1 at its default of 100 and spent 24 minutes on its five ac runs. The same decks had converged in the tree. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites, so two rebuilds write the same files. With the nodesets of that run, Newton at slow_cold needs more than the 1000 iterations of itl1 in each of those decks, and gmin and source stepping both fail after it. With itl1 at 5000 every one of them converges by Newton (the decks of that run, run directly). The channel's configuration and that of kite_inputdc set itl1 to 5000, and the others 1000, the OTA's and the pseudo-resistor's raised from the default of 100, because the loop bench repeats its operating point in reset mode, where Newton from the nodesets always ends in gmin stepping, and 5000 iterations there cost 50 s a run (147 against 97 CPU-seconds at tt, ``signoff sim``).
 
-F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The CI run of the design with these changes takes 29.1 minutes and 192.1 CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
+F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The clean-clone CI run of 9fbede5, with these changes, took 29.1 minutes and 192.1 CPU-minutes, and that of 8aca7b4, whose design is the same, 23.7 minutes and 157.3 CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
 
 Noise attempts
 --------------
