@@ -222,27 +222,23 @@ via 1 $repp_gate_x $g_y
 vwire metal2 $repp_gate_x [expr {$g_y - 0.15}] $d0_y $wire
 stub vmid $d0_x $d0_y
 
-# Wire xfol: source to the ring's left edge, gate to vcm, drain down to the sink ties
-lassign [terminal xfol S] s_x s_y
-hwire metal1 $top_x0 $s_x $s_y 0.26
-lassign [terminal xfol G] g_x g_y
-via 1 $g_x $g_y
-stub vcm $g_x $g_y
-lassign [terminal xfol D] d_x d_y
-via 1 $d_x $d_y
-vwire metal2 $d_x $top_tie $d_y $wire
-via 1 $d_x $top_tie
+# Wire a follower: source along Metal1 to ring_x, gate to its net, drain down to the sink ties
+proc wire_follower {name ring_x gate_net} {
+    global top_tie wire
+    lassign [terminal $name S] s_x s_y
+    hwire metal1 [expr {min($ring_x, $s_x)}] [expr {max($ring_x, $s_x)}] $s_y 0.26
+    lassign [terminal $name G] g_x g_y
+    via 1 $g_x $g_y
+    stub $gate_net $g_x $g_y
+    lassign [terminal $name D] d_x d_y
+    via 1 $d_x $d_y
+    vwire metal2 $d_x $top_tie $d_y $wire
+    via 1 $d_x $top_tie
+}
 
-# Wire xshift: source to the ring's right edge, gate to vshn, drain down to the sink ties
-lassign [terminal xshift S] s_x s_y
-hwire metal1 $s_x $trim_well_x1 $s_y 0.26
-lassign [terminal xshift G] g_x g_y
-via 1 $g_x $g_y
-stub vshn $g_x $g_y
-lassign [terminal xshift D] d_x d_y
-via 1 $d_x $d_y
-vwire metal2 $d_x $top_tie $d_y $wire
-via 1 $d_x $top_tie
+# Wire xfol to the ring's left edge and vcm, xshift to the ring's right edge and vshn
+wire_follower xfol $top_x0 vcm
+wire_follower xshift $trim_well_x1 vshn
 
 # Take both trim wells down to their tracks
 ring_via [expr {$top_x0 + 0.6}] $well_y0
