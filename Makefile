@@ -33,13 +33,13 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 # Merge the parallel fingers of the cells whose own netlists the sign-off simulates (their extracted key).
 # These cells hold unit-finger arrays that must stay unit fingers for matching, and Magic extracts every
 # finger as its own device, which multiplies the cost of every bench of the channel.
-MERGED := kite_bias kite_vcm
+MERGED := kite_ota kite_inputdc kite_bias kite_vcm
 EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(MERGED))
 
 extracted: $(EXTRACTED)
 
-build/extracted/%_merged.spice: build/layout/%.gds spice/%.sp signoff/%.toml layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $*
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.sp layout/extract.toml layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # layout plots for the documents, committed

@@ -55,7 +55,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
 | kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so kite_bias (384 fingers) and kite_vcm (159) would multiply the cost of every bench of the channel. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 35 and 17 devices), and the channel's configuration simulates those netlists (their `extracted` key). kite_inputdc, kite_servo and kite_blank have few fingers (27, 115 and 30 MOS devices), so the channel simulates Magic's own netlists of them. The cells' own configurations simulate Magic's netlists. Those of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (159) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 10, 17, 35 and 17 devices), and every configuration that simulates one of these cells simulates its merged netlist (its `extracted` key; design notes, F63, F71). kite_servo and kite_blank have almost no parallel fingers (115 and 30 MOS devices), so they are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
@@ -121,7 +121,7 @@ The table holds the figure of each row of the specification at the typical corne
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.96 uVrms | slow_cold 3.89, slow_hot 4.27, fast_hot 4.69 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 | injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.62 to 1.95 uV | slow_hot 1.56..1.87 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the extracted layouts of all eight leaf cells, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged by Newton. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.5 to 27.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.50 to 1.61 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.7 uVrms at slow_hot and 44.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged by Newton. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.5 to 27.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.50 to 1.61 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.7 uVrms at slow_hot and 44.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 That CI run took 29.1 minutes of wall time and 192.1 CPU-minutes on 8 cores, as its log prints, against a budget of 30 minutes and 120 CPU-minutes, so the CPU budget is not met (design notes, F70, and `signoff/pending`). Every bench deck runs ngspice on one thread, the tran bench settles at one 10 us step limit for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65 and F67).
 
@@ -155,7 +155,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
-| `make extracted` | writes the extracted netlists of kite_bias and kite_vcm with their parallel fingers merged, under `build/extracted` |
+| `make extracted` | writes the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, under `build/extracted` |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
