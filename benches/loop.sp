@@ -117,9 +117,13 @@ else
 end
 
 * main loop with por asserted, xp tied to vcm
+* Newton from the nodesets of the normal state has not converged here at any corner, and gmin stepping finds the point,
+* so each operating point of this mode gives Newton 100 iterations in place of the configuration's itl1 (its
+* 5000 cost 12 s a point at tt, design notes, F71). A reset restores the configuration's options.
 alterparam icentre=0
 alterparam rforce=1
 reset
+option itl1=100
 op
 let vdd_v = v(vdd)
 let por_v = v(por)
@@ -138,10 +142,12 @@ if abs(xp_vcm_mv) > 100
 end
 alterparam vmain=1
 reset
+option itl1=100
 ac dec 20 1m 10Meg
 alterparam vmain=0
 alterparam imain=1
 reset
+option itl1=100
 ac dec 20 1m 10Meg
 let tloop = -1/(1-1/(2*(ac7.i(vpm)*ac8.v(om)-ac7.v(om)*ac8.i(vpm))+ac7.v(om)+ac8.i(vpm)))
 if $asserted

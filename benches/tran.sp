@@ -29,7 +29,7 @@ save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por) @n.xstage2.nsg13_lv_nmos[vdss]
 * tone off first, 20 ms from the operating point, for the DC level and swing of out without it
 * Preset each figure, because a failed meas keeps an old value.
 alter @vsrc[sin] = [ 0 0 1k ]
-tran 5u 20m 0 5u
+tran 5u 20m 0 15u
 let off_dc_v = -1
 let off_min_v = -1
 let off_max_v = -1
@@ -41,10 +41,12 @@ set off_min = "$&off_min_v"
 set off_max = "$&off_max_v"
 
 * the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
-* Keep one step limit, 10 us or 100 points a period, through the settling and the window. A finer step over the
-* window alone changes the tone's rectified level there, and vshn then moves by 30 uV over the window (design notes, F65).
+* Keep one step limit, 15 us or 67 points a period, through the settling and the window. A finer step over the
+* window alone changes the tone's rectified level there, and vshn then moves by 30 uV over the window (design
+* notes, F65). At 20 us vshn still rises by 4 uV a millisecond at the window at tt, and 15 us holds it as 10 us
+* does at a third less cost (F71).
 alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 1010m 0 10u
+tran 5u 1010m 0 15u
 write tran.raw v(out) v(src)
 
 * trough margin, servo drift and the DC level of out over the window
