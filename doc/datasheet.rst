@@ -10,7 +10,7 @@ Every figure in this datasheet is marked with the netlist that made it and names
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
-"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 9fbede5 on a clean clone, and the row and model tables are generated from that run by ``make tables``.
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of f67c9be on a clean clone, and the row and model tables are generated from that run by ``make tables``.
 
 Pins
 ----
@@ -105,7 +105,7 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.25 to 0.56 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.17 to 0.54 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.51 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
@@ -129,7 +129,7 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.0 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 6 and 3 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.98 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 12.8 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
+Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.1 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 9 and 2 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.96 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
 
 Curves
 ~~~~~~
@@ -153,7 +153,7 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.98 uVrms at tt and 4.70 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.19 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.57 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.96 uVrms at tt and 4.68 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.41 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
@@ -166,54 +166,54 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - slow_hot
      - fast_hot
    * - Total
-     - 19.57
-     - 10.46
-     - 11.70
-     - 44.18
+     - 19.15
+     - 9.97
+     - 11.10
+     - 43.97
    * - Pair, gate current and induced gate noise, both sides
-     - 13.54
-     - 6.17
-     - 7.19
-     - 37.40
+     - 13.52
+     - 6.16
+     - 7.16
+     - 37.49
    * - Pair, flicker, both sides
-     - 4.24
-     - 3.26
-     - 3.97
+     - 4.20
+     - 3.23
+     - 3.95
      - 7.27
    * - kite_ota, all devices
-     - 14.28
-     - 7.09
-     - 8.35
-     - 38.25
+     - 14.25
+     - 7.06
+     - 8.31
+     - 38.34
    * - kite_inputdc (shunts, trim and its rails)
-     - 11.60
-     - 7.18
-     - 7.24
-     - 10.91
+     - 10.96
+     - 6.48
+     - 6.34
+     - 9.67
    * - kite_servo (both loops)
-     - 3.55
-     - 1.73
-     - 2.33
-     - 9.74
+     - 3.56
+     - 1.74
+     - 2.28
+     - 9.80
    * - Pseudo-resistors PRp and PRn
-     - 2.45
+     - 2.44
      - 1.47
-     - 2.02
-     - 5.28
+     - 2.01
+     - 5.30
    * - kite_bias
-     - 0.46
-     - 0.34
-     - 0.43
-     - 1.43
+     - 0.50
+     - 0.33
+     - 0.41
+     - 1.46
    * - kite_vcm (MOS devices)
      - 0.21
      - 0.16
      - 0.20
      - 0.45
 
-Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.30 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
+Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.32 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
-The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.0 dB and the NEF 4.74 (transistors), against 34.2 dB and 4.62 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.53 (``nef_supply``, model bench, signoff run).
+The SNR is that of an action potential of 200 uV peak against the rms noise of the band, ``20 log10(200 uV / vn)``. The noise efficiency factor follows equation (4) of *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)*, section 4, ``NEF = vn sqrt(2 I / (pi Ut 4kT BW))``, with BW the noise band of 6.8 kHz and I the OTA's supply current (tail and second stage, without the bias cells), as that paper defines it. The model table above gives both figures from the transistors and from the model at each corner. At tt the SNR is 34.1 dB and the NEF 4.72 (transistors), against 34.3 dB and 4.61 (model), both from the model bench of the signoff run. With the whole channel's supply current in place of the OTA's, the NEF at tt is 5.51 (``nef_supply``, model bench, signoff run).
 
 Rejection
 ~~~~~~~~~
@@ -231,34 +231,34 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - fast_hot
    * - PSRR at 10 Hz
      - at least 60
-     - 68.7
+     - 68.5
      - 70.8
-     - 69.5
-     - 58.0
+     - 69.4
+     - 58.1
    * - PSRR at 50 Hz
      - at least 60
-     - 73.0
-     - 73.7
+     - 72.9
+     - 73.6
      - 71.2
      - 66.8
    * - PSRR at 1 kHz
      - at least 60
      - 73.3
-     - 73.9
+     - 73.8
      - 71.3
      - 74.2
    * - CMRR at 50 Hz
      - at least 60
-     - 80.5
-     - 81.9
-     - 80.5
-     - 72.0
+     - 79.3
+     - 82.2
+     - 80.4
+     - 72.2
    * - CMRR at 1 kHz
      - at least 80
-     - 82.6
-     - 82.1
-     - 80.8
-     - 81.3
+     - 82.8
+     - 82.3
+     - 81.0
+     - 81.6
 
 vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
 
@@ -296,7 +296,7 @@ Inside the channel, the series switches open first and the hold switches close a
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 9fbede5)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of f67c9be)
    :header-rows: 1
 
    * - Figure
@@ -307,10 +307,10 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - fast_hot
    * - recovery_us
      - at most 1000 us
-     - 22.6
-     - 27.6
-     - 22.6
-     - 11.5
+     - 19.5
+     - 27.5
+     - 24.6
+     - 11.9
    * - recovery_off_us, ``blank`` held low
      - printed
      - over 7500
@@ -319,28 +319,28 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - over 7500
    * - tone_error_db
      - within +/-0.5 dB
-     - +0.013
-     - +0.006
-     - -0.012
-     - -0.012
+     - -0.009
+     - +0.005
+     - +0.004
+     - -0.007
    * - injection_uv
      - at most 3 uV
-     - 1.60
-     - 1.54
-     - 1.61
-     - 1.50
+     - 1.48
+     - 1.88
+     - 1.70
+     - 2.22
    * - servo_shift_uv, after ten pulses
      - printed
-     - -39.0
-     - -6.1
-     - +9.8
-     - -25.7
+     - +6.4
+     - +1.5
+     - -13.6
+     - -53.6
    * - main loop margin with ``blank`` high, deg
      - at least 60 (all_loops)
-     - 75.2
-     - 77.5
-     - 77.0
-     - 72.6
+     - 74.9
+     - 77.3
+     - 76.8
+     - 72.1
    * - series switch, kOhm
      - at most 14
      - 2.65
@@ -360,7 +360,7 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.5 to 27.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.9 to 27.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
@@ -377,7 +377,7 @@ The pins sit at vss, and every device on them is an NMOS on the substrate, so bl
 .. include:: records/long_train.txt
    :literal:
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.90, 4.14, 4.70 and 10.98 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 9fbede5).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.81, 4.18, 4.43 and 10.69 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of f67c9be).
 
 Linearity
 ~~~~~~~~~
@@ -420,16 +420,16 @@ The model bench (``python3 -m model.bench``, a command bench of ``signoff/kite_l
 
 Every parameter is written with the run that gave it (corner, seed, bench, deck and analysis) into ``params.txt`` in the run's folder and printed in the bench's log. The bench prints ``noise_error_pct``, the model's integrated noise against the transistors' in percent, for the row model_noise (at most 10 % at every corner). It fails when a simulation, a fit or a figure fails, and nothing is kept from one run to the next. It also prints its own noise from 1.5 Hz to 200 Hz (``model_lfp_uvrms``) beside the channel's (``lfp_uvrms``). That figure is not held to any limit: the model has no servo, no vcm and no flicker of the pseudo-resistors, and its OTA terms are fitted from 100 Hz up, so below 200 Hz it reads low (16.6 against 19.6 uVrms at tt, 8.8 against 10.5 uVrms at slow_cold, 9.8 against 11.6 uVrms at slow_hot, 34.8 against 44.3 uVrms at fast_hot).
 
-The model agrees with the extracted transistors within 2.4 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 5 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.4 to 2.4 % low. It counts the blanking series switches' thermal noise, 0.75 uVrms at fast_hot against 0.77 uVrms in ``.noise``. It gives the upper edge 10 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
+The model agrees with the extracted transistors within 2.3 % on integrated noise at every corner, and its gate-current shot noise of one pair side is within 5 % of the ``igs`` and ``igd`` parts of ``.noise`` (model figures table, model bench, signoff run). The model leaves out the induced gate noise of the pair (the ``igig`` parts, 0.77 uVrms a side at tt) and the noise of vcm and the loops, and it lands 1.3 to 2.3 % low. It counts the blanking series switches' thermal noise, 0.75 uVrms at fast_hot against 0.77 uVrms in ``.noise``. It gives the upper edge 9 to 15 % high, because its OTA has no right-half-plane zero and no pole at the Miller node, and its lower edge leaves out the loops.
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.3, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 9fbede5), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of f67c9be), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
 Layout
 ------
 
-All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_servo and kite_blank are simulated from Magic's own netlists (115 and 30 MOS devices). Magic extracts every finger as its own device, 98 in the OTA, 27 in kite_inputdc, 384 in kite_bias and 159 in kite_vcm, so every configuration simulates those four cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 10, 17, 35 and 17 devices). Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists (115 and 30 MOS devices). Magic extracts every finger as its own device, 98 in the OTA, 27 in kite_inputdc, 384 in kite_bias and 159 in kite_vcm, so every configuration simulates those four cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 10, 17, 35 and 17 devices). Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
 
 .. list-table::
    :header-rows: 1

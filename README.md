@@ -55,7 +55,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
 | kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (159) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 10, 17, 35 and 17 devices), and every configuration that simulates one of these cells simulates its merged netlist (its `extracted` key; design notes, F63, F71). kite_servo and kite_blank have almost no parallel fingers (115 and 30 MOS devices), so they are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (159) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 10, 17, 35 and 17 devices), and every configuration that simulates one of these cells simulates its merged netlist (its `extracted` key; design notes, F63, F71). kite_servo and kite_blank hold few parallel fingers (115 MOS devices that would merge into 105, and 30 that would not merge), so they are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
@@ -75,55 +75,55 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 9fbede5 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of f67c9be on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.16 dB | extracted core | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.98 uVrms | fast_hot 4.70 uVrms | extracted core | run, noise bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.17 dB | extracted core | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.96 uVrms | fast_hot 4.68 uVrms | extracted core | run, noise bench | yes |
 | f_high | at least 7 kHz | 14.1 kHz | slow_cold 9.8 kHz | extracted core | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.57 Hz | extracted core | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.119 % | fast_hot 0.157 % | extracted core | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.8 deg | fast_hot 87.5 deg | extracted core | run, loop bench | yes |
-| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 72.9 deg | slow_hot 66.7 deg | extracted core | run, loop bench | yes |
+| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.56 Hz | extracted core | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.110 % | fast_hot 0.148 % | extracted core | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.7 deg | fast_hot 87.5 deg | extracted core | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.5 deg | slow_hot 64.3 deg | extracted core | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 13.96 us | slow_hot 17.66 us | extracted core | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 13.91 us | slow_hot 17.67 us | extracted core | run, startup bench | yes |
 | function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core | run, tran bench | yes |
-| function | 39 to 41 dB | 39.28 dB | slow_hot 39.15 dB | extracted core | run, tran bench | yes |
-| model_noise (model against transistors) | at most 10 % | 2.44 % | tt 2.44 % | model, against extracted core | run, model bench | yes |
-| noise_stretch | at most 3.5 uVrms | 3.98 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
+| function | 39 to 41 dB | 39.28 dB | slow_hot 39.16 dB | extracted core | run, tran bench | yes |
+| model_noise (model against transistors) | at most 10 % | 2.28 % | tt 2.28 % | model, against extracted core | run, model bench | yes |
+| noise_stretch | at most 3.5 uVrms | 3.96 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
 | f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.25 to -0.01 pA | fast_hot -0.82 pA | extracted core | run, dc bench | yes |
-| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.63 Hz | slow_cold 0.50 Hz | extracted core | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | -4.5 uV | slow_hot -11.1 uV | extracted core | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.15 and 6.15 Hz | fast_hot 12.76 Hz | extracted core | run, xnforce bench | yes |
-| xn_residual_out (project row) | -100 to 100 mV | +0.38 and -1.82 mV | fast_hot -7.18 mV | extracted core | run, xnforce bench | yes |
-| psrr_10 (project row) | at least 60 dB | 68.7 dB | fast_hot 58.0 dB | extracted core | run, rejection bench | no |
-| psrr_50 (project row) | at least 60 dB | 73.0 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.24 to -0.00 pA | fast_hot -0.49 pA | extracted core | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.51 Hz | extracted core | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | +3.3 uV | slow_cold +11.6 uV | extracted core | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.13 and 6.24 Hz | fast_hot 12.71 Hz | extracted core | run, xnforce bench | yes |
+| xn_residual_out (project row) | -100 to 100 mV | +0.31 and -2.14 mV | fast_hot -7.16 mV | extracted core | run, xnforce bench | yes |
+| psrr_10 (project row) | at least 60 dB | 68.5 dB | fast_hot 58.1 dB | extracted core | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 72.9 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
 | psrr_1k (project row) | at least 60 dB | 73.3 dB | slow_hot 71.3 dB | extracted core | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 80.5 dB | fast_hot 72.0 dB | extracted core | run, rejection bench | yes |
-| cmrr_1k (project row) | at least 80 dB | 82.6 dB | slow_hot 80.8 dB | extracted core | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -6.1 to +8.2 mV | fast_hot -19.6 mV | extracted core | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -6.6 to +3.8 mV | fast_hot -11.1 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 22.6 us | slow_cold 27.6 us | extracted core | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | +0.013 dB | tt +0.013 dB | extracted core | run, artifact bench | yes |
-| injection (project row) | at most 3 uV | 1.60 uV | slow_hot 1.61 uV | extracted core | run, blanking bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 79.3 dB | fast_hot 72.2 dB | extracted core | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 82.8 dB | slow_hot 81.0 dB | extracted core | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -7.2 to +7.6 mV | fast_hot -19.5 mV | extracted core | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.3 to +1.9 mV | fast_hot -15.1 mV | extracted core | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 19.5 us | slow_cold 27.5 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | -0.009 dB | tt -0.009 dB | extracted core | run, artifact bench | yes |
+| injection (project row) | at most 3 uV | 1.48 uV | fast_hot 2.22 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.3, slow_hot 88.5, fast_hot 87.5 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.2, slow_hot 88.5, fast_hot 87.4 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
 | array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.09 Hz | slow_cold 2.15, slow_hot 3.44, fast_hot 15.28 | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
-| bias_startup (kite_bias alone) | at most 200 us | 13.86 us | slow_cold 17.61, slow_hot 17.43, fast_hot 12.96 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
-| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.0 mV | slow_cold 200.3, slow_hot 196.9, fast_hot 372.4 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
-| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.93 Hz | slow_cold 1.72, slow_hot 2.88, fast_hot 11.56 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.106 pA | slow_cold -0.049, slow_hot -0.041, fast_hot -0.040 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 72.7 deg | slow_cold 75.3, slow_hot 66.7, fast_hot 68.6 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
-| blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.96 uVrms | slow_cold 3.89, slow_hot 4.27, fast_hot 4.69 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
-| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.62 to 1.95 uV | slow_hot 1.56..1.87 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| bias_startup (kite_bias alone) | at most 200 us | 13.85 us | slow_cold 17.60, slow_hot 17.40, fast_hot 12.97 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
+| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.0 mV | slow_cold 200.5, slow_hot 196.7, fast_hot 372.5 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.94 Hz | slow_cold 1.72, slow_hot 2.90, fast_hot 11.57 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.100 pA | slow_cold -0.051, slow_hot -0.040, fast_hot -0.098 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.5 deg | slow_cold 73.0, slow_hot 64.5, fast_hot 68.6 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
+| blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.53 to 1.99 uV | slow_hot 1.69..2.14 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged by Newton. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.5 to 27.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.50 to 1.61 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.5 uVrms at slow_cold, 11.7 uVrms at slow_hot and 44.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 29.1 minutes of wall time and 192.1 CPU-minutes on 8 cores, as its log prints, against a budget of 30 minutes and 120 CPU-minutes, so the CPU budget is not met (design notes, F70, and `signoff/pending`). Every bench deck runs ngspice on one thread, the tran bench settles at one 10 us step limit for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65 and F67).
+That CI run took 14.9 minutes of wall time and 97.6 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 15 us step limit for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
 
 ## Model
 
@@ -131,13 +131,13 @@ The Python model (`model/channel.py`) gives the gain, both edges, the input-refe
 
 | Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.88 uVrms | 3.98 uVrms | 4.61 uVrms | 4.70 uVrms |
-| input-referred noise, 1.5 Hz to 200 Hz | 16.6 uVrms | 19.6 uVrms | 34.8 uVrms | 44.2 uVrms |
-| gain at 1 kHz | 39.31 dB | 39.30 dB | 39.36 dB | 39.37 dB |
-| lower edge | 5.0 Hz | 3.9 Hz | 14.5 Hz | 11.6 Hz |
-| upper edge | 15.6 kHz | 14.1 kHz | 24.9 kHz | 21.6 kHz |
-| SNR of a 200 uV action potential | 34.2 dB | 34.0 dB | 32.8 dB | 32.6 dB |
-| NEF (OTA current) | 4.62 | 4.74 | 6.35 | 6.47 |
+| input-referred noise, 200 Hz to 7 kHz | 3.87 uVrms | 3.96 uVrms | 4.59 uVrms | 4.68 uVrms |
+| input-referred noise, 1.5 Hz to 200 Hz | 16.4 uVrms | 19.2 uVrms | 34.6 uVrms | 43.9 uVrms |
+| gain at 1 kHz | 39.31 dB | 39.31 dB | 39.36 dB | 39.37 dB |
+| lower edge | 5.0 Hz | 3.9 Hz | 14.4 Hz | 11.6 Hz |
+| upper edge | 15.6 kHz | 14.1 kHz | 24.9 kHz | 21.7 kHz |
+| SNR of a 200 uV action potential | 34.3 dB | 34.1 dB | 32.8 dB | 32.6 dB |
+| NEF (OTA current) | 4.61 | 4.72 | 6.33 | 6.44 |
 
 The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
