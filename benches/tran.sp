@@ -21,7 +21,9 @@ xstage2 stage2_d stage2_g 0 0 sg13_lv_nmos w=10u l=20u ng=1
 estage2_d stage2_d 0 out 0 1
 estage2_g stage2_g 0 xlna.xota.n1 0 1
 
-.options method=gear trtol=0.3
+* The trapezoidal rule at a 20 us limit settles vshn where Gear's method does at 15 us, for a quarter less cost,
+* while Gear's method at 20 us leaves it still moving at the window (design notes, F71).
+.options method=trap trtol=0.3
 .control
 set num_threads=1
 save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por) @n.xstage2.nsg13_lv_nmos[vdss]
@@ -29,7 +31,7 @@ save v(out) v(src) v(xlna.xfb.vshn) v(xlna.por) @n.xstage2.nsg13_lv_nmos[vdss]
 * tone off first, 20 ms from the operating point, for the DC level and swing of out without it
 * Preset each figure, because a failed meas keeps an old value.
 alter @vsrc[sin] = [ 0 0 1k ]
-tran 5u 20m 0 15u
+tran 5u 20m 0 20u
 let off_dc_v = -1
 let off_min_v = -1
 let off_max_v = -1
@@ -41,12 +43,11 @@ set off_min = "$&off_min_v"
 set off_max = "$&off_max_v"
 
 * the tone, 1 s of settling, so that both loops have settled under it at the slow corners, then the 10 ms window
-* Keep one step limit, 15 us or 67 points a period, through the settling and the window. A finer step over the
+* Keep one step limit, 20 us or 50 points a period, through the settling and the window. A finer step over the
 * window alone changes the tone's rectified level there, and vshn then moves by 30 uV over the window (design
-* notes, F65). At 20 us vshn still rises by 4 uV a millisecond at the window at tt, and 15 us holds it as 10 us
-* does at a third less cost (F71).
+* notes, F65).
 alter @vsrc[sin] = [ 0 $&tone_amp 1k ]
-tran 5u 1010m 0 15u
+tran 5u 1010m 0 20u
 write tran.raw v(out) v(src)
 
 * trough margin, servo drift and the DC level of out over the window

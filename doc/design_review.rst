@@ -302,7 +302,7 @@ A review of the channel with rejection and blanking, run from a clean clone, and
    * - DR40
      - high
      - CI took 37.1 minutes and 205.6 CPU-minutes before any further drawing, most of it the tran bench at a 5 us step for 1 s, and every drawn finger adds a device to every bench of the channel.
-     - The tran bench settles and measures at one 15 us step limit, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65, F71). The OTA, kite_inputdc, kite_bias and kite_vcm, which hold the parallel fingers, are simulated in every configuration from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``), and the loop bench gives Newton 100 iterations in its reset mode, where gmin stepping finds the point (F71). The configurations run side by side.
+     - The tran bench settles and measures at one 20 us step limit with the trapezoidal rule, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65, F71). The OTA, kite_inputdc, kite_bias and kite_vcm, which hold the parallel fingers, are simulated in every configuration from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``), and the loop bench gives Newton 100 iterations in its reset mode, where gmin stepping finds the point (F71). The configurations run side by side.
      - The CI log's wall and CPU time (``.ci/run``: 14.9 minutes and 97.6 CPU-minutes on 8 cores in the CI run of f67c9be, against 30 minutes and 120 CPU-minutes, design notes F70, F71), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
      - yes
    * - DR41

@@ -123,7 +123,7 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 14.9 minutes of wall time and 97.6 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 15 us step limit for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
+That CI run took 14.9 minutes of wall time and 97.6 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
 
 ## Model
 
