@@ -10,7 +10,7 @@ Every figure in this datasheet is marked with the netlist that made it and names
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
-"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of f67c9be on a clean clone, and the row and model tables are generated from that run by ``make tables``.
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 7f4a13d on a clean clone, and the row and model tables are generated from that run by ``make tables``.
 
 Pins
 ----
@@ -296,7 +296,7 @@ Inside the channel, the series switches open first and the hold switches close a
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of f67c9be)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 7f4a13d)
    :header-rows: 1
 
    * - Figure
@@ -377,7 +377,7 @@ The pins sit at vss, and every device on them is an NMOS on the substrate, so bl
 .. include:: records/long_train.txt
    :literal:
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.81, 4.18, 4.43 and 10.69 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of f67c9be).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.81, 4.18, 4.43 and 10.69 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 7f4a13d).
 
 Linearity
 ~~~~~~~~~
@@ -424,7 +424,7 @@ The model agrees with the extracted transistors within 2.3 % on integrated noise
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of f67c9be), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 7f4a13d), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
 Layout
 ------

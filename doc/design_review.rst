@@ -303,7 +303,7 @@ A review of the channel with rejection and blanking, run from a clean clone, and
      - high
      - CI took 37.1 minutes and 205.6 CPU-minutes before any further drawing, most of it the tran bench at a 5 us step for 1 s, and every drawn finger adds a device to every bench of the channel.
      - The tran bench settles and measures at one 20 us step limit with the trapezoidal rule, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65, F71). The OTA, kite_inputdc, kite_bias and kite_vcm, which hold the parallel fingers, are simulated in every configuration from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``), and the loop bench gives Newton 100 iterations in its reset mode, where gmin stepping finds the point (F71). The configurations run side by side.
-     - The CI log's wall and CPU time (``.ci/run``: 14.9 minutes and 97.6 CPU-minutes on 8 cores in the CI run of f67c9be, against 30 minutes and 120 CPU-minutes, design notes F70, F71), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
+     - The CI log's wall and CPU time (``.ci/run``: 19.3 minutes and 115.1 CPU-minutes on 8 cores in the CI run of 7f4a13d, against 30 minutes and 120 CPU-minutes, design notes F70, F71), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
      - yes
    * - DR41
      - high
@@ -315,7 +315,7 @@ A review of the channel with rejection and blanking, run from a clean clone, and
      - medium
      - Noise barely moves with kite_inputdc or kite_blank drawn, while what their layouts move (PRn's current, the injection) stays unchecked on their extraction.
      - ``signoff/kite_inputdc.toml`` carries the lower edge and the project's prn_residual row, ``signoff/kite_blank.toml`` the noise and the project's injection row, each on its drawn cell beside the drawn OTA (design notes, F68).
-     - Both configurations end SIGNOFF PASS in the CI run of f67c9be: prn_residual -0.100 to -0.040 pA over the four corners, injection 1.53 to 2.14 uV over three samples at tt and three at slow_hot.
+     - Both configurations end SIGNOFF PASS in the CI run of 7f4a13d: prn_residual -0.100 to -0.040 pA over the four corners, injection 1.53 to 2.14 uV over three samples at tt and three at slow_hot.
      - yes
    * - DR43
      - medium
@@ -339,5 +339,5 @@ A review of the channel with rejection and blanking, run from a clean clone, and
      - high
      - The injection row is met at the nominal point only: ten mismatch samples at tt read up to 3.25 uV against 3 uV.
      - The spread was the simulator's: the step moved by up to 1.9 uV with the step limit between pulses, where the old windows lay (design notes, F67). The bench now measures inside its 5 us stretch around each pulse, and the devices keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
-     - The injection row with three samples at tt and three at slow_hot on the extracted kite_blank (``signoff/kite_blank.toml``): 1.53 to 2.14 uV in the CI run of f67c9be.
+     - The injection row with three samples at tt and three at slow_hot on the extracted kite_blank (``signoff/kite_blank.toml``): 1.53 to 2.14 uV in the CI run of 7f4a13d.
      - yes

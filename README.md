@@ -75,7 +75,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of f67c9be on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 7f4a13d on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The table holds the figure of each row of the specification at the typical corne
 | noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.96 uVrms | fast_hot 4.68 uVrms | extracted core | run, noise bench | yes |
 | f_high | at least 7 kHz | 14.1 kHz | slow_cold 9.8 kHz | extracted core | run, ac bench | yes |
 | f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.56 Hz | extracted core | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.110 % | fast_hot 0.148 % | extracted core | run, tran bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.109 % | fast_hot 0.150 % | extracted core | run, tran bench | yes |
 | phase_margin | at least 60 deg | 87.7 deg | fast_hot 87.5 deg | extracted core | run, loop bench | yes |
 | all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.5 deg | slow_hot 64.3 deg | extracted core | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core | run, startup bench | yes |
@@ -95,7 +95,7 @@ The table holds the figure of each row of the specification at the typical corne
 | f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
 | prn_residual (project row, 30 samples) | -1 to 1 pA | -0.24 to -0.00 pA | fast_hot -0.49 pA | extracted core | run, dc bench | yes |
 | servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.51 Hz | extracted core | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | +3.3 uV | slow_cold +11.6 uV | extracted core | run, tran bench | yes |
+| servo_settled (project row) | -50 to 50 uV | +9.1 uV | slow_cold +24.1 uV | extracted core | run, tran bench | yes |
 | xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.13 and 6.24 Hz | fast_hot 12.71 Hz | extracted core | run, xnforce bench | yes |
 | xn_residual_out (project row) | -100 to 100 mV | +0.31 and -2.14 mV | fast_hot -7.16 mV | extracted core | run, xnforce bench | yes |
 | psrr_10 (project row) | at least 60 dB | 68.5 dB | fast_hot 58.1 dB | extracted core | run, rejection bench | no |
@@ -123,7 +123,7 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 14.9 minutes of wall time and 97.6 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
+That CI run took 19.3 minutes of wall time and 115.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
 
 ## Model
 
