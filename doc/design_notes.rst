@@ -281,7 +281,7 @@ F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started
 
 F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The clean-clone CI run of 9fbede5, with these changes, took 29.1 minutes and 192.1 CPU-minutes, and that of 8aca7b4, whose design is the same, 23.7 minutes and 157.3 CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
 
-F71. Merged OTA and kite_inputdc for the CI budget. A bench's cost per time step is almost all device evaluation (51.4 of 60.4 s of a 60 ms run of the tran bench's deck at tt, ``rusage``), and the OTA's 98 fingers and kite_inputdc's 27 were 125 of the channel's 361 MOS devices. With both merged by ``layout/merge_fingers.py`` into 10 and 17 devices, the same run took 40.4 s. The whole tran bench at a 10 us step, on the deck of the CI run of 8aca7b4 with the two merged cells in place, read servo_settled -13.4 to +2.2 uV over the four corners, THD 0.112 to 0.148 % against 0.117 to 0.157 %, and the gain within 0.01 dB (run directly). The clean-clone CI run of b8caf21, with these merges, took 19.7 minutes and 128.2 CPU-minutes, and ``signoff run signoff/kite_lna.toml`` alone took 87.3 CPU-minutes, 40 of them in the tran bench (about 600 s a corner with eight runs at once, against 450 s for one run alone), so the bench's step was tried again (tran bench at tt, the deck of that CI run with the merged cells, run directly). At a 20 us step servo_settled read +44.4 uV at tt, where ``vshn`` still rose by 4 uV a millisecond at 1 s and carried 103 uVpp of the tone against 64 uVpp at 10 us. At 15 us it read +3.3, +11.6, -1.7 and +1.5 uV at tt, slow_cold, slow_hot and fast_hot, THD 0.110 to 0.148 % and the gain within 0.001 dB of the 10 us run, and the trapezoidal rule at 20 us +9.1, +24.1, +0.4 and -4.9 uV. The level that ``vshn`` reaches after 1 s differs by up to 2.5 mV between these runs (406.5 mV at 10 us, 404.7 mV at 15 us and with the trapezoidal rule at 20 us, 407.1 mV at 20 us, at tt), so the settled level carries that much numerical spread, while its drift across the window stays within 12 uV at 10 and 15 us. The bench first ran both of its transients at a 15 us limit with Gear's method, which cut it by a third (336 s at tt, ``signoff sim``). The clean-clone CI runs of f67c9be, so built, and of 5130b14, which changed documents only, were green in 14.9 and 17.2 minutes and took 97.6 and 112.1 CPU-minutes: every bench took 15 to 20 % longer in the second, and the 60 ms run above, with the merged cells, took 40.4 s at a 10 us step at one time and 82.2 s three hours later, alone on the machine both times, so the machine's own speed moves the CPU time by more than the margin left. The bench therefore runs both transients with the trapezoidal rule at 20 us, which settles ``vshn`` where Gear's method does at 15 us with a quarter fewer time points and the same two iterations a point: servo_settled -4.9 to +24.1 uV, THD 0.109 to 0.150 % and the gain 39.163 to 39.358 dB over the four corners (tran bench, ``signoff sim``). The loop bench spent most of its time in the three operating points of its reset mode, where Newton from the nodesets of the normal state ran out its 5000 iterations before gmin stepping found the point (8324 iterations and 12.5 s a point at tt, 47 s for the deck); with itl1 at 100 for those three points alone the deck took 25 s and gave the same figures to every printed digit. Every configuration now simulates the OTA, kite_inputdc, kite_bias and kite_vcm from their merged netlists, which ``make extracted`` writes from ``layout/extract.toml``, a configuration that holds the four layouts alone, because a configuration that gives a cell an ``extracted`` key cannot extract that cell. The merged OTA moves the picoamp balance a little: at fast_hot the pair's gate currents read -0.56 and 1.95 pA against -0.70 and 1.82 pA, ``vsg`` 0.629 against 0.597 V (dc bench, ``signoff sim``), and an OTA merged into per-finger devices with ``m`` in place of ``ng`` lands at 0.620 V (operating point, run directly), so the difference is not the finger count that the model sees; its cause was not traced further. The centring loop's margin at slow_hot reads 64.3 degrees against 66.7 (all_loops, loop bench, ``signoff sim``), as F64 found, and the 30 samples at fast_hot read prn_residual -0.49 to -0.01 pA, xp_vcm -19.5 to -0.2 mV (9 outside +/-10 mV) and out_vcm -15.1 to -2.4 mV (2 outside). With the merged OTA the loop bench of ``signoff/kite_servo.toml`` at slow_cold exhausted the 1000 iterations of itl1 at each of its operating points and took 510 s through gmin stepping, against 88 s with itl1 at 5000, which that configuration now sets. Eight copies of the tran bench's deck cut to 20 ms without the tone and 30 ms with it (the 30 ms deck), run at once, took 4.5 and 15 % more CPU time each than one alone in two trials, and sixteen 8 % more, and one copy alone took 48.3 s in the first trial and 41.1 s in the second, so the CPU time of a run carries about 15 % of spread from the machine itself. The clean-clone CI run of 7f4a13d, with the trapezoidal tran bench, was green in 19.3 minutes and 115.1 CPU-minutes, while the 30 ms deck of the trials above took 52.5 s alone against 41.1 s at the machine's fastest, so the budget held there by 4.9 CPU-minutes at the slowest machine speed seen; every configuration but the channel's ended SIGNOFF PASS; the channel's ended SIGNOFF OPEN on the rows already pending (psrr_10, xp_vcm and out_vcm at fast_hot). The merged netlists also move the channel's injection at fast_hot: it reads 2.22 uV against 1.50 uV with Magic's netlists of the two cells, 2.30 uV with the OTA merged alone and 1.76 uV with kite_inputdc merged alone, while the servo's shift over the pulses there reads -19, -24 and +2.4 uV against -29 uV (blanking bench at fast_hot, ``signoff sim`` of copies of the configuration, never committed). At fast_hot the figure therefore carries about 0.8 uV of spread from the picoamp balance of the loops, which no design change here addresses; the row holds with 0.78 uV of margin.
+F71. Merged OTA and kite_inputdc for the CI budget. A bench's cost per time step is almost all device evaluation (51.4 of 60.4 s of a 60 ms run of the tran bench's deck at tt, ``rusage``), and the OTA's 98 fingers and kite_inputdc's 27 were 125 of the channel's 361 MOS devices. With both merged by ``layout/merge_fingers.py`` into 10 and 17 devices, the same run took 40.4 s. The whole tran bench at a 10 us step, on the deck of the CI run of 8aca7b4 with the two merged cells in place, read servo_settled -13.4 to +2.2 uV over the four corners, THD 0.112 to 0.148 % against 0.117 to 0.157 %, and the gain within 0.01 dB (run directly). The clean-clone CI run of b8caf21, with these merges, took 19.7 minutes and 128.2 CPU-minutes, and ``signoff run signoff/kite_lna.toml`` alone took 87.3 CPU-minutes, 40 of them in the tran bench (about 600 s a corner with eight runs at once, against 450 s for one run alone), so the bench's step was tried again (tran bench at tt, the deck of that CI run with the merged cells, run directly). At a 20 us step servo_settled read +44.4 uV at tt, where ``vshn`` still rose by 4 uV a millisecond at 1 s and carried 103 uVpp of the tone against 64 uVpp at 10 us. At 15 us it read +3.3, +11.6, -1.7 and +1.5 uV at tt, slow_cold, slow_hot and fast_hot, THD 0.110 to 0.148 % and the gain within 0.001 dB of the 10 us run, and the trapezoidal rule at 20 us +9.1, +24.1, +0.4 and -4.9 uV. The level that ``vshn`` reaches after 1 s differs by up to 2.5 mV between these runs (406.5 mV at 10 us, 404.7 mV at 15 us and with the trapezoidal rule at 20 us, 407.1 mV at 20 us, at tt), so the settled level carries that much numerical spread, while its drift across the window stays within 12 uV at 10 and 15 us. The bench first ran both of its transients at a 15 us limit with Gear's method, which cut it by a third (336 s at tt, ``signoff sim``). The clean-clone CI runs of f67c9be, so built, and of 5130b14, which changed documents only, were green in 14.9 and 17.2 minutes and took 97.6 and 112.1 CPU-minutes: every bench took 15 to 20 % longer in the second, and the 60 ms run above, with the merged cells, took 40.4 s at a 10 us step at one time and 82.2 s three hours later, alone on the machine both times, so the machine's own speed moves the CPU time by more than the margin left. The bench therefore runs both transients with the trapezoidal rule at 20 us, which settles ``vshn`` where Gear's method does at 15 us with a quarter fewer time points and the same two iterations a point: servo_settled -4.9 to +24.1 uV, THD 0.109 to 0.150 % and the gain 39.163 to 39.358 dB over the four corners (tran bench, ``signoff sim``). The loop bench spent most of its time in the three operating points of its reset mode, where Newton from the nodesets of the normal state ran out its 5000 iterations before gmin stepping found the point (8324 iterations and 12.5 s a point at tt, 47 s for the deck); with itl1 at 100 for those three points alone the deck took 25 s and gave the same figures to every printed digit. Every configuration that holds the OTA, kite_inputdc, kite_bias or kite_vcm now simulates it from its merged netlist, which ``make extracted`` writes from ``layout/extract.toml``, a configuration that holds the four layouts alone, because a configuration that gives a cell an ``extracted`` key cannot extract that cell. The merged OTA moves the picoamp balance a little: at fast_hot the pair's gate currents read -0.56 and 1.95 pA against -0.70 and 1.82 pA, ``vsg`` 0.629 against 0.597 V (dc bench, ``signoff sim``), and an OTA merged into per-finger devices with ``m`` in place of ``ng`` lands at 0.620 V (operating point, run directly), so the difference is not the finger count that the model sees; its cause was not traced further. The centring loop's margin at slow_hot reads 64.3 degrees against 66.7 (all_loops, loop bench, ``signoff sim``), as F64 found, and the 30 samples at fast_hot read prn_residual -0.49 to -0.01 pA, xp_vcm -19.5 to -0.2 mV (9 outside +/-10 mV) and out_vcm -15.1 to -2.4 mV (2 outside). With the merged OTA the loop bench of ``signoff/kite_servo.toml`` at slow_cold exhausted the 1000 iterations of itl1 at each of its operating points and took 510 s through gmin stepping, against 88 s with itl1 at 5000, which that configuration now sets. Eight copies of the tran bench's deck cut to 20 ms without the tone and 30 ms with it (the 30 ms deck), run at once, took 4.5 and 15 % more CPU time each than one alone in two trials, and sixteen 8 % more, and one copy alone took 48.3 s in the first trial and 41.1 s in the second, so the CPU time of a run carries about 15 % of spread from the machine itself. The clean-clone CI run of 7f4a13d, with the trapezoidal tran bench, was green in 19.3 minutes and 115.1 CPU-minutes, when the 30 ms deck of the trials above took 52.5 s alone against 41.1 s at the machine's fastest, so the budget held by 4.9 CPU-minutes with the machine about a quarter slower than its fastest; every configuration but the channel's ended SIGNOFF PASS; the channel's ended SIGNOFF OPEN on the rows already pending (psrr_10, xp_vcm and out_vcm at fast_hot). The merged netlists also move the channel's injection at fast_hot: it reads 2.22 uV against 1.50 uV with Magic's netlists of the two cells, 2.30 uV with the OTA merged alone and 1.76 uV with kite_inputdc merged alone, while the servo's shift over the pulses there reads -19, -24 and +2.4 uV against -29 uV (blanking bench at fast_hot, ``signoff sim`` of copies of the configuration, never committed). At fast_hot the figure therefore carries about 0.8 uV of spread from the picoamp balance of the loops, which no design change here addresses; the row holds with 0.78 uV of margin.
 
 Noise attempts
 --------------
