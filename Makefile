@@ -32,7 +32,8 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 
 # Merge the parallel fingers of the cells whose own netlists the sign-off simulates (their extracted key).
 # These cells hold unit-finger arrays that must stay unit fingers for matching, and Magic extracts every
-# finger as its own device, which multiplies the cost of every bench of the channel.
+# finger as its own device, which multiplies the cost of every bench that holds them. layout/extract.toml
+# extracts them, because a configuration whose extracted key names a cell cannot extract that cell.
 MERGED := kite_ota kite_inputdc kite_bias kite_vcm
 EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(MERGED))
 

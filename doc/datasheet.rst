@@ -429,7 +429,7 @@ The planted fault ``tests/faults/divider_short.patch`` draws the divider stack o
 Layout
 ------
 
-All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists (115 and 30 MOS devices). Magic extracts every finger as its own device, 98 in the OTA, 27 in kite_inputdc, 384 in kite_bias and 159 in kite_vcm, so every configuration simulates those four cells from Magic's netlists with each set of parallel fingers merged into one device of summed width (``make extracted``, 10, 17, 35 and 17 devices). Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists (115 and 30 MOS devices). Magic extracts every finger as its own device, 98 in the OTA, 27 in kite_inputdc, 384 in kite_bias and 159 in kite_vcm, so every configuration that holds one of those four cells simulates it from Magic's netlist with each set of parallel fingers merged into one device of summed width (``make extracted``, 10, 17, 35 and 17 devices). Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
 
 .. list-table::
    :header-rows: 1
