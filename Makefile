@@ -23,6 +23,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kite_*.t
 
 layout: $(LAYOUTS)
 
+# The channel drawn whole places the leaf cells' GDS, and also writes its LEF and where each leaf lies.
+LEAF_LAYOUTS := $(filter-out build/layout/kite_lna.gds,$(LAYOUTS))
+build/layout/kite_lna.gds: $(LEAF_LAYOUTS)
+
 # Magic leaves nSD and EXTBlock out of rhigh, so they are added to its GDS.
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
@@ -37,11 +41,24 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 MERGED := kite_ota kite_inputdc kite_bias kite_vcm
 EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(MERGED))
 
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) build/extracted/kite_lna_merged.spice build/extracted/kite_lna_loop.spice
 
 build/extracted/%_merged.spice: build/layout/%.gds spice/%.sp layout/extract.toml layout/merge_fingers.py
 	$(SIGNOFF) extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# The channel drawn whole, extracted flat: the sign-off names its nets by the schematic's paths with
+# underscores, and layout/channel_netlist.py gives nets and devices their dotted schematic paths again
+# and merges the fingers within each leaf cell, so that the benches' probes and nodesets read the same
+# names as on the schematic. The loop bench's copy opens the three loops at the cells' ports.
+CHANNEL_SCHEMATICS := spice/kite_lna.sp spice/kite_feedback.sp $(patsubst %,spice/%.sp,kite_ota kite_caparray kite_pseudores kite_inputdc kite_servo kite_bias kite_vcm kite_blank)
+
+build/extracted/kite_lna_merged.spice: build/layout/kite_lna.gds $(CHANNEL_SCHEMATICS) layout/extract.toml layout/channel_netlist.py layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml kite_lna
+	$(PYTHON) layout/channel_netlist.py build/extracted/kite_lna.spice build/layout/kite_lna_cells.txt $@ $(CHANNEL_SCHEMATICS)
+
+build/extracted/kite_lna_loop.spice: build/extracted/kite_lna_merged.spice layout/loop_netlist.py
+	$(PYTHON) layout/loop_netlist.py $< $@
 
 # layout plots for the documents, committed
 PLOTS := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/kite_*.tcl))
@@ -55,7 +72,7 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # nodesets from the settled channel, for the benches' operating points
-benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/nodeset_start.inc benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp)
+benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_loop_flat.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/nodeset_start.inc benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp) build/extracted/kite_lna_merged.spice
 	$(PYTHON) benches/gen_nodeset.py
 
 # Run every bench at one corner and print its figures, then the rows missed there.

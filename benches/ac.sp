@@ -2,7 +2,6 @@ kite-spike ac response and operating point
 * leaf cells, for a configuration that lists one cell alone
 .include $ROOT/benches/cells.inc
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 

@@ -1,6 +1,5 @@
 kite-spike stimulation artifact, with and without blanking
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 
 * settled state of the channel, so that Newton starts near it

@@ -12,12 +12,18 @@ import numpy as np
 from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.names import channel_tree, dotted  # noqa: E402
 BUILD = ROOT / "build" / "nodeset"
 # The temperature sweep starts from a fixed earlier state, so that the nodesets follow from the sources alone
 # and a clean clone regenerates the committed files exactly.
 START = ROOT / "benches" / "nodeset_start.inc"
 TARGETS = {"lna": ROOT / "benches" / "nodeset.inc", "loop": ROOT / "benches" / "nodeset_loop.inc",
+           "loop_flat": ROOT / "benches" / "nodeset_loop_flat.inc",
            "pseudores": ROOT / "benches" / "nodeset_pseudores.inc"}
+# the loop bench of the channel drawn whole: nodes that kite_lna_loop brings out, and the two sides of each opened net
+LOOP_FLAT_PORTS = {"xlna.xp": ["xp"], "xlna.xn": ["xn"], "xlna.vcm": ["vcm"], "xlna.por": ["por"],
+                   "out": ["out", "om"], "xlna.xfb.vshn": ["ss", "sg"], "xlna.xfb.vsg": ["ps", "pg"]}
 # the pseudo-resistor bench's names of the channel's bias, vcm and PRn nodes, by channel prefix
 PSEUDORES_NAMES = {"xlna.xbias.": "xbias.", "xlna.xvcm.": "xvcm.", "xlna.xfb.xprn.": "xpr.",
                    "xlna.vbp": "vbp", "xlna.vbn": "vbn", "xlna.vpr": "vpr", "xlna.por": "por",
@@ -26,7 +32,12 @@ PSEUDORES_NAMES = {"xlna.xbias.": "xbias.", "xlna.xvcm.": "xvcm.", "xlna.xfb.xpr
 FORCED = {ROOT / "benches" / "nodeset_xn_plus.inc": 20e-12, ROOT / "benches" / "nodeset_xn_minus.inc": -20e-12}
 FORCE_STEPS = 10
 CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
-         "kite_bias", "kite_vcm", "kite_blank", "kite_feedback", "kite_wires", "kite_lna"]
+         "kite_bias", "kite_vcm", "kite_blank", "kite_feedback"]
+# The channel drawn whole, extracted flat (make extracted), so that the nodesets hold the state of the
+# circuit that the channel's benches simulate. Its nets are named by their schematic paths with underscores,
+# which are given their dots again here, so that the files name each node as the schematic does; the
+# sign-off respells them for the flat netlist, and a leaf cell's own configuration reads its nets from them.
+CHANNEL = ROOT / "build" / "extracted" / "kite_lna_merged.spice"
 CONFIG = ROOT / "signoff" / "kite_lna.toml"
 CORNER = "slow_cold"
 # instances of each leaf cell in the channel; a drawn cell's extracted netlist flattens its inner nets (x1.n becomes x1_n)
@@ -55,17 +66,34 @@ def corner_libs(corner):
             ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"), ("cornerDIO.lib", f"dio_{process}")]
 
 
+def flat_name(node):
+    """A node's name in the flat channel netlist: the schematic path below xlna joined with underscores."""
+    return "xlna." + node[len("xlna."):].replace(".", "_") if node.startswith("xlna.") else node
+
+
+def flat_copy(path):
+    """A copy of a nodeset file under build/nodeset with every node respelled for the flat channel."""
+    target = BUILD / ("flat_" + path.name)
+    text = re.sub(r"v\(([^)]*)\)", lambda match: f"v({flat_name(match.group(1))})", path.read_text())
+    target.write_text(text)
+    return target
+
+
 def deck(models, options, corner, temp, sweep, start, extra=()):
     lines = [f"* kite-spike settled state by a sweep of {sweep.split()[1]}"]
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
     lines += [f".option {options}", f".temp {temp}", f".param vdd={corner['vdd']}"]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
+    if not CHANNEL.is_file():
+        sys.exit(f"gen_nodeset: no {CHANNEL}; run make extracted first")
+    lines += [f".include {CHANNEL}"]
     lines += [f".include {ROOT}/benches/channel.inc"]
     # Start from a settled state, because Newton from zero fails at 70 C once the
     # filtered common-mode gate is in, and a transient operating point leaves its 30 pF uncharged.
+    # The flat channel names its inner nets with underscores, so the state is respelled for it.
     if not start.is_file():
         sys.exit(f"gen_nodeset: no starting state {start}")
-    lines += [f".include {start}"]
+    lines += [f".include {flat_copy(start)}"]
     lines += ["vdd vdd 0 {vdd}", "vsrc src 0 dc 0 ac 1", *extra,
               ".control",
               "set num_threads=1",
@@ -104,6 +132,17 @@ def settle(kit, text, stop, what):
     return state
 
 
+def schematic_names(state):
+    """The state with each inner net of the flat channel named by its dotted schematic path."""
+    tree = channel_tree()
+    named = {}
+    for node, value in state.items():
+        if node.startswith("xlna.") and "." not in node[len("xlna."):]:
+            node = "xlna." + dotted(node[len("xlna."):], tree)[1]
+        named[node] = value
+    return named
+
+
 def keep(node):
     # Drop device-internal nodes and the capacitor units' own nodes, which an extracted array does not have.
     if "#" in node or node.endswith(".1") or ".xcap." in node:
@@ -132,6 +171,12 @@ def loop_names(node):
     return [re.sub(r"^xlna\.", "", name)]
 
 
+def loop_flat_names(node):
+    """Names of one channel node in the loop bench of the channel drawn whole, which the sign-off does not
+    respell: the flat netlist's own names under xlna."""
+    return LOOP_FLAT_PORTS.get(node, [flat_name(node)])
+
+
 def pseudores_names(node):
     """Names of one channel node in the pseudo-resistor bench, which holds the bias, vcm and one stack."""
     for prefix, name in PSEUDORES_NAMES.items():
@@ -152,8 +197,9 @@ def main():
     # settle the channel at the corner by a temperature sweep with the kit's OSDI models
     print(f"gen_nodeset: sweeping {START_C} C to {stop_c} C at {CORNER} ({corner['process']}, {corner['vdd']} V), "
           f"from {START.name}")
-    state = settle(kit, deck(kit / "models", options, corner, START_C, f"dc temp {START_C} {stop_c} {STEP_C}", START),
-                   stop_c, "temperature sweep")
+    state = schematic_names(settle(kit, deck(kit / "models", options, corner, START_C,
+                                             f"dc temp {START_C} {stop_c} {STEP_C}", START),
+                                   stop_c, "temperature sweep"))
 
     # write one file for kite_lna and one for the flattened loop bench
     header = ["* Generated by benches/gen_nodeset.py from the channel's state at slow_cold,",
@@ -165,6 +211,8 @@ def main():
     loop = header + [f".nodeset v({alias})={value:.6g}"
                      for node, value in sorted(state.items())
                      for name in spellings(node, drawn) for alias in loop_names(name)]
+    loop_flat = header + [f".nodeset v({alias})={value:.6g}"
+                          for node, value in sorted(state.items()) for alias in loop_flat_names(node)]
     # The pseudo-resistor bench starts its bias from zero otherwise, and Newton lands on the reference's
     # zero-current state at slow_cold (design notes, F66).
     pseudores = header + [f".nodeset v({alias})={value:.6g}"
@@ -172,6 +220,7 @@ def main():
                           for name in spellings(node, drawn) for alias in pseudores_names(name)]
     TARGETS["lna"].write_text("\n".join(lna) + "\n")
     TARGETS["loop"].write_text("\n".join(loop) + "\n")
+    TARGETS["loop_flat"].write_text("\n".join(loop_flat) + "\n")
     TARGETS["pseudores"].write_text("\n".join(pseudores) + "\n")
     print(f"gen_nodeset: wrote {len(state)} nodesets to {TARGETS['lna'].name} and {TARGETS['loop'].name}, "
           f"{len(pseudores) - len(header)} to {TARGETS['pseudores'].name}")
@@ -181,9 +230,9 @@ def main():
     for target, force in FORCED.items():
         print(f"gen_nodeset: forcing {force * 1e12:+g} pA into xn in {FORCE_STEPS} steps at {stop_c} C")
         sweep = f"dc iforce 0 {force:g} {force / FORCE_STEPS:g}"
-        forced = settle(kit, deck(kit / "models", options, corner, stop_c, sweep, TARGETS["lna"],
-                                  ["iforce 0 xlna.xn dc 0"]),
-                        force, "forced sweep")
+        forced = schematic_names(settle(kit, deck(kit / "models", options, corner, stop_c, sweep, TARGETS["lna"],
+                                                  ["iforce 0 xlna.xn dc 0"]),
+                                        force, "forced sweep"))
         lines = [header[0], f"* reached from nodeset.inc by a sweep of {force * 1e12:+g} pA forced into xn.",
                  *header[2:]]
         lines += [f".nodeset v({name})={value:.6g}"

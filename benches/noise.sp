@@ -2,7 +2,6 @@ kite-spike input-referred noise
 * leaf cells, for a configuration that lists one cell alone
 .include $ROOT/benches/cells.inc
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 

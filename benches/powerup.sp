@@ -1,6 +1,5 @@
 kite-spike power-up from a 1 ms supply ramp until the servo settles
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 

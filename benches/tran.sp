@@ -1,6 +1,5 @@
 kite-spike 4 mVpp tone at 1 kHz
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 

@@ -50,8 +50,12 @@ def group_key(nets, model, parameters):
     return model, gate, bulk, frozenset((drain, source)), finger, rest
 
 
-def merge(text):
-    """The merged netlist text and the device counts before and after."""
+def merge(text, group_by=None):
+    """The merged netlist text and the device counts before and after.
+
+    group_by, given a device name, returns the part of the circuit that holds it, and only devices of
+    one part are merged.
+    """
     lines = text.splitlines()
     groups = {}
     order = []
@@ -60,7 +64,7 @@ def merge(text):
         if device is None:
             continue
         name, nets, model, parameters = device
-        key = group_key(nets, model, parameters)
+        key = group_key(nets, model, parameters) + ((group_by(name),) if group_by else ())
         if key not in groups:
             groups[key] = []
             order.append((index, key))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import channel as equations
-from model.cells import ngspice
+from model.cells import ngspice, schematic_includes
 from model.dc import FALLBACK, deck
 from model.devices import (capacitance, channel_noise_parts, capacitance_between, lookup, parse_capacitors,
                            parse_listing, parse_values, pick, read_listing, read_text, require,
@@ -52,7 +52,7 @@ class Trace:
 # Decks
 
 def block_deck(header, netlist, lines, control):
-    text = ["kite-spike model block", f".include {header}", f".include {netlist}", *lines,
+    text = ["kite-spike model block", f".include {header}", f".include {netlist}", *schematic_includes(netlist), *lines,
             ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(text) + "\n"
 
@@ -148,6 +148,26 @@ def capacitances(capacitors, values, trace):
     for name, value in caps.items():
         trace.record(name, value, "F", "channel.sp", "op, capacitors of the expanded netlist")
     return caps
+
+
+def wiring_figures(capacitors, values, caps):
+    """The routes' capacitances at the inputs, in fF, as the drawing moves the gain and CMRR.
+
+    Capacitance from xn to out other than C2n's units sits across C2; capacitance between xp and xn
+    loads the input differentially; the difference between the C1p and C1n paths (units and routes,
+    plate to input) and between the two inputs' capacitances to AC ground sets the common-mode gain.
+    """
+    def routes_between(first, second):
+        pair = sorted((first, second))
+        return sum(capacitance(values, name) for name, nodes in capacitors.items()
+                   if sorted(nodes) == pair and ".xfb.xcap." not in name)
+
+    return {
+        "c_xn_out_ff": 1e15 * routes_between(XN, OUT),
+        "c_xp_xn_ff": 1e15 * caps["c_pn_wire"],
+        "c1_path_diff_ff": 1e15 * (caps["c1_p"] - caps["c1_n"]),
+        "c_input_diff_ff": 1e15 * (caps["c_p_wire"] - caps["c_n_wire"]),
+    }
 
 
 # Block runs
@@ -363,6 +383,7 @@ def main():
                     for side in ("xp", "xn")}
         model = build_model(caps, ota, network, temp_k, switches)
         figures = compare(model, folder, ota, op, temp_k)
+        figures.update(wiring_figures(capacitors, values, caps))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         print("noise_error_pct = nan")

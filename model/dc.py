@@ -10,13 +10,13 @@ import os
 import sys
 from pathlib import Path
 
-from model.cells import ngspice, schematic_includes
+from model.cells import level_includes, ngspice, schematic_includes
 from model.devices import (INPUT_NETS, blanking_devices, current_into, leakage_into, lookup, pair_side,
                            parse_values, pick, read_listing, require, series_switches, trim_sources)
 from model.measure import MeasureError, format_number
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/kite_feedback.sp", "spice/kite_wires.sp", "spice/kite_lna.sp",
+LEVELS = ["spice/kite_feedback.sp", "spice/kite_lna.sp",
           "benches/channel.inc", "benches/nodeset.inc"]
 PARAMETERS = ["ids", "ige", "gm", "gds", "vds", "vdss", "ide", "ise"]
 FALLBACK = "transient op"
@@ -87,7 +87,7 @@ def figures(chosen, values):
 def deck(header, netlist, control):
     lines = ["kite-spike device operating point",
              f".include {header}", f".include {netlist}", *schematic_includes(netlist)]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += level_includes(netlist, LEVELS)
     lines += ["vdd vdd 0 {vdd}", "vsrc src 0 dc 0 ac 1", ".control", "set num_threads=1"]
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"

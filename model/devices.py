@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 
 from model.errors import MeasureError
+from model.names import to_dotted
 
 # One MOS instance of the kit in 'listing e' output: line number, name, drain, gate, source, bulk, model.
 DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
@@ -45,7 +46,8 @@ def read_text(path, what):
     text = open(path, errors="replace").read()
     if not text.strip():
         raise MeasureError(f"{path}: file is empty ({what})")
-    return text
+    # names of the channel drawn whole in the schematic's spelling (model.names)
+    return to_dotted(text)
 
 
 def parse_listing(text):

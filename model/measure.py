@@ -12,6 +12,7 @@ from spicelib import RawRead
 
 from model.devices import band_noise_parts, channel_noise_parts
 from model.errors import MeasureError
+from model.names import to_dotted
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -60,7 +61,8 @@ def read_raw(path, kind, vectors):
         with contextlib.redirect_stdout(sys.stderr):
             raw = RawRead(path, dialect="ngspice", verbose=False)
             plot = raw.get_plot_name()
-            waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave())
+            # names of the channel drawn whole in the schematic's spelling (model.names)
+            waves = {to_dotted(name.lower()): np.asarray(raw.get_trace(name).get_wave())
                      for name in raw.get_trace_names()}
     except Exception as error:
         raise MeasureError(f"{path}: not a readable ngspice raw file ({error})") from None

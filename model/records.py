@@ -114,9 +114,9 @@ def read_log(path, benches):
 def netlist_words(cells):
     """What signoff simulated, in the project's words."""
     schematic = {cell.strip() for cell in cells.split(",") if cell.strip()}
-    if not schematic & DRAWN:
-        return "extracted core" if DRAWN >= set(LEAF_CELLS) else "extracted core, schematic rest"
-    if DRAWN <= schematic:
+    if not schematic:
+        return "extracted core"
+    if DRAWN <= schematic or set(LEAF_CELLS) <= schematic:
         return "schematic"
     return f"schematic of {', '.join(sorted(schematic))}, the rest extracted"
 

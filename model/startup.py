@@ -10,13 +10,13 @@ import os
 import sys
 from pathlib import Path
 
-from model.cells import ngspice, schematic_includes
+from model.cells import level_includes, ngspice, schematic_includes
 from model.devices import pick, read_listing, require
 from model.errors import MeasureError
 from model.measure import format_number, measure_startup, read_raw, signoff_temp
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["spice/kite_feedback.sp", "spice/kite_wires.sp", "spice/kite_lna.sp", "benches/channel.inc"]
+LEVELS = ["spice/kite_feedback.sp", "spice/kite_lna.sp", "benches/channel.inc"]
 # beta multiplier ratio of kite_bias, four copies of xm1
 K = 4.0
 STIMULUS = [
@@ -59,7 +59,7 @@ def current_expression(devices):
 def deck(header, netlist, control):
     lines = ["kite-spike power-up from a supply ramp", f".include {header}", f".include {netlist}",
              *schematic_includes(netlist)]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += level_includes(netlist, LEVELS)
     lines += STIMULUS + [".control", "set num_threads=1"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

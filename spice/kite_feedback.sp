@@ -6,5 +6,4 @@ xprp xp vcm vpr vdd vss kite_pseudores
 xprn xn out vpr vdd vss kite_pseudores
 xdc xp xn vcm vsg vshn vbal vbp vbn por vdd vss kite_inputdc
 xservo out xp xn vcm vsh vsg vshn vbal vpr por vdd vss kite_servo
-xwires inp inn ep en xp xn out vcm vsh vbp vbn vpr por vss kite_wires
 .ends kite_feedback
