@@ -142,7 +142,7 @@ signoff-%:
 
 # MOS devices of every netlist that the last sign-off run simulated, and of the merged netlists
 devices:
-	@for netlist in build/signoff/*/netlists/*.spice $(EXTRACTED); do \
+	@for netlist in build/signoff/*/netlists/*.spice $(EXTRACTED) build/extracted/kite_lna_merged.spice; do \
 		test -f "$$netlist" || { echo "no netlist $$netlist; run make signoff first"; exit 1; }; \
 		printf '%6d  %s\n' "$$(grep -ciE '^x[^ ]*( +[^ ]+){4} +sg13_(lv|hv)_[np]mos' $$netlist)" "$$netlist"; \
 	done

@@ -25,6 +25,8 @@ view.add_missing_layers()
 view.max_hier()
 view.zoom_fit()
 
-# write a small image
-view.save_image(png, 800, 800)
+# write a small image, 800 pixels on its longer side, in the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
+longer = max(box.width(), box.height())
+view.save_image(png, max(200, round(800 * box.width() / longer)), max(200, round(800 * box.height() / longer)))
 print(f"plot_layout: wrote {png}")

@@ -106,6 +106,25 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # Place the units
+# A strip of the dummy ring: its size across the ring, as RING_UM in spice/gen_caparray.py, and its shift
+# toward the array, which keeps its inner edge at a full unit's and its centre on the straps between units.
+set ring_um 12.0
+proc ring_strip {column row} {
+    set size_x $::unit_um
+    set size_y $::unit_um
+    set shift_x 0.0
+    set shift_y 0.0
+    set inward [expr {($::unit_um - $::ring_um) / 2.0}]
+    if {$column < 0 || $column >= $::columns} {
+        set size_x $::ring_um
+        set shift_x [expr {$column < 0 ? $inward : -$inward}]
+    }
+    if {$row < 0 || $row >= $::rows} {
+        set size_y $::ring_um
+        set shift_y [expr {$row < 0 ? $inward : -$inward}]
+    }
+    return [list $size_x $size_y $shift_x $shift_y]
+}
 set plate_half [expr {$unit_um / 2.0 + 0.6}]
 set mim_half [expr {$unit_um / 2.0}]
 set top_half [expr {$unit_um / 2.0 - 0.2}]
@@ -123,10 +142,14 @@ for {set row -1} {$row <= $rows} {incr row} {
         }
         set name ${kind}_$count($kind)
         incr count($kind)
+        # A ring unit is a strip, its inner edge where a full unit's would be, so that every active unit
+        # still faces MIM across the same gap while the ring holds less MIM.
+        lassign [ring_strip $column $row] size_x size_y shift_x shift_y
         box values 0 0 0 0
-        magic::gencell sg13g2::cap_cmim $name w $unit_um l $unit_um doports 0
+        magic::gencell sg13g2::cap_cmim $name w $size_x l $size_y doports 0
         select cell $name
-        move to [um [expr {[xc $column] - $plate_half}]]um [um [expr {[yc $row] - $plate_half}]]um
+        move to [um [expr {[xc $column] + $shift_x - $size_x / 2.0 - 0.6}]]um \
+            [um [expr {[yc $row] + $shift_y - $size_y / 2.0 - 0.6}]]um
         select clear
     }
 }

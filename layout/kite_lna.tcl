@@ -600,8 +600,10 @@ lift 6 7 $out_pin_x $out_bus
 lassign [at xblank blank] bx by
 route 3 $low [list $bx $by $edge_e $by]
 set vdd_pin_x [expr {$blank_vdd_x}]
-route 7 $supply [list $blank_vdd_x $track(vdd) $blank_vdd_x $edge_s]
-route 7 $supply [list $blank_vss_x $track(vss) $blank_vss_x $edge_s]
+# The supply wires end where the signal pins do, half a signal width past the edge line.
+set supply_end [expr {$edge_s + ($supply - $sig) / 2.0}]
+route 7 $supply [list $blank_vdd_x $track(vdd) $blank_vdd_x $supply_end]
+route 7 $supply [list $blank_vss_x $track(vss) $blank_vss_x $supply_end]
 # Each pin covers the last square of its wire at the channel's edge, where the wire ends w/2 past its end point.
 proc pin_square {name level x y w index} {
     set h [expr {$w / 2.0}]
@@ -615,8 +617,8 @@ pin_square inp 7 $pin_x $edge_n $sig 1
 pin_square inn 7 $pin_x $edge_s $sig 2
 pin_square out 7 $out_pin_x $edge_s $sig 3
 pin_square blank 3 $edge_e $by $low 4
-pin_square vdd 7 $blank_vdd_x $edge_s $supply 5
-pin_square vss 7 $blank_vss_x $edge_s $supply 6
+pin_square vdd 7 $blank_vdd_x $supply_end $supply 5
+pin_square vss 7 $blank_vss_x $supply_end $supply 6
 
 select top cell
 lassign [box values] x0 y0 x1 y1

@@ -9,6 +9,10 @@ set lower_half 150
 set drain_l 85
 set filter_side 28.4
 set filter_units 5
+set filter_mos_w 10
+set filter_mos_l 45
+set filter_mos_rows 5
+set filter_mos_columns 3
 set decouple_side 20
 set decouple_units 4
 
@@ -24,16 +28,13 @@ snap internal
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Place the capacitors, the decoupling row below the filter block
+# Place the decoupling units
 lassign [mim_block xcd $decouple_side $decouple_units 1 $edge $edge $mim_gap] decouple_x0 decouple_y0 decouple_x1 decouple_y1
-set filter_y0 [expr {$decouple_y1 + $mim_gap}]
-lassign [mim_block xfc $filter_side $filter_units $filter_units $edge $filter_y0 $mim_gap] filter_x0 filter_y0 filter_x1 filter_y1
-puts "kite_vcm: filter block [um [expr {$filter_x1 - $filter_x0}]] um a side"
 
-# Join the bottom plates of the two blocks
-foreach x {12 44 76} {
-    vwire metal5 $x [expr {$decouple_y1 - 0.2}] [expr {$filter_y0 + 0.2}] 4.0
-}
+# The cell keeps the height of the MIM filter block that it once had, 5 x 5 units of 28.4 um, which places
+# the bank at the top; the filter is now thick-oxide MOS units in the band between the devices and the bank.
+set filter_y0 [expr {$decouple_y1 + $mim_gap}]
+set filter_y1 [expr {$filter_y0 + $filter_units * ($filter_side + 1.2 + $mim_gap) - $mim_gap}]
 
 # Generate the divider halves and the drain resistor
 # The bank runs from the top down: xr6 to xr1 as halves b and a, then xrd.
@@ -207,9 +208,49 @@ lassign [terminal xfsn S] fsn_s_x fsn_s_y
 hwire metal1 $xsf_g_x [expr {$fsn_s_x + 0.1}] $gate_line_y 0.2
 via 1 $gate_x $gate_line_y
 
-# Take gate up to the filter's top plates
+# The filter: thick-oxide NMOS units, gate on gate and the rest on vss, in rows over substrate ties.
+# Gate and channel stay on Metal1, so that Metal2 carries each row's gate line.
+set band_y0 78.0
+set unit_row_pitch 13.0
+set unit_col_pitch 47.5
+set unit_x0 6.0
+set units {}
+for {set row 0} {$row < $filter_mos_rows} {incr row} {
+    for {set column 0} {$column < $filter_mos_columns} {incr column} {
+        set name xfc[expr {$row * $filter_mos_columns + $column + 1}]
+        gen sg13_hv_nmos $name w $filter_mos_w l $filter_mos_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        place $name [expr {$unit_x0 + $column * $unit_col_pitch}] [expr {$band_y0 + $row * $unit_row_pitch}]
+        lappend units $name
+    }
+}
+# Tie each row's source and drain down to a substrate bar under the row, which reaches the ring on both sides
+set gate_rows {}
+for {set row 0} {$row < $filter_mos_rows} {incr row} {
+    set bar_y [expr {$band_y0 + $row * $unit_row_pitch - 1.1}]
+    tie_bar 2.0 [expr {$cell_w - 2.0}] $bar_y
+    hwire metal1 -0.1 [expr {$cell_w + 0.1}] $bar_y 0.16
+    set row_units [lrange $units [expr {$row * $filter_mos_columns}] [expr {($row + 1) * $filter_mos_columns - 1}]]
+    foreach name $row_units {
+        foreach terminal {S D} {
+            lassign [terminal $name $terminal] tx ty
+            vwire metal1 $tx [expr {$bar_y - 0.08}] $ty 0.3
+        }
+        lassign [terminal $name G] gx gy
+        via 1 $gx $gy
+    }
+    lassign [terminal [lindex $row_units 0] G] first_x gy
+    lassign [terminal [lindex $row_units end] G] last_x
+    hwire metal2 [expr {min($first_x, $gate_x) - 0.2}] [expr {max($last_x, $gate_x) + 0.2}] $gy 0.3
+    lappend gate_rows $gy
+}
+puts "kite_vcm: filter of [llength $units] MOS units of $filter_mos_w x $filter_mos_l um"
+
+# Take gate up on TopMetal1 past the devices and down to each row's gate line
 stack 2 6 $gate_x $gate_stack_y
-vwire metal6 $gate_x [expr {$gate_stack_y - 0.73}] [expr {$filter_y0 + 3.0}] 2.0
+vwire metal6 $gate_x [expr {$gate_stack_y - 0.73}] [expr {[lindex $gate_rows end] + 0.73}] 2.0
+foreach gy $gate_rows {
+    stack 2 6 $gate_x $gy
+}
 
 # Tie the substrate under the cluster to the cell ring
 tie_bar [expr {$gate_x - 14.0}] [expr {$cell_w - 1.0}] $tie_y

@@ -17,6 +17,8 @@ from model.devices import (capacitance, channel_noise_parts, capacitance_between
 from model.fit import conductance, fit_flicker
 from model.measure import LFP_BAND, MeasureError, format_number, integrated_noise, measure_ac, read_raw
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # channel nets, as the expanded listing names them; C1 sits between each input and its plate,
 # behind the blanking switch
 PLATE_P, PLATE_N, XP, XN, OUT, VCM = "xlna.xfb.ep", "xlna.xfb.en", "xlna.xp", "xlna.xn", "out", "xlna.vcm"
@@ -51,8 +53,19 @@ class Trace:
 
 # Decks
 
+def block_includes(netlist):
+    """.include lines for the blocks that the netlist does not define: a drawn cell's merged extraction where
+    make extracted wrote one, so that the blocks are the channel's drawn cells, else its schematic."""
+    lines = []
+    for line in schematic_includes(netlist):
+        cell = Path(line.split()[-1]).stem
+        merged = ROOT / "build" / "extracted" / f"{cell}_merged.spice"
+        lines.append(f".include {merged}" if merged.is_file() else line)
+    return lines
+
+
 def block_deck(header, netlist, lines, control):
-    text = ["kite-spike model block", f".include {header}", f".include {netlist}", *schematic_includes(netlist), *lines,
+    text = ["kite-spike model block", f".include {header}", f".include {netlist}", *block_includes(netlist), *lines,
             ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(text) + "\n"
 

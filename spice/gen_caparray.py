@@ -6,11 +6,17 @@ from pathlib import Path
 UNIT_UM = 20.0
 C1_UNITS = 100
 C2_UNITS = 1
-DUMMY_UNITS = 74  # a ring of 66 and eight in the centre column, as drawn in layout/kite_caparray.tcl
+# Dummies as drawn in layout/kite_caparray.tcl: eight full units in the centre column, and a ring of strips
+# RING_UM across, which hold less MIM than a ring of full units; w is the strip's extent along x.
+CENTRE_DUMMIES = 8
+RING_UM = 12.0
+RING_ROWS = 42  # in the rows above and below, RING_UM tall
+RING_COLUMNS = 20  # in the columns left and right, RING_UM wide
+RING_CORNERS = 4
 
 
-def unit(name, plus, minus):
-    return f"x{name} {plus} {minus} cap_cmim w={UNIT_UM}u l={UNIT_UM}u"
+def unit(name, plus, minus, w=UNIT_UM, l=UNIT_UM):
+    return f"x{name} {plus} {minus} cap_cmim w={w}u l={l}u"
 
 
 def main():
@@ -27,8 +33,11 @@ def main():
     lines.append("* feedback capacitors")
     lines += [unit(f"c2p_{index}", "xp", "vcm") for index in range(C2_UNITS)]
     lines += [unit(f"c2n_{index}", "xn", "out") for index in range(C2_UNITS)]
-    lines.append("* dummy ring")
-    lines += [unit(f"cdum_{index}", "vss", "vss") for index in range(DUMMY_UNITS)]
+    lines.append("* dummies: the centre column's full units, then the ring's strips along the sides and at the corners")
+    lines += [unit(f"cdum_{index}", "vss", "vss") for index in range(CENTRE_DUMMIES)]
+    lines += [unit(f"cring_{index}", "vss", "vss", l=RING_UM) for index in range(RING_ROWS)]
+    lines += [unit(f"cring_{RING_ROWS + index}", "vss", "vss", w=RING_UM) for index in range(RING_COLUMNS)]
+    lines += [unit(f"ccorner_{index}", "vss", "vss", RING_UM, RING_UM) for index in range(RING_CORNERS)]
     lines.append(".ends kite_caparray")
     target = Path(__file__).with_name("kite_caparray.sp")
     target.write_text("\n".join(lines) + "\n")

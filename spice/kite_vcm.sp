@@ -16,32 +16,24 @@ xr6 bottom2 vss vss rhigh w=0.5u l=300u b=0 ; lower segment
 xfe gate fbias tap tap sg13_lv_pmos w=0.5u l=60u ng=1 ; a twelfth of an xfr unit, 15 GOhm at tt and 8 GOhm at fast_hot
 xfr fbias fbias tap tap sg13_lv_pmos w=50u l=5u ng=100 ; 100 units of 20 pA, deep in weak inversion
 xfs fbias sink vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ; copy of xho, 2 nA
-* Split the filter into 25 units of 28.4 um, 142 um a side in all, because the layout's MIM units are at most 30 um a side and a MIM's value has a perimeter term.
-xfc1 gate vss cap_cmim w=28.4u l=28.4u ; 30 pF in all, corner 0.36 Hz at tt and 0.7 Hz at fast_hot
-xfc2 gate vss cap_cmim w=28.4u l=28.4u
-xfc3 gate vss cap_cmim w=28.4u l=28.4u
-xfc4 gate vss cap_cmim w=28.4u l=28.4u
-xfc5 gate vss cap_cmim w=28.4u l=28.4u
-xfc6 gate vss cap_cmim w=28.4u l=28.4u
-xfc7 gate vss cap_cmim w=28.4u l=28.4u
-xfc8 gate vss cap_cmim w=28.4u l=28.4u
-xfc9 gate vss cap_cmim w=28.4u l=28.4u
-xfc10 gate vss cap_cmim w=28.4u l=28.4u
-xfc11 gate vss cap_cmim w=28.4u l=28.4u
-xfc12 gate vss cap_cmim w=28.4u l=28.4u
-xfc13 gate vss cap_cmim w=28.4u l=28.4u
-xfc14 gate vss cap_cmim w=28.4u l=28.4u
-xfc15 gate vss cap_cmim w=28.4u l=28.4u
-xfc16 gate vss cap_cmim w=28.4u l=28.4u
-xfc17 gate vss cap_cmim w=28.4u l=28.4u
-xfc18 gate vss cap_cmim w=28.4u l=28.4u
-xfc19 gate vss cap_cmim w=28.4u l=28.4u
-xfc20 gate vss cap_cmim w=28.4u l=28.4u
-xfc21 gate vss cap_cmim w=28.4u l=28.4u
-xfc22 gate vss cap_cmim w=28.4u l=28.4u
-xfc23 gate vss cap_cmim w=28.4u l=28.4u
-xfc24 gate vss cap_cmim w=28.4u l=28.4u
-xfc25 gate vss cap_cmim w=28.4u l=28.4u
+* The filter is 15 thick-oxide NMOS units of 10 x 45 um, gate on gate and channel on vss, in strong inversion at
+* the tap (0.7 to 0.85 V): 3.3 to 3.9 fF/um2, 22 to 27 pF in all, and no MIM, so that the channel drawn whole keeps
+* within the kit's recommended MIM area. Thick oxide draws no gate current in the kit's model.
+xfc1 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1 ; the filter's corner rises as its capacitance falls from the 30 pF of MIM, to about 0.42 Hz at tt
+xfc2 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc3 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc4 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc5 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc6 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc7 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc8 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc9 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc10 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc11 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc12 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc13 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc14 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
+xfc15 vss gate vss vss sg13_hv_nmos w=10u l=45u ng=1
 
 * Short xfe while por is asserted
 * The filter takes seconds to settle, so the switches hold gate on tap until por releases.

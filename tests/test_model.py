@@ -208,3 +208,25 @@ def test_bench_needs_the_signoff_environment():
                             text=True, env={"PATH": "/usr/bin:/bin"}, timeout=60)
     assert result.returncode == 2
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_wiring_figures_keep_the_array_units_out_of_the_routes():
+    # C2n's unit and a route both lie between xn and out; only the route counts as wiring across C2
+    capacitors = {"c.xlna.xfb.xcap.x10.c1": (bench.XN, bench.OUT), "c.xlna.cw0": (bench.XN, bench.OUT),
+                  "c.xlna.cw1": (bench.OUT, bench.XN), "c.xlna.cw2": (bench.XP, bench.XN)}
+    values = {"c.xlna.xfb.xcap.x10.c1[capacitance]": 615e-15, "c.xlna.cw0[capacitance]": 2e-15,
+              "c.xlna.cw1[capacitance]": 0.5e-15, "c.xlna.cw2[capacitance]": 3e-15}
+    caps = {"c_pn_wire": 3e-15, "c1_p": 40.01e-12, "c1_n": 40.00e-12, "c_p_wire": 20e-15, "c_n_wire": 22e-15}
+    figures = bench.wiring_figures(capacitors, values, caps)
+    assert figures["c_xn_out_ff"] == pytest.approx(2.5)
+    assert figures["c_xp_xn_ff"] == pytest.approx(3.0)
+    # the differences keep their sign: xp's path is the larger, xn's load the larger
+    assert figures["c1_path_diff_ff"] == pytest.approx(10.0)
+    assert figures["c_input_diff_ff"] == pytest.approx(-2.0)
+
+
+def test_wiring_figures_fail_on_a_capacitor_not_printed():
+    capacitors = {"c.xlna.cw0": (bench.XN, bench.OUT)}
+    caps = {"c_pn_wire": 0.0, "c1_p": 0.0, "c1_n": 0.0, "c_p_wire": 0.0, "c_n_wire": 0.0}
+    with pytest.raises(MeasureError, match="no value printed"):
+        bench.wiring_figures(capacitors, {}, caps)

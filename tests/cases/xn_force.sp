@@ -1,6 +1,5 @@
 kite-spike ac with a residual current forced into xn
 .include $ROOT/spice/kite_feedback.sp
-.include $ROOT/spice/kite_wires.sp
 .include $ROOT/spice/kite_lna.sp
 .include $ROOT/benches/channel.inc
 
