@@ -10,6 +10,7 @@ kite-spike stimulation artifact, with and without blanking
 .param pulses=10 artifact_cm=0.1
 .csparam pulses={pulses}
 .csparam artifact_cm={artifact_cm}
+.csparam vdd_supply={vdd}
 
 .options method=gear trtol=0.3
 .control
@@ -30,9 +31,14 @@ alter @eblank[gain] = $&vblank
 tran 5u $&stop 0 $&tmax
 write artifact_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
-* artifact with blank held low
-alter @eblank[gain] = 0
-tran 5u $&stop 0 $&tmax
-write artifact_off.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+* artifact with blank held low, at the nominal supply only: its recovery, a lower bound of one pulse period
+* at every corner, shows why the blanking mode exists, and the other corners leave it out to save run time
+if abs(vdd_supply - 1.2) < 1m
+  alter @eblank[gain] = 0
+  tran 5u $&stop 0 $&tmax
+  write artifact_off.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+else
+  echo "artifact: no case with blank held low at this supply"
+end
 .endc
 .end

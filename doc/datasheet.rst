@@ -5,8 +5,8 @@ kite-spike is one neural recording channel for a closed-loop deep-brain stimulat
 
 Every figure in this datasheet is marked with the netlist that made it and names its run:
 
-- *extracted core*: the extracted layouts of all eight leaf cells (the capacitor array, the OTA, both pseudo-resistor stacks, kite_inputdc, kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and kite_blank), with the routes between the cells estimated in ``spice/kite_wires.sp``. the OTA, kite_inputdc, kite_bias and kite_vcm are simulated from Magic's netlists with their parallel fingers merged;
-- *extracted core, schematic rest*: in the records made earlier, the extracted capacitor array, OTA, pseudo-resistor stacks, kite_bias and kite_vcm, with the schematics of kite_inputdc, kite_servo and kite_blank and estimated wire loads;
+- *extracted core*: the channel drawn whole (``layout/kite_lna.tcl``), its eight leaf cells (the capacitor array, the OTA, both pseudo-resistor stacks, kite_inputdc, kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and kite_blank) and the routes between them extracted flat, with the parallel fingers merged within each cell;
+- *extracted core, schematic rest*: in the records made earlier, the extracted capacitor array, OTA, pseudo-resistor stacks, kite_bias and kite_vcm, with the schematics of kite_inputdc, kite_servo and kite_blank and estimated wire loads; records made later on the eight extracted leaf cells, before the channel was drawn whole, had the routes between the cells estimated;
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
@@ -40,6 +40,49 @@ Pins
    * - vss
      - ground
      - Substrate and ground.
+
+Integrating the channel
+-----------------------
+
+``make`` writes what an integrator takes: the channel's GDS (``build/layout/kite_lna.gds``), its abstract (``build/layout/kite_lna.lef``, Magic's ``lef write`` with each pin on its own metal and every other shape as obstruction), and the flat extracted netlist that the sign-off simulates (``build/extracted/kite_lna_merged.spice``), beside the SPICE of ``spice/``, the model and this datasheet. The channel is 1317.9 x 664.8 um (0.876 mm2). ``signoff/kite_channel.toml`` checks the GDS by the kit's DRC deck and by LVS as one cell, checks the LEF against it, and holds the gain row on the flat extraction.
+
+.. list-table:: Pins at the channel's boundary (places in um from its lower left corner)
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place
+     - Connect to
+   * - inp
+     - TopMetal2, 2 x 2 um
+     - x 1149.1 to 1151.1 on the north edge
+     - the recording electrode, directly (the input is capacitive)
+   * - inn
+     - TopMetal2, 2 x 2 um
+     - x 1149.1 to 1151.1 on the south edge
+     - the reference electrode
+   * - out
+     - TopMetal2, 2 x 2 um
+     - x 850.7 to 852.7 on the south edge
+     - the ADC's input, at most 20 pF
+   * - blank
+     - Metal3, 0.3 x 0.3 um
+     - y 448.3 to 448.6 on the east edge
+     - the stimulator's sequencer, 1.2 V logic
+   * - vdd
+     - TopMetal2, 4 x 4 um
+     - x 1310.5 to 1314.5 on the south edge
+     - the 1.08 V to 1.32 V supply
+   * - vss
+     - TopMetal2, 4 x 4 um
+     - x 1302.5 to 1306.5 on the south edge
+     - ground
+
+- Supply. ``vdd`` and ``vss`` enter at the south edge and reach every cell by metal: TopMetal1 tracks between ``out``'s route and the bias cells, a channel of TopMetal2 west of kite_servo, and lines north of the input routes, each 2 um wide, with a 4 um strap from each pin. Every cell's substrate ring is on ``vss``, and LVS of the whole channel finds no cell joined to its supply through the substrate alone. The channel draws 10.7 uW at tt (8.9 uA; see `Biasing and power`_), so even the longest line, about 2.5 mm of 2 um TopMetal1 to kite_servo, drops well under a millivolt. Give ``vdd`` a decoupled, quiet feed: a stimulator's dip on the supply reaches ``out`` through the PSRR of `Rejection`_.
+- ``blank``. Drive it from 1.2 V logic that rises 10 us before a stimulation pulse's first phase and falls 40 us after its second, as `Blanking`_ describes, and hold it low when no stimulator runs. It sees one inverter's gate (0.6u/0.13u PMOS and 0.3u/0.13u NMOS).
+- ``out``. The output stage is sized for the ADC's sampling capacitor of up to 20 pF; every row holds with that load.
+- Routing over the channel. The LEF covers every metal layer of the channel with obstruction, and the input routes run on TopMetal2, so no other signal should be routed over the channel: 1 fF from a 1.2 V edge into xp is a step of 20 uV at the input.
+- MIM area. The channel holds 170,411 um2 of MIM, against the kit's recommendation of at most 174,800 um2 a chip (its DRC rule MIM.gR, which the sign-off checks), so a chip with more channels than one must budget MIM beyond that recommendation or draw more of the value capacitors as MOS units, as kite_vcm's filter is (design notes, F74).
 
 Operating conditions
 --------------------
@@ -360,7 +403,7 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us at every corner and is a lower bound. With blanking, ``out`` is back within 2 mV in 11.9 to 27.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 27.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
@@ -429,7 +472,15 @@ The planted fault ``tests/faults/divider_short.patch`` draws the divider stack o
 Layout
 ------
 
-All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and every row of the channel runs on their extracted netlists, with the routes between the cells estimated in ``spice/kite_wires.sp`` (about 0.04 fF a micrometre of route to the substrate, and 1 fF of fringe from ``out`` to xn) until the channel is drawn whole. kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists (115 and 30 MOS devices). Magic extracts every finger as its own device, 98 in the OTA, 27 in kite_inputdc, 384 in kite_bias and 159 in kite_vcm, so every configuration that holds one of those four cells simulates it from Magic's netlist with each set of parallel fingers merged into one device of summed width (``make extracted``, 10, 17, 35 and 17 devices). Their rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and ``layout/kite_lna.tcl`` places them and joins them with straight routes into the channel drawn whole, which every row of the channel runs on, extracted flat with its routes. Magic extracts every finger as its own device, 862 in the channel, so ``layout/channel_netlist.py`` names each device by the leaf cell that holds it, merges the parallel fingers within each cell into one device of summed width (248 devices), and checks each cell's fingers against its schematic (``make extracted``); a configuration of one leaf cell simulates the OTA, kite_inputdc, kite_bias or kite_vcm from that cell's own merged netlist in the same way. The rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
+
+The floorplan follows the architecture's (The assembled channel): the capacitor array in the middle; the OTA, both pseudo-resistor stacks and kite_inputdc at the corridor west of it, where xp and xn arrive as mirror images from the array's north and south edges; kite_servo west of kite_inputdc, fed by a pair over it; kite_blank at the array's east edge between the pins and the plates; kite_bias and kite_vcm in the south-west corner. ``out`` runs 30 um south of the xn trunk and crosses it once. The routes move the rows below through their capacitances, which the model bench reads from the flat extraction at every corner (nominal, CI run of {run}). Capacitance from xn to ``out`` other than C2n's unit sits across C2 and costs 20 log(1 + C/615 fF) of gain; capacitance between xp and xn loads the input differentially; the difference between the C1p and C1n paths (units and routes, plate to input) and between the two inputs' capacitances to AC ground sets the common-mode gain at 1 kHz.
+
+{wiring_table}
+
+.. image:: plots/kite_lna_layout.png
+   :alt: the channel drawn whole, kite_lna
+
 
 .. list-table::
    :header-rows: 1
@@ -437,9 +488,12 @@ All eight leaf cells are drawn in Magic from the kit's device generators (``layo
    * - Cell
      - Size
      - Matching
+   * - kite_lna
+     - 1318 x 665 um
+     - the eight cells and the routes between them; xp and xn as mirror-image trunks from the array to the corridor, and as a pair that crosses once to kite_servo; ``out`` 30 um from xn, crossing it once
    * - kite_caparray
-     - 555 x 301 um
-     - 276 units of 20 um, the two halves mirror images with p and n exchanged: C1p and C1n in blocks on one centroid, C2p above C2n at the centre, a ring of dummy units on vss
+     - 548 x 301 um
+     - 210 units of 20 um, the two halves mirror images with p and n exchanged: C1p and C1n in blocks on one centroid, C2p above C2n at the centre, a ring of 66 dummy strips 12 um across on vss, each with its inner edge where a full unit's would be
    * - kite_ota
      - 198 x 107 um
      - input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on the common source, interdigitated mirror
@@ -451,7 +505,7 @@ All eight leaf cells are drawn in Magic from the kit's device generators (``layo
      - xm1 between two and two of the four xm2 copies in one row with dummies; xp1 beside xp2 and xcd beside xcs between dummies; the replica's 220 halves as eleven rows of 20 fingers in one n-well; xpd as five rows of 20 fingers beside xtgt and xchg; ``por`` and ``porb`` kept clear of the replica loop's nodes
    * - kite_vcm
      - 156 x 176 um
-     - the six divider segments, each as two straight halves, and the drain resistor as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units over the devices, with its gate node kept clear of ``por`` and ``porb`` (0.04 fF extracted)
+     - the six divider segments, each as two straight halves, and the drain resistor as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, with its gate node kept clear of ``por`` and ``porb``
    * - kite_inputdc
      - 106 x 118 um
      - xshp and xshn as four fingers each, interleaved xp xn xp xn, each finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation, with the replica stack beside them; xrstp and xrstn a mirror pair 8 um from the input buses
@@ -547,7 +601,7 @@ What was not run
 
 - No periodic or transient noise was run. The channel has no clock, so ``.noise`` gives its noise directly.
 - The channel has no synthesised logic, so no digital flow was run. The blanking cell's phase generator is simulated at transistor level in every bench.
-- The channel is not drawn whole. Every leaf cell is drawn and extracted, and the routes between cells are estimated in ``spice/kite_wires.sp``, not extracted.
+- The extraction is of capacitance only: no wire resistance and no inductance. The channel's supply lines and TopMetal routes are wide, and its currents are microamps.
 - The rejection, cross-corner, linearity, power-up, ff sweep, long-train and artifact-sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
 - The blanking rows run on the nominal circuit at each corner in the channel's configuration. The injection row also runs with three mismatch samples at tt and at slow_hot on the drawn kite_blank (``signoff/kite_blank.toml``). No mismatch samples of the artifact bench were run.

@@ -248,7 +248,7 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
      - high
      - The channel cannot record between stimulation pulses.
      - The blanking mode: a ``blank`` input on kite_lna, and kite_blank, which switches each C1's electrode-side plate from its pin to a hold capacitor while ``blank`` is high, break before make. Nothing touches xp or xn, and the servo needs no hold.
-     - Project rows ``recovery`` (``artifact.recovery_us``, at most 1000 us) and ``tone_error`` (``artifact.tone_error_db``, within +/-0.5 dB) at every corner; the artifact bench prints ``recovery_off_us`` with ``blank`` held low beside them.
+     - Project rows ``recovery`` (``artifact.recovery_us``, at most 1000 us) and ``tone_error`` (``artifact.tone_error_db``, within +/-0.5 dB) at every corner; the artifact bench prints ``recovery_off_us`` with ``blank`` held low beside them at tt.
      - yes
    * - DR34
      - high

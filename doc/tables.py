@@ -15,7 +15,8 @@ from model.devices import parse_values  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 CONFIGS = {
-    "kite_lna": "extracted core, estimated routes",
+    "kite_lna": "extracted core, the channel drawn whole",
+    "kite_channel": "the channel drawn whole, extracted flat",
     "kite_ota": "extracted OTA",
     "kite_caparray": "extracted array",
     "kite_pseudores": "extracted stack",
@@ -205,7 +206,7 @@ def main(argv=None):
                       "parentheses where there are several.\n\n", text, "\n"]
             if config == "kite_lna":
                 parts += [".. _model-figures:\n\n",
-                          "Model beside transistors (extracted core, estimated routes), at each corner.\n\n",
+                          "Model beside transistors (extracted core, the channel drawn whole), at each corner.\n\n",
                           model_table(args.runs, corners), "\n"]
     except (MeasureError, OSError, KeyError) as error:
         print(f"tables: {error}", file=sys.stderr)

@@ -453,14 +453,19 @@ lift 3 5 $px $py
 route 5 $low [list $px $py $px $cell_lift [expr {$px - 3.0}] $cell_lift]
 lift 5 7 [expr {$px - 3.0}] $cell_lift
 lappend reach(vdd) [expr {$px - 3.0}]
+# A port on a cell's edge runs out to x on its own metal, rises there and drops to its net's track.
+proc edge_to_track {name port level w x net} {
+    global sig track reach
+    lassign [at $name $port] px py
+    route $level $w [list $px $py $x $py]
+    lift $level 7 $x $py
+    route 7 $sig [list $x $py $x $track($net)]
+    lift 6 7 $x $track($net)
+    lappend reach($net) $x
+}
 # kite_vcm's vdd is on its east edge
-lassign [at xvcm vdd] px py
 set vcm_vdd_x [expr {$vcm_e + 4.0}]
-route 2 $low [list $px $py $vcm_vdd_x $py]
-lift 2 7 $vcm_vdd_x $py
-route 7 $sig [list $vcm_vdd_x $py $vcm_vdd_x $track(vdd)]
-lift 6 7 $vcm_vdd_x $track(vdd)
-lappend reach(vdd) $vcm_vdd_x
+edge_to_track xvcm vdd 2 $low $vcm_vdd_x vdd
 foreach net {vcm vbn por vss vbp vpr vdd} {
     foreach x $reach($net) {
         if {$x == $vcm_vdd_x} {continue}
@@ -558,20 +563,10 @@ foreach net $west_nets {
 }
 
 # ---------------------------------------------------------------- kite_blank's supply and logic input
-lassign [at xblank vss] px py
 set blank_vss_x [expr {$bl_e + 8.0}]
-route 1 0.5 [list $px $py $blank_vss_x $py]
-lift 1 7 $blank_vss_x $py
-route 7 $sig [list $blank_vss_x $py $blank_vss_x $track(vss)]
-lift 6 7 $blank_vss_x $track(vss)
-lappend reach(vss) $blank_vss_x
-lassign [at xblank vdd] px py
+edge_to_track xblank vss 1 0.5 $blank_vss_x vss
 set blank_vdd_x [expr {$bl_e + 16.0}]
-route 2 $low [list $px $py $blank_vdd_x $py]
-lift 2 7 $blank_vdd_x $py
-route 7 $sig [list $blank_vdd_x $py $blank_vdd_x $track(vdd)]
-lift 6 7 $blank_vdd_x $track(vdd)
-lappend reach(vdd) $blank_vdd_x
+edge_to_track xblank vdd 2 $low $blank_vdd_x vdd
 
 # the tracks
 foreach net $tracks {

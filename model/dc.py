@@ -10,9 +10,9 @@ import os
 import sys
 from pathlib import Path
 
-from model.cells import level_includes, ngspice, schematic_includes
-from model.devices import (INPUT_NETS, blanking_devices, current_into, leakage_into, lookup, pair_side,
-                           parse_values, pick, read_listing, require, series_switches, trim_sources)
+from model.cells import defined_cells, level_includes, ngspice, schematic_includes
+from model.devices import (INPUT_NETS, blanking_devices, current_into, flat_channel_devices, leakage_into, lookup,
+                           pair_side, parse_values, pick, read_listing, require, series_switches, trim_sources)
 from model.measure import MeasureError, format_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,7 +106,7 @@ def keep_devices(folder, chosen):
     lines = [f"{group} {device.name} d={device.drain} g={device.gate} s={device.source} b={device.bulk}"
              for group, devices in chosen.items() for device in devices]
     (folder / "devices.txt").write_text("\n".join(lines) + "\n")
-    (folder / "listing.txt").unlink()
+    (folder / "listing.txt").unlink(missing_ok=True)
 
 
 def main():
@@ -123,8 +123,12 @@ def main():
 
     try:
         # find the devices, then print their operating point
-        ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]), "dc")
-        chosen = groups(read_listing(folder / "listing.txt"))
+        # On the channel drawn whole they are read from its flat netlist, which names them as the listing would.
+        if "kite_lna" in defined_cells(netlist):
+            chosen = groups(flat_channel_devices(netlist, ROOT / "benches" / "electrodes.inc"))
+        else:
+            ngspice(folder, "listing.sp", deck(header, netlist, ["listing e > listing.txt", "quit"]), "dc")
+            chosen = groups(read_listing(folder / "listing.txt"))
         keep_devices(folder, chosen)
         output = ngspice(folder, "dc.sp", deck(header, netlist, probe_lines(chosen)), "dc")
         values = {key.lstrip("@"): value for key, value in parse_values(output).items()}

@@ -68,6 +68,40 @@ def read_listing(path):
     return parse_listing(read_text(path, "expanded listing"))
 
 
+# The channel's instance in every bench of the channel, and the kit models whose devices the listing names
+CHANNEL_INSTANCE = re.compile(r"^\s*xlna\s+(.+?)\s+kite_lna\s*$", re.IGNORECASE | re.MULTILINE)
+MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+
+
+def flat_channel_devices(netlist_path, bench_path):
+    """The kit MOS devices of the channel drawn whole, read from its flat netlist and named as ngspice's
+    expanded listing names them (n.xlna.xota.x6.nsg13_lv_pmos), so that no listing run is needed.
+
+    The bench file gives the channel's instance line, which maps the subcircuit's ports to the bench's nodes.
+    """
+    text = read_text(netlist_path, "flat netlist")
+    header = re.search(r"^\s*\.subckt\s+kite_lna\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    instance = CHANNEL_INSTANCE.search(read_text(bench_path, "bench"))
+    if not header or not instance:
+        raise MeasureError(f"{netlist_path}: no kite_lna subcircuit, or {bench_path}: no xlna instance of it")
+    ports, nodes = header.group(1).lower().split(), instance.group(1).lower().split()
+    if len(ports) != len(nodes):
+        raise MeasureError(f"{bench_path}: xlna has {len(nodes)} nodes for the {len(ports)} ports of kite_lna")
+    outer = dict(zip(ports, nodes))
+    devices = []
+    for line in text[header.end():].splitlines():
+        fields = line.lower().split()
+        if fields and fields[0] == ".ends":
+            break
+        if len(fields) > 5 and fields[5] in MOS_MODELS:
+            nets = [outer.get(net, f"xlna.{net}") for net in fields[1:5]]
+            name = f"n.xlna.{fields[0]}.n{fields[5]}"
+            devices.append(Device(to_dotted(name), MOS_MODELS[fields[5]], *map(to_dotted, nets)))
+    if not devices:
+        raise MeasureError(f"{netlist_path}: the flat netlist holds no kit MOS device")
+    return devices
+
+
 def spice_number(text):
     """A SPICE number with an optional scale suffix, or None."""
     match = NUMBER.fullmatch(text.strip().lower())

@@ -498,6 +498,9 @@ def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3):
     figures = {}
     for case, name, pulses in (("full", "recovery_us", later), ("off", "recovery_off_us", later),
                                ("full", "recovery_last_us", range(timing.count - 5, timing.count))):
+        if case not in out:
+            notes.append(f"{name}: the bench ran no case with blank held low at this supply")
+            continue
         worst, settled = worst_recovery(grid, out[case] - out["ref"], timing, pulses, band)
         figures[name] = 1e6 * worst
         if not settled:
@@ -628,9 +631,22 @@ def measure_startup(data, k=4.0, temp_c=27.0):
 
 # Command line
 
+# The artifact bench leaves out its case with blank held low away from the nominal supply, and says so in its log.
+OPTIONAL_CASES = {"artifact": ("artifact_off.raw", "artifact: no case with blank held low at this supply")}
+
+
 def raw_paths(bench, given):
     names = RAW_FILES[bench]
+    if not given and bench in OPTIONAL_CASES and os.environ.get("SIGNOFF_DIR"):
+        name, marker = OPTIONAL_CASES[bench]
+        folder = os.environ["SIGNOFF_DIR"]
+        log = os.path.join(folder, "run.log")
+        left_out = os.path.isfile(log) and marker in open(log, errors="replace").read()
+        if left_out and not os.path.isfile(os.path.join(folder, name)):
+            names = [other for other in names if other != name]
     if given:
+        if bench in OPTIONAL_CASES and len(given) == len(names) - 1:
+            return given
         if len(given) != len(names):
             raise MeasureError(f"{bench} needs {len(names)} raw file(s) "
                                f"({' '.join(names)}), got {len(given)}")
@@ -675,7 +691,8 @@ def bench_figures(bench, paths, args):
         data = read_raw(paths[0], "tran", ["iref", "iinj", "vr", "pvdd", "v(out)", "v(vcm)"])
         return measure_startup(data, args.k, args.temp)
     if bench in CASES:
-        data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(CASES[bench], paths)}
+        cases = [case for case in CASES[bench] if case != "off"] if len(paths) < len(CASES[bench]) else CASES[bench]
+        data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(cases, paths)}
         timing = PulseTiming(first=args.first, period=args.period, count=getattr(args, "pulses", None) or PULSES[bench])
         measure_pulses = measure_artifact if bench == "artifact" else measure_blanking
         return measure_pulses(data, timing, tone_in=args.tone)

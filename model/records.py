@@ -433,7 +433,10 @@ def set_runs(results, bench, parameter):
 def recovery_cell(result, header, name, failures, what):
     """A recovery figure as a cell, with its failure when it is unmeasured, a lower bound or over the limit."""
     value = result.figures.get(name, math.nan)
-    bound = any(note.startswith(f"{name}:") for note in run_notes(result, header))
+    notes = run_notes(result, header)
+    if math.isnan(value) and f"{name}: the bench ran no case with blank held low at this supply" in notes:
+        return "not run at this supply"
+    bound = any(note.startswith(f"{name}:") for note in notes)
     if math.isnan(value):
         failures.append(f"{what}: {name} not measured")
         return "nan"

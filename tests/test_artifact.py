@@ -255,3 +255,27 @@ def test_cli_swapped_files_fail(raw_dir):
     result = run_cli("artifact", *(raw_dir / f"artifact_{case}.raw" for case in order))
     assert result.returncode == 2
     assert "blank is not" in result.stderr
+
+
+def run_folder_without_off_case(raw_dir, folder, log):
+    """A run folder with the reference and full cases alone and the deck's log."""
+    for case in ("ref", "full"):
+        (folder / f"artifact_{case}.raw").write_bytes((raw_dir / f"artifact_{case}.raw").read_bytes())
+    (folder / "run.log").write_text(log)
+    return run_cli("artifact", env={"SIGNOFF_DIR": str(folder)})
+
+
+def test_cli_artifact_without_its_off_case_where_the_bench_left_it_out(raw_dir, tmp_path):
+    # a run folder away from the nominal supply: the deck's log says that it ran no case with blank held low
+    result = run_folder_without_off_case(raw_dir, tmp_path, "artifact: no case with blank held low at this supply\n")
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert "recovery_off_us" not in figures
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert "ran no case with blank held low" in result.stderr
+
+
+def test_cli_artifact_off_case_missing_without_its_note_fails(raw_dir, tmp_path):
+    result = run_folder_without_off_case(raw_dir, tmp_path, "the deck ran every case\n")
+    assert result.returncode == 2
+    assert "artifact_off.raw" in result.stderr and "no such file" in result.stderr

@@ -133,3 +133,24 @@ def test_a_schematic_without_the_channel_fails(tmp_path):
     other.write_text(".subckt nokit_cell a b\n.ends\n")
     with pytest.raises(ValueError, match="no .subckt kite_lna"):
         names.hierarchy(names.subcircuits([other]))
+
+
+def test_flat_devices_are_named_as_the_listing_names_them(built, tmp_path):
+    from model.devices import flat_channel_devices
+    from model.errors import MeasureError
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(built[0])
+    bench = tmp_path / "electrodes.inc"
+    bench.write_text("* fixture\nxlna inp inn out blank vdd 0 kite_lna\n")
+    devices = {device.name: device for device in flat_channel_devices(netlist, bench)}
+    load = devices["n.xlna.xota.x3.nsg13_lv_pmos"]
+    # the subcircuit's ports take the bench's nodes, the inner nets their dotted schematic paths
+    assert (load.kind, load.drain, load.gate, load.source, load.bulk) == ("p", "vdd", "xlna.vbp", "out", "vdd")
+    stage = devices["n.xlna.xfb.xservo.xtrim.x8.nsg13_lv_nmos"]
+    assert (stage.drain, stage.gate, stage.source) == ("xlna.xfb.vshn", "xlna.xfb.xservo.xtrim.in_1", "0")
+    assert stage.path == "xlna.xfb.xservo.xtrim.x8" and len(devices) == 9
+    bench.write_text("* no channel here\n")
+    with pytest.raises(MeasureError, match="no xlna instance"):
+        flat_channel_devices(netlist, bench)
+    with pytest.raises(MeasureError, match="no such file"):
+        flat_channel_devices(tmp_path / "none.spice", bench)

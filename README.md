@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly. A digital input `blank` lets the channel record between the pulses of a stimulator beside it: while it is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. All eight leaf cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the input DC network kite_inputdc, the servo kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and the blanking switches kite_blank. The channel's rows run on the extracted layouts of the eight cells (the extracted core), with the routes between them estimated in `spice/kite_wires.sp` until the channel is drawn whole, and each drawn cell also has its own row on its extracted layout.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. All eight leaf cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the input DC network kite_inputdc, the servo kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and the blanking switches kite_blank. `layout/kite_lna.tcl` places the eight cells and joins them with straight routes into the channel drawn whole, which is checked by DRC and LVS as one cell and extracted flat. Every row of the channel runs on that flat extraction with its routes (the extracted core), and each drawn cell also has its own row on its extracted layout. `make` delivers what an integrator takes: the channel's GDS and its LEF under `build/layout`, its extracted netlist under `build/extracted`, beside the SPICE, the model and the datasheet.
 
 ## Block diagram
 
@@ -37,8 +37,8 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
 | kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
-| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp`, with the estimated routes between the cells of `spice/kite_wires.sp` |
-| kite_lna (level) | inp inn out blank vdd vss | `spice/kite_lna.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
+| kite_lna (the channel, drawn whole) | inp inn out blank vdd vss | `spice/kite_lna.sp`, `layout/kite_lna.tcl` |
 
 The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
 
@@ -46,16 +46,33 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 | Cell | Drawn size | Matching | Script |
 |---|---|---|---|
-| kite_caparray | 555 x 301 um | 276 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, a full ring of dummy units on vss | `layout/kite_caparray.tcl` |
+| kite_caparray | 548 x 301 um | 210 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, and a ring of 66 dummy strips 12 um across on vss, each with its inner edge where a full unit's would be, so that every active unit faces MIM across the same 4 um gap | `layout/kite_caparray.tcl` |
 | kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
 | kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
 | kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
-| kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the 30 pF filter as 25 MIM units of 28.4 um over the devices, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
+| kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, between the devices and the divider, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
 | kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
 | kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (159) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`, 10, 17, 35 and 17 devices), and every configuration that simulates one of these cells simulates its merged netlist (its `extracted` key; design notes, F63, F71). kite_servo and kite_blank hold few parallel fingers (115 MOS devices that would merge into 105, and 30 that would not merge), so they are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+### The channel drawn whole
+
+`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The capacitor array sits in the middle. xp leaves its north edge and xn its south edge on TopMetal2, and the two trunks run as mirror images about the array's axis to the corridor west of it, where the OTA's inputs, kite_inputdc and both pseudo-resistor stacks take them; from there a pair runs over kite_inputdc to kite_servo west of it, where xn crosses xp once on TopMetal1 because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk. kite_blank lines the array's east edge with the plates ep and en as mirror images, and kite_bias and kite_vcm sit in the south-west corner; `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, and the other figures that the routes move, are printed by the model bench at every corner (see Results).
+
+![kite_lna](doc/plots/kite_lna_layout.png)
+
+| Pin | Metal | Place (um from the lower left corner) | Use |
+|---|---|---|---|
+| inp | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the north edge | recording electrode |
+| inn | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the south edge | reference electrode |
+| out | TopMetal2, 2 x 2 um | 850.7 to 852.7, at the south edge | output to the ADC, up to 20 pF |
+| blank | Metal3, 0.3 x 0.3 um | 448.3 to 448.6 up the east edge | blanking, 1.2 V logic |
+| vdd | TopMetal2, 4 x 4 um | 1310.5 to 1314.5, at the south edge | supply |
+| vss | TopMetal2, 4 x 4 um | 1302.5 to 1306.5, at the south edge | ground and substrate |
+
+### Leaf cells
+
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (149) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
@@ -121,7 +138,7 @@ The table holds the figure of each row of the specification at the typical corne
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 | injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.53 to 1.99 uV | slow_hot 1.69..2.14 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the extracted layouts of all eight leaf cells, the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, with the routes between the cells estimated in `spice/kite_wires.sp`. Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench; that case runs at tt alone). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
 That CI run took 19.3 minutes of wall time and 115.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
 
@@ -154,8 +171,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | Command | What it does |
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
-| `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script |
-| `make extracted` | writes the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, under `build/extracted` |
+| `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script, and the channel drawn whole with its LEF (`build/layout/kite_lna.gds`, `kite_lna.lef`) |
+| `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
@@ -163,7 +180,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make rejection` | runs the rejection bench through `signoff sim signoff/kite_lna.toml rejection` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, all side by side, then prints each run's log and `signoff/pending` |
 
-The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way, and the startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`).
+The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way, and the startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`). On the channel drawn whole the sign-off names each inner net by its schematic path joined with underscores (xlna.xfb_xservo_sum for xlna.xfb.xservo.sum) and respells the plain decks' probes and nodesets to match; the command benches respell what they write and read back in the same way (`model/names.py`), and `benches/gen_nodeset.py` takes the nodesets from the settled state of that flat netlist itself.
 
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
