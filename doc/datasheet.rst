@@ -10,7 +10,7 @@ Every figure in this datasheet is marked with the netlist that made it and names
 - *extracted cell*: a drawn cell alone, from its extracted layout;
 - *model*: the Python model of ``model/channel.py``, with its terms fitted at the same corner (see `Model`_).
 
-"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 7f4a13d on a clean clone, and the row and model tables are generated from that run by ``make tables``.
+"signoff run" means ``signoff run signoff/kite_lna.toml``, the channel's sign-off, and the cells' own configurations where a cell is named. Unless a figure names another run, it comes from the CI run of 06de397 on a clean clone, and the row and model tables are generated from that run by ``make tables``.
 
 Pins
 ----
@@ -148,11 +148,11 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.17 to 0.54 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.51 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.19 to 0.54 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
-Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 17.7 us at every corner, and ``out`` is within 55 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
+Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 20.0 us at every corner, and ``out`` is within 65 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
 The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
 
@@ -172,7 +172,7 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.1 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 9 and 2 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.96 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
+Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.2 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 12 and 3 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.96 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.3 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
 
 Curves
 ~~~~~~
@@ -196,7 +196,7 @@ The THD spectrum is taken over the last ten periods of the tran bench's record, 
 Noise, SNR and NEF
 ~~~~~~~~~~~~~~~~~~
 
-Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.96 uVrms at tt and 4.68 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.41 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
+Input-referred noise is integrated from 200 Hz to 7 kHz by ``.noise`` on the extracted core, with the electrode resistance noiseless. It is 3.96 uVrms at tt and 4.68 uVrms at fast_hot, where the pair's gate current peaks (noise bench, signoff run). At fast_hot one side of the pair contributes 1.89 uVrms of flicker noise, 2.18 uVrms of gate noise (shot noise of the gate current and induced gate noise) and 1.07 uVrms of thermal noise, the input shunts 0.42 uVrms together, the trim sources 0.53 uVrms and the two blanking series switches 0.77 uVrms.
 
 Below the action-potential band, the noise bench integrates the same ``.noise`` from 1.5 Hz to 200 Hz, the band of local field potentials, and a third sweep gives each block's part of it. This band is a figure, not a row. The target of this design is 20 uVrms at tt.
 
@@ -209,50 +209,50 @@ Below the action-potential band, the noise bench integrates the same ``.noise`` 
      - slow_hot
      - fast_hot
    * - Total
-     - 19.15
-     - 9.97
-     - 11.10
-     - 43.97
+     - 19.13
+     - 9.94
+     - 11.13
+     - 43.79
    * - Pair, gate current and induced gate noise, both sides
      - 13.52
-     - 6.16
+     - 6.15
      - 7.16
-     - 37.49
+     - 37.35
    * - Pair, flicker, both sides
-     - 4.20
-     - 3.23
+     - 4.21
+     - 3.24
      - 3.95
-     - 7.27
+     - 7.25
    * - kite_ota, all devices
      - 14.25
      - 7.06
      - 8.31
-     - 38.34
+     - 38.19
    * - kite_inputdc (shunts, trim and its rails)
-     - 10.96
-     - 6.48
-     - 6.34
+     - 10.92
+     - 6.44
+     - 6.39
      - 9.67
    * - kite_servo (both loops)
-     - 3.56
-     - 1.74
+     - 3.57
+     - 1.73
      - 2.28
-     - 9.80
+     - 9.70
    * - Pseudo-resistors PRp and PRn
      - 2.44
      - 1.47
      - 2.01
-     - 5.30
+     - 5.28
    * - kite_bias
-     - 0.50
-     - 0.33
+     - 0.51
+     - 0.34
      - 0.41
-     - 1.46
+     - 1.39
    * - kite_vcm (MOS devices)
-     - 0.21
-     - 0.16
-     - 0.20
-     - 0.45
+     - 0.22
+     - 0.17
+     - 0.22
+     - 0.44
 
 Below 200 Hz the shot noise of every current on the input nodes rises as 1/f squared, because it integrates on C1. The pair's gate current and the shunts that carry it to ground set the band, and the loops, which used to hold a third of its power through the servo's reference chain, now hold 5 % of it at most. The pair's area is a trade between the two bands: its flicker noise sets the 200 Hz to 7 kHz row at fast_hot, which leaves 0.32 uVrms of margin, and its gate current grows with its width. A narrower pair of the same area (160u/4u a side) carried more gate current and was worse in both bands (design notes, noise attempts). *A Microdevice in a Submicron CMOS for Closed-Loop Deep-Brain Stimulation (CLDBS)* (section 3.1 and Table 4) measured 6.48 uVrms from 1.5 Hz to 200 Hz with a 59 um / 0.52 um pair, about 20 times smaller in area, and C1 of 18.7 pF. The noise density from 1 Hz is in the curves above.
 
@@ -274,34 +274,34 @@ The rejection bench (``benches/rejection.sp``) drives the channel through the sa
      - fast_hot
    * - PSRR at 10 Hz
      - at least 60
-     - 68.5
-     - 70.8
-     - 69.4
-     - 58.1
+     - 68.1
+     - 69.1
+     - 68.3
+     - 58.2
    * - PSRR at 50 Hz
      - at least 60
-     - 72.9
-     - 73.6
-     - 71.2
+     - 72.5
+     - 73.1
+     - 70.8
      - 66.8
    * - PSRR at 1 kHz
      - at least 60
-     - 73.3
-     - 73.8
-     - 71.3
-     - 74.2
+     - 72.9
+     - 73.4
+     - 71.0
+     - 73.7
    * - CMRR at 50 Hz
      - at least 60
-     - 79.3
-     - 82.2
+     - 79.8
+     - 81.8
      - 80.4
-     - 72.2
+     - 72.5
    * - CMRR at 1 kHz
      - at least 80
-     - 82.8
-     - 82.3
+     - 82.1
+     - 81.7
+     - 80.5
      - 81.0
-     - 81.6
 
 vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mostly through vcm, which the tap filter attenuates to 0.02 to 0.04 of the ripple. At fast_hot PSRR at 10 Hz misses 60 dB: the trim's rails follow vcm, but the bias currents' small dependence on vdd moves the trim's balance against them by about 2 % of the ripple, and at fast_hot the trim carries its highest standing current (design notes, F49). The item stands in ``signoff/pending``.
 
@@ -339,7 +339,7 @@ Inside the channel, the series switches open first and the hold switches close a
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 7f4a13d)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 06de397)
    :header-rows: 1
 
    * - Figure
@@ -350,40 +350,40 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - fast_hot
    * - recovery_us
      - at most 1000 us
-     - 19.5
-     - 27.5
-     - 24.6
+     - 19.6
+     - 29.5
+     - 24.5
      - 11.9
    * - recovery_off_us, ``blank`` held low
      - printed
      - over 7500
-     - over 7500
-     - over 7500
-     - over 7500
+     - not run
+     - not run
+     - not run
    * - tone_error_db
      - within +/-0.5 dB
-     - -0.009
+     - -0.011
      - +0.005
-     - +0.004
-     - -0.007
+     - -0.006
+     - -0.006
    * - injection_uv
      - at most 3 uV
-     - 1.48
-     - 1.88
-     - 1.70
-     - 2.22
+     - 1.51
+     - 1.84
+     - 1.71
+     - 2.00
    * - servo_shift_uv, after ten pulses
      - printed
-     - +6.4
-     - +1.5
-     - -13.6
-     - -53.6
+     - -29.2
+     - -20.8
+     - -8.1
+     - +9.2
    * - main loop margin with ``blank`` high, deg
      - at least 60 (all_loops)
-     - 74.9
-     - 77.3
-     - 76.8
-     - 72.1
+     - 75.0
+     - 77.4
+     - 76.9
+     - 72.2
    * - series switch, kOhm
      - at most 14
      - 2.65
@@ -403,7 +403,7 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 27.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 29.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
@@ -420,7 +420,7 @@ The pins sit at vss, and every device on them is an NMOS on the substrate, so bl
 .. include:: records/long_train.txt
    :literal:
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.81, 4.18, 4.43 and 10.69 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 7f4a13d).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.73, 4.09, 4.43 and 10.50 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 06de397).
 
 Linearity
 ~~~~~~~~~
@@ -467,16 +467,58 @@ The model agrees with the extracted transistors within 2.3 % on integrated noise
 
 The model is linear. It gives no distortion and no DC levels, so the THD rows, the linearity record and the operating point come from the transistors alone.
 
-The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 7f4a13d), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
+The planted fault ``tests/faults/divider_short.patch`` draws the divider stack of kite_bias 8 um long instead of 80 um, in its layout and its schematic alike. The f_low row then fails at fast_hot (22.4, 7.8, 14.4 and 68.2 Hz at tt, slow_cold, slow_hot and fast_hot against 50 Hz, ac bench, the sign-off's fault run in the CI run of 06de397), and the model's lower edge moves with it (73.6 Hz at fast_hot, model bench, ``signoff sim`` with the patch applied), because the model reads the pseudo-resistor's conductance from its block run.
 
 Layout
 ------
 
 All eight leaf cells are drawn in Magic from the kit's device generators (``layout/*.tcl``, built by ``make layout``), and ``layout/kite_lna.tcl`` places them and joins them with straight routes into the channel drawn whole, which every row of the channel runs on, extracted flat with its routes. Magic extracts every finger as its own device, 862 in the channel, so ``layout/channel_netlist.py`` names each device by the leaf cell that holds it, merges the parallel fingers within each cell into one device of summed width (248 devices), and checks each cell's fingers against its schematic (``make extracted``); a configuration of one leaf cell simulates the OTA, kite_inputdc, kite_bias or kite_vcm from that cell's own merged netlist in the same way. The rhigh resistors are drawn with ``bar 0``, and the nSD and EXTBlock layers that Magic leaves out are added to the GDS by ``layout/resistor_layers.py``. The pictures are drawn by ``make plots`` from the GDS that ``make layout`` builds.
 
-The floorplan follows the architecture's (The assembled channel): the capacitor array in the middle; the OTA, both pseudo-resistor stacks and kite_inputdc at the corridor west of it, where xp and xn arrive as mirror images from the array's north and south edges; kite_servo west of kite_inputdc, fed by a pair over it; kite_blank at the array's east edge between the pins and the plates; kite_bias and kite_vcm in the south-west corner. ``out`` runs 30 um south of the xn trunk and crosses it once. The routes move the rows below through their capacitances, which the model bench reads from the flat extraction at every corner (nominal, CI run of {run}). Capacitance from xn to ``out`` other than C2n's unit sits across C2 and costs 20 log(1 + C/615 fF) of gain; capacitance between xp and xn loads the input differentially; the difference between the C1p and C1n paths (units and routes, plate to input) and between the two inputs' capacitances to AC ground sets the common-mode gain at 1 kHz.
+The floorplan is the one that the architecture sets out (The assembled channel): the capacitor array in the middle; the OTA, both pseudo-resistor stacks and kite_inputdc at the corridor west of it, where xp and xn arrive as mirror images from the array's north and south edges; kite_servo west of kite_inputdc, fed by a pair over it; kite_blank at the array's east edge between the pins and the plates; kite_bias and kite_vcm in the south-west corner. ``out`` runs 30 um south of the xn trunk and crosses it once. The routes move the rows below through their capacitances, which the model bench reads from the flat extraction at every corner (nominal, CI run of 06de397); the extraction's route capacitances do not move with the corners, and C1p's and C1n's units are alike. Capacitance from xn to ``out`` other than C2n's unit sits across C2 and costs 20 log(1 + C/615 fF) of gain; capacitance between xp and xn loads the input differentially; the difference between the C1p and C1n paths (units and routes, plate to input) and between the two inputs' capacitances to AC ground sets the common-mode gain at 1 kHz.
 
-{wiring_table}
+.. list-table:: The routes' capacitances, read by the model bench from the flat extraction, and the rows that they move (ac and rejection benches; nominal, the gain with 30 samples; extracted core, CI run of 06de397)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - xn to ``out``, besides C2n (fF)
+     - 2.21
+     - 2.21
+     - 2.21
+     - 2.21
+   * - xp to xn (fF)
+     - 27.9
+     - 27.9
+     - 27.9
+     - 27.9
+   * - C1p path less C1n path (fF)
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - xp less xn to AC ground (fF)
+     - -0.84
+     - -0.84
+     - -0.84
+     - -0.84
+   * - gain at 1 kHz, channel (dB)
+     - 39.30 to 39.32
+     - 39.20 to 39.23
+     - 39.18 to 39.20
+     - 39.37 to 39.39
+   * - gain at 1 kHz, ``signoff/kite_channel.toml`` (dB)
+     - 39.30 to 39.32
+     - 39.20 to 39.23
+     - 39.18 to 39.20
+     - 39.37 to 39.39
+   * - CMRR at 1 kHz (dB)
+     - 82.1
+     - 81.7
+     - 80.5
+     - 81.0
 
 .. image:: plots/kite_lna_layout.png
    :alt: the channel drawn whole, kite_lna
@@ -605,4 +647,5 @@ What was not run
 - The rejection, cross-corner, linearity, power-up, ff sweep, long-train and artifact-sweep records are made by their make targets and are not run by CI. The linearity record takes its worst corner from the values of the CI run of the same design.
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
 - The blanking rows run on the nominal circuit at each corner in the channel's configuration. The injection row also runs with three mismatch samples at tt and at slow_hot on the drawn kite_blank (``signoff/kite_blank.toml``). No mismatch samples of the artifact bench were run.
+- The artifact bench runs its case with ``blank`` held low at tt alone; the other corners run the reference and the blanked case.
 - The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. No stimulator model beyond the two sources of the artifact bench was run.

@@ -283,11 +283,14 @@ F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385
 
 F71. Merged OTA and kite_inputdc for the CI budget. A bench's cost per time step is almost all device evaluation (51.4 of 60.4 s of a 60 ms run of the tran bench's deck at tt, ``rusage``), and the OTA's 98 fingers and kite_inputdc's 27 were 125 of the channel's 361 MOS devices. With both merged by ``layout/merge_fingers.py`` into 10 and 17 devices, the same run took 40.4 s. The whole tran bench at a 10 us step, on the deck of the CI run of 8aca7b4 with the two merged cells in place, read servo_settled -13.4 to +2.2 uV over the four corners, THD 0.112 to 0.148 % against 0.117 to 0.157 %, and the gain within 0.01 dB (run directly). The clean-clone CI run of b8caf21, with these merges, took 19.7 minutes and 128.2 CPU-minutes, and ``signoff run signoff/kite_lna.toml`` alone took 87.3 CPU-minutes, 40 of them in the tran bench (about 600 s a corner with eight runs at once, against 450 s for one run alone), so the bench's step was tried again (tran bench at tt, the deck of that CI run with the merged cells, run directly). At a 20 us step servo_settled read +44.4 uV at tt, where ``vshn`` still rose by 4 uV a millisecond at 1 s and carried 103 uVpp of the tone against 64 uVpp at 10 us. At 15 us it read +3.3, +11.6, -1.7 and +1.5 uV at tt, slow_cold, slow_hot and fast_hot, THD 0.110 to 0.148 % and the gain within 0.001 dB of the 10 us run, and the trapezoidal rule at 20 us +9.1, +24.1, +0.4 and -4.9 uV. The level that ``vshn`` reaches after 1 s differs by up to 2.5 mV between these runs (406.5 mV at 10 us, 404.7 mV at 15 us and with the trapezoidal rule at 20 us, 407.1 mV at 20 us, at tt), so the settled level carries that much numerical spread, while its drift across the window stays within 12 uV at 10 and 15 us. The bench first ran both of its transients at a 15 us limit with Gear's method, which cut it by a third (336 s at tt, ``signoff sim``). The clean-clone CI runs of f67c9be, so built, and of 5130b14, which changed documents only, were green in 14.9 and 17.2 minutes and took 97.6 and 112.1 CPU-minutes: every bench took 15 to 20 % longer in the second, and the 60 ms run above, with the merged cells, took 40.4 s at a 10 us step at one time and 82.2 s three hours later, alone on the machine both times, so the machine's own speed moves the CPU time by more than the margin left. The bench therefore runs both transients with the trapezoidal rule at 20 us, which settles ``vshn`` where Gear's method does at 15 us with a quarter fewer time points and the same two iterations a point: servo_settled -4.9 to +24.1 uV, THD 0.109 to 0.150 % and the gain 39.163 to 39.358 dB over the four corners (tran bench, ``signoff sim``). The loop bench spent most of its time in the three operating points of its reset mode, where Newton from the nodesets of the normal state ran out its 5000 iterations before gmin stepping found the point (8324 iterations and 12.5 s a point at tt, 47 s for the deck); with itl1 at 100 for those three points alone the deck took 25 s and gave the same figures to every printed digit. Every configuration that holds the OTA, kite_inputdc, kite_bias or kite_vcm now simulates it from its merged netlist, which ``make extracted`` writes from ``layout/extract.toml``, a configuration that holds the four layouts alone, because a configuration that gives a cell an ``extracted`` key cannot extract that cell. The merged OTA moves the picoamp balance a little: at fast_hot the pair's gate currents read -0.56 and 1.95 pA against -0.70 and 1.82 pA, ``vsg`` 0.629 against 0.597 V (dc bench, ``signoff sim``), and an OTA merged into per-finger devices with ``m`` in place of ``ng`` lands at 0.620 V (operating point, run directly), so the difference is not the finger count that the model sees; its cause was not traced further. The centring loop's margin at slow_hot reads 64.3 degrees against 66.7 (all_loops, loop bench, ``signoff sim``), as F64 found, and the 30 samples at fast_hot read prn_residual -0.49 to -0.01 pA, xp_vcm -19.5 to -0.2 mV (9 outside +/-10 mV) and out_vcm -15.1 to -2.4 mV (2 outside). With the merged OTA the loop bench of ``signoff/kite_servo.toml`` at slow_cold exhausted the 1000 iterations of itl1 at each of its operating points and took 510 s through gmin stepping, against 88 s with itl1 at 5000, which that configuration now sets. Eight copies of the tran bench's deck cut to 20 ms without the tone and 30 ms with it (the 30 ms deck), run at once, took 4.5 and 15 % more CPU time each than one alone in two trials, and sixteen 8 % more, and one copy alone took 48.3 s in the first trial and 41.1 s in the second, so the CPU time of a run carries about 15 % of spread from the machine itself. The clean-clone CI run of 7f4a13d, with the trapezoidal tran bench, was green in 19.3 minutes and 115.1 CPU-minutes, when the 30 ms deck of the trials above took 52.5 s alone against 41.1 s at the machine's fastest, so the budget held by 4.9 CPU-minutes with the machine about a quarter slower than its fastest; every configuration but the channel's ended SIGNOFF PASS; the channel's ended SIGNOFF OPEN on the rows already pending (psrr_10, xp_vcm and out_vcm at fast_hot). The merged netlists also move the channel's injection at fast_hot: it reads 2.22 uV against 1.50 uV with Magic's netlists of the two cells, 2.30 uV with the OTA merged alone and 1.76 uV with kite_inputdc merged alone, while the servo's shift over the pulses there reads -19, -24 and +2.4 uV against -29 uV (blanking bench at fast_hot, ``signoff sim`` of copies of the configuration, never committed). At fast_hot the figure therefore carries about 0.8 uV of spread from the picoamp balance of the loops, which no design change here addresses; the row holds with 0.78 uV of margin.
 
-F72. The channel drawn whole, and the names on its flat netlist. ``layout/kite_lna.tcl`` places the eight drawn cells and joins them by straight routes, and ``signoff/kite_lna.toml`` lists kite_lna alone with its layout, so that every row runs on the flat extraction with its routes. The sign-off extracts it flat, names each inner net by its schematic path joined with underscores (xfb_xservo_sum), and respells every name below the channel's instance in the plain decks to match (``.nodeset v(xlna.xbias.boost)`` becomes ``v(xlna.xbias_boost)``), while the devices come numbered (X12). A first netlist of the project gave the nets their dotted schematic paths back, and the respelled nodesets then met no node: at tt the ac bench's operating point ran gmin and source stepping to a transient operating point with ``por`` at 1.2 V, and read 30.2 dB and a lower edge of 582 Hz (ac bench at tt, ``signoff sim``). ``layout/channel_netlist.py`` now keeps the sign-off's spelling of the nets and names each device by the leaf instance that holds it (xota_X12), taken from the deepest instance among its nets' paths or, for a device whose nets every cell shares (an input shunt, a por switch, a bias diode), from a table, and checks each cell's MOS fingers against its schematic; the command benches respell what they write to ngspice and read back (``model/names.py``), and the loop bench opens its three loops at the cells' ports on a copy of the same netlist (``layout/loop_netlist.py``). The regenerated nodesets, still taken from the schematic's settled state, then differed from the committed ones by up to 5.3 mV (``vshn`` 0.2491 against 0.2544 V at slow_cold), although the elements of ``spice/kite_wires.sp`` that were removed are capacitors and carry no DC current, and with them Newton failed at tt on the schematic and on the flat netlist alike, where the committed nodesets converged in 1.3 s (the ac deck's operating point at tt, run directly). ``benches/gen_nodeset.py`` now settles the flat netlist itself and writes its state in the schematic's spelling, and Newton converges from it at tt, slow_cold and fast_hot in 1.5 to 2.2 s (the same deck, run directly).
+F72. The channel drawn whole, and the names on its flat netlist. ``layout/kite_lna.tcl`` places the eight drawn cells and joins them by straight routes, and ``signoff/kite_lna.toml`` lists kite_lna alone with its layout, so that every row runs on the flat extraction with its routes. The sign-off extracts it flat, names each inner net by its schematic path joined with underscores (xfb_xservo_sum), and respells every name below the channel's instance in the plain decks to match (``.nodeset v(xlna.xbias.boost)`` becomes ``v(xlna.xbias_boost)``), while the devices come numbered (X12). A first netlist of the project gave the nets their dotted schematic paths back, and the respelled nodesets then met no node: at tt the ac bench's operating point ran gmin and source stepping to a transient operating point with ``por`` at 1.2 V, and read 30.2 dB and a lower edge of 582 Hz (ac bench at tt, ``signoff sim``). ``layout/channel_netlist.py`` now keeps the sign-off's spelling of the nets and names each device by the leaf instance that holds it (xota_X12), taken from the deepest instance among its nets' paths or, for a device whose nets every cell shares (an input shunt, a por switch, a bias diode), from a table, and checks each cell's MOS fingers against its schematic; the command benches respell what they write to ngspice and read back (``model/names.py``), and the loop bench opens its three loops at the cells' ports on a copy of the same netlist (``layout/loop_netlist.py``). The regenerated nodesets, still taken from the schematic's settled state, then differed from the committed ones by up to 5.3 mV (``vshn`` 0.2491 against 0.2544 V at slow_cold), although the elements of ``spice/kite_wires.sp`` that were removed are capacitors and carry no DC current, and with them Newton failed at tt on the schematic and on the flat netlist alike, where the committed nodesets converged in 1.3 s (the ac deck's operating point at tt, run directly). ``benches/gen_nodeset.py`` now settles the flat netlist itself and writes its state in the schematic's spelling, and Newton converges from it at tt, slow_cold and fast_hot in 1.5 to 2.2 s (the same deck, run directly). On the flat extraction the rows that were already open move a little: xp_vcm has one sample of 30 outside +/-10 mV at slow_hot as well (-11.1 mV) and 12 at fast_hot against 9, out_vcm 3 at fast_hot against 2, and CMRR at 1 kHz reads 80.5 dB at slow_hot against 81.0 dB with the routes estimated, which leaves 0.5 dB of margin (dc and rejection benches, CI run of 06de397).
 
-F73. The model's blocks on the channel drawn whole. With kite_lna listed alone the model bench took its OTA, pseudo-resistor and kite_inputdc block runs from their schematics, and its noise then lay 6.92 % from the channel's ``.noise`` at fast_hot (0.19 % at tt; model bench, ``signoff run`` of the channel's configuration during design). The block runs now take a cell's merged extraction where ``make extracted`` writes one (the OTA and kite_inputdc), so the blocks are the drawn cells: {model_error_range} % over the four corners ({run}).
+F73. The model's blocks on the channel drawn whole. With kite_lna listed alone the model bench took its OTA, pseudo-resistor and kite_inputdc block runs from their schematics, and its noise then lay 6.92 % from the channel's ``.noise`` at fast_hot (0.19 % at tt; model bench, ``signoff run`` of the channel's configuration during design). The block runs now take a cell's merged extraction where ``make extracted`` writes one (the OTA and kite_inputdc), so the blocks are the drawn cells: 1.28 to 2.28 % over the four corners (model bench, CI run of 06de397).
 
-F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off runs with its recommended rules, found the channel drawn whole holding 201,519 um2 of MIM against MIM.gR, a recommended total of 174,800 um2 a chip: the array 110,400, kite_blank's hold capacitors 37,800, kite_vcm 21,764, kite_servo 20,491, kite_bias 5,880 and the OTA 5,184 um2. A MOS capacitor stands in for MIM only where its bias keeps it in strong inversion or accumulation: a thick-oxide sg13_hv_nmos of 10 x 10 um with its channel on vss gives 4.2 fF/um2 at 1.2 V of gate but 1.2 to 1.3 fF/um2 below 0.5 V (tt, ss at 0 C and ff at 70 C; ac of one device, run directly), so the servo's capacitors, which float between nodes near 0.2 to 0.6 V, and kite_blank's hold capacitors, which are reset to vss, stay MIM. kite_vcm's filter sits at the divider's tap, 0.7 V at slow_cold and higher elsewhere, where the same device gives 3.30, 3.66 and 3.94 fF/um2 at ss 0 C, tt and ff 70 C, so it is now 15 such units of 10 x 45 um, in the empty band between the cell's devices and its divider, about 22 to 27 pF against the 30 pF of its 25 MIM units, and its gate current is nil in the kit's model. The array's ring of 66 dummy units is now strips 12 um across, each with its inner edge where a full unit's would be, so that every active unit still faces MIM across the same 4 um gap and the ring's straps still meet it. The channel holds 170,411 um2, and DRC of the whole channel passes; {vcm_array_figures}
+F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off runs with its recommended rules, found the channel drawn whole holding 201,519 um2 of MIM against MIM.gR, a recommended total of 174,800 um2 a chip: the array 110,400, kite_blank's hold capacitors 37,800, kite_vcm 21,764, kite_servo 20,491, kite_bias 5,880 and the OTA 5,184 um2. A MOS capacitor stands in for MIM only where its bias keeps it in strong inversion or accumulation: a thick-oxide sg13_hv_nmos of 10 x 10 um with its channel on vss gives 4.2 fF/um2 at 1.2 V of gate but 1.2 to 1.3 fF/um2 below 0.5 V (tt, ss at 0 C and ff at 70 C; ac of one device, run directly), so the servo's capacitors, which float between nodes near 0.2 to 0.6 V, and kite_blank's hold capacitors, which are reset to vss, stay MIM. kite_vcm's filter sits at the divider's tap, 0.7 V at slow_cold and higher elsewhere, where the same device gives 3.30, 3.66 and 3.94 fF/um2 at ss 0 C, tt and ff 70 C, so it is now 15 such units of 10 x 45 um, in the empty band between the cell's devices and its divider, about 22 to 27 pF against the 30 pF of its 25 MIM units, and its gate current is nil in the kit's model. The array's ring of 66 dummy units is now strips 12 um across, each with its inner edge where a full unit's would be, so that every active unit still faces MIM across the same 4 um gap and the ring's straps still meet it. The channel holds 170,411 um2, and DRC of the whole channel passes; in the CI run of 06de397 kite_vcm's vcm_headroom reads 197.4 to 372.7 mV and kite_caparray's array_gain 40.002 to 40.027 dB over 30 samples at each corner, both configurations ending SIGNOFF PASS, and the channel's PSRR at 10 Hz 68.1, 69.1, 68.3 and 58.2 dB at tt, slow_cold, slow_hot and fast_hot (rejection bench, extracted core).
+
+F75. CI over its budget with the channel drawn whole. The clean-clone CI run of 0a7c7dd was green but took 21.9 minutes of wall time and 125.6 CPU-minutes, against 30 and 120. The channel's configuration now extracts and checks the whole channel, ``signoff/kite_channel.toml`` adds DRC, LVS and 124 ac runs of it (7.0 CPU-minutes alone on the machine, ``signoff run``), and every fault of the channel's configuration draws and extracts the channel again. The artifact bench therefore runs its case with ``blank`` held low at the nominal supply only, tt among the corners, where it shows why the blanking mode exists (it reads the whole 7.5 ms interval there), which leaves out one of its three 77 ms transients at the other three corners; the dc bench reads the flat channel's devices from its netlist, named as ngspice's listing names them, in place of a listing run of ngspice (1.45 s of the 3.9 s of each of its 124 runs, and the same devices and figures at tt, ``signoff sim``); and each fault rebuilds only its patched cell and the channel (``make -W``). The clean-clone CI run of 06de397 took 18.8 minutes and 106.1 CPU-minutes.
+
 
 
 Noise attempts

@@ -281,7 +281,7 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
      - ``lfp_uvrms`` and the block parts of the noise bench at every corner.
      - yes
 
-A review of the channel with rejection and blanking, run from a clean clone, and a review of the plan for drawing every cell gave these cases. The last column of DR41 and DR43 reads no while the channel is not drawn whole, and both stand in ``signoff/pending``.
+A review of the channel with rejection and blanking, run from a clean clone, and a review of the plan for drawing every cell gave these cases. DR41 and DR43 are covered by the channel drawn whole (``layout/kite_lna.tcl``).
 
 .. list-table::
    :header-rows: 1
@@ -302,27 +302,27 @@ A review of the channel with rejection and blanking, run from a clean clone, and
    * - DR40
      - high
      - CI took 37.1 minutes and 205.6 CPU-minutes before any further drawing, most of it the tran bench at a 5 us step for 1 s, and every drawn finger adds a device to every bench of the channel.
-     - The tran bench settles and measures at one 20 us step limit with the trapezoidal rule, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65, F71). The OTA, kite_inputdc, kite_bias and kite_vcm, which hold the parallel fingers, are simulated in every configuration from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``), and the loop bench gives Newton 100 iterations in its reset mode, where gmin stepping finds the point (F71). The configurations run side by side.
-     - The CI log's wall and CPU time (``.ci/run``: 19.3 minutes and 115.1 CPU-minutes on 8 cores in the CI run of 7f4a13d, against 30 minutes and 120 CPU-minutes, design notes F70, F71), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
+     - The tran bench settles and measures at one 20 us step limit with the trapezoidal rule, and the pulse benches run their tone at 10 us with a 5 us limit around each pulse, set by the breakpoints of a source on a node of its own (design notes, F65, F71). The OTA, kite_inputdc, kite_bias and kite_vcm, which hold the parallel fingers, are simulated in the cells' own configurations from their extracted netlists with parallel fingers merged (``layout/merge_fingers.py``, ``make extracted``), and the channel drawn whole from its flat extraction with the fingers merged within each cell (``layout/channel_netlist.py``); the loop bench gives Newton 100 iterations in its reset mode, where gmin stepping finds the point (F71); the artifact bench runs its case with ``blank`` held low at tt alone, and the dc bench reads the flat channel's devices from its netlist (F75). The configurations run side by side.
+     - The CI log's wall and CPU time (``.ci/run``: 18.8 minutes and 106.1 CPU-minutes on 8 cores in the CI run of 06de397, against 30 minutes and 120 CPU-minutes, design notes F70, F71, F75), the device counts of ``make devices``, tests in ``tests/test_merge_fingers.py``.
      - yes
    * - DR41
      - high
      - With the channel's rows on leaf cells alone, the routes between cells reach no row that they can fail, CMRR at 1 kHz above all.
-     - ``spice/kite_wires.sp`` keeps an estimate of the routes until the channel is drawn whole. Then ``signoff/kite_lna.toml`` lists kite_lna alone with its layout.
-     - Every row of ``signoff/kite_lna.toml`` on the flat extraction of the drawn channel.
-     - no
+     - The channel is drawn whole, ``spice/kite_wires.sp`` is gone, and ``signoff/kite_lna.toml`` lists kite_lna alone with its layout, simulated from its flat extraction with the routes (``layout/channel_netlist.py``; the loop bench on its copy with the loops opened, ``layout/loop_netlist.py``; design notes, F72).
+     - Every row of ``signoff/kite_lna.toml`` on the flat extraction in the CI run of 06de397: every binding row met at every corner, CMRR at 1 kHz 80.5 to 82.1 dB over the four corners, injection 1.51 to 2.00 uV; only the rows already pending stay open (``signoff/pending``).
+     - yes
    * - DR42
      - medium
      - Noise barely moves with kite_inputdc or kite_blank drawn, while what their layouts move (PRn's current, the injection) stays unchecked on their extraction.
      - ``signoff/kite_inputdc.toml`` carries the lower edge and the project's prn_residual row, ``signoff/kite_blank.toml`` the noise and the project's injection row, each on its drawn cell beside the drawn OTA (design notes, F68).
-     - Both configurations end SIGNOFF PASS in the CI run of 7f4a13d: prn_residual -0.100 to -0.040 pA over the four corners, injection 1.53 to 2.14 uV over three samples at tt and three at slow_hot.
+     - Both configurations end SIGNOFF PASS in the CI run of 06de397: prn_residual -0.104 to -0.040 pA over the four corners, injection 1.28 to 2.03 uV over three samples at tt and three at slow_hot.
      - yes
    * - DR43
      - medium
      - Capacitance from ``out`` to xn between the cells sits across C2, and about 13 fF takes the gain at slow_hot below 39 dB.
-     - ``out`` runs on the far side of the cells from xn or behind a vss line, and the extracted capacitances from xn to ``out`` and from xp to xn are printed.
-     - The whole-channel gain row of ``signoff/kite_channel.toml``.
-     - no
+     - ``out`` runs 30 um south of the xn trunk and crosses it once, at the OTA, and the model bench prints the extracted capacitances from xn to ``out`` and from xp to xn at every corner.
+     - The whole-channel gain row of ``signoff/kite_channel.toml``, SIGNOFF PASS in the CI run of 06de397: 39.18 to 39.39 dB over 30 samples at each corner; xn to ``out`` besides C2n 2.21 fF and xp to xn 27.9 fF at every corner (model bench).
+     - yes
    * - DR44
      - low
      - The step that each ``blank`` pulse leaves adds up over a long train, to about 1 mV at ``out`` after 60 pulses at slow_cold.
@@ -339,5 +339,5 @@ A review of the channel with rejection and blanking, run from a clean clone, and
      - high
      - The injection row is met at the nominal point only: ten mismatch samples at tt read up to 3.25 uV against 3 uV.
      - The spread was the simulator's: the step moved by up to 1.9 uV with the step limit between pulses, where the old windows lay (design notes, F67). The bench now measures inside its 5 us stretch around each pulse, and the devices keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
-     - The injection row with three samples at tt and three at slow_hot on the extracted kite_blank (``signoff/kite_blank.toml``): 1.53 to 2.14 uV in the CI run of 7f4a13d.
+     - The injection row with three samples at tt and three at slow_hot on the extracted kite_blank (``signoff/kite_blank.toml``): 1.28 to 2.03 uV in the CI run of 06de397.
      - yes

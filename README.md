@@ -57,7 +57,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ### The channel drawn whole
 
-`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The capacitor array sits in the middle. xp leaves its north edge and xn its south edge on TopMetal2, and the two trunks run as mirror images about the array's axis to the corridor west of it, where the OTA's inputs, kite_inputdc and both pseudo-resistor stacks take them; from there a pair runs over kite_inputdc to kite_servo west of it, where xn crosses xp once on TopMetal1 because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk. kite_blank lines the array's east edge with the plates ep and en as mirror images, and kite_bias and kite_vcm sit in the south-west corner; `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, and the other figures that the routes move, are printed by the model bench at every corner (see Results).
+`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The capacitor array sits in the middle. xp leaves its north edge and xn its south edge on TopMetal2, and the two trunks run as mirror images about the array's axis to the corridor west of it, where the OTA's inputs, kite_inputdc and both pseudo-resistor stacks take them; from there a pair runs over kite_inputdc to kite_servo west of it, where xn crosses xp once on TopMetal1 because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk. kite_blank lines the array's east edge with the plates ep and en as mirror images, and kite_bias and kite_vcm sit in the south-west corner; `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB; from xp to xn 27.9 fF; the C1p and C1n paths, each 100 units with no route between plate and input, are equal, and xp's capacitance to AC ground is 0.84 fF less than xn's (model bench, nominal, extracted core, CI run of 06de397; the extraction's route capacitances do not move with the corners).
 
 ![kite_lna](doc/plots/kite_lna_layout.png)
 
@@ -92,55 +92,56 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 7f4a13d on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 06de397 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.17 dB | extracted core | run, ac bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.30 to 39.32 dB | slow_hot 39.18 dB | extracted core | run, ac bench | yes |
 | noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.96 uVrms | fast_hot 4.68 uVrms | extracted core | run, noise bench | yes |
 | f_high | at least 7 kHz | 14.1 kHz | slow_cold 9.8 kHz | extracted core | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.93 Hz | fast_hot 11.56 Hz | extracted core | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.109 % | fast_hot 0.150 % | extracted core | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.7 deg | fast_hot 87.5 deg | extracted core | run, loop bench | yes |
-| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.5 deg | slow_hot 64.3 deg | extracted core | run, loop bench | yes |
+| f_low | at most 50 Hz | 3.92 Hz | fast_hot 11.58 Hz | extracted core | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.110 % | fast_hot 0.148 % | extracted core | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.9 deg | fast_hot 87.6 deg | extracted core | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.3 deg | slow_hot 64.2 deg | extracted core | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 13.91 us | slow_hot 17.67 us | extracted core | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core | run, tran bench | yes |
-| function | 39 to 41 dB | 39.28 dB | slow_hot 39.16 dB | extracted core | run, tran bench | yes |
+| startup, within 10 % | at most 200 us | 14.74 us | slow_cold 19.96 us | extracted core | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted core | run, tran bench | yes |
+| function | 39 to 41 dB | 39.29 dB | slow_hot 39.17 dB | extracted core | run, tran bench | yes |
 | model_noise (model against transistors) | at most 10 % | 2.28 % | tt 2.28 % | model, against extracted core | run, model bench | yes |
 | noise_stretch | at most 3.5 uVrms | 3.96 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 3.93 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | -0.24 to -0.00 pA | fast_hot -0.49 pA | extracted core | run, dc bench | yes |
-| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.51 Hz | extracted core | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | +9.1 uV | slow_cold +24.1 uV | extracted core | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.13 and 6.24 Hz | fast_hot 12.71 Hz | extracted core | run, xnforce bench | yes |
-| xn_residual_out (project row) | -100 to 100 mV | +0.31 and -2.14 mV | fast_hot -7.16 mV | extracted core | run, xnforce bench | yes |
-| psrr_10 (project row) | at least 60 dB | 68.5 dB | fast_hot 58.1 dB | extracted core | run, rejection bench | no |
-| psrr_50 (project row) | at least 60 dB | 72.9 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
-| psrr_1k (project row) | at least 60 dB | 73.3 dB | slow_hot 71.3 dB | extracted core | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 79.3 dB | fast_hot 72.2 dB | extracted core | run, rejection bench | yes |
-| cmrr_1k (project row) | at least 80 dB | 82.8 dB | slow_hot 81.0 dB | extracted core | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -7.2 to +7.6 mV | fast_hot -19.5 mV | extracted core | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.3 to +1.9 mV | fast_hot -15.1 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 19.5 us | slow_cold 27.5 us | extracted core | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | -0.009 dB | tt -0.009 dB | extracted core | run, artifact bench | yes |
-| injection (project row) | at most 3 uV | 1.48 uV | fast_hot 2.22 uV | extracted core | run, blanking bench | yes |
+| f_low_stretch | at most 5 Hz | 3.92 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | +0.00 to +0.26 pA | fast_hot +0.78 pA | extracted core | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.60 Hz | slow_cold 0.50 Hz | extracted core | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | -17.6 uV | slow_hot -21.7 uV | extracted core | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.11 and 6.23 Hz | fast_hot 12.67 Hz | extracted core | run, xnforce bench | yes |
+| xn_residual_out (project row) | -100 to 100 mV | +0.43 and -2.17 mV | fast_hot -7.25 mV | extracted core | run, xnforce bench | yes |
+| psrr_10 (project row) | at least 60 dB | 68.1 dB | fast_hot 58.2 dB | extracted core | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 72.5 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
+| psrr_1k (project row) | at least 60 dB | 72.9 dB | slow_hot 71.0 dB | extracted core | run, rejection bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 79.8 dB | fast_hot 72.5 dB | extracted core | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 82.1 dB | slow_hot 80.5 dB | extracted core | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -9.1 to +8.0 mV | fast_hot -17.8 mV | extracted core | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -7.4 to +6.8 mV | fast_hot -12.3 mV | extracted core | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 19.6 us | slow_cold 29.5 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | -0.011 dB | tt -0.011 dB | extracted core | run, artifact bench | yes |
+| injection (project row) | at most 3 uV | 1.51 uV | fast_hot 2.00 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.2, slow_hot 88.5, fast_hot 87.4 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
-| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.007 to 40.025 dB | slow_cold 40.005..40.023, slow_hot 40.005..40.023, fast_hot 40.009..40.026 | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
-| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.09 Hz | slow_cold 2.15, slow_hot 3.44, fast_hot 15.28 | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
-| bias_startup (kite_bias alone) | at most 200 us | 13.85 us | slow_cold 17.60, slow_hot 17.40, fast_hot 12.97 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
-| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.0 mV | slow_cold 200.5, slow_hot 196.7, fast_hot 372.5 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
-| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.94 Hz | slow_cold 1.72, slow_hot 2.90, fast_hot 11.57 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.100 pA | slow_cold -0.051, slow_hot -0.040, fast_hot -0.098 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.5 deg | slow_cold 73.0, slow_hot 64.5, fast_hot 68.6 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
+| channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.30 to 39.32 dB | slow_cold 39.20..39.23, slow_hot 39.18..39.20, fast_hot 39.37..39.39 | extracted core | `signoff run signoff/kite_channel.toml` | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.2, slow_hot 88.5, fast_hot 87.5 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.004 to 40.025 dB | slow_cold 40.002..40.024, slow_hot 40.002..40.024, fast_hot 40.005..40.027 | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
+| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | slow_cold 2.14, slow_hot 3.44, fast_hot 15.27 | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
+| bias_startup (kite_bias alone) | at most 200 us | 12.84 us | slow_cold 15.84, slow_hot 16.28, fast_hot 13.17 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
+| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.2 mV | slow_cold 201.2, slow_hot 197.4, fast_hot 372.7 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.94 Hz | slow_cold 1.71, slow_hot 2.91, fast_hot 11.57 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.104 pA | slow_cold -0.050, slow_hot -0.040, fast_hot -0.093 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.5 deg | slow_cold 73.3, slow_hot 64.5, fast_hot 68.7 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
-| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.53 to 1.99 uV | slow_hot 1.69..2.14 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.28 to 1.93 uV | slow_hot 1.56..2.03 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 27.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench; that case runs at tt alone). The step that each pulse leaves is 1.48 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.2 uVrms at tt, 10.0 uVrms at slow_cold, 11.1 uVrms at slow_hot and 44.0 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 29.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 19.3 minutes of wall time and 115.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the OTA, kite_inputdc, kite_bias and kite_vcm are simulated with their parallel fingers merged, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, and the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it (design notes, F65, F67 and F71).
+That CI run took 18.8 minutes of wall time and 106.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71, F75). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone (design notes, F65, F67, F71 and F75).
 
 ## Model
 
@@ -148,13 +149,13 @@ The Python model (`model/channel.py`) gives the gain, both edges, the input-refe
 
 | Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.87 uVrms | 3.96 uVrms | 4.59 uVrms | 4.68 uVrms |
-| input-referred noise, 1.5 Hz to 200 Hz | 16.4 uVrms | 19.2 uVrms | 34.6 uVrms | 43.9 uVrms |
-| gain at 1 kHz | 39.31 dB | 39.31 dB | 39.36 dB | 39.37 dB |
+| input-referred noise, 200 Hz to 7 kHz | 3.87 uVrms | 3.96 uVrms | 4.60 uVrms | 4.68 uVrms |
+| input-referred noise, 1.5 Hz to 200 Hz | 16.4 uVrms | 19.1 uVrms | 34.6 uVrms | 44.0 uVrms |
+| gain at 1 kHz | 39.32 dB | 39.32 dB | 39.37 dB | 39.38 dB |
 | lower edge | 5.0 Hz | 3.9 Hz | 14.4 Hz | 11.6 Hz |
 | upper edge | 15.6 kHz | 14.1 kHz | 24.9 kHz | 21.7 kHz |
 | SNR of a 200 uV action potential | 34.3 dB | 34.1 dB | 32.8 dB | 32.6 dB |
-| NEF (OTA current) | 4.61 | 4.72 | 6.33 | 6.44 |
+| NEF (OTA current) | 4.61 | 4.72 | 6.34 | 6.45 |
 
 The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
 
