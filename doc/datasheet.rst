@@ -108,7 +108,7 @@ Operating conditions
 Biasing and power
 -----------------
 
-The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, so vcm does not follow the supply in band. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element. The trim's rails are drawn from vcm by a PMOS follower and a replica stack, so that the supply does not reach the trim.
+The channel biases itself. A beta multiplier with an rhigh resistor sets 0.5 uA at tt, and the OTA's tail (5 uA) and second stage (1.5 uA) are mirrored from it. An rhigh divider and an NMOS follower make the common-mode reference vcm, which sits below mid-supply so that the PMOS pair and its tail keep headroom at 1.08 V and 0 C. The divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 22 to 27 pF of thick-oxide MOS units, a corner of about 0.4 to 0.8 Hz (the 30 pF MIM filter's 0.3 to 0.7 Hz scaled by the capacitance; design notes, F74), so vcm does not follow the supply in band. A replica loop in kite_bias sets the bias ``vpr`` of every pseudo-resistor element. The trim's rails are drawn from vcm by a PMOS follower and a replica stack, so that the supply does not reach the trim.
 
 .. list-table:: Supply power after start-up (startup bench, last 200 us, extracted core, signoff run)
    :header-rows: 1

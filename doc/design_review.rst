@@ -211,7 +211,7 @@ A review of the signed-off channel, run from a clean clone and on its own decks,
    * - DR27
      - high
      - PSRR was 44 to 46 dB at 50 Hz and 1 kHz and 35 dB at 10 Hz, because vcm was a fixed fraction of vdd and ``out`` follows vcm in band.
-     - The divider's tap reaches the follower through a bias-set PMOS element and 30 pF (corner 0.3 to 0.7 Hz), shorted while ``por`` is asserted. The trim rails and the servo outputs follow vcm.
+     - The divider's tap reaches the follower through a bias-set PMOS element and 30 pF (corner 0.3 to 0.7 Hz; the filter is now 22 to 27 pF of thick-oxide MOS units, design notes F74), shorted while ``por`` is asserted. The trim rails and the servo outputs follow vcm.
      - Project rows ``psrr_10``, ``psrr_50`` and ``psrr_1k`` (rejection bench) at every corner; 30 samples at tt and the worst corner in ``make rejection``. ``psrr_10`` is 57.6 dB at fast_hot and stands in ``signoff/pending``.
      - yes
    * - DR28

@@ -40,7 +40,7 @@ The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives
 | kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (the channel, drawn whole) | inp inn out blank vdd vss | `spice/kite_lna.sp`, `layout/kite_lna.tcl` |
 
-The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 30 pF, a corner of 0.3 to 0.7 Hz, and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
+The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 22 to 27 pF of thick-oxide MOS units, a corner of about 0.4 to 0.8 Hz (the 30 pF MIM filter's 0.3 to 0.7 Hz scaled by the capacitance; design notes, F74), and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
 
 ## Layout
 
@@ -72,7 +72,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ### Leaf cells
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (149) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (174) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
