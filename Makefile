@@ -47,10 +47,11 @@ build/extracted/%_merged.spice: build/layout/%.gds spice/%.sp layout/extract.tom
 	$(SIGNOFF) extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-# The channel drawn whole, extracted flat: the sign-off names its nets by the schematic's paths with
-# underscores, and layout/channel_netlist.py gives nets and devices their dotted schematic paths again
-# and merges the fingers within each leaf cell, so that the benches' probes and nodesets read the same
-# names as on the schematic. The loop bench's copy opens the three loops at the cells' ports.
+# The channel drawn whole, extracted flat: the sign-off names its nets by the schematic's paths joined with
+# underscores, the spelling to which it also respells the benches' probes and nodesets, and numbers its
+# devices. layout/channel_netlist.py names each device by the leaf instance that holds it, in the same
+# spelling, and merges the fingers within each leaf cell. The loop bench's copy opens the three loops at
+# the cells' ports.
 CHANNEL_SCHEMATICS := spice/kite_lna.sp spice/kite_feedback.sp $(patsubst %,spice/%.sp,kite_ota kite_caparray kite_pseudores kite_inputdc kite_servo kite_bias kite_vcm kite_blank)
 
 build/extracted/kite_lna_merged.spice: build/layout/kite_lna.gds $(CHANNEL_SCHEMATICS) layout/extract.toml layout/channel_netlist.py layout/merge_fingers.py

@@ -31,8 +31,6 @@ PSEUDORES_NAMES = {"xlna.xbias.": "xbias.", "xlna.xvcm.": "xvcm.", "xlna.xfb.xpr
 # the xnforce deck's states, with the residual current forced into xn, by their file
 FORCED = {ROOT / "benches" / "nodeset_xn_plus.inc": 20e-12, ROOT / "benches" / "nodeset_xn_minus.inc": -20e-12}
 FORCE_STEPS = 10
-CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "kite_servo",
-         "kite_bias", "kite_vcm", "kite_blank", "kite_feedback"]
 # The channel drawn whole, extracted flat (make extracted), so that the nodesets hold the state of the
 # circuit that the channel's benches simulate. Its nets are named by their schematic paths with underscores,
 # which are given their dots again here, so that the files name each node as the schematic does; the
@@ -83,7 +81,6 @@ def deck(models, options, corner, temp, sweep, start, extra=()):
     lines = [f"* kite-spike settled state by a sweep of {sweep.split()[1]}"]
     lines += [f".lib {models}/{name} {section}" for name, section in corner_libs(corner)]
     lines += [f".option {options}", f".temp {temp}", f".param vdd={corner['vdd']}"]
-    lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
     if not CHANNEL.is_file():
         sys.exit(f"gen_nodeset: no {CHANNEL}; run make extracted first")
     lines += [f".include {CHANNEL}"]

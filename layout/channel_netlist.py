@@ -21,7 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from merge_fingers import MOS_MODELS, merge, value  # noqa: E402
+from merge_fingers import MOS_MODELS, device_nets, merge, parse_device, value  # noqa: E402
 from model.names import dotted, hierarchy, subcircuits  # noqa: E402
 
 TOP = "kite_lna"
@@ -104,16 +104,6 @@ def read_places(path):
     return places
 
 
-def device_nets(fields):
-    """(model, nets) of a device line's fields: four nets of a MOS, two of a capacitor, three of a resistor."""
-    for count in (4, 3, 2):
-        if len(fields) > count + 1 and "=" not in fields[count + 1] and (
-                count == 4 and fields[5].lower() in MOS_MODELS or count == 2 and fields[3] == "cap_cmim"
-                or count == 3 and fields[4] in ("rhigh", "rppd", "rsil")):
-            return fields[count + 1].lower(), fields[1:count + 1]
-    raise NetlistError(f"unrecognised device: {' '.join(fields)}")
-
-
 def in_leaf(path):
     """Whether an instance path lies at or below one of the leaf instances."""
     return any(path == leaf or path.startswith(leaf + ".") for leaf, _ in LEAVES.values())
@@ -185,15 +175,13 @@ def check_owners(text, cells):
     """Fail unless each leaf instance holds the MOS fingers of its schematic."""
     found = {}
     for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0][0] not in "xX" or len(fields) < 6 or fields[5].lower() not in MOS_MODELS:
+        device = parse_device(line)
+        if device is None or shorted(device[1]):
             continue
-        if shorted(fields[1:5]):
-            continue
-        parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        name, _, model, parameters = device
         ng = int(parameters.get("ng", "1"))
-        key = (fields[5].lower(), round(value(parameters["l"]), 12), round(value(parameters["w"]) / ng, 12))
-        found.setdefault(owner_path(fields[0]), Counter())[key] += ng
+        key = (model, round(value(parameters["l"]), 12), round(value(parameters["w"]) / ng, 12))
+        found.setdefault(owner_path(name), Counter())[key] += ng
     problems = []
     for path, cell in LEAVES.values():
         want = fingers(cells, cell)

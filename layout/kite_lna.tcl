@@ -46,23 +46,9 @@ proc put {cell name orient x y} {
     select clear
 }
 
-# Centre of a leaf cell's port label after placement
-proc at {name label} {
-    findlabel $name/$label
-    lassign [box values] x0 y0 x1 y1
-    select clear
-    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
-}
-proc atx {name label} {return [lindex [at $name $label] 0]}
-proc aty {name label} {return [lindex [at $name $label] 1]}
-
-# Move a placed instance by dx dy
-proc nudge {name dx dy} {
-    select cell $name
-    lassign [box values] x0 y0
-    move to [um [expr {$x0 + $dx}]]um [um [expr {$y0 + $dy}]]um
-    select clear
-}
+# Coordinates of a leaf cell's port label after placement (helpers.tcl's terminal gives its centre)
+proc atx {name label} {return [lindex [terminal $name $label] 0]}
+proc aty {name label} {return [lindex [terminal $name $label] 1]}
 
 
 # ---------------------------------------------------------------- wiring primitives
@@ -119,15 +105,10 @@ proc lift {from to x y} {
     }
 }
 
-# Label a net on metal at x y (a port when index is given)
-proc net_label {name level x y {index ""}} {
+# Label a net on metal at x y
+proc net_label {name level x y} {
     box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
     label $name c [metal $level]
-    if {$index ne ""} {
-        select area label
-        port make $index
-    }
-    select clear
 }
 
 # Widths
@@ -138,15 +119,15 @@ set supply 4.0
 # ---------------------------------------------------------------- placement
 set axis 110.0
 put kite_caparray xcap r0 -40.6 -40.6
-lassign [at xcap xp] xp_x xp_top
-nudge xcap [expr {222.0 - $xp_x}] [expr {259.6 - $xp_top}]
+lassign [terminal xcap xp] xp_x xp_top
+shift xcap [expr {222.0 - $xp_x}] [expr {259.6 - $xp_top}]
 lassign [bbox xcap] cap_w cap_s cap_e cap_n
 puts "kite_lna: array [um $cap_w] [um $cap_s] [um $cap_e] [um $cap_n]"
 
 # OTA as drawn, its inputs facing the corridor, their midpoint on the axis
 set ota_gap 30.0
 put kite_ota xota r0 [expr {$cap_w - $ota_gap - 197.84}] 60
-nudge xota 0 [expr {$axis - ([aty xota inp] + [aty xota inn]) / 2.0}]
+shift xota 0 [expr {$axis - ([aty xota inp] + [aty xota inn]) / 2.0}]
 lassign [bbox xota] ota_w ota_s ota_e ota_n
 
 # The corridor: trunk centre line
@@ -155,36 +136,36 @@ set corridor [expr {$ota_w - 7.0}]
 # kite_inputdc transposed, xp and xn on its east edge at the same distance above and below the axis
 set column_e [expr {$corridor - 10.0}]
 put kite_inputdc xdc tr [expr {$column_e - 117.46}] 60
-nudge xdc 0 [expr {$axis - ([aty xdc xp] + [aty xdc xn]) / 2.0}]
+shift xdc 0 [expr {$axis - ([aty xdc xp] + [aty xdc xn]) / 2.0}]
 lassign [bbox xdc] dc_w dc_s dc_e dc_n
-nudge xdc [expr {$column_e - $dc_e}] 0
+shift xdc [expr {$column_e - $dc_e}] 0
 lassign [bbox xdc] dc_w dc_s dc_e dc_n
 
 # The pseudo-resistor stacks as mirror images about the axis, each with its a end toward the corridor
 set pr_gap 16.0
 put kite_pseudores xprp mx [expr {$column_e - 32.6}] [expr {$dc_n + $pr_gap}]
 lassign [bbox xprp] prp_w prp_s prp_e prp_n
-nudge xprp [expr {$column_e - $prp_e}] 0
+shift xprp [expr {$column_e - $prp_e}] 0
 lassign [bbox xprp] prp_w prp_s prp_e prp_n
 put kite_pseudores xprn r180 $prp_w [expr {2.0 * $axis - $prp_n}]
 lassign [bbox xprn] prn_w prn_s prn_e prn_n
-nudge xprn [expr {$prp_w - $prn_w}] [expr {2.0 * $axis - $prp_n - $prn_s}]
+shift xprn [expr {$prp_w - $prn_w}] [expr {2.0 * $axis - $prp_n - $prn_s}]
 lassign [bbox xprn] prn_w prn_s prn_e prn_n
 
 # kite_servo west of kite_inputdc, its input ports on its east edge straddling the axis
 set servo_gap 60.0
 put kite_servo xservo ts [expr {$dc_w - $servo_gap - 101.18}] -250
-nudge xservo 0 [expr {$axis - ([aty xservo xp] + [aty xservo xn]) / 2.0}]
+shift xservo 0 [expr {$axis - ([aty xservo xp] + [aty xservo xn]) / 2.0}]
 lassign [bbox xservo] sv_w sv_s sv_e sv_n
-nudge xservo [expr {$dc_w - $servo_gap - $sv_e}] 0
+shift xservo [expr {$dc_w - $servo_gap - $sv_e}] 0
 lassign [bbox xservo] sv_w sv_s sv_e sv_n
 
 # kite_blank east of the array, its plate edge toward the array and its axis on the channel's axis
 set blank_gap 50.0
 put kite_blank xblank ts [expr {$cap_e + $blank_gap}] -120
-nudge xblank 0 [expr {$axis - ([aty xblank ep] + [aty xblank en]) / 2.0}]
+shift xblank 0 [expr {$axis - ([aty xblank ep] + [aty xblank en]) / 2.0}]
 lassign [bbox xblank] bl_w bl_s bl_e bl_n
-nudge xblank [expr {$cap_e + $blank_gap - $bl_w}] 0
+shift xblank [expr {$cap_e + $blank_gap - $bl_w}] 0
 lassign [bbox xblank] bl_w bl_s bl_e bl_n
 
 # kite_vcm and kite_bias in the south-west corner, below the out route
@@ -209,12 +190,12 @@ close $places
 set trunk_off 19.4
 set xp_turn [expr {$cap_n + $trunk_off}]
 set xn_turn [expr {2.0 * $axis - $xp_turn}]
-lassign [at xcap xp] cx cy
+lassign [terminal xcap xp] cx cy
 route 7 $sig [list $cx $cy $cx $xp_turn $corridor $xp_turn $corridor [expr {$axis + 3.0}]]
-lassign [at xcap xn] cx cy
+lassign [terminal xcap xn] cx cy
 route 7 $sig [list $cx $cy $cx $xn_turn $corridor $xn_turn $corridor [expr {$axis - 3.0}]]
 foreach {net side} {inp 1 inn -1} {
-    lassign [at xota $net] ox oy
+    lassign [terminal xota $net] ox oy
     lift 4 7 $corridor [expr {$axis + 3.0 * $side}]
     route 4 $low [list $corridor [expr {$axis + 3.0 * $side}] $corridor $oy $ox $oy]
     lift 3 4 $ox $oy
@@ -224,12 +205,12 @@ net_label xn 7 $corridor [expr {$axis - 20.0}]
 
 # The pseudo-resistor stacks and kite_inputdc take the trunks in the corridor, mirror images about the axis.
 foreach {pr net} {xprp xp xprn xn} {
-    lassign [at $pr a] px py
+    lassign [terminal $pr a] px py
     route 3 $low [list $px $py $corridor $py]
     lift 3 7 $corridor $py
 }
 foreach net {xp xn} {
-    lassign [at xdc $net] px py
+    lassign [terminal xdc $net] px py
     route 2 $low [list $px $py $corridor $py]
     lift 2 7 $corridor $py
 }
@@ -239,10 +220,10 @@ foreach net {xp xn} {
 set servo_stack [expr {$sv_e + 4.1}]
 set xp_jog [expr {$dc_w - 32.0}]
 set xn_jog [expr {$dc_w - 22.0}]
-lassign [at xdc xp] - dcp_y
-lassign [at xdc xn] - dcn_y
-lassign [at xservo xp] sxp_x sxp_y
-lassign [at xservo xn] sxn_x sxn_y
+lassign [terminal xdc xp] - dcp_y
+lassign [terminal xdc xn] - dcn_y
+lassign [terminal xservo xp] sxp_x sxp_y
+lassign [terminal xservo xn] sxn_x sxn_y
 route 7 $sig [list $corridor $dcp_y $xp_jog $dcp_y $xp_jog $sxp_y $servo_stack $sxp_y]
 route 7 $sig [list $corridor $dcn_y $xn_jog $dcn_y $xn_jog $sxn_y]
 lift 6 7 $xn_jog $sxn_y
@@ -255,8 +236,8 @@ route 4 $low [list $servo_stack $sxn_y $sxn_x $sxn_y]
 # ---------------------------------------------------------------- vsg, between the pair
 # From kite_inputdc's east edge on the axis, west over kite_inputdc on TopMetal1 midway between the pair,
 # then across kite_servo to its port.
-lassign [at xdc vsg] gx gy
-lassign [at xservo vsg] svx svy
+lassign [terminal xdc vsg] gx gy
+lassign [terminal xservo vsg] svx svy
 set vsg_lift [expr {$gx + 3.8}]
 set vsg_jog [expr {$sv_e + 15.0}]
 route 2 $low [list $gx $gy $vsg_lift $gy]
@@ -269,18 +250,18 @@ net_label vsg 6 $vsg_jog [expr {$gy - 10.0}]
 # Every route of out stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA.
 set out_bus [expr {$xn_turn - 30.0}]
 set out_w [expr {$prn_w - 12.0}]
-lassign [at xota out] ox oy
+lassign [terminal xota out] ox oy
 lift 3 6 $ox $oy
 route 6 $sig [list $ox $oy $ox $out_bus]
-lassign [at xcap out] ax ay
+lassign [terminal xcap out] ax ay
 set below_array [expr {$cap_s - 4.5}]
 route 3 $low [list $ax $ay $ax $below_array]
 lift 3 6 $ax $below_array
 route 6 $sig [list $ax $below_array $ax $out_bus]
-lassign [at xprn b] bx by
+lassign [terminal xprn b] bx by
 route 3 $low [list $bx $by $out_w $by]
 lift 3 6 $out_w $by
-lassign [at xservo out] sox soy
+lassign [terminal xservo out] sox soy
 set servo_out_lift [expr {$sv_e + 4.1}]
 route 4 $low [list $sox $soy $servo_out_lift $soy]
 lift 4 6 $servo_out_lift $soy
@@ -294,8 +275,8 @@ set plate_x [expr {$bl_w - 14.6}]
 set pin_x [expr {$bl_w - 8.6}]
 set plate_turn [expr {$cap_n + 7.4}]
 foreach {net port side} {ep inp 1 en inn -1} {
-    lassign [at xblank $net] bx by
-    lassign [at xcap $port] ax ay
+    lassign [terminal xblank $net] bx by
+    lassign [terminal xcap $port] ax ay
     set turn [expr {$side > 0 ? $plate_turn : 2.0 * $axis - $plate_turn}]
     set landing [expr {$ay + 4.4 * $side}]
     route 2 $low [list $bx $by $plate_x $by]
@@ -314,9 +295,9 @@ set north_vdd [expr {$north_vbp + 5.0}]
 set north_vcm [expr {$north_vbp + 10.0}]
 set north_vpr [expr {$north_vbp + 15.0}]
 set north_vss [expr {$north_vbp + 20.0}]
-lassign [at xota vbp] vx vy
-lassign [at xota vdd] dx dy
-lassign [at xota out] ox oy
+lassign [terminal xota vbp] vx vy
+lassign [terminal xota vdd] dx dy
+lassign [terminal xota out] ox oy
 set ota_vbp_x [expr {$vx - 4.0}]
 lift 3 4 $vx $vy
 route 4 $low [list $vx $vy $ota_vbp_x $vy]
@@ -332,8 +313,8 @@ lift 6 7 $ox $ota_vdd_turn
 route 6 $sig [list $ox $ota_vdd_turn $ox $north_vdd]
 
 # vss of the OTA and of the array's dummies, south of the OTA, crossing the xn trunk where vbp crosses xp
-lassign [at xota vss] sx sy
-lassign [at xcap vss] cvx cvy
+lassign [terminal xota vss] sx sy
+lassign [terminal xcap vss] cvx cvy
 set ota_vss_y [expr {$ota_s - 6.0}]
 route 1 0.5 [list $sx $sy $sx $ota_vss_y $ota_vbp_x $ota_vss_y]
 lift 1 7 $ota_vbp_x $ota_vss_y
@@ -350,29 +331,29 @@ lift 6 7 $ota_vbp_x $ota_vss_low
 set pr_vdd_x [expr {$prp_w - 4.0}]
 set pr_far_x [expr {$prp_w - 12.0}]
 foreach {pr dir} {xprp 1 xprn -1} {
-    lassign [at $pr vdd] px py
+    lassign [terminal $pr vdd] px py
     route 1 0.3 [list $px $py $pr_vdd_x $py]
     lift 1 7 $pr_vdd_x $py
-    lassign [at $pr vpr] px py
+    lassign [terminal $pr vpr] px py
     set pr_vpr_x [expr {$px - 6.4}]
     route 2 $low [list $px $py $pr_vpr_x $py]
     lift 2 7 $pr_vpr_x $py
-    lassign [at $pr vss] px py
+    lassign [terminal $pr vss] px py
     lift 1 7 $px $py
 }
-lassign [at xprp b] bx by
+lassign [terminal xprp b] bx by
 route 3 $low [list $bx $by $pr_far_x $by]
 lift 3 7 $pr_far_x $by
 
 # ---------------------------------------------------------------- kite_servo's bias, supply and trim
 # vpr and vss leave its east edge north of the pair; every other port is reached across the cell on
 # TopMetal1 (vcm on Metal5), from the columns in the gap that kite_inputdc's corner ports feed.
-lassign [at xservo vpr] px py
+lassign [terminal xservo vpr] px py
 set sv_vpr_y [expr {$py + 6.3}]
 set sv_vpr_x [expr {$sv_e + 11.1}]
 route 2 $low [list $px $py $px $sv_vpr_y $sv_vpr_x $sv_vpr_y]
 lift 2 7 $sv_vpr_x $sv_vpr_y
-lassign [at xservo vss] px py
+lassign [terminal xservo vss] px py
 set sv_vss_y [expr {$py + 11.3}]
 set sv_vss_x [expr {$sv_e + 17.1}]
 route 1 0.3 [list $px $py $px $sv_vss_y $sv_vss_x $sv_vss_y]
@@ -392,7 +373,7 @@ set fan_y(vshn) [expr {$fan_y(vbal) - 2.5}]
 set fan_y(vbp) [expr {$fan_y(vshn) - 2.5}]
 set fan_y(vdd) [expr {$fan_y(vbp) - 2.5}]
 foreach net {por vcm vbn vbal vshn vbp vdd} {
-    lassign [at xdc $net] px py
+    lassign [terminal xdc $net] px py
     route 3 $low [list $px $py $px $fan_y($net)]
     lift 3 4 $px $fan_y($net)
     route 4 $low [list $px $fan_y($net) $column($net) $fan_y($net)]
@@ -401,14 +382,14 @@ foreach net {por vcm vbn vbal vshn vbp vdd} {
 
 # across kite_servo to its ports
 foreach {net level} {por 6 vsh 6 vdd 6 vbal 6 vshn 6 vcm 5} {
-    lassign [at xservo $net] px py
+    lassign [terminal xservo $net] px py
     if {$net ne "por"} {lift $level 7 $column($net) $py}
     route $level [expr {$level == 6 ? $sig : $low}] [list $column($net) $py $px $py]
     lift 3 $level $px $py
 }
 
 # vsh from kite_vcm's west edge
-lassign [at xvcm vsh] px py
+lassign [terminal xvcm vsh] px py
 route 3 $low [list $px $py $column(vsh) $py]
 lift 3 7 $column(vsh) $py
 route 7 $sig [list $column(vsh) $py $column(vsh) [aty xservo vsh]]
@@ -430,7 +411,7 @@ foreach net $tracks index [lsearch -all $tracks *] {
 set cell_lift [expr {$vcm_n + 2.8}]
 proc rise {name net port_level level {dx 0.0}} {
     global cell_lift low
-    lassign [at $name $net] px py
+    lassign [terminal $name $net] px py
     if {$port_level < $level} {lift $port_level $level $px $py}
     route $level $low [list $px $py $px $cell_lift]
     if {$dx != 0.0} {
@@ -448,7 +429,7 @@ lappend reach(vbn) [rise xbias vbn 3 4 -8.0]
 lappend reach(vpr) [rise xbias vpr 3 4]
 lappend reach(por) [rise xbias por 3 4 5.0]
 lappend reach(vss) [rise xbias vss 4 4]
-lassign [at xbias vdd] px py
+lassign [terminal xbias vdd] px py
 lift 3 5 $px $py
 route 5 $low [list $px $py $px $cell_lift [expr {$px - 3.0}] $cell_lift]
 lift 5 7 [expr {$px - 3.0}] $cell_lift
@@ -456,7 +437,7 @@ lappend reach(vdd) [expr {$px - 3.0}]
 # A port on a cell's edge runs out to x on its own metal, rises there and drops to its net's track.
 proc edge_to_track {name port level w x net} {
     global sig track reach
-    lassign [at $name $port] px py
+    lassign [terminal $name $port] px py
     route $level $w [list $px $py $x $py]
     lift $level 7 $x $py
     route 7 $sig [list $x $py $x $track($net)]
@@ -551,7 +532,7 @@ drop vcm $pr_far_x [aty xprp b]
 drop vpr $sv_vpr_x $sv_vpr_y
 drop vss $sv_vss_x $sv_vss_y
 # the array's vcm plate, from the north
-lassign [at xcap vcm] ax ay
+lassign [terminal xcap vcm] ax ay
 set landing [expr {$ay + 4.4}]
 route 3 $low [list $ax $ay $ax $landing]
 lift 3 7 $ax $landing
@@ -584,7 +565,7 @@ set edge_n [expr {$top_n + 4.0}]
 set edge_s [expr {$top_s - 4.0}]
 set edge_e [expr {$top_e + 4.0}]
 foreach {net side} {inp 1 inn -1} {
-    lassign [at xblank $net] bx by
+    lassign [terminal xblank $net] bx by
     route 2 $low [list $bx $by $pin_x $by]
     lift 2 7 $pin_x $by
     set edge [expr {$side > 0 ? $edge_n : $edge_s}]
@@ -592,7 +573,7 @@ foreach {net side} {inp 1 inn -1} {
 }
 route 7 $sig [list $out_pin_x $out_bus $out_pin_x $edge_s]
 lift 6 7 $out_pin_x $out_bus
-lassign [at xblank blank] bx by
+lassign [terminal xblank blank] bx by
 route 3 $low [list $bx $by $edge_e $by]
 set vdd_pin_x [expr {$blank_vdd_x}]
 # The supply wires end where the signal pins do, half a signal width past the edge line.

@@ -42,6 +42,17 @@ def parse_device(line):
     return fields[0], fields[1:5], fields[5].lower(), parameters
 
 
+def device_nets(fields):
+    """(model, nets) of an extracted device line's fields: four nets of a kit MOS, two of a capacitor unit,
+    three of a resistor."""
+    for count in (4, 3, 2):
+        if len(fields) > count + 1 and "=" not in fields[count + 1] and (
+                count == 4 and fields[5].lower() in MOS_MODELS or count == 2 and fields[3] == "cap_cmim"
+                or count == 3 and fields[4] in ("rhigh", "rppd", "rsil")):
+            return fields[count + 1].lower(), fields[1:count + 1]
+    raise ValueError(f"unrecognised device: {' '.join(fields)}")
+
+
 def group_key(nets, model, parameters):
     drain, gate, source, bulk = nets
     fingers = int(parameters.get("ng", "1"))

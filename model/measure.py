@@ -645,8 +645,6 @@ def raw_paths(bench, given):
         if left_out and not os.path.isfile(os.path.join(folder, name)):
             names = [other for other in names if other != name]
     if given:
-        if bench in OPTIONAL_CASES and len(given) == len(names) - 1:
-            return given
         if len(given) != len(names):
             raise MeasureError(f"{bench} needs {len(names)} raw file(s) "
                                f"({' '.join(names)}), got {len(given)}")

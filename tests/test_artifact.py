@@ -248,6 +248,11 @@ def test_cli_missing_or_garbled_file_fails(raw_dir, tmp_path):
     assert result.returncode == 2
     assert "needs 2 raw file(s)" in result.stderr
 
+    # given on the command line, the case with blank held low is never left out
+    result = run_cli("artifact", *paths[:2])
+    assert result.returncode == 2
+    assert "needs 3 raw file(s)" in result.stderr
+
 
 def test_cli_swapped_files_fail(raw_dir):
     # the full and off records given in each other's place

@@ -111,6 +111,17 @@ def test_loop_copy_fails_without_a_side_to_move(built):
         loop_netlist.split("* nothing\n")
 
 
+def test_a_device_line_of_no_known_kind_stops_both_tools(built, tmp_path):
+    # a MOS of a model outside the kit's four, as a garbled extraction would give
+    garbled = built[0].replace("sg13_lv_pmos", "nokit_pmos", 1)
+    with pytest.raises(ValueError, match="unrecognised device"):
+        loop_netlist.split(garbled)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text((CASES / "extracted.spice").read_text().replace("sg13_lv_nmos", "nokit_nmos", 1))
+    with pytest.raises(ValueError, match="unrecognised device"):
+        channel_netlist.build(extracted, [SCHEMATIC], CASES / "cells.txt")
+
+
 @pytest.fixture(scope="module")
 def tree():
     return names.hierarchy(names.subcircuits([SCHEMATIC]))
