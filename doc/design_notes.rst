@@ -291,6 +291,19 @@ F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off
 
 F75. CI over its budget with the channel drawn whole. The clean-clone CI run of 0a7c7dd was green but took 21.9 minutes of wall time and 125.6 CPU-minutes, against 30 and 120. The channel's configuration now extracts and checks the whole channel, ``signoff/kite_channel.toml`` adds DRC, LVS and 124 ac runs of it (7.0 CPU-minutes alone on the machine, ``signoff run``), and every fault of the channel's configuration draws and extracts the channel again. The artifact bench therefore runs its case with ``blank`` held low at the nominal supply only, tt among the corners, where it shows why the blanking mode exists (it reads the whole 7.5 ms interval there), which leaves out one of its three 77 ms transients at the other three corners; the dc bench reads the flat channel's devices from its netlist, named as ngspice's listing names them, in place of a listing run of ngspice (1.45 s of the 3.9 s of each of its 124 runs, and the same devices and figures at tt, ``signoff sim``); and each fault rebuilds only its patched cell and the channel (``make -W``). The clean-clone CI run of 06de397 took 18.8 minutes and 106.1 CPU-minutes.
 
+F76. Thin-oxide pair in the stimulator's reference. kite_stimbias first took the channel's thin-oxide NMOS pair. At 0.25 uA it reached only about 60 mV of Vgs at fast_hot, below 4 Ut on its diode, and the current swung from 1.06 to 1.23 times Ut ln(K)/R as cascodes were tried (stim_startup bench, direct runs at the four corners). The pair is now thick-oxide sg13_hv_nmos (80u/2u), which sits at 0.40 to 0.57 V and needs no cascodes; at L = 1 um its drain sensitivity still added 9 % at fast_hot, 3.6 % at 2 um. The reference reads 1.05 to 1.09 times its formula at the four corners (stim_startup bench, ``signoff sim``).
+
+F77. The DAC's vmid kicked by its switches. A code change moved vmid by 18 mV at tt, the charge of the 62 tree switches on the string's 0.75 MOhm (stim_dacdc bench, direct). 1 pF from vmid to each rail cuts the kick to 0.5 mV at the cost of 1.8 us of settling, and splitting it between the rails keeps vmid at vdd/2 through a supply step (stim_dacdc bench, tt, ``signoff sim``).
+
+F78. The start-up pull-up of kite_stimbias left on. With its source on vb the pull-up stayed closed after start-up and drew up to 14 nA from vb at fast_hot, about 7 % of the reference. A series PMOS that the por timer opens now takes it off at least 10 us before ``por`` falls (stim_startup bench, fast_hot, direct).
+
+F79. The stimulator on a bare 10 Ohm supply. With the supply through 10 Ohm and nothing at the pin, the pulse bench stopped with a time step too small at a phase edge (at the rise of cath at tt with the first amplifier, at the end of the anodic phase at slow_cold with the present one), and it ran with the amplifiers' supply ideal, with 1 Ohm or with 100 nF at the pin, while 20 pF and 300 pF still stopped it (pulse bench, direct, and ``signoff sim`` at the four corners). The same stop with only the two input buffers on their own ideal supply, and none with them there, points at the buffers' supply rejection. The benches put 100 nF at the pin, which leaves the dip of a 60 us phase as it is (1 us with the 10 Ohm), and the item stands in ``signoff/pending``.
+
+F80. The operating point of the channel beside the stimulator. The closed-loop bench's operating point ran for more than 20 minutes at tt. The channel alone converged from its nodesets in seconds, its three copies together in about 70 s, and the stimulator alone in its own configuration, but the channel with the stimulator beside it ran its 5000 Newton iterations, and gmin stepping then failed (the bench's deck cut to its operating point, direct). The stimulator has no nodesets, and the channel's configuration gives Newton five times the iterations of the stimulator's. The bench is built and stays out of the channel's configuration, and the item stands in ``signoff/pending``.
+
+F81. The sequencer in d_cosim. d_cosim cannot take back a time step: when ngspice cut a step back behind the sequencer's own time, the Icarus shim printed a time reversal as an error, and the sign-off voided the run, although the waveforms were right (pulse bench at tt, a reversal of 62 ns at the rise of dis). A longer output delay of d_cosim (10 and 100 ns) made the transient stop with a time step too small at the first output edge instead. The shim's tick is the simulation's precision, so the sequencer and its wrapper now run at a precision of 1 us, with the wrapper's 1 MHz clock a zero-width pulse at each whole microsecond, and every deck keeps its steps across the sequencer's edges at 0.5 us (``benches/stim_edges.inc``), so that no cut reaches back a tick; with them the pulse, load, train and power benches ran at tt without a reversal (``signoff sim``). A deck also cannot run the sequencer a second time after ``reset``: the second transient of a first load bench saw no pulse at all, so the load bench's four cases are four pulses of one transient with the load switched between them.
+
+
 
 
 Noise attempts

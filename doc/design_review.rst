@@ -341,3 +341,47 @@ A review of the channel with rejection and blanking, run from a clean clone, and
      - The spread was the simulator's: the step moved by up to 1.9 uV with the step limit between pulses, where the old windows lay (design notes, F67). The bench now measures inside its 5 us stretch around each pulse, and the devices keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
      - The injection row with three samples at tt and three at slow_hot on the extracted kite_blank (``signoff/kite_blank.toml``): 1.28 to 2.03 uV in the CI run of 06de397.
      - yes
+
+
+The plan for the stimulator beside the channel was reviewed by hand calculation on the kit's rppd values and the improved Howland pump's nodal equations. The review gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR47
+     - high
+     - With a 500 Ohm sense resistor the pump amplifier must reach 0.08 V of a rail into 1.2 kOhm at 1.08 V, beyond its output stage, and a PTAT Vlsb breaks the +25 % full-scale row at fast_hot.
+     - Rs is 200 Ohm of rppd, Vlsb is vdd/3000 from the DAC's string, and the load bench prints the pump amplifier's margin to each rail into 1.2 kOhm.
+     - ``stim_load`` bench at tt and slow_cold (``margin_low_mv``, ``margin_high_mv``, ``load_error_pct``); ``stim_pulse`` at every corner (``fullscale_ua``, rows stim_function_tt and stim_function).
+     - yes
+   * - DR48
+     - high
+     - Offsets that keep their sign through both phases unbalance the pulse: 0.5 mV of pump offset is about 2 % at Rs of 200 to 250 Ohm.
+     - The pump amplifier's and both input buffers' input stages are chopped by ``cath``, so their offsets change sign with the phase.
+     - ``stim_pulse`` at every corner and with three mismatch samples at tt and fast_hot (rows stim_mismatch and stim_mismatch_samples); the plan's 30 samples at each are not run (``signoff/pending``).
+     - yes
+   * - DR49
+     - high
+     - An unbuffered ``vmid`` is dragged to a rail by the first phase, and a swap after the sources moves a switch's resistance from one input to the other.
+     - Both pump inputs are driven by unity buffers, and the swap sits at the buffers' inputs, so no switch carries the resistors' current.
+     - ``stim_pulse`` (charge mismatch) and ``stim_dac`` (the phase current at every code with the pump loading the DAC) at every corner.
+     - yes
+   * - DR50
+     - medium
+     - A short is the pump's worst case for stability and ``dis`` makes one; an open load rails the output.
+     - The loop bench covers 0 Ohm to 1.2 kOhm, the sequencer lowers ``wake`` 2 us before ``dis`` rises, and the load bench runs an open load and the pulse after it.
+     - ``stim_pulse`` (row stim_disable_lead, ``wake_dis_us``) at every corner; ``stim_load`` (``after_open_pct``) at tt and slow_cold; ``stim_loop`` (row stim_loops), see ``signoff/pending`` where it is not met.
+     - @@DR50@@
+   * - DR51
+     - medium
+     - With only amp latched, a width written during the gap unbalances the pulse, and ``en`` or a reset after the cathodic phase loses the anodic one.
+     - amp, width, gap and period are latched together at the rise of ``blank``; ``en`` and every parameter take effect after a pulse's tail; in reset ``cath`` and ``anod`` are low and ``dis`` and ``blank`` high until the tail after release.
+     - The sequencer's Icarus testbench (``stimseq`` bench, row stimseq_bench) with a reset, a write of every parameter and a change of ``en`` in every state; the planted fault ``tests/faults/stimseq_width_live.patch`` times the anodic phase from the live width and must fail it.
+     - yes

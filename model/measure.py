@@ -486,18 +486,21 @@ def worst_recovery(grid, error, timing, pulses, band):
     return worst, settled
 
 
-def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3):
-    """Recovery, tone error and the offset left at out around the pulses, from the reference, full and off cases."""
+def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
+    """Recovery, tone error and the offset left at out around the pulses, from the reference, full and off cases.
+
+    Recovery and tone error are taken from pulse settle + 1 on, after the steps of the first pulses have added up.
+    """
     grid, cases = on_grid(data, timing)
     check_cases(grid, cases, timing)
     out = {case: values["v(out)"] for case, values in cases.items()}
-    later = range(4, timing.count)
+    later = range(settle, timing.count)
     notes = []
 
     # recovery against the reference, from the fifth pulse on and over the last five
     figures = {}
     for case, name, pulses in (("full", "recovery_us", later), ("off", "recovery_off_us", later),
-                               ("full", "recovery_last_us", range(timing.count - 5, timing.count))):
+                               ("full", "recovery_last_us", range(max(timing.count - 5, settle), timing.count))):
         if case not in out:
             notes.append(f"{name}: the bench ran no case with blank held low at this supply")
             continue

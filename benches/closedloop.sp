@@ -1,0 +1,89 @@
+kite-spike channel and stimulator on one supply and one tissue
+.include $ROOT/spice/kite_feedback.sp
+.include $ROOT/spice/kite_lna.sp
+.include $ROOT/spice/kite_stim.sp
+.include $ROOT/spice/kite_stimbias.sp
+.include $ROOT/spice/kite_stimamp.sp
+.include $ROOT/spice/kite_stimdac.sp
+.include $ROOT/spice/kite_stimpump.sp
+
+* settled state of the channel and of its two copies, so that Newton starts near it
+.include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/nodeset_copies.inc
+
+* Three channels run in one transient, because the sequencer in d_cosim cannot be run again after a reset:
+* xlna beside the stimulator on its supply and tissue (the full case), xlnb with the sequencer's blank and the
+* tone alone (blanking alone) and xlnr with blank low and the tone alone (the reference). The copies have a
+* supply of their own, so that only xlna shares the stimulator's.
+
+* sequencer, stimulator and supply; the first pulse's wake rises at 901 us and its cathodic phase at 921 us
+.include $ROOT/benches/stim_fixture.inc
+.include $ROOT/benches/stim_code.inc
+.include $ROOT/benches/stim_edges.inc
+.param code=31 en_on=0.9m en_off=1 pulses=3 edges_first=901u period=7692u
+.param first=921u
+.csparam pulses={pulses}
+.csparam first={first}
+.csparam period={period}
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
+.include $ROOT/benches/window.inc
+
+* tissue: each contact's double layer with its DC-blocking capacitor, 1 TOhm of leakage across each, the contacts'
+* access resistance and the tissue between them, 1 kOhm in all, with the channel's electrodes tapped from it
+* so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them
+cdl1 lp t1a 1u
+rdl1 lp t1a 1T
+ra1 t1a t1 300
+rt1 t1 tapp 260
+rt2 tapp tapn 40
+rt3 tapn t2 350
+ra2 t2 t2a 50
+cdl2 t2a ret 1u
+rdl2 t2a ret 1T
+
+* the return outside the channel that holds the tissue at vss
+rreturn tapn 0 8Meg
+
+* the 200 uVpp tone at 1 kHz in series with the recording electrode, and the channel beside the stimulator
+vtone src tapp dc 0 sin(0 100u 1k)
+vcms cms tapn 0
+.include $ROOT/benches/electrodes.inc
+
+* blanking alone and the reference, with the tone and no stimulation
+vsupb supplyb 0 {vdd}
+rsupb supplyb vddb 10
+cbypassb vddb 0 100n
+vtoneb srcb 0 dc 0 sin(0 100u 1k)
+re1b srcb e1b 10k noisy=0
+ce1b e1b inpb 1n
+rb1b inpb 0 1T noisy=0
+re2b 0 e2b 10k noisy=0
+ce2b e2b innb 1n
+rb2b innb 0 1T noisy=0
+xlnb inpb innb outb blank vddb 0 kite_lna
+cloadb outb 0 20p
+
+vsupr supplyr 0 {vdd}
+rsupr supplyr vddr 10
+cbypassr vddr 0 100n
+vtoner srcr 0 dc 0 sin(0 100u 1k)
+re1r srcr e1r 10k noisy=0
+ce1r e1r inpr 1n
+rb1r inpr 0 1T noisy=0
+re2r 0 e2r 10k noisy=0
+ce2r e2r innr 1n
+rb2r innr 0 1T noisy=0
+vblankr blankr 0 0
+xlnr inpr innr outr blankr vddr 0 kite_lna
+cloadr outr 0 20p
+
+.options method=gear trtol=0.3
+.control
+set num_threads=1
+save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outb) v(xlnb.xfb.vshn) v(xlnb.xfb.vsg) v(xlnb.por) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+let stop = first + pulses*period - 30u
+let tmax = 10u
+tran 5u $&stop 0 $&tmax
+write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outb) v(xlnb.xfb.vshn) v(xlnb.xfb.vsg) v(xlnb.por) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+.endc
+.end

@@ -1,0 +1,20 @@
+kite-spike stimulator, 20 full-scale pulses at 130 Hz and the voltage that they leave on the load
+.include $ROOT/spice/kite_stim.sp
+.include $ROOT/benches/stim_fixture.inc
+.include $ROOT/benches/stim_edges.inc
+.include $ROOT/benches/stim_code.inc
+.param code=31 en_on=1u en_off=146.3m edges_first=67u period=7692u
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
+
+* en falls after the 20th pulse has started, which then completes
+rload lp lc 1k
+cload lc ret 0.5u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(stim) v(ret)
+tran 1u 147.6m 0 20u
+write stim_train.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(stim) v(ret)
+.endc
+.end

@@ -1,0 +1,60 @@
+// kite_stimseq wrapper for d_cosim
+`timescale 1us / 1us
+
+// d_cosim ties the first node of each list to the vector's most significant
+// bit, so list the nodes in the order of these comments.
+//   controls: rst_n, en, amp[4], amp[3], amp[2], amp[1], amp[0]
+//   pulses:   code[4], code[3], code[2], code[1], code[0], blank, wake, dis, anod, cath
+// The 1 MHz clock stays inside, so that only the sequencer's edges reach the
+// analog side. Width, gap and period come from +width=, +gap= and +period= in
+// sim_args after the .vvp file.
+// The clock is a zero-width pulse at every whole microsecond, because the
+// precision is 1 us. That precision is the shim's tick: d_cosim cannot take
+// back a time step, and the shim reports a time reversal as an error whenever
+// ngspice cuts a step back by more than one tick behind the sequencer. The
+// decks keep their steps across the sequencer's edges shorter than the tick
+// (benches/stim_edges.inc).
+module kite_stimseq_cosim (
+    input  logic [6:0] controls,
+    output logic [9:0] pulses
+);
+
+    logic        clk = 1'b0;
+    logic [6:0]  width = 7'd60;
+    logic [4:0]  gap = 5'd20;
+    logic [13:0] period = 14'd7692;
+
+    // read the timing from sim_args
+    initial begin
+        int value;
+        if ($value$plusargs("width=%d", value))
+            width = value;
+        if ($value$plusargs("gap=%d", value))
+            gap = value;
+        if ($value$plusargs("period=%d", value))
+            period = value;
+        $display("kite_stimseq_cosim: width %0d, gap %0d, period %0d", width, gap, period);
+    end
+
+    always begin
+        #1 clk = 1'b1;
+        #0 clk = 1'b0;
+    end
+
+    kite_stimseq sequencer (
+        .clk,
+        .rst_n  (controls[6]),
+        .en     (controls[5]),
+        .amp    (controls[4:0]),
+        .width,
+        .gap,
+        .period,
+        .cath   (pulses[0]),
+        .anod   (pulses[1]),
+        .dis    (pulses[2]),
+        .wake   (pulses[3]),
+        .blank  (pulses[4]),
+        .code   (pulses[9:5])
+    );
+
+endmodule

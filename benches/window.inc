@@ -1,0 +1,16 @@
+* kite-spike time points around each pulse, from the parameters first and period
+* time points every 5 us from 110 us before each pulse to 400 us after it, which hold the blanking bench's
+* two windows, 100 us before the rise of blank and from 100 us to 200 us after its fall
+* The tone between pulses runs at a 10 us step limit, which tran applies to the whole run. ngspice puts a time
+* point on every corner of a PWL source, so this one, alone on its node, limits the step around the pulses only.
+vwindow window 0 pwl(0u 0 5u 1 10u 0 15u 1 20u 0 25u 1 30u 0 35u 1 40u 0 45u 1 50u 0
++ 55u 1 60u 0 65u 1 70u 0 75u 1 80u 0 85u 1 90u 0 95u 1 100u 0 105u 1
++ 110u 0 115u 1 120u 0 125u 1 130u 0 135u 1 140u 0 145u 1 150u 0 155u 1 160u 0
++ 165u 1 170u 0 175u 1 180u 0 185u 1 190u 0 195u 1 200u 0 205u 1 210u 0 215u 1
++ 220u 0 225u 1 230u 0 235u 1 240u 0 245u 1 250u 0 255u 1 260u 0 265u 1 270u 0
++ 275u 1 280u 0 285u 1 290u 0 295u 1 300u 0 305u 1 310u 0 315u 1 320u 0 325u 1
++ 330u 0 335u 1 340u 0 345u 1 350u 0 355u 1 360u 0 365u 1 370u 0 375u 1 380u 0
++ 385u 1 390u 0 395u 1 400u 0 405u 1 410u 0 415u 1 420u 0 425u 1 430u 0 435u 1
++ 440u 0 445u 1 450u 0 455u 1 460u 0 465u 1 470u 0 475u 1 480u 0 485u 1 490u 0
++ 495u 1 500u 0 505u 1 510u 0 {period} 0) r=0 td={first-110u}
+rwindow window 0 1k

@@ -1,0 +1,387 @@
+"""Stimulator bench figures from ngspice raw files."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from model.errors import MeasureError
+from model.measure import PulseTiming, format_number, measure_artifact, measure_blanking, read_raw
+
+# current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
+PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
+DRIVE = "v(xstim.xpump.drive)"
+
+# Each phase's charge is integrated from its rise to this long after its fall, so that the current's fall
+# is counted and the discharge, which closes 2 us after the anodic phase, is not. The cathodic fall is searched
+# over most of the 20 us gap, the anodic one up to the discharge.
+TAIL = 1.5e-6
+FALL_SPAN = {"cath": 15e-6, "anod": 1.5e-6}
+# the current before a rise is its mean over this span
+BEFORE = 1e-6
+# the current at the end of a phase is read this long before its fall
+END_READ = 0.5e-6
+# the residual is read this long after the last discharge
+RESIDUAL_AFTER = 1e-3
+
+RAW_FILES = {
+    "pulse": ["stim_pulse.raw"],
+    "load": ["stim_load.raw"],
+    "train": ["stim_train.raw"],
+    "dac": ["stim_dac.raw"],
+    "power": ["stim_power.raw"],
+    "closedloop": ["closedloop.raw"],
+}
+# the closed-loop bench's levels between pulses are read over this span before the last rise of blank
+BETWEEN = 1e-3
+# its pulses, and the pulses after which its recovery and tone error are read
+CLOSEDLOOP_PULSES = 3
+CLOSEDLOOP_SETTLE = 1
+
+
+# Logic waveforms
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level upward (rising) or downward, by linear interpolation."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def high_windows(time, logic, vdd):
+    """(rise, fall) of every complete interval in which a logic waveform is above vdd/2."""
+    level = vdd / 2
+    rises = crossings(time, logic, level, True)
+    falls = crossings(time, logic, level, False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            windows.append((float(rise), float(later[0])))
+    return windows
+
+
+def supply_level(data):
+    """The supply at the level's pin, from its median over the record."""
+    vdd = float(np.median(data["v(vdd)"]))
+    if vdd <= 0:
+        raise MeasureError(f"the supply reads {vdd:g} V")
+    return vdd
+
+
+# Phase current
+
+def charge(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def plateau(time, current, rise, fall):
+    """Mean current over the middle half of a phase."""
+    span = fall - rise
+    grid = np.linspace(rise + span / 4, fall - span / 4, 501)
+    return float(np.interp(grid, time, current).mean())
+
+
+def edge_time(time, current, start, stop, low, high):
+    """10 to 90 % time of a current that moves from low to high after start, and whether it got there before stop.
+
+    An edge that does not reach 90 % before stop gives the span from its 10 % point, or from start, to stop.
+    """
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], current[inside]
+    if len(times) < 2:
+        raise MeasureError(f"no points between {start:g} and {stop:g} s")
+    share = (values - low) / (high - low)
+    ten = crossings(times, share, 0.1, True)
+    ninety = crossings(times, share, 0.9, True)
+    begin = ten[0] if len(ten) else start
+    if not len(ninety) or ninety[-1] < begin:
+        return float(stop - begin), False
+    return float(ninety[ninety >= begin][0] - begin), True
+
+
+def pulses(data):
+    """Every complete pulse, as its cathodic and anodic windows, in order."""
+    time = data["time"]
+    vdd = supply_level(data)
+    cathodic = high_windows(time, data["v(cath)"], vdd)
+    anodic = high_windows(time, data["v(anod)"], vdd)
+    found = []
+    for cath in cathodic:
+        after = [anod for anod in anodic if anod[0] >= cath[1]]
+        if after:
+            found.append((cath, after[0]))
+    if not found:
+        raise MeasureError("no complete pulse: cath never rises before anod")
+    return found
+
+
+def phase_figures(data, cath, anod):
+    """Charges, plateau and end currents, and edge times of one pulse."""
+    time, current = data["time"], data["i(vload)"]
+    figures, settled = {}, True
+    for name, (rise, fall), sign in (("cath", cath, -1), ("anod", anod, 1)):
+        level = plateau(time, current, rise, fall)
+        if level * sign <= 0:
+            kind = "cathodic" if sign < 0 else "anodic"
+            raise MeasureError(f"the {kind} phase from {rise:g} s carries {level:g} A, of the wrong sign")
+        figures[f"{name}_q"] = sign * charge(time, current, rise, fall + TAIL)
+        figures[f"{name}_ua"] = 1e6 * sign * level
+        figures[f"{name}_end_ua"] = 1e6 * sign * float(np.interp(fall - END_READ, time, current))
+
+        # each edge from and back to the current before the phase, which an offset can keep off zero
+        before = float(np.interp(np.linspace(rise - BEFORE, rise, 51), time, current).mean())
+        rise_time, rose = edge_time(time, current, rise, rise + (fall - rise) / 2, before, level)
+        fall_time, fell = edge_time(time, current, fall, fall + FALL_SPAN[name], level, before)
+        figures[f"{name}_rise_us"], figures[f"{name}_fall_us"] = 1e6 * rise_time, 1e6 * fall_time
+        settled = settled and rose and fell
+    figures["edges_settled"] = settled
+    return figures
+
+
+def measure_pulse(data):
+    """Full-scale current, charge mismatch, edges and the wake-to-discharge gap of the first pulse."""
+    cath, anod = pulses(data)[0]
+    phase = phase_figures(data, cath, anod)
+    time, vdd = data["time"], supply_level(data)
+
+    # the amplifiers must be off before the discharge switch closes
+    wake_falls = [fall for _, fall in high_windows(time, data["v(wake)"], vdd) if fall >= anod[1] - 1e-6]
+    dis_rises = [rise for rise, _ in high_windows(time, data["v(dis)"], vdd) if rise >= anod[1]]
+    if not wake_falls or not dis_rises:
+        raise MeasureError("wake does not fall, or dis does not rise, after the anodic phase")
+    figures = {
+        "fullscale_ua": (phase["cath_ua"] + phase["anod_ua"]) / 2,
+        "cath_ua": phase["cath_ua"],
+        "anod_ua": phase["anod_ua"],
+        "mismatch_pct": 100 * (phase["cath_q"] - phase["anod_q"]) / phase["cath_q"],
+        "edge_us": max(phase[f"{name}_{edge}_us"] for name in ("cath", "anod") for edge in ("rise", "fall")),
+        "edges_settled": float(phase["edges_settled"]),
+        "wake_dis_us": 1e6 * (dis_rises[0] - wake_falls[0]),
+    }
+    if DRIVE in data:
+        figures.update(drive_margins(data, cath, anod, vdd))
+    return figures
+
+
+def drive_margins(data, cath, anod, vdd):
+    """Least distance of the pump amplifier's output from each rail over both phases, in mV."""
+    time = data["time"]
+    inside = ((time >= cath[0]) & (time <= cath[1])) | ((time >= anod[0]) & (time <= anod[1]))
+    drive = data[DRIVE][inside]
+    supply = data["v(vdd)"][inside]
+    return {"margin_low_mv": 1e3 * float(drive.min()), "margin_high_mv": 1e3 * float((supply - drive).min())}
+
+
+def measure_load(data):
+    """Phase current at the end of each phase into 1.2 kOhm against 0 Ohm, and the pulse after an open load.
+
+    The record holds four pulses: into a short, into 1.2 kOhm, into an open load and into 1 kOhm.
+    """
+    found = pulses(data)
+    if len(found) < 4:
+        raise MeasureError(f"the load record holds {len(found)} pulses, 4 are needed")
+    short, long = (phase_figures(data, *found[index]) for index in (0, 1))
+    figures = {"short_ua": (short["cath_end_ua"] + short["anod_end_ua"]) / 2,
+               "long_ua": (long["cath_end_ua"] + long["anod_end_ua"]) / 2}
+    errors = [100 * (long[f"{name}_end_ua"] / short[f"{name}_end_ua"] - 1) for name in ("cath", "anod")]
+    figures["load_error_pct"] = max(errors, key=abs)
+    if DRIVE in data:
+        figures.update(drive_margins(data, *found[1], supply_level(data)))
+
+    # the pulse after the open load must be whole
+    after = phase_figures(data, *found[3])
+    figures["after_open_ua"] = (after["cath_ua"] + after["anod_ua"]) / 2
+    figures["after_open_pct"] = 100 * (figures["after_open_ua"] / ((short["cath_ua"] + short["anod_ua"]) / 2) - 1)
+    return figures
+
+
+def measure_train(data):
+    """Voltage left on the load after the discharge of the last pulse, and the worst pulse's mismatch."""
+    time, vdd = data["time"], supply_level(data)
+    found = pulses(data)
+    discharges = [fall for rise, fall in high_windows(time, data["v(dis)"], vdd) if rise > found[-1][1][1]]
+    if not discharges:
+        raise MeasureError("dis does not rise after the last pulse")
+    read = discharges[0] + RESIDUAL_AFTER
+    if read > time[-1]:
+        raise MeasureError(f"the record stops at {time[-1]:g} s, before {read:g} s")
+    residual = np.interp(read, time, data["v(stim)"] - data["v(ret)"])
+    mismatches = []
+    for cath, anod in found:
+        phase = phase_figures(data, cath, anod)
+        mismatches.append(100 * (phase["cath_q"] - phase["anod_q"]) / phase["cath_q"])
+    return {"pulses": float(len(found)), "residual_mv": 1e3 * float(residual),
+            "train_mismatch_pct": max(mismatches, key=abs)}
+
+
+def measure_dac(data, codes=32):
+    """Steps of the cathodic current from code 0 to 31, one pulse a code, against the endpoint line."""
+    found = pulses(data)
+    if len(found) < codes:
+        raise MeasureError(f"the record holds {len(found)} pulses, {codes} are needed")
+    time, current = data["time"], data["i(vload)"]
+    levels = np.array([-plateau(time, current, *cath) for cath, _ in found[:codes]])
+    lsb = (levels[-1] - levels[0]) / (codes - 1)
+    if lsb <= 0:
+        raise MeasureError(f"the current at code {codes - 1} is not above that at code 0")
+    steps = np.diff(levels) / lsb
+    line = levels[0] + lsb * np.arange(codes)
+    return {"lsb_ua": 1e6 * lsb, "zero_ua": 1e6 * levels[0], "dnl_lsb": float(np.abs(steps - 1).max()),
+            "inl_lsb": float(np.abs((levels - line) / lsb).max()), "monotonic": float(np.all(steps > 0))}
+
+
+def measure_power(data):
+    """Mean supply power over one whole period of the pulse train, from the wake of one pulse to the next."""
+    time, vdd = data["time"], supply_level(data)
+    wakes = crossings(time, data["v(wake)"], vdd / 2, True)
+    if len(wakes) < 2:
+        raise MeasureError("the record holds fewer than two rises of wake")
+    grid = np.linspace(wakes[0], wakes[1], 200001)
+    power = np.interp(grid, time, data["v(supply)"] * data["i(vsup)"])
+    return {"power_uw": -1e6 * float(np.trapezoid(power, grid)) / (wakes[1] - wakes[0]),
+            "period_us": 1e6 * (wakes[1] - wakes[0])}
+
+
+# Channel beside the stimulator
+
+def closedloop_timing(full):
+    """Pulse timing of the closed-loop bench from its full case: the blank windows that hold a cathodic phase."""
+    time, vdd = full["time"], supply_level(full)
+    cath_rises = [rise for rise, _ in high_windows(time, full["v(cath)"], vdd)]
+    blanks = [(rise, fall) for rise, fall in high_windows(time, full["v(blank)"], vdd)
+              if any(rise < cath < fall for cath in cath_rises)]
+    if len(blanks) < CLOSEDLOOP_PULSES:
+        raise MeasureError(f"the full case holds {len(blanks)} complete blanked pulses, "
+                           f"at least {CLOSEDLOOP_PULSES} are needed")
+    firsts = [min(cath for cath in cath_rises if rise < cath < fall) for rise, fall in blanks]
+    return PulseTiming(first=firsts[0], period=float(np.mean(np.diff(firsts))), count=len(blanks),
+                       lead=firsts[0] - blanks[0][0], width=blanks[0][1] - blanks[0][0])
+
+
+def closedloop_cases(data):
+    """The full, blanking-alone and reference cases of the closed-loop bench's one record, in the artifact bench's names."""
+    zeros = np.zeros_like(data["time"])
+    cases = {}
+    for case, suffix, instance, blank in (("full", "", "xlna", data["v(blank)"]), ("blank", "b", "xlnb", data["v(blank)"]),
+                                          ("ref", "r", "xlnr", zeros)):
+        cases[case] = {"time": data["time"], "v(out)": data[f"v(out{suffix})"], "v(blank)": blank,
+                       "v(xlna.xfb.vshn)": data[f"v({instance}.xfb.vshn)"],
+                       "v(xlna.xfb.vsg)": data[f"v({instance}.xfb.vsg)"], "v(xlna.por)": data[f"v({instance}.por)"]}
+    return cases
+
+
+def measure_closedloop(data):
+    """The channel's recovery, injection and tone error with the stimulator driving its tissue and blank."""
+    timing = closedloop_timing(data)
+    cases = closedloop_cases(data)
+    figures, notes = measure_artifact({"ref": cases["ref"], "full": cases["full"]}, timing, settle=CLOSEDLOOP_SETTLE)
+    figures.pop("artifact_gain_db", None)
+    injection, _ = measure_blanking({"ref": cases["ref"], "blank": cases["blank"]}, timing)
+    figures.update({name: value for name, value in injection.items() if name.startswith("injection")})
+
+    # the supply's dip at the channel's pin during each pulse, against the 100 us before its blank
+    time = data["time"]
+    dips = []
+    for pulse in range(timing.count):
+        rise, fall = timing.rise(pulse), timing.fall(pulse)
+        before = (time >= rise - 100e-6) & (time < rise)
+        during = (time >= rise) & (time <= fall)
+        dips.append(data["v(vdd)"][before].mean() - data["v(vdd)"][during].min())
+    figures["vdd_dip_mv"] = 1e3 * float(max(dips))
+
+    # the tissue and ret between pulses, over the millisecond before the last blank
+    end = timing.rise(timing.count - 1)
+    between = (time >= end - BETWEEN) & (time < end)
+    figures["tissue_mv"] = 1e3 * float(data["v(tapn)"][between].mean())
+    figures["ret_mv"] = 1e3 * float((data["v(ret)"] - data["v(xstim.vmid)"])[between].mean())
+    figures["pulses"] = float(timing.count)
+    return figures, notes
+
+
+# Command line
+
+VECTORS = {
+    "pulse": PHASE_VECTORS,
+    "load": PHASE_VECTORS,
+    "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
+    "dac": PHASE_VECTORS,
+    "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
+    "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(outb)",
+                   "v(xlnb.xfb.vshn)", "v(xlnb.xfb.vsg)", "v(xlnb.por)", "v(outr)", "v(xlnr.xfb.vshn)",
+                   "v(xlnr.xfb.vsg)", "v(xlnr.por)", "v(cath)", "v(vdd)", "v(ret)", "v(xstim.vmid)", "v(tapn)"],
+}
+
+
+def read_optional(path, vectors, optional):
+    """read_raw with one more vector when the file has it."""
+    try:
+        return read_raw(path, "tran", vectors + optional)
+    except MeasureError as error:
+        if not optional or "is missing" not in str(error):
+            raise
+        return read_raw(path, "tran", vectors)
+
+
+def bench_figures(bench, paths):
+    optional = [DRIVE] if bench in ("pulse", "load") else []
+    data = [read_optional(path, VECTORS[bench], optional) for path in paths]
+    if bench == "pulse":
+        return measure_pulse(data[0])
+    if bench == "load":
+        return measure_load(data[0])
+    if bench == "train":
+        return measure_train(data[0])
+    if bench == "dac":
+        return measure_dac(data[0])
+    if bench == "power":
+        return measure_power(data[0])
+    if bench == "closedloop":
+        figures, notes = measure_closedloop(data[0])
+        for note in notes:
+            print(f"stim: {note}", file=sys.stderr)
+        return figures
+    raise MeasureError(f"unknown bench '{bench}'")
+
+
+def raw_paths(bench, given):
+    names = RAW_FILES[bench]
+    if given:
+        if len(given) != len(names):
+            raise MeasureError(f"{bench} needs {len(names)} raw file(s) ({' '.join(names)}), got {len(given)}")
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no raw file given and SIGNOFF_DIR is not set")
+    return [os.path.join(folder, name) for name in names]
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m model.stim",
+                                  description="Print stimulator bench figures from ngspice raw files.")
+    top.add_argument("bench", choices=sorted(RAW_FILES))
+    top.add_argument("raw", nargs="*", help="raw file(s), default the bench's own in $SIGNOFF_DIR")
+    args = top.parse_args(argv)
+    try:
+        figures = bench_figures(args.bench, raw_paths(args.bench, args.raw))
+    except MeasureError as error:
+        print(f"stim: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {format_number(value) if math.isfinite(value) else 'nan'}")
+    return 1 if any(not math.isfinite(value) for value in figures.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

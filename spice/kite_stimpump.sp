@@ -1,0 +1,108 @@
+* kite_stimpump Howland current pump
+.subckt kite_stimpump stim ret vmid vdac cath anod dis en vb vdd vss
+* logic complements
+xic1 cathb cath vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xic2 cathb cath vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xia1 anodb anod vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xia2 anodb anod vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xid1 disb dis vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xid2 disb dis vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xie1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xie2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* phase swap at the buffer inputs
+xsp1n inplus anod vdac vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsp1p inplus anodb vdac vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsp2n inplus anodb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsp2p inplus anod vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsm1n inminus cath vdac vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsm1p inminus cathb vdac vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsm2n inminus cathb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* input buffers, pump amplifier and return buffer
+xbufp inplus vplus vplus en cath vb vdd vss kite_stimamp
+xbufn inminus vminus vminus en cath vb vdd vss kite_stimamp
+xpump pos neg drive en cath vb vdd vss kite_stimamp ccw=9u
+xret vmid ret ret en vss vb vdd vss kite_stimamp ccw=10u
+
+* Howland network
+xnet drive stim vminus vplus pos neg vss kite_stimpump_net
+
+* keeper while disabled
+xkn ret enb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkp ret en vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* discharge switch
+xdn stim dis ret vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdp stim disb ret vdd sg13_lv_pmos w=10u l=0.13u ng=2
+.ends
+
+.subckt kite_stimpump_net drive stim vminus vplus pos neg vss
+xrs1 drive stim vss rppd w=2u l=7.48u b=0
+xrs2 drive stim vss rppd w=2u l=7.48u b=0
+xrs3 drive stim vss rppd w=2u l=7.48u b=0
+xrs4 drive stim vss rppd w=2u l=7.48u b=0
+xrs5 drive stim vss rppd w=2u l=7.48u b=0
+xr21 drive r2_1 vss rppd w=2u l=7.48u b=0
+xr22 r2_1 r2_2 vss rppd w=2u l=7.48u b=0
+xr23 r2_2 r2_3 vss rppd w=2u l=7.48u b=0
+xr24 r2_3 r2_4 vss rppd w=2u l=7.48u b=0
+xr25 r2_4 r2_5 vss rppd w=2u l=7.48u b=0
+xr26 r2_5 r2_6 vss rppd w=2u l=7.48u b=0
+xr27 r2_6 r2_7 vss rppd w=2u l=7.48u b=0
+xr28 r2_7 r2_8 vss rppd w=2u l=7.48u b=0
+xr29 r2_8 r2_9 vss rppd w=2u l=7.48u b=0
+xr210 r2_9 r2_10 vss rppd w=2u l=7.48u b=0
+xr211 r2_10 r2_11 vss rppd w=2u l=7.48u b=0
+xr212 r2_11 r2_12 vss rppd w=2u l=7.48u b=0
+xr213 r2_12 r2_13 vss rppd w=2u l=7.48u b=0
+xr214 r2_13 r2_14 vss rppd w=2u l=7.48u b=0
+xr215 r2_14 r2_15 vss rppd w=2u l=7.48u b=0
+xr216 r2_15 neg vss rppd w=2u l=7.48u b=0
+xr11 vminus r1_1 vss rppd w=2u l=7.48u b=0
+xr12 r1_1 r1_2 vss rppd w=2u l=7.48u b=0
+xr13 r1_2 r1_3 vss rppd w=2u l=7.48u b=0
+xr14 r1_3 neg vss rppd w=2u l=7.48u b=0
+xr31 vplus r3_1 vss rppd w=2u l=7.48u b=0
+xr32 r3_1 r3_2 vss rppd w=2u l=7.48u b=0
+xr33 r3_2 r3_3 vss rppd w=2u l=7.48u b=0
+xr34 r3_3 pos vss rppd w=2u l=7.48u b=0
+xr4a1 stim r4a_1 vss rppd w=2u l=7.48u b=0
+xr4a2 r4a_1 r4a_2 vss rppd w=2u l=7.48u b=0
+xr4a3 r4a_2 r4a_3 vss rppd w=2u l=7.48u b=0
+xr4a4 r4a_3 r4a_4 vss rppd w=2u l=7.48u b=0
+xr4a5 r4a_4 r4a_5 vss rppd w=2u l=7.48u b=0
+xr4a6 r4a_5 r4a_6 vss rppd w=2u l=7.48u b=0
+xr4a7 r4a_6 r4a_7 vss rppd w=2u l=7.48u b=0
+xr4a8 r4a_7 r4a_8 vss rppd w=2u l=7.48u b=0
+xr4a9 r4a_8 r4a_9 vss rppd w=2u l=7.48u b=0
+xr4a10 r4a_9 r4a_10 vss rppd w=2u l=7.48u b=0
+xr4a11 r4a_10 r4a_11 vss rppd w=2u l=7.48u b=0
+xr4a12 r4a_11 r4a_12 vss rppd w=2u l=7.48u b=0
+xr4a13 r4a_12 r4a_13 vss rppd w=2u l=7.48u b=0
+xr4a14 r4a_13 r4a_14 vss rppd w=2u l=7.48u b=0
+xr4a15 r4a_14 r4m0 vss rppd w=2u l=7.48u b=0
+xrsh1 vplus vminus vss rppd w=2u l=7.48u b=0
+xrsh2 vplus vminus vss rppd w=2u l=7.48u b=0
+xr4g01 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
+xr4g02 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
+xr4g03 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
+xr4g04 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
+xr4g05 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
+xr4g11 r4m1 r4m2 vss rppd w=2u l=7.48u b=0
+xr4g12 r4m1 r4m2 vss rppd w=2u l=7.48u b=0
+xr4g13 r4m1 r4m2 vss rppd w=2u l=7.48u b=0
+xr4g14 r4m1 r4m2 vss rppd w=2u l=7.48u b=0
+xr4g15 r4m1 r4m2 vss rppd w=2u l=7.48u b=0
+xr4g21 r4m2 r4m3 vss rppd w=2u l=7.48u b=0
+xr4g22 r4m2 r4m3 vss rppd w=2u l=7.48u b=0
+xr4g23 r4m2 r4m3 vss rppd w=2u l=7.48u b=0
+xr4g24 r4m2 r4m3 vss rppd w=2u l=7.48u b=0
+xr4g25 r4m2 r4m3 vss rppd w=2u l=7.48u b=0
+xr4g31 r4m3 pos vss rppd w=2u l=7.48u b=0
+xr4g32 r4m3 pos vss rppd w=2u l=7.48u b=0
+xr4g33 r4m3 pos vss rppd w=2u l=7.48u b=0
+xr4g34 r4m3 pos vss rppd w=2u l=7.48u b=0
+xr4g35 r4m3 pos vss rppd w=2u l=7.48u b=0
+.ends

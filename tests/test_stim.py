@@ -1,0 +1,255 @@
+"""Stimulator measurement tests."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, printed_figures
+from model import stim
+from model.errors import MeasureError
+
+
+@pytest.fixture(scope="module")
+def stim_raw(tmp_path_factory):
+    """Folder with the raw files of the stimulator's case deck."""
+    folder = tmp_path_factory.mktemp("stim_raw")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "stim.sp")], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def run_stim(*args):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    return subprocess.run([sys.executable, "-m", "model.stim", *map(str, args)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+# Synthetic records
+
+def logic(time, windows, vdd=1.2):
+    values = np.zeros_like(time)
+    for rise, fall in windows:
+        values[(time >= rise) & (time < fall)] = vdd
+    return values
+
+
+def pulse_record(levels, width=60e-6, gap=20e-6, period=400e-6, first=100e-6, step=0.05e-6, ramp=1e-6):
+    """Pulses of the given (cathodic, anodic) magnitudes, each phase's current ramping over ramp from its edges."""
+    stop = first + period * len(levels)
+    time = np.arange(0.0, stop, step)
+    current = np.zeros_like(time)
+    cath, anod, wake, dis = [], [], [], []
+    for index, (cathodic, anodic) in enumerate(levels):
+        start = first + index * period
+        for rise, level in ((start, -cathodic), (start + width + gap, anodic)):
+            fall = rise + width
+            shape = np.clip((time - rise) / ramp, 0, 1) - np.clip((time - fall) / ramp, 0, 1)
+            current += level * shape
+        cath.append((start, start + width))
+        anod.append((start + width + gap, start + 2 * width + gap))
+        wake.append((start - 20e-6, start + 2 * width + gap))
+        dis.append((start + 2 * width + gap + 2e-6, start + 2 * width + gap + 22e-6))
+    return {"time": time, "i(vload)": current, "v(cath)": logic(time, cath), "v(anod)": logic(time, anod),
+            "v(wake)": logic(time, wake), "v(dis)": logic(time, dis), "v(vdd)": np.full_like(time, 1.2)}
+
+
+# Pulse bench
+
+def test_pulse_figures_from_known_currents(stim_raw):
+    figures = stim.measure_pulse(stim.read_raw(stim_raw / "stim_pulse.raw", "tran",
+                                               stim.PHASE_VECTORS + [stim.DRIVE]))
+    anodic_charge = 245 * (60.5 - 1.0) / 60
+    assert figures["cath_ua"] == pytest.approx(250, rel=1e-3)
+    assert figures["anod_ua"] == pytest.approx(245, rel=1e-3)
+    assert figures["fullscale_ua"] == pytest.approx(247.5, rel=1e-3)
+    assert figures["mismatch_pct"] == pytest.approx(100 * (250 - anodic_charge) / 250, abs=0.02)
+    assert figures["edge_us"] == pytest.approx(1.6, abs=0.02)
+    assert figures["wake_dis_us"] == pytest.approx(2.0, abs=0.02)
+    assert figures["margin_low_mv"] == pytest.approx(200, abs=1)
+    assert figures["margin_high_mv"] == pytest.approx(150, abs=1)
+
+
+def test_pulse_edge_is_the_slowest_in_either_order(stim_raw):
+    slow = stim.bench_figures("pulse", [stim_raw / "stim_pulse.raw"])
+    fast = stim.bench_figures("pulse", [stim_raw / "stim_pulse_fast.raw"])
+    assert slow["edge_us"] == pytest.approx(1.6, abs=0.02)
+    assert fast["edge_us"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_pulse_without_drive_still_measures(stim_raw):
+    figures = stim.bench_figures("pulse", [stim_raw / "stim_nodrive.raw"])
+    assert "margin_low_mv" not in figures
+    assert figures["cath_ua"] == pytest.approx(250, rel=1e-3)
+
+
+def test_wrong_sign_fails(stim_raw):
+    with pytest.raises(MeasureError, match="wrong sign"):
+        stim.bench_figures("pulse", [stim_raw / "stim_wrong_sign.raw"])
+
+
+def test_mismatch_sign_follows_the_larger_phase():
+    larger_cathodic = stim.measure_pulse(pulse_record([(250e-6, 245e-6)]))
+    larger_anodic = stim.measure_pulse(pulse_record([(245e-6, 250e-6)]))
+    assert larger_cathodic["mismatch_pct"] == pytest.approx(2.0, abs=0.05)
+    assert larger_anodic["mismatch_pct"] == pytest.approx(-100 * 5 / 245, abs=0.05)
+
+
+# Load, train, DAC and power
+
+def load_record(cathodic, anodic):
+    """Short, long, open and 1 kOhm pulses, the long one scaled by the given factors."""
+    record = pulse_record([(250e-6, 250e-6), (250e-6 * cathodic, 250e-6 * anodic), (0.0, 0.0), (250e-6, 250e-6)])
+    time = record["time"]
+    opened = (time > 900e-6) & (time < 1100e-6)
+    record["i(vload)"][opened] = 0.0
+    return record
+
+
+def test_load_error_is_the_larger_in_either_order():
+    for cathodic, anodic, worst in ((0.99, 1.02, 2.0), (1.02, 0.99, 2.0), (0.97, 1.01, -3.0)):
+        figures = stim.measure_load(load_record(cathodic, anodic))
+        assert figures["load_error_pct"] == pytest.approx(worst, abs=0.05)
+        assert figures["after_open_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_load_needs_four_pulses():
+    with pytest.raises(MeasureError, match="4 are needed"):
+        stim.measure_load(pulse_record([(250e-6, 250e-6)] * 3))
+
+
+def test_train_residual_and_worst_mismatch():
+    record = pulse_record([(250e-6, 250e-6), (250e-6, 240e-6), (250e-6, 252e-6)])
+    time = record["time"]
+    last_dis_fall = 100e-6 + 2 * 400e-6 + 162e-6
+    record["time"] = np.concatenate([time, time[-1] + np.arange(1, 30001) * 0.05e-6])
+    for name in list(record):
+        if name != "time":
+            record[name] = np.concatenate([record[name], np.full(30000, record[name][-1])])
+    record["v(stim)"] = 0.6 + 0.02 * (record["time"] > last_dis_fall + 0.5e-3)
+    record["v(ret)"] = np.full_like(record["time"], 0.6)
+    figures = stim.measure_train(record)
+    assert figures["pulses"] == 3
+    assert figures["residual_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["train_mismatch_pct"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_dac_steps_known_dnl():
+    levels = [8e-6 * code for code in range(32)]
+    levels[10] += 4e-6
+    figures = stim.measure_dac(pulse_record([(level, level) for level in levels], period=300e-6))
+    assert figures["lsb_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert figures["inl_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert figures["monotonic"] == 1.0
+    levels[20] = levels[19] - 1e-6
+    assert stim.measure_dac(pulse_record([(level, level) for level in levels], period=300e-6))["monotonic"] == 0.0
+
+
+def test_dac_needs_every_code():
+    with pytest.raises(MeasureError, match="32 are needed"):
+        stim.measure_dac(pulse_record([(8e-6, 8e-6)] * 20, period=300e-6))
+
+
+def test_power_over_one_period():
+    record = pulse_record([(0, 0), (0, 0), (0, 0)])
+    time = record["time"]
+    record["v(supply)"] = np.full_like(time, 1.2)
+    record["i(vsup)"] = -1e-6 - 9e-6 * (record["v(wake)"] > 0.6)
+    figures = stim.measure_power(record)
+    assert figures["period_us"] == pytest.approx(400, abs=0.1)
+    assert figures["power_uw"] == pytest.approx(1.2 * (1 + 9 * 160 / 400), rel=1e-3)
+
+
+# Command line
+
+def test_cli_prints_figures(stim_raw):
+    result = run_stim("pulse", stim_raw / "stim_pulse.raw")
+    assert result.returncode == 0, result.stderr
+    assert printed_figures(result.stdout)["cath_ua"] == pytest.approx(250, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [("missing.raw", "no such file"), ("lacking", "missing")])
+def test_cli_fails_on_missing_input(stim_raw, name, message):
+    path = stim_raw / ("stim_lacking.raw" if name == "lacking" else name)
+    result = run_stim("pulse", path)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_cli_fails_on_garbled_file(stim_raw, tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes((stim_raw / "stim_pulse.raw").read_bytes()[:400] + b"\x00garbled")
+    result = run_stim("pulse", garbled)
+    assert result.returncode == 2
+    assert "stim:" in result.stderr
+
+
+def test_cli_needs_every_raw_file(stim_raw):
+    result = run_stim("load", stim_raw / "stim_pulse.raw", stim_raw / "stim_train.raw")
+    assert result.returncode == 2
+    assert "needs 1 raw file(s)" in result.stderr
+
+
+# Closed-loop bench
+
+def closedloop_record(first=921e-6, period=7.692e-3, count=3, step=1e-6, tau=100e-6):
+    """One record of a channel beside the stimulator and its two copies, with known recovery, injection, dip and levels."""
+    time = np.arange(0.0, first + count * period - 30e-6, step)
+    blanks = [(first - 10e-6 + pulse * period, first + 202e-6 + pulse * period) for pulse in range(count)]
+    caths = [(first + pulse * period, first + 60e-6 + pulse * period) for pulse in range(count)]
+    reset = [(0.0, 65e-6)]
+    tone = 0.6 + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
+    steps = sum(100e-6 * (time >= fall) for _, fall in blanks)
+    decay = sum(10e-3 * (time >= fall) * np.exp(-np.clip(time - fall, 0, None) / tau) for _, fall in blanks)
+    record = {"time": time, "v(out)": tone + decay, "v(outb)": tone + steps, "v(outr)": tone,
+              "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths),
+              "v(vdd)": 1.2 - sum(3e-3 * ((time >= rise) & (time < rise + 60e-6)) for rise, _ in caths),
+              "v(ret)": np.full_like(time, 0.602), "v(xstim.vmid)": np.full_like(time, 0.6),
+              "v(tapn)": np.full_like(time, -4e-6)}
+    for instance in ("xlna", "xlnb", "xlnr"):
+        record[f"v({instance}.xfb.vshn)"] = np.full_like(time, 0.5)
+        record[f"v({instance}.xfb.vsg)"] = np.full_like(time, 0.45)
+        record[f"v({instance}.por)"] = np.zeros_like(time)
+    return record
+
+
+def test_closedloop_known_figures():
+    figures, _ = stim.measure_closedloop(closedloop_record())
+    assert figures["pulses"] == 3
+    assert figures["recovery_us"] == pytest.approx(100 * np.log(5), abs=1.5)
+    assert figures["injection_uv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["tone_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vdd_dip_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["ret_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["tissue_mv"] == pytest.approx(-4e-3, abs=1e-9)
+
+
+def test_closedloop_reference_is_its_own_copy():
+    record = closedloop_record()
+    record["v(outr)"] = record["v(out)"]
+    figures, _ = stim.measure_closedloop(record)
+    assert figures["recovery_us"] == 0.0
+
+
+def test_closedloop_needs_three_pulses():
+    with pytest.raises(MeasureError, match="at least 3"):
+        stim.measure_closedloop(closedloop_record(count=2))
+
+
+def test_edges_from_an_offset_baseline():
+    record = pulse_record([(250e-6, 250e-6)])
+    record["i(vload)"] = record["i(vload)"] - 30e-6
+    figures = stim.measure_pulse(record)
+    assert figures["edge_us"] == pytest.approx(0.8, abs=0.02)
+    assert figures["edges_settled"] == 1.0
+
+
+def test_slow_fall_is_a_lower_bound():
+    figures = stim.measure_pulse(pulse_record([(250e-6, 250e-6)], ramp=30e-6))
+    assert figures["edge_us"] >= 8.0
+    assert figures["edges_settled"] == 0.0

@@ -143,6 +143,60 @@ The table holds the figure of each row of the specification at the typical corne
 
 That CI run took 18.8 minutes of wall time and 106.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71, F75). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone (design notes, F65, F67, F71 and F75).
 
+## Stimulator
+
+kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The pump amplifier and both input buffers are chopped with the phase (`chop` is `cath`), so that their offsets change sign with the phase and cancel in the pulse's charge. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
+
+```
+                       vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
+  code0..4 --> kite_stimdac    |                               |            |
+               (vmid string)   +--[swap]-- V- buffer --- R1 ---|--+         |
+                       vmid ---+                               |  |         |
+                                                           +---+--+---+     |
+                                                           | pump amp |-- Rs +---- stim
+                                                           +----------+  |   |
+                                                                 R2 -----+   +--[dis]--+
+                                                                              load      |
+                       vmid --- return buffer -------------------------------- ret ----+
+  kite_stimbias: beta multiplier on rppd (vb), start-up, por
+  kite_stimseq:  wake, blank, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
+```
+
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers about 20 us before the cathodic phase. While `wake` is low the amplifiers draw no current and a keeper holds `ret` at `vmid`; while `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
+
+| Cell | Ports | File |
+|---|---|---|
+| kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
+| kite_stimamp | inp inn out en chop vb vdd vss | `spice/kite_stimamp.sp` |
+| kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
+| kite_stimpump | stim ret vmid vdac cath anod dis en vb vdd vss | `spice/kite_stimpump.sp` |
+| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en vdd vss | `spice/kite_stim.sp` |
+| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake blank code[4:0] | `rtl/kite_stimseq.sv` |
+
+The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
+
+### Pulse timing
+
+One clock tick is 1 us. A pulse starts when `wake` rises, and every parameter is latched together when `blank` rises 10 ticks later.
+
+| Event | Tick |
+|---|---|
+| `wake` rises | 0 |
+| `blank` rises; amp, width, gap and period latched | 10 |
+| cathodic phase (`cath`) | 20 to 20 + width |
+| gap | gap ticks after the cathodic phase |
+| anodic phase (`anod`) | width ticks after the gap |
+| `wake` falls with the anodic phase | 20 + 2 width + gap |
+| discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
+| `blank` falls | 40 ticks after the discharge |
+| next pulse | period ticks after the last, or when `blank` falls if that is later |
+
+A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod` and `wake` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period.
+
+### Stimulator results
+
+@@STIMRESULTS@@
+
 ## Model
 
 The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the OTA's thermal and flicker terms to a run of the OTA alone, reads the pseudo-resistor conductances and the shunt currents from runs of those cells, and reads every capacitor and the blanking series switches' resistance from the sign-off's netlist, all at the corner it runs. It writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise`. The figures below are from the model bench of the run named above, beside the transistors' own.
@@ -167,11 +221,12 @@ The channel has no synthesised logic. The power-on reset and its switches are an
 
 ## Using it
 
-The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`), Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
+| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script, and the channel drawn whole with its LEF (`build/layout/kite_lna.gds`, `kite_lna.lef`) |
 | `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
@@ -179,6 +234,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
 | `make curves` | writes the gain, noise density, THD spectrum, start-up and artifact curves under `doc/plots` from the run in `build/signoff/kite_lna/spec` (`make curves RUNS=FOLDER` for another run's spec folder) |
 | `make rejection` | runs the rejection bench through `signoff sim signoff/kite_lna.toml rejection` at the four corners and with 30 mismatch samples at tt and the worst corner, three ngspice runs at a time (`JOBS=N`), and writes `doc/records/rejection.txt` |
+| `make bench-times` | prints the wall time of every bench run of the last `make signoff` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, all side by side, then prints each run's log and `signoff/pending` |
 
 The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way, and the startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`). On the channel drawn whole the sign-off names each inner net by its schematic path joined with underscores (xlna.xfb_xservo_sum for xlna.xfb.xservo.sum) and respells the plain decks' probes and nodesets to match; the command benches respell what they write and read back in the same way (`model/names.py`), and `benches/gen_nodeset.py` takes the nodesets from the settled state of that flat netlist itself.
