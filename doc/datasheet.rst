@@ -446,6 +446,42 @@ The gate current of the input pair moves with the drain voltage and the temperat
 .. include:: records/ff_sweep.txt
    :literal:
 
+Stimulator
+----------
+
+kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the pump amplifier and both buffers are chopped with the phase. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Description
+   * - stim
+     - analog output
+     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it.
+   * - ret
+     - analog output
+     - Return contact, held at ``vmid`` (vdd/2) by the return buffer while ``en`` is high and by a keeper while it is low.
+   * - code0 to code4
+     - digital inputs
+     - Amplitude, LSB first, latched by the sequencer at the rise of ``blank``.
+   * - cath, anod
+     - digital inputs
+     - Cathodic and anodic phase, never high together.
+   * - dis
+     - digital input
+     - Shorts ``stim`` to ``ret`` after each pulse.
+   * - en
+     - digital input
+     - The sequencer's ``wake``: enables the four amplifiers, which draw nothing while it is low.
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, shared with the channel.
+
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact; the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.94 uW at tt (stim_power bench, schematic). Its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_, and its open items in ``signoff/pending``: at slow_hot the anodic phase runs the pump amplifier's output to within 34 mV of vdd, the phase current's edges exceed 2 us away from fast_hot, the chopping does not cancel the offsets in the pulse's charge with mismatch, and the loop bench, the 20-pulse train and the closed-loop bench with the channel do not run in CI.
+
 Model
 -----
 

@@ -7,13 +7,13 @@ xich1 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xich2 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bias units from vb, cut while disabled
-xu2 s2 vb vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xu2 s2 vb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ; bias unit from kite_stimbias, 0.25 uA
 xs2 vr enb s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpdn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpdr vr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * sink reference
-xr vr vr vss vss sg13_lv_nmos w=2u l=4u ng=1
+xr vr vr vss vss sg13_lv_nmos w=2u l=4u ng=1 ; sink diode, long for matching with the sinks
 
 * class-AB PMOS stack and PMOS cascode gate
 xsp sp vr vss vss sg13_lv_nmos w=2u l=4u ng=1
@@ -34,29 +34,29 @@ xi4n gb chop inn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xi4p gb chopb inn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input pair and tail
-xt tail vr vss vss sg13_lv_nmos w=8u l=4u ng=4
-xm1 f1 ga tail vss sg13_lv_nmos w=10u l=2u ng=1
-xm2 f2 gb tail vss sg13_lv_nmos w=10u l=2u ng=1
+xt tail vr vss vss sg13_lv_nmos w=8u l=4u ng=4 ; tail, four sink units
+xm1 f1 ga tail vss sg13_lv_nmos w=10u l=2u ng=1 ; NMOS pair in weak inversion, room for inputs from 0.45 V at 1.08 V
+xm2 f2 gb tail vss sg13_lv_nmos w=10u l=2u ng=1 ; matched to xm1
 
 * top mirror, a scaled copy of the output PMOS
-xt1 f1 pa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xt2 f2 pa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xt1 f1 pa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; folding source, half the output PMOS's density
+xt2 f2 pa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; matched to xt1
 
 * fold chopper
-xc1 f1 chop ca vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xc1 f1 chop ca vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; fold chopper, minimum size for little charge
 xc2 f1 chopb cb vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc3 f2 chop cb vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xc4 f2 chopb ca vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * pmos cascodes
-xca pa vcp ca vdd sg13_lv_pmos w=4u l=1u ng=1
+xca pa vcp ca vdd sg13_lv_pmos w=4u l=1u ng=1 ; cascode, keeps the folding nodes still
 xcb gp vcp cb vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * replica and class-AB floating pairs
-xfpa na vbp pa vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xfpa na vbp pa vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; replica of the class-AB pair
 xfna pa vbn na vss sg13_lv_nmos w=2u l=0.5u ng=1
-xfpb gn vbp gp vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xfnb gp vbn gn vss sg13_lv_nmos w=2u l=0.5u ng=1
+xfpb gn vbp gp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; class-AB pair, sets the output's quiescent current
+xfnb gp vbn gn vss sg13_lv_nmos w=2u l=0.5u ng=1 ; class-AB pair, NMOS half
 
 * nmos cascodes
 xna na na ba vss sg13_lv_nmos w=2u l=1u ng=1
@@ -76,14 +76,14 @@ xmnd dn na vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
 xmndc vbn inp dn vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * output stage and compensation
-xmp out gp vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xmn out gn vss vss sg13_lv_nmos w=7.5u l=0.13u ng=3
-xccp out gp cap_cmim w={ccw} l={ccw}
+xmp out gp vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4 ; output PMOS, sources the phase current
+xmn out gn vss vss sg13_lv_nmos w=7.5u l=0.13u ng=3 ; output NMOS, sinks the phase current
+xccp out gp cap_cmim w={ccw} l={ccw} ; Miller capacitor, its side set by each instance for that loop's margin
 xccn out gn cap_cmim w={ccw} l={ccw}
 
 * disable: output gates to the rails, mirror off
-xgpu gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xgnd gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgpu gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the output PMOS off while en is low, so the output floats
+xgnd gn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the output NMOS off while en is low
 xpau pa en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xnad na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends

@@ -195,7 +195,26 @@ A change of `en` or of any parameter takes effect only after a pulse's tail. Whi
 
 ### Stimulator results
 
-@@STIMRESULTS@@
+The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of b854bd9 on a clean clone.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
+|---|---|---|---|---|---|---|---|
+| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 239.7 uA | | | | stim_pulse | yes |
+| stim_function | 186 to 310 uA | 239.7 uA | 196.1 uA | 120.6 uA | 281.0 uA | stim_pulse | no |
+| stim_loops | at least 60 deg | | | | | not built | no |
+| stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
+| stimseq_bench (1711 cases, no corners) | 0 failures | 0 | | | | stimseq | yes |
+| stim_mismatch (project row) | -2 to 2 % | +2.32 % | +2.57 % | +72.6 % | -0.48 % | stim_pulse | no |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.15 % | -0.66 % | not run | not run | stim_load | yes |
+| stim_dac_steps (project row) | at most 0.5 LSB | no figure | no figure | no figure | 0.39 LSB | stim_dac | no |
+| stim_dac_monotonic (project row) | monotonic | no figure | no figure | no figure | yes | stim_dac | no |
+| stim_edges (project row) | at most 2 us | 2.36 us | 3.86 us | 5.44 us | 1.98 us | stim_pulse | no |
+| stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.94 uW | | | | stim_power | yes |
+| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 2.0 us | 2.0 us | 2.0 us | stim_pulse | yes |
+
+The pump amplifier's margin to the rails at full scale into 1.2 kOhm is 90 mV to vss and 403 mV to vdd at tt, and 342 mV and 153 mV at slow_cold (stim_load bench). The pulse after an open load carries 3.8 % less current than the one into a short at tt and 0.9 % less at slow_cold. At slow_hot the anodic phase drives the amplifier's output to within 34 mV of vdd and delivers about a quarter of its current, which is where full scale, charge balance and the edges miss. With mismatch the offsets reach the load at about 25 uA a millivolt and the chopping does not cancel them in the pulse's charge: three samples at tt and three at fast_hot read -36 to +5 % and -55 to +2 % of charge mismatch (a signoff run with the samples row, not part of CI). The DAC bench stops with a time step too small as `wake` rises at every corner but fast_hot. The closed-loop bench with the channel is built but its operating point does not converge, and the 20-pulse train is not run in CI for its cost. Each of these stands in `signoff/pending`; the stimulator is a first cut, and none of its cells is signed off.
+
+The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin, because without it a transient stops at a phase edge at slow_cold (design notes, F79). The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
 ## Model
 
