@@ -7,9 +7,10 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_stimdac.sp
 .include $ROOT/spice/kite_stimpump.sp
 
-* settled state of the channel and of its two copies, so that Newton starts near it
+* settled state of the channel, of its two copies and of the stimulator asleep, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/nodeset_copies.inc
+.include $ROOT/benches/nodeset_stim.inc
 
 * Three channels run in one transient, because the sequencer in d_cosim cannot be run again after a reset:
 * xlna beside the stimulator on its supply and tissue (the full case), xlnb with the sequencer's blank and the
@@ -25,7 +26,7 @@ kite-spike channel and stimulator on one supply and one tissue
 .csparam pulses={pulses}
 .csparam first={first}
 .csparam period={period}
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
+.model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
 .include $ROOT/benches/window.inc
 
 * tissue: each contact's double layer with its DC-blocking capacitor, 1 TOhm of leakage across each, the contacts'

@@ -23,7 +23,7 @@ rload lp ret 1k
 
 .csparam step={step}
 .csparam start={start}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=0.3
 .control
 set num_threads=1
 save i(vload)

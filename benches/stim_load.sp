@@ -4,7 +4,7 @@ kite-spike stimulator, full scale into 0 Ohm and 1.2 kOhm, and the pulse after a
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
 .param code=31 en_on=1u en_off=1 edges_first=67u period=400u
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=400"]
+.model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=400"]
 
 * Four pulses 400 us apart in one transient, because the sequencer in d_cosim cannot be run again after a reset.
 * The bench's switches change the load between pulses: a short for the first, 1.2 kOhm for the second, an open

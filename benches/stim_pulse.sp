@@ -4,7 +4,7 @@ kite-spike stimulator, one full-scale pulse into 1 kOhm and 0.5 uF
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
 .param code=31 en_on=1u en_off=1 edges_first=67u period=7692u
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
+.model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
 
 * load
 rload lp lc 1k

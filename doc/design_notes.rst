@@ -304,6 +304,15 @@ F80. The operating point of the channel beside the stimulator. The closed-loop b
 F81. The sequencer in d_cosim. d_cosim cannot take back a time step: when ngspice cut a step back behind the sequencer's own time, the Icarus shim printed a time reversal as an error, and the sign-off voided the run, although the waveforms were right (pulse bench at tt, a reversal of 62 ns at the rise of dis). A longer output delay of d_cosim (10 and 100 ns) made the transient stop with a time step too small at the first output edge instead. The shim's tick is the simulation's precision, so the sequencer and its wrapper now run at a precision of 1 us, with the wrapper's 1 MHz clock a zero-width pulse at each whole microsecond, and every deck keeps its steps across the sequencer's edges at 0.5 us (``benches/stim_edges.inc``), so that no cut reaches back a tick; with them the pulse, load, train and power benches ran at tt without a reversal (``signoff sim``). A deck also cannot run the sequencer a second time after ``reset``: the second transient of a first load bench saw no pulse at all, so the load bench's four cases are four pulses of one transient with the load switched between them.
 
 
+F82. Charge mismatch from the anodic phase's end. The pulse bench read +1.9 to +2.8 % of mismatch at tt although the two plateaus stood within 0.4 % of each other. wake fell with the end of the anodic phase, so the anodic current stopped within a step, while the cathodic current decayed through the gap with a time constant of about 1 us, and the cathodic phase carried 0.27 nC more (pulse bench at tt, direct, both amplifier versions). The sequencer now holds wake 3 ticks past the anodic phase and raises dis 2 ticks after wake falls, so the pump drives both falls, and each phase's charge is counted to 3 us after its fall. The mismatch then read 0.45 to 0.62 % at the four corners (pulse bench, ``signoff sim``).
+
+F83. The load charged before the first pulse. With the pump asleep nothing held stim, so the operating point left the load's 0.5 uF charged to -0.17 V at tt and +0.45 V at slow_hot. At slow_hot the anodic phase then drove the pump amplifier to within 35 mV of vdd and carried 56 uA against 190 uA in the cathodic phase (stim_function 120.6 uA and stim_mismatch +72.6 % in the CI run of b854bd9). A keeper from stim to ret, closed while the pump sleeps, now gives the load a DC path between pulses, as ret's keeper does for ret. Both phases then read 192.3 uA at slow_hot, with 279 and 303 mV of margin to the rails (pulse bench, ``signoff sim``).
+
+F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at a sequencer edge, at one corner or another, and which edge moved with every change of the circuit or of the options. The step collapsed when a bridge's ramp began, whatever the bridge drove (with blank, which drives only a 20 fF load), and it followed the ramp when a 0.3 us digital delay was put after d_cosim. gmin and rshunt of 1e-12, reltol 1e-3, the trapezoidal method, maxord 2, abstol, vntol, chgtol, itl4 100, minbreak, 10 kOhm after each bridge, no bypass capacitor and bridge edges of 50 and 200 ns each still stopped in some run (pulse bench, direct runs at tt and fast_hot). With d_cosim's output delay at 0, its default being 1 ns, the pulse bench ran at all four corners, and the load, DAC and power benches at theirs (``signoff sim``). Every deck now sets delay=0.
+
+F85. The stimulator's loop bench and its operating point. Each operating point of the loop bench, with the amplifiers awake, ran Newton's 1000 iterations before gmin stepping found it, about 50 s each, and the bench's 27 of them would take about 20 minutes a corner. ``option noopiter`` still took 34 s each (loop bench at tt, direct). The bench now starts from nodesets of its own operating point at tt (``benches/gen_stim_nodeset.py``), and runs in about 10 s a corner.
+
+
 
 
 Noise attempts

@@ -8,23 +8,30 @@ import sys
 import numpy as np
 
 from model.errors import MeasureError
-from model.measure import PulseTiming, format_number, measure_artifact, measure_blanking, read_raw
+from model.measure import (PulseTiming, format_number, measure_artifact, measure_blanking, phase_margin, read_raw,
+                           tian_loop_gain)
 
 # current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
 PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
 DRIVE = "v(xstim.xpump.drive)"
 
 # Each phase's charge is integrated from its rise to this long after its fall, so that the current's fall
-# is counted and the discharge, which closes 2 us after the anodic phase, is not. The cathodic fall is searched
-# over most of the 20 us gap, the anodic one up to the discharge.
-TAIL = 1.5e-6
-FALL_SPAN = {"cath": 15e-6, "anod": 1.5e-6}
+# is counted and the discharge, which closes 5 us after the anodic phase, is not. The sequencer keeps the
+# amplifiers awake this long after the anodic phase, so both phases' falls are driven alike. The cathodic
+# fall is searched over most of the 20 us gap, the anodic one until wake falls.
+TAIL = 3e-6
+FALL_SPAN = {"cath": 15e-6, "anod": 3e-6}
 # the current before a rise is its mean over this span
 BEFORE = 1e-6
 # the current at the end of a phase is read this long before its fall
 END_READ = 0.5e-6
 # the residual is read this long after the last discharge
 RESIDUAL_AFTER = 1e-3
+
+# the loop bench's amplifiers and loads in Ohm, each with a run of the probe's voltage (v) and of its current (i)
+LOOP_AMPLIFIERS = ("pump", "bufp", "bufn", "ret")
+LOOP_LOADS = (0, 250, 1200)
+LOOP_RUNS = [(amp, load, run) for amp in LOOP_AMPLIFIERS for load in LOOP_LOADS for run in ("v", "i")]
 
 RAW_FILES = {
     "pulse": ["stim_pulse.raw"],
@@ -33,6 +40,7 @@ RAW_FILES = {
     "dac": ["stim_dac.raw"],
     "power": ["stim_power.raw"],
     "closedloop": ["closedloop.raw"],
+    "loop": [f"stim_loop_{amp}_{load}_{run}.raw" for amp, load, run in LOOP_RUNS],
 }
 # the closed-loop bench's levels between pulses are read over this span before the last rise of blank
 BETWEEN = 1e-3
@@ -254,6 +262,56 @@ def measure_power(data):
             "period_us": 1e6 * (wakes[1] - wakes[0])}
 
 
+# Loops
+
+def loop_vectors(amp):
+    """The probe node and the probe source's current of one amplifier, as the loop bench writes them."""
+    return [f"v(xpump.a_{amp})", f"i(v.xpump.vp_{amp})"]
+
+
+def measure_loops(runs):
+    """Phase margin of each amplifier at each load, the least of each over the loads, and the least of all.
+
+    runs maps (amp, load) to (freq, v1, i1, v2, i2), the probe node and current of the voltage run (1) and
+    of the current run (2).
+    """
+    figures, notes = {}, []
+    for amp in LOOP_AMPLIFIERS:
+        margins = []
+        for load in LOOP_LOADS:
+            freq, v1, i1, v2, i2 = runs[(amp, load)]
+            pm, fc = phase_margin(freq, tian_loop_gain(v1, i1, v2, i2))
+            if math.isnan(pm):
+                notes.append(f"the {amp} loop at {load} Ohm never crosses unity from {freq[0]:g} to {freq[-1]:g} Hz")
+            figures[f"{amp}_{load}_pm_deg"] = pm
+            figures[f"{amp}_{load}_fc_hz"] = fc
+            margins.append(pm)
+        figures[f"{amp}_pm_deg"] = math.nan if any(map(math.isnan, margins)) else min(margins)
+    least = [figures[f"{amp}_pm_deg"] for amp in LOOP_AMPLIFIERS]
+    figures["min_pm_deg"] = math.nan if any(map(math.isnan, least)) else min(least)
+    return figures, notes
+
+
+def read_loops(paths):
+    """The loop bench's runs from its raw files, in the order of RAW_FILES["loop"]."""
+    if len(paths) != len(LOOP_RUNS):
+        raise MeasureError(f"the loop bench needs {len(LOOP_RUNS)} raw files, got {len(paths)}")
+    read = {}
+    for (amp, load, run), path in zip(LOOP_RUNS, paths):
+        node, current = loop_vectors(amp)
+        data = read_raw(path, "ac", [node, current])
+        read[(amp, load, run)] = data["frequency"], data[node], data[current]
+    runs = {}
+    for amp in LOOP_AMPLIFIERS:
+        for load in LOOP_LOADS:
+            freq, v1, i1 = read[(amp, load, "v")]
+            freq_i, v2, i2 = read[(amp, load, "i")]
+            if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
+                raise MeasureError(f"the {amp} loop's two runs at {load} Ohm have different frequencies")
+            runs[(amp, load)] = freq, v1, i1, v2, i2
+    return runs
+
+
 # Channel beside the stimulator
 
 def closedloop_timing(full):
@@ -335,6 +393,11 @@ def read_optional(path, vectors, optional):
 
 
 def bench_figures(bench, paths):
+    if bench == "loop":
+        figures, notes = measure_loops(read_loops(paths))
+        for note in notes:
+            print(f"stim: {note}", file=sys.stderr)
+        return figures
     optional = [DRIVE] if bench in ("pulse", "load") else []
     data = [read_optional(path, VECTORS[bench], optional) for path in paths]
     if bench == "pulse":

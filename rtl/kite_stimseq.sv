@@ -6,8 +6,10 @@
 // rst_n passes a two-flop synchroniser, so the sequencer leaves reset on the
 // second clock edge that samples rst_n high. That edge counts as the rise of
 // dis, so dis falls 20 ticks after it and blank 40 ticks later.
-// A zero width skips both phases and wake then falls when the gap ends, or
-// when blank has been high 10 ticks if the gap is zero as well.
+// wake stays high 3 ticks after the anodic phase, so that the pump drives the
+// anodic phase's current back to zero as it does the cathodic one's in the gap.
+// A zero width skips both phases and wake then falls 3 ticks after the gap
+// ends, or 3 ticks after blank has been high 10 ticks if the gap is zero too.
 // When the tail ends after a reset, en high starts a pulse on that same tick.
 // en low on any tick after a tail ends the train. A pulse then starts on the
 // first tick that samples en high again, without waiting for the period.
@@ -40,9 +42,11 @@ module kite_stimseq (
     localparam logic [3:0] DIS   = 4'd7;
     localparam logic [3:0] TAIL  = 4'd8;
     localparam logic [3:0] WAIT  = 4'd9;
+    localparam logic [3:0] SETTLE = 4'd10;
 
     localparam logic [6:0] WAKE_TICKS  = 7'd10;
     localparam logic [6:0] ARM_TICKS   = 7'd10;
+    localparam logic [6:0] SETTLE_TICKS = 7'd3;
     localparam logic [6:0] QUIET_TICKS = 7'd2;
     localparam logic [6:0] DIS_TICKS   = 7'd20;
     localparam logic [6:0] TAIL_TICKS  = 7'd40;
@@ -105,8 +109,8 @@ module kite_stimseq (
                                 phase_next  = GAP;
                                 remain_next = {2'b00, gap_q};
                             end else begin
-                                phase_next  = QUIET;
-                                remain_next = QUIET_TICKS;
+                                phase_next  = SETTLE;
+                                remain_next = SETTLE_TICKS;
                             end
                         CATH:
                             if (gap_q != 5'd0) begin
@@ -121,10 +125,14 @@ module kite_stimseq (
                                 phase_next  = ANOD;
                                 remain_next = width_q;
                             end else begin
-                                phase_next  = QUIET;
-                                remain_next = QUIET_TICKS;
+                                phase_next  = SETTLE;
+                                remain_next = SETTLE_TICKS;
                             end
                         ANOD: begin
+                            phase_next  = SETTLE;
+                            remain_next = SETTLE_TICKS;
+                        end
+                        SETTLE: begin
                             phase_next  = QUIET;
                             remain_next = QUIET_TICKS;
                         end
@@ -185,7 +193,7 @@ module kite_stimseq (
             anod  <= phase_next == ANOD;
             dis   <= phase_next == DIS;
             wake  <= phase_next == WAKE || phase_next == ARM || phase_next == CATH
-                  || phase_next == GAP || phase_next == ANOD;
+                  || phase_next == GAP || phase_next == ANOD || phase_next == SETTLE;
             blank <= phase_next != IDLE && phase_next != WAKE && phase_next != WAIT;
         end
 

@@ -1,5 +1,6 @@
 * kite_stimpump Howland current pump
 .subckt kite_stimpump stim ret vmid vdac cath anod dis en vb vdd vss
+
 * logic complements
 xic1 cathb cath vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xic2 cathb cath vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -11,7 +12,7 @@ xie1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xie2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * phase swap at the buffer inputs
-xsp1n inplus anod vdac vss sg13_lv_nmos w=1u l=0.13u ng=1 ; swap gate, carries only a gate's current
+xsp1n inplus anod vdac vss sg13_lv_nmos w=1u l=0.13u ng=1 ; carries only a gate's charge
 xsp1p inplus anodb vdac vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsp2n inplus anodb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2p inplus anod vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -21,31 +22,38 @@ xsm2n inminus cathb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input buffers, pump amplifier and return buffer
-xbufp inplus vplus vplus en cath vb vdd vss kite_stimamp ; V+ buffer drives R3, chopped with the phase
-xbufn inminus vminus vminus en cath vb vdd vss kite_stimamp ; V- buffer drives R1, chopped with the phase
-xpump pos neg drive en cath vb vdd vss kite_stimamp ccw=9u ; pump amplifier, 9 um Miller units for its margin into a short
-xret vmid ret ret en vss vb vdd vss kite_stimamp ccw=10u ; return buffer holds ret at vmid through the whole phase current
+xbufp inplus vplus vplus en cath vb vdd vss kite_stimamp ccw=8u ; sets the phase edges
+xbufn inminus vminus vminus en cath vb vdd vss kite_stimamp ccw=8u
+xpump pos neg drive en cath vb vdd vss kite_stimamp ccw=4u ; 72 deg into a short, from about 80 deg at 9 um
+xret vmid ret ret en vss vb vdd vss kite_stimamp ccw=10u ; faster than the default, which keeps the pump's margin into a short
 
 * Howland network
 xnet drive stim vminus vplus pos neg vss kite_stimpump_net
 
-* keeper while disabled
-xkn ret enb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; keeper, ties ret to vmid's 0.75 MOhm while the buffers sleep
+* keepers while disabled
+* ret's holds it at vmid. stim's gives the load's DC-blocking capacitance a path to ret between pulses,
+* so that the contacts sit at ret's level and each pulse starts from an uncharged load.
+xkn ret enb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; a few kOhm against vmid's 0.75 MOhm
 xkp ret en vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xksn stim enb ret vss sg13_lv_nmos w=1u l=0.13u ng=1 ; a few kOhm beside the load's 1 kOhm, open while awake
+xksp stim en ret vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * discharge switch
-xdn stim dis ret vss sg13_lv_nmos w=10u l=0.13u ng=2 ; discharge, a few hundred ohms beside the load's 1 kOhm
-xdp stim disb ret vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdn stim dis ret vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 2 kOhm at mid-supply at slow_cold, beside the load's 1 kOhm
+xdp stim disb ret vdd sg13_lv_pmos w=20u l=0.13u ng=4
 .ends
 
 .subckt kite_stimpump_net drive stim vminus vplus pos neg vss
 * Draw every resistor from one 1 kOhm unit, so that R2/R1 = (R4 + Rs)/R3 holds over the corners.
+* sense resistor
 xrs1 drive stim vss rppd w=2u l=7.48u b=0 ; Rs, five units in parallel, 200 Ohm
 xrs2 drive stim vss rppd w=2u l=7.48u b=0
 xrs3 drive stim vss rppd w=2u l=7.48u b=0
 xrs4 drive stim vss rppd w=2u l=7.48u b=0
 xrs5 drive stim vss rppd w=2u l=7.48u b=0
-xr21 drive r2_1 vss rppd w=2u l=7.48u b=0 ; R2, sixteen units in series, 16 kOhm
+
+* negative feedback
+xr21 drive r2_1 vss rppd w=2u l=7.48u b=0 ; R2, 16 kOhm
 xr22 r2_1 r2_2 vss rppd w=2u l=7.48u b=0
 xr23 r2_2 r2_3 vss rppd w=2u l=7.48u b=0
 xr24 r2_3 r2_4 vss rppd w=2u l=7.48u b=0
@@ -61,15 +69,17 @@ xr213 r2_12 r2_13 vss rppd w=2u l=7.48u b=0
 xr214 r2_13 r2_14 vss rppd w=2u l=7.48u b=0
 xr215 r2_14 r2_15 vss rppd w=2u l=7.48u b=0
 xr216 r2_15 neg vss rppd w=2u l=7.48u b=0
-xr11 vminus r1_1 vss rppd w=2u l=7.48u b=0 ; R1, four units, 4 kOhm
+xr11 vminus r1_1 vss rppd w=2u l=7.48u b=0 ; R1, 4 kOhm
 xr12 r1_1 r1_2 vss rppd w=2u l=7.48u b=0
 xr13 r1_2 r1_3 vss rppd w=2u l=7.48u b=0
 xr14 r1_3 neg vss rppd w=2u l=7.48u b=0
-xr31 vplus r3_1 vss rppd w=2u l=7.48u b=0 ; R3, four units, 4 kOhm
+
+* positive feedback
+xr31 vplus r3_1 vss rppd w=2u l=7.48u b=0 ; R3, 4 kOhm
 xr32 r3_1 r3_2 vss rppd w=2u l=7.48u b=0
 xr33 r3_2 r3_3 vss rppd w=2u l=7.48u b=0
 xr34 r3_3 pos vss rppd w=2u l=7.48u b=0
-xr4a1 stim r4a_1 vss rppd w=2u l=7.48u b=0 ; R4, 16 kOhm less Rs
+xr4a1 stim r4a_1 vss rppd w=2u l=7.48u b=0 ; R4, 15 units and four fifths, 15.8 kOhm
 xr4a2 r4a_1 r4a_2 vss rppd w=2u l=7.48u b=0
 xr4a3 r4a_2 r4a_3 vss rppd w=2u l=7.48u b=0
 xr4a4 r4a_3 r4a_4 vss rppd w=2u l=7.48u b=0
@@ -84,8 +94,6 @@ xr4a12 r4a_11 r4a_12 vss rppd w=2u l=7.48u b=0
 xr4a13 r4a_12 r4a_13 vss rppd w=2u l=7.48u b=0
 xr4a14 r4a_13 r4a_14 vss rppd w=2u l=7.48u b=0
 xr4a15 r4a_14 r4m0 vss rppd w=2u l=7.48u b=0
-xrsh1 vplus vminus vss rppd w=2u l=7.48u b=0
-xrsh2 vplus vminus vss rppd w=2u l=7.48u b=0
 xr4g01 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
 xr4g02 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
 xr4g03 r4m0 r4m1 vss rppd w=2u l=7.48u b=0
@@ -106,4 +114,12 @@ xr4g32 r4m3 pos vss rppd w=2u l=7.48u b=0
 xr4g33 r4m3 pos vss rppd w=2u l=7.48u b=0
 xr4g34 r4m3 pos vss rppd w=2u l=7.48u b=0
 xr4g35 r4m3 pos vss rppd w=2u l=7.48u b=0
+
+* load of the V+ buffer
+* Above 50 Ohm of load the Howland network draws current out of vplus as vplus rises (-1.2 mS into
+* 1.2 kOhm), which turns the V+ buffer's loop gain negative below the pump's bandwidth. These two
+* units keep its load positive. At code 0 they carry nothing, and in a phase each buffer drives them
+* in turn, so the phases stay alike.
+xrsh1 vplus vminus vss rppd w=2u l=7.48u b=0 ; 500 Ohm
+xrsh2 vplus vminus vss rppd w=2u l=7.48u b=0
 .ends

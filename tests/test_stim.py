@@ -52,8 +52,8 @@ def pulse_record(levels, width=60e-6, gap=20e-6, period=400e-6, first=100e-6, st
             current += level * shape
         cath.append((start, start + width))
         anod.append((start + width + gap, start + 2 * width + gap))
-        wake.append((start - 20e-6, start + 2 * width + gap))
-        dis.append((start + 2 * width + gap + 2e-6, start + 2 * width + gap + 22e-6))
+        wake.append((start - 20e-6, start + 2 * width + gap + 3e-6))
+        dis.append((start + 2 * width + gap + 5e-6, start + 2 * width + gap + 25e-6))
     return {"time": time, "i(vload)": current, "v(cath)": logic(time, cath), "v(anod)": logic(time, anod),
             "v(wake)": logic(time, wake), "v(dis)": logic(time, dis), "v(vdd)": np.full_like(time, 1.2)}
 
@@ -125,7 +125,7 @@ def test_load_needs_four_pulses():
 def test_train_residual_and_worst_mismatch():
     record = pulse_record([(250e-6, 250e-6), (250e-6, 240e-6), (250e-6, 252e-6)])
     time = record["time"]
-    last_dis_fall = 100e-6 + 2 * 400e-6 + 162e-6
+    last_dis_fall = 100e-6 + 2 * 400e-6 + 165e-6
     record["time"] = np.concatenate([time, time[-1] + np.arange(1, 30001) * 0.05e-6])
     for name in list(record):
         if name != "time":
@@ -162,7 +162,74 @@ def test_power_over_one_period():
     record["i(vsup)"] = -1e-6 - 9e-6 * (record["v(wake)"] > 0.6)
     figures = stim.measure_power(record)
     assert figures["period_us"] == pytest.approx(400, abs=0.1)
-    assert figures["power_uw"] == pytest.approx(1.2 * (1 + 9 * 160 / 400), rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(1.2 * (1 + 9 * 163 / 400), rel=1e-3)
+
+
+# Loop bench
+
+def two_pole_run(gain, first, second, freq=np.logspace(2, 9, 141)):
+    """(freq, v1, i1, v2, i2) of an ideal voltage loop T = gain/((1 + jf/first)(1 + jf/second)).
+
+    The probe node then reads T/(1 + T) under the voltage injection, and nothing else moves.
+    """
+    loop = gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    zero = np.zeros_like(freq, dtype=complex)
+    return freq, loop / (1 + loop), zero, zero, zero
+
+
+def two_pole_margin(gain, first, second):
+    """Phase margin of the two-pole loop from its crossover, where |T| = 1."""
+    # (1 + x/f1^2)(1 + x/f2^2) = gain^2 with x = fc^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    crossover = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+
+
+def loop_runs(margins):
+    """Runs of every amplifier and load, with the second pole placed for about the given margin."""
+    return {(amp, load): two_pole_run(1e3, 1e3, 1e6 * np.tan(np.radians(margins.get((amp, load), 80))))
+            for amp in stim.LOOP_AMPLIFIERS for load in stim.LOOP_LOADS}
+
+
+def test_loop_margin_of_a_known_loop():
+    figures, notes = stim.measure_loops(loop_runs({}))
+    expected = two_pole_margin(1e3, 1e3, 1e6 * np.tan(np.radians(80)))
+    assert 60 < expected < 85
+    assert figures["pump_250_pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["pump_250_fc_hz"] == pytest.approx(1e6, rel=0.05)
+    assert not notes
+
+
+def test_loop_least_margin_in_either_order():
+    for low, high in (((0, 40), (1200, 70)), ((1200, 40), (0, 70))):
+        margins = {("pump",) + (low[0],): low[1], ("pump",) + (high[0],): high[1], ("ret", 250): 55}
+        figures, _ = stim.measure_loops(loop_runs(margins))
+        lowest = figures[f"pump_{low[0]}_pm_deg"]
+        assert lowest < figures[f"pump_{high[0]}_pm_deg"] - 20
+        assert figures["pump_pm_deg"] == lowest
+        assert figures["ret_pm_deg"] == figures["ret_250_pm_deg"]
+        assert figures["min_pm_deg"] == lowest
+
+
+def test_loop_without_a_crossing_is_nan():
+    runs = loop_runs({})
+    freq = runs[("bufn", 0)][0]
+    runs[("bufn", 0)] = two_pole_run(0.5, 1e3, 1e6)
+    figures, notes = stim.measure_loops(runs)
+    assert np.isnan(figures["bufn_pm_deg"]) and np.isnan(figures["min_pm_deg"])
+    assert len(freq) and "never crosses" in notes[0]
+
+
+def test_loop_cli_needs_every_run(stim_raw):
+    result = run_stim("loop", stim_raw / "stim_pulse.raw")
+    assert result.returncode == 2
+    assert "loop needs 24 raw file(s)" in result.stderr
+
+
+def test_loop_cli_fails_on_a_record_without_the_probe(stim_raw):
+    result = run_stim("loop", *[stim_raw / "stim_pulse.raw"] * 24)
+    assert result.returncode == 2
+    assert "stim:" in result.stderr
 
 
 # Command line

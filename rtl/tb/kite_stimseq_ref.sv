@@ -34,7 +34,7 @@ module kite_stimseq_ref (
     int start = 0;
     int latched_period = 0;
     int blank_rise, cath_rise, cath_fall, anod_rise, anod_fall;
-    int dis_rise, dis_fall, blank_fall;
+    int wake_fall, dis_rise, dis_fall, blank_fall;
 
     function automatic void set_reset_outputs();
         cath  = 1'b0;
@@ -54,6 +54,7 @@ module kite_stimseq_ref (
         cath_fall  = cath_rise;
         anod_rise  = cath_rise;
         anod_fall  = cath_rise;
+        wake_fall  = cath_rise;
         dis_rise   = cath_rise;
         dis_fall   = cath_rise;
         blank_fall = cath_rise;
@@ -69,7 +70,8 @@ module kite_stimseq_ref (
         cath_fall = cath_rise + w;
         anod_rise = cath_fall + g;
         anod_fall = anod_rise + w;
-        dis_rise  = anod_fall + 2;
+        wake_fall = anod_fall + 3;
+        dis_rise  = wake_fall + 2;
         dis_fall  = dis_rise + 20;
         blank_fall = dis_fall + 40;
     endfunction
@@ -107,6 +109,7 @@ module kite_stimseq_ref (
                 cath_fall   = start;
                 anod_rise   = start;
                 anod_fall   = start;
+                wake_fall   = start;
                 dis_rise    = tick;
                 dis_fall    = tick + 20;
                 blank_fall  = tick + 60;
@@ -128,7 +131,7 @@ module kite_stimseq_ref (
         end
 
         if (mode == PULSE) begin
-            wake  = tick >= start && tick < anod_fall && !after_reset;
+            wake  = tick >= start && tick < wake_fall && !after_reset;
             blank = tick >= blank_rise && tick < blank_fall;
             cath  = tick >= cath_rise && tick < cath_fall;
             anod  = tick >= anod_rise && tick < anod_fall;

@@ -45,14 +45,14 @@ module kite_stimseq_tb;
     bit    checking = 1'b0;
     string case_name = "start";
 
-    // short pulse used by the sweeps, 95 ticks long
+    // short pulse used by the sweeps, 98 ticks long
     localparam int SHORT_AMP    = 9;
     localparam int SHORT_WIDTH  = 5;
     localparam int SHORT_GAP    = 3;
     localparam int SHORT_PERIOD = 120;
 
     function automatic int pulse_ticks(int w, int g);
-        return 82 + 2 * w + g;
+        return 85 + 2 * w + g;
     endfunction
 
     int seed;
@@ -237,10 +237,10 @@ module kite_stimseq_tb;
         expect_offset("cath fell", cath_fall_at, 80);
         expect_offset("anod rose", anod_rise_at, 100);
         expect_offset("anod fell", anod_fall_at, 160);
-        expect_offset("wake fell", wake_fall_at, 160);
-        expect_offset("dis rose", dis_rise_at, 162);
-        expect_offset("dis fell", dis_fall_at, 182);
-        expect_offset("blank fell", blank_fall_at, 222);
+        expect_offset("wake fell", wake_fall_at, 163);
+        expect_offset("dis rose", dis_rise_at, 165);
+        expect_offset("dis fell", dis_fall_at, 185);
+        expect_offset("blank fell", blank_fall_at, 225);
         expect_offset("next wake rose", wake_rise_at[1], 7692);
         report("default train:", first_case, first_failure);
 

@@ -1,0 +1,52 @@
+kite-spike stimulator loops by Tian's probe
+.include $ROOT/spice/kite_stimbias.sp
+.include $ROOT/spice/kite_stimdac.sp
+.include $ROOT/spice/kite_stimamp.sp
+.include $ROOT/spice/kite_stimpump.sp
+.include $ROOT/benches/stim_loop_pump.inc
+
+* settled state at tt, so that Newton starts near it
+.include $ROOT/benches/nodeset_stim_loop.inc
+
+* supply, reference and DAC at full scale
+vdd vdd 0 {vdd}
+xbias vb por vdd 0 kite_stimbias
+xdac vdd vdd vdd vdd vdd vmid vdac vdd 0 kite_stimdac
+
+* pump awake in its cathodic phase
+* The load is its resistance alone. Its 0.5 uF is a short at every crossover, and at DC it would
+* leave the phase current no path.
+vcath cath 0 {vdd}
+vanod anod 0 0
+vdis dis 0 0
+ven en 0 {vdd}
+xpump stim ret vmid vdac cath anod dis en vb vdd 0 kite_stimpump_probe
+rload stim load 1.2k
+vload load ret 0
+
+.control
+set num_threads=1
+
+* each amplifier's loop at each load, one run with the probe's voltage and one with its current
+foreach load 0 250 1200
+  if $load = 0
+    alter rload resistance=1m
+  else
+    alter rload resistance=$load
+  end
+  op
+  let phase_ua = 1e6*i(vload)
+  echo "phase_{$load}_ua = $&phase_ua"
+  foreach amp pump bufp bufn ret
+    alter v.xpump.vp_$amp acmag=1
+    ac dec 20 100 1g
+    write stim_loop_{$amp}_{$load}_v.raw v(xpump.a_$amp) i(v.xpump.vp_$amp)
+    alter v.xpump.vp_$amp acmag=0
+    alter i.xpump.ip_$amp acmag=1
+    ac dec 20 100 1g
+    write stim_loop_{$amp}_{$load}_i.raw v(xpump.a_$amp) i(v.xpump.vp_$amp)
+    alter i.xpump.ip_$amp acmag=0
+  end
+end
+.endc
+.end

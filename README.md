@@ -162,7 +162,7 @@ kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved 
   kite_stimseq:  wake, blank, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
 ```
 
-The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers about 20 us before the cathodic phase. While `wake` is low the amplifiers draw no current and a keeper holds `ret` at `vmid`; while `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
 
 | Cell | Ports | File |
 |---|---|---|
@@ -186,7 +186,7 @@ One clock tick is 1 us. A pulse starts when `wake` rises, and every parameter is
 | cathodic phase (`cath`) | 20 to 20 + width |
 | gap | gap ticks after the cathodic phase |
 | anodic phase (`anod`) | width ticks after the gap |
-| `wake` falls with the anodic phase | 20 + 2 width + gap |
+| `wake` falls | 3 ticks after the anodic phase, 23 + 2 width + gap |
 | discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
 | `blank` falls | 40 ticks after the discharge |
 | next pulse | period ticks after the last, or when `blank` falls if that is later |
