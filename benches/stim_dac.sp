@@ -3,27 +3,32 @@ kite-spike stimulator, phase current at each code from 0 to 31
 
 * One long cathodic phase into 1 kOhm without its capacitor, with the code counting up every 20 us, so that
 * each code's current settles on the same load. Through the sequencer, one pulse a code would take 32 pulses of
-* the pulse bench's cost. wake rises at 5 us, cath at 10 us, and the count starts at 30 us.
+* the pulse bench's cost. wake rises at 5 us, cath at 10 us, and the count starts at 30 us
+* (benches/stimdac_count.sv).
 .param step=20u start=30u
 vsup supply 0 {vdd}
 rsup supply vdd 10
 cbypass vdd 0 100n
-vamp0 c0 0 pulse(0 {vdd} {start+step} 10n 10n {step-10n} {2*step})
-vamp1 c1 0 pulse(0 {vdd} {start+2*step} 10n 10n {2*step-10n} {4*step})
-vamp2 c2 0 pulse(0 {vdd} {start+4*step} 10n 10n {4*step-10n} {8*step})
-vamp3 c3 0 pulse(0 {vdd} {start+8*step} 10n 10n {8*step-10n} {16*step})
-vamp4 c4 0 pulse(0 {vdd} {start+16*step} 10n 10n {16*step-10n} {32*step})
-vcath cath 0 pwl(0 0 10u 0 10.01u {vdd})
+
+* the code counter in d_cosim, its outputs through bridges into the level's buffers
+* Its events, as the sequencer's, come at time points that ngspice has taken, which spared the transient
+* the stops at the edges of PWL and pulse sources (design notes, F84).
+vhold hold 0 0
+abridge [hold] [d_hold] logic_in
+acount [d_hold] [d_c4 d_c3 d_c2 d_c1 d_c0 d_wake d_cath] null counter
+aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_wake d_cath] [c4 c3 c2 c1 c0 wake cath] logic_out
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+.model counter d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimdac_count.vvp"]
 vanod anod 0 0
 vdis dis 0 0
-vwake wake 0 pwl(0 0 5u 0 5.01u {vdd})
 xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake vdd 0 kite_stim
 vload stim lp 0
 rload lp ret 1k
 
 .csparam step={step}
 .csparam start={start}
-.options method=gear reltol=1e-4 trtol=0.3
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vload)

@@ -308,7 +308,7 @@ F82. Charge mismatch from the anodic phase's end. The pulse bench read +1.9 to +
 
 F83. The load charged before the first pulse. With the pump asleep nothing held stim, so the operating point left the load's 0.5 uF charged to -0.17 V at tt and +0.45 V at slow_hot. At slow_hot the anodic phase then drove the pump amplifier to within 35 mV of vdd and carried 56 uA against 190 uA in the cathodic phase (stim_function 120.6 uA and stim_mismatch +72.6 % in the CI run of b854bd9). A keeper from stim to ret, closed while the pump sleeps, now gives the load a DC path between pulses, as ret's keeper does for ret. Both phases then read 192.3 uA at slow_hot, with 279 and 303 mV of margin to the rails (pulse bench, ``signoff sim``).
 
-F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at a sequencer edge, at one corner or another, and which edge moved with every change of the circuit or of the options. The step collapsed when a bridge's ramp began, whatever the bridge drove (with blank, which drives only a 20 fF load), and it followed the ramp when a 0.3 us digital delay was put after d_cosim. gmin and rshunt of 1e-12, reltol 1e-3, the trapezoidal method, maxord 2, abstol, vntol, chgtol, itl4 100, minbreak, 10 kOhm after each bridge, no bypass capacitor and bridge edges of 50 and 200 ns each still stopped in some run (pulse bench, direct runs at tt and fast_hot). With d_cosim's output delay at 0, its default being 1 ns, the pulse bench ran at all four corners, and the load, DAC and power benches at theirs (``signoff sim``). Every deck now sets delay=0.
+F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at a sequencer edge, at one corner or another, and which edge moved with every change of the circuit or of the options. The step collapsed when a bridge's ramp began, whatever the bridge drove (with blank, which drives only a 20 fF load), and it followed the ramp when a 0.3 us digital delay was put after d_cosim. gmin and rshunt of 1e-12, reltol 1e-3, the trapezoidal method, maxord 2, abstol, vntol, chgtol, itl4 100, minbreak, 10 kOhm after each bridge, no bypass capacitor and bridge edges of 50 and 200 ns each still stopped in some run (pulse bench, direct runs at tt and fast_hot). With d_cosim's output delay at 0, its default being 1 ns, the pulse bench ran at all four corners, and the load and power benches at theirs (``signoff sim``), so that a sequencer event comes at a time point that ngspice has already taken; every deck now sets delay=0. The DAC bench, whose code, cath and wake came from pulse and PWL sources, still stopped 3 to 5 ns after a source's edge, with 10 or 100 ns edges, the trapezoidal method or KLU, and ran only in some runs with trtol 0.3 or a 0.1 Ohm series resistance in the bypass capacitor (DAC bench at tt, direct). It now takes them from a code counter in d_cosim (``benches/stimdac_count.sv``) and ran at all four corners (``signoff sim``).
 
 F85. The stimulator's loop bench and its operating point. Each operating point of the loop bench, with the amplifiers awake, ran Newton's 1000 iterations before gmin stepping found it, about 50 s each, and the bench's 27 of them would take about 20 minutes a corner. ``option noopiter`` still took 34 s each (loop bench at tt, direct). The bench now starts from nodesets of its own operating point at tt (``benches/gen_stim_nodeset.py``), and runs in about 10 s a corner.
 
