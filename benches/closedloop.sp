@@ -21,12 +21,18 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_code.inc
 .include $ROOT/benches/stim_edges.inc
-.param code=31 en_on=0.9m en_off=1 pulses=3 edges_first=901u period=7692u
+.param code=31 en_on=0.9m en_off=1 pulses=3 edges_first=901u period=3000u
 .param first=921u
 .csparam pulses={pulses}
 .csparam first={first}
 .csparam period={period}
-.model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
+
+* time points around the reset's tail, its discharge's fall at 27 us and blank's at 67 us, which the edges
+* source covers only when the first pulse starts at 67 us
+vreset tail 0 pwl(0 0 25u 1 25.5u 0 26u 1 26.5u 0 27u 1 27.5u 0 28u 1 65u 0 65.5u 1 66u 0 66.5u 1 67u 0 67.5u 1 68u 0)
+rreset tail 0 1k
+
+.model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=3000"]
 .include $ROOT/benches/window.inc
 
 * tissue: each contact's double layer with its DC-blocking capacitor, 1 TOhm of leakage across each, the contacts'
@@ -78,7 +84,7 @@ vblankr blankr 0 0
 xlnr inpr innr outr blankr vddr 0 kite_lna
 cloadr outr 0 20p
 
-.options method=gear trtol=0.3
+.options method=gear trtol=0.3 reltol=3e-4
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outb) v(xlnb.xfb.vshn) v(xlnb.xfb.vsg) v(xlnb.por) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)

@@ -313,6 +313,9 @@ F84. Time step too small at the sequencer's edges. The pulse, load, DAC and powe
 F85. The stimulator's loop bench and its operating point. Each operating point of the loop bench, with the amplifiers awake, ran Newton's 1000 iterations before gmin stepping found it, about 50 s each, and the bench's 27 of them would take about 20 minutes a corner. ``option noopiter`` still took 34 s each (loop bench at tt, direct). The bench now starts from nodesets of its own operating point at tt (``benches/gen_stim_nodeset.py``), and runs in about 10 s a corner.
 
 
+F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) the bench's operating point converged in 39 s at tt, against more than 20 minutes without them (F80), and the channel with no stimulator beside it took 83 s (closed-loop bench cut to its operating point, direct). Its transient then stopped with a time step too small 1 us after dis rose, at an inner node of R4's first rppd unit, at the channel's reltol of 1e-3. A 5 us step limit, itl4 50, bridge edges of 50 ns and 1 us, the trapezoidal method and 0.1 Ohm in the bypass capacitor each stopped it at that edge, at wake's rise or with a time reversal at the reset's tail (closed-loop bench at tt, direct). At reltol 3e-4 it ran past the edge, but three pulses at 130 Hz had not ended after 12 minutes (direct), nor three pulses at 333 Hz after 15 minutes (``signoff sim`` at tt), against about 4 CPU-minutes a corner that the CI budget leaves. The bench stays out of the channel's configuration, and the item stands in ``signoff/pending``. The deck now runs its pulses at 333 Hz, with reltol 3e-4 and time points around the reset's tail.
+
+
 
 
 Noise attempts
