@@ -460,7 +460,7 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - Description
    * - stim
      - analog output
-     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it.
+     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it. A keeper ties it to ``ret`` while ``en`` is low, so that the blocking capacitors discharge through the load between pulses.
    * - ret
      - analog output
      - Return contact, held at ``vmid`` (vdd/2) by the return buffer while ``en`` is high and by a keeper while it is low.
@@ -475,12 +475,12 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - Shorts ``stim`` to ``ret`` after each pulse.
    * - en
      - digital input
-     - The sequencer's ``wake``: enables the four amplifiers, which draw nothing while it is low.
+     - The sequencer's ``wake``: enables the four amplifiers, which draw nothing while it is low. The sequencer raises it 20 us before the cathodic phase and lowers it 3 us after the anodic one, 2 us before ``dis`` rises.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V, shared with the channel.
 
-Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact; the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.94 uW at tt (stim_power bench, schematic). Its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_, and its open items in ``signoff/pending``: at slow_hot the anodic phase runs the pump amplifier's output to within 34 mV of vdd, the phase current's edges exceed 2 us away from fast_hot, the chopping does not cancel the offsets in the pulse's charge with mismatch, and the loop bench, the 20-pulse train and the closed-loop bench with the channel do not run in CI.
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). Every figure here is *schematic*, from the CI run of dc878b0, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, and the 20-pulse train, the mismatch samples and the closed-loop bench with the channel do not run in CI.
 
 Model
 -----

@@ -364,8 +364,8 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
    * - DR48
      - high
      - Offsets that keep their sign through both phases unbalance the pulse: 0.5 mV of pump offset is about 2 % at Rs of 200 to 250 Ohm.
-     - The pump amplifier's and both input buffers' input stages are chopped by ``cath``, so their offsets change sign with the phase.
-     - ``stim_pulse`` at every corner (row stim_mismatch). Three mismatch samples at tt and three at fast_hot, run once outside CI, read -36 to +5 % and -55 to +2 %, so the chopping does not yet cancel the offsets; the plan's 30 samples a corner do not fit the CI budget (``signoff/pending``, stim_mismatch_samples).
+     - The pump amplifier and both input buffers are chopped by ``cath`` at their inputs and at their cascodes' drains, so their offsets change sign with the phase, and the sequencer keeps them awake 3 us past the anodic phase, so that both phases' currents fall alike.
+     - ``stim_pulse`` at every corner (row stim_mismatch). Four mismatch samples at tt and four at fast_hot, run once outside CI, read +2.5 to +8.8 % and +2.2 to +6.5 %, with full scale moving by up to half, so mismatch still unbalances the pulse; 30 samples a corner do not fit the CI budget (``signoff/pending``, stim_mismatch_samples).
      - yes
    * - DR49
      - high
@@ -377,8 +377,8 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
      - medium
      - A short is the pump's worst case for stability and ``dis`` makes one; an open load rails the output.
      - The loop bench covers 0 Ohm to 1.2 kOhm, the sequencer lowers ``wake`` 2 us before ``dis`` rises, and the load bench runs an open load and the pulse after it.
-     - ``stim_pulse`` (row stim_disable_lead, ``wake_dis_us``) at every corner; ``stim_load`` (``after_open_pct``) at tt and slow_cold; ``stim_loop`` (row stim_loops), see ``signoff/pending`` where it is not met.
-     - no, the loop bench is not built (``signoff/pending``, stim_loops)
+     - ``stim_pulse`` (row stim_disable_lead, ``wake_dis_us``) at every corner; ``stim_load`` (``after_open_pct``) at tt and slow_cold; ``stim_loop`` (row stim_loops, each amplifier's margin at 0, 250 and 1200 Ohm) at every corner.
+     - yes
    * - DR51
      - medium
      - With only amp latched, a width written during the gap unbalances the pulse, and ``en`` or a reset after the cathodic phase loses the anodic one.

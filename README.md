@@ -195,26 +195,28 @@ A change of `en` or of any parameter takes effect only after a pulse's tail. Whi
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of b854bd9 on a clean clone.
+The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of dc878b0 on a clean clone, which ended SIGNOFF PASS for this configuration.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 239.7 uA | | | | stim_pulse | yes |
-| stim_function | 186 to 310 uA | 239.7 uA | 196.1 uA | 120.6 uA | 281.0 uA | stim_pulse | no |
-| stim_loops | at least 60 deg | | | | | not built | no |
+| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 241.5 uA | | | | stim_pulse | yes |
+| stim_function | 186 to 310 uA | 241.5 uA | 198.4 uA | 192.5 uA | 287.8 uA | stim_pulse | yes |
+| stim_loops, least margin of the four amplifiers | at least 60 deg | 67.4 deg | 66.5 deg | 66.6 deg | 68.7 deg | stim_loop | yes |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (1711 cases, no corners) | 0 failures | 0 | | | | stimseq | yes |
-| stim_mismatch (project row) | -2 to 2 % | +2.32 % | +2.57 % | +72.6 % | -0.48 % | stim_pulse | no |
-| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.15 % | -0.66 % | not run | not run | stim_load | yes |
-| stim_dac_steps (project row) | at most 0.5 LSB | no figure | no figure | no figure | 0.39 LSB | stim_dac | no |
-| stim_dac_monotonic (project row) | monotonic | no figure | no figure | no figure | yes | stim_dac | no |
-| stim_edges (project row) | at most 2 us | 2.36 us | 3.86 us | 5.44 us | 1.98 us | stim_pulse | no |
-| stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.94 uW | | | | stim_power | yes |
-| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 2.0 us | 2.0 us | 2.0 us | stim_pulse | yes |
+| stim_mismatch (project row) | -2 to 2 % | +0.39 % | +0.41 % | +0.29 % | +0.50 % | stim_pulse | yes |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.05 % | -0.07 % | not run | not run | stim_load | yes |
+| stim_dac_steps (project row) | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.17 LSB | 0.28 LSB | stim_dac | yes |
+| stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
+| stim_edges (project row) | at most 2 us | 1.09 us | 1.40 us | 1.49 us | 0.80 us | stim_pulse | yes |
+| stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.62 uW | | | | stim_power | yes |
+| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 1.87 us | 1.80 us | 2.14 us | stim_pulse | yes |
 
-The pump amplifier's margin to the rails at full scale into 1.2 kOhm is 90 mV to vss and 403 mV to vdd at tt, and 342 mV and 153 mV at slow_cold (stim_load bench). The pulse after an open load carries 3.8 % less current than the one into a short at tt and 0.9 % less at slow_cold. At slow_hot the anodic phase drives the amplifier's output to within 34 mV of vdd and delivers about a quarter of its current, which is where full scale, charge balance and the edges miss. With mismatch the offsets reach the load at about 25 uA a millivolt and the chopping does not cancel them in the pulse's charge: three samples at tt and three at fast_hot read -36 to +5 % and -55 to +2 % of charge mismatch (a signoff run with the samples row, not part of CI). The DAC bench stops with a time step too small as `wake` rises at every corner but fast_hot. The closed-loop bench with the channel is built but its operating point does not converge, and the 20-pulse train is not run in CI for its cost. Each of these stands in `signoff/pending`; the stimulator is a first cut, and none of its cells is signed off.
+The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg into a short (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and 231 and 256 mV at slow_cold (stim_load bench), and the pulse after an open load carries within 0.05 % of the current into a short. The LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot (stim_dac bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
 
-The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin, because without it a transient stops at a phase edge at slow_cold (design notes, F79). The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
+Not run in CI, and in `signoff/pending`: the 20-pulse train, for its cost; 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show; and the closed-loop bench with the channel, whose operating point now converges but whose transient stops at the discharge at the channel's reltol and costs more than the CI budget leaves at a tighter one (design notes, F86). The DAC bench takes its code from a counter in d_cosim rather than from the sequencer. The stimulator is a first cut on schematics, and none of its cells is drawn.
+
+The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin, because without it a transient stopped at a phase edge at slow_cold (design notes, F79). The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
 ## Model
 
@@ -245,7 +247,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | Command | What it does |
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
-| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load |
+| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load, and the DAC bench's code counter (`benches/stimdac_count.sv`) into `build/rtl/stimdac_count.vvp` |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script, and the channel drawn whole with its LEF (`build/layout/kite_lna.gds`, `kite_lna.lef`) |
 | `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
