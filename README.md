@@ -145,7 +145,7 @@ That CI run took 18.8 minutes of wall time and 106.1 CPU-minutes on 8 cores, as 
 
 ## Stimulator
 
-kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The pump amplifier and both input buffers are chopped with the phase (`chop` is `cath`), so that their offsets change sign with the phase and cancel in the pulse's charge. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
+kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The pump amplifier and both input buffers are chopped with the phase (`chop` is `cath`) at their inputs and at their cascodes' drains, so that their offsets change sign with the phase; with mismatch the pulse's charge still does not balance within 2 % (`signoff/pending`, stim_mismatch_samples). A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
 
 ```
                        vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
