@@ -313,7 +313,7 @@ F84. Time step too small at the sequencer's edges. The pulse, load, DAC and powe
 F85. The stimulator's loop bench and its operating point. Each operating point of the loop bench, with the amplifiers awake, ran Newton's 1000 iterations before gmin stepping found it, about 50 s each, and the bench's 27 of them would take about 20 minutes a corner. ``option noopiter`` still took 34 s each (loop bench at tt, direct). The bench now starts from nodesets of its own operating point at tt (``benches/gen_stim_nodeset.py``), and runs in about 10 s a corner.
 
 
-F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) the bench's operating point converged in 39 s at tt, against more than 20 minutes without them (F80), and the channel with no stimulator beside it took 83 s (closed-loop bench cut to its operating point, direct). Its transient then stopped with a time step too small 1 us after dis rose, at an inner node of R4's first rppd unit, at the channel's reltol of 1e-3. A 5 us step limit, itl4 50, bridge edges of 50 ns and 1 us, the trapezoidal method and 0.1 Ohm in the bypass capacitor each stopped it at that edge, at wake's rise or with a time reversal at the reset's tail (closed-loop bench at tt, direct). At reltol 3e-4 it ran past the edge, but three pulses at 130 Hz had not ended after 12 minutes (direct), nor three pulses at 333 Hz after 15 minutes (``signoff sim`` at tt), against about 4 CPU-minutes a corner that the CI budget leaves. The bench stays out of the channel's configuration, and the item stands in ``signoff/pending``. The deck now runs its pulses at 333 Hz, with reltol 3e-4 and time points around the reset's tail.
+F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) the bench's operating point converged in 39 s at tt, against more than 20 minutes without them (F80), and the channel with no stimulator beside it took 83 s (closed-loop bench cut to its operating point, direct). Its transient then stopped with a time step too small 1 us after dis rose, at an inner node of R4's first rppd unit, at the channel's reltol of 1e-3. A 5 us step limit, itl4 50, bridge edges of 50 ns and 1 us, the trapezoidal method and 0.1 Ohm in the bypass capacitor each stopped it at that edge, at wake's rise or with a time reversal at the reset's tail (closed-loop bench at tt, direct). At reltol 3e-4 it ran past the edge, but three pulses at 130 Hz had not ended after 12 minutes (direct), nor three pulses at 333 Hz after 15 minutes (``signoff sim`` at tt), against about 4 CPU-minutes a corner that the CI budget leaves; with trtol 1 in place of 0.3 the run at 333 Hz had not ended after 45 CPU-minutes (``signoff sim`` at tt, stopped). The bench stays out of the channel's configuration, and the item stands in ``signoff/pending``. The deck now runs its pulses at 333 Hz, with reltol 3e-4 and time points around the reset's tail.
 
 
 F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI run of dc878b0 was green and took 26.4 minutes of wall time but 149.5 CPU-minutes on 8 cores, against 30 and 120; the run of b854bd9, with the same channel configuration and a stimulator configuration of about 16 CPU-minutes, took 104.1. ``signoff run signoff/kite_stim.toml`` alone on that clone took 21.3 CPU-minutes (4.4 minutes of wall time), so the stimulator's growth explains about 5 of the 45 CPU-minutes. A second clean-clone run, of 692e2a6 (documents only since dc878b0) with nothing else on the machine, gave every figure of every configuration again and took 25.6 minutes and 148.2 CPU-minutes, so the cost is the tree's and not a neighbour's. The cause of the rest is not found; the machine's own speed has moved a run by 15 % before (F75). The item stands in ``signoff/pending``.
