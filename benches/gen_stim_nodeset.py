@@ -12,6 +12,8 @@ import numpy as np
 from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from gen_nodeset import corner_libs  # noqa: E402
 CONFIG = ROOT / "signoff" / "kite_stim.toml"
 BUILD = ROOT / "build" / "nodeset_stim"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -59,11 +61,8 @@ def circuit(kind):
 
 
 def deck(kind, options, corner):
-    process, rc = corner["process"], corner.get("res", "typ")
-    libs = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
-            ("cornerRES.lib", f"res_{rc}"), ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}")]
     lines = circuit(kind).splitlines()
-    lines[1:1] = [f".lib {KIT}/models/{name} {section}" for name, section in libs]
+    lines[1:1] = [f".lib {KIT}/models/{name} {section}" for name, section in corner_libs(corner)]
     lines[1:1] = [f".option {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [".control", "set num_threads=1", "op", "write op.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -308,16 +308,15 @@ F82. Charge mismatch from the anodic phase's end. The pulse bench read +1.9 to +
 
 F83. The load charged before the first pulse. With the pump asleep nothing held stim, so the operating point left the load's 0.5 uF charged to -0.17 V at tt and +0.45 V at slow_hot. At slow_hot the anodic phase then drove the pump amplifier to within 35 mV of vdd and carried 56 uA against 190 uA in the cathodic phase (stim_function 120.6 uA and stim_mismatch +72.6 % in the CI run of b854bd9). A keeper from stim to ret, closed while the pump sleeps, now gives the load a DC path between pulses, as ret's keeper does for ret. Both phases then read 192.3 uA at slow_hot, with 279 and 303 mV of margin to the rails (pulse bench, ``signoff sim``).
 
-F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at a sequencer edge, at one corner or another, and which edge moved with every change of the circuit or of the options. The step collapsed when a bridge's ramp began, whatever the bridge drove (with blank, which drives only a 20 fF load), and it followed the ramp when a 0.3 us digital delay was put after d_cosim. gmin and rshunt of 1e-12, reltol 1e-3, the trapezoidal method, maxord 2, abstol, vntol, chgtol, itl4 100, minbreak, 10 kOhm after each bridge, no bypass capacitor and bridge edges of 50 and 200 ns each still stopped in some run (pulse bench, direct runs at tt and fast_hot). With d_cosim's output delay at 0, its default being 1 ns, the pulse bench ran at all four corners, and the load and power benches at theirs (``signoff sim``), so that a sequencer event comes at a time point that ngspice has already taken; every deck now sets delay=0. The DAC bench, whose code, cath and wake came from pulse and PWL sources, still stopped 3 to 5 ns after a source's edge, with 10 or 100 ns edges, the trapezoidal method or KLU, and ran only in some runs with trtol 0.3 or a 0.1 Ohm series resistance in the bypass capacitor (DAC bench at tt, direct). It now takes them from a code counter in d_cosim (``benches/stimdac_count.sv``) and ran at all four corners (``signoff sim``).
+F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at some sequencer edge, a different one at each change of circuit or options, as a bridge's ramp began, whatever it drove. gmin and rshunt 1e-12, reltol 1e-3, trapezoidal, maxord, abstol, vntol, chgtol, itl4, minbreak, a resistor after each bridge and slower bridge edges each still stopped some run (pulse bench, direct). With d_cosim's output delay at 0 (default 1 ns), so that an event comes at a time point already taken, every sequencer bench ran at every corner (``signoff sim``). The DAC bench's pulse and PWL sources stopped it the same way, 3 to 5 ns after an edge, and operating points in its place gave NaN at slow_cold; it now takes its codes from a counter in d_cosim (``benches/stimdac_count.sv``) and ran at all four corners (``signoff sim``, CI run of dc878b0).
 
-F85. The stimulator's loop bench and its operating point. Each operating point of the loop bench, with the amplifiers awake, ran Newton's 1000 iterations before gmin stepping found it, about 50 s each, and the bench's 27 of them would take about 20 minutes a corner. ``option noopiter`` still took 34 s each (loop bench at tt, direct). The bench now starts from nodesets of its own operating point at tt (``benches/gen_stim_nodeset.py``), and runs in about 10 s a corner.
+F85. The loop bench's operating points. With the amplifiers awake each operating point ran Newton's 1000 iterations before gmin stepping found it, about 50 s each and 20 minutes a corner for the bench's 27, and ``option noopiter`` still took 34 s (loop bench at tt, direct). The bench now starts from nodesets of its own operating points (``benches/gen_stim_nodeset.py``) and takes about 10 s a corner (``signoff sim``).
 
-
-F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) the bench's operating point converged in 39 s at tt, against more than 20 minutes without them (F80), and the channel with no stimulator beside it took 83 s (closed-loop bench cut to its operating point, direct). Its transient then stopped with a time step too small 1 us after dis rose, at an inner node of R4's first rppd unit, at the channel's reltol of 1e-3. A 5 us step limit, itl4 50, bridge edges of 50 ns and 1 us, the trapezoidal method and 0.1 Ohm in the bypass capacitor each stopped it at that edge, at wake's rise or with a time reversal at the reset's tail (closed-loop bench at tt, direct). At reltol 3e-4 it ran past the edge, but three pulses at 130 Hz had not ended after 12 minutes (direct), nor three pulses at 333 Hz after 15 minutes (``signoff sim`` at tt), against about 4 CPU-minutes a corner that the CI budget leaves; with trtol 1 in place of 0.3 the run at 333 Hz had not ended after 45 CPU-minutes (``signoff sim`` at tt, stopped). The bench stays out of the channel's configuration, and the item stands in ``signoff/pending``. The deck now runs its pulses at 333 Hz, with reltol 3e-4 and time points around the reset's tail.
-
+F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) its operating point converged in 39 s at tt, against over 20 minutes without them (F80). The transient then stopped 1 us after dis rose, at the channel's reltol of 1e-3, whatever the step limit, itl4, bridge edges, method or bypass capacitor (closed-loop bench at tt, direct). At reltol 3e-4 it ran past that edge, but three pulses at 333 Hz had not ended after 15 CPU-minutes, nor after 45 with trtol 1 (``signoff sim`` at tt, stopped), against about 4 a corner that the CI budget leaves. The bench stays out of the channel's configuration (``signoff/pending``, closed_loop_bench); the deck keeps 333 Hz, reltol 3e-4 and time points at the reset's tail.
 
 F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI run of dc878b0 was green and took 26.4 minutes of wall time but 149.5 CPU-minutes on 8 cores, against 30 and 120; the run of b854bd9, with the same channel configuration and a stimulator configuration of about 16 CPU-minutes, took 104.1. ``signoff run signoff/kite_stim.toml`` alone on that clone took 21.3 CPU-minutes (4.4 minutes of wall time), so the stimulator's growth explains about 5 of the 45 CPU-minutes. A second clean-clone run, of 692e2a6 (documents only since dc878b0) with nothing else on the machine, gave every figure of every configuration again and took 25.6 minutes and 148.2 CPU-minutes, so the cost is the tree's and not a neighbour's. The cause of the rest is not found; the machine's own speed has moved a run by 15 % before (F75). The item stands in ``signoff/pending``.
 
+F88. Phase edges over 2 us. With 9 um Miller capacitors in the pump amplifier and 12 um in the buffers, the slowest edge read 3.59 us at slow_hot against 2 us, each fall slower than its rise (pulse bench, ``signoff sim``). The pump's capacitors at 6, 4 and 3 um gave 2.65, 2.25 and 2.13 us, and three times the pump's output stage at 3 um gave 2.21 us, so the pump was not the limit. The input buffers were: at 6 um the edges read 1.29 us with the pump at 4 um, but the V+ buffer kept only 54.4 deg into a short at fast_hot (loop bench, ``signoff run``). The buffers now take 8 um and the pump 4 um: 0.80 to 1.49 us of edges and at least 66.5 deg in every loop (CI run of dc878b0).
 
 
 

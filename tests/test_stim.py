@@ -202,7 +202,7 @@ def test_loop_margin_of_a_known_loop():
 
 def test_loop_least_margin_in_either_order():
     for low, high in (((0, 40), (1200, 70)), ((1200, 40), (0, 70))):
-        margins = {("pump",) + (low[0],): low[1], ("pump",) + (high[0],): high[1], ("ret", 250): 55}
+        margins = {("pump", low[0]): low[1], ("pump", high[0]): high[1], ("ret", 250): 55}
         figures, _ = stim.measure_loops(loop_runs(margins))
         lowest = figures[f"pump_{low[0]}_pm_deg"]
         assert lowest < figures[f"pump_{high[0]}_pm_deg"] - 20
@@ -213,11 +213,10 @@ def test_loop_least_margin_in_either_order():
 
 def test_loop_without_a_crossing_is_nan():
     runs = loop_runs({})
-    freq = runs[("bufn", 0)][0]
     runs[("bufn", 0)] = two_pole_run(0.5, 1e3, 1e6)
     figures, notes = stim.measure_loops(runs)
     assert np.isnan(figures["bufn_pm_deg"]) and np.isnan(figures["min_pm_deg"])
-    assert len(freq) and "never crosses" in notes[0]
+    assert "never crosses" in notes[0]
 
 
 def test_loop_cli_needs_every_run(stim_raw):
