@@ -314,7 +314,7 @@ F85. The loop bench's operating points. With the amplifiers awake each operating
 
 F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) its operating point converged in 39 s at tt, against over 20 minutes without them (F80). The transient then stopped 1 us after dis rose, at the channel's reltol of 1e-3, whatever the step limit, itl4, bridge edges, method or bypass capacitor (closed-loop bench at tt, direct). At reltol 3e-4 it ran past that edge, but three pulses at 333 Hz had not ended after 15 CPU-minutes, nor after 45 with trtol 1 (``signoff sim`` at tt, stopped), against about 4 a corner that the CI budget leaves. The bench stays out of the channel's configuration (``signoff/pending``, closed_loop_bench); the deck keeps 333 Hz, reltol 3e-4 and time points at the reset's tail.
 
-F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI run of dc878b0 was green and took 26.4 minutes of wall time but 149.5 CPU-minutes on 8 cores, against 30 and 120; the run of b854bd9, with the same channel configuration and a stimulator configuration of about 16 CPU-minutes, took 104.1. ``signoff run signoff/kite_stim.toml`` alone on that clone took 21.3 CPU-minutes (4.4 minutes of wall time), so the stimulator's growth explains about 5 of the 45 CPU-minutes. A second clean-clone run, of 692e2a6 (documents only since dc878b0) with nothing else on the machine, gave every figure of every configuration again and took 25.6 minutes and 148.2 CPU-minutes, so the cost is the tree's and not a neighbour's. The cause of the rest is not found; the machine's own speed has moved a run by 15 % before (F75). The item stands in ``signoff/pending``.
+F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI run of dc878b0 was green and took 26.4 minutes of wall time but 149.5 CPU-minutes on 8 cores, against 30 and 120; the run of b854bd9, with the same channel configuration and a stimulator configuration of about 16 CPU-minutes, took 104.1. ``signoff run signoff/kite_stim.toml`` alone on that clone took 21.3 CPU-minutes (4.4 minutes of wall time), so the stimulator's growth explains about 5 of the 45 CPU-minutes. A second clean-clone run, of 692e2a6 (documents only since dc878b0) with nothing else on the machine, gave every figure of every configuration again and took 25.6 minutes and 148.2 CPU-minutes, and a third, of 4488b19 (the unused amplifier bench removed, no change to any simulated deck), took 22.0 minutes and 124.5 CPU-minutes with the same figures again. The runs' cost thus moves by about 20 % with no change to the work, and the cause is not found; the machine's own speed has moved a run by 15 % before (F75). The item stands in ``signoff/pending``.
 
 F88. Phase edges over 2 us. With 9 um Miller capacitors in the pump amplifier and 12 um in the buffers, the slowest edge read 3.59 us at slow_hot against 2 us, each fall slower than its rise (pulse bench, ``signoff sim``). The pump's capacitors at 6, 4 and 3 um gave 2.65, 2.25 and 2.13 us, and three times the pump's output stage at 3 um gave 2.21 us, so the pump was not the limit. The input buffers were: at 6 um the edges read 1.29 us with the pump at 4 um, but the V+ buffer kept only 54.4 deg into a short at fast_hot (loop bench, ``signoff run``). The buffers now take 8 um and the pump 4 um: 0.80 to 1.49 us of edges and at least 66.5 deg in every loop (CI run of dc878b0).
 
