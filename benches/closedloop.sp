@@ -7,22 +7,22 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_stimdac.sp
 .include $ROOT/spice/kite_stimpump.sp
 
-* settled state of the channel, of its two copies and of the stimulator asleep, so that Newton starts near it
+* settled state of the channel, of its reference copy and of the stimulator asleep, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/nodeset_copies.inc
 .include $ROOT/benches/nodeset_stim.inc
 
-* Three channels run in one transient, because the sequencer in d_cosim cannot be run again after a reset:
-* xlna beside the stimulator on its supply and tissue (the full case), xlnb with the sequencer's blank and the
-* tone alone (blanking alone) and xlnr with blank low and the tone alone (the reference). The copies have a
-* supply of their own, so that only xlna shares the stimulator's.
+* Two channels run in one transient, because the sequencer in d_cosim cannot be run again after a reset:
+* xlna beside the stimulator on its supply and tissue (the full case) and xlnr with blank low and the tone
+* alone (the reference), on a supply of its own. The step that blank alone leaves is the blanking bench's.
 
-* sequencer, stimulator and supply; the first pulse's wake rises at 901 us and its cathodic phase at 921 us
+* sequencer, stimulator and supply; the first pulse's wake rises at 1401 us and its cathodic phase at 1421 us,
+* which leaves a tone period before the first rise of blank for the step that each pulse leaves
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_code.inc
 .include $ROOT/benches/stim_edges.inc
-.param code=31 en_on=0.9m en_off=1 pulses=3 edges_first=901u period=3000u
-.param first=921u
+.param code=31 en_on=1.4m en_off=1 pulses=2 edges_first=1401u period=3000u
+.param first=1421u
 .csparam pulses={pulses}
 .csparam first={first}
 .csparam period={period}
@@ -56,20 +56,7 @@ vtone src tapp dc 0 sin(0 100u 1k)
 vcms cms tapn 0
 .include $ROOT/benches/electrodes.inc
 
-* blanking alone and the reference, with the tone and no stimulation
-vsupb supplyb 0 {vdd}
-rsupb supplyb vddb 10
-cbypassb vddb 0 100n
-vtoneb srcb 0 dc 0 sin(0 100u 1k)
-re1b srcb e1b 10k noisy=0
-ce1b e1b inpb 1n
-rb1b inpb 0 1T noisy=0
-re2b 0 e2b 10k noisy=0
-ce2b e2b innb 1n
-rb2b innb 0 1T noisy=0
-xlnb inpb innb outb blank vddb 0 kite_lna
-cloadb outb 0 20p
-
+* the reference, with the tone and no stimulation
 vsupr supplyr 0 {vdd}
 rsupr supplyr vddr 10
 cbypassr vddr 0 100n
@@ -84,13 +71,16 @@ vblankr blankr 0 0
 xlnr inpr innr outr blankr vddr 0 kite_lna
 cloadr outr 0 20p
 
-.options method=gear trtol=0.3 reltol=3e-4
+* abstol at 100 pA: at the default of 1 pA the transient stopped with a time step too small within the
+* first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its
+* pump's resistors, whatever the reltol (design notes, F89). The reference shares every step of the full case.
+.options method=gear trtol=0.3 abstol=1e-10
 .control
 set num_threads=1
-save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outb) v(xlnb.xfb.vshn) v(xlnb.xfb.vsg) v(xlnb.por) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
 let stop = first + pulses*period - 30u
 let tmax = 10u
 tran 5u $&stop 0 $&tmax
-write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outb) v(xlnb.xfb.vshn) v(xlnb.xfb.vsg) v(xlnb.por) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
 .endc
 .end

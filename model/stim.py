@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from model.errors import MeasureError
-from model.measure import (PulseTiming, format_number, measure_artifact, measure_blanking, phase_margin, read_raw,
-                           tian_loop_gain)
+from model.measure import (PulseTiming, format_number, measure_artifact, on_grid, phase_margin, read_raw,
+                           tian_loop_gain, tone_gain, window_mean_at)
 
 # current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
 PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
@@ -44,9 +44,13 @@ RAW_FILES = {
 }
 # the closed-loop bench's levels between pulses are read over this span before the last rise of blank
 BETWEEN = 1e-3
-# its pulses, and the pulses after which its recovery and tone error are read
-CLOSEDLOOP_PULSES = 3
-CLOSEDLOOP_SETTLE = 1
+# its pulses, each of which counts in its recovery and tone error, and the tone periods read after each
+CLOSEDLOOP_PULSES = 2
+CLOSEDLOOP_SETTLE = 0
+CLOSEDLOOP_TONE_PERIODS = 1.5
+# the step that a pulse leaves is the change of out against the reference over one tone period before
+# each rise of blank, and before the record's end for the last pulse, so that the tone averages out
+STEP_WINDOW = 1e-3
 
 
 # Logic waveforms
@@ -329,25 +333,39 @@ def closedloop_timing(full):
 
 
 def closedloop_cases(data):
-    """The full, blanking-alone and reference cases of the closed-loop bench's one record, in the artifact bench's names."""
-    zeros = np.zeros_like(data["time"])
+    """The full and reference cases of the closed-loop bench's one record, in the artifact bench's names."""
     cases = {}
-    for case, suffix, instance, blank in (("full", "", "xlna", data["v(blank)"]), ("blank", "b", "xlnb", data["v(blank)"]),
-                                          ("ref", "r", "xlnr", zeros)):
+    for case, suffix, instance, blank in (("full", "", "xlna", data["v(blank)"]),
+                                          ("ref", "r", "xlnr", np.zeros_like(data["time"]))):
         cases[case] = {"time": data["time"], "v(out)": data[f"v(out{suffix})"], "v(blank)": blank,
                        "v(xlna.xfb.vshn)": data[f"v({instance}.xfb.vshn)"],
                        "v(xlna.xfb.vsg)": data[f"v({instance}.xfb.vsg)"], "v(xlna.por)": data[f"v({instance}.por)"]}
     return cases
 
 
+def pulse_steps(cases, timing, f0=1e3, tone_in=100e-6):
+    """Input step that each pulse leaves, stimulation and blanking together, against the reference, in V."""
+    grid, values = on_grid(cases, timing)
+    gain = tone_gain(grid, values["ref"]["v(out)"], timing, f0, tone_in)
+    error = values["full"]["v(out)"] - values["ref"]["v(out)"]
+    ends = [timing.rise(pulse) for pulse in range(timing.count)] + [grid[-1]]
+    if ends[0] < STEP_WINDOW:
+        raise MeasureError(f"the first rise of blank at {ends[0]:g} s leaves no {STEP_WINDOW:g} s window before it")
+    levels = [window_mean_at(grid, error, end - STEP_WINDOW, end) for end in ends]
+    return [(after - before) / gain for before, after in zip(levels, levels[1:])]
+
+
 def measure_closedloop(data):
-    """The channel's recovery, injection and tone error with the stimulator driving its tissue and blank."""
+    """The channel's recovery, tone error and step with the stimulator driving its tissue and blank."""
     timing = closedloop_timing(data)
     cases = closedloop_cases(data)
-    figures, notes = measure_artifact({"ref": cases["ref"], "full": cases["full"]}, timing, settle=CLOSEDLOOP_SETTLE)
+    figures, notes = measure_artifact(cases, timing, settle=CLOSEDLOOP_SETTLE,
+                                      tone_periods=CLOSEDLOOP_TONE_PERIODS)
     figures.pop("artifact_gain_db", None)
-    injection, _ = measure_blanking({"ref": cases["ref"], "blank": cases["blank"]}, timing)
-    figures.update({name: value for name, value in injection.items() if name.startswith("injection")})
+    steps = pulse_steps(cases, timing)
+    worst = max(steps, key=abs)
+    figures["injection_uv"] = 1e6 * abs(worst)
+    figures["injection_signed_uv"] = 1e6 * worst
 
     # the supply's dip at the channel's pin during each pulse, against the 100 us before its blank
     time = data["time"]
@@ -376,9 +394,8 @@ VECTORS = {
     "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "dac": PHASE_VECTORS,
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
-    "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(outb)",
-                   "v(xlnb.xfb.vshn)", "v(xlnb.xfb.vsg)", "v(xlnb.por)", "v(outr)", "v(xlnr.xfb.vshn)",
-                   "v(xlnr.xfb.vsg)", "v(xlnr.por)", "v(cath)", "v(vdd)", "v(ret)", "v(xstim.vmid)", "v(tapn)"],
+    "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(outr)",
+                   "v(xlnr.xfb.vshn)", "v(xlnr.xfb.vsg)", "v(xlnr.por)", "v(cath)", "v(vdd)", "v(ret)", "v(xstim.vmid)", "v(tapn)"],
 }
 
 

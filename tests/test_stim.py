@@ -263,21 +263,24 @@ def test_cli_needs_every_raw_file(stim_raw):
 
 # Closed-loop bench
 
-def closedloop_record(first=921e-6, period=7.692e-3, count=3, step=1e-6, tau=100e-6):
-    """One record of a channel beside the stimulator and its two copies, with known recovery, injection, dip and levels."""
+def closedloop_record(first=1421e-6, period=3e-3, count=2, step=1e-6, tau=100e-6, left=100e-6):
+    """One record of a channel beside the stimulator and its reference copy, with known recovery, step, dip and levels.
+
+    The tone's gain is 100, and each pulse leaves a decay of 10 mV and a step of left at out.
+    """
     time = np.arange(0.0, first + count * period - 30e-6, step)
     blanks = [(first - 10e-6 + pulse * period, first + 202e-6 + pulse * period) for pulse in range(count)]
     caths = [(first + pulse * period, first + 60e-6 + pulse * period) for pulse in range(count)]
     reset = [(0.0, 65e-6)]
     tone = 0.6 + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
-    steps = sum(100e-6 * (time >= fall) for _, fall in blanks)
+    steps = sum(left * (time >= fall) for _, fall in blanks)
     decay = sum(10e-3 * (time >= fall) * np.exp(-np.clip(time - fall, 0, None) / tau) for _, fall in blanks)
-    record = {"time": time, "v(out)": tone + decay, "v(outb)": tone + steps, "v(outr)": tone,
+    record = {"time": time, "v(out)": tone + decay + steps, "v(outr)": tone,
               "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths),
               "v(vdd)": 1.2 - sum(3e-3 * ((time >= rise) & (time < rise + 60e-6)) for rise, _ in caths),
               "v(ret)": np.full_like(time, 0.602), "v(xstim.vmid)": np.full_like(time, 0.6),
               "v(tapn)": np.full_like(time, -4e-6)}
-    for instance in ("xlna", "xlnb", "xlnr"):
+    for instance in ("xlna", "xlnr"):
         record[f"v({instance}.xfb.vshn)"] = np.full_like(time, 0.5)
         record[f"v({instance}.xfb.vsg)"] = np.full_like(time, 0.45)
         record[f"v({instance}.por)"] = np.zeros_like(time)
@@ -286,13 +289,29 @@ def closedloop_record(first=921e-6, period=7.692e-3, count=3, step=1e-6, tau=100
 
 def test_closedloop_known_figures():
     figures, _ = stim.measure_closedloop(closedloop_record())
-    assert figures["pulses"] == 3
-    assert figures["recovery_us"] == pytest.approx(100 * np.log(5), abs=1.5)
+    assert figures["pulses"] == 2
+    # the second pulse's decay ends in the 2 mV band on top of both pulses' steps
+    assert figures["recovery_us"] == pytest.approx(100 * np.log(10 / 1.8), abs=1.5)
     assert figures["injection_uv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(1.0, abs=0.01)
     assert figures["tone_error_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["vdd_dip_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["ret_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["tissue_mv"] == pytest.approx(-4e-3, abs=1e-9)
+
+
+def test_closedloop_step_keeps_its_sign():
+    figures, _ = stim.measure_closedloop(closedloop_record(left=-200e-6))
+    assert figures["injection_uv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_closedloop_tone_error_of_a_smaller_tone():
+    record = closedloop_record()
+    later = record["time"] > 1.7e-3
+    record["v(out)"] = np.where(later, 0.6 + 0.5 * (record["v(out)"] - 0.6), record["v(out)"])
+    figures, _ = stim.measure_closedloop(record)
+    assert figures["tone_error_db"] == pytest.approx(20 * np.log10(0.5), abs=0.05)
 
 
 def test_closedloop_reference_is_its_own_copy():
@@ -300,11 +319,17 @@ def test_closedloop_reference_is_its_own_copy():
     record["v(outr)"] = record["v(out)"]
     figures, _ = stim.measure_closedloop(record)
     assert figures["recovery_us"] == 0.0
+    assert figures["injection_uv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_closedloop_needs_three_pulses():
-    with pytest.raises(MeasureError, match="at least 3"):
-        stim.measure_closedloop(closedloop_record(count=2))
+def test_closedloop_needs_two_pulses():
+    with pytest.raises(MeasureError, match="at least 2"):
+        stim.measure_closedloop(closedloop_record(count=1))
+
+
+def test_closedloop_tone_window_inside_the_period():
+    with pytest.raises(MeasureError, match="tone's window"):
+        stim.measure_closedloop(closedloop_record(period=2.5e-3))
 
 
 def test_edges_from_an_offset_baseline():
