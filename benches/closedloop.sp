@@ -7,14 +7,14 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_stimdac.sp
 .include $ROOT/spice/kite_stimpump.sp
 
-* settled state of the channel, of its reference copy and of the stimulator asleep, so that Newton starts near it
+* settled state of the channel and of the stimulator asleep, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/nodeset_copies.inc
 .include $ROOT/benches/nodeset_stim.inc
 
-* Two channels run in one transient, because the sequencer in d_cosim cannot be run again after a reset:
-* xlna beside the stimulator on its supply and tissue (the full case) and xlnr with blank low and the tone
-* alone (the reference), on a supply of its own. The step that blank alone leaves is the blanking bench's.
+* The channel's reference is its own record of the tone over the tone period before each pulse's blank
+* (model/stim.py). A copy of the channel beside it with the tone alone made Newton fail at slow_cold and
+* slow_hot, where each copy alone converges in seconds, and the two copies' servos settled at points of the
+* channel's flat operating point 3 mV apart, so that their outputs drifted apart by up to 0.4 mV/ms (F89).
 
 * sequencer, stimulator and supply; the first pulse's wake rises at 1401 us and its cathodic phase at 1421 us,
 * which leaves a tone period before the first rise of blank for the step that each pulse leaves
@@ -56,31 +56,16 @@ vtone src tapp dc 0 sin(0 100u 1k)
 vcms cms tapn 0
 .include $ROOT/benches/electrodes.inc
 
-* the reference, with the tone and no stimulation
-vsupr supplyr 0 {vdd}
-rsupr supplyr vddr 10
-cbypassr vddr 0 100n
-vtoner srcr 0 dc 0 sin(0 100u 1k)
-re1r srcr e1r 10k noisy=0
-ce1r e1r inpr 1n
-rb1r inpr 0 1T noisy=0
-re2r 0 e2r 10k noisy=0
-ce2r e2r innr 1n
-rb2r innr 0 1T noisy=0
-vblankr blankr 0 0
-xlnr inpr innr outr blankr vddr 0 kite_lna
-cloadr outr 0 20p
-
 * abstol at 100 pA: at the default of 1 pA the transient stopped with a time step too small within the
 * first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its
-* pump's resistors, whatever the reltol (design notes, F89). The reference shares every step of the full case.
+* pump's resistors, whatever the reltol (design notes, F89).
 .options method=gear trtol=0.3 abstol=1e-10
 .control
 set num_threads=1
-save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
 let stop = first + pulses*period - 30u
 let tmax = 10u
 tran 5u $&stop 0 $&tmax
-write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(outr) v(xlnr.xfb.vshn) v(xlnr.xfb.vsg) v(xlnr.por) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
 .endc
 .end

@@ -28,7 +28,9 @@ rload lp ret 1k
 
 .csparam step={step}
 .csparam start={start}
-.options method=gear reltol=1e-4
+* abstol at 100 pA: at 1 pA the transient stopped with a time step too small at a step of the code at tt
+* (design notes, F90)
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
 save i(vload)

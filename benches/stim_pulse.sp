@@ -10,7 +10,9 @@ kite-spike stimulator, one full-scale pulse into 1 kOhm and 0.5 uF
 rload lp lc 1k
 cload lc ret 0.5u
 
-.options method=gear reltol=1e-4
+* abstol at 100 pA: at 1 pA the transient stopped with a time step too small at the rise of cath at slow_hot
+* (design notes, F90)
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive)

@@ -318,6 +318,9 @@ F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI r
 
 F88. Phase edges over 2 us. With 9 um Miller capacitors in the pump amplifier and 12 um in the buffers, the slowest edge read 3.59 us at slow_hot against 2 us, each fall slower than its rise (pulse bench, ``signoff sim``). The pump's capacitors at 6, 4 and 3 um gave 2.65, 2.25 and 2.13 us, and three times the pump's output stage at 3 um gave 2.21 us, so the pump was not the limit. The input buffers were: at 6 um the edges read 1.29 us with the pump at 4 um, but the V+ buffer kept only 54.4 deg into a short at fast_hot (loop bench, ``signoff run``). The buffers now take 8 um and the pump 4 um: 0.80 to 1.49 us of edges and at least 66.5 deg in every loop (CI run of dc878b0).
 
+F89. The closed-loop bench's transient and its reference. At the default abstol of 1 pA the transient stopped with a time step too small within the first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its pump's resistors, at reltol 1e-3, 3e-4 and 1e-4 alike, also with the stimulator alone on the tissue; without the tissue's 8 MOhm return it ran (closed-loop deck without the channels, direct). It now runs at abstol 100 pA. The same abstol in the artifact bench moved recovery from 19.6 to 18.6 us and the tone error from -0.011 to -0.008 dB (artifact deck at tt, direct). A reference copy of the channel in the same transient failed twice: the copies' servos settled 3 mV apart at vshn on the channel's flat operating point and their outputs drifted apart by up to 0.4 mV/ms, a recovery of 2764 us, a lower bound, at tt; and Newton with both copies failed at slow_cold and slow_hot, where either copy alone beside the stimulator converges in under 20 s (``signoff sim`` at every corner, and the operating point alone, direct). The bench now takes each pulse's reference from the channel's own record, the tone over the period before the pulse's blank, fitted and carried on (``model/stim.py``), at about 3 CPU-minutes a corner.
+
+F90. The stimulator's wake in the recording. In the closed-loop bench out stood 11 mV from the reference 5 us after wake rose, 5 us before blank, and the recovery never ended (2785 us, a lower bound, at tt, slow_hot and fast_hot in the clean-clone CI run of 294c0e1). At wake the return buffer kicks ret by 50 mV, and the pump, whose load then floated with ret, answered with about 100 uA through the load for a microsecond: 4 mV between the channel's electrodes and -1.9 nV s over the 10 us before blank (the stimulator alone on the tissue, direct). Holding stim to ret until the cathodic phase with a 20 um keeper left -0.52 nV s, and waking the pump 2.5 us after the rest changed little; releasing the amplifiers' output stages after their bias made the kick 680 mV. A 100 um keeper, 53 Ohm at tt, left -0.09 nV s and 19 us of recovery at tt, but 400 Ohm at slow_cold left out 2.4 mV off before blank at slow_cold and slow_hot. The keeper is now 400 um, 13 Ohm at tt and 100 Ohm at slow_cold, closed from the fall of en until the rise of cath by a latch: recovery 10 to 28 us at every corner (``signoff sim``). With its gates switched sharply the pulse bench at reltol 1e-3 stopped with a time step too small at the rise of cath at tt, and so did the closed-loop bench at fast_hot; 20 kOhm before each gate lets both run, and at reltol 1e-4 the pulse bench still stopped there at slow_hot and the load bench at a fall of wake at slow_cold, until their abstol was 100 pA.
 
 
 Noise attempts

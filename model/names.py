@@ -20,9 +20,8 @@ SCHEMATICS = [ROOT / "spice" / f"{cell}.sp" for cell in
                "kite_servo", "kite_bias", "kite_vcm", "kite_blank")]
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends", re.IGNORECASE)
-# a name below the channel's instance, also inside a device name such as @n.xlna.xota_x6.nsg13_lv_pmos[ids],
-# or below the closed-loop bench's reference copy of the channel, xlnr
-BELOW = re.compile(r"(?<![A-Za-z0-9_])(xln[ar])\.([A-Za-z0-9_.#]+)")
+# a name below the channel's instance, also inside a device name such as @n.xlna.xota_x6.nsg13_lv_pmos[ids]
+BELOW = re.compile(r"(?<![A-Za-z0-9_])xlna\.([A-Za-z0-9_.#]+)")
 
 
 def subcircuits(paths):
@@ -96,16 +95,16 @@ def channel_tree():
 
 
 def to_flat(text, tree=None):
-    """Text with every name below xlna or xlnr in the flat netlist's spelling."""
+    """Text with every name below xlna in the flat netlist's spelling."""
     tree = channel_tree() if tree is None else tree
-    return BELOW.sub(lambda match: match.group(1) + "." + flat(match.group(2), tree), text)
+    return BELOW.sub(lambda match: "xlna." + flat(match.group(1), tree), text)
 
 
 def to_dotted(text, tree=None):
-    """Text with every flat name below xlna or xlnr in its dotted schematic spelling; dotted names stay as they are."""
+    """Text with every flat name below xlna in its dotted schematic spelling; dotted names stay as they are."""
     tree = channel_tree() if tree is None else tree
 
     def respell(match):
-        first, separator, rest = match.group(2).partition(".")
-        return match.group(1) + "." + dotted(first, tree)[1] + separator + rest
+        first, separator, rest = match.group(1).partition(".")
+        return "xlna." + dotted(first, tree)[1] + separator + rest
     return BELOW.sub(respell, text)

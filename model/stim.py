@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from model.errors import MeasureError
-from model.measure import (PulseTiming, format_number, measure_artifact, on_grid, phase_margin, read_raw,
-                           tian_loop_gain, tone_gain, window_mean_at)
+from model.measure import (ARTIFACT_VECTORS, PulseTiming, check_cases, format_number, on_grid, phase_margin, read_raw,
+                           recovery_time, tian_loop_gain)
 
 # current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
 PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
@@ -44,13 +44,13 @@ RAW_FILES = {
 }
 # the closed-loop bench's levels between pulses are read over this span before the last rise of blank
 BETWEEN = 1e-3
-# its pulses, each of which counts in its recovery and tone error, and the tone periods read after each
+# its pulses, each of which counts in its recovery, tone error and step, and the tone periods read after each
 CLOSEDLOOP_PULSES = 2
-CLOSEDLOOP_SETTLE = 0
 CLOSEDLOOP_TONE_PERIODS = 1.5
-# the step that a pulse leaves is the change of out against the reference over one tone period before
-# each rise of blank, and before the record's end for the last pulse, so that the tone averages out
+# each pulse's reference is the record over this span before its rise of blank, a tone period, and the step
+# it leaves is the level over the same span from STEP_AFTER after its fall of blank against the level before
 STEP_WINDOW = 1e-3
+STEP_AFTER = 0.2e-3
 
 
 # Logic waveforms
@@ -332,40 +332,69 @@ def closedloop_timing(full):
                        lead=firsts[0] - blanks[0][0], width=blanks[0][1] - blanks[0][0])
 
 
-def closedloop_cases(data):
-    """The full and reference cases of the closed-loop bench's one record, in the artifact bench's names."""
-    cases = {}
-    for case, suffix, instance, blank in (("full", "", "xlna", data["v(blank)"]),
-                                          ("ref", "r", "xlnr", np.zeros_like(data["time"]))):
-        cases[case] = {"time": data["time"], "v(out)": data[f"v(out{suffix})"], "v(blank)": blank,
-                       "v(xlna.xfb.vshn)": data[f"v({instance}.xfb.vshn)"],
-                       "v(xlna.xfb.vsg)": data[f"v({instance}.xfb.vsg)"], "v(xlna.por)": data[f"v({instance}.por)"]}
-    return cases
+def tone_fit(grid, values, start, stop, f0, slope=False):
+    """Fit of values over [start, stop) by a tone of f0 on a level, and on a slope if asked.
+
+    Returns the fit as a function of time, its level at the window's middle and the tone's amplitude. Over
+    whole periods of f0 the tone and the level are orthogonal, so a level-only fit leaves no tone in the level.
+    """
+    inside = (grid >= start) & (grid < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"fewer than eight points between {start:g} and {stop:g} s")
+    middle = (start + stop) / 2
+
+    def basis(time):
+        time = np.asarray(time, dtype=float) - middle
+        columns = [np.sin(2 * np.pi * f0 * time), np.cos(2 * np.pi * f0 * time), np.ones_like(time)]
+        return np.column_stack(columns + ([time] if slope else []))
+    fit = np.linalg.lstsq(basis(grid[inside]), values[inside], rcond=None)[0]
+    return (lambda time: basis(np.atleast_1d(time)) @ fit), float(fit[2]), float(math.hypot(fit[0], fit[1]))
 
 
-def pulse_steps(cases, timing, f0=1e3, tone_in=100e-6):
-    """Input step that each pulse leaves, stimulation and blanking together, against the reference, in V."""
+def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
+    """The channel's recovery, tone error and injection with the stimulator driving its tissue and blank.
+
+    The reference of each pulse is the channel's own record over the tone period before its blank, fitted by the
+    tone on a level and carried on: recovery until out stays within band of it until the next rise of blank, the
+    tone over CLOSEDLOOP_TONE_PERIODS from 1 ms after the fall against the tone before, and the step from the
+    level over a tone period from STEP_AFTER after the fall against the level before the pulse, which holds the
+    record's own drift over the 1.4 ms between the two.
+    """
+    timing = closedloop_timing(data)
+    cases = {"full": {"time": data["time"], **{name: data[name] for name in ARTIFACT_VECTORS}}}
     grid, values = on_grid(cases, timing)
-    gain = tone_gain(grid, values["ref"]["v(out)"], timing, f0, tone_in)
-    error = values["full"]["v(out)"] - values["ref"]["v(out)"]
+    check_cases(grid, values, timing)
+    out = values["full"]["v(out)"]
     ends = [timing.rise(pulse) for pulse in range(timing.count)] + [grid[-1]]
     if ends[0] < STEP_WINDOW:
         raise MeasureError(f"the first rise of blank at {ends[0]:g} s leaves no {STEP_WINDOW:g} s window before it")
-    levels = [window_mean_at(grid, error, end - STEP_WINDOW, end) for end in ends]
-    return [(after - before) / gain for before, after in zip(levels, levels[1:])]
+    fits = [tone_fit(grid, out, end - STEP_WINDOW, end, f0) for end in ends]
+    gain = fits[0][2] / tone_in
 
+    recoveries, errors, steps, notes = [], [], [], []
+    for pulse in range(timing.count):
+        reference, level, tone = fits[pulse]
+        stop = min(ends[pulse + 1], grid[-1] + timing.grid)
+        time, settled = recovery_time(grid, out - reference(grid), timing.fall(pulse), stop, band)
+        recoveries.append(time)
+        if not settled:
+            notes.append(f"recovery_us: out is still more than {1e3 * band:g} mV from its record before pulse "
+                         f"{pulse + 1} at the next pulse or the record's end, so {1e6 * time:.0f} us is a lower bound")
+        start = timing.fall(pulse) + 1e-3
+        stop = start + CLOSEDLOOP_TONE_PERIODS / f0
+        if stop > min(ends[pulse + 1], grid[-1] + timing.grid):
+            raise MeasureError(f"the tone's window after pulse {pulse + 1}, {start:g} to {stop:g} s, "
+                               f"runs past the next rise of blank or the record's end")
+        after = tone_fit(grid, out, start, stop, f0, slope=True)[2]
+        errors.append(20 * math.log10(after / tone) if after > 0 and tone > 0 else math.nan)
+        settled_level = tone_fit(grid, out, timing.fall(pulse) + STEP_AFTER, timing.fall(pulse) + STEP_AFTER + STEP_WINDOW, f0)[1]
+        steps.append((settled_level - level) / gain)
 
-def measure_closedloop(data):
-    """The channel's recovery, tone error and step with the stimulator driving its tissue and blank."""
-    timing = closedloop_timing(data)
-    cases = closedloop_cases(data)
-    figures, notes = measure_artifact(cases, timing, settle=CLOSEDLOOP_SETTLE,
-                                      tone_periods=CLOSEDLOOP_TONE_PERIODS)
-    figures.pop("artifact_gain_db", None)
-    steps = pulse_steps(cases, timing)
     worst = max(steps, key=abs)
-    figures["injection_uv"] = 1e6 * abs(worst)
-    figures["injection_signed_uv"] = 1e6 * worst
+    figures = {"recovery_us": 1e6 * max(recoveries),
+               "tone_error_db": max(errors, key=lambda value: abs(value) if math.isfinite(value) else math.inf),
+               "injection_uv": 1e6 * abs(worst), "injection_signed_uv": 1e6 * worst,
+               "gain_db": 20 * math.log10(gain)}
 
     # the supply's dip at the channel's pin during each pulse, against the 100 us before its blank
     time = data["time"]
@@ -394,8 +423,8 @@ VECTORS = {
     "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "dac": PHASE_VECTORS,
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
-    "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(outr)",
-                   "v(xlnr.xfb.vshn)", "v(xlnr.xfb.vsg)", "v(xlnr.por)", "v(cath)", "v(vdd)", "v(ret)", "v(xstim.vmid)", "v(tapn)"],
+    "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(cath)", "v(vdd)",
+                   "v(ret)", "v(xstim.vmid)", "v(tapn)"],
 }
 
 

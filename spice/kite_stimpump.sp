@@ -30,13 +30,37 @@ xret vmid ret ret en vss vb vdd vss kite_stimamp ccw=10u ; faster than the defau
 * Howland network
 xnet drive stim vminus vplus pos neg vss kite_stimpump_net
 
-* keepers while disabled
-* ret's holds it at vmid. stim's gives the load's DC-blocking capacitance a path to ret between pulses,
+* keepers
+* While en is low, ret's holds it at vmid, and stim's gives the load's DC-blocking capacitance a path to ret,
 * so that the contacts sit at ret's level and each pulse starts from an uncharged load.
 xkn ret enb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; a few kOhm against vmid's 0.75 MOhm
 xkp ret en vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xksn stim enb ret vss sg13_lv_nmos w=1u l=0.13u ng=1 ; a few kOhm beside the load's 1 kOhm, open while awake
 xksp stim en ret vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* wake keeper
+* From the rise of en until the cathodic phase a wide pair shorts stim to ret, so that the amplifiers' wake
+* drives it and not the tissue: with stim free at en, the pump turned the return buffer's 50 mV kick into
+* 100 uA through the load 10 us before blank (design notes, F90). A latch set by cath and reset by en's fall
+* times it: kq = NOR(enb, kqb), kqb = NOR(cath, kq), and the pair is on while wk = NOR(enb, kq) is high.
+xkl1 kq enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum NOR gates, which drive gates only
+xkl2 kq kqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkl3 kl1 enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; series pair, four times the NMOS
+xkl4 kq kqb kl1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xkl5 kqb cath vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkl6 kqb kq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkl7 kl2 cath vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xkl8 kqb kq kl2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xkw1 wk enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkw2 wk kq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkw3 kw1 enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xkw4 wk kq kw1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xkw5 wkb wk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkw6 wkb wk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xkr1 wk wks vss rppd w=0.5u l=375u b=0 ; about 200 kOhm, which slows the pair's gates to about 0.1 us; at 20 kOhm the
+xkr2 wkb wkbs vss rppd w=0.5u l=375u b=0 ; transient still stopped with a time step too small at a rise of cath (F90)
+xkwn stim wks ret vss sg13_lv_nmos w=400u l=0.13u ng=80 ; 13 Ohm at tt and 100 Ohm at slow_cold (at mid-supply, op), beside the load's 1 kOhm
+xkwp stim wkbs ret vdd sg13_lv_pmos w=400u l=0.13u ng=80
 
 * discharge switch
 xdn stim dis ret vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 2 kOhm at mid-supply at slow_cold, beside the load's 1 kOhm

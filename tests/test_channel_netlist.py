@@ -130,8 +130,7 @@ def tree():
 def test_names_respell_between_the_schematic_and_the_flat_netlist(tree):
     cases = {"xlna.xfb.xservo.xtrim.in_1": "xlna.xfb_xservo_xtrim_in_1", "xlna.xp": "xlna.xp",
              "xlna.xota.n1": "xlna.xota_n1",
-             "@n.xlna.xota.x6.nsg13_lv_pmos[ids]": "@n.xlna.xota_x6.nsg13_lv_pmos[ids]",
-             "xlnr.xfb.vshn": "xlnr.xfb_vshn"}
+             "@n.xlna.xota.x6.nsg13_lv_pmos[ids]": "@n.xlna.xota_x6.nsg13_lv_pmos[ids]"}
     for dotted, flat in cases.items():
         assert names.to_flat(dotted, tree) == flat
         assert names.to_dotted(flat, tree) == dotted

@@ -263,8 +263,8 @@ def test_cli_needs_every_raw_file(stim_raw):
 
 # Closed-loop bench
 
-def closedloop_record(first=1421e-6, period=3e-3, count=2, step=1e-6, tau=100e-6, left=100e-6):
-    """One record of a channel beside the stimulator and its reference copy, with known recovery, step, dip and levels.
+def closedloop_record(first=1421e-6, period=3e-3, count=2, step=1e-6, tau=20e-6, left=100e-6):
+    """One record of the channel beside the stimulator, with known recovery, step, dip and levels.
 
     The tone's gain is 100, and each pulse leaves a decay of 10 mV and a step of left at out.
     """
@@ -275,29 +275,38 @@ def closedloop_record(first=1421e-6, period=3e-3, count=2, step=1e-6, tau=100e-6
     tone = 0.6 + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
     steps = sum(left * (time >= fall) for _, fall in blanks)
     decay = sum(10e-3 * (time >= fall) * np.exp(-np.clip(time - fall, 0, None) / tau) for _, fall in blanks)
-    record = {"time": time, "v(out)": tone + decay + steps, "v(outr)": tone,
-              "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths),
-              "v(vdd)": 1.2 - sum(3e-3 * ((time >= rise) & (time < rise + 60e-6)) for rise, _ in caths),
-              "v(ret)": np.full_like(time, 0.602), "v(xstim.vmid)": np.full_like(time, 0.6),
-              "v(tapn)": np.full_like(time, -4e-6)}
-    for instance in ("xlna", "xlnr"):
-        record[f"v({instance}.xfb.vshn)"] = np.full_like(time, 0.5)
-        record[f"v({instance}.xfb.vsg)"] = np.full_like(time, 0.45)
-        record[f"v({instance}.por)"] = np.zeros_like(time)
-    return record
+    return {"time": time, "v(out)": tone + decay + steps,
+            "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths),
+            "v(vdd)": 1.2 - sum(3e-3 * ((time >= rise) & (time < rise + 60e-6)) for rise, _ in caths),
+            "v(ret)": np.full_like(time, 0.602), "v(xstim.vmid)": np.full_like(time, 0.6),
+            "v(tapn)": np.full_like(time, -4e-6), "v(xlna.xfb.vshn)": np.full_like(time, 0.5),
+            "v(xlna.xfb.vsg)": np.full_like(time, 0.45), "v(xlna.por)": np.zeros_like(time)}
 
 
 def test_closedloop_known_figures():
-    figures, _ = stim.measure_closedloop(closedloop_record())
+    figures, notes = stim.measure_closedloop(closedloop_record())
     assert figures["pulses"] == 2
-    # the second pulse's decay ends in the 2 mV band on top of both pulses' steps
-    assert figures["recovery_us"] == pytest.approx(100 * np.log(10 / 1.8), abs=1.5)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
+    # each pulse's decay ends in the 2 mV band on top of its own step, against the record before its blank
+    assert figures["recovery_us"] == pytest.approx(20 * np.log(10 / 1.9), abs=1.5)
     assert figures["injection_uv"] == pytest.approx(1.0, abs=0.01)
     assert figures["injection_signed_uv"] == pytest.approx(1.0, abs=0.01)
     assert figures["tone_error_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["vdd_dip_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["ret_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["tissue_mv"] == pytest.approx(-4e-3, abs=1e-9)
+    assert notes == []
+
+
+def test_closedloop_figures_beside_a_drift():
+    # out drifts by -0.05 mV/ms, 0.07 mV between the middles of the windows around a pulse, 1.41 ms apart,
+    # which the step holds and the recovery does not see
+    record = closedloop_record()
+    record["v(out)"] = record["v(out)"] - 0.05 * record["time"]
+    figures, notes = stim.measure_closedloop(record)
+    assert figures["recovery_us"] == pytest.approx(20 * np.log(10 / 1.9), abs=1.5)
+    assert figures["injection_signed_uv"] == pytest.approx(1.0 - 1e6 * 0.05e-3 * 1.412 / 100, abs=0.02)
+    assert notes == []
 
 
 def test_closedloop_step_keeps_its_sign():
@@ -314,12 +323,22 @@ def test_closedloop_tone_error_of_a_smaller_tone():
     assert figures["tone_error_db"] == pytest.approx(20 * np.log10(0.5), abs=0.05)
 
 
-def test_closedloop_reference_is_its_own_copy():
-    record = closedloop_record()
-    record["v(outr)"] = record["v(out)"]
+def test_closedloop_tone_alone():
+    record = closedloop_record(left=0.0)
+    record["v(out)"] = 0.6 + 10e-3 * np.sin(2 * np.pi * 1e3 * record["time"])
     figures, _ = stim.measure_closedloop(record)
     assert figures["recovery_us"] == 0.0
-    assert figures["injection_uv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["injection_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_closedloop_recovery_that_does_not_end():
+    # a second pulse that leaves out 3 mV off for good, a lower bound and a note
+    record = closedloop_record()
+    record["v(out)"] = record["v(out)"] + 3e-3 * (record["time"] > 4.62e-3)
+    figures, notes = stim.measure_closedloop(record)
+    # from the second fall of blank to the record's end
+    assert figures["recovery_us"] == pytest.approx(7.391e3 - 4.623e3, abs=2)
+    assert any("lower bound" in note for note in notes)
 
 
 def test_closedloop_needs_two_pulses():
@@ -330,6 +349,11 @@ def test_closedloop_needs_two_pulses():
 def test_closedloop_tone_window_inside_the_period():
     with pytest.raises(MeasureError, match="tone's window"):
         stim.measure_closedloop(closedloop_record(period=2.5e-3))
+
+
+def test_closedloop_first_pulse_too_early():
+    with pytest.raises(MeasureError, match="no 0.001 s window"):
+        stim.measure_closedloop(closedloop_record(first=0.9e-3))
 
 
 def test_edges_from_an_offset_baseline():
