@@ -17,7 +17,9 @@ kite-spike stimulation artifact, with and without blanking
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 let stop = first + pulses*period - 20u
-let tmax = 10u
+* The tone between pulses runs at a 20 us step limit, 50 points a period as in the THD bench; at 10 us the
+* run cost a third more and read the same recovery within 1.1 us and tone error within 0.001 dB at tt (F91).
+let tmax = 20u
 
 * reference, the tone alone
 tran 5u $&stop 0 $&tmax

@@ -1,8 +1,9 @@
 * kite-spike time points around each pulse, from the parameters first and period
 * time points every 5 us from 110 us before each pulse to 400 us after it, which hold the blanking bench's
 * two windows, 100 us before the rise of blank and from 100 us to 200 us after its fall
-* The tone between pulses runs at a 10 us step limit, which tran applies to the whole run. ngspice puts a time
-* point on every corner of a PWL source, so this one, alone on its node, limits the step around the pulses only.
+* The tone between pulses runs at the bench's step limit, 10 or 20 us, which tran applies to the whole run.
+* ngspice puts a time point on every corner of a PWL source, so this one, alone on its node, limits the step
+* around the pulses only.
 vwindow window 0 pwl(0u 0 5u 1 10u 0 15u 1 20u 0 25u 1 30u 0 35u 1 40u 0 45u 1 50u 0
 + 55u 1 60u 0 65u 1 70u 0 75u 1 80u 0 85u 1 90u 0 95u 1 100u 0 105u 1
 + 110u 0 115u 1 120u 0 125u 1 130u 0 135u 1 140u 0 145u 1 150u 0 155u 1 160u 0
