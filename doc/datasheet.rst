@@ -337,9 +337,9 @@ Blanking
 
 Inside the channel, the series switches open first and the hold switches close about a nanosecond later. On the fall the hold switches open, the dummies release their charge, and the series switches close. Nothing touches xp or xn, so the servo needs no hold.
 
-The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
+The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact bench runs the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of 06de397)
+.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of c2493e2)
    :header-rows: 1
 
    * - Figure
@@ -350,9 +350,9 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - fast_hot
    * - recovery_us
      - at most 1000 us
-     - 19.6
-     - 29.5
-     - 24.5
+     - 18.5
+     - 26.6
+     - 23.5
      - 11.9
    * - recovery_off_us, ``blank`` held low
      - printed
@@ -364,8 +364,8 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - within +/-0.5 dB
      - -0.011
      - +0.005
-     - -0.006
-     - -0.006
+     - +0.004
+     - -0.012
    * - injection_uv
      - at most 3 uV
      - 1.51
@@ -374,10 +374,10 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 2.00
    * - servo_shift_uv, after ten pulses
      - printed
-     - -29.2
-     - -20.8
-     - -8.1
-     - +9.2
+     - +7.4
+     - +17.7
+     - +3.3
+     - +12.8
    * - main loop margin with ``blank`` high, deg
      - at least 60 (all_loops)
      - 75.0
@@ -403,7 +403,7 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 1.09
      - 0.77
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 29.5 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 26.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
@@ -460,7 +460,7 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - Description
    * - stim
      - analog output
-     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it. A keeper ties it to ``ret`` while ``en`` is low, so that the blocking capacitors discharge through the load between pulses.
+     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it. A keeper ties it to ``ret`` while ``en`` is low, so that the blocking capacitors discharge through the load between pulses, and a wide pair (13 Ohm at tt, 100 Ohm at slow_cold) shorts it to ``ret`` from the rise of ``en`` until the cathodic phase, so that the amplifiers' wake does not reach the tissue.
    * - ret
      - analog output
      - Return contact, held at ``vmid`` (vdd/2) by the return buffer while ``en`` is high and by a keeper while it is low.
@@ -480,7 +480,60 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - supply
      - 1.08 to 1.32 V, shared with the channel.
 
-Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). Every figure here is *schematic*, from the CI run of dc878b0, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, and the 20-pulse train, the mismatch samples and the closed-loop bench with the channel do not run in CI.
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). Every figure here is *schematic*, from the CI run of c2493e2, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, and the 20-pulse train and the mismatch samples do not run in CI.
+
+Beside the channel
+~~~~~~~~~~~~~~~~~~
+
+The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. Figures are from the CI run of c2493e2, stimulator on schematics and channel extracted.
+
+.. list-table:: Beside the stimulator (closed-loop bench, CI run of c2493e2)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - recovery, from the fall of ``blank`` until ``out`` stays within 2 mV of its tone, until the next pulse
+     - at most 1000 us at tt (project row); printed elsewhere
+     - 18.2 us
+     - 25.2 us
+     - 22.2 us
+     - 9.2 us
+   * - tone error, 1.5 periods from 1 ms after the fall
+     - within +/-0.5 dB (printed)
+     - +0.021 dB
+     - +0.063 dB
+     - +0.077 dB
+     - +0.039 dB
+   * - step that one pulse leaves at the input, stimulation and blanking together
+     - at most 3 uV (printed)
+     - 2.22 uV
+     - 4.58 uV
+     - 5.83 uV
+     - 2.08 uV
+   * - dip of ``vdd`` during a pulse
+     - printed
+     - 2.91 mV
+     - 2.35 mV
+     - 2.31 mV
+     - 3.55 mV
+   * - ``ret`` against ``vmid`` between pulses
+     - printed
+     - -2.55 mV
+     - -1.20 mV
+     - -3.89 mV
+     - -4.24 mV
+   * - the tissue's level between pulses
+     - printed
+     - -2.58 mV
+     - -1.61 mV
+     - -4.33 mV
+     - -2.84 mV
+
+The recovery is read up to the next pulse's ``blank``, so the stimulator's wake, 10 us before it, counts in it: a wide pair shorts ``stim`` to ``ret`` from the wake until the cathodic phase, and without it ``out`` stood 11 mV from its tone before ``blank`` rose (design notes, F90). The step holds the channel's own drift over the 1.4 ms between its two windows, and exceeds the blanking bench's 3 uV at slow_cold and slow_hot; it is a printed figure and stands in ``signoff/pending``.
 
 Model
 -----
@@ -684,4 +737,4 @@ What was not run
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
 - The blanking rows run on the nominal circuit at each corner in the channel's configuration. The injection row also runs with three mismatch samples at tt and at slow_hot on the drawn kite_blank (``signoff/kite_blank.toml``). No mismatch samples of the artifact bench were run.
 - The artifact bench runs its case with ``blank`` held low at tt alone; the other corners run the reference and the blanked case.
-- The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. No stimulator model beyond the two sources of the artifact bench was run.
+- The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. The closed-loop bench runs kite_stim's schematics beside the channel on one tissue model; no mismatch samples of it were run.

@@ -385,3 +385,9 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
      - amp, width, gap and period are latched together at the rise of ``blank``; ``en`` and every parameter take effect after a pulse's tail; in reset ``cath`` and ``anod`` are low and ``dis`` and ``blank`` high until the tail after release.
      - The sequencer's Icarus testbench (``stimseq`` bench, row stimseq_bench) with a reset, a write of every parameter and a change of ``en`` in every state; the planted fault ``tests/faults/stimseq_width_live.patch`` times the anodic phase from the live width and must fail it.
      - yes
+   * - DR55
+     - medium
+     - Nothing holds ``ret`` between pulses: with ``wake`` low for 7.5 ms of every 7.7 ms its disabled output stages let it drift, and the next ``wake`` pulls it back while the channel still records.
+     - A keeper within the code-0 power holds ``ret`` at ``vmid`` while ``wake`` is low, another ties ``stim`` to ``ret``, and a wide pair shorts ``stim`` to ``ret`` from the rise of ``wake`` until the cathodic phase, so that the amplifiers' wake drives it and not the tissue (design notes, F83, F90).
+     - The closed-loop bench in ``signoff/kite_lna.toml`` (kite_stim beside the channel on one supply and one tissue) at every corner prints ``ret`` against ``vmid`` and the tissue's level over the millisecond before the last pulse (``ret_mv``, ``tissue_mv``), and reads the recovery to the next pulse's ``blank``, so that the wake's disturbance counts in it (rows closedloop_recovery and closedloop_recovery_corners).
+     - yes

@@ -255,6 +255,12 @@ def test_cli_fails_on_garbled_file(stim_raw, tmp_path):
     assert "stim:" in result.stderr
 
 
+def test_cli_closedloop_fails_on_a_record_without_the_channel(stim_raw):
+    result = run_stim("closedloop", stim_raw / "stim_pulse.raw")
+    assert result.returncode == 2
+    assert "missing" in result.stderr
+
+
 def test_cli_needs_every_raw_file(stim_raw):
     result = run_stim("load", stim_raw / "stim_pulse.raw", stim_raw / "stim_train.raw")
     assert result.returncode == 2

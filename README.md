@@ -122,8 +122,9 @@ The table holds the figure of each row of the specification at the typical corne
 | cmrr_1k (project row) | at least 80 dB | 82.1 dB | slow_hot 80.5 dB | extracted core | run, rejection bench | yes |
 | xp_vcm (project row, 30 samples) | -10 to 10 mV | -9.1 to +8.0 mV | fast_hot -17.8 mV | extracted core | run, dc bench | no |
 | out_vcm (project row, 30 samples) | -10 to 10 mV | -7.4 to +6.8 mV | fast_hot -12.3 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 19.6 us | slow_cold 29.5 us | extracted core | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | -0.011 dB | tt -0.011 dB | extracted core | run, artifact bench | yes |
+| recovery (project row) | at most 1000 us | 18.5 us | slow_cold 26.6 us | extracted core | CI run of c2493e2, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | -0.011 dB | fast_hot -0.012 dB | extracted core | CI run of c2493e2, artifact bench | yes |
+| closedloop_recovery, beside kite_stim (project row, tt) | at most 1000 us | 18.2 us | tt only; slow_cold 25.2 us printed | extracted core, stimulator schematic | CI run of c2493e2, closedloop bench | yes |
 | injection (project row) | at most 3 uV | 1.51 uV | fast_hot 2.00 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
@@ -139,9 +140,9 @@ The table holds the figure of each row of the specification at the typical corne
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 | injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.28 to 1.93 uV | slow_hot 1.56..2.03 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 29.5 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
+"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-That CI run took 18.8 minutes of wall time and 106.1 CPU-minutes on 8 cores, as its log prints, within the budget of 30 minutes and 120 CPU-minutes (design notes, F70, F71, F75). The machine's own speed moves that figure: with the tran bench at a 15 us step by Gear's method, two runs of the same tree took 97.6 and 112.1 CPU-minutes, and one short deck alone takes 41 to 52 s from one hour to the next. Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the tran bench settles at one 20 us step limit with the trapezoidal rule for 1 s, the pulse benches run their tone at 10 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone (design notes, F65, F67, F71 and F75).
+The clean-clone CI run of c2493e2 took 25.1 minutes of wall time and 149.0 CPU-minutes on 8 cores, as its log prints, over the budget of 120 CPU-minutes (`signoff/pending`, ci_cpu_budget): kite_lna 87.5, kite_stim 23.4 and the nine cells' configurations 31.7, as each run's log prints. The tran bench takes about 5 CPU-minutes a corner for its 1 s of settling at one 20 us step limit with the trapezoidal rule, the artifact bench about 3 at tt, and the closed-loop bench about 3 a corner (design notes, F65, F71, F75, F91). Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the pulse benches run their tone at 10 or 20 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone.
 
 ## Stimulator
 
@@ -162,7 +163,7 @@ kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved 
   kite_stimseq:  wake, blank, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
 ```
 
-The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake, 10 us before the channel's `blank` rises, drives that pair and not the tissue (design notes, F90). While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
 
 | Cell | Ports | File |
 |---|---|---|
@@ -195,26 +196,40 @@ A change of `en` or of any parameter takes effect only after a pulse's tail. Whi
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of dc878b0 on a clean clone, which ended SIGNOFF PASS for this configuration.
+The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of c2493e2 on a clean clone, which ended SIGNOFF PASS for this configuration.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
 | stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 241.5 uA | | | | stim_pulse | yes |
 | stim_function | 186 to 310 uA | 241.5 uA | 198.4 uA | 192.5 uA | 287.8 uA | stim_pulse | yes |
-| stim_loops, least margin of the four amplifiers | at least 60 deg | 67.4 deg | 66.5 deg | 66.6 deg | 68.7 deg | stim_loop | yes |
+| stim_loops, least margin of the four amplifiers | at least 60 deg | 67.2 deg | 66.3 deg | 66.4 deg | 68.5 deg | stim_loop | yes |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (1711 cases, no corners) | 0 failures | 0 | | | | stimseq | yes |
-| stim_mismatch (project row) | -2 to 2 % | +0.39 % | +0.41 % | +0.29 % | +0.50 % | stim_pulse | yes |
+| stim_mismatch (project row) | -2 to 2 % | +0.39 % | +0.42 % | +0.29 % | +0.50 % | stim_pulse | yes |
 | stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.05 % | -0.07 % | not run | not run | stim_load | yes |
 | stim_dac_steps (project row) | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.17 LSB | 0.28 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
 | stim_edges (project row) | at most 2 us | 1.09 us | 1.40 us | 1.49 us | 0.80 us | stim_pulse | yes |
 | stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.62 uW | | | | stim_power | yes |
-| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 1.87 us | 1.80 us | 2.14 us | stim_pulse | yes |
+| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 2.0 us | 1.82 us | 2.0 us | stim_pulse | yes |
 
-The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg into a short (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and 231 and 256 mV at slow_cold (stim_load bench), and the pulse after an open load carries within 0.05 % of the current into a short. The LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot (stim_dac bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
+The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and 231 and 256 mV at slow_cold (stim_load bench), and the pulse after an open load carries within 0.05 % of the current into a short. The LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot (stim_dac bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
 
-Not run in CI, and in `signoff/pending`: the 20-pulse train, for its cost; 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show; and the closed-loop bench with the channel, whose operating point now converges but whose transient stops at the discharge at the channel's reltol and costs more than the CI budget leaves at a tighter one (design notes, F86). The DAC bench takes its code from a counter in d_cosim rather than from the sequencer. The stimulator is a first cut on schematics, and none of its cells is drawn.
+Not run in CI, and in `signoff/pending`: the 20-pulse train, for its cost, and 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show. The DAC bench takes its code from a counter in d_cosim rather than from the sequencer. The stimulator is a first cut on schematics, and none of its cells is drawn.
+
+### Beside the channel
+
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank`, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the CI run of c2493e2 (channel extracted, stimulator on schematics):
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| recovery until the next pulse (project row at tt, at most 1000 us) | 18.2 us | 25.2 us | 22.2 us | 9.2 us |
+| tone error (printed, within +/-0.5 dB) | +0.021 dB | +0.063 dB | +0.077 dB | +0.039 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | 2.22 uV | 4.58 uV | 5.83 uV | 2.08 uV |
+| dip of `vdd` during a pulse | 2.91 mV | 2.35 mV | 2.31 mV | 3.55 mV |
+| `ret` against `vmid`, and the tissue, between pulses | -2.55, -2.58 mV | -1.20, -1.61 mV | -3.89, -4.33 mV | -4.24, -2.84 mV |
+
+The recovery is read up to the next pulse's `blank`, so the wake 10 us before it counts: without the wide pair that shorts `stim` to `ret` until the cathodic phase, `out` stood 11 mV from its tone before `blank` rose (design notes, F90). The step holds the channel's own drift over the 1.4 ms between its two windows, and exceeds 3 uV at slow_cold and slow_hot (`signoff/pending`, closedloop_injection_stretch).
 
 The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin, because without it a transient stopped at a phase edge at slow_cold (design notes, F79). The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
