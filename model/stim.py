@@ -368,7 +368,7 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
     ends = [timing.rise(pulse) for pulse in range(timing.count)] + [grid[-1]]
     if ends[0] < STEP_WINDOW:
         raise MeasureError(f"the first rise of blank at {ends[0]:g} s leaves no {STEP_WINDOW:g} s window before it")
-    fits = [tone_fit(grid, out, end - STEP_WINDOW, end, f0) for end in ends]
+    fits = [tone_fit(grid, out, end - STEP_WINDOW, end, f0) for end in ends[:-1]]
     gain = fits[0][2] / tone_in
 
     recoveries, errors, steps, notes = [], [], [], []
@@ -387,7 +387,8 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
                                f"runs past the next rise of blank or the record's end")
         after = tone_fit(grid, out, start, stop, f0, slope=True)[2]
         errors.append(20 * math.log10(after / tone) if after > 0 and tone > 0 else math.nan)
-        settled_level = tone_fit(grid, out, timing.fall(pulse) + STEP_AFTER, timing.fall(pulse) + STEP_AFTER + STEP_WINDOW, f0)[1]
+        settle = timing.fall(pulse) + STEP_AFTER
+        settled_level = tone_fit(grid, out, settle, settle + STEP_WINDOW, f0)[1]
         steps.append((settled_level - level) / gain)
 
     worst = max(steps, key=abs)
