@@ -20,8 +20,8 @@ vone one 0 pwl(0 0 1100u 0 1101u 1)
 vconnect connect 0 pwl(0 1 700u 1 701u 0 1100u 0 1101u 1)
 .model closing sw vt=0.5 vh=0.1 ron=1m roff=1e15
 
-* abstol at 100 pA: at 1 pA the transient stopped with a time step too small at the fall of wake at slow_cold
-* (design notes, F90)
+* abstol at 100 pA, as in the pulse bench, where at 1 pA the transient stopped with a time step too small at a
+* rise of cath; this bench has not been run at 1 pA with the present wake keeper (design notes, F90)
 .options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ kite-spike stimulator, one full-scale pulse into 1 kOhm and 0.5 uF
 rload lp lc 1k
 cload lc ret 0.5u
 
-* abstol at 100 pA: at 1 pA the transient stopped with a time step too small at the rise of cath at slow_hot
-* (design notes, F90)
+* abstol at 100 pA: at 1 pA the transient stopped with a time step too small at the rise of cath at slow_hot,
+* with the wake keeper's gates behind 20 kOhm (design notes, F90)
 .options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1

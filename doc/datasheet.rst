@@ -460,7 +460,7 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - Description
    * - stim
      - analog output
-     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it. A keeper ties it to ``ret`` while ``en`` is low, so that the blocking capacitors discharge through the load between pulses, and a wide pair (13 Ohm at tt, 100 Ohm at slow_cold) shorts it to ``ret`` from the rise of ``en`` until the cathodic phase, so that the amplifiers' wake does not reach the tissue.
+     - Stimulating contact, through a DC-blocking capacitor. The cathodic phase pulls current out of it. A keeper ties it to ``ret`` while ``en`` is low, so that the blocking capacitors discharge through the load between pulses, and a wide pair (13 Ohm at tt, 100 Ohm at slow_cold at mid-supply, schematic, from a direct operating point) shorts it to ``ret`` from the rise of ``en`` until the cathodic phase, so that the amplifiers' wake does not reach the tissue.
    * - ret
      - analog output
      - Return contact, held at ``vmid`` (vdd/2) by the return buffer while ``en`` is high and by a keeper while it is low.

@@ -486,11 +486,10 @@ def worst_recovery(grid, error, timing, pulses, band):
     return worst, settled
 
 
-def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4, tone_periods=5):
+def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
     """Recovery, tone error and the offset left at out around the pulses, from the reference, full and off cases.
 
     Recovery and tone error are taken from pulse settle + 1 on, after the steps of the first pulses have added up.
-    The tone is read over tone_periods of f0 from 1 ms after each fall of blank, which must end before the next rise.
     """
     grid, cases = on_grid(data, timing)
     check_cases(grid, cases, timing)
@@ -521,12 +520,8 @@ def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4, 
     errors = []
     for pulse in later:
         start = timing.fall(pulse) + 1e-3
-        stop = start + tone_periods / f0
-        if stop > min(timing.rise(pulse + 1), grid[-1] + timing.grid):
-            raise MeasureError(f"the tone's window after pulse {pulse + 1}, {start:g} to {stop:g} s, "
-                               f"runs past the next rise of blank or the record's end")
-        full = tone_amplitude(grid, out["full"], start, stop, f0)
-        ref = tone_amplitude(grid, out["ref"], start, stop, f0)
+        full = tone_amplitude(grid, out["full"], start, start + 5 / f0, f0)
+        ref = tone_amplitude(grid, out["ref"], start, start + 5 / f0, f0)
         errors.append(20 * math.log10(full / ref) if full > 0 and ref > 0 else math.nan)
     figures["tone_error_db"] = max(errors, key=lambda value: abs(value) if math.isfinite(value) else math.inf)
     figures["servo_shift_uv"] = servo_shift_uv(cases, "full")

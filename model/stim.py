@@ -9,7 +9,7 @@ import numpy as np
 
 from model.errors import MeasureError
 from model.measure import (ARTIFACT_VECTORS, PulseTiming, check_cases, format_number, on_grid, phase_margin, read_raw,
-                           recovery_time, tian_loop_gain)
+                           recovery_time, tian_loop_gain, tone_amplitude)
 
 # current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
 PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
@@ -332,21 +332,19 @@ def closedloop_timing(full):
                        lead=firsts[0] - blanks[0][0], width=blanks[0][1] - blanks[0][0])
 
 
-def tone_fit(grid, values, start, stop, f0, slope=False):
-    """Fit of values over [start, stop) by a tone of f0 on a level, and on a slope if asked.
+def tone_fit(grid, values, start, stop, f0):
+    """Fit of values over [start, stop) by a tone of f0 on a level.
 
-    Returns the fit as a function of time, its level at the window's middle and the tone's amplitude. Over
-    whole periods of f0 the tone and the level are orthogonal, so a level-only fit leaves no tone in the level.
+    Returns the fit as a function of time, its level and the tone's amplitude. Over whole periods of f0 the tone
+    and the level are orthogonal, so the level holds none of the tone.
     """
     inside = (grid >= start) & (grid < stop)
     if np.count_nonzero(inside) < 8:
         raise MeasureError(f"fewer than eight points between {start:g} and {stop:g} s")
-    middle = (start + stop) / 2
 
     def basis(time):
-        time = np.asarray(time, dtype=float) - middle
-        columns = [np.sin(2 * np.pi * f0 * time), np.cos(2 * np.pi * f0 * time), np.ones_like(time)]
-        return np.column_stack(columns + ([time] if slope else []))
+        time = np.asarray(time, dtype=float) - start
+        return np.column_stack([np.sin(2 * np.pi * f0 * time), np.cos(2 * np.pi * f0 * time), np.ones_like(time)])
     fit = np.linalg.lstsq(basis(grid[inside]), values[inside], rcond=None)[0]
     return (lambda time: basis(np.atleast_1d(time)) @ fit), float(fit[2]), float(math.hypot(fit[0], fit[1]))
 
@@ -385,7 +383,7 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
         if stop > min(ends[pulse + 1], grid[-1] + timing.grid):
             raise MeasureError(f"the tone's window after pulse {pulse + 1}, {start:g} to {stop:g} s, "
                                f"runs past the next rise of blank or the record's end")
-        after = tone_fit(grid, out, start, stop, f0, slope=True)[2]
+        after = tone_amplitude(grid, out, start, stop, f0)
         errors.append(20 * math.log10(after / tone) if after > 0 and tone > 0 else math.nan)
         settle = timing.fall(pulse) + STEP_AFTER
         settled_level = tone_fit(grid, out, settle, settle + STEP_WINDOW, f0)[1]

@@ -43,6 +43,8 @@ xksp stim en ret vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * drives it and not the tissue: with stim free at en, the pump turned the return buffer's 50 mV kick into
 * 100 uA through the load 10 us before blank (design notes, F90). A latch set by cath and reset by en's fall
 * times it: kq = NOR(enb, kqb), kqb = NOR(cath, kq), and the pair is on while wk = NOR(enb, kq) is high.
+* The pair stays open while en is low, where the 1 um keeper holds stim: closing it at en's fall onto the
+* railed stim of an open load stopped the load bench with a time step too small at slow_cold (F90).
 xkl1 kq enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum NOR gates, which drive gates only
 xkl2 kq kqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xkl3 kl1 enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; series pair, four times the NMOS

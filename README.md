@@ -163,7 +163,7 @@ kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved 
   kite_stimseq:  wake, blank, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
 ```
 
-The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake, 10 us before the channel's `blank` rises, drives that pair and not the tissue (design notes, F90). While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold at mid-supply, from a direct operating point) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake, 10 us before the channel's `blank` rises, drives that pair and not the tissue (design notes, F90). While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
 
 | Cell | Ports | File |
 |---|---|---|
