@@ -18,16 +18,16 @@ lock:
 netlists: spice/kite_caparray.sp benches/nodeset.inc benches/stim_loop_pump.inc benches/nodeset_stim_loop.inc benches/nodeset_stim.inc
 
 # the stimulator's sequencer for d_cosim, with the bench-only wrapper that holds its clock, and the DAC
-# bench's code counter
-rtl: build/rtl/stimseq_cosim.vvp build/rtl/stimdac_count.vvp
+# bench's wrapper around it, which steps the code at every pulse
+rtl: build/rtl/stimseq_cosim.vvp build/rtl/stimdac_cosim.vvp
 
 build/rtl/stimseq_cosim.vvp: rtl/kite_stimseq.sv benches/stimseq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s kite_stimseq_cosim $^
 
-build/rtl/stimdac_count.vvp: benches/stimdac_count.sv
+build/rtl/stimdac_cosim.vvp: rtl/kite_stimseq.sv benches/stimseq_cosim.sv benches/stimdac_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s kite_stimdac_count $^
+	iverilog -g2012 -o $@ -s kite_stimdac_cosim $^
 
 # layouts, one Magic Tcl script a cell
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

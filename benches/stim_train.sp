@@ -10,7 +10,8 @@ kite-spike stimulator, 20 full-scale pulses at 130 Hz and the voltage that they 
 rload lp lc 1k
 cload lc ret 0.5u
 
-.options method=gear reltol=1e-4
+* abstol at 100 pA, as in the pulse bench (design notes, F90)
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(stim) v(ret)

@@ -262,7 +262,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | Command | What it does |
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
-| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load, and the DAC bench's code counter (`benches/stimdac_count.sv`) into `build/rtl/stimdac_count.vvp` |
+| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load, and the same with the DAC bench's wrapper around it (`benches/stimdac_cosim.sv`, which steps the code at each pulse) into `build/rtl/stimdac_cosim.vvp` |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script, and the channel drawn whole with its LEF (`build/layout/kite_lna.gds`, `kite_lna.lef`) |
 | `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
