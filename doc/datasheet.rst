@@ -480,7 +480,7 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - supply
      - 1.08 to 1.32 V, shared with the channel.
 
-Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). Every figure here is *schematic*, from the CI run of c2493e2, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, and the 20-pulse train and the mismatch samples do not run in CI.
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). The phase current at 1.2 kOhm stays within -0.05 to -0.12 % of that into a short over the corners (stim_load bench). Each of the 32 codes, latched by the sequencer for a pulse of its own, gives 7.80 uA a step at tt and 6.21 to 9.30 uA over the corners, every step within 0.28 LSB of its ideal (stim_dac bench). After 20 full-scale pulses at 130 Hz the load holds -0.003 mV 1 ms after the last discharge at tt (stim_train bench). Every figure here is *schematic*, from the CI run of d2e6601, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, the mismatch samples do not run in CI, and the train runs at tt alone.
 
 Beside the channel
 ~~~~~~~~~~~~~~~~~~

@@ -359,7 +359,7 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
      - high
      - With a 500 Ohm sense resistor the pump amplifier must reach 0.08 V of a rail into 1.2 kOhm at 1.08 V, beyond its output stage, and a PTAT Vlsb breaks the +25 % full-scale row at fast_hot.
      - Rs is 200 Ohm of rppd, Vlsb is vdd/3000 from the DAC's string, and the load bench prints the pump amplifier's margin to each rail into 1.2 kOhm.
-     - ``stim_load`` bench at tt and slow_cold (``margin_low_mv``, ``margin_high_mv``, ``load_error_pct``); ``stim_pulse`` at every corner (``fullscale_ua``, rows stim_function_tt and stim_function).
+     - ``stim_load`` bench at every corner (``margin_low_mv``, ``margin_high_mv``, row stim_compliance from ``load_error_pct``; CI run of d2e6601); ``stim_pulse`` at every corner (``fullscale_ua``, rows stim_function_tt and stim_function).
      - yes
    * - DR48
      - high
@@ -371,13 +371,13 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
      - high
      - An unbuffered ``vmid`` is dragged to a rail by the first phase, and a swap after the sources moves a switch's resistance from one input to the other.
      - Both pump inputs are driven by unity buffers, and the swap sits at the buffers' inputs, so no switch carries the resistors' current.
-     - ``stim_pulse`` (charge mismatch) and ``stim_dac`` (the phase current at every code with the pump loading the DAC) at every corner.
+     - ``stim_pulse`` (charge mismatch) and ``stim_dac`` (the phase current at every code, one pulse a code through the sequencer, with the pump loading the DAC) at every corner (CI run of d2e6601).
      - yes
    * - DR50
      - medium
      - A short is the pump's worst case for stability and ``dis`` makes one; an open load rails the output.
      - The loop bench covers 0 Ohm to 1.2 kOhm, the sequencer lowers ``wake`` 2 us before ``dis`` rises, and the load bench runs an open load and the pulse after it.
-     - ``stim_pulse`` (row stim_disable_lead, ``wake_dis_us``) at every corner; ``stim_load`` (``after_open_pct``) at tt and slow_cold; ``stim_loop`` (row stim_loops, each amplifier's margin at 0, 250 and 1200 Ohm) at every corner.
+     - ``stim_pulse`` (row stim_disable_lead, ``wake_dis_us``) at every corner; ``stim_load`` (``after_open_pct``) at every corner; ``stim_loop`` (row stim_loops, each amplifier's margin at 0, 250 and 1200 Ohm) at every corner.
      - yes
    * - DR51
      - medium

@@ -142,7 +142,7 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-The clean-clone CI run of c2493e2 took 25.1 minutes of wall time and 149.0 CPU-minutes on 8 cores, as its log prints, over the budget of 120 CPU-minutes (`signoff/pending`, ci_cpu_budget): kite_lna 87.5, kite_stim 23.4 and the nine cells' configurations 31.7, as each run's log prints. The tran bench takes about 5 CPU-minutes a corner for its 1 s of settling at one 20 us step limit with the trapezoidal rule, the artifact bench about 3 at tt, and the closed-loop bench about 3 a corner (design notes, F65, F71, F75, F91). Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the pulse benches run their tone at 10 or 20 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone.
+The clean-clone CI run of d2e6601 took 15.8 minutes of wall time and 95.4 CPU-minutes on 8 cores, as its log prints: kite_lna 34.5, kite_stim 43.7 and the nine cells' configurations 13.9, as each run's log prints. The same channel configuration took 87.5 CPU-minutes in the CI run of c2493e2 on the machine of that time, so CPU-minutes move by more than a factor of 2 between machines and plan the work rather than gate it. By ngspice's own user time in the run of d2e6601, the tran bench takes about 2.6 CPU-minutes a corner for its 1 s of settling at one 20 us step limit with the trapezoidal rule, the artifact bench 1.8 at tt, the closed-loop bench 1.1 a corner, and the stimulator's DAC bench about 7 a corner for its 32 pulses (design notes, F65, F71, F75, F91, F92). Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the pulse benches run their tone at 10 or 20 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone.
 
 ## Stimulator
 
@@ -196,7 +196,7 @@ A change of `en` or of any parameter takes effect only after a pulse's tail. Whi
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of c2493e2 on a clean clone, which ended SIGNOFF PASS for this configuration.
+The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of d2e6601 on a clean clone, which ended SIGNOFF PASS for this configuration.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
@@ -206,16 +206,17 @@ The table holds each row of `signoff/kite_stim.toml` at every corner, from `sign
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (1711 cases, no corners) | 0 failures | 0 | | | | stimseq | yes |
 | stim_mismatch (project row) | -2 to 2 % | +0.39 % | +0.42 % | +0.29 % | +0.50 % | stim_pulse | yes |
-| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.05 % | -0.07 % | not run | not run | stim_load | yes |
-| stim_dac_steps (project row) | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.17 LSB | 0.28 LSB | stim_dac | yes |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.05 % | -0.07 % | -0.07 % | -0.12 % | stim_load | yes |
+| stim_residual, on the load 1 ms after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.003 mV | not run | not run | not run | stim_train | yes |
+| stim_dac_steps, one pulse a code through the sequencer (project row) | at most 0.5 LSB | 0.13 LSB | 0.13 LSB | 0.19 LSB | 0.28 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
 | stim_edges (project row) | at most 2 us | 1.09 us | 1.40 us | 1.49 us | 0.80 us | stim_pulse | yes |
 | stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.62 uW | | | | stim_power | yes |
 | stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 2.0 us | 1.82 us | 2.0 us | stim_pulse | yes |
 
-The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and 231 and 256 mV at slow_cold (stim_load bench), and the pulse after an open load carries within 0.05 % of the current into a short. The LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot (stim_dac bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
+The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and at least 221 and 256 mV over the four corners (stim_load bench), and the pulse after an open load carries within 0.07 % of the current into a short. The DAC bench runs 32 pulses through the sequencer, whose bench wrapper counts the code up at each pulse (`benches/stimdac_cosim.sv`): the LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot. The 20-pulse train leaves -0.003 mV on the load at tt, and its worst pulse's charge mismatch is +0.05 % (stim_train bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
 
-Not run in CI, and in `signoff/pending`: the 20-pulse train, for its cost, and 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show. The DAC bench takes its code from a counter in d_cosim rather than from the sequencer. The stimulator is a first cut on schematics, and none of its cells is drawn.
+Not run in CI, and in `signoff/pending`: the train at slow_cold, slow_hot and fast_hot, for its cost of about 5 CPU-minutes a corner, and 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show. The stimulator is a first cut on schematics, and none of its cells is drawn.
 
 ### Beside the channel
 
