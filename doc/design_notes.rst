@@ -322,7 +322,7 @@ F89. The closed-loop bench's transient and its reference. At the default abstol 
 
 F90. The stimulator's wake in the recording. In the closed-loop bench out stood 11 mV from the reference 5 us after wake rose, 5 us before blank, and the recovery never ended (2785 us, a lower bound, at tt, slow_hot and fast_hot in the clean-clone CI run of 294c0e1). At wake the return buffer kicks ret by 50 mV, and the pump, whose load then floated with ret, answered with about 100 uA through the load for a microsecond: 4 mV between the channel's electrodes and -1.9 nV s over the 10 us before blank (the stimulator alone on the tissue, direct). Holding stim to ret until the cathodic phase with a 20 um keeper left -0.52 nV s, and waking the pump 2.5 us after the rest changed little; releasing the amplifiers' output stages after their bias made the kick 680 mV. A 100 um keeper, 53 Ohm at tt, left -0.09 nV s and 19 us of recovery at tt, but at 400 Ohm at slow_cold out still stood 2.4 mV off before blank at slow_cold and slow_hot (``signoff sim`` at every corner). The wake keeper is now a 400 um pair, 13 Ohm at tt and 100 Ohm at slow_cold, on from the rise of en until the rise of cath, timed by a latch, while the 1 um keeper holds stim as before while en is low: recovery 9.2 to 25.2 us at every corner (CI run of c2493e2). Each form first stopped a bench with a time step too small, and each was mended so: with its gates switched sharply, the pulse bench at reltol 1e-3 at the rise of cath at tt and the closed-loop bench at fast_hot, until 20 kOhm stood before each gate; with the pair also closed from en's fall, the load bench at slow_cold at the fall of wake after the open load, at 1 pA and at 100 pA of abstol, until the 1 um keeper took that part back; with 20 kOhm, the pulse bench at the rise of cath at slow_hot (until its abstol was 100 pA), and the load bench at slow_hot and the closed-loop bench at tt at a rise of cath, until 200 kOhm; and the DAC bench at a step of the code at tt, until its abstol was 100 pA (``signoff sim`` at every corner).
 
-F91. CI's CPU time with the closed-loop bench. Each sign-off run now prints its own wall and CPU time (``make signoff``). In the clean-clone CI run of 294c0e1 the nine configurations of the channel's cells took 1.0 to 9.2 CPU-minutes each and 35.1 in all, kite_stim 22.2 and kite_lna 101.5, of which about 39 were that commit's closed-loop bench, whose slow_cold run fell back to a transient operating point; 163.9 in all. One deck run 1, 4, 8 and 16 times at once took 13.8, 14.5, 16.1 and 15.3 s of user time a copy, so the machine's load moves a run's cost by up to 16 %. The tran bench takes 318 s a run and the artifact bench 303 s at tt (direct), against the plan's 60 s; the tran bench's 1 s of settling at 20 us keeps the servo's drift over its window at 18 to 22 uV of 50 (F65, F71), so it stays. The artifact bench now runs the tone between pulses at 20 us as the tran bench does: 191 s at tt, and recovery 11.9 to 26.6 us and tone error -0.012 to +0.005 dB over the corners, against 11.9 to 29.5 us and -0.011 to +0.005 dB at 10 us (``signoff sim`` at every corner; CI run of 4488b19). The closed-loop bench at 20 us stopped with a time step too small at the second pulse's rise of cath at tt, so it keeps 10 us. The clean-clone CI run of c2493e2 was green and took 25.1 minutes of wall time and 149.0 CPU-minutes: kite_lna 87.5, kite_stim 23.4 and the nine cells' configurations 31.7, over the 120 CPU-minutes, which stays open in ``signoff/pending`` (ci_cpu_budget); the runs of 9a5561d and c94ed5d, with the same figures in every configuration, took 23.3 and 22.9 minutes and 139.3 and 133.0 CPU-minutes. The clean-clone CI run of d2e6601, on a later machine, gave the same figures in every configuration of the channel and took 15.8 minutes and 95.4 CPU-minutes, with kite_lna at 34.5 against 87.5, the train at tt, the compliance row at every corner and the DAC bench through the sequencer (F92). The tran bench took 157 s a corner there by ngspice's own user time, against 318 s, so the machine, not the work, made most of the difference.
+F91. CI's CPU time with the closed-loop bench. Each sign-off run now prints its own wall and CPU time (``make signoff``). In the clean-clone CI run of 294c0e1 the nine configurations of the channel's cells took 1.0 to 9.2 CPU-minutes each and 35.1 in all, kite_stim 22.2 and kite_lna 101.5, of which about 39 were that commit's closed-loop bench, whose slow_cold run fell back to a transient operating point; 163.9 in all. One deck run 1, 4, 8 and 16 times at once took 13.8, 14.5, 16.1 and 15.3 s of user time a copy, so the machine's load moves a run's cost by up to 16 %. The tran bench takes 318 s a run and the artifact bench 303 s at tt (direct), against the plan's 60 s; the tran bench's 1 s of settling at 20 us keeps the servo's drift over its window at 18 to 22 uV of 50 (F65, F71), so it stays. The artifact bench now runs the tone between pulses at 20 us as the tran bench does: 191 s at tt, and recovery 11.9 to 26.6 us and tone error -0.012 to +0.005 dB over the corners, against 11.9 to 29.5 us and -0.011 to +0.005 dB at 10 us (``signoff sim`` at every corner; CI run of 4488b19). The closed-loop bench at 20 us stopped with a time step too small at the second pulse's rise of cath at tt, so it keeps 10 us. The clean-clone CI run of c2493e2 was green and took 25.1 minutes of wall time and 149.0 CPU-minutes: kite_lna 87.5, kite_stim 23.4 and the nine cells' configurations 31.7, over the 120 CPU-minutes, which stays open in ``signoff/pending`` (ci_cpu_budget); the runs of 9a5561d and c94ed5d, with the same figures in every configuration, took 23.3 and 22.9 minutes and 139.3 and 133.0 CPU-minutes. The clean-clone CI run of d2e6601, on a later machine, gave the same figures in every configuration of the channel and took 15.8 minutes and 95.4 CPU-minutes, with kite_lna at 34.5 against 87.5, the train at tt, the compliance row at every corner and the DAC bench through the sequencer (F92). The tran bench took 157 s a corner there by ngspice's own user time, against 318 s, so the machine, not the work, made most of the difference. The run of 7511739, with the DAC and train benches listed first in ``signoff/kite_stim.toml``, gave the same figures in 15.6 minutes and 94.9 CPU-minutes; the sign-off still started them after the pulse and loop benches, so the order of the list does not set the order of the runs.
 
 F92. The DAC bench through the sequencer. The DAC bench took its codes from a counter in d_cosim during one long phase (F84). It now runs 32 pulses back to back through the sequencer, 20 us phases with a 5 us gap, and the bench's wrapper (``benches/stimdac_cosim.sv``) counts the code up at each fall of cath. Its first form counted cath's step from unknown to low at time 0 as a fall, so the first pulse carried code 1 and the last code 0, and the measure stopped on a current at code 31 below that at code 0 (``signoff sim`` at tt). The wrapper now counts only a fall from high, and the bench reads 7.80 uA a step and 0.13 LSB at tt, as the counter did. It costs about 7 CPU-minutes a corner, almost all at the pulses' edges, about 1500 time points a pulse against one a microsecond between them; at reltol 1e-3 it stopped with a time step too small at node vdd 1.65 ms in (direct, tt), so it keeps the pulse bench's 1e-4 (CI run of d2e6601).
 
