@@ -520,8 +520,9 @@ def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
     errors = []
     for pulse in later:
         start = timing.fall(pulse) + 1e-3
-        full = tone_amplitude(grid, out["full"], start, start + 5 / f0, f0)
-        ref = tone_amplitude(grid, out["ref"], start, start + 5 / f0, f0)
+        stop = start + 5 / f0
+        full = tone_amplitude(grid, out["full"], start, stop, f0)
+        ref = tone_amplitude(grid, out["ref"], start, stop, f0)
         errors.append(20 * math.log10(full / ref) if full > 0 and ref > 0 else math.nan)
     figures["tone_error_db"] = max(errors, key=lambda value: abs(value) if math.isfinite(value) else math.inf)
     figures["servo_shift_uv"] = servo_shift_uv(cases, "full")
