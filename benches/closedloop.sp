@@ -16,13 +16,13 @@ kite-spike channel and stimulator on one supply and one tissue
 * slow_hot, where each copy alone converges in seconds, and the two copies' servos settled at points of the
 * channel's flat operating point 3 mV apart, so that their outputs drifted apart by up to 0.4 mV/ms (F89).
 
-* sequencer, stimulator and supply; the first pulse's wake rises at 1401 us and its cathodic phase at 1421 us,
-* which leaves a tone period before the first rise of blank for the step that each pulse leaves
+* sequencer, stimulator and supply; the first pulse's blank rises at 1401 us and its cathodic phase starts at
+* 1431 us, which leaves a tone period before the first rise of blank for the step that each pulse leaves
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_code.inc
 .include $ROOT/benches/stim_edges.inc
 .param code=31 en_on=1.4m en_off=1 pulses=2 edges_first=1401u period=3000u
-.param first=1421u
+.param first=1431u
 .csparam pulses={pulses}
 .csparam first={first}
 .csparam period={period}

@@ -30,7 +30,7 @@ SELF = re.compile(r"^\.include\s+\$ROOT/benches/nodeset_stim\w*\.inc\s*$", re.M)
 ASLEEP = """kite-spike stimulator asleep
 {includes}
 vdd vdd 0 {{vdd}}
-xstim stim ret 0 0 0 0 0 0 0 0 0 vdd 0 kite_stim
+xstim stim ret 0 0 0 0 0 0 0 0 0 0 vdd 0 kite_stim
 cload stim ret 1u
 """
 TARGETS = {

@@ -15,13 +15,14 @@ ven en 0 pwl(0 0 {en_on} 0 {en_on+10n} {vdd} {en_off} {vdd} {en_off+10n} 0)
 
 * sequencer in d_cosim with its own 1 MHz clock, its outputs through bridges into the level's buffers
 abridge [rst en amp4 amp3 amp2 amp1 amp0] [d_rst d_en d_a4 d_a3 d_a2 d_a1 d_a0] logic_in
-adut [d_rst d_en d_a4 d_a3 d_a2 d_a1 d_a0] [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_wake d_dis d_anod d_cath] null sequencer
-aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_wake d_dis d_anod d_cath] [c4 c3 c2 c1 c0 blank wake dis anod cath] logic_out
+adut [d_rst d_en d_a4 d_a3 d_a2 d_a1 d_a0] [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_wake d_az d_dis d_anod d_cath] null sequencer
+aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_wake d_az d_dis d_anod d_cath] [c4 c3 c2 c1 c0 blank wake az dis anod cath]
++ logic_out
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
 
 * stimulator
-xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake vdd 0 kite_stim
+xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 
 * current into the load
 vload stim lp 0

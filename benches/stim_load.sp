@@ -3,7 +3,7 @@ kite-spike stimulator, full scale into 0 Ohm and 1.2 kOhm, and the pulse after a
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
-.param code=31 en_on=1u en_off=1 edges_first=67u period=400u
+.param code=31 en_on=1u en_off=1 edges_first=77u period=400u
 .model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=400"]
 
 * Four pulses 400 us apart in one transient, because the sequencer in d_cosim cannot be run again after a reset.
@@ -25,8 +25,8 @@ vconnect connect 0 pwl(0 1 700u 1 701u 0 1100u 0 1101u 1)
 .options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
-save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive)
-tran 0.1u 1.47m 0 0.2u
-write stim_load.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive)
+save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(stim) v(ret)
+tran 0.1u 1.48m 0 0.2u
+write stim_load.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(stim) v(ret)
 .endc
 .end

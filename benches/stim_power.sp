@@ -3,7 +3,7 @@ kite-spike stimulator supply power at code 0, one period of 130 Hz with the ampl
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
-.param code=0 en_on=1u en_off=1 edges_first=67u period=7692u
+.param code=0 en_on=1u en_off=1 edges_first=77u period=7692u
 .model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
 
 * load

@@ -3,7 +3,7 @@ kite-spike stimulator, one full-scale pulse into 1 kOhm and 0.5 uF
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
-.param code=31 en_on=1u en_off=1 edges_first=67u period=7692u
+.param code=31 en_on=1u en_off=1 edges_first=77u period=7692u
 .model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
 
 * load
@@ -15,10 +15,10 @@ cload lc ret 0.5u
 .options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
-save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive)
+save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(az) v(stim)
 
-* the first pulse's cathodic phase starts at 87 us and its discharge ends at 249 us
-tran 0.1u 270u 0 0.2u
-write stim_pulse.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive)
+* the first pulse's blank rises at 77 us, its cathodic phase starts at 107 us and dis rises at 252 us
+tran 0.1u 256u 0 1u
+write stim_pulse.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(az) v(stim)
 .endc
 .end

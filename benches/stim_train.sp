@@ -3,7 +3,7 @@ kite-spike stimulator, 20 full-scale pulses at 130 Hz and the voltage that they 
 .include $ROOT/benches/stim_fixture.inc
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
-.param code=31 en_on=1u en_off=146.3m edges_first=67u period=7692u
+.param code=31 en_on=1u en_off=146.3m edges_first=77u period=7692u
 .model sequencer d_cosim delay=0 simulation="ivlng" sim_args=["$ROOT/build/rtl/stimseq_cosim.vvp" "+width=60" "+gap=20" "+period=7692"]
 
 * en falls after the 20th pulse has started, which then completes

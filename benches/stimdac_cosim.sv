@@ -8,7 +8,7 @@
 // code k at the rise of blank of pulse k, from code 0.
 module kite_stimdac_cosim (
     input  logic [6:0] controls,
-    output logic [9:0] pulses
+    output logic [10:0] pulses
 );
 
     logic [4:0] amp = 5'd0;

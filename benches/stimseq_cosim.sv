@@ -4,7 +4,7 @@
 // d_cosim ties the first node of each list to the vector's most significant
 // bit, so list the nodes in the order of these comments.
 //   controls: rst_n, en, amp[4], amp[3], amp[2], amp[1], amp[0]
-//   pulses:   code[4], code[3], code[2], code[1], code[0], blank, wake, dis, anod, cath
+//   pulses:   code[4], code[3], code[2], code[1], code[0], blank, wake, az, dis, anod, cath
 // The 1 MHz clock stays inside, so that only the sequencer's edges reach the
 // analog side. Width, gap and period come from +width=, +gap= and +period= in
 // sim_args after the .vvp file.
@@ -16,7 +16,7 @@
 // (benches/stim_edges.inc).
 module kite_stimseq_cosim (
     input  logic [6:0] controls,
-    output logic [9:0] pulses
+    output logic [10:0] pulses
 );
 
     logic        clk = 1'b0;
@@ -52,9 +52,10 @@ module kite_stimseq_cosim (
         .cath   (pulses[0]),
         .anod   (pulses[1]),
         .dis    (pulses[2]),
-        .wake   (pulses[3]),
-        .blank  (pulses[4]),
-        .code   (pulses[9:5])
+        .az     (pulses[3]),
+        .wake   (pulses[4]),
+        .blank  (pulses[5]),
+        .code   (pulses[10:6])
     );
 
 endmodule

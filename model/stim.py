@@ -14,6 +14,9 @@ from model.measure import (ARTIFACT_VECTORS, PulseTiming, check_cases, format_nu
 # current into the load from stim, the sequencer's outputs at the level's pins, the pump's drive and the supply
 PHASE_VECTORS = ["i(vload)", "v(cath)", "v(anod)", "v(dis)", "v(wake)", "v(vdd)"]
 DRIVE = "v(xstim.xpump.drive)"
+# the null's input, drive against stim, is read at the fall of az over this span
+NULL_VECTORS = ["v(az)", "v(stim)"]
+NULL_READ = 0.5e-6
 
 # Each phase's charge is integrated from its rise to this long after its fall, so that the current's fall
 # is counted and the discharge, which closes 5 us after the anodic phase, is not. The sequencer keeps the
@@ -162,26 +165,70 @@ def phase_figures(data, cath, anod):
     return figures
 
 
+def gap_current(time, current, cath, anod):
+    """I0, the mean load current over the second half of the gap, to END_READ before the anodic phase."""
+    start, stop = (cath[1] + anod[0]) / 2, anod[0] - END_READ
+    if stop <= start:
+        raise MeasureError(f"the pulse from {cath[0]:g} s has no gap between its phases")
+    grid = np.linspace(start, stop, 501)
+    return float(np.interp(grid, time, current).mean())
+
+
+def discharge_rise(data, after):
+    """The first rise of dis after a time, which a record may end just after."""
+    rises = crossings(data["time"], data["v(dis)"], supply_level(data) / 2, True)
+    later = rises[rises >= after]
+    if not len(later):
+        raise MeasureError(f"dis does not rise after {after:g} s")
+    return float(later[0])
+
+
+def net_charge_pct(data, cath, anod, cathodic_charge):
+    """Charge into the load from the rise of cath to the rise of dis, in % of the cathodic phase's charge.
+
+    The load current is positive from stim into the load, so a pulse whose cathodic phase outweighs the rest
+    reads negative.
+    """
+    dis_rise = discharge_rise(data, anod[1])
+    return 100 * charge(data["time"], data["i(vload)"], cath[0], dis_rise) / cathodic_charge
+
+
+def null_error(data, cath):
+    """drive - stim at the last fall of az before the cathodic phase, in uV, or None without az."""
+    if any(name not in data for name in [DRIVE, *NULL_VECTORS]):
+        return None
+    time = data["time"]
+    falls = crossings(time, data["v(az)"], supply_level(data) / 2, False)
+    falls = falls[falls <= cath[0]]
+    if not len(falls):
+        raise MeasureError(f"az does not fall before the cathodic phase at {cath[0]:g} s")
+    grid = np.linspace(falls[-1] - NULL_READ, falls[-1], 51)
+    return 1e6 * float(np.interp(grid, time, data[DRIVE] - data["v(stim)"]).mean())
+
+
 def measure_pulse(data):
-    """Full-scale current, charge mismatch, edges and the wake-to-discharge gap of the first pulse."""
+    """Full-scale current, net charge, I0, edges and the wake-to-discharge gap of the first pulse."""
     cath, anod = pulses(data)[0]
     phase = phase_figures(data, cath, anod)
     time, vdd = data["time"], supply_level(data)
 
     # the amplifiers must be off before the discharge switch closes
     wake_falls = [fall for _, fall in high_windows(time, data["v(wake)"], vdd) if fall >= anod[1] - 1e-6]
-    dis_rises = [rise for rise, _ in high_windows(time, data["v(dis)"], vdd) if rise >= anod[1]]
-    if not wake_falls or not dis_rises:
-        raise MeasureError("wake does not fall, or dis does not rise, after the anodic phase")
+    if not wake_falls:
+        raise MeasureError("wake does not fall after the anodic phase")
     figures = {
         "fullscale_ua": (phase["cath_ua"] + phase["anod_ua"]) / 2,
         "cath_ua": phase["cath_ua"],
         "anod_ua": phase["anod_ua"],
-        "mismatch_pct": 100 * (phase["cath_q"] - phase["anod_q"]) / phase["cath_q"],
+        "net_charge_pct": net_charge_pct(data, cath, anod, phase["cath_q"]),
+        "i0_ua": 1e6 * gap_current(time, data["i(vload)"], cath, anod),
         "edge_us": max(phase[f"{name}_{edge}_us"] for name in ("cath", "anod") for edge in ("rise", "fall")),
         "edges_settled": float(phase["edges_settled"]),
-        "wake_dis_us": 1e6 * (dis_rises[0] - wake_falls[0]),
+        "wake_dis_us": 1e6 * (discharge_rise(data, anod[1]) - wake_falls[0]),
     }
+    error = null_error(data, cath)
+    if error is not None:
+        figures["null_error_uv"] = error
     if DRIVE in data:
         figures.update(drive_margins(data, cath, anod, vdd))
     return figures
@@ -194,6 +241,24 @@ def drive_margins(data, cath, anod, vdd):
     drive = data[DRIVE][inside]
     supply = data["v(vdd)"][inside]
     return {"margin_low_mv": 1e3 * float(drive.min()), "margin_high_mv": 1e3 * float((supply - drive).min())}
+
+
+def output_conductance(data, short_pulse, long_pulse, short, long):
+    """The pump's output conductance, the current lost per volt across the load at the end of each phase, in uS.
+
+    The larger of the two phases, by magnitude, from the pulses into a short and into 1.2 kOhm.
+    """
+    time, across = data["time"], data["v(stim)"] - data["v(ret)"]
+    found = []
+    for index, name in enumerate(("cath", "anod")):
+        v_short = float(np.interp(short_pulse[index][1] - END_READ, time, across))
+        v_long = float(np.interp(long_pulse[index][1] - END_READ, time, across))
+        if abs(v_long - v_short) < 1e-3:
+            raise MeasureError(f"the {name} phase's load voltage moves {1e3 * (v_long - v_short):.3g} mV "
+                               "between the short and 1.2 kOhm")
+        lost = short[f"{name}_end_ua"] - long[f"{name}_end_ua"]
+        found.append(lost / abs(v_long - v_short))
+    return max(found, key=abs)
 
 
 def measure_load(data):
@@ -209,6 +274,7 @@ def measure_load(data):
                "long_ua": (long["cath_end_ua"] + long["anod_end_ua"]) / 2}
     errors = [100 * (long[f"{name}_end_ua"] / short[f"{name}_end_ua"] - 1) for name in ("cath", "anod")]
     figures["load_error_pct"] = max(errors, key=abs)
+    figures["output_conductance_us"] = output_conductance(data, found[0], found[1], short, long)
     if DRIVE in data:
         figures.update(drive_margins(data, *found[1], supply_level(data)))
 
@@ -220,7 +286,7 @@ def measure_load(data):
 
 
 def measure_train(data):
-    """Voltage left on the load after the discharge of the last pulse, and the worst pulse's mismatch."""
+    """Voltage left on the load after the discharge of the last pulse, and the worst pulse's net charge."""
     time, vdd = data["time"], supply_level(data)
     found = pulses(data)
     discharges = [fall for rise, fall in high_windows(time, data["v(dis)"], vdd) if rise > found[-1][1][1]]
@@ -230,12 +296,12 @@ def measure_train(data):
     if read > time[-1]:
         raise MeasureError(f"the record stops at {time[-1]:g} s, before {read:g} s")
     residual = np.interp(read, time, data["v(stim)"] - data["v(ret)"])
-    mismatches = []
+    nets = []
     for cath, anod in found:
         phase = phase_figures(data, cath, anod)
-        mismatches.append(100 * (phase["cath_q"] - phase["anod_q"]) / phase["cath_q"])
+        nets.append(net_charge_pct(data, cath, anod, phase["cath_q"]))
     return {"pulses": float(len(found)), "residual_mv": 1e3 * float(residual),
-            "train_mismatch_pct": max(mismatches, key=abs)}
+            "train_net_charge_pct": max(nets, key=abs)}
 
 
 def measure_dac(data, codes=32):
@@ -417,8 +483,8 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
 # Command line
 
 VECTORS = {
-    "pulse": PHASE_VECTORS,
-    "load": PHASE_VECTORS,
+    "pulse": PHASE_VECTORS + NULL_VECTORS,
+    "load": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "dac": PHASE_VECTORS,
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],

@@ -6,13 +6,17 @@
 // rst_n passes a two-flop synchroniser, so the sequencer leaves reset on the
 // second clock edge that samples rst_n high. That edge counts as the rise of
 // dis, so dis falls 20 ticks after it and blank 40 ticks later.
+// The period runs from one rise of blank to the next, and blank stays low for
+// a guard of 10 ticks after every tail, so a period shorter than the pulse
+// repeats it as fast as the guard allows instead of holding blank high.
 // wake stays high 3 ticks after the anodic phase, so that the pump drives the
 // anodic phase's current back to zero as it does the cathodic one's in the gap.
 // A zero width skips both phases and wake then falls 3 ticks after the gap
-// ends, or 3 ticks after blank has been high 10 ticks if the gap is zero too.
-// When the tail ends after a reset, en high starts a pulse on that same tick.
-// en low on any tick after a tail ends the train. A pulse then starts on the
-// first tick that samples en high again, without waiting for the period.
+// ends, or 3 ticks after the phases' slot at tick 30 if the gap is zero too.
+// en is sampled from the end of the guard on. en low there ends the train, and
+// a pulse then starts on the first tick that samples en high again, without
+// waiting for the period. After a reset's tail and guard, en high starts a
+// pulse on that same tick.
 // en and the parameters are not synchronised, so they must come from logic on
 // the same clock or change away from its rising edge.
 
@@ -28,28 +32,36 @@ module kite_stimseq (
     output logic        anod,
     output logic        dis,
     output logic        wake,
+    output logic        az,
     output logic        blank,
     output logic [4:0]  code
 );
 
-    localparam logic [3:0] IDLE  = 4'd0;
-    localparam logic [3:0] WAKE  = 4'd1;
-    localparam logic [3:0] ARM   = 4'd2;
-    localparam logic [3:0] CATH  = 4'd3;
-    localparam logic [3:0] GAP   = 4'd4;
-    localparam logic [3:0] ANOD  = 4'd5;
-    localparam logic [3:0] QUIET = 4'd6;
-    localparam logic [3:0] DIS   = 4'd7;
-    localparam logic [3:0] TAIL  = 4'd8;
-    localparam logic [3:0] WAIT  = 4'd9;
-    localparam logic [3:0] SETTLE = 4'd10;
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] LEAD    = 4'd1;
+    localparam logic [3:0] WAKE    = 4'd2;
+    localparam logic [3:0] NULLING = 4'd3;
+    localparam logic [3:0] ARM     = 4'd4;
+    localparam logic [3:0] CATH    = 4'd5;
+    localparam logic [3:0] GAP     = 4'd6;
+    localparam logic [3:0] ANOD    = 4'd7;
+    localparam logic [3:0] SETTLE  = 4'd8;
+    localparam logic [3:0] QUIET   = 4'd9;
+    localparam logic [3:0] DIS     = 4'd10;
+    localparam logic [3:0] TAIL    = 4'd11;
+    localparam logic [3:0] GUARD   = 4'd12;
+    localparam logic [3:0] WAIT    = 4'd13;
 
-    localparam logic [6:0] WAKE_TICKS  = 7'd10;
-    localparam logic [6:0] ARM_TICKS   = 7'd10;
-    localparam logic [6:0] SETTLE_TICKS = 7'd3;
-    localparam logic [6:0] QUIET_TICKS = 7'd2;
-    localparam logic [6:0] DIS_TICKS   = 7'd20;
-    localparam logic [6:0] TAIL_TICKS  = 7'd40;
+    // blank at tick 0, wake at 2, az from 10 to 28, the phases from 30
+    localparam logic [6:0] LEAD_TICKS    = 7'd2;
+    localparam logic [6:0] WAKE_TICKS    = 7'd8;
+    localparam logic [6:0] NULLING_TICKS = 7'd18;
+    localparam logic [6:0] ARM_TICKS     = 7'd2;
+    localparam logic [6:0] SETTLE_TICKS  = 7'd3;
+    localparam logic [6:0] QUIET_TICKS   = 7'd2;
+    localparam logic [6:0] DIS_TICKS     = 7'd20;
+    localparam logic [6:0] TAIL_TICKS    = 7'd40;
+    localparam logic [6:0] GUARD_TICKS   = 7'd10;
 
     logic [1:0]  release_sync;
     logic        run_n;
@@ -97,7 +109,15 @@ module kite_stimseq (
             default:
                 if (last_tick)
                     case (phase)
+                        LEAD: begin
+                            phase_next  = WAKE;
+                            remain_next = WAKE_TICKS;
+                        end
                         WAKE: begin
+                            phase_next  = NULLING;
+                            remain_next = NULLING_TICKS;
+                        end
+                        NULLING: begin
                             phase_next  = ARM;
                             remain_next = ARM_TICKS;
                         end
@@ -144,6 +164,10 @@ module kite_stimseq (
                             phase_next  = TAIL;
                             remain_next = TAIL_TICKS;
                         end
+                        TAIL: begin
+                            phase_next  = GUARD;
+                            remain_next = GUARD_TICKS;
+                        end
                         default:
                             if (!en)
                                 phase_next = IDLE;
@@ -155,8 +179,8 @@ module kite_stimseq (
         endcase
 
         if (start) begin
-            phase_next   = WAKE;
-            remain_next  = WAKE_TICKS;
+            phase_next   = LEAD;
+            remain_next  = LEAD_TICKS;
             elapsed_next = 14'd0;
         end
     end
@@ -174,6 +198,7 @@ module kite_stimseq (
             cath     <= 1'b0;
             anod     <= 1'b0;
             wake     <= 1'b0;
+            az       <= 1'b0;
             dis      <= 1'b1;
             blank    <= 1'b1;
         end else begin
@@ -182,7 +207,7 @@ module kite_stimseq (
             elapsed <= elapsed_next;
 
             // latch every parameter as blank rises
-            if (phase == WAKE && last_tick) begin
+            if (start) begin
                 width_q  <= width;
                 gap_q    <= gap;
                 period_q <= period;
@@ -192,9 +217,10 @@ module kite_stimseq (
             cath  <= phase_next == CATH;
             anod  <= phase_next == ANOD;
             dis   <= phase_next == DIS;
-            wake  <= phase_next == WAKE || phase_next == ARM || phase_next == CATH
+            wake  <= phase_next == WAKE || phase_next == NULLING || phase_next == ARM || phase_next == CATH
                   || phase_next == GAP || phase_next == ANOD || phase_next == SETTLE;
-            blank <= phase_next != IDLE && phase_next != WAKE && phase_next != WAIT;
+            az    <= phase_next == NULLING;
+            blank <= phase_next != IDLE && phase_next != GUARD && phase_next != WAIT;
         end
 
 endmodule

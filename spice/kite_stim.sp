@@ -1,5 +1,5 @@
 * kite_stim stimulator
-.subckt kite_stim stim ret code0 code1 code2 code3 code4 cath anod dis en vdd vss
+.subckt kite_stim stim ret code0 code1 code2 code3 code4 cath anod dis en az vdd vss
 
 * reference, DAC and pump
 xbias vb por vdd vss kite_stimbias
@@ -40,6 +40,10 @@ xienn enx en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xienp enx en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xidisn disx dis vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xidisp disx dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xiazn azx az vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xiazp azx az vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xoazn za azx vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives the null's hold switch
+xoazp za azx vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * power-on hold: the amplifiers stay off and the discharge switch on while por is asserted
 * wk = nor(enx, por), di = nand(disx, porb)

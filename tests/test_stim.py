@@ -62,12 +62,14 @@ def pulse_record(levels, width=60e-6, gap=20e-6, period=400e-6, first=100e-6, st
 
 def test_pulse_figures_from_known_currents(stim_raw):
     figures = stim.measure_pulse(stim.read_raw(stim_raw / "stim_pulse.raw", "tran",
-                                               stim.PHASE_VECTORS + [stim.DRIVE]))
+                                               stim.PHASE_VECTORS + stim.NULL_VECTORS + [stim.DRIVE]))
     anodic_charge = 245 * (60.5 - 1.0) / 60
     assert figures["cath_ua"] == pytest.approx(250, rel=1e-3)
     assert figures["anod_ua"] == pytest.approx(245, rel=1e-3)
     assert figures["fullscale_ua"] == pytest.approx(247.5, rel=1e-3)
-    assert figures["mismatch_pct"] == pytest.approx(100 * (250 - anodic_charge) / 250, abs=0.02)
+    assert figures["net_charge_pct"] == pytest.approx(-100 * (250 - anodic_charge) / 250, abs=0.02)
+    assert figures["i0_ua"] == pytest.approx(0, abs=1e-3)
+    assert figures["null_error_uv"] == pytest.approx(-322500, abs=100)
     assert figures["edge_us"] == pytest.approx(1.6, abs=0.02)
     assert figures["wake_dis_us"] == pytest.approx(2.0, abs=0.02)
     assert figures["margin_low_mv"] == pytest.approx(200, abs=1)
@@ -92,11 +94,45 @@ def test_wrong_sign_fails(stim_raw):
         stim.bench_figures("pulse", [stim_raw / "stim_wrong_sign.raw"])
 
 
-def test_mismatch_sign_follows_the_larger_phase():
+def test_net_charge_sign_follows_the_larger_phase():
     larger_cathodic = stim.measure_pulse(pulse_record([(250e-6, 245e-6)]))
     larger_anodic = stim.measure_pulse(pulse_record([(245e-6, 250e-6)]))
-    assert larger_cathodic["mismatch_pct"] == pytest.approx(2.0, abs=0.05)
-    assert larger_anodic["mismatch_pct"] == pytest.approx(-100 * 5 / 245, abs=0.05)
+    assert larger_cathodic["net_charge_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert larger_anodic["net_charge_pct"] == pytest.approx(100 * 5 / 245, abs=0.05)
+
+
+def test_net_charge_counts_a_current_in_the_gap():
+    # 3 uA from the rise of cath to the rise of dis, 145 us, against 250 uA for 60 us of cathodic phase
+    record = pulse_record([(250e-6, 250e-6)])
+    time = record["time"]
+    offset = 3e-6 * ((time >= 100e-6) & (time < 245e-6))
+    record["i(vload)"] = record["i(vload)"] + offset
+    figures = stim.measure_pulse(record)
+    assert figures["i0_ua"] == pytest.approx(3.0, abs=0.01)
+    assert figures["net_charge_pct"] == pytest.approx(100 * 3 * 145 / (247 * 60), abs=0.05)
+    assert figures["cath_ua"] == pytest.approx(247, abs=0.01)
+    assert figures["anod_ua"] == pytest.approx(253, abs=0.01)
+
+
+def test_gap_current_reads_the_second_half_only():
+    record = pulse_record([(250e-6, 250e-6)])
+    time = record["time"]
+    record["i(vload)"] = record["i(vload)"] - 8e-6 * ((time >= 160e-6) & (time < 170e-6))
+    assert stim.measure_pulse(record)["i0_ua"] == pytest.approx(0, abs=0.01)
+
+
+def test_null_error_needs_a_fall_of_az(stim_raw):
+    record = stim.read_raw(stim_raw / "stim_pulse.raw", "tran", stim.PHASE_VECTORS + stim.NULL_VECTORS + [stim.DRIVE])
+    record["v(az)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="az does not fall"):
+        stim.measure_pulse(record)
+
+
+def test_pulse_without_dis_fails():
+    record = pulse_record([(250e-6, 250e-6)])
+    record["v(dis)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="dis does not rise"):
+        stim.measure_pulse(record)
 
 
 # Load, train, DAC and power
@@ -107,6 +143,10 @@ def load_record(cathodic, anodic):
     time = record["time"]
     opened = (time > 900e-6) & (time < 1100e-6)
     record["i(vload)"][opened] = 0.0
+    # the load's voltage, the 1.2 kOhm in the second pulse only
+    resistance = np.where((time > 500e-6) & (time < 900e-6), 1.2e3, 0.0)
+    record["v(ret)"] = np.full_like(time, 0.6)
+    record["v(stim)"] = 0.6 + resistance * record["i(vload)"]
     return record
 
 
@@ -117,12 +157,28 @@ def test_load_error_is_the_larger_in_either_order():
         assert figures["after_open_pct"] == pytest.approx(0.0, abs=0.05)
 
 
+def test_output_conductance_is_the_larger_in_either_order():
+    for cathodic, anodic in ((0.99, 1.02), (1.02, 0.99)):
+        figures = stim.measure_load(load_record(cathodic, anodic))
+        assert figures["output_conductance_us"] == pytest.approx(-5 / (1.2e3 * 255e-6), rel=2e-3)
+    # 1 % less current at 1.2 kOhm in both phases: 2.5 uA over 0.297 V
+    figures = stim.measure_load(load_record(0.99, 0.99))
+    assert figures["output_conductance_us"] == pytest.approx(2.5 / (1.2e3 * 247.5e-6), rel=2e-3)
+
+
+def test_output_conductance_needs_a_load_voltage():
+    record = load_record(0.99, 0.99)
+    record["v(stim)"] = record["v(ret)"].copy()
+    with pytest.raises(MeasureError, match="load voltage moves"):
+        stim.measure_load(record)
+
+
 def test_load_needs_four_pulses():
     with pytest.raises(MeasureError, match="4 are needed"):
         stim.measure_load(pulse_record([(250e-6, 250e-6)] * 3))
 
 
-def test_train_residual_and_worst_mismatch():
+def test_train_residual_and_worst_net_charge():
     record = pulse_record([(250e-6, 250e-6), (250e-6, 240e-6), (250e-6, 252e-6)])
     time = record["time"]
     last_dis_fall = 100e-6 + 2 * 400e-6 + 165e-6
@@ -135,7 +191,7 @@ def test_train_residual_and_worst_mismatch():
     figures = stim.measure_train(record)
     assert figures["pulses"] == 3
     assert figures["residual_mv"] == pytest.approx(20, abs=0.01)
-    assert figures["train_mismatch_pct"] == pytest.approx(4.0, abs=0.05)
+    assert figures["train_net_charge_pct"] == pytest.approx(-4.0, abs=0.05)
 
 
 def test_dac_steps_known_dnl():

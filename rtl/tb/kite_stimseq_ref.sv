@@ -1,9 +1,9 @@
 // Timing reference for kite_stimseq
 `timescale 1ns / 1ps
 
-// Each pulse is held as its start tick and the edge times computed from the
-// values latched 10 ticks later. Ticks count the rising edges of clk, and
-// every output is the value expected just after the edge.
+// Each pulse is held as its start tick, the rise of blank, and the edge times
+// computed from the values latched then. Ticks count the rising edges of clk,
+// and every output is the value expected just after the edge.
 module kite_stimseq_ref (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +16,7 @@ module kite_stimseq_ref (
     output logic        anod,
     output logic        dis,
     output logic        wake,
+    output logic        az,
     output logic        blank,
     output logic [4:0]  code
 );
@@ -24,6 +25,7 @@ module kite_stimseq_ref (
     localparam int PULSE     = 1;
     localparam int WAITING   = 2;
     localparam int STOPPED   = 3;
+    localparam int NEVER     = 1_000_000_000;
 
     int tick = 0;
     int mode = RESETTING;
@@ -33,51 +35,45 @@ module kite_stimseq_ref (
     // times of the current pulse
     int start = 0;
     int latched_period = 0;
-    int blank_rise, cath_rise, cath_fall, anod_rise, anod_fall;
-    int wake_fall, dis_rise, dis_fall, blank_fall;
+    int blank_rise, wake_rise, az_rise, az_fall, cath_rise, cath_fall, anod_rise, anod_fall;
+    int wake_fall, dis_rise, dis_fall, blank_fall, guard_end;
 
     function automatic void set_reset_outputs();
         cath  = 1'b0;
         anod  = 1'b0;
         wake  = 1'b0;
+        az    = 1'b0;
         dis   = 1'b1;
         blank = 1'b1;
         code  = 5'd0;
     endfunction
 
-    // start a pulse; its edges are known once the parameters are latched
+    // start a pulse and latch its parameters as blank rises
     function automatic void begin_pulse(int at);
-        mode       = PULSE;
-        start      = at;
-        blank_rise = at + 10;
-        cath_rise  = at + 1_000_000_000;
-        cath_fall  = cath_rise;
-        anod_rise  = cath_rise;
-        anod_fall  = cath_rise;
-        wake_fall  = cath_rise;
-        dis_rise   = cath_rise;
-        dis_fall   = cath_rise;
-        blank_fall = cath_rise;
-    endfunction
-
-    function automatic void latch(int at);
         int w, g;
         w = width;
         g = gap;
+        mode           = PULSE;
+        start          = at;
         latched_period = period;
-        code      = amp;
-        cath_rise = at + 10;
-        cath_fall = cath_rise + w;
-        anod_rise = cath_fall + g;
-        anod_fall = anod_rise + w;
-        wake_fall = anod_fall + 3;
-        dis_rise  = wake_fall + 2;
-        dis_fall  = dis_rise + 20;
+        code           = amp;
+        blank_rise = at;
+        wake_rise  = at + 2;
+        az_rise    = at + 10;
+        az_fall    = at + 28;
+        cath_rise  = at + 30;
+        cath_fall  = cath_rise + w;
+        anod_rise  = cath_fall + g;
+        anod_fall  = anod_rise + w;
+        wake_fall  = anod_fall + 3;
+        dis_rise   = wake_fall + 2;
+        dis_fall   = dis_rise + 20;
         blank_fall = dis_fall + 40;
+        guard_end  = blank_fall + 10;
     endfunction
 
-    // decide what follows the end of a tail
-    function automatic void tail_end(int at, logic timed);
+    // decide what follows the end of a guard
+    function automatic void guard_over(int at, logic timed);
         if (!en)
             mode = STOPPED;
         else if (!timed || at - start >= latched_period)
@@ -103,22 +99,24 @@ module kite_stimseq_ref (
                 // the release counts as the rise of dis
                 mode        = PULSE;
                 after_reset = 1'b1;
-                start       = tick - 1_000_000;
+                start       = tick - NEVER;
                 blank_rise  = start;
-                cath_rise   = start;
-                cath_fall   = start;
-                anod_rise   = start;
-                anod_fall   = start;
-                wake_fall   = start;
+                wake_rise   = NEVER;
+                az_rise     = NEVER;
+                cath_rise   = NEVER;
+                anod_rise   = NEVER;
+                wake_fall   = NEVER;
+                az_fall     = NEVER;
+                cath_fall   = NEVER;
+                anod_fall   = NEVER;
                 dis_rise    = tick;
                 dis_fall    = tick + 20;
                 blank_fall  = tick + 60;
+                guard_end   = tick + 70;
             end
         end else if (mode == PULSE) begin
-            if (tick == blank_rise && !after_reset)
-                latch(tick);
-            if (tick == blank_fall) begin
-                tail_end(tick, !after_reset);
+            if (tick == guard_end) begin
+                guard_over(tick, !after_reset);
                 after_reset = 1'b0;
             end
         end else if (mode == WAITING) begin
@@ -131,14 +129,16 @@ module kite_stimseq_ref (
         end
 
         if (mode == PULSE) begin
-            wake  = tick >= start && tick < wake_fall && !after_reset;
             blank = tick >= blank_rise && tick < blank_fall;
+            wake  = tick >= wake_rise && tick < wake_fall;
+            az    = tick >= az_rise && tick < az_fall;
             cath  = tick >= cath_rise && tick < cath_fall;
             anod  = tick >= anod_rise && tick < anod_fall;
             dis   = tick >= dis_rise && tick < dis_fall;
         end else if (mode != RESETTING) begin
-            wake  = 1'b0;
             blank = 1'b0;
+            wake  = 1'b0;
+            az    = 1'b0;
             cath  = 1'b0;
             anod  = 1'b0;
             dis   = 1'b0;

@@ -11,29 +11,29 @@ module kite_stimseq_tb;
     logic [4:0]  gap = 5'd20;
     logic [13:0] period = 14'd7692;
 
-    logic       cath, anod, dis, wake, blank;
+    logic       cath, anod, dis, wake, az, blank;
     logic [4:0] code;
-    logic       ref_cath, ref_anod, ref_dis, ref_wake, ref_blank;
+    logic       ref_cath, ref_anod, ref_dis, ref_wake, ref_az, ref_blank;
     logic [4:0] ref_code;
-    logic       stray_cath, stray_anod, stray_dis, stray_wake, stray_blank;
+    logic       stray_cath, stray_anod, stray_dis, stray_wake, stray_az, stray_blank;
     logic [4:0] stray_code;
 
     kite_stimseq dut (
         .clk, .rst_n, .en, .amp, .width, .gap, .period,
-        .cath, .anod, .dis, .wake, .blank, .code
+        .cath, .anod, .dis, .wake, .az, .blank, .code
     );
 
     kite_stimseq_ref expected (
         .clk, .rst_n, .en, .amp, .width, .gap, .period,
         .cath(ref_cath), .anod(ref_anod), .dis(ref_dis), .wake(ref_wake),
-        .blank(ref_blank), .code(ref_code)
+        .az(ref_az), .blank(ref_blank), .code(ref_code)
     );
 
     // never reset, so that its outputs stay unknown
     kite_stimseq stray (
         .clk(1'b0), .rst_n(1'b1), .en, .amp, .width, .gap, .period,
         .cath(stray_cath), .anod(stray_anod), .dis(stray_dis), .wake(stray_wake),
-        .blank(stray_blank), .code(stray_code)
+        .az(stray_az), .blank(stray_blank), .code(stray_code)
     );
 
     always #500 clk = ~clk;
@@ -45,14 +45,16 @@ module kite_stimseq_tb;
     bit    checking = 1'b0;
     string case_name = "start";
 
-    // short pulse used by the sweeps, 98 ticks long
+    // short pulse used by the sweeps, blank high for 108 ticks
     localparam int SHORT_AMP    = 9;
     localparam int SHORT_WIDTH  = 5;
     localparam int SHORT_GAP    = 3;
     localparam int SHORT_PERIOD = 120;
+    localparam int GUARD        = 10;
 
+    // ticks from the rise of blank to its fall
     function automatic int pulse_ticks(int w, int g);
-        return 85 + 2 * w + g;
+        return 95 + 2 * w + g;
     endfunction
 
     int seed;
@@ -67,7 +69,7 @@ module kite_stimseq_tb;
     endfunction
 
     // Reduce with ^ and compare with 1'bx, because $isunknown misreports concatenations in Icarus 13.
-    function automatic bit unknown(input logic [9:0] value);
+    function automatic bit unknown(input logic [10:0] value);
         return (^value) === 1'bx;
     endfunction
 
@@ -80,19 +82,38 @@ module kite_stimseq_tb;
     endfunction
 
     task automatic compare();
-        logic [9:0] got, want;
-        got  = {code, blank, wake, dis, anod, cath};
-        want = {ref_code, ref_blank, ref_wake, ref_dis, ref_anod, ref_cath};
+        logic [10:0] got, want;
+        got  = {code, blank, wake, az, dis, anod, cath};
+        want = {ref_code, ref_blank, ref_wake, ref_az, ref_dis, ref_anod, ref_cath};
         checks++;
         if (unknown(got))
             fail($sformatf("unknown output %b", got));
         else if (got !== want)
-            fail($sformatf("code blank wake dis anod cath = %b, expected %b", got, want));
+            fail($sformatf("code blank wake az dis anod cath = %b, expected %b", got, want));
     endtask
 
     always @(negedge clk)
         if (checking)
             compare();
+
+    // blank low for the guard before every rise that no reset makes, whatever the reference says
+    int blank_low_ticks = 0;
+
+    always @(negedge rst_n)
+        blank_low_ticks = 0;
+
+    always @(negedge clk)
+        if (checking && rst_n) begin
+            if (blank === 1'b1) begin
+                if (blank_low_ticks > 0 && blank_low_ticks < GUARD) begin
+                    checks++;
+                    fail($sformatf("blank rose after %0d ticks low", blank_low_ticks));
+                end
+                blank_low_ticks = 0;
+            end else begin
+                blank_low_ticks++;
+            end
+        end
 
     // Stimulus changes at 250 ns after each rising edge, away from the checks.
     task automatic tick(int count = 1);
@@ -129,13 +150,13 @@ module kite_stimseq_tb;
     endtask
 
     task automatic wait_pulse(int limit);
-        logic was_awake;
-        was_awake = ref_wake;
+        logic was_blanked;
+        was_blanked = ref_blank;
         for (int n = 0; n < limit; n++) begin
             tick();
-            if (!was_awake && ref_wake)
+            if (!was_blanked && ref_blank)
                 return;
-            was_awake = ref_wake;
+            was_blanked = ref_blank;
         end
         fail($sformatf("no pulse within %0d ticks", limit));
     endtask
@@ -154,40 +175,42 @@ module kite_stimseq_tb;
 
     // record the edges of the second default pulse
     int edge_tick = 0;
-    int wake_rises = 0;
-    int wake_rise_at[2], blank_rise_at, cath_rise_at, cath_fall_at, anod_rise_at;
+    int blank_rises = 0;
+    int blank_rise_at[2], wake_rise_at, az_rise_at, az_fall_at, cath_rise_at, cath_fall_at, anod_rise_at;
     int anod_fall_at, wake_fall_at, dis_rise_at, dis_fall_at, blank_fall_at;
-    logic [4:0] last_outputs;
+    logic [5:0] last_outputs;
     bit recording = 1'b0;
 
     always @(posedge clk) begin
         #100;
         edge_tick++;
         if (recording) begin
-            if (wake && !last_outputs[1]) begin
-                if (wake_rises < 2)
-                    wake_rise_at[wake_rises] = edge_tick;
-                wake_rises++;
+            if (blank && !last_outputs[5]) begin
+                if (blank_rises < 2)
+                    blank_rise_at[blank_rises] = edge_tick;
+                blank_rises++;
             end
-            if (wake_rises == 1) begin
-                if (blank && !last_outputs[4]) blank_rise_at = edge_tick;
+            if (blank_rises == 1) begin
+                if (wake && !last_outputs[3]) wake_rise_at = edge_tick;
+                if (az && !last_outputs[4]) az_rise_at = edge_tick;
+                if (!az && last_outputs[4]) az_fall_at = edge_tick;
                 if (cath && !last_outputs[0]) cath_rise_at = edge_tick;
                 if (!cath && last_outputs[0]) cath_fall_at = edge_tick;
-                if (anod && !last_outputs[3]) anod_rise_at = edge_tick;
-                if (!anod && last_outputs[3]) anod_fall_at = edge_tick;
-                if (!wake && last_outputs[1]) wake_fall_at = edge_tick;
+                if (anod && !last_outputs[1]) anod_rise_at = edge_tick;
+                if (!anod && last_outputs[1]) anod_fall_at = edge_tick;
+                if (!wake && last_outputs[3]) wake_fall_at = edge_tick;
                 if (dis && !last_outputs[2]) dis_rise_at = edge_tick;
                 if (!dis && last_outputs[2]) dis_fall_at = edge_tick;
-                if (!blank && last_outputs[4]) blank_fall_at = edge_tick;
+                if (!blank && last_outputs[5]) blank_fall_at = edge_tick;
             end
         end
-        last_outputs = {blank, anod, dis, wake, cath};
+        last_outputs = {blank, az, wake, dis, anod, cath};
     end
 
     task automatic expect_offset(string edge_name, int at, int want);
         checks++;
-        if (at - wake_rise_at[0] != want)
-            fail($sformatf("%s %0d ticks after wake rose, expected %0d", edge_name, at - wake_rise_at[0], want));
+        if (at - blank_rise_at[0] != want)
+            fail($sformatf("%s %0d ticks after blank rose, expected %0d", edge_name, at - blank_rise_at[0], want));
     endtask
 
     int    edge_widths[4] = '{0, 1, 60, 127};
@@ -203,13 +226,13 @@ module kite_stimseq_tb;
         // check the unknown test itself
         tick();
         checks++;
-        if (!unknown({stray_code, stray_blank, stray_wake, stray_dis, stray_anod, stray_cath}))
+        if (!unknown({stray_code, stray_blank, stray_wake, stray_az, stray_dis, stray_anod, stray_cath}))
             fail("an output that was never reset reads as known");
         checks++;
-        if (unknown({1'b0, 5'd3, 4'b0000}))
+        if (unknown({1'b0, 5'd3, 5'b00000}))
             fail("a known concatenation reads as unknown");
-        $display("%-28s never-reset copy %b flagged, known values passed",
-                 "unknown test:", {stray_code, stray_blank, stray_wake, stray_dis, stray_anod, stray_cath});
+        $display("%-28s never-reset copy %b flagged, known values passed", "unknown test:",
+                 {stray_code, stray_blank, stray_wake, stray_az, stray_dis, stray_anod, stray_cath});
 
         // first reset
         rst_n = 1'b0;
@@ -230,18 +253,20 @@ module kite_stimseq_tb;
         tick(3 * 7692 + 300);
         recording = 1'b0;
         checks++;
-        if (wake_rises < 3)
-            fail($sformatf("%0d pulses after the first, expected 3", wake_rises));
-        expect_offset("blank rose", blank_rise_at, 10);
-        expect_offset("cath rose", cath_rise_at, 20);
-        expect_offset("cath fell", cath_fall_at, 80);
-        expect_offset("anod rose", anod_rise_at, 100);
-        expect_offset("anod fell", anod_fall_at, 160);
-        expect_offset("wake fell", wake_fall_at, 163);
-        expect_offset("dis rose", dis_rise_at, 165);
-        expect_offset("dis fell", dis_fall_at, 185);
-        expect_offset("blank fell", blank_fall_at, 225);
-        expect_offset("next wake rose", wake_rise_at[1], 7692);
+        if (blank_rises < 3)
+            fail($sformatf("%0d pulses after the first, expected 3", blank_rises));
+        expect_offset("wake rose", wake_rise_at, 2);
+        expect_offset("az rose", az_rise_at, 10);
+        expect_offset("az fell", az_fall_at, 28);
+        expect_offset("cath rose", cath_rise_at, 30);
+        expect_offset("cath fell", cath_fall_at, 90);
+        expect_offset("anod rose", anod_rise_at, 110);
+        expect_offset("anod fell", anod_fall_at, 170);
+        expect_offset("wake fell", wake_fall_at, 173);
+        expect_offset("dis rose", dis_rise_at, 175);
+        expect_offset("dis fell", dis_fall_at, 195);
+        expect_offset("blank fell", blank_fall_at, 235);
+        expect_offset("next blank rose", blank_rise_at[1], 7692);
         report("default train:", first_case, first_failure);
 
         // reset in each state of a pulse and of the wait
@@ -364,16 +389,17 @@ module kite_stimseq_tb;
         first_failure = failures;
         foreach (edge_widths[i])
             foreach (edge_gaps[j])
-                for (int kind = 0; kind < 5; kind++) begin
+                for (int kind = 0; kind < 6; kind++) begin
                     int w, g, p;
                     w = edge_widths[i];
                     g = edge_gaps[j];
-                    span = pulse_ticks(w, g);
+                    span = pulse_ticks(w, g) + GUARD;
                     case (kind)
                         0: p = 0;
                         1: p = 1;
-                        2: p = span - 1;
-                        3: p = span;
+                        2: p = span - 11;
+                        3: p = span - 1;
+                        4: p = span;
                         default: p = span + 1;
                     endcase
                     begin_case($sformatf("width %0d, gap %0d, period %0d", w, g, p));
