@@ -5,7 +5,9 @@ kite-spike stimulation artifact, with and without blanking
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 
-* ten pulses, 100 mV common mode and 10 mV differential, unless a record sets them
+* ten pulses of the sequencer's default width and gap, 100 mV common mode and 10 mV differential, unless a
+* record sets them
+.param phase=60u gap=20u
 .include $ROOT/benches/pulses.inc
 .param pulses=10 artifact_cm=0.1
 .csparam pulses={pulses}

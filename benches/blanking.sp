@@ -7,7 +7,8 @@ kite-spike blanking without an artifact
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 
-* three pulses of blank, no artifact
+* three pulses of blank at the sequencer's default width and gap, no artifact
+.param phase=60u gap=20u
 .include $ROOT/benches/pulses.inc
 
 .options method=gear trtol=0.3

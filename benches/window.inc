@@ -1,6 +1,6 @@
 * kite-spike time points around each pulse, from the parameters first and period
-* time points every 5 us from 110 us before each pulse to 400 us after it, which hold the blanking bench's
-* two windows, 100 us before the rise of blank and from 100 us to 200 us after its fall
+* time points every 5 us from 110 us before each cathodic phase to 400 us after it, for the closed-loop bench
+* (the pulse benches carry their own, from the rise of blank, in pulses.inc)
 * The tone between pulses runs at the bench's step limit, 10 or 20 us, which tran applies to the whole run.
 * ngspice puts a time point on every corner of a PWL source, so this one, alone on its node, limits the step
 * around the pulses only.

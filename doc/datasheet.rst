@@ -323,21 +323,23 @@ Blanking
    * - Event
      - Time
    * - ``blank`` rises (10 ns edge)
-     - -10 us
-   * - first phase, 1 us edges
+     - -30 us
+   * - cathodic phase, 1 us edges
      - 0 to 61 us
    * - gap
      - 61 to 81 us
-   * - second phase, 1 us edges
+   * - anodic phase, 1 us edges
      - 81 to 142 us
    * - ``blank`` falls (10 ns edge)
-     - 182 us
+     - 205 us
    * - next pulse at 130 Hz
      - 7692 us
 
+The benches follow the stimulator's sequencer, which raises ``blank`` 30 us before the cathodic phase and drops it 65 us after the anodic phase, once its discharge has ended, so that ``blank`` is high for 235 us at the default 60 us phases and 20 us gap. At the longest pulse that the sequencer makes, 127 us phases with a 31 us gap, ``blank`` is high for 380 us.
+
 Inside the channel, the series switches open first and the hold switches close about a nanosecond later. On the fall the hold switches open, the dummies release their charge, and the series switches close. Nothing touches xp or xn, so the servo needs no hold.
 
-The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact bench runs the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
+The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. The long-blank bench (``benches/artifact_long.sp``) runs ten pulses at the longest blank, with the reference, ``blank`` alone and the full case, and prints the same figures, its injection over ten pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact bench runs the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
 .. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of c2493e2)
    :header-rows: 1
@@ -408,7 +410,7 @@ With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more th
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
 
-The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step.
+The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step. At the longest pulse that the sequencer makes, with ``blank`` high for 380 us, the step reads 4.09 uV at fast_hot in the worst of ten pulses, over the 3 uV row, and 1.95 to 2.16 uV at the other corners. Without the tone it is 0.1 uV, so the held plates take more of the signal over the longer blank at fast_hot (design notes, F93).
 
 The pins sit at vss, and every device on them is an NMOS on the substrate, so blanking holds only while the artifact keeps each pin within a diode drop of vss. ``make artifact-sweep`` runs the artifact bench with 0.1, 0.3, 0.5, 0.7 and 1.0 V of common mode, a tenth of it differential, at tt and slow_cold (``doc/records/artifact_sweep.txt``, extracted core). The largest artifact for which ``out`` is back within 2 mV in under 1 ms is 0.1 V of common mode with 10 mV differential, which recovers in 21.5 us at tt and 28.5 us at slow_cold. At 0.3 V with 30 mV differential the tone comes through within 0.03 dB, but ``out`` is left 11.2 mV (tt) and 3.3 mV (slow_cold) from its reference after ten pulses and is not back within 2 mV before the next pulse. From 0.5 V on, the junctions on the pins conduct during each phase, the two electrode capacitors charge by different amounts, ``out`` sits 0.23 to 0.50 V below its reference and the tone is lost (26 to 67 dB down). Keep the artifact at the sensing contacts below 0.1 V of common mode, or bias the pins where both polarities have room, which this channel does not do.
 

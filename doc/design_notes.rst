@@ -327,6 +327,8 @@ F91. CI's CPU time with the closed-loop bench. Each sign-off run now prints its 
 F92. The DAC bench through the sequencer. The DAC bench took its codes from a counter in d_cosim during one long phase (F84). It now runs 32 pulses back to back through the sequencer, 20 us phases with a 5 us gap, and the bench's wrapper (``benches/stimdac_cosim.sv``) counts the code up at each fall of cath. Its first form counted cath's step from unknown to low at time 0 as a fall, so the first pulse carried code 1 and the last code 0, and the measure stopped on a current at code 31 below that at code 0 (``signoff sim`` at tt). The wrapper now counts only a fall from high, and the bench reads 7.80 uA a step and 0.13 LSB at tt, as the counter did. It costs about 7 CPU-minutes a corner, almost all at the pulses' edges, about 1500 time points a pulse against one a microsecond between them; at reltol 1e-3 it stopped with a time step too small at node vdd 1.65 ms in (direct, tt), so it keeps the pulse bench's 1e-4 (CI run of d2e6601).
 
 
+F93. The injection at the longest blank. The pulse benches now drive ``blank`` in the sequencer's order, 30 us before the cathodic phase for 235 us, and the long-blank bench (``benches/artifact_long.sp``) runs 127 us phases with a 31 us gap, ``blank`` high for 380 us. Its injection over ten pulses read 2.16, 1.95, 2.07 and 4.09 uV at tt, slow_cold, slow_hot and fast_hot against 3 uV (``signoff sim``). Each pulse's step follows the tone's phase at the rise of ``blank``, a single sinusoid with a residual under 0.2 uV, whose amplitude is 2.0 to 2.2 uV at tt, slow_cold and slow_hot at both lengths of ``blank``, but 2.3 uV at 235 us and 4.2 uV at 380 us at fast_hot. With the tone removed the longest blank leaves 0.08 to 0.14 uV at fast_hot, and with a step limit of 10 us or 5 us between pulses in place of 20 us its three first steps read within 0.4 uV of the same (three-pulse copies of the fast_hot deck, run directly). So the switches' charge is not the cause. The step is the share of the signal that the blank takes off the input, and at fast_hot it grows with the time that the plates are held. The path at ff, 70 C that couples the held plates to the signal over the blank has not been separated, and the row stands in ``signoff/pending``. The blanking bench's worst of three pulses samples three phases of the tone, so it reads the default blank's step up to about 0.1 uV under its amplitude.
+
 Noise attempts
 --------------
 

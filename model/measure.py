@@ -35,6 +35,7 @@ RAW_FILES = {
     "startup": ["startup.raw"],
     "artifact": ["artifact_ref.raw", "artifact_full.raw", "artifact_off.raw"],
     "blanking": ["blanking_ref.raw", "blanking_blank.raw"],
+    "artifact_long": ["artifact_long_ref.raw", "artifact_long_blank.raw", "artifact_long_full.raw"],
 }
 LOOPS = {"main": "", "reset": "reset_", "servo": "servo_", "centre": "centre_", "blank": "blank_"}
 
@@ -377,23 +378,26 @@ def measure_loop(loops):
 
 ARTIFACT_VECTORS = ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)"]
 # cases of each bench, in the order of their raw files, and those that assert blank
-CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank")}
+CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank"), "artifact_long": ("ref", "blank", "full")}
 BLANKED = ("full", "blank")
-PULSES = {"artifact": 10, "blanking": 3}
+PULSES = {"artifact": 10, "blanking": 3, "artifact_long": 10}
 OFFSET_AFTER = (10, 30, 60)
-# the blanking bench's windows, in s: before each rise of blank, and from and to after each fall
+# windows of the step that blank leaves, in s: before each rise of blank, and from and to after each fall
 STEP_BEFORE = 100e-6
 STEP_AFTER = (100e-6, 200e-6)
 
 
 @dataclasses.dataclass(frozen=True)
 class PulseTiming:
-    """Times of the pulse benches, in s: the first phase, the period, and blank around each pulse."""
+    """Times of the pulse benches, in s: the cathodic phase, the period, and blank around each pulse.
+
+    blank follows the sequencer's order, rising lead before the cathodic phase and high for width.
+    """
     first: float = 1e-3
     period: float = 7.6923e-3
     count: int = 10
-    lead: float = 10e-6
-    width: float = 192e-6
+    lead: float = 30e-6
+    width: float = 235e-6
     grid: float = 1e-6
 
     def rise(self, pulse):
@@ -401,6 +405,10 @@ class PulseTiming:
 
     def fall(self, pulse):
         return self.rise(pulse) + self.width
+
+
+# blank of the sequencer's longest pulse, 127 us a phase with a 31 us gap
+BLANK_WIDTH = {"artifact_long": 380e-6}
 
 
 def on_grid(data, timing):
@@ -486,10 +494,20 @@ def worst_recovery(grid, error, timing, pulses, band):
     return worst, settled
 
 
-def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
+def blank_steps(grid, cases, timing):
+    """Step that each blank pulse leaves at out, the blanking-alone case against the reference."""
+    error = cases["blank"]["v(out)"] - cases["ref"]["v(out)"]
+    return [window_mean_at(grid, error, timing.fall(pulse) + STEP_AFTER[0], timing.fall(pulse) + STEP_AFTER[1])
+            - window_mean_at(grid, error, timing.rise(pulse) - STEP_BEFORE, timing.rise(pulse))
+            for pulse in range(timing.count)]
+
+
+def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4, off_case=True):
     """Recovery, tone error and the offset left at out around the pulses, from the reference, full and off cases.
 
     Recovery and tone error are taken from pulse settle + 1 on, after the steps of the first pulses have added up.
+    A blanking-alone case, where the bench runs one, gives the injection as the blanking bench does. off_case
+    False says that the bench never runs the case with blank held low.
     """
     grid, cases = on_grid(data, timing)
     check_cases(grid, cases, timing)
@@ -502,7 +520,8 @@ def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
     for case, name, pulses in (("full", "recovery_us", later), ("off", "recovery_off_us", later),
                                ("full", "recovery_last_us", range(max(timing.count - 5, settle), timing.count))):
         if case not in out:
-            notes.append(f"{name}: the bench ran no case with blank held low at this supply")
+            if off_case:
+                notes.append(f"{name}: the bench ran no case with blank held low at this supply")
             continue
         worst, settled = worst_recovery(grid, out[case] - out["ref"], timing, pulses, band)
         figures[name] = 1e6 * worst
@@ -526,7 +545,14 @@ def measure_artifact(data, timing, f0=1e3, tone_in=100e-6, band=2e-3, settle=4):
         errors.append(20 * math.log10(full / ref) if full > 0 and ref > 0 else math.nan)
     figures["tone_error_db"] = max(errors, key=lambda value: abs(value) if math.isfinite(value) else math.inf)
     figures["servo_shift_uv"] = servo_shift_uv(cases, "full")
-    figures["artifact_gain_db"] = 20 * math.log10(tone_gain(grid, out["ref"], timing, f0, tone_in))
+    gain = tone_gain(grid, out["ref"], timing, f0, tone_in)
+    figures["artifact_gain_db"] = 20 * math.log10(gain)
+
+    # step that each blank leaves, referred to the input
+    if "blank" in cases:
+        worst = max(blank_steps(grid, cases, timing), key=abs)
+        figures["injection_uv"] = 1e6 * abs(worst) / gain
+        figures["injection_signed_uv"] = 1e6 * worst / gain
     return figures, notes
 
 
@@ -538,11 +564,7 @@ def measure_blanking(data, timing, f0=1e3, tone_in=100e-6):
 
     # Take both windows inside the bench's 5 us stretch around each pulse, because at the 10 us limit
     # between pulses the difference of the two runs wanders by a microvolt at the input (design notes, F67).
-    error = cases["blank"]["v(out)"] - cases["ref"]["v(out)"]
-    steps = [window_mean_at(grid, error, timing.fall(pulse) + STEP_AFTER[0], timing.fall(pulse) + STEP_AFTER[1])
-             - window_mean_at(grid, error, timing.rise(pulse) - STEP_BEFORE, timing.rise(pulse))
-             for pulse in range(timing.count)]
-    worst = max(steps, key=abs)
+    worst = max(blank_steps(grid, cases, timing), key=abs)
     return {
         "injection_uv": 1e6 * abs(worst) / gain,
         "injection_signed_uv": 1e6 * worst / gain,
@@ -695,9 +717,11 @@ def bench_figures(bench, paths, args):
     if bench in CASES:
         cases = [case for case in CASES[bench] if case != "off"] if len(paths) < len(CASES[bench]) else CASES[bench]
         data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(cases, paths)}
-        timing = PulseTiming(first=args.first, period=args.period, count=getattr(args, "pulses", None) or PULSES[bench])
-        measure_pulses = measure_artifact if bench == "artifact" else measure_blanking
-        return measure_pulses(data, timing, tone_in=args.tone)
+        timing = PulseTiming(first=args.first, period=args.period, count=getattr(args, "pulses", None) or PULSES[bench],
+                             width=BLANK_WIDTH.get(bench, PulseTiming.width))
+        if bench == "blanking":
+            return measure_blanking(data, timing, tone_in=args.tone)
+        return measure_artifact(data, timing, tone_in=args.tone, off_case="off" in CASES[bench])
     raise MeasureError(f"unknown bench '{bench}'")
 
 
@@ -731,6 +755,7 @@ def parser():
         "startup": "reference start-up and supply power",
         "artifact": "recovery, tone error and the offset left at out around a train of stimulation pulses",
         "blanking": "step that each of three blank pulses leaves at the input",
+        "artifact_long": "the artifact's figures and the step that each blank leaves, at the longest blank",
     }
     for bench, names in RAW_FILES.items():
         sub = benches.add_parser(bench, help=helps[bench])
@@ -746,10 +771,10 @@ def parser():
                                   "noise_parts.txt beside the raw file, and each block's part of "
                                   "the 1.5 Hz to 200 Hz band from noise_parts_lfp.txt")
         if bench in CASES:
-            sub.add_argument("--first", type=float, default=PulseTiming.first, help="start of the first phase in s")
+            sub.add_argument("--first", type=float, default=PulseTiming.first, help="start of the first cathodic phase in s")
             sub.add_argument("--period", type=float, default=PulseTiming.period, help="pulse period in s")
             sub.add_argument("--tone", type=float, default=100e-6, help="amplitude of the input tone in V")
-        if bench == "artifact":
+        if bench in ("artifact", "artifact_long"):
             sub.add_argument("--pulses", type=int, default=None,
                              help=f"pulses in the record, default {PULSES[bench]}; set the deck's pulses "
                                   "parameter to the same count")

@@ -452,9 +452,9 @@ def recovery_cell(result, header, name, failures, what):
 def long_train_lines(header, results, netlist):
     lines = record_head(header, netlist, [
         f"The artifact bench's stimulus repeated for {TRAIN_PULSES} pulses at 130 Hz with blanking: 60 us a phase,",
-        "20 us gap, 100 mV common mode and 10 mV differential, blank from 10 us before the first phase to",
-        "40 us after the second, with the 200 uVpp tone at 1 kHz throughout. Every step that a blank",
-        "pulse leaves decays only with the lower edge, so the steps add over the train.",
+        "20 us gap, 100 mV common mode and 10 mV differential, blank in the sequencer's order from 30 us",
+        "before the first phase for 235 us, with the 200 uVpp tone at 1 kHz throughout. Every step that a",
+        "blank pulse leaves decays only with the lower edge, so the steps add over the train.",
         "",
         "offset after N: mean of out in the full case less the reference over the 0.5 ms before the",
         "rise of blank for pulse N + 1 (after the last pulse, before the end of the record).",
@@ -493,11 +493,11 @@ def long_train_lines(header, results, netlist):
 
 def artifact_sweep_lines(header, results, netlist):
     lines = record_head(header, netlist, [
-        "The artifact bench (ten pulses at 130 Hz, 60 us a phase, 20 us gap, blank from 10 us before the",
-        "first phase to 40 us after the second, the 200 uVpp tone at 1 kHz throughout) with the common",
-        "mode of the artifact set from 0.1 V to 1 V (artifact_cm) and a tenth of it differential on the",
-        "recording electrode. The pins sit at vss, so an artifact that takes a pin more than a diode drop",
-        "below vss while blank is high makes the switches' junctions conduct.",
+        "The artifact bench (ten pulses at 130 Hz, 60 us a phase, 20 us gap, blank in the sequencer's",
+        "order from 30 us before the first phase for 235 us, the 200 uVpp tone at 1 kHz throughout)",
+        "with the common mode of the artifact set from 0.1 V to 1 V (artifact_cm) and a tenth of it",
+        "differential on the recording electrode. The pins sit at vss, so an artifact that takes a pin",
+        "more than a diode drop below vss while blank is high makes the switches' junctions conduct.",
         "",
         "recovery: from each fall of blank until out stays within 2 mV of the reference, worst of",
         "pulses 5 to 10. offset: out in the full case less the reference over the 0.5 ms before the",

@@ -11,15 +11,31 @@ from model.errors import MeasureError
 
 ARTIFACT = measure.PulseTiming(count=10)
 BLANKING = measure.PulseTiming(count=3)
+LONG = measure.PulseTiming(count=10, width=measure.BLANK_WIDTH["artifact_long"])
 GAIN = 100.0
 
+# The records below place blank by the sequencer's order on their own, so that a measure that takes its edges
+# elsewhere reads them wrong: the cathodic phase from 1 ms at 130 Hz, blank 30 us before it, high 235 us, or
+# 380 us at 127 us phases with a 31 us gap.
+PERIOD = 7.6923e-3
+WIDTH = 235e-6
+LONG_WIDTH = 380e-6
 
-def record(time, out, blanked, por=0.0):
+
+def rise(pulse):
+    return 970e-6 + pulse * PERIOD
+
+
+def fall(pulse, width=WIDTH):
+    return rise(pulse) + width
+
+
+def record(time, out, blanked, por=0.0, width=WIDTH):
     """One case as read from a raw file."""
     blank = np.zeros_like(time)
     if blanked:
         for pulse in range(ARTIFACT.count):
-            blank[(time >= ARTIFACT.rise(pulse)) & (time < ARTIFACT.fall(pulse))] = 1.2
+            blank[(time >= rise(pulse)) & (time < fall(pulse, width))] = 1.2
     return {"time": time, "v(out)": out, "v(xlna.xfb.vshn)": np.full_like(time, 0.5),
             "v(xlna.xfb.vsg)": np.full_like(time, 0.45), "v(xlna.por)": np.full_like(time, por),
             "v(blank)": blank}
@@ -36,24 +52,40 @@ def tone(time):
     return 0.6 + GAIN * 100e-6 * np.sin(2 * np.pi * 1e3 * time)
 
 
-def artifact_records(decay=None, tone_scale=1.0, off=0.0, blanked=("full",)):
+def artifact_records(decay=None, tone_scale=1.0, off=0.0, blanked=("full",), width=WIDTH):
     """Reference, full and off cases, with an error that decays after each fall in the full case."""
     time = np.arange(0.0, 77e-3, 2e-6)
-    full = tone(time) + (tone_scale - 1) * (tone(time) - 0.6) * (time > ARTIFACT.fall(0))
+    full = tone(time) + (tone_scale - 1) * (tone(time) - 0.6) * (time > fall(0, width))
     for pulse in range(ARTIFACT.count):
         if decay:
-            full = full + decay[0] * after(time, ARTIFACT.fall(pulse), decay[1])
-    outs = {"ref": tone(time), "full": full, "off": tone(time) + off * after(time, ARTIFACT.fall(0))}
-    return {case: record(time, out, case in blanked) for case, out in outs.items()}
+            full = full + decay[0] * after(time, fall(pulse, width), decay[1])
+    outs = {"ref": tone(time), "full": full, "off": tone(time) + off * after(time, fall(0, width))}
+    return {case: record(time, out, case in blanked, width=width) for case, out in outs.items()}
 
 
-def blanking_records(steps, step_tau=None, por=0.0, blanked=("blank",)):
+def blanking_records(steps, step_tau=None, por=0.0, blanked=("blank",), width=WIDTH, stop=25e-3):
     """Reference and blanking cases, with a step at each fall of blank, given at the input."""
-    time = np.arange(0.0, 25e-3, 2e-6)
+    time = np.arange(0.0, stop, 2e-6)
     blank = tone(time)
     for pulse, step in enumerate(steps):
-        blank = blank + GAIN * step * after(time, BLANKING.fall(pulse), step_tau)
-    return {case: record(time, out, case in blanked, por) for case, out in (("ref", tone(time)), ("blank", blank))}
+        blank = blank + GAIN * step * after(time, fall(pulse, width), step_tau)
+    return {case: record(time, out, case in blanked, por, width) for case, out in (("ref", tone(time)), ("blank", blank))}
+
+
+def long_records(decay, steps):
+    """Reference, blanking-alone and full cases at the longest blank."""
+    cases = blanking_records(steps, width=LONG_WIDTH, stop=77e-3)
+    cases["full"] = artifact_records(decay=decay, width=LONG_WIDTH)["full"]
+    return cases
+
+
+# Timing
+
+def test_timing_is_the_sequencers_order():
+    assert ARTIFACT.rise(0) == pytest.approx(970e-6, abs=1e-12)
+    assert ARTIFACT.fall(0) == pytest.approx(1205e-6, abs=1e-12)
+    assert ARTIFACT.rise(1) == pytest.approx(970e-6 + PERIOD, abs=1e-12)
+    assert LONG.fall(0) == pytest.approx(1350e-6, abs=1e-12)
 
 
 # Recovery and tone error
@@ -74,14 +106,14 @@ def test_recovery_takes_either_sign(sign):
 
 def test_recovery_never_reached_is_the_window_with_a_note():
     figures, notes = measure.measure_artifact(artifact_records(off=5e-3), ARTIFACT)
-    window = ARTIFACT.rise(5) - ARTIFACT.fall(4)
+    window = rise(5) - fall(4)
     assert figures["recovery_off_us"] == pytest.approx(1e6 * window, rel=1e-3)
     assert any("lower bound" in note for note in notes)
 
 
 def test_recovery_ignores_the_first_four_pulses():
     data = artifact_records()
-    data["full"]["v(out)"] = data["full"]["v(out)"] + 5e-3 * (data["ref"]["time"] < ARTIFACT.rise(4))
+    data["full"]["v(out)"] = data["full"]["v(out)"] + 5e-3 * (data["ref"]["time"] < rise(4))
     figures, _ = measure.measure_artifact(data, ARTIFACT)
     assert figures["recovery_us"] == 0
 
@@ -89,8 +121,8 @@ def test_recovery_ignores_the_first_four_pulses():
 def test_recovery_of_the_last_five_pulses_only():
     # an error that decays slowly after the fifth fall alone counts in recovery_us but not in recovery_last_us
     data = artifact_records()
-    data["full"]["v(out)"] = data["full"]["v(out)"] + 10e-3 * after(data["ref"]["time"], ARTIFACT.fall(4), 300e-6) \
-        * (data["ref"]["time"] < ARTIFACT.rise(5))
+    data["full"]["v(out)"] = data["full"]["v(out)"] + 10e-3 * after(data["ref"]["time"], fall(4), 300e-6) \
+        * (data["ref"]["time"] < rise(5))
     figures, _ = measure.measure_artifact(data, ARTIFACT)
     assert figures["recovery_us"] == pytest.approx(300 * math.log(5), abs=3)
     assert figures["recovery_last_us"] == 0
@@ -100,7 +132,7 @@ def test_recovery_of_the_last_five_pulses_only():
 def test_offset_left_after_the_train(offset):
     # a step that stays after the fifth fall reads its full size, with its sign, at the end of the train
     data = artifact_records()
-    data["full"]["v(out)"] = data["full"]["v(out)"] + offset * after(data["ref"]["time"], ARTIFACT.fall(4))
+    data["full"]["v(out)"] = data["full"]["v(out)"] + offset * after(data["ref"]["time"], fall(4))
     figures, _ = measure.measure_artifact(data, ARTIFACT)
     assert figures["offset_10_mv"] == pytest.approx(1e3 * offset, rel=1e-3)
     assert "offset_30_mv" not in figures
@@ -108,14 +140,14 @@ def test_offset_left_after_the_train(offset):
 
 def test_offset_after_thirty_pulses():
     timing = measure.PulseTiming(count=30)
-    time = np.arange(0.0, timing.first + 30 * timing.period - 20e-6, 2e-6)
-    step = 2e-3 * after(time, timing.fall(14)) - 5e-3 * after(time, timing.fall(29))
+    time = np.arange(0.0, 1e-3 + 30 * PERIOD - 20e-6, 2e-6)
+    step = 2e-3 * after(time, fall(14)) - 5e-3 * after(time, fall(29))
     data = {}
     for case, out in (("ref", tone(time)), ("full", tone(time) + step), ("off", tone(time))):
         blank = np.zeros_like(time)
         if case == "full":
             for pulse in range(timing.count):
-                blank[(time >= timing.rise(pulse)) & (time < timing.fall(pulse))] = 1.2
+                blank[(time >= rise(pulse)) & (time < fall(pulse))] = 1.2
         data[case] = {**record(time, out, False), "v(blank)": blank}
     figures, _ = measure.measure_artifact(data, timing)
     assert figures["offset_10_mv"] == pytest.approx(0, abs=1e-6)
@@ -147,7 +179,7 @@ def test_artifact_blank_in_the_wrong_case_fails(blanked):
 def test_short_record_fails():
     data = artifact_records()
     for case in data.values():
-        keep = case["time"] < ARTIFACT.fall(9)
+        keep = case["time"] < fall(9)
         for name in case:
             case[name] = case[name][keep]
     with pytest.raises(MeasureError, match="before the last pulse"):
@@ -183,11 +215,11 @@ def test_injection_of_a_decaying_step_reads_close():
 
 
 def test_injection_ignores_a_drift_after_its_windows():
-    # a shift 0.4 ms after each fall, where the bench's step limit changes, is outside both windows
+    # a shift 0.4 ms after each fall, past the bench's 5 us stretch, is outside both windows
     data = blanking_records([1e-6] * 3)
     time = data["blank"]["time"]
     for pulse in range(BLANKING.count):
-        data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 3e-6 * after(time, BLANKING.fall(pulse) + 0.4e-3)
+        data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 3e-6 * after(time, fall(pulse) + 0.4e-3)
     figures, _ = measure.measure_blanking(data, BLANKING)
     assert figures["injection_uv"] == pytest.approx(1, rel=0.01)
 
@@ -196,9 +228,48 @@ def test_injection_step_inside_the_windows_counts():
     # a step 50 us after the fall, before the window after it, counts in full
     data = blanking_records([0.0] * 3)
     time = data["blank"]["time"]
-    data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 2e-6 * after(time, BLANKING.fall(1) + 50e-6)
+    data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 2e-6 * after(time, fall(1) + 50e-6)
     figures, _ = measure.measure_blanking(data, BLANKING)
     assert figures["injection_signed_uv"] == pytest.approx(2, rel=0.01)
+
+
+@pytest.mark.parametrize("start, stop, expected", [(-100e-6, 0.0, -2), (100e-6, 200e-6, 2)])
+def test_injection_windows_sit_on_the_edges_of_blank(start, stop, expected):
+    # a level held over exactly one window, before the rise or after the fall, reads in full, and one placed
+    # 20 us off its window would read a fifth less
+    data = blanking_records([0.0] * 3)
+    time = data["blank"]["time"]
+    edge = rise if start < 0 else fall
+    inside = (time >= edge(2) + start) & (time < edge(2) + stop)
+    data["blank"]["v(out)"] = data["blank"]["v(out)"] + GAIN * 2e-6 * inside
+    figures, _ = measure.measure_blanking(data, BLANKING)
+    assert figures["injection_signed_uv"] == pytest.approx(expected, rel=0.02)
+
+
+# The longest blank
+
+def test_long_blank_recovery_and_injection():
+    figures, notes = measure.measure_artifact(long_records((10e-3, 100e-6), [1e-6, -2.5e-6] + [1e-6] * 8), LONG,
+                                              off_case=False)
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert figures["injection_uv"] == pytest.approx(2.5, rel=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(-2.5, rel=0.01)
+    assert abs(figures["tone_error_db"]) < 0.01
+    assert "recovery_off_us" not in figures
+    assert not notes
+
+
+def test_long_blank_read_at_the_default_blank_is_wrong():
+    # the default blank's fall lies 145 us before the longest one's, so the error has not decayed there
+    figures, _ = measure.measure_artifact(long_records((10e-3, 100e-6), [0.0] * 10), ARTIFACT, off_case=False)
+    assert figures["recovery_us"] > 100 * math.log(5) + 100
+
+
+def test_long_blank_in_the_wrong_case_fails():
+    data = long_records((10e-3, 100e-6), [0.0] * 10)
+    data["blank"]["v(blank)"] = np.zeros_like(data["blank"]["v(blank)"])
+    with pytest.raises(MeasureError, match="blank is not high"):
+        measure.measure_artifact(data, LONG, off_case=False)
 
 
 @pytest.mark.parametrize("blanked", [(), ("ref",), ("ref", "blank")])
@@ -231,6 +302,19 @@ def test_cli_blanking(raw_dir):
     figures = printed_figures(result.stdout)
     assert figures["injection_uv"] == pytest.approx(3.5, rel=0.01)
     assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
+
+
+def test_cli_artifact_long(raw_dir):
+    result = run_cli("artifact_long", *(raw_dir / f"artifact_long_{case}.raw" for case in measure.CASES["artifact_long"]))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert figures["injection_uv"] == pytest.approx(3.5, rel=0.01)
+    assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
+    assert abs(figures["tone_error_db"]) < 0.01
+    assert figures["servo_shift_uv"] == pytest.approx(3, rel=1e-3)
+    assert "recovery_off_us" not in figures
+    assert "blank held low" not in result.stderr
 
 
 def test_cli_missing_or_garbled_file_fails(raw_dir, tmp_path):

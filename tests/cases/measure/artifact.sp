@@ -1,18 +1,19 @@
 artifact records with known recovery, injection and servo shift
-* Ten pulses at 130 Hz from 1 ms, blank from 10 us before each to 182 us after it.
+* Ten pulses at 130 Hz with the cathodic phase from 1 ms, in the sequencer's order: blank rises 30 us before it
+* and stays high 235 us, or 380 us at the longest pulse.
 * The reference carries a 10 mV tone at 1 kHz, a gain of 100 on 100 uV.
 * The blanking case adds a lasting step at each fall of blank: 1 uV at the input, and -3.5 uV at the second pulse.
 * The full case adds 10 mV at each fall, decaying with 100 us, so out is back within 2 mV after 100 us * ln 5 = 160.9 us.
 * The off case stays 5 mV away from the first fall on, so it never recovers.
 * The full case's vsg ends 3 uV above the reference's.
-.param first=1m period=7.6923m tau=100u
-.param f0={first+182u} f1={f0+period} f2={f1+period} f3={f2+period} f4={f3+period}
+.param first=1m period=7.6923m tau=100u blanked=235u
+.param f0={first-30u+blanked} f1={f0+period} f2={f1+period} f3={f2+period} f4={f3+period}
 .param f5={f4+period} f6={f5+period} f7={f6+period} f8={f7+period} f9={f8+period}
 
 .param blanking=0 stepped=0 recovering=0 away=0 shifted=0
 
 * blank, por and the servo outputs
-vbk bk 0 pulse(0 1.2 {first-10u} 10n 10n 192u {period})
+vbk bk 0 pulse(0 1.2 {first-30u} 10n 10n {blanked} {period})
 bbk blank 0 v = {blanking}*v(bk)
 vpor xlna.por 0 0
 vshn xlna.xfb.vshn 0 0.5
@@ -31,6 +32,7 @@ set num_threads=1
 tran 2u 77m 0 2u
 write artifact_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 write blanking_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+write artifact_long_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
 * blanking alone
 alterparam blanking=1
@@ -55,5 +57,20 @@ alterparam away=1
 reset
 tran 2u 77m 0 2u
 write artifact_off.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+
+* the longest blank, blanking alone and the full case
+alterparam blanked=380u
+alterparam blanking=1
+alterparam away=0
+alterparam stepped=1
+reset
+tran 2u 77m 0 2u
+write artifact_long_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+alterparam stepped=0
+alterparam recovering=1
+alterparam shifted=1
+reset
+tran 2u 77m 0 2u
+write artifact_long_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 .endc
 .end

@@ -122,10 +122,13 @@ The table holds the figure of each row of the specification at the typical corne
 | cmrr_1k (project row) | at least 80 dB | 82.1 dB | slow_hot 80.5 dB | extracted core | run, rejection bench | yes |
 | xp_vcm (project row, 30 samples) | -10 to 10 mV | -9.1 to +8.0 mV | fast_hot -17.8 mV | extracted core | run, dc bench | no |
 | out_vcm (project row, 30 samples) | -10 to 10 mV | -7.4 to +6.8 mV | fast_hot -12.3 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 18.5 us | slow_cold 26.6 us | extracted core | CI run of c2493e2, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | -0.011 dB | fast_hot -0.012 dB | extracted core | CI run of c2493e2, artifact bench | yes |
+| recovery (project row) | at most 1000 us | 19.6 us | slow_cold 28.6 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | +0.001 dB | fast_hot +0.013 dB | extracted core | run, artifact bench | yes |
+| recovery_long, longest blank (project row) | at most 1000 us | 22.9 us | slow_cold 34.9 us | extracted core | run, artifact_long bench | yes |
+| tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | +0.009 dB | tt +0.009 dB | extracted core | run, artifact_long bench | yes |
+| injection_long, longest blank (project row) | at most 3 uV | 2.16 uV | fast_hot 4.09 uV | extracted core | run, artifact_long bench | no |
 | closedloop_recovery, beside kite_stim (project row, tt) | at most 1000 us | 18.2 us | tt only; slow_cold 25.2 us printed | extracted core, stimulator schematic | CI run of c2493e2, closedloop bench | yes |
-| injection (project row) | at most 3 uV | 1.51 uV | fast_hot 2.00 uV | extracted core | run, blanking bench | yes |
+| injection (project row) | at most 3 uV | 1.81 uV | fast_hot 2.20 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
 | channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.30 to 39.32 dB | slow_cold 39.20..39.23, slow_hot 39.18..39.20, fast_hot 39.37..39.39 | extracted core | `signoff run signoff/kite_channel.toml` | yes |
@@ -138,11 +141,11 @@ The table holds the figure of each row of the specification at the typical corne
 | prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.104 pA | slow_cold -0.050, slow_hot -0.040, fast_hot -0.093 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
 | servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.5 deg | slow_cold 73.3, slow_hot 64.5, fast_hot 68.7 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
-| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.28 to 1.93 uV | slow_hot 1.56..2.03 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.94 to 2.01 uV | slow_hot 1.56..2.03 before the sequencer's order, not run since | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
 "Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-The clean-clone CI run of d2e6601 took 15.8 minutes of wall time and 95.4 CPU-minutes on 8 cores, as its log prints: kite_lna 34.5, kite_stim 43.7 and the nine cells' configurations 13.9, as each run's log prints. The same channel configuration took 87.5 CPU-minutes in the CI run of c2493e2 on the machine of that time, so CPU-minutes move by more than a factor of 2 between machines and plan the work rather than gate it. By ngspice's own user time in the run of d2e6601, the tran bench takes about 2.6 CPU-minutes a corner for its 1 s of settling at one 20 us step limit with the trapezoidal rule, the artifact bench 1.8 at tt, the closed-loop bench 1.1 a corner, and the stimulator's DAC bench about 7 a corner for its 32 pulses (design notes, F65, F71, F75, F91, F92). Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the pulse benches run their tone at 10 or 20 us with a 5 us limit from 110 us before each pulse to 400 us after it, and the artifact bench runs its case with `blank` held low at tt alone.
+The clean-clone CI run of d2e6601 took 15.8 minutes of wall time and 95.4 CPU-minutes on 8 cores, as its log prints: kite_lna 34.5, kite_stim 43.7 and the nine cells' configurations 13.9, as each run's log prints. The same channel configuration took 87.5 CPU-minutes in the CI run of c2493e2 on the machine of that time, so CPU-minutes move by more than a factor of 2 between machines and plan the work rather than gate it. By ngspice's own user time in the run of d2e6601, the tran bench takes about 2.6 CPU-minutes a corner for its 1 s of settling at one 20 us step limit with the trapezoidal rule, the artifact bench 1.8 at tt, the closed-loop bench 1.1 a corner, and the stimulator's DAC bench about 7 a corner for its 32 pulses (design notes, F65, F71, F75, F91, F92). Every bench deck runs ngspice on one thread, the channel is simulated from its flat extraction with the parallel fingers merged within each cell, the pulse benches run their tone at 10 or 20 us with a 5 us limit from 110 us before each rise of `blank` to 215 us after its fall, and the artifact bench runs its case with `blank` held low at tt alone. In the sequencer's order the long-blank bench (`benches/artifact_long.sp`, three cases of ten pulses) took 1.8 to 1.9 CPU-minutes a corner, the artifact bench 1.7 at tt and 1.1 at the other corners and the blanking bench 0.6 a corner (user time of `signoff sim`, one bench at a time, two at once on the machine).
 
 ## Stimulator
 
