@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise model loop tran startup xnforce rejection artifact blanking
 CORNER ?= tt
 
-.PHONY: all lock netlists rtl layout extracted plots figures rejection curves tables test pytest signoff devices bench-times powerup cross-corners linearity ff-sweep long-train artifact-sweep
+.PHONY: all lock netlists rtl layout extracted plots figures rejection curves tables test pytest signoff devices bench-times powerup cross-corners linearity ff-sweep long-train artifact-sweep stim-train stim-bare-supply
 
 all: layout extracted rtl figures
 
@@ -198,6 +198,10 @@ POWERUP_DC_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner slow_cold,fast_hot --sam
 CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --samples 0 -j $(RECORD_JOBS) --out build/records/cross_corners
 SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner fast_hot --at temp=0,10,20,30,40,50,60,70 --samples 0 -j $(RECORD_JOBS) --out build/records/ff_sweep
 TRAIN_RUN := $(SIGNOFF) sim $(RECORDS) long_train --corner slow_cold,slow_hot --at pulses=60 --samples 0 -j $(RECORD_JOBS) --out build/records/long_train
+STIM_RECORDS := benches/stim_records.toml
+STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.toml $(wildcard spice/kite_stim*.sp) $(wildcard benches/stim_*) build/rtl/stimseq_cosim.vvp model/stim.py
+STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner slow_cold,slow_hot,fast_hot --samples 0 -j 3 --out build/records/stim_train
+STIM_BARE_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,slow_cold,slow_hot,fast_hot --at bypass=0 --samples 0 -j 4 --out build/records/stim_bare_supply
 ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep
 
 # Keep going when a run fails, because its failure belongs in the record.
@@ -209,6 +213,9 @@ define record_log
 endef
 
 powerup cross-corners ff-sweep long-train artifact-sweep: | lock netlists layout extracted
+	@$(RECORD)
+
+stim-train stim-bare-supply: | lock netlists rtl
 	@$(RECORD)
 
 linearity: | lock netlists layout extracted
@@ -238,6 +245,14 @@ build/records/long_train.log: benches/artifact.sp benches/pulses.inc model/measu
 # the artifact's common mode from 0.1 V to 1 V at tt and slow_cold
 build/records/artifact_sweep.log: benches/artifact.sp benches/pulses.inc model/measure.py $(CHANNEL)
 	$(call record_log,$(ARTIFACT_SWEEP_RUN))
+
+# the stimulator's train at slow_cold, slow_hot and fast_hot
+build/records/stim_train.log: $(STIMULATOR)
+	$(call record_log,$(STIM_TRAIN_RUN))
+
+# the stimulator's pulse from the 10 Ohm supply without its bypass capacitor, at every corner
+build/records/stim_bare_supply.log: $(STIMULATOR)
+	$(call record_log,$(STIM_BARE_RUN))
 
 # THD at tt and at the worst THD corner of the channel's last run
 build/records/linearity.log: $(VALUES) benches/tran.sp model/measure.py model/corners.py $(CHANNEL)

@@ -63,11 +63,12 @@ vcms cms tapn 0
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+save i(vload) v(anod) v(dis)
 let stop = first + pulses*period - 30u
 * the tone between pulses at a 10 us step limit; at 20 us, as in the artifact bench, the transient stopped with
 * a time step too small at the second pulse's rise of cath at tt (F91)
 let tmax = 10u
 tran 5u $&stop 0 $&tmax
-write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
+write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn) i(vload) v(anod) v(dis)
 .endc
 .end

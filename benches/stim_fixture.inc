@@ -5,9 +5,10 @@
 * supply through 10 Ohm, with a 100 nF bypass capacitor at the pin
 * The capacitor leaves the dip of a 60 us phase as it is (1 us with the 10 Ohm). Without it the transient
 * stops with a time step too small at a phase edge at slow_cold (design notes, F79).
+.param bypass=100n
 vsup supply 0 {vdd}
 rsup supply vdd 10
-cbypass vdd 0 100n
+cbypass vdd 0 {bypass}
 
 * reset released at 5 us, en high from en_on to en_off
 vrst rst 0 pwl(0 0 5u 0 5.01u {vdd})

@@ -538,6 +538,79 @@ def artifact_sweep_lines(header, results, netlist):
     return lines + [""] + failures_block(failures)
 
 
+# Stimulator
+
+STIM_CELLS = {"kite_stimbias", "kite_stimamp", "kite_stimdac", "kite_stimpump", "kite_stimnull"}
+STIM_TRAIN_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
+STIM_RESIDUAL_LIMIT_MV = 50
+STIM_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+STIM_PULSE_FIGURES = [("fullscale_ua", "full scale", "uA", 1), ("net_charge_pct", "net charge", "%", 2),
+                      ("i0_ua", "I0", "uA", 2), ("edge_us", "slowest edge", "us", 2)]
+
+
+def stim_netlist(netlist):
+    """The stimulator's netlist words: its cells are never drawn, so a run of them all is its schematic."""
+    if netlist.startswith("schematic of "):
+        named = {cell.strip() for cell in netlist[len("schematic of "):].split(", the rest")[0].split(",")}
+        if named <= STIM_CELLS:
+            return "schematic"
+    return netlist
+
+
+def stim_train_lines(header, results, netlist):
+    lines = record_head(header, stim_netlist(netlist), [
+        "The stimulator's train bench at the corners that CI leaves out: 20 full-scale pulses at 130 Hz",
+        "into 1 kOhm and 0.5 uF through the sequencer, 60 us a phase and a 20 us gap, with the null of",
+        "the code-0 current at every pulse.",
+        "",
+        "residual: stim - ret 1 ms after the discharge of the last pulse, against +/-50 mV.",
+        "worst net charge: the largest net charge of the 20 pulses, from the rise of cath to the rise",
+        "of dis, over the cathodic phase's charge."])
+    rows, failures = [], []
+    for corner in STIM_TRAIN_CORNERS:
+        result = result_of(results, "stim_train", corner)
+        if result.reason:
+            rows.append([corner, "failed", "failed", "failed"])
+            failures.append(f"{corner}: {result.reason}")
+            continue
+        residual = result.figures.get("residual_mv", math.nan)
+        worst = result.figures.get("train_net_charge_pct", math.nan)
+        count = result.figures.get("pulses", math.nan)
+        rows.append([corner, f"{number(residual, 3)} mV", f"{number(worst, 2)} %", number(count, 0)])
+        if math.isnan(residual) or abs(residual) > STIM_RESIDUAL_LIMIT_MV:
+            failures.append(f"{corner}: residual {number(residual, 3)} mV, outside +/-{STIM_RESIDUAL_LIMIT_MV} mV")
+        if count != 20:
+            failures.append(f"{corner}: the record holds {number(count, 0)} pulses, not 20")
+    lines += table(["Corner", "residual", "worst net charge", "pulses"], rows)
+    lines += ["", f"Run folder: {out_folder(header, 'stim_train')}/spec/stim_train/CORNER."]
+    return lines + [""] + failures_block(failures)
+
+
+def stim_bare_supply_lines(header, results, netlist):
+    lines = record_head(header, stim_netlist(netlist), [
+        "The stimulator's pulse bench with the supply's 100 nF bypass capacitor removed (bypass=0), so",
+        "that the 10 Ohm alone feeds the stimulator's supply pin, at every corner. The benches in CI keep",
+        "the 100 nF."])
+    runs = set_runs(results, "stim_pulse", "bypass")
+    rows, failures = [], []
+    for corner in STIM_CORNERS:
+        result = runs.get(corner, {}).get(0.0) or Result("stim_pulse", f"{corner} bypass=0", reason=LOST)
+        if result.reason:
+            rows.append([corner, *["failed"] * len(STIM_PULSE_FIGURES)])
+            failures.append(f"{corner}: {result.reason}")
+            continue
+        row = [corner]
+        for name, _, unit, digits in STIM_PULSE_FIGURES:
+            value = result.figures.get(name, math.nan)
+            row.append(f"{number(value, digits)} {unit}")
+            if math.isnan(value):
+                failures.append(f"{corner}: {name} not measured")
+        rows.append(row)
+    lines += table(["Corner", *(label for _, label, _, _ in STIM_PULSE_FIGURES)], rows)
+    lines += ["", f"Run folder: {out_folder(header, 'stim_pulse')}/spec/stim_pulse/CORNER_bypass_0."]
+    return lines + [""] + failures_block(failures)
+
+
 def amplitude_before(amplitude):
     """The swept amplitude below this one, 0 for the first, so that the largest good one is a run from the bottom."""
     index = SWEEP_AMPLITUDES_V.index(amplitude)
@@ -551,6 +624,8 @@ RECORDS = {
     "linearity": (["tran"], linearity_lines),
     "long_train": (["long_train"], long_train_lines),
     "artifact_sweep": (["artifact"], artifact_sweep_lines),
+    "stim_train": (["stim_train"], stim_train_lines),
+    "stim_bare_supply": (["stim_pulse"], stim_bare_supply_lines),
 }
 
 

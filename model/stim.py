@@ -31,10 +31,12 @@ END_READ = 0.5e-6
 # the residual is read this long after the last discharge
 RESIDUAL_AFTER = 1e-3
 
-# the loop bench's amplifiers and loads in Ohm, each with a run of the probe's voltage (v) and of its current (i)
-LOOP_AMPLIFIERS = ("pump", "bufp", "bufn", "ret")
-LOOP_LOADS = (0, 250, 1200)
-LOOP_RUNS = [(amp, load, run) for amp in LOOP_AMPLIFIERS for load in LOOP_LOADS for run in ("v", "i")]
+# the loop bench's loops and their loads in Ohm, each with a run of the probe's voltage (v) and of its current (i):
+# each amplifier in the cathodic phase, and the null while az is high with the load shorted as the wake keeper
+# shorts it at tt and at slow_cold
+LOOP_CASES = {"pump": (0, 250, 1200), "bufp": (0, 250, 1200), "bufn": (0, 250, 1200), "ret": (0, 250, 1200),
+              "null": (13, 100)}
+LOOP_RUNS = [(loop, load, run) for loop, loads in LOOP_CASES.items() for load in loads for run in ("v", "i")]
 
 RAW_FILES = {
     "pulse": ["stim_pulse.raw"],
@@ -346,9 +348,9 @@ def measure_loops(runs):
     of the current run (2).
     """
     figures, notes = {}, []
-    for amp in LOOP_AMPLIFIERS:
+    for amp, loads in LOOP_CASES.items():
         margins = []
-        for load in LOOP_LOADS:
+        for load in loads:
             freq, v1, i1, v2, i2 = runs[(amp, load)]
             pm, fc = phase_margin(freq, tian_loop_gain(v1, i1, v2, i2))
             if math.isnan(pm):
@@ -357,7 +359,7 @@ def measure_loops(runs):
             figures[f"{amp}_{load}_fc_hz"] = fc
             margins.append(pm)
         figures[f"{amp}_pm_deg"] = math.nan if any(map(math.isnan, margins)) else min(margins)
-    least = [figures[f"{amp}_pm_deg"] for amp in LOOP_AMPLIFIERS]
+    least = [figures[f"{amp}_pm_deg"] for amp in LOOP_CASES]
     figures["min_pm_deg"] = math.nan if any(map(math.isnan, least)) else min(least)
     return figures, notes
 
@@ -372,8 +374,8 @@ def read_loops(paths):
         data = read_raw(path, "ac", [node, current])
         read[(amp, load, run)] = data["frequency"], data[node], data[current]
     runs = {}
-    for amp in LOOP_AMPLIFIERS:
-        for load in LOOP_LOADS:
+    for amp, loads in LOOP_CASES.items():
+        for load in loads:
             freq, v1, i1 = read[(amp, load, "v")]
             freq_i, v2, i2 = read[(amp, load, "i")]
             if len(freq) != len(freq_i) or not np.allclose(freq, freq_i):
@@ -476,6 +478,16 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
     between = (time >= end - BETWEEN) & (time < end)
     figures["tissue_mv"] = 1e3 * float(data["v(tapn)"][between].mean())
     figures["ret_mv"] = 1e3 * float((data["v(ret)"] - data["v(xstim.vmid)"])[between].mean())
+
+    # each pulse's net charge, and the worst
+    nets = []
+    for number, (cath, anod) in enumerate(pulses(data), start=1):
+        phase = phase_figures(data, cath, anod)
+        nets.append(net_charge_pct(data, cath, anod, phase["cath_q"]))
+        figures[f"net_charge_{number}_pct"] = nets[-1]
+    if len(nets) != timing.count:
+        raise MeasureError(f"the record holds {timing.count} blank pulses and {len(nets)} stimulation pulses")
+    figures["net_charge_pct"] = max(nets, key=abs)
     figures["pulses"] = float(timing.count)
     return figures, notes
 
@@ -489,7 +501,7 @@ VECTORS = {
     "dac": PHASE_VECTORS,
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
     "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(cath)", "v(vdd)",
-                   "v(ret)", "v(xstim.vmid)", "v(tapn)"],
+                   "v(ret)", "v(xstim.vmid)", "v(tapn)", "i(vload)", "v(anod)", "v(dis)"],
 }
 
 

@@ -202,3 +202,41 @@ def test_record_of_configured_netlists_is_the_extracted_core(tmp_path):
 def test_record_names_the_cells_left_to_their_schematics():
     assert records.netlist_words("kite_blank") == "schematic of kite_blank, the rest extracted"
     assert records.netlist_words(", ".join(records.LEAF_CELLS)) == "schematic"
+
+
+def test_stim_train_record_keeps_each_corner_and_its_failures(tmp_path):
+    text = written("stim_train", tmp_path)
+    assert "Netlist: schematic." in text
+    assert row_of(text, "slow_cold")[1:] == ["-0.012", "mV", "0.41", "%", "20"]
+    assert row_of(text, "slow_hot")[1:3] == ["61.500", "mV"]
+    assert row_of(text, "fast_hot")[1:] == ["failed", "failed", "failed"]
+    assert "- slow_hot: residual 61.500 mV, outside +/-50 mV" in text
+    assert "- fast_hot: ngspice: doAnalyses: TRAN: Timestep too small" in text
+    assert "slow_cold: residual" not in text
+
+
+def test_stim_train_record_without_a_corner_says_so(tmp_path):
+    log = tmp_path / "stim_train.log"
+    log.write_text("\n".join(line for line in (CASES / "stim_train.log").read_text().splitlines()
+                             if not line.startswith("stim_train slow_cold")) + "\n")
+    target = tmp_path / "stim_train.txt"
+    records.write_record("stim_train", target, [log])
+    assert f"- slow_cold: {records.LOST}" in target.read_text()
+
+
+def test_stim_bare_supply_record_by_corner(tmp_path):
+    text = written("stim_bare_supply", tmp_path)
+    assert row_of(text, "tt")[1:3] == ["244.2", "uA"]
+    assert row_of(text, "fast_hot")[3:5] == ["-1.20", "%"]
+    assert row_of(text, "slow_cold")[1:] == ["failed"] * 4
+    assert "- slow_cold: ngspice: doAnalyses: TRAN: Timestep too small" in text
+    assert "- slow_hot: edge_us not measured" in text
+    assert "- tt:" not in text and "- fast_hot:" not in text
+
+
+def test_stim_bare_supply_record_of_a_log_without_results_fails(tmp_path):
+    log = tmp_path / "stim_bare_supply.log"
+    log.write_text("\n".join(line for line in (CASES / "stim_bare_supply.log").read_text().splitlines()
+                             if not line.startswith("stim_pulse")) + "\n")
+    with pytest.raises(MeasureError, match="no result of stim_pulse"):
+        records.write_record("stim_bare_supply", tmp_path / "out.txt", [log])

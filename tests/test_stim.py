@@ -244,7 +244,7 @@ def two_pole_margin(gain, first, second):
 def loop_runs(margins):
     """Runs of every amplifier and load, with the second pole placed for about the given margin."""
     return {(amp, load): two_pole_run(1e3, 1e3, 1e6 * np.tan(np.radians(margins.get((amp, load), 80))))
-            for amp in stim.LOOP_AMPLIFIERS for load in stim.LOOP_LOADS}
+            for amp, loads in stim.LOOP_CASES.items() for load in loads}
 
 
 def test_loop_margin_of_a_known_loop():
@@ -258,13 +258,20 @@ def test_loop_margin_of_a_known_loop():
 
 def test_loop_least_margin_in_either_order():
     for low, high in (((0, 40), (1200, 70)), ((1200, 40), (0, 70))):
-        margins = {("pump", low[0]): low[1], ("pump", high[0]): high[1], ("ret", 250): 55}
+        margins = {("pump", low[0]): low[1], ("pump", high[0]): high[1], ("ret", 250): 55, ("null", 100): 65}
         figures, _ = stim.measure_loops(loop_runs(margins))
         lowest = figures[f"pump_{low[0]}_pm_deg"]
         assert lowest < figures[f"pump_{high[0]}_pm_deg"] - 20
         assert figures["pump_pm_deg"] == lowest
         assert figures["ret_pm_deg"] == figures["ret_250_pm_deg"]
+        assert figures["null_pm_deg"] == figures["null_100_pm_deg"] < figures["null_13_pm_deg"]
         assert figures["min_pm_deg"] == lowest
+
+
+def test_loop_least_margin_is_the_null_when_it_is_lowest():
+    for margins in ({("null", 13): 45, ("null", 100): 70}, {("null", 100): 45, ("null", 13): 70}):
+        figures, _ = stim.measure_loops(loop_runs(margins))
+        assert figures["min_pm_deg"] == figures["null_pm_deg"] < figures["pump_pm_deg"] - 20
 
 
 def test_loop_without_a_crossing_is_nan():
@@ -278,11 +285,11 @@ def test_loop_without_a_crossing_is_nan():
 def test_loop_cli_needs_every_run(stim_raw):
     result = run_stim("loop", stim_raw / "stim_pulse.raw")
     assert result.returncode == 2
-    assert "loop needs 24 raw file(s)" in result.stderr
+    assert "loop needs 28 raw file(s)" in result.stderr
 
 
 def test_loop_cli_fails_on_a_record_without_the_probe(stim_raw):
-    result = run_stim("loop", *[stim_raw / "stim_pulse.raw"] * 24)
+    result = run_stim("loop", *[stim_raw / "stim_pulse.raw"] * 28)
     assert result.returncode == 2
     assert "stim:" in result.stderr
 
@@ -333,12 +340,20 @@ def closedloop_record(first=1421e-6, period=3e-3, count=2, step=1e-6, tau=20e-6,
     time = np.arange(0.0, first + count * period - 30e-6, step)
     blanks = [(first - 10e-6 + pulse * period, first + 202e-6 + pulse * period) for pulse in range(count)]
     caths = [(first + pulse * period, first + 60e-6 + pulse * period) for pulse in range(count)]
+    anods = [(rise + 80e-6, rise + 140e-6) for rise, _ in caths]
+    discharges = [(rise + 145e-6, rise + 165e-6) for rise, _ in caths]
     reset = [(0.0, 65e-6)]
+    # 250 uA cathodic and 245 uA anodic, 2 % of net cathodic charge in the first pulse, and 240 uA in the second
+    anodic = [245e-6, 240e-6] + [245e-6] * count
+    current = -250e-6 * logic(time, caths, 1.0)
+    for pulse, window in enumerate(anods):
+        current += anodic[pulse] * logic(time, [window], 1.0)
     tone = 0.6 + 10e-3 * np.sin(2 * np.pi * 1e3 * time)
     steps = sum(left * (time >= fall) for _, fall in blanks)
     decay = sum(10e-3 * (time >= fall) * np.exp(-np.clip(time - fall, 0, None) / tau) for _, fall in blanks)
     return {"time": time, "v(out)": tone + decay + steps,
-            "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths),
+            "v(blank)": logic(time, reset + blanks), "v(cath)": logic(time, caths), "v(anod)": logic(time, anods),
+            "v(dis)": logic(time, reset + discharges), "i(vload)": current,
             "v(vdd)": 1.2 - sum(3e-3 * ((time >= rise) & (time < rise + 60e-6)) for rise, _ in caths),
             "v(ret)": np.full_like(time, 0.602), "v(xstim.vmid)": np.full_like(time, 0.6),
             "v(tapn)": np.full_like(time, -4e-6), "v(xlna.xfb.vshn)": np.full_like(time, 0.5),
@@ -358,6 +373,14 @@ def test_closedloop_known_figures():
     assert figures["ret_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["tissue_mv"] == pytest.approx(-4e-3, abs=1e-9)
     assert notes == []
+
+
+def test_closedloop_net_charge_of_each_pulse():
+    # a step of 0.1 us, so that the record's own sampling of the phases' edges stays under 0.05 %
+    figures, _ = stim.measure_closedloop(closedloop_record(step=0.1e-6))
+    assert figures["net_charge_1_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["net_charge_2_pct"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["net_charge_pct"] == pytest.approx(-4.0, abs=0.05)
 
 
 def test_closedloop_figures_beside_a_drift():
