@@ -16,11 +16,13 @@ xdac vdd vdd vdd vdd vdd vmid vdac vdd 0 kite_stimdac
 * pump awake in its cathodic phase
 * The load is its resistance alone. Its 0.5 uF is a short at every crossover, and at DC it would
 * leave the phase current no path.
+.csparam high={vdd}
 vcath cath 0 {vdd}
 vanod anod 0 0
 vdis dis 0 0
 ven en 0 {vdd}
-xpump stim ret vmid vdac cath anod dis en vb vdd 0 kite_stimpump_probe
+vaz az 0 0
+xpump stim ret vmid vdac cath anod dis en az vb vdd 0 kite_stimpump_probe
 rload stim load 1.2k
 vload load ret 0
 
@@ -48,5 +50,40 @@ foreach load 0 250 1200
     alter i.xpump.ip_$amp acmag=0
   end
 end
+
+* the null's loop while az is high, before the cathodic phase, with the load shorted at the wake keeper's
+* resistance at tt and at slow_cold
+alter vcath dc=0
+alter vaz dc=$&high
+foreach load 13 100
+  alter rload resistance=$load
+  op
+  let null_ua = 1e6*i(vload)
+  echo "null_{$load}_ua = $&null_ua"
+  alter v.xpump.vp_null acmag=1
+  ac dec 20 100 1g
+  write stim_loop_null_{$load}_v.raw v(xpump.a_null) i(v.xpump.vp_null)
+  alter v.xpump.vp_null acmag=0
+  alter i.xpump.ip_null acmag=1
+  ac dec 20 100 1g
+  write stim_loop_null_{$load}_i.raw v(xpump.a_null) i(v.xpump.vp_null)
+  alter i.xpump.ip_null acmag=0
+end
+
+* the null's sampled noise, an estimate: the hold's closed-loop noise against ret while az is high, times the
+* null port's gain from hold to the load current with the hold open
+noise v(xpump.a_null, ret) v.xpump.vp_null dec 20 10 100meg
+setplot noise2
+let hold_uv = 1e6*onoise_total
+echo "null_hold_noise_uv = $&hold_uv"
+set hold_noise = $&hold_uv
+alter vaz dc=0
+op
+alter v.xpump.vp_null acmag=1
+ac lin 1 100 100
+let null_gain = 1e3*abs(i(vload))
+echo "null_gain_ua_per_mv = $&null_gain"
+let noise_ua = 1e-3*null_gain*$hold_noise
+echo "null_noise_ua = $&noise_ua"
 .endc
 .end
