@@ -10,7 +10,7 @@ SOURCE = ROOT / "spice" / "kite_stimpump.sp"
 TARGET = ROOT / "benches" / "stim_loop_pump.inc"
 AMPLIFIER = "kite_stimamp"
 # kite_stimamp's ports, of which the output is opened
-PORTS = ["inp", "inn", "out", "en", "chop", "vb", "vdd", "vss"]
+PORTS = ["inp", "inn", "out", "en", "nulp", "nuln", "vb", "vdd", "vss"]
 
 
 def pump_body(text):

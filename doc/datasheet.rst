@@ -449,7 +449,7 @@ The gate current of the input pair moves with the drain voltage and the temperat
 Stimulator
 ----------
 
-kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the pump amplifier and both buffers are chopped with the phase. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
+kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the amplifiers, which are not chopped, are sized for about 0.5 mV of offset, with a null port on the pump amplifier. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ xo4n c4 c4x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xo4p c4 c4x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xicathn cax cath vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xicathp cax cath vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xocathn ca cax vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the V- swap and three choppers
+xocathn ca cax vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the V- swap and the wake keeper's latch
 xocathp ca cax vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xianodn anx anod vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xianodp anx anod vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

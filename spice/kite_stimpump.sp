@@ -22,10 +22,11 @@ xsm2n inminus cathb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input buffers, pump amplifier and return buffer
-xbufp inplus vplus vplus en cath vb vdd vss kite_stimamp ccw=8u ; sets the phase edges
-xbufn inminus vminus vminus en cath vb vdd vss kite_stimamp ccw=8u
-xpump pos neg drive en cath vb vdd vss kite_stimamp ccw=4u ; 72 deg into a short, from about 80 deg at 9 um
-xret vmid ret ret en vss vb vdd vss kite_stimamp ccw=10u ; faster than the default, which keeps the pump's margin into a short
+xbufp inplus vplus vplus en vmid vmid vb vdd vss kite_stimamp ccw=13u ; sets the phase edges
+xbufn inminus vminus vminus en vmid vmid vb vdd vss kite_stimamp ccw=13u
+* The pump amplifier's null port is idle in this cut, with both its gates on ret.
+xpump pos neg drive en ret ret vb vdd vss kite_stimamp ccw=11u ; about 60 deg into a short at tt; 14 um slows the edges to 2.5 us
+xret vmid ret ret en vmid vmid vb vdd vss kite_stimamp ccw=18u ; into a short its margin falls with a slower pump, so it is set with the pump's
 
 * Howland network
 xnet drive stim vminus vplus pos neg vss kite_stimpump_net

@@ -146,7 +146,7 @@ The clean-clone CI run of d2e6601 took 15.8 minutes of wall time and 95.4 CPU-mi
 
 ## Stimulator
 
-kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The pump amplifier and both input buffers are chopped with the phase (`chop` is `cath`) at their inputs and at their cascodes' drains, so that their offsets change sign with the phase; with mismatch the pulse's charge still does not balance within 2 % (`signoff/pending`, stim_mismatch_samples). A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
+kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The amplifiers are not chopped. Their pairs and mirrors are sized for about 0.5 mV of offset, which leaves the pump a code-0 current of about 20 uA sigma, and the pump amplifier has a null port (`nulp`, `nuln`) of a twentieth of its main pair's gm for the servo that will null that current at every pulse. Until the servo is built the port is idle and the pulse's charge does not balance within 2 % with mismatch (`signoff/pending`, stim_mismatch_samples). A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
 
 ```
                        vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
@@ -168,7 +168,7 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 | Cell | Ports | File |
 |---|---|---|
 | kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
-| kite_stimamp | inp inn out en chop vb vdd vss | `spice/kite_stimamp.sp` |
+| kite_stimamp | inp inn out en nulp nuln vb vdd vss | `spice/kite_stimamp.sp` |
 | kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
 | kite_stimpump | stim ret vmid vdac cath anod dis en vb vdd vss | `spice/kite_stimpump.sp` |
 | kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en vdd vss | `spice/kite_stim.sp` |
