@@ -5,6 +5,7 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_stimbias.sp
 .include $ROOT/spice/kite_stimamp.sp
 .include $ROOT/spice/kite_stimdac.sp
+.include $ROOT/spice/kite_stimnull.sp
 .include $ROOT/spice/kite_stimpump.sp
 
 * settled state of the channel and of the stimulator asleep, so that Newton starts near it

@@ -22,7 +22,7 @@ CORNERS = ("slow_cold", "tt", "fast_hot")
 # the supply between the corners' levels, for the nodesets' choice
 SPLITS = (1.14, 1.26)
 BENCHES = {"loop": ROOT / "benches" / "stim_loop.sp"}
-CELLS = [ROOT / "spice" / f"kite_stim{name}.sp" for name in ("", "bias", "dac", "amp", "pump")]
+CELLS = [ROOT / "spice" / f"kite_stim{name}.sp" for name in ("", "bias", "dac", "amp", "null", "pump")]
 
 # A bench's own lines ahead of its .control block give its circuit, less its include of these nodesets.
 SELF = re.compile(r"^\.include\s+\$ROOT/benches/nodeset_stim\w*\.inc\s*$", re.M)
@@ -60,20 +60,23 @@ def circuit(kind):
     return ASLEEP.format(includes="\n".join(f".include {path}" for path in CELLS))
 
 
-def deck(kind, options, corner):
+def deck(kind, options, corner, seeded=False):
     lines = circuit(kind).splitlines()
+    if seeded:
+        lines[1:1] = [f".include {TARGETS[kind][0]}"]
     lines[1:1] = [f".lib {KIT}/models/{name} {section}" for name, section in corner_libs(corner)]
     lines[1:1] = [f".option {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [".control", "set num_threads=1", "op", "write op.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start(kind, options, corner):
+def start(kind, options, corner, seeded=False):
     """Start ngspice on one operating point in a folder of its own."""
     folder = BUILD / f"{kind}_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "op.raw").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
-    (folder / "op.sp").write_text(deck(kind, options, corner))
+    (folder / "op.sp").write_text(deck(kind, options, corner, seeded))
     log = open(folder / "op.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -110,10 +113,19 @@ def main():
     for kind in TARGETS:
         for corner in chosen:
             runs[(kind, corner["name"])] = start(kind, options, corner)
-    for (kind, name), (folder, process, log) in runs.items():
-        if process.wait(timeout=900) != 0:
-            sys.exit(f"gen_stim_nodeset: ngspice failed on {kind} at {name}, see {folder / 'op.log'}")
+    # Newton misses some of these operating points from nothing, and some from the nodesets written before,
+    # since the null's servo sits beside the pump, so a failed one runs again from those nodesets.
+    corner_of = {corner["name"]: corner for corner in chosen}
+    for (kind, name), (folder, process, log) in list(runs.items()):
+        failed = process.wait(timeout=900) != 0 or not (folder / "op.raw").is_file()
         log.close()
+        if failed and TARGETS[kind][0].is_file():
+            print(f"gen_stim_nodeset: {kind} at {name} failed, running it again from {TARGETS[kind][0].name}")
+            folder, process, log = runs[(kind, name)] = start(kind, options, corner_of[name], seeded=True)
+            failed = process.wait(timeout=900) != 0 or not (folder / "op.raw").is_file()
+            log.close()
+        if failed:
+            sys.exit(f"gen_stim_nodeset: ngspice failed on {kind} at {name}, see {folder / 'op.log'}")
 
     # one file for each circuit, each node with its value at every corner
     for kind, (target, prefix, what) in TARGETS.items():

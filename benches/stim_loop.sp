@@ -2,6 +2,7 @@ kite-spike stimulator loops by Tian's probe
 .include $ROOT/spice/kite_stimbias.sp
 .include $ROOT/spice/kite_stimdac.sp
 .include $ROOT/spice/kite_stimamp.sp
+.include $ROOT/spice/kite_stimnull.sp
 .include $ROOT/spice/kite_stimpump.sp
 .include $ROOT/benches/stim_loop_pump.inc
 
@@ -70,10 +71,9 @@ foreach load 13 100
   alter i.xpump.ip_null acmag=0
 end
 
-* the null's sampled noise, an estimate: the hold's closed-loop noise against ret while az is high, times the
+* the null's sampled noise, an estimate: the hold capacitor's closed-loop noise against ret while az is high, times the
 * null port's gain from hold to the load current with the hold open
-noise v(xpump.a_null, ret) v.xpump.vp_null dec 20 10 100meg
-setplot noise2
+noise v(xpump.xnull.holdc, ret) v.xpump.vp_null dec 20 10 100meg
 let hold_uv = 1e6*onoise_total
 echo "null_hold_noise_uv = $&hold_uv"
 set hold_noise = $&hold_uv

@@ -4,7 +4,7 @@
 * reference, DAC and pump
 xbias vb por vdd vss kite_stimbias
 xdac c0 c1 c2 c3 c4 vmid vdac vdd vss kite_stimdac
-xpump stim ret vmid vdac ca an di wk vb vdd vss kite_stimpump
+xpump stim ret vmid vdac ca an di wk za vb vdd vss kite_stimpump
 
 * input buffers, two inverters each, so that every edge and its supply current come from transistors
 * The first inverter is small, so that the source ahead of the pin sees a few femtofarads.

@@ -93,6 +93,14 @@ xqs vcp vn vss vss sg13_lv_nmos w=0.7u l=50u ng=1 ; about the folded current
 xdn vn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sinks off
 xdc vcn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; cascodes off
 xdq vcp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; top cascodes off, the mirror leaks about 1 nA a side at fast_hot otherwise
+* With every source off, the folding nodes, the mirror's diode and the tail float, and Newton finds no
+* operating point asleep. These tie them while en is low, the tail to drive, where neither half of the
+* pair conducts whatever the pump drives.
+xdfa fa enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; folding nodes down
+xdfb fb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdua ua en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; mirror's diode up
+xdtn tail enb drive vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; tail to the pair's own gate
+xdtp tail en drive vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * hold switch with half-size dummies on the hold side
 xhn out az hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small for its charge, tens of kOhm against a current-source output
@@ -106,11 +114,15 @@ xhdp hold az hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half of xhp
 xpn out park ret vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; long, its leakage during az loads the output
 xpp out parkb ret vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; twice the NMOS
 
-* hold capacitor to ret
-xch1 hold ret cap_cmim w=29u l=29u ; 1.27 pF a unit, six for gm/C of 1.9e6 at tt, so that the loop still settles within az at the slow corners
-xch2 hold ret cap_cmim w=29u l=29u
-xch3 hold ret cap_cmim w=29u l=29u
-xch4 hold ret cap_cmim w=29u l=29u
-xch5 hold ret cap_cmim w=29u l=29u
-xch6 hold ret cap_cmim w=29u l=29u
+* hold capacitor to ret, behind the loop's zero
+* The servo's own pole and the pump's current loop left the null's loop 44 deg at 50 kHz at tt (loop bench).
+* The resistor puts a zero near 90 kHz, and with the hold switch open no current flows in it, so the hold
+* keeps the capacitor's voltage.
+xrz hold holdc vss rppd w=0.5u l=464u b=0 ; 236 kOhm, under unity of loop gain above the zero
+xch1 holdc ret cap_cmim w=29u l=29u ; 1.27 pF a unit, six for gm/C of 1.9e6 at tt, so that the loop still settles within az at the slow corners
+xch2 holdc ret cap_cmim w=29u l=29u
+xch3 holdc ret cap_cmim w=29u l=29u
+xch4 holdc ret cap_cmim w=29u l=29u
+xch5 holdc ret cap_cmim w=29u l=29u
+xch6 holdc ret cap_cmim w=29u l=29u
 .ends

@@ -1,5 +1,5 @@
 * kite_stimpump Howland current pump
-.subckt kite_stimpump stim ret vmid vdac cath anod dis en vb vdd vss
+.subckt kite_stimpump stim ret vmid vdac cath anod dis en az vb vdd vss
 
 * logic complements
 xic1 cathb cath vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -24,9 +24,21 @@ xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * input buffers, pump amplifier and return buffer
 xbufp inplus vplus vplus en vmid vmid vb vdd vss kite_stimamp ccw=13u ; sets the phase edges
 xbufn inminus vminus vminus en vmid vmid vb vdd vss kite_stimamp ccw=13u
-* The pump amplifier's null port is idle in this cut, with both its gates on ret.
-xpump pos neg drive en ret ret vb vdd vss kite_stimamp ccw=11u ; about 60 deg into a short at tt; 14 um slows the edges to 2.5 us
+xpump pos neg drive en ret hold vb vdd vss kite_stimamp ccw=11u ; about 60 deg into a short at tt; 14 um slows the edges to 2.5 us
 xret vmid ret ret en vmid vmid vb vdd vss kite_stimamp ccw=18u ; into a short its margin falls with a slower pump, so it is set with the pump's
+
+* null of the code-0 current
+* While az is high, with the wake keeper shorting the load and both inputs at vmid, the servo drives the
+* hold until no current flows in Rs. The hold sits on the null port's inverting gate against ret, the hold
+* capacitor's own plate, so that the correction moves with neither stim nor vmid. The servo is awake only
+* while the wake keeper is, from the rise of en to the cathodic phase.
+xnull drive stim hold ret az wk vb vdd vss kite_stimnull
+
+* hold reset
+* While en is low the hold sits at ret, so that each pulse's null starts from no correction and every
+* operating point with the pump asleep has the hold defined. Open, it sees only the correction across it.
+xrhn hold enb ret vss sg13_lv_nmos w=0.3u l=2u ng=1 ; long and narrow for its leakage while open, MOhms are enough in 7 ms
+xrhp hold en ret vdd sg13_lv_pmos w=0.3u l=2u ng=1
 
 * Howland network
 xnet drive stim vminus vplus pos neg vss kite_stimpump_net
