@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dc ac noise model loop tran startup xnforce rejection artifact blanking
 CORNER ?= tt
 
-.PHONY: all lock netlists rtl layout extracted plots figures rejection curves tables test pytest signoff devices bench-times powerup cross-corners linearity ff-sweep long-train artifact-sweep stim-train stim-bare-supply
+.PHONY: all lock netlists rtl layout extracted plots figures rejection curves tables test pytest signoff devices bench-times powerup cross-corners linearity ff-sweep long-train artifact-sweep stim-train stim-bare-supply stim-samples
 
 all: layout extracted rtl figures
 
@@ -201,6 +201,7 @@ TRAIN_RUN := $(SIGNOFF) sim $(RECORDS) long_train --corner slow_cold,slow_hot --
 STIM_RECORDS := benches/stim_records.toml
 STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.toml $(wildcard spice/kite_stim*.sp) $(wildcard benches/stim_*) build/rtl/stimseq_cosim.vvp model/stim.py
 STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner slow_cold,slow_hot,fast_hot --samples 0 -j 3 --out build/records/stim_train
+STIM_SAMPLES_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,fast_hot -j $(RECORD_JOBS) --out build/records/stim_samples
 STIM_BARE_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,slow_cold,slow_hot,fast_hot --at bypass=0 --samples 0 -j 4 --out build/records/stim_bare_supply
 ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep
 
@@ -215,7 +216,7 @@ endef
 powerup cross-corners ff-sweep long-train artifact-sweep: | lock netlists layout extracted
 	@$(RECORD)
 
-stim-train stim-bare-supply: | lock netlists rtl
+stim-train stim-bare-supply stim-samples: | lock netlists rtl
 	@$(RECORD)
 
 linearity: | lock netlists layout extracted
@@ -249,6 +250,10 @@ build/records/artifact_sweep.log: benches/artifact.sp benches/pulses.inc model/m
 # the stimulator's train at slow_cold, slow_hot and fast_hot
 build/records/stim_train.log: $(STIMULATOR)
 	$(call record_log,$(STIM_TRAIN_RUN))
+
+# the stimulator's pulse over 30 mismatch samples at tt and fast_hot
+build/records/stim_samples.log: $(STIMULATOR)
+	$(call record_log,$(STIM_SAMPLES_RUN))
 
 # the stimulator's pulse from the 10 Ohm supply without its bypass capacitor, at every corner
 build/records/stim_bare_supply.log: $(STIMULATOR)

@@ -291,45 +291,45 @@ F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off
 
 F75. CI over its budget with the channel drawn whole. The clean-clone CI run of 0a7c7dd was green but took 21.9 minutes of wall time and 125.6 CPU-minutes, against 30 and 120. The channel's configuration now extracts and checks the whole channel, ``signoff/kite_channel.toml`` adds DRC, LVS and 124 ac runs of it (7.0 CPU-minutes alone on the machine, ``signoff run``), and every fault of the channel's configuration draws and extracts the channel again. The artifact bench therefore runs its case with ``blank`` held low at the nominal supply only, tt among the corners, where it shows why the blanking mode exists (it reads the whole 7.5 ms interval there), which leaves out one of its three 77 ms transients at the other three corners; the dc bench reads the flat channel's devices from its netlist, named as ngspice's listing names them, in place of a listing run of ngspice (1.45 s of the 3.9 s of each of its 124 runs, and the same devices and figures at tt, ``signoff sim``); and each fault rebuilds only its patched cell and the channel (``make -W``). The clean-clone CI run of 06de397 took 18.8 minutes and 106.1 CPU-minutes.
 
-F76. Thin-oxide pair in the stimulator's reference. kite_stimbias first took the channel's thin-oxide NMOS pair. At 0.25 uA it reached only about 60 mV of Vgs at fast_hot, below 4 Ut on its diode, and the current swung from 1.06 to 1.23 times Ut ln(K)/R as cascodes were tried (stim_startup bench, direct runs at the four corners). The pair is now thick-oxide sg13_hv_nmos (80u/2u), which sits at 0.40 to 0.57 V and needs no cascodes; at L = 1 um its drain sensitivity still added 9 % at fast_hot, 3.6 % at 2 um. The reference reads 1.05 to 1.09 times its formula at the four corners (stim_startup bench, ``signoff sim``).
+F76. Thin-oxide pair in the stimulator's reference. kite_stimbias's first thin-oxide NMOS pair reached only about 60 mV of Vgs at fast_hot, and its current moved from 1.06 to 1.23 times its formula as cascodes were tried. The pair is now sg13_hv_nmos 80u/2u, which reads 1.05 to 1.09 times its formula at the four corners (stim_startup bench, ``signoff sim``).
 
-F77. The DAC's vmid kicked by its switches. A code change moved vmid by 18 mV at tt, the charge of the 62 tree switches on the string's 0.75 MOhm (stim_dacdc bench, direct). 1 pF from vmid to each rail cuts the kick to 0.5 mV at the cost of 1.8 us of settling, and splitting it between the rails keeps vmid at vdd/2 through a supply step (stim_dacdc bench, tt, ``signoff sim``).
+F77. The DAC's vmid kicked by its switches. A code change moved vmid by 18 mV at tt, the charge of the 62 tree switches on the string's 0.75 MOhm. 1 pF from vmid to each rail cuts it to 0.5 mV and keeps vmid at vdd/2 through a supply step (stim_dacdc bench, tt, ``signoff sim``).
 
-F78. The start-up pull-up of kite_stimbias left on. With its source on vb the pull-up stayed closed after start-up and drew up to 14 nA from vb at fast_hot, about 7 % of the reference. A series PMOS that the por timer opens now takes it off at least 10 us before ``por`` falls (stim_startup bench, fast_hot, direct).
+F78. The start-up pull-up of kite_stimbias left on. With its source on vb it stayed closed after start-up and drew up to 14 nA from vb at fast_hot. A series PMOS that the por timer opens now takes it off at least 10 us before ``por`` falls (stim_startup bench, fast_hot, direct).
 
-F79. The stimulator on a bare 10 Ohm supply. With the supply through 10 Ohm and nothing at the pin, the pulse bench stopped with a time step too small at a phase edge (at the rise of cath at tt with the first amplifier, at the end of the anodic phase at slow_cold with the present one), and it ran with the amplifiers' supply ideal, with 1 Ohm or with 100 nF at the pin, while 20 pF and 300 pF still stopped it (pulse bench, direct, and ``signoff sim`` at the four corners). The same stop with only the two input buffers on their own ideal supply, and none with them there, points at the buffers' supply rejection. The benches put 100 nF at the pin, which leaves the dip of a 60 us phase as it is (1 us with the 10 Ohm), and the item stands in ``signoff/pending``.
+F79. The stimulator on a bare 10 Ohm supply. With nothing at the supply pin the pulse bench stopped with a time step too small at a phase edge, and ran with 1 Ohm or 100 nF at the pin, which points at the input buffers' supply rejection. The benches keep 100 nF at the pin, which leaves a 60 us phase's dip as it is, and the bare case is the record of ``make stim-bare-supply`` (pulse bench, ``signoff sim`` at the four corners).
 
-F80. The operating point of the channel beside the stimulator. The closed-loop bench's operating point ran for more than 20 minutes at tt. The channel alone converged from its nodesets in seconds, its three copies together in about 70 s, and the stimulator alone in its own configuration, but the channel with the stimulator beside it ran its 5000 Newton iterations, and gmin stepping then failed (the bench's deck cut to its operating point, direct). The stimulator has no nodesets, and the channel's configuration gives Newton five times the iterations of the stimulator's. The bench is built and stays out of the channel's configuration, and the item stands in ``signoff/pending``.
+F80. The closed-loop bench's operating point. The channel with the stimulator beside it ran Newton's 5000 iterations and gmin stepping failed, although each converged alone, because the stimulator had no nodesets. The stimulator's nodesets (F86) mended it (the bench's deck cut to its operating point, direct).
 
-F81. The sequencer in d_cosim. d_cosim cannot take back a time step: when ngspice cut a step back behind the sequencer's own time, the Icarus shim printed a time reversal as an error, and the sign-off voided the run, although the waveforms were right (pulse bench at tt, a reversal of 62 ns at the rise of dis). A longer output delay of d_cosim (10 and 100 ns) made the transient stop with a time step too small at the first output edge instead. The shim's tick is the simulation's precision, so the sequencer and its wrapper now run at a precision of 1 us, with the wrapper's 1 MHz clock a zero-width pulse at each whole microsecond, and every deck keeps its steps across the sequencer's edges at 0.5 us (``benches/stim_edges.inc``), so that no cut reaches back a tick; with them the pulse, load, train and power benches ran at tt without a reversal (``signoff sim``). A deck also cannot run the sequencer a second time after ``reset``: the second transient of a first load bench saw no pulse at all, so the load bench's four cases are four pulses of one transient with the load switched between them.
+F81. The sequencer in d_cosim. d_cosim cannot take back a time step, and a step cut back behind the sequencer's time voided the run with a time reversal. The sequencer runs at a precision of 1 us with its clock inside the wrapper, and every deck keeps its steps across the sequencer's edges at 0.5 us (``benches/stim_edges.inc``); a deck cannot run the sequencer twice, so the load bench's four cases are four pulses of one transient (pulse bench at tt, ``signoff sim``).
 
 
-F82. Charge mismatch from the anodic phase's end. The pulse bench read +1.9 to +2.8 % of mismatch at tt although the two plateaus stood within 0.4 % of each other. wake fell with the end of the anodic phase, so the anodic current stopped within a step, while the cathodic current decayed through the gap with a time constant of about 1 us, and the cathodic phase carried 0.27 nC more (pulse bench at tt, direct, both amplifier versions). The sequencer now holds wake 3 ticks past the anodic phase and raises dis 2 ticks after wake falls, so the pump drives both falls, and each phase's charge is counted to 3 us after its fall. The mismatch then read 0.45 to 0.62 % at the four corners (pulse bench, ``signoff sim``).
+F82. Charge mismatch from the anodic phase's end. wake fell with the anodic phase, so its current stopped within a step while the cathodic one decayed through the gap, for +1.9 to +2.8 % at tt. wake now stays 3 ticks past the anodic phase and dis rises 2 ticks after it, so the pump drives both falls (pulse bench, ``signoff sim``).
 
-F83. The load charged before the first pulse. With the pump asleep nothing held stim, so the operating point left the load's 0.5 uF charged to -0.17 V at tt and +0.45 V at slow_hot. At slow_hot the anodic phase then drove the pump amplifier to within 35 mV of vdd and carried 56 uA against 190 uA in the cathodic phase (stim_function 120.6 uA and stim_mismatch +72.6 % in the CI run of b854bd9). A keeper from stim to ret, closed while the pump sleeps, now gives the load a DC path between pulses, as ret's keeper does for ret. Both phases then read 192.3 uA at slow_hot, with 279 and 303 mV of margin to the rails (pulse bench, ``signoff sim``).
+F83. The load charged before the first pulse. Nothing held stim while the pump slept, so the operating point left the load at -0.17 V at tt and +0.45 V at slow_hot, where the anodic phase carried 56 uA against 190 (CI run of b854bd9). A keeper from stim to ret while the pump sleeps gives the load a DC path, and both phases then read 192.3 uA at slow_hot (pulse bench, ``signoff sim``).
 
-F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped with a time step of 2.5e-19 s at some sequencer edge, a different one at each change of circuit or options, as a bridge's ramp began, whatever it drove. gmin and rshunt 1e-12, reltol 1e-3, trapezoidal, maxord, abstol, vntol, chgtol, itl4, minbreak, a resistor after each bridge and slower bridge edges each still stopped some run (pulse bench, direct). With d_cosim's output delay at 0 (default 1 ns), so that an event comes at a time point already taken, every sequencer bench ran at every corner (``signoff sim``). The DAC bench's pulse and PWL sources stopped it the same way, 3 to 5 ns after an edge, and operating points in its place gave NaN at slow_cold; it now takes its codes from a counter in d_cosim (``benches/stimdac_count.sv``) and ran at all four corners (``signoff sim``, CI run of dc878b0); the sequencer has since taken the counter's place (F92).
+F84. Time step too small at the sequencer's edges. The pulse, load, DAC and power benches stopped at some sequencer edge, a different one at each change, as a bridge's ramp began; no option or source change mended every run. With d_cosim's output delay at 0 an event comes at a time point already taken, and every sequencer bench ran at every corner (``signoff sim``).
 
-F85. The loop bench's operating points. With the amplifiers awake each operating point ran Newton's 1000 iterations before gmin stepping found it, about 50 s each and 20 minutes a corner for the bench's 27, and ``option noopiter`` still took 34 s (loop bench at tt, direct). The bench now starts from nodesets of its own operating points (``benches/gen_stim_nodeset.py``) and takes about 10 s a corner (``signoff sim``).
+F85. The loop bench's operating points. With the amplifiers awake each took Newton's 1000 iterations and about 50 s. The bench starts from nodesets of its own operating points (``benches/gen_stim_nodeset.py``) and takes about 10 s a corner (``signoff sim``).
 
-F86. The closed-loop bench's transient. With the stimulator's nodesets (``benches/nodeset_stim.inc``) its operating point converged in 39 s at tt, against over 20 minutes without them (F80). The transient then stopped 1 us after dis rose, at the channel's reltol of 1e-3, whatever the step limit, itl4, bridge edges, method or bypass capacitor (closed-loop bench at tt, direct). At reltol 3e-4 it ran past that edge, but three pulses at 333 Hz had not ended after 15 CPU-minutes, nor after 45 with trtol 1 (``signoff sim`` at tt, stopped), against about 4 a corner that the CI budget leaves. The bench stays out of the channel's configuration (``signoff/pending``, closed_loop_bench); the deck keeps 333 Hz, reltol 3e-4 and time points at the reset's tail.
+F86. The closed-loop bench's transient. With the stimulator's nodesets its operating point converged in 39 s, but the transient stopped 1 us after dis rose at the channel's reltol of 1e-3, and at 3e-4 three pulses cost over 15 CPU-minutes. F89 mended the stop and the reference (closed-loop bench at tt, direct and ``signoff sim``).
 
-F87. CI over its CPU budget with the stimulator signed off. The clean-clone CI run of dc878b0 was green and took 26.4 minutes of wall time but 149.5 CPU-minutes on 8 cores, against 30 and 120; the run of b854bd9, with the same channel configuration and a stimulator configuration of about 16 CPU-minutes, took 104.1. ``signoff run signoff/kite_stim.toml`` alone on that clone took 21.3 CPU-minutes (4.4 minutes of wall time), so the stimulator's growth explains about 5 of the 45 CPU-minutes. A second clean-clone run, of 692e2a6 (documents only since dc878b0) with nothing else on the machine, gave every figure of every configuration again and took 25.6 minutes and 148.2 CPU-minutes, and a third, of 4488b19 (the unused amplifier bench removed, no change to any simulated deck), took 22.0 minutes and 124.5 CPU-minutes with the same figures again. The runs' cost thus moves by about 20 % with no change to the work, and the cause is not found; the machine's own speed has moved a run by 15 % before (F75). The item stands in ``signoff/pending``.
+F87. CI's CPU time moving with no change to the work. Three clean-clone runs of the same figures took 149.5, 148.2 and 124.5 CPU-minutes (dc878b0, 692e2a6 and 4488b19), about 20 % apart, and the stimulator explained about 5 of the 45 CPU-minutes of growth. The machine's load moves a run's cost (F91).
 
-F88. Phase edges over 2 us. With 9 um Miller capacitors in the pump amplifier and 12 um in the buffers, the slowest edge read 3.59 us at slow_hot against 2 us, each fall slower than its rise (pulse bench, ``signoff sim``). The pump's capacitors at 6, 4 and 3 um gave 2.65, 2.25 and 2.13 us, and three times the pump's output stage at 3 um gave 2.21 us, so the pump was not the limit. The input buffers were: at 6 um the edges read 1.29 us with the pump at 4 um, but the V+ buffer kept only 54.4 deg into a short at fast_hot (loop bench, ``signoff run``). The buffers now take 8 um and the pump 4 um: 0.80 to 1.49 us of edges and at least 66.5 deg in every loop (CI run of dc878b0).
+F88. Phase edges over 2 us. With 9 um Miller capacitors in the pump and 12 um in the buffers the slowest edge read 3.59 us at slow_hot. The input buffers were the limit; 8 um in the buffers and 4 um in the pump gave 0.80 to 1.49 us with every loop at least 66.5 deg (CI run of dc878b0). The amplifiers sized for 0.5 mV changed this trade (F94).
 
-F89. The closed-loop bench's transient and its reference. At the default abstol of 1 pA the transient stopped with a time step too small within the first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its pump's resistors, at reltol 1e-3, 3e-4 and 1e-4 alike, also with the stimulator alone on the tissue; without the tissue's 8 MOhm return it ran (closed-loop deck without the channels, direct). It now runs at abstol 100 pA. The same abstol in the artifact bench moved recovery from 19.6 to 18.6 us and the tone error from -0.011 to -0.008 dB (artifact deck at tt, direct). A reference copy of the channel in the same transient failed twice: the copies' servos settled 3 mV apart at vshn on the channel's flat operating point and their outputs drifted apart by up to 0.4 mV/ms, a recovery of 2764 us, a lower bound, at tt; and Newton with both copies failed at slow_cold and slow_hot, where either copy alone beside the stimulator converges in under 20 s (``signoff sim`` at every corner, and the operating point alone, direct). The bench now takes each pulse's reference from the channel's own record, the tone over the period before the pulse's blank, fitted and carried on (``model/stim.py``), at about 3 CPU-minutes a corner.
+F89. The closed-loop bench's stop and its reference. At an abstol of 1 pA the transient stopped within the first microsecond on the stimulator's load current; it runs at 100 pA. A reference copy of the channel settled 3 mV apart at vshn and made Newton fail at the slow corners, so each pulse's reference is the channel's own record of the tone before its blank (``model/stim.py``), at about 3 CPU-minutes a corner (``signoff sim`` at every corner).
 
-F90. The stimulator's wake in the recording. In the closed-loop bench out stood 11 mV from the reference 5 us after wake rose, 5 us before blank, and the recovery never ended (2785 us, a lower bound, at tt, slow_hot and fast_hot in the clean-clone CI run of 294c0e1). At wake the return buffer kicks ret by 50 mV, and the pump, whose load then floated with ret, answered with about 100 uA through the load for a microsecond: 4 mV between the channel's electrodes and -1.9 nV s over the 10 us before blank (the stimulator alone on the tissue, direct). Holding stim to ret until the cathodic phase with a 20 um keeper left -0.52 nV s, and waking the pump 2.5 us after the rest changed little; releasing the amplifiers' output stages after their bias made the kick 680 mV. A 100 um keeper, 53 Ohm at tt, left -0.09 nV s and 19 us of recovery at tt, but at 400 Ohm at slow_cold out still stood 2.4 mV off before blank at slow_cold and slow_hot (``signoff sim`` at every corner). The wake keeper is now a 400 um pair, 13 Ohm at tt and 100 Ohm at slow_cold, on from the rise of en until the rise of cath, timed by a latch, while the 1 um keeper holds stim as before while en is low: recovery 9.2 to 25.2 us at every corner (CI run of c2493e2). Each form first stopped a bench with a time step too small, and each was mended so: with its gates switched sharply, the pulse bench at reltol 1e-3 at the rise of cath at tt and the closed-loop bench at fast_hot, until 20 kOhm stood before each gate; with the pair also closed from en's fall, the load bench at slow_cold at the fall of wake after the open load, at 1 pA and at 100 pA of abstol, until the 1 um keeper took that part back; with 20 kOhm, the pulse bench at the rise of cath at slow_hot (until its abstol was 100 pA), and the load bench at slow_hot and the closed-loop bench at tt at a rise of cath, until 200 kOhm; and the DAC bench at a step of the code at tt, until its abstol was 100 pA (``signoff sim`` at every corner).
+F90. The stimulator's wake in the recording. At wake the return buffer kicked ret by 50 mV and the pump answered with about 100 uA through the floating load, 5 us before blank, and recovery never ended (CI run of 294c0e1). A 400 um wake keeper, 13 Ohm at tt and 100 Ohm at slow_cold, now shorts stim to ret from the rise of en to the cathodic phase, behind 200 kOhm at each gate so that no bench stops at its edges; recovery 9.2 to 25.2 us at every corner (CI run of c2493e2).
 
-F91. CI's CPU time with the closed-loop bench. Each sign-off run now prints its own wall and CPU time (``make signoff``). In the clean-clone CI run of 294c0e1 the nine configurations of the channel's cells took 1.0 to 9.2 CPU-minutes each and 35.1 in all, kite_stim 22.2 and kite_lna 101.5, of which about 39 were that commit's closed-loop bench, whose slow_cold run fell back to a transient operating point; 163.9 in all. One deck run 1, 4, 8 and 16 times at once took 13.8, 14.5, 16.1 and 15.3 s of user time a copy, so the machine's load moves a run's cost by up to 16 %. The tran bench takes 318 s a run and the artifact bench 303 s at tt (direct), against the plan's 60 s; the tran bench's 1 s of settling at 20 us keeps the servo's drift over its window at 18 to 22 uV of 50 (F65, F71), so it stays. The artifact bench now runs the tone between pulses at 20 us as the tran bench does: 191 s at tt, and recovery 11.9 to 26.6 us and tone error -0.012 to +0.005 dB over the corners, against 11.9 to 29.5 us and -0.011 to +0.005 dB at 10 us (``signoff sim`` at every corner; CI run of 4488b19). The closed-loop bench at 20 us stopped with a time step too small at the second pulse's rise of cath at tt, so it keeps 10 us. The clean-clone CI run of c2493e2 was green and took 25.1 minutes of wall time and 149.0 CPU-minutes: kite_lna 87.5, kite_stim 23.4 and the nine cells' configurations 31.7, over the 120 CPU-minutes, which stays open in ``signoff/pending`` (ci_cpu_budget); the runs of 9a5561d and c94ed5d, with the same figures in every configuration, took 23.3 and 22.9 minutes and 139.3 and 133.0 CPU-minutes. The clean-clone CI run of d2e6601, on a later machine, gave the same figures in every configuration of the channel and took 15.8 minutes and 95.4 CPU-minutes, with kite_lna at 34.5 against 87.5, the train at tt, the compliance row at every corner and the DAC bench through the sequencer (F92). The tran bench took 157 s a corner there by ngspice's own user time, against 318 s, so the machine, not the work, made most of the difference. The run of 7511739, with the DAC and train benches listed first in ``signoff/kite_stim.toml``, gave the same figures in 15.6 minutes and 94.9 CPU-minutes; the sign-off still started them after the pulse and loop benches, so the order of the list does not set the order of the runs.
+F91. CI's CPU time. The clean-clone CI run of c2493e2 took 149.0 CPU-minutes, over 120, with kite_lna at 87.5; the run of d2e6601 on a later machine took 15.8 minutes and 95.4 CPU-minutes with the same figures, the tran bench at 157 s a corner against 318 s, so the machine, not the work, made the difference. The order of benches in a configuration does not set the order of the runs (CI run of 7511739).
 
-F92. The DAC bench through the sequencer. The DAC bench took its codes from a counter in d_cosim during one long phase (F84). It now runs 32 pulses back to back through the sequencer, 20 us phases with a 5 us gap, and the bench's wrapper (``benches/stimdac_cosim.sv``) counts the code up at each fall of cath. Its first form counted cath's step from unknown to low at time 0 as a fall, so the first pulse carried code 1 and the last code 0, and the measure stopped on a current at code 31 below that at code 0 (``signoff sim`` at tt). The wrapper now counts only a fall from high, and the bench reads 7.80 uA a step and 0.13 LSB at tt, as the counter did. It costs about 7 CPU-minutes a corner, almost all at the pulses' edges, about 1500 time points a pulse against one a microsecond between them; at reltol 1e-3 it stopped with a time step too small at node vdd 1.65 ms in (direct, tt), so it keeps the pulse bench's 1e-4 (CI run of d2e6601).
+F92. The DAC bench through the sequencer. It now runs 32 pulses through the sequencer, and its wrapper (``benches/stimdac_cosim.sv``) steps the code at each fall of cath. The wrapper's first form counted cath's step from unknown to low as a fall, which shifted every code by one; it counts only a fall from high now (``signoff sim`` at tt). The bench costs about 7 CPU-minutes a corner, almost all at the pulses' edges (CI run of d2e6601).
+
+F93. The injection at the longest blank. The pulse benches now drive ``blank`` in the sequencer's order, 30 us before the cathodic phase for 235 us, and the long-blank bench (``benches/artifact_long.sp``) runs 127 us phases with a 31 us gap, ``blank`` high for 380 us. Its injection over ten pulses read 2.16, 1.95, 2.07 and 4.09 uV at tt, slow_cold, slow_hot and fast_hot against 3 uV (``signoff sim``). Each pulse's step follows the tone's phase at the rise of ``blank``, a single sinusoid with a residual under 0.2 uV, whose amplitude is 2.0 to 2.2 uV at tt, slow_cold and slow_hot at both lengths of ``blank``, but 2.3 uV at 235 us and 4.2 uV at 380 us at fast_hot. With the tone removed the longest blank leaves 0.08 to 0.14 uV at fast_hot, and with a step limit of 10 us or 5 us between pulses in place of 20 us its three first steps read within 0.4 uV of the same (three-pulse copies of the fast_hot deck, run directly). So the switches' charge is not the cause. The step is the share of the signal that the blank takes off the input, and at fast_hot it grows with the time that the plates are held. The path at ff, 70 C that couples the held plates to the signal over the blank has not been separated, and the row stands in ``signoff/pending``. The blanking bench's worst of three pulses samples three phases of the tone, so it reads the default blank's step up to about 0.1 uV under its amplitude.
 
 F94. The stimulator's amplifier without chopping. The chopper switches are gone, each replaced by the connection it made with ``chop`` low, and the pump amplifier has a null port (``nulp``, ``nuln``): an NMOS pair on the main pair's drains, each leg degenerated by 236 kOhm of rppd, with a tail of two sink units. Its gm is 1/17.7 to 1/20.9 of the main pair's over the four corners, within 6 % over +/-70 mV of nulp - nuln (follower's slope, direct). The kit's mismatch sections give 3.9 mV um for sg13_lv_nmos and 2.0 mV um for sg13_lv_pmos (30 diode-connected devices of each of four sizes, direct), and a threshold step on each device of a follower gave its share of the offset: the top mirror (sensitivity 1.04), the pair (1.0), each bottom sink (0.06 to 0.13 a device) and the PMOS cascodes (0.12, because the top mirror sits 90 mV from triode). Sized for about 0.5 mV, the follower reads 0.45 mV sigma at tt and 0.46 mV at fast_hot over seeds 1 to 30, and the pump's code-0 current 20.8 uA sigma at tt, worst -47.4 uA (pulse bench from its sign-off deck with the mismatch sections, direct). The larger devices first took the loops' margins to 11 to 60 degrees at tt (stim_loop, ``signoff sim``). A top mirror sized for 0.16 mV (56/3 um) put a mirror pole near 3 MHz at pa, inside every crossover, and the pair's own gate capacitance cost the buffers up to 50 degrees; larger Miller capacitors alone brought the return buffer to 60 degrees only at nine times the area, which slowed the edges to 4.6 us (stim_pulse, tt). Three trades recover most of it: a 3 uA tail, which speeds the pair and the top mirror within the 2 uW row (1.93 uW at tt), a smaller top mirror (48/1.75 um, 0.23 mV of the offset), and the Miller capacitors moved to 13, 11 and 18 um for the buffers, the pump amplifier and the return buffer, with the vbn capacitor at 20 um. The loops then read 59.6, 60.5, 60.5 and 54.3 degrees at tt, slow_cold, slow_hot and fast_hot, and the edges 1.86, 2.51, 2.41 and 1.42 us, so two rows stay missed: the pump amplifier's capacitor sets both, and at 10 um the edges pass at tt while the pump into a short falls to 57 degrees. Moving the cascode gate down to saturate the top mirror cut the cascodes' share to 0.02 mV but took the buffer for V- to 24 degrees, so the near-triode top mirror stays. A pull-up that held the cascode gate at vdd while en is low cut the idle current from 10.1 to 6.6 nA at tt, but the load bench then stopped with a time step too small at slow_cold at the fall of wake after the open load, at 0.5/0.13 um and at 0.15/2 um alike, so it was left out.
 
-
-F93. The injection at the longest blank. The pulse benches now drive ``blank`` in the sequencer's order, 30 us before the cathodic phase for 235 us, and the long-blank bench (``benches/artifact_long.sp``) runs 127 us phases with a 31 us gap, ``blank`` high for 380 us. Its injection over ten pulses read 2.16, 1.95, 2.07 and 4.09 uV at tt, slow_cold, slow_hot and fast_hot against 3 uV (``signoff sim``). Each pulse's step follows the tone's phase at the rise of ``blank``, a single sinusoid with a residual under 0.2 uV, whose amplitude is 2.0 to 2.2 uV at tt, slow_cold and slow_hot at both lengths of ``blank``, but 2.3 uV at 235 us and 4.2 uV at 380 us at fast_hot. With the tone removed the longest blank leaves 0.08 to 0.14 uV at fast_hot, and with a step limit of 10 us or 5 us between pulses in place of 20 us its three first steps read within 0.4 uV of the same (three-pulse copies of the fast_hot deck, run directly). So the switches' charge is not the cause. The step is the share of the signal that the blank takes off the input, and at fast_hot it grows with the time that the plates are held. The path at ff, 70 C that couples the held plates to the signal over the blank has not been separated, and the row stands in ``signoff/pending``. The blanking bench's worst of three pulses samples three phases of the tone, so it reads the default blank's step up to about 0.1 uV under its amplitude.
 
 Noise attempts
 --------------

@@ -611,6 +611,47 @@ def stim_bare_supply_lines(header, results, netlist):
     return lines + [""] + failures_block(failures)
 
 
+STIM_SAMPLE_ROWS = [("stim_net_charge_30", "net charge", "%", 2, -2, 2, ["tt", "fast_hot"]),
+                    ("stim_i0_30", "I0", "uA", 2, -2, 2, ["tt", "fast_hot"]),
+                    ("stim_function_30", "full scale", "uA", 1, 235.6, 260.4, ["tt"])]
+STIM_SAMPLES = 30
+
+
+def stim_samples_lines(header, results, netlist):
+    lines = record_head(header, stim_netlist(netlist), [
+        f"The stimulator's pulse bench over {STIM_SAMPLES} mismatch samples a corner, one full-scale pulse into",
+        "1 kOhm and 0.5 uF with the null of the code-0 current. CI runs the first 10 samples of each set.",
+        "",
+        "net charge: from the rise of cath to the rise of dis, over the cathodic phase's charge.",
+        "I0: the mean load current over the second half of the gap. full scale: the mean magnitude of",
+        "the two phases' currents. Each figure's samples are read from the run's values.csv."])
+    values = corners.read_values(os.path.join(out_folder(header, "stim_pulse"), "spec", "values.csv"))
+    rows, failures = [], []
+    for row, label, unit, digits, low, high, wanted in STIM_SAMPLE_ROWS:
+        found = {}
+        for entry in values:
+            match = corners.WHERE.match(entry["where"])
+            if entry["row"] == row and match.group("sample"):
+                found.setdefault(match.group("corner"), []).append((int(match.group("sample")), entry["value"]))
+        for corner in wanted:
+            samples = sorted(found.get(corner, []))
+            if len(samples) != STIM_SAMPLES:
+                failures.append(f"{label} at {corner}: {len(samples)} samples in the run, not {STIM_SAMPLES}")
+            figures = [value for _, value in samples]
+            if not figures:
+                rows.append([label, corner, "0", "failed", "failed", "failed"])
+                continue
+            outside = [(number, value) for number, value in samples
+                       if math.isnan(value) or not low <= value <= high]
+            rows.append([label, corner, str(len(samples)), f"{number(min(figures), digits)} {unit}",
+                         f"{number(max(figures), digits)} {unit}", str(len(outside))])
+            failures += [f"{label} at {corner}, sample {sample}: {number(value, digits)} {unit}, outside "
+                         f"{low:g} to {high:g} {unit}" for sample, value in outside]
+    lines += table(["Figure", "Corner", "samples", "least", "most", "outside"], rows)
+    lines += ["", f"Run folder: {out_folder(header, 'stim_pulse')}/spec/stim_pulse/CORNER_sample_N."]
+    return lines + [""] + failures_block(failures)
+
+
 def amplitude_before(amplitude):
     """The swept amplitude below this one, 0 for the first, so that the largest good one is a run from the bottom."""
     index = SWEEP_AMPLITUDES_V.index(amplitude)
@@ -626,6 +667,7 @@ RECORDS = {
     "artifact_sweep": (["artifact"], artifact_sweep_lines),
     "stim_train": (["stim_train"], stim_train_lines),
     "stim_bare_supply": (["stim_pulse"], stim_bare_supply_lines),
+    "stim_samples": (["stim_pulse"], stim_samples_lines),
 }
 
 

@@ -240,3 +240,58 @@ def test_stim_bare_supply_record_of_a_log_without_results_fails(tmp_path):
                              if not line.startswith("stim_pulse")) + "\n")
     with pytest.raises(MeasureError, match="no result of stim_pulse"):
         records.write_record("stim_bare_supply", tmp_path / "out.txt", [log])
+
+
+def stim_samples_case(tmp_path, drop=None):
+    """A log and values.csv of a samples run, with known outliers."""
+    out = tmp_path / "run"
+    (out / "spec").mkdir(parents=True)
+    lines = [VALUES_HEAD.rstrip("\n")]
+    for corner in ("tt", "fast_hot"):
+        for sample in range(1, 31):
+            if (corner, sample) == drop:
+                continue
+            net = -2.5 if (corner, sample) == ("fast_hot", 7) else -0.5 + 0.01 * sample
+            i0 = 2.4 if (corner, sample) == ("tt", 3) else 0.02 * sample
+            lines.append(f"stim_net_charge_30,{corner} sample {sample},{net},%,schematic")
+            lines.append(f"stim_i0_30,{corner} sample {sample},{i0},uA,schematic")
+            if corner == "tt":
+                lines.append(f"stim_function_30,{corner} sample {sample},{240 + 0.1 * sample},uA,schematic")
+    (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    log = tmp_path / "stim_samples.log"
+    log.write_text(f"# made by: make stim-samples\n"
+                   f"# run: signoff sim benches/stim_records.toml stim_pulse --corner tt,fast_hot -j 4 --out {out}\n"
+                   "stim_pulse tt: fullscale_ua=243.4, net_charge_pct=-0.78, i0_ua=0.25\n"
+                   "Not a sign-off. Schematic of kite_stimbias, kite_stimamp, kite_stimdac, kite_stimpump, "
+                   f"kite_stimnull; runs in {out}/spec\n")
+    return log
+
+
+def test_stim_samples_record_counts_what_lies_outside(tmp_path):
+    target = tmp_path / "stim_samples.txt"
+    records.write_record("stim_samples", target, [stim_samples_case(tmp_path)])
+    text = target.read_text()
+    print(text)
+    rows = [line.split() for line in text.splitlines() if line.startswith(("net charge", "I0", "full scale"))]
+    assert ["net", "charge", "tt", "30", "-0.49", "%", "-0.20", "%", "0"] in rows
+    assert ["net", "charge", "fast_hot", "30", "-2.50", "%", "-0.20", "%", "1"] in rows
+    assert ["I0", "tt", "30", "0.02", "uA", "2.40", "uA", "1"] in rows
+    assert ["full", "scale", "tt", "30", "240.1", "uA", "243.0", "uA", "0"] in rows
+    assert "- net charge at fast_hot, sample 7: -2.50 %, outside -2 to 2 %" in text
+    assert "- I0 at tt, sample 3: 2.40 uA, outside -2 to 2 uA" in text
+    assert text.count("\n- ") == 2
+
+
+def test_stim_samples_record_with_a_lost_sample_says_so(tmp_path):
+    target = tmp_path / "stim_samples.txt"
+    records.write_record("stim_samples", target, [stim_samples_case(tmp_path, drop=("tt", 12))])
+    text = target.read_text()
+    assert "- net charge at tt: 29 samples in the run, not 30" in text
+    assert "- I0 at tt: 29 samples in the run, not 30" in text
+
+
+def test_stim_samples_record_without_its_values_fails(tmp_path):
+    log = stim_samples_case(tmp_path)
+    (tmp_path / "run" / "spec" / "values.csv").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        records.write_record("stim_samples", tmp_path / "out.txt", [log])
