@@ -391,3 +391,71 @@ The plan for the stimulator beside the channel was reviewed by hand calculation 
      - A keeper within the code-0 power holds ``ret`` at ``vmid`` while ``wake`` is low, another ties ``stim`` to ``ret``, and a wide pair shorts ``stim`` to ``ret`` from the rise of ``wake`` until the cathodic phase, so that the amplifiers' wake drives it and not the tissue (design notes, F83, F90).
      - The closed-loop bench in ``signoff/kite_lna.toml`` (kite_stim beside the channel on one supply and one tissue) at every corner prints ``ret`` against ``vmid`` and the tissue's level over the millisecond before the last pulse (``ret_mv``, ``tissue_mv``), and reads the recovery to the next pulse's ``blank``, so that the wake's disturbance counts in it (rows closedloop_recovery and closedloop_recovery_corners).
      - yes
+
+
+The stimulator's first cut was reviewed over mismatch samples of its pulse and closed-loop benches. The review gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR62
+     - high
+     - The amplifiers' offsets drive one code-0 current I0 through the whole pulse: six samples at tt read I0 of -112 to +85 uA, full scale 126 to 340 uA and a net charge of -33 to +9 %.
+     - No chopping; the pairs and mirrors are sized for about 0.5 mV; a servo (kite_stimnull) nulls I0 while ``az`` is high before each cathodic phase and holds the correction on the pump amplifier's null port against ``ret``.
+     - ``stim_pulse`` over 10 samples at tt and fast_hot in CI (rows stim_net_charge_samples, stim_i0_samples, stim_function_samples) and 30 in the record of ``make stim-samples``: CIRUN_DR62.
+     - yes
+   * - DR63
+     - high
+     - The charge-mismatch figure left the gap out.
+     - The figure is the net charge from the rise of ``cath`` to the rise of ``dis`` over the cathodic phase's charge, and I0 is the mean load current over the second half of the gap.
+     - The measure's tests (``tests/test_stim.py``) include a pulse with 3 uA in the gap, which the net charge counts and the old figure missed; ``stim_pulse`` (rows stim_net_charge, stim_i0) at every corner.
+     - yes
+   * - DR64
+     - medium
+     - ``wake`` rose 10 us before ``blank``, so the wake's and the null's currents reached the tissue while the channel recorded.
+     - ``blank`` rises first with the latch, ``wake`` at tick 2, ``az`` from 10 to 28, the cathodic phase at 30.
+     - The sequencer's testbench (row stimseq_bench) checks every edge of the default pulse against these ticks; the closed-loop bench runs the order.
+     - yes
+   * - DR65
+     - high
+     - The channel did not recover beside a mismatched stimulator: 159 us and over 2785 us twice in three samples at tt.
+     - DR62 first, and the closed-loop bench prints each pulse's net charge.
+     - The closed-loop bench with 5 samples at tt (row closedloop_recovery): CIRUN_DR65.
+     - yes
+   * - DR66
+     - high
+     - The null's residual was budgeted at one sigma against rows that hold the worst of 30 samples.
+     - The servo is sized for 0.1 mV (its pair 360u/10u PMOS, 78 uV sigma over 30 samples of the cell at tt); the I0 row holds at +/-2 uA; the load bench prints the bridge's output conductance.
+     - ``stim_pulse`` over samples (rows stim_i0_samples, stim_net_charge_samples); ``stim_load`` prints ``output_conductance_us``: CIRUN_DR66.
+     - yes
+   * - DR67
+     - medium
+     - The null samples the pump's white noise, new at every pulse, which no transient shows.
+     - An estimate from ``.noise`` of the ``az`` loop: the hold capacitor's closed-loop noise against ``ret`` times the null port's gain to the load current.
+     - ``stim_loop`` prints ``null_noise_ua``, an estimate: CIRUN_DR67.
+     - yes
+   * - DR68
+     - medium
+     - The null's loop had no stability row.
+     - The loop bench runs the null's loop while ``az`` is high with the load shorted at 13 and 100 Ohm, in the row's least margin; the pulse bench prints the null's input at the fall of ``az`` (``null_error_uv``).
+     - ``stim_loop`` (row stim_loops, ``null_13_pm_deg`` and ``null_100_pm_deg``) at every corner: CIRUN_DR68.
+     - yes
+   * - DR69
+     - medium
+     - The new order lengthens ``blank`` to 235 us by default and 380 us at the longest pulse, and a period shorter than the pulse would hold ``blank`` high for good.
+     - The sequencer keeps ``blank`` low for 10 ticks between pulses; the artifact and blanking benches take the new order and ``benches/artifact_long.sp`` runs the longest ``blank``.
+     - The sequencer's testbench runs periods 0 and 1 at a width of 127 and a gap of 31 and checks the 10 ticks before every rise of ``blank``; rows recovery_long, tone_error_long and injection_long at every corner: CIRUN_DR69.
+     - yes
+   * - DR70
+     - medium
+     - 60 samples and the train would take CI to about 36 minutes.
+     - CI runs 10 samples at tt and 10 at fast_hot, and the 30-sample sets are the record of ``make stim-samples``; the train runs at tt in CI and at the other corners in the record of ``make stim-train``.
+     - CI's printed wall and CPU time: CIRUN_DR70.
+     - yes

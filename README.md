@@ -173,29 +173,31 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 | kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
 | kite_stimamp | inp inn out en nulp nuln vb vdd vss | `spice/kite_stimamp.sp` |
 | kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
-| kite_stimpump | stim ret vmid vdac cath anod dis en vb vdd vss | `spice/kite_stimpump.sp` |
-| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en vdd vss | `spice/kite_stim.sp` |
-| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake blank code[4:0] | `rtl/kite_stimseq.sv` |
+| kite_stimnull | drive stim hold ret az en vb vdd vss | `spice/kite_stimnull.sp` |
+| kite_stimpump | stim ret vmid vdac cath anod dis en az vb vdd vss | `spice/kite_stimpump.sp` |
+| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en az vdd vss | `spice/kite_stim.sp` |
+| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake az blank code[4:0] | `rtl/kite_stimseq.sv` |
 
 The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
 
 ### Pulse timing
 
-One clock tick is 1 us. A pulse starts when `wake` rises, and every parameter is latched together when `blank` rises 10 ticks later.
+One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel holds before anything of the stimulator moves, and every parameter is latched together at that edge.
 
 | Event | Tick |
 |---|---|
-| `wake` rises | 0 |
-| `blank` rises; amp, width, gap and period latched | 10 |
-| cathodic phase (`cath`) | 20 to 20 + width |
+| `blank` rises; amp, width, gap and period latched | 0 |
+| `wake` rises | 2 |
+| null of the code-0 current (`az`) | 10 to 28 |
+| cathodic phase (`cath`) | 30 to 30 + width |
 | gap | gap ticks after the cathodic phase |
 | anodic phase (`anod`) | width ticks after the gap |
-| `wake` falls | 3 ticks after the anodic phase, 23 + 2 width + gap |
+| `wake` falls | 3 ticks after the anodic phase, 33 + 2 width + gap |
 | discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
-| `blank` falls | 40 ticks after the discharge |
-| next pulse | period ticks after the last, or when `blank` falls if that is later |
+| `blank` falls | 40 ticks after the discharge, 95 + 2 width + gap |
+| next pulse | period ticks after the last, and at least 10 ticks after `blank` falls |
 
-A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod` and `wake` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period.
+`blank` is high for 235 us at the default 60 us phases and 20 us gap, and for 380 us at the longest pulse (width 127, gap 31). It stays low for at least 10 ticks between pulses whatever the period, so a period shorter than the pulse repeats it as fast as that allows. A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod`, `wake` and `az` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail and the 10 ticks before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output, `az` included, with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period, periods 0 and 1 at a width of 127 and a gap of 31 among them, and it checks on its own that `blank` stays low for 10 ticks before every rise.
 
 ### Stimulator results
 
