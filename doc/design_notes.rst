@@ -336,6 +336,10 @@ F96. No operating point with the null beside the pump. The loop bench's operatin
 
 F97. The null's loop at 44 deg. The servo's integrator and the pump's current loop left the null's loop 44 deg at 50 kHz at tt, with the load shorted at 13 and 100 Ohm (loop bench, ``signoff sim``). 236 kOhm in series with the hold capacitor puts a zero near 90 kHz and keeps the loop gain under unity above it, and the loop reads 75 deg at 56 kHz (same bench). With the hold switch open no current flows in the resistor, so the hold keeps the capacitor's voltage.
 
+F98. The stimulator's margin, edges and power after the null. With the amplifiers sized for 0.5 mV the least loop margin read 58.8 deg at tt and 54.3 deg at fast_hot (the return buffer into a short), the slowest edge 2.51 us at slow_cold and 2.41 us at slow_hot, and the power 2.003 uW at tt once the new order kept the amplifiers awake 171 ticks a pulse against 163 (loop, pulse and power benches, ``signoff sim`` at tt, and the amplifier's own runs at every corner, F94). The pump's Miller capacitor sets the edges against the margin: 10 um passed the tt edges at 57.5 deg, 14 um gave about 69 deg and 2.46 us. The cause is the top mirror, whose Vsg sets the output's quiescent current and keeps it in weak inversion, so that its matching comes only from gate area, which puts a pole at ``pa``. Three rows stand in ``signoff/pending``.
+
+F99. The closed-loop recovery over mismatch samples. Over 5 samples at tt the recovery read 2765 us, a lower bound, in samples 1, 2 and 5 and 20 to 21 us in samples 3 and 4, with each pulse's net charge within -1.2 to +0.5 % (closed-loop bench, ``signoff sim``). Sample 1 with the stimulator never enabled and the channel's ``blank`` held low drifts 0.6 to 0.9 mV/ms at ``out`` from its operating point and leaves the 2 mV band within 2.7 ms without any pulse (its deck run directly), so the channel's own drift sets the figure, not the pulse. The bench solves its operating point at an abstol of 100 pA (F89), which leaves picoamp nodes of a mismatched channel off their DC level; at 1 pA the transient stopped at 67 us, and at 10 pA at the first rise of cath (sample 1's deck, direct). The row stands in ``signoff/pending``.
+
 Noise attempts
 --------------
 
