@@ -18,7 +18,7 @@ set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(az) v(stim)
 
 * the first pulse's blank rises at 77 us, its cathodic phase starts at 107 us and dis rises at 252 us
-tran 0.1u 256u 0 1u
+tran 0.1u 256u 0 0.2u
 write stim_pulse.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(az) v(stim)
 .endc
 .end

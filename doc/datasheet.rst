@@ -451,7 +451,7 @@ The gate current of the input pair moves with the drain voltage and the temperat
 Stimulator
 ----------
 
-kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the amplifiers, which are not chopped, are sized for about 0.5 mV of offset, with a null port on the pump amplifier. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
+kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the amplifiers, which are not chopped, are sized for about 0.5 mV of offset. A servo (kite_stimnull) nulls the pump's code-0 current at every pulse: while ``az`` is high, 18 us before the cathodic phase, it senses the current in Rs with the load shorted and drives a hold that sets the pump amplifier's null port against ``ret``. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +477,10 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - Shorts ``stim`` to ``ret`` after each pulse.
    * - en
      - digital input
-     - The sequencer's ``wake``: enables the four amplifiers, which draw nothing while it is low. The sequencer raises it 20 us before the cathodic phase and lowers it 3 us after the anodic one, 2 us before ``dis`` rises.
+     - The sequencer's ``wake``: enables the four amplifiers, which draw nothing while it is low, and resets the null's hold to ``ret`` while low. The sequencer raises it 2 us after ``blank``, 28 us before the cathodic phase, and lowers it 3 us after the anodic one, 2 us before ``dis`` rises.
+   * - az
+     - digital input
+     - The null: while it is high the servo drives the hold until no current flows in Rs; it must fall before the cathodic phase. The sequencer holds it high from tick 10 to tick 28 of each pulse.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V, shared with the channel.

@@ -340,6 +340,10 @@ F98. The stimulator's margin, edges and power after the null. With the amplifier
 
 F99. The closed-loop recovery over mismatch samples. Over 5 samples at tt the recovery read 2765 us, a lower bound, in samples 1, 2 and 5 and 20 to 21 us in samples 3 and 4, with each pulse's net charge within -1.2 to +0.5 % (closed-loop bench, ``signoff sim``). Sample 1 with the stimulator never enabled and the channel's ``blank`` held low drifts 0.6 to 0.9 mV/ms at ``out`` from its operating point and leaves the 2 mV band within 2.7 ms without any pulse (its deck run directly), so the channel's own drift sets the figure, not the pulse. The bench solves its operating point at an abstol of 100 pA (F89), which leaves picoamp nodes of a mismatched channel off their DC level; at 1 pA the transient stopped at 67 us, and at 10 pA at the first rise of cath (sample 1's deck, direct). The row stands in ``signoff/pending``.
 
+F100. The pulse bench at a 1 us step limit. The pulse bench's step limit went from 0.2 to 1 us for the sampled rows' cost, checked at tt alone, and at slow_cold the transient then stopped with a time step too small at node vdd at 249.8 us, as wake fell, which voided every row of the pulse bench there and made the null's planted fault look uncatchable (clean-clone CI run of 4271276). Back at 0.2 us it runs at slow_cold (``signoff sim``, full scale 198.9 uA, net charge -0.40 %, I0 0.13 uA).
+
+F101. The loop bench beside the null at the slow and fast corners. In the clean-clone CI run of 4271276 the loop bench had not finished after 30 minutes at slow_cold, slow_hot and fast_hot: each of its operating points failed gmin and source stepping and fell back to a transient operating point, minutes each, from the nodesets that CI writes anew (``make -B netlists``). At tt it ran (least margin 58.8 deg, the null's loop 75 deg, the null's sampled noise estimated at 0.56 uA rms a pulse). The servo's off state and the floating hold (F96) are the likely cause and are not yet mended. The same run took 44.0 minutes of wall time and 245.2 CPU-minutes, over the 30 minutes, with kite_stim at 38.1 minutes and 149.2 CPU-minutes.
+
 Noise attempts
 --------------
 

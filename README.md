@@ -149,7 +149,9 @@ The clean-clone CI run of d2e6601 took 15.8 minutes of wall time and 95.4 CPU-mi
 
 ## Stimulator
 
-kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. The amplifiers are not chopped. Their pairs and mirrors are sized for about 0.5 mV of offset, which leaves the pump a code-0 current of about 20 uA sigma, and the pump amplifier has a null port (`nulp`, `nuln`) of a twentieth of its main pair's gm for the servo that will null that current at every pulse. Until the servo is built the port is idle and the pulse's charge does not balance within 2 % with mismatch (`signoff/pending`, stim_mismatch_samples). A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
+kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
+
+What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.45 mV of offset sigma, which leaves the pump a code-0 current I0 of about 21 uA sigma before the null. While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below).
 
 ```
                        vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
@@ -158,15 +160,16 @@ kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved 
                        vmid ---+                               |  |         |
                                                            +---+--+---+     |
                                                            | pump amp |-- Rs +---- stim
-                                                           +----------+  |   |
-                                                                 R2 -----+   +--[dis]--+
+                                                           +-null-----+  |   |
+                                                              |  R2 -----+   +--[dis]--+
+                                           kite_stimnull: hold against ret, senses Rs while az is high
                                                                               load      |
                        vmid --- return buffer -------------------------------- ret ----+
   kite_stimbias: beta multiplier on rppd (vb), start-up, por
-  kite_stimseq:  wake, blank, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
+  kite_stimseq:  blank, wake, az, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
 ```
 
-The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 20 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold at mid-supply, from a direct operating point) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake, 10 us before the channel's `blank` rises, drives that pair and not the tissue (design notes, F90). While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 28 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold at mid-supply, from a direct operating point) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake and the null's current drive that pair and not the tissue (design notes, F90). The servo is awake only while that pair is on, and its hold is reset to `ret` while `wake` is low, so that each pulse's null starts from no correction. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
 
 | Cell | Ports | File |
 |---|---|---|
@@ -225,19 +228,21 @@ Not run in CI, and in `signoff/pending`: the train at slow_cold, slow_hot and fa
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank`, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the CI run of c2493e2 (channel extracted, stimulator on schematics):
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the CI run of 4271276 (channel extracted, stimulator on schematics):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| recovery until the next pulse (project row at tt, at most 1000 us) | 18.2 us | 25.2 us | 22.2 us | 9.2 us |
-| tone error (printed, within +/-0.5 dB) | +0.021 dB | +0.063 dB | +0.077 dB | +0.039 dB |
-| step that one pulse leaves at the input (printed, 3 uV) | 2.22 uV | 4.58 uV | 5.83 uV | 2.08 uV |
-| dip of `vdd` during a pulse | 2.91 mV | 2.35 mV | 2.31 mV | 3.55 mV |
-| `ret` against `vmid`, and the tissue, between pulses | -2.55, -2.58 mV | -1.20, -1.61 mV | -3.89, -4.33 mV | -4.24, -2.84 mV |
+| recovery until the next pulse (printed at every corner) | 23.2 us | 29.4 us | 26.3 us | 12.2 us |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 20.3 to 2765 us, 3 outside | | | |
+| tone error (printed, within +/-0.5 dB) | -0.115 dB | -0.022 dB | -0.040 dB | +0.027 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | 6.57 uV | 0.78 uV | 1.65 uV | 4.24 uV |
+| worst net charge of the two pulses | -0.45 % | +0.22 % | -0.71 % | -0.02 % |
+| dip of `vdd` during a pulse | 3.12 mV | 2.50 mV | 2.52 mV | 3.87 mV |
+| `ret` against `vmid`, and the tissue, between pulses | -0.12, -0.20 mV | -0.01, +0.02 mV | -0.06, -0.03 mV | -0.12, +0.00 mV |
 
-The recovery is read up to the next pulse's `blank`, so the wake 10 us before it counts: without the wide pair that shorts `stim` to `ret` until the cathodic phase, `out` stood 11 mV from its tone before `blank` rose (design notes, F90). The step holds the channel's own drift over the 1.4 ms between its two windows, and exceeds 3 uV at slow_cold and slow_hot (`signoff/pending`, closedloop_injection_stretch).
+Three of the five samples never come back within 2 mV before the next pulse, but the cause is the channel's own drift: sample 1 with the stimulator never enabled drifts 0.6 to 0.9 mV/ms at `out` from its operating point, solved at the bench's abstol of 100 pA, and leaves the 2 mV band within 2.7 ms without any pulse (design notes, F99). Each of the samples' pulses leaves a net charge within -1.2 to +0.5 %. The step holds that drift too, and exceeds 3 uV at tt and fast_hot (`signoff/pending`).
 
-The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin, because without it a transient stopped at a phase edge at slow_cold (design notes, F79). The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
+The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
 ## Model
 
