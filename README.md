@@ -204,31 +204,33 @@ One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel h
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` at every corner, from `signoff run signoff/kite_stim.toml` on the stimulator's schematics (no cell of the stimulator is drawn yet), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs of the CI run of d2e6601 on a clean clone, which ended SIGNOFF PASS for this configuration.
+The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run of 4271276, on the stimulator's schematics (no cell of the stimulator is drawn), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs. That run ended SIGNOFF FAIL for this configuration: the pulse bench stopped at slow_cold at its then 1 us step limit, now back at 0.2 us, which runs there (design notes, F100), and the loop bench did not finish at slow_cold, slow_hot and fast_hot (F101). Cells marked "signoff sim" come from a design run of the committed circuit.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 241.5 uA | | | | stim_pulse | yes |
-| stim_function | 186 to 310 uA | 241.5 uA | 198.4 uA | 192.5 uA | 287.8 uA | stim_pulse | yes |
-| stim_loops, least margin of the four amplifiers | at least 60 deg | 67.2 deg | 66.3 deg | 66.4 deg | 68.5 deg | stim_loop | yes |
+| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 243.4 uA | | | | stim_pulse | yes |
+| stim_function | 186 to 310 uA | 243.4 uA | 198.9 uA (signoff sim) | 193.9 uA | 291.5 uA | stim_pulse | yes |
+| stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 240.3 to 247.7 uA | | | | stim_pulse | yes |
+| stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.78 % | -0.40 % (signoff sim) | -1.01 % | -0.66 % | stim_pulse | yes |
+| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.56 to -0.18 % | | | -2.08 to -0.15 % | stim_pulse | no |
+| stim_i0, I0 after the null (project row) | -2 to 2 uA | 0.25 uA | 0.13 uA (signoff sim) | -0.02 uA | 0.95 uA | stim_pulse | yes |
+| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.30 to 0.93 uA | | | 0.37 to 1.62 uA | stim_pulse | yes |
+| stim_loops, the four amplifiers and the null | at least 60 deg | 58.8 deg | not finished | not finished | not finished | stim_loop | no |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
-| stimseq_bench (1711 cases, no corners) | 0 failures | 0 | | | | stimseq | yes |
-| stim_mismatch (project row) | -2 to 2 % | +0.39 % | +0.42 % | +0.29 % | +0.50 % | stim_pulse | yes |
-| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.05 % | -0.07 % | -0.07 % | -0.12 % | stim_load | yes |
-| stim_residual, on the load 1 ms after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.003 mV | not run | not run | not run | stim_train | yes |
-| stim_dac_steps, one pulse a code through the sequencer (project row) | at most 0.5 LSB | 0.13 LSB | 0.13 LSB | 0.19 LSB | 0.28 LSB | stim_dac | yes |
+| stimseq_bench (no corners) | 0 failures | 0 | | | | stimseq | yes |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.06 % | -0.17 % | -0.08 % | -0.04 % | stim_load | yes |
+| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.081 mV | +0.256 mV (record) | -0.271 mV (record) | -0.048 mV (record) | stim_train | yes |
+| stim_dac_steps (project row) | at most 0.5 LSB | 0.12 LSB | 0.21 LSB | 0.23 LSB | 0.23 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
-| stim_edges (project row) | at most 2 us | 1.09 us | 1.40 us | 1.49 us | 0.80 us | stim_pulse | yes |
-| stim_power, code 0 at 130 Hz (project row) | at most 2 uW | 1.62 uW | | | | stim_power | yes |
-| stim_disable_lead, wake's fall to dis's rise (project row) | at least 1 us | 2.0 us | 2.0 us | 1.82 us | 2.0 us | stim_pulse | yes |
+| stim_edges (project row) | at most 2 us | 1.87 us | 2.51 us (signoff sim) | 2.60 us | 1.43 us | stim_pulse | no |
+| stim_power, code 0 at 130 Hz | at most 2 uW | 2.003 uW | | | | stim_power | no |
+| stim_disable_lead (project row) | at least 1 us | 1.94 us | 1.82 us (signoff sim) | 1.92 us | 2.15 us | stim_pulse | yes |
 
-The least margin is the return buffer's into a short at every corner, and the pump amplifier keeps 67.9 to 73.9 deg (stim_loop bench). The pump amplifier's output stays 228 mV from vss and 258 mV from vdd at full scale into 1.2 kOhm at tt, and at least 221 and 256 mV over the four corners (stim_load bench), and the pulse after an open load carries within 0.07 % of the current into a short. The DAC bench runs 32 pulses through the sequencer, whose bench wrapper counts the code up at each pulse (`benches/stimdac_cosim.sv`): the LSB is 7.80 uA at tt, 6.21 to 9.30 uA over the corners, with the largest deviation from the endpoint line 0.50 LSB at fast_hot. The 20-pulse train leaves -0.003 mV on the load at tt, and its worst pulse's charge mismatch is +0.05 % (stim_train bench). The disable lead reads below 2 us at the slow corners because wake's fall is read between time points 0.5 us apart.
-
-Not run in CI, and in `signoff/pending`: the train at slow_cold, slow_hot and fast_hot, for its cost of about 5 CPU-minutes a corner, and 30 mismatch samples at tt and fast_hot, of which a design run of four at each read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch, with full scale from 126 to 195 uA at tt, so mismatch moves the pulse far more than the nominal rows show. The stimulator is a first cut on schematics, and none of its cells is drawn.
+The null leaves I0 within 1 uA at every corner, against 21 uA sigma before it. Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`) the net charge reads -2.23 to +0.55 % at tt and -2.35 to +0.95 % at fast_hot, I0 -0.83 to +1.30 uA and -0.20 to +2.16 uA, and full scale 235.7 to 249.9 uA at tt; four net charges and one I0 lie outside their rows. The nominal pulse's own -0.78 % at tt comes from the two phases' plateaus (244.3 against 242.5 uA), and the null's residual adds about 0.5 % a sigma. The bridge's output conductance reads 0.53, 1.41, 0.68 and 0.31 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). The null's loop keeps 75 deg at tt with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.56 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench, tt). These rows stand in `signoff/pending`: stim_loops, stim_edges, stim_power and stim_net_charge_samples, each with its attempts in the design notes.
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the CI run of 4271276 (channel extracted, stimulator on schematics):
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the clean-clone CI run of 4271276 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
