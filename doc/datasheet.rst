@@ -485,14 +485,14 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - supply
      - 1.08 to 1.32 V, shared with the channel.
 
-Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the supply pin carries a 100 nF bypass capacitor, as the benches assume (design notes, F79). Full scale into 1 kOhm and 0.5 uF reads 241.5 uA at tt and 192.5 to 287.8 uA over the corners, the two phases' charges agree within +0.29 to +0.50 %, and the phase current's edges take 0.80 to 1.49 us (stim_pulse bench). Supply power at code 0 with the amplifiers woken for each pulse at 130 Hz is 1.62 uW at tt (stim_power bench). The phase current at 1.2 kOhm stays within -0.05 to -0.12 % of that into a short over the corners (stim_load bench). Each of the 32 codes, latched by the sequencer for a pulse of its own, gives 7.80 uA a step at tt and 6.21 to 9.30 uA over the corners, every step within 0.28 LSB of its ideal (stim_dac bench). After 20 full-scale pulses at 130 Hz the load holds -0.003 mV 1 ms after the last discharge at tt (stim_train bench). Every figure here is *schematic*, from the CI run of d2e6601, and its rows at every corner are in the table ``signoff/kite_stim.toml`` of `Rows of the specification`_; that configuration ends SIGNOFF PASS. Its open items stand in ``signoff/pending``: with mismatch, a design run of four samples at tt and four at fast_hot read +2.5 to +8.8 % and +2.2 to +6.5 % of charge mismatch and full scale down to 126 uA, the mismatch samples do not run in CI, and the train runs at tt alone.
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the benches put a 100 nF bypass capacitor at the supply pin; with the 10 Ohm alone the pulse bench also runs at every corner (record of ``make stim-bare-supply``). Full scale into 1 kOhm and 0.5 uF reads 243.4 uA at tt and 193.9 to 291.5 uA over the corners, the net charge from the rise of ``cath`` to the rise of ``dis`` -0.40 to -1.01 %, and I0 after the null -0.02 to +0.95 uA (stim_pulse bench). Over 30 mismatch samples the net charge reads -2.23 to +0.55 % at tt and -2.35 to +0.95 % at fast_hot, outside +/-2 % in four samples, and I0 stays within +/-2 uA but for one sample at fast_hot, 2.16 uA (record of ``make stim-samples``). The slowest phase edge is 1.43 to 2.60 us, over 2 us at the slow corners. Supply power at code 0 at 130 Hz is 2.003 uW at tt, just over 2 uW (stim_power bench). The phase current at 1.2 kOhm stays within -0.04 to -0.17 % of that into a short, and the bridge's output conductance is 0.31 to 1.41 uS (stim_load bench). Each of the 32 codes gives 7.88 uA a step at tt, every step within 0.23 LSB of its ideal (stim_dac bench). After 20 full-scale pulses the load holds -0.081 mV at tt, and +0.256 to -0.271 mV at the other corners (stim_train bench, and the record of ``make stim-train``). The null's sampled noise is estimated at 0.56 uA rms a pulse (stim_loop bench, tt, an estimate). Every figure here is *schematic*, from the clean-clone CI run of 4271276 but for the slow_cold pulse figures, which come from ``signoff sim`` of the committed bench; that configuration ended SIGNOFF FAIL in that run, because the loop bench did not finish at three corners and the pulse bench stopped at slow_cold at a step limit since set back (design notes, F100, F101). Its open items stand in ``signoff/pending``.
 
 Beside the channel
 ~~~~~~~~~~~~~~~~~~
 
-The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. Figures are from the CI run of c2493e2, stimulator on schematics and channel extracted.
+The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. Figures are from the clean-clone CI run of 4271276, stimulator on schematics and channel extracted, with the sequencer in its new order.
 
-.. list-table:: Beside the stimulator (closed-loop bench, CI run of c2493e2)
+.. list-table:: Beside the stimulator (closed-loop bench, CI run of 4271276)
    :header-rows: 1
 
    * - Figure
@@ -502,43 +502,49 @@ The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) 
      - slow_hot
      - fast_hot
    * - recovery, from the fall of ``blank`` until ``out`` stays within 2 mV of its tone, until the next pulse
-     - at most 1000 us at tt (project row); printed elsewhere
-     - 18.2 us
-     - 25.2 us
-     - 22.2 us
-     - 9.2 us
+     - printed at every corner; at most 1000 us over 5 samples at tt (project row)
+     - 23.2 us; 20.3 to 2765 us over 5 samples
+     - 29.4 us
+     - 26.3 us
+     - 12.2 us
    * - tone error, 1.5 periods from 1 ms after the fall
      - within +/-0.5 dB (printed)
-     - +0.021 dB
-     - +0.063 dB
-     - +0.077 dB
-     - +0.039 dB
+     - -0.115 dB
+     - -0.022 dB
+     - -0.040 dB
+     - +0.027 dB
    * - step that one pulse leaves at the input, stimulation and blanking together
      - at most 3 uV (printed)
-     - 2.22 uV
-     - 4.58 uV
-     - 5.83 uV
-     - 2.08 uV
+     - 6.57 uV
+     - 0.78 uV
+     - 1.65 uV
+     - 4.24 uV
+   * - worst net charge of the two pulses
+     - printed
+     - -0.45 %
+     - +0.22 %
+     - -0.71 %
+     - -0.02 %
    * - dip of ``vdd`` during a pulse
      - printed
-     - 2.91 mV
-     - 2.35 mV
-     - 2.31 mV
-     - 3.55 mV
+     - 3.12 mV
+     - 2.50 mV
+     - 2.52 mV
+     - 3.87 mV
    * - ``ret`` against ``vmid`` between pulses
      - printed
-     - -2.55 mV
-     - -1.20 mV
-     - -3.89 mV
-     - -4.24 mV
+     - -0.12 mV
+     - -0.01 mV
+     - -0.06 mV
+     - -0.12 mV
    * - the tissue's level between pulses
      - printed
-     - -2.58 mV
-     - -1.61 mV
-     - -4.33 mV
-     - -2.84 mV
+     - -0.20 mV
+     - +0.02 mV
+     - -0.03 mV
+     - +0.00 mV
 
-The recovery is read up to the next pulse's ``blank``, so the stimulator's wake, 10 us before it, counts in it: a wide pair shorts ``stim`` to ``ret`` from the wake until the cathodic phase, and without it ``out`` stood 11 mV from its tone before ``blank`` rose (design notes, F90). The step holds the channel's own drift over the 1.4 ms between its two windows, and exceeds the blanking bench's 3 uV at slow_cold and slow_hot; it is a printed figure and stands in ``signoff/pending``.
+Three of the five samples of the recovery row never come back within 2 mV before the next pulse. Sample 1 with the stimulator never enabled drifts 0.6 to 0.9 mV/ms at ``out`` from its operating point and leaves the band without any pulse, so the channel's own drift sets that figure (design notes, F99); the row stands in ``signoff/pending``, and so does the step, which holds the same drift.
 
 Model
 -----
