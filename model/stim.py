@@ -195,6 +195,11 @@ def net_charge_pct(data, cath, anod, cathodic_charge):
     return 100 * charge(data["time"], data["i(vload)"], cath[0], dis_rise) / cathodic_charge
 
 
+def net_charges(data):
+    """The net charge of every complete pulse, in % of its cathodic phase's charge, in order."""
+    return [net_charge_pct(data, cath, anod, phase_figures(data, cath, anod)["cath_q"]) for cath, anod in pulses(data)]
+
+
 def null_error(data, cath):
     """drive - stim at the last fall of az before the cathodic phase, in uV, or None without az."""
     if any(name not in data for name in [DRIVE, *NULL_VECTORS]):
@@ -298,10 +303,7 @@ def measure_train(data):
     if read > time[-1]:
         raise MeasureError(f"the record stops at {time[-1]:g} s, before {read:g} s")
     residual = np.interp(read, time, data["v(stim)"] - data["v(ret)"])
-    nets = []
-    for cath, anod in found:
-        phase = phase_figures(data, cath, anod)
-        nets.append(net_charge_pct(data, cath, anod, phase["cath_q"]))
+    nets = net_charges(data)
     return {"pulses": float(len(found)), "residual_mv": 1e3 * float(residual),
             "train_net_charge_pct": max(nets, key=abs)}
 
@@ -480,11 +482,9 @@ def measure_closedloop(data, f0=1e3, tone_in=100e-6, band=2e-3):
     figures["ret_mv"] = 1e3 * float((data["v(ret)"] - data["v(xstim.vmid)"])[between].mean())
 
     # each pulse's net charge, and the worst
-    nets = []
-    for number, (cath, anod) in enumerate(pulses(data), start=1):
-        phase = phase_figures(data, cath, anod)
-        nets.append(net_charge_pct(data, cath, anod, phase["cath_q"]))
-        figures[f"net_charge_{number}_pct"] = nets[-1]
+    nets = net_charges(data)
+    for number, net in enumerate(nets, start=1):
+        figures[f"net_charge_{number}_pct"] = net
     if len(nets) != timing.count:
         raise MeasureError(f"the record holds {timing.count} blank pulses and {len(nets)} stimulation pulses")
     figures["net_charge_pct"] = max(nets, key=abs)
