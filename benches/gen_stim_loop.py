@@ -72,8 +72,11 @@ def probed(body):
         out.append(f"ip_{name} 0 a_{name} dc 0 ac 0")
 
     # While en is high and az low the hold floats, and Newton finds no operating point with it floating.
-    out.append("* the hold at ret, with no correction, while the bench holds az low; 1 TOhm against its 7.6 pF")
-    out.append("rhold_dc hold ret 1T")
+    # Against 1 TOhm the operating point at fast_hot had the hold 55 mV from ret and the pump 70 uA over its
+    # full scale; against 1 GOhm the hold sits 2.9 mV from ret there, and the pole at 21 Hz with 7.6 pF
+    # sits four decades under the lowest crossover.
+    out.append("* the hold at ret, with no correction, while the bench holds az low; 1 GOhm against its 7.6 pF")
+    out.append("rhold_dc hold ret 1G")
     out.append(".ends")
     return out, [name for name, _ in amplifiers]
 

@@ -17,11 +17,14 @@ from gen_nodeset import corner_libs  # noqa: E402
 CONFIG = ROOT / "signoff" / "kite_stim.toml"
 BUILD = ROOT / "build" / "nodeset_stim"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-# One corner for each supply. A nodeset chooses its value by vdd alone, so slow_hot starts from slow_cold's.
+# One corner for each supply. A nodeset chooses its value by vdd and the bench's state, so slow_hot starts from slow_cold's.
 CORNERS = ("slow_cold", "tt", "fast_hot")
 # the supply between the corners' levels, for the nodesets' choice
 SPLITS = (1.14, 1.26)
-BENCHES = {"loop": ROOT / "benches" / "stim_loop.sp"}
+BENCHES = {"loop": ROOT / "benches" / "stim_loop.sp", "loop_null": ROOT / "benches" / "stim_loop.sp"}
+# The loop bench runs in two states, chosen by its parameter nulling: the cathodic phase, and the null's
+# while az is high, which it takes with alterparam and reset. Its nodesets choose by that parameter too.
+STATE = re.compile(r"^\.param\s+nulling=0\s*$", re.M)
 CELLS = [ROOT / "spice" / f"kite_stim{name}.sp" for name in ("", "bias", "dac", "amp", "null", "pump")]
 
 # A bench's own lines ahead of its .control block give its circuit, less its include of these nodesets.
@@ -33,8 +36,11 @@ vdd vdd 0 {{vdd}}
 xstim stim ret 0 0 0 0 0 0 0 0 0 0 vdd 0 kite_stim
 cload stim ret 1u
 """
+# The power-on reset's latch settled, as it is from 53 us after power-up: ramp at vdd, trip and por low.
+SETTLED = (("xbias.ramp", "vdd"), ("xbias.trip", "0"), ("xbias.porb", "vdd"), ("por", "0"))
 TARGETS = {
     "loop": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the pump at full scale into 1.2 kOhm"),
+    "loop_null": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the null's servo awake into 13 Ohm"),
     "asleep": (ROOT / "benches" / "nodeset_stim.inc", "xstim.", "kite_stim asleep with every logic input low"),
 }
 
@@ -50,9 +56,25 @@ def corners():
     return config["spice"]["options"], [found[name] for name in CORNERS]
 
 
+def loose(options):
+    """The configuration's options with gmin at ngspice's default, for the start of an operating point."""
+    if not re.search(r"\bgmin=\S+", options):
+        sys.exit(f"gen_stim_nodeset: the configuration's options set no gmin: {options}")
+    return re.sub(r"\bgmin=\S+", "gmin=1e-12", options)
+
+
+def committed(kind):
+    """The nodesets written before, as a start, or none."""
+    return TARGETS[kind][0] if TARGETS[kind][0].is_file() else None
+
+
 def circuit(kind):
     if kind in BENCHES:
         head = SELF.sub("", BENCHES[kind].read_text().split("\n.control", 1)[0]).replace("$ROOT", str(ROOT))
+        if not STATE.search(head):
+            sys.exit(f"gen_stim_nodeset: {BENCHES[kind]} has no line .param nulling=0")
+        if kind == "loop_null":
+            head = STATE.sub(".param nulling=1", head)
         # the cells that the sign-off supplies to the bench
         title, rest = head.split("\n", 1)
         added = [f".include {path}" for path in CELLS if str(path) not in rest]
@@ -60,27 +82,48 @@ def circuit(kind):
     return ASLEEP.format(includes="\n".join(f".include {path}" for path in CELLS))
 
 
-def deck(kind, options, corner, seeded=False):
+def deck(kind, options, corner, seed=None):
     lines = circuit(kind).splitlines()
-    if seeded:
-        lines[1:1] = [f".include {TARGETS[kind][0]}"]
+    if seed:
+        lines[1:1] = [f".include {seed}"]
     lines[1:1] = [f".lib {KIT}/models/{name} {section}" for name, section in corner_libs(corner)]
     lines[1:1] = [f".option {options}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [".control", "set num_threads=1", "op", "write op.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start(kind, options, corner, seeded=False):
+def start(kind, options, corner, seed=None):
     """Start ngspice on one operating point in a folder of its own."""
     folder = BUILD / f"{kind}_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "op.raw").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
-    (folder / "op.sp").write_text(deck(kind, options, corner, seeded))
+    (folder / "op.sp").write_text(deck(kind, options, corner, seed))
     log = open(folder / "op.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                env=dict(os.environ, PDK="ihp-sg13g2"))
     return folder, process, log
+
+
+def finished(folder, process, log):
+    """Whether ngspice wrote an operating point, and whether Newton found it. A transient fallback stops
+    where the node voltages change slowly, not where they are at DC, so its state makes no nodeset."""
+    ended = process.wait(timeout=900) == 0 and (folder / "op.raw").is_file()
+    log.close()
+    return ended, ended and "Transient op started" not in (folder / "op.log").read_text()
+
+
+def seed(folder, prefix, corner):
+    """A nodeset file of one corner's transient operating point, with the power-on latch moved to its
+    settled side, for Newton to start from."""
+    nodes = state(folder, "")
+    for node, value in SETTLED:
+        if prefix + node not in nodes:
+            sys.exit(f"gen_stim_nodeset: {folder / 'op.raw'} has no node {prefix + node}")
+        nodes[prefix + node] = corner["vdd"] if value == "vdd" else 0.0
+    path = folder / "seed.inc"
+    path.write_text("".join(f".nodeset v({node})={value!r}\n" for node, value in nodes.items()))
+    return path
 
 
 def state(folder, prefix):
@@ -101,9 +144,9 @@ def state(folder, prefix):
 
 
 def choice(values):
-    """A nodeset value that picks the corner's by vdd."""
+    """A nodeset expression that picks the corner's value by vdd."""
     low, typical, high = (f"{value:.4f}" for value in values)
-    return f"{{vdd<{SPLITS[0]} ? {low} : (vdd<{SPLITS[1]} ? {typical} : {high})}}"
+    return f"vdd<{SPLITS[0]} ? {low} : (vdd<{SPLITS[1]} ? {typical} : {high})"
 
 
 def main():
@@ -112,28 +155,36 @@ def main():
     print(f"gen_stim_nodeset: running {len(TARGETS) * len(chosen)} operating points in {BUILD.relative_to(ROOT)}")
     for kind in TARGETS:
         for corner in chosen:
-            runs[(kind, corner["name"])] = start(kind, options, corner)
-    # Newton misses some of these operating points from nothing, and some from the nodesets written before,
-    # since the null's servo sits beside the pump, so a failed one runs again from those nodesets.
-    corner_of = {corner["name"]: corner for corner in chosen}
-    for (kind, name), (folder, process, log) in list(runs.items()):
-        failed = process.wait(timeout=900) != 0 or not (folder / "op.raw").is_file()
-        log.close()
-        if failed and TARGETS[kind][0].is_file():
-            print(f"gen_stim_nodeset: {kind} at {name} failed, running it again from {TARGETS[kind][0].name}")
-            folder, process, log = runs[(kind, name)] = start(kind, options, corner_of[name], seeded=True)
-            failed = process.wait(timeout=900) != 0 or not (folder / "op.raw").is_file()
-            log.close()
-        if failed:
-            sys.exit(f"gen_stim_nodeset: ngspice failed on {kind} at {name}, see {folder / 'op.log'}")
+            runs[(kind, corner["name"])] = start(kind, loose(options), corner, committed(kind))
+    # Newton misses some of these operating points from nothing, since the null's servo sits beside the pump,
+    # and ngspice falls back to a transient one, which can stop with the power-on latch half way. So each
+    # runs first at a looser gmin from the nodesets written before, for a start alone, and then at the
+    # configuration's options from that state with the latch settled, where it must converge with Newton.
+    for (kind, name), run in list(runs.items()):
+        ended, _ = finished(*run)
+        if not ended:
+            sys.exit(f"gen_stim_nodeset: ngspice found no start for {kind} at {name}, see {run[0] / 'op.log'}")
+    for (kind, name), run in list(runs.items()):
+        corner = next(corner for corner in chosen if corner["name"] == name)
+        runs[(kind, name)] = start(kind, options, corner, seed(run[0], TARGETS[kind][1], corner))
+    for (kind, name), run in runs.items():
+        if not finished(*run)[1]:
+            sys.exit(f"gen_stim_nodeset: Newton found no operating point of {kind} at {name}, see {run[0] / 'op.log'}")
 
-    # one file for each circuit, each node with its value at every corner
-    for kind, (target, prefix, what) in TARGETS.items():
-        states = [state(runs[(kind, name)][0], prefix) for name in CORNERS]
-        nodes = sorted(set.intersection(*(set(found) for found in states)))
-        lines = [f"* Generated by benches/gen_stim_nodeset.py from the operating points of {what},",
+    # one file for each circuit, each node with its value at every corner, and for the loop bench in each state
+    for target in dict.fromkeys(target for target, _, _ in TARGETS.values()):
+        kinds = [kind for kind in TARGETS if TARGETS[kind][0] == target]
+        states = {kind: [state(runs[(kind, name)][0], TARGETS[kind][1]) for name in CORNERS] for kind in kinds}
+        nodes = sorted(set.intersection(*(set(found) for kind in kinds for found in states[kind])))
+        lines = [f"* Generated by benches/gen_stim_nodeset.py from the operating points of "
+                 f"{' and of '.join(TARGETS[kind][2] for kind in kinds)},",
                  f"* at {', '.join(CORNERS)}, chosen by vdd. Regenerate it after a circuit change."]
-        lines += [f".nodeset v({node})={choice([found[node] for found in states])}" for node in nodes]
+        for node in nodes:
+            picks = [choice([found[node] for found in states[kind]]) for kind in kinds]
+            if len(kinds) == 2:
+                lines.append(f".nodeset v({node})={{nulling ? ({picks[1]}) : ({picks[0]})}}")
+            else:
+                lines.append(f".nodeset v({node})={{{picks[0]}}}")
         target.write_text("\n".join(lines) + "\n")
         print(f"gen_stim_nodeset: wrote {target.relative_to(ROOT)} with {len(nodes)} nodes")
 

@@ -6,7 +6,11 @@ kite-spike stimulator loops by Tian's probe
 .include $ROOT/spice/kite_stimpump.sp
 .include $ROOT/benches/stim_loop_pump.inc
 
-* settled state at tt, so that Newton starts near it
+* The bench's state: 0 for the cathodic phase, 1 for the null's while az is high, which the control block
+* takes with alterparam and reset, so that the nodesets of that state apply to its operating points.
+.param nulling=0
+
+* settled states at slow_cold, tt and fast_hot, chosen by vdd and the state, so that Newton starts near them
 .include $ROOT/benches/nodeset_stim_loop.inc
 
 * supply, reference and DAC at full scale
@@ -18,13 +22,13 @@ xdac vdd vdd vdd vdd vdd vmid vdac vdd 0 kite_stimdac
 * The load is its resistance alone. Its 0.5 uF is a short at every crossover, and at DC it would
 * leave the phase current no path.
 .csparam high={vdd}
-vcath cath 0 {vdd}
+vcath cath 0 {nulling ? 0 : vdd}
 vanod anod 0 0
 vdis dis 0 0
 ven en 0 {vdd}
-vaz az 0 0
+vaz az 0 {nulling ? vdd : 0}
 xpump stim ret vmid vdac cath anod dis en az vb vdd 0 kite_stimpump_probe
-rload stim load 1.2k
+rload stim load {nulling ? 13 : 1.2k}
 vload load ret 0
 
 .control
@@ -54,8 +58,8 @@ end
 
 * the null's loop while az is high, before the cathodic phase, with the load shorted at the wake keeper's
 * resistance at tt and at slow_cold
-alter vcath dc=0
-alter vaz dc=$&high
+alterparam nulling=1
+reset
 foreach load 13 100
   alter rload resistance=$load
   op

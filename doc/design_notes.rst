@@ -344,6 +344,10 @@ F100. The pulse bench at a 1 us step limit. The pulse bench's step limit went fr
 
 F101. The loop bench beside the null at the slow and fast corners. In the clean-clone CI run of 4271276 the loop bench had not finished after 30 minutes at slow_cold, slow_hot and fast_hot: each of its operating points failed gmin and source stepping and fell back to a transient operating point, minutes each, from the nodesets that CI writes anew (``make -B netlists``). At tt it ran (least margin 58.8 deg, the null's loop 75 deg, the null's sampled noise estimated at 0.56 uA rms a pulse). The servo's off state and the floating hold (F96) are the likely cause and are not yet mended. The same run took 44.0 minutes of wall time and 245.2 CPU-minutes, over the 30 minutes, with kite_stim at 38.1 minutes and 149.2 CPU-minutes.
 
+F102. The loop bench's operating points, mended. The nodesets that ``benches/gen_stim_nodeset.py`` wrote at slow_cold came from a transient operating point that had stopped with the power-on reset's ramp at 0.58 V and ``por`` high, which is no DC state, so Newton failed from them at every operating point of the loop bench there (F101; its deck run directly: 80 to 140 s an operating point). From that state with the latch moved to its settled side (ramp at vdd, ``por`` low) Newton converged at once. The generator now runs each operating point first at gmin 1e-12 from the nodesets written before, then at the configuration's options from that state with the latch settled, and fails unless Newton converges. The floating hold's 1 TOhm to ``ret`` left it 55 mV from ``ret`` at fast_hot and the pump at 364 uA against 297 uA; 1 GOhm holds it within 2.9 mV. The bench takes the null's state with ``alterparam nulling=1`` and ``reset``, and its nodesets choose by that state. The bench then ran in 57 s at fast_hot, 111 s at slow_hot and 131 s at tt (``signoff sim``, one corner each), against 30 minutes unfinished, and read a least margin of 52.6, 59.7 and 58.8 deg there.
+
+F103. The null's planted fault voided its own row. With the servo's inputs swapped (``tests/faults/stimnull_inputs_swapped.patch``) the cathodic phase carried 13.5 uA the wrong way, and the pulse measure stopped on the phase's sign, so stim_i0 gave no value and the fault check read no change from pass to fail (landing CI run of b91236a). A phase that flows the wrong way is a figure of the circuit, not a garbled record: each phase's figures are now signed in its own direction, a wrong-way phase reads a negative or small full scale, which fails stim_function, and I0, which does not rest on the phases' signs, still reads. The measure's test of a wrong-way anodic phase now checks -245 uA and a full scale of 2.5 uA.
+
 Noise attempts
 --------------
 

@@ -145,14 +145,15 @@ def pulses(data):
 
 
 def phase_figures(data, cath, anod):
-    """Charges, plateau and end currents, and edge times of one pulse."""
+    """Charges, plateau and end currents, and edge times of one pulse.
+
+    Each phase's figures are signed in its own direction, so a phase that flows the wrong way reads negative
+    and fails the full-scale row, while the figures that do not rest on the phases' signs, as I0, still read.
+    """
     time, current = data["time"], data["i(vload)"]
     figures, settled = {}, True
     for name, (rise, fall), sign in (("cath", cath, -1), ("anod", anod, 1)):
         level = plateau(time, current, rise, fall)
-        if level * sign <= 0:
-            kind = "cathodic" if sign < 0 else "anodic"
-            raise MeasureError(f"the {kind} phase from {rise:g} s carries {level:g} A, of the wrong sign")
         figures[f"{name}_q"] = sign * charge(time, current, rise, fall + TAIL)
         figures[f"{name}_ua"] = 1e6 * sign * level
         figures[f"{name}_end_ua"] = 1e6 * sign * float(np.interp(fall - END_READ, time, current))

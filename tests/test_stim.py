@@ -89,9 +89,11 @@ def test_pulse_without_drive_still_measures(stim_raw):
     assert figures["cath_ua"] == pytest.approx(250, rel=1e-3)
 
 
-def test_wrong_sign_fails(stim_raw):
-    with pytest.raises(MeasureError, match="wrong sign"):
-        stim.bench_figures("pulse", [stim_raw / "stim_wrong_sign.raw"])
+def test_wrong_sign_reads_negative(stim_raw):
+    figures = stim.bench_figures("pulse", [stim_raw / "stim_wrong_sign.raw"])
+    assert figures["cath_ua"] == pytest.approx(250, rel=1e-3)
+    assert figures["anod_ua"] == pytest.approx(-245, rel=1e-3)
+    assert figures["fullscale_ua"] == pytest.approx(2.5, abs=0.3)
 
 
 def test_net_charge_sign_follows_the_larger_phase():
