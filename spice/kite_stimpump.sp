@@ -22,10 +22,10 @@ xsm2n inminus cathb vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input buffers, pump amplifier and return buffer
-xbufp inplus vplus vplus en vmid vmid vb vdd vss kite_stimamp ccw=13u ; sets the phase edges
-xbufn inminus vminus vminus en vmid vmid vb vdd vss kite_stimamp ccw=13u
-xpump pos neg drive en ret hold vb vdd vss kite_stimamp ccw=11u ; about 60 deg into a short at tt; 14 um slows the edges to 2.5 us
-xret vmid ret ret en vmid vmid vb vdd vss kite_stimamp ccw=18u ; into a short its margin falls with a slower pump, so it is set with the pump's
+xbufp inplus vplus vplus en vmid vmid vb vdd vss kite_stimamp ccw=18u ; sets the phase edges
+xbufn inminus vminus vminus en vmid vmid vb vdd vss kite_stimamp ccw=18u
+xpump pos neg drive en ret hold vb vdd vss kite_stimamp ccw=13u ; 64 deg into a short at tt; 12 um speeds the edges and leaves 58 deg at fast_hot
+xret vmid ret ret en vmid vmid vb vdd vss kite_stimamp ccw=22u ; into a short its margin falls with a slower pump, so it is set with the pump's
 
 * null of the code-0 current
 * While az is high, with the wake keeper shorting the load and both inputs at vmid, the servo drives the
