@@ -348,6 +348,39 @@ F102. The loop bench's operating points, mended. The nodesets that ``benches/gen
 
 F103. The null's planted fault voided its own row. With the servo's inputs swapped (``tests/faults/stimnull_inputs_swapped.patch``) the cathodic phase carried 13.5 uA the wrong way, and the pulse measure stopped on the phase's sign, so stim_i0 gave no value and the fault check read no change from pass to fail (landing CI run of b91236a). A phase that flows the wrong way is a figure of the circuit, not a garbled record: each phase's figures are now signed in its own direction, a wrong-way phase reads a negative or small full scale, which fails stim_function, and I0, which does not rest on the phases' signs, still reads. The measure's test of a wrong-way anodic phase now checks -245 uA and a full scale of 2.5 uA.
 
+F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV from vdd at tt, below its Vdsat, so its output conductance (6 uS) equals the cascodes' gm at 0.23 uA and takes half of the folded signal current. The signal to the output NMOS then runs through the cascode and the floating PMOS of the output branch at that current, and with the pump sinking full scale these set the poles that cost the margin into a short. Doubling the bottom sinks to two units a branch, with cascodes of 8/0.5 um, brings the cascodes and the floating pair to 0.5 uA and their gm to 10 to 12 uS. A pair of 80/3.5 um (280 um2) holds less gate charge, and a top mirror of 64/1.75 um at the same current leaves the output stage 1.9 uA of quiescent current instead of 2.4 uA, which pays for the sinks within the power row. The Miller capacitors are 13, 18 and 22 um for the pump amplifier, the buffers and the return buffer. The loop bench reads 63.9 deg at tt (pump into a short; the null 74.3 deg), the edges 1.76, 2.42, 2.45 and 1.23 us at tt, slow_cold, slow_hot and fast_hot, the power 1.98 uW at tt, and the follower's offset 0.49 mV sigma at tt and 0.48 mV at fast_hot over seeds 1 to 30 (signoff sim and the follower deck). The null port's gm is 1/19.5, 1/18.2, 1/18.7 and 1/21.8 of the pair's. The edges at the slow corners stay missed. Each phase's fall leaves a tail with a time constant of about 1 us at slow_hot while both buffers have settled within 0.3 mV (the pulse deck with vmid, vdac and the buffers' outputs saved), so the tail is the pump's own closed loop, whose crossover into a short was 0.6 of its tt value at slow_cold in F94 (534 against 885 kHz). A smaller pump capacitor speeds it but takes the pump into a short under 60 deg at fast_hot first (12 um: 58.2 deg).
+
+.. list-table:: Stimulator amplifier attempts (loops from reduced copies of the loop deck, tt and fast_hot; the rest from signoff sim and the follower deck)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least margin, tt / fast_hot
+     - Edges tt / slow_hot / slow_cold
+     - Offset tt, power tt
+   * - 0
+     - F94 as it stood, capacitors 11, 13 and 18 um
+     - 58.8 (return buffer) / 52.0 deg
+     - 1.87 / 2.60 us, slow_cold stopped with a time step too small at the fall of wake
+     - 0.45 mV, 2.00 uW
+   * - 1
+     - sinks at two units, cascodes 8/0.5 um, pair 80/3.5 um, capacitors 13, 16 and 22 um
+     - 65.1 / 60.5 deg
+     - 1.70 / 2.36 us
+     - 0.51 mV, 2.07 uW
+   * - 2
+     - attempt 1 with the top mirror at 64/1.5 um (1.7 uA quiescent)
+     - 64.7 / 60.5 deg
+     - 1.67 / 2.29 / 2.28 us
+     - 0.52 mV, 1.95 uW, but the loop bench's operating point for the null failed at tt
+   * - 3
+     - attempt 1 with the top mirror at 64/1.75 um, buffers at 18 um
+     - 63.9 (loop bench) / 60.4 deg
+     - 1.76 / 2.45 / 2.42 us
+     - 0.49 mV, 1.98 uW
+
+With the top mirror at 64/1.5 um the operating point of the loop bench's null case (az high, load 13 Ohm) failed at tt from the generated nodesets and from those of F94 alike, and at 64/1.25 um the follower's offset reached 0.55 mV, so the top mirror stays at 1.75 um. The amplifier draws 11 nA while en is low at tt, against 10.1 nA before, from the wider cascodes and sinks.
+
 Noise attempts
 --------------
 
