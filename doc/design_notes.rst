@@ -381,6 +381,10 @@ F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV fr
 
 With the top mirror at 64/1.5 um the operating point of the loop bench's null case (az high, load 13 Ohm) failed at tt from the generated nodesets and from those of F94 alike, and at 64/1.25 um the follower's offset reached 0.55 mV, so the top mirror stays at 1.75 um. The amplifier draws 11 nA while en is low at tt, against 10.1 nA before, from the wider cascodes and sinks.
 
+F105. I0 at fast_hot over mismatch. The record of ``make stim-samples`` after F104 reads I0 of +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and the nominal pulse +1.28 uA there against +0.33 uA at tt (``signoff sim``). The pulse deck at fast_hot run directly with the hold saved shows the hold within 0.11 mV of ``ret`` from the fall of ``az`` to the anodic phase, which is 0.1 uA through the null port, and the load current at +0.01 uA while ``az`` is high, so the null and its hold hold. In the gap the cathodic phase has left -33.1 mV on the load's 0.5 uF, and the pump at code 0 passes +1.29 uA into it, about 39 uS; with the wake keeper cut to 1 um, or the discharge switch to 0.5 um, it still passes +1.29 uA (same deck), so the current is the pump's own conductance at code 0 against the voltage that the phase leaves on the load, not a leak beside it. It is not mended; the row stim_i0_samples and the 30-sample set stand in ``signoff/pending``.
+
+F106. The closed-loop drift (F99), two more attempts. Sample 1 of the closed-loop deck at tt with the stimulator never enabled drifts +0.8 mV/ms at ``out`` over 6 ms, at a constant rate, with the channel's ``blank`` tied to vss as well, so the reset's ``blank`` is not its cause. Saving every node shows ``xp`` and ``xn`` moving together by +21 uV/ms and the feedback and trim chains following ``out``. The operating point at an abstol of 1 pA with the transient at 100 pA after the first microsecond (``stop``, ``option`` and ``resume``) drifts at the same rate, and so does the transient at 1 pA after 100 us, so neither tolerance sets it; at a reltol of 1e-4 or 1e-5 for the operating point Newton fails and ngspice falls back to a transient operating point. The cause is not found, and the recovery row over its 5 samples stands in ``signoff/pending``.
+
 Noise attempts
 --------------
 
