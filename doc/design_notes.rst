@@ -381,7 +381,7 @@ F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV fr
 
 With the top mirror at 64/1.5 um the operating point of the loop bench's null case (az high, load 13 Ohm) failed at tt from the generated nodesets and from those of F94 alike, and at 64/1.25 um the follower's offset reached 0.55 mV, so the top mirror stays at 1.75 um. The amplifier draws 11 nA while en is low at tt, against 10.1 nA before, from the wider cascodes and sinks.
 
-F105. I0 at fast_hot over mismatch. The record of ``make stim-samples`` after F104 reads I0 of +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and the nominal pulse +1.28 uA there against +0.33 uA at tt (``signoff sim``). The pulse deck at fast_hot run directly with the hold saved shows the hold within 0.11 mV of ``ret`` from the fall of ``az`` to the anodic phase, which is 0.1 uA through the null port, and the load current at +0.01 uA while ``az`` is high, so the null and its hold hold. In the gap the cathodic phase has left -33.1 mV on the load's 0.5 uF, and the pump at code 0 passes +1.29 uA into it, about 39 uS; with the wake keeper cut to 1 um, or the discharge switch to 0.5 um, it still passes +1.29 uA (same deck), so the current is the pump's own conductance at code 0 against the voltage that the phase leaves on the load, not a leak beside it. It is not mended; the row stim_i0_samples and the 30-sample set stand in ``signoff/pending``.
+F105. I0 at fast_hot over mismatch. The record of ``make stim-samples`` after F104 reads I0 of +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and the nominal pulse +1.28 uA there against +0.33 uA at tt (``signoff sim``). The pulse deck at fast_hot run directly with the hold saved shows the hold within 0.11 mV of ``ret`` from the fall of ``az`` to the anodic phase, which is 0.1 uA through the null port, and the load current at +0.01 uA while ``az`` is high, so the null and its hold hold. In the gap the cathodic phase has left -33.1 mV on the load's 0.5 uF, and the pump at code 0 passes +1.29 uA into it, about 39 uS; with the wake keeper cut to 1 um, or the discharge switch to 0.5 um, it still passes +1.29 uA (same deck), so the current is the pump's own, not a leak beside it. With the load at -33.1 mV the pump amplifier's inputs sit 6.7 mV lower in common mode than while ``az`` is high and 43 uV further apart, which is 1.29 uA through Rs; every node inside the amplifier is settled by then (the same deck, ``pos``, ``neg``, ``tail``, ``vt``, ``vbn`` saved). It is not mended; the row stim_i0_samples and the 30-sample set stand in ``signoff/pending``.
 
 F106. The closed-loop drift (F99), three more attempts. Sample 1 of the closed-loop deck at tt with the stimulator never enabled drifts +0.8 mV/ms at ``out`` over 6 ms, at a constant rate, with the channel's ``blank`` tied to vss and the tone off as well, and +0.35 mV/ms with every logic input of the stimulator tied low, where nothing in the circuit moves (its deck run directly, each case once). Saving every node shows ``xp`` and ``xn`` moving together and the feedback and trim chains following ``out``. The drift is the simulator's, not the circuit's: in that static case it reads +0.64 mV after 1 ms with steps up to 10 us, -0.95 mV with steps up to 1 us and -1.15 mV with the trapezoidal method, and at an abstol of 10 pA the same as at 100 pA. Attempts: (1) the operating point at 1 pA with the transient at 100 pA after the first microsecond (``stop``, ``option``, ``resume``) drifts at the same rate; (2) at 1 pA throughout the transient stops with a time step too small at 0.8 us, on ``vload``'s branch current through the electrode's 300 Ohm and 1 uF, whatever the stimulator does; (3) at a reltol of 1e-4 or 1e-5 Newton finds no operating point and ngspice falls back to a transient one, which leaves ``out`` 25 mV off. At a reltol of 1e-3 Newton stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue there adds up over a run's steps. The cause in the bench is found but not mended, and the recovery row over its 5 samples stands in ``signoff/pending``.
 
