@@ -344,11 +344,11 @@ F100. The pulse bench at a 1 us step limit. The pulse bench's step limit went fr
 
 F101. The loop bench beside the null at the slow and fast corners. In the clean-clone CI run of 4271276 the loop bench had not finished after 30 minutes at slow_cold, slow_hot and fast_hot: each of its operating points failed gmin and source stepping and fell back to a transient operating point, minutes each, from the nodesets that CI writes anew (``make -B netlists``). At tt it ran (least margin 58.8 deg, the null's loop 75 deg, the null's sampled noise estimated at 0.56 uA rms a pulse). The servo's off state and the floating hold (F96) are the likely cause and are not yet mended. The same run took 44.0 minutes of wall time and 245.2 CPU-minutes, over the 30 minutes, with kite_stim at 38.1 minutes and 149.2 CPU-minutes.
 
-F102. The loop bench's operating points, mended. The nodesets that ``benches/gen_stim_nodeset.py`` wrote at slow_cold came from a transient operating point that had stopped with the power-on reset's ramp at 0.58 V and ``por`` high, which is no DC state, so Newton failed from them at every operating point of the loop bench there (F101; its deck run directly: 80 to 140 s an operating point). From that state with the latch moved to its settled side (ramp at vdd, ``por`` low) Newton converged at once. The generator now runs each operating point first at gmin 1e-12 from the nodesets written before, then at the configuration's options from that state with the latch settled, and fails unless Newton converges. The floating hold's 1 TOhm to ``ret`` left it 55 mV from ``ret`` at fast_hot and the pump at 364 uA against 297 uA; 1 GOhm holds it within 2.9 mV. The bench takes the null's state with ``alterparam nulling=1`` and ``reset``, and its nodesets choose by that state. The bench then ran in 57 s at fast_hot, 111 s at slow_hot and 131 s at tt (``signoff sim``, one corner each), against 30 minutes unfinished, and read a least margin of 52.6, 59.7 and 58.8 deg there.
+F102. The loop bench's operating points, mended. At slow_cold the generated nodesets came from a transient operating point that had stopped with the power-on reset's ramp half way (``por`` high), no DC state, so every operating point of the loop bench failed Newton there (F101). The generator now starts each point at gmin 1e-12 and then solves it at the configuration's options from that state with the latch settled, failing unless Newton converges; the floating hold sits on 1 GOhm to ``ret`` (1 TOhm left it 55 mV off at fast_hot), and the null's state is a parameter that its nodesets follow. The bench then ran in 57 to 131 s a corner (``signoff sim``).
 
-F103. The null's planted fault voided its own row. With the servo's inputs swapped (``tests/faults/stimnull_inputs_swapped.patch``) the cathodic phase carried 13.5 uA the wrong way, and the pulse measure stopped on the phase's sign, so stim_i0 gave no value and the fault check read no change from pass to fail (landing CI run of b91236a). A phase that flows the wrong way is a figure of the circuit, not a garbled record: each phase's figures are now signed in its own direction, a wrong-way phase reads a negative or small full scale, which fails stim_function, and I0, which does not rest on the phases' signs, still reads. The measure's test of a wrong-way anodic phase now checks -245 uA and a full scale of 2.5 uA.
+F103. The null's planted fault voided its own row. With the servo's inputs swapped the cathodic phase flowed the wrong way, the pulse measure stopped on its sign, and stim_i0 gave no value, so the fault check saw no change from pass to fail (landing CI run of b91236a). Each phase's figures are now signed in its own direction: a wrong-way phase fails stim_function and I0 still reads, 252 uA with the fault at tt (``signoff sim`` on a patched copy).
 
-F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV from vdd at tt, below its Vdsat, so its output conductance (6 uS) equals the cascodes' gm at 0.23 uA and takes half of the folded signal current. The signal to the output NMOS then runs through the cascode and the floating PMOS of the output branch at that current, and with the pump sinking full scale these set the poles that cost the margin into a short. Doubling the bottom sinks to two units a branch, with cascodes of 8/0.5 um, brings the cascodes and the floating pair to 0.5 uA and their gm to 10 to 12 uS. A pair of 80/3.5 um (280 um2) holds less gate charge, and a top mirror of 64/1.75 um at the same current leaves the output stage 1.9 uA of quiescent current instead of 2.4 uA, which pays for the sinks within the power row. The Miller capacitors are 13, 18 and 22 um for the pump amplifier, the buffers and the return buffer. The loop bench reads 63.9 deg at tt (pump into a short; the null 74.3 deg), the edges 1.76, 2.42, 2.45 and 1.23 us at tt, slow_cold, slow_hot and fast_hot, the power 1.98 uW at tt, and the follower's offset 0.49 mV sigma at tt and 0.48 mV at fast_hot over seeds 1 to 30 (signoff sim and the follower deck). The null port's gm is 1/19.5, 1/18.2, 1/18.7 and 1/21.8 of the pair's. The edges at the slow corners stay missed. Each phase's fall leaves a tail with a time constant of about 1 us at slow_hot while both buffers have settled within 0.3 mV (the pulse deck with vmid, vdac and the buffers' outputs saved), so the tail is the pump's own closed loop, whose crossover into a short was 0.6 of its tt value at slow_cold in F94 (534 against 885 kHz). A smaller pump capacitor speeds it but takes the pump into a short under 60 deg at fast_hot first (12 um: 58.2 deg).
+F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV from vdd at tt, so its output conductance takes half the folded signal current, and the signal to the output NMOS runs through cascodes and a floating PMOS at 0.23 uA, whose poles cost the margin into a short. Sinks at two units with 8/0.5 um cascodes bring that path to 0.5 uA; an 80/3.5 um pair and a 64/1.75 um top mirror pay for it within the power row, with Miller capacitors of 13, 18 and 22 um. The loops then read 63.8, 62.7, 63.9 and 60.7 deg at tt, slow_cold, slow_hot and fast_hot, the power 1.98 uW, and the edges still 2.42 and 2.45 us at the slow corners, the pump's own closed loop after each fall (``signoff sim`` of the merged circuit).
 
 .. list-table:: Stimulator amplifier attempts (loops from reduced copies of the loop deck, tt and fast_hot; the rest from signoff sim and the follower deck)
    :header-rows: 1
@@ -381,9 +381,9 @@ F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV fr
 
 With the top mirror at 64/1.5 um the operating point of the loop bench's null case (az high, load 13 Ohm) failed at tt from the generated nodesets and from those of F94 alike, and at 64/1.25 um the follower's offset reached 0.55 mV, so the top mirror stays at 1.75 um. The amplifier draws 11 nA while en is low at tt, against 10.1 nA before, from the wider cascodes and sinks.
 
-F105. I0 at fast_hot over mismatch. The record of ``make stim-samples`` after F104 reads I0 of +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and the nominal pulse +1.28 uA there against +0.33 uA at tt (``signoff sim``). The pulse deck at fast_hot run directly with the hold saved shows the hold within 0.11 mV of ``ret`` from the fall of ``az`` to the anodic phase, which is 0.1 uA through the null port, and the load current at +0.01 uA while ``az`` is high, so the null and its hold hold. In the gap the cathodic phase has left -33.1 mV on the load's 0.5 uF, and the pump at code 0 passes +1.29 uA into it, about 39 uS; with the wake keeper cut to 1 um, or the discharge switch to 0.5 um, it still passes +1.29 uA (same deck), so the current is the pump's own, not a leak beside it. With the load at -33.1 mV the pump amplifier's inputs sit 6.7 mV lower in common mode than while ``az`` is high and 43 uV further apart, which is 1.29 uA through Rs; every node inside the amplifier is settled by then (the same deck, ``pos``, ``neg``, ``tail``, ``vt``, ``vbn`` saved). It is not mended; the row stim_i0_samples and the 30-sample set stand in ``signoff/pending``.
+F105. I0 at fast_hot over mismatch. After F104, I0 reads +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and +1.28 uA nominal against +0.33 uA at tt (make stim-samples, ``signoff sim``). The hold stays within 0.11 mV of ``ret`` and the load current at +0.01 uA while ``az`` is high, and cutting the wake keeper or the discharge switch changes nothing, so the null holds and nothing leaks. In the gap the cathodic phase's -33 mV on the load's 0.5 uF moves the pump amplifier's inputs 6.7 mV in common mode and 43 uV apart, 1.29 uA through Rs (pulse deck at fast_hot, direct, nodes saved). Not mended.
 
-F106. The closed-loop drift (F99), three more attempts. Sample 1 of the closed-loop deck at tt with the stimulator never enabled drifts +0.8 mV/ms at ``out`` over 6 ms, at a constant rate, with the channel's ``blank`` tied to vss and the tone off as well, and +0.35 mV/ms with every logic input of the stimulator tied low, where nothing in the circuit moves (its deck run directly, each case once). Saving every node shows ``xp`` and ``xn`` moving together and the feedback and trim chains following ``out``. The drift is the simulator's, not the circuit's: in that static case it reads +0.64 mV after 1 ms with steps up to 10 us, -0.95 mV with steps up to 1 us and -1.15 mV with the trapezoidal method, and at an abstol of 10 pA the same as at 100 pA. Attempts: (1) the operating point at 1 pA with the transient at 100 pA after the first microsecond (``stop``, ``option``, ``resume``) drifts at the same rate; (2) at 1 pA throughout the transient stops with a time step too small at 0.8 us, on ``vload``'s branch current through the electrode's 300 Ohm and 1 uF, whatever the stimulator does; (3) at a reltol of 1e-4 or 1e-5 Newton finds no operating point and ngspice falls back to a transient one, which leaves ``out`` 25 mV off. At a reltol of 1e-3 Newton stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue there adds up over a run's steps. The cause in the bench is found but not mended, and the recovery row over its 5 samples stands in ``signoff/pending``.
+F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. Not mended.
 
 Noise attempts
 --------------
