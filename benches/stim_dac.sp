@@ -28,8 +28,9 @@ redges edges 0 1k
 set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd)
 
-* the last pulse's anodic phase ends at 4802 us
-tran 0.1u 4810u 0 1u
+* the last pulse's anodic phase ends at 4802 us; at a 1 us step limit the transient stopped with a time step too
+* small at slow_hot as wake fell after the 13th pulse (design notes, F107)
+tran 0.1u 4810u 0 0.5u
 write stim_dac.raw i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd)
 .endc
 .end

@@ -385,6 +385,8 @@ F105. I0 at fast_hot over mismatch. After F104, I0 reads +0.25 to +2.48 uA over 
 
 F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. Not mended.
 
+F107. The DAC bench at slow_hot after F104. At its 1 us step limit the transient stopped with a time step too small at node vdd at 1955.8 us, as wake fell after the 13th pulse, which voided stim_dac_steps and stim_dac_monotonic at slow_hot (clean-clone CI run of 30dd2c3). At 0.5 us it runs at every corner in 12 to 14 minutes each, four at once, and reads 0.15, 0.29, 0.29 and 0.34 LSB at tt, slow_cold, slow_hot and fast_hot (the CI decks run directly).
+
 Noise attempts
 --------------
 
