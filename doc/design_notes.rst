@@ -383,7 +383,7 @@ With the top mirror at 64/1.5 um the operating point of the loop bench's null ca
 
 F105. I0 at fast_hot over mismatch. After F104, I0 reads +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and +1.28 uA nominal against +0.33 uA at tt (make stim-samples, ``signoff sim``). The hold stays within 0.11 mV of ``ret`` and the load current at +0.01 uA while ``az`` is high, and cutting the wake keeper or the discharge switch changes nothing, so the null holds and nothing leaks. In the gap the cathodic phase's -33 mV on the load's 0.5 uF moves the pump amplifier's inputs 6.7 mV in common mode and 43 uV apart, 1.29 uA through Rs (pulse deck at fast_hot, direct, nodes saved). Not mended.
 
-F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. Not mended.
+F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton, with the KLU solver too. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. Not mended.
 
 F107. The DAC bench at slow_hot after F104. At its 1 us step limit the transient stopped with a time step too small at node vdd at 1955.8 us, as wake fell after the 13th pulse, which voided stim_dac_steps and stim_dac_monotonic at slow_hot (clean-clone CI run of 30dd2c3). At 0.5 us it runs at every corner in 12 to 14 minutes each, four at once, and reads 0.15, 0.29, 0.29 and 0.34 LSB at tt, slow_cold, slow_hot and fast_hot (the CI decks run directly).
 
