@@ -21,7 +21,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 CORNERS = ("slow_cold", "tt", "fast_hot")
 # the supply between the corners' levels, for the nodesets' choice
 SPLITS = (1.14, 1.26)
-BENCHES = {"loop": ROOT / "benches" / "stim_loop.sp", "loop_null": ROOT / "benches" / "stim_loop.sp"}
+BENCH = ROOT / "benches" / "stim_loop.sp"
 # The loop bench runs in two states, chosen by its parameter nulling: the cathodic phase, and the null's
 # while az is high, which it takes with alterparam and reset. Its nodesets choose by that parameter too.
 STATE = re.compile(r"^\.param\s+nulling=0\s*$", re.M)
@@ -38,10 +38,11 @@ cload stim ret 1u
 """
 # The power-on reset's latch settled, as it is from 53 us after power-up: ramp at vdd, trip and por low.
 SETTLED = (("xbias.ramp", "vdd"), ("xbias.trip", "0"), ("xbias.porb", "vdd"), ("por", "0"))
+# each circuit's nodeset file, node prefix, description and, for the loop bench, its state nulling
 TARGETS = {
-    "loop": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the pump at full scale into 1.2 kOhm"),
-    "loop_null": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the null's servo awake into 13 Ohm"),
-    "asleep": (ROOT / "benches" / "nodeset_stim.inc", "xstim.", "kite_stim asleep with every logic input low"),
+    "loop": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the pump at full scale into 1.2 kOhm", 0),
+    "loop_null": (ROOT / "benches" / "nodeset_stim_loop.inc", "", "the loop bench, the null's servo awake into 13 Ohm", 1),
+    "asleep": (ROOT / "benches" / "nodeset_stim.inc", "xstim.", "kite_stim asleep with every logic input low", None),
 }
 
 
@@ -69,12 +70,12 @@ def committed(kind):
 
 
 def circuit(kind):
-    if kind in BENCHES:
-        head = SELF.sub("", BENCHES[kind].read_text().split("\n.control", 1)[0]).replace("$ROOT", str(ROOT))
+    nulling = TARGETS[kind][3]
+    if nulling is not None:
+        head = SELF.sub("", BENCH.read_text().split("\n.control", 1)[0]).replace("$ROOT", str(ROOT))
         if not STATE.search(head):
-            sys.exit(f"gen_stim_nodeset: {BENCHES[kind]} has no line .param nulling=0")
-        if kind == "loop_null":
-            head = STATE.sub(".param nulling=1", head)
+            sys.exit(f"gen_stim_nodeset: {BENCH} has no line .param nulling=0")
+        head = STATE.sub(f".param nulling={nulling}", head)
         # the cells that the sign-off supplies to the bench
         title, rest = head.split("\n", 1)
         added = [f".include {path}" for path in CELLS if str(path) not in rest]
@@ -164,15 +165,15 @@ def main():
         ended, _ = finished(*run)
         if not ended:
             sys.exit(f"gen_stim_nodeset: ngspice found no start for {kind} at {name}, see {run[0] / 'op.log'}")
+    corner_of = {corner["name"]: corner for corner in chosen}
     for (kind, name), run in list(runs.items()):
-        corner = next(corner for corner in chosen if corner["name"] == name)
-        runs[(kind, name)] = start(kind, options, corner, seed(run[0], TARGETS[kind][1], corner))
+        runs[(kind, name)] = start(kind, options, corner_of[name], seed(run[0], TARGETS[kind][1], corner_of[name]))
     for (kind, name), run in runs.items():
         if not finished(*run)[1]:
             sys.exit(f"gen_stim_nodeset: Newton found no operating point of {kind} at {name}, see {run[0] / 'op.log'}")
 
     # one file for each circuit, each node with its value at every corner, and for the loop bench in each state
-    for target in dict.fromkeys(target for target, _, _ in TARGETS.values()):
+    for target in dict.fromkeys(found[0] for found in TARGETS.values()):
         kinds = [kind for kind in TARGETS if TARGETS[kind][0] == target]
         states = {kind: [state(runs[(kind, name)][0], TARGETS[kind][1]) for name in CORNERS] for kind in kinds}
         nodes = sorted(set.intersection(*(set(found) for kind in kinds for found in states[kind])))
@@ -180,11 +181,11 @@ def main():
                  f"{' and of '.join(TARGETS[kind][2] for kind in kinds)},",
                  f"* at {', '.join(CORNERS)}, chosen by vdd. Regenerate it after a circuit change."]
         for node in nodes:
-            picks = [choice([found[node] for found in states[kind]]) for kind in kinds]
-            if len(kinds) == 2:
-                lines.append(f".nodeset v({node})={{nulling ? ({picks[1]}) : ({picks[0]})}}")
+            picks = {TARGETS[kind][3]: choice([found[node] for found in states[kind]]) for kind in kinds}
+            if None in picks:
+                lines.append(f".nodeset v({node})={{{picks[None]}}}")
             else:
-                lines.append(f".nodeset v({node})={{{picks[0]}}}")
+                lines.append(f".nodeset v({node})={{nulling ? ({picks[1]}) : ({picks[0]})}}")
         target.write_text("\n".join(lines) + "\n")
         print(f"gen_stim_nodeset: wrote {target.relative_to(ROOT)} with {len(nodes)} nodes")
 

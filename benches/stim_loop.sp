@@ -21,7 +21,6 @@ xdac vdd vdd vdd vdd vdd vmid vdac vdd 0 kite_stimdac
 * pump awake in its cathodic phase
 * The load is its resistance alone. Its 0.5 uF is a short at every crossover, and at DC it would
 * leave the phase current no path.
-.csparam high={vdd}
 vcath cath 0 {nulling ? 0 : vdd}
 vanod anod 0 0
 vdis dis 0 0
