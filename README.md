@@ -151,7 +151,7 @@ The clean-clone CI run of cd4e7b0 took 28.1 minutes of wall time and 167.2 CPU-m
 
 kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
 
-What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.5 mV of offset sigma (0.49 mV for the follower at tt), which leaves the pump a code-0 current I0 of about 21 uA sigma before the null. While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below).
+What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.5 mV of offset sigma (0.49 mV for the follower at tt over seeds 1 to 30, the follower deck, design notes F104), which leaves the pump a code-0 current I0 of about 21 uA sigma before the null (pulse bench with the mismatch sections, run directly on the first round's sizes, F94). While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below).
 
 ```
                        vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
@@ -226,7 +226,7 @@ The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run
 | stim_power, code 0 at 130 Hz | at most 2 uW | 1.981 uW | | | | stim_power | yes |
 | stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.95 us | 2.00 us | 2.16 us | stim_pulse | yes |
 
-The null leaves I0 within 1.3 uA at every corner, against 21 uA sigma before it. Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`) the net charge reads -2.51 to +0.68 % at tt and -1.84 to +2.27 % at fast_hot, I0 -0.69 to +1.36 uA and +0.25 to +2.48 uA, and full scale 235.4 to 249.9 uA at tt; three net charges, four I0 and one full scale lie outside their rows. The nominal pulse's own -0.79 % at tt comes from the two phases' plateaus (243.75 against 242.48 uA). I0 in the gap is not the null's residual: the hold stays within 0.11 mV of `ret`, and the -33 mV that the cathodic phase leaves on the load moves the pump amplifier's inputs apart by 43 uV at fast_hot (design notes, F105). The null's loop keeps 67.6 deg at slow_cold and 74.3 to 87.9 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.40 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.25, 1.13, 0.48 and -1.96 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). These rows stand in `signoff/pending`: stim_edges and stim_i0_samples, each with its attempts in the design notes.
+The null leaves I0 within 1.3 uA at every corner, against about 21 uA sigma before it (design notes, F94). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`) the net charge reads -2.51 to +0.68 % at tt and -1.84 to +2.27 % at fast_hot, I0 -0.69 to +1.36 uA and +0.25 to +2.48 uA, and full scale 235.4 to 249.9 uA at tt; three net charges, four I0 and one full scale lie outside their rows. The nominal pulse's own -0.79 % at tt comes from the two phases' plateaus (243.75 against 242.48 uA). I0 in the gap is not the null's residual: the hold stays within 0.11 mV of `ret`, and the -33 mV that the cathodic phase leaves on the load moves the pump amplifier's inputs apart by 43 uV at fast_hot (design notes, F105). The null's loop keeps 67.6 deg at slow_cold and 74.3 to 87.9 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.40 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.25, 1.13, 0.48 and -1.96 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). These rows stand in `signoff/pending`: stim_edges and stim_i0_samples, each with its attempts in the design notes.
 
 ### Beside the channel
 
