@@ -15,7 +15,7 @@ all: layout extracted rtl figures
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-netlists: spice/kite_caparray.sp benches/nodeset.inc benches/stim_loop_pump.inc benches/nodeset_stim_loop.inc benches/nodeset_stim.inc
+netlists: spice/kite_caparray.sp benches/nodeset.inc benches/stim_loop_pump.inc benches/nodeset_stim_loop.inc benches/nodeset_stim.inc build/nodeset_closedloop.inc
 
 # the stimulator's sequencer for d_cosim, with the bench-only wrapper that holds its clock, and the DAC
 # bench's wrapper around it, which steps the code at every pulse
@@ -95,6 +95,10 @@ benches/stim_loop_pump.inc: benches/gen_stim_loop.py spice/kite_stimpump.sp
 # the stimulator's nodesets, awake for its loop bench and asleep for the closed-loop bench
 benches/nodeset_stim_loop.inc benches/nodeset_stim.inc &: benches/gen_stim_nodeset.py benches/stim_loop.sp benches/stim_loop_pump.inc $(wildcard spice/kite_stim*.sp) signoff/kite_stim.toml
 	$(PYTHON) benches/gen_stim_nodeset.py
+
+# the closed-loop bench's nodesets, moved to the ground of its circuits (its vss_level)
+build/nodeset_closedloop.inc: benches/shift_nodeset.py benches/closedloop.sp benches/nodeset.inc benches/nodeset_stim.inc
+	$(PYTHON) benches/shift_nodeset.py benches/closedloop.sp $@ benches/nodeset.inc benches/nodeset_stim.inc
 
 # Run every bench at one corner and print its figures, then the rows missed there.
 # A missed row does not stop the others; only a bench that could not run fails the target.

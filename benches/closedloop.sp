@@ -8,9 +8,9 @@ kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_stimnull.sp
 .include $ROOT/spice/kite_stimpump.sp
 
-* settled state of the channel and of the stimulator asleep, so that Newton starts near it
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/nodeset_stim.inc
+* settled state of the channel and of the stimulator asleep, so that Newton starts near it, moved to the
+* circuits' ground below (make netlists writes it from nodeset.inc and nodeset_stim.inc)
+.include $ROOT/build/nodeset_closedloop.inc
 
 * The channel's reference is its own record of the tone over the tone period before each pulse's blank
 * (model/stim.py). A copy of the channel beside it with the tone alone made Newton fail at slow_cold and
@@ -20,6 +20,7 @@ kite-spike channel and stimulator on one supply and one tissue
 * sequencer, stimulator and supply; the first pulse's blank rises at 1401 us and its cathodic phase starts at
 * 1431 us, which leaves a tone period before the first rise of blank for the step that each pulse leaves
 .include $ROOT/benches/stim_fixture.inc
+xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd vss kite_stim
 .include $ROOT/benches/stim_code.inc
 .include $ROOT/benches/stim_edges.inc
 .param code=31 en_on=1.4m en_off=1 pulses=2 edges_first=1401u period=3000u
@@ -50,12 +51,25 @@ cdl2 t2a ret 1u
 rdl2 t2a ret 1T
 
 * the return outside the channel that holds the tissue at vss
-rreturn tapn 0 8Meg
+rreturn tapn vss 8Meg
 
 * the 200 uVpp tone at 1 kHz in series with the recording electrode, and the channel beside the stimulator
 vtone src tapp dc 0 sin(0 100u 1k)
 vcms cms tapn 0
-.include $ROOT/benches/electrodes.inc
+.include $ROOT/benches/electrode_pair.inc
+rb1 inp vss 1T noisy=0
+rb2 inn vss 1T noisy=0
+xlna inp inn out blank vdd vss kite_lna
+cload out 0 20p
+
+* The circuits' ground. Newton stops once each node moves less than reltol times its voltage from node 0,
+* 0.5 mV at the channel's pseudo-resistor and trim nodes near 0.5 V, and their teraohms keep each step's
+* residue: sample 1 at tt drifted at out by up to 1 mV/ms without a pulse, with a sign that changed with
+* the step limit. With vss 0.45 V below node 0 those nodes sit within about 0.13 V of it at every
+* corner, and the drift fell five- to tenfold (design notes, F108). A reltol of 1e-4 finds no operating
+* point (F106). Every level that the deck writes is taken from vss.
+vvss vss 0 {vss_level}
+.param vss_level=-0.45
 
 * abstol at 100 pA: at the default of 1 pA the transient stopped with a time step too small within the
 * first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its
@@ -64,12 +78,23 @@ vcms cms tapn 0
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)
-save i(vload) v(anod) v(dis)
+save i(vload) v(anod) v(dis) v(vss)
 let stop = first + pulses*period - 30u
 * the tone between pulses at a 10 us step limit; at 20 us, as in the artifact bench, the transient stopped with
 * a time step too small at the second pulse's rise of cath at tt (F91)
 let tmax = 10u
 tran 5u $&stop 0 $&tmax
+* each level from vss; the servo's two outputs are read only as changes, and stay on node 0
+let out = v(out) - v(vss)
+let xlna.por = v(xlna.por) - v(vss)
+let blank = v(blank) - v(vss)
+let cath = v(cath) - v(vss)
+let anod = v(anod) - v(vss)
+let dis = v(dis) - v(vss)
+let vdd = v(vdd) - v(vss)
+let ret = v(ret) - v(vss)
+let xstim.vmid = v(xstim.vmid) - v(vss)
+let tapn = v(tapn) - v(vss)
 write closedloop.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn) i(vload) v(anod) v(dis)
 .endc
 .end

@@ -1,6 +1,7 @@
 kite-spike stimulator, phase current at each code from 0 to 31
 .include $ROOT/spice/kite_stim.sp
 .include $ROOT/benches/stim_fixture.inc
+xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 .include $ROOT/benches/stim_code.inc
 
 * One pulse a code into 1 kOhm and 0.5 uF, 32 pulses back to back with 20 us phases and a 5 us gap. The sequencer

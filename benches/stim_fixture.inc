@@ -1,12 +1,17 @@
-* kite-spike stimulator fixture: supply, sequencer, stimulator and load
+* kite-spike stimulator fixture: supply, sequencer and the load's current probe
 * The deck sets en_on and en_off, the sources of the code's bits amp4 to amp0 (benches/stim_code.inc),
-* the sequencer's .model line with its timing, and the load between lp and ret.
+* the sequencer's .model line with its timing, the stimulator xstim on its ground and the load between lp
+* and ret.
+* vss_level is the circuits' ground, vss, from the simulator's node 0. It is 0 in every bench but the
+* closed-loop bench, whose circuits sit on a node vss of their own; the supply and the bridges' logic
+* levels follow it, and the capacitors to node 0 see only a DC offset.
+.param vss_level=0
 
 * supply through 10 Ohm, with a 100 nF bypass capacitor at the pin
 * The capacitor leaves the dip of a 60 us phase as it is (1 us with the 10 Ohm). Without it the transient
 * stops with a time step too small at a phase edge at slow_cold (design notes, F79).
 .param bypass=100n
-vsup supply 0 {vdd}
+vsup supply 0 {vss_level + vdd}
 rsup supply vdd 10
 cbypass vdd 0 {bypass}
 
@@ -20,10 +25,7 @@ adut [d_rst d_en d_a4 d_a3 d_a2 d_a1 d_a0] [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_w
 aout [d_c4 d_c3 d_c2 d_c1 d_c0 d_blank d_wake d_az d_dis d_anod d_cath] [c4 c3 c2 c1 c0 blank wake az dis anod cath]
 + logic_out
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
-
-* stimulator
-xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
+.model logic_out dac_bridge out_low={vss_level} out_high={vss_level + vdd} t_rise=10n t_fall=10n
 
 * current into the load
 vload stim lp 0

@@ -1,6 +1,7 @@
 kite-spike stimulator supply power at code 0, one period of 130 Hz with the amplifiers woken for each pulse
 .include $ROOT/spice/kite_stim.sp
 .include $ROOT/benches/stim_fixture.inc
+xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
 .param code=0 en_on=1u en_off=1 edges_first=77u period=7692u

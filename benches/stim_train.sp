@@ -1,6 +1,7 @@
 kite-spike stimulator, 20 full-scale pulses at 130 Hz and the voltage that they leave on the load
 .include $ROOT/spice/kite_stim.sp
 .include $ROOT/benches/stim_fixture.inc
+xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 .include $ROOT/benches/stim_edges.inc
 .include $ROOT/benches/stim_code.inc
 .param code=31 en_on=1u en_off=146.3m edges_first=77u period=7692u
