@@ -387,6 +387,10 @@ F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0
 
 F107. The DAC bench at slow_hot after F104. At its 1 us step limit the transient stopped with a time step too small at node vdd at 1955.8 us, as wake fell after the 13th pulse, which voided stim_dac_steps and stim_dac_monotonic at slow_hot (clean-clone CI run of 30dd2c3). At 0.5 us it runs at every corner in 12 to 14 minutes each, four at once, and reads 0.15, 0.29, 0.29 and 0.34 LSB at tt, slow_cold, slow_hot and fast_hot (the CI decks run directly).
 
+F108. The closed-loop drift, mended. Newton accepts a time step once each node moves less than reltol times its voltage from node 0, 0.5 mV at the channel's pseudo-resistor and trim nodes near 0.5 V, and their teraohms keep each step's residue. With the stimulator's inputs tied low and the tone off, sample 1 at tt moved ``out`` by +0.77, -1.40 and +1.41 mV over 1.4 ms at step limits of 10, 1 and 0.3 us, led by the sources of the feedback pseudo-resistor's elements (the deck run directly, every node saved). With the circuits' ground 0.45 V below node 0 the same three runs moved ``out`` by +0.16, -0.13 and +0.21 mV. The closed-loop bench now puts every circuit on a node ``vss`` at ``vss_level`` = -0.45 V, its nodesets moved by ``benches/shift_nodeset.py``, and writes every level from ``vss``. Its five samples at tt recover in 17.3 to 21.3 us (closed-loop bench, ``signoff sim`` at tt).
+
+F109. I0 at fast_hot, a third attempt. At code 0 the pump amplifier's output stage runs at its quiescent 1.9 uA, and the Howland network is its DC load, about 10 kOhm from ``drive``, so the stage's gain into it is under one and the load's -33 mV in the gap leaves 43 uV at the pair (F105). R1 to R4 doubled, to 8, 32, 8 and 31.8 kOhm with Rs at 200 Ohm, halve that load: I0 at fast_hot reads 0.67 uA nominal against 1.28 uA, and 0.13 to 1.60 uA over the 10 samples that CI runs against 0.48 to 2.01 uA; at tt 0.05 uA against 0.33 uA. The fall's tail grows, while the output NMOS's gate returns to its quiescent level (both decks at slow_cold, nodes saved), and the slowest edge goes from 2.42 and 2.45 us to 2.56 and 2.60 us at slow_cold and slow_hot. The loops read 62.5, 62.7, 62.8 and 60.1 deg and the compliance error -0.06 to -0.17 % at tt, slow_cold, slow_hot and fast_hot (``signoff sim``, one bench at a time).
+
 Noise attempts
 --------------
 
