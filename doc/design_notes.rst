@@ -389,7 +389,7 @@ F107. The DAC bench at slow_hot after F104. At its 1 us step limit the transient
 
 F108. The closed-loop drift, mended. Newton accepts a time step once each node moves less than reltol times its voltage from node 0, 0.5 mV at the channel's pseudo-resistor and trim nodes near 0.5 V, and their teraohms keep each step's residue. With the stimulator's inputs tied low and the tone off, sample 1 at tt moved ``out`` by +0.77, -1.40 and +1.41 mV over 1.4 ms at step limits of 10, 1 and 0.3 us, led by the sources of the feedback pseudo-resistor's elements (the deck run directly, every node saved). With the circuits' ground 0.45 V below node 0 the same three runs moved ``out`` by +0.16, -0.13 and +0.21 mV. The closed-loop bench now puts every circuit on a node ``vss`` at ``vss_level`` = -0.45 V, its nodesets moved by ``benches/shift_nodeset.py``, and writes every level from ``vss``. Its five samples at tt recover in 17.3 to 21.3 us (closed-loop bench, ``signoff sim`` at tt).
 
-F109. I0 at fast_hot, a third attempt. At code 0 the pump amplifier's output stage runs at its quiescent 1.9 uA, and the Howland network is its DC load, about 10 kOhm from ``drive``, so the stage's gain into it is under one and the load's -33 mV in the gap leaves 43 uV at the pair (F105). R1 to R4 doubled, to 8, 32, 8 and 31.8 kOhm with Rs at 200 Ohm, halve that load: I0 at fast_hot reads 0.67 uA nominal against 1.28 uA, and 0.13 to 1.60 uA over the 10 samples that CI runs against 0.48 to 2.01 uA; at tt 0.05 uA against 0.33 uA. The fall's tail grows, while the output NMOS's gate returns to its quiescent level (both decks at slow_cold, nodes saved), and the slowest edge goes from 2.42 and 2.45 us to 2.56 and 2.60 us at slow_cold and slow_hot. The loops read 62.5, 62.7, 62.8 and 60.1 deg and the compliance error -0.06 to -0.17 % at tt, slow_cold, slow_hot and fast_hot (``signoff sim``, one bench at a time).
+F109. I0 at fast_hot, a third attempt. At code 0 the pump amplifier's output stage runs at its quiescent 1.9 uA, and the Howland network is its DC load, about 10 kOhm from ``drive``, so the stage's gain into it is under one and the load's -33 mV in the gap leaves 43 uV at the pair (F105). R1 to R4 doubled, to 8, 32, 8 and 31.8 kOhm with Rs at 200 Ohm, halve that load: I0 at fast_hot reads 0.67 uA nominal against 1.28 uA, and 0.13 to 1.60 uA over the 10 samples that CI runs against 0.48 to 2.01 uA; at tt 0.05 uA against 0.33 uA. The fall's tail grows, while the output NMOS's gate returns to its quiescent level (both decks at slow_cold, nodes saved), and the slowest edge goes from 2.42 and 2.45 us to 2.56 and 2.60 us at slow_cold and slow_hot. The loops read 62.5, 62.7, 62.8 and 60.1 deg and the compliance error -0.06 to -0.17 % at tt, slow_cold, slow_hot and fast_hot (``signoff sim``, one bench at a time). Over 30 samples I0 then reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot, every sample within the row, full scale 238.3 to 250.1 uA at tt, and the net charge -1.95 to +0.39 % and -1.30 to +2.12 %, two samples at fast_hot outside +/-2 % (make stim-samples).
 
 Noise attempts
 --------------
