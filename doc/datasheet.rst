@@ -485,14 +485,14 @@ kite_stim drives charge-balanced biphasic current pulses between two stimulation
      - supply
      - 1.08 to 1.32 V, shared with the channel.
 
-Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the benches put a 100 nF bypass capacitor at the supply pin; with the 10 Ohm alone the pulse bench also runs at every corner (record of ``make stim-bare-supply``). Full scale into 1 kOhm and 0.5 uF reads 243.1 uA at tt and 193.6 to 288.6 uA over the corners, the net charge from the rise of ``cath`` to the rise of ``dis`` -0.95 to +0.56 %, and I0 after the null +0.08 to +1.28 uA (stim_pulse bench). Over the 10 mismatch samples that CI runs the net charge reads -1.53 to +0.05 % at tt and -1.02 to +1.19 % at fast_hot, and I0 -0.23 to +0.99 uA and +0.48 to +2.01 uA, one sample just over 2 uA; over 30 samples the net charge reads -2.51 to +0.68 % and -1.84 to +2.27 %, outside +/-2 % in three samples, and I0 lies outside +/-2 uA in four samples at fast_hot, up to 2.48 uA (record of ``make stim-samples``). The slowest phase edge is 1.23 to 2.45 us, over 2 us at the slow corners. Supply power at code 0 at 130 Hz is 1.981 uW at tt (stim_power bench). The four amplifiers' loops and the null's keep at least 60.7 deg at every corner, the null's loop 67.6 to 87.9 deg (stim_loop bench). The phase current at 1.2 kOhm stays within -0.14 to +0.24 % of that into a short, and the bridge's output conductance at full scale is -1.96 to +1.13 uS (stim_load bench). Each of the 32 codes gives 7.86 uA a step at tt, every step within 0.34 LSB of its ideal over the corners (stim_dac bench, at a 0.5 us step limit, design notes F107). After 20 full-scale pulses the load holds -0.089 mV at tt, and +0.544 to -0.223 mV at the other corners (stim_train bench, and the record of ``make stim-train``). The null's sampled noise is estimated at 0.40 to 0.49 uA rms a pulse (stim_loop bench, an estimate). Every figure here is *schematic*, from the clean-clone CI run of cd4e7b0, in which that configuration ended SIGNOFF OPEN. Its open items stand in ``signoff/pending``.
+Conditions of use: the stimulation contacts reach the tissue through DC-blocking capacitors, so that no DC flows through any contact, and the benches put a 100 nF bypass capacitor at the supply pin; with the 10 Ohm alone the pulse bench also runs at every corner (record of ``make stim-bare-supply``). Full scale into 1 kOhm and 0.5 uF reads 243.1 uA at tt and 193.6 to 288.5 uA over the corners, the net charge from the rise of ``cath`` to the rise of ``dis`` -1.04 to +0.58 %, and I0 after the null -0.25 to +0.67 uA (stim_pulse bench). Over the 10 mismatch samples that CI runs the net charge reads -1.47 to +0.15 % at tt and -0.94 to +1.42 % at fast_hot, and I0 -0.40 to +0.87 uA and +0.13 to +1.60 uA; over 30 samples I0 reads -0.97 to +0.87 uA and +0.13 to +1.66 uA and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % and -1.30 to +2.12 %, outside +/-2 % in two samples at fast_hot (record of ``make stim-samples``). The slowest phase edge is 1.31 to 2.60 us, over 2 us at the slow corners. Supply power at code 0 at 130 Hz is 1.981 uW at tt (stim_power bench). The four amplifiers' loops and the null's keep at least 60.1 deg at every corner, the null's loop 68.0 to 88.1 deg (stim_loop bench). The phase current at 1.2 kOhm stays within -0.17 to -0.06 % of that into a short, and the bridge's output conductance at full scale is 0.54 to 1.41 uS (stim_load bench). Each of the 32 codes gives 7.86 uA a step at tt, every step within 0.33 LSB of its ideal over the corners (stim_dac bench, at a 0.5 us step limit, design notes F107). After 20 full-scale pulses the load holds -0.108 mV at tt, and -0.277 to +0.366 mV at the other corners (stim_train bench, and the record of ``make stim-train``). The null's sampled noise is estimated at 0.41 to 0.49 uA rms a pulse (stim_loop bench, an estimate). Every figure here is *schematic*, from the clean-clone CI run of f3b1893, in which that configuration ended SIGNOFF OPEN. Its open items stand in ``signoff/pending``.
 
 Beside the channel
 ~~~~~~~~~~~~~~~~~~
 
-The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. Figures are from the clean-clone CI run of cd4e7b0, stimulator on schematics and channel extracted, with the sequencer in its new order.
+The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. The bench's circuits sit on a ground of their own, 0.45 V below the simulator's node 0, so that Newton's relative tolerance at the channel's teraohm nodes no longer drifts ``out`` (design notes, F108). Figures are from the clean-clone CI run of f3b1893, stimulator on schematics and channel extracted, with the sequencer in its new order.
 
-.. list-table:: Beside the stimulator (closed-loop bench, CI run of cd4e7b0)
+.. list-table:: Beside the stimulator (closed-loop bench, CI run of f3b1893)
    :header-rows: 1
 
    * - Figure
@@ -503,34 +503,34 @@ The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) 
      - fast_hot
    * - recovery, from the fall of ``blank`` until ``out`` stays within 2 mV of its tone, until the next pulse
      - printed at every corner; at most 1000 us over 5 samples at tt (project row)
-     - 22.2 us; 20.3 to 2765.1 us over 5 samples
-     - 26.4 us
-     - 26.3 us
+     - 20.4 us; 17.3 to 21.3 us over 5 samples
+     - 28.4 us
+     - 25.3 us
      - 11.2 us
    * - tone error, 1.5 periods from 1 ms after the fall
      - within +/-0.5 dB (printed)
-     - -0.073 dB
-     - +0.056 dB
-     - -0.011 dB
-     - -0.089 dB
+     - -0.003 dB
+     - +0.006 dB
+     - -0.003 dB
+     - -0.029 dB
    * - step that one pulse leaves at the input, stimulation and blanking together
      - at most 3 uV (printed)
-     - 3.51 uV
-     - 4.55 uV
-     - 0.16 uV
-     - 0.37 uV
+     - 1.10 uV; 0.52 to 4.61 uV over 5 samples
+     - 1.76 uV
+     - 1.16 uV
+     - 2.31 uV
    * - worst net charge of the two pulses
      - printed
-     - -0.33 %
-     - +0.46 %
-     - -0.59 %
-     - +1.18 %
+     - -0.46 %
+     - -0.23 %
+     - -0.68 %
+     - +1.19 %
    * - dip of ``vdd`` during a pulse
      - printed
-     - 3.12 mV
-     - 2.50 mV
-     - 2.52 mV
-     - 3.81 mV
+     - 3.04 mV
+     - 2.44 mV
+     - 2.45 mV
+     - 3.71 mV
    * - ``ret`` against ``vmid`` between pulses
      - printed
      - -0.01 mV
@@ -540,11 +540,11 @@ The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) 
    * - the tissue's level between pulses
      - printed
      - -0.01 mV
-     - +0.05 mV
-     - -0.04 mV
+     - +0.00 mV
+     - -0.05 mV
      - -0.17 mV
 
-Four of the five samples of the recovery row never come back within 2 mV before the next pulse. Sample 1 drifts at ``out`` with every input of the stimulator tied low and the tone off, at a rate that changes sign with the transient's step limit and method, so the bench's numerics at the channel's teraohm nodes set that figure, not the pulse (design notes, F99 and F106); the row stands in ``signoff/pending``, and so does the step, which holds the same drift.
+The five samples of the recovery row come back within 2 mV 17.3 to 21.3 us after the fall of ``blank``. Over them the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 %. Before the bench took its own ground, four of the five read about 2765 us, a lower bound, from the drift (design notes, F99, F106).
 
 Model
 -----

@@ -409,7 +409,7 @@ The stimulator's first cut was reviewed over mismatch samples of its pulse and c
      - high
      - The amplifiers' offsets drive one code-0 current I0 through the whole pulse: six samples at tt read I0 of -112 to +85 uA, full scale 126 to 340 uA and a net charge of -33 to +9 %.
      - No chopping; the pairs and mirrors are sized for about 0.5 mV; a servo (kite_stimnull) nulls I0 while ``az`` is high before each cathodic phase and holds the correction on the pump amplifier's null port against ``ret``.
-     - ``stim_pulse`` over 10 samples at tt and fast_hot in CI (rows stim_net_charge_samples, stim_i0_samples, stim_function_samples) and 30 in the record of ``make stim-samples``: in the clean-clone CI run of cd4e7b0 the net charge reads -1.53 to +1.19 % and I0 -0.23 to +2.01 uA over the 10 samples a corner, one I0 at 2.006 uA at fast_hot, and the record of 30 holds three net charges, four I0 and one full scale outside their rows (``signoff/pending``; design notes, F105).
+     - ``stim_pulse`` over 10 samples at tt and fast_hot in CI (rows stim_net_charge_samples, stim_i0_samples, stim_function_samples) and 30 in the record of ``make stim-samples``: in the clean-clone CI run of f3b1893 the net charge reads -1.47 to +1.42 %, I0 -0.40 to +1.60 uA and full scale 238.3 to 248.8 uA over the 10 samples a corner, every sample within its row, and the record of 30, run on the same circuit, holds two net charges at fast_hot outside +/-2 % (``signoff/pending``; design notes, F105, F109).
      - yes
    * - DR63
      - high
@@ -427,35 +427,35 @@ The stimulator's first cut was reviewed over mismatch samples of its pulse and c
      - high
      - The channel did not recover beside a mismatched stimulator: 159 us and over 2785 us twice in three samples at tt.
      - DR62 first, and the closed-loop bench prints each pulse's net charge.
-     - The closed-loop bench with 5 samples at tt (row closedloop_recovery): 4 of 5 samples read about 2765 us, a lower bound, in the CI run of cd4e7b0, from the bench's numerical drift at the channel's teraohm nodes, which changes sign with the step limit and shows with every input of the stimulator tied low (design notes, F99, F106; ``signoff/pending``).
+     - The closed-loop bench with 5 samples at tt (row closedloop_recovery): 17.3 to 21.3 us in the clean-clone CI run of f3b1893, with each pulse's net charge within -1.13 to +0.57 %, once the bench's circuits sit on a ground of their own 0.45 V below the simulator's node 0 (design notes, F108). Before it, 4 of 5 samples read about 2765 us, a lower bound, from the bench's numerical drift at the channel's teraohm nodes (F99, F106).
      - yes
    * - DR66
      - high
      - The null's residual was budgeted at one sigma against rows that hold the worst of 30 samples.
      - The servo is sized for 0.1 mV (its pair 360u/10u PMOS, 78 uV sigma over 30 samples of the cell at tt); the I0 row holds at +/-2 uA; the load bench prints the bridge's output conductance.
-     - ``stim_pulse`` over samples (rows stim_i0_samples, stim_net_charge_samples); ``stim_load`` prints ``output_conductance_us``: I0 within +/-2 uA but one of the first 10 samples at fast_hot (2.006 uA) in the CI run of cd4e7b0 and four of 30 in the record, from the pump's inputs moving apart with the load's voltage in the gap, not from the null (design notes, F105); the output conductance -1.96 to +1.13 uS.
+     - ``stim_pulse`` over samples (rows stim_i0_samples, stim_net_charge_samples); ``stim_load`` prints ``output_conductance_us``: I0 within +/-2 uA over the 10 samples a corner in the CI run of f3b1893 (up to 1.60 uA at fast_hot) and over the 30 of the record (up to 1.66 uA), after the pump's network went to twice its resistance, which halved the current that the load's voltage drives in the gap through the pump's finite gain at code 0 (design notes, F105, F109); the output conductance 0.54 to 1.41 uS.
      - yes
    * - DR67
      - medium
      - The null samples the pump's white noise, new at every pulse, which no transient shows.
      - An estimate from ``.noise`` of the ``az`` loop: the hold capacitor's closed-loop noise against ``ret`` times the null port's gain to the load current.
-     - ``stim_loop`` prints ``null_noise_ua``, an estimate: 0.40 to 0.49 uA rms a pulse over the four corners in the CI run of cd4e7b0.
+     - ``stim_loop`` prints ``null_noise_ua``, an estimate: 0.41 to 0.49 uA rms a pulse over the four corners in the CI run of f3b1893.
      - yes
    * - DR68
      - medium
      - The null's loop had no stability row.
      - The loop bench runs the null's loop while ``az`` is high with the load shorted at 13 and 100 Ohm, in the row's least margin; the pulse bench prints the null's input at the fall of ``az`` (``null_error_uv``).
-     - ``stim_loop`` (row stim_loops, ``null_13_pm_deg`` and ``null_100_pm_deg``) at every corner: 74.8 and 74.3 deg at tt, 67.6 deg at least (slow_cold), and the row's least margin 60.7 deg at fast_hot in the CI run of cd4e7b0, once the bench's nodesets came from settled operating points (design notes, F101, F102).
+     - ``stim_loop`` (row stim_loops, ``null_13_pm_deg`` and ``null_100_pm_deg``) at every corner: 75.2 and 74.8 deg at tt, 68.0 deg at least (slow_cold), and the row's least margin 60.1 deg at fast_hot in the CI run of f3b1893, once the bench's nodesets came from settled operating points (design notes, F101, F102).
      - yes
    * - DR69
      - medium
      - The new order lengthens ``blank`` to 235 us by default and 380 us at the longest pulse, and a period shorter than the pulse would hold ``blank`` high for good.
      - The sequencer keeps ``blank`` low for 10 ticks between pulses; the artifact and blanking benches take the new order and ``benches/artifact_long.sp`` runs the longest ``blank``.
-     - The sequencer's testbench runs periods 0 and 1 at a width of 127 and a gap of 31 and checks the 10 ticks before every rise of ``blank``; rows recovery_long, tone_error_long and injection_long at every corner: 0 failures in 1727 cases, and the rows met at every corner but injection_long, 4.09 uV at fast_hot (CI run of cd4e7b0).
+     - The sequencer's testbench runs periods 0 and 1 at a width of 127 and a gap of 31 and checks the 10 ticks before every rise of ``blank``; rows recovery_long, tone_error_long and injection_long at every corner: 0 failures in 1727 cases, and the rows met at every corner but injection_long, 4.09 uV at fast_hot (CI run of f3b1893).
      - yes
    * - DR70
      - medium
      - 60 samples and the train would take CI to about 36 minutes.
      - CI runs 10 samples at tt and 10 at fast_hot, and the 30-sample sets are the record of ``make stim-samples``; the train runs at tt in CI and at the other corners in the record of ``make stim-train``.
-     - CI's printed wall and CPU time: the CI run of cd4e7b0 took 28.1 minutes and 167.2 CPU-minutes, within the 30 minutes.
+     - CI's printed wall and CPU time: the clean-clone CI run of f3b1893 took 24.9 minutes and 155.6 CPU-minutes, within the 30 minutes.
      - yes

@@ -92,7 +92,7 @@ The ports go beyond the cell table of the architecture where the design needs th
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of cd4e7b0 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of f3b1893 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The table holds the figure of each row of the specification at the typical corne
 | recovery_long, longest blank (project row) | at most 1000 us | 22.9 us | slow_cold 34.9 us | extracted core | run, artifact_long bench | yes |
 | tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | +0.009 dB | tt +0.009 dB | extracted core | run, artifact_long bench | yes |
 | injection_long, longest blank (project row) | at most 3 uV | 2.16 uV | fast_hot 4.09 uV | extracted core | run, artifact_long bench | no |
-| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 20.3 to 2765.1 us, 4 of 5 outside | tt only; the nominal pulse 26.4 us at slow_cold, printed | extracted core, stimulator schematic | run, closedloop bench | no |
+| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 17.3 to 21.3 us | tt only; the nominal pulse 28.4 us at slow_cold, printed | extracted core, stimulator schematic | run, closedloop bench | yes |
 | injection (project row) | at most 3 uV | 1.81 uV | fast_hot 2.20 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
@@ -145,13 +145,13 @@ The table holds the figure of each row of the specification at the typical corne
 
 "Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
 
-The clean-clone CI run of cd4e7b0 took 28.1 minutes of wall time and 167.2 CPU-minutes on 8 cores, as its log prints: kite_lna 17.5 minutes and 59.7 CPU-minutes, kite_stim 26.3 and 90.5, and the nine cells' configurations 14.6 CPU-minutes together. CPU-minutes move by more than a factor of 2 between machines and plan the work.
+The clean-clone CI run of f3b1893 took 24.9 minutes of wall time and 155.6 CPU-minutes on 8 cores, as its log prints: kite_lna 15.9 minutes and 55.3 CPU-minutes, kite_stim 23.1 and 83.0, and the nine cells' configurations 14.5 CPU-minutes together. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ## Stimulator
 
 kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
 
-What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.5 mV of offset sigma (0.49 mV for the follower at tt over seeds 1 to 30, the follower deck, design notes F104), which leaves the pump a code-0 current I0 of about 21 uA sigma before the null (pulse bench with the mismatch sections, run directly on the first round's sizes, F94). While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below).
+What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.5 mV of offset sigma (0.49 mV for the follower at tt over seeds 1 to 30, the follower deck, design notes F104), which leaves the pump a code-0 current I0 of about 21 uA sigma before the null (pulse bench with the mismatch sections, run directly on the first round's sizes, F94). While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below). The pump's Howland network is drawn at twice its first resistance (R1 and R3 8 kOhm, R2 32 kOhm, R4 31.8 kOhm, Rs 200 Ohm): at code 0 the network is the DC load of the pump amplifier's quiescent output stage, and halving that load halves the current that the load's own voltage drives in the gap (design notes, F109). The closed-loop bench puts its circuits on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (F108).
 
 ```
                        vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
@@ -204,45 +204,45 @@ One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel h
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run of cd4e7b0, on the stimulator's schematics (no cell of the stimulator is drawn), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs. That run ended SIGNOFF OPEN for this configuration, with every failing row on the pending list. The loop bench now runs at every corner in about a minute: its nodesets come from operating points that Newton solves with the power-on latch settled, and the null's state is a parameter of the bench (design notes, F102).
+The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run of f3b1893, on the stimulator's schematics (no cell of the stimulator is drawn), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs. That run ended SIGNOFF OPEN for this configuration, with stim_edges, its one failing row, on the pending list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
 | stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 243.1 uA | | | | stim_pulse | yes |
-| stim_function | 186 to 310 uA | 243.1 uA | 198.8 uA | 193.6 uA | 288.6 uA | stim_pulse | yes |
-| stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 240.1 to 247.5 uA | | | | stim_pulse | yes |
-| stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.79 % | -0.16 % | -0.95 % | +0.56 % | stim_pulse | yes |
-| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.53 to +0.05 % | | | -1.02 to +1.19 % | stim_pulse | yes |
-| stim_i0, I0 after the null (project row) | -2 to 2 uA | 0.33 uA | 0.51 uA | 0.08 uA | 1.28 uA | stim_pulse | yes |
-| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.23 to +0.99 uA | | | +0.48 to +2.01 uA | stim_pulse | no |
-| stim_loops, the four amplifiers and the null | at least 60 deg | 63.8 deg | 62.7 deg | 63.9 deg | 60.7 deg | stim_loop | yes |
+| stim_function | 186 to 310 uA | 243.1 uA | 198.8 uA | 193.6 uA | 288.5 uA | stim_pulse | yes |
+| stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 238.3 to 248.8 uA | | | | stim_pulse | yes |
+| stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.87 % | -0.29 % | -1.04 % | +0.58 % | stim_pulse | yes |
+| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.47 to +0.15 % | | | -0.94 to +1.42 % | stim_pulse | yes |
+| stim_i0, I0 after the null (project row) | -2 to 2 uA | +0.05 uA | +0.13 uA | -0.25 uA | +0.67 uA | stim_pulse | yes |
+| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.40 to +0.87 uA | | | +0.13 to +1.60 uA | stim_pulse | yes |
+| stim_loops, the four amplifiers and the null | at least 60 deg | 62.5 deg | 62.7 deg | 62.8 deg | 60.1 deg | stim_loop | yes |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (no corners) | 0 failures | 0 | | | | stimseq | yes |
-| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.03 % | -0.14 % | -0.06 % | +0.24 % | stim_load | yes |
-| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.089 mV | +0.544 mV (record) | -0.223 mV (record) | +0.110 mV (record) | stim_train | yes |
-| stim_dac_steps, at a 0.5 us step limit (project row) | at most 0.5 LSB | 0.15 LSB | 0.29 LSB | 0.29 LSB | 0.34 LSB | stim_dac | yes |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.06 % | -0.11 % | -0.08 % | -0.17 % | stim_load | yes |
+| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.108 mV | +0.366 mV (record) | -0.277 mV (record) | +0.105 mV (record) | stim_train | yes |
+| stim_dac_steps, at a 0.5 us step limit (project row) | at most 0.5 LSB | 0.15 LSB | 0.29 LSB | 0.29 LSB | 0.33 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
-| stim_edges (project row) | at most 2 us | 1.76 us | 2.42 us | 2.45 us | 1.23 us | stim_pulse | no |
+| stim_edges (project row) | at most 2 us | 1.87 us | 2.56 us | 2.60 us | 1.31 us | stim_pulse | no |
 | stim_power, code 0 at 130 Hz | at most 2 uW | 1.981 uW | | | | stim_power | yes |
-| stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.95 us | 2.00 us | 2.16 us | stim_pulse | yes |
+| stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.82 us | 2.00 us | 2.14 us | stim_pulse | yes |
 
-The null leaves I0 within 1.3 uA at every corner, against about 21 uA sigma before it (design notes, F94). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`) the net charge reads -2.51 to +0.68 % at tt and -1.84 to +2.27 % at fast_hot, I0 -0.69 to +1.36 uA and +0.25 to +2.48 uA, and full scale 235.4 to 249.9 uA at tt; three net charges, four I0 and one full scale lie outside their rows. The nominal pulse's own -0.79 % at tt comes from the two phases' plateaus (243.75 against 242.48 uA). I0 in the gap is not the null's residual: the hold stays within 0.11 mV of `ret`, and the -33 mV that the cathodic phase leaves on the load moves the pump amplifier's inputs apart by 43 uV at fast_hot (design notes, F105). The null's loop keeps 67.6 deg at slow_cold and 74.3 to 87.9 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.40 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.25, 1.13, 0.48 and -1.96 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). These rows stand in `signoff/pending`: stim_edges and stim_i0_samples, each with its attempts in the design notes.
+The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual: on the first network the hold stayed within 0.11 mV of `ret` (F105), and the -33 mV that the cathodic phase leaves on the load drives a current through the pump's finite gain at code 0, whose output stage has the Howland network for its DC load; the network at twice its first resistance halved it, from +1.28 to +0.67 uA at fast_hot (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.54, 0.88, 0.69 and 1.41 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners (F109).
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. From the clean-clone CI run of cd4e7b0 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, so that Newton's relative tolerance at the channel's teraohm nodes, which sit near 0.5 V from vss, no longer drifts `out` (design notes, F108); every level it writes is taken from that ground. From the clean-clone CI run of f3b1893 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| recovery until the next pulse (printed at every corner) | 22.2 us | 26.4 us | 26.3 us | 11.2 us |
-| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 20.3 to 2765.1 us, 4 outside | | | |
-| tone error (printed, within +/-0.5 dB) | -0.073 dB | +0.056 dB | -0.011 dB | -0.089 dB |
-| step that one pulse leaves at the input (printed, 3 uV) | 3.51 uV | 4.55 uV | 0.16 uV | 0.37 uV |
-| worst net charge of the two pulses | -0.33 % | +0.46 % | -0.59 % | +1.18 % |
-| dip of `vdd` during a pulse | 3.12 mV | 2.50 mV | 2.52 mV | 3.81 mV |
-| `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.05 mV | -0.06, -0.04 mV | -0.15, -0.17 mV |
+| recovery until the next pulse (printed at every corner) | 20.4 us | 28.4 us | 25.3 us | 11.2 us |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 17.3 to 21.3 us | | | |
+| tone error (printed, within +/-0.5 dB) | -0.003 dB | +0.006 dB | -0.003 dB | -0.029 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | 1.10 uV | 1.76 uV | 1.16 uV | 2.31 uV |
+| worst net charge of the two pulses | -0.46 % | -0.23 % | -0.68 % | +1.19 % |
+| dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | 3.71 mV |
+| `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.00 mV | -0.06, -0.05 mV | -0.15, -0.17 mV |
 
-Four of the five samples never come back within 2 mV before the next pulse, and the cause is the bench's numerics, not the pulse: sample 1 drifts at `out` with every input of the stimulator tied low and the tone off, at a rate that changes sign with the transient's step limit and integration method, from Newton's 1e-3 tolerance at the channel's teraohm nodes (design notes, F99 and F106). Each of the samples' pulses leaves a net charge within -1.24 to +0.63 %. The step holds that drift too, and exceeds 3 uV at tt and slow_cold (`signoff/pending`).
+Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run). Before the bench took its own ground, four of the five samples read about 2765 us, a lower bound, from that drift (F99, F106).
 
 The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
