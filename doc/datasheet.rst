@@ -544,7 +544,7 @@ The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) 
      - -0.05 mV
      - -0.17 mV
 
-The five samples of the recovery row come back within 2 mV 17.3 to 21.3 us after the fall of ``blank``. Over them the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 %. Before the bench took its own ground, four of the five read about 2765 us, a lower bound, from the drift (design notes, F99, F106).
+The five samples of the recovery row come back within 2 mV 17.3 to 21.3 us after the fall of ``blank``. Over them the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 %. Before the bench took its own ground, four of the five read about 2765 us, a lower bound, from the drift (CI run of cd4e7b0; design notes, F99, F106).
 
 Model
 -----

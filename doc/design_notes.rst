@@ -338,7 +338,7 @@ F97. The null's loop at 44 deg. The servo's integrator and the pump's current lo
 
 F98. The stimulator's margin, edges and power after the null. With the amplifiers sized for 0.5 mV the least loop margin read 58.8 deg at tt and 54.3 deg at fast_hot (the return buffer into a short), the slowest edge 2.51 us at slow_cold and 2.41 us at slow_hot, and the power 2.003 uW at tt once the new order kept the amplifiers awake 171 ticks a pulse against 163 (loop, pulse and power benches, ``signoff sim`` at tt, and the amplifier's own runs at every corner, F94). The pump's Miller capacitor sets the edges against the margin: 10 um passed the tt edges at 57.5 deg, 14 um gave about 69 deg and 2.46 us. The cause is the top mirror, whose Vsg sets the output's quiescent current and keeps it in weak inversion, so that its matching comes only from gate area, which puts a pole at ``pa``. Three rows stand in ``signoff/pending``.
 
-F99. The closed-loop recovery over mismatch samples. Over 5 samples at tt the recovery read 2765 us, a lower bound, in samples 1, 2 and 5 and 20 to 21 us in samples 3 and 4, with each pulse's net charge within -1.2 to +0.5 % (closed-loop bench, ``signoff sim``). Sample 1 with the stimulator never enabled and the channel's ``blank`` held low drifts 0.6 to 0.9 mV/ms at ``out`` from its operating point and leaves the 2 mV band within 2.7 ms without any pulse (its deck run directly), so the channel's own drift sets the figure, not the pulse. The bench solves its operating point at an abstol of 100 pA (F89), which leaves picoamp nodes of a mismatched channel off their DC level; at 1 pA the transient stopped at 67 us, and at 10 pA at the first rise of cath (sample 1's deck, direct). The row stands in ``signoff/pending``.
+F99. The closed-loop recovery over mismatch samples. Over 5 samples at tt the recovery read 2765 us, a lower bound, in samples 1, 2 and 5 and 20 to 21 us in samples 3 and 4, with each pulse's net charge within -1.2 to +0.5 % (closed-loop bench, ``signoff sim``). Sample 1 with the stimulator never enabled and the channel's ``blank`` held low drifts 0.6 to 0.9 mV/ms at ``out`` from its operating point and leaves the 2 mV band within 2.7 ms without any pulse (its deck run directly), so the channel's own drift sets the figure, not the pulse. The bench solves its operating point at an abstol of 100 pA (F89), which leaves picoamp nodes of a mismatched channel off their DC level; at 1 pA the transient stopped at 67 us, and at 10 pA at the first rise of cath (sample 1's deck, direct). F108 mended it.
 
 F100. The pulse bench at a 1 us step limit. The pulse bench's step limit went from 0.2 to 1 us for the sampled rows' cost, checked at tt alone, and at slow_cold the transient then stopped with a time step too small at node vdd at 249.8 us, as wake fell, which voided every row of the pulse bench there and made the null's planted fault look uncatchable (clean-clone CI run of 4271276). Back at 0.2 us it runs at slow_cold (``signoff sim``, full scale 198.9 uA, net charge -0.40 %, I0 0.13 uA).
 
@@ -381,13 +381,13 @@ F104. The stimulator amplifier's margins and edges. The top mirror sits 77 mV fr
 
 With the top mirror at 64/1.5 um the operating point of the loop bench's null case (az high, load 13 Ohm) failed at tt from the generated nodesets and from those of F94 alike, and at 64/1.25 um the follower's offset reached 0.55 mV, so the top mirror stays at 1.75 um. The amplifier draws 11 nA while en is low at tt, against 10.1 nA before, from the wider cascodes and sinks.
 
-F105. I0 at fast_hot over mismatch. After F104, I0 reads +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and +1.28 uA nominal against +0.33 uA at tt (make stim-samples, ``signoff sim``). The hold stays within 0.11 mV of ``ret`` and the load current at +0.01 uA while ``az`` is high, and cutting the wake keeper or the discharge switch changes nothing, so the null holds and nothing leaks. In the gap the cathodic phase's -33 mV on the load's 0.5 uF moves the pump amplifier's inputs 6.7 mV in common mode and 43 uV apart, 1.29 uA through Rs (pulse deck at fast_hot, direct, nodes saved). Not mended.
+F105. I0 at fast_hot over mismatch. After F104, I0 reads +0.25 to +2.48 uA over 30 samples at fast_hot, 4 outside +/-2 uA, and +1.28 uA nominal against +0.33 uA at tt (make stim-samples, ``signoff sim``). The hold stays within 0.11 mV of ``ret`` and the load current at +0.01 uA while ``az`` is high, and cutting the wake keeper or the discharge switch changes nothing, so the null holds and nothing leaks. In the gap the cathodic phase's -33 mV on the load's 0.5 uF moves the pump amplifier's inputs 6.7 mV in common mode and 43 uV apart, 1.29 uA through Rs (pulse deck at fast_hot, direct, nodes saved). F109 halved it.
 
-F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton, with the KLU solver too. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. Not mended.
+F106. The closed-loop drift (F99), three more attempts. Sample 1 at tt drifts +0.35 mV/ms at ``out`` even with every stimulator input tied low, blank tied low and the tone off, and the drift is the simulator's: +0.64 mV after 1 ms with 10 us steps, -0.95 mV with 1 us steps, -1.15 mV with trapezoidal integration (the deck run directly). Attempts: an operating point at 1 pA of abstol drifts the same; 1 pA throughout stops at 0.8 us on ``vload``'s branch through the electrode's 300 Ohm and 1 uF; a reltol of 1e-4 or 1e-5 finds no operating point by Newton, with the KLU solver too. Newton at reltol 1e-3 stops within about 0.5 mV at the channel's teraohm nodes, and each step's residue adds up. F108 mended it.
 
 F107. The DAC bench at slow_hot after F104. At its 1 us step limit the transient stopped with a time step too small at node vdd at 1955.8 us, as wake fell after the 13th pulse, which voided stim_dac_steps and stim_dac_monotonic at slow_hot (clean-clone CI run of 30dd2c3). At 0.5 us it runs at every corner in 12 to 14 minutes each, four at once, and reads 0.15, 0.29, 0.29 and 0.34 LSB at tt, slow_cold, slow_hot and fast_hot (the CI decks run directly).
 
-F108. The closed-loop drift, mended. Newton accepts a time step once each node moves less than reltol times its voltage from node 0, 0.5 mV at the channel's pseudo-resistor and trim nodes near 0.5 V, and their teraohms keep each step's residue. With the stimulator's inputs tied low and the tone off, sample 1 at tt moved ``out`` by +0.77, -1.40 and +1.41 mV over 1.4 ms at step limits of 10, 1 and 0.3 us, led by the sources of the feedback pseudo-resistor's elements (the deck run directly, every node saved). With the circuits' ground 0.45 V below node 0 the same three runs moved ``out`` by +0.16, -0.13 and +0.21 mV. The closed-loop bench now puts every circuit on a node ``vss`` at ``vss_level`` = -0.45 V, its nodesets moved by ``benches/shift_nodeset.py``, and writes every level from ``vss``. Its five samples at tt recover in 17.3 to 21.3 us (closed-loop bench, ``signoff sim`` at tt).
+F108. The closed-loop drift, mended. Newton accepts a time step once each node moves less than reltol times its voltage from node 0, 0.5 mV at the channel's pseudo-resistor and trim nodes near 0.5 V, and their teraohms keep each step's residue. With the stimulator's inputs tied low and the tone off, sample 1 at tt moved ``out`` by +0.77, -1.40 and +1.41 mV over 1.4 ms at step limits of 10, 1 and 0.3 us, led by the sources of the feedback pseudo-resistor's elements (the deck run directly, every node saved). With the circuits' ground 0.45 V below node 0 the same three runs moved ``out`` by +0.16, -0.13 and +0.21 mV. The closed-loop bench now puts every circuit on a node ``vss`` at ``vss_level`` = -0.45 V, its nodesets moved by ``benches/shift_nodeset.py``, and writes every level from ``vss``. With the supply source and the bypass capacitor on ``vss`` as well, the first such run stopped with a time step too small at 1.25e-17 s on the ground source's branch, so the supply, the bypass capacitor and the other capacitors stay on node 0, which sees only a DC offset (sample 1's deck, direct). Its five samples at tt recover in 17.3 to 21.3 us (closed-loop bench, ``signoff sim`` at tt).
 
 F109. I0 at fast_hot, a third attempt. At code 0 the pump amplifier's output stage runs at its quiescent 1.9 uA, and the Howland network is its DC load, about 10 kOhm from ``drive``, so the stage's gain into it is under one and the load's -33 mV in the gap leaves 43 uV at the pair (F105). R1 to R4 doubled, to 8, 32, 8 and 31.8 kOhm with Rs at 200 Ohm, halve that load: I0 at fast_hot reads 0.67 uA nominal against 1.28 uA, and 0.13 to 1.60 uA over the 10 samples that CI runs against 0.48 to 2.01 uA; at tt 0.05 uA against 0.33 uA. The fall's tail grows, while the output NMOS's gate returns to its quiescent level (both decks at slow_cold, nodes saved), and the slowest edge goes from 2.42 and 2.45 us to 2.56 and 2.60 us at slow_cold and slow_hot. The loops read 62.5, 62.7, 62.8 and 60.1 deg and the compliance error -0.06 to -0.17 % at tt, slow_cold, slow_hot and fast_hot (``signoff sim``, one bench at a time). Over 30 samples I0 then reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot, every sample within the row, full scale 238.3 to 250.1 uA at tt, and the net charge -1.95 to +0.39 % and -1.30 to +2.12 %, two samples at fast_hot outside +/-2 % (make stim-samples).
 

@@ -24,7 +24,7 @@ xsm2p inminus cath vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * input buffers, pump amplifier and return buffer
 xbufp inplus vplus vplus en vmid vmid vb vdd vss kite_stimamp ccw=18u ; sets the phase edges
 xbufn inminus vminus vminus en vmid vmid vb vdd vss kite_stimamp ccw=18u
-xpump pos neg drive en ret hold vb vdd vss kite_stimamp ccw=13u ; 64 deg into a short at tt; 12 um speeds the edges and leaves 58 deg at fast_hot
+xpump pos neg drive en ret hold vb vdd vss kite_stimamp ccw=13u ; 62.5 deg into a short at tt, 60.1 at fast_hot; 12 um sped the edges and left 58 deg at fast_hot with the network at half its resistance
 xret vmid ret ret en vmid vmid vb vdd vss kite_stimamp ccw=22u ; into a short its margin falls with a slower pump, so it is set with the pump's
 
 * null of the code-0 current
@@ -86,7 +86,7 @@ xdp stim disb ret vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * Draw every resistor from one 1 kOhm unit, so that R2/R1 = (R4 + Rs)/R3 holds over the corners.
 * R1 and R3 are 8 kOhm: at code 0 the pump amplifier's output stage runs at its quiescent current, and the
 * network is its DC load, so that twice the resistance doubles its gain into the load and halves the current
-* that the load's voltage in the gap drives through the pump's finite gain (design notes, F108).
+* that the load's voltage in the gap drives through the pump's finite gain (design notes, F109).
 * sense resistor
 xrs1 drive stim vss rppd w=2u l=7.48u b=0 ; Rs, five units in parallel, 200 Ohm
 xrs2 drive stim vss rppd w=2u l=7.48u b=0
@@ -199,7 +199,8 @@ xr4g35 r4m3 pos vss rppd w=2u l=7.48u b=0
 
 * load of the V+ buffer
 * Above 50 Ohm of load the Howland network draws current out of vplus as vplus rises (-1.2 mS into
-* 1.2 kOhm), which turns the V+ buffer's loop gain negative below the pump's bandwidth. These two
+* 1.2 kOhm with the network at half its present resistance, and by that scaling about half as much
+* now), which turns the V+ buffer's loop gain negative below the pump's bandwidth. These two
 * units keep its load positive. At code 0 they carry nothing, and in a phase each buffer drives them
 * in turn, so the phases stay alike.
 xrsh1 vplus vminus vss rppd w=2u l=7.48u b=0 ; 500 Ohm

@@ -226,7 +226,7 @@ The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run
 | stim_power, code 0 at 130 Hz | at most 2 uW | 1.981 uW | | | | stim_power | yes |
 | stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.82 us | 2.00 us | 2.14 us | stim_pulse | yes |
 
-The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual: on the first network the hold stayed within 0.11 mV of `ret` (F105), and the -33 mV that the cathodic phase leaves on the load drives a current through the pump's finite gain at code 0, whose output stage has the Howland network for its DC load; the network at twice its first resistance halved it, from +1.28 to +0.67 uA at fast_hot (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.54, 0.88, 0.69 and 1.41 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners (F109).
+The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual: on the first network the hold stayed within 0.11 mV of `ret` (F105), and the -33 mV that the cathodic phase leaves on the load drives a current through the pump's finite gain at code 0, whose output stage has the Howland network for its DC load; the network at twice its first resistance halved it at fast_hot, from +1.28 uA in the CI run of cd4e7b0 to +0.67 uA (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.54, 0.88, 0.69 and 1.41 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners in the CI run of cd4e7b0 (F109).
 
 ### Beside the channel
 
@@ -242,7 +242,7 @@ The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs
 | dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | 3.71 mV |
 | `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.00 mV | -0.06, -0.05 mV | -0.15, -0.17 mV |
 
-Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run). Before the bench took its own ground, four of the five samples read about 2765 us, a lower bound, from that drift (F99, F106).
+Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run). Before the bench took its own ground, four of the five samples read about 2765 us, a lower bound, from that drift (CI run of cd4e7b0; F99, F106).
 
 The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
 
