@@ -273,23 +273,23 @@ F65. Cost of the tran bench. At a 5 us step limit through its 1.01 s the tran be
 
 F66. Pseudo-resistor bench at slow_cold. The bench biases one stack from the schematics of kite_bias and kite_vcm and started from zero. With both cells' schematics as they now stand (xbst in ten fingers, the capacitors in MIM units) its operating point fell back to a transient one at slow_cold, where the reference stayed in its zero-current state (vcm 1.0 mV, ``por`` asserted), and the row read no value (``signoff run signoff/kite_pseudores.toml`` in a clean-clone CI run of 5567662). Either new schematic alone converged beside the other's earlier version, and both together failed with xbst back at 100 fingers as well, so the zero state comes from Newton's path from zero and not from one change. ``benches/gen_nodeset.py`` now writes the channel's settled state of the bias, vcm and PRn nodes under the bench's names (``benches/nodeset_pseudores.inc``), and the bench reads 5.09, 2.15, 3.45 and 15.28 Hz at tt, slow_cold, slow_hot and fast_hot (``signoff sim``), as before the change.
 
-F67. Numerical spread of the injection. Ten mismatch samples of the blanking bench at tt had read 1.19 to 3.25 uV of injection, one above the 3 uV row (design review, DR46). A trial of the cell with its switches at L = 0.45 um, which cuts each switch's gate area fivefold, narrowed the spread only to 1.00 to 2.54 uV (ten samples at tt, schematic of the trial), and the trial's nominal circuit alone read +1.62, -2.06 and -2.10 uV with a tran step limit of 10, 9.9 and 9.8 us (blanking bench, tt, the deck of a ``signoff sim`` sample with every device's mismatch switched off by ``mm_ok=0``, run directly), so the spread was the simulator's and not the devices'. With the tone removed the difference of the two runs holds within 0.1 uV from 20 us before each rise of ``blank`` to 300 us after its fall, where the step limit is 5 us, and wanders by up to 1.9 uV across the 10 us stretches between pulses, at the floating input nodes. The old windows (0.5 ms before each rise against 0.5 to 1 ms after each fall) lay across that change of step. Measured over 100 us before each rise and from 100 us to 200 us after each fall, the trial's nominal circuit reads 1.49, 1.61 and 1.69 uV at the three limits, and a sample with every block's mismatch reads within 0.3 uV of it. On the drawn sizes, with the window below, the nominal circuit reads 1.64, 1.63 and 1.78 uV at the three limits, and sample 1 with the mismatch of kite_blank alone 1.63 uV (extracted kite_blank, run directly), and five samples at tt and five at slow_hot read 1.48 to 1.91 uV (``signoff sim signoff/kite_blank.toml blanking --samples 5``, with the OTA from its schematic). Without the tone the pulses leave under 0.2 uV, so almost all of the step is the plate's share of the signal at the rise of ``blank``. The 5 us stretch of ``benches/pulses.inc`` now runs from 110 us before each phase to 400 us after it, so that it holds both windows, and the blanking bench measures there. The series, dummy and hold devices of kite_blank keep their sizes, since their mismatch moves the step by a few tenths of a microvolt.
+F67. Numerical spread of the injection. Ten mismatch samples of the blanking bench at tt had read 1.19 to 3.25 uV of injection, one above the 3 uV row (design review, DR46). The spread was the simulator's, because the nominal circuit read +1.62, -2.06 and -2.10 uV at tran step limits of 10, 9.9 and 9.8 us, and without the tone the difference of two such runs wandered by up to 1.9 uV at the floating input nodes across the 10 us stretches between pulses, where the old windows lay, while it held within 0.1 uV inside the 5 us stretch around each pulse (blanking bench, tt, the ``signoff sim`` deck of a trial cell with ``mm_ok=0``, run directly). The 5 us stretch of ``benches/pulses.inc`` now runs from 110 us before each phase to 400 us after it, and the bench measures inside it. Five samples at tt and five at slow_hot then read 1.48 to 1.91 uV (``signoff sim signoff/kite_blank.toml blanking --samples 5``, with the OTA from its schematic), almost all of it the plate's share of the signal at the rise of ``blank``. The devices of kite_blank keep their sizes, because their mismatch moves the step by a few tenths of a microvolt.
 
-F68. A second operating point at fast_hot. A configuration that takes the OTA from its schematic puts the channel at fast_hot in a state with xp 36 mV below vcm, ``vsg`` at 0.744 V, the centring integrator's rail, and PRn carrying -1.47 pA, and its centring loop then has no crossover (loop bench, ``signoff sim`` of ``signoff/kite_servo.toml``; dc bench of ``signoff/kite_inputdc.toml``). Magic's netlist of the drawn OTA gives xp 6.9 mV below vcm and ``vsg`` 0.599 V, as in the channel's configuration. The schematic split into 32 single fingers a side, half of them turned as drawn, with the drawn dummies added, holds the same devices as Magic's netlist and still lands at -32 mV. Magic's netlist without its diffusion areas or without its capacitors lands at -6.9 mV, nodesets taken from its solution do not move the schematic's, and neither solution moves with rshunt from 1e14 to 1e16 ohm (dc deck at fast_hot, run directly). The channel therefore has two DC solutions at fast_hot, and Newton's path through the netlist picks one. The same schematic OTA also stalls the operating point of ``signoff/kite_inputdc.toml`` at slow_cold, which falls back to a transient one (f_low 532 Hz). The cells' own configurations of kite_inputdc, kite_servo and kite_blank therefore list the drawn OTA beside their cell, which converges at every corner. Which of the two states a power-up reaches at fast_hot is not known, because the power-up record has not been run on the present input network, and the item stands in ``signoff/pending``.
+F68. A second operating point at fast_hot. With the OTA taken from its schematic, the channel at fast_hot settles with xp 36 mV below vcm and ``vsg`` at the centring integrator's rail, and the centring loop has no crossover (loop bench of ``signoff/kite_servo.toml`` and dc bench of ``signoff/kite_inputdc.toml``, ``signoff sim``). Magic's netlist of the drawn OTA gives xp 6.9 mV below vcm, while a schematic split finger for finger as drawn still lands at -32 mV, so the channel has two DC solutions at fast_hot and Newton's path through the netlist picks one (dc deck at fast_hot, run directly). The schematic OTA also makes the operating point of ``signoff/kite_inputdc.toml`` fall back to a transient one at slow_cold. The configurations of kite_inputdc, kite_servo and kite_blank therefore list the drawn OTA beside their cell, which converges at every corner. Which state a power-up reaches at fast_hot is not known, because the power-up record has not been run on the present input network, and the item stands in ``signoff/pending``.
 
-F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV (``out`` 0.417543 against 0.417268 V), and a clean clone, which rebuilds them, ran from other nodesets than the tree it came from. In a clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches and in three of the 30 dc samples (the gain read 33.4 dB in one sample, f_low 446 Hz, the noise 38.3 uVrms, and the tran bench did not finish), in the dc bench of ``signoff/kite_inputdc.toml`` (prn_residual read no value) and in the OTA's loop bench, which left itl1 at its default of 100 and spent 24 minutes on its five ac runs. The same decks had converged in the tree. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites, so two rebuilds write the same files. With the nodesets of that run, Newton at slow_cold needs more than the 1000 iterations of itl1 in each of those decks, and gmin and source stepping both fail after it. With itl1 at 5000 every one of them converges by Newton (the decks of that run, run directly). The channel's configuration and that of kite_inputdc set itl1 to 5000, and the others 1000, the OTA's and the pseudo-resistor's raised from the default of 100, because the loop bench repeats its operating point in reset mode, where Newton from the nodesets always ends in gmin stepping, and 5000 iterations there cost 50 s a run (147 against 97 CPU-seconds at tt, ``signoff sim``).
+F69. Nodesets that drifted with each rebuild. ``benches/gen_nodeset.py`` started its temperature sweep from the nodesets it had written before, so every rebuild moved them by up to 0.3 mV and a clean clone ran from other nodesets than its tree. In the clean-clone CI run of ad8231b the operating points at slow_cold then fell back to transient ones in the channel's ac, noise and tran benches, in three of the 30 dc samples, in the dc bench of ``signoff/kite_inputdc.toml`` and in the OTA's loop bench. The sweep now starts from ``benches/nodeset_start.inc``, a fixed settled state that the generator never rewrites. From that run's nodesets Newton at slow_cold needed more than 1000 iterations in each of those decks, and gmin and source stepping failed after it, while with itl1 at 5000 every one converged (the decks of that run, run directly). The channel's configuration and that of kite_inputdc set itl1 to 5000 and the other cells' configurations 1000, raised from the default of 100, because 5000 costs the loop bench 50 s a run in its reset mode (147 against 97 CPU-seconds at tt, ``signoff sim``).
 
-F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks (ac, noise, tran, rejection and the pulse benches) did not set ``num_threads``, so ngspice ran each of them on two threads: the artifact bench at tt took 505 CPU-seconds in 255 s with two threads and 383 CPU-seconds with one, and the tran bench 1181 CPU-seconds in 595 s (its deck of that run, run directly on an idle machine). The loop bench, which repeats its operating point in reset mode, took 147 CPU-seconds at tt with itl1 at 5000 against 97 with 1000 (F69). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI run of 1328b5f, which also settled the tran bench for 0.8 s in place of 1 s, took 26.6 minutes and 179.3 CPU-minutes, but servo_settled then read +90.4 uV at fast_hot against +/-50 uV (-36.4 uV at the worst other corner), so the tran bench settles for 1 s again. The clean-clone CI run of 9fbede5, with these changes, took 29.1 minutes and 192.1 CPU-minutes, and that of 8aca7b4, whose design is the same, 23.7 minutes and 157.3 CPU-minutes, so the 120 CPU-minutes are not met, and the item stands in ``signoff/pending``. The tran bench alone is about a third of it (1181 CPU-seconds a corner on two threads), and the ten-pulse artifact bench the next largest.
+F70. CI over its budget with every cell drawn. The clean-clone CI run of 9e55385 was green but took 32.3 minutes of wall time and 210.4 CPU-minutes on 8 cores, against 30 and 120. The plain bench decks did not set ``num_threads``, so ngspice ran each on two threads for little gain (the artifact bench at tt took 505 CPU-seconds on two threads against 383 on one, its deck of that run, run directly). Every deck now sets ``num_threads=1``, the cells' own configurations keep itl1 at 1000, and the injection row of ``signoff/kite_blank.toml`` runs three mismatch samples at each of its two corners in place of five. The clean-clone CI runs of 9fbede5 and 8aca7b4 then took 29.1 and 23.7 minutes and 192.1 and 157.3 CPU-minutes, which still missed the 120 CPU-minutes, with the tran bench about a third of the total (F71).
 
-F71. Merged OTA and kite_inputdc for the CI budget. A bench's cost per time step is almost all device evaluation (51.4 of 60.4 s of a 60 ms run of the tran bench's deck at tt, ``rusage``), and the OTA's 98 fingers and kite_inputdc's 27 were 125 of the channel's 361 MOS devices. With both merged by ``layout/merge_fingers.py`` into 10 and 17 devices, the same run took 40.4 s. The whole tran bench at a 10 us step, on the deck of the CI run of 8aca7b4 with the two merged cells in place, read servo_settled -13.4 to +2.2 uV over the four corners, THD 0.112 to 0.148 % against 0.117 to 0.157 %, and the gain within 0.01 dB (run directly). The clean-clone CI run of b8caf21, with these merges, took 19.7 minutes and 128.2 CPU-minutes, and ``signoff run signoff/kite_lna.toml`` alone took 87.3 CPU-minutes, 40 of them in the tran bench (about 600 s a corner with eight runs at once, against 450 s for one run alone), so the bench's step was tried again (tran bench at tt, the deck of that CI run with the merged cells, run directly). At a 20 us step servo_settled read +44.4 uV at tt, where ``vshn`` still rose by 4 uV a millisecond at 1 s and carried 103 uVpp of the tone against 64 uVpp at 10 us. At 15 us it read +3.3, +11.6, -1.7 and +1.5 uV at tt, slow_cold, slow_hot and fast_hot, THD 0.110 to 0.148 % and the gain within 0.001 dB of the 10 us run, and the trapezoidal rule at 20 us +9.1, +24.1, +0.4 and -4.9 uV. The level that ``vshn`` reaches after 1 s differs by up to 2.5 mV between these runs (406.5 mV at 10 us, 404.7 mV at 15 us and with the trapezoidal rule at 20 us, 407.1 mV at 20 us, at tt), so the settled level carries that much numerical spread, while its drift across the window stays within 12 uV at 10 and 15 us. The bench first ran both of its transients at a 15 us limit with Gear's method, which cut it by a third (336 s at tt, ``signoff sim``). The clean-clone CI runs of f67c9be, so built, and of 5130b14, which changed documents only, were green in 14.9 and 17.2 minutes and took 97.6 and 112.1 CPU-minutes: every bench took 15 to 20 % longer in the second, and the 60 ms run above, with the merged cells, took 40.4 s at a 10 us step at one time and 82.2 s three hours later, alone on the machine both times, so the machine's own speed moves the CPU time by more than the margin left. The bench therefore runs both transients with the trapezoidal rule at 20 us, which settles ``vshn`` where Gear's method does at 15 us with a quarter fewer time points and the same two iterations a point: servo_settled -4.9 to +24.1 uV, THD 0.109 to 0.150 % and the gain 39.163 to 39.358 dB over the four corners (tran bench, ``signoff sim``). The loop bench spent most of its time in the three operating points of its reset mode, where Newton from the nodesets of the normal state ran out its 5000 iterations before gmin stepping found the point (8324 iterations and 12.5 s a point at tt, 47 s for the deck); with itl1 at 100 for those three points alone the deck took 25 s and gave the same figures to every printed digit. Every configuration that holds the OTA, kite_inputdc, kite_bias or kite_vcm now simulates it from its merged netlist, which ``make extracted`` writes from ``layout/extract.toml``, a configuration that holds the four layouts alone, because a configuration that gives a cell an ``extracted`` key cannot extract that cell. The merged OTA moves the picoamp balance a little: at fast_hot the pair's gate currents read -0.56 and 1.95 pA against -0.70 and 1.82 pA, ``vsg`` 0.629 against 0.597 V (dc bench, ``signoff sim``), and an OTA merged into per-finger devices with ``m`` in place of ``ng`` lands at 0.620 V (operating point, run directly), so the difference is not the finger count that the model sees; its cause was not traced further. The centring loop's margin at slow_hot reads 64.3 degrees against 66.7 (all_loops, loop bench, ``signoff sim``), as F64 found, and the 30 samples at fast_hot read prn_residual -0.49 to -0.01 pA, xp_vcm -19.5 to -0.2 mV (9 outside +/-10 mV) and out_vcm -15.1 to -2.4 mV (2 outside). With the merged OTA the loop bench of ``signoff/kite_servo.toml`` at slow_cold exhausted the 1000 iterations of itl1 at each of its operating points and took 510 s through gmin stepping, against 88 s with itl1 at 5000, which that configuration now sets. Eight copies of the tran bench's deck cut to 20 ms without the tone and 30 ms with it (the 30 ms deck), run at once, took 4.5 and 15 % more CPU time each than one alone in two trials, and sixteen 8 % more, and one copy alone took 48.3 s in the first trial and 41.1 s in the second, so the CPU time of a run carries about 15 % of spread from the machine itself. The clean-clone CI run of 7f4a13d, with the trapezoidal tran bench, was green in 19.3 minutes and 115.1 CPU-minutes, when the 30 ms deck of the trials above took 52.5 s alone against 41.1 s at the machine's fastest, so the budget held by 4.9 CPU-minutes with the machine about a quarter slower than its fastest; every configuration but the channel's ended SIGNOFF PASS; the channel's ended SIGNOFF OPEN on the rows already pending (psrr_10, xp_vcm and out_vcm at fast_hot). The merged netlists also move the channel's injection at fast_hot: it reads 2.22 uV against 1.50 uV with Magic's netlists of the two cells, 2.30 uV with the OTA merged alone and 1.76 uV with kite_inputdc merged alone, while the servo's shift over the pulses there reads -19, -24 and +2.4 uV against -29 uV (blanking bench at fast_hot, ``signoff sim`` of copies of the configuration, never committed). At fast_hot the figure therefore carries about 0.8 uV of spread from the picoamp balance of the loops, which no design change here addresses; the row holds with 0.78 uV of margin.
+F71. Merged OTA and kite_inputdc for the CI budget. A bench's cost per time step is almost all device evaluation, and the OTA's 98 fingers and kite_inputdc's 27 were 125 of the channel's 361 MOS devices. ``layout/merge_fingers.py`` merges them into 10 and 17 devices, which cut a 60 ms run of the tran bench's deck at tt from 60.4 to 40.4 s, and every configuration that holds the OTA, kite_inputdc, kite_bias or kite_vcm simulates it from its merged netlist, written by ``make extracted`` from ``layout/extract.toml`` because a configuration that gives a cell an ``extracted`` key cannot extract that cell. The tran bench runs both transients with the trapezoidal rule at a 20 us limit, which settles ``vshn`` where Gear's method does at 15 us with a quarter fewer time points, while Gear's method at 20 us left ``vshn`` still rising at 1 s and servo_settled at +44.4 uV at tt; servo_settled now reads -4.9 to +24.1 uV over the four corners (tran bench, ``signoff sim``). The loop bench gives Newton 100 iterations in the three operating points of its reset mode, where 5000 ran out before gmin stepping found each point (12.5 s a point at tt), and ``signoff/kite_servo.toml`` sets itl1 to 5000, because at 1000 its loop bench at slow_cold took 510 s through gmin stepping against 88 s. The clean-clone CI run of 7f4a13d was green in 19.3 minutes and 115.1 CPU-minutes, with every configuration but the channel's at SIGNOFF PASS and the channel's at SIGNOFF OPEN on the rows already pending. The merged netlists move the loops' picoamp balance at fast_hot, for a cause not traced, and the injection there reads 2.22 uV against 1.50 uV with Magic's netlists (blanking bench, ``signoff sim`` of copies of the configuration, never committed), so it carries about 0.8 uV of spread and the row holds with 0.78 uV of margin.
 
-F72. The channel drawn whole, and the names on its flat netlist. ``layout/kite_lna.tcl`` places the eight drawn cells and joins them by straight routes, and ``signoff/kite_lna.toml`` lists kite_lna alone with its layout, so that every row runs on the flat extraction with its routes. The sign-off extracts it flat, names each inner net by its schematic path joined with underscores (xfb_xservo_sum), and respells every name below the channel's instance in the plain decks to match (``.nodeset v(xlna.xbias.boost)`` becomes ``v(xlna.xbias_boost)``), while the devices come numbered (X12). A first netlist of the project gave the nets their dotted schematic paths back, and the respelled nodesets then met no node: at tt the ac bench's operating point ran gmin and source stepping to a transient operating point with ``por`` at 1.2 V, and read 30.2 dB and a lower edge of 582 Hz (ac bench at tt, ``signoff sim``). ``layout/channel_netlist.py`` now keeps the sign-off's spelling of the nets and names each device by the leaf instance that holds it (xota_X12), taken from the deepest instance among its nets' paths or, for a device whose nets every cell shares (an input shunt, a por switch, a bias diode), from a table, and checks each cell's MOS fingers against its schematic; the command benches respell what they write to ngspice and read back (``model/names.py``), and the loop bench opens its three loops at the cells' ports on a copy of the same netlist (``layout/loop_netlist.py``). The regenerated nodesets, still taken from the schematic's settled state, then differed from the committed ones by up to 5.3 mV (``vshn`` 0.2491 against 0.2544 V at slow_cold), although the elements of ``spice/kite_wires.sp`` that were removed are capacitors and carry no DC current, and with them Newton failed at tt on the schematic and on the flat netlist alike, where the committed nodesets converged in 1.3 s (the ac deck's operating point at tt, run directly). ``benches/gen_nodeset.py`` now settles the flat netlist itself and writes its state in the schematic's spelling, and Newton converges from it at tt, slow_cold and fast_hot in 1.5 to 2.2 s (the same deck, run directly). On the flat extraction the rows that were already open move a little: xp_vcm has one sample of 30 outside +/-10 mV at slow_hot as well (-11.1 mV) and 12 at fast_hot against 9, out_vcm 3 at fast_hot against 2, and CMRR at 1 kHz reads 80.5 dB at slow_hot against 81.0 dB with the routes estimated, which leaves 0.5 dB of margin (dc and rejection benches, CI run of 06de397).
+F72. The channel drawn whole, and the names on its flat netlist. ``layout/kite_lna.tcl`` places the eight drawn cells and joins them by straight routes, and ``signoff/kite_lna.toml`` lists kite_lna alone, so every row runs on the flat extraction with its routes, whose inner nets the sign-off names by their schematic path joined with underscores (xfb_xservo_sum). A first netlist of the project gave the nets their dotted paths back, the respelled nodesets met no node, and the ac bench at tt fell back to a transient operating point with ``por`` at 1.2 V and read 30.2 dB (``signoff sim``). ``layout/channel_netlist.py`` now keeps the sign-off's spelling, names each device by its leaf instance (xota_X12) and checks each cell's fingers against its schematic, the command benches respell names through ``model/names.py``, and the loop bench opens its three loops at the cells' ports on a copy of that netlist (``layout/loop_netlist.py``). Nodesets from the schematic's settled state then failed Newton at tt, so ``benches/gen_nodeset.py`` settles the flat netlist itself, from which Newton converges at tt, slow_cold and fast_hot in 1.5 to 2.2 s (the ac deck, run directly). On the flat extraction xp_vcm has one sample of 30 outside +/-10 mV at slow_hot and 12 at fast_hot against 9, out_vcm 3 at fast_hot against 2, and CMRR at 1 kHz reads 80.5 dB at slow_hot, 0.5 dB of margin (dc and rejection benches, CI run of 06de397).
 
 F73. The model's blocks on the channel drawn whole. With kite_lna listed alone the model bench took its OTA, pseudo-resistor and kite_inputdc block runs from their schematics, and its noise then lay 6.92 % from the channel's ``.noise`` at fast_hot (0.19 % at tt; model bench, ``signoff run`` of the channel's configuration during design). The block runs now take a cell's merged extraction where ``make extracted`` writes one (the OTA and kite_inputdc), so the blocks are the drawn cells: 1.28 to 2.28 % over the four corners (model bench, CI run of 06de397).
 
-F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off runs with its recommended rules, found the channel drawn whole holding 201,519 um2 of MIM against MIM.gR, a recommended total of 174,800 um2 a chip: the array 110,400, kite_blank's hold capacitors 37,800, kite_vcm 21,764, kite_servo 20,491, kite_bias 5,880 and the OTA 5,184 um2. A MOS capacitor stands in for MIM only where its bias keeps it in strong inversion or accumulation: a thick-oxide sg13_hv_nmos of 10 x 10 um with its channel on vss gives 4.2 fF/um2 at 1.2 V of gate but 1.2 to 1.3 fF/um2 below 0.5 V (tt, ss at 0 C and ff at 70 C; ac of one device, run directly), so the servo's capacitors, which float between nodes near 0.2 to 0.6 V, and kite_blank's hold capacitors, which are reset to vss, stay MIM. kite_vcm's filter sits at the divider's tap, 0.7 V at slow_cold and higher elsewhere, where the same device gives 3.30, 3.66 and 3.94 fF/um2 at ss 0 C, tt and ff 70 C, so it is now 15 such units of 10 x 45 um, in the empty band between the cell's devices and its divider, about 22 to 27 pF against the 30 pF of its 25 MIM units, and its gate current is nil in the kit's model. The array's ring of 66 dummy units is now strips 12 um across, each with its inner edge where a full unit's would be, so that every active unit still faces MIM across the same 4 um gap and the ring's straps still meet it. The channel holds 170,411 um2, and DRC of the whole channel passes; in the CI run of 06de397 kite_vcm's vcm_headroom reads 197.4 to 372.7 mV and kite_caparray's array_gain 40.002 to 40.027 dB over 30 samples at each corner, both configurations ending SIGNOFF PASS, and the channel's PSRR at 10 Hz 68.1, 69.1, 68.3 and 58.2 dB at tt, slow_cold, slow_hot and fast_hot (rejection bench, extracted core).
+F74. MIM beyond the kit's recommendation. The kit's DRC deck, which the sign-off runs with its recommended rules, found the channel drawn whole holding 201,519 um2 of MIM against MIM.gR, a recommended total of 174,800 um2 a chip. A thick-oxide sg13_hv_nmos gives 4.2 fF/um2 at 1.2 V of gate but 1.2 to 1.3 fF/um2 below 0.5 V (ac of one device, run directly), so the servo's floating capacitors and kite_blank's hold capacitors, which are reset to vss, stay MIM. kite_vcm's filter sits at the divider's tap, 0.7 V or more, where the device gives 3.30 to 3.94 fF/um2, so it is now 15 such units of 10 x 45 um, about 22 to 27 pF against the 30 pF of its 25 MIM units. The array's 66 dummy units are now strips 12 um across, so every active unit still faces MIM across the same 4 um gap. The channel holds 170,411 um2 and passes DRC, and in the CI run of 06de397 kite_vcm's vcm_headroom reads 197.4 to 372.7 mV and kite_caparray's array_gain 40.002 to 40.027 dB over 30 samples at each corner, both configurations ending SIGNOFF PASS, and the channel's PSRR at 10 Hz 68.1, 69.1, 68.3 and 58.2 dB at tt, slow_cold, slow_hot and fast_hot (rejection bench, extracted core).
 
-F75. CI over its budget with the channel drawn whole. The clean-clone CI run of 0a7c7dd was green but took 21.9 minutes of wall time and 125.6 CPU-minutes, against 30 and 120. The channel's configuration now extracts and checks the whole channel, ``signoff/kite_channel.toml`` adds DRC, LVS and 124 ac runs of it (7.0 CPU-minutes alone on the machine, ``signoff run``), and every fault of the channel's configuration draws and extracts the channel again. The artifact bench therefore runs its case with ``blank`` held low at the nominal supply only, tt among the corners, where it shows why the blanking mode exists (it reads the whole 7.5 ms interval there), which leaves out one of its three 77 ms transients at the other three corners; the dc bench reads the flat channel's devices from its netlist, named as ngspice's listing names them, in place of a listing run of ngspice (1.45 s of the 3.9 s of each of its 124 runs, and the same devices and figures at tt, ``signoff sim``); and each fault rebuilds only its patched cell and the channel (``make -W``). The clean-clone CI run of 06de397 took 18.8 minutes and 106.1 CPU-minutes.
+F75. CI over its budget with the channel drawn whole. The clean-clone CI run of 0a7c7dd was green but took 21.9 minutes of wall time and 125.6 CPU-minutes, against 30 and 120, because the channel's configuration now extracts and checks the whole channel, ``signoff/kite_channel.toml`` adds DRC, LVS and 124 ac runs of it, and every fault of the channel's configuration draws and extracts the channel again. The artifact bench now runs its case with ``blank`` held low at tt alone, where it shows why the blanking mode exists, and the dc bench reads the flat channel's devices from its netlist in place of a listing run of ngspice (the same devices and figures at tt, ``signoff sim``). Each fault rebuilds only its patched cell and the channel (``make -W``). The clean-clone CI run of 06de397 took 18.8 minutes and 106.1 CPU-minutes.
 
 F76. Thin-oxide pair in the stimulator's reference. kite_stimbias's first thin-oxide NMOS pair reached only about 60 mV of Vgs at fast_hot, and its current moved from 1.06 to 1.23 times its formula as cascodes were tried. The pair is now sg13_hv_nmos 80u/2u, which reads 1.05 to 1.09 times its formula at the four corners (stim_startup bench, ``signoff sim``).
 

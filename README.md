@@ -1,8 +1,8 @@
 # kite-spike
 
-kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2. It is the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and matched shunts on one common gate carry the input pair's gate current. Two slow servo loops set the DC levels: a centring loop drives the shunts' common gate until xp sits on vcm, and a trim loop compares `out` with vcm and steers a drain-driven two-way trim on xn, so the feedback pseudo-resistor carries no DC current and neither input sees the common mode differently. The common-mode reference vcm is filtered from the supply, and the trim rails are drawn from vcm, so a stimulator's ripple on vdd reaches `out` only weakly. A digital input `blank` lets the channel record between the pulses of a stimulator beside it: while it is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls.
+kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2, the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and two slow servo loops hold xp and `out` on the common-mode reference vcm, which is filtered from the supply. While the digital input `blank` is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact of a stimulator beside the channel stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls. Beside the channel, the stimulator kite_stim drives charge-balanced biphasic current pulses from the same supply, and its sequencer drives `blank` around every pulse.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. All eight leaf cells are drawn in Magic from the kit's device generators: the capacitor array, the OTA, the pseudo-resistor stack, the input DC network kite_inputdc, the servo kite_servo, the current reference kite_bias, the common-mode reference kite_vcm and the blanking switches kite_blank. `layout/kite_lna.tcl` places the eight cells and joins them with straight routes into the channel drawn whole, which is checked by DRC and LVS as one cell and extracted flat. Every row of the channel runs on that flat extraction with its routes (the extracted core), and each drawn cell also has its own row on its extracted layout. `make` delivers what an integrator takes: the channel's GDS and its LEF under `build/layout`, its extracted netlist under `build/extracted`, beside the SPICE, the model and the datasheet.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. The channel's eight leaf cells are drawn in Magic and joined into the channel drawn whole, and every row of the channel runs on its flat extraction with the routes (the extracted core). No cell of the stimulator is drawn yet. `make` delivers what an integrator takes: the channel's GDS and its LEF under `build/layout`, its extracted netlist under `build/extracted`, beside the SPICE, the model and the datasheet.
 
 ## Block diagram
 
@@ -23,72 +23,25 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, wi
                 capacitor each (on while blank is high), dummies, non-overlapping phases from blank
 ```
 
-The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`.
+The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`. The design notes describe how each block works.
 
-## Cells
+An improved Howland current pump in kite_stim drives the pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`. The hold opens when `az` falls and keeps the correction through the pulse. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock.
 
-| Cell | Ports | File |
-|---|---|---|
-| kite_ota | inp inn out vbp vdd vss | `spice/kite_ota.sp` |
-| kite_caparray | inp inn xp xn out vcm vss | `spice/kite_caparray.sp`, written by `spice/gen_caparray.py` |
-| kite_pseudores | a b vpr vdd vss | `spice/kite_pseudores.sp` |
-| kite_inputdc | xp xn vcm vsg vshn vbal vbp vbn por vdd vss | `spice/kite_inputdc.sp` |
-| kite_servo | out xp xn vcm vsh vsg vshn vbal vpr por vdd vss | `spice/kite_servo.sp` |
-| kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
-| kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
-| kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
-| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
-| kite_lna (the channel, drawn whole) | inp inn out blank vdd vss | `spice/kite_lna.sp`, `layout/kite_lna.tcl` |
-
-The ports go beyond the cell table of the architecture where the design needs them. kite_pseudores has a `vss` port because each element sinks its level-shifter bias to ground. kite_servo holds both loops, takes `vpr` because its integrating resistors are made of the same bias-set elements, reads `xp`, `out` and `vcm`, and loads `xn` with a copy of the centring loop's chain so that both inputs see the same admittance. kite_inputdc takes `vbp` and `vbn` for its trim rails and returns `vbal`, the servo output at which the trim's two sides carry equal standing currents, which presets the trim loop while `por` is asserted. kite_vcm has a `por` port: the divider's tap reaches the follower through a bias-set PMOS element of 8 to 15 GOhm and 22 to 27 pF of thick-oxide MOS units, a corner of about 0.4 to 0.8 Hz (the 30 pF MIM filter's 0.3 to 0.7 Hz scaled by the capacitance; design notes, F74), and a switch shorts the element while `por` is asserted because the filter would otherwise take seconds to settle. kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`. The design notes give the reasons.
-
-## Layout
-
-| Cell | Drawn size | Matching | Script |
-|---|---|---|---|
-| kite_caparray | 548 x 301 um | 210 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, and a ring of 66 dummy strips 12 um across on vss, each with its inner edge where a full unit's would be, so that every active unit faces MIM across the same 4 um gap | `layout/kite_caparray.tcl` |
-| kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
-| kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
-| kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
-| kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, between the devices and the divider, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
-| kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
-| kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
-| kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
-
-### The channel drawn whole
-
-`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The capacitor array sits in the middle. xp leaves its north edge and xn its south edge on TopMetal2, and the two trunks run as mirror images about the array's axis to the corridor west of it, where the OTA's inputs, kite_inputdc and both pseudo-resistor stacks take them; from there a pair runs over kite_inputdc to kite_servo west of it, where xn crosses xp once on TopMetal1 because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk. kite_blank lines the array's east edge with the plates ep and en as mirror images, and kite_bias and kite_vcm sit in the south-west corner; `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB; from xp to xn 27.9 fF; the C1p and C1n paths, each 100 units with no route between plate and input, are equal, and xp's capacitance to AC ground is 0.84 fF less than xn's (model bench, nominal, extracted core, CI run of 06de397; the extraction's route capacitances do not move with the corners).
-
-![kite_lna](doc/plots/kite_lna_layout.png)
-
-| Pin | Metal | Place (um from the lower left corner) | Use |
-|---|---|---|---|
-| inp | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the north edge | recording electrode |
-| inn | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the south edge | reference electrode |
-| out | TopMetal2, 2 x 2 um | 850.7 to 852.7, at the south edge | output to the ADC, up to 20 pF |
-| blank | Metal3, 0.3 x 0.3 um | 448.3 to 448.6 up the east edge | blanking, 1.2 V logic |
-| vdd | TopMetal2, 4 x 4 um | 1310.5 to 1314.5, at the south edge | supply |
-| vss | TopMetal2, 4 x 4 um | 1302.5 to 1306.5, at the south edge | ground and substrate |
-
-### Leaf cells
-
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (174) would multiply the cost of every bench. `make extracted` merges their parallel fingers into multi-finger devices of summed width (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
-
-![kite_caparray](doc/plots/kite_caparray_layout.png)
-
-![kite_ota](doc/plots/kite_ota_layout.png)
-
-![kite_pseudores](doc/plots/kite_pseudores_layout.png)
-
-![kite_bias](doc/plots/kite_bias_layout.png)
-
-![kite_vcm](doc/plots/kite_vcm_layout.png)
-
-![kite_inputdc](doc/plots/kite_inputdc_layout.png)
-
-![kite_servo](doc/plots/kite_servo_layout.png)
-
-![kite_blank](doc/plots/kite_blank_layout.png)
+```
+                       vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
+  code0..4 --> kite_stimdac    |                               |            |
+               (vmid string)   +--[swap]-- V- buffer --- R1 ---|--+         |
+                       vmid ---+                               |  |         |
+                                                           +---+--+---+     |
+                                                           | pump amp |-- Rs +---- stim
+                                                           +-null-----+  |   |
+                                                              |  R2 -----+   +--[dis]--+
+                                           kite_stimnull: hold against ret, senses Rs while az is high
+                                                                              load      |
+                       vmid --- return buffer -------------------------------- ret ----+
+  kite_stimbias: beta multiplier on rppd (vb), start-up, por
+  kite_stimseq:  blank, wake, az, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
+```
 
 ## Results
 
@@ -143,64 +96,7 @@ The table holds the figure of each row of the specification at the typical corne
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 | injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.94 to 2.01 uV | slow_hot 1.56..2.03 before the sequencer's order, not run since | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 
-"Extracted core" is the channel drawn whole (`layout/kite_lna.tcl`), extracted flat with the routes between its cells, each device named by the leaf cell that holds it and the parallel fingers merged within each cell (`layout/channel_netlist.py`, `make extracted`, 862 fingers into 248 devices); the loop bench opens its three loops at the cells' ports on a copy of the same netlist (`layout/loop_netlist.py`). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. At fast_hot the pair's net gate current nearly cancels once both inputs sit on vcm, and the two-way trim feeds whichever input needs it. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`.
-
-The clean-clone CI run of f3b1893 took 24.9 minutes of wall time and 155.6 CPU-minutes on 8 cores, as its log prints: kite_lna 15.9 minutes and 55.3 CPU-minutes, kite_stim 23.1 and 83.0, and the nine cells' configurations 14.5 CPU-minutes together. CPU-minutes move by more than a factor of 2 between machines and plan the work.
-
-## Stimulator
-
-kite_stim is the stimulator that shares the channel's 1.2 V supply. An improved Howland current pump drives charge-balanced biphasic current pulses between two DC-blocked stimulation contacts, `stim` and `ret`, with 31 steps of about 8 uA from a 5-bit DAC. The return `ret` is held at `vmid`, half the supply, by a buffer that sinks and sources the whole pulse current, so neither contact is ever switched to a rail and the tissue sees no common-mode step. The current changes sign by swapping the pump's two input voltages at the inputs of two buffers, so both phases use the same resistors and no switch carries their current. A sequencer in synthesisable SystemVerilog (`rtl/kite_stimseq.sv`) times each pulse from a 1 MHz clock and drives the channel's `blank` around it.
-
-What changed in this revision is the null of the pump's code-0 current and the sequencer's order. The amplifiers are no longer chopped, and their pairs and mirrors are sized for about 0.5 mV of offset sigma (0.49 mV for the follower at tt over seeds 1 to 30, the follower deck, design notes F104), which leaves the pump a code-0 current I0 of about 21 uA sigma before the null (pulse bench with the mismatch sections, run directly on the first round's sizes, F94). While `az` is high, 18 us before each cathodic phase, with the wake keeper shorting the load and both pump inputs at `vmid`, the servo kite_stimnull senses the current in Rs and drives a 7.6 pF hold that sets the pump amplifier's null port against `ret`; the hold opens when `az` falls and keeps the correction through the pulse. Each pulse now starts with `blank`, so that the channel holds before anything of the stimulator moves (pulse timing below). The pump's Howland network is drawn at twice its first resistance (R1 and R3 8 kOhm, R2 32 kOhm, R4 31.8 kOhm, Rs 200 Ohm): at code 0 the network is the DC load of the pump amplifier's quiescent output stage, and halving that load halves the current that the load's own voltage drives in the gap (design notes, F109). The closed-loop bench puts its circuits on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (F108).
-
-```
-                       vdac ---+--[swap]-- V+ buffer --- R3 ---+---- R4 ----+
-  code0..4 --> kite_stimdac    |                               |            |
-               (vmid string)   +--[swap]-- V- buffer --- R1 ---|--+         |
-                       vmid ---+                               |  |         |
-                                                           +---+--+---+     |
-                                                           | pump amp |-- Rs +---- stim
-                                                           +-null-----+  |   |
-                                                              |  R2 -----+   +--[dis]--+
-                                           kite_stimnull: hold against ret, senses Rs while az is high
-                                                                              load      |
-                       vmid --- return buffer -------------------------------- ret ----+
-  kite_stimbias: beta multiplier on rppd (vb), start-up, por
-  kite_stimseq:  blank, wake, az, cath, gap, anod, dis, code; latches amp, width, gap and period at the rise of blank
-```
-
-The sequencer's outputs reach kite_stim through a transistor buffer on every logic input, and `wake` enables the four amplifiers 28 us before the cathodic phase and keeps them on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um, 13 Ohm at tt and 100 Ohm at slow_cold at mid-supply, from a direct operating point) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake and the null's current drive that pair and not the tissue (design notes, F90). The servo is awake only while that pair is on, and its hold is reset to `ret` while `wake` is low, so that each pulse's null starts from no correction. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on.
-
-| Cell | Ports | File |
-|---|---|---|
-| kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
-| kite_stimamp | inp inn out en nulp nuln vb vdd vss | `spice/kite_stimamp.sp` |
-| kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
-| kite_stimnull | drive stim hold ret az en vb vdd vss | `spice/kite_stimnull.sp` |
-| kite_stimpump | stim ret vmid vdac cath anod dis en az vb vdd vss | `spice/kite_stimpump.sp` |
-| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en az vdd vss | `spice/kite_stim.sp` |
-| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake az blank code[4:0] | `rtl/kite_stimseq.sv` |
-
-The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
-
-### Pulse timing
-
-One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel holds before anything of the stimulator moves, and every parameter is latched together at that edge.
-
-| Event | Tick |
-|---|---|
-| `blank` rises; amp, width, gap and period latched | 0 |
-| `wake` rises | 2 |
-| null of the code-0 current (`az`) | 10 to 28 |
-| cathodic phase (`cath`) | 30 to 30 + width |
-| gap | gap ticks after the cathodic phase |
-| anodic phase (`anod`) | width ticks after the gap |
-| `wake` falls | 3 ticks after the anodic phase, 33 + 2 width + gap |
-| discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
-| `blank` falls | 40 ticks after the discharge, 95 + 2 width + gap |
-| next pulse | period ticks after the last, and at least 10 ticks after `blank` falls |
-
-`blank` is high for 235 us at the default 60 us phases and 20 us gap, and for 380 us at the longest pulse (width 127, gap 31). It stays low for at least 10 ticks between pulses whatever the period, so a period shorter than the pulse repeats it as fast as that allows. A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod`, `wake` and `az` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail and the 10 ticks before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output, `az` included, with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period, periods 0 and 1 at a width of 127 and a gap of 31 among them, and it checks on its own that `blank` stays low for 10 ticks before every rise.
+"Extracted core" is the channel drawn whole, extracted flat with the routes between its cells and the parallel fingers merged within each cell (see Layout below). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`. The datasheet gives every row at every corner with its margin, and the curves.
 
 ### Stimulator results
 
@@ -226,11 +122,11 @@ The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run
 | stim_power, code 0 at 130 Hz | at most 2 uW | 1.981 uW | | | | stim_power | yes |
 | stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.82 us | 2.00 us | 2.14 us | stim_pulse | yes |
 
-The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual: on the first network the hold stayed within 0.11 mV of `ret` (F105), and the -33 mV that the cathodic phase leaves on the load drives a current through the pump's finite gain at code 0, whose output stage has the Howland network for its DC load; the network at twice its first resistance halved it at fast_hot, from +1.28 uA in the CI run of cd4e7b0 to +0.67 uA (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The bridge's output conductance at full scale reads 0.54, 0.88, 0.69 and 1.41 uS at tt, slow_cold, slow_hot and fast_hot (stim_load bench). stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners in the CI run of cd4e7b0 (F109).
+The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual but a current that the load's own voltage drives through the pump at code 0, and the pump's Howland network at twice its first resistance halved it at fast_hot, from +1.28 uA in the CI run of cd4e7b0 to +0.67 uA (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners in the CI run of cd4e7b0 (F109). The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The datasheet gives the bridge's output conductance (Stimulator).
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes tapped from the tissue so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm to vss. The sequencer drives the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone, and each pulse's reference is the channel's own tone over the period before its `blank`, fitted and carried on. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, so that Newton's relative tolerance at the channel's teraohm nodes, which sit near 0.5 V from vss, no longer drifts `out` (design notes, F108); every level it writes is taken from that ground. From the clean-clone CI run of f3b1893 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of f3b1893 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -242,33 +138,54 @@ The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs
 | dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | 3.71 mV |
 | `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.00 mV | -0.06, -0.05 mV | -0.15, -0.17 mV |
 
-Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run). Before the bench took its own ground, four of the five samples read about 2765 us, a lower bound, from that drift (CI run of cd4e7b0; F99, F106).
-
-The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact.
-
-## Model
-
-The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the OTA's thermal and flicker terms to a run of the OTA alone, reads the pseudo-resistor conductances and the shunt currents from runs of those cells, and reads every capacitor and the blanking series switches' resistance from the sign-off's netlist, all at the corner it runs. It writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise`. The figures below are from the model bench of the run named above, beside the transistors' own.
-
-| Figure | tt, model | tt, transistors | fast_hot, model | fast_hot, transistors |
-|---|---|---|---|---|
-| input-referred noise, 200 Hz to 7 kHz | 3.87 uVrms | 3.96 uVrms | 4.60 uVrms | 4.68 uVrms |
-| input-referred noise, 1.5 Hz to 200 Hz | 16.4 uVrms | 19.1 uVrms | 34.6 uVrms | 44.0 uVrms |
-| gain at 1 kHz | 39.32 dB | 39.32 dB | 39.37 dB | 39.38 dB |
-| lower edge | 5.0 Hz | 3.9 Hz | 14.4 Hz | 11.6 Hz |
-| upper edge | 15.6 kHz | 14.1 kHz | 24.9 kHz | 21.7 kHz |
-| SNR of a 200 uV action potential | 34.3 dB | 34.1 dB | 32.8 dB | 32.6 dB |
-| NEF (OTA current) | 4.61 | 4.72 | 6.34 | 6.45 |
-
-The transistors' figures are the model bench's own ac and `.noise` runs of the channel at the same corner, nominal. The datasheet gives every corner.
-
-## Datasheet
-
-`doc/datasheet.rst` is the user guide to the channel: pins, operating conditions, power, the power-on reset, normal and blanking modes, the row tables at every corner with their margins, the curves, noise in both bands with the budget of the band below 200 Hz by block, SNR and NEF, common-mode and supply rejection at every corner, the timing of `blank` with recovery, injection and tone error at every corner, linearity, the cross corners, the gate currents over temperature, the model and the published 65 nm device sizes beside ours. Its curves are under `doc/plots` and its long records under `doc/records`.
-
-The channel has no synthesised logic. The power-on reset and its switches are analog cells, and the blanking cell's phase generator is a transistor-level non-overlap circuit of two NOR gates and long-channel inverters, whose gaps of about a nanosecond set the switches' break-before-make order. No digital flow (synthesis, place and route) is built for it.
+Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run).
 
 ## Using it
+
+### Pins
+
+| Pin | Metal | Place (um from the lower left corner) | Use |
+|---|---|---|---|
+| inp | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the north edge | recording electrode |
+| inn | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the south edge | reference electrode |
+| out | TopMetal2, 2 x 2 um | 850.7 to 852.7, at the south edge | output to the ADC, up to 20 pF |
+| blank | Metal3, 0.3 x 0.3 um | 448.3 to 448.6 up the east edge | blanking, 1.2 V logic |
+| vdd | TopMetal2, 4 x 4 um | 1310.5 to 1314.5, at the south edge | supply |
+| vss | TopMetal2, 4 x 4 um | 1302.5 to 1306.5, at the south edge | ground and substrate |
+
+The stimulator's ports are those of its level and of its sequencer:
+
+| Cell | Ports | File |
+|---|---|---|
+| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en az vdd vss | `spice/kite_stim.sp` |
+| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake az blank code[4:0] | `rtl/kite_stimseq.sv` |
+
+The datasheet describes every pin of the channel and of the stimulator (Pins, Integrating the channel, Stimulator).
+
+### Conditions of use
+
+The datasheet gives the operating conditions and the corners of the sign-off (Operating conditions). The inputs are capacitive, so the electrodes need no DC path. Drive `blank` from 1.2 V logic as the sequencer does, and hold it low when no stimulator runs. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact. The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale.
+
+### Pulse timing
+
+One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel holds before anything of the stimulator moves, and every parameter is latched together at that edge.
+
+| Event | Tick |
+|---|---|
+| `blank` rises; amp, width, gap and period latched | 0 |
+| `wake` rises | 2 |
+| null of the code-0 current (`az`) | 10 to 28 |
+| cathodic phase (`cath`) | 30 to 30 + width |
+| gap | gap ticks after the cathodic phase |
+| anodic phase (`anod`) | width ticks after the gap |
+| `wake` falls | 3 ticks after the anodic phase, 33 + 2 width + gap |
+| discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
+| `blank` falls | 40 ticks after the discharge, 95 + 2 width + gap |
+| next pulse | period ticks after the last, and at least 10 ticks after `blank` falls |
+
+`blank` is high for 235 us at the default 60 us phases and 20 us gap, and for 380 us at the longest pulse (width 127, gap 31). It stays low for at least 10 ticks between pulses whatever the period, so a period shorter than the pulse repeats it as fast as that allows. A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod`, `wake` and `az` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail and the 10 ticks before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output, `az` included, with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period, periods 0 and 1 at a width of 127 and a gap of 31 among them, and it checks on its own that `blank` stays low for 10 ticks before every rise.
+
+### Tools and sign-off
 
 The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_ROOT` (`ihp-sg13g2`) and its d_cosim library for Icarus (`ivlng`), Icarus Verilog 13, Magic, Netgen and KLayout, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `signoff` builds nothing. It runs the benches at every corner, holds each figure to the locked limits and prints a verdict whose last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
@@ -286,9 +203,9 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | `make bench-times` | prints the wall time of every bench run of the last `make signoff` |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in `signoff/`, all side by side, then prints each run's log and `signoff/pending` |
 
-The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it lists the expanded netlist, picks the devices by their connections (the pair by its gates, the tail and the second stage by their drains and sources, PRn by its terminal on xn) and then prints their operating point. The noise bench picks the pair and the shunts for its noise parts in the same way, and the startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`). On the channel drawn whole the sign-off names each inner net by its schematic path joined with underscores (xlna.xfb_xservo_sum for xlna.xfb.xservo.sum) and respells the plain decks' probes and nodesets to match; the command benches respell what they write and read back in the same way (`model/names.py`), and `benches/gen_nodeset.py` takes the nodesets from the settled state of that flat netlist itself.
-
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
+
+The clean-clone CI run of f3b1893 took 24.9 minutes of wall time and 155.6 CPU-minutes on 8 cores, as its log prints: kite_lna 15.9 minutes and 55.3 CPU-minutes, kite_stim 23.1 and 83.0, and the nine cells' configurations 14.5 CPU-minutes together. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ### Long records
 
@@ -303,11 +220,89 @@ These records take longer than CI allows, or are not needed by it, so you run th
 
 The trim loop counts as settled once `vshn` moves by less than 50 uV over every later 10 ms, the bound of the servo_settled row. The tran bench takes its tone's peak from the parameter `tone_amp`, 2 mV unless a run sets it (`--at tone_amp=1m`).
 
+## Cells
+
+| Cell | Ports | File |
+|---|---|---|
+| kite_ota | inp inn out vbp vdd vss | `spice/kite_ota.sp` |
+| kite_caparray | inp inn xp xn out vcm vss | `spice/kite_caparray.sp`, written by `spice/gen_caparray.py` |
+| kite_pseudores | a b vpr vdd vss | `spice/kite_pseudores.sp` |
+| kite_inputdc | xp xn vcm vsg vshn vbal vbp vbn por vdd vss | `spice/kite_inputdc.sp` |
+| kite_servo | out xp xn vcm vsh vsg vshn vbal vpr por vdd vss | `spice/kite_servo.sp` |
+| kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
+| kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
+| kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
+| kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
+| kite_lna (the channel, drawn whole) | inp inn out blank vdd vss | `spice/kite_lna.sp`, `layout/kite_lna.tcl` |
+
+The ports go beyond the cell table of the architecture where the design needs them: `vss` of kite_pseudores, `vpr` and the inputs that kite_servo reads and loads, `vbp`, `vbn` and `vbal` of kite_inputdc, and `por` of kite_vcm, because a switch shorts its tap filter's element while `por` is asserted. The design notes give the reasons (Operation). kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`.
+
+The channel has no synthesised logic. The power-on reset and its switches are analog cells, and the blanking cell's phase generator is a transistor-level non-overlap circuit of two NOR gates and long-channel inverters, whose gaps of about a nanosecond set the switches' break-before-make order. No digital flow (synthesis, place and route) is built for it.
+
+### Stimulator cells
+
+| Cell | Ports | File |
+|---|---|---|
+| kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
+| kite_stimamp | inp inn out en nulp nuln vb vdd vss | `spice/kite_stimamp.sp` |
+| kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
+| kite_stimnull | drive stim hold ret az en vb vdd vss | `spice/kite_stimnull.sp` |
+| kite_stimpump | stim ret vmid vdac cath anod dis en az vb vdd vss | `spice/kite_stimpump.sp` |
+
+The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
+
+The sequencer's outputs reach kite_stim through a transistor buffer on every logic input. `wake` keeps the four amplifiers on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake and the null's current drive that pair and not the tissue (design notes, F90). The servo is awake only while that pair is on, and its hold is reset to `ret` while `wake` is low, so that each pulse's null starts from no correction. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on. The datasheet gives the pair's resistance and describes each input (Stimulator).
+
+## Layout
+
+| Cell | Drawn size | Matching | Script |
+|---|---|---|---|
+| kite_caparray | 548 x 301 um | 210 units of 20 um on a 24 um pitch, the lower half the mirror image of the upper one with p and n exchanged: C1p and C1n each in four blocks of 5 x 5 units on one centroid, joined where their blocks meet at two corners on the axis, C2p above C2n in the centre column between dummies, and a ring of 66 dummy strips 12 um across on vss, each with its inner edge where a full unit's would be, so that every active unit faces MIM across the same 4 um gap | `layout/kite_caparray.tcl` |
+| kite_ota | 198 x 107 um | input pair as 16 sub-devices in two rows ABBAABBA and BAABBAAB with dummies, in one n-well on cs; mirror fingers 3 4 4 3 3 4 3 4 4 3 with xm5 beside it; tail and load units in one row; Cc as nine 24 um units | `layout/kite_ota.tcl` |
+| kite_pseudores | 33 x 64 um | four identical elements in one row, each pair in its own n-well on its midpoint | `layout/kite_pseudores.tcl` |
+| kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
+| kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, between the devices and the divider, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
+| kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
+| kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
+| kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
+
+### The channel drawn whole
+
+`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The datasheet gives the floorplan (Layout). Where the pair of input routes reaches kite_servo, xn crosses xp once on TopMetal1, because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk, and `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB (model bench, nominal, extracted core, CI run of 06de397), and the datasheet gives the routes' other capacitances (Layout).
+
+![kite_lna](doc/plots/kite_lna_layout.png)
+
+### Leaf cells
+
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (174) would multiply the cost of every bench. `make extracted` merges their parallel fingers (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+
+![kite_caparray](doc/plots/kite_caparray_layout.png)
+
+![kite_ota](doc/plots/kite_ota_layout.png)
+
+![kite_pseudores](doc/plots/kite_pseudores_layout.png)
+
+![kite_bias](doc/plots/kite_bias_layout.png)
+
+![kite_vcm](doc/plots/kite_vcm_layout.png)
+
+![kite_inputdc](doc/plots/kite_inputdc_layout.png)
+
+![kite_servo](doc/plots/kite_servo_layout.png)
+
+![kite_blank](doc/plots/kite_blank_layout.png)
+
+## Model and benches
+
+The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the model's terms to runs of the OTA and the network cells at the corner it runs, writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise` (row model_noise). Below 200 Hz the model reads 16.4 uVrms against the transistors' 19.1 uVrms at tt and 34.6 against 44.0 uVrms at fast_hot (model bench of the run named under Results). The datasheet gives the model's equations and its figures beside the transistors' at every corner (Model).
+
+The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it picks the devices by their connections and then prints their operating point, and the noise bench picks the pair and the shunts for its noise parts in the same way (design notes, F27). The startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`). On the channel drawn whole the sign-off names each inner net by its schematic path joined with underscores (xlna.xfb_xservo_sum for xlna.xfb.xservo.sum) and respells the plain decks' probes and nodesets to match; the command benches respell what they write and read back in the same way (`model/names.py`), and `benches/gen_nodeset.py` takes the nodesets from the settled state of that flat netlist itself (design notes, F72).
+
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/design_notes.rst` | the design, its operating point, the input pair sizing and every design failure met so far, with its cause and fix |
-| `doc/design_review.rst` | the faults found in the plan before design, and the test or run that covers each |
-| `doc/datasheet.rst` | the user guide and the figures of the channel, each marked schematic, extracted or model |
+| Datasheet (`doc/datasheet.rst`) | the user guide and the figures of the channel and the stimulator, each marked schematic, extracted or model, with its curves under `doc/plots` and its long records under `doc/records` |
+| Design notes (`doc/design_notes.rst`) | the design, its operating point, the input pair sizing and every design failure met so far, with its cause and fix |
+| Design review (`doc/design_review.rst`) | the faults found in the plan before design, and the test or run that covers each |
 | `doc/records/` | the records of rejection, power-up, cross corners and linearity, too long for CI, each written by its make target with the command that made it |
