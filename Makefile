@@ -207,7 +207,7 @@ STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.to
 STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner slow_cold,slow_hot,fast_hot --samples 0 -j 3 --out build/records/stim_train
 STIM_SAMPLES_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,fast_hot -j $(RECORD_JOBS) --out build/records/stim_samples
 STIM_BARE_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,slow_cold,slow_hot,fast_hot --at bypass=0 --samples 0 -j 4 --out build/records/stim_bare_supply
-ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep
+ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold,fast_hot --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep
 
 # Keep going when a run fails, because its failure belongs in the record.
 define record_log
@@ -247,7 +247,7 @@ build/records/ff_sweep.log: model/dc.py $(CHANNEL)
 build/records/long_train.log: benches/artifact.sp benches/pulses.inc model/measure.py $(CHANNEL)
 	$(call record_log,$(TRAIN_RUN))
 
-# the artifact's common mode from 0.1 V to 1 V at tt and slow_cold
+# the artifact's common mode from 0.1 V to 1 V at tt, slow_cold and fast_hot
 build/records/artifact_sweep.log: benches/artifact.sp benches/pulses.inc model/measure.py $(CHANNEL)
 	$(call record_log,$(ARTIFACT_SWEEP_RUN))
 

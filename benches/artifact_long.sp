@@ -5,11 +5,11 @@ kite-spike stimulation artifact at the longest blank
 * settled state of the channel, so that Newton starts near it
 .include $ROOT/benches/nodeset.inc
 
-* ten pulses at the sequencer's longest width and gap, so that blank is high for 380 us, with 100 mV common
-* mode and 10 mV differential
+* ten pulses at the sequencer's longest width and gap, so that blank is high for 380 us, with 0.3 V common
+* mode and 30 mV differential
 .param phase=127u gap=31u
 .include $ROOT/benches/pulses.inc
-.param pulses=10 artifact_cm=0.1
+.param pulses=10 artifact_cm=0.3
 .csparam pulses={pulses}
 .csparam artifact_cm={artifact_cm}
 
@@ -24,6 +24,8 @@ rwindow_long window_long 0 1k
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+* the kicked series gate, its driver and both pins' currents, for the full case
+save v(xlna.xfb.xblank.sw) v(xlna.xfb.xblank.kick) v(inp) v(inn) i(vapart) i(ecm)
 let stop = first + pulses*period - 20u
 let tmax = 20u
 
@@ -41,6 +43,6 @@ alter @ecm[gain] = $&artifact_cm
 let artifact_dm = artifact_cm/10
 alter @edm[gain] = $&artifact_dm
 tran 5u $&stop 0 $&tmax
-write artifact_long_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+write artifact_long_full.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(xlna.xfb.xblank.sw) v(xlna.xfb.xblank.kick) v(inp) v(inn) i(vapart) i(ecm)
 .endc
 .end

@@ -15,6 +15,7 @@ kite-spike blanking without an artifact
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+save v(xlna.xfb.xblank.sw) v(xlna.xfb.xblank.kick)
 let stop = first + 3*period - 20u
 let tmax = 10u
 
@@ -22,9 +23,9 @@ let tmax = 10u
 tran 5u $&stop 0 $&tmax
 write blanking_ref.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
 
-* blanking alone
+* blanking alone, with the kicked series gate and its driver
 alter @eblank[gain] = $&vblank
 tran 5u $&stop 0 $&tmax
-write blanking_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)
+write blanking_blank.raw v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(xlna.xfb.xblank.sw) v(xlna.xfb.xblank.kick)
 .endc
 .end

@@ -30,13 +30,17 @@ vwindow window 0 pwl(0u 0 5u 1 10u 0 15u 1 20u 0 25u 1 30u 0 35u 1 40u 0 45u 1 5
 + 530u 0 535u 1 540u 0 545u 1 550u 0 555u 1 560u 0 {period} 0) r=0 td={first-lead-110u}
 rwindow window 0 1k
 
-* 100 mV of common mode on both electrodes and 10 mV more on the recording one,
-* and the 200 uVpp tone at 1 kHz in series with the recording one
+* the artifact's common mode on both electrodes and a tenth of it more on the recording one, the 200 uVpp
+* tone at 1 kHz in series with the recording one, and a DC source of apart volts between the tissue and the
+* recording electrode, which a deck that sets apart pairs with a DC path across that electrode's 1 nF
 .include electrodes.inc
+.param apart=0
 ecm cms 0 shape 0 0
 vtone tone cms dc 0 sin(0 100u 1k)
-edm src tone shape 0 0
+edm tissue tone shape 0 0
+vapart src tissue dc {apart}
 eblank blank 0 bshape 0 0
 
-* supply
-vdd vdd 0 {vdd}
+* supply, constant unless a deck ramps it up from vdd_start over ramp
+.param vdd_start={vdd} ramp=1u
+vdd vdd 0 pwl(0 {vdd_start} {ramp} {vdd})

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 from spicelib import RawRead
 
+from model.blanking import HOLD_VECTORS, KICK_VECTORS, PIN_VECTORS, hold_figures, kick_levels, pin_currents
 from model.devices import band_noise_parts, channel_noise_parts
 from model.errors import MeasureError
 from model.names import to_dotted
@@ -36,6 +37,8 @@ RAW_FILES = {
     "artifact": ["artifact_ref.raw", "artifact_full.raw", "artifact_off.raw"],
     "blanking": ["blanking_ref.raw", "blanking_blank.raw"],
     "artifact_long": ["artifact_long_ref.raw", "artifact_long_blank.raw", "artifact_long_full.raw"],
+    "artifact_apart": ["artifact_apart_ref.raw", "artifact_apart_blank.raw", "artifact_apart_full.raw"],
+    "blank_powerup": ["blank_powerup_ref.raw", "blank_powerup_blank.raw"],
 }
 LOOPS = {"main": "", "reset": "reset_", "servo": "servo_", "centre": "centre_", "blank": "blank_"}
 
@@ -378,13 +381,21 @@ def measure_loop(loops):
 
 ARTIFACT_VECTORS = ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)"]
 # cases of each bench, in the order of their raw files, and those that assert blank
-CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank"), "artifact_long": ("ref", "blank", "full")}
+CASES = {"artifact": ("ref", "full", "off"), "blanking": ("ref", "blank"), "artifact_long": ("ref", "blank", "full"),
+         "artifact_apart": ("ref", "blank", "full"), "blank_powerup": ("ref", "blank")}
 BLANKED = ("full", "blank")
-PULSES = {"artifact": 10, "blanking": 3, "artifact_long": 10}
+PULSES = {"artifact": 10, "blanking": 3, "artifact_long": 10, "artifact_apart": 10, "blank_powerup": 3}
+# the first cathodic phase where a bench starts it elsewhere than at 1 ms, after its own power-up
+FIRST = {"blank_powerup": 3e-3}
+# phase and gap of each artifact, in s
+PHASES = {"artifact_long": (127e-6, 31e-6)}
+DEFAULT_PHASE = (60e-6, 20e-6)
 OFFSET_AFTER = (10, 30, 60)
 # windows of the step that blank leaves, in s: before each rise of blank, and from and to after each fall
 STEP_BEFORE = 100e-6
 STEP_AFTER = (100e-6, 200e-6)
+# por must be released this long before the first rise of blank in a power-up record
+BEFORE_RESET = 1e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -469,6 +480,17 @@ def check_cases(grid, cases, timing):
         if por > vdd / 2:
             raise MeasureError(f"por is asserted at the start of the {case} case ({por:.3g} V), "
                                f"the mark of an operating point that fell back to a transient")
+
+
+def check_reset(values, timing):
+    """por must be asserted after the start of a power-up record and released before the first rise of blank."""
+    vdd = values["v(blank)"].max()
+    time, por = values["time"], values["v(xlna.por)"]
+    before = time < timing.rise(0) - BEFORE_RESET
+    if not np.any(before) or por[before].max() < vdd / 2:
+        raise MeasureError("por is never asserted before the first pulse, so the record holds no power-up")
+    if np.interp(timing.rise(0) - BEFORE_RESET, time, por) > vdd / 2:
+        raise MeasureError(f"por is still asserted {1e6 * BEFORE_RESET:g} us before the first rise of blank")
 
 
 def tone_gain(grid, out, timing, f0, tone_in):
@@ -717,12 +739,35 @@ def bench_figures(bench, paths, args):
     if bench in CASES:
         cases = [case for case in CASES[bench] if case != "off"] if len(paths) < len(CASES[bench]) else CASES[bench]
         data = {case: read_raw(path, "tran", ARTIFACT_VECTORS) for case, path in zip(cases, paths)}
-        timing = PulseTiming(first=args.first, period=args.period, count=getattr(args, "pulses", None) or PULSES[bench],
+        timing = PulseTiming(first=args.first if args.first is not None else FIRST.get(bench, PulseTiming.first),
+                             period=args.period, count=getattr(args, "pulses", None) or PULSES[bench],
                              width=BLANK_WIDTH.get(bench, PulseTiming.width))
         if bench == "blanking":
-            return measure_blanking(data, timing, tone_in=args.tone)
-        return measure_artifact(data, timing, tone_in=args.tone, off_case="off" in CASES[bench])
+            figures, notes = measure_blanking(data, timing, tone_in=args.tone)
+            figures.update(kick_figures(paths[1], data["blank"], timing))
+            return figures, notes
+        if bench == "blank_powerup":
+            figures, notes = measure_blanking(data, timing, tone_in=args.tone)
+            check_reset(data["blank"], timing)
+            figures.update(hold_figures(read_raw(paths[1], "tran", HOLD_VECTORS), timing))
+            return figures, notes
+        figures, notes = measure_artifact(data, timing, tone_in=args.tone, off_case="off" in CASES[bench])
+        full = paths[list(cases).index("full")]
+        if bench == "artifact_apart":
+            figures.update(hold_figures(read_raw(paths[list(cases).index("blank")], "tran", HOLD_VECTORS), timing))
+        else:
+            figures.update(kick_figures(full, data["full"], timing))
+            figures.update(pin_currents(read_raw(full, "tran", PIN_VECTORS), timing, *PHASES.get(bench, DEFAULT_PHASE)))
+        return figures, notes
     raise MeasureError(f"unknown bench '{bench}'")
+
+
+def kick_figures(path, case, timing):
+    """The kicked series gate's level where the kick starts and its highest over each blank, from a blanked case."""
+    extra = read_raw(path, "tran", KICK_VECTORS)
+    pulled, highest = kick_levels(extra["time"], extra["v(xlna.xfb.xblank.sw)"], extra["v(xlna.xfb.xblank.kick)"],
+                                  timing, float(case["v(blank)"].max()))
+    return {"kick_pulled_v": pulled, "kick_highest_v": highest}
 
 
 def run_bench(bench, paths, args):
@@ -756,6 +801,10 @@ def parser():
         "artifact": "recovery, tone error and the offset left at out around a train of stimulation pulses",
         "blanking": "step that each of three blank pulses leaves at the input",
         "artifact_long": "the artifact's figures and the step that each blank leaves, at the longest blank",
+        "artifact_apart": "the artifact's figures, the step that each blank leaves and the hold nodes' distance "
+                          "from their plates, with the pins' DC levels apart",
+        "blank_powerup": "the step that each of three blank pulses leaves after a power-up with the pins apart, "
+                         "and the hold nodes' distance from their plates",
     }
     for bench, names in RAW_FILES.items():
         sub = benches.add_parser(bench, help=helps[bench])
@@ -771,10 +820,11 @@ def parser():
                                   "noise_parts.txt beside the raw file, and each block's part of "
                                   "the 1.5 Hz to 200 Hz band from noise_parts_lfp.txt")
         if bench in CASES:
-            sub.add_argument("--first", type=float, default=PulseTiming.first, help="start of the first cathodic phase in s")
+            sub.add_argument("--first", type=float, default=None,
+                             help=f"start of the first cathodic phase in s, default {FIRST.get(bench, PulseTiming.first):g}")
             sub.add_argument("--period", type=float, default=PulseTiming.period, help="pulse period in s")
             sub.add_argument("--tone", type=float, default=100e-6, help="amplitude of the input tone in V")
-        if bench in ("artifact", "artifact_long"):
+        if bench in ("artifact", "artifact_long", "artifact_apart"):
             sub.add_argument("--pulses", type=int, default=None,
                              help=f"pulses in the record, default {PULSES[bench]}; set the deck's pulses "
                                   "parameter to the same count")

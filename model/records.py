@@ -414,7 +414,7 @@ TRAIN_CORNERS = ["slow_cold", "slow_hot"]
 TRAIN_PULSES = 60
 TRAIN_OFFSETS = [10, 30, 60]
 SWEEP_AMPLITUDES_V = [0.1, 0.3, 0.5, 0.7, 1.0]
-SWEEP_ARTIFACT_CORNERS = ["tt", "slow_cold"]
+SWEEP_ARTIFACT_CORNERS = ["tt", "slow_cold", "fast_hot"]
 RECOVERY_LIMIT_US = 1000
 BAND_MV = 2
 
@@ -496,8 +496,9 @@ def artifact_sweep_lines(header, results, netlist):
         "The artifact bench (ten pulses at 130 Hz, 60 us a phase, 20 us gap, blank in the sequencer's",
         "order from 30 us before the first phase for 235 us, the 200 uVpp tone at 1 kHz throughout)",
         "with the common mode of the artifact set from 0.1 V to 1 V (artifact_cm) and a tenth of it",
-        "differential on the recording electrode. The pins sit at vss, so an artifact that takes a pin",
-        "more than a diode drop below vss while blank is high makes the switches' junctions conduct.",
+        "differential on the recording electrode. The pins sit at vss, and while blank is high the",
+        "series switches' gate is kicked below vss, so a pin below vss leaves its switch off until the",
+        "pin's own junction to the substrate conducts.",
         "",
         "recovery: from each fall of blank until out stays within 2 mV of the reference, worst of",
         "pulses 5 to 10. offset: out in the full case less the reference over the 0.5 ms before the",

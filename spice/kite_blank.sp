@@ -17,12 +17,12 @@ xcbn bn vss kite_blank_hold
 
 * hold resets, each hold capacitor to a slow copy of its own plate
 * The plate equals its pin while blank is low and never goes below vss, so the element needs no opening.
-xqp ep vq bp vss sg13_hv_nmos w=0.3u l=4u ng=1 ; gigaohms on vq, so the hold capacitor loads the plate only below a few hertz
-xqn en vq bn vss sg13_hv_nmos w=0.3u l=4u ng=1 ; matched to xqp
+xqp ep vq bp vss sg13_hv_nmos w=2.4u l=4u ng=1 ; 28 to 70 MOhm on vq, so that the hold capacitor follows its plate within a millisecond or two
+xqn en vq bn vss sg13_hv_nmos w=2.4u l=4u ng=1 ; matched to xqp
 
 * element bias, a diode of the elements' length at a few nanoamps, and vq at vdd while por is asserted
 xqi vq vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ; a few nanoamps from the reference
-xqd vq vq vqs vss sg13_hv_nmos w=24u l=4u ng=3 ; 80 element widths, so that each element reads 0.5 to 1.3 GOhm at zero drain voltage
+xqd vq vq vqs vss sg13_hv_nmos w=12u l=4u ng=2 ; five element widths, so that each element carries a fifth at zero drain voltage
 xqs vqs porb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; opens the diode while por is asserted
 xqu vq porb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; elements fully on while por is asserted
 xpip porb por vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

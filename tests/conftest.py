@@ -21,7 +21,9 @@ DECKS = {
     "loop.sp": ["tian.raw", "loop_main.raw", "loop_reset.raw", "loop_servo.raw", "loop_centre.raw", "loop_blank.raw"],
     "startup.sp": ["startup.raw"],
     "artifact.sp": ["artifact_ref.raw", "artifact_full.raw", "artifact_off.raw", "blanking_ref.raw",
-                    "blanking_blank.raw", "artifact_long_ref.raw", "artifact_long_blank.raw", "artifact_long_full.raw"],
+                    "blanking_blank.raw", "artifact_long_ref.raw", "artifact_long_blank.raw", "artifact_long_full.raw",
+                    "artifact_apart_ref.raw", "artifact_apart_blank.raw", "artifact_apart_full.raw",
+                    "blank_powerup_ref.raw", "blank_powerup_blank.raw"],
 }
 
 

@@ -368,3 +368,59 @@ def test_cli_artifact_off_case_missing_without_its_note_fails(raw_dir, tmp_path)
     result = run_folder_without_off_case(raw_dir, tmp_path, "the deck ran every case\n")
     assert result.returncode == 2
     assert "artifact_off.raw" in result.stderr and "no such file" in result.stderr
+
+
+def test_cli_kick_and_pin_figures(raw_dir):
+    for bench in ("artifact", "artifact_long"):
+        result = run_cli(bench, *(raw_dir / f"{bench}_{case}.raw" for case in measure.CASES[bench]))
+        assert result.returncode == 0, result.stderr
+        figures = printed_figures(result.stdout)
+        assert figures["kick_pulled_v"] == pytest.approx(0.5, abs=1e-3)
+        assert figures["kick_highest_v"] == pytest.approx(-0.58, abs=1e-3)
+        assert figures["pin_p_pos_pa"] == pytest.approx(2.0, abs=0.05)
+        assert figures["pin_p_neg_pa"] == pytest.approx(-20.0, abs=0.05)
+        assert figures["pin_n_pos_pa"] == pytest.approx(1.0, abs=0.05)
+        assert figures["pin_n_neg_pa"] == pytest.approx(-7.0, abs=0.05)
+
+
+def test_cli_blanking_kick(raw_dir):
+    result = run_cli("blanking", *(raw_dir / f"blanking_{case}.raw" for case in measure.CASES["blanking"]))
+    figures = printed_figures(result.stdout)
+    assert figures["kick_pulled_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["kick_highest_v"] == pytest.approx(-0.58, abs=1e-3)
+
+
+def test_cli_artifact_apart(raw_dir):
+    result = run_cli("artifact_apart", *(raw_dir / f"artifact_apart_{case}.raw" for case in measure.CASES["artifact_apart"]))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
+    assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
+    assert figures["pins_apart_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["hold_p_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["hold_n_mv"] == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_cli_blank_powerup(raw_dir):
+    result = run_cli("blank_powerup", *(raw_dir / f"blank_powerup_{case}.raw" for case in measure.CASES["blank_powerup"]))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
+    assert figures["hold_p_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["pins_apart_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_cli_blank_powerup_without_its_reset_fails(raw_dir):
+    # the blanking bench's records hold no por, so they are no power-up
+    result = run_cli("blank_powerup", *(raw_dir / f"blanking_{case}.raw" for case in measure.CASES["blanking"]),
+                     "--first", "1e-3")
+    assert result.returncode == 2
+    assert "por is never asserted" in result.stderr
+
+
+def test_cli_kick_vectors_missing_fails(raw_dir):
+    # the pins-apart bench's full case is blanked but holds no series gate, so it cannot stand for this one
+    paths = [raw_dir / f"artifact_{case}.raw" for case in measure.CASES["artifact"]]
+    result = run_cli("artifact", paths[0], raw_dir / "artifact_apart_full.raw", paths[2])
+    assert result.returncode == 2
+    assert "xblank.sw" in result.stderr

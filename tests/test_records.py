@@ -179,6 +179,8 @@ def test_artifact_sweep_record_states_the_largest_artifact(at_root, tmp_path):
     assert "tt, 1 V: ngspice: doAnalyses: TRAN: Timestep too small" in text
     assert "slow_cold, 0.7 V: tone error -0.900 dB, outside +/-0.5 dB" in text
     assert "slow_cold, 1 V: out never came back within 2 mV" in text
+    assert "within 0.5 dB at fast_hot: 0.3 V" in text
+    assert "fast_hot, 0.5 V: recovery_us is 2200.0 us, over 1000 us" in text
 
 
 def test_artifact_sweep_record_of_a_garbled_log_fails(tmp_path):
