@@ -44,7 +44,7 @@ Pins
 Integrating the channel
 -----------------------
 
-``make`` writes what an integrator takes: the channel's GDS (``build/layout/kite_lna.gds``), its abstract (``build/layout/kite_lna.lef``, Magic's ``lef write`` with each pin on its own metal and every other shape as obstruction), and the flat extracted netlist that the sign-off simulates (``build/extracted/kite_lna_merged.spice``), beside the SPICE of ``spice/``, the model and this datasheet. The channel is 1317.9 x 664.8 um (0.876 mm2). ``signoff/kite_channel.toml`` checks the GDS by the kit's DRC deck and by LVS as one cell, checks the LEF against it, and holds the gain row on the flat extraction.
+``make`` writes what an integrator takes: the channel's GDS (``build/layout/kite_lna.gds``), its abstract (``build/layout/kite_lna.lef``, Magic's ``lef write`` with each pin on its own metal and every other shape as obstruction), and the flat extracted netlist that the sign-off simulates (``build/extracted/kite_lna_merged.spice``), beside the SPICE of ``spice/``, the model and this datasheet. The channel is 1358.5 x 666.8 um (0.906 mm2). ``signoff/kite_channel.toml`` checks the GDS by the kit's DRC deck and by LVS as one cell, checks the LEF against it, and holds the gain row on the flat extraction.
 
 .. list-table:: Pins at the channel's boundary (places in um from its lower left corner)
    :header-rows: 1
@@ -631,7 +631,7 @@ The floorplan is the one that the architecture sets out (The assembled channel):
      - Size
      - Matching
    * - kite_lna
-     - 1318 x 665 um
+     - 1358 x 667 um
      - the eight cells and the routes between them; xp and xn as mirror-image trunks from the array to the corridor, and as a pair that crosses once to kite_servo; ``out`` 30 um from xn, crossing it once
    * - kite_caparray
      - 548 x 301 um
@@ -655,8 +655,8 @@ The floorplan is the one that the architecture sets out (The assembled channel):
      - 484 x 101 um
      - the twenty chain elements in one row and one orientation, the chain on xn beside the centring loop's chains; each integrator's pair, loads and lift as matched neighbours; ``por`` and ``porb`` in the top channel only; the capacitors as 25 MIM units
    * - kite_blank
-     - 458 x 138 um
-     - the hold capacitors as two mirror-image blocks of 21 units of 30 um; the reset, hold, dummy and series switches of the two sides as mirror pairs about the axis; every phase line on the axis or as a mirrored pair; the phase generator on the far side from the plates
+     - 462 x 178 um
+     - the hold capacitors as two mirror-image blocks of 21 units of 30 um; the reset, hold, dummy and series switches of the two sides as mirror pairs about the axis; every phase line on the axis or as a mirrored pair, with ``sw`` alone on the axis 2 um from the next; the phase generator, the kick circuit and the element bias on the far side from the plates
 
 .. image:: plots/kite_caparray_layout.png
    :alt: kite_caparray layout

@@ -549,6 +549,21 @@ edge_to_track xblank vss 1 0.5 $blank_vss_x vss
 set blank_vdd_x [expr {$bl_e + 16.0}]
 edge_to_track xblank vdd 2 $low $blank_vdd_x vdd
 
+# por and vbp leave kite_blank's south edge on Metal3, run west below the south tracks and rise to their
+# tracks east of kite_bias. The pin routes of inp and inn reach the channel's north and south edges from
+# kite_blank, so every route to the cell's far side crosses one of them. These cross inn and out once, at
+# right angles and four levels below their TopMetal2, and run beside no input route.
+set por_run [expr {$track(vss) - 28.0}]
+set vbp_run [expr {$por_run + 8.0}]
+set por_rise [expr {$bias_e + 8.0}]
+set vbp_rise [expr {$bias_e + 16.0}]
+foreach {net run rise} [list por $por_run $por_rise vbp $vbp_run $vbp_rise] {
+    lassign [terminal xblank $net] px py
+    route 3 $low [list $px $py $px $run $rise $run $rise $track($net)]
+    lift 3 6 $rise $track($net)
+    lappend reach($net) $rise
+}
+
 # the tracks
 foreach net $tracks {
     set xs [lsort -real $reach($net)]
