@@ -7,16 +7,16 @@ set dummy_w 4.4
 set dummy_l 1
 set hold_w 2
 set hold_l 1
-set reset_w 0.3
+set reset_w 2.4
 set reset_l 4
 set hold_side 30
 set hold_columns 7
 set hold_rows 3
 set kick_side 21
 set pkick_side 14
-set diode_w 24
+set diode_w 12
 set diode_l 4
-set diode_fingers 3
+set diode_fingers 2
 set gate_sizes {xgu {1 1} xgd {4 0.5} xpu {0.5 1} xpd {2 0.5}}
 set logic_sizes {
     xbip {0.6 0.13} xbin {0.3 0.13} xsbp {0.6 0.13} xsbn {0.3 0.13}
