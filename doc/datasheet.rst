@@ -67,22 +67,23 @@ Integrating the channel
      - the ADC's input, at most 20 pF
    * - blank
      - Metal3, 0.3 x 0.3 um
-     - y 448.3 to 448.6 on the east edge
+     - y 513.4 to 513.7 on the east edge
      - the stimulator's sequencer, 1.2 V logic
    * - vdd
      - TopMetal2, 4 x 4 um
-     - x 1310.5 to 1314.5 on the south edge
+     - x 1351.1 to 1355.1 on the south edge
      - the 1.08 V to 1.32 V supply
    * - vss
      - TopMetal2, 4 x 4 um
-     - x 1302.5 to 1306.5 on the south edge
+     - x 1343.1 to 1347.1 on the south edge
      - ground
 
 - Supply. ``vdd`` and ``vss`` enter at the south edge and reach every cell by metal: TopMetal1 tracks between ``out``'s route and the bias cells, a channel of TopMetal2 west of kite_servo, and lines north of the input routes, each 2 um wide, with a 4 um strap from each pin. Every cell's substrate ring is on ``vss``, and LVS of the whole channel finds no cell joined to its supply through the substrate alone. The channel draws 10.7 uW at tt (8.9 uA; see `Biasing and power`_), so even the longest line, about 2.5 mm of 2 um TopMetal1 to kite_servo, drops well under a millivolt. Give ``vdd`` a decoupled, quiet feed: a stimulator's dip on the supply reaches ``out`` through the PSRR of `Rejection`_.
-- ``blank``. Drive it from 1.2 V logic that rises 10 us before a stimulation pulse's first phase and falls 40 us after its second, as `Blanking`_ describes, and hold it low when no stimulator runs. It sees one inverter's gate (0.6u/0.13u PMOS and 0.3u/0.13u NMOS).
+- ``blank``. Drive it from 1.2 V logic that rises 10 us before a stimulation pulse's first phase and falls 40 us after its second, as `Blanking`_ describes, and hold it low when no stimulator runs. It sees the gates of an inverter (0.6u/0.13u PMOS and 0.3u/0.13u NMOS) and of two NOR gates.
+- The tissue's DC level. The pins sit at vss, and the channel holds them there only through the electrodes' own faradaic paths. A DC return outside the channel must hold the tissue at vss through at most about 8 MOhm (a pulse generator's case, for example), and the stimulator's contacts must reach the tissue through DC-blocking capacitors, so that no DC flows through any contact. Without that return, 1 GOhm of faradaic path across each stimulation contact at ``vmid`` drives about 1.2 nA into the tissue and lifts it and the pins toward ``vmid``, where the series switches no longer conduct and the gain falls by about 32 dB.
 - ``out``. The output stage is sized for the ADC's sampling capacitor of up to 20 pF; every row holds with that load.
 - Routing over the channel. The LEF covers every metal layer of the channel with obstruction, and the input routes run on TopMetal2, so no other signal should be routed over the channel: 1 fF from a 1.2 V edge into xp is a step of 20 uV at the input.
-- MIM area. The channel holds 170,411 um2 of MIM, against the kit's recommendation of at most 174,800 um2 a chip (its DRC rule MIM.gR, which the sign-off checks), so a chip with more channels than one must budget MIM beyond that recommendation or draw more of the value capacitors as MOS units, as kite_vcm's filter is (design notes, F74).
+- MIM area. The channel holds 171,048 um2 of MIM, against the kit's recommendation of at most 174,800 um2 a chip (its DRC rule MIM.gR, which the sign-off checks), so a chip with more channels than one must budget MIM beyond that recommendation or draw more of the value capacitors as MOS units, as kite_vcm's filter is (design notes, F74).
 
 Operating conditions
 --------------------
@@ -337,9 +338,11 @@ Blanking
 
 The benches follow the stimulator's sequencer, which raises ``blank`` 30 us before the cathodic phase and drops it 65 us after the anodic phase, once its discharge has ended, so that ``blank`` is high for 235 us at the default 60 us phases and 20 us gap. At the longest pulse that the sequencer makes, 127 us phases with a 31 us gap, ``blank`` is high for 380 us.
 
-Inside the channel, the series switches open first and the hold switches close about a nanosecond later. On the fall the hold switches open, the dummies release their charge, and the series switches close. Nothing touches xp or xn, so the servo needs no hold.
+Inside the channel the series switches' gate ``sw`` carries only thick-oxide devices: the two switches' gates, the diffusions of a PMOS pull-up and a PMOS pull-down in an n-well on vdd, and the top plate of a 0.7 pF MIM kick capacitor. At the rise of ``blank`` the pull-up lets go and the pull-down takes ``sw`` down. A PMOS pull-down with its well on vdd stops 0.6 to 0.7 V above vss, so its own gate ``pg`` is pulled down and then kicked below vss by a 0.3 pF MIM first, which lets the pull-down take ``sw`` to 0.15 to 0.5 V. About a microsecond later the kick capacitor's driver falls and takes ``sw`` a volt lower, to -0.5 V at slow_cold and -1.0 V at fast_hot, and only then does each plate's hold switch close. A pin that the artifact takes to -0.33 V then still sees its series switch well off. On the fall the hold switches open first, the dummies release their charge, the kick is undone, and the pull-up returns ``sw`` to vdd. In recording every node of the cell sits between vss and vdd, and no clock runs.
 
-The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 100 mV of common mode on both electrodes and 10 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses. The long-blank bench (``benches/artifact_long.sp``) runs ten pulses at the longest blank, with the reference, ``blank`` alone and the full case, and prints the same figures, its injection over ten pulses. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst of three pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact bench runs the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
+Each hold capacitor is reset to a slow copy of its own plate, through a thick-oxide NMOS from the plate to the hold node biased at 28 to 70 MOhm (0.8 to 1.6 ms with 29 pF), and driven fully on while ``por`` is asserted, so that after a power-up each hold node starts at its plate. Its pin's DC level therefore leaves no step when the pins sit apart, as two contacts in tissue commonly do. The reset loads each pin with the hold capacitor only below a few hundred hertz, where 29 pF against the electrode's 1 nF costs about 0.2 dB, and the gain at 1 kHz does not move. Nothing touches xp or xn, so the servo needs no hold.
+
+The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 0.3 V of common mode on both electrodes and 30 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. It prints the kicked gate's level where the kick starts (``kick_pulled_v``) and its highest level from the kick to the fall of ``blank`` (``kick_highest_v``), and each pin's current at the artifact's peak in both phases (``pin_p_pos_pa``, ``pin_p_neg_pa``, ``pin_n_pos_pa``, ``pin_n_neg_pa``, positive into the pin). Its pins-apart case (``benches/artifact_apart.sp``) puts a 10 mV source between the tissue and the recording electrode and 1 GOhm of faradaic path across that electrode's 1 nF, so that the pins sit 10 mV apart, and runs the reference, ``blank`` alone and the full case. It prints the pins' DC difference (``pins_apart_mv``) and each hold node's distance from its plate before each rise of ``blank`` (``hold_p_mv``, ``hold_n_mv``). The power-up case (``benches/blank_powerup.sp``) starts the same fixture from zero supply with the hold capacitors discharged, ramps the supply in 20 us, and blanks three pulses from 3 ms, once at slow_cold, where the resets conduct least while ``por`` is asserted. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses and prints the kicked gate's levels. The long-blank bench (``benches/artifact_long.sp``) runs ten pulses at the longest blank, 0.3 V of common mode, with the reference, ``blank`` alone and the full case. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst over the bench's pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact benches run the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
 .. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of c2493e2)
    :header-rows: 1
@@ -410,14 +413,16 @@ With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more th
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
 
-The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it (5.2 uV for this tone at tt in the worst of three pulses). The 29 pF hold capacitor, reset to vss between pulses, takes a third of that. The steps add over a train of pulses and decay with the lower edge, so at 130 Hz a few steps of this size stay well inside the 2 mV band at ``out`` (design notes, F53). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step. At the longest pulse that the sequencer makes, with ``blank`` high for 380 us, the step reads 4.09 uV at fast_hot in the worst of ten pulses, over the 3 uV row, and 1.95 to 2.16 uV at the other corners. Without the tone it is 0.1 uV, so the held plates take more of the signal over the longer blank at fast_hot (design notes, F93).
+The step that a pulse leaves comes mostly from the signal, not from the switches' charge. The pin and the plate form one island of charge behind the electrode's 1 nF, and when the plate leaves the pin it takes its share of the signal present at that instant. A plate switched to a fixed reference would take 5.8 % of it. Through the 29 pF hold capacitor it takes a third of that, and because each hold capacitor is reset from its own plate, the charge that a pulse takes returns to the island through the reset within a few milliseconds instead of staying until the lower edge removes it (design notes, F53, F111). An input larger than the bench's tone at the rise of ``blank`` leaves a proportionally larger step. At fast_hot the held plates take more of the signal the longer ``blank`` is high (design notes, F93), so the step at the longest blank stays over the 3 uV row there, and with the pins 10 mV apart the default blank's step at fast_hot is just over it too; both stand in ``signoff/pending`` with their figures.
 
-The pins sit at vss, and every device on them is an NMOS on the substrate, so blanking holds only while the artifact keeps each pin within a diode drop of vss. ``make artifact-sweep`` runs the artifact bench with 0.1, 0.3, 0.5, 0.7 and 1.0 V of common mode, a tenth of it differential, at tt and slow_cold (``doc/records/artifact_sweep.txt``, extracted core). The largest artifact for which ``out`` is back within 2 mV in under 1 ms is 0.1 V of common mode with 10 mV differential, which recovers in 21.5 us at tt and 28.5 us at slow_cold. At 0.3 V with 30 mV differential the tone comes through within 0.03 dB, but ``out`` is left 11.2 mV (tt) and 3.3 mV (slow_cold) from its reference after ten pulses and is not back within 2 mV before the next pulse. From 0.5 V on, the junctions on the pins conduct during each phase, the two electrode capacitors charge by different amounts, ``out`` sits 0.23 to 0.50 V below its reference and the tone is lost (26 to 67 dB down). Keep the artifact at the sensing contacts below 0.1 V of common mode, or bias the pins where both polarities have room, which this channel does not do.
+Each pulse of ``blank`` also samples the hold path's thermal noise onto the input. The blanking cell's own configuration estimates it from ``.noise`` of one hold node in each phase (``benches/blank_sampled.sp``, ``python3 -m model.blanking``): in recording the node holds kT over the hold capacitor, and with ``blank`` high kT times the hold capacitor in series with C1 over the hold capacitor squared, which gives both capacitances; each phase leaves its charge on the plate, a held plate's charge reaches the input over 1.58 nF (design review, DR56), and the two sides add in power. The estimate is about 0.34 uV a pulse at the input at tt, and a 130 Hz train of such steps, each returned by the resets with the recording density's time constant, gives about 0.05 uVrms from 200 Hz to 7 kHz and 0.02 uVrms from 13 Hz to 30 Hz (blank_sampled bench of ``signoff/kite_blank.toml``, ``signoff sim`` at tt, extracted blanking cell). These figures are estimates: ngspice has no periodic noise analysis, and its devices are silent in a transient.
+
+The pins sit at vss, and while ``blank`` is high the kicked gate keeps each series switch off with its pin below vss, until the pin's own junction to the substrate conducts. ``make artifact-sweep`` runs the artifact bench with 0.1, 0.3, 0.5, 0.7 and 1.0 V of common mode, a tenth of it differential, at tt, slow_cold and fast_hot (``doc/records/artifact_sweep.txt``, extracted core). Up to 0.3 V of common mode with 30 mV differential ``out`` is back within 2 mV in 19.5, 28.6 and 13.9 us at tt, slow_cold and fast_hot, with the tone within 0.01 dB. From 0.5 V on, the pins' junctions conduct during the negative phase: ``out`` is left 2.3 to 4.9 mV from its reference after ten pulses at tt and slow_cold and does not come back within 2 mV before the next pulse, the run at fast_hot stopped with a time step too small, and from 0.7 V the tone is lost. Keep the artifact at the sensing contacts within 0.3 V of common mode.
 
 .. include:: records/artifact_sweep.txt
    :literal:
 
-``make long-train`` runs the artifact bench for 60 pulses at 130 Hz at slow_cold and slow_hot (``doc/records/long_train.txt``, extracted core). The offset that the ``blank`` pulses leave at ``out`` against the reference, over the 0.5 ms before the next pulse, is -0.47, +0.50 and +0.26 mV after 10, 30 and 60 pulses at slow_cold, and -0.18, -0.01 and +1.27 mV at slow_hot. The recovery of the last five pulses is 55.9 us at slow_cold and 28.5 us at slow_hot, and the tone stays within 0.03 dB. At slow_hot the offset had reached +1.8 mV before the 47th pulse, and after it ``out`` sat up to 2.16 mV from the reference, just outside the 2 mV band, for 5.2 ms. At slow_hot the offset before every fifth pulse moves by up to 1.7 mV at ``out`` from one to the next, with either sign, as the bench's numerical wander of up to 2 uV at the input over each 10 us stretch between pulses would make it (design notes, F67), so the record bounds the accumulated step at about 2 mV at ``out`` (22 uV at the input) rather than resolving it.
+``make long-train`` runs the artifact bench for 60 pulses at 130 Hz, 0.3 V of common mode with 30 mV differential, at slow_cold and slow_hot (``doc/records/long_train.txt``, extracted core). The offset that the ``blank`` pulses leave at ``out`` against the reference, over the 0.5 ms before the next pulse, is +0.51, -0.83 and -0.27 mV after 10, 30 and 60 pulses at slow_cold, and +0.17, +0.06 and -0.18 mV at slow_hot. The recovery of the last five pulses is 32.5 us at slow_cold and 24.5 us at slow_hot, and the tone stays within 0.01 dB. The record has no failure: the hold resets return each pulse's charge to its input within a few milliseconds, so the offsets no longer build up over the train as they did with the hold capacitors reset to vss (design notes, F67).
 
 .. include:: records/long_train.txt
    :literal:

@@ -391,6 +391,14 @@ F108. The closed-loop drift, mended. Newton accepts a time step once each node m
 
 F109. I0 at fast_hot, a third attempt. At code 0 the pump amplifier's output stage runs at its quiescent 1.9 uA, and the Howland network is its DC load, about 10 kOhm from ``drive``, so the stage's gain into it is under one and the load's -33 mV in the gap leaves 43 uV at the pair (F105). R1 to R4 doubled, to 8, 32, 8 and 31.8 kOhm with Rs at 200 Ohm, halve that load: I0 at fast_hot reads 0.67 uA nominal against 1.28 uA, and 0.13 to 1.60 uA over the 10 samples that CI runs against 0.48 to 2.01 uA; at tt 0.05 uA against 0.33 uA. The fall's tail grows, while the output NMOS's gate returns to its quiescent level (both decks at slow_cold, nodes saved), and the slowest edge goes from 2.42 and 2.45 us to 2.56 and 2.60 us at slow_cold and slow_hot. The loops read 62.5, 62.7, 62.8 and 60.1 deg and the compliance error -0.06 to -0.17 % at tt, slow_cold, slow_hot and fast_hot (``signoff sim``, one bench at a time). Over 30 samples I0 then reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot, every sample within the row, full scale 238.3 to 250.1 uA at tt, and the net charge -1.95 to +0.39 % and -1.30 to +2.12 %, two samples at fast_hot outside +/-2 % (make stim-samples).
 
+F110. A pull-down that stops short of the kick. The plan had the series switches' gate pulled down to about |Vtp|, 0.4 to 0.5 V, and kicked a volt lower. A thick-oxide PMOS with its well on vdd stops higher, because the well sits 0.4 to 0.6 V above its source: 0.75 V after 0.5 us and 0.65 V after 30 us at slow_cold, 0.66 and 0.53 V at fast_hot. The kick then left the gate at -0.18 V at tt after a 10 ns delay and at -0.32 V at slow_cold after about a microsecond, above the -0.4 V row (the cell alone with its loads, the deck run directly). The pull-down's own gate ``pg`` is now a kicked node too: it is pulled to its stop, kicked about a volt below vss so that the pull-down takes the series gate to 0.35 to 0.5 V, and returned when the main kick lands. With delays of about a microsecond before each kick the gate sits at -0.55, -0.68, -0.81 and -1.10 V at slow_cold, slow_hot, tt and fast_hot on the cell's schematic, and -0.51 V at slow_cold in the channel drawn whole (artifact bench, ``signoff sim`` at slow_cold).
+
+F111. The hold resets' memory. With each hold capacitor reset from its plate through 0.24 to 0.66 GOhm (7 to 19 ms with 29 pF), each blank leaves the hold node at the level that the plate had during it, and the next pulse, 7.7 ms later, still finds half of it. With the pins 10 mV apart the step then read 4.0 uV at tt, and after a power-up 4.2 and 4.7 uV at tt and slow_cold (pins-apart and power-up cases, kite_blank's schematic in the channel drawn whole, ``signoff sim``). At 55 to 140 MOhm the pins-apart case read 1.77, 1.87 and 2.49 uV at tt, slow_cold and slow_hot, and the power-up case 4.13 uV at slow_cold, where the channel's own settling moves the plates within a few milliseconds of the ramp. The resets now carry 28 to 70 MOhm (0.8 to 1.6 ms), which still loads the pins below a few hundred hertz only: the gain at 1 kHz reads 39.312, 39.193 and 39.342 dB at tt, slow_hot and fast_hot, unchanged, and the noise at fast_hot 4.74 uVrms against 4.68 uVrms before (ac and noise benches, the same netlist). The power-up case then reads 2.65 uV at slow_cold, and the pins-apart case 3.22 uV at fast_hot, over the row (both on the channel drawn whole, ``signoff sim``). That row stands in ``signoff/pending``.
+
+F112. The kick's start read at the wrong edge. The blanking measure first took the series gate's level where the kick driver fell below 99 % of vdd. The pull-down's own fast edge dips the driver through the kick capacitor half a microsecond earlier, so it read 1.07 V at slow_cold, the level before the pull-down (artifact bench at slow_cold, ``signoff sim``). It now finds the driver's fall through half of vdd and takes the last point at 99 % before it, and its tests hold such a dip.
+
+F113. The hold resets against the rejection over mismatch. With each plate loaded by its reset in series with its hold capacitor, the two resets' mismatch turns common mode into difference: at 28 to 70 MOhm, 2.4/4 um, CMRR over 30 samples reads 52.4 to 95.3 dB at 50 Hz and 58.4 to 83.4 dB at 1 kHz at tt, and 57.2 and 54.6 dB at the least at fast_hot, against 58.4 and 79.9 dB at the least before (``make rejection``). Two attempts, each with kite_blank's schematic in the channel drawn whole (``signoff sim``, ten samples at tt for the rejection): resets of 9.6/16 um with the hold capacitors at 14 units gave 58.7 and 70.7 dB at the least, and the pins-apart case 1.35 uV at tt and 3.16 uV at fast_hot, but the power-up case 9.6 uV, because the larger gate couples the release of ``por`` into each hold node; resets of 1.2/16 um at 0.3 to 0.8 GOhm with the hold capacitors at 14 units gave 58.2 and 76.8 dB, the pins-apart case 2.79 and 2.03 uV, and the power-up case with its pulses from 30 ms 6.8 uV, because at gigaohms the hold nodes lag the plates that the channel's own settling moves. At fast_hot the pins-apart step reads the same with the hold capacitor two thirds as large. It follows the tone's phase, as at the longest blank (F93), and the pins' 10 mV adds about -0.7 uV to every pulse there (-0.21 uV a pulse on average with the pins together, -0.92 uV apart, ten pulses, ``signoff sim``). The resets stay at 28 to 70 MOhm and 2.4/4 um, and both the rejection record and the pins-apart case at fast_hot stand in ``signoff/pending``.
+
 Noise attempts
 --------------
 

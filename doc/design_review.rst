@@ -459,3 +459,70 @@ The stimulator's first cut was reviewed over mismatch samples of its pulse and c
      - CI runs 10 samples at tt and 10 at fast_hot, and the 30-sample sets are the record of ``make stim-samples``; the train runs at tt in CI and at the other corners in the record of ``make stim-train``.
      - CI's printed wall and CPU time: the clean-clone CI run of f3b1893 took 24.9 minutes and 155.6 CPU-minutes, within the 30 minutes.
      - yes
+
+The channel drawn whole was reviewed from a clean clone together with the plan for widening the artifact that the blanking mode records through to 0.3 V of common mode. A first plan put the pins at ``vmid`` with a charge-pumped gate rail; DR52 to DR56 changed it into the plan of kicked series gates with the pins at vss, which a second reading checked (DR57 to DR61). DR55, the keeper on ``ret``, is in the stimulator's table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Done
+   * - DR52
+     - high
+     - A charge-pumped gate rail has no DC solution, so every small-signal bench would see the series switches at ``vmid`` open (105 MOhm at ss, 0 C), about 32 dB of gain lost.
+     - Every gate stays between vss and vdd in recording. The pins stay at vss, and the series switches' gate ``sw`` goes below vss only while ``blank`` is high, kicked by a MIM capacitor from ``blank``'s own sequence with thick-oxide PMOS alone on the kicked nodes.
+     - Every small-signal bench at every corner (ac, noise, loop, rejection) on the channel drawn whole; the artifact bench at 0.3 V of common mode and 30 mV difference at every corner (rows recovery and tone_error).
+     - yes
+   * - DR53
+     - high
+     - A free-running pump would clock every transient and alone pass the CI budget.
+     - No clock: the kicks run once at each edge of ``blank``.
+     - CI's printed wall and CPU time.
+     - yes
+   * - DR54
+     - high
+     - Hold capacitors reset to vss turn the pins' DC difference into a step at every pulse, 1.9 % of each pin's distance from vss.
+     - Each hold capacitor is reset from its own plate through a thick-oxide NMOS of 28 to 70 MOhm (design notes, F111).
+     - ``benches/artifact_apart.sp`` with the pins 10 mV apart at every corner (rows recovery_apart, tone_error_apart, injection_apart; the last is over its row at fast_hot and stands in ``signoff/pending``).
+     - yes
+   * - DR56
+     - medium
+     - The plan budgeted a held plate's charge at q/90 pF, 17 times too strict.
+     - A plate is budgeted at q/1.58 nF and a pin at q/1.06 nF, the two sides' difference counted.
+     - The injection rows and the pins' currents of the artifact bench (``pin_p_neg_pa`` and the others); the sampled-noise estimate takes a held plate's charge over 1.58 nF.
+     - yes
+   * - DR57
+     - high
+     - The pull-down cannot start the kick from vss: a PMOS with its well on vdd stops well above vss, so a kick of a volt leaves the gate too high at fast_hot.
+     - A gate node of the series switches' own, with thick-oxide PMOS alone on it; the pull-down's own gate is kicked below vss first, so that the pull-down takes ``sw`` to 0.15 to 0.5 V, and the main 0.7 pF kick then takes it a volt lower (design notes, F110).
+     - Rows kick_highest (blanking bench) and kick_highest_long (longest blank) at every corner, at most -0.4 V; the artifact bench prints ``kick_pulled_v`` and ``kick_highest_v``. The planted fault ``tests/faults/kick_wrong_edge.patch`` must fail kick_highest.
+     - yes
+   * - DR58
+     - high
+     - Nothing on the chip holds the tissue at vss, and 1 GOhm of faradaic path across each stimulation contact lifts the tissue and the pins toward ``vmid``.
+     - A DC return outside the channel of at most about 8 MOhm and DC-blocked stimulation contacts, both conditions of use in the datasheet; the closed-loop bench models that return and 1 TOhm across each half of the load.
+     - The closed-loop bench prints the tissue's level and ``ret`` between pulses (``tissue_mv``, ``ret_mv``) at every corner.
+     - yes
+   * - DR59
+     - medium
+     - A DC source in series with the electrode's capacitor alone leaves both pins at 0 V, so a pins-apart case would pass with a reset to vss.
+     - The source sits between the tissue and the electrode with 1 GOhm across the electrode's 1 nF; the bench prints V(inp) - V(inn) and each hold node's distance from its plate, and one run starts the hold nodes at vss.
+     - ``benches/artifact_apart.sp`` (``pins_apart_mv``, ``hold_p_mv``, ``hold_n_mv``) at every corner; ``benches/blank_powerup.sp`` from zero supply with the hold capacitors discharged at slow_cold (row injection_powerup).
+     - yes
+   * - DR60
+     - medium
+     - A hold-reset element from the pin cannot conduct at the pin's level, and after a power-up the first blanks with the pins apart would leave about 190 uV.
+     - The element runs from the plate to its hold node, a thick-oxide NMOS biased from ``vbp`` in recording and driven fully on by ``por``.
+     - ``benches/blank_powerup.sp`` at slow_cold (row injection_powerup).
+     - yes
+   * - DR61
+     - low
+     - A PMOS unit with its well on vdd fails as the kick capacitor.
+     - Both kick capacitors are MIM (0.7 pF and 0.3 pF), which adds 637 um2 and leaves the channel at 171,048 of the 174,800 um2 that the kit recommends a chip.
+     - The kicked gate's printed levels; the channel's DRC in ``signoff/kite_channel.toml``.
+     - yes

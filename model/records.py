@@ -70,10 +70,21 @@ def parse_body(body):
             return None
         value = match.group("value")
         try:
-            figures[match.group("name")] = math.nan if value == "none" else float(value)
+            figures[match.group("name")] = math.nan if value == "none" else one_value(value)
         except ValueError:
             return None
     return figures
+
+
+def one_value(text):
+    """A figure's value, also where a deck printed it twice, rounded differently, and signoff gives both as
+    low..high, which must agree within that rounding."""
+    if ".." not in text:
+        return float(text)
+    low, high = (float(part) for part in text.split("..", 1))
+    if not math.isclose(low, high, rel_tol=1e-4, abs_tol=1e-12):
+        raise ValueError(f"two values {low:g} and {high:g}")
+    return low
 
 
 def read_log(path, benches):
@@ -452,9 +463,10 @@ def recovery_cell(result, header, name, failures, what):
 def long_train_lines(header, results, netlist):
     lines = record_head(header, netlist, [
         f"The artifact bench's stimulus repeated for {TRAIN_PULSES} pulses at 130 Hz with blanking: 60 us a phase,",
-        "20 us gap, 100 mV common mode and 10 mV differential, blank in the sequencer's order from 30 us",
-        "before the first phase for 235 us, with the 200 uVpp tone at 1 kHz throughout. Every step that a",
-        "blank pulse leaves decays only with the lower edge, so the steps add over the train.",
+        "20 us gap, 0.3 V common mode and 30 mV differential, blank in the sequencer's order from 30 us",
+        "before the first phase for 235 us, with the 200 uVpp tone at 1 kHz throughout. The charge that",
+        "a blank pulse takes off an input returns through its hold reset within a few milliseconds, and",
+        "what is left decays with the lower edge, so the steps can add over the train.",
         "",
         "offset after N: mean of out in the full case less the reference over the 0.5 ms before the",
         "rise of blank for pulse N + 1 (after the last pulse, before the end of the record).",

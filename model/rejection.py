@@ -85,7 +85,8 @@ def sample_wheres(corner, count):
 
 
 def netlists(log_lines):
-    """Words for the netlist of a run, from the cells that signoff reports as schematic."""
+    """Words for the netlist of a run, from the cells that signoff reports as schematic, or from its line
+    that every netlist was the configured one, the channel drawn whole and extracted."""
     for line in log_lines:
         match = SCHEMATIC.search(line)
         if match:
@@ -93,6 +94,8 @@ def netlists(log_lines):
             if any(cell in schematic for cell in CORE):
                 raise MeasureError(f"a core cell ran from its schematic: {line}")
             return f"extracted core ({', '.join(CORE)}), schematic rest ({', '.join(schematic)})"
+        if records.CONFIGURED.search(line):
+            return "extracted core (the channel drawn whole, extracted flat)"
     raise MeasureError("the signoff log does not say which cells ran from their schematics")
 
 

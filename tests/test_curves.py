@@ -127,3 +127,11 @@ def test_netlist_without_cells_fails(tmp_path):
     curves = load_curves()
     with pytest.raises(MeasureError, match="names no kite cell"):
         curves.netlist(cells_file(tmp_path, ["* nothing here"]))
+
+
+def test_rejection_netlist_of_the_channel_drawn_whole():
+    assert rejection.netlists(["Not a sign-off. Configured netlists; runs in x/spec"]).startswith("extracted core")
+    with pytest.raises(MeasureError, match="a core cell ran from its schematic"):
+        rejection.netlists([f"Schematic of {rejection.CORE[0]}, kite_servo; runs in x/spec"])
+    with pytest.raises(MeasureError, match="does not say"):
+        rejection.netlists(["rejection tt: cmrr_50_db=60"])

@@ -297,3 +297,9 @@ def test_stim_samples_record_without_its_values_fails(tmp_path):
     (tmp_path / "run" / "spec" / "values.csv").unlink()
     with pytest.raises(MeasureError, match="no such file"):
         records.write_record("stim_samples", tmp_path / "out.txt", [log])
+
+
+def test_figure_printed_twice_reads_once_where_both_agree():
+    assert records.parse_body("off_dc_v=0.42764..0.42764, gain_db=39.193") == {"off_dc_v": 0.42764, "gain_db": 39.193}
+    assert records.parse_body("off_dc_v=0.42764..0.45, gain_db=39.193") is None
+    assert records.parse_body("off_dc_v=0.4..x") is None

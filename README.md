@@ -19,8 +19,9 @@ Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, wi
   kite_inputdc: shunts on vsg, two-way trim on vshn (into xn, or into xp and so out of xn), reset
   kite_bias:    beta multiplier, start-up, power-on reset (por), replica bias vpr
   kite_vcm:     rhigh divider, tap filter, NMOS follower (vcm), replica shunt gate (vsh, the centring loop's preset)
-  kite_blank:   series switches xsp/xsn (on while blank is low), hold switches xrp/xrn to a 29 pF hold
-                capacitor each (on while blank is high), dummies, non-overlapping phases from blank
+  kite_blank:   series switches xsp/xsn on a gate sw of their own (vdd while blank is low, kicked below vss
+                while it is high), hold switches xrp/xrn to a 29 pF hold capacitor each, hold resets
+                xqp/xqn from each plate (28 to 70 MOhm, fully on under por), dummies, phases in order from blank
 ```
 
 The midband output is `vcm + (C1/C2)(inp - inn)`. The recording electrode drives `inp` and the reference electrode drives `inn`. The design notes describe how each block works.
@@ -149,9 +150,9 @@ Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, 
 | inp | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the north edge | recording electrode |
 | inn | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the south edge | reference electrode |
 | out | TopMetal2, 2 x 2 um | 850.7 to 852.7, at the south edge | output to the ADC, up to 20 pF |
-| blank | Metal3, 0.3 x 0.3 um | 448.3 to 448.6 up the east edge | blanking, 1.2 V logic |
-| vdd | TopMetal2, 4 x 4 um | 1310.5 to 1314.5, at the south edge | supply |
-| vss | TopMetal2, 4 x 4 um | 1302.5 to 1306.5, at the south edge | ground and substrate |
+| blank | Metal3, 0.3 x 0.3 um | 513.4 to 513.7 up the east edge | blanking, 1.2 V logic |
+| vdd | TopMetal2, 4 x 4 um | 1351.1 to 1355.1, at the south edge | supply |
+| vss | TopMetal2, 4 x 4 um | 1343.1 to 1347.1, at the south edge | ground and substrate |
 
 The stimulator's ports are those of its level and of its sequencer:
 
@@ -231,13 +232,13 @@ The trim loop counts as settled once `vshn` moves by less than 50 uV over every 
 | kite_servo | out xp xn vcm vsh vsg vshn vbal vpr por vdd vss | `spice/kite_servo.sp` |
 | kite_bias | vbp vbn vpr por vdd vss | `spice/kite_bias.sp` |
 | kite_vcm | vcm vsh vbn por vdd vss | `spice/kite_vcm.sp` |
-| kite_blank | inp inn ep en blank vdd vss | `spice/kite_blank.sp` |
+| kite_blank | inp inn ep en blank por vbp vdd vss | `spice/kite_blank.sp` |
 | kite_feedback (level) | inp inn xp xn out vcm vsh vbp vbn vpr por blank vdd vss | `spice/kite_feedback.sp` |
 | kite_lna (the channel, drawn whole) | inp inn out blank vdd vss | `spice/kite_lna.sp`, `layout/kite_lna.tcl` |
 
-The ports go beyond the cell table of the architecture where the design needs them: `vss` of kite_pseudores, `vpr` and the inputs that kite_servo reads and loads, `vbp`, `vbn` and `vbal` of kite_inputdc, and `por` of kite_vcm, because a switch shorts its tap filter's element while `por` is asserted. The design notes give the reasons (Operation). kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`.
+The ports go beyond the cell table of the architecture where the design needs them: `vss` of kite_pseudores, `vpr` and the inputs that kite_servo reads and loads, `vbp`, `vbn` and `vbal` of kite_inputdc, `por` of kite_vcm, because a switch shorts its tap filter's element while `por` is asserted, and `por` and `vbp` of kite_blank, whose hold resets are driven fully on while `por` is asserted and biased from `vbp` after it. The design notes give the reasons (Operation). kite_blank sits between the pins and the capacitor array, whose `inp` and `inn` ports are the plates `ep` and `en`.
 
-The channel has no synthesised logic. The power-on reset and its switches are analog cells, and the blanking cell's phase generator is a transistor-level non-overlap circuit of two NOR gates and long-channel inverters, whose gaps of about a nanosecond set the switches' break-before-make order. No digital flow (synthesis, place and route) is built for it.
+The channel has no synthesised logic. The power-on reset and its switches are analog cells, and the blanking cell's phase generator is a transistor-level chain of NOR gates and inverters, whose delays of a nanosecond to about a microsecond set the switches' and the kicks' order. No digital flow (synthesis, place and route) is built for it.
 
 ### Stimulator cells
 
@@ -264,11 +265,11 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 | kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, between the devices and the divider, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
 | kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
-| kite_blank | 458 x 138 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; every phase line rises on the axis or as a mirrored pair; the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
+| kite_blank | 462 x 178 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; `sw` rises alone on the axis and `rd`, `r` and `vq` as mirrored pairs; the kick circuit (its four thick-oxide PMOS in a well of their own on vdd, between the 0.3 pF and 0.7 pF MIM kick capacitors), the reset bias and the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 
 ### The channel drawn whole
 
-`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The datasheet gives the floorplan (Layout). Where the pair of input routes reaches kite_servo, xn crosses xp once on TopMetal1, because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk, and `por` and `blank` come near neither input. The channel is 1318 x 665 um (0.876 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 170,411 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB (model bench, nominal, extracted core, CI run of 06de397), and the datasheet gives the routes' other capacitances (Layout).
+`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The datasheet gives the floorplan (Layout). Where the pair of input routes reaches kite_servo, xn crosses xp once on TopMetal1, because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk, and `por` and `blank` run beside neither input. `por` and `vbp` reach kite_blank's far side on Metal3 below the south tracks, and each crosses the `inn` and `out` pin routes once, at a right angle four levels below their TopMetal2. The channel is 1358 x 667 um (0.906 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 171,048 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB (model bench, nominal, extracted core, CI run of 06de397), and the datasheet gives the routes' other capacitances (Layout).
 
 ![kite_lna](doc/plots/kite_lna_layout.png)
 
