@@ -397,7 +397,7 @@ F111. The hold resets' memory. With each hold capacitor reset from its plate thr
 
 F112. The kick's start read at the wrong edge. The blanking measure first took the series gate's level where the kick driver fell below 99 % of vdd. The pull-down's own fast edge dips the driver through the kick capacitor half a microsecond earlier, so it read 1.07 V at slow_cold, the level before the pull-down (artifact bench at slow_cold, ``signoff sim``). It now finds the driver's fall through half of vdd and takes the last point at 99 % before it, and its tests hold such a dip.
 
-F113. The hold resets against the rejection over mismatch. With each plate loaded by its reset in series with its hold capacitor, the two resets' mismatch turns common mode into difference: at 28 to 70 MOhm, 2.4/4 um, CMRR over 30 samples reads 52.4 to 95.3 dB at 50 Hz and 58.4 to 83.4 dB at 1 kHz at tt, and 57.2 and 54.6 dB at the least at fast_hot, against 58.4 and 79.9 dB at the least before (``make rejection``). Two attempts, each with kite_blank's schematic in the channel drawn whole (``signoff sim``, ten samples at tt for the rejection): resets of 9.6/16 um with the hold capacitors at 14 units gave 58.7 and 70.7 dB at the least, and the pins-apart case 1.35 uV at tt and 3.16 uV at fast_hot, but the power-up case 9.6 uV, because the larger gate couples the release of ``por`` into each hold node; resets of 1.2/16 um at 0.3 to 0.8 GOhm with the hold capacitors at 14 units gave 58.2 and 76.8 dB, the pins-apart case 2.79 and 2.03 uV, and the power-up case with its pulses from 30 ms 6.8 uV, because at gigaohms the hold nodes lag the plates that the channel's own settling moves. At fast_hot the pins-apart step reads the same with the hold capacitor two thirds as large. It follows the tone's phase, as at the longest blank (F93), and the pins' 10 mV adds about -0.7 uV to every pulse there (-0.21 uV a pulse on average with the pins together, -0.92 uV apart, ten pulses, ``signoff sim``). The resets stay at 28 to 70 MOhm and 2.4/4 um, and both the rejection record and the pins-apart case at fast_hot stand in ``signoff/pending``.
+F113. The hold resets against the rejection over mismatch. With each plate loaded by its reset in series with its hold capacitor, the two resets' mismatch turns common mode into difference: at 28 to 70 MOhm, 2.4/4 um, CMRR over 30 samples reads 52.4 to 95.3 dB at 50 Hz and 58.4 to 83.4 dB at 1 kHz at tt, and 57.2 and 54.6 dB at the least at fast_hot, against 58.4 and 79.9 dB at the least before (``make rejection``). Two attempts, each with kite_blank's schematic in the channel drawn whole (``signoff sim``, ten samples at tt for the rejection): resets of 9.6/16 um with the hold capacitors at 14 units gave 58.7 and 70.7 dB at the least, and the pins-apart case 1.35 uV at tt and 3.16 uV at fast_hot, but the power-up case 9.6 uV, because the larger gate couples the release of ``por`` into each hold node; resets of 1.2/16 um at 0.3 to 0.8 GOhm with the hold capacitors at 14 units gave 58.2 and 76.8 dB, the pins-apart case 2.79 and 2.03 uV, and the power-up case with its pulses from 30 ms 6.8 uV, because at gigaohms the hold nodes lag the plates that the channel's own settling moves. At fast_hot the pins-apart step reads the same with the hold capacitor two thirds as large. It follows the tone's phase, as at the longest blank (F93), and the pins' 10 mV adds about -0.7 uV to every pulse there (-0.21 uV a pulse on average with the pins together, -0.92 uV apart, ten pulses, ``signoff sim``). The resets stay at 28 to 70 MOhm and 2.4/4 um, and both the rejection record and the pins-apart case at fast_hot stand in ``signoff/pending``. By this arithmetic, 80 dB at 1 kHz over 30 samples needs the resets matched to about 2 % at about 80 MOhm, some 300 um2 of gate each, with ``vq`` held through the release of ``por`` and a small switch beside each reset for the power-up, which is not built.
 
 Noise attempts
 --------------

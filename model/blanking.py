@@ -1,5 +1,9 @@
 """Figures of the blanking cell around each pulse: the kicked series gate, the pins' currents and the hold nodes."""
 
+import argparse
+import os
+import sys
+
 import numpy as np
 
 from model.errors import MeasureError
@@ -168,9 +172,7 @@ def sampled_noise(recording, held, temp_c):
 
 
 def main(argv=None):
-    import argparse
-    import os
-    import sys
+    # model.measure imports this module for its pulse figures, so its raw reader is imported here
     from model.measure import read_raw, signoff_temp
 
     parser = argparse.ArgumentParser(prog="python3 -m model.blanking",
