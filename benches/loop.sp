@@ -7,7 +7,7 @@ kite-spike loop gains by Tian's probe
 
 * channel, with kite_lna and kite_feedback flattened so that both loops can be opened
 xota xp xn om vbp vdd 0 kite_ota
-xblank inp inn ep en blank vdd 0 kite_blank
+xblank inp inn ep en blank por vbp vdd 0 kite_blank
 xcap ep en xp xn out vcm 0 kite_caparray
 xprp xp vcm vpr vdd 0 kite_pseudores
 xprn xn out vpr vdd 0 kite_pseudores
@@ -16,6 +16,9 @@ xservo out xp xn vcm vsh ps ss vbal vpr por vdd 0 kite_servo
 xbias vbp vbn vpr por vdd 0 kite_bias
 xvcm vcm vsh vbn por vdd 0 kite_vcm
 cload out 0 20p
+
+* the series gate at vdd, or kicked below vss in the blank run
+vkick xblank.sw 0 {vdd - kicked*(vdd + 0.5)}
 
 * probes and runs, shared with the drawn channel's loop bench
 .include $ROOT/benches/loop_runs.inc

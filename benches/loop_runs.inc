@@ -1,7 +1,8 @@
 * kite-spike loop runs by Tian's probe, shared by benches/loop.sp and benches/loop_flat.sp
-* The including deck defines the channel with the nodes om, out, ss, sg, ps, pg, por, xp, xn and vcm.
+* The including deck defines the channel with the nodes om, out, ss, sg, ps, pg, por, xp, xn and vcm, and a
+* source vkick on the blanking cell's series gate sw at {vdd - kicked*(vdd + 0.5)}.
 
-.param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0
+.param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0 kicked=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -139,9 +140,12 @@ else
 end
 
 * main loop with blank asserted, each plate on its hold capacitor
+* The series gate is kicked below vss only by the edges of blank, which an operating point does not hold, so
+* vkick holds it at -0.5 V, about its level at slow_cold, and the series switches are off as in a blank.
 alterparam imain=0
 alterparam rforce=1e15
 alterparam vblank=1
+alterparam kicked=1
 reset
 op
 let vdd_v = v(vdd)
