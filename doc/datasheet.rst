@@ -338,7 +338,7 @@ Blanking
 
 The benches follow the stimulator's sequencer, which raises ``blank`` 30 us before the cathodic phase and drops it 65 us after the anodic phase, once its discharge has ended, so that ``blank`` is high for 235 us at the default 60 us phases and 20 us gap. At the longest pulse that the sequencer makes, 127 us phases with a 31 us gap, ``blank`` is high for 380 us.
 
-Inside the channel the series switches' gate ``sw`` carries only thick-oxide devices: the two switches' gates, the diffusions of a PMOS pull-up and a PMOS pull-down in an n-well on vdd, and the top plate of a 0.7 pF MIM kick capacitor. At the rise of ``blank`` the pull-up lets go and the pull-down takes ``sw`` down. A PMOS pull-down with its well on vdd stops 0.6 to 0.7 V above vss, so its own gate ``pg`` is pulled down and then kicked below vss by a 0.3 pF MIM first, which lets the pull-down take ``sw`` to 0.15 to 0.5 V. About a microsecond later the kick capacitor's driver falls and takes ``sw`` a volt lower, to -0.5 V at slow_cold and -1.0 V at fast_hot, and only then does each plate's hold switch close. A pin that the artifact takes to -0.33 V then still sees its series switch well off. On the fall the hold switches open first, the dummies release their charge, the kick is undone, and the pull-up returns ``sw`` to vdd. In recording every node of the cell sits between vss and vdd, and no clock runs.
+Inside the channel the series switches' gate ``sw`` carries only thick-oxide devices: the two switches' gates, the diffusions of a PMOS pull-up and a PMOS pull-down in an n-well on vdd, and the top plate of a 0.7 pF MIM kick capacitor. At the rise of ``blank`` the pull-up lets go and the pull-down takes ``sw`` down. A PMOS pull-down with its well on vdd stops 0.6 to 0.7 V above vss, so its own gate ``pg`` is pulled down and then kicked below vss by a 0.3 pF MIM first, which lets the pull-down take ``sw`` to 0.15 to 0.5 V. About a microsecond later the kick capacitor's driver falls and takes ``sw`` a volt lower, to -0.5 V at slow_cold and -1.0 V at fast_hot, and only then does each plate's hold switch close. A pin that the artifact takes to -0.33 V then still sees its series switch well off. On the fall the hold switches open first, the dummies release their charge, the kick is undone, and the pull-up returns ``sw`` to vdd. A small keeper holds ``sw`` near |Vtp| at an operating point with ``blank`` high, which no DC solution can kick (design notes, F115). In recording every node of the cell sits between vss and vdd, and no clock runs.
 
 Each hold capacitor is reset to a slow copy of its own plate, through a thick-oxide NMOS from the plate to the hold node biased at 28 to 70 MOhm (0.8 to 1.6 ms with 29 pF), and driven fully on while ``por`` is asserted, so that after a power-up each hold node starts at its plate. Its pin's DC level therefore leaves no step when the pins sit apart, as two contacts in tissue commonly do. The reset loads each pin with the hold capacitor only below a few hundred hertz, where 29 pF against the electrode's 1 nF costs about 0.2 dB, and the gain at 1 kHz does not move. Nothing touches xp or xn, so the servo needs no hold.
 

@@ -399,6 +399,10 @@ F112. The kick's start read at the wrong edge. The blanking measure first took t
 
 F113. The hold resets against the rejection over mismatch. With each plate loaded by its reset in series with its hold capacitor, the two resets' mismatch turns common mode into difference: at 28 to 70 MOhm, 2.4/4 um, CMRR over 30 samples reads 52.4 to 95.3 dB at 50 Hz and 58.4 to 83.4 dB at 1 kHz at tt, and 57.2 and 54.6 dB at the least at fast_hot, against 58.4 and 79.9 dB at the least before (``make rejection``). Two attempts, each with kite_blank's schematic in the channel drawn whole (``signoff sim``, ten samples at tt for the rejection): resets of 9.6/16 um with the hold capacitors at 14 units gave 58.7 and 70.7 dB at the least, and the pins-apart case 1.35 uV at tt and 3.16 uV at fast_hot, but the power-up case 9.6 uV, because the larger gate couples the release of ``por`` into each hold node; resets of 1.2/16 um at 0.3 to 0.8 GOhm with the hold capacitors at 14 units gave 58.2 and 76.8 dB, the pins-apart case 2.79 and 2.03 uV, and the power-up case with its pulses from 30 ms 6.8 uV, because at gigaohms the hold nodes lag the plates that the channel's own settling moves. At fast_hot the pins-apart step reads the same with the hold capacitor two thirds as large. It follows the tone's phase, as at the longest blank (F93), and the pins' 10 mV adds about -0.7 uV to every pulse there (-0.21 uV a pulse on average with the pins together, -0.92 uV apart, ten pulses, ``signoff sim``). The resets stay at 28 to 70 MOhm and 2.4/4 um, and both the rejection record and the pins-apart case at fast_hot stand in ``signoff/pending``. By this arithmetic, 80 dB at 1 kHz over 30 samples needs the resets matched to about 2 % at about 80 MOhm, some 300 um2 of gate each, with ``vq`` held through the release of ``por`` and a small switch beside each reset for the power-up, which is not built.
 
+F114. The release of ``por`` in the reference current. The startup row read 612.9 to 728.6 us at the four corners against 200 us (clean-clone CI run of 54bde1b). The reference settles within 20 us, but at the release of ``por`` it dipped to 484 nA and rose to 574 nA, 13 % over its 507 nA, for a fraction of a microsecond at 728.4 us, because ``vbp``, the gate of every PMOS source in the channel, fell 12 mV with the edge of ``por`` (startup bench at tt, nodes saved). The extracted channel held 8.6 fF from ``por`` to ``vbp``, most of it where their two new routes ran side by side to kite_blank and inside the cell, where the two tracks were three pitches apart. A weaker switch in the reset bias, so that ``vq`` falls over a microsecond, left the figure as it was (728.63 us). Inside kite_blank ``por`` now runs first among the tracks and ``vbp`` last, beside the quiet ``vq``, and the two routes in the channel keep 24 um apart, which leaves 1.0 fF.
+
+F115. The series gate at an operating point with ``blank`` high. With ``blank`` high at DC the pull-up is off and the pull-down's gate ``pg`` sits at its stop, so nothing holds ``sw``. The closed-loop bench, whose sequencer holds ``blank`` high in reset at the start, found no operating point by Newton, gmin or source stepping, nor a transient one, at tt, slow_cold and fast_hot and in three of its five samples, and the loop bench's run with ``blank`` high landed at slow_cold in a state with ``por`` asserted (clean-clone CI run of 54bde1b). A small keeper (0.5/1 um thick-oxide PMOS from ``sw`` to vss, its gate on ``s``) now holds ``sw`` near |Vtp| at such an operating point and is off once ``sw`` is kicked below vss. The loop bench holds ``sw`` at -0.5 V in its run with ``blank`` high, because an operating point cannot reach the kicked state, and without it that run measured the main loop with the series switches on (106.6 deg at tt, ``signoff sim`` of kite_ota's configuration, against 74.7 deg with it).
+
 Noise attempts
 --------------
 

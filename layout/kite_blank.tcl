@@ -17,7 +17,7 @@ set pkick_side 14
 set diode_w 12
 set diode_l 4
 set diode_fingers 2
-set gate_sizes {xgu {1 1} xgd {4 0.5} xpu {0.5 1} xpd {2 0.5}}
+set gate_sizes {xgu {1 1} xgd {4 0.5} xpu {0.5 1} xpd {2 0.5} xgs {0.5 1}}
 set logic_sizes {
     xbip {0.6 0.13} xbin {0.3 0.13} xsbp {0.6 0.13} xsbn {0.3 0.13}
     xsa1 {1.2 0.13} xsa2 {1.2 0.13} xsa3 {0.3 0.13} xsa4 {0.3 0.13}
@@ -30,7 +30,7 @@ set logic_sizes {
     xdx1p {0.6 1} xdx1n {0.3 1} xdx2p {0.6 1} xdx2n {0.3 1}
     xdr1p {0.6 1} xdr1n {0.3 1} xdr2p {0.6 1} xdr2n {0.3 1}
     xkp {2 0.13} xkn {1 0.13} xpkp {1 0.13} xpkn {0.5 0.13}
-    xpip {0.6 0.13} xpin {0.3 0.13} xqi {0.15 20} xqs {1 0.5} xqu {1 0.5}
+    xpip {0.6 0.13} xpin {0.3 0.13} xqi {0.15 20} xqs {0.15 20} xqu {1 0.5}
 }
 
 # Set the spacings
@@ -228,7 +228,8 @@ set right_columns {
     xqi - vbp vq vdd - -
 }
 # Drain nets of an NMOS sit below those of the PMOS in the same column, where the two differ.
-set tracks {blank bb xd s sb s1 sd s2 sdd p pkick x kick q rd xdb r r1 porb por vqs vq vbp sa pa pb qa xa ra}
+# vbp keeps to the end, beside the quiet vq, and por to the start, so that no edge of por couples into the bias.
+set tracks {por porb blank bb xd s sb s1 sd s2 sdd p pkick x kick q rd xdb r r1 sa pa pb qa xa ra vqs vq vbp}
 
 set columns [concat $left_columns $right_columns]
 foreach {pmos nmos gate pd ps nd ns} $columns {
@@ -442,8 +443,9 @@ foreach place [contacts xqd $diode_fingers] index [lsearch -all [contacts xqd $d
 puts "kite_blank: phase generator placed"
 
 # Generate the kick circuit: the gate devices in a well of their own on vdd, between pg's and sw's capacitors
-# From left to right xpu and xpd share pg, xpd and xgd share vss, and xgd and xgu share sw.
-foreach name {xpu xpd xgd xgu} {
+# From left to right xpu and xpd share pg, xpd and xgd share vss, and xgd and xgu share sw; the keeper xgs
+# stands alone nearest sw's capacitor.
+foreach name {xpu xpd xgd xgu xgs} {
     lassign [dict get $gate_sizes $name] w l
     set gate_side [expr {$name eq "xgd" ? "topc 1 botc 0" : "topc 0 botc 1"}]
     gen sg13_hv_pmos $name w $w l $l nf 1 {*}$gate_side viasrc 0 viadrn 0 viagate 0
@@ -460,7 +462,7 @@ set xck_x0 [expr {$axis - $kick_inner - [width xck]}]
 place xck $xck_x0 $kick_y0
 set hv_x1 [expr {$xck_x0 - 2.5}]
 set x [expr {$hv_x1 - $well_margin}]
-foreach name {xgu xgd xpd xpu} {
+foreach name {xgs xgu xgd xpd xpu} {
     set x [expr {$x - [width $name]}]
     place $name $x $gate_y0
     set x [expr {$x - 0.4}]
@@ -470,7 +472,7 @@ set pg_island_x [expr {$hv_x0 - 1.8}]
 set xcp_x0 [expr {$pg_island_x - 0.9 - [width xcp]}]
 place xcp $xcp_x0 $kick_y0
 set hv_top 0
-foreach name {xpu xpd xgd xgu} {
+foreach name {xpu xpd xgd xgu xgs} {
     lassign [bbox $name] - - - y1
     set hv_top [expr {max($hv_top, $y1)}]
 }
@@ -550,7 +552,7 @@ foreach {net offset} {rd 2.5 r 3.5 vq 6.0} {
 }
 
 # Bring the kick circuit's gates up from their tracks
-foreach {name net} {xpu sb xpd s xgu sb} {
+foreach {name net} {xpu sb xpd s xgu sb xgs s} {
     lassign [terminal $name G] x y
     set y [expr {$y - 0.15}]
     stack 1 4 $x $y
@@ -567,6 +569,19 @@ foreach {name net} {xck kick xcp pkick} {
     via 4 $x $y
     climb $net $x $y
 }
+
+# Join the keeper's source to sw on Metal2 above it, and bring vss up to its drain from the substrate ring
+lassign [terminal xgs S] x y
+vwire metal1 $x $y [expr {$sw_y + 0.15}] 0.2
+via 1 $x $sw_y
+# The drain's via stack sits above the device, clear of sw's Metal2 at the contacts' height.
+lassign [terminal xgs D] keeper_x keeper_y
+set keeper_top [expr {$keeper_y + 1.45}]
+vwire metal1 $keeper_x $keeper_y [expr {$keeper_top + 0.15}] 0.2
+stack 1 4 $keeper_x $keeper_top
+vwire metal4 $keeper_x 0.3 [expr {$keeper_top + 0.15}] 0.3
+stack 1 4 $keeper_x 0.45
+vwire metal1 $keeper_x 0 0.6 0.3
 
 # Bring vss up from the substrate ring to the shared contact of xpd and xgd
 set vss_x $bar_x(vss)

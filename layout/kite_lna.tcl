@@ -553,10 +553,12 @@ edge_to_track xblank vdd 2 $low $blank_vdd_x vdd
 # tracks east of kite_bias. The pin routes of inp and inn reach the channel's north and south edges from
 # kite_blank, so every route to the cell's far side crosses one of them. These cross inn and out once, at
 # right angles and four levels below their TopMetal2, and run beside no input route.
-set por_run [expr {$track(vss) - 28.0}]
-set vbp_run [expr {$por_run + 8.0}]
+# The two runs and their rises keep 24 um apart, because the edge of por couples into vbp, the gate of every
+# PMOS source in the channel (8.6 fF at 8 um moved vbp 12 mV at the release of por, design notes, F114).
+set por_run [expr {$track(vss) - 40.0}]
+set vbp_run [expr {$por_run + 24.0}]
 set por_rise [expr {$bias_e + 8.0}]
-set vbp_rise [expr {$bias_e + 16.0}]
+set vbp_rise [expr {$bias_e + 32.0}]
 foreach {net run rise} [list por $por_run $por_rise vbp $vbp_run $vbp_rise] {
     lassign [terminal xblank $net] px py
     route 3 $low [list $px $py $px $run $rise $run $rise $track($net)]

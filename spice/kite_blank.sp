@@ -23,7 +23,7 @@ xqn en vq bn vss sg13_hv_nmos w=2.4u l=4u ng=1 ; matched to xqp
 * element bias, a diode of the elements' length at a few nanoamps, and vq at vdd while por is asserted
 xqi vq vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ; a few nanoamps from the reference
 xqd vq vq vqs vss sg13_hv_nmos w=12u l=4u ng=2 ; five element widths, so that each element carries a fifth at zero drain voltage
-xqs vqs porb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; opens the diode while por is asserted
+xqs vqs porb vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ; opens the diode while por is asserted; weak, so that vq falls over about a microsecond at its release
 xqu vq porb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; elements fully on while por is asserted
 xpip porb por vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpin porb por vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -38,6 +38,7 @@ xdn en rd en vss sg13_hv_nmos w=4.4u l=1u ng=1 ; matched to xdp
 * from its stop then takes sw about a volt lower.
 xgu sw sb vdd vdd sg13_hv_pmos w=1u l=1u ng=1 ; pull-up while s is high, long for its leakage over the blank
 xgd vss pg sw vdd sg13_hv_pmos w=4u l=0.5u ng=1 ; pull-down while pg is kicked
+xgs vss s sw vdd sg13_hv_pmos w=0.5u l=1u ng=1 ; keeper, holds sw near |Vtp| at an operating point with blank high, off once kicked
 xck sw kick cap_cmim w=21u l=21u ; 0.7 pF, about 0.92 of the node
 xpu pg sb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ; pg's pull-up while s is high
 xpd vss s pg vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; pg's pull-down while s is low
