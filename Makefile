@@ -96,9 +96,10 @@ benches/stim_loop_pump.inc: benches/gen_stim_loop.py spice/kite_stimpump.sp
 benches/nodeset_stim_loop.inc benches/nodeset_stim.inc &: benches/gen_stim_nodeset.py benches/stim_loop.sp benches/stim_loop_pump.inc $(wildcard spice/kite_stim*.sp) signoff/kite_stim.toml
 	$(PYTHON) benches/gen_stim_nodeset.py
 
-# the closed-loop bench's nodesets, moved to the ground of its circuits (its vss_level)
-build/nodeset_closedloop.inc: benches/shift_nodeset.py benches/closedloop.sp benches/nodeset.inc benches/nodeset_stim.inc
-	$(PYTHON) benches/shift_nodeset.py benches/closedloop.sp $@ benches/nodeset.inc benches/nodeset_stim.inc
+# the closed-loop bench's nodesets, moved to the ground of its circuits (its vss_level), with kite_blank's
+# phases as blank high holds them at its operating point
+build/nodeset_closedloop.inc: benches/shift_nodeset.py benches/closedloop.sp benches/nodeset.inc benches/nodeset_stim.inc benches/nodeset_blank_high.inc
+	$(PYTHON) benches/shift_nodeset.py benches/closedloop.sp $@ benches/nodeset.inc benches/nodeset_stim.inc benches/nodeset_blank_high.inc
 
 # Run every bench at one corner and print its figures, then the rows missed there.
 # A missed row does not stop the others; only a bench that could not run fails the target.
