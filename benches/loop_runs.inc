@@ -1,6 +1,7 @@
 * kite-spike loop runs by Tian's probe, shared by benches/loop.sp and benches/loop_flat.sp
-* The including deck defines the channel with the nodes om, out, ss, sg, ps, pg, por, xp, xn and vcm, and a
-* source vkick on the blanking cell's series gate sw at {vdd - kicked*(vdd + 0.5)}.
+* The including deck defines the channel with the nodes om, out, ss, sg, ps, pg, por, xp, xn and vcm, a
+* source vkick on the blanking cell's series gate sw at {vdd - kicked*(vdd + 0.5)}, and a source vhold on its
+* hold switches' gate r at {kicked*vdd}.
 
 .param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0 kicked=0
 
@@ -139,12 +140,13 @@ else
   echo "loop: loop_reset.raw not written"
 end
 
-* main loop with blank asserted, each plate on its hold capacitor
-* The series gate is kicked below vss only by the edges of blank, which an operating point does not hold, so
-* vkick holds it at -0.5 V, about its level at slow_cold, and the series switches are off as in a blank.
+* main loop with each plate on its hold capacitor, as while blank is high
+* The series gate is kicked below vss only by the edges of blank, which an operating point does not hold, and
+* with blank high at DC the cell's phases stand far from the nodesets, where Newton failed at slow_cold. So
+* blank stays low, vkick holds the series gate at -0.5 V, about its kicked level at slow_cold, and vhold the
+* hold switches' gate at vdd, and the switches stand as in a blank.
 alterparam imain=0
 alterparam rforce=1e15
-alterparam vblank=1
 alterparam kicked=1
 reset
 op
@@ -155,11 +157,7 @@ let xp_vcm_mv = 1000*(v(xp)-v(vcm))
 print por_v blank_v xp_vcm_mv
 set blanking = 1
 if por_v > vdd_v/2
-  echo "loop: por is asserted with blank high"
-  set blanking = 0
-end
-if blank_v < vdd_v/2
-  echo "loop: blank is not high"
+  echo "loop: por is asserted with the plates on their hold capacitors"
   set blanking = 0
 end
 alterparam vmain=1
