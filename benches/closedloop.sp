@@ -50,6 +50,15 @@ ra2 t2 t2a 50
 cdl2 t2a ret 1u
 rdl2 t2a ret 1T
 
+* The sequencer holds blank high at the operating point, where each plate and its hold capacitor form an
+* island that only leakage ties to a level, and Newton failed at slow_cold and in samples at tt. The operating
+* point holds them at vss, the pins' level, and the transient lets them go.
+.ic v(xlna.xfb.ep)={vss_level} v(xlna.xfb.en)={vss_level} v(xlna.xfb.xblank.bp)={vss_level} v(xlna.xfb.xblank.bn)={vss_level}
+* The cell's phases, and its series gate and pull-down gate near |Vtp|, are held there too, as blank high sets
+* them, because sample 3 at tt still failed from the nodesets alone.
+.ic v(xlna.xfb.xblank.s)={vss_level} v(xlna.xfb.xblank.x)={vss_level + vdd} v(xlna.xfb.xblank.r)={vss_level + vdd}
+.ic v(xlna.xfb.xblank.q)={vss_level} v(xlna.xfb.xblank.sw)={vss_level + 0.65} v(xlna.xfb.xblank.pg)={vss_level + 0.65}
+
 * the return outside the channel that holds the tissue at vss
 rreturn tapn vss 8Meg
 

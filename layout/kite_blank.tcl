@@ -29,7 +29,7 @@ set logic_sizes {
     xds3p {0.15 16} xds3n {0.15 16} xds3c {10 10} xds4p {0.6 1} xds4n {0.3 1}
     xdx1p {0.6 1} xdx1n {0.3 1} xdx2p {0.6 1} xdx2n {0.3 1}
     xdr1p {0.6 1} xdr1n {0.3 1} xdr2p {0.6 1} xdr2n {0.3 1}
-    xkp {2 0.13} xkn {1 0.13} xpkp {1 0.13} xpkn {0.5 0.13}
+    xkp {0.6 1} xkn {0.3 1} xpkp {0.6 1} xpkn {0.3 1}
     xpip {0.6 0.13} xpin {0.3 0.13} xqi {0.15 20} xqs {0.15 20} xqu {1 0.5}
 }
 

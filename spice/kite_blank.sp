@@ -43,10 +43,10 @@ xck sw kick cap_cmim w=21u l=21u ; 0.7 pF, about 0.92 of the node
 xpu pg sb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 ; pg's pull-up while s is high
 xpd vss s pg vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; pg's pull-down while s is low
 xcp pg pkick cap_cmim w=14u l=14u ; 0.3 pF, about 0.9 of pg
-xkp kick x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the kick capacitor in a few ns
-xkn kick x vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpkp pkick p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpkn pkick p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkp kick x vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ; drives the kick capacitor in about 30 ns, slow enough for the pins' electrodes
+xkn kick x vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xpkp pkick p vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 ; as xkp
+xpkn pkick p vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * input buffer
 xbip bb blank vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
