@@ -20,7 +20,9 @@ vwindow_long window_long 0 pwl(0 0 560u 0 565u 1 570u 0 575u 1 580u 0 585u 1 590
 + 685u 1 690u 0 695u 1 700u 0 705u 1 710u 0 {period} 0) r=0 td={first-lead-110u}
 rwindow_long window_long 0 1k
 
-.options method=gear trtol=0.3
+* trtol at 1, as in the power-up deck: at 0.3 the run at slow_cold stopped with a time step too small at a
+* kick of the seventh or tenth blank (design notes, F116).
+.options method=gear trtol=1
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)

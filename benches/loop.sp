@@ -22,9 +22,6 @@ vkick xblank.sw 0 {vdd - kicked*(vdd + 0.5)}
 vhold xblank.r 0 {kicked*vdd}
 .param blank_high=0
 .csparam blank_high={blank_high}
-* each plate on 1 GOhm to ground in the blank run, where the plate and its hold capacitor float at DC
-rplatep ep 0 {1e16 - kicked*(1e16 - 1e9)}
-rplaten en 0 {1e16 - kicked*(1e16 - 1e9)}
 
 * probes and runs, shared with the drawn channel's loop bench
 .include $ROOT/benches/loop_runs.inc

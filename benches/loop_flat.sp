@@ -15,9 +15,6 @@ vkick xlna.xfb_xblank_sw 0 {vdd - kicked*(vdd + 0.5)}
 vhold xlna.xfb_xblank_r 0 {kicked*vdd}
 .param blank_high=1
 .csparam blank_high={blank_high}
-* each plate on 1 GOhm to ground in the blank run, where the plate and its hold capacitor float at DC
-rplatep xlna.xfb_ep 0 {1e16 - kicked*(1e16 - 1e9)}
-rplaten xlna.xfb_en 0 {1e16 - kicked*(1e16 - 1e9)}
 
 * probes and runs, shared with the leaf cells' loop bench
 .include $ROOT/benches/loop_runs.inc

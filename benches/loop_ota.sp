@@ -20,8 +20,9 @@ cload out 0 20p
 * the series gate at vdd and the hold switches' gate at vss, or as in a blank in the blank run
 vkick xblank.sw 0 {vdd - kicked*(vdd + 0.5)}
 vhold xblank.r 0 {kicked*vdd}
-* From the nodesets at slow_cold Newton finds the blank run's point with blank high on the OTA's own
-* configuration, and with blank low, its phases nearer the nodesets', on the servo's (design notes, F115).
+* From the nodesets at slow_cold Newton finds the blank run's point on the OTA's own configuration only with
+* blank high and each plate on 1 GOhm, and on the servo's and the channel's only without those resistors
+* (design notes, F115).
 .param blank_high=1
 .csparam blank_high={blank_high}
 * each plate on 1 GOhm to ground in the blank run, where the plate and its hold capacitor float at DC
