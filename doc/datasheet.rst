@@ -155,7 +155,7 @@ Operating modes
 
 Only ``blank`` selects a mode, and it is honoured in normal operation. After every supply ramp the channel passes through power-on reset into normal operation by itself. After a 20 us ramp the reference settles within 20.0 us at every corner, and ``out`` is within 65 mV of vcm 1 ms after the ramp starts (``settle_us`` and ``out_vcm_mv``, startup bench, signoff run).
 
-The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot. Its record below was made on the earlier input network, whose servo put ``out`` on xn and not on vcm (23.4 and 61.7 mV below vcm at 3 s), and it has not been run on the present one, which takes one to two hours a corner. The item stands in ``signoff/pending``.
+The loops then take seconds to settle. ``make powerup`` runs the channel for 3 s after a 1 ms ramp at slow_cold and fast_hot (record below, extracted core, made with kite_blank before its keeper and slower kick drivers, which do not act in recording). ``out`` stays within 10 mV of vcm from 488 ms at slow_cold and from 58 ms at fast_hot, and ends 4.06 and 5.81 mV below vcm. At fast_hot that is the state that the operating point finds, 5.65 mV below vcm, so the power-up reaches the drawn channel's own DC solution and not the second one of design notes F68. At slow_cold the trim loop's output still moves 56 uV over the last 10 ms, over the record's 50 uV band, so that corner has not fully settled by 3 s; the item stands in ``signoff/pending``.
 
 Power-up record
 ~~~~~~~~~~~~~~~
@@ -308,7 +308,7 @@ vcm reaches ``out`` with a gain of one in band, so the supply reaches ``out`` mo
 
 CMRR at 50 Hz was set by the old servo, which compared ``out`` with xn and so answered the input common mode through the trimmed xp shunt (design notes, F37). The trim loop now compares ``out`` with vcm, and the trim is drain-driven. At 1 kHz the two halves of the capacitor array are mirror images (``c1_diff_ff`` and ``x_parasitic_diff_ff`` of the array bench are 0 fF at every corner), and both inputs carry the same chain of the centring loop.
 
-``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, schematic rest). The record was made before kite_blank was added and has not been run since. The worst corner is fast_hot. In the samples, CMRR at 50 Hz falls under 60 dB in one sample at each corner (58.4 dB at tt, 57.9 dB at fast_hot), CMRR at 1 kHz under 80 dB in one sample at tt and two at fast_hot (79.9 and 78.7 dB at the least), and PSRR at 10 Hz stays under 60 dB in almost every fast_hot sample (55.2 to 61.0 dB). These misses of the mismatch record stand in ``signoff/pending``.
+``make rejection`` runs the four corners, takes the corner with the lowest CMRR at 50 Hz as the worst, and runs 30 fixed-seed mismatch samples at tt and at that corner (record below, extracted core, made with kite_blank before its keeper and slower kick drivers, which do not act in recording). The worst corner is fast_hot. Nominally every corner meets the rejection rows. Over the samples CMRR at 50 Hz reads 52.4 to 95.3 dB at tt and 57.2 to 83.0 dB at fast_hot, CMRR at 1 kHz 58.4 to 83.4 dB and 54.6 to 85.7 dB, and PSRR at 10 Hz 55.8 to 60.0 dB at fast_hot. Before the hold resets, CMRR at 1 kHz read 79.9 dB at the least: each plate now carries its reset in series with its hold capacitor, and the two resets' mismatch turns common mode into difference (design notes, F113). These misses of the mismatch record stand in ``signoff/pending``.
 
 .. include:: records/rejection.txt
    :literal:

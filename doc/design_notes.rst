@@ -403,6 +403,8 @@ F114. The release of ``por`` in the reference current. The startup row read 612.
 
 F115. The series gate at an operating point with ``blank`` high. With ``blank`` high at DC the pull-up is off and the pull-down's gate ``pg`` sits at its stop, so nothing holds ``sw``. The closed-loop bench, whose sequencer holds ``blank`` high in reset at the start, found no operating point by Newton, gmin or source stepping, nor a transient one, at tt, slow_cold and fast_hot and in three of its five samples, and the loop bench's run with ``blank`` high landed at slow_cold in a state with ``por`` asserted (clean-clone CI run of 54bde1b). A small keeper (0.5/1 um thick-oxide PMOS from ``sw`` to vss, its gate on ``s``) now holds ``sw`` near |Vtp| at such an operating point and is off once ``sw`` is kicked below vss. The loop bench holds ``sw`` at -0.5 V in its run with ``blank`` high, because an operating point cannot reach the kicked state, and without it that run measured the main loop with the series switches on (106.6 deg at tt, ``signoff sim`` of kite_ota's configuration, against 74.7 deg with it).
 
+F116. The long-blank bench at slow_cold. With 0.3 V of artifact the long-blank bench at slow_cold stopped with a time step too small on the recording electrode's node, 1.7 us after the seventh rise of ``blank``, where the kick lands (clean-clone CI run of eb0f1f2, and ``signoff sim``); with the kick drivers slowed to about 30 ns it stopped at the tenth. At trtol 1, as in the power-up deck, it runs: recovery 34.9 us, injection 2.19 uV and the kicked gate at -0.51 V (``signoff sim`` at slow_cold).
+
 Noise attempts
 --------------
 
