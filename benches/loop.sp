@@ -17,11 +17,9 @@ xbias vbp vbn vpr por vdd 0 kite_bias
 xvcm vcm vsh vbn por vdd 0 kite_vcm
 cload out 0 20p
 
-* the series gate at vdd and the hold switches' gate at vss, or as in a blank in the blank run
+* the series gate at vdd, or kicked below vss with the hold resets fully on in the blank run
 vkick xblank.sw 0 {vdd - kicked*(vdd + 0.5)}
-vhold xblank.r 0 {kicked*vdd}
-.param blank_high=0
-.csparam blank_high={blank_high}
+rqforce xblank.vq vdd {1e16 - kicked*(1e16 - 1)}
 
 * probes and runs, shared with the drawn channel's loop bench
 .include $ROOT/benches/loop_runs.inc

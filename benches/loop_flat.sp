@@ -10,11 +10,9 @@ kite-spike loop gains by Tian's probe, on the channel drawn whole
 xlna inp inn out blank vdd 0 om ss sg ps pg por xp xn vcm kite_lna_loop
 cload out 0 20p
 
-* the series gate at vdd and the hold switches' gate at vss, or as in a blank in the blank run
+* the series gate at vdd, or kicked below vss with the hold resets fully on in the blank run
 vkick xlna.xfb_xblank_sw 0 {vdd - kicked*(vdd + 0.5)}
-vhold xlna.xfb_xblank_r 0 {kicked*vdd}
-.param blank_high=1
-.csparam blank_high={blank_high}
+rqforce xlna.xfb_xblank_vq vdd {1e16 - kicked*(1e16 - 1)}
 
 * probes and runs, shared with the leaf cells' loop bench
 .include $ROOT/benches/loop_runs.inc

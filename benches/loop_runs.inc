@@ -1,7 +1,7 @@
 * kite-spike loop runs by Tian's probe, shared by benches/loop.sp and benches/loop_flat.sp
 * The including deck defines the channel with the nodes om, out, ss, sg, ps, pg, por, xp, xn and vcm, a
-* source vkick on the blanking cell's series gate sw at {vdd - kicked*(vdd + 0.5)}, and a source vhold on its
-* hold switches' gate r at {kicked*vdd}, and the csparam blank_high, 1 where the blank run sets blank high.
+* source vkick on the blanking cell's series gate sw at {vdd - kicked*(vdd + 0.5)}, and a resistor rqforce of
+* {1e16 - kicked*(1e16 - 1)} from the hold resets' gate vq to vdd.
 
 .param vmain=0 imain=0 vservo=0 iservo=0 vcentre=0 icentre=0 rforce=1e15 vblank=0 kicked=0
 
@@ -142,16 +142,13 @@ end
 
 * main loop with each plate on its hold capacitor, as while blank is high
 * The series gate is kicked below vss only by the edges of blank, which an operating point does not hold, and
-* with blank high at DC the cell's phases stand far from the nodesets, where Newton failed at slow_cold. So
-* vkick holds the series gate at -0.5 V, about its kicked level at slow_cold, and vhold the hold switches'
-* gate at vdd, so that the switches stand as in a blank. On the channel's schematics blank stays low, because
-* with it high Newton failed at slow_cold from the nodesets' phases; on the channel drawn whole it is high.
+* with blank high at DC the cell's phases stand far from the nodesets, from which Newton failed at slow_cold.
+* So blank stays low, vkick holds the series gate at -0.5 V, about its kicked level at slow_cold, and rqforce
+* drives the hold resets fully on, as por does, which puts each plate on its hold capacitor through about
+* 100 kOhm in place of the hold switch's 5 kOhm.
 alterparam imain=0
 alterparam rforce=1e15
 alterparam kicked=1
-if blank_high > 0.5
-  alterparam vblank=1
-end
 reset
 op
 let vdd_v = v(vdd)
