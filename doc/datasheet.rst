@@ -344,7 +344,7 @@ Each hold capacitor is reset to a slow copy of its own plate, through a thick-ox
 
 The artifact bench (``benches/artifact.sp``) drives ten such pulses through the electrode models (10 kOhm and 1 nF each): 0.3 V of common mode on both electrodes and 30 mV more on the recording one, with a 1 kHz tone of 200 uVpp throughout. These amplitudes are the project's assumption for sensing contacts beside the stimulating one. It starts from the operating point and runs three cases of the same circuit: the reference (tone alone, ``blank`` low), the full case (tone, artifact and ``blank``) and the artifact with ``blank`` held low. It prints the kicked gate's level where the kick starts (``kick_pulled_v``) and its highest level from the kick to the fall of ``blank`` (``kick_highest_v``), and each pin's current at the artifact's peak in both phases (``pin_p_pos_pa``, ``pin_p_neg_pa``, ``pin_n_pos_pa``, ``pin_n_neg_pa``, positive into the pin). Its pins-apart case (``benches/artifact_apart.sp``) puts a 10 mV source between the tissue and the recording electrode and 1 GOhm of faradaic path across that electrode's 1 nF, so that the pins sit 10 mV apart, and runs the reference, ``blank`` alone and the full case. It prints the pins' DC difference (``pins_apart_mv``) and each hold node's distance from its plate before each rise of ``blank`` (``hold_p_mv``, ``hold_n_mv``). The power-up case (``benches/blank_powerup.sp``) starts the same fixture from zero supply with the hold capacitors discharged, ramps the supply in 20 us, and blanks three pulses from 3 ms, once at slow_cold, where the resets conduct least while ``por`` is asserted. The blanking bench (``benches/blanking.sp``) runs the reference and ``blank`` alone for three pulses and prints the kicked gate's levels. The long-blank bench (``benches/artifact_long.sp``) runs ten pulses at the longest blank, 0.3 V of common mode, with the reference, ``blank`` alone and the full case. recovery_us is the time from the fall of ``blank`` until ``out`` stays within 2 mV of the reference, worst over the fifth to tenth pulse. injection_uv is the step that one pulse of ``blank`` leaves at the input, the mean difference from the reference from 100 us to 200 us after the fall against the 100 us before the rise, divided by the gain, worst over the bench's pulses. Both windows lie in the bench's 5 us stretch around the pulse, because at the 10 us step between pulses the difference of the two runs wanders by about a microvolt at the input (design notes, F67); the artifact benches run the tone between pulses at a 20 us step (F91). tone_error_db compares the tone over five periods from 1 ms after each fall with the reference's, worst over the fifth to tenth pulse.
 
-.. list-table:: Blanking (artifact, blanking, loop, dc and noise benches, nominal, extracted core, CI run of c2493e2)
+.. list-table:: Blanking (nominal, extracted core, clean-clone CI run of 160990c; the sampled-noise estimate on the extracted blanking cell, the same run)
    :header-rows: 1
 
    * - Figure
@@ -353,42 +353,138 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - slow_cold
      - slow_hot
      - fast_hot
-   * - recovery_us
+   * - recovery_us, artifact at 0.3 V
      - at most 1000 us
-     - 18.5
-     - 26.6
-     - 23.5
-     - 11.9
+     - 19.5
+     - 27.6
+     - 25.6
+     - 14.9
    * - recovery_off_us, ``blank`` held low
      - printed
-     - over 7500
+     - 7457
      - not run
      - not run
      - not run
    * - tone_error_db
      - within +/-0.5 dB
-     - -0.011
-     - +0.005
-     - +0.004
-     - -0.012
-   * - injection_uv
+     - -0.006
+     - -0.006
+     - -0.005
+     - -0.015
+   * - kicked gate where the kick starts, V
+     - printed
+     - +0.36
+     - +0.51
+     - +0.38
+     - +0.16
+   * - kicked gate's highest over the blank, V
+     - at most -0.4 V
+     - -0.76
+     - -0.51
+     - -0.63
+     - -1.04
+   * - the same at the longest blank, V
+     - at most -0.4 V
+     - -0.76
+     - -0.51
+     - -0.63
+     - -1.04
+   * - recording pin's current, negative phase, pA
+     - printed
+     - -0.33
+     - -0.18
+     - -10.81
+     - -10.82
+   * - reference pin's current, negative phase, pA
+     - printed
+     - -0.15
+     - -0.08
+     - -3.98
+     - -4.00
+   * - recording pin's current, positive phase, pA
+     - printed
+     - +0.015
+     - +0.014
+     - +0.017
+     - +0.015
+   * - injection_uv, blanking bench, three pulses
      - at most 3 uV
-     - 1.51
-     - 1.84
-     - 1.71
-     - 2.00
+     - 1.98
+     - 2.05
+     - 2.08
+     - 2.22
+   * - pins apart: V(inp) - V(inn), mV
+     - printed
+     - +9.94
+     - +9.95
+     - +9.94
+     - +9.94
+   * - pins apart: hold node from plate, recording side, mV
+     - printed
+     - +0.093
+     - +0.113
+     - +0.100
+     - +0.089
+   * - pins apart: hold node from plate, reference side, mV
+     - printed
+     - -0.006
+     - +0.009
+     - +0.006
+     - -0.004
+   * - pins apart: recovery_us
+     - at most 1000 us
+     - 19.9
+     - 27.5
+     - 23.9
+     - 13.9
+   * - pins apart: tone_error_db
+     - within +/-0.5 dB
+     - -0.006
+     - -0.004
+     - -0.005
+     - -0.010
+   * - pins apart: injection_uv, ten pulses
+     - at most 3 uV
+     - 2.32
+     - 2.04
+     - 2.33
+     - 3.66
+   * - power-up with the pins apart: injection_uv
+     - at most 3 uV
+     - not run
+     - 2.72
+     - not run
+     - not run
+   * - power-up: hold node from plate before the first pulse, recording side, mV
+     - printed
+     - not run
+     - -0.272
+     - not run
+     - not run
+   * - longest blank: recovery_us
+     - at most 1000 us
+     - 25.9
+     - 34.9
+     - 29.5
+     - 15.9
+   * - longest blank: injection_uv, ten pulses
+     - at most 3 uV
+     - 2.68
+     - 2.19
+     - 2.75
+     - 5.12
    * - servo_shift_uv, after ten pulses
      - printed
-     - +7.4
-     - +17.7
-     - +3.3
-     - +12.8
-   * - main loop margin with ``blank`` high, deg
+     - +51.4
+     - +30.8
+     - +35.3
+     - +76.0
+   * - main loop margin with the plates on their hold capacitors, through the resets, deg
      - at least 60 (all_loops)
-     - 75.0
-     - 77.4
-     - 76.9
-     - 72.2
+     - 77.8
+     - 80.6
+     - 80.8
+     - 75.2
    * - series switch, kOhm
      - at most 14
      - 2.65
@@ -397,18 +493,36 @@ The artifact bench (``benches/artifact.sp``) drives ten such pulses through the 
      - 2.21
    * - leakage into a pin or plate, pA
      - within +/-0.5
-     - 0
-     - 0
-     - 0
-     - 0
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
    * - both series switches in the noise row, uVrms
      - printed
      - 0.79
      - 0.90
      - 1.09
-     - 0.77
+     - 0.78
+   * - sampled noise of one pulse at the input, uV (estimate)
+     - printed
+     - 0.34
+     - 0.34
+     - 0.39
+     - 0.35
+   * - a 130 Hz train of them, 200 Hz to 7 kHz, uVrms (estimate)
+     - printed
+     - 0.054
+     - 0.057
+     - 0.066
+     - 0.047
+   * - a 130 Hz train of them, 13 Hz to 30 Hz, uVrms (estimate)
+     - printed
+     - 0.017
+     - 0.024
+     - 0.034
+     - 0.010
 
-With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 11.9 to 26.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
+With ``blank`` held low, the artifact rails ``out`` and ``out`` is still more than 2 mV from its reference when the next pulse comes, so recovery_off_us reads the whole interval of 7500 us and is a lower bound. The bench runs that case at the nominal supply alone, tt among the corners, where it shows why the mode exists, and leaves it out at the other corners for its run time. With blanking, ``out`` is back within 2 mV in 14.9 to 27.6 us. The blanking devices touch only the pins and the plates, which sit at the pins' DC level of 0 V, so they drive no current into either at the operating point (``blank_leak_pa``).
 
 .. image:: plots/artifact.png
    :alt: out around the sixth stimulation pulse at tt, with and without blanking
@@ -427,7 +541,7 @@ The pins sit at vss, and while ``blank`` is high the kicked gate keeps each seri
 .. include:: records/long_train.txt
    :literal:
 
-The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.73, 4.09, 4.43 and 10.50 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench, the sign-off's fault run in the CI run of 06de397).
+The planted fault ``tests/faults/blank_dummy_missing.patch`` leaves out the dummy on the inn plate. The injection row then fails at every corner (5.88, 4.63, 4.96 and 9.87 uV at tt, slow_cold, slow_hot and fast_hot, blanking bench). The planted fault ``tests/faults/kick_wrong_edge.patch`` wires the kick capacitor's driven plate to the kick phase instead of its driver, in the drawing and the schematic alike, so the series gate is pushed up at the rise of ``blank``: the kick_highest row then reads +0.81, +0.84, +0.79 and +0.77 V and fails at every corner (both from the sign-off's fault runs in the clean-clone CI run of 160990c).
 
 Linearity
 ~~~~~~~~~

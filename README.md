@@ -46,58 +46,65 @@ An improved Howland current pump in kite_stim drives the pulses between two DC-b
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of f3b1893 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 160990c on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.30 to 39.32 dB | slow_hot 39.18 dB | extracted core | run, ac bench | yes |
-| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.96 uVrms | fast_hot 4.68 uVrms | extracted core | run, noise bench | yes |
-| f_high | at least 7 kHz | 14.1 kHz | slow_cold 9.8 kHz | extracted core | run, ac bench | yes |
-| f_low | at most 50 Hz | 3.92 Hz | fast_hot 11.58 Hz | extracted core | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.110 % | fast_hot 0.148 % | extracted core | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.9 deg | fast_hot 87.6 deg | extracted core | run, loop bench | yes |
-| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.3 deg | slow_hot 64.2 deg | extracted core | run, loop bench | yes |
-| power, 1.2 V, 27 C | at most 18 uW | 10.70 uW | tt only | extracted core | run, startup bench | yes |
-| startup, within 10 % | at most 200 us | 14.74 us | slow_cold 19.96 us | extracted core | run, startup bench | yes |
-| function_tt | 39 to 41 dB | 39.29 dB | tt only | extracted core | run, tran bench | yes |
-| function | 39 to 41 dB | 39.29 dB | slow_hot 39.17 dB | extracted core | run, tran bench | yes |
-| model_noise (model against transistors) | at most 10 % | 2.28 % | tt 2.28 % | model, against extracted core | run, model bench | yes |
-| noise_stretch | at most 3.5 uVrms | 3.96 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 3.92 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | +0.00 to +0.26 pA | fast_hot +0.78 pA | extracted core | run, dc bench | yes |
-| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.60 Hz | slow_cold 0.50 Hz | extracted core | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | -17.6 uV | slow_hot -21.7 uV | extracted core | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.11 and 6.23 Hz | fast_hot 12.67 Hz | extracted core | run, xnforce bench | yes |
-| xn_residual_out (project row) | -100 to 100 mV | +0.43 and -2.17 mV | fast_hot -7.25 mV | extracted core | run, xnforce bench | yes |
-| psrr_10 (project row) | at least 60 dB | 68.1 dB | fast_hot 58.2 dB | extracted core | run, rejection bench | no |
-| psrr_50 (project row) | at least 60 dB | 72.5 dB | fast_hot 66.8 dB | extracted core | run, rejection bench | yes |
-| psrr_1k (project row) | at least 60 dB | 72.9 dB | slow_hot 71.0 dB | extracted core | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 79.8 dB | fast_hot 72.5 dB | extracted core | run, rejection bench | yes |
-| cmrr_1k (project row) | at least 80 dB | 82.1 dB | slow_hot 80.5 dB | extracted core | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -9.1 to +8.0 mV | fast_hot -17.8 mV | extracted core | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -7.4 to +6.8 mV | fast_hot -12.3 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 19.6 us | slow_cold 28.6 us | extracted core | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | +0.001 dB | fast_hot +0.013 dB | extracted core | run, artifact bench | yes |
-| recovery_long, longest blank (project row) | at most 1000 us | 22.9 us | slow_cold 34.9 us | extracted core | run, artifact_long bench | yes |
-| tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | +0.009 dB | tt +0.009 dB | extracted core | run, artifact_long bench | yes |
-| injection_long, longest blank (project row) | at most 3 uV | 2.16 uV | fast_hot 4.09 uV | extracted core | run, artifact_long bench | no |
-| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 17.3 to 21.3 us | tt only; the nominal pulse 28.4 us at slow_cold, printed | extracted core, stimulator schematic | run, closedloop bench | yes |
-| injection (project row) | at most 3 uV | 1.81 uV | fast_hot 2.20 uV | extracted core | run, blanking bench | yes |
-| blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | 0 pA at every corner | extracted core | run, dc bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.18 dB | extracted core | run, ac bench | yes |
+| noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.99 uVrms | fast_hot 4.75 uVrms | extracted core | run, noise bench | yes |
+| f_high | at least 7 kHz | 14132 Hz | slow_cold 9785 Hz | extracted core | run, ac bench | yes |
+| f_low | at most 50 Hz | 4.09 Hz | fast_hot 11.81 Hz | extracted core | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.115 % | fast_hot 0.151 % | extracted core | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.85 deg | fast_hot 87.61 deg | extracted core | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.46 deg | slow_hot 64.36 deg | extracted core | run, loop bench | yes |
+| power, 1.2 V, 27 C | at most 18 uW | 10.71 uW | tt only | extracted core | run, startup bench | yes |
+| startup, within 10 % | at most 200 us | 13.42 us | slow_cold 19.81 us | extracted core | run, startup bench | yes |
+| function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core | run, tran bench | yes |
+| function | 39 to 41 dB | 39.28 dB | slow_hot 39.17 dB | extracted core | run, tran bench | yes |
+| model_noise (model against transistors) | at most 10 % | 2.93 % | fast_hot 3.18 % | model, against extracted core | run, model bench | yes |
+| noise_stretch | at most 3.5 uVrms | 3.99 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
+| f_low_stretch | at most 5 Hz | 4.09 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.00831 to 0.201 pA | fast_hot 0.698 pA | extracted core | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.494 Hz | extracted core | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | -15.62 uV | tt -15.62 uV | extracted core | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.16 to 6.25 Hz | fast_hot 12.84 Hz | extracted core | run, xnforce bench | yes |
+| xn_residual_out (project row) | -100 to 100 mV | -2.00 to 0.456 mV | fast_hot -7.23 mV | extracted core | run, xnforce bench | yes |
+| psrr_10 (project row) | at least 60 dB | 67.88 dB | fast_hot 58.09 dB | extracted core | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 72.52 dB | fast_hot 66.75 dB | extracted core | run, rejection bench | yes |
+| psrr_1k (project row) | at least 60 dB | 72.89 dB | slow_hot 70.97 dB | extracted core | run, rejection bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 78.27 dB | fast_hot 72.64 dB | extracted core | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 82.11 dB | slow_hot 80.46 dB | extracted core | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -4.18 to 5.12 mV | fast_hot -16.18 mV | extracted core | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.91 to 6.80 mV | fast_hot -12.61 mV | extracted core | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 19.50 us | slow_cold 27.60 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | -0.006 dB | fast_hot -0.0151 dB | extracted core | run, artifact bench | yes |
+| recovery_long, longest blank (project row) | at most 1000 us | 25.90 us | slow_cold 34.90 us | extracted core | run, artifact_long bench | yes |
+| tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | 0.00677 dB | fast_hot 0.0085 dB | extracted core | run, artifact_long bench | yes |
+| injection_long, longest blank (project row) | at most 3 uV | 2.68 uV | fast_hot 5.12 uV | extracted core | run, artifact_long bench | no |
+| recovery_apart, pins 10 mV apart (project row) | at most 1000 us | 19.90 us | slow_cold 27.50 us | extracted core | run, artifact_apart bench | yes |
+| tone_error_apart, pins 10 mV apart (project row) | -0.5 to 0.5 dB | -0.00564 dB | fast_hot -0.00972 dB | extracted core | run, artifact_apart bench | yes |
+| injection_apart, pins 10 mV apart, ten pulses (project row) | at most 3 uV | 2.32 uV | fast_hot 3.66 uV | extracted core | run, artifact_apart bench | no |
+| injection_powerup, after a power-up with the pins apart (project row, slow_cold) | at most 3 uV | not run | slow_cold 2.72 uV | extracted core | run, blank_powerup bench | yes |
+| kick_highest, the kicked series gate over each blank (project row) | -1.9 to -0.4 V | -0.756 V | slow_cold -0.507 V | extracted core | run, blanking bench | yes |
+| kick_highest_long, the same at the longest blank (project row) | -1.9 to -0.4 V | -0.756 V | slow_cold -0.506 V | extracted core | run, artifact_long bench | yes |
+| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 19.21 to 21.21 us | tt only | extracted core, stimulator schematic | run, closedloop bench | yes |
+| injection (project row) | at most 3 uV | 1.98 uV | fast_hot 2.22 uV | extracted core | run, blanking bench | yes |
+| blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | tt 0 pA | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
-| channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.30 to 39.32 dB | slow_cold 39.20..39.23, slow_hot 39.18..39.20, fast_hot 39.37..39.39 | extracted core | `signoff run signoff/kite_channel.toml` | yes |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.7 deg | slow_cold 88.2, slow_hot 88.5, fast_hot 87.5 | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
-| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.004 to 40.025 dB | slow_cold 40.002..40.024, slow_hot 40.002..40.024, fast_hot 40.005..40.027 | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
-| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | slow_cold 2.14, slow_hot 3.44, fast_hot 15.27 | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
-| bias_startup (kite_bias alone) | at most 200 us | 12.84 us | slow_cold 15.84, slow_hot 16.28, fast_hot 13.17 | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
-| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.2 mV | slow_cold 201.2, slow_hot 197.4, fast_hot 372.7 | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
-| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 3.94 Hz | slow_cold 1.71, slow_hot 2.91, fast_hot 11.57 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.104 pA | slow_cold -0.050, slow_hot -0.040, fast_hot -0.093 | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.5 deg | slow_cold 73.3, slow_hot 64.5, fast_hot 68.7 | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
-| blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.95 uVrms | slow_cold 3.88, slow_hot 4.26, fast_hot 4.67 | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
-| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.94 to 2.01 uV | slow_hot 1.56..2.03 before the sequencer's order, not run since | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.18 dB | extracted core | `signoff run signoff/kite_channel.toml` | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.70 deg | fast_hot 87.45 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.00 to 40.03 dB | fast_hot 40.03 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
+| pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | fast_hot 15.27 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
+| bias_startup (kite_bias alone) | at most 200 us | 12.76 us | slow_hot 16.13 us | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
+| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.2 mV | slow_hot 197.3 mV | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 4.09 Hz | fast_hot 11.82 Hz | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.101 pA | tt -0.101 pA | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.54 deg | slow_hot 64.34 deg | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
+| blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.97 uVrms | fast_hot 4.74 uVrms | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.66 to 2.34 uV | tt 2.34 uV | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| sampled_noise, one blank pulse at the input, an estimate (stretch row, kite_blank beside the drawn OTA) | at most 0.5 uV | 0.343 uV | slow_hot 0.386 uV | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes (stretch) |
 
-"Extracted core" is the channel drawn whole, extracted flat with the routes between its cells and the parallel fingers merged within each cell (see Layout below). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. With blanking, ten artifact pulses at 130 Hz (100 mV common mode, 10 mV differential) leave `out` within 2 mV of its undisturbed trajectory 11.9 to 26.6 us after `blank` falls, against more than 7.5 ms with `blank` held low (artifact bench, CI run of c2493e2; that case runs at tt alone). The step that each pulse leaves is 1.51 to 2.00 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67). The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.1 uVrms at tt, 9.9 uVrms at slow_cold, 11.1 uVrms at slow_hot and 43.8 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`. The datasheet gives every row at every corner with its margin, and the curves.
+"Extracted core" is the channel drawn whole, extracted flat with the routes between its cells and the parallel fingers merged within each cell (see Layout below). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. With blanking, ten artifact pulses at 130 Hz (0.3 V common mode, 30 mV differential) leave `out` within 2 mV of its undisturbed trajectory 14.9 to 27.6 us after `blank` falls, against more than 7.4 ms with `blank` held low (artifact bench; that case runs at tt alone), and 13.9 to 27.5 us with the pins' DC levels 10 mV apart (artifact_apart bench). The step that each pulse leaves is 1.98 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67); with the pins apart it reads 2.04 to 2.33 uV and 3.66 uV at fast_hot, over the 3 uV row, and after a power-up with the hold capacitors discharged 2.72 uV at slow_cold. The kicked series gate stays at -0.51 V at slow_cold and lower at the other corners over every blank. The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.2 uVrms at slow_cold, 11.4 uVrms at slow_hot and 44.9 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`. The datasheet gives every row at every corner with its margin, and the curves.
 
 ### Stimulator results
 
