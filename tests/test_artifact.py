@@ -390,24 +390,17 @@ def test_cli_blanking_kick(raw_dir):
     assert figures["kick_highest_v"] == pytest.approx(-0.58, abs=1e-3)
 
 
-def test_cli_artifact_apart(raw_dir):
-    result = run_cli("artifact_apart", *(raw_dir / f"artifact_apart_{case}.raw" for case in measure.CASES["artifact_apart"]))
+@pytest.mark.parametrize("bench", ["artifact_apart", "blank_powerup"])
+def test_cli_pins_apart_cases(raw_dir, bench):
+    result = run_cli(bench, *(raw_dir / f"{bench}_{case}.raw" for case in measure.CASES[bench]))
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
-    assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
     assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
     assert figures["pins_apart_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["hold_p_mv"] == pytest.approx(0.2, abs=1e-3)
     assert figures["hold_n_mv"] == pytest.approx(-0.1, abs=1e-3)
-
-
-def test_cli_blank_powerup(raw_dir):
-    result = run_cli("blank_powerup", *(raw_dir / f"blank_powerup_{case}.raw" for case in measure.CASES["blank_powerup"]))
-    assert result.returncode == 0, result.stderr
-    figures = printed_figures(result.stdout)
-    assert figures["injection_signed_uv"] == pytest.approx(-3.5, rel=0.01)
-    assert figures["hold_p_mv"] == pytest.approx(0.2, abs=1e-3)
-    assert figures["pins_apart_mv"] == pytest.approx(10.0, abs=0.01)
+    if bench == "artifact_apart":
+        assert figures["recovery_us"] == pytest.approx(100 * math.log(5), abs=3)
 
 
 def test_cli_blank_powerup_without_its_reset_fails(raw_dir):
