@@ -403,7 +403,7 @@ F114. The release of ``por`` in the reference current. The startup row read 612.
 
 F115. The series gate at an operating point with ``blank`` high. With ``blank`` high at DC the pull-up is off and the pull-down's gate ``pg`` sits at its stop, so nothing holds ``sw``. The closed-loop bench, whose sequencer holds ``blank`` high in reset at the start, found no operating point by Newton, gmin or source stepping, nor a transient one, at tt, slow_cold and fast_hot and in three of its five samples, and the loop bench's run with ``blank`` high landed at slow_cold in a state with ``por`` asserted (clean-clone CI run of 54bde1b). A small keeper (0.5/1 um thick-oxide PMOS from ``sw`` to vss, its gate on ``s``) now holds ``sw`` near |Vtp| at such an operating point and is off once ``sw`` is kicked below vss. The closed-loop bench adds nodesets for the cell's phases with ``blank`` high and holds the plates, the hold nodes, the phases and both kicked gates through its operating point with ``.ic``, after which its five samples and four corners start (``signoff sim``). The loop bench's run with the plates on their hold capacitors cannot reach the kicked state at an operating point either. Held kicked with ``blank`` high, it landed with ``por`` asserted at slow_cold on kite_ota's and kite_servo's configurations, and with ``blank`` low and the hold switches' gate held high it converged on some configurations and not on others, one way or the other with every change of the cell (clean-clone CI runs of eb0f1f2 and 56ae135, ``signoff sim``). It now keeps ``blank`` low, so that the cell's phases stay at the nodesets', holds ``sw`` at -0.5 V and drives the hold resets fully on, as ``por`` does, which puts each plate on its hold capacitor through about 100 kOhm in place of the hold switch's 5 kOhm. That run reads 80.5 deg at slow_cold against 77.2 deg through the hold switch, so the blank mode's margin is about 3 deg high; it is not the least of the loops in any run. Without a kicked ``sw`` the run measured the main loop with the series switches on (106.6 deg at tt, kite_ota's configuration).
 
-F116. The long-blank bench at slow_cold. With 0.3 V of artifact the long-blank bench at slow_cold stopped with a time step too small on the recording electrode's node, 1.7 us after the seventh rise of ``blank``, where the kick lands (clean-clone CI run of eb0f1f2, and ``signoff sim``); with the kick drivers slowed to about 30 ns it stopped at the tenth. At trtol 1, as in the power-up deck, it runs: recovery 34.9 us, injection 2.19 uV and the kicked gate at -0.51 V (``signoff sim`` at slow_cold).
+F116. The long-blank bench at slow_cold. With 0.3 V of artifact the long-blank bench at slow_cold stopped with a time step too small on the recording electrode's node, 1.7 us after the seventh rise of ``blank``, where the kick lands (clean-clone CI run of eb0f1f2, and ``signoff sim``); with the kick drivers slowed to about 30 ns it stopped at the tenth. At trtol 1, as in the power-up deck, it runs: recovery 34.9 us, injection 2.19 uV and the kicked gate at -0.51 V (``signoff sim`` at slow_cold). The closed-loop bench at fast_hot stopped the same way, on ``vdd`` at 4.40 ms, at the kick of its second pulse (clean-clone CI run of 160990c); it is not mended and stands in ``signoff/pending``.
 
 Noise attempts
 --------------

@@ -138,15 +138,15 @@ The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| recovery until the next pulse (printed at every corner) | 20.4 us | 28.4 us | 25.3 us | 11.2 us |
-| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 17.3 to 21.3 us | | | |
-| tone error (printed, within +/-0.5 dB) | -0.003 dB | +0.006 dB | -0.003 dB | -0.029 dB |
-| step that one pulse leaves at the input (printed, 3 uV) | 1.10 uV | 1.76 uV | 1.16 uV | 2.31 uV |
-| worst net charge of the two pulses | -0.46 % | -0.23 % | -0.68 % | +1.19 % |
-| dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | 3.71 mV |
-| `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.00 mV | -0.06, -0.05 mV | -0.15, -0.17 mV |
+| recovery until the next pulse (printed at every corner) | 19.4 us | 28.4 us | 25.2 us | stopped |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 19.2 to 21.2 us | | | |
+| tone error (printed, within +/-0.5 dB) | -0.012 dB | -0.004 dB | -0.009 dB | stopped |
+| step that one pulse leaves at the input (printed, 3 uV) | 0.51 uV | 0.96 uV | 0.77 uV | stopped |
+| worst net charge of the two pulses | -0.46 % | +0.11 % | -0.68 % | stopped |
+| dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | stopped |
+| `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.01 mV | -0.06, -0.05 mV | stopped |
 
-Over the five samples at tt the step that a pulse leaves reads 0.52 to 4.61 uV, over 3 uV in sample 4, and each pulse's net charge lies within -1.13 to +0.57 % (printed figures of the same run).
+These figures are from the clean-clone CI run of 160990c. At fast_hot the run stopped with a time step too small on `vdd` at 4.40 ms, at the kick of the second pulse's blank, so that corner's printed figures are missing; it stands in `signoff/pending` (closedloop_fast_hot). Over the five samples at tt the step that a pulse leaves reads -2.11 to +1.52 uV and each pulse's net charge lies within -1.05 to +0.76 % (printed figures of the same run).
 
 ## Using it
 
