@@ -554,7 +554,7 @@ Linearity
 Cross corners
 ~~~~~~~~~~~~~
 
-The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with the kit's sf and fs MOS corners, at 1.08 V and 0 C with worst-case resistors and capacitors (record below, extracted core, schematic rest). The record was made on the earlier input network and has not been run on the present one. The gain holds at 39.2 dB, the upper edge at 10.0 kHz and THD under 0.11 %, and the tail keeps 205 mV of margin or more.
+The sign-off corners move both MOS types together. ``make cross-corners`` runs the dc, ac and tran benches with the kit's sf and fs MOS corners, at 1.08 V and 0 C with worst-case resistors and capacitors (record below, extracted core, run on the present network with kite_blank before its keeper and slower kick drivers, which do not act in recording). The gain holds at 39.22 dB, the upper edge at 9956 and 9924 Hz and THD at 0.118 and 0.098 % at sf_cold and fs_cold, and the tail keeps 192.0 mV of margin or more.
 
 .. include:: records/cross_corners.txt
    :literal:
@@ -609,7 +609,7 @@ Conditions of use: the stimulation contacts reach the tissue through DC-blocking
 Beside the channel
 ~~~~~~~~~~~~~~~~~~
 
-The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. The bench's circuits sit on a ground of their own, 0.45 V below the simulator's node 0, so that Newton's relative tolerance at the channel's teraohm nodes no longer drifts ``out`` (design notes, F108). Figures are from the clean-clone CI run of f3b1893, stimulator on schematics and channel extracted, with the sequencer in its new order.
+The closed-loop bench (``benches/closedloop.sp``, in ``signoff/kite_lna.toml``) runs kite_stim and the channel on one supply, 1.2 V through 10 Ohm with 100 nF at the pin, and one tissue: the stimulation load of 1 kOhm and two 1 uF DC-blocking capacitors with 1 TOhm across each, the channel's electrodes (10 kOhm and 1 nF each) tapped from the tissue resistance so that a full-scale phase puts about 100 mV of common mode and 10 mV of difference on them, and a return of 8 MOhm from the tissue to vss. The sequencer drives both the pump and ``blank``, two full-scale pulses 3 ms apart, with the 200 uVpp tone at 1 kHz on the recording electrode. Each pulse's reference is the channel's own tone over the period before its ``blank``, fitted and carried on. The bench's circuits sit on a ground of their own, 0.45 V below the simulator's node 0, so that Newton's relative tolerance at the channel's teraohm nodes no longer drifts ``out`` (design notes, F108). The table below is from the clean-clone CI run of f3b1893, stimulator on schematics and channel extracted, before the present blanking cell; the README gives the same figures from the clean-clone CI run of 160990c, in which the run at fast_hot stopped at the kick of its second pulse (design notes, F116).
 
 .. list-table:: Beside the stimulator (closed-loop bench, CI run of f3b1893)
    :header-rows: 1
