@@ -17,17 +17,12 @@ lock:
 
 netlists: spice/kite_caparray.sp benches/nodeset.inc benches/stim_loop_pump.inc benches/nodeset_stim_loop.inc benches/nodeset_stim.inc build/nodeset_closedloop.inc
 
-# the stimulator's sequencer for d_cosim, with the bench-only wrapper that holds its clock, and the DAC
-# bench's wrapper around it, which steps the code at every pulse
-rtl: build/rtl/stimseq_cosim.vvp build/rtl/stimdac_cosim.vvp
+# the stimulator's sequencer for d_cosim, with the bench-only wrapper that holds its clock
+rtl: build/rtl/stimseq_cosim.vvp
 
 build/rtl/stimseq_cosim.vvp: rtl/kite_stimseq.sv benches/stimseq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s kite_stimseq_cosim $^
-
-build/rtl/stimdac_cosim.vvp: rtl/kite_stimseq.sv benches/stimseq_cosim.sv benches/stimdac_cosim.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s kite_stimdac_cosim $^
 
 # layouts, one Magic Tcl script a cell
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,10 +31,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kite_*.t
 layout: $(LAYOUTS)
 
 # The channel drawn whole places the leaf cells' GDS, and also writes its LEF and where each leaf lies.
-LEAF_LAYOUTS := $(filter-out build/layout/kite_lna.gds,$(LAYOUTS))
+LEAF_LAYOUTS := $(filter-out build/layout/kite_lna.gds build/layout/kite_stim%.gds,$(LAYOUTS))
 build/layout/kite_lna.gds: $(LEAF_LAYOUTS)
 
-# Magic leaves nSD and EXTBlock out of rhigh, so they are added to its GDS.
+# Magic leaves EXTBlock out of rppd and rhigh, and nSD out of rhigh, so they are added to its GDS.
 build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
@@ -50,7 +45,7 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl layout/resistor_layers.py
 # These cells hold unit-finger arrays that must stay unit fingers for matching, and Magic extracts every
 # finger as its own device, which multiplies the cost of every bench that holds them. layout/extract.toml
 # extracts them, because a configuration whose extracted key names a cell cannot extract that cell.
-MERGED := kite_ota kite_inputdc kite_bias kite_vcm
+MERGED := kite_ota kite_inputdc kite_bias kite_vcm kite_stimamp kite_stimnull
 EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(MERGED))
 
 extracted: $(EXTRACTED) build/extracted/kite_lna_merged.spice build/extracted/kite_lna_loop.spice
@@ -85,7 +80,7 @@ spice/kite_caparray.sp: spice/gen_caparray.py
 	$(PYTHON) spice/gen_caparray.py
 
 # nodesets from the settled channel, for the benches' operating points
-benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_loop_flat.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/nodeset_start.inc benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(wildcard spice/kite_*.sp) build/extracted/kite_lna_merged.spice
+benches/nodeset.inc benches/nodeset_loop.inc benches/nodeset_loop_flat.inc benches/nodeset_pseudores.inc benches/nodeset_xn_plus.inc benches/nodeset_xn_minus.inc &: benches/gen_nodeset.py benches/nodeset_start.inc benches/channel.inc benches/electrodes.inc signoff/kite_lna.toml $(filter-out spice/kite_stim%.sp,$(wildcard spice/kite_*.sp)) build/extracted/kite_lna_merged.spice
 	$(PYTHON) benches/gen_nodeset.py
 
 # the pump with a probe at each amplifier's output, for the stimulator's loop bench
@@ -93,7 +88,7 @@ benches/stim_loop_pump.inc: benches/gen_stim_loop.py spice/kite_stimpump.sp
 	$(PYTHON) benches/gen_stim_loop.py
 
 # the stimulator's nodesets, awake for its loop bench and asleep for the closed-loop bench
-benches/nodeset_stim_loop.inc benches/nodeset_stim.inc &: benches/gen_stim_nodeset.py benches/stim_loop.sp benches/stim_loop_pump.inc $(wildcard spice/kite_stim*.sp) signoff/kite_stim.toml
+benches/nodeset_stim_loop.inc benches/nodeset_stim.inc &: benches/gen_stim_nodeset.py benches/stim_loop.sp benches/stim_loop_pump.inc benches/stim_cells.inc $(wildcard spice/kite_stim*.sp) signoff/kite_stim.toml
 	$(PYTHON) benches/gen_stim_nodeset.py
 
 # the closed-loop bench's nodesets, moved to the ground of its circuits (its vss_level), with kite_blank's

@@ -1,12 +1,7 @@
 kite-spike channel and stimulator on one supply and one tissue
 .include $ROOT/spice/kite_feedback.sp
 .include $ROOT/spice/kite_lna.sp
-.include $ROOT/spice/kite_stim.sp
-.include $ROOT/spice/kite_stimbias.sp
-.include $ROOT/spice/kite_stimamp.sp
-.include $ROOT/spice/kite_stimdac.sp
-.include $ROOT/spice/kite_stimnull.sp
-.include $ROOT/spice/kite_stimpump.sp
+.include $ROOT/benches/stim_cells.inc
 
 * settled state of the channel and of the stimulator asleep, so that Newton starts near it, moved to the
 * circuits' ground below (make netlists writes it from nodeset.inc and nodeset_stim.inc)

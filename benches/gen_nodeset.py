@@ -45,14 +45,30 @@ INSTANCES = {"kite_ota": ["xlna.xota."], "kite_pseudores": ["xlna.xfb.xprp.", "x
 START_C, STEP_C = 70, -5
 
 
+def included(path):
+    """A configuration and every file that it includes, in order; include is a path or a list of them."""
+    files, pending = [], [path]
+    while pending:
+        current = pending.pop(0)
+        data = tomllib.loads(current.read_text())
+        files.append((current, data))
+        include = data.get("include", [])
+        pending[0:0] = [ROOT / name for name in ([include] if isinstance(include, str) else include)]
+    return files
+
+
+def included_corners(path):
+    """The corners of a configuration's included files, by name."""
+    return {corner["name"]: corner for _, data in included(path) for corner in data.get("corner", [])}
+
+
 def settings():
     """The channel's simulator options, the corner whose operating point Newton cannot find from zero,
     and the instance prefixes of the leaf cells, each of which some configuration simulates from its layout."""
     config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    corner = next((c for c in limits["corner"] if c["name"] == CORNER), None)
+    corner = included_corners(CONFIG).get(CORNER)
     if corner is None:
-        sys.exit(f"gen_nodeset: no corner {CORNER} in {config['include']}")
+        sys.exit(f"gen_nodeset: no corner {CORNER} in the files that {CONFIG.relative_to(ROOT)} includes")
     drawn = [prefix for prefixes in INSTANCES.values() for prefix in prefixes]
     return config["spice"]["options"], corner, drawn
 

@@ -9,13 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "spice" / "kite_stimpump.sp"
 TARGET = ROOT / "benches" / "stim_loop_pump.inc"
 # each probed cell's ports, and the one that it drives, which is opened
-PROBED = {"kite_stimamp": (["inp", "inn", "out", "en", "nulp", "nuln", "vb", "vdd", "vss"], "out"),
+PROBED = {"kite_stimamp": (["inp", "inn", "out", "en", "nulp", "nuln", "gp", "gn", "vb", "vdd", "vss"], "out"),
           "kite_stimnull": (["drive", "stim", "hold", "ret", "az", "en", "vb", "vdd", "vss"], "hold")}
 # The wake keeper is held open in the copy, so that the bench shorts the load with resistors of its own
 # while az is high, at the keeper's resistance at tt and at slow_cold, whatever the corner.
 HELD_OPEN = {"xkwn": ("wks", "vss"), "xkwp": ("wkbs", "vdd")}
 # The servo wakes with az in the copy, as it is awake in the pump only before the cathodic phase.
 WAKES_WITH_AZ = {"kite_stimnull": "en"}
+# An amplifier's Miller capacitors run from its output to these ports of its own, and their output plates
+# move behind the probe with the output, or the probe would open the Miller loops too.
+MILLER = {"kite_stimamp": ("gp", "gn")}
 
 
 def pump_body(text):
@@ -36,6 +39,9 @@ def probed(body):
     out = [".subckt kite_stimpump_probe " + " ".join(header[2:])]
     amplifiers = []
     held = set()
+    # each Miller port's node: the probed output that its capacitor's plate leaves, and that output's probe node
+    miller = {}
+    moved = 0
     for line in body[1:]:
         device = line.split(";")[0].split()
         cell = next((name for name in PROBED if name in device), None) if device else None
@@ -46,11 +52,20 @@ def probed(body):
                 sys.exit(f"gen_stim_loop: {device[0]} has {len(ports)} ports, {cell} has {len(names)}")
             name = device[0][1:]
             node = ports[names.index(opened)]
+            for port in MILLER.get(cell, ()):
+                miller[ports[names.index(port)]] = (node, f"a_{name}")
             ports[names.index(opened)] = f"a_{name}"
             if cell in WAKES_WITH_AZ:
                 ports[names.index(WAKES_WITH_AZ[cell])] = ports[names.index("az")]
             out.append(" ".join([device[0], *ports, *device[device.index(cell):]]))
             amplifiers.append((name, node))
+        elif device and "cap_cmim" in device and device[2] in miller:
+            output, probe = miller[device[2]]
+            if device[1] != output:
+                sys.exit(f"gen_stim_loop: {device[0]} on {device[2]} runs from {device[1]}, not from {output}")
+            comment = line.split(";", 1)[1:]
+            out.append(" ".join([device[0], probe, *device[2:]]) + (f" ;{comment[0]}" if comment else ""))
+            moved += 1
         elif device and device[0] in HELD_OPEN:
             gate, rail = HELD_OPEN[device[0]]
             if device[2] != gate:
@@ -61,6 +76,8 @@ def probed(body):
             out.append(line)
     if not amplifiers:
         sys.exit(f"gen_stim_loop: no {' or '.join(PROBED)} in kite_stimpump")
+    if moved != len(miller):
+        sys.exit(f"gen_stim_loop: {len(miller)} Miller ports, but {moved} capacitors on them")
     if held != set(HELD_OPEN):
         sys.exit(f"gen_stim_loop: no {' or '.join(sorted(set(HELD_OPEN) - held))} in kite_stimpump")
 

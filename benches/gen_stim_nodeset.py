@@ -13,7 +13,7 @@ from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from gen_nodeset import corner_libs  # noqa: E402
+from gen_nodeset import corner_libs, included_corners  # noqa: E402
 CONFIG = ROOT / "signoff" / "kite_stim.toml"
 BUILD = ROOT / "build" / "nodeset_stim"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -25,7 +25,8 @@ BENCH = ROOT / "benches" / "stim_loop.sp"
 # The loop bench runs in two states, chosen by its parameter nulling: the cathodic phase, and the null's
 # while az is high, which it takes with alterparam and reset. Its nodesets choose by that parameter too.
 STATE = re.compile(r"^\.param\s+nulling=0\s*$", re.M)
-CELLS = [ROOT / "spice" / f"kite_stim{name}.sp" for name in ("", "bias", "dac", "amp", "null", "pump")]
+# every cell of the stimulator and its levels, from their schematics
+CELLS = [ROOT / "benches" / "stim_cells.inc"]
 
 # A bench's own lines ahead of its .control block give its circuit, less its include of these nodesets.
 SELF = re.compile(r"^\.include\s+\$ROOT/benches/nodeset_stim\w*\.inc\s*$", re.M)
@@ -49,11 +50,10 @@ TARGETS = {
 def corners():
     """The configuration's simulator options and its corners by name."""
     config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    found = {corner["name"]: corner for corner in limits["corner"]}
+    found = included_corners(CONFIG)
     missing = [name for name in CORNERS if name not in found]
     if missing:
-        sys.exit(f"gen_stim_nodeset: no corner {', '.join(missing)} in {config['include']}")
+        sys.exit(f"gen_stim_nodeset: no corner {', '.join(missing)} in the files that {CONFIG.relative_to(ROOT)} includes")
     return config["spice"]["options"], [found[name] for name in CORNERS]
 
 
@@ -78,7 +78,7 @@ def circuit(kind):
         head = STATE.sub(f".param nulling={nulling}", head)
         # the cells that the sign-off supplies to the bench
         title, rest = head.split("\n", 1)
-        added = [f".include {path}" for path in CELLS if str(path) not in rest]
+        added = [f".include {path}" for path in CELLS if str(path.relative_to(ROOT)) not in rest]
         return "\n".join([title, *added, rest])
     return ASLEEP.format(includes="\n".join(f".include {path}" for path in CELLS))
 
@@ -102,7 +102,7 @@ def start(kind, options, corner, seed=None):
     (folder / "op.sp").write_text(deck(kind, options, corner, seed))
     log = open(folder / "op.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, PDK="ihp-sg13g2"))
+                               env=dict(os.environ, PDK="ihp-sg13g2", ROOT=str(ROOT)))
     return folder, process, log
 
 
@@ -136,8 +136,10 @@ def state(folder, prefix):
     nodes = {}
     for name in raw.get_trace_names():
         match = re.fullmatch(r"v\((.*)\)", name, re.I)
-        # the compact models' inner nodes take no nodeset
-        if match and "#" not in match.group(1) and match.group(1).startswith(prefix):
+        # The compact models' inner nodes take no nodeset, nor do the kit's devices' own inner nodes (a MIM's 1,
+        # a resistor's dt), which a drawn cell's extracted netlist names otherwise, so that ngspice stops on them.
+        if (match and "#" not in match.group(1) and match.group(1).startswith(prefix)
+                and not re.search(r"\.(dt|\d+)$", match.group(1))):
             nodes[match.group(1)] = float(np.real(raw.get_trace(name).get_wave())[0])
     if not nodes:
         sys.exit(f"gen_stim_nodeset: {folder / 'op.raw'} holds no node under '{prefix}'")

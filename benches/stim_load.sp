@@ -1,5 +1,5 @@
 kite-spike stimulator, full scale into 0 Ohm and 1.2 kOhm, and the pulse after an open load
-.include $ROOT/spice/kite_stim.sp
+.include $ROOT/benches/stim_cells.inc
 .include $ROOT/benches/stim_fixture.inc
 xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 .include $ROOT/benches/stim_edges.inc

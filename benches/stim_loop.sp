@@ -1,9 +1,5 @@
 kite-spike stimulator loops by Tian's probe
-.include $ROOT/spice/kite_stimbias.sp
-.include $ROOT/spice/kite_stimdac.sp
-.include $ROOT/spice/kite_stimamp.sp
-.include $ROOT/spice/kite_stimnull.sp
-.include $ROOT/spice/kite_stimpump.sp
+.include $ROOT/benches/stim_cells.inc
 .include $ROOT/benches/stim_loop_pump.inc
 
 * The bench's state: 0 for the cathodic phase, 1 for the null's while az is high, which the control block
@@ -26,7 +22,7 @@ vanod anod 0 0
 vdis dis 0 0
 ven en 0 {vdd}
 vaz az 0 {nulling ? vdd : 0}
-xpump stim ret vmid vdac cath anod dis en az vb vdd 0 kite_stimpump_probe
+xloop stim ret vmid vdac cath anod dis en az vb vdd 0 kite_stimpump_probe
 rload stim load {nulling ? 13 : 1.2k}
 vload load ret 0
 
@@ -44,14 +40,14 @@ foreach load 0 250 1200
   let phase_ua = 1e6*i(vload)
   echo "phase_{$load}_ua = $&phase_ua"
   foreach amp pump bufp bufn ret
-    alter v.xpump.vp_$amp acmag=1
+    alter v.xloop.vp_$amp acmag=1
     ac dec 20 100 1g
-    write stim_loop_{$amp}_{$load}_v.raw v(xpump.a_$amp) i(v.xpump.vp_$amp)
-    alter v.xpump.vp_$amp acmag=0
-    alter i.xpump.ip_$amp acmag=1
+    write stim_loop_{$amp}_{$load}_v.raw v(xloop.a_$amp) i(v.xloop.vp_$amp)
+    alter v.xloop.vp_$amp acmag=0
+    alter i.xloop.ip_$amp acmag=1
     ac dec 20 100 1g
-    write stim_loop_{$amp}_{$load}_i.raw v(xpump.a_$amp) i(v.xpump.vp_$amp)
-    alter i.xpump.ip_$amp acmag=0
+    write stim_loop_{$amp}_{$load}_i.raw v(xloop.a_$amp) i(v.xloop.vp_$amp)
+    alter i.xloop.ip_$amp acmag=0
   end
 end
 
@@ -64,25 +60,25 @@ foreach load 13 100
   op
   let null_ua = 1e6*i(vload)
   echo "null_{$load}_ua = $&null_ua"
-  alter v.xpump.vp_null acmag=1
+  alter v.xloop.vp_null acmag=1
   ac dec 20 100 1g
-  write stim_loop_null_{$load}_v.raw v(xpump.a_null) i(v.xpump.vp_null)
-  alter v.xpump.vp_null acmag=0
-  alter i.xpump.ip_null acmag=1
+  write stim_loop_null_{$load}_v.raw v(xloop.a_null) i(v.xloop.vp_null)
+  alter v.xloop.vp_null acmag=0
+  alter i.xloop.ip_null acmag=1
   ac dec 20 100 1g
-  write stim_loop_null_{$load}_i.raw v(xpump.a_null) i(v.xpump.vp_null)
-  alter i.xpump.ip_null acmag=0
+  write stim_loop_null_{$load}_i.raw v(xloop.a_null) i(v.xloop.vp_null)
+  alter i.xloop.ip_null acmag=0
 end
 
 * the null's sampled noise, an estimate: the hold capacitor's closed-loop noise against ret while az is high, times the
 * null port's gain from hold to the load current with the hold open
-noise v(xpump.xnull.holdc, ret) v.xpump.vp_null dec 20 10 100meg
+noise v(xloop.xnull.holdc, ret) v.xloop.vp_null dec 20 10 100meg
 let hold_uv = 1e6*onoise_total
 echo "null_hold_noise_uv = $&hold_uv"
 set hold_noise = $&hold_uv
 alter vaz dc=0
 op
-alter v.xpump.vp_null acmag=1
+alter v.xloop.vp_null acmag=1
 ac lin 1 100 100
 let null_gain = 1e3*abs(i(vload))
 echo "null_gain_ua_per_mv = $&null_gain"

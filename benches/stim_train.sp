@@ -1,5 +1,5 @@
 kite-spike stimulator, 20 full-scale pulses at 130 Hz and the voltage that they leave on the load
-.include $ROOT/spice/kite_stim.sp
+.include $ROOT/benches/stim_cells.inc
 .include $ROOT/benches/stim_fixture.inc
 xstim stim ret c0 c1 c2 c3 c4 cath anod dis wake az vdd 0 kite_stim
 .include $ROOT/benches/stim_edges.inc

@@ -1,5 +1,5 @@
 // kite_stimseq wrapper for d_cosim
-`timescale 1us / 1us
+`timescale 1us / 1ns
 
 // d_cosim ties the first node of each list to the vector's most significant
 // bit, so list the nodes in the order of these comments.
@@ -8,12 +8,11 @@
 // The 1 MHz clock stays inside, so that only the sequencer's edges reach the
 // analog side. Width, gap and period come from +width=, +gap= and +period= in
 // sim_args after the .vvp file.
-// The clock is a zero-width pulse at every whole microsecond, because the
-// precision is 1 us. That precision is the shim's tick: d_cosim cannot take
-// back a time step, and the shim reports a time reversal as an error whenever
-// ngspice cuts a step back by more than one tick behind the sequencer. The
-// decks keep their steps across the sequencer's edges shorter than the tick
-// (benches/stim_edges.inc).
+// The clock is a zero-width pulse at every whole microsecond.
+// The precision is 1 ns because the shim advances Icarus by whole units of
+// precision, truncated: at 1 us it ran one tick behind ngspice and put each
+// edge at the time point before its tick, so that phases came 0.2 us short
+// (design notes, F117).
 module kite_stimseq_cosim (
     input  logic [6:0] controls,
     output logic [10:0] pulses

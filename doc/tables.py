@@ -51,8 +51,8 @@ def rows_of(config):
     while pending:
         path = pending.pop(0)
         data = tomllib.loads(path.read_text())
-        if "include" in data:
-            pending.insert(0, ROOT / data["include"])
+        include = data.get("include", [])
+        pending[0:0] = [ROOT / name for name in ([include] if isinstance(include, str) else include)]
         rows = data.get("spec", []) + rows
         corners = corners or [corner["name"] for corner in data.get("corner", [])]
     return rows, corners

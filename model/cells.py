@@ -15,11 +15,13 @@ LEAF_CELLS = ["kite_ota", "kite_caparray", "kite_pseudores", "kite_inputdc", "ki
 
 
 def drawn_cells(config=ROOT / "signoff" / "kite_lna.toml"):
-    """The leaf cells that the channel's configuration simulates from their layouts, its extracted core."""
+    """The channel's cells that its configuration simulates from their layouts, its extracted core. The
+    stimulator's cells, which it lists for the closed-loop bench, are not the channel's."""
     settings = tomllib.loads(Path(config).read_text())
     library = settings.get("library", {})
     own = {cell["name"]: cell for cell in settings.get("cell", [])}
-    names = list(dict.fromkeys(library.get("cells", []) + list(own)))
+    names = [name for name in dict.fromkeys(library.get("cells", []) + list(own))
+             if name in LEAF_CELLS or name == "kite_lna"]
     return [name for name in names if own.get(name, {}).get("layout", library.get("layout"))]
 
 

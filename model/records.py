@@ -553,7 +553,8 @@ def artifact_sweep_lines(header, results, netlist):
 
 # Stimulator
 
-STIM_CELLS = {"kite_stimbias", "kite_stimamp", "kite_stimdac", "kite_stimpump", "kite_stimnull"}
+# the leaf cells, and kite_stimpump, which earlier records list as a cell
+STIM_CELLS = {"kite_stimbias", "kite_stimamp", "kite_stimdac", "kite_stimnet", "kite_stimnull", "kite_stimpump"}
 STIM_TRAIN_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
 STIM_RESIDUAL_LIMIT_MV = 50
 STIM_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]

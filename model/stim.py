@@ -30,6 +30,14 @@ BEFORE = 1e-6
 END_READ = 0.5e-6
 # the residual is read this long after the last discharge
 RESIDUAL_AFTER = 1e-3
+# the DAC bench's current at each code is its mean over this span at the end of the code's hold
+DAC_READ = 2e-6
+# The sequencer's tick, and how far a phase's or the gap's length at the level's pins may lie from a whole
+# number of ticks. The two phases share one width.
+TICK = 1e-6
+TICK_TOLERANCE = 20e-9
+# the pulse rate at which a pulse's net charge is read as a DC current
+PULSE_RATE_HZ = 130
 
 # the loop bench's loops and their loads in Ohm, each with a run of the probe's voltage (v) and of its current (i):
 # each amplifier in the cathodic phase, and the null while az is high with the load shorted as the wake keeper
@@ -129,7 +137,7 @@ def edge_time(time, current, start, stop, low, high):
 
 
 def pulses(data):
-    """Every complete pulse, as its cathodic and anodic windows, in order."""
+    """Every complete pulse, as its cathodic and anodic windows, in order, each on the sequencer's ticks."""
     time = data["time"]
     vdd = supply_level(data)
     cathodic = high_windows(time, data["v(cath)"], vdd)
@@ -141,6 +149,8 @@ def pulses(data):
             found.append((cath, after[0]))
     if not found:
         raise MeasureError("no complete pulse: cath never rises before anod")
+    for cath, anod in found:
+        phase_lengths(cath, anod)
     return found
 
 
@@ -166,6 +176,34 @@ def phase_figures(data, cath, anod):
         settled = settled and rose and fell
     figures["edges_settled"] = settled
     return figures
+
+
+def phase_lengths(cath, anod):
+    """The lengths of the two phases and of the gap between them, in s, each checked against the ticks."""
+    lengths = {"cath": cath[1] - cath[0], "gap": anod[0] - cath[1], "anod": anod[1] - anod[0]}
+    for name, length in lengths.items():
+        off = length - TICK * round(length / TICK)
+        if abs(off) > TICK_TOLERANCE:
+            raise MeasureError(f"the {name} window from {1e6 * (cath[0] if name == 'cath' else cath[1] if name == 'gap' else anod[0]):.3f} us "
+                               f"lasts {1e6 * length:.4f} us, {1e9 * off:+.1f} ns off the sequencer's ticks")
+    if abs(lengths["anod"] - lengths["cath"]) > TICK_TOLERANCE:
+        raise MeasureError(f"the anodic phase lasts {1e6 * lengths['anod']:.4f} us against the cathodic phase's "
+                           f"{1e6 * lengths['cath']:.4f} us")
+    return lengths
+
+
+def net_charge_terms(data, cath, anod, i0, cathodic_charge):
+    """The net charge's three terms, in % of the cathodic phase's charge: I0 over the window from the rise of
+    cath to the rise of dis, the plateaus' sum beyond I0 over a phase, and the rest, which the edges leave."""
+    time, current = data["time"], data["i(vload)"]
+    window = discharge_rise(data, anod[1]) - cath[0]
+    width = (cath[1] - cath[0] + anod[1] - anod[0]) / 2
+    beyond = plateau(time, current, *cath) + plateau(time, current, *anod) - 2 * i0
+    total = net_charge_pct(data, cath, anod, cathodic_charge)
+    terms = {"net_i0_pct": 100 * i0 * window / cathodic_charge,
+             "net_plateaus_pct": 100 * beyond * width / cathodic_charge}
+    terms["net_edges_pct"] = total - terms["net_i0_pct"] - terms["net_plateaus_pct"]
+    return terms
 
 
 def gap_current(time, current, cath, anod):
@@ -217,8 +255,11 @@ def null_error(data, cath):
 def measure_pulse(data):
     """Full-scale current, net charge, I0, edges and the wake-to-discharge gap of the first pulse."""
     cath, anod = pulses(data)[0]
+    lengths = phase_lengths(cath, anod)
     phase = phase_figures(data, cath, anod)
     time, vdd = data["time"], supply_level(data)
+    i0 = gap_current(time, data["i(vload)"], cath, anod)
+    net_pct = net_charge_pct(data, cath, anod, phase["cath_q"])
 
     # the amplifiers must be off before the discharge switch closes
     wake_falls = [fall for _, fall in high_windows(time, data["v(wake)"], vdd) if fall >= anod[1] - 1e-6]
@@ -228,8 +269,11 @@ def measure_pulse(data):
         "fullscale_ua": (phase["cath_ua"] + phase["anod_ua"]) / 2,
         "cath_ua": phase["cath_ua"],
         "anod_ua": phase["anod_ua"],
-        "net_charge_pct": net_charge_pct(data, cath, anod, phase["cath_q"]),
-        "i0_ua": 1e6 * gap_current(time, data["i(vload)"], cath, anod),
+        "net_charge_pct": net_pct,
+        "net_current_na": 1e9 * PULSE_RATE_HZ * net_pct / 100 * phase["cath_q"],
+        **net_charge_terms(data, cath, anod, i0, phase["cath_q"]),
+        "i0_ua": 1e6 * i0,
+        **{f"{name}_us": 1e6 * length for name, length in lengths.items()},
         "edge_us": max(phase[f"{name}_{edge}_us"] for name in ("cath", "anod") for edge in ("rise", "fall")),
         "edges_settled": float(phase["edges_settled"]),
         "wake_dis_us": 1e6 * (discharge_rise(data, anod[1]) - wake_falls[0]),
@@ -309,13 +353,37 @@ def measure_train(data):
             "train_net_charge_pct": max(nets, key=abs)}
 
 
-def measure_dac(data, codes=32):
-    """Steps of the cathodic current from code 0 to 31, one pulse a code, against the endpoint line."""
-    found = pulses(data)
-    if len(found) < codes:
-        raise MeasureError(f"the record holds {len(found)} pulses, {codes} are needed")
-    time, current = data["time"], data["i(vload)"]
-    levels = np.array([-plateau(time, current, *cath) for cath, _ in found[:codes]])
+def code_holds(data, phase, codes=32):
+    """The load current held at each code in one phase, read over the last DAC_READ of each hold.
+
+    A hold is a span over which the code source stays within 0.01 of a whole code with the phase's own
+    logic input high and the other low.
+    """
+    time, code, vdd = data["time"], data["v(code)"], supply_level(data)
+    other = "anod" if phase == "cath" else "cath"
+    whole = np.rint(code)
+    held = (np.abs(code - whole) < 0.01) & (data[f"v({phase})"] > vdd / 2) & (data[f"v({other})"] < vdd / 2)
+    levels = {}
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], held.astype(int), [0]])))
+    for start, stop in zip(edges[::2], edges[1::2]):
+        end = time[stop - 1]
+        if end - time[start] < 2 * DAC_READ:
+            continue
+        grid = np.linspace(end - DAC_READ, end, 51)
+        value = int(whole[start])
+        if value in levels:
+            raise MeasureError(f"code {value} is held twice in the {phase} phase")
+        levels[value] = float(np.interp(grid, time, data["i(vload)"]).mean())
+    missing = [value for value in range(codes) if value not in levels]
+    if missing:
+        raise MeasureError(f"the {phase} phase holds {codes - len(missing)} of the {codes} codes; "
+                           f"{', '.join(map(str, missing[:5]))} are missing")
+    return np.array([levels[value] for value in range(codes)])
+
+
+def dac_steps(levels):
+    """Steps of one phase's current magnitudes against the endpoint line."""
+    codes = len(levels)
     lsb = (levels[-1] - levels[0]) / (codes - 1)
     if lsb <= 0:
         raise MeasureError(f"the current at code {codes - 1} is not above that at code 0")
@@ -323,6 +391,19 @@ def measure_dac(data, codes=32):
     line = levels[0] + lsb * np.arange(codes)
     return {"lsb_ua": 1e6 * lsb, "zero_ua": 1e6 * levels[0], "dnl_lsb": float(np.abs(steps - 1).max()),
             "inl_lsb": float(np.abs((levels - line) / lsb).max()), "monotonic": float(np.all(steps > 0))}
+
+
+def measure_dac(data, codes=32):
+    """Steps of each phase's current from code 0 to 31, each code held at DC, and the worse of the two phases."""
+    figures = {}
+    for phase, sign in (("cath", -1), ("anod", 1)):
+        for name, value in dac_steps(sign * code_holds(data, phase, codes)).items():
+            figures[f"{phase}_{name}"] = value
+    figures["lsb_ua"] = (figures["cath_lsb_ua"] + figures["anod_lsb_ua"]) / 2
+    for name in ("dnl_lsb", "inl_lsb"):
+        figures[name] = max(figures[f"cath_{name}"], figures[f"anod_{name}"])
+    figures["monotonic"] = min(figures["cath_monotonic"], figures["anod_monotonic"])
+    return figures
 
 
 def measure_power(data):
@@ -341,7 +422,7 @@ def measure_power(data):
 
 def loop_vectors(amp):
     """The probe node and the probe source's current of one amplifier, as the loop bench writes them."""
-    return [f"v(xpump.a_{amp})", f"i(v.xpump.vp_{amp})"]
+    return [f"v(xloop.a_{amp})", f"i(v.xloop.vp_{amp})"]
 
 
 def measure_loops(runs):
@@ -499,7 +580,7 @@ VECTORS = {
     "pulse": PHASE_VECTORS + NULL_VECTORS,
     "load": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
-    "dac": PHASE_VECTORS,
+    "dac": ["i(vload)", "v(code)", "v(cath)", "v(anod)", "v(vdd)"],
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
     "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(cath)", "v(vdd)",
                    "v(ret)", "v(xstim.vmid)", "v(tapn)", "i(vload)", "v(anod)", "v(dis)"],

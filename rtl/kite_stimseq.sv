@@ -1,6 +1,6 @@
 // Stimulation pulse sequencer
 // The time unit is the 1 MHz clock's period.
-`timescale 1us / 1us
+`timescale 1us / 1ns
 
 // Choices the timing leaves open:
 // rst_n passes a two-flop synchroniser, so the sequencer leaves reset on the

@@ -32,9 +32,10 @@ def run_stim(*args):
 # Synthetic records
 
 def logic(time, windows, vdd=1.2):
+    # a picosecond's margin, so that an edge on a sample of the grid stays there despite rounding
     values = np.zeros_like(time)
     for rise, fall in windows:
-        values[(time >= rise) & (time < fall)] = vdd
+        values[(time >= rise - 1e-12) & (time < fall - 1e-12)] = vdd
     return values
 
 
@@ -119,8 +120,64 @@ def test_net_charge_counts_a_current_in_the_gap():
 def test_gap_current_reads_the_second_half_only():
     record = pulse_record([(250e-6, 250e-6)])
     time = record["time"]
-    record["i(vload)"] = record["i(vload)"] - 8e-6 * ((time >= 160e-6) & (time < 170e-6))
+    record["i(vload)"] = record["i(vload)"] - 8e-6 * ((time >= 160e-6) & (time < 169.5e-6))
     assert stim.measure_pulse(record)["i0_ua"] == pytest.approx(0, abs=0.01)
+
+
+def test_phase_lengths_on_their_ticks():
+    figures = stim.measure_pulse(pulse_record([(250e-6, 250e-6)]))
+    assert figures["cath_us"] == pytest.approx(60, abs=1e-3)
+    assert figures["gap_us"] == pytest.approx(20, abs=1e-3)
+    assert figures["anod_us"] == pytest.approx(60, abs=1e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda record, time: record.update({"v(anod)": logic(time, [(180e-6, 239.8e-6)])}), r"anod window .* lasts 59\.[78]\d+ us, -2\d\d\.\d ns off"),
+    (lambda record, time: record.update({"v(cath)": logic(time, [(100e-6, 160.2e-6)])}), r"cath window .* lasts 60\.[12]\d+ us, \+[12]\d\d\.\d ns off"),
+    (lambda record, time: record.update({"v(anod)": logic(time, [(180.5e-6, 240.5e-6)])}), "gap window"),
+    (lambda record, time: record.update({"v(anod)": logic(time, [(180e-6, 241e-6)])}), "anodic phase lasts 61.0000 us"),
+])
+def test_phase_off_its_ticks_fails(edit, message):
+    record = pulse_record([(250e-6, 250e-6)])
+    edit(record, record["time"])
+    with pytest.raises(MeasureError, match=message):
+        stim.measure_pulse(record)
+
+
+def test_net_charge_terms_of_unequal_plateaus():
+    # -250 and +245 uA for 60 us each: the plateaus' sum is -5 uA beyond I0, -2 % of the cathodic charge
+    for levels, plateaus in (((250e-6, 245e-6), -2.0), ((245e-6, 250e-6), 100 * 5 / 245)):
+        figures = stim.measure_pulse(pulse_record([levels]))
+        assert figures["net_plateaus_pct"] == pytest.approx(plateaus, abs=0.02)
+        assert figures["net_i0_pct"] == pytest.approx(0, abs=0.01)
+        assert figures["net_edges_pct"] == pytest.approx(0, abs=0.02)
+        cathodic_charge = levels[0] * 60e-6
+        assert figures["net_current_na"] == pytest.approx(1e9 * 130 * plateaus / 100 * cathodic_charge, rel=0.01)
+    assert stim.measure_pulse(pulse_record([(250e-6, 245e-6)]))["net_current_na"] == pytest.approx(-39, abs=0.5)
+
+
+def test_net_charge_terms_of_a_current_in_the_window():
+    # 3 uA from the rise of cath to the rise of dis: 145 us of I0, and no plateau beyond it
+    record = pulse_record([(250e-6, 250e-6)])
+    time = record["time"]
+    record["i(vload)"] = record["i(vload)"] + 3e-6 * ((time >= 100e-6) & (time < 245e-6))
+    figures = stim.measure_pulse(record)
+    assert figures["net_i0_pct"] == pytest.approx(100 * 3 * 145 / (247 * 60), abs=0.05)
+    assert figures["net_plateaus_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["net_edges_pct"] == pytest.approx(0, abs=0.05)
+    total = figures["net_i0_pct"] + figures["net_plateaus_pct"] + figures["net_edges_pct"]
+    assert total == pytest.approx(figures["net_charge_pct"], abs=1e-9)
+
+
+def test_net_charge_terms_of_a_slow_anodic_fall():
+    # the anodic fall ramps over 3 us against the rise's 1 us: the edges' term alone moves
+    record = pulse_record([(250e-6, 250e-6)])
+    time = record["time"]
+    fall = 240e-6
+    record["i(vload)"] = record["i(vload)"] + 250e-6 * (np.clip((time - fall) / 1e-6, 0, 1) - np.clip((time - fall) / 3e-6, 0, 1))
+    figures = stim.measure_pulse(record)
+    assert figures["net_edges_pct"] == pytest.approx(100 * 250 * 1.0 / (250 * 60), abs=0.05)
+    assert figures["net_plateaus_pct"] == pytest.approx(0, abs=0.01)
 
 
 def test_null_error_needs_a_fall_of_az(stim_raw):
@@ -196,21 +253,64 @@ def test_train_residual_and_worst_net_charge():
     assert figures["train_net_charge_pct"] == pytest.approx(-4.0, abs=0.05)
 
 
+def dac_record(cathodic, anodic, hold=10e-6, ramp=1e-6, step=0.1e-6):
+    """The DAC bench's staircase: codes 31 down to 0 in the cathodic phase, then 0 up to 31 in the anodic one,
+    with the given current magnitudes at each code."""
+    points = [(0.0, 31)]
+    time = 0.0
+    order = [("cath", code) for code in range(31, -1, -1)] + [("anod", code) for code in range(32)]
+    swap = None
+    for index, (phase, code) in enumerate(order):
+        time += hold
+        points.append((time, code))
+        if index < len(order) - 1:
+            if phase == "cath" and order[index + 1][0] == "anod":
+                swap = time
+            time += ramp
+            points.append((time, order[index + 1][1]))
+    grid = np.arange(0.0, time, step)
+    code = np.interp(grid, *zip(*points))
+    cath = np.where(grid < swap, 1.2, np.where(grid < swap + ramp, 1.2 * (swap + ramp - grid) / ramp, 0.0))
+    whole = np.clip(np.rint(code).astype(int), 0, 31)
+    current = np.where(grid < swap, -np.asarray(cathodic)[whole], np.asarray(anodic)[whole])
+    return {"time": grid, "v(code)": code, "v(cath)": cath, "v(anod)": 1.2 - cath, "i(vload)": current,
+            "v(vdd)": np.full_like(grid, 1.2)}
+
+
 def test_dac_steps_known_dnl():
     levels = [8e-6 * code for code in range(32)]
-    levels[10] += 4e-6
-    figures = stim.measure_dac(pulse_record([(level, level) for level in levels], period=300e-6))
-    assert figures["lsb_ua"] == pytest.approx(8.0, rel=1e-3)
-    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
-    assert figures["inl_lsb"] == pytest.approx(0.5, abs=0.01)
-    assert figures["monotonic"] == 1.0
-    levels[20] = levels[19] - 1e-6
-    assert stim.measure_dac(pulse_record([(level, level) for level in levels], period=300e-6))["monotonic"] == 0.0
+    larger = list(levels)
+    larger[10] += 4e-6
+    for cathodic, anodic in ((larger, levels), (levels, larger)):
+        figures = stim.measure_dac(dac_record(cathodic, anodic))
+        assert figures["lsb_ua"] == pytest.approx(8.0, rel=1e-3)
+        assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+        assert figures["inl_lsb"] == pytest.approx(0.5, abs=0.01)
+        assert figures["monotonic"] == 1.0
+    assert stim.measure_dac(dac_record(levels, levels))["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    falling = list(levels)
+    falling[20] = falling[19] - 1e-6
+    assert stim.measure_dac(dac_record(levels, falling))["monotonic"] == 0.0
+    assert stim.measure_dac(dac_record(falling, levels))["monotonic"] == 0.0
+
+
+def test_dac_reads_each_phase_with_its_sign():
+    levels = [8e-6 * code for code in range(32)]
+    halved = [4e-6 * code for code in range(32)]
+    figures = stim.measure_dac(dac_record(levels, halved))
+    assert figures["cath_lsb_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["anod_lsb_ua"] == pytest.approx(4.0, rel=1e-3)
+    record = dac_record(levels, levels)
+    record["i(vload)"] = -record["i(vload)"]
+    with pytest.raises(MeasureError, match="not above"):
+        stim.measure_dac(record)
 
 
 def test_dac_needs_every_code():
-    with pytest.raises(MeasureError, match="32 are needed"):
-        stim.measure_dac(pulse_record([(8e-6, 8e-6)] * 20, period=300e-6))
+    record = dac_record([8e-6 * code for code in range(32)], [8e-6 * code for code in range(32)])
+    cut = record["time"] < 600e-6
+    with pytest.raises(MeasureError, match="anod phase holds .* of the 32 codes"):
+        stim.measure_dac({name: values[cut] for name, values in record.items()})
 
 
 def test_power_over_one_period():
