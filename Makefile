@@ -199,7 +199,7 @@ CROSS_RUN := $(SIGNOFF) sim $(RECORDS) dc ac tran --corner sf_cold,fs_cold --sam
 SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner fast_hot --at temp=0,10,20,30,40,50,60,70 --samples 0 -j $(RECORD_JOBS) --out build/records/ff_sweep
 TRAIN_RUN := $(SIGNOFF) sim $(RECORDS) long_train --corner slow_cold,slow_hot --at pulses=60 --samples 0 -j $(RECORD_JOBS) --out build/records/long_train
 STIM_RECORDS := benches/stim_records.toml
-STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.toml $(wildcard spice/kite_stim*.sp) $(wildcard benches/stim_*) build/rtl/stimseq_cosim.vvp model/stim.py
+STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.toml $(wildcard spice/kite_stim*.sp) $(wildcard benches/stim_*) build/rtl/stimseq_cosim.vvp model/stim.py $(filter build/layout/kite_stim%,$(LAYOUTS)) $(filter build/extracted/kite_stim%,$(EXTRACTED))
 STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner slow_cold,slow_hot,fast_hot --samples 0 -j 3 --out build/records/stim_train
 STIM_SAMPLES_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,fast_hot -j $(RECORD_JOBS) --out build/records/stim_samples
 STIM_BARE_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,slow_cold,slow_hot,fast_hot --at bypass=0 --samples 0 -j 4 --out build/records/stim_bare_supply
@@ -216,7 +216,7 @@ endef
 powerup cross-corners ff-sweep long-train artifact-sweep: | lock netlists layout extracted
 	@$(RECORD)
 
-stim-train stim-bare-supply stim-samples: | lock netlists rtl
+stim-train stim-bare-supply stim-samples: | lock netlists layout extracted rtl
 	@$(RECORD)
 
 linearity: | lock netlists layout extracted

@@ -77,8 +77,10 @@ vvss vss 0 {vss_level}
 
 * abstol at 100 pA: at the default of 1 pA the transient stopped with a time step too small within the
 * first microsecond, at the sequencer's first edges, on the current through the stimulator's load or its
-* pump's resistors, whatever the reltol (design notes, F89).
-.options method=gear trtol=0.3 abstol=1e-10
+* pump's resistors, whatever the reltol (design notes, F89). trtol at 1, as ngspice sets it beside XSPICE
+* devices: at 0.3, with the stimulator's core drawn, the run stopped with a time step too small on vdd at the
+* kick of the second pulse's blank at tt (F123).
+.options method=gear trtol=1 abstol=1e-10
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank) v(cath) v(vdd) v(ret) v(xstim.vmid) v(tapn)

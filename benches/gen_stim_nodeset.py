@@ -137,9 +137,10 @@ def state(folder, prefix):
     for name in raw.get_trace_names():
         match = re.fullmatch(r"v\((.*)\)", name, re.I)
         # The compact models' inner nodes take no nodeset, nor do the kit's devices' own inner nodes (a MIM's 1,
-        # a resistor's dt), which a drawn cell's extracted netlist names otherwise, so that ngspice stops on them.
+        # a resistor's dt), which a drawn cell's extracted netlist names otherwise, nor the network's nodes
+        # between its series units, which LVS merges away, so that ngspice stops on them.
         if (match and "#" not in match.group(1) and match.group(1).startswith(prefix)
-                and not re.search(r"\.(dt|\d+)$", match.group(1))):
+                and not re.search(r"\.(dt|\d+)$", match.group(1)) and ".xnet." not in match.group(1)):
             nodes[match.group(1)] = float(np.real(raw.get_trace(name).get_wave())[0])
     if not nodes:
         sys.exit(f"gen_stim_nodeset: {folder / 'op.raw'} holds no node under '{prefix}'")

@@ -405,6 +405,71 @@ F115. The series gate at an operating point with ``blank`` high. With ``blank`` 
 
 F116. The long-blank bench at slow_cold. With 0.3 V of artifact the long-blank bench at slow_cold stopped with a time step too small on the recording electrode's node, 1.7 us after the seventh rise of ``blank``, where the kick lands (clean-clone CI run of eb0f1f2, and ``signoff sim``); with the kick drivers slowed to about 30 ns it stopped at the tenth. At trtol 1, as in the power-up deck, it runs: recovery 34.9 us, injection 2.19 uV and the kicked gate at -0.51 V (``signoff sim`` at slow_cold). The closed-loop bench at fast_hot stopped the same way, on ``vdd`` at 4.40 ms, at the kick of its second pulse (clean-clone CI run of 160990c); it is not mended and stands in ``signoff/pending``.
 
+F117. The sequencer's edges off their ticks. In every pulse bench the first anodic phase lasted 59.8 us against 60 us, with ``wake`` and ``dis`` 0.2 us early after it (DR71). The sequencer and its wrapper ran at a precision of 1 us, and the Icarus shim advances Icarus by whole units of precision, truncated: Icarus ran one tick behind ngspice, and each output, stamped earlier than the step that found it, took the time of the step's start, the time point before the tick. A deck of the sequencer and its bridges alone, with the pulse bench's time points and 0.2 us step limit, put the anodic fall at 246.805 us, and at 0.1 us at 246.955 us (the deck run directly). At a precision of 1 ns the same deck puts every edge 5 ns after its tick, the bridges' half ramp: cath at 107.005 and 167.005 us, anod at 187.005 and 247.005 us. The pulse measure now checks each phase's length and the gap against whole ticks within 20 ns, and the two phases against each other, and fails otherwise; its tests hold a phase 0.2 us short.
+
+F118. The DAC's steps at DC. The DAC bench's 32 pulses took about 1000 to 1200 s a corner (clean-clone CI run of 160990c). An operating point a code, from the loop bench's nodesets, converged but with gmin stepping at each code, about 20 s a code; a DC sweep of the code, each bit a ramp of the swept level, found no first point and fell back to transient points. A transient that holds each code, through the level's buffers into the load's resistance, stopped with a time step too small about 2 us after ``wake`` at every trial (bits ramped over 1 us, stepped with 20 ns edges, with and without the 0.5 uF, the nodesets and the pulse benches' time points; ``signoff sim`` at tt). The pulse benches run at trtol 1, which ngspice sets where XSPICE devices are present, and the DAC bench has none: at trtol 1 it runs. It now counts the code down from 31 to 0 in the cathodic phase, each code held 10 us, and reads each code's current at the end of its hold (F107's runs read 0.15 to 0.34 LSB).
+
+F119. The edges, DR79's lever. With the null taking the offsets, the pump amplifier's pair and top mirror were made smaller and its Miller capacitors with them, the top mirror at the same W/L so that the output's quiescent current stays. On the schematic, with the loop bench at fast_hot (least margin) and the pulse bench at slow_hot and slow_cold (slowest edge), from 60.1 deg and 2.60 and 2.56 us (``signoff sim``, one bench at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Top mirror
+     - Pump's Miller
+     - Margin
+     - Slowest edge
+   * - 80u/3.5u
+     - 32u/0.875u
+     - 11 um
+     - 60.4 deg
+     - 2.17 us
+   * - 40u/3.5u
+     - 32u/0.875u
+     - 11, 10, 9 um
+     - 64.8, 62.0, 59.0 deg
+     - 2.38, 2.16, 1.96 us
+   * - 40u/3.5u
+     - 24u/0.875u, 6 fingers
+     - 10 um
+     - 63.0 deg
+     - 2.19 us
+   * - 40u/2.5u
+     - 32u/0.875u, or 24u/0.875u
+     - 10, or 9.5 um
+     - 63.0, or 62.6 deg
+     - 2.09, or 2.02 us
+   * - 40u/2u
+     - 32u/0.875u, or 24u/0.875u
+     - 9.5 um
+     - 61.9, or 63.0 deg
+     - 1.95, or 1.99 us
+   * - 40u/1.75u
+     - 32u/0.875u
+     - 9.5 um
+     - 62.0 deg
+     - 1.93 and 1.85 us
+   * - 40u/1.75u, drawn core
+     - 32u/0.875u
+     - 9.5, 9.75, 10 um
+     - 59.7, 60.5, 61.4 deg
+     - 1.93, 1.98, 2.03 us
+   * - 40u/1.75u, drawn core
+     - 36u/0.875u
+     - 9.75, 9.85 um
+     - 60.1, 60.4 deg
+     - 1.96, 1.98 us
+
+Each pair device is 70 um2 against 280 um2, about 0.46 mV where 0.23 mV was. Drawn alone, the amplifier left the least margin at 61.3 deg at fast_hot with 9.5 um (``signoff sim signoff/kite_stimamp.toml``), and with the network and the null drawn too it fell to 59.7 deg. The 32u/0.875u top mirror at the old W/L drew about 1.2 uA more with the four amplifiers awake (33.3 against 32.1 uA at code 0, tt, operating points of the loop bench's circuit), which took the power at code 0 to 2.014 uW on the schematic and 2.017 uW on the drawn core against 1.981 uW before. A mirror of 36u/0.875u lowers the output stage's quiescent current and reads 1.987 uW (40u/0.875u: 1.964 uW), and with 9.85 um Miller capacitors the drawn core keeps 0.4 deg and 0.02 us of margin (the last row; ``signoff sim signoff/kite_stim.toml`` on the drawn core, one bench at a time). The null port's range was not widened, and I0 before the null over 30 samples was not read.
+
+F120. The drawn network's resistors read back as rhigh. LVS of kite_stimnet and kite_stimamp found rhigh in the layout where the schematics hold rppd (``signoff run signoff/kite_stimnet.toml --only drc,lvs``). ``layout/resistor_layers.py`` copied nSD and EXTBlock over every resistor body's pSD, and with nSD Magic reads a poly resistor back as rhigh. It now adds EXTBlock over every resistor and nSD only where the body lies in one of Magic's rhigh cells; kite_bias and kite_vcm pass LVS as before.
+
+F121. Nodesets on a drawn cell's inner nodes. With the drawn amplifier, null and network the loop and closed-loop benches stopped at their first line with a .nodeset syntax error, on a MIM's inner node (``xloop.xbufn.xcbn.1``), on a resistor's thermal node and on the network's nodes between its series units, which LVS merges away (``signoff sim``). ngspice skips a nodeset on a node that does not exist only where its instance exists. The stimulator's nodeset generator now leaves out the kit's devices' own inner nodes and the network's inner nodes, and the ports of the amplifier's output stage (``gp``, ``gn``) carry the level's names.
+
+F122. The phases' own current (DR73). At DC on the schematic, with the null's hold at ``ret``, the pump reads -244.36 uA in the cathodic phase and +243.05 uA in the anodic one at full scale into 1 kOhm, and +0.04 uA at code 0 (tt, operating points of the loop bench's circuit). The buffers' outputs put 12.316 and 12.323 mV across the network, 0.06 % apart, but the pump amplifier's input error moves from -1.7 uV at code 0 to -61 uV when it sinks (``drive`` at 0.31 V) and +120 uV when it sources (``drive`` at 0.89 V), magnitudes 62 uV apart, and the network turns 25 uA a millivolt of it into the load: the two phases' sum lies 1.4 uA below twice I0, -0.7 uA in each phase. The amplifier's gain is about 5000 sinking and 2400 sourcing. At fast_hot a part that does not scale with the code adds to it: the plateaus' term reads +0.30 % of a full-scale pulse and +10.7 % of a code-3 pulse, about 0.4 and 1.2 uA (drawn core, ``signoff sim``). It is not mended: the DC-current rows take both, and more gain in the pump amplifier's sourcing path is the lever left.
+
+F123. The closed-loop bench with the stimulator's core drawn. With the drawn amplifier, network and null the bench stopped at tt with a time step too small on ``vdd`` at 4.40 ms, 1.6 us after the second pulse's rise of ``blank``, where the channel's kick lands, as it had at fast_hot with the stimulator's schematics (F116); with the stimulator's schematics it ran at tt (``signoff sim``). Its trtol was 0.3. At 1, the value that ngspice takes beside XSPICE devices, it runs: recovery 19.995 us, tone error -0.010 dB and the step 0.50 uV, against 19.995 us, -0.009 dB and 0.43 uV with the schematics at 0.3 (``signoff sim`` at tt).
+
 Noise attempts
 --------------
 

@@ -526,3 +526,71 @@ The channel drawn whole was reviewed from a clean clone together with the plan f
      - Both kick capacitors are MIM (0.7 pF and 0.3 pF), which adds 637 um2 and leaves the channel at 171,048 of the 174,800 um2 that the kit recommends a chip.
      - The kicked gate's printed levels; the channel's DRC in ``signoff/kite_channel.toml``.
      - yes
+
+The stimulator with its null was reviewed over its pulse benches and their mismatch samples before its core was drawn (DR71 to DR74), and the plan for drawing it was then read by hand calculation (DR75 to DR79).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Done
+   * - DR71
+     - high
+     - The co-simulated sequencer's edges land off their ticks: the first anodic phase lasts 59.8 us against the cathodic phase's 60.0 us in every pulse bench.
+     - The sequencer and its wrapper at a precision of 1 ns, so that the Icarus shim no longer runs a tick behind (design notes, F117); the pulse measure checks each phase and the gap against whole ticks within 20 ns, and the two phases against each other.
+     - Tests of ``model/stim.py`` with a phase 0.2 us short, 0.2 us long, a gap off its ticks and phases of unequal length; every pulse bench's pulses pass the check, and the pulse bench prints ``cath_us``, ``gap_us`` and ``anod_us``.
+     - yes
+   * - DR72
+     - high
+     - stim_edges reads 2.56 and 2.60 us at the slow corners.
+     - A 40u/1.75u pair and a 36u/0.875u top mirror in every amplifier, and 9.85 um Miller capacitors on the pump amplifier (design notes, F119).
+     - Row stim_edges at every corner on the drawn core.
+     - yes
+   * - DR73
+     - high
+     - The phases carry a current of one sign that the gap does not show.
+     - Traced at full scale to the pump amplifier's gain, lower sourcing than sinking, and at fast_hot a part that does not scale with the code (design notes, F122); not mended. The pulse measure prints the net charge's three terms (``net_i0_pct``, ``net_plateaus_pct``, ``net_edges_pct``) and the net charge as a DC current (``net_current_na``).
+     - Rows stim_dc_current and stim_dc_current_low (code 3) at every corner, and their samples at tt and fast_hot, 10 in CI and 30 in ``make stim-samples``.
+     - no
+   * - DR74
+     - medium
+     - The DAC bench's 32 pulses take about 1000 s a corner.
+     - The DAC's steps read at DC: each code held 10 us in the cathodic phase into the load's resistance, at trtol 1 (design notes, F118).
+     - Rows stim_dac_steps and stim_dac_monotonic; ``make bench-times`` in CI.
+     - yes
+   * - DR75
+     - high
+     - The plan's row for kite_stimnull was not its locked one.
+     - ``signoff/kite_stimnull.toml`` runs the loop bench as ``stimnull_loop`` for the locked row and the pulse bench as ``stimnull_pulse`` for the project's row stimnull_i0, both on the drawn cell.
+     - ``signoff run signoff/kite_stimnull.toml`` at four corners.
+     - yes
+   * - DR76
+     - high
+     - A list include stops CI at its first step.
+     - ``benches/gen_nodeset.py``, ``benches/gen_stim_nodeset.py`` and ``doc/tables.py`` read ``include`` as a path or a list and walk every included file; the stimulator's nodeset generator includes every stimulator cell through ``benches/stim_cells.inc``.
+     - ``tests/test_includes.py``.
+     - yes
+   * - DR77
+     - high
+     - The loop bench breaks once kite_stimamp is drawn.
+     - The bench's pump is ``xloop``; ``benches/gen_stim_loop.py`` takes the amplifier's eleven ports and moves each Miller capacitor's output plate behind the probe; the nodesets are written again, without the inner nodes that a drawn cell does not name (design notes, F121).
+     - On the schematic with the capacitors moved the loops read 62.528 and 60.120 deg at tt and fast_hot, as before (``signoff sim``).
+     - yes
+   * - DR78
+     - high
+     - Magic extracts a device a finger.
+     - The drawn amplifier and null are simulated from merged-finger netlists (the ``extracted`` key, ``make extracted``).
+     - ``make devices`` and ``make bench-times`` in CI.
+     - yes
+   * - DR79
+     - medium
+     - The plan's levers cannot meet the edges, the margin and the power together.
+     - Speed from the smaller pair and top mirror, settled on the schematic at 62.0 deg at fast_hot; on the drawn core the Miller capacitors are 9.85 um and the top mirror 36u/0.875u, for the power row (design notes, F119). The null port's range was not widened.
+     - Rows stim_loops, stimamp_loops, stimnull_loops at fast_hot, stim_edges at the slow corners and stim_power; I0 before the null over 30 samples was not read.
+     - partly
+

@@ -6,7 +6,7 @@
 set pair_w 40
 set pair_l 1.75
 set pair_nf 8
-set mirror_w 32
+set mirror_w 36
 set mirror_l 0.875
 set mirror_nf 8
 set sink_w 2

@@ -627,7 +627,9 @@ def stim_bare_supply_lines(header, results, netlist):
 
 STIM_SAMPLE_ROWS = [("stim_net_charge_30", "net charge", "%", 2, -2, 2, ["tt", "fast_hot"]),
                     ("stim_i0_30", "I0", "uA", 2, -2, 2, ["tt", "fast_hot"]),
-                    ("stim_function_30", "full scale", "uA", 1, 235.6, 260.4, ["tt"])]
+                    ("stim_function_30", "full scale", "uA", 1, 235.6, 260.4, ["tt"]),
+                    ("stim_dc_current_30", "DC current, full scale", "nA", 1, -25, 25, ["tt", "fast_hot"]),
+                    ("stim_dc_current_low_30", "DC current, code 3", "nA", 1, -25, 25, ["tt", "fast_hot"])]
 STIM_SAMPLES = 30
 
 
@@ -638,7 +640,8 @@ def stim_samples_lines(header, results, netlist):
         "",
         "net charge: from the rise of cath to the rise of dis, over the cathodic phase's charge.",
         "I0: the mean load current over the second half of the gap. full scale: the mean magnitude of",
-        "the two phases' currents. Each figure's samples are read from the run's values.csv."])
+        "the two phases' currents. DC current: the net charge times 130 Hz, at full scale and at code 3.",
+        "Each figure's samples are read from the run's values.csv."])
     values = corners.read_values(os.path.join(out_folder(header, "stim_pulse"), "spec", "values.csv"))
     rows, failures = [], []
     for row, label, unit, digits, low, high, wanted in STIM_SAMPLE_ROWS:

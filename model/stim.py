@@ -356,21 +356,22 @@ def measure_train(data):
 def code_holds(data, phase, codes=32):
     """The load current held at each code in one phase, read over the last DAC_READ of each hold.
 
-    A hold is a span over which the code source stays within 0.01 of a whole code with the phase's own
-    logic input high and the other low.
+    The code is read from the five bits at the level's pins, and a hold is a span over which it stays with
+    the phase's own logic input high and the other low.
     """
-    time, code, vdd = data["time"], data["v(code)"], supply_level(data)
+    time, vdd = data["time"], supply_level(data)
+    code = sum((data[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(5))
     other = "anod" if phase == "cath" else "cath"
-    whole = np.rint(code)
-    held = (np.abs(code - whole) < 0.01) & (data[f"v({phase})"] > vdd / 2) & (data[f"v({other})"] < vdd / 2)
+    held = (data[f"v({phase})"] > vdd / 2) & (data[f"v({other})"] < vdd / 2)
     levels = {}
-    edges = np.flatnonzero(np.diff(np.concatenate([[0], held.astype(int), [0]])))
-    for start, stop in zip(edges[::2], edges[1::2]):
-        end = time[stop - 1]
-        if end - time[start] < 2 * DAC_READ:
+    state = 2 * code + held
+    changes = np.flatnonzero(np.diff(state) != 0) + 1
+    for start, stop in zip(np.concatenate([[0], changes]), np.concatenate([changes, [len(time)]])):
+        if not held[start] or time[stop - 1] - time[start] < 2 * DAC_READ:
             continue
+        end = time[stop - 1]
         grid = np.linspace(end - DAC_READ, end, 51)
-        value = int(whole[start])
+        value = int(code[start])
         if value in levels:
             raise MeasureError(f"code {value} is held twice in the {phase} phase")
         levels[value] = float(np.interp(grid, time, data["i(vload)"]).mean())
@@ -394,16 +395,8 @@ def dac_steps(levels):
 
 
 def measure_dac(data, codes=32):
-    """Steps of each phase's current from code 0 to 31, each code held at DC, and the worse of the two phases."""
-    figures = {}
-    for phase, sign in (("cath", -1), ("anod", 1)):
-        for name, value in dac_steps(sign * code_holds(data, phase, codes)).items():
-            figures[f"{phase}_{name}"] = value
-    figures["lsb_ua"] = (figures["cath_lsb_ua"] + figures["anod_lsb_ua"]) / 2
-    for name in ("dnl_lsb", "inl_lsb"):
-        figures[name] = max(figures[f"cath_{name}"], figures[f"anod_{name}"])
-    figures["monotonic"] = min(figures["cath_monotonic"], figures["anod_monotonic"])
-    return figures
+    """Steps of the cathodic phase's current from code 0 to 31, each code held at DC."""
+    return dac_steps(-code_holds(data, "cath", codes))
 
 
 def measure_power(data):
@@ -580,7 +573,7 @@ VECTORS = {
     "pulse": PHASE_VECTORS + NULL_VECTORS,
     "load": PHASE_VECTORS + ["v(stim)", "v(ret)"],
     "train": PHASE_VECTORS + ["v(stim)", "v(ret)"],
-    "dac": ["i(vload)", "v(code)", "v(cath)", "v(anod)", "v(vdd)"],
+    "dac": ["i(vload)", *[f"v(code{bit})" for bit in range(5)], "v(cath)", "v(anod)", "v(vdd)"],
     "power": ["v(wake)", "v(vdd)", "v(supply)", "i(vsup)"],
     "closedloop": ["v(out)", "v(xlna.xfb.vshn)", "v(xlna.xfb.vsg)", "v(xlna.por)", "v(blank)", "v(cath)", "v(vdd)",
                    "v(ret)", "v(xstim.vmid)", "v(tapn)", "i(vload)", "v(anod)", "v(dis)"],

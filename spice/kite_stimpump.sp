@@ -31,8 +31,8 @@ xbufn inminus vminus vminus en vmid vmid gp_bufn gn_bufn vb vdd vss kite_stimamp
 xccp_bufn vminus gp_bufn cap_cmim w=18u l=18u
 xccn_bufn vminus gn_bufn cap_cmim w=18u l=18u
 xpump pos neg drive en ret hold gp_pump gn_pump vb vdd vss kite_stimamp
-xccp_pump drive gp_pump cap_cmim w=9.5u l=9.5u ; 62.0 deg into a short at fast_hot on the schematic, and the slowest edge 1.93 us at slow_hot; 9 um left 59 deg
-xccn_pump drive gn_pump cap_cmim w=9.5u l=9.5u
+xccp_pump drive gp_pump cap_cmim w=9.85u l=9.85u ; 60.4 deg into a short at fast_hot and the slowest edge 1.98 us at slow_hot on the drawn core; 9.5 um left 59.7 deg, 10 um 2.03 us
+xccn_pump drive gn_pump cap_cmim w=9.85u l=9.85u
 xret vmid ret ret en vmid vmid gp_ret gn_ret vb vdd vss kite_stimamp
 xccp_ret ret gp_ret cap_cmim w=22u l=22u ; into a short its margin falls with a slower pump, so it is set with the pump's
 xccn_ret ret gn_ret cap_cmim w=22u l=22u

@@ -259,6 +259,9 @@ def stim_samples_case(tmp_path, drop=None):
             lines.append(f"stim_i0_30,{corner} sample {sample},{i0},uA,schematic")
             if corner == "tt":
                 lines.append(f"stim_function_30,{corner} sample {sample},{240 + 0.1 * sample},uA,schematic")
+            low = 26.0 if (corner, sample) == ("fast_hot", 5) else -0.3 * sample
+            lines.append(f"stim_dc_current_30,{corner} sample {sample},{0.5 * sample},nA,schematic")
+            lines.append(f"stim_dc_current_low_30,{corner} sample {sample} code=3,{low},nA,schematic")
     (out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     log = tmp_path / "stim_samples.log"
     log.write_text(f"# made by: make stim-samples\n"
@@ -274,14 +277,18 @@ def test_stim_samples_record_counts_what_lies_outside(tmp_path):
     records.write_record("stim_samples", target, [stim_samples_case(tmp_path)])
     text = target.read_text()
     print(text)
-    rows = [line.split() for line in text.splitlines() if line.startswith(("net charge", "I0", "full scale"))]
+    rows = [line.split() for line in text.splitlines()
+            if line.startswith(("net charge", "I0", "full scale", "DC current"))]
     assert ["net", "charge", "tt", "30", "-0.49", "%", "-0.20", "%", "0"] in rows
     assert ["net", "charge", "fast_hot", "30", "-2.50", "%", "-0.20", "%", "1"] in rows
     assert ["I0", "tt", "30", "0.02", "uA", "2.40", "uA", "1"] in rows
     assert ["full", "scale", "tt", "30", "240.1", "uA", "243.0", "uA", "0"] in rows
+    assert ["DC", "current,", "full", "scale", "tt", "30", "0.5", "nA", "15.0", "nA", "0"] in rows
+    assert ["DC", "current,", "code", "3", "fast_hot", "30", "-9.0", "nA", "26.0", "nA", "1"] in rows
     assert "- net charge at fast_hot, sample 7: -2.50 %, outside -2 to 2 %" in text
     assert "- I0 at tt, sample 3: 2.40 uA, outside -2 to 2 uA" in text
-    assert text.count("\n- ") == 2
+    assert "- DC current, code 3 at fast_hot, sample 5: 26.0 nA, outside -25 to 25 nA" in text
+    assert text.count("\n- ") == 3
 
 
 def test_stim_samples_record_with_a_lost_sample_says_so(tmp_path):

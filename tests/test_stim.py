@@ -253,64 +253,53 @@ def test_train_residual_and_worst_net_charge():
     assert figures["train_net_charge_pct"] == pytest.approx(-4.0, abs=0.05)
 
 
-def dac_record(cathodic, anodic, hold=10e-6, ramp=1e-6, step=0.1e-6):
-    """The DAC bench's staircase: codes 31 down to 0 in the cathodic phase, then 0 up to 31 in the anodic one,
+def dac_record(levels, hold=10e-6, start=10e-6, step=0.1e-6):
+    """The DAC bench's record: the code counts down from 31 to 0 in the cathodic phase, one code a hold,
     with the given current magnitudes at each code."""
-    points = [(0.0, 31)]
-    time = 0.0
-    order = [("cath", code) for code in range(31, -1, -1)] + [("anod", code) for code in range(32)]
-    swap = None
-    for index, (phase, code) in enumerate(order):
-        time += hold
-        points.append((time, code))
-        if index < len(order) - 1:
-            if phase == "cath" and order[index + 1][0] == "anod":
-                swap = time
-            time += ramp
-            points.append((time, order[index + 1][1]))
-    grid = np.arange(0.0, time, step)
-    code = np.interp(grid, *zip(*points))
-    cath = np.where(grid < swap, 1.2, np.where(grid < swap + ramp, 1.2 * (swap + ramp - grid) / ramp, 0.0))
-    whole = np.clip(np.rint(code).astype(int), 0, 31)
-    current = np.where(grid < swap, -np.asarray(cathodic)[whole], np.asarray(anodic)[whole])
-    return {"time": grid, "v(code)": code, "v(cath)": cath, "v(anod)": 1.2 - cath, "i(vload)": current,
-            "v(vdd)": np.full_like(grid, 1.2)}
+    time = np.arange(0.0, start + 32 * hold, step)
+    index = np.clip(np.floor((time - start) / hold + 1e-9).astype(int), 0, 31)
+    code = 31 - index
+    cathodic = time >= start
+    record = {"time": time, "i(vload)": np.where(cathodic, -np.asarray(levels)[code], 0.0),
+              "v(cath)": 1.2 * cathodic, "v(anod)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2)}
+    for bit in range(5):
+        record[f"v(code{bit})"] = 1.2 * ((code >> bit) & 1)
+    return record
 
 
 def test_dac_steps_known_dnl():
     levels = [8e-6 * code for code in range(32)]
-    larger = list(levels)
-    larger[10] += 4e-6
-    for cathodic, anodic in ((larger, levels), (levels, larger)):
-        figures = stim.measure_dac(dac_record(cathodic, anodic))
+    assert stim.measure_dac(dac_record(levels))["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    for code in (10, 21):
+        larger = list(levels)
+        larger[code] += 4e-6
+        figures = stim.measure_dac(dac_record(larger))
         assert figures["lsb_ua"] == pytest.approx(8.0, rel=1e-3)
         assert figures["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
         assert figures["inl_lsb"] == pytest.approx(0.5, abs=0.01)
         assert figures["monotonic"] == 1.0
-    assert stim.measure_dac(dac_record(levels, levels))["dnl_lsb"] == pytest.approx(0, abs=1e-6)
     falling = list(levels)
     falling[20] = falling[19] - 1e-6
-    assert stim.measure_dac(dac_record(levels, falling))["monotonic"] == 0.0
-    assert stim.measure_dac(dac_record(falling, levels))["monotonic"] == 0.0
+    assert stim.measure_dac(dac_record(falling))["monotonic"] == 0.0
 
 
-def test_dac_reads_each_phase_with_its_sign():
-    levels = [8e-6 * code for code in range(32)]
-    halved = [4e-6 * code for code in range(32)]
-    figures = stim.measure_dac(dac_record(levels, halved))
-    assert figures["cath_lsb_ua"] == pytest.approx(8.0, rel=1e-3)
-    assert figures["anod_lsb_ua"] == pytest.approx(4.0, rel=1e-3)
-    record = dac_record(levels, levels)
+def test_dac_reads_the_cathodic_magnitude():
+    figures = stim.measure_dac(dac_record([4e-6 * code for code in range(32)]))
+    assert figures["lsb_ua"] == pytest.approx(4.0, rel=1e-3)
+    record = dac_record([8e-6 * code for code in range(32)])
     record["i(vload)"] = -record["i(vload)"]
     with pytest.raises(MeasureError, match="not above"):
         stim.measure_dac(record)
 
 
 def test_dac_needs_every_code():
-    record = dac_record([8e-6 * code for code in range(32)], [8e-6 * code for code in range(32)])
-    cut = record["time"] < 600e-6
-    with pytest.raises(MeasureError, match="anod phase holds .* of the 32 codes"):
+    record = dac_record([8e-6 * code for code in range(32)])
+    cut = record["time"] < 250e-6
+    with pytest.raises(MeasureError, match="cath phase holds .* of the 32 codes"):
         stim.measure_dac({name: values[cut] for name, values in record.items()})
+    record["v(cath)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="cath phase holds 0 of the 32 codes"):
+        stim.measure_dac(record)
 
 
 def test_power_over_one_period():

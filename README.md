@@ -200,9 +200,9 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 | Command | What it does |
 |---|---|
 | `make` | copies the locked limits, writes the capacitor array and the nodesets, builds the layouts and runs every bench at the typical corner through `signoff sim`, printing its figures and then the rows missed at that corner (`make CORNER=fast_hot` for another corner); it fails only where a bench could not run |
-| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's decks load, and the same with the DAC bench's wrapper around it (`benches/stimdac_cosim.sv`, which steps the code at each pulse) into `build/rtl/stimdac_cosim.vvp` |
+| `make rtl` | compiles the sequencer with its bench-only d_cosim wrapper (`benches/stimseq_cosim.sv`, which holds the 1 MHz clock) into `build/rtl/stimseq_cosim.vvp`, which the stimulator's pulse decks load |
 | `make layout` | writes the GDS of each drawn cell under `build/layout` from its Magic script, and the channel drawn whole with its LEF (`build/layout/kite_lna.gds`, `kite_lna.lef`) |
-| `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias and kite_vcm with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
+| `make extracted` | writes under `build/extracted` the extracted netlists of the OTA, kite_inputdc, kite_bias, kite_vcm, kite_stimamp and kite_stimnull with their parallel fingers merged, the channel drawn whole extracted flat (`kite_lna_merged.spice`, the netlist that the channel's sign-off simulates) and its copy with the loops opened for the loop bench |
 | `make devices` | prints the MOS device count of every netlist that the last `make signoff` simulated |
 | `make plots` | writes the layout pictures under `doc/plots` |
 | `make tables` | writes the datasheet's row and model tables, `doc/datasheet_tables.rst`, from the runs of every configuration under `build/signoff` |
@@ -252,12 +252,13 @@ The channel has no synthesised logic. The power-on reset and its switches are an
 | Cell | Ports | File |
 |---|---|---|
 | kite_stimbias | vb por vdd vss | `spice/kite_stimbias.sp` |
-| kite_stimamp | inp inn out en nulp nuln vb vdd vss | `spice/kite_stimamp.sp` |
+| kite_stimamp (drawn) | inp inn out en nulp nuln gp gn vb vdd vss | `spice/kite_stimamp.sp`, `layout/kite_stimamp.tcl` |
 | kite_stimdac | code0 code1 code2 code3 code4 vmid vdac vdd vss | `spice/kite_stimdac.sp` |
-| kite_stimnull | drive stim hold ret az en vb vdd vss | `spice/kite_stimnull.sp` |
-| kite_stimpump | stim ret vmid vdac cath anod dis en az vb vdd vss | `spice/kite_stimpump.sp` |
+| kite_stimnet (drawn) | drive stim vminus vplus pos neg vss | `spice/kite_stimnet.sp`, `layout/kite_stimnet.tcl` |
+| kite_stimnull (drawn) | drive stim hold ret az en vb vdd vss | `spice/kite_stimnull.sp`, `layout/kite_stimnull.tcl` |
+| kite_stimpump (level) | stim ret vmid vdac cath anod dis en az vb vdd vss | `spice/kite_stimpump.sp` |
 
-The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
+kite_stimamp serves all four places of the pump: the two input buffers, the pump amplifier and the return buffer. Its two Miller capacitors, from `out` to the output stage's gates `gp` and `gn`, sit beside each instance in kite_stimpump (18, 18, 9.85 and 22 um a side), with the pump's switches, keepers and the hold reset, so that kite_stimpump is a level of the drawn leaf cells. The DAC's resistor string, from vdd to vss, is also the stimulator's `vmid` divider, so kite_stimdac has no `vb` and kite_stimpump no divider of its own. The full-scale current is k (vdac - vmid)/Rs with k = R2/R1 = 4 and Rs = 200 Ohm of rppd, and Vlsb is vdd/3000, so full scale follows vdd over rppd's absolute value.
 
 The sequencer's outputs reach kite_stim through a transistor buffer on every logic input. `wake` keeps the four amplifiers on for 3 us after the anodic phase, so that the pump drives both phases' currents back to zero alike. While `wake` is low the amplifiers draw no current, one keeper holds `ret` at `vmid` and another ties `stim` to `ret`, so that the load's DC-blocking capacitance has a DC path between pulses. From the rise of `wake` until the cathodic phase a wide pair (400 um) shorts `stim` to `ret`, timed by a latch that the cathodic phase sets, so that the amplifiers' wake and the null's current drive that pair and not the tissue (design notes, F90). The servo is awake only while that pair is on, and its hold is reset to `ret` while `wake` is low, so that each pulse's null starts from no correction. While `por` of kite_stimbias is asserted the amplifiers stay off and the discharge switch stays on. The datasheet gives the pair's resistance and describes each input (Stimulator).
 
@@ -273,6 +274,9 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 | kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
 | kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
 | kite_blank | 462 x 178 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; `sw` rises alone on the axis and `rd`, `r` and `vq` as mirrored pairs; the kick circuit (its four thick-oxide PMOS in a well of their own on vdd, between the 0.3 pF and 0.7 pF MIM kick capacitors), the reset bias and the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
+| kite_stimamp | 274 x 70 um | the pair xm1/xm2 as 16 fingers of 5u/1.75u in one diffusion, xm1 xm1 xm2 xm2 xm2 xm2 xm1 xm1 twice, with a dummy at each end; the top mirror over it in the same order, 16 fingers of 4.5u/0.875u between dummies; the sinks as 53 unit fingers of 2u/4u in one row symmetric about xr; the null port's devices and their rppd legs side by side in one orientation; no `en` or `enb` track across the pair, the mirror or `pa` | `layout/kite_stimamp.tcl` |
+| kite_stimnet | 63 x 94 um | 106 units of 1 kOhm rppd in six rows of 20 in one orientation, with a dummy at each row's end (14 in all): R2 and R4's series units as a checkerboard in four rows, R1 and R3 as a checkerboard in two 4 x 2 blocks, Rs, the V+ buffer's load and one R4 unit at the centre; each unit's head, vias and strap alike | `layout/kite_stimnet.tcl` |
+| kite_stimnull | 184 x 222 um | xp1/xp2 as six rows of two 6-finger groups, alternating xp1 xp2 and xp2 xp1, between dummies; the sink sections in one row, xsa and xsb alternating about xnd's two halves; the hold switch with its dummies beside the six 29 um hold capacitor units, the hold route between `ret` lines under a `ret` plate, away from every logic line | `layout/kite_stimnull.tcl` |
 
 ### The channel drawn whole
 
