@@ -570,7 +570,7 @@ The gate current of the input pair moves with the drain voltage and the temperat
 Stimulator
 ----------
 
-kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the amplifiers, which are not chopped, are sized for about 0.5 mV of offset. A servo (kite_stimnull) nulls the pump's code-0 current at every pulse: while ``az`` is high, 18 us before the cathodic phase, it senses the current in Rs with the load shorted and drives a hold that sets the pump amplifier's null port against ``ret``. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its figures are *schematic*: no cell of the stimulator is drawn yet.
+kite_stim drives charge-balanced biphasic current pulses between two stimulation contacts from the channel's 1.2 V supply. An improved Howland pump (k = R2/R1 = 4, Rs = 200 Ohm of rppd) sets the current to k (vdac - vmid)/Rs, 31 steps of about 7.8 uA at tt. The return ``ret`` is held at ``vmid`` by a buffer, the phase is set by swapping the pump's two input voltages at the inputs of two unity buffers, and the amplifiers, which are not chopped, are sized for about 0.5 mV of offset. A servo (kite_stimnull) nulls the pump's code-0 current at every pulse: while ``az`` is high, 18 us before the cathodic phase, it senses the current in Rs with the load shorted and drives a hold that sets the pump amplifier's null port against ``ret``. Its sequencer, ``rtl/kite_stimseq.sv``, runs from a 1 MHz clock and drives the channel's ``blank`` around every pulse. Its core is drawn: the amplifier (kite_stimamp, in all four places of the pump), the Howland network (kite_stimnet) and the null servo with its hold (kite_stimnull), each a Magic script of the kit's device generators, with the reference and the DAC on their schematics. The README gives every row of the drawn core at every corner; the closed-loop table below is from the stimulator's schematics, as its caption says.
 
 .. list-table::
    :header-rows: 1
@@ -867,4 +867,4 @@ What was not run
 - The cross-corner, linearity and power-up records were made on the earlier input network (one servo comparing ``out`` with xn) and have not been run on the present one. The rejection and ff sweep records were run on the present input network before kite_blank was added, and not since.
 - The blanking rows run on the nominal circuit at each corner in the channel's configuration. The injection row also runs with three mismatch samples at tt and at slow_hot on the drawn kite_blank (``signoff/kite_blank.toml``). No mismatch samples of the artifact bench were run.
 - The artifact bench runs its case with ``blank`` held low at tt alone; the other corners run the reference and the blanked case.
-- The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. The closed-loop bench runs kite_stim's schematics beside the channel on one tissue model; no mismatch samples of it were run.
+- The artifact amplitudes are the project's assumption for sensing contacts beside the stimulating one. The closed-loop bench runs kite_stim beside the channel on one tissue model, with its drawn core from the CI run that the README names; the table above is from the stimulator's schematics.

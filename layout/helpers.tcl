@@ -426,3 +426,22 @@ proc draw_tracks {} {
         hwire metal3 [expr {$x0 - 0.15}] [expr {$x1 + 0.15}] [track_y $channel $net] $track_width
     }
 }
+
+# Order count a and count b units in one row about a common centroid
+# Mirror pairs of places are given a b b a a b b a from the ends inwards, and an odd count splits the
+# innermost pair.
+proc centroid_order {count} {
+    set places [lrepeat [expr {2 * $count}] a]
+    for {set pair 0} {$pair < $count} {incr pair} {
+        set kind [expr {($pair % 4 == 1 || $pair % 4 == 2) ? "b" : "a"}]
+        set other [expr {2 * $count - 1 - $pair}]
+        if {$count % 2 == 1 && $pair == $count - 1} {
+            lset places $pair a
+            lset places $other b
+        } else {
+            lset places $pair $kind
+            lset places $other $kind
+        }
+    }
+    return $places
+}

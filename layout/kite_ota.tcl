@@ -38,25 +38,6 @@ snap internal
 # Define the helpers
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Order count a and count b units in one row about a common centroid
-# Mirror pairs of places are given a b b a a b b a from the ends inwards, and an odd
-# count splits the innermost pair.
-proc centroid_order {count} {
-    set places [lrepeat [expr {2 * $count}] a]
-    for {set pair 0} {$pair < $count} {incr pair} {
-        set kind [expr {($pair % 4 == 1 || $pair % 4 == 2) ? "b" : "a"}]
-        set other [expr {2 * $count - 1 - $pair}]
-        if {$count % 2 == 1 && $pair == $count - 1} {
-            lset places $pair a
-            lset places $other b
-        } else {
-            lset places $pair $kind
-            lset places $other $kind
-        }
-    }
-    return $places
-}
-
 # Spread count units of kind b evenly among total places, the rest of kind a
 proc spread_order {total count} {
     set places [lrepeat $total a]

@@ -53,25 +53,6 @@ snap internal
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Order count a and count b units in one row about a common centroid
-# Mirror pairs of places are given a b b a a b b a from the ends inwards, and an odd count splits the
-# innermost pair.
-proc centroid_order {count} {
-    set places [lrepeat [expr {2 * $count}] a]
-    for {set pair 0} {$pair < $count} {incr pair} {
-        set kind [expr {($pair % 4 == 1 || $pair % 4 == 2) ? "b" : "a"}]
-        set other [expr {2 * $count - 1 - $pair}]
-        if {$count % 2 == 1 && $pair == $count - 1} {
-            lset places $pair a
-            lset places $other b
-        } else {
-            lset places $pair $kind
-            lset places $other $kind
-        }
-    }
-    return $places
-}
-
 # Give each contact of a row of 2 x count fingers its role: s for the common source, a or b for a drain
 # A count divisible by four puts sources at both ends and the drains in a b b a order. Any other even
 # count puts a drain at both ends and alternates the drains, which keeps both centroids on the row's
