@@ -460,7 +460,7 @@ F119. The edges, DR79's lever. With the null taking the offsets, the pump amplif
      - 60.1, 60.4 deg
      - 1.96, 1.98 us
 
-Each pair device is 70 um2 against 280 um2, about 0.46 mV where 0.23 mV was. Drawn alone, the amplifier left the least margin at 61.3 deg at fast_hot with 9.5 um (``signoff sim signoff/kite_stimamp.toml``), and with the network and the null drawn too it fell to 59.7 deg. The 32u/0.875u top mirror at the old W/L drew about 1.2 uA more with the four amplifiers awake (33.3 against 32.1 uA at code 0, tt, operating points of the loop bench's circuit), which took the power at code 0 to 2.014 uW on the schematic and 2.017 uW on the drawn core against 1.981 uW before. A mirror of 36u/0.875u lowers the output stage's quiescent current and reads 1.987 uW (40u/0.875u: 1.964 uW), and with 9.85 um Miller capacitors the drawn core keeps 0.4 deg and 0.02 us of margin (the last row; ``signoff sim signoff/kite_stim.toml`` on the drawn core, one bench at a time). The null port's range was not widened, and I0 before the null over 30 samples was not read.
+Each pair device is 70 um2 against 280 um2, about 0.46 mV where 0.23 mV was. Drawn alone, the amplifier left the least margin at 61.3 deg at fast_hot with 9.5 um (``signoff sim signoff/kite_stimamp.toml``), and with the network and the null drawn too it fell to 59.7 deg. The 32u/0.875u top mirror at the old W/L drew about 1.2 uA more with the four amplifiers awake (33.3 against 32.1 uA at code 0, tt, operating points of the loop bench's circuit), which took the power at code 0 to 2.014 uW on the schematic and 2.017 uW on the drawn core against 1.981 uW before. A mirror of 36u/0.875u lowers the output stage's quiescent current and reads 1.987 uW (40u/0.875u: 1.964 uW), and with 9.85 um Miller capacitors the drawn core keeps 0.4 deg and 0.02 us of margin (the last row; ``signoff sim signoff/kite_stim.toml`` on the drawn core, one bench at a time). Checked once against Magic's own netlists of the amplifier and the null (the configuration without their ``extracted`` keys), the loop bench at fast_hot reads 59.5 deg against 60.4 deg on the merged netlists, so merging reads that margin 0.9 deg high (``signoff sim``); it stands in ``signoff/pending``. The null port's range was not widened, and I0 before the null over 30 samples was not read.
 
 F120. The drawn network's resistors read back as rhigh. LVS of kite_stimnet and kite_stimamp found rhigh in the layout where the schematics hold rppd (``signoff run signoff/kite_stimnet.toml --only drc,lvs``). ``layout/resistor_layers.py`` copied nSD and EXTBlock over every resistor body's pSD, and with nSD Magic reads a poly resistor back as rhigh. It now adds EXTBlock over every resistor and nSD only where the body lies in one of Magic's rhigh cells; kite_bias and kite_vcm pass LVS as before.
 
@@ -469,6 +469,8 @@ F121. Nodesets on a drawn cell's inner nodes. With the drawn amplifier, null and
 F122. The phases' own current (DR73). At DC on the schematic, with the null's hold at ``ret``, the pump reads -244.36 uA in the cathodic phase and +243.05 uA in the anodic one at full scale into 1 kOhm, and +0.04 uA at code 0 (tt, operating points of the loop bench's circuit). The buffers' outputs put 12.316 and 12.323 mV across the network, 0.06 % apart, but the pump amplifier's input error moves from -1.7 uV at code 0 to -61 uV when it sinks (``drive`` at 0.31 V) and +120 uV when it sources (``drive`` at 0.89 V), magnitudes 62 uV apart, and the network turns 25 uA a millivolt of it into the load: the two phases' sum lies 1.4 uA below twice I0, -0.7 uA in each phase. The amplifier's gain is about 5000 sinking and 2400 sourcing. At fast_hot a part that does not scale with the code adds to it: the plateaus' term reads +0.30 % of a full-scale pulse and +10.7 % of a code-3 pulse, about 0.4 and 1.2 uA (drawn core, ``signoff sim``). It is not mended: the DC-current rows take both, and more gain in the pump amplifier's sourcing path is the lever left.
 
 F123. The closed-loop bench with the stimulator's core drawn. With the drawn amplifier, network and null the bench stopped at tt with a time step too small on ``vdd`` at 4.40 ms, 1.6 us after the second pulse's rise of ``blank``, where the channel's kick lands, as it had at fast_hot with the stimulator's schematics (F116); with the stimulator's schematics it ran at tt (``signoff sim``). Its trtol was 0.3. At 1, the value that ngspice takes beside XSPICE devices, it runs: recovery 19.995 us, tone error -0.010 dB and the step 0.50 uV, against 19.995 us, -0.009 dB and 0.43 uV with the schematics at 0.3 (``signoff sim`` at tt).
+
+F124. CI's time with the stimulator's core drawn. The drawn amplifier, null and network carry their wiring capacitance and the null's 76 resistor strips into every stimulator bench, and each such bench ran about three times as long as on the schematics: the loop bench about 25 minutes a corner, the load bench about 15, and the train at tt past the sign-off's 30 minutes a run, so that it stopped without a figure, with every configuration side by side on 8 cores (clean-clone CI run of 8e9de5f). The train bench now has 60 minutes. The low-code rows add 24 pulse runs to the 24 of full scale, and the three cells' configurations run the loop and pulse benches again on their own cell.
 
 Noise attempts
 --------------

@@ -549,25 +549,25 @@ The stimulator with its null was reviewed over its pulse benches and their misma
      - high
      - stim_edges reads 2.56 and 2.60 us at the slow corners.
      - A 40u/1.75u pair and a 36u/0.875u top mirror in every amplifier, and 9.85 um Miller capacitors on the pump amplifier (design notes, F119).
-     - Row stim_edges at every corner on the drawn core.
+     - Row stim_edges at every corner on the drawn core: 1.40, 1.90, 1.98 and 0.98 us at tt, slow_cold, slow_hot and fast_hot (clean-clone CI run of 8e9de5f).
      - yes
    * - DR73
      - high
      - The phases carry a current of one sign that the gap does not show.
      - Traced at full scale to the pump amplifier's gain, lower sourcing than sinking, and at fast_hot a part that does not scale with the code (design notes, F122); not mended. The pulse measure prints the net charge's three terms (``net_i0_pct``, ``net_plateaus_pct``, ``net_edges_pct``) and the net charge as a DC current (``net_current_na``).
-     - Rows stim_dc_current and stim_dc_current_low (code 3) at every corner, and their samples at tt and fast_hot, 10 in CI and 30 in ``make stim-samples``.
+     - Rows stim_dc_current and stim_dc_current_low (code 3) at every corner, and their samples at tt and fast_hot, 10 in CI and 30 in ``make stim-samples``: in the clean-clone CI run of 8e9de5f the nominal pulses hold (+23.6 and +23.1 nA at fast_hot, the most), and the samples do not (``signoff/pending``). The 30-sample record was not run on the drawn core.
      - no
    * - DR74
      - medium
      - The DAC bench's 32 pulses take about 1000 s a corner.
      - The DAC's steps read at DC: each code held 10 us in the cathodic phase into the load's resistance, at trtol 1 (design notes, F118).
-     - Rows stim_dac_steps and stim_dac_monotonic; ``make bench-times`` in CI.
+     - Rows stim_dac_steps and stim_dac_monotonic, 0.14 to 0.34 LSB and monotonic at every corner; the bench took 279 to 342 s a corner on the drawn core against 1020 to 1227 s for its 32 pulses on the schematics (``make bench-times`` of the clean-clone CI runs of 8e9de5f and 160990c).
      - yes
    * - DR75
      - high
      - The plan's row for kite_stimnull was not its locked one.
      - ``signoff/kite_stimnull.toml`` runs the loop bench as ``stimnull_loop`` for the locked row and the pulse bench as ``stimnull_pulse`` for the project's row stimnull_i0, both on the drawn cell.
-     - ``signoff run signoff/kite_stimnull.toml`` at four corners.
+     - ``signoff run signoff/kite_stimnull.toml`` at four corners: stimnull_loops 62.4 to 63.9 deg and stimnull_i0 +0.10 to +0.84 uA (clean-clone CI run of 8e9de5f, SIGNOFF PASS).
      - yes
    * - DR76
      - high
@@ -585,7 +585,7 @@ The stimulator with its null was reviewed over its pulse benches and their misma
      - high
      - Magic extracts a device a finger.
      - The drawn amplifier and null are simulated from merged-finger netlists (the ``extracted`` key, ``make extracted``).
-     - ``make devices`` and ``make bench-times`` in CI.
+     - ``make devices``: 48 MOS devices in the merged amplifier against Magic's 131, 60 in the merged null against 177. ``make bench-times`` of the clean-clone CI run of 8e9de5f: every stimulator bench still ran about three times as long as on the schematics (the loop bench 1408 to 1729 s a corner against 216 to 239 s), and the train at tt ran past 30 minutes (design notes, F124). The check against Magic's own netlists on the loop bench at fast_hot is in the design notes (F119).
      - yes
    * - DR79
      - medium

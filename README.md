@@ -2,7 +2,7 @@
 
 kite-spike is a 1.2 V capacitive-feedback neural recording amplifier on IHP SG13G2, the first channel of the acquisition front end of a closed-loop deep-brain stimulation implant, ahead of its ADC. A two-stage Miller OTA with a weak-inversion PMOS input pair sits in a cap_cmim feedback network with C1/C2 = 100, so the channel gives 40 dB over the action-potential band. Bias-set PMOS pseudo-resistors across C2 set the lower edge, and two slow servo loops hold xp and `out` on the common-mode reference vcm, which is filtered from the supply. While the digital input `blank` is high, each C1's electrode-side plate is switched from its pin to a hold capacitor, so the artifact of a stimulator beside the channel stays off the inputs, and `out` is back on its trajectory within tens of microseconds after `blank` falls. Beside the channel, the stimulator kite_stim drives charge-balanced biphasic current pulses from the same supply, and its sequencer drives `blank` around every pulse.
 
-Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim and rhigh, with thick-oxide sg13_hv switches for blanking. The channel's eight leaf cells are drawn in Magic and joined into the channel drawn whole, and every row of the channel runs on its flat extraction with the routes (the extracted core). No cell of the stimulator is drawn yet. `make` delivers what an integrator takes: the channel's GDS and its LEF under `build/layout`, its extracted netlist under `build/extracted`, beside the SPICE, the model and the datasheet.
+Every block is hand-written ngspice SPICE on sg13_lv MOS, cap_cmim, rhigh and rppd, with thick-oxide sg13_hv switches for blanking. The channel's eight leaf cells are drawn in Magic and joined into the channel drawn whole, and every row of the channel runs on its flat extraction with the routes (the extracted core). The stimulator's core is drawn too: its amplifier, which serves all four places of the pump, its Howland network and its null servo with the hold, and every row of the stimulator runs on their extraction beside the schematics of its reference and DAC. `make` delivers what an integrator takes: the channel's GDS and its LEF under `build/layout`, its extracted netlist under `build/extracted`, beside the SPICE, the model and the datasheet.
 
 ## Block diagram
 
@@ -108,90 +108,68 @@ The table holds the figure of each row of the specification at the typical corne
 
 ### Stimulator results
 
-The table holds each row of `signoff/kite_stim.toml` from the clean-clone CI run of f3b1893, on the stimulator's schematics (no cell of the stimulator is drawn), read from `build/signoff/kite_stim/spec/values.csv` and the benches' post logs. That run ended SIGNOFF OPEN for this configuration, with stim_edges, its one failing row, on the pending list.
+The stimulator's core is drawn: kite_stimamp, which serves all four places of the pump, kite_stimnet, the Howland network, and kite_stimnull, the null servo with its hold, each a Magic script of the kit's device generators (layout below). Every row of `signoff/kite_stim.toml` runs on their extraction, the amplifier and the null from their merged-finger netlists, beside the schematics of kite_stimbias and kite_stimdac and the levels kite_stimpump and kite_stim. Each drawn cell has its own configuration with its locked row on that cell alone.
+
+| Cell | Size | Area | Configuration | Locked row |
+|---|---|---|---|---|
+| kite_stimamp | 274 x 70 um | 19,078 um2 | `signoff/kite_stimamp.toml` | stimamp_loops, at least 60 deg |
+| kite_stimnet | 63 x 94 um | 5,935.5 um2 | `signoff/kite_stimnet.toml` | stimnet_function, 186 to 310 uA |
+| kite_stimnull | 184 x 222 um | 40,900 um2 | `signoff/kite_stimnull.toml` | stimnull_loops, at least 60 deg |
+
+![kite_stimamp](doc/plots/kite_stimamp_layout.png)
+
+![kite_stimnet](doc/plots/kite_stimnet_layout.png)
+
+![kite_stimnull](doc/plots/kite_stimnull_layout.png)
+
+The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 8e9de5f on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs. In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
-| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 243.1 uA | | | | stim_pulse | yes |
-| stim_function | 186 to 310 uA | 243.1 uA | 198.8 uA | 193.6 uA | 288.5 uA | stim_pulse | yes |
-| stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 238.3 to 248.8 uA | | | | stim_pulse | yes |
-| stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.87 % | -0.29 % | -1.04 % | +0.58 % | stim_pulse | yes |
-| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.47 to +0.15 % | | | -0.94 to +1.42 % | stim_pulse | yes |
-| stim_i0, I0 after the null (project row) | -2 to 2 uA | +0.05 uA | +0.13 uA | -0.25 uA | +0.67 uA | stim_pulse | yes |
-| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.40 to +0.87 uA | | | +0.13 to +1.60 uA | stim_pulse | yes |
-| stim_loops, the four amplifiers and the null | at least 60 deg | 62.5 deg | 62.7 deg | 62.8 deg | 60.1 deg | stim_loop | yes |
+| stimamp_loops, the drawn amplifier in all four places (kite_stimamp) | at least 60 deg | 62.9 deg | 63.5 deg | 63.1 deg | 61.9 deg | stimamp_loop | yes |
+| stimnet_function, full scale with the drawn network (kite_stimnet) | 186 to 310 uA | 243.0 uA | 198.8 uA | 193.5 uA | 287.9 uA | stimnet_pulse | yes |
+| stimnull_loops, the drawn null and hold (kite_stimnull) | at least 60 deg | 63.5 deg | 63.9 deg | 63.6 deg | 62.4 deg | stimnull_loop | yes |
+| stimnull_i0, I0 on the drawn null (project row, kite_stimnull) | -2 to 2 uA | +0.35 uA | +0.10 uA | +0.18 uA | +0.84 uA | stimnull_pulse | yes |
+| stim_function_tt, full scale into 1 kOhm and 0.5 uF | 235.6 to 260.4 uA | 243.0 uA | | | | stim_pulse | yes |
+| stim_function | 186 to 310 uA | 243.0 uA | 198.8 uA | 193.5 uA | 288.0 uA | stim_pulse | yes |
+| stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 238.4 to 246.1 uA | | | | stim_pulse | yes |
+| stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.39 % | -0.51 % | -0.47 % | +1.06 % | stim_pulse | yes |
+| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.69 to +1.09 % | | | -1.12 to +2.39 % (2 outside) | stim_pulse | no |
+| stim_dc_current, full scale, net charge times 130 Hz (project row) | -25 to 25 nA | -7.5 nA | -7.9 nA | -7.1 nA | +23.6 nA | stim_pulse | yes |
+| stim_dc_current_samples, 10 samples (project row) | -25 to 25 nA | -32.6 to +20.4 nA (1 outside) | | | -25.6 to +52.8 nA (7 outside) | stim_pulse | no |
+| stim_dc_current_low, code 3 (project row) | -25 to 25 nA | +0.5 nA | -1.0 nA | +1.4 nA | +23.1 nA | stim_pulse | yes |
+| stim_dc_current_low_samples, code 3, 10 samples (project row) | -25 to 25 nA | -15.8 to +22.7 nA | | | +0.8 to +43.7 nA (8 outside) | stim_pulse | no |
+| stim_i0, I0 after the null (project row) | -2 to 2 uA | +0.35 uA | +0.09 uA | +0.18 uA | +0.85 uA | stim_pulse | yes |
+| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.47 to +1.39 uA | | | -0.21 to +1.79 uA | stim_pulse | yes |
+| stim_loops, the four amplifiers and the null | at least 60 deg | 61.7 deg | 62.6 deg | 62.2 deg | 60.4 deg | stim_loop | yes |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (no corners) | 0 failures | 0 | | | | stimseq | yes |
-| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.06 % | -0.11 % | -0.08 % | -0.17 % | stim_load | yes |
-| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | -0.108 mV | +0.366 mV (record) | -0.277 mV (record) | +0.105 mV (record) | stim_train | yes |
-| stim_dac_steps, at a 0.5 us step limit (project row) | at most 0.5 LSB | 0.15 LSB | 0.29 LSB | 0.29 LSB | 0.33 LSB | stim_dac | yes |
+| stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.07 % | -0.09 % | -0.09 % | -0.18 % | stim_load | yes |
+| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | not measured: the run passed 30 minutes | (record) | (record) | (record) | stim_train | no figure |
+| stim_dac_steps, each code held at DC (project row) | at most 0.5 LSB | 0.14 LSB | 0.18 LSB | 0.21 LSB | 0.34 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
-| stim_edges (project row) | at most 2 us | 1.87 us | 2.56 us | 2.60 us | 1.31 us | stim_pulse | no |
-| stim_power, code 0 at 130 Hz | at most 2 uW | 1.981 uW | | | | stim_power | yes |
-| stim_disable_lead (project row) | at least 1 us | 2.00 us | 1.82 us | 2.00 us | 2.14 us | stim_pulse | yes |
+| stim_edges (project row) | at most 2 us | 1.40 us | 1.90 us | 1.98 us | 0.98 us | stim_pulse | yes |
+| stim_power, code 0 at 130 Hz | at most 2 uW | 1.987 uW | | | | stim_power | yes |
+| stim_disable_lead (project row) | at least 1 us | 2.00 us | 2.00 us | 2.00 us | 2.00 us | stim_pulse | yes |
 
-The null leaves I0 within 0.7 uA at every corner, against about 21 uA sigma before it (design notes, F94). I0 in the gap is not the null's residual but a current that the load's own voltage drives through the pump at code 0, and the pump's Howland network at twice its first resistance halved it at fast_hot, from +1.28 uA in the CI run of cd4e7b0 to +0.67 uA (design notes, F105, F109). Over 30 samples (record of `make stim-samples`, `doc/records/stim_samples.txt`, run on this network) I0 reads -0.97 to +0.87 uA at tt and +0.13 to +1.66 uA at fast_hot and full scale 238.3 to 250.1 uA at tt, every sample within its row, and the net charge -1.95 to +0.39 % at tt and -1.30 to +2.12 % at fast_hot, two samples at fast_hot outside +/-2 %. The nominal pulse's -0.87 % at tt comes from the two phases' plateaus. stim_edges stands in `signoff/pending` after three recorded attempts; the larger network lengthened its fall's tail, from 2.42 and 2.45 us at the slow corners in the CI run of cd4e7b0 (F109). The null's loop keeps 68.0 deg at slow_cold and 74.8 to 88.1 deg at the other corners with the load shorted at 13 and 100 Ohm, and its sampled noise is estimated at 0.41 to 0.49 uA rms a pulse from `.noise` of the `az` loop (stim_loop bench). The datasheet gives the bridge's output conductance (Stimulator).
+The edges came back within 2 us from a smaller pair (40u/1.75u) and top mirror (36u/0.875u) in every amplifier and 9.85 um Miller capacitors on the pump amplifier, which leave 0.4 deg of margin at fast_hot and 0.02 us at slow_hot on the drawn core (design notes, F119). Every pulse bench's phases and gap now lie on the sequencer's ticks, which the pulse measure checks within 20 ns: the anodic phase lasts its full 60 us, where the sequencer's edges landed 0.2 us early before (F117), and that alone adds +0.33 % to every net charge. The pulse bench splits each pulse's net charge into I0 over the window (`net_i0_pct`), the plateaus' sum beyond I0 (`net_plateaus_pct`) and the edges (`net_edges_pct`). The plateaus carry a current of their own, traced to the pump amplifier's gain, about 2400 sourcing against 5000 sinking, and at fast_hot a part that does not scale with the code (F122); it is not taken out, and with I0 it takes the DC current of the samples at fast_hot, and at tt in one sample, outside +/-25 nA. The null's loop keeps 82.2 to 94.9 deg. The DAC's steps are read with each code held 10 us in the cathodic phase into the load's resistance (F118). The datasheet gives the bridge's output conductance (Stimulator); it reads 0.57 to 1.48 uS in this run.
+
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of f3b1893 (channel extracted, stimulator on schematics), in which kite_lna ended SIGNOFF OPEN with every failing row on the pending list:
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of 8e9de5f, with the stimulator's core drawn and the channel extracted, in which kite_lna ended SIGNOFF FAIL on the closed-loop bench alone (its nominal run at tt and two of its five samples stopped with a time step too small at a kick of `blank`, design notes F123; both now in `signoff/pending`):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| recovery until the next pulse (printed at every corner) | 19.4 us | 28.4 us | 25.2 us | stopped |
-| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 19.2 to 21.2 us | | | |
-| tone error (printed, within +/-0.5 dB) | -0.012 dB | -0.004 dB | -0.009 dB | stopped |
-| step that one pulse leaves at the input (printed, 3 uV) | 0.51 uV | 0.96 uV | 0.77 uV | stopped |
-| worst net charge of the two pulses | -0.46 % | +0.11 % | -0.68 % | stopped |
-| dip of `vdd` during a pulse | 3.04 mV | 2.44 mV | 2.45 mV | stopped |
-| `ret` against `vmid`, and the tissue, between pulses | -0.01, -0.01 mV | -0.01, +0.01 mV | -0.06, -0.05 mV | stopped |
+| recovery until the next pulse (printed at every corner) | stopped | 28.0 us | 25.0 us | 12.0 us |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 19.0 to 20.0 us in 3 samples, 2 stopped | | | |
+| tone error (printed, within +/-0.5 dB) | stopped | -0.005 dB | -0.006 dB | -0.019 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | stopped | 1.13 uV | 0.82 uV | 2.69 uV |
+| worst net charge of the two pulses | stopped | -0.50 % | -0.47 % | +1.06 % |
+| dip of `vdd` during a pulse | stopped | 2.44 mV | 2.45 mV | 3.71 mV |
+| `ret` against `vmid`, and the tissue, between pulses | stopped | -0.01, -0.05 mV | -0.06, -0.04 mV | -0.06, +0.03 mV |
 
-These figures are from the clean-clone CI run of 160990c. At fast_hot the run stopped with a time step too small on `vdd` at 4.40 ms, at the kick of the second pulse's blank, so that corner's printed figures are missing; it stands in `signoff/pending` (closedloop_fast_hot). Over the five samples at tt the step that a pulse leaves reads -2.11 to +1.52 uV and each pulse's net charge lies within -1.05 to +0.76 % (printed figures of the same run).
-
-## Using it
-
-### Pins
-
-| Pin | Metal | Place (um from the lower left corner) | Use |
-|---|---|---|---|
-| inp | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the north edge | recording electrode |
-| inn | TopMetal2, 2 x 2 um | 1149.1 to 1151.1, at the south edge | reference electrode |
-| out | TopMetal2, 2 x 2 um | 850.7 to 852.7, at the south edge | output to the ADC, up to 20 pF |
-| blank | Metal3, 0.3 x 0.3 um | 513.4 to 513.7 up the east edge | blanking, 1.2 V logic |
-| vdd | TopMetal2, 4 x 4 um | 1351.1 to 1355.1, at the south edge | supply |
-| vss | TopMetal2, 4 x 4 um | 1343.1 to 1347.1, at the south edge | ground and substrate |
-
-The stimulator's ports are those of its level and of its sequencer:
-
-| Cell | Ports | File |
-|---|---|---|
-| kite_stim (level) | stim ret code0 code1 code2 code3 code4 cath anod dis en az vdd vss | `spice/kite_stim.sp` |
-| kite_stimseq (logic) | clk rst_n en amp[4:0] width[6:0] gap[4:0] period[13:0]; cath anod dis wake az blank code[4:0] | `rtl/kite_stimseq.sv` |
-
-The datasheet describes every pin of the channel and of the stimulator (Pins, Integrating the channel, Stimulator).
-
-### Conditions of use
-
-The datasheet gives the operating conditions and the corners of the sign-off (Operating conditions). The inputs are capacitive, so the electrodes need no DC path. Drive `blank` from 1.2 V logic as the sequencer does, and hold it low when no stimulator runs. The stimulator's contacts must reach the tissue through DC-blocking capacitors, as a clinical pulse generator's do, so that `stim` and `ret` sit at `vmid` on the chip while no DC flows through any contact. The benches put the supply through 10 Ohm with a 100 nF bypass capacitor at the pin. With the 10 Ohm alone the pulse bench now runs at every corner (record of `make stim-bare-supply`, `doc/records/stim_bare_supply.txt`), within 0.02 % of the bypassed full scale.
-
-### Pulse timing
-
-One clock tick is 1 us. A pulse starts when `blank` rises, so that the channel holds before anything of the stimulator moves, and every parameter is latched together at that edge.
-
-| Event | Tick |
-|---|---|
-| `blank` rises; amp, width, gap and period latched | 0 |
-| `wake` rises | 2 |
-| null of the code-0 current (`az`) | 10 to 28 |
-| cathodic phase (`cath`) | 30 to 30 + width |
-| gap | gap ticks after the cathodic phase |
-| anodic phase (`anod`) | width ticks after the gap |
-| `wake` falls | 3 ticks after the anodic phase, 33 + 2 width + gap |
-| discharge (`dis`), 20 ticks | 2 ticks after `wake` falls |
-| `blank` falls | 40 ticks after the discharge, 95 + 2 width + gap |
-| next pulse | period ticks after the last, and at least 10 ticks after `blank` falls |
-
-`blank` is high for 235 us at the default 60 us phases and 20 us gap, and for 380 us at the longest pulse (width 127, gap 31). It stays low for at least 10 ticks between pulses whatever the period, so a period shorter than the pulse repeats it as fast as that allows. A change of `en` or of any parameter takes effect only after a pulse's tail. While `rst_n` is low, `cath`, `anod`, `wake` and `az` are low and `dis` and `blank` are high, and after its release the sequencer finishes a tail and the 10 ticks before it starts a pulse. The sequencer's self-checking Icarus testbench (`rtl/tb`) compares every output, `az` included, with a reference model at every tick over a default train, a reset in every state, every parameter written in every state, `en` changed in every state and the edge values of width, gap and period, periods 0 and 1 at a width of 127 and a gap of 31 among them, and it checks on its own that `blank` stays low for 10 ticks before every rise.
+The run at fast_hot, which stopped at the kick of its second pulse on the stimulator's schematics (F116), runs at trtol 1. In the three samples at tt that ran, the step that a pulse leaves reads -1.79 to +0.30 uV and each pulse's net charge lies within -1.69 to +0.59 % (printed figures of the same run).
 
 ### Tools and sign-off
 
@@ -213,7 +191,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
-The clean-clone CI run of f3b1893 took 24.9 minutes of wall time and 155.6 CPU-minutes on 8 cores, as its log prints: kite_lna 15.9 minutes and 55.3 CPU-minutes, kite_stim 23.1 and 83.0, and the nine cells' configurations 14.5 CPU-minutes together. CPU-minutes move by more than a factor of 2 between machines and plan the work.
+The clean-clone CI run of 8e9de5f took 88.0 minutes of wall time and 548.5 CPU-minutes on 8 cores, as its log prints: kite_stim 86.2 minutes beside kite_lna's 40.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124). It ended with kite_stim and kite_lna at SIGNOFF FAIL: the train bench ran past the sign-off's 30 minutes a run, which is now 60 for that bench, and two of the closed-loop bench's five samples at tt stopped, now in `signoff/pending`; every other failing row was on the pending list. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ### Long records
 
@@ -286,7 +264,7 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 
 ### Leaf cells
 
-`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (174) would multiply the cost of every bench. `make extracted` merges their parallel fingers (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
+`make layout` writes the GDS of each cell under `build/layout`, and `make plots` writes the pictures below from it (generated files, committed). Magic extracts every finger of a device as its own device, so the OTA (98 fingers), kite_inputdc (27), kite_bias (384) and kite_vcm (174) would multiply the cost of every bench. `make extracted` merges their parallel fingers (`layout/merge_fingers.py`), and every configuration that simulates one of these cells alone simulates its merged netlist (its `extracted` key; design notes, F63, F71). The stimulator's drawn amplifier (131 fingers into 48 devices) and null (177 into 60) are merged the same way, and its network is simulated from Magic's own netlist. In their own configurations kite_servo and kite_blank, which hold few parallel fingers, are simulated from Magic's own netlists. The configurations of kite_inputdc, kite_servo and kite_blank list the drawn OTA beside their cell, because with the OTA's schematic the channel's operating point lands in a second state at fast_hot (design notes, F68).
 
 ![kite_caparray](doc/plots/kite_caparray_layout.png)
 
