@@ -8,8 +8,8 @@ import re
 from model.errors import MeasureError
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-# 'tt', 'slow_hot sample 12', 'fast_hot iforce=20p'
-WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?: sample (?P<sample>\d+))?(?: (?P<at>\S+=\S+))?$")
+# 'tt', 'slow_hot sample 12', 'fast_hot iforce=20p', 'tt code=3 sample 1'
+WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?: (?P<at_first>\S+=\S+))?(?: sample (?P<sample>\d+))?(?: (?P<at>\S+=\S+))?$")
 
 
 def read_values(path):

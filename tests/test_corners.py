@@ -50,3 +50,17 @@ def test_unknown_sense_and_unknown_row_fail():
         corners.worst({"tt": 1.0}, "worst")
     with pytest.raises(MeasureError):
         corners.row_figures(corners.read_values(CASES / "values.csv"), "power")
+
+
+@pytest.mark.parametrize("where, corner, sample", [("tt", "tt", None), ("slow_hot sample 12", "slow_hot", "12"),
+                                                   ("fast_hot iforce=20p", "fast_hot", None),
+                                                   ("tt code=3 sample 1", "tt", "1"),
+                                                   ("fast_hot sample 4 code=3", "fast_hot", "4")])
+def test_where_with_a_parameter_before_or_after_the_sample(where, corner, sample):
+    match = corners.WHERE.match(where)
+    assert match and match.group("corner") == corner and match.group("sample") == sample
+
+
+def test_where_garbled_is_refused():
+    assert corners.WHERE.match("tt sample") is None
+    assert corners.WHERE.match("sample 3 tt") is None
