@@ -200,7 +200,7 @@ SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) dc --corner fast_hot --at temp=0,10,20,30
 TRAIN_RUN := $(SIGNOFF) sim $(RECORDS) long_train --corner slow_cold,slow_hot --at pulses=60 --samples 0 -j $(RECORD_JOBS) --out build/records/long_train
 STIM_RECORDS := benches/stim_records.toml
 STIMULATOR := $(STIM_RECORDS) signoff/kite_stim.toml signoff/kite_stim.limits.toml $(wildcard spice/kite_stim*.sp) $(wildcard benches/stim_*) build/rtl/stimseq_cosim.vvp model/stim.py $(filter build/layout/kite_stim%,$(LAYOUTS)) $(filter build/extracted/kite_stim%,$(EXTRACTED))
-STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner slow_cold,slow_hot,fast_hot --samples 0 -j 3 --out build/records/stim_train
+STIM_TRAIN_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_train --corner tt,slow_cold,slow_hot,fast_hot --samples 0 -j 4 --out build/records/stim_train
 STIM_SAMPLES_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,fast_hot -j $(RECORD_JOBS) --out build/records/stim_samples
 STIM_BARE_RUN := $(SIGNOFF) sim $(STIM_RECORDS) stim_pulse --corner tt,slow_cold,slow_hot,fast_hot --at bypass=0 --samples 0 -j 4 --out build/records/stim_bare_supply
 ARTIFACT_SWEEP_RUN := $(SIGNOFF) sim $(RECORDS) artifact --corner tt,slow_cold,fast_hot --at artifact_cm=0.1,0.3,0.5,0.7,1.0 --samples 0 -j $(RECORD_JOBS) --out build/records/artifact_sweep

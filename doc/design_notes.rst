@@ -470,7 +470,7 @@ F122. The phases' own current (DR73). At DC on the schematic, with the null's ho
 
 F123. The closed-loop bench with the stimulator's core drawn. With the drawn amplifier, network and null the bench stopped at tt with a time step too small on ``vdd`` at 4.40 ms, 1.6 us after the second pulse's rise of ``blank``, where the channel's kick lands, as it had at fast_hot with the stimulator's schematics (F116); with the stimulator's schematics it ran at tt (``signoff sim``). Its trtol was 0.3. At 1, the value that ngspice takes beside XSPICE devices, it runs: recovery 19.995 us, tone error -0.010 dB and the step 0.50 uV, against 19.995 us, -0.009 dB and 0.43 uV with the schematics at 0.3 (``signoff sim`` at tt).
 
-F124. CI's time with the stimulator's core drawn. The drawn amplifier, null and network carry their wiring capacitance and the null's 76 resistor strips into every stimulator bench, and each such bench ran about three times as long as on the schematics: the loop bench about 25 minutes a corner, the load bench about 15, and the train at tt past the sign-off's 30 minutes a run, so that it stopped without a figure, with every configuration side by side on 8 cores (clean-clone CI run of 8e9de5f). The train bench now has 90 minutes a run and the loop bench 60. The low-code rows add 24 pulse runs to the 24 of full scale, and the three cells' configurations run the loop and pulse benches again on their own cell.
+F124. CI's time with the stimulator's core drawn. The drawn amplifier, null and network carry their wiring capacitance and the null's 76 resistor strips into every stimulator bench, and each such bench ran about three times as long as on the schematics: the loop bench about 25 minutes a corner, the load bench about 15, and the train at tt past the sign-off's 30 minutes a run, so that it stopped without a figure, with every configuration side by side on 8 cores (clean-clone CI run of 8e9de5f). Run alone at tt, the train had not finished after 45 CPU-minutes, so it now runs only as the record of ``make stim-train`` and CI leaves it out; the loop bench has 60 minutes a run. The low-code rows add 24 pulse runs to the 24 of full scale, and the three cells' configurations run the loop and pulse benches again on their own cell.
 
 Noise attempts
 --------------

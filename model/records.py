@@ -555,7 +555,7 @@ def artifact_sweep_lines(header, results, netlist):
 
 # the leaf cells, and kite_stimpump, which earlier records list as a cell
 STIM_CELLS = {"kite_stimbias", "kite_stimamp", "kite_stimdac", "kite_stimnet", "kite_stimnull", "kite_stimpump"}
-STIM_TRAIN_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
+STIM_TRAIN_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 STIM_RESIDUAL_LIMIT_MV = 50
 STIM_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 STIM_PULSE_FIGURES = [("fullscale_ua", "full scale", "uA", 1), ("net_charge_pct", "net charge", "%", 2),

@@ -145,7 +145,7 @@ The table holds each row of the stimulator's configurations at every corner from
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (no corners) | 0 failures | 0 | | | | stimseq | yes |
 | stim_compliance, 1.2 kOhm against 0 Ohm (project row) | -3 to 3 % | -0.07 % | -0.09 % | -0.09 % | -0.18 % | stim_load | yes |
-| stim_residual, after the last of 20 pulses (project row, tt) | -50 to 50 mV | not measured: the run passed 30 minutes | (record, schematics) | (record, schematics) | (record, schematics) | stim_train | no figure |
+| stim_residual, after the last of 20 pulses (record's row) | -50 to 50 mV | not measured: the run passed 30 minutes | (record, schematics) | (record, schematics) | (record, schematics) | stim_train, `make stim-train` | no figure |
 | stim_dac_steps, each code held at DC (project row) | at most 0.5 LSB | 0.14 LSB | 0.18 LSB | 0.21 LSB | 0.34 LSB | stim_dac | yes |
 | stim_dac_monotonic (project row) | monotonic | yes | yes | yes | yes | stim_dac | yes |
 | stim_edges (project row) | at most 2 us | 1.40 us | 1.90 us | 1.98 us | 0.98 us | stim_pulse | yes |
@@ -191,7 +191,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
-The clean-clone CI run of 8e9de5f took 88.0 minutes of wall time and 548.5 CPU-minutes on 8 cores, as its log prints: kite_stim 86.2 minutes beside kite_lna's 40.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124). It ended with kite_stim and kite_lna at SIGNOFF FAIL: the train bench ran past the sign-off's 30 minutes a run, which is now 90 for that bench, and two of the closed-loop bench's five samples at tt stopped, now in `signoff/pending`; every other failing row was on the pending list. CPU-minutes move by more than a factor of 2 between machines and plan the work.
+The clean-clone CI run of 8e9de5f took 88.0 minutes of wall time and 548.5 CPU-minutes on 8 cores, as its log prints: kite_stim 86.2 minutes beside kite_lna's 40.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124). It ended with kite_stim and kite_lna at SIGNOFF FAIL: the train bench ran past the sign-off's 30 minutes a run, and now runs only as a record, and two of the closed-loop bench's five samples at tt stopped, now in `signoff/pending`; every other failing row was on the pending list. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ### Long records
 
