@@ -342,6 +342,16 @@ proc wire_device {instance nf terminals below above} {
     }
 }
 
+# Put a via on one source or drain contact of a device, moved outward on a single finger, and return its x
+proc contact_via {nf places terminal} {
+    lassign [lindex $places $terminal] x y
+    if {$nf == 1} {
+        return [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
+    }
+    via 1 $x $y
+    return $x
+}
+
 # Put a via on one terminal of a device, its contacts given in places, and run its stub to the net's track
 proc hook_terminal {instance nf places terminal channel net} {
     if {$terminal eq "G"} {
@@ -351,12 +361,8 @@ proc hook_terminal {instance nf places terminal channel net} {
         }
         via 1 $x $y
     } else {
-        lassign [lindex $places $terminal] x y
-        if {$nf == 1} {
-            set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
-        } else {
-            via 1 $x $y
-        }
+        set x [contact_via $nf $places $terminal]
+        set y [lindex $places $terminal 1]
     }
     stub $channel $net $x $y
 }

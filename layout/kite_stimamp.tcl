@@ -208,12 +208,8 @@ proc wire {instance terminals below above rail_y} {
             }
             via 1 $x $y
         } else {
-            lassign [lindex $places $terminal] x y
-            if {$nf == 1} {
-                set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
-            } else {
-                via 1 $x $y
-            }
+            set x [contact_via $nf $places $terminal]
+            set y [lindex $places $terminal 1]
         }
         stub $channel $net $x $y
     }

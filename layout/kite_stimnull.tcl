@@ -139,12 +139,8 @@ proc hook_down {instance nf terminals channel} {
             set y [expr {$y - 0.15}]
             via 1 $x $y
         } else {
-            lassign [lindex $places $terminal] x y
-            if {$nf == 1} {
-                set x [outward_via $x $y [expr {$terminal == 0 ? -1 : 1}]]
-            } else {
-                via 1 $x $y
-            }
+            set x [contact_via $nf $places $terminal]
+            set y [lindex $places $terminal 1]
         }
         pad metal2 $x $y 0.2 0.2
         stack 2 4 $x $y
