@@ -17,7 +17,9 @@ kite-spike stimulation artifact with the pins' DC levels apart
 * sits 10 mV from the reference pin.
 rapart e1 inp 1G noisy=0
 
-.options method=gear trtol=0.3
+* At trtol 1 with a charge tolerance a hundredth of the default the kicks' steps run at every corner, where
+* at trtol 0.3 a blank case stopped with a time step too small on e1 (design notes, F127).
+.options method=gear trtol=1 chgtol=1e-16
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)

@@ -21,8 +21,9 @@ vwindow_long window_long 0 pwl(0 0 560u 0 565u 1 570u 0 575u 1 580u 0 585u 1 590
 rwindow_long window_long 0 1k
 
 * trtol at 1, as in the power-up deck: at 0.3 the run at slow_cold stopped with a time step too small at a
-* kick of the seventh or tenth blank (design notes, F116).
-.options method=gear trtol=1
+* kick of the seventh or tenth blank (design notes, F116). The charge tolerance, a hundredth of the default,
+* keeps the kick of the tenth blank at fast_hot in hand (F127).
+.options method=gear trtol=1 chgtol=1e-16
 .control
 set num_threads=1
 save v(out) v(xlna.xfb.vshn) v(xlna.xfb.vsg) v(xlna.por) v(blank)

@@ -53,9 +53,11 @@ write tran.raw v(out) v(src)
 let sat_margin = v(out) - @n.xstage2.nsg13_lv_nmos[vdss]
 meas tran trough_margin_v min sat_margin from=1000m to=1010m
 meas tran vdsat_v max @n.xstage2.nsg13_lv_nmos[vdss] from=1000m to=1010m
-meas tran vshn_start_v find v(xlna.xfb.vshn) at=1000m
-* Take the end of vshn from the last point, because a meas at the run's last instant can fall outside it.
-let vshn_end_v = v(xlna.xfb.vshn)[length(time) - 1]
+* Take vshn's mean over the first and the last tone period of the window, because the trim loop's zero
+* capacitor puts the tone on vshn. End the last period 10 us early, because a meas at the run's last
+* instant can fall outside it.
+meas tran vshn_start_v avg v(xlna.xfb.vshn) from=1000m to=1001m
+meas tran vshn_end_v avg v(xlna.xfb.vshn) from=1008.99m to=1009.99m
 meas tran por_start_v find v(xlna.por) at=0
 meas tran tone_dc_v avg v(out) from=1000m to=1010m
 let vdsat_mv = 1000*vdsat_v

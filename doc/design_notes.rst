@@ -14,7 +14,7 @@ The input nodes carry the pair's net gate current, about 18.5 pA each at tt, 8.7
 
 Each pseudo-resistor element is two back-to-back PMOS devices (0.15u/8u) with their sources and well on a common node m, so the element is symmetric and follows a tanh law. An NMOS source follower (0.15u/4u) from m drives both gates, and it is sunk by an NMOS on ``vpr``. The followers of a stack take their drain current from a diode-connected PMOS one Vsg below vdd (``vfd``), because the gate-drain overlap of a follower with its drain on vdd tunnels a few tenths of a picoamp into m when hot. kite_bias closes a replica loop around 220 copies of one element half, which it forces to carry a finger of the 0.5 nA divider. The element is weak enough that its current at zero Vsg stays near the target at fast_hot, where the replica loop reaches the end of its range. Four elements give a lower edge of 4.1 Hz at tt, 1.4 Hz at slow_cold, 2.7 Hz at slow_hot and 13.3 Hz at fast_hot (ac bench, signoff run).
 
-kite_servo holds two inverting integrators of one design, each a 5-transistor PMOS OTA with a tail of about 0.9 nA, inputs of 0.3u/4u, four pseudo-resistor elements from its input to the summing node, and a matched copy of the chain from vcm to the non-inverting input with 4 pF from that input to vcm. The trim loop integrates ``out`` - vcm into ``vshn`` with 6.1 pF, so it never sees the input common mode (F37). The centring loop integrates xp - vcm into ``vsg`` with 4.6 pF, and a copy of its four-element chain loads xn to vcm, so both inputs see the same admittance. Both filter capacitors on the outputs return to vcm, because the trim rails follow vcm and any ripple between ``vshn`` and them would move the trim current (F43). Over the corners the trim loop crosses over at 0.50 Hz (slow_cold) to 6.3 Hz (fast_hot) with at least 68.9 degrees of margin, and the centring loop at 0.25 to 0.56 Hz with at least 66.6 degrees (loop bench, signoff sim). The trim loop's crossover spreads because its gain follows the trim's standing current. At the operating point xp sits within 1.4 mV of vcm and ``out`` within 1.4 mV of vcm at tt, slow_cold and slow_hot, and 6.9 and 7.0 mV below vcm at fast_hot, where the difference of each amplifier's input gate currents flows through its chains (F44). PRn carries at most 0.70 pA over 30 samples at fast_hot (``prn_pa``, dc bench, signoff sim).
+kite_servo holds two inverting integrators of one design, each a 5-transistor PMOS OTA with a tail of about 0.9 nA, inputs of 0.3u/4u, four pseudo-resistor elements from its input to the summing node, and a matched copy of the chain from vcm to the non-inverting input with 4 pF from that input to vcm. The trim loop integrates ``out`` - vcm into ``vshn`` with 6.1 pF, so it never sees the input common mode (F37). Its current reaches ``out`` through C2 and PRn, whose pole at the lower edge falls to the loop's crossover with fast devices at 0 C, so a 12.5 um MIM unit across the integrating chain, about 0.4 of C2, puts a zero at about 2.5 times that pole; the chain is made of PRn's own elements, so the zero follows the pole over the corners (F125). The same capacitor carries the tone to ``vshn``, 11.6 mV p-p at tt. The centring loop integrates xp - vcm into ``vsg`` with 7.95 pF, which holds its crossover under half of the xp node's own pole near 0.5 Hz (F126), and a copy of its four-element chain loads xn to vcm, so both inputs see the same admittance. Both filter capacitors on the outputs return to vcm, because the trim rails follow vcm and any ripple between ``vshn`` and them would move the trim current (F43). Over the 27 crossings of typical, slow and fast devices, 0, 27 and 70 C and 1.08, 1.2 and 1.32 V the trim loop crosses over at 0.50 to 8.6 Hz with at least 68.2 degrees of margin, and the centring loop at 0.11 to 0.57 Hz with at least 66.6 degrees (loop bench, ``signoff sim`` with ``--at`` on the extracted core). The trim loop's crossover spreads because its gain follows the trim's standing current. At the operating point xp sits within 1.4 mV of vcm and ``out`` within 1.4 mV of vcm at tt, slow_cold and slow_hot, and 6.4 and 5.7 mV below vcm at fast_hot, where the difference of each amplifier's input gate currents flows through its chains (F44). PRn carries at most 0.90 pA over 30 samples at fast_hot (``prn_pa``, dc bench, signoff run).
 
 The power-on reset holds for about 0.7 ms after the supply ramp. While ``por`` is asserted, xp is tied to vcm, xn is tied to vcm through about 3 MOhm, the replica target of the pseudo-resistors is raised a hundredfold, the trim loop is held at ``vbal`` and the centring loop at ``vsh``, both amplifiers' inputs are tied to vcm so that their chains need not charge their capacitors, and the tap filter of kite_vcm is shorted. The trim rails are sunk from ``vbn`` and not from ``vpr``, because ``vpr`` rises a hundredfold while ``por`` is asserted (F41).
 
@@ -471,6 +471,24 @@ F122. The phases' own current (DR73). At DC on the schematic, with the null's ho
 F123. The closed-loop bench with the stimulator's core drawn. With the drawn amplifier, network and null the bench stopped at tt with a time step too small on ``vdd`` at 4.40 ms, 1.6 us after the second pulse's rise of ``blank``, where the channel's kick lands, as it had at fast_hot with the stimulator's schematics (F116); with the stimulator's schematics it ran at tt (``signoff sim``). Its trtol was 0.3. At 1, the value that ngspice takes beside XSPICE devices, it runs: recovery 19.995 us, tone error -0.010 dB and the step 0.50 uV, against 19.995 us, -0.009 dB and 0.43 uV with the schematics at 0.3 (``signoff sim`` at tt).
 
 F124. CI's time with the stimulator's core drawn. The drawn amplifier, null and network carry their wiring capacitance and the null's 76 resistor strips into every stimulator bench, and each such bench ran about three times as long as on the schematics: the loop bench about 25 minutes a corner, the load bench about 15, and the train at tt past the sign-off's 30 minutes a run, so that it stopped without a figure, with every configuration side by side on 8 cores (clean-clone CI run of 8e9de5f). Run alone at tt, the train had not finished after 45 CPU-minutes, so it now runs only as the record of ``make stim-train`` and CI leaves it out; the loop bench has 60 minutes a run. The low-code rows add 24 pulse runs to the 24 of full scale, and the three cells' configurations run the loop and pulse benches again on their own cell.
+
+F125. The trim loop with fast devices at 0 C. With fast devices at 0 C the trim loop kept 44.5 deg at 1.08 V and 52.0 deg at 1.32 V, crossing over at 6.7 and 8.3 Hz, and at 1.32 V the gain peaked 1.1 dB above its 1 kHz value at 15 to 20 Hz (loop bench at fast_hot with ``--at temp=0 --at vdd=1.08,1.32``, ``signoff sim`` on the extracted core of 086aba9). The trim current reaches ``out`` through C2 and PRn, so the loop is an integrator with a pole at the channel's lower edge, which falls at 0 C while the trim's standing current, and so the loop's gain, is high with fast devices; the sign-off's four corners hold no fast corner at 0 C. The rows all_loops_fast_cold and all_loops_slow_high_supply now hold the loop bench's least margin at those crossings. A capacitor across the trim amplifier's integrating chain puts a zero at the chain's resistance times it, and the chain is made of PRn's own four elements, so the zero follows the pole over the corners and the samples. Runs with each capacitor added to the extracted netlist (``signoff run`` and ``signoff sim``):
+
+- One C2 unit (20 um) cancels the pole: at least 90.3 deg at every crossing, but without the pole's peaking the lower edge at tt rose from 4.09 to 6.08 Hz, over the 5 Hz stretch row, and at fast_hot from 11.8 to 19.8 Hz.
+- Smaller units damp the loop less. At 11.55, 12, 14.14 and 16.33 um the margin at 1.08 V and 0 C read 64.8, 66.3, 73.7 and 81.4 deg, and the lower edge at tt 4.73, 4.79, 5.06 and 5.40 Hz.
+- A sixth unit of the integrating capacitor, which lowers the crossover by a sixth, does not buy margin without lifting the edge: 14 um with six units read 73.8 deg and 5.07 Hz, against 73.7 deg and 5.06 Hz at 14.14 um with five.
+
+The capacitor is 12.5 um, with its bottom plate on the summing node beside the integrating capacitor's. On the extracted core the loop keeps 68.2 deg at 1.08 V and 0 C and 69.7 deg at 1.32 V, and 66.2 to 77.4 deg over eight mismatch samples at 1.08 V and 0 C (loop bench, its deck on the kit's mismatch sections with seeds 1 to 8, direct); the lower edge reads 4.86 Hz at tt and 14.8 Hz at fast_hot (ac bench, signoff run). The tone now reaches ``vshn`` through the capacitor, 11.6 mV p-p at tt, so the tran bench takes the mean of ``vshn`` over the first and the last tone period of its window for servo_settled, where a point at each end read up to about 10 uV of the ripple. In sample 4 at 1.08 V and 0 C the loop bench's run with ``por`` asserted landed with xp 140 mV below vcm and wrote no result, and in none of the other samples; the reset mode is not in the sampled rows.
+
+F126. The centring loop with slow devices at 1.32 V. On the same core the centring loop kept 62.4 deg at 0 C and 55.8 deg at 70 C with slow devices at 1.32 V, crossing over at 0.35 and 0.33 Hz (loop bench at slow_cold and slow_hot with ``--at vdd=1.32``, ``signoff sim``), which the rows of F125 did not cover until then. Its loop is an integrator with one pole near 0.5 Hz there, which stays where it is with the trim loop opened at AC by a large capacitor on its trim side, so it is the xp node's own: the shunts' conductance against C1 in series with the electrode. Attempts, each with the change added to the extracted netlist (``signoff run``):
+
+- Two elements in series with the integrating capacitor on the ``vsg`` side, a zero near twice the crossover that follows the chain: 72.7 deg at 70 C and 1.32 V. At slow_cold ``vsg`` sits at 0.2 V, where the elements' followers have no headroom, and nine of the 30 gain samples, the loop bench's blank case and the rejection bench fell back to a transient operating point there. A switch of 0.5/1 um from the elements' far end to ``vsh``, which set the capacitor while ``por`` was asserted, also took the nodeset generator's -20 pA sweep onto gmin stepping.
+- The same elements on the summing node's side, with a switch across them while ``por`` is asserted: 68.7 deg, every operating point by Newton. The elements' leakage flows into the summing node, and xp - vcm over 30 samples read -4.5 to +11.8 mV at tt and -3.0 to +13.8 mV at slow_cold, CMRR at 1 kHz 79.98 dB at slow_hot, and the step of the power-up case 9.5 uV at slow_cold, against 2.5 uV with the elements shorted (its deck, direct).
+- The integrating capacitor 1.5 times as large (six units, 6.8 pF): 63.8 deg at 70 C and 1.32 V, and 61.4 to 65.8 deg over eight samples, with servo_settled, CMRR and the power-up case as before.
+
+The capacitor is seven units, 7.95 pF, which reads 66.6 deg at 70 C and 1.32 V and 65.3 to 69.1 deg over eight samples (loop bench, seeds 1 to 8, direct), and moves the crossover at slow_cold from 0.24 to 0.14 Hz. servo_settled reads -18.5 to +3.9 uV and the power-up case 2.5 uV at slow_cold, and the blanking bench's step at fast_hot 2.72 uV against 2.22 uV before, within its 3 uV (signoff run). The added capacitors move every later device's mismatch draw, so the 30 samples a corner are other draws than before: at fast_hot xp - vcm reads -28.4 to -1.0 mV (8 outside +/-10 mV) and ``out`` - vcm -11.0 to -0.05 mV (2 outside), against -16.2 to -1.5 mV (4) and -12.6 to +1.5 mV (5), with the nominal point unchanged. With a second draw (``--seed 2``) the netlists before and after the first capacitor read alike, a standard deviation of 4.19 and 4.63 mV on xp - vcm and 3.52 and 3.25 mV on ``out`` - vcm (dc bench at fast_hot, ``signoff sim``).
+
+F127. Time steps at the kick after the loop changes. With the capacitors of F125 and F126 the artifact bench with the pins apart stopped with a time step too small on the recording electrode's node ``e1`` at a rise of ``blank`` at slow_hot and fast_hot, and then at slow_cold, and the long-blank bench at the tenth blank at fast_hot, where every run had gone through before (signoff run). A charge tolerance of 1e-16 at trtol 0.3 ran the pins-apart bench at three corners of four. With trtol 1, as the long-blank and closed-loop benches already had (F116, F123), and a charge tolerance of 1e-16, a hundredth of the default, both benches run at every corner (``signoff sim``): the pins-apart step reads 1.94 to 2.26 uV at tt, slow_cold and slow_hot and 3.86 uV at fast_hot, against 2.04 to 2.33 and 3.66 uV before, and the long blank's 2.46 to 2.68 uV and 5.20 uV, against 2.19 to 2.75 and 5.12 uV. A capacitance of 1 pF from each pin to vss in the bench's electrodes ran both failing runs too, but it would change every bench's electrode, so it is not used.
 
 Noise attempts
 --------------

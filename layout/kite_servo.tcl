@@ -514,17 +514,18 @@ proc plate_feed {instance plate x y} {
 
 # Place the trim loop's capacitors right of the row and the centring loop's left of it
 # The inner column holds the units that take the feeds: the integrating capacitor low and the
-# reference capacitor at the height of the middle channel.
+# reference capacitor at the height of the middle channel. The trim loop's zero capacitor sits beside
+# the integrating capacitor's bottom plates.
 set feed_space 9.0
 set mim_y0 $drop_y
 set trim_x [expr {$row_right + $feed_space}]
 set centre_x [expr {$row_left - $feed_space}]
 array set trim_units [mim_group xct $trim_x $mim_y0 1 {
-    I {28.6 vshn sumn} F {28.25 vshn vcm} R {30 refin vcm}
-} {{I I I F F -} {I I F F F -} {R R R F F F}}]
+    I {28.6 vshn sumn} F {28.25 vshn vcm} R {30 refin vcm} Z {12.5 out sumn}
+} {{I I I Z F F} {I I F F F -} {R R R F F F}}]
 array set centre_units [mim_group xcc $centre_x $mim_y0 -1 {
     P {27.47 vsg sump} Q {28.27 vsg vcm} R {30 refin vcm}
-} {{P P Q} {P P Q} {R R R}}]
+} {{P P P P} {P P P Q} {R R R Q}}]
 puts "kite_servo: capacitors placed"
 
 # Feed the inner units from the middle channel: the reference capacitor at the track's height,
@@ -550,6 +551,18 @@ foreach {group units direction} [list t trim_units 1 c centre_units -1] {
         plate_feed $integrating $plate $x $y
     }
 }
+
+# Take out from the trim chain's end along the bottom edge to the zero capacitor's top plate, between it
+# and the filter unit beyond it
+lassign [lindex $trim_units(0,3) 0] zero
+lassign [bbox $zero] - zero_y0 zero_x1 zero_y1
+lassign [bbox [lindex $trim_units(0,4) 0]] filter_x0
+set zero_feed_x [expr {($zero_x1 + $filter_x0) / 2.0}]
+set zero_feed_y [expr {($zero_y0 + $zero_y1) / 2.0}]
+lassign $exit(trim_r,a) out_x out_y
+hwire metal3 [expr {$out_x - 0.15}] [expr {$zero_feed_x + 0.15}] $out_y $wire
+vwire metal3 $zero_feed_x $out_y $zero_feed_y $wire
+plate_feed $zero top $zero_feed_x $zero_feed_y
 puts "kite_servo: capacitors fed"
 
 draw_tracks

@@ -15,6 +15,10 @@ xinvn porb por vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 * Compare out with vcm rather than with xn, so that the loop does not see the input common mode.
 xtrim out vcm sumn vshn vbal pb vpr vfd por porb vdd vss kite_servo_integrator
 xcint vshn sumn kite_servo_cint ; 6.1 pF, crossover 0.5 Hz or more, so that the loop settles under the tone
+* The trim current reaches out through C2 and PRn, whose pole at the lower edge meets the crossover with
+* fast devices at 0 C. A capacitor across the integrating chain, which is PRn's four elements, puts a zero
+* at about 2.5 times that pole at every corner.
+xcff out sumn cap_cmim w=12.5u l=12.5u ; 0.4 of C2, because a larger one lifts the lower edge at tt over 5 Hz
 * Load vshn to vcm as well, so that the integrator bandwidth ends near 50 Hz and its own noise stays off the trim in band.
 * Refer it to vcm, not vss, because the trim rails follow vcm and any ripple between them moves the trim current.
 xcflt vshn vcm kite_servo_cflt ; 9.6 pF
@@ -22,7 +26,9 @@ xcflt vshn vcm kite_servo_cflt ; 9.6 pF
 * centring loop, xp against vcm, on the gate of both shunts
 * The chain from xp to the summing node loads xp, so an equal chain loads xn.
 xcentre xp vcm sump vsg vsh pb vpr vfd por porb vdd vss kite_servo_integrator
-xcintp vsg sump kite_servo_cintp ; 4.6 pF, crossover near 0.55 Hz at tt
+* The xp node's pole near 0.5 Hz comes near the crossover with slow devices at 1.32 V, so the capacitor
+* holds the crossover under half of it there.
+xcintp vsg sump kite_servo_cintp ; 7.95 pF, crossover 0.14 Hz at slow_cold and 0.32 Hz at tt
 xcfltp vsg vcm kite_servo_cfltp ; 2.4 pF, to vcm like xcflt
 xd1 xn e1 vpr vfd vss kite_servo_element
 xd2 e1 e2 vpr vfd vss kite_servo_element
@@ -103,12 +109,15 @@ xu6 plus minus cap_cmim w=28.25u l=28.25u
 xu7 plus minus cap_cmim w=28.25u l=28.25u
 .ends kite_servo_cflt
 
-* integrating capacitor of the centring loop, four units of 27.47 um, 4545 fF against 4546 fF for one 55 um plate
+* integrating capacitor of the centring loop, seven units of 27.47 um, 7953 fF
 .subckt kite_servo_cintp plus minus
 xu0 plus minus cap_cmim w=27.47u l=27.47u
 xu1 plus minus cap_cmim w=27.47u l=27.47u
 xu2 plus minus cap_cmim w=27.47u l=27.47u
 xu3 plus minus cap_cmim w=27.47u l=27.47u
+xu4 plus minus cap_cmim w=27.47u l=27.47u
+xu5 plus minus cap_cmim w=27.47u l=27.47u
+xu6 plus minus cap_cmim w=27.47u l=27.47u
 .ends kite_servo_cintp
 
 * output filter of the centring loop, two units of 28.27 um, 2407 fF against 2406 fF for one 40 um plate
