@@ -83,7 +83,7 @@ Integrating the channel
 - The tissue's DC level. The pins sit at vss, and the channel holds them there only through the electrodes' own faradaic paths. A DC return outside the channel must hold the tissue at vss through at most about 8 MOhm (a pulse generator's case, for example), and the stimulator's contacts must reach the tissue through DC-blocking capacitors, so that no DC flows through any contact. Without that return, 1 GOhm of faradaic path across each stimulation contact at ``vmid`` drives about 1.2 nA into the tissue and lifts it and the pins toward ``vmid``, where the series switches no longer conduct and the gain falls by about 32 dB.
 - ``out``. The output stage is sized for the ADC's sampling capacitor of up to 20 pF; every row holds with that load.
 - Routing over the channel. The LEF covers every metal layer of the channel with obstruction, and the input routes run on TopMetal2, so no other signal should be routed over the channel: 1 fF from a 1.2 V edge into xp is a step of 20 uV at the input.
-- MIM area. The channel holds 171,048 um2 of MIM, against the kit's recommendation of at most 174,800 um2 a chip (its DRC rule MIM.gR, which the sign-off checks), so a chip with more channels than one must budget MIM beyond that recommendation or draw more of the value capacitors as MOS units, as kite_vcm's filter is (design notes, F74).
+- MIM area. The channel holds 173,468 um2 of MIM, against the kit's recommendation of at most 174,800 um2 a chip (its DRC rule MIM.gR, which the sign-off checks), so a chip with more channels than one must budget MIM beyond that recommendation or draw more of the value capacitors as MOS units, as kite_vcm's filter is (design notes, F74).
 
 Operating conditions
 --------------------
@@ -149,7 +149,7 @@ Operating modes
    * - Power-on reset
      - Asserted from the supply ramp until about 0.7 ms after it, while the reference starts. ``por`` ties xp to vcm, ties xn to vcm through about 3 MOhm, raises the pseudo-resistor bias about a hundredfold, so that the inputs settle quickly, shorts the tap filter of vcm, holds the trim loop at ``vbal`` (its balance) and the centring loop at ``vsh``, and ties both loop amplifiers' inputs to vcm. The main loop stays closed through C2, and its margin in this mode is part of the all_loops row.
    * - Normal
-     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.19 to 0.54 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 6.3 Hz (loop bench, signoff run), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
+     - ``por`` is released. The pseudo-resistors return to their design bias. The centring loop integrates xp - vcm into the shunts' common gate with a crossover of 0.11 to 0.57 Hz, and the trim loop integrates ``out`` - vcm into the trim with a crossover of 0.50 to 8.6 Hz (see `Loop stability`_), so xp and ``out`` sit on vcm and the feedback pseudo-resistor carries no DC current.
    * - Blanking
      - ``blank`` is high. Each C1's electrode-side plate leaves its pin and sits on a 29 pF hold capacitor, so the artifact on the electrodes reaches neither xp nor xn, and ``out`` holds its level. The pins float with the electrodes. When ``blank`` falls, each plate returns to its pin and ``out`` rejoins its trajectory. The main loop stays closed, and its margin in this mode is part of the all_loops row.
 
@@ -173,12 +173,47 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Three rows of the project are not met, each in ``signoff/pending`` with its figures and recorded attempts. PSRR at 10 Hz is 58.2 dB at fast_hot (F43, F48, F49). At fast_hot xp and ``out`` sit several mV below vcm, and beyond 10 mV in 12 and 3 of the 30 samples (F44). The stretch row on noise (3.5 uVrms at tt) is missed at 3.96 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.3 mV of vcm and the lower edge under 12.7 Hz (design notes, F62). The blanking rows are met at every corner (see `Blanking`_).
+Rows of the project that are not met stand in ``signoff/pending`` with their figures and recorded attempts (clean-clone CI run of 9baad36, extracted core). PSRR at 10 Hz is 58.95 dB at fast_hot (design notes, F43, F48, F49). At fast_hot xp and ``out`` sit 6.4 and 5.7 mV below vcm, and beyond 10 mV in 8 and 2 of the 30 samples (F44, F126). At fast_hot the step that the longest blank leaves reads 5.20 uV and the pins-apart case's 3.86 uV, against 3 uV (see `Blanking`_), and the closed-loop bench stops in three of its five samples at tt. The stretch row on noise (3.5 uVrms at tt) is missed at 3.99 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 16.8 Hz (design notes, F62).
+
+Loop stability
+~~~~~~~~~~~~~~
+
+The channel holds five loops, each opened by Tian's two injections on the extracted core: the main loop in normal operation, with ``por`` asserted and with the plates on their hold capacitors, and the two slow loops of kite_servo. The trim loop's current reaches ``out`` through C2 and PRn, whose pole at the lower edge comes near its crossover with fast devices at 0 C, and a capacitor of about 0.4 C2 across its integrating chain, which is made of PRn's elements, puts a zero at about 2.5 times that pole at every corner. The centring loop's crossover is held under half of the xp node's own pole. The table gives each loop's crossover and least margin over the 27 crossings of typical, slow and fast devices at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V (*extracted*, ``signoff sim signoff/kite_lna.toml loop --corner tt,slow_cold,fast_hot --at temp=0,27,70 --at vdd=1.08,1.2,1.32`` on 9baad36; each corner's passives and HBT follow its devices). The all_loops row holds the least margin at the four corners, and the rows all_loops_fast_cold and all_loops_slow_high_supply at fast devices and 0 C and at slow devices and 1.32 V, at both ends of the other range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Crossover
+     - Least margin
+     - Where
+   * - main
+     - 9.0 to 20.1 kHz
+     - 87.2 deg
+     - fast, 0 C, 1.32 V
+   * - main, ``por`` asserted
+     - 8.8 to 19.8 kHz
+     - 91.9 deg
+     - fast, 70 C, 1.32 V
+   * - main, plates on their hold capacitors
+     - 23.4 to 50.1 kHz
+     - 74.5 deg
+     - fast, 27 C, 1.32 V
+   * - trim
+     - 0.50 to 8.6 Hz
+     - 68.2 deg
+     - fast, 0 C, 1.08 V
+   * - centring
+     - 0.11 to 0.57 Hz
+     - 66.6 deg
+     - slow, 70 C, 1.32 V
+
+Over eight mismatch samples at the two slow loops' worst crossings the trim loop keeps 66.2 to 77.4 deg and the centring loop 65.3 to 69.1 deg (*extracted*, the loop bench's deck on the kit's mismatch sections with seeds 1 to 8, run directly); the loop rows are held at the nominal point.
 
 Curves
 ~~~~~~
 
-The curves are drawn by ``make curves`` from the raw files of one signoff run, extracted core, nominal at each corner. The caption under each plot names its run.
+The curves are drawn by ``make curves`` from the raw files of one signoff run, extracted core, nominal at each corner (here the clean-clone CI run of 9baad36). The caption under each plot names its run.
 
 .. image:: plots/gain.png
    :alt: Gain over frequency at every corner
@@ -771,8 +806,8 @@ The floorplan is the one that the architecture sets out (The assembled channel):
      - 106 x 118 um
      - xshp and xshn as four fingers each, interleaved xp xn xp xn, each finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation, with the replica stack beside them; xrstp and xrstn a mirror pair 8 um from the input buses
    * - kite_servo
-     - 484 x 101 um
-     - the twenty chain elements in one row and one orientation, the chain on xn beside the centring loop's chains; each integrator's pair, loads and lift as matched neighbours; ``por`` and ``porb`` in the top channel only; the capacitors as 25 MIM units
+     - 516 x 101 um
+     - the twenty chain elements in one row and one orientation, the chain on xn beside the centring loop's chains; each integrator's pair, loads and lift as matched neighbours; ``por`` and ``porb`` in the top channel only; the capacitors as 29 MIM units, the trim loop's zero capacitor beside its integrating capacitor
    * - kite_blank
      - 462 x 178 um
      - the hold capacitors as two mirror-image blocks of 21 units of 30 um; the reset, hold, dummy and series switches of the two sides as mirror pairs about the axis; every phase line on the axis or as a mirrored pair, with ``sw`` alone on the axis 2 um from the next; the phase generator, the kick circuit and the element bias on the far side from the plates

@@ -478,9 +478,9 @@ F125. The trim loop with fast devices at 0 C. With fast devices at 0 C the trim 
 - Smaller units damp the loop less. At 11.55, 12, 14.14 and 16.33 um the margin at 1.08 V and 0 C read 64.8, 66.3, 73.7 and 81.4 deg, and the lower edge at tt 4.73, 4.79, 5.06 and 5.40 Hz.
 - A sixth unit of the integrating capacitor, which lowers the crossover by a sixth, does not buy margin without lifting the edge: 14 um with six units read 73.8 deg and 5.07 Hz, against 73.7 deg and 5.06 Hz at 14.14 um with five.
 
-The capacitor is 12.5 um, with its bottom plate on the summing node beside the integrating capacitor's. On the extracted core the loop keeps 68.2 deg at 1.08 V and 0 C and 69.7 deg at 1.32 V, and 66.2 to 77.4 deg over eight mismatch samples at 1.08 V and 0 C (loop bench, its deck on the kit's mismatch sections with seeds 1 to 8, direct); the lower edge reads 4.86 Hz at tt and 14.8 Hz at fast_hot (ac bench, signoff run). The tone now reaches ``vshn`` through the capacitor, 11.6 mV p-p at tt, so the tran bench takes the mean of ``vshn`` over the first and the last tone period of its window for servo_settled, where a point at each end read up to about 10 uV of the ripple. In sample 4 at 1.08 V and 0 C the loop bench's run with ``por`` asserted landed with xp 140 mV below vcm and wrote no result, and in none of the other samples; the reset mode is not in the sampled rows.
+The capacitor is 12.5 um, with its bottom plate on the summing node beside the integrating capacitor's. On the extracted core the loop keeps 68.2 deg at 1.08 V and 0 C and 69.7 deg at 1.32 V, and 66.2 to 77.4 deg over eight mismatch samples at 1.08 V and 0 C (loop bench, its deck on the kit's mismatch sections with seeds 1 to 8, direct); the lower edge reads 4.86 Hz at tt and 14.8 Hz at fast_hot (ac bench, signoff run). The tone now reaches ``vshn`` through the capacitor, 11.6 mV p-p at tt, so the tran bench takes the mean of ``vshn`` over the first and the last tone period of its window for servo_settled, where a point at each end read up to about 10 uV of the ripple.
 
-F126. The centring loop with slow devices at 1.32 V. On the same core the centring loop kept 62.4 deg at 0 C and 55.8 deg at 70 C with slow devices at 1.32 V, crossing over at 0.35 and 0.33 Hz (loop bench at slow_cold and slow_hot with ``--at vdd=1.32``, ``signoff sim``), which the rows of F125 did not cover until then. Its loop is an integrator with one pole near 0.5 Hz there, which stays where it is with the trim loop opened at AC by a large capacitor on its trim side, so it is the xp node's own: the shunts' conductance against C1 in series with the electrode. Attempts, each with the change added to the extracted netlist (``signoff run``):
+F126. The centring loop with slow devices at 1.32 V. Run over typical, slow and fast devices at both ends of the supply and of the temperature range, the same core's centring loop kept 62.4 deg at 0 C and 55.8 deg at 70 C with slow devices at 1.32 V, crossing over at 0.35 and 0.33 Hz, and at least 64.4 deg elsewhere (loop bench, ``signoff sim`` with ``--at`` on the extracted core of 086aba9). Its loop is an integrator with one pole near 0.5 Hz there, which stays where it is with the trim loop opened at AC by a large capacitor on its trim side, so it is the xp node's own: the shunts' conductance against C1 in series with the electrode. Attempts, each with the change added to the extracted netlist (``signoff run``):
 
 - Two elements in series with the integrating capacitor on the ``vsg`` side, a zero near twice the crossover that follows the chain: 72.7 deg at 70 C and 1.32 V. At slow_cold ``vsg`` sits at 0.2 V, where the elements' followers have no headroom, and nine of the 30 gain samples, the loop bench's blank case and the rejection bench fell back to a transient operating point there. A switch of 0.5/1 um from the elements' far end to ``vsh``, which set the capacitor while ``por`` was asserted, also took the nodeset generator's -20 pA sweep onto gmin stepping.
 - The same elements on the summing node's side, with a switch across them while ``por`` is asserted: 68.7 deg, every operating point by Newton. The elements' leakage flows into the summing node, and xp - vcm over 30 samples read -4.5 to +11.8 mV at tt and -3.0 to +13.8 mV at slow_cold, CMRR at 1 kHz 79.98 dB at slow_hot, and the step of the power-up case 9.5 uV at slow_cold, against 2.5 uV with the elements shorted (its deck, direct).

@@ -46,65 +46,67 @@ An improved Howland current pump in kite_stim drives the pulses between two DC-b
 
 ## Results
 
-The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 160990c on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
+The table holds the figure of each row of the specification at the typical corner and at its worst corner, from `signoff run signoff/kite_lna.toml` ("run", the CI run of 9baad36 on a clean clone) on the extracted core, and from the cells' own configurations for the drawn rows. Every figure is read from `build/signoff/NAME/spec/values.csv` and the benches' post logs of that run.
 
 | Row | Limit | tt | Worst corner | Netlist | Made by | Met |
 |---|---|---|---|---|---|---|
-| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.18 dB | extracted core | run, ac bench | yes |
+| gain (30 mismatch samples a corner) | 39 to 41 dB | 39.28 to 39.32 dB | slow_hot 39.16 dB | extracted core | run, ac bench | yes |
 | noise, 200 Hz to 7 kHz | at most 5 uVrms | 3.99 uVrms | fast_hot 4.75 uVrms | extracted core | run, noise bench | yes |
-| f_high | at least 7 kHz | 14132 Hz | slow_cold 9785 Hz | extracted core | run, ac bench | yes |
-| f_low | at most 50 Hz | 4.09 Hz | fast_hot 11.81 Hz | extracted core | run, ac bench | yes |
-| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.115 % | fast_hot 0.151 % | extracted core | run, tran bench | yes |
-| phase_margin | at least 60 deg | 87.85 deg | fast_hot 87.61 deg | extracted core | run, loop bench | yes |
-| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 73.46 deg | slow_hot 64.36 deg | extracted core | run, loop bench | yes |
+| f_high | at least 7 kHz | 14135 Hz | slow_cold 9796 Hz | extracted core | run, ac bench | yes |
+| f_low | at most 50 Hz | 4.86 Hz | fast_hot 14.76 Hz | extracted core | run, ac bench | yes |
+| thd, 4 mVpp at 1 kHz, after 1 s of settling | at most 1 % | 0.116 % | fast_hot 0.154 % | extracted core | run, tran bench | yes |
+| phase_margin | at least 60 deg | 87.74 deg | fast_hot 87.50 deg | extracted core | run, loop bench | yes |
+| all_loops (main, reset, trim, centring, main with `blank` high) | at least 60 deg | 77.49 deg | slow_hot 73.85 deg | extracted core | run, loop bench | yes |
+| all_loops_fast_cold, fast devices at 0 C, 1.08 and 1.32 V (project row) | at least 60 deg | not run | fast_hot at 0 C, 1.08 V 68.24 deg | extracted core | run, loop bench | yes |
+| all_loops_slow_high_supply, slow devices at 1.32 V, 0 and 70 C (project row) | at least 60 deg | not run | slow_hot at 1.32 V 66.58 deg | extracted core | run, loop bench | yes |
 | power, 1.2 V, 27 C | at most 18 uW | 10.71 uW | tt only | extracted core | run, startup bench | yes |
 | startup, within 10 % | at most 200 us | 13.42 us | slow_cold 19.81 us | extracted core | run, startup bench | yes |
 | function_tt | 39 to 41 dB | 39.28 dB | tt only | extracted core | run, tran bench | yes |
 | function | 39 to 41 dB | 39.28 dB | slow_hot 39.17 dB | extracted core | run, tran bench | yes |
 | model_noise (model against transistors) | at most 10 % | 2.93 % | fast_hot 3.18 % | model, against extracted core | run, model bench | yes |
 | noise_stretch | at most 3.5 uVrms | 3.99 uVrms | tt only | extracted core | run, noise bench | no (stretch) |
-| f_low_stretch | at most 5 Hz | 4.09 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
-| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.00831 to 0.201 pA | fast_hot 0.698 pA | extracted core | run, dc bench | yes |
-| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.58 Hz | slow_cold 0.494 Hz | extracted core | run, loop bench | yes |
-| servo_settled (project row) | -50 to 50 uV | -15.62 uV | tt -15.62 uV | extracted core | run, tran bench | yes |
-| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 6.16 to 6.25 Hz | fast_hot 12.84 Hz | extracted core | run, xnforce bench | yes |
-| xn_residual_out (project row) | -100 to 100 mV | -2.00 to 0.456 mV | fast_hot -7.23 mV | extracted core | run, xnforce bench | yes |
-| psrr_10 (project row) | at least 60 dB | 67.88 dB | fast_hot 58.09 dB | extracted core | run, rejection bench | no |
-| psrr_50 (project row) | at least 60 dB | 72.52 dB | fast_hot 66.75 dB | extracted core | run, rejection bench | yes |
+| f_low_stretch | at most 5 Hz | 4.86 Hz | tt only | extracted core | run, ac bench | yes (stretch) |
+| prn_residual (project row, 30 samples) | -1 to 1 pA | 0.00707 to 0.254 pA | fast_hot 0.895 pA | extracted core | run, dc bench | yes |
+| servo_crossover, trim loop (project row) | at least 0.3 Hz | 1.61 Hz | slow_cold 0.496 Hz | extracted core | run, loop bench | yes |
+| servo_settled (project row) | -50 to 50 uV | -18.5 uV | tt -18.5 uV | extracted core | run, tran bench | yes |
+| xn_residual_f_low (project row, +/-20 pA into xn) | at most 50 Hz | 8.37 to 8.45 Hz | fast_hot 16.72 Hz | extracted core | run, xnforce bench | yes |
+| xn_residual_out (project row) | -100 to 100 mV | -1.87 to 0.445 mV | fast_hot -7.18 mV | extracted core | run, xnforce bench | yes |
+| psrr_10 (project row) | at least 60 dB | 68.01 dB | fast_hot 58.95 dB | extracted core | run, rejection bench | no |
+| psrr_50 (project row) | at least 60 dB | 72.53 dB | fast_hot 66.56 dB | extracted core | run, rejection bench | yes |
 | psrr_1k (project row) | at least 60 dB | 72.89 dB | slow_hot 70.97 dB | extracted core | run, rejection bench | yes |
-| cmrr_50 (project row) | at least 60 dB | 78.27 dB | fast_hot 72.64 dB | extracted core | run, rejection bench | yes |
-| cmrr_1k (project row) | at least 80 dB | 82.11 dB | slow_hot 80.46 dB | extracted core | run, rejection bench | yes |
-| xp_vcm (project row, 30 samples) | -10 to 10 mV | -4.18 to 5.12 mV | fast_hot -16.18 mV | extracted core | run, dc bench | no |
-| out_vcm (project row, 30 samples) | -10 to 10 mV | -8.91 to 6.80 mV | fast_hot -12.61 mV | extracted core | run, dc bench | no |
-| recovery (project row) | at most 1000 us | 19.50 us | slow_cold 27.60 us | extracted core | run, artifact bench | yes |
-| tone_error (project row) | -0.5 to 0.5 dB | -0.006 dB | fast_hot -0.0151 dB | extracted core | run, artifact bench | yes |
-| recovery_long, longest blank (project row) | at most 1000 us | 25.90 us | slow_cold 34.90 us | extracted core | run, artifact_long bench | yes |
-| tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | 0.00677 dB | fast_hot 0.0085 dB | extracted core | run, artifact_long bench | yes |
-| injection_long, longest blank (project row) | at most 3 uV | 2.68 uV | fast_hot 5.12 uV | extracted core | run, artifact_long bench | no |
-| recovery_apart, pins 10 mV apart (project row) | at most 1000 us | 19.90 us | slow_cold 27.50 us | extracted core | run, artifact_apart bench | yes |
-| tone_error_apart, pins 10 mV apart (project row) | -0.5 to 0.5 dB | -0.00564 dB | fast_hot -0.00972 dB | extracted core | run, artifact_apart bench | yes |
-| injection_apart, pins 10 mV apart, ten pulses (project row) | at most 3 uV | 2.32 uV | fast_hot 3.66 uV | extracted core | run, artifact_apart bench | no |
-| injection_powerup, after a power-up with the pins apart (project row, slow_cold) | at most 3 uV | not run | slow_cold 2.72 uV | extracted core | run, blank_powerup bench | yes |
+| cmrr_50 (project row) | at least 60 dB | 79.93 dB | fast_hot 72.27 dB | extracted core | run, rejection bench | yes |
+| cmrr_1k (project row) | at least 80 dB | 82.14 dB | slow_hot 80.46 dB | extracted core | run, rejection bench | yes |
+| xp_vcm (project row, 30 samples) | -10 to 10 mV | -3.77 to 6.52 mV | fast_hot -28.39 mV | extracted core | run, dc bench | no |
+| out_vcm (project row, 30 samples) | -10 to 10 mV | -5.67 to 4.60 mV | fast_hot -10.98 mV | extracted core | run, dc bench | no |
+| recovery (project row) | at most 1000 us | 19.50 us | slow_cold 27.50 us | extracted core | run, artifact bench | yes |
+| tone_error (project row) | -0.5 to 0.5 dB | -0.0064 dB | fast_hot -0.0086 dB | extracted core | run, artifact bench | yes |
+| recovery_long, longest blank (project row) | at most 1000 us | 23.90 us | slow_cold 35.90 us | extracted core | run, artifact_long bench | yes |
+| tone_error_long, longest blank (project row) | -0.5 to 0.5 dB | -0.0067 dB | fast_hot 0.0120 dB | extracted core | run, artifact_long bench | yes |
+| injection_long, longest blank (project row) | at most 3 uV | 2.67 uV | fast_hot 5.20 uV | extracted core | run, artifact_long bench | no |
+| recovery_apart, pins 10 mV apart (project row) | at most 1000 us | 19.50 us | slow_cold 27.60 us | extracted core | run, artifact_apart bench | yes |
+| tone_error_apart, pins 10 mV apart (project row) | -0.5 to 0.5 dB | -0.0094 dB | fast_hot 0.0095 dB | extracted core | run, artifact_apart bench | yes |
+| injection_apart, pins 10 mV apart, ten pulses (project row) | at most 3 uV | 2.26 uV | fast_hot 3.86 uV | extracted core | run, artifact_apart bench | no |
+| injection_powerup, after a power-up with the pins apart (project row, slow_cold) | at most 3 uV | not run | slow_cold 2.52 uV | extracted core | run, blank_powerup bench | yes |
 | kick_highest, the kicked series gate over each blank (project row) | -1.9 to -0.4 V | -0.756 V | slow_cold -0.507 V | extracted core | run, blanking bench | yes |
-| kick_highest_long, the same at the longest blank (project row) | -1.9 to -0.4 V | -0.756 V | slow_cold -0.506 V | extracted core | run, artifact_long bench | yes |
-| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 19.21 to 21.21 us | tt only | extracted core, stimulator schematic | run, closedloop bench | yes |
-| injection (project row) | at most 3 uV | 1.98 uV | fast_hot 2.22 uV | extracted core | run, blanking bench | yes |
+| kick_highest_long, the same at the longest blank (project row) | -1.9 to -0.4 V | -0.755 V | slow_cold -0.505 V | extracted core | run, artifact_long bench | yes |
+| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 18.0 to 20.0 us in samples 2 and 3; 1, 4 and 5 stopped | tt only | extracted core, stimulator's drawn core | run, closedloop bench | no |
+| injection (project row) | at most 3 uV | 1.92 uV | fast_hot 2.72 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | tt 0 pA | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
-| channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.29 to 39.31 dB | slow_hot 39.18 dB | extracted core | `signoff run signoff/kite_channel.toml` | yes |
-| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.70 deg | fast_hot 87.45 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
+| channel_gain (the channel drawn whole, 30 samples) | 39 to 41 dB | 39.28 to 39.32 dB | slow_hot 39.16 dB | extracted core | `signoff run signoff/kite_channel.toml` | yes |
+| ota_phase_margin (kite_ota alone) | at least 60 deg | 87.59 deg | fast_hot 87.35 deg | extracted OTA | `signoff run signoff/kite_ota.toml` | yes |
 | array_gain (kite_caparray alone, 30 samples, both halves) | 39 to 41 dB | 40.00 to 40.03 dB | fast_hot 40.03 dB | extracted array | `signoff run signoff/kite_caparray.toml` | yes |
 | pseudores_f_low (kite_pseudores alone) | at most 50 Hz | 5.07 Hz | fast_hot 15.27 Hz | extracted stack | `signoff run signoff/kite_pseudores.toml` | yes |
 | bias_startup (kite_bias alone) | at most 200 us | 12.76 us | slow_hot 16.13 us | extracted bias | `signoff run signoff/kite_bias.toml` | yes |
-| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.2 mV | slow_hot 197.3 mV | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
-| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 4.09 Hz | fast_hot 11.82 Hz | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.101 pA | tt -0.101 pA | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
-| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 73.54 deg | slow_hot 64.34 deg | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
+| vcm_headroom (kite_vcm alone) | at least 0 mV | 273.2 mV | slow_hot 197.4 mV | extracted vcm | `signoff run signoff/kite_vcm.toml` | yes |
+| inputdc_f_low (kite_inputdc beside the drawn OTA) | at most 50 Hz | 4.87 Hz | fast_hot 14.74 Hz | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| prn_residual (project row, kite_inputdc beside the drawn OTA) | -1 to 1 pA | -0.104 pA | tt -0.104 pA | extracted input DC network and OTA | `signoff run signoff/kite_inputdc.toml` | yes |
+| servo_phase_margin (kite_servo beside the drawn OTA) | at least 60 deg | 77.32 deg | slow_hot 73.95 deg | extracted servo and OTA | `signoff run signoff/kite_servo.toml` | yes |
 | blank_noise (kite_blank beside the drawn OTA) | at most 5 uVrms | 3.97 uVrms | fast_hot 4.74 uVrms | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
-| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.66 to 2.34 uV | tt 2.34 uV | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
+| injection (project row, kite_blank beside the drawn OTA, 3 samples at tt and slow_hot) | at most 3 uV | 1.52 to 2.47 uV | tt 2.47 uV | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes |
 | sampled_noise, one blank pulse at the input, an estimate (stretch row, kite_blank beside the drawn OTA) | at most 0.5 uV | 0.343 uV | slow_hot 0.386 uV | extracted blanking cell and OTA | `signoff run signoff/kite_blank.toml` | yes (stretch) |
 
-"Extracted core" is the channel drawn whole, extracted flat with the routes between its cells and the parallel fingers merged within each cell (see Layout below). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. With blanking, ten artifact pulses at 130 Hz (0.3 V common mode, 30 mV differential) leave `out` within 2 mV of its undisturbed trajectory 14.9 to 27.6 us after `blank` falls, against more than 7.4 ms with `blank` held low (artifact bench; that case runs at tt alone), and 13.9 to 27.5 us with the pins' DC levels 10 mV apart (artifact_apart bench). The step that each pulse leaves is 1.98 to 2.22 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67); with the pins apart it reads 2.04 to 2.33 uV and 3.66 uV at fast_hot, over the 3 uV row, and after a power-up with the hold capacitors discharged 2.72 uV at slow_cold. The kicked series gate stays at -0.51 V at slow_cold and lower at the other corners over every blank. The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.6 uVrms at tt, 10.2 uVrms at slow_cold, 11.4 uVrms at slow_hot and 44.9 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`. The datasheet gives every row at every corner with its margin, and the curves.
+"Extracted core" is the channel drawn whole, extracted flat with the routes between its cells and the parallel fingers merged within each cell (see Layout below). Every operating point of the run converged, by Newton except the three of the loop bench's reset mode and those of the model bench's OTA block runs, which gmin stepping found. With blanking, ten artifact pulses at 130 Hz (0.3 V common mode, 30 mV differential) leave `out` within 2 mV of its undisturbed trajectory 13.9 to 27.5 us after `blank` falls, against more than 7.4 ms with `blank` held low (artifact bench; that case runs at tt alone), and 14.9 to 27.6 us with the pins' DC levels 10 mV apart (artifact_apart bench). The step that each pulse leaves is 1.92 to 2.72 uV at the input (blanking bench), almost all of it the plate's share of the signal at the rise of `blank` (design notes, F67); with the pins apart it reads 1.94 to 2.26 uV and 3.86 uV at fast_hot, over the 3 uV row, and after a power-up with the hold capacitors discharged 2.52 uV at slow_cold. The kicked series gate stays at -0.51 V at slow_cold and lower at the other corners over every blank. The noise from 1.5 Hz to 200 Hz, a figure and not a row, is 19.7 uVrms at tt, 10.2 uVrms at slow_cold, 11.4 uVrms at slow_hot and 45.2 uVrms at fast_hot (`lfp_uvrms` of the noise bench), against a target of 20 uVrms at tt. Rows not met, and parts not built yet, are listed with their figures in `signoff/pending`. The datasheet gives every row at every corner with its margin, and the curves.
 
 ### Stimulator results
 
@@ -122,7 +124,7 @@ The stimulator's core is drawn: kite_stimamp, which serves all four places of th
 
 ![kite_stimnull](doc/plots/kite_stimnull_layout.png)
 
-The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 8e9de5f on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs. In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
+The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 8e9de5f on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs; the clean-clone CI run of 9baad36 read the same figures, with the train bench left out. In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
@@ -157,19 +159,19 @@ The edges came back within 2 us from a smaller pair (40u/1.75u) and top mirror (
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of 8e9de5f, with the stimulator's core drawn and the channel extracted, in which kite_lna ended SIGNOFF FAIL on the closed-loop bench alone (its nominal run at tt and two of its five samples stopped with a time step too small at a kick of `blank`, design notes F123; both now in `signoff/pending`):
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of 9baad36, with the stimulator's core drawn and the channel extracted, in which kite_lna ended SIGNOFF OPEN (its nominal run at tt and three of its five samples stopped with a time step too small at a kick of `blank`, design notes F123, both in `signoff/pending`):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | recovery until the next pulse (printed at every corner) | stopped | 28.0 us | 25.0 us | 12.0 us |
-| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 19.0 to 20.0 us in 3 samples, 2 stopped | | | |
-| tone error (printed, within +/-0.5 dB) | stopped | -0.005 dB | -0.006 dB | -0.019 dB |
-| step that one pulse leaves at the input (printed, 3 uV) | stopped | 1.13 uV | 0.82 uV | 2.69 uV |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 18.0 and 20.0 us in 2 samples, 3 stopped | | | |
+| tone error (printed, within +/-0.5 dB) | stopped | -0.005 dB | -0.006 dB | +0.008 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | stopped | 1.05 uV | 0.83 uV | 4.47 uV |
 | worst net charge of the two pulses | stopped | -0.50 % | -0.47 % | +1.06 % |
 | dip of `vdd` during a pulse | stopped | 2.44 mV | 2.45 mV | 3.71 mV |
 | `ret` against `vmid`, and the tissue, between pulses | stopped | -0.01, -0.05 mV | -0.06, -0.04 mV | -0.06, +0.03 mV |
 
-The run at fast_hot, which stopped at the kick of its second pulse on the stimulator's schematics (F116), runs at trtol 1. In the three samples at tt that ran, the step that a pulse leaves reads -1.79 to +0.30 uV and each pulse's net charge lies within -1.69 to +0.59 % (printed figures of the same run).
+The run at fast_hot, which stopped at the kick of its second pulse on the stimulator's schematics (F116), runs at trtol 1. In the two samples at tt that ran, the step that a pulse leaves reads +1.04 and -3.00 uV and each pulse's net charge -0.13 and +0.59 % (printed figures of the same run). The step at fast_hot read 2.69 uV before the servo changes of design notes F125 and F126.
 
 ### Tools and sign-off
 
@@ -191,7 +193,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
-The clean-clone CI run of 8e9de5f took 88.0 minutes of wall time and 548.5 CPU-minutes on 8 cores, as its log prints: kite_stim 86.2 minutes beside kite_lna's 40.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124). It ended with kite_stim and kite_lna at SIGNOFF FAIL: the train bench ran past the sign-off's 30 minutes a run, and now runs only as a record, and two of the closed-loop bench's five samples at tt stopped, now in `signoff/pending`; every other failing row was on the pending list. CPU-minutes move by more than a factor of 2 between machines and plan the work.
+The clean-clone CI run of 9baad36 took 74.8 minutes of wall time and 527.9 CPU-minutes on 8 cores, as its log prints: kite_stim 72.8 minutes beside kite_lna's 43.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124), and the train bench now runs only as a record. It ended with kite_stim and kite_lna at SIGNOFF OPEN and every other configuration at SIGNOFF PASS; every failing row is on the pending list. The four loop-bench runs of the rows all_loops_fast_cold and all_loops_slow_high_supply took 41 to 429 s each. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ### Long records
 
@@ -250,7 +252,7 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 | kite_bias | 189 x 157 um | xm1 between two and two of the four xm2 copies in one row with dummies at both ends; xp1 beside xp2 and xcd beside xcs, each pair between dummies; xrep's 220 halves as eleven rows of 20 fingers of 0.15u/8u in one n-well; xpd as five rows of 20 fingers above xtgt and xchg; rhigh drawn with `bar 0`, nSD and EXTBlock added to the GDS; xrepc and xcap as four MIM units each | `layout/kite_bias.tcl` |
 | kite_vcm | 156 x 176 um | the six divider segments, each as two straight halves, and xrd as 13 strips side by side in one orientation; xfr's 100 fingers as one array beside xfe; the filter as 15 thick-oxide NMOS units of 10 x 45 um in rows over substrate ties, between the devices and the divider, with its gate node kept clear of `por` and `porb`; xcd as four MIM units | `layout/kite_vcm.tcl` |
 | kite_inputdc | 106 x 118 um | xshp and xshn as four fingers each, interleaved xp xn xp xn from the bottom, every finger in an n-well of its own on its input; xtrn and xtrp side by side in one orientation in the vtop and vtrim wells, whose widths match so that the xp and xn routes are mirror images, with the replica stack beside them; xrstp and xrstn a mirror pair outside the substrate ties, 8 um from the input buses | `layout/kite_inputdc.tcl` |
-| kite_servo | 484 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its six capacitors as 25 MIM units of 27.5 to 30 um, the centring loop's left of the row and the trim loop's right of it | `layout/kite_servo.tcl` |
+| kite_servo | 516 x 101 um | all twenty chain elements in one row and one orientation: the chain on xn beside the centring loop's integrating and reference chains, then the trim loop's; each integrator's pair, loads and lift as matched neighbours in their own wells; `por` and `porb` only in the top channel; its seven capacitors as 29 MIM units of 12.5 to 30 um, the centring loop's left of the row and the trim loop's right of it, with the trim loop's zero capacitor beside its integrating capacitor's bottom plates | `layout/kite_servo.tcl` |
 | kite_blank | 462 x 178 um | the two hold capacitors as two mirror-image blocks of 21 units of 30 um; from the axis outward the reset, hold, dummy and series switch of each side as mirror pairs; `sw` rises alone on the axis and `rd`, `r` and `vq` as mirrored pairs; the kick circuit (its four thick-oxide PMOS in a well of their own on vdd, between the 0.3 pF and 0.7 pF MIM kick capacitors), the reset bias and the phase generator below the blocks, on the far side from the plates | `layout/kite_blank.tcl` |
 | kite_stimamp | 274 x 70 um | the pair xm1/xm2 as 16 fingers of 5u/1.75u in one diffusion, xm1 xm1 xm2 xm2 xm2 xm2 xm1 xm1 twice, with a dummy at each end; the top mirror over it in the same order, 16 fingers of 4.5u/0.875u between dummies; the sinks as 53 unit fingers of 2u/4u in one row symmetric about xr; the null port's devices and their rppd legs side by side in one orientation; no `en` or `enb` track across the pair, the mirror or `pa` | `layout/kite_stimamp.tcl` |
 | kite_stimnet | 63 x 94 um | 106 units of 1 kOhm rppd in six rows of 20 in one orientation, with a dummy at each row's end (14 in all): R2 and R4's series units as a checkerboard in four rows, R1 and R3 as a checkerboard in two 4 x 2 blocks, Rs, the V+ buffer's load and one R4 unit at the centre; each unit's head, vias and strap alike | `layout/kite_stimnet.tcl` |
@@ -258,7 +260,7 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 
 ### The channel drawn whole
 
-`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The datasheet gives the floorplan (Layout). Where the pair of input routes reaches kite_servo, xn crosses xp once on TopMetal1, because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk, and `por` and `blank` run beside neither input. `por` and `vbp` reach kite_blank's far side on Metal3 below the south tracks, and each crosses the `inn` and `out` pin routes once, at a right angle four levels below their TopMetal2. The channel is 1358 x 667 um (0.906 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 171,048 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB (model bench, nominal, extracted core, CI run of 06de397), and the datasheet gives the routes' other capacitances (Layout).
+`layout/kite_lna.tcl` reads the eight cells' GDS, places them and draws the routes between them as straight wires and via stacks, with no router. The datasheet gives the floorplan (Layout). Where the pair of input routes reaches kite_servo, xn crosses xp once on TopMetal1, because kite_servo takes xn above xp. `out` stays south of the xn trunk, 30 um from it, and crosses it once, at the OTA, where the OTA's `vss` crosses it too; the OTA's `vbp` and `vdd` cross the xp trunk at the mirror places. vcm reaches the array from the north, 40 um from the xp trunk, and `por` and `blank` run beside neither input. `por` and `vbp` reach kite_blank's far side on Metal3 below the south tracks, and each crosses the `inn` and `out` pin routes once, at a right angle four levels below their TopMetal2. The channel is 1358 x 667 um (0.906 mm2; all pins touch its boundary), checked by DRC and LVS as one cell in `signoff/kite_channel.toml`, which also checks the LEF that `make layout` writes and holds the gain row on the flat extraction. It holds 173,468 um2 of MIM, within the kit's recommended total of 174,800 um2 a chip that its DRC deck checks, because kite_vcm's filter is drawn as thick-oxide MOS units and the array's dummy ring as strips (design notes, F74). Capacitance from xn to `out` other than C2n's unit, which sits across C2, reads 2.21 fF at every corner, against the 13 fF that would take the gain at slow_hot below 39 dB (model bench, nominal, extracted core, CI run of 06de397), and the datasheet gives the routes' other capacitances (Layout).
 
 ![kite_lna](doc/plots/kite_lna_layout.png)
 
@@ -284,7 +286,7 @@ The sequencer's outputs reach kite_stim through a transistor buffer on every log
 
 ## Model and benches
 
-The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the model's terms to runs of the OTA and the network cells at the corner it runs, writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise` (row model_noise). Below 200 Hz the model reads 16.4 uVrms against the transistors' 19.1 uVrms at tt and 34.6 against 44.0 uVrms at fast_hot (model bench of the run named under Results). The datasheet gives the model's equations and its figures beside the transistors' at every corner (Model).
+The Python model (`model/channel.py`) gives the gain, both edges, the input-referred noise, the SNR of a 200 uV action potential and the NEF. The model bench (`python3 -m model.bench`) fits the model's terms to runs of the OTA and the network cells at the corner it runs, writes each parameter with its run into `params.txt` and compares the model's noise with the channel's `.noise` (row model_noise). Below 200 Hz the model reads 16.4 uVrms against the transistors' 19.7 uVrms at tt and 34.6 against 45.3 uVrms at fast_hot (model bench of the run named under Results). The datasheet gives the model's equations and its figures beside the transistors' at every corner (Model).
 
 The device operating point of the channel comes from the dc bench, `python3 -m model.dc`, which `signoff` runs as a command bench on the same netlists as the others. Because an extracted cell renumbers its devices, it picks the devices by their connections and then prints their operating point, and the noise bench picks the pair and the shunts for its noise parts in the same way (design notes, F27). The startup bench, `python3 -m model.startup`, picks the reference diode and the start-up injector of kite_bias before it runs the supply ramp. The ac, noise and rejection benches read `por` at the gate of a probe device of their own (`benches/por_probe.inc`). On the channel drawn whole the sign-off names each inner net by its schematic path joined with underscores (xlna.xfb_xservo_sum for xlna.xfb.xservo.sum) and respells the plain decks' probes and nodesets to match; the command benches respell what they write and read back in the same way (`model/names.py`), and `benches/gen_nodeset.py` takes the nodesets from the settled state of that flat netlist itself (design notes, F72).
 
