@@ -486,7 +486,7 @@ F126. The centring loop with slow devices at 1.32 V. Run over typical, slow and 
 - The same elements on the summing node's side, with a switch across them while ``por`` is asserted: 68.7 deg, every operating point by Newton. The elements' leakage flows into the summing node, and xp - vcm over 30 samples read -4.5 to +11.8 mV at tt and -3.0 to +13.8 mV at slow_cold, CMRR at 1 kHz 79.98 dB at slow_hot, and the step of the power-up case 9.5 uV at slow_cold, against 2.5 uV with the elements shorted (its deck, direct).
 - The integrating capacitor 1.5 times as large (six units, 6.8 pF): 63.8 deg at 70 C and 1.32 V, and 61.4 to 65.8 deg over eight samples, with servo_settled, CMRR and the power-up case as before.
 
-The capacitor is seven units, 7.95 pF, which reads 66.6 deg at 70 C and 1.32 V and 65.3 to 69.1 deg over eight samples (loop bench, seeds 1 to 8, direct), and moves the crossover at slow_cold from 0.24 to 0.14 Hz. servo_settled reads -18.5 to +3.9 uV and the power-up case 2.5 uV at slow_cold, and the blanking bench's step at fast_hot 2.72 uV against 2.22 uV before, within its 3 uV (signoff run). The added capacitors move every later device's mismatch draw, so the 30 samples a corner are other draws than before: at fast_hot xp - vcm reads -28.4 to -1.0 mV (8 outside +/-10 mV) and ``out`` - vcm -11.0 to -0.05 mV (2 outside), against -16.2 to -1.5 mV (4) and -12.6 to +1.5 mV (5), with the nominal point unchanged. With a second draw (``--seed 2``) the netlists before and after the first capacitor read alike, a standard deviation of 4.19 and 4.63 mV on xp - vcm and 3.52 and 3.25 mV on ``out`` - vcm (dc bench at fast_hot, ``signoff sim``).
+The capacitor is seven units, 7.95 pF, which reads 66.6 deg at 70 C and 1.32 V and 65.3 to 69.1 deg over eight samples (loop bench, seeds 1 to 8, direct), and moves the crossover at slow_cold from 0.24 to 0.14 Hz. servo_settled reads -18.5 to +3.9 uV and the power-up case 2.5 uV at slow_cold, and the blanking bench's step at fast_hot 2.72 uV against 2.22 uV before, within its 3 uV (signoff run). The added capacitors move every later device's mismatch draw, so the 30 samples a corner are other draws than before: at fast_hot xp - vcm reads -28.4 to -1.0 mV (8 outside +/-10 mV) and ``out`` - vcm -11.0 to -0.05 mV (2 outside), against -16.2 to -1.5 mV (4) and -12.6 to +1.5 mV (5), with the nominal point unchanged. With a second draw (``--seed 2``) the netlists before and after the first capacitor read alike, a standard deviation of 4.19 and 4.63 mV on xp - vcm and 3.52 and 3.25 mV on ``out`` - vcm (dc bench at fast_hot, ``signoff sim``). The closed-loop bench's step at fast_hot, a stretch row, reads 4.47 uV against 2.69 uV before, 3.95 uV with the zero capacitor of F125 taken out of the extracted netlist and 4.38 uV with the centring capacitor at four units (its deck from the clean-clone CI run of 9baad36, direct), so both changes take part; it stands in ``signoff/pending``.
 
 F127. Time steps at the kick after the loop changes. With the capacitors of F125 and F126 the artifact bench with the pins apart stopped with a time step too small on the recording electrode's node ``e1`` at a rise of ``blank`` at slow_hot and fast_hot, and then at slow_cold, and the long-blank bench at the tenth blank at fast_hot, where every run had gone through before (signoff run). A charge tolerance of 1e-16 at trtol 0.3 ran the pins-apart bench at three corners of four. With trtol 1, as the long-blank and closed-loop benches already had (F116, F123), and a charge tolerance of 1e-16, a hundredth of the default, both benches run at every corner (``signoff sim``): the pins-apart step reads 1.94 to 2.26 uV at tt, slow_cold and slow_hot and 3.86 uV at fast_hot, against 2.04 to 2.33 and 3.66 uV before, and the long blank's 2.46 to 2.68 uV and 5.20 uV, against 2.19 to 2.75 and 5.12 uV. A capacitance of 1 pF from each pin to vss in the bench's electrodes ran both failing runs too, but it would change every bench's electrode, so it is not used.
 
