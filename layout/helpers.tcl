@@ -81,7 +81,11 @@ proc stack {from to x y} {
 
 # Place columns by rows of MIM units from x0 y0, gap apart, and bridge their plates
 # Top plates are joined on TopMetal1 and bottom plates on Metal5, 4 um wide across each gap.
+# The origin is snapped to the grid first, so that each unit lies a whole pitch from the last and no gap
+# rounds below the 0.6 um that Metal5 needs beside plates wider than 10 um.
 proc mim_block {prefix side columns rows x0 y0 gap} {
+    set x0 [um $x0]
+    set y0 [um $y0]
     set units {}
     for {set index 1} {$index <= $columns * $rows} {incr index} {
         gen cap_cmim $prefix$index w $side l $side
