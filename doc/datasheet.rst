@@ -173,7 +173,7 @@ Each row of the specification and of the project is held at every corner by ``si
 
 .. include:: datasheet_tables.rst
 
-Rows of the project that are not met stand in ``signoff/pending`` with their figures and recorded attempts (clean-clone CI run of 9baad36, extracted core). PSRR at 10 Hz is 58.95 dB at fast_hot (design notes, F43, F48, F49). At fast_hot xp and ``out`` sit 6.4 and 5.7 mV below vcm, and beyond 10 mV in 8 and 2 of the 30 samples (F44, F126). At fast_hot the step that the longest blank leaves reads 5.20 uV and the pins-apart case's 3.86 uV, against 3 uV (see `Blanking`_), and the closed-loop bench stops in three of its five samples at tt. The stretch row on noise (3.5 uVrms at tt) is missed at 3.99 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 16.8 Hz (design notes, F62).
+Rows of the project that are not met stand in ``signoff/pending`` with their figures and recorded attempts (clean-clone CI run of 9baad36, extracted core). PSRR at 10 Hz is 58.95 dB at fast_hot (design notes, F43, F48, F49). At fast_hot xp and ``out`` sit 6.4 and 5.7 mV below vcm, and beyond 10 mV in 8 and 2 of the 30 samples (F44, F126). At fast_hot the step that the longest blank leaves reads 5.20 uV and the pins-apart case's 3.86 uV, against 3 uV (see `Blanking`_), and the closed-loop bench's nominal run at tt stops with a time step too small at the first kick of ``blank``, while its five samples at tt run (clean-clone CI run of efb5930). The stretch row on noise (3.5 uVrms at tt) is missed at 3.99 uVrms. With a residual of +/-20 pA forced into xn, all eight cases converge by Newton and hold ``out`` within 7.2 mV of vcm and the lower edge under 16.8 Hz (design notes, F62).
 
 Loop stability
 ~~~~~~~~~~~~~~

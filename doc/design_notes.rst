@@ -490,7 +490,9 @@ The capacitor is seven units, 7.95 pF, which reads 66.6 deg at 70 C and 1.32 V a
 
 F127. Time steps at the kick after the loop changes. With the capacitors of F125 and F126 the artifact bench with the pins apart stopped with a time step too small on the recording electrode's node ``e1`` at a rise of ``blank`` at slow_hot and fast_hot, and then at slow_cold, and the long-blank bench at the tenth blank at fast_hot, where every run had gone through before (signoff run). A charge tolerance of 1e-16 at trtol 0.3 ran the pins-apart bench at three corners of four. With trtol 1, as the long-blank and closed-loop benches already had (F116, F123), and a charge tolerance of 1e-16, a hundredth of the default, both benches run at every corner (``signoff sim``): the pins-apart step reads 1.94 to 2.26 uV at tt, slow_cold and slow_hot and 3.86 uV at fast_hot, against 2.04 to 2.33 and 3.66 uV before, and the long blank's 2.46 to 2.68 uV and 5.20 uV, against 2.19 to 2.75 and 5.12 uV. A capacitance of 1 pF from each pin to vss in the bench's electrodes ran both failing runs too, but it would change every bench's electrode, so it is not used.
 
-F128. Metal5 between the null's hold capacitor units. The hold capacitor's six MIM units in kite_stimnull lay 0.595 um apart on Metal5 in ten places, under the 0.6 um that M5.f asks beside plates wider than 10 um over a run of more than 10 um. ``mim_block`` stepped its units from an origin off the 5 nm grid, taken from a resistor terminal's centre, so that every other position rounded the other way. The kit's DRC deck, as the sign-off runs it, passes the cell, because it measures M5.f between separate shapes and the bridged plates form one. ``mim_block`` now snaps its origin first, and every gap is 0.6 um; the GDS of the other cells that use it (kite_blank, kite_vcm, kite_lna) are unchanged by XOR, and ``signoff run signoff/kite_stimnull.toml --only drc,lvs,pex`` passes, with stimnull_i0 at +0.35 uA at tt as before (``signoff sim``, extracted null).
+F128. Metal5 between the null's hold capacitor units. The hold capacitor's six MIM units in kite_stimnull lay 0.595 um apart on Metal5 in ten places, under the 0.6 um that M5.f asks beside plates wider than 10 um over a run of more than 10 um. ``mim_block`` stepped its units from an origin off the 5 nm grid, taken from a resistor terminal's centre, so that every other position rounded the other way. The kit's DRC deck, as the sign-off runs it, passes the cell, because it measures M5.f between separate shapes and the bridged plates form one. ``mim_block`` now snaps its origin first, and every gap is 0.6 um; the GDS of the other cells that use it (kite_blank, kite_vcm, kite_lna) are unchanged by XOR, and ``signoff run signoff/kite_stimnull.toml --only drc,lvs,pex`` passes, with stimnull_i0 at +0.35 uA at tt as before (``signoff sim``, extracted null). The moved units renumber the null's extracted devices, so every mismatch sample of a bench that holds the null draws anew: in the clean-clone CI run of efb5930 the closed-loop bench's five samples at tt all ran, where three had stopped at a kick of ``blank``, and the stimulator's sample rows read new spreads with the same nominal figures (``signoff/pending``).
+
+F129. The load bench past its time-out. In the clean-clone CI run of efb5930 the stimulator's load bench ran past the sign-off's 30 minutes a run at every corner, so stim_compliance had no figure and kite_stim failed; it had taken about 15 minutes a corner in the run of 8e9de5f (F124). Run alone at tt it takes 24.8 CPU-minutes on the null of efb5930 and 24.7 on that of 8a953bb, with the same figures (``signoff sim``), and in the same CI run the loop bench took 1943 to 2385 s a corner and the DAC at DC 773 to 947 s, against 1420 to 1717 s and 287 to 349 s in the run of 9baad36, so the machine ran slower, not the bench. The load bench now has 60 minutes a run, as the loop bench has.
 
 Noise attempts
 --------------

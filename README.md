@@ -89,7 +89,7 @@ The table holds the figure of each row of the specification at the typical corne
 | injection_powerup, after a power-up with the pins apart (project row, slow_cold) | at most 3 uV | not run | slow_cold 2.52 uV | extracted core | run, blank_powerup bench | yes |
 | kick_highest, the kicked series gate over each blank (project row) | -1.9 to -0.4 V | -0.756 V | slow_cold -0.507 V | extracted core | run, blanking bench | yes |
 | kick_highest_long, the same at the longest blank (project row) | -1.9 to -0.4 V | -0.755 V | slow_cold -0.505 V | extracted core | run, artifact_long bench | yes |
-| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 18.0 to 20.0 us in samples 2 and 3; 1, 4 and 5 stopped | tt only | extracted core, stimulator's drawn core | run, closedloop bench | no |
+| closedloop_recovery, beside kite_stim (project row, 5 samples at tt) | at most 1000 us | 18.0 to 21.0 us over 5 samples | tt sample 1 21.0 us | extracted core, stimulator's drawn core | run of efb5930, closedloop bench | yes |
 | injection (project row) | at most 3 uV | 1.92 uV | fast_hot 2.72 uV | extracted core | run, blanking bench | yes |
 | blank_leak (project row) | -0.5 to 0.5 pA | 0 pA | tt 0 pA | extracted core | run, dc bench | yes |
 | blank_series (project row) | at most 14 kOhm | 2.65 kOhm | slow_hot 4.49 kOhm | extracted core | run, dc bench | yes |
@@ -124,7 +124,7 @@ The stimulator's core is drawn: kite_stimamp, which serves all four places of th
 
 ![kite_stimnull](doc/plots/kite_stimnull_layout.png)
 
-The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 8e9de5f on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs; the clean-clone CI run of 9baad36 read the same figures, with the train bench left out. In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
+The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of efb5930 on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs, except stim_compliance, which that run's load bench did not reach within its 30 minutes (design notes, F129) and which is from the run of 8e9de5f; the runs of 8e9de5f and 9baad36 read the same nominal figures. The sample rows' spreads are those of the null as it is drawn now (F128). In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
@@ -136,13 +136,13 @@ The table holds each row of the stimulator's configurations at every corner from
 | stim_function | 186 to 310 uA | 243.0 uA | 198.8 uA | 193.5 uA | 288.0 uA | stim_pulse | yes |
 | stim_function_samples, 10 samples (project row) | 235.6 to 260.4 uA | 238.4 to 246.1 uA | | | | stim_pulse | yes |
 | stim_net_charge, rise of cath to rise of dis (project row) | -2 to 2 % | -0.39 % | -0.51 % | -0.47 % | +1.06 % | stim_pulse | yes |
-| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.69 to +1.09 % | | | -1.12 to +2.39 % (2 outside) | stim_pulse | no |
+| stim_net_charge_samples, 10 samples (project row) | -2 to 2 % | -1.86 to +0.68 % | | | -1.28 to +2.11 % (3 outside) | stim_pulse | no |
 | stim_dc_current, full scale, net charge times 130 Hz (project row) | -25 to 25 nA | -7.5 nA | -7.9 nA | -7.1 nA | +23.6 nA | stim_pulse | yes |
-| stim_dc_current_samples, 10 samples (project row) | -25 to 25 nA | -32.6 to +20.4 nA (1 outside) | | | -25.6 to +52.8 nA (7 outside) | stim_pulse | no |
+| stim_dc_current_samples, 10 samples (project row) | -25 to 25 nA | -36.0 to +12.6 nA (1 outside) | | | -29.3 to +46.7 nA (6 outside) | stim_pulse | no |
 | stim_dc_current_low, code 3 (project row) | -25 to 25 nA | +0.5 nA | -1.0 nA | +1.4 nA | +23.1 nA | stim_pulse | yes |
-| stim_dc_current_low_samples, code 3, 10 samples (project row) | -25 to 25 nA | -15.8 to +22.7 nA | | | +0.8 to +43.7 nA (8 outside) | stim_pulse | no |
+| stim_dc_current_low_samples, code 3, 10 samples (project row) | -25 to 25 nA | -19.1 to +17.7 nA | | | -2.8 to +42.9 nA (5 outside) | stim_pulse | no |
 | stim_i0, I0 after the null (project row) | -2 to 2 uA | +0.35 uA | +0.09 uA | +0.18 uA | +0.85 uA | stim_pulse | yes |
-| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.47 to +1.39 uA | | | -0.21 to +1.79 uA | stim_pulse | yes |
+| stim_i0_samples, 10 samples (project row) | -2 to 2 uA | -0.64 to +1.42 uA | | | -0.35 to +1.84 uA | stim_pulse | yes |
 | stim_loops, the four amplifiers and the null | at least 60 deg | 61.7 deg | 62.6 deg | 62.2 deg | 60.4 deg | stim_loop | yes |
 | stim_startup | at most 200 us | 20.5 us | 26.8 us | 23.0 us | 20.7 us | stim_startup | yes |
 | stimseq_bench (no corners) | 0 failures | 0 | | | | stimseq | yes |
@@ -159,19 +159,19 @@ The edges came back within 2 us from a smaller pair (40u/1.75u) and top mirror (
 
 ### Beside the channel
 
-The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of 9baad36, with the stimulator's core drawn and the channel extracted, in which kite_lna ended SIGNOFF OPEN (its nominal run at tt and three of its five samples stopped with a time step too small at a kick of `blank`, design notes F123, both in `signoff/pending`):
+The closed-loop bench (`benches/closedloop.sp`, in `signoff/kite_lna.toml`) runs kite_stim and the channel on one supply and one tissue, with the sequencer driving the pump and `blank` in its new order, two full-scale pulses 3 ms apart under the 1 kHz tone. Its circuits sit on a ground of their own, 0.45 V below the simulator's node 0, which ends its numerical drift (design notes, F108). The datasheet describes the bench's supply and tissue (Stimulator, Beside the channel). From the clean-clone CI run of efb5930, with the stimulator's core drawn and the channel extracted (its nominal run at tt stopped with a time step too small at the first kick of `blank`, design notes F123, in `signoff/pending` as closedloop_tt; its five samples at tt ran):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | recovery until the next pulse (printed at every corner) | stopped | 28.0 us | 25.0 us | 12.0 us |
-| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 18.0 and 20.0 us in 2 samples, 3 stopped | | | |
-| tone error (printed, within +/-0.5 dB) | stopped | -0.005 dB | -0.006 dB | +0.008 dB |
-| step that one pulse leaves at the input (printed, 3 uV) | stopped | 1.05 uV | 0.83 uV | 4.47 uV |
+| recovery over 5 mismatch samples (project row at tt, at most 1000 us) | 18.0 to 21.0 us | | | |
+| tone error (printed, within +/-0.5 dB) | stopped | -0.005 dB | -0.006 dB | +0.009 dB |
+| step that one pulse leaves at the input (printed, 3 uV) | stopped | 1.05 uV | 0.83 uV | 4.50 uV |
 | worst net charge of the two pulses | stopped | -0.50 % | -0.47 % | +1.06 % |
 | dip of `vdd` during a pulse | stopped | 2.44 mV | 2.45 mV | 3.71 mV |
 | `ret` against `vmid`, and the tissue, between pulses | stopped | -0.01, -0.05 mV | -0.06, -0.04 mV | -0.06, +0.03 mV |
 
-The run at fast_hot, which stopped at the kick of its second pulse on the stimulator's schematics (F116), runs at trtol 1. In the two samples at tt that ran, the step that a pulse leaves reads +1.04 and -3.00 uV and each pulse's net charge -0.13 and +0.59 % (printed figures of the same run). The step at fast_hot read 2.69 uV before the servo changes of design notes F125 and F126.
+The run at fast_hot, which stopped at the kick of its second pulse on the stimulator's schematics (F116), runs at trtol 1. Over the five samples at tt the step that a pulse leaves reads -1.22, +0.60, -3.57, -1.08 and +2.29 uV, the third over 3 uV, and each pulse's worst net charge -0.33, +0.18, +0.59, +0.62 and -1.86 % (printed figures of the same run). The step at fast_hot read 2.69 uV before the servo changes of design notes F125 and F126.
 
 ### Tools and sign-off
 
