@@ -492,7 +492,7 @@ F127. Time steps at the kick after the loop changes. With the capacitors of F125
 
 F128. Metal5 between the null's hold capacitor units. The hold capacitor's six MIM units in kite_stimnull lay 0.595 um apart on Metal5 in ten places, under the 0.6 um that M5.f asks beside plates wider than 10 um over a run of more than 10 um. ``mim_block`` stepped its units from an origin off the 5 nm grid, taken from a resistor terminal's centre, so that every other position rounded the other way. The kit's DRC deck, as the sign-off runs it, passes the cell, because it measures M5.f between separate shapes and the bridged plates form one. ``mim_block`` now snaps its origin first, and every gap is 0.6 um; the GDS of the other cells that use it (kite_blank, kite_vcm, kite_lna) are unchanged by XOR, and ``signoff run signoff/kite_stimnull.toml --only drc,lvs,pex`` passes, with stimnull_i0 at +0.35 uA at tt as before (``signoff sim``, extracted null). The moved units renumber the null's extracted devices, so every mismatch sample of a bench that holds the null draws anew: in the clean-clone CI run of efb5930 the closed-loop bench's five samples at tt all ran, where three had stopped at a kick of ``blank``, and the stimulator's sample rows read new spreads with the same nominal figures (``signoff/pending``).
 
-F129. The load bench past its time-out. In the clean-clone CI run of efb5930 the stimulator's load bench ran past the sign-off's 30 minutes a run at every corner, so stim_compliance had no figure and kite_stim failed; it had taken about 15 minutes a corner in the run of 8e9de5f (F124). Run alone at tt it takes 24.8 CPU-minutes on the null of efb5930 and 24.7 on that of 8a953bb, with the same figures (``signoff sim``), and in the same CI run the loop bench took 1943 to 2385 s a corner and the DAC at DC 773 to 947 s, against 1420 to 1717 s and 287 to 349 s in the run of 9baad36, so the machine ran slower, not the bench. The load bench now has 60 minutes a run, as the loop bench has.
+F129. The load bench past its time-out. In the clean-clone CI run of efb5930 the stimulator's load bench ran past the sign-off's 30 minutes a run at every corner, so stim_compliance had no figure and kite_stim failed; it had taken about 15 minutes a corner in the run of 8e9de5f (F124). Run alone at tt it takes 24.8 CPU-minutes on the null of efb5930 and 24.7 on that of 8a953bb, with the same figures (``signoff sim``), and in the same CI run the loop bench took 1943 to 2385 s a corner and the DAC at DC 773 to 947 s, against 1420 to 1717 s and 287 to 349 s in the run of 9baad36, so the machine ran slower, not the bench. The load bench now has 60 minutes a run, as the loop bench has. In the next clean-clone CI run, of deb6304, the four long-blank runs and four of the closed-loop bench's five samples passed 30 minutes of wall time as well, at about 10 to 25 CPU-minutes each, with every configuration side by side and each run getting about half a core, so kite_lna and kite_stim now set ``patience = 2``, which doubles every run's time-out; that run was stopped.
 
 Noise attempts
 --------------
