@@ -30,6 +30,8 @@ vload lp ret 0
 * benches with the sequencer's XSPICE devices: at its default of 7 the run stopped with a time step too small
 * 2 us after wake
 .options method=gear reltol=1e-4 abstol=1e-10 trtol=1
+* KLU solves the drawn core's matrix several times faster than Sparse 1.3, to the same figures (design notes, F130)
+.options klu
 .control
 set num_threads=1
 save i(vload) v(code0) v(code1) v(code2) v(code3) v(code4) v(cath) v(anod) v(vdd)

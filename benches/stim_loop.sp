@@ -26,6 +26,9 @@ xloop stim ret vmid vdac cath anod dis en az vb vdd 0 kite_stimpump_probe
 rload stim load {nulling ? 13 : 1.2k}
 vload load ret 0
 
+* KLU solves the drawn core's matrix several times faster than Sparse 1.3, to the same figures (design notes,
+* F130); ngspice's noise analysis runs on Sparse 1.3 alone, so the deck switches to it for the noise run only
+.options klu
 .control
 set num_threads=1
 
@@ -72,10 +75,12 @@ end
 
 * the null's sampled noise, an estimate: the hold capacitor's closed-loop noise against ret while az is high, times the
 * null port's gain from hold to the load current with the hold open
+option sparse
 noise v(xloop.xnull.holdc, ret) v.xloop.vp_null dec 20 10 100meg
 let hold_uv = 1e6*onoise_total
 echo "null_hold_noise_uv = $&hold_uv"
 set hold_noise = $&hold_uv
+option klu
 alter vaz dc=0
 op
 alter v.xloop.vp_null acmag=1

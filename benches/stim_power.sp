@@ -12,6 +12,8 @@ rload lp lc 1k
 cload lc ret 0.5u
 
 .options method=gear reltol=1e-4
+* KLU solves the drawn core's matrix several times faster than Sparse 1.3, to the same figures (design notes, F130)
+.options klu
 .control
 set num_threads=1
 save v(wake) v(vdd) v(supply) i(vsup)

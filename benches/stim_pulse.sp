@@ -14,6 +14,8 @@ cload lc ret 0.5u
 * abstol at 100 pA: at 1 pA the transient stopped with a time step too small at the rise of cath at slow_hot,
 * with the wake keeper's gates behind 20 kOhm (design notes, F90)
 .options method=gear reltol=1e-4 abstol=1e-10
+* KLU solves the drawn core's matrix several times faster than Sparse 1.3, to the same figures (design notes, F130)
+.options klu
 .control
 set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(az) v(stim)
