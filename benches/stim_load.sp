@@ -24,8 +24,6 @@ vconnect connect 0 pwl(0 1 700u 1 701u 0 1100u 0 1101u 1)
 * abstol at 100 pA, as in the pulse bench, where at 1 pA the transient stopped with a time step too small at a
 * rise of cath; this bench has not been run at 1 pA with the present wake keeper (design notes, F90)
 .options method=gear reltol=1e-4 abstol=1e-10
-* KLU solves the drawn core's matrix several times faster than Sparse 1.3, to the same figures (design notes, F130)
-.options klu
 .control
 set num_threads=1
 save i(vload) v(cath) v(anod) v(dis) v(wake) v(vdd) v(xstim.xpump.drive) v(stim) v(ret)
