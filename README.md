@@ -124,7 +124,7 @@ The stimulator's core is drawn: kite_stimamp, which serves all four places of th
 
 ![kite_stimnull](doc/plots/kite_stimnull_layout.png)
 
-The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of efb5930 on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs, except stim_compliance, which that run's load bench did not reach within its 30 minutes (design notes, F129) and which is from the run of 8e9de5f; the runs of 8e9de5f and 9baad36 read the same nominal figures. The sample rows' spreads are those of the null as it is drawn now (F128). In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
+The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 59f5444 on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs. In that run every stimulator bench but the load bench solved on KLU, and they read the figures of the run of efb5930, on Sparse 1.3, to the digits shown (design notes, F130); the runs of 8e9de5f and 9baad36 read the same nominal figures. The sample rows' spreads are those of the null as it is drawn now (F128). In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
