@@ -494,7 +494,7 @@ F128. Metal5 between the null's hold capacitor units. The hold capacitor's six M
 
 F129. The load bench past its time-out. In the clean-clone CI run of efb5930 the stimulator's load bench ran past the sign-off's 30 minutes a run at every corner, so stim_compliance had no figure and kite_stim failed; it had taken about 15 minutes a corner in the run of 8e9de5f (F124). Run alone at tt it takes 24.8 CPU-minutes on the null of efb5930 and 24.7 on that of 8a953bb, with the same figures (``signoff sim``), and in the same CI run the loop bench took 1943 to 2385 s a corner and the DAC at DC 773 to 947 s, against 1420 to 1717 s and 287 to 349 s in the run of 9baad36, so the machine ran slower, not the bench. The load bench was given 60 minutes a run, as the loop bench had; with the solver change of F130 the loop bench no longer needs it, and the load bench, which stays on Sparse 1.3, now has 120 minutes (F130). In the next clean-clone CI run, of deb6304, the four long-blank runs and four of the closed-loop bench's five samples passed 30 minutes of wall time as well, at about 10 to 25 CPU-minutes each, with every configuration side by side and each run getting about half a core, so kite_lna and kite_stim were set to ``patience = 2``, which doubles every run's time-out; that run was stopped. kite_lna keeps it; kite_stim dropped it with F130.
 
-F130. CI past the landing's time. The landing's CI run of 8035849 passed its 180 minutes, with kite_lna at 140.1 minutes and kite_stim unfinished; the clean-clone CI run of the same commit here took 163.8 minutes and 1111.9 CPU-minutes, kite_stim 690.7 of them. The stimulator's benches held most of it: the pulse bench's 48 runs summed 720 minutes of wall time, the loop bench took 2606 to 3136 s a corner and the load bench 1834 to 2140 s (``make bench-times``). Every deck ran on ngspice's default solver, Sparse 1.3, which is slow on the drawn core's matrix. With ``.options klu`` the pulse deck of that run at tt, cut to 60 us, took 20.7 CPU-seconds against 124.8 on Sparse 1.3, over the same 540 time points, with the load current within 10 pA and every node within 1.4 uV (ngspice, direct). The pulse, loop, DAC and power decks now set it. Run so at tt (the load deck directly, the rest with ``signoff sim``), and the pulse and loop benches at fast_hot as well, mismatch samples included, they read the figures of that CI run within 0.004 %-points of net charge, 0.006 nA of DC current, 0.0003 uA of I0 and 0.003 deg of margin, with the same rows outside their limits (kite_stim, and the null's, the network's and the amplifier's own pulse and loop benches at tt); a pulse run took 95 to 147 s of wall time, eight side by side, against 934 to 1726 s in that CI run, and a loop run 210 s against 3136 s at fast_hot. ngspice's noise analysis refuses KLU, so the loop bench switches to Sparse 1.3 for its noise run alone and back after it. The operating point with the hold open that follows the noise run took about 8 minutes on Sparse 1.3 and 86 s on KLU, with the null's gain 1.0574 against 1.0581 uA/mV at tt (the deck run directly); the loop runs at tt above ran it on Sparse 1.3, the one at fast_hot on KLU. The load bench stays on Sparse 1.3: on KLU it read the same figures at tt, slow_hot and fast_hot in 628 to 638 s of wall time, but at slow_cold it had not finished after the sign-off's 30 minutes in the clean-clone CI run of 5cea19f, and run alone it reached 1.0 ms of its 1.48 ms in 173 CPU-seconds and had not reached 1.1 ms after 7.5 CPU-minutes, in the pulse into the open load, where Sparse 1.3 goes through. The rest of kite_stim runs within the sign-off's own 30 minutes a run. That CI run took 73.3 minutes of wall time and 496.2 CPU-minutes, with separate runs of the load deck beside it over its last 20 minutes, with kite_stim at 59.2 minutes and 134.6 CPU-minutes against 158.5 and 690.7 in the run of 8035849, and kite_lna at 70.0 minutes and 291.1 CPU-minutes, the longest. The sign-off started kite_lna's benches in the order in which its rows first name them, so the closed-loop bench's nine runs began 36 minutes into it; its rows, the longest blank's and the pins-apart rows now come first among the project's rows of ``signoff/kite_lna.toml``. In the next clean-clone CI run, of 59f5444, which passed in 81.9 minutes of wall time and 590.6 CPU-minutes, the closed-loop runs began 18 minutes into kite_lna, which took 76.4 minutes and 304.3 CPU-minutes, and kite_stim 78.3 minutes and 214.9 CPU-minutes, in which the load bench's four runs on Sparse 1.3 began 26 minutes in and took 2606 to 2818 s each, near the 60 minutes that it then had. The load bench now has 120 minutes a run, and its row comes first among the project's rows of ``signoff/kite_stim.toml``, so that its runs begin with the locked rows' benches.
+F130. CI past the landing's time. The landing's CI run of 8035849 passed its 180 minutes, with kite_lna at 140.1 minutes and kite_stim unfinished; the clean-clone CI run of the same commit here took 163.8 minutes and 1111.9 CPU-minutes, kite_stim 690.7 of them. The stimulator's benches held most of it: the pulse bench's 48 runs summed 720 minutes of wall time, the loop bench took 2606 to 3136 s a corner and the load bench 1834 to 2140 s (``make bench-times``). Every deck ran on ngspice's default solver, Sparse 1.3, which is slow on the drawn core's matrix. With ``.options klu`` the pulse deck of that run at tt, cut to 60 us, took 20.7 CPU-seconds against 124.8 on Sparse 1.3, over the same 540 time points, with the load current within 10 pA and every node within 1.4 uV (ngspice, direct). The pulse, loop, DAC and power decks now set it. Run so at tt (the load deck directly, the rest with ``signoff sim``), and the pulse and loop benches at fast_hot as well, mismatch samples included, they read the figures of that CI run within 0.004 %-points of net charge, 0.006 nA of DC current, 0.0003 uA of I0 and 0.003 deg of margin, with the same rows outside their limits (kite_stim, and the null's, the network's and the amplifier's own pulse and loop benches at tt); a pulse run took 95 to 147 s of wall time, eight side by side, against 934 to 1726 s in that CI run, and a loop run 210 s against 3136 s at fast_hot. ngspice's noise analysis refuses KLU, so the loop bench switches to Sparse 1.3 for its noise run alone and back after it. The operating point with the hold open that follows the noise run took about 8 minutes on Sparse 1.3 and 86 s on KLU, with the null's gain 1.0574 against 1.0581 uA/mV at tt (the deck run directly); the loop runs at tt above ran it on Sparse 1.3, the one at fast_hot on KLU. The load bench stays on Sparse 1.3: on KLU it read the same figures at tt, slow_hot and fast_hot in 628 to 638 s of wall time, but at slow_cold it had not finished after the sign-off's 30 minutes in the clean-clone CI run of 5cea19f, and run alone it reached 1.0 ms of its 1.48 ms in 173 CPU-seconds and had not reached 1.1 ms after 7.5 CPU-minutes, in the pulse into the open load, where Sparse 1.3 goes through. The rest of kite_stim runs within the sign-off's own 30 minutes a run. That CI run took 73.3 minutes of wall time and 496.2 CPU-minutes, with separate runs of the load deck beside it over its last 20 minutes, with kite_stim at 59.2 minutes and 134.6 CPU-minutes against 158.5 and 690.7 in the run of 8035849, and kite_lna at 70.0 minutes and 291.1 CPU-minutes, the longest. The sign-off started kite_lna's benches in the order in which its rows first name them, so the closed-loop bench's nine runs began 36 minutes into it; its rows, the longest blank's and the pins-apart rows now come first among the project's rows of ``signoff/kite_lna.toml``. In the next clean-clone CI run, of 59f5444, which passed in 81.9 minutes of wall time and 590.6 CPU-minutes, the closed-loop runs began 18 minutes into kite_lna, which took 76.4 minutes and 304.3 CPU-minutes, and kite_stim 78.3 minutes and 214.9 CPU-minutes, in which the load bench's four runs on Sparse 1.3 began 26 minutes in and took 2606 to 2818 s each, near the 60 minutes that it then had. The load bench now has 120 minutes a run, and its row comes first among the project's rows of ``signoff/kite_stim.toml``, so that its runs begin with the locked rows' benches. The clean-clone CI run of 58ca172 then passed in 80.8 minutes of wall time and 582.5 CPU-minutes, with the same figures as the run of 59f5444 in every configuration's values.csv: kite_lna took 77.2 minutes and kite_stim 73.2, and the load bench's runs, begun at kite_stim's start beside every other configuration, took 3278 to 3610 s each, past the 60 minutes of before at fast_hot.
 
 The channel's benches stay on Sparse 1.3. With KLU the channel's operating point lands elsewhere at the servo's high-impedance nodes: the tran deck's operating point at tt reads 0.430 V at ``vshn`` against 0.407 V on Sparse 1.3, and ``out`` 0.5006 V against 0.5010 V, and the long transients that start from it move with it: the tran bench's mean output 0.4311 V against 0.4408 V, the long-blank bench's step 3.78 uV against 2.67 uV at tt, the pins-apart bench's 5.27 uV against 3.86 uV at fast_hot, and the closed-loop bench's first sample at tt recovers in 2765 us against 21.0 us (the decks of the CI run of 8035849, run directly). With reltol at 1e-4, 1e-5 or 1e-6 the same operating point took 121 to 180 CPU-seconds by Newton on either solver and ended at ``out`` 0.094 to 0.099 V and ``vshn`` 0.139 to 0.149 V, far from the centred state near the decks' nodesets (with reltol 1e-7, vntol 1e-10 and abstol 1e-16 it had not ended after two CPU-minutes, and was stopped). So at the default reltol the operating point is where Newton stops near the nodesets, not a settled solution, and the channel's figures that start from it carry that spread; whether the far state is a second state of the circuit at DC or an effect of the shunts on every node is not known yet (pending ``channel_op_solver``).
 

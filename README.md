@@ -124,7 +124,7 @@ The stimulator's core is drawn: kite_stimamp, which serves all four places of th
 
 ![kite_stimnull](doc/plots/kite_stimnull_layout.png)
 
-The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 59f5444 on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs. In that run every stimulator bench but the load bench solved on KLU, and they read the figures of the run of efb5930, on Sparse 1.3, to the digits shown (design notes, F130); the runs of 8e9de5f and 9baad36 read the same nominal figures. The sample rows' spreads are those of the null as it is drawn now (F128). In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
+The table holds each row of the stimulator's configurations at every corner from the clean-clone CI run of 58ca172 on the drawn core, read from `build/signoff/NAME/spec/values.csv` and the benches' post logs. In that run every stimulator bench but the load bench solved on KLU, and they read the figures of the run of efb5930, on Sparse 1.3, to the digits shown (design notes, F130); the runs of 8e9de5f and 9baad36 read the same nominal figures. The sample rows' spreads are those of the null as it is drawn now (F128). In that run kite_stimamp, kite_stimnet and kite_stimnull ended SIGNOFF PASS, with the planted layout fault (one R4 unit left out) caught by LVS.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit under `$PDK_R
 
 `.ci/run` installs the packages that it uses, calls `make test`, prints the device counts, writes the datasheet tables and curves from that run with `make tables curves`, and ends its log with its wall time and CPU time.
 
-The clean-clone CI run of 9baad36 took 74.8 minutes of wall time and 527.9 CPU-minutes on 8 cores, as its log prints: kite_stim 72.8 minutes beside kite_lna's 43.5, because every stimulator bench runs about three times as long on the drawn core (design notes, F124), and the train bench now runs only as a record. It ended with kite_stim and kite_lna at SIGNOFF OPEN and every other configuration at SIGNOFF PASS; every failing row is on the pending list. The four loop-bench runs of the rows all_loops_fast_cold and all_loops_slow_high_supply took 41 to 429 s each. CPU-minutes move by more than a factor of 2 between machines and plan the work.
+The clean-clone CI run of 58ca172 took 80.8 minutes of wall time and 582.5 CPU-minutes on 8 cores, as its log prints: kite_lna 77.2 minutes and kite_stim 73.2 beside it. Every stimulator bench but the load bench solves on KLU; the load bench and the channel's benches solve on Sparse 1.3 (design notes, F130), and the load bench's four runs, the longest of the run, took 3278 to 3610 s each. The train bench runs only as a record (F124). It ended with kite_stim and kite_lna at SIGNOFF OPEN and every other configuration at SIGNOFF PASS; every failing row is on the pending list. The four loop-bench runs of the rows all_loops_fast_cold and all_loops_slow_high_supply took 61 to 581 s each. CPU-minutes move by more than a factor of 2 between machines and plan the work.
 
 ### Long records
 
